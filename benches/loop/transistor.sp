@@ -1,0 +1,64 @@
+kosi-strobe loop on transistors: every block of the IP, coil and clock spine outside
+.include {{HEADER}}
+.include {{STDCELLS}}
+.include {{NETLIST}}
+.include {{ROOT}}/circuits/pll.spice
+.include {{ROOT}}/circuits/coil.spice
+.include {{ROOT}}/circuits/spine.spice
+.include {{ROOT}}/benches/logic.inc
+
+* supplies: the IP's own, measured, and one for the bench's kit cells
+Vsup vdd_s 0 {vdd}
+Rsup vdd_s vdd 0.2
+Vbench vddb 0 {vdd}
+Vgnd vss 0 0
+
+* reference: 100 ps edges through 100 ohm into a kit clock buffer
+Vref ref_s 0 PULSE(0 {vdd} {{TREF}} 100p 100p 4.9n 10n)
+Rref ref_s ref_r 100
+Xref_buffer ref_r vss vss vddb vddb ref sky130_fd_sc_hd__clkbuf_4
+Cw_ref ref vss 20f
+
+* reset released after the supply, warm start set
+Vrst rst_s 0 PWL(0 0 15n 0 15.1n {vdd})
+Xrst_buffer rst_s vss vss vddb vddb rst_n sky130_fd_sc_hd__buf_2
+Xwarm_buffer vddb vss vss vddb vddb warm_start sky130_fd_sc_hd__buf_2
+
+* stored codes through kit buffers
+Xb_icp0 {{ICP0}} vss vss vddb vddb icp0 sky130_fd_sc_hd__buf_2
+Xb_icp1 {{ICP1}} vss vss vddb vddb icp1 sky130_fd_sc_hd__buf_2
+Xb_icp2 {{ICP2}} vss vss vddb vddb icp2 sky130_fd_sc_hd__buf_2
+Xb_icp3 {{ICP3}} vss vss vddb vddb icp3 sky130_fd_sc_hd__buf_2
+Xb_icp4 {{ICP4}} vss vss vddb vddb icp4 sky130_fd_sc_hd__buf_2
+Xb_trim0 {{TRIM0}} vss vss vddb vddb trim0 sky130_fd_sc_hd__buf_2
+Xb_trim1 {{TRIM1}} vss vss vddb vddb trim1 sky130_fd_sc_hd__buf_2
+Xb_trim2 {{TRIM2}} vss vss vddb vddb trim2 sky130_fd_sc_hd__buf_2
+Xb_trim3 {{TRIM3}} vss vss vddb vddb trim3 sky130_fd_sc_hd__buf_2
+Xb_trim4 {{TRIM4}} vss vss vddb vddb trim4 sky130_fd_sc_hd__buf_2
+Xb_trim5 {{TRIM5}} vss vss vddb vddb trim5 sky130_fd_sc_hd__buf_2
+Xb_force0 vss vss vss vddb vddb force0 sky130_fd_sc_hd__buf_2
+Xb_force1 vss vss vss vddb vddb force1 sky130_fd_sc_hd__buf_2
+
+* stored band
+Xb_band0 {{BAND0}} vss vss vddb vddb band0 sky130_fd_sc_hd__buf_2
+Xb_band1 {{BAND1}} vss vss vddb vddb band1 sky130_fd_sc_hd__buf_2
+Xb_band2 {{BAND2}} vss vss vddb vddb band2 sky130_fd_sc_hd__buf_2
+
+* IP with its coil and clock spine
+Xpll ref tank_p tank_n ctap clk_p clk_n band0 band1 band2 sel0 sel1 sel2 rnd_en
++ trim0 trim1 trim2 trim3 trim4 trim5 icp0 icp1 icp2 icp3 icp4 force0 force1 vctrl div win bb vdd vss pll
+Xcoil tank_p tank_n ctap coil
+Xspine clk_p clk_n spine
+Xlogic ref rst_n win warm_start sel0 sel1 sel2 rnd_en lock vddb vss pll_ctrl_spice
+
+.ic v(vctrl)={{VCTRL0}} v(xpll.xcore.xlpf.zero)={{VCTRL0}} v(tank_p)={{TANK_KICK}}
+.option method=trap
+
+.control
+set num_threads=1
+set filetype=binary
+save v(ref) v(div) v(rnd_en) v(lock) v(win) v(vctrl) v(tank_p) v(tank_n) v(vdd_s) i(vsup)
+tran 2p {{TSTOP}}
+write transistor.raw
+.endc
+.end

@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it and were given only
+the specification and the plan. Each finding below comes with the case that failed, how much
+it mattered, what was changed and which test or run now covers it. A second reading of the
+plan later added cases S1 to S3. "Not tested yet" means exactly that: no bench covers the
+case today, and the part it needs is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The kit varactor's C-V step near 0.3 V makes its local slope 0.03 to 9 times its chord
+       over 0.4 to 1.4 V at ss, so loop gain spreads 0.1 to 9.
+     - serious
+     - Four AC-coupled varactor sections biased 0.25 V apart.
+     - Not tested yet (the vco bench over corners is pending). The tt tuning table is in
+       ``benches/blocks/vco_tune_tt.txt``.
+   * - R2
+     - A 0.3 ns pulse and 0.2 ns gap cannot cross starved stages of 156 to 312 ps, so the
+       decoder sees one pulse and swaps refr and divr.
+     - serious
+     - About 20 stages of 60 ps a tap. W, Ts and Ts' are 2.5, 6 and 6 copies of the trimmed
+       stage.
+     - ``benches/blocks/randomizer_pairs.sp`` at tt (divider lead 0 to 150 ps). RESULT_R2
+   * - R3
+     - At 102.5 MHz with a 5% long span, the tap 7 pair ends after the next reference enters
+       tap 0, so a 7 to 0 select change cuts or merges pulses.
+     - serious
+     - Pair occupancy budgeted against the shortest last slot. Select and bypass changes are
+       retimed into the idle gap.
+     - ``benches/blocks/randomizer_select.sp`` at tt (7 to 0 and 0 to 7). RESULT_R3
+   * - R4
+     - A 15 ps worst-tap allowance is a 4.9 ps rms spread, which gives 1.24 ps of output jitter
+       alone.
+     - serious
+     - The spread is budgeted at 1.0 ps rms and 15 ps stays for the static phase error.
+     - Not tested yet (needs the loop model). The tt skews of the pairs bench are its input.
+   * - R5
+     - Ts acts at the reference edge and Ts' up to 8.75 ns later, so 99 MHz ripple aliases to
+       1 MHz (7.6 ps pp at tt, more at ss).
+     - serious
+     - Budget at ss with an alias gain of 1.2. Line and pulse widths run on a VDD-proportional
+       current. Reference and divider path sensitivities are balanced.
+     - Not tested yet (pushing benches and the model are pending).
+   * - R6
+     - A one-bit force cannot set 0.6 and 1.2 V, and a 256-cycle count reads Kvco to 21%.
+     - serious
+     - force[1:0] ladder in the pump, 4096-cycle counts, 5-bit Icp in 10 uA steps.
+     - The ladder is measured by ``benches/blocks/cp_current.sp`` at tt. The calibration is
+       not built.
+   * - R7
+     - The varactors add up to 1.2 pF to Cp and move the pole from 4.7 to 2.7 MHz at ss.
+     - serious
+     - Cp counts the varactor and pump capacitance, and the MIM part shrinks to near 2 pF.
+     - The loop bench measures the vctrl capacitance at each run. The peaking row is pending.
+   * - R8
+     - A binary band search can keep a band whose range never reaches the target.
+     - serious
+     - Count both bracketing bands and keep the nearer, restart after 8192 cycles, band_fail
+       on the third restart.
+     - Not tested yet (band search is not built).
+   * - R9
+     - From a 1 ns step the loop locks too late for a full PRBS period in 2 us, and the
+       sequencer takes 12 us before acquisition.
+     - serious
+     - Warm start into acquisition, a 0.3 ns start, at least 127 randomized cycles, and the
+       two-run form where a corner takes over 30 minutes.
+     - The ``loop`` bench prints lock time, randomized cycles and its CPU time.
+   * - R10
+     - The runs add to 290 CPU minutes, about 40 minutes of CI on 8 cores.
+     - moderate
+     - Three mismatch samples a row, faults on short benches, bench minutes set.
+     - ``.ci/run`` prints its wall time. The CPU table is compared at each landing.
+   * - S1
+     - The 50 ps lock window is narrower than the 60 ps static phase error allowed, so a part
+       in lock may never assert win at ff.
+     - serious
+     - The PFD's window is set near 100 ps at tt, to stay above 60 ps plus jitter and below
+       the 200 ps where line pulses merge.
+     - ``benches/blocks/pfd_window.sp`` at tt. RESULT_S1
+   * - S2
+     - Nothing restarts the decoder's pulse order, so a lone or merged pulse can leave it
+       expecting the second pulse and swap refr and divr when the randomizer turns on.
+     - serious
+     - The decoder's order state is reset in every idle gap.
+     - RESULT_S2
+   * - S3
+     - The line is trimmed only at start-up, so warming from -40 to 105 degC in lock can close
+       the last idle gap and cause endless loss of lock.
+     - serious
+     - Keep trimming in lock from the filtered bang-bang output, and trim again after a loss
+       of lock with the randomizer on.
+     - Not built yet (the trim loop is pending).

@@ -1,0 +1,103 @@
+#include "measure.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+namespace pll {
+
+std::vector<double> crossings(const std::vector<double>& t, const std::vector<double>& v, double level, Edge edge) {
+    if (t.size() != v.size()) throw std::invalid_argument("crossings: time and value differ in length");
+    std::vector<double> times;
+    for (std::size_t i = 1; i < t.size(); ++i) {
+        double before = v[i - 1] - level, after = v[i] - level;
+        bool up = before < 0 && after >= 0;
+        bool down = before > 0 && after <= 0;
+        if ((edge == Edge::rising && up) || (edge == Edge::falling && down))
+            times.push_back(t[i - 1] + (t[i] - t[i - 1]) * before / (before - after));
+    }
+    return times;
+}
+
+double value_at(const std::vector<double>& t, const std::vector<double>& v, double at) {
+    if (t.empty() || t.size() != v.size()) throw std::invalid_argument("value_at: empty or uneven record");
+    if (at < t.front() || at > t.back()) throw std::out_of_range("value_at: time outside the record");
+    auto upper = std::lower_bound(t.begin(), t.end(), at);
+    std::size_t i = static_cast<std::size_t>(upper - t.begin());
+    if (i == 0) return v[0];
+    double span = t[i] - t[i - 1];
+    if (span <= 0) return v[i];
+    return v[i - 1] + (v[i] - v[i - 1]) * (at - t[i - 1]) / span;
+}
+
+PhaseRecord phase_error(const std::vector<double>& reference_edges, const std::vector<double>& divider_edges) {
+    if (reference_edges.size() < 3) throw std::invalid_argument("phase_error: fewer than three reference edges");
+    PhaseRecord record;
+    // first and last edges only bound their neighbours' cycles
+    for (std::size_t k = 1; k + 1 < reference_edges.size(); ++k) {
+        double start = 0.5 * (reference_edges[k - 1] + reference_edges[k]);
+        double stop = 0.5 * (reference_edges[k] + reference_edges[k + 1]);
+        auto first = std::lower_bound(divider_edges.begin(), divider_edges.end(), start);
+        auto last = std::lower_bound(divider_edges.begin(), divider_edges.end(), stop);
+        auto count = last - first;
+        if (count != 1) {
+            ++record.slips;
+            continue;
+        }
+        record.reference_edges.push_back(reference_edges[k]);
+        record.error.push_back(*first - reference_edges[k]);
+    }
+    return record;
+}
+
+std::size_t worst_index(const std::vector<double>& values) {
+    if (values.empty()) throw std::invalid_argument("worst_index: no values");
+    std::size_t worst = 0;
+    for (std::size_t i = 1; i < values.size(); ++i)
+        if (std::fabs(values[i]) > std::fabs(values[worst])) worst = i;
+    return worst;
+}
+
+LockVerdict judge_lock(const PhaseRecord& record, const std::vector<bool>& randomized, double window,
+                       std::size_t last, std::size_t min_randomized) {
+    if (randomized.size() != record.error.size())
+        throw std::invalid_argument("judge_lock: randomizer flags and cycles differ in number");
+    LockVerdict verdict;
+    verdict.slips = record.slips;
+    verdict.randomized = static_cast<std::size_t>(std::count(randomized.begin(), randomized.end(), true));
+    if (record.error.size() < last) return verdict;
+
+    std::vector<double> tail(record.error.end() - static_cast<long>(last), record.error.end());
+    verdict.judged = tail.size();
+    double sum = 0;
+    for (double e : tail) sum += e;
+    verdict.residual = sum / static_cast<double>(tail.size());
+    verdict.worst = tail[worst_index(tail)];
+
+    // start of the final run of cycles inside the window
+    std::size_t start = record.error.size();
+    while (start > 0 && std::fabs(record.error[start - 1]) <= window) --start;
+    if (record.error.size() - start >= last) verdict.lock_time = record.reference_edges[start];
+
+    verdict.locked = std::fabs(verdict.worst) <= window && verdict.slips == 0 && verdict.randomized >= min_randomized;
+    return verdict;
+}
+
+double average_power(const std::vector<double>& t, const std::vector<double>& supply_voltage,
+                     const std::vector<double>& source_current, double from, double to) {
+    if (t.size() != supply_voltage.size() || t.size() != source_current.size())
+        throw std::invalid_argument("average_power: uneven record");
+    if (!(to > from) || from < t.front() || to > t.back())
+        throw std::out_of_range("average_power: window outside the record");
+    double energy = 0;
+    for (std::size_t i = 1; i < t.size(); ++i) {
+        double a = std::max(t[i - 1], from), b = std::min(t[i], to);
+        if (b <= a) continue;
+        double pa = -value_at(t, supply_voltage, a) * value_at(t, source_current, a);
+        double pb = -value_at(t, supply_voltage, b) * value_at(t, source_current, b);
+        energy += 0.5 * (pa + pb) * (b - a);
+    }
+    return energy / (to - from);
+}
+
+}  // namespace pll

@@ -1,0 +1,380 @@
+// pllchar: runs the project's decks for one corner through signoff's header and netlist,
+// measures them and prints "name = number" figures.
+#include <sys/stat.h>
+#include <unistd.h>
+
+#include <algorithm>
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <future>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "fit.hpp"
+#include "measure.hpp"
+#include "raw.hpp"
+#include "run.hpp"
+
+namespace {
+
+using pll::Edge;
+
+constexpr double reference_hz = 100e6;
+constexpr int divide_ratio = 32;
+constexpr double lock_window = 60e-12;
+constexpr std::size_t lock_cycles = 64;
+constexpr std::size_t min_randomized = 127;
+
+std::string env(const char* name) {
+    const char* value = std::getenv(name);
+    if (!value || !*value) throw std::runtime_error(std::string("$") + name + " is not set");
+    return value;
+}
+
+struct Setting {
+    std::string corner, dir, header, netlist, root;
+    std::string core = "pll_core";   // bring-up runs name a core of benches/behavioural/cores.spice
+    double vdd = 1.8;
+};
+
+struct WarmStart {
+    int band = -1, icp = -1, trim = -1;
+};
+
+// stored codes of the warm-start field, one line a corner
+WarmStart warm_start(const std::string& root, const std::string& corner) {
+    std::istringstream lines(pll::read_text(root + "/benches/loop/warm_start.txt"));
+    std::string line;
+    while (std::getline(lines, line)) {
+        if (line.empty() || line[0] == '#') continue;
+        std::istringstream fields(line);
+        std::string name;
+        WarmStart codes;
+        if (!(fields >> name >> codes.band >> codes.icp >> codes.trim))
+            throw std::runtime_error("warm_start.txt: bad line: " + line);
+        if (name == corner) return codes;
+    }
+    throw std::runtime_error("no warm-start codes stored for corner " + corner);
+}
+
+std::string number(double value) {
+    char text[64];
+    std::snprintf(text, sizeof text, "%.9g", value);
+    return text;
+}
+
+void code_bits(std::map<std::string, std::string>& keys, const std::string& name, int code, int bits) {
+    if (code < 0 || code >= (1 << bits)) throw std::runtime_error(name + " code out of range");
+    for (int bit = 0; bit < bits; ++bit)
+        keys[name + std::to_string(bit)] = (code >> bit) & 1 ? "vddb" : "vss";
+}
+
+std::map<std::string, std::string> common_keys(const Setting& setting, const WarmStart& codes) {
+    std::map<std::string, std::string> keys{
+        {"HEADER", setting.header},
+        {"NETLIST", setting.netlist},
+        {"ROOT", setting.root},
+        {"STDCELLS", std::string(std::getenv("PDK_ROOT") ? std::getenv("PDK_ROOT") : "/opt/pdk") +
+                         "/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"},
+    };
+    code_bits(keys, "BAND", codes.band, 3);
+    code_bits(keys, "ICP", codes.icp, 5);
+    code_bits(keys, "TRIM", codes.trim, 6);
+    return keys;
+}
+
+pll::RunResult checked_run(const std::string& folder, const std::string& deck) {
+    auto result = pll::run_ngspice(folder, deck);
+    if (result.status != 0) throw std::runtime_error("ngspice failed in " + folder + " (see run.log)");
+    // a failed meas keeps an old value, so any error voids the run
+    if (result.log.find("Error") != std::string::npos || result.log.find("failed!") != std::string::npos)
+        throw std::runtime_error("an error or failed measurement in " + folder + " (see run.log)");
+    return result;
+}
+
+// d_cosim opens the compiled logic by a name relative to the run folder
+void link_logic(const std::string& root, const std::string& folder) {
+    std::string compiled = root + "/build/logic/pll_ctrl.vvp";
+    if (::access(compiled.c_str(), R_OK) != 0) throw std::runtime_error(compiled + " is missing (run rtl/build.sh)");
+    ::mkdir(folder.c_str(), 0755);
+    std::string link = folder + "/pll_ctrl.vvp";
+    ::unlink(link.c_str());
+    if (::symlink(compiled.c_str(), link.c_str()) != 0) throw std::runtime_error("cannot link " + link);
+}
+
+double figure(const std::map<std::string, double>& figures, const std::string& name, const std::string& folder) {
+    auto found = figures.find(name);
+    if (found == figures.end()) throw std::runtime_error("no figure " + name + " in " + folder + "/run.log");
+    return found->second;
+}
+
+struct Oscillator {
+    pll::Cubic curve;
+    double vctrl_cap = 0, lock_vctrl = 0, kvco = 0;
+    double cpu = 0;
+};
+
+// tuning points of the transistor VCO in the stored band, fitted for the behavioural oscillator
+Oscillator fit_oscillator(const Setting& setting, const WarmStart& codes) {
+    const std::vector<double> points{0.4, 0.6, 0.8, 0.9, 1.0, 1.2, 1.4};
+    std::string deck = pll::read_text(setting.root + "/benches/loop/vco_point.sp");
+    std::vector<std::future<pll::RunResult>> runs;
+    std::vector<std::string> folders;
+    for (double v : points) {
+        auto keys = common_keys(setting, codes);
+        keys["VCTRL"] = number(v);
+        folders.push_back(setting.dir + "/vco_" + number(v));
+        runs.push_back(std::async(std::launch::async, checked_run, folders.back(), pll::fill_template(deck, keys)));
+    }
+    Oscillator oscillator;
+    std::vector<double> frequencies;
+    for (std::size_t i = 0; i < runs.size(); ++i) {
+        auto result = runs[i].get();
+        oscillator.cpu += result.cpu_seconds;
+        auto figures = pll::printed_figures(result.log);
+        frequencies.push_back(figure(figures, "freq_hz", folders[i]));
+        if (points[i] == 0.9) oscillator.vctrl_cap = figure(figures, "vctrl_cap_f", folders[i]);
+    }
+    oscillator.curve = pll::fit_cubic(points, frequencies, 0.9);
+    oscillator.lock_vctrl = pll::solve_for(oscillator.curve, reference_hz * divide_ratio, 0.4, 1.4);
+    oscillator.kvco = oscillator.curve.slope(oscillator.lock_vctrl);
+    return oscillator;
+}
+
+struct Settling {
+    pll::LockVerdict verdict;
+    double start_error = 0, randomizer_on = -1, cpu = 0;
+    std::size_t cycles = 0;
+};
+
+double tstop_settle() { return 3.4e-6; }
+
+Settling settling_run(const Setting& setting, const WarmStart& codes, const Oscillator& oscillator) {
+    // divider phase at t = 0 that puts its first edge about 0.3 ns after the reference's
+    const double first_reference = 1e-9, start_error = 0.3e-9;
+    double divider_hz = reference_hz;
+    double phase0 = 1.0 - std::fmod((first_reference + start_error) * divider_hz, 1.0);
+
+    auto keys = common_keys(setting, codes);
+    keys["F0"] = number(oscillator.curve.c[0]);
+    keys["K1"] = number(oscillator.curve.c[1]);
+    keys["K2"] = number(oscillator.curve.c[2]);
+    keys["K3"] = number(oscillator.curve.c[3]);
+    keys["CVAR"] = number(oscillator.vctrl_cap);
+    keys["COS0"] = number(std::cos(2 * M_PI * phase0));
+    keys["SIN0"] = number(std::sin(2 * M_PI * phase0));
+    keys["VCTRL0"] = number(oscillator.lock_vctrl);
+    keys["TREF"] = number(first_reference);
+    keys["TSTOP"] = number(tstop_settle());
+    keys["CORE"] = setting.core;
+    keys["BRINGUP"] = setting.core == "pll_core" ? "" :
+        ".include " + setting.root + "/benches/behavioural/pfd_cp.spice\n.include " + setting.root + "/benches/behavioural/cores.spice";
+    std::string folder = setting.dir + "/settle";
+    link_logic(setting.root, folder);
+    auto result = checked_run(folder, pll::fill_template(pll::read_text(setting.root + "/benches/loop/settle.sp"), keys));
+
+    auto waves = pll::read_raw(folder + "/settle.raw");
+    const auto& t = waves.get("time");
+    double half = 0.5 * setting.vdd;
+    auto reference = pll::crossings(t, waves.get("v(ref)"), half, Edge::rising);
+    auto divider = pll::crossings(t, waves.get("v(div)"), half, Edge::rising);
+    auto record = pll::phase_error(reference, divider);
+
+    // randomizer state a quarter period after each judged edge
+    std::vector<bool> randomized;
+    const auto& enable = waves.get("v(rnd_en)");
+    for (double edge : record.reference_edges)
+        randomized.push_back(edge + 2.5e-9 <= t.back() && pll::value_at(t, enable, edge + 2.5e-9) > half);
+
+    Settling settling;
+    settling.verdict = pll::judge_lock(record, randomized, lock_window, lock_cycles, min_randomized);
+    settling.start_error = record.error.empty() ? 0 : record.error.front();
+    settling.cycles = record.error.size();
+    auto enable_edges = pll::crossings(t, enable, half, Edge::rising);
+    if (!enable_edges.empty()) settling.randomizer_on = enable_edges.front();
+    settling.cpu = result.cpu_seconds;
+    return settling;
+}
+
+struct TransistorRun {
+    bool count_ok = false, sign_ok = false;
+    int cycles = 0;
+    double start_error = 0, vctrl_change = 0, power = 0, cpu = 0, icp = 0;
+};
+
+// ten reference cycles on transistors, started near lock with the divider a little late
+TransistorRun transistor_run(const Setting& setting, const WarmStart& codes, const Oscillator& oscillator) {
+    const double lateness = 80e-12;
+    auto keys = common_keys(setting, codes);
+    keys["VCTRL0"] = number(oscillator.lock_vctrl);
+    std::string deck = pll::read_text(setting.root + "/benches/loop/transistor.sp");
+
+    // first run holds the reference low to find the divider's first edge
+    keys["TREF"] = "1";
+    keys["TSTOP"] = number(25e-9);
+    std::string pre_folder = setting.dir + "/transistor_start";
+    link_logic(setting.root, pre_folder);
+    auto pre = checked_run(pre_folder, pll::fill_template(deck, keys));
+    auto pre_waves = pll::read_raw(pre_folder + "/transistor.raw");
+    double half = 0.5 * setting.vdd;
+    auto pre_div = pll::crossings(pre_waves.get("time"), pre_waves.get("v(div)"), half, Edge::rising);
+    if (pre_div.empty()) throw std::runtime_error("the transistor divider gave no edge in 25 ns");
+
+    // reference buffer delay taken from the same run's buffer input and output
+    double reference_time = pre_div.front() - lateness - 60e-12;
+    TransistorRun run;
+    keys["TREF"] = number(reference_time);
+    keys["TSTOP"] = number(reference_time + 10.6e-9 * 10);
+    std::string folder = setting.dir + "/transistor";
+    link_logic(setting.root, folder);
+    auto result = checked_run(folder, pll::fill_template(deck, keys));
+    run.cpu = pre.cpu_seconds + result.cpu_seconds;
+
+    auto waves = pll::read_raw(folder + "/transistor.raw");
+    const auto& t = waves.get("time");
+    auto reference = pll::crossings(t, waves.get("v(ref)"), half, Edge::rising);
+    auto divider = pll::crossings(t, waves.get("v(div)"), half, Edge::rising);
+    std::vector<double> differential(t.size());
+    const auto& p = waves.get("v(tank_p)");
+    const auto& n = waves.get("v(tank_n)");
+    for (std::size_t i = 0; i < t.size(); ++i) differential[i] = p[i] - n[i];
+    auto oscillator_edges = pll::crossings(t, differential, 0.0, Edge::rising);
+
+    // count: 32 oscillator cycles between consecutive divider edges
+    run.count_ok = divider.size() >= 10;
+    for (std::size_t k = 1; k < divider.size(); ++k) {
+        auto first = std::lower_bound(oscillator_edges.begin(), oscillator_edges.end(), divider[k - 1]);
+        auto last = std::lower_bound(oscillator_edges.begin(), oscillator_edges.end(), divider[k]);
+        if (last - first != divide_ratio) run.count_ok = false;
+        ++run.cycles;
+    }
+
+    // correction: with the divider late the pump must raise vctrl
+    auto record = pll::phase_error(reference, divider);
+    if (record.error.empty()) throw std::runtime_error("no paired reference and divider edges in the transistor run");
+    run.start_error = record.error.front();
+    const auto& vctrl = waves.get("v(vctrl)");
+    double early = pll::value_at(t, vctrl, reference.front() + 0.5e-9);
+    double late = pll::value_at(t, vctrl, reference.back() - 0.5e-9);
+    run.vctrl_change = late - early;
+    run.sign_ok = (run.start_error > 0) == (run.vctrl_change > 0) && std::fabs(run.vctrl_change) > 0;
+
+    // supply power over the last five cycles
+    double to = reference.back(), from = to - 5 / reference_hz;
+    run.power = pll::average_power(t, waves.get("v(vdd_s)"), waves.get("i(vsup)"), from, to);
+    return run;
+}
+
+struct Options {
+    std::string core = "pll_core";
+    bool settle_only = false;
+    std::vector<double> oscillator;   // f0, k1, cvar in place of the fit
+};
+
+int loop_bench(const Options& options) {
+    Setting setting;
+    setting.core = options.core;
+    setting.corner = env("SIGNOFF_CORNER");
+    setting.dir = env("SIGNOFF_DIR");
+    setting.header = env("SIGNOFF_HEADER");
+    setting.netlist = env("SIGNOFF_NETLIST");
+    setting.vdd = std::stod(env("SIGNOFF_VDD"));
+    char cwd[4096];
+    if (!::getcwd(cwd, sizeof cwd)) throw std::runtime_error("getcwd failed");
+    setting.root = cwd;
+
+    auto codes = warm_start(setting.root, setting.corner);
+    std::cout << "loop bench at " << setting.corner << ": band " << codes.band << ", icp code " << codes.icp
+              << ", trim code " << codes.trim << " (warm start)\n";
+
+    Oscillator oscillator;
+    if (options.oscillator.empty()) {
+        oscillator = fit_oscillator(setting, codes);
+        std::cout << "oscillator fit from the transistor vco at " << setting.corner << "\n";
+    } else {
+        oscillator.curve.c = {options.oscillator[0], options.oscillator[1], 0, 0};
+        oscillator.vctrl_cap = options.oscillator[2];
+        oscillator.lock_vctrl = pll::solve_for(oscillator.curve, reference_hz * divide_ratio, 0.4, 1.4);
+        oscillator.kvco = options.oscillator[1];
+        std::cout << "oscillator given on the command line, not fitted (bring-up only)\n";
+    }
+    std::cout << "kvco_mhz_per_v = " << oscillator.kvco * 1e-6 << "\n";
+    std::cout << "lock_vctrl_v = " << oscillator.lock_vctrl << "\n";
+    std::cout << "vctrl_cap_pf = " << oscillator.vctrl_cap * 1e12 << "\n";
+
+    auto settle = std::async(std::launch::async, settling_run, setting, codes, oscillator);
+    std::future<TransistorRun> transistors;
+    if (!options.settle_only) transistors = std::async(std::launch::async, transistor_run, setting, codes, oscillator);
+    auto settled = settle.get();
+
+    std::cout << "settling run: behavioural oscillator and divider fitted at " << setting.corner
+              << ", every other block on transistors (schematic)\n";
+    std::cout << "start_error_ps = " << settled.start_error * 1e12 << "\n";
+    std::cout << "residual_ps = " << settled.verdict.residual * 1e12 << "\n";
+    std::cout << "worst_error_ps = " << settled.verdict.worst * 1e12 << "\n";
+    std::cout << "lock_time_us = " << (settled.verdict.lock_time < 0 ? -1 : settled.verdict.lock_time * 1e6) << "\n";
+    std::cout << "randomizer_on_us = " << settled.randomizer_on * 1e6 << "\n";
+    std::cout << "randomized_cycles = " << settled.verdict.randomized << "\n";
+    std::cout << "cycle_slips = " << settled.verdict.slips << "\n";
+    std::cout << "settled_locked = " << (settled.verdict.locked ? 1 : 0) << "\n";
+
+    if (options.settle_only) {
+        std::cout << "transistor run not made (bring-up only), so no locked figure\n";
+        std::cout << "settling_cpu_minutes = " << settled.cpu / 60 << "\n";
+        return 0;
+    }
+    auto checked = transistors.get();
+    std::cout << "transistor run: ten reference cycles, every block on transistors (schematic)\n";
+    std::cout << "transistor_start_error_ps = " << checked.start_error * 1e12 << "\n";
+    std::cout << "transistor_cycles = " << checked.cycles << "\n";
+    std::cout << "count_right = " << (checked.count_ok ? 1 : 0) << "\n";
+    std::cout << "vctrl_change_mv = " << checked.vctrl_change * 1e3 << "\n";
+    std::cout << "correction_right = " << (checked.sign_ok ? 1 : 0) << "\n";
+    std::cout << "power_mw = " << checked.power * 1e3 << "\n";
+
+    bool locked = settled.verdict.locked && checked.count_ok && checked.sign_ok;
+    std::cout << "locked = " << (locked ? 1 : 0) << "\n";
+    std::cout << "cpu_minutes = " << (oscillator.cpu + settled.cpu + checked.cpu) / 60 << "\n";
+    std::cout << "settling_cpu_minutes = " << settled.cpu / 60 << "\n";
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    std::vector<std::string> args(argv + 1, argv + argc);
+    try {
+        if (args.empty() || args[0] != "loop") {
+            std::cerr << "usage: pllchar loop [--core NAME] [--settle-only] [--oscillator F0,K1,CVAR]\n"
+                         "  run by signoff with its SIGNOFF_* variables set; the options are for bring-up\n";
+            return 2;
+        }
+        Options options;
+        for (std::size_t i = 1; i < args.size(); ++i) {
+            if (args[i] == "--core" && i + 1 < args.size()) {
+                options.core = args[++i];
+            } else if (args[i] == "--settle-only") {
+                options.settle_only = true;
+            } else if (args[i] == "--oscillator" && i + 1 < args.size()) {
+                std::istringstream fields(args[++i]);
+                std::string field;
+                while (std::getline(fields, field, ',')) options.oscillator.push_back(std::stod(field));
+                if (options.oscillator.size() != 3) throw std::runtime_error("--oscillator takes F0,K1,CVAR");
+            } else {
+                throw std::runtime_error("unknown option " + args[i]);
+            }
+        }
+        return loop_bench(options);
+    } catch (const std::exception& error) {
+        std::cerr << "pllchar: " << error.what() << "\n";
+        std::cout << "pllchar: " << error.what() << "\n";
+        return 1;
+    }
+}

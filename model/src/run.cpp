@@ -1,0 +1,93 @@
+#include "run.hpp"
+
+#include <sys/resource.h>
+#include <sys/stat.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <cerrno>
+#include <fcntl.h>
+#include <fstream>
+#include <regex>
+#include <sstream>
+#include <stdexcept>
+
+namespace pll {
+
+std::string read_text(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("cannot read " + path);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+RunResult run_ngspice(const std::string& folder, const std::string& deck_text) {
+    ::mkdir(folder.c_str(), 0755);
+    {
+        std::ofstream deck(folder + "/deck.sp");
+        if (!deck) throw std::runtime_error("cannot write " + folder + "/deck.sp");
+        deck << deck_text;
+    }
+
+    pid_t child = ::fork();
+    if (child < 0) throw std::runtime_error("fork failed");
+    if (child == 0) {
+        if (::chdir(folder.c_str()) != 0) ::_exit(126);
+        int log = ::open("run.log", O_WRONLY | O_CREAT | O_TRUNC, 0644);
+        if (log < 0) ::_exit(126);
+        ::dup2(log, 1);
+        ::dup2(log, 2);
+        int nothing = ::open("/dev/null", O_RDONLY);
+        if (nothing >= 0) ::dup2(nothing, 0);
+        ::execlp("ngspice", "ngspice", "-b", "deck.sp", static_cast<char*>(nullptr));
+        ::_exit(127);
+    }
+
+    int status = 0;
+    struct rusage usage {};
+    while (::wait4(child, &status, 0, &usage) < 0) {
+        if (errno != EINTR) throw std::runtime_error("wait4 failed");
+    }
+    RunResult result;
+    result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    result.cpu_seconds = static_cast<double>(usage.ru_utime.tv_sec + usage.ru_stime.tv_sec) +
+                         1e-6 * static_cast<double>(usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+    result.log = read_text(folder + "/run.log");
+    return result;
+}
+
+std::string fill_template(const std::string& text, const std::map<std::string, std::string>& values) {
+    std::string out;
+    std::size_t at = 0;
+    while (true) {
+        auto open = text.find("{{", at);
+        if (open == std::string::npos) break;
+        auto close = text.find("}}", open);
+        if (close == std::string::npos) throw std::runtime_error("template: unclosed {{");
+        std::string key = text.substr(open + 2, close - open - 2);
+        auto found = values.find(key);
+        if (found == values.end()) throw std::runtime_error("template: no value for {{" + key + "}}");
+        out += text.substr(at, open - at) + found->second;
+        at = close + 2;
+    }
+    return out + text.substr(at);
+}
+
+std::map<std::string, double> printed_figures(const std::string& log) {
+    static const std::regex line(R"(^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*$)");
+    std::map<std::string, double> figures;
+    std::istringstream in(log);
+    std::string text;
+    std::smatch match;
+    while (std::getline(in, text)) {
+        if (!std::regex_match(text, match, line)) continue;
+        double value = std::stod(match[2]);
+        auto [where, fresh] = figures.emplace(match[1], value);
+        if (!fresh && where->second != value)
+            throw std::runtime_error("figure " + match[1].str() + " printed twice with different values");
+    }
+    return figures;
+}
+
+}  // namespace pll

@@ -1,0 +1,25 @@
+// ngspice runs in their own folders, deck templates and printed figures
+#pragma once
+#include <map>
+#include <string>
+
+namespace pll {
+
+struct RunResult {
+    int status = -1;            // ngspice's exit status, -1 when it did not exit normally
+    double cpu_seconds = 0;     // user and system time of the ngspice process
+    std::string log;
+};
+
+// Runs `ngspice -b deck.sp` in folder, log in folder/run.log.
+RunResult run_ngspice(const std::string& folder, const std::string& deck_text);
+
+// Replaces every {{KEY}} of the template; throws if a key is unknown or one is left.
+std::string fill_template(const std::string& text, const std::map<std::string, std::string>& values);
+
+// The "name = number" lines of a log; throws on a name printed twice with different values.
+std::map<std::string, double> printed_figures(const std::string& log);
+
+std::string read_text(const std::string& path);
+
+}  // namespace pll
