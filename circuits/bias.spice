@@ -22,7 +22,7 @@ XCo ibias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 200 fF against coupling on
 
 * start-up, injects into the PMOS gates while ngate is low
 XMs1 start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak pull-up, well under 1 uA
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long and weak, 1.4 uA
 XMs2 start ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58  $ overpowers Ms1 once the core runs
 XMs3 pgate start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1

@@ -229,12 +229,15 @@ Xref_in ref ref_b vdd vss randomizer_inv
 Xref_buf ref_b ref_x vdd vss randomizer_inv
 Xref_clock ref_b ref_ck vdd vss randomizer_inv
 Xref_clockb ref_ck ref_ckb vdd vss randomizer_inv
+Xref_select_clock ref_b ref_sel_ck vdd vss randomizer_drive
 Xdiv_in div div_b vdd vss randomizer_inv
 Xdiv_buf div_b div_x vdd vss randomizer_inv
 Xdiv_dummy div_b div_spare vdd vss randomizer_inv
+Xdiv_dummy2 div_b div_spare2 vdd vss randomizer_drive
 Xdiv_load div_x vdd vdd div_load vdd vss randomizer_nand3
 Xdiv_load2 div_x vdd vdd div_load2 vdd vss randomizer_nand3
 Cw_div_spare div_spare vss 2f
+Cw_div_spare2 div_spare2 vss 2f
 Cw_div_load div_load vss 2f
 Cw_div_load2 div_load2 vss 2f
 Xsel0_in sel0 sel0_b vdd vss randomizer_inv
@@ -242,18 +245,16 @@ Xsel1_in sel1 sel1_b vdd vss randomizer_inv
 Xsel2_in sel2 sel2_b vdd vss randomizer_inv
 Xrnd_in rnd_en rnd_en_b vdd vss randomizer_inv
 
-* select and enable registers. The select is taken on the reference edge and moves the mux only
-* once the decoder has caught its pair, so the mux never changes under a pulse it serves. The
-* enable gating the encoder is taken on the falling reference edge, away from the logic's update.
-Xsel0_p sel0_b ref_ck selp0 vdd vss randomizer_tspc
-Xsel1_p sel1_b ref_ck selp1 vdd vss randomizer_tspc
-Xsel2_p sel2_b ref_ck selp2 vdd vss randomizer_tspc
-Xsel0_m selp0 switch_ck selm0b vdd vss randomizer_tspc
-Xsel1_m selp1 switch_ck selm1b vdd vss randomizer_tspc
-Xsel2_m selp2 switch_ck selm2b vdd vss randomizer_tspc
-Xsel0_i selm0b selm0 vdd vss randomizer_inv
-Xsel1_i selm1b selm1 vdd vss randomizer_inv
-Xsel2_i selm2b selm2 vdd vss randomizer_inv
+* select and enable registers. The logic's select and enable are taken on the falling reference
+* edge, away from its own update after the rising edge. The decoded select is registered on the
+* rising edge, so the tap gates change in the short idle time of the taps between the last tap's
+* pair of the previous cycle and the first tap's pair of this one.
+Xsel0_p sel0_b ref_ckb selp0 vdd vss randomizer_tspc
+Xsel1_p sel1_b ref_ckb selp1 vdd vss randomizer_tspc
+Xsel2_p sel2_b ref_ckb selp2 vdd vss randomizer_tspc
+Xsel0_pb selp0 selp0b vdd vss randomizer_inv
+Xsel1_pb selp1 selp1b vdd vss randomizer_inv
+Xsel2_pb selp2 selp2b vdd vss randomizer_inv
 Xrnd_q rnd_en_b ref_ckb rnd_q vdd vss randomizer_tspc
 Xrnd_out_ff rnd_q_b ref_ck rnd_out vdd vss randomizer_tspc
 Xrnd_qi rnd_q rnd_q_b vdd vss randomizer_inv
@@ -277,23 +278,23 @@ Xseg5 tap5 tap6 nbias vdd vss randomizer_segment
 Xseg6 tap6 tap7 nbias vdd vss randomizer_segment
 Xseg7 tap7 line_end nbias vdd vss randomizer_segment
 
-* tap mux: one-hot select, a NAND on each tap and a NAND-NOR tree, about four gates
-Xdec0 selm0b selm1b selm2b one0b vdd vss randomizer_nand3
-Xdec1 selm0 selm1b selm2b one1b vdd vss randomizer_nand3
-Xdec2 selm0b selm1 selm2b one2b vdd vss randomizer_nand3
-Xdec3 selm0 selm1 selm2b one3b vdd vss randomizer_nand3
-Xdec4 selm0b selm1b selm2 one4b vdd vss randomizer_nand3
-Xdec5 selm0 selm1b selm2 one5b vdd vss randomizer_nand3
-Xdec6 selm0b selm1 selm2 one6b vdd vss randomizer_nand3
-Xdec7 selm0 selm1 selm2 one7b vdd vss randomizer_nand3
-Xone0 one0b one0 vdd vss randomizer_inv
-Xone1 one1b one1 vdd vss randomizer_inv
-Xone2 one2b one2 vdd vss randomizer_inv
-Xone3 one3b one3 vdd vss randomizer_inv
-Xone4 one4b one4 vdd vss randomizer_inv
-Xone5 one5b one5 vdd vss randomizer_inv
-Xone6 one6b one6 vdd vss randomizer_inv
-Xone7 one7b one7 vdd vss randomizer_inv
+* tap mux: a NAND on each tap and a NAND-NOR tree, about four gates
+Xdec0 selp0b selp1b selp2b one0b vdd vss randomizer_nand3
+Xdec1 selp0 selp1b selp2b one1b vdd vss randomizer_nand3
+Xdec2 selp0b selp1 selp2b one2b vdd vss randomizer_nand3
+Xdec3 selp0 selp1 selp2b one3b vdd vss randomizer_nand3
+Xdec4 selp0b selp1b selp2 one4b vdd vss randomizer_nand3
+Xdec5 selp0 selp1b selp2 one5b vdd vss randomizer_nand3
+Xdec6 selp0b selp1 selp2 one6b vdd vss randomizer_nand3
+Xdec7 selp0 selp1 selp2 one7b vdd vss randomizer_nand3
+Xone0 one0b ref_sel_ck one0 vdd vss randomizer_tspc
+Xone1 one1b ref_sel_ck one1 vdd vss randomizer_tspc
+Xone2 one2b ref_sel_ck one2 vdd vss randomizer_tspc
+Xone3 one3b ref_sel_ck one3 vdd vss randomizer_tspc
+Xone4 one4b ref_sel_ck one4 vdd vss randomizer_tspc
+Xone5 one5b ref_sel_ck one5 vdd vss randomizer_tspc
+Xone6 one6b ref_sel_ck one6 vdd vss randomizer_tspc
+Xone7 one7b ref_sel_ck one7 vdd vss randomizer_tspc
 Xg0 tap0 one0 g0b vdd vss randomizer_nand2
 Xg1 tap1 one1 g1b vdd vss randomizer_nand2
 Xg2 tap2 one2 g2b vdd vss randomizer_nand2
@@ -318,13 +319,14 @@ Cw_g7b g7b vss 4f
 Cw_any_low any_low vss 2f
 Cw_any_high any_high vss 2f
 
-* decoder reset, about 80 ps a little after each reference edge, between the last tap's pair and the first
+* decoder reset, about 0.2 ns starting 0.35 ns after each reference edge: after the last tap's
+* second pulse of the previous cycle has been taken, and before the first tap's first pulse.
 Xdr1 ref_ck dr1 vdd vss randomizer_inv
 Xdr2 dr1 dr2 vdd vss randomizer_inv
 Xdr3 dr2 dr3 vdd vss randomizer_inv
 Xdr4 dr3 dr4 vdd vss randomizer_inv
 Xdr5 dr4 dr5 vdd vss randomizer_inv
-Xdr_nand dr2 dr5 dec_rstb vdd vss randomizer_nand2
+Xdr_nand ref_ck dr5 dec_rstb vdd vss randomizer_nand2
 Xdr_inv dec_rstb dec_rst vdd vss randomizer_inv
 
 * decoder: the first rising edge from the mux sets A, the second sets B
@@ -336,12 +338,13 @@ Xdec_bi second_b caught vdd vss randomizer_inv
 * the second pulse's path waits for the first's, which carries the switch clock and the mux load
 Xdec_d1 caught caught_db vdd vss randomizer_inv
 Xdec_d2 caught_db caught_d vdd vss randomizer_inv
-Xref_offset first refr_dec nbias vdd vss randomizer_offset
 
-* the select moves when the first pulse, delayed by Ts', has left the decoder, which is just after
-* the second pulse; a missing second pulse then cannot hold the select
-Xsw1 refr_dec switch_ckb vdd vss randomizer_inv
-Xsw2 switch_ckb switch_ck vdd vss randomizer_drive
+* Ts' carries a W-wide pulse from the first flip-flop, so the line of stages is quiet before the
+* next cycle's first pulse even when the last tap's pair comes just before the reset
+Xa_width first first_wb nbias vdd vss randomizer_width
+Xa_pulse first first_wb a_pb vdd vss randomizer_nand2
+Xa_inv a_pb a_p vdd vss randomizer_inv
+Xref_offset a_p refr_dec nbias vdd vss randomizer_offset
 
 * bypass paths, slower than the enable register so that the switch-over drops one whole cycle
 Xbr1 ref_x br1 vdd vss randomizer_slow
@@ -383,9 +386,10 @@ Xbb_o bb_b bb vdd vss randomizer_inv
 * wire loads: the entry and the line end run the line's length, about 800 um to the sampler
 Cw_line_end line_end vss 15f
 Cw_caught caught vss 2f
-Cw_switch_ck switch_ck vss 4f
 Cw_first first vss 4f
 Cw_ref_x ref_x vss 6f
 Cw_div_x div_x vss 6f
 Cw_ref_b ref_b vss 4f
+* the select clock fans out to eight flip-flops over about 60 um
+Cw_ref_sel_ck ref_sel_ck vss 9f
 .ends randomizer

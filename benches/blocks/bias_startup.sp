@@ -20,7 +20,7 @@ Vmvco vddl dvco 0
 Vmdiv vddl ddiv 0
 Vmbuf vddl dbuf 0
 
-.options method=trap reltol=1e-4
+.options method=trap reltol=1e-4 noinit
 .control
 set num_threads=1
 save all @m.xbias.xmn3.msky130_fd_pr__nfet_01v8[id]

@@ -47,7 +47,7 @@ Rb2 bsrc2 band2 1k
 + v(xvco.xv3.gate_p)={vb3+c3p} v(xvco.xv3.gate_n)={vb3+c3n}
 + v(vctrl)={vc+cvc}
 
-.options method=trap reltol=1e-4
+.options method=trap reltol=1e-4 noinit
 .control
 set num_threads=1
 set table = vco_tune_table.txt

@@ -29,7 +29,7 @@ Rb2 bsrc2 band2 1k
 
 .ic v(tank_p)={vcm+kick} v(tank_n)={vcm-kick}
 
-.options method=trap reltol=1e-4
+.options method=trap reltol=1e-4 noinit
 .control
 set num_threads=1
 

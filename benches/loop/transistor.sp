@@ -51,14 +51,14 @@ Xcoil tank_p tank_n ctap coil
 Xspine clk_p clk_n spine
 Xlogic ref rst_n win warm_start sel0 sel1 sel2 rnd_en lock vddb vss pll_ctrl_spice
 
-.ic v(vctrl)={{VCTRL0}} v(xpll.xcore.xlpf.zero)={{VCTRL0}} v(tank_p)={{TANK_KICK}}
-.option method=trap
+.ic v(vctrl)={{VCTRL0}} v(xpll.xcore.xlpf.zero)={{VCTRL0}} v(tank_p)=0.8 v(tank_n)=0.7
+.option method=trap klu
 
 .control
 set num_threads=1
 set filetype=binary
-save v(ref) v(div) v(rnd_en) v(lock) v(win) v(vctrl) v(tank_p) v(tank_n) v(vdd_s) i(vsup)
-tran 2p {{TSTOP}}
+save v(ref) v(div) v(rnd_en) v(lock) v(win) v(vctrl) v(tank_p) v(tank_n) v(vdd_s) i(vsup) v(xpll.xcore.up) v(xpll.xcore.dn)
+tran 2p {{TSTOP}} 0 5p
 write transistor.raw
 .endc
 .end

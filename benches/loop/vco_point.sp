@@ -32,22 +32,22 @@ Cw_div div vss 30f
 Cw_tank_p tank_p vss 6f
 Cw_tank_n tank_n vss 6f
 
-.option method=trap
+.ic v(tank_p)=0.8 v(tank_n)=0.7
+.option method=trap klu
 .control
 set num_threads=1
 
 * capacitance on vctrl at the loop's bandwidth, before the tank starts
 ac lin 1 2meg 2meg
-let vctrl_cap = imag(i(vctrl))/(2*3.141592653589793*2e6)
-let vctrl_cap_f = abs(vctrl_cap[0])
+let vctrl_cap_f = abs(imag(i(vctrl)))/(2*3.141592653589793*2e6)
 print vctrl_cap_f
 
-* frequency from the differential tank after start-up
-tran 2p 14n uic
+* frequency from the differential tank after start-up, kicked by .ic
+tran 2p 14n
 let tank = v(tank_p) - v(tank_n)
-meas tran t_first when tank=0 rise=10
+meas tran t_first when tank=0 rise=15
 meas tran t_last when tank=0 rise=40
-let freq_hz = 30/(t_last - t_first)
+let freq_hz = 25/(t_last - t_first)
 print freq_hz
 .endc
 .end

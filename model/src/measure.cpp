@@ -50,6 +50,24 @@ PhaseRecord phase_error(const std::vector<double>& reference_edges, const std::v
     return record;
 }
 
+double high_time(const std::vector<double>& t, const std::vector<double>& v, double level, double from, double to) {
+    if (t.size() != v.size() || t.size() < 2) throw std::invalid_argument("high_time: uneven or empty record");
+    if (!(to > from) || from < t.front() || to > t.back()) throw std::out_of_range("high_time: window outside the record");
+    double total = 0;
+    for (std::size_t i = 1; i < t.size(); ++i) {
+        double a = std::max(t[i - 1], from), b = std::min(t[i], to);
+        if (b <= a) continue;
+        double va = value_at(t, v, a) - level, vb = value_at(t, v, b) - level;
+        if (va >= 0 && vb >= 0) {
+            total += b - a;
+        } else if (va > 0 || vb > 0) {
+            double cross = a + (b - a) * va / (va - vb);
+            total += va > 0 ? cross - a : b - cross;
+        }
+    }
+    return total;
+}
+
 std::size_t worst_index(const std::vector<double>& values) {
     if (values.empty()) throw std::invalid_argument("worst_index: no values");
     std::size_t worst = 0;

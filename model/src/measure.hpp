@@ -43,6 +43,9 @@ LockVerdict judge_lock(const PhaseRecord& record, const std::vector<bool>& rando
 double average_power(const std::vector<double>& t, const std::vector<double>& supply_voltage,
                      const std::vector<double>& source_current, double from, double to);
 
+// Time that v spends above level within [from, to].
+double high_time(const std::vector<double>& t, const std::vector<double>& v, double level, double from, double to);
+
 // Index of the entry with the largest magnitude.
 std::size_t worst_index(const std::vector<double>& values);
 

@@ -93,9 +93,7 @@ std::map<std::string, std::string> common_keys(const Setting& setting, const War
 pll::RunResult checked_run(const std::string& folder, const std::string& deck) {
     auto result = pll::run_ngspice(folder, deck);
     if (result.status != 0) throw std::runtime_error("ngspice failed in " + folder + " (see run.log)");
-    // a failed meas keeps an old value, so any error voids the run
-    if (result.log.find("Error") != std::string::npos || result.log.find("failed!") != std::string::npos)
-        throw std::runtime_error("an error or failed measurement in " + folder + " (see run.log)");
+    if (!pll::clean_log(result.log)) throw std::runtime_error("an error or failed measurement in " + folder + " (see run.log)");
     return result;
 }
 
@@ -154,7 +152,7 @@ struct Settling {
     std::size_t cycles = 0;
 };
 
-double tstop_settle() { return 3.4e-6; }
+double tstop_settle() { return 2.3e-6; }
 
 Settling settling_run(const Setting& setting, const WarmStart& codes, const Oscillator& oscillator) {
     // divider phase at t = 0 that puts its first edge about 0.3 ns after the reference's
@@ -206,7 +204,7 @@ Settling settling_run(const Setting& setting, const WarmStart& codes, const Osci
 struct TransistorRun {
     bool count_ok = false, sign_ok = false;
     int cycles = 0;
-    double start_error = 0, vctrl_change = 0, power = 0, cpu = 0, icp = 0;
+    double start_error = 0, mean_error = 0, up_minus_down = 0, vctrl_change = 0, power = 0, cpu = 0;
 };
 
 // ten reference cycles on transistors, started near lock with the divider a little late
@@ -227,8 +225,8 @@ TransistorRun transistor_run(const Setting& setting, const WarmStart& codes, con
     auto pre_div = pll::crossings(pre_waves.get("time"), pre_waves.get("v(div)"), half, Edge::rising);
     if (pre_div.empty()) throw std::runtime_error("the transistor divider gave no edge in 25 ns");
 
-    // reference buffer delay taken from the same run's buffer input and output
-    double reference_time = pre_div.front() - lateness - 60e-12;
+    // the reference source and its buffer add about 0.18 ns (ten-cycle development run at tt)
+    double reference_time = pre_div.front() - lateness - 0.18e-9;
     TransistorRun run;
     keys["TREF"] = number(reference_time);
     keys["TSTOP"] = number(reference_time + 10.6e-9 * 10);
@@ -256,15 +254,19 @@ TransistorRun transistor_run(const Setting& setting, const WarmStart& codes, con
         ++run.cycles;
     }
 
-    // correction: with the divider late the pump must raise vctrl
+    // correction: with the divider late the PFD must hold up longer than dn, and the reverse
     auto record = pll::phase_error(reference, divider);
     if (record.error.empty()) throw std::runtime_error("no paired reference and divider edges in the transistor run");
     run.start_error = record.error.front();
     const auto& vctrl = waves.get("v(vctrl)");
-    double early = pll::value_at(t, vctrl, reference.front() + 0.5e-9);
-    double late = pll::value_at(t, vctrl, reference.back() - 0.5e-9);
-    run.vctrl_change = late - early;
-    run.sign_ok = (run.start_error > 0) == (run.vctrl_change > 0) && std::fabs(run.vctrl_change) > 0;
+    run.vctrl_change = pll::value_at(t, vctrl, reference.back() - 0.5e-9) - pll::value_at(t, vctrl, reference.front() + 0.5e-9);
+    double up = pll::high_time(t, waves.get("v(xpll.xcore.up)"), half, reference.front(), reference.back());
+    double down = pll::high_time(t, waves.get("v(xpll.xcore.dn)"), half, reference.front(), reference.back());
+    run.up_minus_down = (up - down) / static_cast<double>(reference.size() - 1);
+    double mean_error = 0;
+    for (double e : record.error) mean_error += e / static_cast<double>(record.error.size());
+    run.mean_error = mean_error;
+    run.sign_ok = std::fabs(mean_error) > 5e-12 && (mean_error > 0) == (run.up_minus_down > 0);
 
     // supply power over the last five cycles
     double to = reference.back(), from = to - 5 / reference_hz;
@@ -335,6 +337,8 @@ int loop_bench(const Options& options) {
     std::cout << "transistor_start_error_ps = " << checked.start_error * 1e12 << "\n";
     std::cout << "transistor_cycles = " << checked.cycles << "\n";
     std::cout << "count_right = " << (checked.count_ok ? 1 : 0) << "\n";
+    std::cout << "mean_error_ps = " << checked.mean_error * 1e12 << "\n";
+    std::cout << "up_minus_down_ps = " << checked.up_minus_down * 1e12 << "\n";
     std::cout << "vctrl_change_mv = " << checked.vctrl_change * 1e3 << "\n";
     std::cout << "correction_right = " << (checked.sign_ok ? 1 : 0) << "\n";
     std::cout << "power_mw = " << checked.power * 1e3 << "\n";

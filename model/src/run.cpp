@@ -74,6 +74,22 @@ std::string fill_template(const std::string& text, const std::map<std::string, s
     return out + text.substr(at);
 }
 
+// A failed meas keeps an old value and an aborted analysis still writes its data, so any error
+// voids the run. The one exception is the expression parser's "out of range for cosh" (or ^),
+// which the kit's resistor models raise at wild Newton iterates of the operating point and
+// which the solver then recovers from.
+bool clean_log(const std::string& log) {
+    std::istringstream lines(log);
+    std::string line;
+    while (std::getline(lines, line)) {
+        bool error = line.rfind("Error", 0) == 0 || line.find("failed!") != std::string::npos ||
+                     line.find("aborted") != std::string::npos || line.find("Timestep too small") != std::string::npos;
+        bool parser_range = line.rfind("Error: ", 0) == 0 && line.find(" out of range for ") != std::string::npos;
+        if (error && !parser_range) return false;
+    }
+    return true;
+}
+
 std::map<std::string, double> printed_figures(const std::string& log) {
     static const std::regex line(R"(^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\s*$)");
     std::map<std::string, double> figures;

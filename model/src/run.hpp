@@ -20,6 +20,9 @@ std::string fill_template(const std::string& text, const std::map<std::string, s
 // The "name = number" lines of a log; throws on a name printed twice with different values.
 std::map<std::string, double> printed_figures(const std::string& log);
 
+// False when the log shows an error, a failed measure, an aborted analysis or a time-step failure.
+bool clean_log(const std::string& log);
+
 std::string read_text(const std::string& path);
 
 }  // namespace pll

@@ -182,3 +182,31 @@ TEST_CASE("printed figures are read and conflicts refused") {
     CHECK(figures.count("not") == 0);
     CHECK_THROWS(pll::printed_figures("x = 1\nx = 2\n"));
 }
+
+TEST_CASE("an ngspice log is clean only without errors, failed measures or aborts") {
+    CHECK(pll::clean_log("Circuit: x\nfreq_hz = 3.2e9\n"));
+    CHECK(pll::clean_log("Error: 2039.25 out of range for cosh\nfreq_hz = 3.2e9\n"));
+    CHECK_FALSE(pll::clean_log("Error: measure  t1  when(WHEN) : out of interval\n"));
+    CHECK_FALSE(pll::clean_log(" meas tran t1 when v(n5)=0.9 rise=1 failed!\n"));
+    CHECK_FALSE(pll::clean_log("tran simulation(s) aborted\n"));
+    CHECK_FALSE(pll::clean_log("doAnalyses: TRAN:  Timestep too small; time = 1e-07\n"));
+    CHECK_FALSE(pll::clean_log("Error: incomplete or empty netlist\n"));
+}
+
+TEST_CASE("high time of known pulses, and not of their complement") {
+    std::vector<double> t, up, down;
+    for (int k = 0; k <= 4000; ++k) {
+        double time = k * 5e-12;
+        t.push_back(time);
+        double phase = std::fmod(time, 10e-9);
+        up.push_back(phase < 300e-12 ? 1.8 : 0.0);
+        down.push_back(phase < 200e-12 ? 1.8 : 0.0);
+    }
+    // two whole cycles of 0.3 ns and 0.2 ns pulses, edges one step wide
+    double up_time = pll::high_time(t, up, 0.9, 0, 20e-9 - 1e-12);
+    double down_time = pll::high_time(t, down, 0.9, 0, 20e-9 - 1e-12);
+    CHECK(up_time == Approx(0.6e-9).margin(12e-12));
+    CHECK(down_time == Approx(0.4e-9).margin(12e-12));
+    CHECK(up_time - down_time > 0);
+    CHECK_THROWS(pll::high_time(t, up, 0.9, 0, 30e-9));
+}
