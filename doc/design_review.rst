@@ -29,14 +29,24 @@ case today, and the part it needs is on the pending list.
      - serious
      - About 20 stages of 60 ps a tap. W, Ts and Ts' are 2.5, 6 and 6 copies of the trimmed
        stage.
-     - ``benches/blocks/randomizer_pairs.sp`` at tt (divider lead 0 to 150 ps). RESULT_R2
+     - ``benches/blocks/randomizer_pairs.sp`` at tt, trim code 46. Two ordered edges at every
+       tap and at the line's end with the divider leading by 0, 50 and 100 ps (tap skew spread 8.0
+       to 14.9 ps peak to peak, 2.9 to 5.3 ps rms, worst -56 to -65 ps). It fails with the
+       divider leading by 150 ps (7 edge faults) and lagging by 100 ps (2 edge faults), and no
+       case meets the bench's 5 ps spread.
+       Listed miss; the stage cannot carry the plan's 2.5-stage pulses (see the randomizer
+       notes), so the pair is longer than planned.
    * - R3
      - At 102.5 MHz with a 5% long span, the tap 7 pair ends after the next reference enters
        tap 0, so a 7 to 0 select change cuts or merges pulses.
      - serious
      - Pair occupancy budgeted against the shortest last slot. Select and bypass changes are
        retimed into the idle gap.
-     - ``benches/blocks/randomizer_select.sp`` at tt (7 to 0 and 0 to 7). RESULT_R3
+     - ``benches/blocks/randomizer_select.sp`` at tt, 100 and 102.5 MHz: fails. The bench
+       counts edges per reference period, and a tap-7 pair now gives its refr and divr just
+       after the next reference edge, so cycles 4 to 10 read no valid skew. A development run
+       that pairs the edges instead (24 cycles of 7 to 0, 0 to 7 and 7 to 7 at 100 MHz) gave one
+       refr and one divr for every cycle. Listed miss; the select has about 0.23 ns at the taps.
    * - R4
      - A 15 ps worst-tap allowance is a 4.9 ps rms spread, which gives 1.24 ps of output jitter
        alone.
@@ -78,20 +88,25 @@ case today, and the part it needs is on the pending list.
      - The runs add to 290 CPU minutes, about 40 minutes of CI on 8 cores.
      - moderate
      - Three mismatch samples a row, faults on short benches, bench minutes set.
-     - ``.ci/run`` prints its wall time. The CPU table is compared at each landing.
+     - ``.ci/run`` prints its wall time and each configuration's. The loop bench prints its own
+       CPU time.
    * - S1
      - The 50 ps lock window is narrower than the 60 ps static phase error allowed, so a part
        in lock may never assert win at ff.
      - serious
      - The PFD's window is set near 100 ps at tt, to stay above 60 ps plus jitter and below
        the 200 ps where line pulses merge.
-     - ``benches/blocks/pfd_window.sp`` at tt. RESULT_S1
+     - ``benches/blocks/pfd_window.sp`` at tt: window edges at +120.7 and -120.7 ps. Not run at
+       the corners or under mismatch, and not yet a row of the configuration (pending).
    * - S2
      - Nothing restarts the decoder's pulse order, so a lone or merged pulse can leave it
        expecting the second pulse and swap refr and divr when the randomizer turns on.
      - serious
-     - The decoder's order state is reset in every idle gap.
-     - RESULT_S2
+     - The decoder's flip-flops are cleared shortly after every reference edge, between the
+       last tap's pair of one cycle and the first tap's pair of the next.
+     - ``benches/blocks/randomizer_order.sp`` at tt: after three lone reference pulses and after
+       a divider pulse laid on the reference pulse, refr comes first again at taps 0 and 7.
+       The signal that blocks div during line trim is not defined yet (pending).
    * - S3
      - The line is trimmed only at start-up, so warming from -40 to 105 degC in lock can close
        the last idle gap and cause endless loss of lock.
