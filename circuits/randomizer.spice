@@ -266,7 +266,11 @@ Xref_pulse ref_x ref_wb rnd_q ref_pb vdd vss randomizer_nand3
 Xdiv_offset div_x div_ts nbias vdd vss randomizer_offset
 Xdiv_width div_ts div_wb nbias vdd vss randomizer_width
 Xdiv_pulse div_ts div_wb rnd_q div_pb vdd vss randomizer_nand3
-Xentry ref_pb div_pb tap0 vdd vss randomizer_nand2
+Xentry ref_pb div_pb entry vdd vss randomizer_nand2
+
+* two inverters move every tap 80 ps later, away from the decoder's reset and the select switch
+Xentry_d1 entry entry_b vdd vss randomizer_inv
+Xentry_d2 entry_b tap0 vdd vss randomizer_inv
 
 * line, tap k after 20k stages
 Xseg0 tap0 tap1 nbias vdd vss randomizer_segment
@@ -336,8 +340,9 @@ Xdec_b first mux dec_rst dec_rstb second_b vdd vss randomizer_tspcr
 Xdec_bi second_b caught vdd vss randomizer_inv
 
 * the second pulse's path waits for the first's, which carries the switch clock and the mux load
-Xdec_d1 caught caught_db vdd vss randomizer_inv
-Xdec_d2 caught_db caught_d vdd vss randomizer_inv
+Xdec_d1 caught caught_d1 vdd vss randomizer_inv
+Xdec_d2 caught_d1 caught_d vdd vss randomizer_inv
+XCdec_d1 caught_d1 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ about 5 fF, balances the second pulse's path against Ts'
 
 * Ts' carries a W-wide pulse from the first flip-flop, so the line of stages is quiet before the
 * next cycle's first pulse even when the last tap's pair comes just before the reset
