@@ -29,24 +29,24 @@ case today, and the part it needs is on the pending list.
      - serious
      - About 20 stages of 60 ps a tap. W, Ts and Ts' are 2.5, 6 and 6 copies of the trimmed
        stage.
-     - ``benches/blocks/randomizer_pairs.sp`` at tt, trim code 46. Two ordered edges at every
-       tap and at the line's end with the divider leading by 0, 50 and 100 ps (tap skew spread 8.0
-       to 14.9 ps peak to peak, 2.9 to 5.3 ps rms, worst -56 to -65 ps). It fails with the
+     - ``benches/blocks/randomizer_pairs.sp`` at tt, trim code 56. Two ordered edges at every
+       tap and at the line's end with the divider leading by 0, 50 and 100 ps (tap skew spread 6.9
+       to 19.0 ps peak to peak, 2.6 to 6.9 ps rms, worst -8.9 to -23.3 ps). It fails with the
        divider leading by 150 ps (7 edge faults) and lagging by 100 ps (2 edge faults), and no
-       case meets the bench's 5 ps spread.
-       Listed miss; the stage cannot carry the plan's 2.5-stage pulses (see the randomizer
-       notes), so the pair is longer than planned.
+       case meets the bench's 5 ps spread. Listed miss; the stage cannot carry the plan's
+       2.5-stage pulses (see the randomizer notes), so the pair is longer than planned.
    * - R3
      - At 102.5 MHz with a 5% long span, the tap 7 pair ends after the next reference enters
        tap 0, so a 7 to 0 select change cuts or merges pulses.
      - serious
      - Pair occupancy budgeted against the shortest last slot. Select and bypass changes are
        retimed into the idle gap.
-     - ``benches/blocks/randomizer_select.sp`` at tt, 100 and 102.5 MHz: fails. The bench
-       counts edges per reference period, and a tap-7 pair now gives its refr and divr just
-       after the next reference edge, so cycles 4 to 10 read no valid skew. A development run
-       that pairs the edges instead (24 cycles of 7 to 0, 0 to 7 and 7 to 7 at 100 MHz) gave one
-       refr and one divr for every cycle. Listed miss; the select has about 0.23 ns at the taps.
+     - ``benches/blocks/randomizer_select.sp`` at tt, trim code 56, 100 and 102.5 MHz: fails,
+       listed miss. The bench counts edges per reference period, and a tap-7 pair gives its refr
+       and divr just after the next reference edge, so cycles 4 to 10 read no valid skew; the
+       bypass cycles read -24 ps and the first randomized cycle -6.7 ps. A development run that
+       pairs the edges instead (24 cycles of 7 to 0, 0 to 7 and 7 to 7 at 100 MHz) gave one refr
+       and one divr for every cycle. The select has about 0.23 ns at the taps.
    * - R4
      - A 15 ps worst-tap allowance is a 4.9 ps rms spread, which gives 1.24 ps of output jitter
        alone.
@@ -104,8 +104,9 @@ case today, and the part it needs is on the pending list.
      - serious
      - The decoder's flip-flops are cleared shortly after every reference edge, between the
        last tap's pair of one cycle and the first tap's pair of the next.
-     - ``benches/blocks/randomizer_order.sp`` at tt: after three lone reference pulses and after
-       a divider pulse laid on the reference pulse, refr comes first again at taps 0 and 7.
+     - ``benches/blocks/randomizer_order.sp`` at tt, trim code 56: after three lone reference
+       pulses and after a divider pulse laid on the reference pulse, refr comes first again at
+       taps 0 and 7 (steady skew -6.3 and -10.7 ps).
        The signal that blocks div during line trim is not defined yet (pending).
    * - S3
      - The line is trimmed only at start-up, so warming from -40 to 105 degC in lock can close

@@ -30,12 +30,12 @@ Xsel0 sel0_source 0 0 vdd_bench vdd_bench sel0 sky130_fd_sc_hd__buf_2
 Xsel1 sel1_source 0 0 vdd_bench vdd_bench sel1 sky130_fd_sc_hd__buf_2
 Xsel2 sel2_source 0 0 vdd_bench vdd_bench sel2 sky130_fd_sc_hd__buf_2
 
-* trim code 46
+* trim code 56
 Xtrim0 0 0 0 vdd_bench vdd_bench trim0 sky130_fd_sc_hd__buf_2
-Xtrim1 vdd_bench 0 0 vdd_bench vdd_bench trim1 sky130_fd_sc_hd__buf_2
-Xtrim2 vdd_bench 0 0 vdd_bench vdd_bench trim2 sky130_fd_sc_hd__buf_2
+Xtrim1 0 0 0 vdd_bench vdd_bench trim1 sky130_fd_sc_hd__buf_2
+Xtrim2 0 0 0 vdd_bench vdd_bench trim2 sky130_fd_sc_hd__buf_2
 Xtrim3 vdd_bench 0 0 vdd_bench vdd_bench trim3 sky130_fd_sc_hd__buf_2
-Xtrim4 0 0 0 vdd_bench vdd_bench trim4 sky130_fd_sc_hd__buf_2
+Xtrim4 vdd_bench 0 0 vdd_bench vdd_bench trim4 sky130_fd_sc_hd__buf_2
 Xtrim5 vdd_bench 0 0 vdd_bench vdd_bench trim5 sky130_fd_sc_hd__buf_2
 
 Xdut ref div sel0 sel1 sel2 rnd_en trim0 trim1 trim2 trim3 trim4 trim5 refr divr bb vdd 0 randomizer

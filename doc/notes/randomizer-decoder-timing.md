@@ -16,4 +16,4 @@ The node times above come from a development run of the select deck with wavefor
 
 Three changes went in together. The clear is now a NAND of the reference clock and five inverters, which puts it at about 0.35 to 0.6 ns after the reference edge: after the tap-7 pair of the previous cycle has been taken (its second pulse reaches the decoder about 0.1 ns after the edge) and before the tap-0 reference pulse (about 0.7 ns). Ts' is driven by a W-wide pulse made from the first flip-flop's rising edge instead of by its level, so refr no longer depends on how long ago the clear came. The select is decoded to one-hot and registered on a reference clock of its own, so the tap gates change about 0.25 ns after the reference edge, in the short time when neither the tap-7 pair of the previous cycle nor the tap-0 pair of this one is on a tap; the logic's select and enable are taken on the falling reference edge, away from the logic's own update.
 
-A development run of the randomizer alone at tt with a select sequence that repeats 7 to 0, 0 to 7 and 7 to 7 (24 cycles, trim code 48, divider 30 ps early at the pins, not kept) then gave one refr and one divr edge in every randomized cycle, with skews of -20 to -39 ps (mean -27.6 ps, 5.8 ps rms). The worst is tap 0 after tap 7, where the tap-0 pulse still starts 20 ps late at the decoder. The window for the select at the taps is about 0.23 ns wide, which leaves little for the slow corner; the select cases of the line benches must be rerun there.
+A development run of the randomizer alone at tt with a select sequence that repeats 7 to 0, 0 to 7 and 7 to 7 (24 cycles, trim code 48, divider 30 ps late at the pins, not kept) then gave one refr and one divr edge in every randomized cycle, with skews of -20 to -39 ps (mean -27.6 ps, 5.8 ps rms). The worst is tap 0 after tap 7, where the tap-0 pulse still starts 20 ps late at the decoder. The window for the select at the taps is about 0.23 ns wide, which leaves little for the slow corner; the select cases of the line benches must be rerun there.
