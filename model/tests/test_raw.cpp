@@ -8,7 +8,7 @@
 using Catch::Approx;
 
 TEST_CASE("an ASCII raw file is read by name") {
-    auto waves = pll::read_raw(std::string(CASES_DIR) + "/raw/two_points.raw");
+    auto waves = pll::read_raw(std::string(CASES_DIR) + "/raw/two_points.ascii");
     REQUIRE(waves.points() == 3);
     CHECK(waves.get("time")[2] == Approx(2e-9));
     CHECK(waves.get("V(div)")[1] == Approx(0.9));
@@ -28,13 +28,13 @@ TEST_CASE("a binary raw file written by ngspice is read") {
 TEST_CASE("missing, cut or garbled raw files fail") {
     std::string cases = std::string(CASES_DIR) + "/raw/";
     CHECK_THROWS(pll::read_raw(cases + "no_such_file.raw"));
-    CHECK_THROWS(pll::read_raw(cases + "cut_short.raw"));
-    CHECK_THROWS(pll::read_raw(cases + "garbled_header.raw"));
-    CHECK_THROWS(pll::read_raw(cases + "complex.raw"));
+    CHECK_THROWS(pll::read_raw(cases + "cut_short.ascii"));
+    CHECK_THROWS(pll::read_raw(cases + "garbled_header.ascii"));
+    CHECK_THROWS(pll::read_raw(cases + "complex.ascii"));
     CHECK_THROWS(pll::read_raw(cases + "ramp_binary_cut.raw"));
 }
 
 TEST_CASE("asking for an absent vector fails") {
-    auto waves = pll::read_raw(std::string(CASES_DIR) + "/raw/two_points.raw");
+    auto waves = pll::read_raw(std::string(CASES_DIR) + "/raw/two_points.ascii");
     CHECK_THROWS(waves.get("v(ref)"));
 }

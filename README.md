@@ -16,21 +16,25 @@ The randomizer sits ahead of the PFD. Its encoder turns the reference edge into 
 
 ## Status
 
-This is the first landing: every block is a first-cut transistor circuit, and the loop locks at the typical corner with the randomizer running. Everything else of the specification is open and stands in `signoff/pending`, which CI prints.
+This is the first landing. Every block is a first-cut transistor circuit, the loop is closed at the typical corner on the `loop` bench, and the logic that acts during the run (PRBS, lock detection, warm start) runs in Icarus inside ngspice. The loop does not yet hold lock with the randomizer running: in the settling run it slips in the 15th randomized cycle, so `pll:spec:lock_typical` is still open. Everything else of the specification is open too and stands in `signoff/pending`, which CI prints.
 
-| Figure (tt) | Value | Source | Run |
-|---|---|---|---|
-| Loop locked with the randomizer running | RESULT_LOCKED | schematic | `loop` bench, settling run and ten-cycle transistor run |
-| Lock time (phase error within 60 ps from then on) | RESULT_LOCK_TIME | schematic, behavioural oscillator and divider | `loop` settling run |
-| Residual phase error, mean of the last 64 cycles | RESULT_RESIDUAL | schematic, behavioural oscillator and divider | `loop` settling run |
-| Randomized cycles | RESULT_RANDOMIZED | schematic, behavioural oscillator and divider | `loop` settling run |
-| Divider count and correction sign on transistors | RESULT_COUNT | schematic | `loop` ten-cycle transistor run |
-| Supply power of the IP | RESULT_POWER | schematic | `loop` ten-cycle transistor run |
-| Kvco at the lock point | RESULT_KVCO | schematic | `loop` oscillator fit |
-| Icp at code 20, vctrl 0.9 V | 199.2 µA up, 199.0 µA down | schematic | `benches/blocks/cp_current.sp` |
-| CPU time of the loop bench | RESULT_CPU | | `loop` bench |
+The figures below come from the `loop` bench at tt as `signoff run signoff/pll.toml` ran it in CI on a clean clone of this commit. The bench uses the specification's two-run form: a settling run with a behavioural oscillator and divider fitted at that corner (every other block on transistors) and ten reference cycles with every block on transistors, started near lock.
 
-"Schematic" means the hand-written netlists with junction areas and estimated wire loads; nothing is drawn or extracted yet. The `loop` bench uses the specification's two-run form because the whole loop on transistors would take well over 30 minutes: a settling run with a behavioural oscillator and divider fitted at that corner (every other block on transistors) and ten reference cycles with every block on transistors, started near lock. The full transistor run is not a make target yet.
+| Figure (tt) | Value | Source and run |
+|---|---|---|
+| Locked with the randomizer running | no (0) | schematic, both runs |
+| Settling run: start error, randomizer on | 309 ps (divider late), 0.781 us | schematic with behavioural oscillator and divider, settling run |
+| Settling run: phase error before the slip | -11 to -23 ps over 14 randomized cycles | same run, read from its waveforms |
+| Settling run: randomized cycles, slips | 22, 1 | same run |
+| Transistor run: divider count | 32 in each of 10 cycles | schematic, ten-cycle run |
+| Transistor run: correction | divider 213 ps late on average, up held 207 ps a cycle longer than dn | schematic, ten-cycle run |
+| Supply power of the IP | 16.4 mW (limit 35 mW) | schematic, ten-cycle run, last five cycles |
+| Kvco at the lock point | 155 MHz/V at vctrl 0.656 V, band 4 | schematic, oscillator fit of the `loop` bench (14 ns runs from start-up, divider, buffer and spine as load) |
+| Capacitance on vctrl | 1.13 pF | schematic, same fit, AC at 2 MHz |
+| Icp at code 20 | 189 to 199 uA up, 192 to 199 uA down, over vctrl 0.4 to 0.9 V | schematic, `benches/blocks/cp_current.sp` |
+| CPU time of the `loop` bench | 36.7 min, of which 21.2 min in the settling run | CI run |
+
+"Schematic" means the hand-written netlists with junction areas and estimated wire loads. Nothing is drawn or extracted yet. The fitted oscillator starts with its varactor gates at their ladder taps, so the lock point of the fit (0.656 V) is lower than the settled tuning table of `benches/blocks/vco_tune.sp` (3.2 GHz at 0.882 V in band 4). The full transistor run is not a make target yet.
 
 ## Set-up and use
 
@@ -39,7 +43,7 @@ The project needs `signoff`, the sign-off command installed on every machine. It
 On a fresh machine these two commands do all set-up:
 
 ```
-make lock     # builds everything and runs the loop at the typical corner (about 40 minutes)
+make lock     # builds everything and runs the loop at the typical corner (about 25 minutes on 8 cores)
 make test     # builds everything and passes the measurement and logic tests
 ```
 
