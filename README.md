@@ -16,7 +16,7 @@ The randomizer sits ahead of the PFD. Its encoder turns the reference edge into 
 
 ## Status
 
-This is the first landing. Every block is a first-cut transistor circuit, the loop is closed at the typical corner on the `loop` bench, and the logic that acts during the run (PRBS, lock detection, warm start) runs in Icarus inside ngspice. The loop does not yet hold lock with the randomizer running: in the settling run it slips in the 15th randomized cycle, so `pll:spec:lock_typical` is still open. Everything else of the specification is open too and stands in `signoff/pending`, which CI prints.
+This is the first landing. Every block is a first-cut transistor circuit, the loop is closed at the typical corner on the `loop` bench, and the logic that acts during the run (PRBS, lock detection, warm start) runs in Icarus inside ngspice. The loop does not yet hold lock with the randomizer running: in the settling run it slips in the 15th randomized cycle, when the second pulse of a tap-7 pair reaches the decoder after the next cycle's clear, so `pll:spec:lock_typical` is still open. The settling run's 40 ps maximum step makes the delay line about 2.6% slower than a 10 ps step does, and the pair budget has no room for that (`doc/notes/randomizer-loop-slip.md`). Everything else of the specification is open too and stands in `signoff/pending`, which CI prints.
 
 The figures below come from the `loop` bench at tt as `signoff run signoff/pll.toml` ran it in CI on a clean clone of this commit. The bench uses the specification's two-run form: a settling run with a behavioural oscillator and divider fitted at that corner (every other block on transistors) and ten reference cycles with every block on transistors, started near lock.
 
