@@ -18,7 +18,7 @@ The randomizer sits ahead of the PFD. Its encoder turns the reference edge into 
 
 This is the first landing. Every block is a first-cut transistor circuit, the loop is closed at the typical corner on the `loop` bench, and the logic that acts during the run (PRBS, lock detection, warm start) runs in Icarus inside ngspice. The loop does not yet hold lock with the randomizer running: in the settling run it slips in the 15th randomized cycle, when the second pulse of a tap-7 pair reaches the decoder after the next cycle's clear, so `pll:spec:lock_typical` is still open. The settling run's 40 ps maximum step makes the delay line about 2.6% slower than a 10 ps step does, and the pair budget has no room for that (`doc/notes/randomizer-loop-slip.md`). Everything else of the specification is open too and stands in `signoff/pending`, which CI prints.
 
-The figures below come from the `loop` bench at tt as `signoff run signoff/pll.toml` ran it in CI on a clean clone of this commit. The bench uses the specification's two-run form: a settling run with a behavioural oscillator and divider fitted at that corner (every other block on transistors) and ten reference cycles with every block on transistors, started near lock.
+The figures below come from the `loop` bench at tt as `signoff run signoff/pll.toml` ran it in `.ci/run` on a clean clone; two such runs of the same circuits gave the same figures but for CPU time. The bench uses the specification's two-run form: a settling run with a behavioural oscillator and divider fitted at that corner (every other block on transistors) and ten reference cycles with every block on transistors, started near lock.
 
 | Figure (tt) | Value | Source and run |
 |---|---|---|
@@ -32,7 +32,7 @@ The figures below come from the `loop` bench at tt as `signoff run signoff/pll.t
 | Kvco at the lock point | 155 MHz/V at vctrl 0.656 V, band 4 | schematic, oscillator fit of the `loop` bench (14 ns runs from start-up, divider, buffer and spine as load) |
 | Capacitance on vctrl | 1.13 pF | schematic, same fit, AC at 2 MHz |
 | Icp at code 20 | 189 to 199 uA up, 192 to 199 uA down, over vctrl 0.4 to 0.9 V | schematic, `benches/blocks/cp_current.sp` |
-| CPU time of the `loop` bench | 36.7 min, of which 21.2 min in the settling run | CI run |
+| CPU time of the `loop` bench | 36.7 and 43.5 min, of which 21.2 and 27.1 min in the settling run | two CI runs of the same circuits, the second on a busier machine |
 
 "Schematic" means the hand-written netlists with junction areas and estimated wire loads. Nothing is drawn or extracted yet. The fitted oscillator starts with its varactor gates at their ladder taps, so the lock point of the fit (0.656 V) is lower than the settled tuning table of `benches/blocks/vco_tune.sp` (3.2 GHz at 0.882 V in band 4). The full transistor run is not a make target yet.
 
