@@ -11,3 +11,5 @@ The fixes are in the decoder-timing note. On top of them, two inverters at the l
 The `loop` bench with these fixes (CI run on a clean clone, trim code 56) still slips in the 15th randomized cycle. A rerun of that settling run to 0.96 us with the randomizer's nodes saved (run outside the repository, not kept) shows the cause. It is the second of two tap-7 cycles. Its first pulse reaches the decoder 9.51 ns after the reference edge and its second 10.24 ns after it, which is after the next cycle's clear has started (about 0.33 ns). The second pulse is lost, refr comes without divr, and the pump holds up for most of a period (vctrl 0.66 to 1.09 V).
 
 In the randomizer bench alone the same pair reaches the decoder 0.2 ns earlier. The difference is the time step, not the circuit. The line's delay moves with ngspice's maximum step: tap 7 lies 8.47 ns after tap 0 at a 20 ps step, 8.42 ns at 10 ps and 8.64 ns at 40 ps, the step the settling run used (randomizer alone at tt, trim code 56). With the line 2.6% slower, the tap-7 pair no longer fits before the clear. Two things follow: the settling run needs a maximum step of 10 ps or less on the line (with the CPU time that costs), and the pair budget needs more margin than a 2.6% span error can take.
+
+A settling run with the same deck and a 20 ps maximum step (run by hand outside CI on this commit's circuits, trim code 56, not kept) held lock: the randomizer turned on at 0.781 us, 151 cycles ran randomized with no slip, and the last 64 cycles had a mean phase error of -20.0 ps and a worst of -21.7 ps. It took about 43 minutes of wall time on a shared machine. The bench's step has not been changed yet, because a whole CI run with it has not been made.
