@@ -3,20 +3,24 @@ SHELL := /bin/bash
 JOBS ?= $(shell nproc)
 CORNER ?= tt
 
-.PHONY: all model logic cases test lock signoff blocks loop-full review-cases clean
+.PHONY: all deps model logic cases test lock signoff loop-halfstep loop-full blocks review-cases clean
 
-all: model logic cases
+all: deps model logic cases
 
-model:
+# packages that the build and the benches use, installed when missing
+deps:
+	tools/install-packages.sh
+
+model: deps
 	cmake -S model -B build/model -DCMAKE_BUILD_TYPE=Release > build-model.log 2>&1 || { cat build-model.log; exit 1; }
 	cmake --build build/model -j $(JOBS)
-	mkdir -p build/bin && cp build/model/pllchar build/bin/pllchar
+	mkdir -p build/bin && cp build/model/pllchar build/bin/pllchar.new && mv -f build/bin/pllchar.new build/bin/pllchar
 	@rm -f build-model.log
 
-logic:
+logic: deps
 	rtl/build.sh
 
-cases:
+cases: deps
 	tests/cases/raw/make.sh
 
 # measurement and model tests, then the logic's own testbenches
@@ -31,12 +35,20 @@ lock: all
 signoff: all
 	signoff run signoff/pll.toml -j $(JOBS)
 
+# the settling run alone at half the bench's maximum step, to check its timing figures
+loop-halfstep: all
+	benches/loop/run.sh $(CORNER) build/runs/loop-halfstep-$(CORNER) --settle-only --step 10
+
+# the whole loop on transistors from the settling run's start (hours of CPU a corner)
+loop-full: all
+	benches/loop/run.sh $(CORNER) build/runs/loop-full-$(CORNER) --full
+
 # every block bench at one corner, outside signoff
 blocks:
 	benches/blocks/run-all.sh $(CORNER)
 
 # the design-review cases of the randomizer at one corner
-review-cases:
+review-cases: deps
 	benches/blocks/run-review-cases.sh $(CORNER)
 
 clean:

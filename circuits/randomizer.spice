@@ -323,7 +323,7 @@ Cw_g7b g7b vss 4f
 Cw_any_low any_low vss 2f
 Cw_any_high any_high vss 2f
 
-* decoder reset, about 0.2 ns starting 0.35 ns after each reference edge: after the last tap's
+* decoder reset, 0.33 to 0.59 ns after each reference edge at tt: after the last tap's
 * second pulse of the previous cycle has been taken, and before the first tap's first pulse.
 Xdr1 ref_ck dr1 vdd vss randomizer_inv
 Xdr2 dr1 dr2 vdd vss randomizer_inv
@@ -339,7 +339,7 @@ Xdec_ai first_b first vdd vss randomizer_inv
 Xdec_b first mux dec_rst dec_rstb second_b vdd vss randomizer_tspcr
 Xdec_bi second_b caught vdd vss randomizer_inv
 
-* the second pulse's path waits for the first's, which carries the switch clock and the mux load
+* second pulse's path, delayed to balance it against Ts'
 Xdec_d1 caught caught_d1 vdd vss randomizer_inv
 Xdec_d2 caught_d1 caught_d vdd vss randomizer_inv
 XCdec_d1 caught_d1 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ about 5 fF, balances the second pulse's path against Ts'

@@ -3,22 +3,22 @@
 * one switched MIM pair of the band bank
 .subckt vco_bank_unit tank_p tank_n swon swoff vss
 XCp tank_p sw_p sky130_fd_pr__cap_mim_m3_1 w=10.15 l=10.15  $ 212 fF sets the band step
-XCn tank_n sw_n sky130_fd_pr__cap_mim_m3_1 w=10.15 l=10.15
+XCn tank_n sw_n sky130_fd_pr__cap_mim_m3_1 w=10.15 l=10.15  $ same as XCp
 XMsw sw_p swon sw_n vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12
 + ad=8.7 as=10.15 pd=63.48 ps=74.06  $ Lmin, Q 37 at tt and 24 at ss
 * switch nodes go to vhold when off, so the junctions are reverse biased
 XRp sw_p swoff vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.4  $ 50k, far above the MIM reactance
-XRn sw_n swoff vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.4
+XRn sw_n swoff vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.4  $ same as XRp
 .ends vco_bank_unit
 
 * one AC-coupled varactor section, tank side biased from its ladder tap
 .subckt vco_varactor_section tank_p tank_n vctrl vbias vss units=51 side=22.9
 XCp tank_p gate_p sky130_fd_pr__cap_mim_m3_1 w={side} l={side}  $ about 5x the varactor maximum
-XCn tank_n gate_n sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
+XCn tank_n gate_n sky130_fd_pr__cap_mim_m3_1 w={side} l={side}  $ same as XCp
 XVp gate_p vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm={units}  $ short fingers for Q
-XVn gate_n vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm={units}
+XVn gate_n vctrl vss sky130_fd_pr__cap_var_lvt w=2 l=0.18 vm={units}  $ same as XVp
 XRp gate_p vbias vss sky130_fd_pr__res_xhigh_po w=0.35 l=29.5  $ 200k, loads the tank by under 1%
-XRn gate_n vbias vss sky130_fd_pr__res_xhigh_po w=0.35 l=29.5
+XRn gate_n vbias vss sky130_fd_pr__res_xhigh_po w=0.35 l=29.5  $ same as XRp
 .ends vco_varactor_section
 
 .subckt vco tank_p tank_n ctap vctrl band0 band1 band2 ibias vdd vss
@@ -27,7 +27,7 @@ XRn gate_n vbias vss sky130_fd_pr__res_xhigh_po w=0.35 l=29.5
 XM1 tank_p tank_n vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16
 + ad=11.6 as=13.05 pd=84.64 ps=95.22  $ Lmin for tank capacitance, gm/2 twice the tank loss at ss
 XM2 tank_n tank_p vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16
-+ ad=11.6 as=13.05 pd=84.64 ps=95.22
++ ad=11.6 as=13.05 pd=84.64 ps=95.22  $ same as XM1
 
 * tail mirror, 10 uA to 100 uA to 3.5 mA
 XMn1 pdiode ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10
@@ -74,19 +74,19 @@ XV3 tank_p tank_n vctrl vbias3 vss vco_varactor_section units=72 side=27.2
 XR4 vdd vbias3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=14.67  $ 108k
 XR3 vbias3 vbias2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=40.49  $ 299k, the wider top step holds the slope up at 1.4 V
 XR2 vbias2 vbias1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=36.12  $ 267k for each 0.333 V
-XR1 vbias1 vbias0 vss sky130_fd_pr__res_xhigh_po w=0.35 l=36.12
+XR1 vbias1 vbias0 vss sky130_fd_pr__res_xhigh_po w=0.35 l=36.12  $ same step as XR2
 XR0 vbias0 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=67.83  $ 500k
 XC3 vbias3 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  $ 2 pF, corners 0.25 to 0.8 MHz with the ladder
-XC2 vbias2 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XC1 vbias1 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XC0 vbias0 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XC2 vbias2 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  $ same as XC3
+XC1 vbias1 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  $ same as XC3
+XC0 vbias0 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  $ same as XC3
 
 * estimated wire loads
 Cwp tank_p vss 15f  $ 100 um tank route
-Cwn tank_n vss 15f
-Cwc ctap vss 10f
-Cwv vctrl vss 8f
-Cwg pgate vss 2f
+Cwn tank_n vss 15f  $ same route as tank_p
+Cwc ctap vss 10f  $ 60 um to the coil tap
+Cwv vctrl vss 8f  $ 50 um from the filter
+Cwg pgate vss 2f  $ local
 .ends vco
 
 * band switch driver
@@ -94,5 +94,5 @@ Cwg pgate vss 2f
 XMn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static, minimum size
 XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ twice the NMOS for mobility
 .ends vco_inverter

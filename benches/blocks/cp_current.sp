@@ -1,7 +1,7 @@
 * cp_current: pump currents against code and vctrl, force voltages, supply current, vctrl capacitance
 .include header.spice
 .include cells.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supplies through 0.5 ohm, drivers on the same source
 Vsup sup 0 {vdd}

@@ -1,7 +1,7 @@
 div32 division ratio, edge delay, duty, rise time and current
 .include header.spice
 .include cells.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param fin=3.2g amp=0.5 vcm=0.7
 .option method=trap

@@ -2,7 +2,7 @@ logic_cosim: pll_ctrl in ngspice through d_cosim, warm start to lock
 .include header.spice
 .include cells.spice
 * ngspice expands $ROOT, which run-deck.sh sets to the repository
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/benches/logic.inc
 .option method=trap
 

@@ -1,7 +1,7 @@
 * pfd_window: reset width, output widths against phase offset, lock-window edges
 .include header.spice
 .include cells.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * offset is t(divr) - t(refr)
 .param offset=0

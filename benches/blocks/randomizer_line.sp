@@ -1,7 +1,7 @@
 randomizer line: span against trim code, tap delays and the bang-bang sampler
 .include header.spice
 .include cells.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param code=46
 .param bit0={code-2*floor(code/2)}

@@ -1,7 +1,7 @@
 randomizer order: lone reference pulses and a divider pulse on the reference pulse
 .include header.spice
 .include cells.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param tap=0
 .param bit0={tap-2*floor(tap/2)}

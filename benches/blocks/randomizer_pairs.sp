@@ -1,7 +1,7 @@
 randomizer pairs: divider lead swept, pair at every tap and skew through every tap
 .include header.spice
 .include cells.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * lead_ps is how far div rises ahead of ref at the source, negative for a lag
 .param lead_ps=0

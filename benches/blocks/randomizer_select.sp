@@ -1,7 +1,7 @@
 randomizer select: tap jumps between 7 and 0, turn-on and turn-off
 .include header.spice
 .include cells.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param period=10n
 

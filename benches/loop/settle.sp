@@ -54,7 +54,17 @@ set num_threads=1
 set filetype=binary
 set xtrtol=7
 save v(ref) v(div) v(rnd_en) v(lock) v(win) v(vctrl) v(vdd_s) i(vsup)
-tran 5p {{TSTOP}} 0 40p
+
+* run to the randomizer's turn-on, then for the judged cycles after it
+stop when v(rnd_en) > {{HALF}}
+tran 5p {{TSTOP}} 0 {{TMAX}}
+let stopped = time[length(time) - 1]
+if stopped < {{TSTOP}} - 1e-9
+  delete all
+  let finish = stopped + {{RUN_ON}}
+  stop when time > $&finish
+  resume
+end
 write settle.raw
 .endc
 .end

@@ -57,8 +57,18 @@ Xlogic ref rst_n win warm_start sel0 sel1 sel2 rnd_en lock vddb vss pll_ctrl_spi
 .control
 set num_threads=1
 set filetype=binary
-save v(ref) v(div) v(rnd_en) v(lock) v(win) v(vctrl) v(tank_p) v(tank_n) v(vdd_s) i(vsup) v(xpll.xcore.up) v(xpll.xcore.dn)
+save v(ref) v(div) v(rnd_en) v(lock) v(win) v(vctrl) v(vdd_s) i(vsup) {{SAVE}}
+
+* the first run stops at the divider's first rising edge, which comes after a falling one
+if {{FIND_EDGE}}
+  stop when v(div) < {{HALF}}
+end
 tran 2p {{TSTOP}} 0 5p
+if {{FIND_EDGE}}
+  delete all
+  stop when v(div) > {{HALF}}
+  resume
+end
 write transistor.raw
 .endc
 .end

@@ -97,7 +97,9 @@ LockVerdict judge_lock(const PhaseRecord& record, const std::vector<bool>& rando
     while (start > 0 && std::fabs(record.error[start - 1]) <= window) --start;
     if (record.error.size() - start >= last) verdict.lock_time = record.reference_edges[start];
 
-    verdict.locked = std::fabs(verdict.worst) <= window && verdict.slips == 0 && verdict.randomized >= min_randomized;
+    bool randomized_tail = std::all_of(randomized.end() - static_cast<long>(last), randomized.end(), [](bool on) { return on; });
+    verdict.locked = std::fabs(verdict.worst) <= window && verdict.slips == 0 && verdict.randomized >= min_randomized &&
+                     randomized_tail;
     return verdict;
 }
 

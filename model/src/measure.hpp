@@ -34,8 +34,8 @@ struct LockVerdict {
     std::size_t slips = 0;
 };
 
-// The loop is locked when the last `last` cycles all lie within +-window, no cycle slipped,
-// and at least min_randomized cycles ran with the randomizer on.
+// The loop is locked when the last `last` cycles all lie within +-window with the randomizer on,
+// no cycle slipped, and at least min_randomized cycles ran with the randomizer on.
 LockVerdict judge_lock(const PhaseRecord& record, const std::vector<bool>& randomized, double window,
                        std::size_t last, std::size_t min_randomized);
 

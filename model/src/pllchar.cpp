@@ -42,6 +42,7 @@ struct Setting {
     std::string corner, dir, header, netlist, root;
     std::string core = "pll_core";   // bring-up runs name a core of benches/behavioural/cores.spice
     double vdd = 1.8;
+    double settle_step = 20e-12;
 };
 
 struct WarmStart {
@@ -81,8 +82,7 @@ std::map<std::string, std::string> common_keys(const Setting& setting, const War
         {"HEADER", setting.header},
         {"NETLIST", setting.netlist},
         {"ROOT", setting.root},
-        {"STDCELLS", std::string(std::getenv("PDK_ROOT") ? std::getenv("PDK_ROOT") : "/opt/pdk") +
-                         "/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"},
+        {"STDCELLS", env("PDK_ROOT") + "/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"},
     };
     code_bits(keys, "BAND", codes.band, 3);
     code_bits(keys, "ICP", codes.icp, 5);
@@ -146,13 +146,57 @@ Oscillator fit_oscillator(const Setting& setting, const WarmStart& codes) {
     return oscillator;
 }
 
+struct PumpPoint {
+    double up = 0, down = 0, leakage = 0, cpu = 0;
+};
+
+// pump currents at the lock point with the stored code, for the figures of the run
+PumpPoint pump_point(const Setting& setting, const WarmStart& codes, double vctrl) {
+    auto keys = common_keys(setting, codes);
+    keys["VCTRL"] = number(vctrl);
+    keys["VDD"] = number(setting.vdd);
+    std::string folder = setting.dir + "/cp_point";
+    auto result = checked_run(folder, pll::fill_template(pll::read_text(setting.root + "/benches/loop/cp_point.sp"), keys));
+    auto figures = pll::printed_figures(result.log);
+    PumpPoint point;
+    point.up = figure(figures, "icp_up_ua", folder) * 1e-6;
+    point.down = figure(figures, "icp_dn_ua", folder) * 1e-6;
+    point.leakage = figure(figures, "leak_na", folder) * 1e-9;
+    point.cpu = result.cpu_seconds;
+    return point;
+}
+
 struct Settling {
     pll::LockVerdict verdict;
     double start_error = 0, randomizer_on = -1, cpu = 0;
     std::size_t cycles = 0;
 };
 
-double tstop_settle() { return 2.3e-6; }
+// A settling run stops run_on() after the randomizer turns on, or at tstop_settle() if it never does.
+double tstop_settle() { return 3e-6; }
+double run_on() { return (min_randomized + 9) / reference_hz + 6e-9; }
+
+Settling judge_settling(const pll::Waveforms& waves, double vdd) {
+    const auto& t = waves.get("time");
+    double half = 0.5 * vdd;
+    auto reference = pll::crossings(t, waves.get("v(ref)"), half, Edge::rising);
+    auto divider = pll::crossings(t, waves.get("v(div)"), half, Edge::rising);
+    auto record = pll::phase_error(reference, divider);
+
+    // randomizer state a quarter period after each judged edge
+    std::vector<bool> randomized;
+    const auto& enable = waves.get("v(rnd_en)");
+    for (double edge : record.reference_edges)
+        randomized.push_back(edge + 2.5e-9 <= t.back() && pll::value_at(t, enable, edge + 2.5e-9) > half);
+
+    Settling settling;
+    settling.verdict = pll::judge_lock(record, randomized, lock_window, lock_cycles, min_randomized);
+    settling.start_error = record.error.empty() ? 0 : record.error.front();
+    settling.cycles = record.error.size();
+    auto enable_edges = pll::crossings(t, enable, half, Edge::rising);
+    if (!enable_edges.empty()) settling.randomizer_on = enable_edges.front();
+    return settling;
+}
 
 Settling settling_run(const Setting& setting, const WarmStart& codes, const Oscillator& oscillator) {
     // divider phase at t = 0 that puts its first edge about 0.3 ns after the reference's
@@ -171,6 +215,9 @@ Settling settling_run(const Setting& setting, const WarmStart& codes, const Osci
     keys["VCTRL0"] = number(oscillator.lock_vctrl);
     keys["TREF"] = number(first_reference);
     keys["TSTOP"] = number(tstop_settle());
+    keys["RUN_ON"] = number(run_on());
+    keys["HALF"] = number(0.5 * setting.vdd);
+    keys["TMAX"] = number(setting.settle_step);
     keys["CORE"] = setting.core;
     keys["BRINGUP"] = setting.core == "pll_core" ? "" :
         ".include " + setting.root + "/benches/behavioural/pfd_cp.spice\n.include " + setting.root + "/benches/behavioural/cores.spice";
@@ -178,25 +225,7 @@ Settling settling_run(const Setting& setting, const WarmStart& codes, const Osci
     link_logic(setting.root, folder);
     auto result = checked_run(folder, pll::fill_template(pll::read_text(setting.root + "/benches/loop/settle.sp"), keys));
 
-    auto waves = pll::read_raw(folder + "/settle.raw");
-    const auto& t = waves.get("time");
-    double half = 0.5 * setting.vdd;
-    auto reference = pll::crossings(t, waves.get("v(ref)"), half, Edge::rising);
-    auto divider = pll::crossings(t, waves.get("v(div)"), half, Edge::rising);
-    auto record = pll::phase_error(reference, divider);
-
-    // randomizer state a quarter period after each judged edge
-    std::vector<bool> randomized;
-    const auto& enable = waves.get("v(rnd_en)");
-    for (double edge : record.reference_edges)
-        randomized.push_back(edge + 2.5e-9 <= t.back() && pll::value_at(t, enable, edge + 2.5e-9) > half);
-
-    Settling settling;
-    settling.verdict = pll::judge_lock(record, randomized, lock_window, lock_cycles, min_randomized);
-    settling.start_error = record.error.empty() ? 0 : record.error.front();
-    settling.cycles = record.error.size();
-    auto enable_edges = pll::crossings(t, enable, half, Edge::rising);
-    if (!enable_edges.empty()) settling.randomizer_on = enable_edges.front();
+    auto settling = judge_settling(pll::read_raw(folder + "/settle.raw"), setting.vdd);
     settling.cpu = result.cpu_seconds;
     return settling;
 }
@@ -207,6 +236,57 @@ struct TransistorRun {
     double start_error = 0, mean_error = 0, up_minus_down = 0, vctrl_change = 0, power = 0, cpu = 0;
 };
 
+// Reference start that puts the transistor divider's first edge `lateness` after the reference
+// at the IP's input. A first short run holds the reference low to find that edge.
+double reference_start(const Setting& setting, std::map<std::string, std::string> keys, const std::string& deck,
+                       double lateness, double& cpu) {
+    keys["TREF"] = "1";
+    keys["TSTOP"] = number(25e-9);
+    keys["FIND_EDGE"] = "1";
+    std::string folder = setting.dir + "/transistor_start";
+    link_logic(setting.root, folder);
+    auto result = checked_run(folder, pll::fill_template(deck, keys));
+    cpu += result.cpu_seconds;
+    auto waves = pll::read_raw(folder + "/transistor.raw");
+    auto first = pll::crossings(waves.get("time"), waves.get("v(div)"), 0.5 * setting.vdd, Edge::rising);
+    if (first.empty()) throw std::runtime_error("the transistor divider gave no rising edge in 25 ns");
+
+    // the reference source and its buffer add about 0.18 ns (ten-cycle development run at tt)
+    return first.front() - lateness - 0.18e-9;
+}
+
+struct FullRun {
+    Settling settling;
+    double power = 0, cpu = 0;
+};
+
+// The whole loop on transistors from the settling run's start, for the make target alone:
+// at 5 ps steps it takes hours of CPU.
+FullRun full_run(const Setting& setting, const WarmStart& codes, const Oscillator& oscillator) {
+    const double full_length = 2.3e-6;
+    auto keys = common_keys(setting, codes);
+    keys["VCTRL0"] = number(oscillator.lock_vctrl);
+    keys["SAVE"] = "";
+    keys["HALF"] = number(0.5 * setting.vdd);
+    keys["FIND_EDGE"] = "0";
+    std::string deck = pll::read_text(setting.root + "/benches/loop/transistor.sp");
+    FullRun run;
+    double reference_time = reference_start(setting, keys, deck, 0.3e-9, run.cpu);
+    keys["TREF"] = number(reference_time);
+    keys["TSTOP"] = number(reference_time + full_length);
+    std::string folder = setting.dir + "/full";
+    link_logic(setting.root, folder);
+    auto result = checked_run(folder, pll::fill_template(deck, keys));
+    run.cpu += result.cpu_seconds;
+
+    auto waves = pll::read_raw(folder + "/transistor.raw");
+    run.settling = judge_settling(waves, setting.vdd);
+    const auto& t = waves.get("time");
+    double to = t.back() - 1e-9, from = to - lock_cycles / reference_hz;
+    run.power = pll::average_power(t, waves.get("v(vdd_s)"), waves.get("i(vsup)"), from, to);
+    return run;
+}
+
 // ten reference cycles on transistors, started near lock with the divider a little late
 TransistorRun transistor_run(const Setting& setting, const WarmStart& codes, const Oscillator& oscillator) {
     const double lateness = 80e-12;
@@ -214,26 +294,19 @@ TransistorRun transistor_run(const Setting& setting, const WarmStart& codes, con
     keys["VCTRL0"] = number(oscillator.lock_vctrl);
     std::string deck = pll::read_text(setting.root + "/benches/loop/transistor.sp");
 
-    // first run holds the reference low to find the divider's first edge
-    keys["TREF"] = "1";
-    keys["TSTOP"] = number(25e-9);
-    std::string pre_folder = setting.dir + "/transistor_start";
-    link_logic(setting.root, pre_folder);
-    auto pre = checked_run(pre_folder, pll::fill_template(deck, keys));
-    auto pre_waves = pll::read_raw(pre_folder + "/transistor.raw");
+    keys["SAVE"] = "v(tank_p) v(tank_n) v(xpll.xcore.up) v(xpll.xcore.dn)";
+    keys["HALF"] = number(0.5 * setting.vdd);
+    keys["FIND_EDGE"] = "0";
+    double pre_cpu = 0;
+    double reference_time = reference_start(setting, keys, deck, lateness, pre_cpu);
     double half = 0.5 * setting.vdd;
-    auto pre_div = pll::crossings(pre_waves.get("time"), pre_waves.get("v(div)"), half, Edge::rising);
-    if (pre_div.empty()) throw std::runtime_error("the transistor divider gave no edge in 25 ns");
-
-    // the reference source and its buffer add about 0.18 ns (ten-cycle development run at tt)
-    double reference_time = pre_div.front() - lateness - 0.18e-9;
     TransistorRun run;
     keys["TREF"] = number(reference_time);
     keys["TSTOP"] = number(reference_time + 10.6e-9 * 10);
     std::string folder = setting.dir + "/transistor";
     link_logic(setting.root, folder);
     auto result = checked_run(folder, pll::fill_template(deck, keys));
-    run.cpu = pre.cpu_seconds + result.cpu_seconds;
+    run.cpu = pre_cpu + result.cpu_seconds;
 
     auto waves = pll::read_raw(folder + "/transistor.raw");
     const auto& t = waves.get("time");
@@ -276,13 +349,15 @@ TransistorRun transistor_run(const Setting& setting, const WarmStart& codes, con
 
 struct Options {
     std::string core = "pll_core";
-    bool settle_only = false;
+    bool settle_only = false, full = false;
+    double settle_step = 20e-12;
     std::vector<double> oscillator;   // f0, k1, cvar in place of the fit
 };
 
 int loop_bench(const Options& options) {
     Setting setting;
     setting.core = options.core;
+    setting.settle_step = options.settle_step;
     setting.corner = env("SIGNOFF_CORNER");
     setting.dir = env("SIGNOFF_DIR");
     setting.header = env("SIGNOFF_HEADER");
@@ -311,6 +386,29 @@ int loop_bench(const Options& options) {
     std::cout << "lock_vctrl_v = " << oscillator.lock_vctrl << "\n";
     std::cout << "vctrl_cap_pf = " << oscillator.vctrl_cap * 1e12 << "\n";
 
+    if (options.full) {
+        auto full = full_run(setting, codes, oscillator);
+        const auto& verdict = full.settling.verdict;
+        std::cout << "full run: every block on transistors (schematic), started 0.3 ns off in bypass\n";
+        std::cout << "start_error_ps = " << full.settling.start_error * 1e12 << "\n";
+        std::cout << "residual_ps = " << verdict.residual * 1e12 << "\n";
+        std::cout << "worst_error_ps = " << verdict.worst * 1e12 << "\n";
+        std::cout << "lock_time_us = " << (verdict.lock_time < 0 ? -1 : verdict.lock_time * 1e6) << "\n";
+        std::cout << "randomizer_on_us = " << full.settling.randomizer_on * 1e6 << "\n";
+        std::cout << "randomized_cycles = " << verdict.randomized << "\n";
+        std::cout << "cycle_slips = " << verdict.slips << "\n";
+        std::cout << "power_mw = " << full.power * 1e3 << "\n";
+        std::cout << "locked = " << (verdict.locked ? 1 : 0) << "\n";
+        std::cout << "cpu_minutes = " << (oscillator.cpu + full.cpu) / 60 << "\n";
+        return 0;
+    }
+
+    auto pump = pump_point(setting, codes, oscillator.lock_vctrl);
+    std::cout << "pump at the lock point, code " << codes.icp << " (schematic)\n";
+    std::cout << "icp_up_ua = " << pump.up * 1e6 << "\n";
+    std::cout << "icp_dn_ua = " << pump.down * 1e6 << "\n";
+    std::cout << "pump_leakage_na = " << pump.leakage * 1e9 << "\n";
+
     auto settle = std::async(std::launch::async, settling_run, setting, codes, oscillator);
     std::future<TransistorRun> transistors;
     if (!options.settle_only) transistors = std::async(std::launch::async, transistor_run, setting, codes, oscillator);
@@ -318,6 +416,7 @@ int loop_bench(const Options& options) {
 
     std::cout << "settling run: behavioural oscillator and divider fitted at " << setting.corner
               << ", every other block on transistors (schematic)\n";
+    std::cout << "settle_step_ps = " << setting.settle_step * 1e12 << "\n";
     std::cout << "start_error_ps = " << settled.start_error * 1e12 << "\n";
     std::cout << "residual_ps = " << settled.verdict.residual * 1e12 << "\n";
     std::cout << "worst_error_ps = " << settled.verdict.worst * 1e12 << "\n";
@@ -345,7 +444,7 @@ int loop_bench(const Options& options) {
 
     bool locked = settled.verdict.locked && checked.count_ok && checked.sign_ok;
     std::cout << "locked = " << (locked ? 1 : 0) << "\n";
-    std::cout << "cpu_minutes = " << (oscillator.cpu + settled.cpu + checked.cpu) / 60 << "\n";
+    std::cout << "cpu_minutes = " << (oscillator.cpu + pump.cpu + settled.cpu + checked.cpu) / 60 << "\n";
     std::cout << "settling_cpu_minutes = " << settled.cpu / 60 << "\n";
     return 0;
 }
@@ -356,7 +455,7 @@ int main(int argc, char** argv) {
     std::vector<std::string> args(argv + 1, argv + argc);
     try {
         if (args.empty() || args[0] != "loop") {
-            std::cerr << "usage: pllchar loop [--core NAME] [--settle-only] [--oscillator F0,K1,CVAR]\n"
+            std::cerr << "usage: pllchar loop [--core NAME] [--settle-only | --full] [--step PS] [--oscillator F0,K1,CVAR]\n"
                          "  run by signoff with its SIGNOFF_* variables set; the options are for bring-up\n";
             return 2;
         }
@@ -364,6 +463,12 @@ int main(int argc, char** argv) {
         for (std::size_t i = 1; i < args.size(); ++i) {
             if (args[i] == "--core" && i + 1 < args.size()) {
                 options.core = args[++i];
+            } else if (args[i] == "--step" && i + 1 < args.size()) {
+                options.settle_step = std::stod(args[++i]) * 1e-12;
+                if (!(options.settle_step >= 1e-12 && options.settle_step <= 100e-12))
+                    throw std::runtime_error("--step takes the settling run's maximum step in ps, 1 to 100");
+            } else if (args[i] == "--full") {
+                options.full = true;
             } else if (args[i] == "--settle-only") {
                 options.settle_only = true;
             } else if (args[i] == "--oscillator" && i + 1 < args.size()) {

@@ -117,6 +117,16 @@ TEST_CASE("lock verdict picks the worst cycle whichever its sign and place") {
         CHECK(verdict.randomized == 126);
         CHECK_FALSE(verdict.locked);
     }
+    SECTION("randomizer off in one judged cycle") {
+        std::vector<bool> gap(on);
+        gap[280] = false;
+        auto verdict = pll::judge_lock(record, gap, 60e-12, 64, 127);
+        CHECK(verdict.randomized == 299);
+        CHECK_FALSE(verdict.locked);
+        gap[280] = true;
+        gap[200] = false;
+        CHECK(pll::judge_lock(record, gap, 60e-12, 64, 127).locked);
+    }
     SECTION("a slip fails lock") {
         record.slips = 1;
         CHECK_FALSE(pll::judge_lock(record, on, 60e-12, 64, 127).locked);
