@@ -83,13 +83,17 @@ case today, and the part it needs is on the pending list.
      - serious
      - Warm start into acquisition, a 0.3 ns start, at least 127 randomized cycles, and the
        two-run form where a corner takes over 30 minutes.
-     - The ``loop`` bench prints lock time, randomized cycles and its CPU time.
+     - The ``loop`` bench prints lock time, randomized cycles, residual and its CPU time, and
+       gives ``locked = 0`` below 127 randomized cycles or with the randomizer off in any of the
+       64 judged cycles. At tt it locks (figures in the README). The model replay is not built
+       yet.
    * - R10
      - The runs add to 290 CPU minutes, about 40 minutes of CI on 8 cores.
      - moderate
      - Three mismatch samples a row, faults on short benches, bench minutes set.
-     - ``.ci/run`` prints its wall time and each configuration's. The loop bench prints its own
-       CPU time.
+     - ``.ci/run`` prints its wall time and each configuration's wall and CPU time. The loop
+       bench prints its own CPU time, 89 to 120 minutes at tt with the settling run at a 20 ps
+       step, over its 45-minute share (pending as ``loop_cpu``).
    * - S1
      - The 50 ps lock window is narrower than the 60 ps static phase error allowed, so a part
        in lock may never assert win at ff.

@@ -12,4 +12,8 @@ The `loop` bench with these fixes (CI run on a clean clone, trim code 56) still 
 
 In the randomizer bench alone the same pair reaches the decoder 0.2 ns earlier. The difference is the time step, not the circuit. The line's delay moves with ngspice's maximum step: tap 7 lies 8.47 ns after tap 0 at a 20 ps step, 8.42 ns at 10 ps and 8.64 ns at 40 ps, the step the settling run used (randomizer alone at tt, trim code 56). With the line 2.6% slower, the tap-7 pair no longer fits before the clear. Two things follow: the settling run needs a maximum step of 10 ps or less on the line (with the CPU time that costs), and the pair budget needs more margin than a 2.6% span error can take.
 
-A settling run with the same deck and a 20 ps maximum step (run by hand outside CI on this commit's circuits, trim code 56, not kept) held lock: the randomizer turned on at 0.781 us, 151 cycles ran randomized with no slip, and the last 64 cycles had a mean phase error of -20.0 ps and a worst of -21.7 ps. It took about 43 minutes of wall time on a shared machine. The bench's step has not been changed yet, because a whole CI run with it has not been made.
+## Fix in the bench
+
+The settling run now uses a 20 ps maximum step. A development run of the `loop` bench at tt at that step (`benches/loop/run.sh tt`, the circuits of this landing, run to a fixed 2.3 us) held lock: the randomizer turned on at 0.781 us, 151 cycles ran randomized with no slip, and the last 64 cycles had a mean phase error of -18.9 ps and a worst of -20.2 ps. The ten-cycle transistor run of the same bench counted 32 in every cycle and corrected with the right sign, so it gave `locked = 1`. The figures of the committed bench, which stops 136 cycles after the randomizer turns on, are in the README.
+
+This fixes the run, not the design. At 100 MHz the tap-7 pair survives a line 0.6% slower than at a 10 ps step and is lost at 2.6% slower, so its margin lies somewhere in between. At 102.5 MHz with an exact span it has none, and at the slow corner the trim cannot reach the period, so the pair budget stays on the pending list. The step also costs CPU time (see the settling-CPU note).

@@ -1,0 +1,7 @@
+# Settling run over its CPU budget
+
+The `loop` bench must stay under 45 CPU minutes a corner, so that the three corners and the other benches fit a 2-core machine inside CI's two hours. With the settling run at a 20 ps maximum step it does not. A development run at tt (`benches/loop/run.sh tt`, the circuits of this landing, the settling run to 2.3 us) took 89.0 CPU minutes: 65.8 in the settling run, about 18 in the ten-cycle transistor run with its start-up run, and about 5 in the oscillator fit. `make lock` on the committed bench took 120.4 CPU minutes, 90.7 of them in the settling run, on the same machine while three other simulations ran, which shows how much the figure moves with the load. The same settling run at a 40 ps step took 21.2 minutes in an earlier CI run, so halving the step costs about three times the CPU here, not two.
+
+The cost is the randomizer. With its 196 starved stages, mux and decoder it holds 1039 transistors against 203 in the PFD and pump, and every one of them is evaluated at every step whether it switches or not. A bring-up run with the randomizer replaced by its bypass path took 4.2 CPU minutes for 3.4 us at 40 ps, against 32.2 with it.
+
+Two changes in the bench bring the run down without touching its accuracy. The settling run now stops 136 reference cycles after the randomizer turns on (127 judged ones and a margin) instead of at a fixed 2.3 us, and the start-up run of the transistor deck stops at the divider's first rising edge instead of at 25 ns. That saves about a tenth. The rest needs a step longer than 20 ps, which the line's timing does not allow today: at 40 ps the tap-7 pair arrives 2.6% late and the loop slips (see the loop-slip note). The rebuilt randomizer is planned with a pair budget of most of a reference period, and with that margin the settling run can use the longest step whose span error stays under a third of it. Until then the overrun stays on the pending list as `loop_cpu`.
