@@ -18,7 +18,7 @@ The randomizer sits ahead of the PFD. Its encoder turns the reference edge into 
 
 Every block is a first-cut transistor circuit, and the whole loop holds lock at the typical corner with the randomizer running, so `pll:spec:lock_typical` and `pll:spec:power` are met. The logic that acts during the run (PRBS, lock detection, warm start) runs in Icarus inside ngspice. Everything else of the specification is open and stands in `signoff/pending`, which CI prints.
 
-The randomizer's pair budget is the weak point. At 100 MHz the tap-7 pair of one cycle only just clears the decoder reset of the next, so the settling run needs a 20 ps maximum step: at 40 ps the line runs 2.6% slow and the loop slips (`doc/notes/randomizer-loop-slip.md`). That step makes the `loop` bench take 89 to 120 CPU minutes at tt (a development run and `make lock`, both on a machine shared with other simulations), over the 45 a corner that the three corners can afford (`doc/notes/loop-settling-cpu.md`). Both stay on the pending list until the randomizer is rebuilt with a pair budget of most of a period.
+The randomizer's pair budget is the weak point. At 100 MHz the tap-7 pair of one cycle only just clears the decoder reset of the next, so the settling run needs a 20 ps maximum step: at 40 ps the line runs 2.6% slow and the loop slips (`doc/notes/randomizer-loop-slip.md`). That step makes the `loop` bench take 89 to 120 CPU minutes at tt (a development run outside signoff and `make lock`, both on a machine shared with other simulations), over the 45 a corner that the three corners can afford (`doc/notes/loop-settling-cpu.md`). Both stay on the pending list until the randomizer is rebuilt with a pair budget of most of a period.
 
 The figures below come from the `loop` bench at tt as `make lock` ran it on a clean clone of commit 656a223 (`signoff sim signoff/pll.toml loop --corner tt`, the bench that `signoff run` runs in CI). The bench uses the specification's two-run form: a settling run with a behavioural oscillator and divider fitted at that corner (every other block on transistors) and ten reference cycles with every block on transistors, started near lock.
 
@@ -28,7 +28,7 @@ The figures below come from the `loop` bench at tt as `make lock` ran it on a cl
 | Settling run: start error, lock time | 306.2 ps (divider late), 0.161 us | schematic with behavioural oscillator and divider, settling run at a 20 ps step |
 | Settling run: randomizer on, randomized cycles, slips | 0.781 us, 136, 0 | same run |
 | Settling run: residual and worst of the last 64 cycles | -20.6 ps, -22.5 ps (limit ±60 ps) | same run |
-| Settling run at half the step | locked, residual -17.7 ps and worst -19.8 ps against -18.9 and -20.2 ps at 20 ps | schematic, settling runs alone at 10 ps and 20 ps by `benches/loop/run.sh` to a fixed 2.3 us, with the project's own model header |
+| Settling run at half the step | locked, residual -17.7 ps and worst -19.8 ps against -18.9 and -20.2 ps at 20 ps | schematic, settling runs at 10 ps and 20 ps by `benches/loop/run.sh` to a fixed 2.3 us, outside signoff and so without its ngspice settings (no `ngbehavior=hsa`) |
 | Transistor run: divider count | 32 in each of 10 cycles | schematic, ten-cycle run |
 | Transistor run: correction | divider 212.7 ps late on average, up held 207 ps a cycle longer than dn, vctrl up 60.5 mV | schematic, ten-cycle run |
 | Supply power of the IP | 16.37 mW (limit 35 mW) | schematic, ten-cycle run, last five cycles |
