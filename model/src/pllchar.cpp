@@ -174,7 +174,7 @@ struct Settling {
 
 // A settling run stops run_on() after the randomizer turns on, or at tstop_settle() if it never does.
 double tstop_settle() { return 3e-6; }
-double run_on() { return (min_randomized + 9) / reference_hz + 6e-9; }
+double run_on() { return (min_randomized + 3) / reference_hz + 6e-9; }
 
 Settling judge_settling(const pll::Waveforms& waves, double vdd) {
     const auto& t = waves.get("time");

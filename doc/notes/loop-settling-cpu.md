@@ -4,4 +4,6 @@ The `loop` bench must stay under 45 CPU minutes a corner, so that the three corn
 
 The cost is the randomizer. With its 196 starved stages, mux and decoder it holds 1039 transistors against 203 in the PFD and pump, and every one of them is evaluated at every step whether it switches or not. A bring-up run with the randomizer replaced by its bypass path took 4.2 CPU minutes for 3.4 us at 40 ps, against 32.2 with it.
 
-Two changes in the bench bring the run down without touching its accuracy. The settling run now stops 136 reference cycles after the randomizer turns on (127 judged ones and a margin) instead of at a fixed 2.3 us, and the start-up run of the transistor deck stops at the divider's first rising edge instead of at 25 ns. That saves about a tenth. The rest needs a step longer than 20 ps, which the line's timing does not allow today: at 40 ps the tap-7 pair arrives 2.6% late and the loop slips (see the loop-slip note). The rebuilt randomizer is planned with a pair budget of most of a reference period, and with that margin the settling run can use the longest step whose span error stays under a third of it. Until then the overrun stays on the pending list as `loop_cpu`.
+Two changes in the bench bring the run down without touching its accuracy. The settling run now stops 130 reference cycles after the randomizer turns on (the 127 it needs and a margin of three; `make lock` on 656a223 ran with a margin of nine, hence its 136 cycles) instead of at a fixed 2.3 us, and the start-up run of the transistor deck stops at the divider's first rising edge instead of at 25 ns. That saves about a tenth. The rest needs a step longer than 20 ps, which the line's timing does not allow today: at 40 ps the tap-7 pair arrives 2.6% late and the loop slips (see the loop-slip note). The rebuilt randomizer is planned with a pair budget of most of a reference period, and with that margin the settling run can use the longest step whose span error stays under a third of it. Until then the overrun stays on the pending list as `loop_cpu`.
+
+The CI run of this landing took about 100 minutes of wall time for the loop bench under signoff's ngspice settings, so the bench's time-out in `signoff/pll.toml` is 116 minutes, the most that leaves CI's 120 minutes for the build and tests.
