@@ -18,7 +18,7 @@ The randomizer sits ahead of the PFD. Its encoder turns the reference edge into 
 
 Every block is a first-cut transistor circuit, and the whole loop holds lock at the typical corner with the randomizer running, so `pll:spec:lock_typical` and `pll:spec:power` are met. The logic that acts during the run (PRBS, lock detection, warm start) runs in Icarus inside ngspice. Everything else of the specification is open and stands in `signoff/pending`, which CI prints.
 
-The randomizer's pair budget is the weak point. At 100 MHz the tap-7 pair of one cycle only just clears the decoder reset of the next, so the settling run needs a 20 ps maximum step: at 40 ps the line runs 2.6% slow and the loop slips (`doc/notes/randomizer-loop-slip.md`). That step makes the `loop` bench take 89 to 120 CPU minutes at tt (a development run outside signoff and `make lock`, both on a machine shared with other simulations), over the 45 a corner that the three corners can afford (`doc/notes/loop-settling-cpu.md`). Both stay on the pending list until the randomizer is rebuilt with a pair budget of most of a period.
+The randomizer's pair budget is the weak point. At 100 MHz the tap-7 pair of one cycle only just clears the decoder reset of the next, so the settling run needs a 20 ps maximum step: at 40 ps the line runs 2.6% slow and the loop slips (`doc/notes/randomizer-loop-slip.md`). That step makes the `loop` bench take 89 to 120 CPU minutes at tt (a development run outside signoff and `make lock`, both on a machine shared with other simulations), over the 45 a corner that the three corners can afford, and close to CI's two hours: a whole CI run of 392c879 timed out in that bench (`doc/notes/loop-settling-cpu.md`). Both stay on the pending list until the randomizer is rebuilt with a pair budget of most of a period.
 
 The figures below come from the `loop` bench at tt as `make lock` ran it on a clean clone of commit 656a223 (`signoff sim signoff/pll.toml loop --corner tt`, the bench that `signoff run` runs in CI). The bench uses the specification's two-run form: a settling run with a behavioural oscillator and divider fitted at that corner (every other block on transistors) and ten reference cycles with every block on transistors, started near lock.
 

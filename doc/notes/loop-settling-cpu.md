@@ -6,4 +6,4 @@ The cost is the randomizer. With its 196 starved stages, mux and decoder it hold
 
 Two changes in the bench bring the run down without touching its accuracy. The settling run now stops 130 reference cycles after the randomizer turns on (the 127 it needs and a margin of three; `make lock` on 656a223 ran with a margin of nine, hence its 136 cycles) instead of at a fixed 2.3 us, and the start-up run of the transistor deck stops at the divider's first rising edge instead of at 25 ns. That saves about a tenth. The rest needs a step longer than 20 ps, which the line's timing does not allow today: at 40 ps the tap-7 pair arrives 2.6% late and the loop slips (see the loop-slip note). The rebuilt randomizer is planned with a pair budget of most of a reference period, and with that margin the settling run can use the longest step whose span error stays under a third of it. Until then the overrun stays on the pending list as `loop_cpu`.
 
-The CI run of this landing took about 100 minutes of wall time for the loop bench under signoff's ngspice settings, so the bench's time-out in `signoff/pll.toml` is 116 minutes, the most that leaves CI's 120 minutes for the build and tests.
+A whole `.ci/run` of commit 392c879 on this machine failed: its loop bench hit the 110-minute time-out with the settling run 107.5 CPU minutes in and not finished, while `make lock` of the same bench had finished in 92 minutes. The time-out is now 118 minutes, the most that CI's 120 leave after the build and tests, and the settling run ends three cycles past the 127 it needs. No run has shown that this is enough, so the loop bench may still time out in CI until the step can be lengthened.
