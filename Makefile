@@ -2,8 +2,9 @@
 SHELL := /bin/bash
 JOBS ?= $(shell nproc)
 CORNER ?= tt
+SEED ?= 0
 
-.PHONY: all deps model logic cases test lock signoff loop-halfstep loop-full blocks review-cases clean
+.PHONY: all deps model logic cases test lock signoff loop-halfstep loop-full line phase spur randomizer-rows blocks review-cases clean
 
 all: deps model logic cases
 
@@ -37,11 +38,19 @@ signoff: all
 
 # the settling run alone at half the bench's maximum step, to check its timing figures
 loop-halfstep: all
-	benches/loop/run.sh $(CORNER) build/runs/loop-halfstep-$(CORNER) --settle-only --step 10
+	benches/run.sh loop $(CORNER) build/runs/loop-halfstep-$(CORNER) --settle-only --step 10
 
 # the whole loop on transistors from the settling run's start (hours of CPU a corner)
 loop-full: all
-	benches/loop/run.sh $(CORNER) build/runs/loop-full-$(CORNER) --full
+	benches/run.sh loop $(CORNER) build/runs/loop-full-$(CORNER) --full
+
+# the randomizer's benches at one corner and seed (0: no mismatch), outside signoff
+line phase spur: all
+	benches/run.sh $@ $(CORNER) build/runs/$@-$(CORNER)-$(SEED) --seed $(SEED)
+
+# the three randomizer benches at tt, ss and ff with seeds 1 to 3, as their rows are sampled
+randomizer-rows: all
+	benches/randomizer-rows.sh $(JOBS)
 
 # every block bench at one corner, outside signoff
 blocks:

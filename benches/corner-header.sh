@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
-# Model header for block benches run outside signoff: corner name in, includes out
+# Model header for benches run outside signoff: corner name and mismatch seed in, includes out
 set -euo pipefail
 corner=${1:?corner (tt, ss or ff)}
+seed=${2:-0}
 lib=$PDK_ROOT/sky130A/libs.tech/combined
 
 case $corner in
@@ -11,9 +12,12 @@ case $corner in
   *) echo "corner-header.sh: unknown corner $corner" >&2; exit 2 ;;
 esac
 
+mismatch=0
+[ "$seed" -gt 0 ] && mismatch=1
+
 cat <<HDR
-* $corner
-.param MC_MM_SWITCH=0
+* $corner, seed $seed
+.param MC_MM_SWITCH=$mismatch
 .param MC_PR_SWITCH=0
 .param corner_factor=1
 .param process_mc_factor=1
@@ -31,6 +35,7 @@ cat <<HDR
 .include $lib/corners/$fet/specialized_cells.spice
 .include $lib/rescap/$rescap.spice
 .include $lib/rescap/${rescap}__lin.spice
+.option seed=$(( seed > 0 ? seed : 1 ))
 .temp $temp
 .param vdd=$vdd
 HDR

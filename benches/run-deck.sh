@@ -17,5 +17,5 @@ else
 fi
 cp "$deck" "$run/deck.sp"
 cd "$run"
-ROOT=$root ngspice -b deck.sp > run.log 2>&1 || { tail -20 run.log >&2; echo "run-deck.sh: ngspice failed in $run" >&2; exit 1; }
+ROOT=$root SPICE_USERINIT_DIR=$root/benches/spiceinit ngspice -b deck.sp > run.log 2>&1 || { tail -20 run.log >&2; echo "run-deck.sh: ngspice failed in $run" >&2; exit 1; }
 grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+0-9.eE]+ *$' run.log || true

@@ -14,5 +14,5 @@ for cell in pfd randomizer cp lpf; do
 done > "$run/cells.spice"
 vdd=$(sed -n 's/^.param vdd=//p' "$run/header.spice")
 cd "$root"
-SIGNOFF_CORNER=$corner SIGNOFF_DIR=$run SIGNOFF_HEADER=$run/header.spice SIGNOFF_NETLIST=$run/cells.spice \
+SPICE_USERINIT_DIR=$root/benches/spiceinit SIGNOFF_CORNER=$corner SIGNOFF_DIR=$run SIGNOFF_HEADER=$run/header.spice SIGNOFF_NETLIST=$run/cells.spice \
 SIGNOFF_VDD=$vdd build/bin/pllchar loop --core "$core" --settle-only --oscillator "$oscillator" | tee "$run/figures.txt"

@@ -1,8 +1,5 @@
 // pllchar: runs the project's decks for one corner through signoff's header and netlist,
 // measures them and prints "name = number" figures.
-#include <sys/stat.h>
-#include <unistd.h>
-
 #include <algorithm>
 
 #include <cmath>
@@ -17,6 +14,8 @@
 #include <string>
 #include <vector>
 
+#include "bench.hpp"
+#include "benches.hpp"
 #include "fit.hpp"
 #include "measure.hpp"
 #include "raw.hpp"
@@ -25,18 +24,18 @@
 namespace {
 
 using pll::Edge;
+using pll::checked_run;
+using pll::code_bits;
+using pll::env;
+using pll::figure;
+using pll::link_logic;
+using pll::number;
 
 constexpr double reference_hz = 100e6;
 constexpr int divide_ratio = 32;
 constexpr double lock_window = 60e-12;
 constexpr std::size_t lock_cycles = 64;
 constexpr std::size_t min_randomized = 127;
-
-std::string env(const char* name) {
-    const char* value = std::getenv(name);
-    if (!value || !*value) throw std::runtime_error(std::string("$") + name + " is not set");
-    return value;
-}
 
 struct Setting {
     std::string corner, dir, header, netlist, root;
@@ -65,52 +64,17 @@ WarmStart warm_start(const std::string& root, const std::string& corner) {
     throw std::runtime_error("no warm-start codes stored for corner " + corner);
 }
 
-std::string number(double value) {
-    char text[64];
-    std::snprintf(text, sizeof text, "%.9g", value);
-    return text;
-}
-
-void code_bits(std::map<std::string, std::string>& keys, const std::string& name, int code, int bits) {
-    if (code < 0 || code >= (1 << bits)) throw std::runtime_error(name + " code out of range");
-    for (int bit = 0; bit < bits; ++bit)
-        keys[name + std::to_string(bit)] = (code >> bit) & 1 ? "vddb" : "vss";
-}
-
 std::map<std::string, std::string> common_keys(const Setting& setting, const WarmStart& codes) {
     std::map<std::string, std::string> keys{
         {"HEADER", setting.header},
         {"NETLIST", setting.netlist},
         {"ROOT", setting.root},
-        {"STDCELLS", env("PDK_ROOT") + "/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"},
+        {"STDCELLS", pll::standard_cells()},
     };
     code_bits(keys, "BAND", codes.band, 3);
     code_bits(keys, "ICP", codes.icp, 5);
     code_bits(keys, "TRIM", codes.trim, 6);
     return keys;
-}
-
-pll::RunResult checked_run(const std::string& folder, const std::string& deck) {
-    auto result = pll::run_ngspice(folder, deck);
-    if (result.status != 0) throw std::runtime_error("ngspice failed in " + folder + " (see run.log)");
-    if (!pll::clean_log(result.log)) throw std::runtime_error("an error or failed measurement in " + folder + " (see run.log)");
-    return result;
-}
-
-// d_cosim opens the compiled logic by a name relative to the run folder
-void link_logic(const std::string& root, const std::string& folder) {
-    std::string compiled = root + "/build/logic/pll_ctrl.vvp";
-    if (::access(compiled.c_str(), R_OK) != 0) throw std::runtime_error(compiled + " is missing (run rtl/build.sh)");
-    ::mkdir(folder.c_str(), 0755);
-    std::string link = folder + "/pll_ctrl.vvp";
-    ::unlink(link.c_str());
-    if (::symlink(compiled.c_str(), link.c_str()) != 0) throw std::runtime_error("cannot link " + link);
-}
-
-double figure(const std::map<std::string, double>& figures, const std::string& name, const std::string& folder) {
-    auto found = figures.find(name);
-    if (found == figures.end()) throw std::runtime_error("no figure " + name + " in " + folder + "/run.log");
-    return found->second;
 }
 
 struct Oscillator {
@@ -358,14 +322,13 @@ int loop_bench(const Options& options) {
     Setting setting;
     setting.core = options.core;
     setting.settle_step = options.settle_step;
-    setting.corner = env("SIGNOFF_CORNER");
-    setting.dir = env("SIGNOFF_DIR");
-    setting.header = env("SIGNOFF_HEADER");
-    setting.netlist = env("SIGNOFF_NETLIST");
-    setting.vdd = std::stod(env("SIGNOFF_VDD"));
-    char cwd[4096];
-    if (!::getcwd(cwd, sizeof cwd)) throw std::runtime_error("getcwd failed");
-    setting.root = cwd;
+    auto corner = pll::corner_from_env();
+    setting.corner = corner.name;
+    setting.dir = corner.dir;
+    setting.header = corner.header;
+    setting.netlist = corner.netlist;
+    setting.vdd = corner.vdd;
+    setting.root = corner.root;
 
     auto codes = warm_start(setting.root, setting.corner);
     std::cout << "loop bench at " << setting.corner << ": band " << codes.band << ", icp code " << codes.icp
@@ -454,11 +417,17 @@ int loop_bench(const Options& options) {
 int main(int argc, char** argv) {
     std::vector<std::string> args(argv + 1, argv + argc);
     try {
-        if (args.empty() || args[0] != "loop") {
+        if (args.empty() || (args[0] != "loop" && args[0] != "line" && args[0] != "phase" && args[0] != "spur")) {
             std::cerr << "usage: pllchar loop [--core NAME] [--settle-only | --full] [--step PS] [--oscillator F0,K1,CVAR]\n"
-                         "  run by signoff with its SIGNOFF_* variables set; the options are for bring-up\n";
+                         "       pllchar line | phase | spur\n"
+                         "  run by signoff, or by benches/run.sh, with the SIGNOFF_* variables set; the loop's options are for bring-up\n";
             return 2;
         }
+        std::vector<std::string> rest(args.begin() + 1, args.end());
+        if (args[0] == "line") return pll::line_bench(rest);
+        if (args[0] == "phase") return pll::phase_bench(rest);
+        if (args[0] == "spur") return pll::spur_bench(rest);
+
         Options options;
         for (std::size_t i = 1; i < args.size(); ++i) {
             if (args[i] == "--core" && i + 1 < args.size()) {

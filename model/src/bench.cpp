@@ -1,0 +1,71 @@
+#include "bench.hpp"
+
+#include <sys/stat.h>
+#include <unistd.h>
+
+#include <cstdio>
+#include <cstdlib>
+#include <stdexcept>
+
+namespace pll {
+
+std::string env(const char* name) {
+    const char* value = std::getenv(name);
+    if (!value || !*value) throw std::runtime_error(std::string("$") + name + " is not set");
+    return value;
+}
+
+Corner corner_from_env() {
+    Corner corner;
+    corner.name = env("SIGNOFF_CORNER");
+    corner.dir = env("SIGNOFF_DIR");
+    corner.header = env("SIGNOFF_HEADER");
+    corner.netlist = env("SIGNOFF_NETLIST");
+    corner.vdd = std::stod(env("SIGNOFF_VDD"));
+    const char* seed = std::getenv("SIGNOFF_SEED");
+    if (seed && *seed) corner.seed = std::stoi(seed);
+    char cwd[4096];
+    if (!::getcwd(cwd, sizeof cwd)) throw std::runtime_error("getcwd failed");
+    corner.root = cwd;
+    return corner;
+}
+
+std::string number(double value) {
+    char text[64];
+    std::snprintf(text, sizeof text, "%.9g", value);
+    return text;
+}
+
+void code_bits(std::map<std::string, std::string>& keys, const std::string& name, int code, int bits) {
+    if (code < 0 || code >= (1 << bits)) throw std::runtime_error(name + " code out of range");
+    for (int bit = 0; bit < bits; ++bit)
+        keys[name + std::to_string(bit)] = (code >> bit) & 1 ? "vddb" : "vss";
+}
+
+std::string standard_cells() {
+    return env("PDK_ROOT") + "/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
+}
+
+RunResult checked_run(const std::string& folder, const std::string& deck) {
+    auto result = run_ngspice(folder, deck);
+    if (result.status != 0) throw std::runtime_error("ngspice failed in " + folder + " (see run.log)");
+    if (!clean_log(result.log)) throw std::runtime_error("an error or failed measurement in " + folder + " (see run.log)");
+    return result;
+}
+
+double figure(const std::map<std::string, double>& figures, const std::string& name, const std::string& folder) {
+    auto found = figures.find(name);
+    if (found == figures.end()) throw std::runtime_error("no figure " + name + " in " + folder + "/run.log");
+    return found->second;
+}
+
+void link_logic(const std::string& root, const std::string& folder) {
+    std::string compiled = root + "/build/logic/pll_ctrl.vvp";
+    if (::access(compiled.c_str(), R_OK) != 0) throw std::runtime_error(compiled + " is missing (run rtl/build.sh)");
+    ::mkdir(folder.c_str(), 0755);
+    std::string link = folder + "/pll_ctrl.vvp";
+    ::unlink(link.c_str());
+    if (::symlink(compiled.c_str(), link.c_str()) != 0) throw std::runtime_error("cannot link " + link);
+}
+
+}  // namespace pll

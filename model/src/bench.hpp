@@ -1,0 +1,41 @@
+// What every pllchar bench shares: the corner from signoff's variables, runs and printed figures
+#pragma once
+#include <map>
+#include <string>
+
+#include "run.hpp"
+
+namespace pll {
+
+// One corner and sample as signoff hands it to a command bench
+struct Corner {
+    std::string name, dir, header, netlist, root;
+    double vdd = 1.8;
+    int seed = 0;   // 0 when mismatch is off
+};
+
+// Reads SIGNOFF_CORNER, _DIR, _HEADER, _NETLIST, _VDD and, when set, _SEED; the root is the
+// working folder, where signoff starts every bench.
+Corner corner_from_env();
+
+// Throws when the variable is unset or empty.
+std::string env(const char* name);
+
+std::string number(double value);
+
+// KEY0..KEYn-1 set to the nets vddb or vss from the bits of code
+void code_bits(std::map<std::string, std::string>& keys, const std::string& name, int code, int bits);
+
+// The standard cells of the kit, for the benches' drivers and loads
+std::string standard_cells();
+
+// Runs a deck and throws on a non-zero exit, an error in the log or a failed measure.
+RunResult checked_run(const std::string& folder, const std::string& deck);
+
+// A printed figure of a run; throws when it is missing.
+double figure(const std::map<std::string, double>& figures, const std::string& name, const std::string& folder);
+
+// d_cosim opens the compiled logic by a name relative to the run folder.
+void link_logic(const std::string& root, const std::string& folder);
+
+}  // namespace pll

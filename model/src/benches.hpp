@@ -1,0 +1,13 @@
+// The randomizer's block benches; each reads its corner from the SIGNOFF_* variables and prints
+// "name = number" figures, as signoff runs a command bench
+#pragma once
+#include <string>
+#include <vector>
+
+namespace pll {
+
+int line_bench(const std::vector<std::string>& options);
+int phase_bench(const std::vector<std::string>& options);
+int spur_bench(const std::vector<std::string>& options);
+
+}  // namespace pll

@@ -1,0 +1,1 @@
+#include "skew.hpp"
