@@ -16,6 +16,7 @@ model: deps
 	cmake -S model -B build/model -DCMAKE_BUILD_TYPE=Release > build-model.log 2>&1 || { cat build-model.log; exit 1; }
 	cmake --build build/model -j $(JOBS)
 	mkdir -p build/bin && cp build/model/pllchar build/bin/pllchar.new && mv -f build/bin/pllchar.new build/bin/pllchar
+	cp build/model/pllcycles build/bin/pllcycles
 	@rm -f build-model.log
 
 logic: deps
