@@ -1,11 +1,412 @@
+#include <algorithm>
+#include <cmath>
+#include <complex>
+#include <future>
+#include <iostream>
+#include <map>
+#include <sstream>
 #include <stdexcept>
 
+#include "bench.hpp"
 #include "benches.hpp"
+#include "measure.hpp"
+#include "raw.hpp"
+#include "spectrum.hpp"
 
 namespace pll {
 
-int spur_bench(const std::vector<std::string>&) {
-    throw std::runtime_error("the spur bench is not built yet");
+namespace {
+
+constexpr double reference_hz = 100e6;
+constexpr double period = 1 / reference_hz;
+constexpr double target_hz = 3.2e9;
+constexpr int tap_count = 8;
+constexpr unsigned lfsr_seed = 0x5b;   // LFSR_SEED of pll_ctrl
+constexpr std::size_t sequence_length = 127;
+constexpr std::size_t bypass_cycles = 4;
+constexpr std::size_t points_per_cycle = 5000;
+constexpr double first_edge = 1e-9;
+constexpr double select_delay = 0.5e-9;   // the logic's update after its clock edge
+constexpr double default_step = 20e-12;
+constexpr double vco_half_span = 0.05;
+
+struct Codes {
+    int band = -1, icp = -1, trim = -1;
+    bool stored = false;
+};
+
+// Stored codes of the warm-start field for the corner, or the typical corner's when it has none
+Codes stored_codes(const std::string& root, const std::string& corner) {
+    std::istringstream lines(read_text(root + "/benches/loop/warm_start.txt"));
+    std::string line;
+    std::map<std::string, Codes> table;
+    while (std::getline(lines, line)) {
+        if (line.empty() || line[0] == '#') continue;
+        std::istringstream fields(line);
+        std::string name;
+        Codes codes;
+        if (!(fields >> name >> codes.band >> codes.icp >> codes.trim))
+            throw std::runtime_error("warm_start.txt: bad line: " + line);
+        table[name] = codes;
+    }
+    if (table.count(corner)) {
+        table[corner].stored = true;
+        return table[corner];
+    }
+    if (!table.count("tt")) throw std::runtime_error("no warm-start codes stored for " + corner + " or tt");
+    return table["tt"];
+}
+
+std::map<std::string, std::string> common_keys(const Corner& corner, const Codes& codes) {
+    std::map<std::string, std::string> keys{
+        {"HEADER", corner.header},
+        {"NETLIST", corner.netlist},
+        {"ROOT", corner.root},
+        {"STDCELLS", standard_cells()},
+        {"FREF", number(reference_hz)},
+    };
+    code_bits(keys, "BAND", codes.band, 3);
+    code_bits(keys, "ICP", codes.icp, 5);
+    code_bits(keys, "TRIM", codes.trim, 6);
+    return keys;
+}
+
+struct VcoPoint {
+    double vctrl = 0, frequency = 0, capacitance = 0;
+};
+
+struct Oscillator {
+    double lock_vctrl = 0, kvco = 0, capacitance = 0, cpu = 0;
+    bool reaches = false;
+    VcoPoint low, high;
+};
+
+// two VCO points at once, the most ngspice runs the bench keeps going together
+std::pair<VcoPoint, VcoPoint> vco_pair(const Corner& corner, const Codes& codes, double low, double high, double& cpu) {
+    std::string deck = read_text(corner.root + "/benches/spur/vco_point.sp");
+    std::vector<double> levels{low, high};
+    std::vector<std::string> folders;
+    std::vector<std::future<RunResult>> runs;
+    for (double level : levels) {
+        auto keys = common_keys(corner, codes);
+        keys["VCTRL"] = number(level);
+        keys["TMAX"] = "5p";
+        folders.push_back(corner.dir + "/vco_" + number(level));
+        runs.push_back(std::async(std::launch::async, checked_run, folders.back(), fill_template(deck, keys)));
+    }
+    std::vector<VcoPoint> points;
+    for (std::size_t i = 0; i < runs.size(); ++i) {
+        auto result = runs[i].get();
+        cpu += result.cpu_seconds;
+        auto figures = printed_figures(result.log);
+        points.push_back({levels[i], figure(figures, "freq_hz", folders[i]), figure(figures, "vctrl_cap_f", folders[i])});
+    }
+    return {points[0], points[1]};
+}
+
+// Kvco as the chord over +-50 mV around the vctrl that gives 3.2 GHz, found from a first
+// chord over 0.6 to 1.0 V; at 0.9 V when the band does not reach 3.2 GHz in the window.
+Oscillator fit_oscillator(const Corner& corner, const Codes& codes) {
+    Oscillator oscillator;
+    auto [low, high] = vco_pair(corner, codes, 0.6, 1.0, oscillator.cpu);
+    double chord = (high.frequency - low.frequency) / (high.vctrl - low.vctrl);
+    if (!(chord > 0)) throw std::runtime_error("the VCO does not tune upward between 0.6 and 1.0 V");
+    double estimate = low.vctrl + (target_hz - low.frequency) / chord;
+    oscillator.reaches = estimate >= 0.4 + vco_half_span && estimate <= 1.4 - vco_half_span;
+    double centre = oscillator.reaches ? std::round(estimate * 1000) / 1000 : 0.9;
+
+    auto [near_low, near_high] = vco_pair(corner, codes, centre - vco_half_span, centre + vco_half_span, oscillator.cpu);
+    oscillator.low = near_low;
+    oscillator.high = near_high;
+    oscillator.kvco = (near_high.frequency - near_low.frequency) / (2 * vco_half_span);
+    if (!(oscillator.kvco > 0)) throw std::runtime_error("the VCO does not tune upward near the lock point");
+    oscillator.lock_vctrl = centre;
+    if (oscillator.reaches) {
+        double lock = near_low.vctrl + (target_hz - near_low.frequency) / oscillator.kvco;
+        oscillator.reaches = lock >= 0.4 && lock <= 1.4;
+        if (oscillator.reaches) oscillator.lock_vctrl = lock;
+    }
+    oscillator.capacitance = 0.5 * (near_low.capacitance + near_high.capacitance);
+    return oscillator;
+}
+
+// PWL text of a level per cycle, each taking over select_delay after its cycle's edge
+std::string pwl(const std::vector<double>& levels, double vdd) {
+    std::ostringstream text;
+    text << "0 " << number(levels.front() * vdd);
+    for (std::size_t cycle = 1; cycle < levels.size(); ++cycle) {
+        if (levels[cycle] == levels[cycle - 1]) continue;
+        double at = first_edge + static_cast<double>(cycle) * period + select_delay;
+        text << "\n+ " << number(at) << ' ' << number(levels[cycle - 1] * vdd) << ' ' << number(at + 100e-12) << ' '
+             << number(levels[cycle] * vdd);
+    }
+    return text.str();
+}
+
+struct Plan {
+    std::vector<int> sequence;   // the whole PRBS period
+    Run window;                  // simulated part of it
+    int lead_tap = -1;           // the sequence's tap before the window, run after bypass
+    std::vector<int> taps;       // tap of each cycle of the run, -1 in bypass
+    std::size_t first_randomized = bypass_cycles;
+    std::size_t cycles = 0;      // cycles of the run, the last only partly
+};
+
+Plan plan_run() {
+    Plan plan;
+    plan.sequence = prbs_taps(lfsr_seed, sequence_length);
+    plan.window = shortest_covering_run(plan.sequence, tap_count);
+    std::size_t lead = (plan.window.start + sequence_length - 1) % sequence_length;
+    plan.lead_tap = plan.sequence[lead];
+    plan.taps.assign(bypass_cycles, -1);
+    plan.taps.push_back(plan.lead_tap);
+    for (std::size_t k = 0; k < plan.window.length; ++k)
+        plan.taps.push_back(plan.sequence[(plan.window.start + k) % sequence_length]);
+    plan.cycles = plan.taps.size() + 1;
+    return plan;
+}
+
+// The randomizer takes the select in the cycle before its pair, so the tap of cycle n is
+// driven during cycle n - 1, and the lead-in tap already during bypass.
+int select_during(const Plan& plan, std::size_t cycle) {
+    std::size_t next = std::min(cycle + 1, plan.taps.size() - 1);
+    return plan.taps[next] < 0 ? plan.lead_tap : plan.taps[next];
+}
+
+std::map<std::string, std::string> stimulus_keys(const Plan& plan, double vdd) {
+    std::vector<double> enable, bits[3];
+    for (std::size_t cycle = 0; cycle < plan.cycles; ++cycle) {
+        enable.push_back(cycle + 1 >= plan.first_randomized ? 1 : 0);
+        int tap = select_during(plan, cycle);
+        for (int bit = 0; bit < 3; ++bit) bits[bit].push_back((tap >> bit) & 1);
+    }
+    return {{"RND_PWL", pwl(enable, vdd)},
+            {"SEL0_PWL", pwl(bits[0], vdd)},
+            {"SEL1_PWL", pwl(bits[1], vdd)},
+            {"SEL2_PWL", pwl(bits[2], vdd)}};
+}
+
+struct CycleEdges {
+    double reference = 0, refr = 0, divr = 0, start = 0, end = 0;
+};
+
+double first_after(const std::vector<double>& edges, double after) {
+    auto found = std::upper_bound(edges.begin(), edges.end(), after);
+    if (found == edges.end()) throw std::runtime_error("no edge after " + number(after * 1e9) + " ns");
+    return *found;
+}
+
+struct PumpRun {
+    double icp_on = 0, icp_off = 0, cut = 0, gap = 0, delay_slope = 0, vctrl_drift = 0, cpu = 0;
+    double charge_off = 0;
+    std::map<int, double> tap_delay, tap_charge;
+    std::size_t simulated = 0;
+};
+
+PumpRun pump_run(const Corner& corner, const Codes& codes, const Plan& plan, const Oscillator& oscillator, double step) {
+    auto keys = common_keys(corner, codes);
+    for (const auto& [key, value] : stimulus_keys(plan, corner.vdd)) keys[key] = value;
+    keys["TREF"] = number(first_edge);
+    keys["TSTOP"] = number(first_edge + static_cast<double>(plan.cycles - 1) * period + 3e-9);
+    keys["TMAX"] = number(step);
+    keys["VCTRL0"] = number(oscillator.lock_vctrl);
+    keys["CVCO"] = number(oscillator.capacitance);
+    std::string folder = corner.dir + "/pump_current";
+    auto result = checked_run(folder, fill_template(read_text(corner.root + "/benches/spur/pump_current.sp"), keys));
+
+    PumpRun run;
+    run.cpu = result.cpu_seconds;
+    auto waves = read_raw(folder + "/pump_current.raw");
+    const auto& t = waves.get("time");
+    const auto& current = waves.get("i(vsense)");
+    double half = 0.5 * corner.vdd;
+    auto reference = crossings(t, waves.get("v(ref)"), half, Edge::rising);
+    auto refr = crossings(t, waves.get("v(refr)"), half, Edge::rising);
+    auto divr = crossings(t, waves.get("v(divr)"), half, Edge::rising);
+    auto up_falls = crossings(t, waves.get("v(up)"), half, Edge::falling);
+    auto dn_falls = crossings(t, waves.get("v(dn)"), half, Edge::falling);
+    if (reference.size() < plan.cycles) throw std::runtime_error("the reference pin gave fewer edges than cycles run");
+
+    // the reference pin's edges against the source's, for the cycle frames
+    double pin_delay = 0;
+    for (std::size_t n = 0; n < plan.cycles; ++n)
+        pin_delay += (reference[n] - first_edge - static_cast<double>(n) * period) / static_cast<double>(plan.cycles);
+
+    // Randomized cycles own the refr and divr edges in order from their first reference edge
+    // on; the bypass edge of the first randomized cycle is dropped by the switch-over.
+    std::vector<CycleEdges> cycles;
+    std::size_t first = plan.first_randomized;
+    double floor_refr = reference[first] + 0.2e-9, floor_divr = floor_refr;
+    for (std::size_t n = first; n < plan.taps.size(); ++n) {
+        CycleEdges edges;
+        edges.reference = reference[n];
+        edges.refr = first_after(refr, floor_refr);
+        edges.divr = first_after(divr, floor_divr);
+        floor_refr = edges.refr;
+        floor_divr = edges.divr;
+        if (std::fabs(edges.divr - edges.refr) > 0.5e-9)
+            throw std::runtime_error("cycle " + std::to_string(n) + " (tap " + std::to_string(plan.taps[n]) +
+                                     "): refr and divr " + number((edges.divr - edges.refr) * 1e12) + " ps apart");
+        double later = std::max(edges.refr, edges.divr);
+        edges.start = std::min(edges.refr, edges.divr);
+        edges.end = std::max(first_after(up_falls, later), first_after(dn_falls, later));
+        cycles.push_back(edges);
+    }
+
+    // refr delay against the tap, a straight line when every cycle took the tap it was sent
+    double mean_tap = 0, mean_delay = 0;
+    for (std::size_t k = 0; k < cycles.size(); ++k) {
+        mean_tap += plan.taps[first + k] / static_cast<double>(cycles.size());
+        mean_delay += (cycles[k].refr - cycles[k].reference) / static_cast<double>(cycles.size());
+    }
+    double covariance = 0, spread = 0;
+    for (std::size_t k = 0; k < cycles.size(); ++k) {
+        double tap = plan.taps[first + k] - mean_tap;
+        covariance += tap * (cycles[k].refr - cycles[k].reference - mean_delay);
+        spread += tap * tap;
+    }
+    run.delay_slope = covariance / spread;
+    for (std::size_t k = 0; k < cycles.size(); ++k) {
+        double fitted = mean_delay + run.delay_slope * (plan.taps[first + k] - mean_tap);
+        double off = cycles[k].refr - cycles[k].reference - fitted;
+        if (!(run.delay_slope > 0) || std::fabs(off) > 0.3 * run.delay_slope)
+            throw std::runtime_error("cycle " + std::to_string(first + k) + ": refr " +
+                                     number((cycles[k].refr - cycles[k].reference) * 1e9) +
+                                     " ns after its reference edge does not fit tap " +
+                                     std::to_string(plan.taps[first + k]));
+    }
+
+    // Cut every cycle in the quiet time between the latest spill of a cycle into the next
+    // frame and the earliest start of a cycle in its own.
+    double spill = -period, start = period;
+    for (std::size_t k = 0; k < cycles.size(); ++k) {
+        std::size_t n = first + k;
+        spill = std::max(spill, cycles[k].end - reference[n + 1]);
+        start = std::min(start, cycles[k].start - reference[n]);
+    }
+    run.gap = start - spill;
+    run.cut = 0.5 * (start + spill);
+    double stop = t.back();
+    auto frame = [&](std::size_t n) { return first_edge + static_cast<double>(n) * period + pin_delay; };
+    if (frame(plan.taps.size() - 1) + run.cut + period > stop)
+        throw std::runtime_error("the run ends before the last cycle's frame");
+
+    // per-tap cycles of the window; the lead-in cycle follows bypass, not its own neighbour
+    std::map<int, std::vector<std::vector<double>>> by_tap;
+    for (std::size_t n = first + 1; n < plan.taps.size(); ++n) {
+        auto cycle = cell_averages(t, current, frame(n) + run.cut, period, points_per_cycle);
+        by_tap[plan.taps[n]].push_back(cycle);
+    }
+    std::map<int, std::vector<double>> per_tap;
+    for (const auto& [tap, cycles_of_tap] : by_tap) {
+        per_tap[tap] = mean_cycle(cycles_of_tap);
+        double charge = 0;
+        for (double sample : per_tap[tap]) charge += sample * period / points_per_cycle;
+        run.tap_charge[tap] = charge;
+    }
+    std::map<int, int> seen;
+    for (std::size_t k = 0; k < cycles.size(); ++k) {
+        int tap = plan.taps[first + k];
+        double delay = cycles[k].refr - cycles[k].reference;
+        run.tap_delay[tap] = (run.tap_delay[tap] * seen[tap] + delay) / (seen[tap] + 1);
+        ++seen[tap];
+    }
+    run.icp_on = std::abs(dft_bin(sequence_record(per_tap, plan.sequence), sequence_length));
+    run.simulated = plan.taps.size() - first;
+
+    // bypass cycles framed from mid-period, where the bypass path is quiet
+    std::vector<std::vector<double>> bypass;
+    for (std::size_t n = 0; n + 1 < first; ++n)
+        bypass.push_back(cell_averages(t, current, frame(n) + 0.5 * period, period, points_per_cycle));
+    auto bypass_cycle = mean_cycle(bypass);
+    run.icp_off = std::abs(dft_bin(bypass_cycle, 1));
+    for (double sample : bypass_cycle) run.charge_off += sample * period / points_per_cycle;
+
+    const auto& vctrl = waves.get("v(vctrl)");
+    run.vctrl_drift = value_at(t, vctrl, frame(plan.taps.size() - 1) + run.cut) - value_at(t, vctrl, frame(first) + run.cut);
+    return run;
+}
+
+struct Impedance {
+    double ohm = 0, cpu = 0;
+};
+
+Impedance filter_impedance(const Corner& corner, double capacitance) {
+    std::map<std::string, std::string> keys{{"HEADER", corner.header},
+                                            {"NETLIST", corner.netlist},
+                                            {"FREF", number(reference_hz)},
+                                            {"CVCO", number(capacitance)}};
+    std::string folder = corner.dir + "/filter_impedance";
+    auto result = checked_run(folder, fill_template(read_text(corner.root + "/benches/spur/filter_impedance.sp"), keys));
+    return {figure(printed_figures(result.log), "zlp_ohm", folder), result.cpu_seconds};
+}
+
+}  // namespace
+
+int spur_bench(const std::vector<std::string>& options) {
+    double step = default_step;
+    for (std::size_t i = 0; i < options.size(); ++i) {
+        if (options[i] == "--step" && i + 1 < options.size()) {
+            step = std::stod(options[++i]) * 1e-12;
+            if (!(step >= 1e-12 && step <= 100e-12)) throw std::runtime_error("--step takes the pump run's maximum step in ps, 1 to 100");
+        } else {
+            throw std::runtime_error("unknown option " + options[i]);
+        }
+    }
+
+    auto corner = corner_from_env();
+    auto codes = stored_codes(corner.root, corner.name);
+    std::cout << "spur bench at " << corner.name << ", seed " << corner.seed << ": band " << codes.band << ", icp code "
+              << codes.icp << ", trim code " << codes.trim
+              << (codes.stored ? " (warm start)\n" : " (no codes stored for this corner, so the tt codes are used)\n");
+
+    auto oscillator = fit_oscillator(corner, codes);
+    if (!oscillator.reaches)
+        std::cout << "band " << codes.band << " does not reach 3.2 GHz inside 0.4 to 1.4 V, so kvco and the held vctrl are taken at 0.9 V\n";
+    std::cout << "kvco from the transistor VCO at " << number(oscillator.low.vctrl) << " V ("
+              << oscillator.low.frequency * 1e-9 << " GHz) and " << number(oscillator.high.vctrl) << " V ("
+              << oscillator.high.frequency * 1e-9 << " GHz)\n";
+    std::cout << "kvco_mhz_per_v = " << oscillator.kvco * 1e-6 << "\n";
+    std::cout << "lock_vctrl_v = " << oscillator.lock_vctrl << "\n";
+    std::cout << "vctrl_cap_pf = " << oscillator.capacitance * 1e12 << "\n";
+
+    double cpu = oscillator.cpu;
+    auto plan = plan_run();
+    auto impedance = std::async(std::launch::async, filter_impedance, corner, oscillator.capacitance);
+    auto pump = pump_run(corner, codes, plan, oscillator, step);
+    auto filter = impedance.get();
+    double zlp = filter.ohm;
+    cpu += pump.cpu + filter.cpu;
+
+    std::ostringstream window;
+    for (std::size_t n = plan.first_randomized + 1; n < plan.taps.size(); ++n) window << ' ' << plan.taps[n];
+    std::cout << "icp_fr_on_na comes from the current of the whole 127-cycle PRBS period built by superposition of "
+                 "per-tap cycles: "
+              << pump.simulated << " randomized cycles simulated (lead-in tap " << plan.lead_tap << ", then taps"
+              << window.str() << ") after " << bypass_cycles << " bypass cycles\n";
+    std::cout << "pump_step_ps = " << step * 1e12 << "\n";
+    std::cout << "cut_offset_ns = " << pump.cut * 1e9 << "\n";
+    std::cout << "quiet_gap_ns = " << pump.gap * 1e9 << "\n";
+    if (pump.gap <= 0)
+        std::cout << "the pump pulses of neighbouring cycles overlap, so each cut cycle carries part of a neighbour's pulse\n";
+    std::cout << "tap_step_ns = " << pump.delay_slope * 1e9 << "\n";
+    for (const auto& [tap, delay] : pump.tap_delay) std::cout << "refr_delay_tap" << tap << "_ns = " << delay * 1e9 << "\n";
+    for (const auto& [tap, charge] : pump.tap_charge) std::cout << "charge_tap" << tap << "_fc = " << charge * 1e15 << "\n";
+    std::cout << "charge_bypass_fc = " << pump.charge_off * 1e15 << "\n";
+    std::cout << "vctrl_drift_mv = " << pump.vctrl_drift * 1e3 << "\n";
+    std::cout << "icp_fr_on_na = " << pump.icp_on * 1e9 << "\n";
+    std::cout << "icp_fr_off_na = " << pump.icp_off * 1e9 << "\n";
+    std::cout << "zlp_ohm = " << zlp << "\n";
+
+    double spur_on = spur_dbc(pump.icp_on, zlp, oscillator.kvco, reference_hz);
+    double spur_off = spur_dbc(pump.icp_off, zlp, oscillator.kvco, reference_hz);
+    std::cout << "spur_dbc = " << spur_on << "\n";
+    std::cout << "spur_off_dbc = " << spur_off << "\n";
+    std::cout << "spur_rejection_db = " << spur_off - spur_on << "\n";
+    std::cout << "figures from the schematic: randomizer, PFD, pump, loop filter and VCO on transistors at " << corner.name
+              << "\n";
+    std::cout << "cpu_minutes = " << cpu / 60 << "\n";
+    return 0;
 }
 
 }  // namespace pll
