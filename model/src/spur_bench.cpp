@@ -1,7 +1,6 @@
 #include <algorithm>
 #include <cmath>
 #include <complex>
-#include <future>
 #include <iostream>
 #include <map>
 #include <sstream>
@@ -81,25 +80,20 @@ struct Oscillator {
     VcoPoint low, high;
 };
 
-// two VCO points at once, the most ngspice runs the bench keeps going together
+// Two VCO points, one run after the other, so the bench keeps one ngspice process going and
+// two benches can share the machine's two simulation slots.
 std::pair<VcoPoint, VcoPoint> vco_pair(const Corner& corner, const Codes& codes, double low, double high, double& cpu) {
     std::string deck = read_text(corner.root + "/benches/spur/vco_point.sp");
-    std::vector<double> levels{low, high};
-    std::vector<std::string> folders;
-    std::vector<std::future<RunResult>> runs;
-    for (double level : levels) {
+    std::vector<VcoPoint> points;
+    for (double level : {low, high}) {
         auto keys = common_keys(corner, codes);
         keys["VCTRL"] = number(level);
         keys["TMAX"] = "5p";
-        folders.push_back(corner.dir + "/vco_" + number(level));
-        runs.push_back(std::async(std::launch::async, checked_run, folders.back(), fill_template(deck, keys)));
-    }
-    std::vector<VcoPoint> points;
-    for (std::size_t i = 0; i < runs.size(); ++i) {
-        auto result = runs[i].get();
+        std::string folder = corner.dir + "/vco_" + number(level);
+        auto result = checked_run(folder, fill_template(deck, keys));
         cpu += result.cpu_seconds;
         auto figures = printed_figures(result.log);
-        points.push_back({levels[i], figure(figures, "freq_hz", folders[i]), figure(figures, "vctrl_cap_f", folders[i])});
+        points.push_back({level, figure(figures, "freq_hz", folder), figure(figures, "vctrl_cap_f", folder)});
     }
     return {points[0], points[1]};
 }
@@ -362,7 +356,8 @@ int spur_bench(const std::vector<std::string>& options) {
 
     auto oscillator = fit_oscillator(corner, codes);
     if (!oscillator.reaches)
-        std::cout << "band " << codes.band << " does not reach 3.2 GHz inside 0.4 to 1.4 V, so kvco and the held vctrl are taken at 0.9 V\n";
+        std::cout << "band " << codes.band << " does not reach 3.2 GHz inside 0.4 to 1.4 V, so kvco and the held vctrl are taken at "
+                  << number(oscillator.lock_vctrl) << " V\n";
     std::cout << "kvco from the transistor VCO at " << number(oscillator.low.vctrl) << " V ("
               << oscillator.low.frequency * 1e-9 << " GHz) and " << number(oscillator.high.vctrl) << " V ("
               << oscillator.high.frequency * 1e-9 << " GHz)\n";
@@ -372,9 +367,8 @@ int spur_bench(const std::vector<std::string>& options) {
 
     double cpu = oscillator.cpu;
     auto plan = plan_run();
-    auto impedance = std::async(std::launch::async, filter_impedance, corner, oscillator.capacitance);
+    auto filter = filter_impedance(corner, oscillator.capacitance);
     auto pump = pump_run(corner, codes, plan, oscillator, step);
-    auto filter = impedance.get();
     double zlp = filter.ohm;
     cpu += pump.cpu + filter.cpu;
 
