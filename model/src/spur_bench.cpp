@@ -191,10 +191,12 @@ double first_after(const std::vector<double>& edges, double after) {
 }
 
 struct PumpRun {
-    double icp_on = 0, icp_off = 0, cut = 0, gap = 0, delay_slope = 0, vctrl_drift = 0, cpu = 0;
-    double charge_off = 0;
-    std::map<int, double> tap_delay, tap_charge;
-    std::size_t simulated = 0;
+    Waveforms waves;
+    std::vector<double> reference;   // the reference pin's rising edges
+    double pin_delay = 0, cpu = 0;
+
+    // frame of cycle n, at the reference pin
+    double frame(std::size_t n) const { return first_edge + static_cast<double>(n) * period + pin_delay; }
 };
 
 PumpRun pump_run(const Corner& corner, const Codes& codes, const Plan& plan, const Oscillator& oscillator, double step) {
@@ -210,21 +212,47 @@ PumpRun pump_run(const Corner& corner, const Codes& codes, const Plan& plan, con
 
     PumpRun run;
     run.cpu = result.cpu_seconds;
-    auto waves = read_raw(folder + "/pump_current.raw");
-    const auto& t = waves.get("time");
-    const auto& current = waves.get("i(vsense)");
-    double half = 0.5 * corner.vdd;
-    auto reference = crossings(t, waves.get("v(ref)"), half, Edge::rising);
-    auto refr = crossings(t, waves.get("v(refr)"), half, Edge::rising);
-    auto divr = crossings(t, waves.get("v(divr)"), half, Edge::rising);
-    auto up_falls = crossings(t, waves.get("v(up)"), half, Edge::falling);
-    auto dn_falls = crossings(t, waves.get("v(dn)"), half, Edge::falling);
-    if (reference.size() < plan.cycles) throw std::runtime_error("the reference pin gave fewer edges than cycles run");
-
-    // the reference pin's edges against the source's, for the cycle frames
-    double pin_delay = 0;
+    run.waves = read_raw(folder + "/pump_current.raw");
+    run.reference = crossings(run.waves.get("time"), run.waves.get("v(ref)"), 0.5 * corner.vdd, Edge::rising);
+    if (run.reference.size() < plan.cycles) throw std::runtime_error("the reference pin gave fewer edges than cycles run");
     for (std::size_t n = 0; n < plan.cycles; ++n)
-        pin_delay += (reference[n] - first_edge - static_cast<double>(n) * period) / static_cast<double>(plan.cycles);
+        run.pin_delay += (run.reference[n] - first_edge - static_cast<double>(n) * period) / static_cast<double>(plan.cycles);
+    return run;
+}
+
+struct Bypass {
+    double icp = 0, charge = 0;
+};
+
+// bypass cycles framed from mid-period, where the bypass path is quiet
+Bypass bypass_line(const PumpRun& run, const Plan& plan) {
+    const auto& t = run.waves.get("time");
+    const auto& current = run.waves.get("i(vsense)");
+    std::vector<std::vector<double>> cycles;
+    for (std::size_t n = 0; n + 1 < plan.first_randomized; ++n)
+        cycles.push_back(cell_averages(t, current, run.frame(n) + 0.5 * period, period, points_per_cycle));
+    auto cycle = mean_cycle(cycles);
+    Bypass bypass;
+    bypass.icp = std::abs(dft_bin(cycle, 1));
+    for (double sample : cycle) bypass.charge += sample * period / points_per_cycle;
+    return bypass;
+}
+
+struct Randomized {
+    double icp = 0, cut = 0, gap = 0, tap_step = 0, vctrl_drift = 0;
+    std::map<int, double> tap_delay, tap_charge;
+    std::size_t simulated = 0;
+};
+
+Randomized randomized_line(const PumpRun& run, const Plan& plan, double vdd) {
+    const auto& t = run.waves.get("time");
+    const auto& current = run.waves.get("i(vsense)");
+    double half = 0.5 * vdd;
+    auto refr = crossings(t, run.waves.get("v(refr)"), half, Edge::rising);
+    auto divr = crossings(t, run.waves.get("v(divr)"), half, Edge::rising);
+    auto up_falls = crossings(t, run.waves.get("v(up)"), half, Edge::falling);
+    auto dn_falls = crossings(t, run.waves.get("v(dn)"), half, Edge::falling);
+    const auto& reference = run.reference;
 
     // Randomized cycles own the refr and divr edges in order from their first reference edge
     // on; the bypass edge of the first randomized cycle is dropped by the switch-over.
@@ -232,6 +260,7 @@ PumpRun pump_run(const Corner& corner, const Codes& codes, const Plan& plan, con
     std::size_t first = plan.first_randomized;
     double floor_refr = reference[first] + 0.2e-9, floor_divr = floor_refr;
     for (std::size_t n = first; n < plan.taps.size(); ++n) {
+        std::string name = "cycle " + std::to_string(n) + " (tap " + std::to_string(plan.taps[n]) + ")";
         CycleEdges edges;
         edges.reference = reference[n];
         edges.refr = first_after(refr, floor_refr);
@@ -239,15 +268,23 @@ PumpRun pump_run(const Corner& corner, const Codes& codes, const Plan& plan, con
         floor_refr = edges.refr;
         floor_divr = edges.divr;
         if (std::fabs(edges.divr - edges.refr) > 0.5e-9)
-            throw std::runtime_error("cycle " + std::to_string(n) + " (tap " + std::to_string(plan.taps[n]) +
-                                     "): refr and divr " + number((edges.divr - edges.refr) * 1e12) + " ps apart");
+            throw std::runtime_error(name + ": refr and divr " + number((edges.divr - edges.refr) * 1e12) + " ps apart");
+
+        // the PFD must have reset both outputs shortly after the later edge
         double later = std::max(edges.refr, edges.divr);
+        double up_end = first_after(up_falls, later), dn_end = first_after(dn_falls, later);
+        if (std::max(up_end, dn_end) - later > 1.5e-9)
+            throw std::runtime_error(name + ": refr at " + number(edges.refr * 1e9) + " ns and divr at " +
+                                     number(edges.divr * 1e9) + " ns, but the PFD held up until " +
+                                     number(up_end * 1e9) + " ns and dn until " + number(dn_end * 1e9) +
+                                     " ns, so it missed an edge");
         edges.start = std::min(edges.refr, edges.divr);
-        edges.end = std::max(first_after(up_falls, later), first_after(dn_falls, later));
+        edges.end = std::max(up_end, dn_end);
         cycles.push_back(edges);
     }
 
     // refr delay against the tap, a straight line when every cycle took the tap it was sent
+    Randomized line;
     double mean_tap = 0, mean_delay = 0;
     for (std::size_t k = 0; k < cycles.size(); ++k) {
         mean_tap += plan.taps[first + k] / static_cast<double>(cycles.size());
@@ -259,11 +296,11 @@ PumpRun pump_run(const Corner& corner, const Codes& codes, const Plan& plan, con
         covariance += tap * (cycles[k].refr - cycles[k].reference - mean_delay);
         spread += tap * tap;
     }
-    run.delay_slope = covariance / spread;
+    line.tap_step = covariance / spread;
     for (std::size_t k = 0; k < cycles.size(); ++k) {
-        double fitted = mean_delay + run.delay_slope * (plan.taps[first + k] - mean_tap);
+        double fitted = mean_delay + line.tap_step * (plan.taps[first + k] - mean_tap);
         double off = cycles[k].refr - cycles[k].reference - fitted;
-        if (!(run.delay_slope > 0) || std::fabs(off) > 0.3 * run.delay_slope)
+        if (!(line.tap_step > 0) || std::fabs(off) > 0.3 * line.tap_step)
             throw std::runtime_error("cycle " + std::to_string(first + k) + ": refr " +
                                      number((cycles[k].refr - cycles[k].reference) * 1e9) +
                                      " ns after its reference edge does not fit tap " +
@@ -278,47 +315,36 @@ PumpRun pump_run(const Corner& corner, const Codes& codes, const Plan& plan, con
         spill = std::max(spill, cycles[k].end - reference[n + 1]);
         start = std::min(start, cycles[k].start - reference[n]);
     }
-    run.gap = start - spill;
-    run.cut = 0.5 * (start + spill);
-    double stop = t.back();
-    auto frame = [&](std::size_t n) { return first_edge + static_cast<double>(n) * period + pin_delay; };
-    if (frame(plan.taps.size() - 1) + run.cut + period > stop)
-        throw std::runtime_error("the run ends before the last cycle's frame");
+    line.gap = start - spill;
+    line.cut = 0.5 * (start + spill);
+    if (run.frame(plan.taps.size() - 1) + line.cut + period > t.back())
+        throw std::runtime_error("the run ends before the last cycle's frame (cut " + number(line.cut * 1e9) + " ns)");
 
     // per-tap cycles of the window; the lead-in cycle follows bypass, not its own neighbour
     std::map<int, std::vector<std::vector<double>>> by_tap;
-    for (std::size_t n = first + 1; n < plan.taps.size(); ++n) {
-        auto cycle = cell_averages(t, current, frame(n) + run.cut, period, points_per_cycle);
-        by_tap[plan.taps[n]].push_back(cycle);
-    }
+    for (std::size_t n = first + 1; n < plan.taps.size(); ++n)
+        by_tap[plan.taps[n]].push_back(cell_averages(t, current, run.frame(n) + line.cut, period, points_per_cycle));
     std::map<int, std::vector<double>> per_tap;
     for (const auto& [tap, cycles_of_tap] : by_tap) {
         per_tap[tap] = mean_cycle(cycles_of_tap);
         double charge = 0;
         for (double sample : per_tap[tap]) charge += sample * period / points_per_cycle;
-        run.tap_charge[tap] = charge;
+        line.tap_charge[tap] = charge;
     }
     std::map<int, int> seen;
     for (std::size_t k = 0; k < cycles.size(); ++k) {
         int tap = plan.taps[first + k];
         double delay = cycles[k].refr - cycles[k].reference;
-        run.tap_delay[tap] = (run.tap_delay[tap] * seen[tap] + delay) / (seen[tap] + 1);
+        line.tap_delay[tap] = (line.tap_delay[tap] * seen[tap] + delay) / (seen[tap] + 1);
         ++seen[tap];
     }
-    run.icp_on = std::abs(dft_bin(sequence_record(per_tap, plan.sequence), sequence_length));
-    run.simulated = plan.taps.size() - first;
+    line.icp = std::abs(dft_bin(sequence_record(per_tap, plan.sequence), sequence_length));
+    line.simulated = plan.taps.size() - first;
 
-    // bypass cycles framed from mid-period, where the bypass path is quiet
-    std::vector<std::vector<double>> bypass;
-    for (std::size_t n = 0; n + 1 < first; ++n)
-        bypass.push_back(cell_averages(t, current, frame(n) + 0.5 * period, period, points_per_cycle));
-    auto bypass_cycle = mean_cycle(bypass);
-    run.icp_off = std::abs(dft_bin(bypass_cycle, 1));
-    for (double sample : bypass_cycle) run.charge_off += sample * period / points_per_cycle;
-
-    const auto& vctrl = waves.get("v(vctrl)");
-    run.vctrl_drift = value_at(t, vctrl, frame(plan.taps.size() - 1) + run.cut) - value_at(t, vctrl, frame(first) + run.cut);
-    return run;
+    const auto& vctrl = run.waves.get("v(vctrl)");
+    line.vctrl_drift = value_at(t, vctrl, run.frame(plan.taps.size() - 1) + line.cut) -
+                       value_at(t, vctrl, run.frame(first) + line.cut);
+    return line;
 }
 
 struct Impedance {
@@ -365,41 +391,41 @@ int spur_bench(const std::vector<std::string>& options) {
     std::cout << "lock_vctrl_v = " << oscillator.lock_vctrl << "\n";
     std::cout << "vctrl_cap_pf = " << oscillator.capacitance * 1e12 << "\n";
 
-    double cpu = oscillator.cpu;
     auto plan = plan_run();
     auto filter = filter_impedance(corner, oscillator.capacitance);
     auto pump = pump_run(corner, codes, plan, oscillator, step);
-    double zlp = filter.ohm;
-    cpu += pump.cpu + filter.cpu;
+    std::cout << "zlp_ohm = " << filter.ohm << "\n";
+    std::cout << "pump_step_ps = " << step * 1e12 << "\n";
+    std::cout << "cpu_minutes = " << (oscillator.cpu + filter.cpu + pump.cpu) / 60 << "\n";
+    std::cout << "figures from the schematic: randomizer, PFD, pump, loop filter and VCO on transistors at " << corner.name
+              << "\n";
+
+    auto bypass = bypass_line(pump, plan);
+    double spur_off = spur_dbc(bypass.icp, filter.ohm, oscillator.kvco, reference_hz);
+    std::cout << "charge_bypass_fc = " << bypass.charge * 1e15 << "\n";
+    std::cout << "icp_fr_off_na = " << bypass.icp * 1e9 << "\n";
+    std::cout << "spur_off_dbc = " << spur_off << "\n";
 
     std::ostringstream window;
     for (std::size_t n = plan.first_randomized + 1; n < plan.taps.size(); ++n) window << ' ' << plan.taps[n];
     std::cout << "icp_fr_on_na comes from the current of the whole 127-cycle PRBS period built by superposition of "
                  "per-tap cycles: "
-              << pump.simulated << " randomized cycles simulated (lead-in tap " << plan.lead_tap << ", then taps"
-              << window.str() << ") after " << bypass_cycles << " bypass cycles\n";
-    std::cout << "pump_step_ps = " << step * 1e12 << "\n";
-    std::cout << "cut_offset_ns = " << pump.cut * 1e9 << "\n";
-    std::cout << "quiet_gap_ns = " << pump.gap * 1e9 << "\n";
-    if (pump.gap <= 0)
+              << plan.taps.size() - plan.first_randomized << " randomized cycles simulated (lead-in tap " << plan.lead_tap
+              << ", then taps" << window.str() << ") after " << bypass_cycles << " bypass cycles\n";
+    auto line = randomized_line(pump, plan, corner.vdd);
+    std::cout << "cut_offset_ns = " << line.cut * 1e9 << "\n";
+    std::cout << "quiet_gap_ns = " << line.gap * 1e9 << "\n";
+    if (line.gap <= 0)
         std::cout << "the pump pulses of neighbouring cycles overlap, so each cut cycle carries part of a neighbour's pulse\n";
-    std::cout << "tap_step_ns = " << pump.delay_slope * 1e9 << "\n";
-    for (const auto& [tap, delay] : pump.tap_delay) std::cout << "refr_delay_tap" << tap << "_ns = " << delay * 1e9 << "\n";
-    for (const auto& [tap, charge] : pump.tap_charge) std::cout << "charge_tap" << tap << "_fc = " << charge * 1e15 << "\n";
-    std::cout << "charge_bypass_fc = " << pump.charge_off * 1e15 << "\n";
-    std::cout << "vctrl_drift_mv = " << pump.vctrl_drift * 1e3 << "\n";
-    std::cout << "icp_fr_on_na = " << pump.icp_on * 1e9 << "\n";
-    std::cout << "icp_fr_off_na = " << pump.icp_off * 1e9 << "\n";
-    std::cout << "zlp_ohm = " << zlp << "\n";
+    std::cout << "tap_step_ns = " << line.tap_step * 1e9 << "\n";
+    for (const auto& [tap, delay] : line.tap_delay) std::cout << "refr_delay_tap" << tap << "_ns = " << delay * 1e9 << "\n";
+    for (const auto& [tap, charge] : line.tap_charge) std::cout << "charge_tap" << tap << "_fc = " << charge * 1e15 << "\n";
+    std::cout << "vctrl_drift_mv = " << line.vctrl_drift * 1e3 << "\n";
+    std::cout << "icp_fr_on_na = " << line.icp * 1e9 << "\n";
 
-    double spur_on = spur_dbc(pump.icp_on, zlp, oscillator.kvco, reference_hz);
-    double spur_off = spur_dbc(pump.icp_off, zlp, oscillator.kvco, reference_hz);
+    double spur_on = spur_dbc(line.icp, filter.ohm, oscillator.kvco, reference_hz);
     std::cout << "spur_dbc = " << spur_on << "\n";
-    std::cout << "spur_off_dbc = " << spur_off << "\n";
     std::cout << "spur_rejection_db = " << spur_off - spur_on << "\n";
-    std::cout << "figures from the schematic: randomizer, PFD, pump, loop filter and VCO on transistors at " << corner.name
-              << "\n";
-    std::cout << "cpu_minutes = " << cpu / 60 << "\n";
     return 0;
 }
 
