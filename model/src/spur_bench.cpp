@@ -268,7 +268,9 @@ Randomized randomized_line(const PumpRun& run, const Plan& plan, double vdd) {
         floor_refr = edges.refr;
         floor_divr = edges.divr;
         if (std::fabs(edges.divr - edges.refr) > 0.5e-9)
-            throw std::runtime_error(name + ": refr and divr " + number((edges.divr - edges.refr) * 1e12) + " ps apart");
+            throw std::runtime_error(name + ": refr " + number((edges.refr - edges.reference) * 1e9) + " ns and divr " +
+                                     number((edges.divr - edges.reference) * 1e9) +
+                                     " ns after its reference edge, so the randomizer lost or added an edge");
 
         // the PFD must have reset both outputs shortly after the later edge
         double later = std::max(edges.refr, edges.divr);
