@@ -59,14 +59,18 @@ Cw_vctrl vctrl vss 15f
 Xbb_load bb vss vss vddb vddb bb_q sky130_fd_sc_hd__buf_2
 
 {{NODESET}}
-.option method=trap klu
+* From the nodesets, Newton needs more than the default 100 iterations along the line's
+* 180 stages; at the default it falls back to a minute of gmin stepping.
+.option method=trap klu itl1=400
 
 .control
 set num_threads=1
 set filetype=binary
 
-* The operating point alone, whose node voltages seed the other runs' operating points
+* The operating point alone, whose node voltages seed the other runs' operating points. Gmin
+* and source stepping fail here after minutes, so it goes straight to the transient method.
 if {{OPERATING_POINT}}
+  optran 0 0 0 100n 10u 0
   op
   set width=256
   print all > op.txt

@@ -49,9 +49,20 @@ struct Bench {
 struct Probe {
     int code = -1;
     double span = 0, tap7 = 0, offset = 0;   // offset: Ts, the divider pulse behind the reference pulse at tap 0
-    bool too_long = false;                   // sampler's answer: the line's end came after the next reference edge
+    double sampler = 0;                      // bb at the end of the run
+    bool clocked = false;                    // the line's end clocked the sampler
     double cpu = 0;
 };
+
+// The sampler's answer: true when the line's end came after the next reference edge and the trim
+// must speed the line up. Only the codes of the search need one, so only they throw.
+bool too_long(const Probe& probe, double vdd) {
+    std::string code = std::to_string(probe.code);
+    if (!probe.clocked) throw std::runtime_error("the line's end did not clock the sampler at code " + code);
+    if (std::fabs(probe.sampler - 0.5 * vdd) < 0.3 * vdd)
+        throw std::runtime_error("the sampler's output sits at " + number(probe.sampler) + " V at the end of the run at code " + code);
+    return probe.sampler > 0.5 * vdd;
+}
 
 std::string edges(double vdd) {
     std::ostringstream text;
@@ -144,12 +155,9 @@ Probe probe(const Bench& bench, const std::string& name, int code, double step, 
 
     auto line_end = crossings(t, waves.get("v(xdut.line_end)"), half, Edge::rising);
     probe.span = edge_delay(tap0, line_end);
-    auto clocked = crossings(t, waves.get("v(xdut.end_first)"), half, Edge::rising);
-    edge_delay(line_end, clocked);   // throws when the sampler was not clocked by the line's end
-    double answer = waves.get("v(bb)").back();
-    if (std::fabs(answer - half) < 0.3 * vdd)
-        throw std::runtime_error("the sampler's output sits at " + number(answer) + " V at the end of " + folder);
-    probe.too_long = answer > half;
+    auto clock = crossings(t, waves.get("v(xdut.end_first)"), half, Edge::rising);
+    probe.clocked = !clock.empty() && clock.back() > line_end.front();
+    probe.sampler = waves.get("v(bb)").back();
     return probe;
 }
 
@@ -195,7 +203,7 @@ int line_bench(const std::vector<std::string>& options) {
     // trim search from the interpolated code
     double span_low = probes[lowest_code].span, span_high = probes[highest_code].span;
     int start = interpolated_code(span_low, span_high, lowest_code, highest_code, target_span);
-    auto settling = settle_trim(start, lowest_code, highest_code, [&](int code) { return at(code).too_long; });
+    auto settling = settle_trim(start, lowest_code, highest_code, [&](int code) { return too_long(at(code), vdd); });
     const Probe lock = at(settling.code);
     const Probe other = at(settling.other);
 
@@ -212,13 +220,13 @@ int line_bench(const std::vector<std::string>& options) {
     double error = settling.at_end ? span_error(lock.span, target_span) : worse_span_error(lock.span, other.span, target_span);
     double supply_mv = supply_rise * 1e3;
 
-    std::cout << "Figures from the schematic (circuits/randomizer.spice) with the PFD, pump and filter as load, "
+    std::cout << "Figures from the schematic (circuits/randomizer.spice) with the PFD and pump as load, "
               << number(bench.step * 1e12) << " ps maximum step, trap integration.\n";
     std::cout << "Trim search from code " << start << ", codes run:";
     for (int code : settling.visited) std::cout << " " << code;
     std::cout << "\n";
     if (settling.at_end)
-        std::cout << "The sampler asked for a " << (lock.too_long ? "higher" : "lower") << " code up to the end of the trim at code "
+        std::cout << "The sampler asked for a " << (too_long(lock, vdd) ? "higher" : "lower") << " code up to the end of the trim at code "
                   << lock.code << " without changing sign; the span error is taken there.\n";
 
     print("span_code0_ns", span_low * 1e9);
