@@ -33,7 +33,8 @@ constexpr double measured_edge = 0.8e-9;
 constexpr double reference_period = 10e-9;
 constexpr double pin_edge = 100e-12;
 
-// a line end later than this has gone wrong; the slowest code at ss spans under 20 ns
+// A run stops soon after the line's end; one whose end has not come 25 ns after the measured
+// edge is cut there and fails.
 constexpr double run_limit = measured_edge + 25e-9;
 
 // time the sampler's flip-flops get after the line's end, and the run on past tap 7
@@ -117,7 +118,7 @@ std::string write_nodeset(const Bench& bench, double& cpu) {
         if (!(fields >> name >> equals >> value) || equals != "=") continue;
         // device-internal nodes and branch currents are not nodes of the netlist
         if (name.find('#') != std::string::npos || name.rfind("m.", 0) == 0) continue;
-        nodeset << ".nodeset v(" << name << ")=" << std::stod(value) << "\n";
+        nodeset << ".nodeset v(" << name << ")=" << number(std::stod(value)) << "\n";
         ++nodes;
     }
     if (nodes < 100) throw std::runtime_error("only " + std::to_string(nodes) + " node voltages in " + folder + "/op.txt");
