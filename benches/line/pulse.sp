@@ -58,29 +58,20 @@ Cw_vctrl vctrl vss 15f
 * the logic's input buffer on the sampler output
 Xbb_load bb vss vss vddb vddb bb_q sky130_fd_sc_hd__buf_2
 
-{{NODESET}}
-* From the nodesets, Newton needs more than the default 100 iterations along the line's
-* 180 stages; at the default it falls back to a minute of gmin stepping.
-.option method=trap klu itl1=400
+.option method=trap klu
 
 .control
 set num_threads=1
 set filetype=binary
 
-* The operating point alone, whose node voltages seed the other runs' operating points. Gmin
-* and source stepping fail here after minutes, so it goes straight to the transient method.
-if {{OPERATING_POINT}}
-  optran 0 0 0 100n 10u 0
-  op
-  set width=256
-  print all > op.txt
-  quit 0
-end
-
 * The line is idle at the operating point, so the stop node first rises with the measured
 * pulse. The run stops there and goes on for the sampler's answer.
 save v(xdut.tap0) v(xdut.tap7) v(xdut.line_end) v(xdut.end_first) v(bb)
 stop when {{STOP_NODE}} > {{HALF}}
+
+* Newton, gmin and source stepping take minutes on this operating point or fail, and a failed
+* Newton start can leave the transient method stuck as well, so it goes straight to that method.
+optran 0 0 0 100n 10u 0
 tran {{PRINT}} {{TSTOP}} 0 {{STEP}}
 let answer_by = time[length(time) - 1] + {{ANSWER}}
 delete all

@@ -1,5 +1,4 @@
 #include <cmath>
-#include <fstream>
 #include <future>
 #include <iostream>
 #include <map>
@@ -43,7 +42,7 @@ constexpr double tap7_margin = 50e-12;
 
 struct Bench {
     Corner corner;
-    std::string deck, nodeset;
+    std::string deck;
     double step = 10e-12;
 };
 
@@ -87,8 +86,6 @@ std::map<std::string, std::string> deck_keys(const Bench& bench, int code) {
         {"STDCELLS", standard_cells()},
         {"VDD_BLOCK", number(bench.corner.vdd)},
         {"EDGES", edges(bench.corner.vdd)},
-        {"NODESET", bench.nodeset.empty() ? "" : ".include " + bench.nodeset},
-        {"OPERATING_POINT", "0"},
         {"HALF", number(0.5 * bench.corner.vdd)},
         {"STOP_NODE", "v(xdut.line_end)"},
         {"ANSWER", number(answer_time)},
@@ -98,34 +95,6 @@ std::map<std::string, std::string> deck_keys(const Bench& bench, int code) {
     };
     code_bits(keys, "TRIM", code, 6);
     return keys;
-}
-
-// Node voltages of one operating point as nodesets for every other run of the corner. Without
-// them each run spends over a minute of CPU in gmin and source stepping.
-std::string write_nodeset(const Bench& bench, double& cpu) {
-    auto keys = deck_keys(bench, highest_code);
-    keys["OPERATING_POINT"] = "1";
-    std::string folder = bench.corner.dir + "/operating_point";
-    auto result = checked_run(folder, fill_template(bench.deck, keys));
-    cpu += result.cpu_seconds;
-
-    std::istringstream lines(read_text(folder + "/op.txt"));
-    std::string line, name, equals, value;
-    std::ostringstream nodeset;
-    int nodes = 0;
-    while (std::getline(lines, line)) {
-        std::istringstream fields(line);
-        if (!(fields >> name >> equals >> value) || equals != "=") continue;
-        // device-internal nodes and branch currents are not nodes of the netlist
-        if (name.find('#') != std::string::npos || name.rfind("m.", 0) == 0) continue;
-        nodeset << ".nodeset v(" << name << ")=" << number(std::stod(value)) << "\n";
-        ++nodes;
-    }
-    if (nodes < 100) throw std::runtime_error("only " + std::to_string(nodes) + " node voltages in " + folder + "/op.txt");
-    std::string path = bench.corner.dir + "/nodeset.inc";
-    std::ofstream out(path);
-    if (!(out << nodeset.str())) throw std::runtime_error("cannot write " + path);
-    return path;
 }
 
 // One pair through the line at a code, to the line's end and the sampler's answer, or to tap 7
@@ -182,7 +151,6 @@ int line_bench(const std::vector<std::string>& options) {
     bench.corner = corner_from_env();
     bench.deck = read_text(bench.corner.root + "/benches/line/pulse.sp");
     double cpu = 0;
-    bench.nodeset = write_nodeset(bench, cpu);
     const double vdd = bench.corner.vdd;
 
     // trim ends, two runs at once
