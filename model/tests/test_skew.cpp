@@ -1,3 +1,106 @@
+#include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
 
+#include <cmath>
+#include <stdexcept>
+#include <vector>
+
 #include "skew.hpp"
+
+using Catch::Approx;
+
+TEST_CASE("tap skew is the output spacing less the pin spacing") {
+    // divider 50 ps ahead at the pins, divr 20 ps ahead of refr at the outputs
+    double ref = 10e-9, div = ref - 50e-12;
+    double refr = ref + 2e-9, divr = refr - 20e-12;
+    CHECK(pll::tap_skew(ref, div, refr, divr) == Approx(30e-12).margin(1e-16));
+
+    // refr and divr swapped, with ref and div or alone
+    CHECK(pll::tap_skew(div, ref, divr, refr) == Approx(-30e-12).margin(1e-16));
+    CHECK(pll::tap_skew(ref, div, divr, refr) == Approx(70e-12).margin(1e-16));
+
+    // no lead and equal paths give no skew
+    CHECK(pll::tap_skew(ref, ref, refr, refr) == Approx(0).margin(1e-18));
+}
+
+TEST_CASE("edges pair with their cycles in order") {
+    std::vector<double> starts{0, 10e-9, 20e-9};
+    // the second cycle's edge comes after the third cycle starts, as a late tap's does
+    std::vector<double> edges{2e-9, 20.6e-9, 22e-9};
+    auto paired = pll::edges_by_cycle(starts, edges, 16e-9);
+    REQUIRE(paired.size() == 3);
+    CHECK(paired[1] == Approx(20.6e-9));
+    CHECK(paired[2] == Approx(22e-9));
+}
+
+TEST_CASE("a missing, extra or misplaced edge throws") {
+    std::vector<double> starts{0, 10e-9, 20e-9};
+    CHECK_THROWS(pll::edges_by_cycle(starts, {2e-9, 22e-9}, 16e-9));
+    CHECK_THROWS(pll::edges_by_cycle(starts, {2e-9, 12e-9, 22e-9, 32e-9}, 16e-9));
+    CHECK_THROWS(pll::edges_by_cycle(starts, {2e-9, 9e-9, 22e-9}, 16e-9));
+    CHECK_THROWS(pll::edges_by_cycle(starts, {2e-9, 12e-9, 37e-9}, 16e-9));
+    CHECK_THROWS(pll::edges_by_cycle({}, {}, 16e-9));
+    CHECK_THROWS(pll::edges_by_cycle(starts, {}, 16e-9));
+}
+
+TEST_CASE("tap delays must step once a tap") {
+    std::vector<double> delays;
+    for (int tap = 0; tap < 8; ++tap) delays.push_back(2e-9 + tap * 1.25e-9);
+    CHECK_NOTHROW(pll::check_tap_order(delays));
+
+    // select one cycle late: the first cycle takes the previous deck's last tap
+    auto late = delays;
+    late.insert(late.begin(), 2e-9 + 7 * 1.25e-9);
+    late.pop_back();
+    CHECK_THROWS(pll::check_tap_order(late));
+
+    // a tap taken twice
+    auto repeated = delays;
+    repeated[3] = repeated[2];
+    CHECK_THROWS(pll::check_tap_order(repeated));
+    CHECK_THROWS(pll::check_tap_order({2e-9}));
+}
+
+TEST_CASE("the worst value keeps its sign in either order") {
+    CHECK(pll::signed_worst({-28e-12, 17e-12}) == Approx(-28e-12));
+    CHECK(pll::signed_worst({17e-12, -28e-12}) == Approx(-28e-12));
+    CHECK(pll::signed_worst({28e-12, -17e-12}) == Approx(28e-12));
+    CHECK(pll::signed_worst({-17e-12, 28e-12}) == Approx(28e-12));
+    CHECK_THROWS(pll::signed_worst({}));
+}
+
+TEST_CASE("rms spread is taken about the mean") {
+    // mean 20, deviations -3 -1 1 3: rms sqrt(5)
+    CHECK(pll::rms_spread({17e-12, 19e-12, 21e-12, 23e-12}) == Approx(2.2360680e-12).epsilon(1e-6));
+
+    // a common offset does not count, one tap 16 ps off the other seven does
+    std::vector<double> skews(8, -28e-12);
+    CHECK(pll::rms_spread(skews) == Approx(0).margin(1e-18));
+    skews[0] = -12e-12;
+    CHECK(pll::rms_spread(skews) == Approx(16e-12 * std::sqrt(7.0) / 8).epsilon(1e-6));
+    CHECK_THROWS(pll::rms_spread({}));
+    CHECK_THROWS(pll::rms_spread({1e-12, std::nan("")}));
+}
+
+TEST_CASE("net charge integrates a current pulse") {
+    // up: a 200 uA triangle 0.2 ns wide (20 fC); down: a 100 uA one (-10 fC)
+    std::vector<double> t{0, 1e-9, 1.1e-9, 1.2e-9, 2e-9, 2.1e-9, 2.2e-9, 5e-9};
+    std::vector<double> i{0, 0, 200e-6, 0, 0, -100e-6, 0, 0};
+    CHECK(pll::net_charge(t, i, 0, 5e-9) == Approx(10e-15).epsilon(1e-9));
+    CHECK(pll::net_charge(t, i, 0, 1.5e-9) == Approx(20e-15).epsilon(1e-9));
+    // a window edge inside the pulse interpolates: a quarter of the up triangle
+    CHECK(pll::net_charge(t, i, 0, 1.05e-9) == Approx(2.5e-15).epsilon(1e-9));
+    CHECK_THROWS(pll::net_charge(t, i, 0, 6e-9));
+    CHECK_THROWS(pll::net_charge({}, {}, 0, 1e-9));
+    CHECK_THROWS(pll::net_charge(t, {0, 1}, 0, 1e-9));
+}
+
+TEST_CASE("pump offset is the charge over the current") {
+    // 4.78 fC at 200 uA is 23.9 ps; at 100 uA it is twice that
+    CHECK(pll::pump_offset(4.78e-15, 200e-6) == Approx(23.9e-12).epsilon(1e-9));
+    CHECK(pll::pump_offset(4.78e-15, 100e-6) == Approx(47.8e-12).epsilon(1e-9));
+    CHECK(pll::pump_offset(-4.78e-15, 200e-6) == Approx(-23.9e-12).epsilon(1e-9));
+    CHECK_THROWS(pll::pump_offset(4.78e-15, 0));
+    CHECK_THROWS(pll::pump_offset(4.78e-15, -200e-6));
+    CHECK_THROWS(pll::pump_offset(std::nan(""), 200e-6));
+}

@@ -1,0 +1,64 @@
+kosi-strobe phase: tap skew of the randomizer, tap and divider lead stepped cycle by cycle
+.include {{HEADER}}
+.include {{STDCELLS}}
+.include {{NETLIST}}
+.include {{ROOT}}/circuits/pll.spice
+
+* supplies: the IP's through 0.5 ohm and one for the bench's kit cells
+Vsup vdd_s 0 {vdd}
+Rsup vdd_s vdd 0.5
+Vbench vddb 0 {vdd}
+Vgnd vss 0 0
+
+* Both sources start high and fall once before the first rising edge, so the select and
+* enable registers hold defined values from the first cycle on.
+Vref ref_s 0 PWL({{REF_PWL}})
+Xref_drive1 ref_s vss vss vddb vddb ref_n sky130_fd_sc_hd__inv_2
+Xref_drive2 ref_n vss vss vddb vddb ref sky130_fd_sc_hd__inv_2
+Vdiv div_s 0 PWL({{DIV_PWL}})
+Xdiv_drive1 div_s vss vss vddb vddb div_n sky130_fd_sc_hd__inv_2
+Xdiv_drive2 div_n vss vss vddb vddb div sky130_fd_sc_hd__inv_2
+
+* select for the next cycle, 0.5 ns after each reference edge as the logic sets it
+Vsel0 sel0_s 0 PWL({{SEL0_PWL}})
+Vsel1 sel1_s 0 PWL({{SEL1_PWL}})
+Vsel2 sel2_s 0 PWL({{SEL2_PWL}})
+Xb_sel0 sel0_s vss vss vddb vddb sel0 sky130_fd_sc_hd__buf_2
+Xb_sel1 sel1_s vss vss vddb vddb sel1 sky130_fd_sc_hd__buf_2
+Xb_sel2 sel2_s vss vss vddb vddb sel2 sky130_fd_sc_hd__buf_2
+Xb_rnd vddb vss vss vddb vddb rnd_en sky130_fd_sc_hd__buf_2
+
+* stored codes through kit buffers, force off
+Xb_trim0 {{TRIM0}} vss vss vddb vddb trim0 sky130_fd_sc_hd__buf_2
+Xb_trim1 {{TRIM1}} vss vss vddb vddb trim1 sky130_fd_sc_hd__buf_2
+Xb_trim2 {{TRIM2}} vss vss vddb vddb trim2 sky130_fd_sc_hd__buf_2
+Xb_trim3 {{TRIM3}} vss vss vddb vddb trim3 sky130_fd_sc_hd__buf_2
+Xb_trim4 {{TRIM4}} vss vss vddb vddb trim4 sky130_fd_sc_hd__buf_2
+Xb_trim5 {{TRIM5}} vss vss vddb vddb trim5 sky130_fd_sc_hd__buf_2
+Xb_icp0 {{ICP0}} vss vss vddb vddb icp0 sky130_fd_sc_hd__buf_2
+Xb_icp1 {{ICP1}} vss vss vddb vddb icp1 sky130_fd_sc_hd__buf_2
+Xb_icp2 {{ICP2}} vss vss vddb vddb icp2 sky130_fd_sc_hd__buf_2
+Xb_icp3 {{ICP3}} vss vss vddb vddb icp3 sky130_fd_sc_hd__buf_2
+Xb_icp4 {{ICP4}} vss vss vddb vddb icp4 sky130_fd_sc_hd__buf_2
+Xb_force0 vss vss vss vddb vddb force0 sky130_fd_sc_hd__buf_2
+Xb_force1 vss vss vss vddb vddb force1 sky130_fd_sc_hd__buf_2
+
+* randomizer, PFD, pump and filter as the IP connects them; the logic reads win and bb
+Xcore ref div sel0 sel1 sel2 rnd_en trim0 trim1 trim2 trim3 trim4 trim5
++ icp0 icp1 icp2 icp3 icp4 force0 force1 vctrl win bb vdd vss pll_core
+Xb_win win vss vss vddb vddb win_q sky130_fd_sc_hd__buf_2
+Xb_bb bb vss vss vddb vddb bb_q sky130_fd_sc_hd__buf_2
+* the oscillator's varactor load on vctrl
+Cvco vctrl vss 1.2p
+.ic v(vctrl)=0.9
+
+.option method=trap klu
+
+.control
+set num_threads=1
+set filetype=binary
+save v(ref) v(div) v(xcore.refr) v(xcore.divr)
+tran 5p {{TSTOP}} 0 {{TMAX}}
+write tap_skew.raw
+.endc
+.end
