@@ -4,6 +4,7 @@
 #include <future>
 #include <iostream>
 #include <map>
+#include <optional>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -98,7 +99,7 @@ struct SkewDeck {
 };
 
 constexpr double first_fall = 1e-9, first_rise = 3e-9, edge_time = 100e-12, select_delay = 0.5e-9;
-constexpr double output_window = 1.6 * period;
+constexpr double output_window = 1.6 * period, divr_window = 0.35e-9;
 
 // Every lead's taps 0 to 7 in order, split into consecutive decks. Each deck starts with a warm-up
 // cycle on the tap before its first, so tap 0 always follows tap 7, and ends with one more edge
@@ -149,17 +150,20 @@ std::map<std::string, std::string> skew_keys(const SkewDeck& deck, double vdd) {
 
 struct PairTimes {
     Cycle cycle;
-    double ref = 0, div = 0, refr = 0, divr = 0;
+    double ref = 0, div = 0, refr = 0;
+    std::optional<double> divr;
 };
 
-std::vector<double> edges_after(const std::vector<double>& edges, double from, double to) {
+std::vector<double> edges_between(const std::vector<double>& edges, double from, double to) {
     std::vector<double> kept;
     for (double e : edges)
         if (e > from && e < to) kept.push_back(e);
     return kept;
 }
 
-// Pins in every cycle; outputs in every cycle but the trailing one, whose pair is still on the line.
+// Pins in every cycle, refr in every cycle but the trailing one, whose pair is still on the line.
+// A divr edge belongs to the refr edge beside it; consecutive cycles' outputs lie over a
+// nanosecond apart, and a pair whose divr is lost is kept to be reported.
 std::vector<PairTimes> read_pairs(const SkewDeck& deck, const std::string& raw, double vdd) {
     auto waves = read_raw(raw);
     const auto& t = waves.get("time");
@@ -169,14 +173,15 @@ std::vector<PairTimes> read_pairs(const SkewDeck& deck, const std::string& raw, 
         ref_windows.push_back(deck.starts[c] - 0.5e-9);
         div_windows.push_back(deck.starts[c] - deck.cycles[c].lead_ps * 1e-12 - 0.5e-9);
     }
-    auto ref = edges_by_cycle(ref_windows, edges_after(crossings(t, waves.get("v(ref)"), half, Edge::rising), first_rise - 1e-9, t.back()), period / 2);
-    auto div = edges_by_cycle(div_windows, edges_after(crossings(t, waves.get("v(div)"), half, Edge::rising), first_rise - 1e-9, t.back()), period / 2);
+    double from = first_rise - 1e-9;
+    auto ref = edges_by_cycle(ref_windows, edges_between(crossings(t, waves.get("v(ref)"), half, Edge::rising), from, t.back()), period / 2);
+    auto div = edges_by_cycle(div_windows, edges_between(crossings(t, waves.get("v(div)"), half, Edge::rising), from, t.back()), period / 2);
 
-    // Outputs count from well after the first edge: the switch from bypass at start-up may leave a stray edge there.
+    // The switch from bypass at start-up may leave a stray output edge just after the first reference edge.
     std::vector<double> output_starts(ref.begin(), ref.end() - 1);
-    double from = ref.front() + 1.5e-9;
-    auto refr = edges_by_cycle(output_starts, edges_after(crossings(t, waves.get("v(xcore.refr)"), half, Edge::rising), from, t.back()), output_window);
-    auto divr = edges_by_cycle(output_starts, edges_after(crossings(t, waves.get("v(xcore.divr)"), half, Edge::rising), from, t.back()), output_window);
+    from = ref.front() + 1.5e-9;
+    auto refr = edges_by_cycle(output_starts, edges_between(crossings(t, waves.get("v(xcore.refr)"), half, Edge::rising), from, t.back()), output_window);
+    auto divr = edges_near(refr, edges_between(crossings(t, waves.get("v(xcore.divr)"), half, Edge::rising), from, t.back()), divr_window);
 
     std::vector<PairTimes> pairs;
     for (std::size_t c = 0; c < output_starts.size(); ++c)
@@ -340,29 +345,41 @@ int phase_bench(const std::vector<std::string>& options) {
         for (const auto& pair : read_pairs(decks[d], jobs[d].folder + "/tap_skew.raw", corner.vdd))
             by_lead[pair.cycle.lead_ps].push_back(pair);
     std::vector<double> all_skews, spreads;
+    int lost = 0;
     for (int lead : leads_ps) {
         const auto& pairs = by_lead[lead];
         if (pairs.size() != static_cast<std::size_t>(taps))
             throw std::runtime_error("lead " + std::to_string(lead) + " ps has " + std::to_string(pairs.size()) + " taps measured");
         std::vector<double> skews, delays;
         double pin_lead = 0;
+        std::string tag = "lead" + std::to_string(lead);
         for (int tap = 0; tap < taps; ++tap) {
             const auto& pair = pairs[static_cast<std::size_t>(tap)];
             if (pair.cycle.tap != tap) throw std::runtime_error("taps out of order in the skew decks");
-            skews.push_back(tap_skew(pair.ref, pair.div, pair.refr, pair.divr));
             delays.push_back(pair.refr - pair.ref);
             pin_lead += (pair.ref - pair.div) / taps;
+            if (pair.divr) {
+                skews.push_back(tap_skew(pair.ref, pair.div, pair.refr, *pair.divr));
+                std::cout << "tap_skew_ps_" << tag << "_tap" << tap << " = " << skews.back() * 1e12 << "\n";
+            } else {
+                ++lost;
+                std::cout << "no divr edge for tap " << tap << " at a lead of " << lead << " ps (refr at "
+                          << (pair.refr - pair.ref) * 1e9 << " ns after ref)\n";
+            }
         }
         check_tap_order(delays);
-        std::string tag = "lead" + std::to_string(lead);
         std::cout << "pin_lead_ps_" << tag << " = " << pin_lead * 1e12 << "\n";
-        for (int tap = 0; tap < taps; ++tap) {
-            std::cout << "tap_delay_ns_" << tag << "_tap" << tap << " = " << delays[static_cast<std::size_t>(tap)] * 1e9 << "\n";
-            std::cout << "tap_skew_ps_" << tag << "_tap" << tap << " = " << skews[static_cast<std::size_t>(tap)] * 1e12 << "\n";
-        }
+        std::cout << "refr_delay_ns_" << tag << "_tap0 = " << delays.front() * 1e9 << "\n";
+        std::cout << "refr_delay_ns_" << tag << "_tap7 = " << delays.back() * 1e9 << "\n";
+        if (skews.size() != static_cast<std::size_t>(taps)) continue;
         spreads.push_back(rms_spread(skews));
         std::cout << "tap_skew_spread_ps_rms_" << tag << " = " << spreads.back() * 1e12 << "\n";
         all_skews.insert(all_skews.end(), skews.begin(), skews.end());
+    }
+    if (lost > 0) {
+        std::cout << "cpu_minutes = " << cpu / 60 << "\n";
+        throw std::runtime_error(std::to_string(lost) + " of the " + std::to_string(taps * leads_ps.size()) +
+                                 " pairs gave no divr edge, so the worst tap skew, the spread and error_ps are not measured");
     }
     double skew_worst = signed_worst(all_skews);
     std::cout << "worst_tap_skew_ps = " << skew_worst * 1e12 << "\n";

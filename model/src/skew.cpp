@@ -27,6 +27,21 @@ std::vector<double> edges_by_cycle(const std::vector<double>& starts, const std:
     return edges;
 }
 
+std::vector<std::optional<double>> edges_near(const std::vector<double>& anchors, const std::vector<double>& edges,
+                                              double window) {
+    if (anchors.empty()) throw std::invalid_argument("edges_near: no anchors");
+    if (!(window > 0)) throw std::invalid_argument("edges_near: the window must be positive");
+    std::vector<std::optional<double>> found(anchors.size());
+    for (std::size_t k = 0; k < anchors.size(); ++k) {
+        for (double e : edges) {
+            if (std::fabs(e - anchors[k]) > window) continue;
+            if (found[k]) throw std::runtime_error("edges_near: two edges near anchor " + std::to_string(k));
+            found[k] = e;
+        }
+    }
+    return found;
+}
+
 void check_tap_order(const std::vector<double>& delays) {
     if (delays.size() < 2) throw std::invalid_argument("check_tap_order: fewer than two taps");
     double step = (delays.back() - delays.front()) / static_cast<double>(delays.size() - 1);

@@ -1,5 +1,6 @@
 // Static phase error: tap skew through the randomizer and the offset of PFD and pump
 #pragma once
+#include <optional>
 #include <vector>
 
 namespace pll {
@@ -10,6 +11,10 @@ double tap_skew(double ref, double div, double refr, double divr);
 // The k-th edge belongs to cycle k. Each must lie in [starts[k], starts[k] + latest) and the
 // counts must agree, so a missing or extra edge throws.
 std::vector<double> edges_by_cycle(const std::vector<double>& starts, const std::vector<double>& edges, double latest);
+
+// The one edge within window of each anchor, or none; two edges near one anchor throw.
+std::vector<std::optional<double>> edges_near(const std::vector<double>& anchors, const std::vector<double>& edges,
+                                              double window);
 
 // Throws unless the delays rise from one tap to the next by 0.5 to 1.5 times their mean step.
 void check_tap_order(const std::vector<double>& delays);

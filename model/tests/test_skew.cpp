@@ -43,6 +43,21 @@ TEST_CASE("a missing, extra or misplaced edge throws") {
     CHECK_THROWS(pll::edges_by_cycle(starts, {}, 16e-9));
 }
 
+TEST_CASE("divr edges pair with the refr edge beside them") {
+    std::vector<double> refr{2e-9, 13.25e-9, 20.7e-9};
+    // the second pair lost its divr; the third cycle's divr comes first
+    auto divr = pll::edges_near(refr, {1.99e-9, 20.65e-9}, 0.35e-9);
+    REQUIRE(divr.size() == 3);
+    REQUIRE(divr[0]);
+    CHECK(*divr[0] == Approx(1.99e-9));
+    CHECK_FALSE(divr[1]);
+    REQUIRE(divr[2]);
+    CHECK(*divr[2] == Approx(20.65e-9));
+    CHECK_THROWS(pll::edges_near(refr, {1.9e-9, 2.1e-9}, 0.35e-9));
+    CHECK_THROWS(pll::edges_near({}, {1e-9}, 0.35e-9));
+    CHECK_THROWS(pll::edges_near(refr, {1e-9}, 0));
+}
+
 TEST_CASE("tap delays must step once a tap") {
     std::vector<double> delays;
     for (int tap = 0; tap < 8; ++tap) delays.push_back(2e-9 + tap * 1.25e-9);
