@@ -267,8 +267,11 @@ int phase_bench(const std::vector<std::string>& options) {
         if (options[i] == "--half-step") {
             skew_step /= 2;
             pump_step /= 2;
+        } else if (options[i] == "--skew-step" && i + 1 < options.size()) {
+            skew_step = std::stod(options[++i]) * 1e-12;
+            if (!(skew_step >= 5e-12 && skew_step <= 100e-12)) throw std::runtime_error("--skew-step takes 5 to 100 ps");
         } else {
-            throw std::runtime_error("phase: unknown option " + options[i] + " (only --half-step)");
+            throw std::runtime_error("phase: unknown option " + options[i] + " (--half-step, --skew-step PS)");
         }
     }
 
