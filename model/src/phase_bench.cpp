@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <atomic>
 #include <cmath>
 #include <cstdio>
@@ -180,7 +181,18 @@ std::vector<PairTimes> read_pairs(const SkewDeck& deck, const std::string& raw, 
     // The switch from bypass at start-up may leave a stray output edge just after the first reference edge.
     std::vector<double> output_starts(ref.begin(), ref.end() - 1);
     from = ref.front() + 1.5e-9;
-    auto refr = edges_by_cycle(output_starts, edges_between(crossings(t, waves.get("v(xcore.refr)"), half, Edge::rising), from, t.back()), output_window);
+    auto refr_edges = edges_between(crossings(t, waves.get("v(xcore.refr)"), half, Edge::rising), from, t.back());
+    if (refr_edges.size() != output_starts.size()) {
+        std::cout << raw << ": " << refr_edges.size() << " refr edges for " << output_starts.size()
+                  << " cycles, at (cycle, ns after its reference edge):";
+        for (double e : refr_edges) {
+            std::size_t c = 0;
+            while (c + 1 < ref.size() && ref[c + 1] < e) ++c;
+            std::cout << " (" << c << ", " << (e - ref[c]) * 1e9 << ")";
+        }
+        std::cout << "\n";
+    }
+    auto refr = edges_by_cycle(output_starts, refr_edges, output_window);
     auto divr = edges_near(refr, edges_between(crossings(t, waves.get("v(xcore.divr)"), half, Edge::rising), from, t.back()), divr_window);
 
     std::vector<PairTimes> pairs;
@@ -283,6 +295,7 @@ int phase_bench(const std::vector<std::string>& options) {
         std::cout << " (stored codes)\n";
     else
         std::cout << " (no codes stored for " << corner.name << ", the " << codes.from << " codes are used)\n";
+    std::cout << "figures from the schematic: randomizer, PFD, pump and loop filter on transistors, kit cells as drivers and loads\n";
 
     std::map<std::string, std::string> common{
         {"HEADER", corner.header}, {"NETLIST", corner.netlist}, {"STDCELLS", standard_cells()}, {"ROOT", corner.root}};
@@ -315,6 +328,7 @@ int phase_bench(const std::vector<std::string>& options) {
         cpu += results[j].cpu_seconds;
         std::cout << "cpu_minutes_" << jobs[j].folder.substr(corner.dir.size() + 1) << " = " << results[j].cpu_seconds / 60 << "\n";
     }
+    std::cout << "cpu_minutes = " << cpu / 60 << "\n";
 
     // pump offset at each point
     auto currents = printed_figures(results.back().log);
@@ -326,7 +340,9 @@ int phase_bench(const std::vector<std::string>& options) {
         double up = figure(currents, "icp_up_ua_" + k, current_folder) * 1e-6;
         double down = figure(currents, "icp_dn_ua_" + k, current_folder) * 1e-6;
         auto point = read_pump(pump_folder + "/pump_" + k + ".raw", pump_points[p], corner.vdd);
-        if (point.drift > 10e-3)
+        // A tenth of the points' spacing: the charge of one cycle stays mostly on Cp until it
+        // leaks through R into Cz (35 ns), so a large offset moves vctrl by several mV a cycle.
+        if (point.drift > 25e-3)
             throw std::runtime_error("vctrl moved " + number(point.drift * 1e3) + " mV from " + number(pump_points[p]) +
                                      " V in the measured cycles");
         point.current = 0.5 * (up + down);
@@ -380,7 +396,6 @@ int phase_bench(const std::vector<std::string>& options) {
         all_skews.insert(all_skews.end(), skews.begin(), skews.end());
     }
     if (lost > 0) {
-        std::cout << "cpu_minutes = " << cpu / 60 << "\n";
         throw std::runtime_error(std::to_string(lost) + " of the " + std::to_string(taps * leads_ps.size()) +
                                  " pairs gave no divr edge, so the worst tap skew, the spread and error_ps are not measured");
     }
@@ -388,8 +403,6 @@ int phase_bench(const std::vector<std::string>& options) {
     std::cout << "worst_tap_skew_ps = " << skew_worst * 1e12 << "\n";
     std::cout << "tap_skew_spread_ps_rms = " << signed_worst(spreads) * 1e12 << "\n";
     std::cout << "error_ps = " << (std::fabs(pump_worst) + std::fabs(skew_worst)) * 1e12 << "\n";
-    std::cout << "cpu_minutes = " << cpu / 60 << "\n";
-    std::cout << "figures from the schematic: randomizer, PFD, pump and loop filter on transistors, kit cells as drivers and loads\n";
     return 0;
 }
 
