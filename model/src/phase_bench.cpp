@@ -364,7 +364,7 @@ int phase_bench(const std::vector<std::string>& options) {
         for (const auto& pair : read_pairs(decks[d], jobs[d].folder + "/tap_skew.raw", corner.vdd))
             by_lead[pair.cycle.lead_ps].push_back(pair);
     std::vector<double> all_skews, spreads;
-    int lost = 0;
+    int lost = 0, faults = 0;
     for (int lead : leads_ps) {
         const auto& pairs = by_lead[lead];
         if (pairs.size() != static_cast<std::size_t>(taps))
@@ -386,18 +386,24 @@ int phase_bench(const std::vector<std::string>& options) {
                           << (pair.refr - pair.ref) * 1e9 << " ns after ref)\n";
             }
         }
-        check_tap_order(delays);
+        try {
+            check_tap_order(delays);
+        } catch (const std::exception& error) {
+            ++faults;
+            std::cout << "at a lead of " << lead << " ps: " << error.what() << "\n";
+        }
         std::cout << "pin_lead_ps_" << tag << " = " << pin_lead * 1e12 << "\n";
         std::cout << "refr_delay_ns_" << tag << "_tap0 = " << delays.front() * 1e9 << "\n";
         std::cout << "refr_delay_ns_" << tag << "_tap7 = " << delays.back() * 1e9 << "\n";
-        if (skews.size() != static_cast<std::size_t>(taps)) continue;
+        if (skews.size() != static_cast<std::size_t>(taps) || faults > 0) continue;
         spreads.push_back(rms_spread(skews));
         std::cout << "tap_skew_spread_ps_rms_" << tag << " = " << spreads.back() * 1e12 << "\n";
         all_skews.insert(all_skews.end(), skews.begin(), skews.end());
     }
-    if (lost > 0) {
+    if (lost > 0 || faults > 0) {
         throw std::runtime_error(std::to_string(lost) + " of the " + std::to_string(taps * leads_ps.size()) +
-                                 " pairs gave no divr edge, so the worst tap skew, the spread and error_ps are not measured");
+                                 " pairs gave no divr edge and " + std::to_string(faults) +
+                                 " leads had taps out of step, so the worst tap skew, the spread and error_ps are not measured");
     }
     double skew_worst = signed_worst(all_skews);
     std::cout << "worst_tap_skew_ps = " << skew_worst * 1e12 << "\n";
