@@ -386,16 +386,18 @@ int phase_bench(const std::vector<std::string>& options) {
                           << (pair.refr - pair.ref) * 1e9 << " ns after ref)\n";
             }
         }
+        bool in_step = true;
         try {
             check_tap_order(delays);
         } catch (const std::exception& error) {
+            in_step = false;
             ++faults;
             std::cout << "at a lead of " << lead << " ps: " << error.what() << "\n";
         }
         std::cout << "pin_lead_ps_" << tag << " = " << pin_lead * 1e12 << "\n";
         std::cout << "refr_delay_ns_" << tag << "_tap0 = " << delays.front() * 1e9 << "\n";
         std::cout << "refr_delay_ns_" << tag << "_tap7 = " << delays.back() * 1e9 << "\n";
-        if (skews.size() != static_cast<std::size_t>(taps) || faults > 0) continue;
+        if (skews.size() != static_cast<std::size_t>(taps) || !in_step) continue;
         spreads.push_back(rms_spread(skews));
         std::cout << "tap_skew_spread_ps_rms_" << tag << " = " << spreads.back() * 1e12 << "\n";
         all_skews.insert(all_skews.end(), skews.begin(), skews.end());
