@@ -182,7 +182,10 @@ std::vector<PairTimes> read_pairs(const SkewDeck& deck, const std::string& raw, 
     std::vector<double> output_starts(ref.begin(), ref.end() - 1);
     from = ref.front() + 1.5e-9;
     auto refr_edges = edges_between(crossings(t, waves.get("v(xcore.refr)"), half, Edge::rising), from, t.back());
-    if (refr_edges.size() != output_starts.size()) {
+    std::vector<double> refr;
+    try {
+        refr = edges_by_cycle(output_starts, refr_edges, output_window);
+    } catch (const std::exception&) {
         std::cout << raw << ": " << refr_edges.size() << " refr edges for " << output_starts.size()
                   << " cycles, at (cycle, ns after its reference edge):";
         for (double e : refr_edges) {
@@ -191,8 +194,8 @@ std::vector<PairTimes> read_pairs(const SkewDeck& deck, const std::string& raw, 
             std::cout << " (" << c << ", " << (e - ref[c]) * 1e9 << ")";
         }
         std::cout << "\n";
+        throw;
     }
-    auto refr = edges_by_cycle(output_starts, refr_edges, output_window);
     auto divr = edges_near(refr, edges_between(crossings(t, waves.get("v(xcore.divr)"), half, Edge::rising), from, t.back()), divr_window);
 
     std::vector<PairTimes> pairs;
