@@ -11,7 +11,7 @@ Rsup vdd_s vdd 0.5
 Vbench vddb 0 {vdd}
 Vgnd vss 0 0
 
-* refr and divr from one source through a kit inverter each, as the randomizer's drivers
+* refr and divr from one source through a kit inverter each
 Vedge edge_s 0 PWL({{EDGE_PWL}})
 Xrefr_drive edge_s vss vss vddb vddb refr sky130_fd_sc_hd__inv_2
 Xdivr_drive edge_s vss vss vddb vddb divr sky130_fd_sc_hd__inv_2
