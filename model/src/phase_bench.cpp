@@ -277,7 +277,7 @@ PumpPoint read_pump(const std::string& raw, double vctrl, double vdd) {
 }  // namespace
 
 int phase_bench(const std::vector<std::string>& options) {
-    double skew_step = 20e-12, pump_step = 20e-12;
+    double skew_step = 10e-12, pump_step = 20e-12;
     for (std::size_t i = 0; i < options.size(); ++i) {
         if (options[i] == "--half-step") {
             skew_step /= 2;
