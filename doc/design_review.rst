@@ -119,3 +119,106 @@ case today, and the part it needs is on the pending list.
      - Keep trimming in lock from the filtered bang-bang output, and trim again after a loss
        of lock with the randomizer on.
      - Not built yet (the trim loop is pending).
+
+Review of the first transistor loop
+-----------------------------------
+
+The first loop on transistors was read the same way, by a reviewer who had no part in it, with
+its own block runs of the line at ss and of Ts at two supplies, reruns of the loop bench and
+of the VCO, divider and buffer benches. Its findings L1 to L10 changed the plan of the
+randomizer, the pump's steering and the VCO bias. The randomizer and the VCO have not been
+rebuilt yet, so most rows below are still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The line is not starved: at ss the taps are 1.65 to 1.69 ns apart (span 13.3 ns at the
+       fastest code) against 9.76 to 10.26 ns, so trim cannot reach the period and the tap-7
+       pair lands in the next cycle.
+     - serious
+     - The starving current sets at least two thirds of the stage delay at every corner, with a
+       trim that reaches the period at 97.5 and 102.5 MHz with 10% to spare, in steps of at
+       most 1.5%.
+     - ``line`` bench (``make line``): the span settles 2.9% short at tt, the trim ends with the
+       span 33.7% long at ss with seed 1, and at ff with seed 1 the line was found dead at code
+       13 (README). Fails; listed miss.
+       The stage is not rebuilt (pending as ``randomizer_rebuild``).
+   * - L2
+     - At 102.5 MHz the second tap-7 pulse reaches the decoder at the next clear, and with the
+       span 5% long 0.43 ns after it, so refr comes without divr and the pump holds up for most
+       of a period.
+     - serious
+     - Two sets of tap gates, mux and decoder used on alternate cycles, each tap's enable
+       loaded by the line's own pulse past that tap.
+     - Not built yet (``randomizer_rebuild``). At 100 MHz the loop bench holds lock at a 20 ps
+       step and slips at 40 ps (README and the loop-slip note).
+   * - L3
+     - The tap-skew spread is 5.7 ps rms at tt and 9.7 ps rms with the divider 100 ps ahead,
+       mostly tap 0 (+17 ps) meeting a decoder still recovering from its clear.
+     - serious
+     - Ping-pong removes the clear and the select change from every tap's pulses.
+     - ``phase`` bench (``make phase``): at tt without mismatch the spread is 1.7, 4.5 and 7.8 ps
+       rms at leads of 0, 50 and 100 ps, worst at tap 7 (-31.6 ps); with seed 1 tap 3 reaches
+       238 ps. The fix is not built; listed miss.
+   * - L4
+     - Static phase error is 23.8 ps of pump offset plus 39 ps of worst tap skew at tt before
+       mismatch, over 60 ps. The mean skew comes from unlike refr and divr paths balanced by a
+       5 fF load.
+     - serious
+     - Same cells on the refr and divr paths, Ts and Ts' one cell, and the pump's steering nodes
+       at vctrl before turn-on.
+     - ``phase`` bench: 67.8 ps at tt without mismatch with the earlier pump. The pump of this
+       landing holds 7.3, 13.0 and 18.2 ps at tt, ss and ff over 0.4 to 1.4 V without mismatch
+       (``benches/blocks/pfd_cp_offset_window.sp``), not under mismatch. Listed miss.
+   * - L5
+     - Ts moves 0.68 ps/mV at tt, so 20 mV of ripple near fr aliases to about 14 ps pp in the
+       loop band against 5 ps pp.
+     - serious
+     - Truly starved stages on a VDD-proportional current, a local regulator if 20 mV still
+       moves Ts more than 0.7 ps at ss.
+     - ``line`` bench prints Ts and the tap-7 delay per mV: -0.70 and -1.10 ps/mV for Ts at tt
+       and ss. Not fixed; listed miss.
+   * - L6
+     - The oscillator is fitted to 14 ns runs whose varactor gates have not settled, so the
+       settling run locks at 0.656 V against 0.882 V settled, and the ten-cycle run starts
+       about 108 ps off in bypass.
+     - serious
+     - Fit to settled tuning with the divider, buffer and spine as load; the ten-cycle run
+       starts in lock with the randomizer on.
+     - The loop bench prints the ten-cycle run's start error (108.5 ps at tt in ``make lock``).
+       Not fixed (pending as ``loop_transistor_start``).
+   * - L7
+     - The top varactor gate reaches 2.03 to 2.10 V at tt and 2.12 to 2.19 V at ff against 1.95 V.
+     - serious
+     - Ladder taps from a supply-independent reference, or a lower top tap.
+     - Not built yet (pending as ``vco_gate_voltage``).
+   * - L8
+     - The settling run's 40 ps step makes the line 2.6% slow (tap 7 at 8.42, 8.47 and 8.64 ns
+       at 10, 20 and 40 ps).
+     - serious
+     - Timing benches use a step at which halving moves the span by under 0.2%; the settling
+       run uses the longest step whose span error stays under a third of the pair margin.
+     - The settling run is at 20 ps and its lock held at 10 ps (README). The ``line`` bench
+       prints the span change at half its step: -0.14% at tt and -0.07% at ss from 10 to 5 ps.
+   * - L9
+     - A lost second pulse costs a whole cycle of pump current: vctrl jumped from 0.658 to
+       1.087 V and the divider slipped.
+     - serious
+     - A pair not finished by the end of its set's window is ended there, and the event is
+       counted in a sticky status bit.
+     - Not built yet (``randomizer_rebuild``).
+   * - L10
+     - At ss the least band overlap is 22%, band steps reach 118 MHz and the slope-to-chord
+       ratio spans 0.61 to 1.11; at ff the top gate reaches 2.18 V; the tank swing at ss is
+       0.73 to 0.86 V against 0.6 V needed by the divider.
+     - serious
+     - A band step near 70 MHz at tt and a varactor bias that holds the slope within 10% of the
+       chord at ss.
+     - Not built yet (the vco bench over corners is pending).

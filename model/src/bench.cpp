@@ -5,6 +5,8 @@
 
 #include <cstdio>
 #include <cstdlib>
+#include <map>
+#include <sstream>
 #include <stdexcept>
 
 namespace pll {
@@ -57,6 +59,23 @@ double figure(const std::map<std::string, double>& figures, const std::string& n
     auto found = figures.find(name);
     if (found == figures.end()) throw std::runtime_error("no figure " + name + " in " + folder + "/run.log");
     return found->second;
+}
+
+StoredCodes stored_codes(const std::string& root, const std::string& corner, bool typical_fallback) {
+    std::istringstream lines(read_text(root + "/benches/loop/warm_start.txt"));
+    std::string line;
+    std::map<std::string, StoredCodes> table;
+    while (std::getline(lines, line)) {
+        if (line.empty() || line[0] == '#') continue;
+        std::istringstream fields(line);
+        StoredCodes codes;
+        if (!(fields >> codes.corner >> codes.band >> codes.icp >> codes.trim))
+            throw std::runtime_error("warm_start.txt: bad line: " + line);
+        table[codes.corner] = codes;
+    }
+    if (table.count(corner)) return table[corner];
+    if (typical_fallback && table.count("tt")) return table["tt"];
+    throw std::runtime_error("no warm-start codes stored for corner " + corner);
 }
 
 void link_logic(const std::string& root, const std::string& folder) {

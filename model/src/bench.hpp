@@ -35,6 +35,16 @@ RunResult checked_run(const std::string& folder, const std::string& deck);
 // A printed figure of a run; throws when it is missing.
 double figure(const std::map<std::string, double>& figures, const std::string& name, const std::string& folder);
 
+// Codes of the warm-start field, benches/loop/warm_start.txt, one line a corner
+struct StoredCodes {
+    int band = -1, icp = -1, trim = -1;
+    std::string corner;   // the corner whose line they come from
+};
+
+// The codes stored for a corner. With typical_fallback a corner that has no line of its own
+// takes tt's; without it, or when tt has none either, it throws.
+StoredCodes stored_codes(const std::string& root, const std::string& corner, bool typical_fallback);
+
 // d_cosim opens the compiled logic by a name relative to the run folder.
 void link_logic(const std::string& root, const std::string& folder);
 

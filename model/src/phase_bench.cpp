@@ -31,32 +31,6 @@ const std::vector<int> leads_ps{0, 50, 100};
 constexpr unsigned parallel_runs = 2;
 constexpr int skew_decks = 2;
 
-struct Codes {
-    int icp = -1, trim = -1;
-    std::string from;
-};
-
-// The warm-start field's codes for the corner; a corner without its own line takes tt's.
-Codes stored_codes(const std::string& root, const std::string& corner) {
-    std::istringstream lines(read_text(root + "/benches/loop/warm_start.txt"));
-    std::string line;
-    std::map<std::string, Codes> stored;
-    while (std::getline(lines, line)) {
-        if (line.empty() || line[0] == '#') continue;
-        std::istringstream fields(line);
-        std::string name;
-        int band = 0;
-        Codes codes;
-        if (!(fields >> name >> band >> codes.icp >> codes.trim))
-            throw std::runtime_error("warm_start.txt: bad line: " + line);
-        codes.from = name;
-        stored[name] = codes;
-    }
-    if (stored.count(corner)) return stored[corner];
-    if (stored.count("tt")) return stored["tt"];
-    throw std::runtime_error("warm_start.txt holds no codes for " + corner + " or tt");
-}
-
 std::string volts_tag(double volts) {
     std::string text = number(volts);
     for (char& c : text)
@@ -291,13 +265,13 @@ int phase_bench(const std::vector<std::string>& options) {
     }
 
     auto corner = corner_from_env();
-    auto codes = stored_codes(corner.root, corner.name);
+    auto codes = stored_codes(corner.root, corner.name, true);
     std::cout << "phase bench at " << corner.name << ", seed " << corner.seed << ": icp code " << codes.icp
               << ", trim code " << codes.trim;
-    if (codes.from == corner.name)
+    if (codes.corner == corner.name)
         std::cout << " (stored codes)\n";
     else
-        std::cout << " (no codes stored for " << corner.name << ", the " << codes.from << " codes are used)\n";
+        std::cout << " (no codes stored for " << corner.name << ", the " << codes.corner << " codes are used)\n";
     std::cout << "figures from the schematic: randomizer, PFD, pump and loop filter on transistors, kit cells as drivers and loads\n";
 
     std::map<std::string, std::string> common{

@@ -44,25 +44,7 @@ struct Setting {
     double settle_step = 20e-12;
 };
 
-struct WarmStart {
-    int band = -1, icp = -1, trim = -1;
-};
-
-// stored codes of the warm-start field, one line a corner
-WarmStart warm_start(const std::string& root, const std::string& corner) {
-    std::istringstream lines(pll::read_text(root + "/benches/loop/warm_start.txt"));
-    std::string line;
-    while (std::getline(lines, line)) {
-        if (line.empty() || line[0] == '#') continue;
-        std::istringstream fields(line);
-        std::string name;
-        WarmStart codes;
-        if (!(fields >> name >> codes.band >> codes.icp >> codes.trim))
-            throw std::runtime_error("warm_start.txt: bad line: " + line);
-        if (name == corner) return codes;
-    }
-    throw std::runtime_error("no warm-start codes stored for corner " + corner);
-}
+using WarmStart = pll::StoredCodes;
 
 std::map<std::string, std::string> common_keys(const Setting& setting, const WarmStart& codes) {
     std::map<std::string, std::string> keys{
@@ -330,7 +312,7 @@ int loop_bench(const Options& options) {
     setting.vdd = corner.vdd;
     setting.root = corner.root;
 
-    auto codes = warm_start(setting.root, setting.corner);
+    auto codes = pll::stored_codes(setting.root, setting.corner, false);
     std::cout << "loop bench at " << setting.corner << ": band " << codes.band << ", icp code " << codes.icp
               << ", trim code " << codes.trim << " (warm start)\n";
 

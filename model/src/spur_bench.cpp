@@ -29,32 +29,7 @@ constexpr double select_delay = 0.5e-9;   // the logic's update after its clock 
 constexpr double default_step = 20e-12;
 constexpr double vco_half_span = 0.05;
 
-struct Codes {
-    int band = -1, icp = -1, trim = -1;
-    bool stored = false;
-};
-
-// Stored codes of the warm-start field for the corner, or the typical corner's when it has none
-Codes stored_codes(const std::string& root, const std::string& corner) {
-    std::istringstream lines(read_text(root + "/benches/loop/warm_start.txt"));
-    std::string line;
-    std::map<std::string, Codes> table;
-    while (std::getline(lines, line)) {
-        if (line.empty() || line[0] == '#') continue;
-        std::istringstream fields(line);
-        std::string name;
-        Codes codes;
-        if (!(fields >> name >> codes.band >> codes.icp >> codes.trim))
-            throw std::runtime_error("warm_start.txt: bad line: " + line);
-        table[name] = codes;
-    }
-    if (table.count(corner)) {
-        table[corner].stored = true;
-        return table[corner];
-    }
-    if (!table.count("tt")) throw std::runtime_error("no warm-start codes stored for " + corner + " or tt");
-    return table["tt"];
-}
+using Codes = StoredCodes;
 
 std::map<std::string, std::string> common_keys(const Corner& corner, const Codes& codes) {
     std::map<std::string, std::string> keys{
@@ -377,10 +352,10 @@ int spur_bench(const std::vector<std::string>& options) {
     }
 
     auto corner = corner_from_env();
-    auto codes = stored_codes(corner.root, corner.name);
+    auto codes = stored_codes(corner.root, corner.name, true);
     std::cout << "spur bench at " << corner.name << ", seed " << corner.seed << ": band " << codes.band << ", icp code "
               << codes.icp << ", trim code " << codes.trim
-              << (codes.stored ? " (warm start)\n" : " (no codes stored for this corner, so the tt codes are used)\n");
+              << (codes.corner == corner.name ? " (warm start)\n" : " (no codes stored for this corner, so the tt codes are used)\n");
 
     auto oscillator = fit_oscillator(corner, codes);
     if (!oscillator.reaches)

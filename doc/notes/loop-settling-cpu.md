@@ -1,6 +1,6 @@
 # Settling run over its CPU budget
 
-The `loop` bench must stay under 45 CPU minutes a corner, so that the three corners and the other benches fit a 2-core machine inside CI's two hours. With the settling run at a 20 ps maximum step it does not. A development run at tt (`benches/loop/run.sh tt`, the circuits of this landing, the settling run to 2.3 us) took 89.0 CPU minutes: 65.8 in the settling run, about 18 in the ten-cycle transistor run with its start-up run, and about 5 in the oscillator fit. `make lock` on the committed bench took 120.4 CPU minutes, 90.7 of them in the settling run, on the same machine while three other simulations ran. Both runs shared the machine with three other simulations, so the difference is more likely ngspice's mode than the load: signoff runs ngspice with `ngbehavior=hsa`, which `benches/loop/run.sh` does not set, and each step of the settling run cost about 50 ms under signoff against 33 ms without it. No run compared the two modes alone. The same settling run at a 40 ps step took 21.2 minutes in an earlier CI run, so halving the step costs about three times the CPU here, not two.
+The `loop` bench must stay under 45 CPU minutes a corner, so that the three corners and the other benches fit a 2-core machine inside CI's two hours. With the settling run at a 20 ps maximum step it does not. A development run at tt (`benches/loop/run.sh tt`, the circuits of this landing, the settling run to 2.3 us) took 89.0 CPU minutes: 65.8 in the settling run, about 18 in the ten-cycle transistor run with its start-up run, and about 5 in the oscillator fit. `make lock` on the committed bench took 120.4 CPU minutes, 90.7 of them in the settling run, on the same machine while three other simulations ran. Both runs shared the machine with three other simulations, so the difference is more likely ngspice's mode than the load: signoff runs ngspice with `ngbehavior=hsa`, which `benches/loop/run.sh` does not set, and each step of the settling run cost about 50 ms under signoff against 33 ms without it. No run compared the two modes alone. The runners outside signoff (`benches/run.sh`, `benches/run-deck.sh` and `bringup.sh`) now set the same ngspice settings as signoff, so their later figures come from the same mode. The same settling run at a 40 ps step took 21.2 minutes in an earlier CI run, so halving the step costs about three times the CPU here, not two.
 
 The cost is the randomizer. With its 196 starved stages, mux and decoder it holds 1039 transistors against 203 in the PFD and pump, and every one of them is evaluated at every step whether it switches or not. A bring-up run with the randomizer replaced by its bypass path took 4.2 CPU minutes for 3.4 us at 40 ps, against 32.2 with it.
 
