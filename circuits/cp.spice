@@ -69,6 +69,9 @@ XMatchM8 vbp match_snk vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 p
 XCrep vbp vdd sky130_fd_pr__cap_mim_m3_1 w=63 l=63  $ 8 pF dominant pole, 5 MHz loop at any code
 
 * dump follower, vctrl to the dump node
+* The dump node carries the idle difference of the up and dn currents, so the
+* output stage is four times the mirror to keep that load from pulling dump,
+* and with it both steering nodes, away from vctrl.
 * Both pairs sum into one mirror output stage, so the inputs span 0.4 to 1.4 V
 * and the output swings close to either rail.
 XDumpN1 dump_src vctrl dump_nt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt pair for the upper part of the window
@@ -82,10 +85,10 @@ XDumpM2 dump_snk dump_nb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=
 XDumpM3 dump_pb dump_pb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror, l=1
 XDumpM4 dump_src dump_pb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matches its mirror
 XDumpM5 dump_src dump_src vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ sums the plus-side currents, l=2 for gain
-XDumpM6 dump dump_src vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ output source, l=2 for gain
+XDumpM6 dump dump_src vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 4x output source, dump within 3 mV of vctrl
 XDumpM7 dump_snk dump_snk vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ sums the minus-side currents, l=2 for gain
-XDumpM8 dump dump_snk vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ output sink, l=2 for gain
-XCdump dump vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, dominant pole and reservoir
+XDumpM8 dump dump_snk vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4x output sink, dump within 3 mV of vctrl
+XCdump dump vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44  $ 4 pF, dominant pole for the 4x output stage
 
 * vctrl copy for the replica resistor
 * Both pairs sum into one mirror output stage, so the inputs span 0.4 to 1.4 V
@@ -166,14 +169,18 @@ XB4U upnode gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 m=16 ad=3.48 as=3.48 pd
 XB4D dnnode gn4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 16 units of the reference sink
 
 * steering pass gates, each current to vctrl or to the dump node
+* Toward either end of the window only one half of each pass gate conducts,
+* and during the switch edges the up and dn currents then reach vctrl for
+* unequal times. The dump-side halves are sized apart from the vctrl side to
+* even out that charge.
 XSwUpn upnode up vctrl vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ lvt pair conducts over the whole window
 XSwUpp upnode upb vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=16.8 l=0.35 ad=4.872 as=4.872 pd=34.18 ps=34.18  $ pmos half of the pass gate
-XSwUpDumpn upnode upb dump vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ same as the vctrl side
+XSwUpDumpn upnode upb dump vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ wider than the vctrl side, sets the up charge below 0.7 V
 XSwUpDumpp upnode up dump vdd sky130_fd_pr__pfet_01v8_lvt w=16.8 l=0.35 ad=4.872 as=4.872 pd=34.18 ps=34.18  $ pmos half of the pass gate
 XSwDnn dnnode dn vctrl vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ lvt pair conducts over the whole window
 XSwDnp dnnode dnb vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=16.8 l=0.35 ad=4.872 as=4.872 pd=34.18 ps=34.18  $ pmos half of the pass gate
-XSwDnDumpn dnnode dnb dump vss sky130_fd_pr__nfet_01v8_lvt w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38  $ same as the vctrl side
-XSwDnDumpp dnnode dn dump vdd sky130_fd_pr__pfet_01v8_lvt w=16.8 l=0.35 ad=4.872 as=4.872 pd=34.18 ps=34.18  $ pmos half of the pass gate
+XSwDnDumpn dnnode dnb dump vss sky130_fd_pr__nfet_01v8_lvt w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78  $ wider than the vctrl side, tilts the balance toward 1.4 V
+XSwDnDumpp dnnode dn dump vdd sky130_fd_pr__pfet_01v8_lvt w=16.3 l=0.35 ad=4.727 as=4.727 pd=33.18 ps=33.18  $ narrower than the vctrl side, sets the dn charge above 1.1 V
 
 * half-size dummies on vctrl take back the switch charge
 XDumUpn vctrl upb vctrl vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98  $ half of the switch it cancels
