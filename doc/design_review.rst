@@ -92,7 +92,7 @@ case today, and the part it needs is on the pending list.
      - moderate
      - Three mismatch samples a row, faults on short benches, bench minutes set.
      - ``.ci/run`` prints its wall time and each configuration's wall and CPU time. The loop
-       bench prints its own CPU time, 89 to 120 minutes at tt with the settling run at a 20 ps
+       bench prints its own CPU time, 89 to 125 minutes at tt with the settling run at a 20 ps
        step, over its 45-minute share (pending as ``loop_cpu``).
    * - S1
      - The 50 ps lock window is narrower than the 60 ps static phase error allowed, so a part

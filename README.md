@@ -18,32 +18,32 @@ The randomizer sits ahead of the PFD. Its encoder turns the reference edge into 
 
 Every block is a first-cut transistor circuit, and the whole loop holds lock at the typical corner with the randomizer running, so `pll:spec:lock_typical` and `pll:spec:power` are met. The logic that acts during the run (PRBS, lock detection, warm start) runs in Icarus inside ngspice. Everything else of the specification is open and stands in `signoff/pending`, which CI prints.
 
-The randomizer is the weak point, and the benches of its three rows now show by how much. The `line`, `phase` and `spur` benches of `pllchar` measure the span after trim, the static phase error and the reference spur at any corner and mismatch seed (figures below). At tt without mismatch the spur is far inside its row, but the first randomizer cannot trim its span at ss, loses divr edges at the tap-7 slot and at tap 3 under mismatch, and moves Ts by 0.7 to 1.1 ps/mV. Its pair budget also forces the settling run to a 20 ps step, which makes the `loop` bench take 90 to 120 CPU minutes at tt against 45 a corner (`doc/notes/loop-settling-cpu.md`). The rebuilt randomizer of the changed plan (two ping-pong sets, truly starved stages, matched decoder paths) is the next work. Until it is built the three benches are make targets and not benches of `signoff/pll.toml`, because on this randomizer they cost 8 to 27 CPU minutes a run and their 27 sampled runs would not fit CI.
+The randomizer is the weak point, and the benches of its three rows now show by how much. The `line`, `phase` and `spur` benches of `pllchar` measure the span after trim, the static phase error and the reference spur at any corner and mismatch seed (figures below). At tt without mismatch the spur is far inside its row, but the first randomizer cannot trim its span at ss, loses divr edges at the tap-7 slot and at tap 3 under mismatch, and moves Ts by 0.7 to 1.1 ps/mV. Its pair budget also forces the settling run to a 20 ps step, which makes the `loop` bench take 90 to 125 CPU minutes at tt against 45 a corner (`doc/notes/loop-settling-cpu.md`). The rebuilt randomizer of the changed plan (two ping-pong sets, truly starved stages, matched decoder paths) is the next work. Until it is built the three benches are make targets and not benches of `signoff/pll.toml`, because on this randomizer they cost 8 to 27 CPU minutes a run and their 27 sampled runs would not fit CI.
 
-The pump's steering was rebalanced in this landing. Its dump follower now holds the dump node within about 3 mV of vctrl, and the PFD-and-pump offset without mismatch stays within 7.3 ps at tt, 13.0 ps at ss and 18.2 ps at ff over vctrl 0.4 to 1.4 V (it reached -36.3 ps at 1.4 V before). Under mismatch it is still far too large.
+The pump's steering was rebalanced in this landing. Its dump follower now holds the dump node within about 3 mV of vctrl, and the PFD-and-pump offset without mismatch stays within 7.3 ps at tt, 13.0 ps at ss and 18.2 ps at ff over vctrl 0.4 to 1.4 V (it reached -36.3 ps at 1.4 V before). Under mismatch it is still far too large. The loop holds lock at tt with the new pump (figures below).
 
-The loop figures below come from the `loop` bench at tt as `make lock` ran it on a clean clone of commit 656a223 (`signoff sim signoff/pll.toml loop --corner tt`, the bench that `signoff run` runs in CI). The bench uses the specification's two-run form: a settling run with a behavioural oscillator and divider fitted at that corner (every other block on transistors) and ten reference cycles with every block on transistors, started near lock.
+The loop figures below come from the `loop` bench at tt as `make lock` runs it (`signoff sim signoff/pll.toml loop --corner tt`, the bench that `signoff run` runs in CI), on a clean clone of commit af51307, which holds this landing's circuits and loop bench. The bench uses the specification's two-run form: a settling run with a behavioural oscillator and divider fitted at that corner (every other block on transistors) and ten reference cycles with every block on transistors, started near lock.
 
 | Figure (tt) | Value | Source and run |
 |---|---|---|
 | Locked with the randomizer running | yes (1) | schematic, both runs |
-| Settling run: start error, lock time | 306.2 ps (divider late), 0.161 us | schematic with behavioural oscillator and divider, settling run at a 20 ps step |
-| Settling run: randomizer on, randomized cycles, slips | 0.781 us, 136, 0 | same run |
-| Settling run: residual and worst of the last 64 cycles | -20.6 ps, -22.5 ps (limit ±60 ps) | same run |
-| Settling run at half the step | locked, residual -17.7 ps and worst -19.8 ps against -18.9 and -20.2 ps at 20 ps | schematic, settling runs at 10 ps and 20 ps by `benches/loop/run.sh` (since replaced by `benches/run.sh loop`, which sets signoff's ngspice settings) to a fixed 2.3 us, without `ngbehavior=hsa` |
+| Settling run: start error, lock time | 305.8 ps (divider late), 0.151 us | schematic with behavioural oscillator and divider, settling run at a 20 ps step |
+| Settling run: randomizer on, randomized cycles, slips | 0.771 us, 130, 0 | same run |
+| Settling run: residual and worst of the last 64 cycles | -16.1 ps, -18.4 ps (limit ±60 ps) | same run |
+| Settling run at half the step | locked, residual -17.7 ps and worst -19.8 ps against -18.9 and -20.2 ps at 20 ps | schematic with the pump before this landing, settling runs at 10 ps and 20 ps by `benches/loop/run.sh` (since replaced by `benches/run.sh loop`, which sets signoff's ngspice settings) to a fixed 2.3 us, without `ngbehavior=hsa` |
 | Transistor run: divider count | 32 in each of 10 cycles | schematic, ten-cycle run |
-| Transistor run: correction | divider 212.7 ps late on average, up held 207 ps a cycle longer than dn, vctrl up 60.5 mV | schematic, ten-cycle run |
-| Supply power of the IP | 16.37 mW (limit 35 mW) | schematic, ten-cycle run, last five cycles |
+| Transistor run: correction | divider 210.1 ps late on average, up held 204.8 ps a cycle longer than dn, vctrl up 68.7 mV | schematic, ten-cycle run |
+| Supply power of the IP | 16.44 mW (limit 35 mW) | schematic, ten-cycle run, last five cycles |
 | Kvco at the lock point | 155.0 MHz/V at vctrl 0.656 V, band 4 | schematic, oscillator fit of the `loop` bench (14 ns runs from start-up, divider, buffer and spine as load) |
 | Capacitance on vctrl | 1.13 pF | schematic, same fit, AC at 2 MHz |
 | Icp at the lock point, code 20 | 195.4 uA up, 195.8 uA down | schematic, pump alone at the fit's lock point, `benches/loop/cp_point.sp` in the `loop` bench |
-| CPU time of the `loop` bench | 120.4 min, of which 90.7 min in the settling run | `make lock` above, on a machine shared with other runs |
+| CPU time of the `loop` bench | 125.0 min, of which 90.3 min in the settling run (96.9 min of wall time) | the run above, on a machine shared with up to eight other simulations |
 
-LOOPCHECK_ROW
+The same bench on the pump before this landing (`make lock` on commit 656a223) gave a residual of -20.6 ps and a worst of -22.5 ps, with 16.37 mW.
 
 ![Lock transient at tt](doc/plots/lock-transient-tt.png)
 
-The plot shows the settling run of that `make lock` run, cycle by cycle: the phase error from the 0.3 ns start, lock after about 0.2 us, the randomizer turning on at 0.78 us and the residual near -20 ps after it. `doc/plots/plot.sh` made it and the tuning plot below, from the run's `settle.raw` and from `benches/blocks/vco_tune_tt.txt`.
+The plot shows that settling run cycle by cycle: the phase error from the 0.3 ns start, lock after about 0.2 us, the randomizer turning on at 0.77 us and the residual near -16 ps after it. `doc/plots/plot.sh` made it and the tuning plot below, from the run's `settle.raw` and from `benches/blocks/vco_tune_tt.txt`.
 
 ![Tuning curves at tt](doc/plots/vco-tuning-tt.png)
 
@@ -75,8 +75,6 @@ The `phase` bench (commit 77e2bd3) measures the PFD-and-pump offset at vctrl 0.4
 | ss, 1, 20 ps | -169.8 to 20.2 ps | no figure: the span is 37% long with the tt code, so refr edges leave their cycles | | | 14.8 min |
 | ff, 1, 20 ps | -124.0 to 4.4 ps | no figure: 5 of the 24 pairs lost divr | | | 17.6 min |
 
-PHASECHECK_ROW
-
 The `spur` bench (commit b79c714) simulates 4 bypass cycles and 10 cycles of the PRBS that hold every tap, cuts the pump current into one waveform per cycle, builds the whole 127-cycle sequence from them and takes its line at fr. Kvco comes from its own short VCO runs and |Zlp(fr)| from an AC run of the filter.
 
 | Corner, seed | Spur on, off, rejection | Icp(fr) on, off | Kvco, Zlp(fr) | CPU |
@@ -93,7 +91,7 @@ The pump's offset with this landing's steering, from `benches/blocks/pfd_cp_offs
 | ss | -0.9, -0.3, 13.0, -6.7, -7.4, -10.3 ps |
 | ff | -18.2, -15.5, -15.7, 6.2, -2.4, -5.2 ps |
 
-PUMPSEED_ROW
+With mismatch seed 1 at tt the same deck reads -56.5, -31.0, -31.9 and -47.8 ps at 0.65, 0.9, 1.15 and 1.3 V, and at 0.4 and 1.4 V the zero crossing lies outside its sweep of ±60 ps, so the pump misses the 30 ps it is given under mismatch. The `phase` bench was not run on this pump.
 
 ## Set-up and use
 
@@ -102,7 +100,7 @@ The project needs `signoff`, the sign-off command installed on every machine. It
 On a fresh machine these two commands do all set-up, each installing the Debian packages first:
 
 ```
-make lock     # builds everything and runs the loop at the typical corner (about 92 minutes on a machine shared with three other simulations)
+make lock     # builds everything and runs the loop at the typical corner (92 to 97 minutes of wall time on a machine shared with other simulations)
 make test     # builds everything and passes the measurement and logic tests
 ```
 
