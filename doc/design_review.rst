@@ -174,8 +174,8 @@ rebuilt yet, so most rows below are still open.
      - serious
      - Same cells on the refr and divr paths, Ts and Ts' one cell, and the pump's steering nodes
        at vctrl before turn-on.
-     - ``phase`` bench: 67.8 ps at tt without mismatch with the earlier pump. The pump of this
-       landing holds 7.3, 13.0 and 18.2 ps at tt, ss and ff over 0.4 to 1.4 V without mismatch
+     - ``phase`` bench: 67.8 ps at tt without mismatch with the earlier pump and 40.5 ps with
+       the pump of this landing, which holds 7.3, 13.0 and 18.2 ps at tt, ss and ff over 0.4 to 1.4 V without mismatch
        (``benches/blocks/pfd_cp_offset_window.sp``), not under mismatch. Listed miss.
    * - L5
      - Ts moves 0.68 ps/mV at tt, so 20 mV of ripple near fr aliases to about 14 ps pp in the

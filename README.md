@@ -38,6 +38,7 @@ The loop figures below come from the `loop` bench at tt as `make lock` runs it (
 | Capacitance on vctrl | 1.13 pF | schematic, same fit, AC at 2 MHz |
 | Icp at the lock point, code 20 | 195.4 uA up, 195.8 uA down | schematic, pump alone at the fit's lock point, `benches/loop/cp_point.sp` in the `loop` bench |
 | CPU time of the `loop` bench | 125.0 min, of which 90.3 min in the settling run (96.9 min of wall time) | the run above, on a machine shared with up to eight other simulations |
+| Same bench in CI | the same figures, 109.6 CPU min, of which 73.5 min in the settling run; `.ci/run` took 4564 s in all | `.ci/run` on a clean clone of commit e94040e, with the machine otherwise nearly idle |
 
 The same bench on the pump before this landing (`make lock` on commit 656a223) gave a residual of -20.6 ps and a worst of -22.5 ps, with 16.37 mW.
 
@@ -91,7 +92,7 @@ The pump's offset with this landing's steering, from `benches/blocks/pfd_cp_offs
 | ss | -0.9, -0.3, 13.0, -6.7, -7.4, -10.3 ps |
 | ff | -18.2, -15.5, -15.7, 6.2, -2.4, -5.2 ps |
 
-With mismatch seed 1 at tt the same deck reads -56.5, -31.0, -31.9 and -47.8 ps at 0.65, 0.9, 1.15 and 1.3 V, and at 0.4 and 1.4 V the zero crossing lies outside its sweep of ±60 ps, so the pump misses the 30 ps it is given under mismatch. The `phase` bench was not run on this pump.
+With mismatch seed 1 at tt the same deck reads -56.5, -31.0, -31.9 and -47.8 ps at 0.65, 0.9, 1.15 and 1.3 V, and at 0.4 and 1.4 V the zero crossing lies outside its sweep of ±60 ps, so the pump misses the 30 ps it is given under mismatch. The `phase` bench on this pump at tt without mismatch (`benches/run.sh phase tt`, on a clone of commit ffead2f, which holds the benches and this pump, 10 ps skew step, 22.9 CPU minutes, run while CI ran) gave offsets of 7.0, 7.6, -8.5, 1.5 and 9.0 ps at 0.4, 0.65, 0.9, 1.15 and 1.4 V, the same tap skews as above (worst -31.6 ps), and `error_ps` = 40.5 ps, inside the 60 ps row without mismatch.
 
 ## Set-up and use
 
