@@ -1,62 +1,6 @@
-* randomizer: one 8-tap starved line carrying the reference and divider pulses, tap mux and decoder
+* randomizer: an 8-tap starved line carrying the reference and divider pulses, two ping-pong sets
+* of tap gates, mux and decoder, the bang-bang sampler and the bypass
 
-* line stage, inverter on a starved nmos foot
-.subckt randomizer_stage in out nbias vdd vss
-XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ Lmin, rise near the starved fall
-XMn out in foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the foot sets the fall
-XMf foot nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x Lmin starver, matches the bias diode
-Cw_foot foot vss 0.5f
-Cw_out out vss 2f
-.ends randomizer_stage
-
-* one tap of the line, 20 stages (even, so a tap keeps the entry's polarity)
-.subckt randomizer_segment in out nbias vdd vss
-X1 in n1 nbias vdd vss randomizer_stage
-X2 n1 n2 nbias vdd vss randomizer_stage
-X3 n2 n3 nbias vdd vss randomizer_stage
-X4 n3 n4 nbias vdd vss randomizer_stage
-X5 n4 n5 nbias vdd vss randomizer_stage
-X6 n5 n6 nbias vdd vss randomizer_stage
-X7 n6 n7 nbias vdd vss randomizer_stage
-X8 n7 n8 nbias vdd vss randomizer_stage
-X9 n8 n9 nbias vdd vss randomizer_stage
-X10 n9 n10 nbias vdd vss randomizer_stage
-X11 n10 n11 nbias vdd vss randomizer_stage
-X12 n11 n12 nbias vdd vss randomizer_stage
-X13 n12 n13 nbias vdd vss randomizer_stage
-X14 n13 n14 nbias vdd vss randomizer_stage
-X15 n14 n15 nbias vdd vss randomizer_stage
-X16 n15 n16 nbias vdd vss randomizer_stage
-X17 n16 n17 nbias vdd vss randomizer_stage
-X18 n17 n18 nbias vdd vss randomizer_stage
-X19 n18 n19 nbias vdd vss randomizer_stage
-X20 n19 out nbias vdd vss randomizer_stage
-.ends randomizer_segment
-
-* four stages and an inverter: the pulse width W, inverted
-.subckt randomizer_width in outb nbias vdd vss
-X1 in n1 nbias vdd vss randomizer_stage
-X2 n1 n2 nbias vdd vss randomizer_stage
-X3 n2 n3 nbias vdd vss randomizer_stage
-X4 n3 n4 nbias vdd vss randomizer_stage
-X5 n4 outb vdd vss randomizer_inv
-.ends randomizer_width
-
-* twelve stages: the divider offset Ts, and Ts' in the decoder
-.subckt randomizer_offset in out nbias vdd vss
-X1 in n1 nbias vdd vss randomizer_stage
-X2 n1 n2 nbias vdd vss randomizer_stage
-X3 n2 n3 nbias vdd vss randomizer_stage
-X4 n3 n4 nbias vdd vss randomizer_stage
-X5 n4 n5 nbias vdd vss randomizer_stage
-X6 n5 n6 nbias vdd vss randomizer_stage
-X7 n6 n7 nbias vdd vss randomizer_stage
-X8 n7 n8 nbias vdd vss randomizer_stage
-X9 n8 n9 nbias vdd vss randomizer_stage
-X10 n9 n10 nbias vdd vss randomizer_stage
-X11 n10 n11 nbias vdd vss randomizer_stage
-X12 n11 out nbias vdd vss randomizer_stage
-.ends randomizer_offset
 
 .subckt randomizer_inv in out vdd vss
 XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ Lmin, 3x nmos for the weak pfet
@@ -85,6 +29,20 @@ XMnb x b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.
 Cw_x x vss 0.5f
 Cw_out out vss 2f
 .ends randomizer_nand2
+
+* NAND with each input at the top of one stack and the bottom of the other, so both inputs
+* see the same delay
+.subckt randomizer_nand2s a b out vdd vss
+XMpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ Lmin, weak pfet
+XMpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ Lmin, weak pfet
+XMna1 out a x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of the doubled stack
+XMnb1 x b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of the doubled stack
+XMnb2 out b y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of the doubled stack
+XMna2 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half of the doubled stack
+Cw_x x vss 0.5f
+Cw_y y vss 0.5f
+Cw_out out vss 2f
+.ends randomizer_nand2s
 
 .subckt randomizer_nand3 a b c out vdd vss
 XMpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ Lmin, weak pfet
@@ -169,189 +127,285 @@ Cw_x4 x4 vss 0.5f
 Cw_qb qb vss 2f
 .ends randomizer_tspcr
 
-.subckt randomizer ref div sel0 sel1 sel2 rnd_en trim0 trim1 trim2 trim3 trim4 trim5 refr divr bb vdd vss
+* one tap of the line, 12 stages (even, so a tap keeps the entry's polarity)
+.subckt randomizer_segment in out nbias pbias vdd vss
+X1 in n1 nbias pbias vdd vss randomizer_stage
+X2 n1 n2 nbias pbias vdd vss randomizer_stage
+X3 n2 n3 nbias pbias vdd vss randomizer_stage
+X4 n3 n4 nbias pbias vdd vss randomizer_stage
+X5 n4 n5 nbias pbias vdd vss randomizer_stage
+X6 n5 n6 nbias pbias vdd vss randomizer_stage
+X7 n6 n7 nbias pbias vdd vss randomizer_stage
+X8 n7 n8 nbias pbias vdd vss randomizer_stage
+X9 n8 n9 nbias pbias vdd vss randomizer_stage
+X10 n9 n10 nbias pbias vdd vss randomizer_stage
+X11 n10 n11 nbias pbias vdd vss randomizer_stage
+X12 n11 out nbias pbias vdd vss randomizer_stage
+.ends randomizer_segment
 
-* reference current, VDD/3 across 60 kohm
-XRtop vdd third2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=31 $ 90 kohm divider third
-XRmid third2 third vss sky130_fd_pr__res_xhigh_po w=0.69 l=31 $ 90 kohm divider third
-XRbot third vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=31 $ 90 kohm divider third
-XRref xref vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=20.6 $ 60 kohm, 10 uA at 1.8 V
-XMtail tail third vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail, a few uA
-XMa1 amir third tail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair, 3x Lmin for offset
-XMa2 aout xref tail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair, 3x Lmin for offset
-XMa3 amir amir vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long mirror load
-XMa4 aout amir vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long mirror load
-XCa aout vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF, dominant pole of the loop
-XMref vbp0 aout xref vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt follower forces VDD/3 on the resistor
-XMp0 vbp0 vbp0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt diode for headroom
-XMp1 vn0 vbp0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unity copy
-XMn0 vn0 vn0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ four 2.5 uA units
-Cw_third third vss 2f
-Cw_third2 third2 vss 2f
-Cw_xref xref vss 2f
-Cw_amir amir vss 2f
-Cw_aout aout vss 2f
-Cw_tail tail vss 2f
-Cw_vbp0 vbp0 vss 2f
-Cw_vn0 vn0 vss 2f
+* five stages, inverting: the pulse width W
+.subckt randomizer_width in out nbias pbias vdd vss
+X1 in n1 nbias pbias vdd vss randomizer_stage
+X2 n1 n2 nbias pbias vdd vss randomizer_stage
+X3 n2 n3 nbias pbias vdd vss randomizer_stage
+X4 n3 n4 nbias pbias vdd vss randomizer_stage
+X5 n4 out nbias pbias vdd vss randomizer_stage
+.ends randomizer_width
 
-* trim DAC, 2.5 uA a step on a 16-unit floor, 120 uA at code 32
-XMbase vbp1 vn0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 $ floor, 40 uA
-XMleg0 leg0 vn0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weight 1
-XMsw0 vbp1 trim0 leg0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small drop
-XMleg1 leg1 vn0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ weight 2
-XMsw1 vbp1 trim1 leg1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small drop
-XMleg2 leg2 vn0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ weight 4
-XMsw2 vbp1 trim2 leg2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, small drop
-XMleg3 leg3 vn0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ weight 8
-XMsw3 vbp1 trim3 leg3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ switch, small drop
-XMleg4 leg4 vn0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 $ weight 16
-XMsw4 vbp1 trim4 leg4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ switch, small drop
-XMleg5 leg5 vn0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 $ weight 32
-XMsw5 vbp1 trim5 leg5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ switch, small drop
-Cw_leg0 leg0 vss 1f
-Cw_leg1 leg1 vss 1f
-Cw_leg2 leg2 vss 1f
-Cw_leg3 leg3 vss 1f
-Cw_leg4 leg4 vss 1f
-Cw_leg5 leg5 vss 1f
-XMp2 vbp1 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 $ diode, folds the DAC current
-XMp3 nbias vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 $ unity copy to the foot diode
-XMnd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, one stage foot
-XCnbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF holds the foot bias against edge kicks
-Cw_vbp1 vbp1 vss 2f
-* foot bias runs the length of the line, about 800 um
-Cw_nbias nbias vss 120f
+* twelve stages: the divider offset Ts in the encoder, and Ts' in each decoder
+.subckt randomizer_offset in out nbias pbias vdd vss
+X1 in n1 nbias pbias vdd vss randomizer_stage
+X2 n1 n2 nbias pbias vdd vss randomizer_stage
+X3 n2 n3 nbias pbias vdd vss randomizer_stage
+X4 n3 n4 nbias pbias vdd vss randomizer_stage
+X5 n4 n5 nbias pbias vdd vss randomizer_stage
+X6 n5 n6 nbias pbias vdd vss randomizer_stage
+X7 n6 n7 nbias pbias vdd vss randomizer_stage
+X8 n7 n8 nbias pbias vdd vss randomizer_stage
+X9 n8 n9 nbias pbias vdd vss randomizer_stage
+X10 n9 n10 nbias pbias vdd vss randomizer_stage
+X11 n10 n11 nbias pbias vdd vss randomizer_stage
+X12 n11 out nbias pbias vdd vss randomizer_stage
+.ends randomizer_offset
 
-* input buffers. ref_x and div_x carry the edges that are compared, so they see equal loads;
-* the registers and resets take the reference from their own buffer.
-Xref_in ref ref_b vdd vss randomizer_inv
-Xref_buf ref_b ref_x vdd vss randomizer_inv
-Xref_clock ref_b ref_ck vdd vss randomizer_inv
-Xref_clockb ref_ck ref_ckb vdd vss randomizer_inv
-Xref_select_clock ref_b ref_sel_ck vdd vss randomizer_drive
-Xdiv_in div div_b vdd vss randomizer_inv
-Xdiv_buf div_b div_x vdd vss randomizer_inv
-Xdiv_dummy div_b div_spare vdd vss randomizer_inv
-Xdiv_dummy2 div_b div_spare2 vdd vss randomizer_drive
-Xdiv_load div_x vdd vdd div_load vdd vss randomizer_nand3
-Xdiv_load2 div_x vdd vdd div_load2 vdd vss randomizer_nand3
-Cw_div_spare div_spare vss 2f
-Cw_div_spare2 div_spare2 vss 2f
-Cw_div_load div_load vss 2f
-Cw_div_load2 div_load2 vss 2f
-Xsel0_in sel0 sel0_b vdd vss randomizer_inv
-Xsel1_in sel1 sel1_b vdd vss randomizer_inv
-Xsel2_in sel2 sel2_b vdd vss randomizer_inv
-Xrnd_in rnd_en rnd_en_b vdd vss randomizer_inv
+* a W-wide low pulse from each rising edge of x while en is high
+.subckt randomizer_pulse x en pb nbias pbias vdd vss
+Xwidth x wb nbias pbias vdd vss randomizer_width
+Xnand x wb en pb vdd vss randomizer_nand3
+.ends randomizer_pulse
 
-* select and enable registers. The logic's select and enable are taken on the falling reference
-* edge, away from its own update after the rising edge. The decoded select is registered on the
-* rising edge, so the tap gates change in the short idle time of the taps between the last tap's
-* pair of the previous cycle and the first tap's pair of this one.
-Xsel0_p sel0_b ref_ckb selp0 vdd vss randomizer_tspc
-Xsel1_p sel1_b ref_ckb selp1 vdd vss randomizer_tspc
-Xsel2_p sel2_b ref_ckb selp2 vdd vss randomizer_tspc
-Xsel0_pb selp0 selp0b vdd vss randomizer_inv
-Xsel1_pb selp1 selp1b vdd vss randomizer_inv
-Xsel2_pb selp2 selp2b vdd vss randomizer_inv
-Xrnd_q rnd_en_b ref_ckb rnd_q vdd vss randomizer_tspc
-Xrnd_out_ff rnd_q_b ref_ck rnd_out vdd vss randomizer_tspc
-Xrnd_qi rnd_q rnd_q_b vdd vss randomizer_inv
-Xrnd_out_i rnd_out rnd_out_b vdd vss randomizer_inv
+* the decoders' output pulse, about 0.2 ns wide. Its leading edge is the same gate as the encoder's.
+.subckt randomizer_edge x pb vdd vss
+Xw1 x w1 vdd vss randomizer_inv
+Xw2 w1 w2 vdd vss randomizer_inv
+Xw3 w2 w3 vdd vss randomizer_inv
+Xw4 w3 w4 vdd vss randomizer_inv
+Xw5 w4 wb vdd vss randomizer_inv
+Xnand x wb vdd pb vdd vss randomizer_nand3
+Cw_w1 w1 vss 1f
+Cw_w2 w2 vss 1f
+Cw_w3 w3 vss 1f
+Cw_w4 w4 vss 1f
+Cw_wb wb vss 1f
+.ends randomizer_edge
 
-* encoder: a W-wide pulse from each reference edge and each divider edge delayed by Ts
-Xref_width ref_x ref_wb nbias vdd vss randomizer_width
-Xref_pulse ref_x ref_wb rnd_q ref_pb vdd vss randomizer_nand3
-Xdiv_offset div_x div_ts nbias vdd vss randomizer_offset
-Xdiv_width div_ts div_wb nbias vdd vss randomizer_width
-Xdiv_pulse div_ts div_wb rnd_q div_pb vdd vss randomizer_nand3
-Xentry ref_pb div_pb entry vdd vss randomizer_nand2
+* one tap's slice of both sets. Each set's enable is loaded by the line's pulse two taps on, so it
+* changes only after the pair has left this tap; the register is held clear while the line is off.
+.subckt randomizer_slice tap clk match_b next_a next_b rst rstb ga_b gb_b ena_b enb_b vdd vss
+Xda match_b next_b da vdd vss randomizer_nor2
+Xdb match_b next_a db vdd vss randomizer_nor2
+Xra da clk rst rstb ena_b vdd vss randomizer_tspcr
+Xrb db clk rst rstb enb_b vdd vss randomizer_tspcr
+Xea ena_b ena vdd vss randomizer_inv
+Xeb enb_b enb vdd vss randomizer_inv
+Xga tap ena ga_b vdd vss randomizer_nand2
+Xgb tap enb gb_b vdd vss randomizer_nand2
+Cw_da da vss 1f
+Cw_db db vss 1f
+Cw_ena ena vss 2f
+Cw_enb enb vss 2f
+.ends randomizer_slice
 
-* two inverters move every tap 80 ps later, away from the decoder's reset and the select switch
-Xentry_d1 entry entry_b vdd vss randomizer_inv
-Xentry_d2 entry_b tap0 vdd vss randomizer_inv
-
-* line, tap k after 20k stages
-Xseg0 tap0 tap1 nbias vdd vss randomizer_segment
-Xseg1 tap1 tap2 nbias vdd vss randomizer_segment
-Xseg2 tap2 tap3 nbias vdd vss randomizer_segment
-Xseg3 tap3 tap4 nbias vdd vss randomizer_segment
-Xseg4 tap4 tap5 nbias vdd vss randomizer_segment
-Xseg5 tap5 tap6 nbias vdd vss randomizer_segment
-Xseg6 tap6 tap7 nbias vdd vss randomizer_segment
-Xseg7 tap7 line_end nbias vdd vss randomizer_segment
-
-* tap mux: a NAND on each tap and a NAND-NOR tree, about four gates
-Xdec0 selp0b selp1b selp2b one0b vdd vss randomizer_nand3
-Xdec1 selp0 selp1b selp2b one1b vdd vss randomizer_nand3
-Xdec2 selp0b selp1 selp2b one2b vdd vss randomizer_nand3
-Xdec3 selp0 selp1 selp2b one3b vdd vss randomizer_nand3
-Xdec4 selp0b selp1b selp2 one4b vdd vss randomizer_nand3
-Xdec5 selp0 selp1b selp2 one5b vdd vss randomizer_nand3
-Xdec6 selp0b selp1 selp2 one6b vdd vss randomizer_nand3
-Xdec7 selp0 selp1 selp2 one7b vdd vss randomizer_nand3
-Xone0 one0b ref_sel_ck one0 vdd vss randomizer_tspc
-Xone1 one1b ref_sel_ck one1 vdd vss randomizer_tspc
-Xone2 one2b ref_sel_ck one2 vdd vss randomizer_tspc
-Xone3 one3b ref_sel_ck one3 vdd vss randomizer_tspc
-Xone4 one4b ref_sel_ck one4 vdd vss randomizer_tspc
-Xone5 one5b ref_sel_ck one5 vdd vss randomizer_tspc
-Xone6 one6b ref_sel_ck one6 vdd vss randomizer_tspc
-Xone7 one7b ref_sel_ck one7 vdd vss randomizer_tspc
-Xg0 tap0 one0 g0b vdd vss randomizer_nand2
-Xg1 tap1 one1 g1b vdd vss randomizer_nand2
-Xg2 tap2 one2 g2b vdd vss randomizer_nand2
-Xg3 tap3 one3 g3b vdd vss randomizer_nand2
-Xg4 tap4 one4 g4b vdd vss randomizer_nand2
-Xg5 tap5 one5 g5b vdd vss randomizer_nand2
-Xg6 tap6 one6 g6b vdd vss randomizer_nand2
-Xg7 tap7 one7 g7b vdd vss randomizer_nand2
+* one set's mux and decoder. The first rising edge from the mux sets first, the second sets second.
+* The end of the set's window (its last enable falling) also clocks second, so a pair that lost its
+* divider pulse still ends there, and kept falls until the set's next window end. refr and divr
+* take the same pulse cell, refr after Ts', from flip-flops clocked through the same gate.
+.subckt randomizer_set g0b g1b g2b g3b g4b g5b g6b g7b en0b en1b en2b en3b en4b en5b en6b en7b
++ clr clrb off offb refr_pb divr_pb kept nbias pbias vdd vss
 Xlow g0b g1b g2b g3b any_low vdd vss randomizer_nand4
 Xhigh g4b g5b g6b g7b any_high vdd vss randomizer_nand4
 Xany any_low any_high mux_b vdd vss randomizer_nor2
 Xmux_o mux_b mux vdd vss randomizer_drive
-* the taps run up to 100 um to their gates
-Cw_g0b g0b vss 4f
-Cw_g1b g1b vss 4f
-Cw_g2b g2b vss 4f
-Cw_g3b g3b vss 4f
-Cw_g4b g4b vss 4f
-Cw_g5b g5b vss 4f
-Cw_g6b g6b vss 4f
-Cw_g7b g7b vss 4f
+
+* window end: every enable of the set low
+Xoff_low en0b en1b en2b en3b on_low vdd vss randomizer_nand4
+Xoff_high en4b en5b en6b en7b on_high vdd vss randomizer_nand4
+Xoff on_low on_high window_end vdd vss randomizer_nor2
+
+Xck1 mux vss ck1_b vdd vss randomizer_nor2
+Xck1_i ck1_b ck1 vdd vss randomizer_inv
+Xck2 mux window_end ck2_b vdd vss randomizer_nor2
+Xck2_i ck2_b ck2 vdd vss randomizer_inv
+Xfirst vdd ck1 clr clrb first_b vdd vss randomizer_tspcr
+Xfirst_i first_b first vdd vss randomizer_inv
+Xfirst_load first_b first_load vdd vss randomizer_inv
+Xsecond first ck2 clr clrb second_b vdd vss randomizer_tspcr
+Xsecond_i second_b second vdd vss randomizer_inv
+Xkept second_b window_end off offb kept vdd vss randomizer_tspcr
+
+Xts first refr_ts nbias pbias vdd vss randomizer_offset
+Xrefr_pulse refr_ts refr_pb vdd vss randomizer_edge
+Xdivr_pulse second divr_pb vdd vss randomizer_edge
+
+* the gates' outputs run up to 100 um to the tree
 Cw_any_low any_low vss 2f
 Cw_any_high any_high vss 2f
+Cw_mux_b mux_b vss 1f
+Cw_mux mux vss 4f
+Cw_on_low on_low vss 2f
+Cw_on_high on_high vss 2f
+Cw_window_end window_end vss 2f
+Cw_ck1_b ck1_b vss 1f
+Cw_ck2_b ck2_b vss 1f
+Cw_ck1 ck1 vss 2f
+Cw_ck2 ck2 vss 2f
+Cw_first first vss 4f
+Cw_first_load first_load vss 1f
+Cw_second second vss 2f
+.ends randomizer_set
 
-* decoder reset, 0.33 to 0.59 ns after each reference edge at tt: after the last tap's
-* second pulse of the previous cycle has been taken, and before the first tap's first pulse.
-Xdr1 ref_ck dr1 vdd vss randomizer_inv
-Xdr2 dr1 dr2 vdd vss randomizer_inv
-Xdr3 dr2 dr3 vdd vss randomizer_inv
-Xdr4 dr3 dr4 vdd vss randomizer_inv
-Xdr5 dr4 dr5 vdd vss randomizer_inv
-Xdr_nand ref_ck dr5 dec_rstb vdd vss randomizer_nand2
-Xdr_inv dec_rstb dec_rst vdd vss randomizer_inv
+.subckt randomizer ref div sel0 sel1 sel2 rnd_en trim_mode trim0 trim1 trim2 trim3 trim4 trim5 coarse
++ refr divr bb lost vdd vss
+Xbias trim0 trim1 trim2 trim3 trim4 trim5 coarse nbias pbias vdd vss randomizer_bias
 
-* decoder: the first rising edge from the mux sets A, the second sets B
-Xdec_a vdd mux dec_rst dec_rstb first_b vdd vss randomizer_tspcr
-Xdec_ai first_b first vdd vss randomizer_inv
-Xdec_b first mux dec_rst dec_rstb second_b vdd vss randomizer_tspcr
-Xdec_bi second_b caught vdd vss randomizer_inv
+* input buffers. The pulse generators and the Ts offset have their own buffers, loaded like the
+* decoder nodes they are matched to (second, and first with the next flip-flop's input).
+Xref_in ref ref_b vdd vss randomizer_inv
+Xref_buf ref_b ref_x vdd vss randomizer_inv
+Xref_pg_in ref_b ref_pg vdd vss randomizer_inv
+Xref_rep_in ref_b rep_x vdd vss randomizer_inv
+Xref_clock ref_b ref_ck vdd vss randomizer_drive
+Xref_clockb ref_ck ref_ckb vdd vss randomizer_drive
+Xdiv_in div div_b vdd vss randomizer_inv
+Xdiv_buf div_b div_x vdd vss randomizer_inv
+Xdiv_ts_in div_b div_tsin vdd vss randomizer_inv
+Xdiv_ts_load div_tsin div_ts_load vdd vss randomizer_inv
+Xdiv_dummy div_b div_spare vdd vss randomizer_drive
+Cw_div_ts_load div_ts_load vss 1f
+Cw_div_spare div_spare vss 2f
 
-* second pulse's path, delayed to balance it against Ts'
-Xdec_d1 caught caught_d1 vdd vss randomizer_inv
-Xdec_d2 caught_d1 caught_d vdd vss randomizer_inv
-XCdec_d1 caught_d1 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ about 5 fF, balances the second pulse's path against Ts'
+* The logic's select and enable change just after the rising reference edge. Taps 0 to 3 load
+* their enables a quarter to two thirds of a period later and take them straight; taps 4 to 7
+* load theirs up to a third of a period into the next cycle and take copies made on the falling edge.
+Xsel0_in sel0 sel0_b vdd vss randomizer_inv
+Xsel0_r sel0_b sel0_r vdd vss randomizer_inv
+Xsel0_rb sel0_r sel0_rb vdd vss randomizer_inv
+Xsel0_f sel0_b ref_ckb sel0_f vdd vss randomizer_tspc
+Xsel0_fb sel0_f sel0_fb vdd vss randomizer_inv
+Xsel1_in sel1 sel1_b vdd vss randomizer_inv
+Xsel1_r sel1_b sel1_r vdd vss randomizer_inv
+Xsel1_rb sel1_r sel1_rb vdd vss randomizer_inv
+Xsel1_f sel1_b ref_ckb sel1_f vdd vss randomizer_tspc
+Xsel1_fb sel1_f sel1_fb vdd vss randomizer_inv
+Xsel2_in sel2 sel2_b vdd vss randomizer_inv
+Xsel2_r sel2_b sel2_r vdd vss randomizer_inv
+Xsel2_rb sel2_r sel2_rb vdd vss randomizer_inv
+Xsel2_f sel2_b ref_ckb sel2_f vdd vss randomizer_tspc
+Xsel2_fb sel2_f sel2_fb vdd vss randomizer_inv
+Xrnd_in rnd_en rnd_en_b vdd vss randomizer_inv
+Xrnd_r rnd_en_b rnd_r vdd vss randomizer_inv
+Xrnd_q rnd_en_b ref_ckb rnd_q vdd vss randomizer_tspc
+Xrnd_qi rnd_q rnd_q_b vdd vss randomizer_inv
+Xtrm_in trim_mode trim_mode_b vdd vss randomizer_inv
+Xtrm_q trim_mode_b ref_ckb trm_q vdd vss randomizer_tspc
+Xtrm_qi trm_q trm_q_b vdd vss randomizer_inv
 
-* Ts' carries a W-wide pulse from the first flip-flop, so the line of stages is quiet before the
-* next cycle's first pulse even when the last tap's pair comes just before the reset
-Xa_width first first_wb nbias vdd vss randomizer_width
-Xa_pulse first first_wb a_pb vdd vss randomizer_nand2
-Xa_inv a_pb a_p vdd vss randomizer_inv
-Xref_offset a_p refr_dec nbias vdd vss randomizer_offset
+* cycle parity: set A serves the cycles with t low, set B the others
+Xt_ff t_q ref_ck t_q vdd vss randomizer_tspc
+Xt_i t_q t vdd vss randomizer_inv
+Xt_b t tb vdd vss randomizer_inv
+Xtf_ff t ref_ckb tf_b vdd vss randomizer_tspc
+Xtf_i tf_b tf vdd vss randomizer_inv
 
-* bypass paths, slower than the enable register so that the switch-over drops one whole cycle
+* The enables are held clear while the line is off. They are released when the entry opens and
+* cleared one cycle after it closes, when the last pair has left the line.
+Xrnd_q2 rnd_q_b ref_ckb rnd_q2 vdd vss randomizer_tspc
+Xoff_n rnd_q rnd_q2 off_raw vdd vss randomizer_nor2
+Xoff_b off_raw offb vdd vss randomizer_drive
+Xoff offb off vdd vss randomizer_drive
+
+* The outputs switch to the decoders two rising edges after the entry opens, when the first
+* pair of the new enables is due, and back two edges after it closes. The bypass paths are
+* slower than this register, so the switch drops one whole cycle.
+Xrnd_r1 rnd_q_b ref_ck rnd_r1 vdd vss randomizer_tspc
+Xrnd_r1i rnd_r1 rnd_r1_b vdd vss randomizer_inv
+Xrnd_out_ff rnd_r1_b ref_ck rnd_out vdd vss randomizer_tspc
+Xrnd_out_i rnd_out rnd_out_b vdd vss randomizer_inv
+
+* each set's decoder is cleared just after the falling reference edge of a cycle it does not serve
+Xcr1 ref_ckb cr1 vdd vss randomizer_inv
+Xcr2 cr1 cr2 vdd vss randomizer_inv
+Xcr3 cr2 cr3 vdd vss randomizer_inv
+Xcr4 cr3 cr4 vdd vss randomizer_inv
+Xcr5 cr4 cr5 vdd vss randomizer_inv
+Xclr_a ref_ckb cr5 t clr_a_b vdd vss randomizer_nand3
+Xclr_ai clr_a_b clr_a vdd vss randomizer_inv
+Xclr_b ref_ckb cr5 tb clr_b_b vdd vss randomizer_nand3
+Xclr_bi clr_b_b clr_b vdd vss randomizer_inv
+
+* encoder: a W-wide pulse from each reference edge and from each divider edge delayed by Ts.
+* In trim mode the line runs on reference pulses alone.
+Xref_en rnd_q_b trm_q_b ref_en vdd vss randomizer_nand2
+Xdiv_en rnd_q_b trm_q div_en vdd vss randomizer_nor2
+Xref_pulse ref_pg ref_en ref_pb nbias pbias vdd vss randomizer_pulse
+Xdiv_offset div_tsin div_ts nbias pbias vdd vss randomizer_offset
+Xdiv_pulse div_ts div_en div_pb nbias pbias vdd vss randomizer_pulse
+Xentry ref_pb div_pb entry vdd vss randomizer_nand2s
+Xentry_d1 entry entry_b vdd vss randomizer_inv
+Xentry_d2 entry_b line0 vdd vss randomizer_inv
+
+* line, tap k after 12k stages, on to tap 9 for the last enables' clocks
+Xseg0 line0 line1 nbias pbias vdd vss randomizer_segment
+Xseg1 line1 line2 nbias pbias vdd vss randomizer_segment
+Xseg2 line2 line3 nbias pbias vdd vss randomizer_segment
+Xseg3 line3 line4 nbias pbias vdd vss randomizer_segment
+Xseg4 line4 line5 nbias pbias vdd vss randomizer_segment
+Xseg5 line5 line6 nbias pbias vdd vss randomizer_segment
+Xseg6 line6 line7 nbias pbias vdd vss randomizer_segment
+Xseg7 line7 line8 nbias pbias vdd vss randomizer_segment
+Xseg8 line8 line9 nbias pbias vdd vss randomizer_segment
+
+* tap buffers, so the gates and registers do not slow the tapped stage
+Xtap_buf0 line0 tap0 vdd vss randomizer_tap
+Xtap_buf1 line1 tap1 vdd vss randomizer_tap
+Xtap_buf2 line2 tap2 vdd vss randomizer_tap
+Xtap_buf3 line3 tap3 vdd vss randomizer_tap
+Xtap_buf4 line4 tap4 vdd vss randomizer_tap
+Xtap_buf5 line5 tap5 vdd vss randomizer_tap
+Xtap_buf6 line6 tap6 vdd vss randomizer_tap
+Xtap_buf7 line7 tap7 vdd vss randomizer_tap
+Xtap_buf8 line8 tap8 vdd vss randomizer_tap
+Xtap_buf9 line9 tap9 vdd vss randomizer_tap
+
+* tap slices: each tap's enables in both sets, loaded from the pulse at tap k + 2
+Xmatch0 rnd_r sel2_rb sel1_rb sel0_rb match0_b vdd vss randomizer_nand4
+Xmatch1 rnd_r sel2_rb sel1_rb sel0_r match1_b vdd vss randomizer_nand4
+Xmatch2 rnd_r sel2_rb sel1_r sel0_rb match2_b vdd vss randomizer_nand4
+Xmatch3 rnd_r sel2_rb sel1_r sel0_r match3_b vdd vss randomizer_nand4
+Xmatch4 rnd_q sel2_f sel1_fb sel0_fb match4_b vdd vss randomizer_nand4
+Xmatch5 rnd_q sel2_f sel1_fb sel0_f match5_b vdd vss randomizer_nand4
+Xmatch6 rnd_q sel2_f sel1_f sel0_fb match6_b vdd vss randomizer_nand4
+Xmatch7 rnd_q sel2_f sel1_f sel0_f match7_b vdd vss randomizer_nand4
+Xtap0 tap0 tap2 match0_b t tb off offb ga0_b gb0_b ena0_b enb0_b vdd vss randomizer_slice
+Xtap1 tap1 tap3 match1_b t tb off offb ga1_b gb1_b ena1_b enb1_b vdd vss randomizer_slice
+Xtap2 tap2 tap4 match2_b t tb off offb ga2_b gb2_b ena2_b enb2_b vdd vss randomizer_slice
+Xtap3 tap3 tap5 match3_b t tb off offb ga3_b gb3_b ena3_b enb3_b vdd vss randomizer_slice
+Xtap4 tap4 tap6 match4_b tf tf_b off offb ga4_b gb4_b ena4_b enb4_b vdd vss randomizer_slice
+Xtap5 tap5 tap7 match5_b tf tf_b off offb ga5_b gb5_b ena5_b enb5_b vdd vss randomizer_slice
+Xtap6 tap6 tap8 match6_b tf tf_b off offb ga6_b gb6_b ena6_b enb6_b vdd vss randomizer_slice
+Xtap7 tap7 tap9 match7_b tf tf_b off offb ga7_b gb7_b ena7_b enb7_b vdd vss randomizer_slice
+* taps 0 and 1 clock no register and taps 8 and 9 feed no gate, so dummies even the loads
+Xclock_dummy0a tap0 clock_dummy0a vdd vss randomizer_drive
+Xclock_dummy0b tap0 clock_dummy0b vdd vss randomizer_drive
+Xclock_dummy1a tap1 clock_dummy1a vdd vss randomizer_drive
+Xclock_dummy1b tap1 clock_dummy1b vdd vss randomizer_drive
+Xgate_dummy8a tap8 vss gate_dummy8a vdd vss randomizer_nand2
+Xgate_dummy8b tap8 vss gate_dummy8b vdd vss randomizer_nand2
+Xgate_dummy9a tap9 vss gate_dummy9a vdd vss randomizer_nand2
+Xgate_dummy9b tap9 vss gate_dummy9b vdd vss randomizer_nand2
+
+* the two sets and their merged outputs
+Xset_a ga0_b ga1_b ga2_b ga3_b ga4_b ga5_b ga6_b ga7_b ena0_b ena1_b ena2_b ena3_b ena4_b ena5_b ena6_b ena7_b
++ clr_a clr_a_b off offb refr_pb_a divr_pb_a kept_a nbias pbias vdd vss randomizer_set
+Xset_b gb0_b gb1_b gb2_b gb3_b gb4_b gb5_b gb6_b gb7_b enb0_b enb1_b enb2_b enb3_b enb4_b enb5_b enb6_b enb7_b
++ clr_b clr_b_b off offb refr_pb_b divr_pb_b kept_b nbias pbias vdd vss randomizer_set
+Xrefr_merge refr_pb_a refr_pb_b refr_dec vdd vss randomizer_nand2
+Xdivr_merge divr_pb_a divr_pb_b divr_dec vdd vss randomizer_nand2
+Xlost kept_a kept_b lost_n vdd vss randomizer_nand2
+Xlost_1 lost_n lost_b vdd vss randomizer_inv
+Xlost_o lost_b lost vdd vss randomizer_drive
+
+* bypass paths
 Xbr1 ref_x br1 vdd vss randomizer_slow
 Xbr2 br1 br2 vdd vss randomizer_slow
 Xbr3 br2 br3 vdd vss randomizer_slow
@@ -365,36 +419,111 @@ Xbd4 bd3 div_bypass vdd vss randomizer_slow
 Xor_byp ref_bypass refr_sel rnd_out_b rnd_out vdd vss randomizer_tgate
 Xor_dec refr_dec refr_sel rnd_out rnd_out_b vdd vss randomizer_tgate
 Xod_byp div_bypass divr_sel rnd_out_b rnd_out vdd vss randomizer_tgate
-Xod_dec caught_d divr_sel rnd_out rnd_out_b vdd vss randomizer_tgate
+Xod_dec divr_dec divr_sel rnd_out rnd_out_b vdd vss randomizer_tgate
 Xor_1 refr_sel refr_n vdd vss randomizer_inv
 Xod_1 divr_sel divr_n vdd vss randomizer_inv
 XMor_p refr refr_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ drives the PFD input and its route
 XMor_n refr refr_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the PFD input and its route
 XMod_p divr divr_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ matched to refr
 XMod_n divr divr_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to refr
-Cw_refr_sel refr_sel vss 2f
-Cw_divr_sel divr_sel vss 2f
 
-* bang-bang sampler: the first pulse at the line's end samples the reference, delayed like the entry
+* bang-bang sampler: the first pulse at tap 8 samples the reference, which reaches its own
+* flip-flop through the same gates as the pulse's way into the line
 Xmr1 ref_ckb mr1 vdd vss randomizer_inv
 Xmr2 mr1 mr2 vdd vss randomizer_inv
 Xmr3 mr2 mr3 vdd vss randomizer_inv
 Xmr_nand ref_ckb mr3 end_rstb vdd vss randomizer_nand2
 Xmr_inv end_rstb end_rst vdd vss randomizer_inv
-Xend_a vdd line_end end_rst end_rstb end_first_b vdd vss randomizer_tspcr
+Xend_a vdd tap8 end_rst end_rstb end_first_b vdd vss randomizer_tspcr
 Xend_ai end_first_b end_first vdd vss randomizer_inv
-Xlate1 ref_x vdd vdd late1 vdd vss randomizer_nand3
-Xlate2 late1 vdd ref_late vdd vss randomizer_nand2
+Xrep_pulse rep_x vdd vdd rep_pb vdd vss randomizer_nand3
+Xrep_entry rep_pb vdd rep_entry vdd vss randomizer_nand2s
+Xrep_d1 rep_entry rep_entry_b vdd vss randomizer_inv
+Xrep_d2 rep_entry_b rep_tap vdd vss randomizer_inv
+Xrep_a vdd rep_tap end_rst end_rstb rep_first_b vdd vss randomizer_tspcr
+Xrep_ai rep_first_b ref_late vdd vss randomizer_inv
 Xbb_ff ref_late end_first bb_b vdd vss randomizer_tspc
 Xbb_o bb_b bb vdd vss randomizer_inv
 
-* wire loads: the entry and the line end run the line's length, about 800 um to the sampler
-Cw_line_end line_end vss 15f
-Cw_caught caught vss 2f
-Cw_first first vss 4f
+* wire loads. The taps run up to 100 um to their gates and registers, the entry and tap 8 the
+* line's length, about 800 um, to the sampler.
+Cw_tap0 tap0 vss 4f
+Cw_tap1 tap1 vss 4f
+Cw_tap2 tap2 vss 4f
+Cw_tap3 tap3 vss 4f
+Cw_tap4 tap4 vss 4f
+Cw_tap5 tap5 vss 4f
+Cw_tap6 tap6 vss 4f
+Cw_tap7 tap7 vss 4f
+Cw_tap8 tap8 vss 15f
+Cw_tap9 tap9 vss 4f
 Cw_ref_x ref_x vss 6f
 Cw_div_x div_x vss 6f
 Cw_ref_b ref_b vss 4f
-* the select clock fans out to eight flip-flops over about 60 um
-Cw_ref_sel_ck ref_sel_ck vss 9f
+Cw_div_b div_b vss 4f
+Cw_ref_pg ref_pg vss 2f
+Cw_div_tsin div_tsin vss 4f
+Cw_rep_x rep_x vss 2f
+Cw_ref_ck ref_ck vss 12f
+Cw_ref_ckb ref_ckb vss 15f
+Cw_t_q t_q vss 1f
+Cw_t t vss 6f
+Cw_tb tb vss 6f
+Cw_tf tf vss 6f
+Cw_tf_b tf_b vss 6f
+Cw_rnd_r rnd_r vss 6f
+Cw_rnd_q rnd_q vss 8f
+Cw_rnd_q_b rnd_q_b vss 2f
+Cw_rnd_q2 rnd_q2 vss 1f
+Cw_off_raw off_raw vss 1f
+Cw_off off vss 20f
+Cw_offb offb vss 20f
+Cw_rnd_r1 rnd_r1 vss 1f
+Cw_rnd_r1_b rnd_r1_b vss 1f
+Cw_rnd_out rnd_out vss 4f
+Cw_rnd_out_b rnd_out_b vss 4f
+Cw_clr_a clr_a vss 4f
+Cw_clr_a_b clr_a_b vss 4f
+Cw_clr_b clr_b vss 4f
+Cw_clr_b_b clr_b_b vss 4f
+Cw_ref_en ref_en vss 1f
+Cw_div_en div_en vss 1f
+Cw_entry entry vss 2f
+Cw_entry_b entry_b vss 1f
+Cw_line0 line0 vss 2f
+Cw_refr_dec refr_dec vss 4f
+Cw_divr_dec divr_dec vss 4f
+Cw_refr_pb_a refr_pb_a vss 4f
+Cw_refr_pb_b refr_pb_b vss 4f
+Cw_divr_pb_a divr_pb_a vss 4f
+Cw_divr_pb_b divr_pb_b vss 4f
+Cw_lost_n lost_n vss 1f
+Cw_lost_b lost_b vss 1f
+Cw_refr_sel refr_sel vss 2f
+Cw_divr_sel divr_sel vss 2f
+Cw_end_first end_first vss 2f
+Cw_ref_late ref_late vss 2f
+Cw_rep_tap rep_tap vss 1f
+Cw_rep_entry rep_entry vss 1f
+Cw_rep_pb rep_pb vss 1f
+Cw_sel0_r sel0_r vss 4f
+Cw_sel0_rb sel0_rb vss 4f
+Cw_sel0_f sel0_f vss 4f
+Cw_sel0_fb sel0_fb vss 4f
+Cw_sel1_r sel1_r vss 4f
+Cw_sel1_rb sel1_rb vss 4f
+Cw_sel1_f sel1_f vss 4f
+Cw_sel1_fb sel1_fb vss 4f
+Cw_sel2_r sel2_r vss 4f
+Cw_sel2_rb sel2_rb vss 4f
+Cw_sel2_f sel2_f vss 4f
+Cw_sel2_fb sel2_fb vss 4f
+Cw_match0_b match0_b vss 2f
+Cw_match1_b match1_b vss 2f
+Cw_match2_b match2_b vss 2f
+Cw_match3_b match3_b vss 2f
+Cw_match4_b match4_b vss 2f
+Cw_match5_b match5_b vss 2f
+Cw_match6_b match6_b vss 2f
+Cw_match7_b match7_b vss 2f
 .ends randomizer

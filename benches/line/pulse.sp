@@ -31,8 +31,11 @@ Xb_trim2 {{TRIM2}} vss vss vddb vddb trim2 sky130_fd_sc_hd__buf_2
 Xb_trim3 {{TRIM3}} vss vss vddb vddb trim3 sky130_fd_sc_hd__buf_2
 Xb_trim4 {{TRIM4}} vss vss vddb vddb trim4 sky130_fd_sc_hd__buf_2
 Xb_trim5 {{TRIM5}} vss vss vddb vddb trim5 sky130_fd_sc_hd__buf_2
+Xb_coarse {{COARSE0}} vss vss vddb vddb coarse sky130_fd_sc_hd__buf_2
+Xb_trim_mode vss vss vss vddb vddb trim_mode sky130_fd_sc_hd__buf_2
 
-Xdut ref div sel0 sel1 sel2 rnd_en trim0 trim1 trim2 trim3 trim4 trim5 refr divr bb vdd vss randomizer
+Xdut ref div sel0 sel1 sel2 rnd_en trim_mode trim0 trim1 trim2 trim3 trim4 trim5 coarse
++ refr divr bb lost vdd vss randomizer
 
 * loads as in the loop core: PFD, then the pump at code 20 with force off
 Xpfd refr divr up upb dn dnb win vdd vss pfd
@@ -57,6 +60,7 @@ Cw_dnb dnb vss 3f
 Cw_vctrl vctrl vss 15f
 * the logic's input buffer on the sampler output
 Xbb_load bb vss vss vddb vddb bb_q sky130_fd_sc_hd__buf_2
+Xlost_load lost vss vss vddb vddb lost_q sky130_fd_sc_hd__buf_2
 
 .option method=trap klu
 
@@ -66,7 +70,7 @@ set filetype=binary
 
 * The line is idle at the operating point, so the stop node first rises with the measured
 * pulse. The run stops there and goes on for the sampler's answer.
-save v(xdut.tap0) v(xdut.tap7) v(xdut.line_end) v(xdut.end_first) v(bb)
+save v(xdut.tap0) v(xdut.tap7) v(xdut.tap8) v(xdut.end_first) v(bb)
 stop when {{STOP_NODE}} > {{HALF}}
 
 * Newton, gmin and source stepping take minutes on this operating point or fail, and a failed

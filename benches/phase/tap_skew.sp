@@ -42,12 +42,15 @@ Xb_icp3 {{ICP3}} vss vss vddb vddb icp3 sky130_fd_sc_hd__buf_2
 Xb_icp4 {{ICP4}} vss vss vddb vddb icp4 sky130_fd_sc_hd__buf_2
 Xb_force0 vss vss vss vddb vddb force0 sky130_fd_sc_hd__buf_2
 Xb_force1 vss vss vss vddb vddb force1 sky130_fd_sc_hd__buf_2
+Xb_coarse {{COARSE0}} vss vss vddb vddb coarse sky130_fd_sc_hd__buf_2
+Xb_trim_mode vss vss vss vddb vddb trim_mode sky130_fd_sc_hd__buf_2
 
-* randomizer, PFD, pump and filter as the IP connects them; the logic reads win and bb
-Xcore ref div sel0 sel1 sel2 rnd_en trim0 trim1 trim2 trim3 trim4 trim5
-+ icp0 icp1 icp2 icp3 icp4 force0 force1 vctrl win bb vdd vss pll_core
+* randomizer, PFD, pump and filter as the IP connects them; the logic reads win, bb and lost
+Xcore ref div sel0 sel1 sel2 rnd_en trim_mode trim0 trim1 trim2 trim3 trim4 trim5 coarse
++ icp0 icp1 icp2 icp3 icp4 force0 force1 vctrl win bb lost vdd vss pll_core
 Xb_win win vss vss vddb vddb win_q sky130_fd_sc_hd__buf_2
 Xb_bb bb vss vss vddb vddb bb_q sky130_fd_sc_hd__buf_2
+Xb_lost lost vss vss vddb vddb lost_q sky130_fd_sc_hd__buf_2
 * the oscillator's varactor load on vctrl
 Cvco vctrl vss 1.2p
 .ic v(vctrl)=0.9

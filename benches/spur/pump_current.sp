@@ -34,6 +34,8 @@ Xb_trim2 {{TRIM2}} vss vss vddb vddb trim2 sky130_fd_sc_hd__buf_2
 Xb_trim3 {{TRIM3}} vss vss vddb vddb trim3 sky130_fd_sc_hd__buf_2
 Xb_trim4 {{TRIM4}} vss vss vddb vddb trim4 sky130_fd_sc_hd__buf_2
 Xb_trim5 {{TRIM5}} vss vss vddb vddb trim5 sky130_fd_sc_hd__buf_2
+Xb_coarse {{COARSE0}} vss vss vddb vddb coarse sky130_fd_sc_hd__buf_2
+Xb_trim_mode vss vss vss vddb vddb trim_mode sky130_fd_sc_hd__buf_2
 Xb_icp0 {{ICP0}} vss vss vddb vddb icp0 sky130_fd_sc_hd__buf_2
 Xb_icp1 {{ICP1}} vss vss vddb vddb icp1 sky130_fd_sc_hd__buf_2
 Xb_icp2 {{ICP2}} vss vss vddb vddb icp2 sky130_fd_sc_hd__buf_2
@@ -43,7 +45,8 @@ Xb_force0 vss vss vss vddb vddb force0 sky130_fd_sc_hd__buf_2
 Xb_force1 vss vss vss vddb vddb force1 sky130_fd_sc_hd__buf_2
 
 * randomizer, PFD and pump
-Xrandomizer ref div sel0 sel1 sel2 rnd_en trim0 trim1 trim2 trim3 trim4 trim5 refr divr bb vdd vss randomizer
+Xrandomizer ref div sel0 sel1 sel2 rnd_en trim_mode trim0 trim1 trim2 trim3 trim4 trim5 coarse
++ refr divr bb lost vdd vss randomizer
 Xpfd refr divr up upb dn dnb win vdd vss pfd
 Xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 force0 force1 pump vdd vss cp
 
@@ -57,6 +60,7 @@ Cvco vctrl vss {{CVCO}}  $ vctrl capacitance of the transistor VCO at the lock p
 * logic inputs that take win and bb
 Xwin_load win vss vss vddb vddb win_q sky130_fd_sc_hd__buf_2
 Xbb_load bb vss vss vddb vddb bb_q sky130_fd_sc_hd__buf_2
+Xlost_load lost vss vss vddb vddb lost_q sky130_fd_sc_hd__buf_2
 
 .ic v(vctrl)={{VCTRL0}} v(sense)={{VCTRL0}} v(pump)={{VCTRL0}} v(xlpf.zero)={{VCTRL0}}
 .option method=trap klu

@@ -44,6 +44,12 @@ void code_bits(std::map<std::string, std::string>& keys, const std::string& name
         keys[name + std::to_string(bit)] = (code >> bit) & 1 ? "vddb" : "vss";
 }
 
+void trim_bits(std::map<std::string, std::string>& keys, int code) {
+    if (code < 0 || code >= 128) throw std::runtime_error("TRIM code out of range");
+    code_bits(keys, "TRIM", code & 63, 6);
+    code_bits(keys, "COARSE", code >> 6, 1);
+}
+
 std::string standard_cells() {
     return env("PDK_ROOT") + "/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice";
 }

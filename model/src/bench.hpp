@@ -26,6 +26,9 @@ std::string number(double value);
 // KEY0..KEYn-1 set to the nets vddb or vss from the bits of code
 void code_bits(std::map<std::string, std::string>& keys, const std::string& name, int code, int bits);
 
+// TRIM0..TRIM5 and COARSE0 from a line trim code of 0 to 127, the coarse band in bit 6
+void trim_bits(std::map<std::string, std::string>& keys, int code);
+
 // The standard cells of the kit, for the benches' drivers and loads
 std::string standard_cells();
 

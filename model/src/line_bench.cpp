@@ -87,13 +87,13 @@ std::map<std::string, std::string> deck_keys(const Bench& bench, int code) {
         {"VDD_BLOCK", number(bench.corner.vdd)},
         {"EDGES", edges(bench.corner.vdd)},
         {"HALF", number(0.5 * bench.corner.vdd)},
-        {"STOP_NODE", "v(xdut.line_end)"},
+        {"STOP_NODE", "v(xdut.tap8)"},
         {"ANSWER", number(answer_time)},
         {"STEP", number(bench.step)},
         {"PRINT", number(0.5 * bench.step)},
         {"TSTOP", number(run_limit)},
     };
-    code_bits(keys, "TRIM", code, 6);
+    trim_bits(keys, code);
     return keys;
 }
 
@@ -123,10 +123,10 @@ Probe probe(const Bench& bench, const std::string& name, int code, double step, 
     probe.tap7 = edge_delay(tap0, crossings(t, waves.get("v(xdut.tap7)"), half, Edge::rising));
     if (!whole_line) return probe;
 
-    auto line_end = crossings(t, waves.get("v(xdut.line_end)"), half, Edge::rising);
-    probe.span = edge_delay(tap0, line_end);
+    auto tap8 = crossings(t, waves.get("v(xdut.tap8)"), half, Edge::rising);
+    probe.span = edge_delay(tap0, tap8);
     auto clock = crossings(t, waves.get("v(xdut.end_first)"), half, Edge::rising);
-    probe.clocked = !clock.empty() && clock.back() > line_end.front();
+    probe.clocked = !clock.empty() && clock.back() > tap8.front();
     probe.sampler = waves.get("v(bb)").back();
     return probe;
 }

@@ -277,7 +277,7 @@ int phase_bench(const std::vector<std::string>& options) {
     std::map<std::string, std::string> common{
         {"HEADER", corner.header}, {"NETLIST", corner.netlist}, {"STDCELLS", standard_cells()}, {"ROOT", corner.root}};
     code_bits(common, "ICP", codes.icp, 5);
-    code_bits(common, "TRIM", codes.trim, 6);
+    trim_bits(common, codes.trim);
 
     // skew decks first, as they take longest
     std::vector<Job> jobs;

@@ -26,6 +26,7 @@ namespace {
 using pll::Edge;
 using pll::checked_run;
 using pll::code_bits;
+using pll::trim_bits;
 using pll::env;
 using pll::figure;
 using pll::link_logic;
@@ -36,6 +37,8 @@ constexpr int divide_ratio = 32;
 constexpr double lock_window = 60e-12;
 constexpr std::size_t lock_cycles = 64;
 constexpr std::size_t min_randomized = 127;
+// the randomizer's decoders serve the second cycle after the logic raises rnd_en
+constexpr int randomizer_latency = 2;
 
 struct Setting {
     std::string corner, dir, header, netlist, root;
@@ -55,7 +58,7 @@ std::map<std::string, std::string> common_keys(const Setting& setting, const War
     };
     code_bits(keys, "BAND", codes.band, 3);
     code_bits(keys, "ICP", codes.icp, 5);
-    code_bits(keys, "TRIM", codes.trim, 6);
+    trim_bits(keys, codes.trim);
     return keys;
 }
 
@@ -120,7 +123,7 @@ struct Settling {
 
 // A settling run stops run_on() after the randomizer turns on, or at tstop_settle() if it never does.
 double tstop_settle() { return 3e-6; }
-double run_on() { return (min_randomized + 3) / reference_hz + 6e-9; }
+double run_on() { return (min_randomized + randomizer_latency + 3) / reference_hz + 6e-9; }
 
 Settling judge_settling(const pll::Waveforms& waves, double vdd) {
     const auto& t = waves.get("time");
@@ -129,11 +132,14 @@ Settling judge_settling(const pll::Waveforms& waves, double vdd) {
     auto divider = pll::crossings(t, waves.get("v(div)"), half, Edge::rising);
     auto record = pll::phase_error(reference, divider);
 
-    // randomizer state a quarter period after each judged edge
+    // randomizer state of each judged cycle: the logic's enable a quarter period after the edge
+    // that lies randomizer_latency cycles earlier
     std::vector<bool> randomized;
     const auto& enable = waves.get("v(rnd_en)");
-    for (double edge : record.reference_edges)
-        randomized.push_back(edge + 2.5e-9 <= t.back() && pll::value_at(t, enable, edge + 2.5e-9) > half);
+    for (double edge : record.reference_edges) {
+        double at = edge - randomizer_latency / reference_hz + 2.5e-9;
+        randomized.push_back(at >= t.front() && at <= t.back() && pll::value_at(t, enable, at) > half);
+    }
 
     Settling settling;
     settling.verdict = pll::judge_lock(record, randomized, lock_window, lock_cycles, min_randomized);

@@ -41,7 +41,7 @@ std::map<std::string, std::string> common_keys(const Corner& corner, const Codes
     };
     code_bits(keys, "BAND", codes.band, 3);
     code_bits(keys, "ICP", codes.icp, 5);
-    code_bits(keys, "TRIM", codes.trim, 6);
+    trim_bits(keys, codes.trim);
     return keys;
 }
 

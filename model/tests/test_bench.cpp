@@ -1,5 +1,6 @@
 #include <catch2/catch_test_macros.hpp>
 
+#include <map>
 #include <stdexcept>
 #include <string>
 
@@ -30,4 +31,19 @@ TEST_CASE("a corner without codes takes tt's only when asked, and says so") {
 TEST_CASE("a garbled or missing table of codes fails") {
     CHECK_THROWS_AS(pll::stored_codes(cases + "/garbled", "tt", true), std::runtime_error);
     CHECK_THROWS_AS(pll::stored_codes(cases + "/missing", "tt", true), std::runtime_error);
+}
+
+TEST_CASE("a line trim code puts its coarse band in bit 6") {
+    std::map<std::string, std::string> keys;
+    pll::trim_bits(keys, 64 + 5);
+    CHECK(keys["TRIM0"] == "vddb");
+    CHECK(keys["TRIM1"] == "vss");
+    CHECK(keys["TRIM2"] == "vddb");
+    CHECK(keys["TRIM5"] == "vss");
+    CHECK(keys["COARSE0"] == "vddb");
+    pll::trim_bits(keys, 63);
+    CHECK(keys["TRIM5"] == "vddb");
+    CHECK(keys["COARSE0"] == "vss");
+    CHECK_THROWS(pll::trim_bits(keys, 128));
+    CHECK_THROWS(pll::trim_bits(keys, -1));
 }
