@@ -39,7 +39,7 @@ signoff: all
 
 # the settling run alone at half the bench's maximum step, to check its timing figures
 loop-halfstep: all
-	benches/run.sh loop $(CORNER) build/runs/loop-halfstep-$(CORNER) --settle-only --step 10
+	benches/run.sh loop $(CORNER) build/runs/loop-halfstep-$(CORNER) --settle-only --step 20
 
 # the whole loop on transistors from the settling run's start (hours of CPU a corner)
 loop-full: all

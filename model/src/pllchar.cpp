@@ -44,7 +44,7 @@ struct Setting {
     std::string corner, dir, header, netlist, root;
     std::string core = "pll_core";   // bring-up runs name a core of benches/behavioural/cores.spice
     double vdd = 1.8;
-    double settle_step = 20e-12;
+    double settle_step = 40e-12;
 };
 
 using WarmStart = pll::StoredCodes;
@@ -302,7 +302,7 @@ TransistorRun transistor_run(const Setting& setting, const WarmStart& codes, con
 struct Options {
     std::string core = "pll_core";
     bool settle_only = false, full = false;
-    double settle_step = 20e-12;
+    double settle_step = 40e-12;
     std::vector<double> oscillator;   // f0, k1, cvar in place of the fit
 };
 

@@ -136,7 +136,9 @@ Plan plan_run() {
 }
 
 // The randomizer takes the select in the cycle before its pair, so the tap of cycle n is
-// driven during cycle n - 1, and the lead-in tap already during bypass.
+// driven during cycle n - 1, and the lead-in tap already during bypass. Its decoders serve
+// the second cycle after rnd_en rises, because the line runs one cycle first to load the
+// enables.
 int select_during(const Plan& plan, std::size_t cycle) {
     std::size_t next = std::min(cycle + 1, plan.taps.size() - 1);
     return plan.taps[next] < 0 ? plan.lead_tap : plan.taps[next];
@@ -145,7 +147,7 @@ int select_during(const Plan& plan, std::size_t cycle) {
 std::map<std::string, std::string> stimulus_keys(const Plan& plan, double vdd) {
     std::vector<double> enable, bits[3];
     for (std::size_t cycle = 0; cycle < plan.cycles; ++cycle) {
-        enable.push_back(cycle + 1 >= plan.first_randomized ? 1 : 0);
+        enable.push_back(cycle + 2 >= plan.first_randomized ? 1 : 0);
         int tap = select_during(plan, cycle);
         for (int bit = 0; bit < 3; ++bit) bits[bit].push_back((tap >> bit) & 1);
     }
