@@ -146,10 +146,13 @@ rebuilt yet, so most rows below are still open.
      - The starving current sets at least two thirds of the stage delay at every corner, with a
        trim that reaches the period at 97.5 and 102.5 MHz with 10% to spare, in steps of at
        most 1.5%.
-     - ``line`` bench (``make line``): the span settles 2.9% short at tt, the trim ends with the
-       span 33.7% long at ss with seed 1, and at ff with seed 1 the line was found dead at code
-       13 (README). Fails; listed miss.
-       The stage is not rebuilt (pending as ``randomizer_rebuild``).
+     - Rebuilt: both edges starved, 12 stages a tap, a 7-bit trim with a coarse band bit. The
+       stage's design runs (span against code at tt, ss and ff with seeds 0 to 3, on a later
+       bias variant than the landed one) reach 9.756 and 10.256 ns with codes 25.6 to 104.3 of
+       0 to 127, inside the 10% spare.
+       The two-thirds rule is not met: with the starving devices fully on the span is 0.58, 0.76
+       and 0.44 of the locked span at tt, ss and ff against at most 0.33 (the stacked stage's
+       own delay is 44 to 76 ps of 104 ps). Listed miss (``randomizer_starving``).
    * - L2
      - At 102.5 MHz the second tap-7 pulse reaches the decoder at the next clear, and with the
        span 5% long 0.43 ns after it, so refr comes without divr and the pump holds up for most
@@ -157,16 +160,21 @@ rebuilt yet, so most rows below are still open.
      - serious
      - Two sets of tap gates, mux and decoder used on alternate cycles, each tap's enable
        loaded by the line's own pulse past that tap.
-     - Not built yet (``randomizer_rebuild``). At 100 MHz the loop bench holds lock at a 20 ps
-       step and slips at 40 ps (README and the loop-slip note).
+     - Built. Development runs at 102.5 MHz with the span 5% long (ss) and 4.4% long (ff), the
+       divider 100 ps ahead and behind and the select jumping 7 to 0 and 0 to 7 gave one refr
+       and one divr edge every cycle, with 0.53 ns or more between each pair's end and its
+       enable register's clock (randomizer ping-pong note). The step from tap 7 to the next
+       cycle's tap 0 leaves the PFD 44 ps at ss (``randomizer_tap7_step``). The loop holds lock
+       at a 40 ps step (README).
    * - L3
      - The tap-skew spread is 5.7 ps rms at tt and 9.7 ps rms with the divider 100 ps ahead,
        mostly tap 0 (+17 ps) meeting a decoder still recovering from its clear.
      - serious
      - Ping-pong removes the clear and the select change from every tap's pulses.
-     - ``phase`` bench (``make phase``): at tt without mismatch the spread is 1.7, 4.5 and 7.8 ps
-       rms at leads of 0, 50 and 100 ps, worst at tap 7 (-31.6 ps); with seed 1 tap 3 reaches
-       238 ps. The fix is not built; listed miss.
+     - Built. Development runs of the rebuilt randomizer without mismatch: 1.7 ps rms at tt in
+       step, 1.5 ps rms at 102.5 MHz with the divider 100 ps ahead, 2.3 to 3.3 ps rms at ss and
+       ff, worst tap 10.2 ps. Still over the 1.0 ps rms budget; the ``phase`` bench has not
+       been run on it under mismatch. Listed miss.
    * - L4
      - Static phase error is 23.8 ps of pump offset plus 39 ps of worst tap skew at tt before
        mismatch, over 60 ps. The mean skew comes from unlike refr and divr paths balanced by a
@@ -174,17 +182,22 @@ rebuilt yet, so most rows below are still open.
      - serious
      - Same cells on the refr and divr paths, Ts and Ts' one cell, and the pump's steering nodes
        at vctrl before turn-on.
-     - ``phase`` bench: 67.8 ps at tt without mismatch with the earlier pump and 40.5 ps with
-       the pump of this landing, which holds 7.3, 13.0 and 18.2 ps at tt, ss and ff over 0.4 to 1.4 V without mismatch
-       (``benches/blocks/pfd_cp_offset_window.sp``), not under mismatch. Listed miss.
+     - The decoders' refr and divr paths are now the same cells and Ts and Ts' one cell, with
+       the two inputs of the entry gate in symmetric stacks: the mean skew over taps 0 to 7 is
+       -1.2 ps at tt in development runs, -5.4 to 6.1 ps at ss and ff. The pump holds 7.3,
+       13.0 and 18.2 ps at tt, ss and ff without mismatch and -31 to -57 ps with seed 1 at
+       tt (``pump_offset_mismatch``). The ``phase`` bench was not run on the rebuilt
+       randomizer. Listed miss.
    * - L5
      - Ts moves 0.68 ps/mV at tt, so 20 mV of ripple near fr aliases to about 14 ps pp in the
        loop band against 5 ps pp.
      - serious
      - Truly starved stages on a VDD-proportional current, a local regulator if 20 mV still
        moves Ts more than 0.7 ps at ss.
-     - ``line`` bench prints Ts and the tap-7 delay per mV: -0.70 and -1.10 ps/mV for Ts at tt
-       and ss. Not fixed; listed miss.
+     - The rebuilt stage's design runs read Ts at -1.49 to -1.53, -1.16 to -1.31 and -1.60 to
+       -1.63 ps/mV at tt, ss and ff, worse than the first line, because the stage's own delay is
+       most of its delay. No regulator
+       is built. Listed miss (``randomizer_regulator``).
    * - L6
      - The oscillator is fitted to 14 ns runs whose varactor gates have not settled, so the
        settling run locks at 0.656 V against 0.882 V settled, and the ten-cycle run starts
@@ -205,15 +218,18 @@ rebuilt yet, so most rows below are still open.
      - serious
      - Timing benches use a step at which halving moves the span by under 0.2%; the settling
        run uses the longest step whose span error stays under a third of the pair margin.
-     - The settling run is at 20 ps and its lock held at 10 ps (README). The ``line`` bench
-       prints the span change at half its step: -0.14% at tt and -0.07% at ss from 10 to 5 ps.
+     - The settling run is at 40 ps on the rebuilt randomizer, checked against a 20 ps run
+       (README). The rebuilt line's span moves 0.199% from 20 to 10 ps. The loop bench does not
+       print its own step's span error yet (``halfstep_checks``).
    * - L9
      - A lost second pulse costs a whole cycle of pump current: vctrl jumped from 0.658 to
        1.087 V and the divider slipped.
      - serious
      - A pair not finished by the end of its set's window is ended there, and the event is
        counted in a sticky status bit.
-     - Not built yet (``randomizer_rebuild``).
+     - Built. A development run at tt and 102.5 MHz with one divider edge removed sent divr
+       1.16 ns after refr at the window end, raised ``lost``, and the next cycles were normal.
+       The logic does not count ``lost`` yet (``logic_sequencer``).
    * - L10
      - At ss the least band overlap is 22%, band steps reach 118 MHz and the slope-to-chord
        ratio spans 0.61 to 1.11; at ff the top gate reaches 2.18 V; the tank swing at ss is

@@ -18,33 +18,30 @@ The randomizer sits ahead of the PFD. Its encoder turns the reference edge into 
 
 Every block is a first-cut transistor circuit, and the whole loop holds lock at the typical corner with the randomizer running, so `pll:spec:lock_typical` and `pll:spec:power` are met. The logic that acts during the run (PRBS, lock detection, warm start) runs in Icarus inside ngspice. Everything else of the specification is open and stands in `signoff/pending`, which CI prints.
 
-The randomizer is the weak point, and the benches of its three rows now show by how much. The `line`, `phase` and `spur` benches of `pllchar` measure the span after trim, the static phase error and the reference spur at any corner and mismatch seed (figures below). At tt without mismatch the spur is far inside its row, but the first randomizer cannot trim its span at ss, loses divr edges at the tap-7 slot and at tap 3 under mismatch, and moves Ts by 0.7 to 1.1 ps/mV. Its pair budget also forces the settling run to a 20 ps step, which makes the `loop` bench take 90 to 125 CPU minutes at tt against 45 a corner (`doc/notes/loop-settling-cpu.md`). The rebuilt randomizer of the changed plan (two ping-pong sets, truly starved stages, matched decoder paths) is the next work. Until it is built the three benches are make targets and not benches of `signoff/pll.toml`, because on this randomizer they cost 8 to 27 CPU minutes a run and their 27 sampled runs would not fit CI.
+The randomizer was rebuilt in this landing with two ping-pong sets, an enable register per tap, matched decoder paths, a pair ended at its window and a 7-bit line trim that reaches the period at every corner (section Randomizer and pump benches below). The pair no longer meets a clear or a select change, so the settling run holds lock at a 40 ps step. Its line is still not truly starved, its Ts moves 1.2 to 1.6 ps/mV with supply, and the three randomizer benches of `pllchar` have not yet been rerun on it, so its three rows stay open. The new randomizer has 1374 devices against 1046 and slower edges, so the `loop` bench costs about as much as before (124 CPU minutes at tt against 45 a corner), and a 40 ps step saves nothing over 20 ps on it.
 
-The pump's steering was rebalanced in this landing. Its dump follower now holds the dump node within about 3 mV of vctrl, and the PFD-and-pump offset without mismatch stays within 7.3 ps at tt, 13.0 ps at ss and 18.2 ps at ff over vctrl 0.4 to 1.4 V (it reached -36.3 ps at 1.4 V before). Under mismatch it is still far too large. The loop holds lock at tt with the new pump (figures below).
-
-The loop figures below come from the `loop` bench at tt as `make lock` runs it (`signoff sim signoff/pll.toml loop --corner tt`, the bench that `signoff run` runs in CI), on a clean clone of commit af51307, which holds this landing's circuits and loop bench. The bench uses the specification's two-run form: a settling run with a behavioural oscillator and divider fitted at that corner (every other block on transistors) and ten reference cycles with every block on transistors, started near lock.
+The loop figures below come from the `loop` bench at tt as `signoff run` runs it in CI (`.ci/run` on a clean clone of commit 5633ef8, which holds this landing's circuits and benches; 6021 s of wall time in all). The bench uses the specification's two-run form: a settling run with a behavioural oscillator and divider fitted at that corner (every other block on transistors) and ten reference cycles with every block on transistors, started near lock.
 
 | Figure (tt) | Value | Source and run |
 |---|---|---|
 | Locked with the randomizer running | yes (1) | schematic, both runs |
-| Settling run: start error, lock time | 305.8 ps (divider late), 0.151 us | schematic with behavioural oscillator and divider, settling run at a 20 ps step |
-| Settling run: randomizer on, randomized cycles, slips | 0.771 us, 130, 0 | same run |
-| Settling run: residual and worst of the last 64 cycles | -16.1 ps, -18.4 ps (limit ±60 ps) | same run |
-| Settling run at half the step | locked, residual -17.7 ps and worst -19.8 ps against -18.9 and -20.2 ps at 20 ps | schematic with the pump before this landing, settling runs at 10 ps and 20 ps by `benches/loop/run.sh` (since replaced by `benches/run.sh loop`, which sets signoff's ngspice settings) to a fixed 2.3 us, without `ngbehavior=hsa` |
+| Settling run: start error, lock time | 314.3 ps (divider late), 0.151 us | schematic with behavioural oscillator and divider, settling run at a 40 ps step |
+| Settling run: randomizer on, randomized cycles, slips | 0.781 us, 130, 0 | same run |
+| Settling run: residual and worst of the last 64 cycles | -14.7 ps, -19.6 ps (limit ±60 ps) | same run |
+| Settling run at half the step | HALFSTEP | `make loop-halfstep` (settling run alone at 20 ps) on a clone of the same commit |
 | Transistor run: divider count | 32 in each of 10 cycles | schematic, ten-cycle run |
-| Transistor run: correction | divider 210.1 ps late on average, up held 204.8 ps a cycle longer than dn, vctrl up 68.7 mV | schematic, ten-cycle run |
-| Supply power of the IP | 16.44 mW (limit 35 mW) | schematic, ten-cycle run, last five cycles |
+| Transistor run: correction | divider 210.7 ps late on average, up held 208.6 ps a cycle longer than dn, vctrl up 71.8 mV | schematic, ten-cycle run (started 109.7 ps off, in bypass) |
+| Supply power of the IP | 20.30 mW (limit 35 mW) | schematic, ten-cycle run, last five cycles |
 | Kvco at the lock point | 155.0 MHz/V at vctrl 0.656 V, band 4 | schematic, oscillator fit of the `loop` bench (14 ns runs from start-up, divider, buffer and spine as load) |
 | Capacitance on vctrl | 1.13 pF | schematic, same fit, AC at 2 MHz |
 | Icp at the lock point, code 20 | 195.4 uA up, 195.8 uA down | schematic, pump alone at the fit's lock point, `benches/loop/cp_point.sp` in the `loop` bench |
-| CPU time of the `loop` bench | 125.0 min, of which 90.3 min in the settling run (96.9 min of wall time) | the run above, on a machine shared with up to eight other simulations |
-| Same bench in CI | the same figures, 109.6 CPU min, of which 73.5 min in the settling run; `.ci/run` took 4564 s in all | `.ci/run` on a clean clone of commit e94040e, with the machine otherwise nearly idle |
+| CPU time of the `loop` bench | 123.6 min, of which 80.6 min in the settling run | the CI run above, on a machine shared with up to six other simulations |
 
-The same bench on the pump before this landing (`make lock` on commit 656a223) gave a residual of -20.6 ps and a worst of -22.5 ps, with 16.37 mW.
+On the first randomizer the same bench gave a residual of -16.1 ps and a worst of -18.4 ps at a 20 ps step, with 16.44 mW. The rebuilt randomizer adds about 3.9 mW, which has not been broken down by block yet.
 
 ![Lock transient at tt](doc/plots/lock-transient-tt.png)
 
-The plot shows that settling run cycle by cycle: the phase error from the 0.3 ns start, lock after about 0.2 us, the randomizer turning on at 0.77 us and the residual near -16 ps after it. `doc/plots/plot.sh` made it and the tuning plot below, from the run's `settle.raw` and from `benches/blocks/vco_tune_tt.txt`.
+The plot shows that settling run (the CI run of commit 5633ef8, 40 ps step) cycle by cycle: the phase error from the 0.3 ns start, lock after about 0.2 us, the logic's rnd_en rising at 0.78 us (the decoders take over two cycles later) and the residual near -15 ps after it. `doc/plots/plot.sh` made it and the tuning plot below, from the run's `settle.raw` and from `benches/blocks/vco_tune_tt.txt`.
 
 ![Tuning curves at tt](doc/plots/vco-tuning-tt.png)
 
@@ -54,45 +51,23 @@ The whole loop on transistors from the settling run's start is the make target `
 
 ## Randomizer and pump benches
 
-`pllchar line`, `phase` and `spur` are command benches in signoff's form (they read the corner and seed from the `SIGNOFF_*` variables). Today they run outside signoff through `benches/run.sh BENCH CORNER FOLDER --seed N`, or `make line CORNER=ss SEED=1` and so on, with signoff's ngspice settings. `make randomizer-rows` runs all three at tt, ss and ff with seeds 1 to 3, as their rows are sampled. Every figure below comes from the schematic (the first randomizer, PFD, pump and filter on transistors) and from one run of the bench named, in the development trees of this landing at the commit given. No run used seeds 2 or 3, and `make randomizer-rows` was not run.
+The randomizer was rebuilt in this landing to the changed plan (`doc/notes/randomizer-pingpong.md`): a line of 12 starved stages a tap with a 7-bit trim, two ping-pong sets of tap gates, mux and decoder with an enable register per tap and set, decoders whose refr and divr paths are the same cells, a pair ended at its set's window with a `lost` output, a sampler that compares like with like, and a trim mode. Its ports gained `trim_mode`, `coarse` and `lost`.
 
-The `line` bench (commit e86801c for tt and ss, 96b1100 for ff) runs a reference and divider pulse pair through the line at a 10 ps step, with the trim at both ends, then steps the trim one code at a time from the interpolated code until the bang-bang sampler changes its answer.
+The stage and bias were designed on block decks of the line alone, which are not in this landing. The codes, the full-on ratio and Ts per mV below come from those design runs (the landed stage, with its bias at an earlier unit size for the codes and at a later variant for Ts). The timing budget, the skews and the lost-pulse case come from development runs of the whole randomizer of this landing with the PFD as load, without mismatch, given in the note. A short run of the landed randomizer at tt put the span at 10.003 ns at code 46, the stored tt code.
 
-| Corner, seed | Span at codes 0 and 63 | Settled code, span, error | Step near it | Half-step change | Ts, tap 7 per mV | CPU |
-|---|---|---|---|---|---|---|
-| tt, none | 14.74, 9.64 ns | 57, 9.711 ns, -2.89% | 0.14% | -0.14% | -0.70, -7.83 ps/mV | 8.9 min |
-| tt, 1 | 14.77, 9.64 ns | 54, 9.748 ns, -2.67% | 0.16% | -0.14% | -0.72, -7.85 ps/mV | 12.6 min |
-| ss, 1 | 18.47, 13.37 ns | end of trim (63), 13.375 ns, +33.7% | 0.07% | -0.07% | -1.10, -11.96 ps/mV | 8.6 min |
-| ff, 1 | no figure: at code 13 the line's bias settled with no current and no pulse passed | | | | | |
+| Figure (no mismatch) | tt | ss | ff |
+|---|---|---|---|
+| Line code for 10.256 and 9.756 ns (of 0 to 127) | 42.8, 49.5 | 77.3, 94.3 | 25.6, 29.8 |
+| Tap skew over taps 0 to 7, divider in step at 100 MHz | -4.2 to 0.6 ps, 1.7 ps rms | | |
+| Tap skew at 102.5 MHz, span 4 to 5% long, divider 100 ps ahead / behind | | -9.9 to -0.4 ps, 2.4 ps rms / -7.8 to 0.2 ps, 3.1 ps rms | 0.8 to 9.7 ps, 2.3 ps rms / up to 10.2 ps, 3.3 ps rms |
+| Least margin of a pair to its enable register's clock | | 0.56 ns | 0.53 ns |
+| PFD reset to the next refr after tap 7 then tap 0 | | 0.044 ns (divider behind) | 0.314 ns |
+| Full-on span over locked span (the plan asks at most 0.33) | 0.58 | 0.76 | 0.44 |
+| Ts per mV of supply (the plan asks 0.035 ps/mV at ss) | -1.49 to -1.53 ps/mV | -1.16 to -1.31 ps/mV | -1.60 to -1.63 ps/mV |
 
-The trim reaches 2.2% past the 102.5 MHz period at tt (the plan asks 10%) and falls 71% short of it at ss. The span error at tt is the sampler's offset, not the trim's step.
+The `line`, `phase` and `spur` benches of `pllchar` (make targets, outside signoff) were not rerun on the rebuilt randomizer. The `line` bench's first run at tt stayed in ngspice's transient operating point for 30 CPU minutes at both trim ends and was stopped, so its deck's start needs changing before it can give the rows' figures. Their figures on the first randomizer are in the history of this file (commit d91dc15).
 
-The `phase` bench (commit 77e2bd3) measures the PFD-and-pump offset at vctrl 0.4, 0.65, 0.9, 1.15 and 1.4 V and the skew of every tap at divider leads of 0, 50 and 100 ps; `error_ps` is the sum of the largest magnitudes. Its runs used the pump before this landing's change.
-
-| Corner, seed, skew step | Pump offset over the window | Worst tap skew | Spread (lead 0, 50, 100) | error_ps | CPU |
-|---|---|---|---|---|---|
-| tt, none, 10 ps | -17.4, 10.9, 1.2, 14.8, 36.2 ps | -31.6 ps (tap 7, 100 ps lead) | 1.7, 4.5, 7.8 ps rms | 67.8 ps | 27.2 min |
-| tt, 1, 20 ps | -144.1 to 9.9 ps | 238.4 ps (tap 3, 50 ps lead) | up to 72.5 ps rms | 382.5 ps | 15.0 min |
-| ss, 1, 20 ps | -169.8 to 20.2 ps | no figure: the span is 37% long with the tt code, so refr edges leave their cycles | | | 14.8 min |
-| ff, 1, 20 ps | -124.0 to 4.4 ps | no figure: 5 of the 24 pairs lost divr | | | 17.6 min |
-
-The `spur` bench (commit b79c714) simulates 4 bypass cycles and 10 cycles of the PRBS that hold every tap, cuts the pump current into one waveform per cycle, builds the whole 127-cycle sequence from them and takes its line at fr. Kvco comes from its own short VCO runs and |Zlp(fr)| from an AC run of the filter.
-
-| Corner, seed | Spur on, off, rejection | Icp(fr) on, off | Kvco, Zlp(fr) | CPU |
-|---|---|---|---|---|
-| tt, none | -93.6, -76.5 dBc, 17.1 dB | 57.3, 410.6 nA | 151.9 MHz/V, 481 ohm | 8.3 min |
-| ff, none (tt codes) | -82.7, -71.8 dBc, 10.9 dB | 165.0, 578.4 nA | 175.1 MHz/V, 506 ohm | 9.8 min |
-| tt, ss, ff with seed 1 | no figure with randomization on: a divr edge is lost at tap 7 (tt, ff) or the span is 37% long (ss); off -53.9, -58.1, -51.9 dBc | | | 9.4 to 10.5 min |
-
-The pump's offset with this landing's steering, from `benches/blocks/pfd_cp_offset_window.sp` through `benches/run-deck.sh` on commit 85dacef, without mismatch:
-
-| Corner | Offset at vctrl 0.4, 0.65, 0.9, 1.15, 1.3, 1.4 V |
-|---|---|
-| tt | -6.7, -7.2, 6.4, -2.1, -5.4, -7.3 ps (before: 21.4, -10.8, 0.0, -12.1, -23.8, -36.3 ps) |
-| ss | -0.9, -0.3, 13.0, -6.7, -7.4, -10.3 ps |
-| ff | -18.2, -15.5, -15.7, 6.2, -2.4, -5.2 ps |
-
-With mismatch seed 1 at tt the same deck reads -56.5, -31.0, -31.9 and -47.8 ps at 0.65, 0.9, 1.15 and 1.3 V, and at 0.4 and 1.4 V the zero crossing lies outside its sweep of ±60 ps, so the pump misses the 30 ps it is given under mismatch. The `phase` bench on this pump at tt without mismatch (`benches/run.sh phase tt`, on a clone of commit ffead2f, which holds the benches and this pump, 10 ps skew step, 22.9 CPU minutes, run while CI ran) gave offsets of 7.0, 7.6, -8.5, 1.5 and 9.0 ps at 0.4, 0.65, 0.9, 1.15 and 1.4 V, the same tap skews as above (worst -31.6 ps), and `error_ps` = 40.5 ps, inside the 60 ps row without mismatch.
+The pump is the one of the previous landing. Its offset without mismatch stays within 7.3, 13.0 and 18.2 ps at tt, ss and ff over vctrl 0.4 to 1.4 V (`benches/blocks/pfd_cp_offset_window.sp`, commit 85dacef), and with mismatch seed 1 at tt it reads -31 to -57 ps.
 
 ## Set-up and use
 
@@ -101,13 +76,13 @@ The project needs `signoff`, the sign-off command installed on every machine. It
 On a fresh machine these two commands do all set-up, each installing the Debian packages first:
 
 ```
-make lock     # builds everything and runs the loop at the typical corner (92 to 97 minutes of wall time on a machine shared with other simulations)
+make lock     # builds everything and runs the loop at the typical corner (about 100 minutes of wall time on a machine shared with other simulations)
 make test     # builds everything and passes the measurement and logic tests
 ```
 
 `make lock` prints the loop bench's figures and the rows it judges. It still exits with an error, because the bench gives no `model_error_pct` until the loop model is built (`pll:spec:model_agreement` is pending).
 
-`make signoff` runs `signoff run signoff/pll.toml` whole, and `.ci/run` does what CI does: installs the packages, runs `make test`, runs `signoff run` on each configuration with its wall and CPU time, and prints `signoff/pending`. Two longer runs are make targets outside CI. `make loop-halfstep` runs the settling run alone at a 10 ps step, to check the loop's timing figures against the bench's 20 ps, and `make loop-full` runs the whole loop on transistors. Both write into `build/runs/` and take `CORNER=` (tt by default).
+`make signoff` runs `signoff run signoff/pll.toml` whole, and `.ci/run` does what CI does: installs the packages, runs `make test`, runs `signoff run` on each configuration with its wall and CPU time, and prints `signoff/pending`. Two longer runs are make targets outside CI. `make loop-halfstep` runs the settling run alone at a 20 ps step, to check the loop's timing figures against the bench's 40 ps, and `make loop-full` runs the whole loop on transistors. Both write into `build/runs/` and take `CORNER=` (tt by default).
 
 ## Layout
 
