@@ -29,24 +29,24 @@ case today, and the part it needs is on the pending list.
      - serious
      - About 20 stages of 60 ps a tap. W, Ts and Ts' are 2.5, 6 and 6 copies of the trimmed
        stage.
-     - ``benches/blocks/randomizer_pairs.sp`` at tt, trim code 56. Two ordered edges at every
-       tap and at the line's end with the divider leading by 0, 50 and 100 ps (tap skew spread 6.9
-       to 19.0 ps peak to peak, 2.6 to 6.9 ps rms, worst -8.9 to -23.3 ps). It fails with the
-       divider leading by 150 ps (7 edge faults) and lagging by 100 ps (2 edge faults), and no
-       case meets the bench's 5 ps spread. Listed miss; the stage cannot carry the plan's
-       2.5-stage pulses (see the randomizer notes), so the pair is longer than planned.
+     - ``benches/blocks/randomizer_pairs.sp`` at tt, line code 46, on the rebuilt randomizer:
+       two ordered pulses at every tap and at taps 8 and 9 with the divider in step, 50, 100
+       and 150 ps ahead and 100 ps behind, no edge faults. Skews with the divider in step -14.7
+       to -9.9 ps over the 8 taps (1.45 ps rms, mean -12.2 ps); the leads ran 4 taps each and
+       spread 5.4 to 17.9 ps peak to peak, over the deck's 5 ps in four cases (4 faults).
+       Listed miss. On the first randomizer the divider 150 ps ahead gave 7 edge faults.
    * - R3
      - At 102.5 MHz with a 5% long span, the tap 7 pair ends after the next reference enters
        tap 0, so a 7 to 0 select change cuts or merges pulses.
      - serious
      - Pair occupancy budgeted against the shortest last slot. Select and bypass changes are
        retimed into the idle gap.
-     - ``benches/blocks/randomizer_select.sp`` at tt, trim code 56, 100 and 102.5 MHz: fails,
-       listed miss. The bench counts edges per reference period, and a tap-7 pair gives its refr
-       and divr just after the next reference edge, so cycles 4 to 10 read no valid skew; the
-       bypass cycles read -24 ps and the first randomized cycle -6.7 ps. A development run that
-       pairs the edges instead (24 cycles of 7 to 0, 0 to 7 and 7 to 7 at 100 MHz) gave one refr
-       and one divr for every cycle. The select has about 0.23 ns at the taps.
+     - ``benches/blocks/randomizer_select.sp`` at tt on the rebuilt randomizer, pairing edges:
+       turn-on, 0 to 7, 7 to 0, steady and turn-off pass at 100 and 102.5 MHz (skews -11.1 to
+       -14.0 ps), and so does 102.5 MHz with the span 4.7% long (code 43) and the divider 100 ps
+       ahead and behind (-7.6 to -14.6 ps, no ``lost``). Not run at ss and ff, because the
+       deck's transient start did not finish there in 12 CPU minutes. On the first randomizer
+       this deck failed.
    * - R4
      - A 15 ps worst-tap allowance is a 4.9 ps rms spread, which gives 1.24 ps of output jitter
        alone.
@@ -108,10 +108,12 @@ case today, and the part it needs is on the pending list.
      - serious
      - The decoder's flip-flops are cleared shortly after every reference edge, between the
        last tap's pair of one cycle and the first tap's pair of the next.
-     - ``benches/blocks/randomizer_order.sp`` at tt, trim code 56: after three lone reference
-       pulses and after a divider pulse laid on the reference pulse, refr comes first again at
-       taps 0 and 7 (steady skew -6.3 and -10.7 ps).
-       The signal that blocks div during line trim is not defined yet (pending).
+     - ``benches/blocks/randomizer_order.sp`` at tt on the rebuilt randomizer: after three lone
+       reference pulses the pair is ended at its window (divr 1.13 to 1.20 ns after refr) and
+       the next cycles recover. After a divider pulse laid on the reference pulse at tap 7, the
+       ended tap-7 pair's divr comes about 0.15 ns before the next cycle's tap-0 refr and that
+       cycle loses its divr (5 faults). Listed miss (``randomizer_tap7_end``). The
+       ``trim_mode`` input now blocks div during line trim; the logic does not drive it yet.
    * - S3
      - The line is trimmed only at start-up, so warming from -40 to 105 degC in lock can close
        the last idle gap and cause endless loss of lock.
@@ -126,8 +128,8 @@ Review of the first transistor loop
 The first loop on transistors was read the same way, by a reviewer who had no part in it, with
 its own block runs of the line at ss and of Ts at two supplies, reruns of the loop bench and
 of the VCO, divider and buffer benches. Its findings L1 to L10 changed the plan of the
-randomizer, the pump's steering and the VCO bias. The randomizer and the VCO have not been
-rebuilt yet, so most rows below are still open.
+randomizer, the pump's steering and the VCO bias. The randomizer has been rebuilt and the VCO
+has not, and most rows below are still open.
 
 .. list-table::
    :header-rows: 1
@@ -183,8 +185,10 @@ rebuilt yet, so most rows below are still open.
      - Same cells on the refr and divr paths, Ts and Ts' one cell, and the pump's steering nodes
        at vctrl before turn-on.
      - The decoders' refr and divr paths are now the same cells and Ts and Ts' one cell, with
-       the two inputs of the entry gate in symmetric stacks: the mean skew over taps 0 to 7 is
-       -1.2 ps at tt in development runs, -5.4 to 6.1 ps at ss and ff. The pump holds 7.3,
+       the two inputs of the entry gate in symmetric stacks. The mean skew over taps 0 to 7 is
+       -12.2 ps at tt in ``randomizer_pairs.sp`` and -1.2 ps in a development run of the same
+       circuit, -5.4 to 6.1 ps at ss and ff in development runs; the two tt figures have not
+       been reconciled. The pump holds 7.3,
        13.0 and 18.2 ps at tt, ss and ff without mismatch and -31 to -57 ps with seed 1 at
        tt (``pump_offset_mismatch``). The ``phase`` bench was not run on the rebuilt
        randomizer. Listed miss.
@@ -219,7 +223,8 @@ rebuilt yet, so most rows below are still open.
      - Timing benches use a step at which halving moves the span by under 0.2%; the settling
        run uses the longest step whose span error stays under a third of the pair margin.
      - The settling run is at 40 ps on the rebuilt randomizer, checked against a 20 ps run
-       (README). The rebuilt line's span moves 0.199% from 20 to 10 ps. The loop bench does not
+       (README). The rebuilt line's span moves 0.200% from 20 to 10 ps in
+       ``randomizer_line.sp`` at tt, at the rule's limit. The loop bench does not
        print its own step's span error yet (``halfstep_checks``).
    * - L9
      - A lost second pulse costs a whole cycle of pump current: vctrl jumped from 0.658 to
@@ -227,9 +232,12 @@ rebuilt yet, so most rows below are still open.
      - serious
      - A pair not finished by the end of its set's window is ended there, and the event is
        counted in a sticky status bit.
-     - Built. A development run at tt and 102.5 MHz with one divider edge removed sent divr
-       1.16 ns after refr at the window end, raised ``lost``, and the next cycles were normal.
-       The logic does not count ``lost`` yet (``logic_sequencer``).
+     - Built. With one divider edge removed at tap 0 (``randomizer_order.sp`` at tt) or at
+       tap 3 (a development run at 102.5 MHz) divr comes 1.16 to 1.20 ns after refr at the
+       window end, ``lost`` rises and the next cycles are normal. At tap 7 the ended pair's divr
+       lands just before the next cycle's tap-0 refr and that cycle loses its divr, a cycle of
+       pump current again. Fails at tap 7; listed miss (``randomizer_tap7_end``). The logic does
+       not count ``lost`` yet (``logic_sequencer``).
    * - L10
      - At ss the least band overlap is 22%, band steps reach 118 MHz and the slope-to-chord
        ratio spans 0.61 to 1.11; at ff the top gate reaches 2.18 V; the tank swing at ss is

@@ -16,7 +16,7 @@ The registers of taps 0 to 3 clock 2.5 to about 6.5 ns after the reference edge 
 
 In each decoder the first rising edge from the mux sets `first` and the second sets `second`. `first` drives Ts' (the same 12-stage cell as Ts) into the output pulse cell, and `second` drives the same pulse cell directly. Both flip-flops are clocked through the same gate, and the dummy load on `first_b` matches the status register on `second_b`, so the mean skew is zero by construction rather than by a trimming load. The set's window ends when its last enable falls at the register clock two taps on. That edge also clocks `second`, so a pair that lost its divider pulse still sends divr, about 1.2 ns after refr at tt, and the status output `lost` is high until that set's next window end. Each decoder is cleared just after the falling reference edge of a cycle it does not serve.
 
-The outputs of the two sets are merged by NAND gates and pass the bypass switch, which moves to the decoders two rising edges after the entry opens, when the first pair with valid enables is due. The bypass path is slower than that switch, so one cycle is dropped at turn-on and one at turn-off.
+The outputs of the two sets are merged by NAND gates and pass the bypass switch, which moves to the decoders two rising edges after the entry opens, when the first pair with valid enables is due. The bypass path is slower than that switch, so its edge of that cycle is dropped and the decoders' edge takes its place. At turn-off the decoders are quiet for one cycle before the bypass edges return, so one cycle is dropped.
 
 In trim mode (`trim_mode` high) the line runs on reference pulses alone with the enables clear and the outputs in bypass. The bang-bang sampler's clock is the first pulse at tap 8, taken by a flip-flop, and its data is the next reference edge passed through a copy of the pulse's gates into the line and an identical flip-flop, so the sampler compares like with like.
 
@@ -35,7 +35,7 @@ In trim mode (`trim_mode` high) the line runs on reference pulses alone with the
 
 ## Timing budget
 
-The plan asks for the budget at 102.5 MHz with the span 5% long and the divider 100 ps ahead and behind, at ss and ff. Development runs of the randomizer alone (circuits of commit 5633ef8, the PFD and kit cells as loads, a 20 ps maximum step, select sequence 0, 7, 0, 7, 7, 0, 0, 3, 4, 7, 0) gave the figures below. ss ran at line code 77 (span 10.25 ns, 5.1% long) and ff at code 26 (span 10.18 ns, 4.4% long, so slightly short of the case). The deck and its analysis script were not kept; the select deck under `benches/blocks/` carries the same case.
+The plan asks for the budget at 102.5 MHz with the span 5% long and the divider 100 ps ahead and behind, at ss and ff. Development runs of the randomizer alone (circuits of commit 5633ef8, the PFD and kit cells as loads, a 20 ps maximum step, select sequence 0, 7, 0, 7, 7, 0, 0, 3, 4, 7, 0) gave the figures below. ss ran at line code 77 (span 10.25 ns, 5.1% long) and ff at code 26 (span 10.18 ns, 4.4% long, so slightly short of the case). The deck and its analysis script were not kept. `benches/blocks/randomizer_select.sp` carries the same case at tt, where with code 43 (span 4.7% long) and the divider 100 ps ahead and behind every cycle passed with skews of -7.6 to -14.6 ps; the review decks' skews at tt read about 12 ps more negative than these development runs, which has not been explained.
 
 | 102.5 MHz | ss, divider ahead | ss, behind | ff, ahead | ff, behind |
 |---|---|---|---|---|
@@ -58,6 +58,10 @@ Ts moves -1.2 to -1.6 ps/mV, worse than on the first line, because the part of t
 
 The step from tap 7 to the next cycle's tap 0 is the tightest timing left (44 ps at ss, span 5% long, divider 100 ps behind), and it is set by the PFD's reset time.
 
-The tap-skew spread (1.5 to 3.3 ps rms without mismatch) is over the 1.0 ps rms budget, and the runs above used a 20 ps step without a half-step run, so the spread may partly be the step. The skews under mismatch, the offset of the new sampler, and the Ts against Ts' match under mismatch have not been measured.
+A pair ended at its window end at tap 7 collides with the next cycle's tap 0. The window ends at the register clock two taps on, so the ended pair's divr comes about 0.15 ns before the next cycle's tap-0 refr, which Ts' delays by one slot. The two sets' divr pulses then overlap in the merge gate and the tap-0 cycle loses its divr, a whole cycle of pump current (`randomizer_order.sp` at tt, a divider pulse laid on the reference pulse at tap 7, and the lost-pulse case at tap 7). A shorter output pulse alone would move the collision into the PFD's reset, so the cure needs the window end or Ts' to move.
 
-Simulating the rebuilt randomizer with the PFD costs about 3.4 CPU seconds per simulated ns at a 20 ps maximum step, more than the whole loop core did before, because it has 1374 devices against 1046 and slower edges. A 40 ps maximum step brings no saving on this line.
+The sampler turns over at a span of 9.80 ns at tt (`randomizer_line.sp`), 2.0% short against the plan's 0.5%, so its replica path does not yet match the clock path.
+
+The tap-skew spread (1.5 to 3.3 ps rms without mismatch) is over the 1.0 ps rms budget, and the runs above used a 20 ps step without a half-step run, so the spread may partly be the step. The skews under mismatch and the Ts against Ts' match under mismatch have not been measured.
+
+Simulating the rebuilt randomizer with the PFD costs about 3.4 CPU seconds per simulated ns at a 20 ps maximum step, more than the whole loop core did before, because it has 1374 devices against 1046 and slower edges. In the loop's settling run a 40 ps maximum step took 80.6 CPU minutes and 20 ps 126.2 CPU minutes, so the longer step saves less than the factor of three it saved on the first line.
