@@ -18,7 +18,7 @@ The randomizer sits ahead of the PFD. Its encoder turns the reference edge into 
 
 Every block is a first-cut transistor circuit, and the whole loop holds lock at the typical corner with the randomizer running, so `pll:spec:lock_typical` and `pll:spec:power` are met. The logic that acts during the run (PRBS, lock detection, warm start) runs in Icarus inside ngspice. Everything else of the specification is open and stands in `signoff/pending`, which CI prints.
 
-The randomizer was rebuilt in this landing with two ping-pong sets, an enable register per tap, matched decoder paths, a pair ended at its window and a 7-bit line trim that reaches the period at every corner (section Randomizer and pump benches below). The pair no longer meets a clear or a select change, so the settling run holds lock at a 40 ps step. Its line is still not truly starved, its Ts moves 1.2 to 1.6 ps/mV with supply, and the three randomizer benches of `pllchar` have not yet been rerun on it, so its three rows stay open. The new randomizer has 1374 devices against 1046 and slower edges, so the `loop` bench costs about as much as before (124 CPU minutes at tt against 45 a corner) even with the settling run at 40 ps, where the same run at 20 ps takes 126.2 CPU minutes.
+The randomizer was rebuilt in this landing with two ping-pong sets, an enable register per tap, matched decoder paths, a pair ended at its window and a 7-bit line trim that reaches the period at every corner in the line's design runs (section Randomizer and pump benches below). The pair no longer meets a clear or a select change, so the settling run holds lock at a 40 ps step. Its line is still not truly starved, its Ts moves 1.2 to 1.6 ps/mV with supply, and the three randomizer benches of `pllchar` have not yet been rerun on it, so its three rows stay open. The new randomizer has 1374 devices against 1046 and slower edges, so the `loop` bench costs about as much as before (124 CPU minutes at tt against 45 a corner) even with the settling run at 40 ps (80.6 CPU minutes, against 126.2 at 20 ps).
 
 The loop figures below come from the `loop` bench at tt as `signoff run` runs it in CI (`.ci/run` on a clean clone of commit 5633ef8, which holds this landing's circuits and benches; 6021 s of wall time in all). The bench uses the specification's two-run form: a settling run with a behavioural oscillator and divider fitted at that corner (every other block on transistors) and ten reference cycles with every block on transistors, started near lock.
 
