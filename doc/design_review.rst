@@ -165,9 +165,10 @@ has not, and most rows below are still open.
      - Built. Development runs at 102.5 MHz with the span 5% long (ss) and 4.4% long (ff), the
        divider 100 ps ahead and behind and the select jumping 7 to 0 and 0 to 7 gave one refr
        and one divr edge every cycle, with 0.53 ns or more between each pair's end and its
-       enable register's clock (randomizer ping-pong note). The step from tap 7 to the next
-       cycle's tap 0 leaves the PFD 44 ps at ss (``randomizer_tap7_step``). The loop holds lock
-       at a 40 ps step (README).
+       enable register's clock (randomizer ping-pong note). At ss the step from tap 7 to the
+       next cycle's tap 0 fails: the PFD misses the tap-0 edge and holds up or dn for about
+       18.8 ns (``randomizer_tap7_step``). Listed miss. The loop holds lock at tt at a 40 ps
+       step (README).
    * - L3
      - The tap-skew spread is 5.7 ps rms at tt and 9.7 ps rms with the divider 100 ps ahead,
        mostly tap 0 (+17 ps) meeting a decoder still recovering from its clear.

@@ -61,7 +61,7 @@ The stage and bias were designed on block decks of the line alone, which are not
 | Tap skew over taps 0 to 7, divider in step at 100 MHz | -4.2 to 0.6 ps, 1.7 ps rms | | |
 | Tap skew at 102.5 MHz, span 4 to 5% long, divider 100 ps ahead / behind | | -9.9 to -0.4 ps, 2.4 ps rms / -7.8 to 0.2 ps, 3.1 ps rms | 0.8 to 9.7 ps, 2.3 ps rms / up to 10.2 ps, 3.3 ps rms |
 | Least margin of a pair to its enable register's clock | | 0.56 ns | 0.53 ns |
-| PFD reset to the next refr after tap 7 then tap 0 | | 0.044 ns (divider behind) | 0.314 ns |
+| Tap 7 then tap 0: up or dn held on | | about 18.8 ns at each step, both leads (fails) | none over 0.31 ns |
 | Full-on span over locked span (the plan asks at most 0.33) | 0.58 | 0.76 | 0.44 |
 | Ts per mV of supply (the plan asks 0.035 ps/mV at ss) | -1.49 to -1.53 ps/mV | -1.16 to -1.31 ps/mV | -1.60 to -1.63 ps/mV |
 

@@ -43,10 +43,11 @@ The plan asks for the budget at 102.5 MHz with the span 5% long and the divider 
 | Pair end to the enable register's clock (tap k + 2) | 0.76 ns | 0.56 ns | 0.73 ns | 0.53 ns |
 | Set's last mux edge to its clear | 3.54 ns | 3.34 ns | 3.79 ns | 3.59 ns |
 | Set's clear to its next mux edge | 4.94 ns | 4.94 ns | 4.85 ns | 4.85 ns |
-| PFD reset to the next refr (tap 7 then tap 0) | 0.173 ns | 0.044 ns | 0.444 ns | 0.314 ns |
+| Up and dn fallen to the next refr (tap 7 then tap 0) | 0.173 ns | 0.044 ns | 0.444 ns | 0.314 ns |
+| Longest up or dn pulse | 18.85 ns (up) | 18.81 ns (dn) | 0.28 ns | 0.31 ns |
 | Skew mean, spread (rms), worst | -5.4, 2.4, -9.9 ps | -3.4, 3.1, -7.8 ps | 6.1, 2.3, 9.7 ps | 4.2, 3.3, 10.2 ps |
 
-Every cycle gave one refr and one divr edge. The pair and the clears have room to spare. The tight item is the step from tap 7 to the next cycle's tap 0: with the span 5% long the two taps' pairs are only 0.08 Tr apart (0.79 ns), and at ss the PFD takes about 0.59 ns from the later input edge until up and dn have both fallen. With the divider 100 ps behind that leaves 44 ps. The line trim keeps the span near the period in operation, so the case is the edge of the range, but a faster PFD reset is the cheap way to widen it.
+Every cycle gave one refr and one divr edge at the randomizer's outputs, and the pair and the clears have room to spare. The step from tap 7 to the next cycle's tap 0 fails at ss. With the span 5% long the two taps' pairs are only 0.08 Tr apart (0.79 ns), and at ss the PFD takes about 0.59 ns from the later input edge until up and dn have both fallen. Its internal reset lasts longer than its outputs show, so at each of the three tap 7 to tap 0 steps of both ss runs the PFD missed the tap-0 edge and up (divider ahead) or dn (divider behind) stayed on for about 18.8 ns, nearly two periods of pump current. The waveforms of the ss run with the divider behind were plotted and looked at after the figures above were first written. ff passed, with no up or dn pulse over 0.31 ns. The line trim keeps the span near the period in operation, so the case is the edge of the range, but at ss it is a failure, and it needs a faster PFD reset or more room between tap 7 and tap 0.
 
 At tt and 100 MHz with the divider in step (code 46, span 10.00 ns) the skew over taps 0 to 7 read -4.2 to 0.6 ps (1.7 ps rms). At 102.5 MHz with the divider 100 ps ahead and one divider edge removed, every other cycle read -1.6 to 3.0 ps; the cycle without a divider edge sent divr 1.16 ns after refr at its window end and raised `lost`, and the cycles after it were normal.
 
@@ -56,7 +57,7 @@ The line is not truly starved. With the heads and feet fully on, the span is 0.5
 
 Ts moves -1.2 to -1.6 ps/mV, worse than on the first line, because the part of the delay that the VDD-proportional current does not set falls with supply. Even with an ideal VDD-proportional current the stage moves about 1 ps/mV, so the supply rule (0.7 ps for 20 mV at ss) needs the local regulator of the plan.
 
-The step from tap 7 to the next cycle's tap 0 is the tightest timing left (44 ps at ss, span 5% long, divider 100 ps behind), and it is set by the PFD's reset time.
+The step from tap 7 to the next cycle's tap 0 fails at ss with the span 5% long: the PFD misses the tap-0 edge and holds up or dn for about 18.8 ns. It is set by the PFD's reset time.
 
 A pair ended at its window end at tap 7 collides with the next cycle's tap 0. The window ends at the register clock two taps on, so the ended pair's divr comes about 0.15 ns before the next cycle's tap-0 refr, which Ts' delays by one slot. The two sets' divr pulses then overlap in the merge gate and the tap-0 cycle loses its divr, a whole cycle of pump current (`randomizer_order.sp` at tt, a divider pulse laid on the reference pulse at tap 7, and the lost-pulse case at tap 7). A shorter output pulse alone would move the collision into the PFD's reset, so the cure needs the window end or Ts' to move.
 
