@@ -84,9 +84,10 @@ case today, and the part it needs is on the pending list.
      - Warm start into acquisition, a 0.3 ns start, at least 127 randomized cycles, and the
        two-run form where a corner takes over 30 minutes.
      - The ``loop`` bench prints lock time, randomized cycles, residual and its CPU time, and
-       gives ``locked = 0`` below 127 randomized cycles or with the randomizer off in any of the
-       64 judged cycles. At tt it locks (figures in the README). The model replay is not built
-       yet.
+       gives ``locked = 0`` with the randomizer off in any of the 64 judged cycles. The lock
+       count is a register that the warm start sets to 16 (finding L16), so the judged cycles
+       replace the full PRBS period. It locks at tt and ss in development runs (README). The
+       model replay is not built yet.
    * - R10
      - The runs add to 290 CPU minutes, about 40 minutes of CI on 8 cores.
      - moderate
@@ -210,8 +211,11 @@ has not, and most rows below are still open.
      - serious
      - Fit to settled tuning with the divider, buffer and spine as load; the ten-cycle run
        starts in lock with the randomizer on.
-     - The loop bench prints the ten-cycle run's start error (108.5 ps at tt in ``make lock``).
-       Not fixed (pending as ``loop_transistor_start``).
+     - Fixed. The fit uses settled points of ``benches/loop/vco_point.sp`` with the filter's MIM
+       on vctrl, and the transistor run starts from their settled node voltages with the
+       randomizer turned on by the logic. It printed start errors of 52.2 ps at tt and 6.9 ps
+       at ss (README). The randomizer serves only the run's last six of twelve cycles
+       (``loop_transistor_randomized``).
    * - L7
      - The top varactor gate reaches 2.03 to 2.10 V at tt and 2.12 to 2.19 V at ff against 1.95 V.
      - serious
@@ -225,8 +229,9 @@ has not, and most rows below are still open.
        run uses the longest step whose span error stays under a third of the pair margin.
      - The settling run is at 40 ps on the rebuilt randomizer, checked against a 20 ps run
        (README). The rebuilt line's span moves 0.200% from 20 to 10 ps in
-       ``randomizer_line.sp`` at tt, at the rule's limit. The loop bench does not
-       print its own step's span error yet (``halfstep_checks``).
+       ``randomizer_line.sp`` at tt, at the rule's limit. The loop bench prints its own step's
+       span error from a short run of the line at 40 and 20 ps (+0.65% at tt, +0.68% at ss).
+       The shorter settling run has had no half-step run (``halfstep_checks``).
    * - L9
      - A lost second pulse costs a whole cycle of pump current: vctrl jumped from 0.658 to
        1.087 V and the divider slipped.
@@ -247,3 +252,12 @@ has not, and most rows below are still open.
      - A band step near 70 MHz at tt and a varactor bias that holds the slope within 10% of the
        chord at ss.
      - Not built yet (the vco bench over corners is pending).
+   * - L16
+     - The loop bench costs 124 CPU minutes at tt, 81 of them in a settling run of 2.1 us, and
+       three corners would pass CI's two hours.
+     - serious
+     - A register-set lock count that the warm start sets to 16, the last 64 randomized cycles
+       judged, warm-start codes for ss and ff, and the two runs in parallel.
+     - The bench prints the CPU of each run. Development runs took 63.4 and 61.2 CPU minutes
+       and about 29 minutes of wall time at tt and ss (README). Whole CI with three corners:
+       see ``loop_cpu`` until a sign-off run shows it.

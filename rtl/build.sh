@@ -5,13 +5,23 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 out=$root/build/logic
 mkdir -p "$out"
 
+# d_cosim images, pll_ctrl_start.vvp with the bench write of a lock count of 1
 iverilog -g2012 -Wall -s pll_ctrl_cosim -o "$out/pll_ctrl.vvp" \
   "$root/rtl/pll_ctrl.sv" "$root/rtl/pll_ctrl_cosim.sv"
+iverilog -g2012 -Wall -s pll_ctrl_cosim -P pll_ctrl_cosim.BENCH_LOCK_COUNT=1 \
+  -o "$out/pll_ctrl_start.vvp" "$root/rtl/pll_ctrl.sv" "$root/rtl/pll_ctrl_cosim.sv"
+
+# Testbenches
 iverilog -g2012 -Wall -s pll_ctrl_tb -o "$out/pll_ctrl_tb.vvp" \
   "$root/rtl/pll_ctrl.sv" "$root/tb/pll_ctrl_tb.sv"
 iverilog -g2012 -Wall -s pll_ctrl_reset_tb -o "$out/pll_ctrl_reset_tb.vvp" \
   "$root/rtl/pll_ctrl.sv" "$root/tb/pll_ctrl_reset_tb.sv"
+iverilog -g2012 -Wall -s pll_ctrl_cosim_tb -o "$out/pll_ctrl_cosim_tb.vvp" \
+  "$root/rtl/pll_ctrl.sv" "$root/rtl/pll_ctrl_cosim.sv" "$root/tb/pll_ctrl_cosim_tb.sv"
 
+# Lint
 verilator --lint-only -Wall "$root/rtl/pll_ctrl.sv"
 verilator --lint-only -Wall --top-module pll_ctrl_cosim \
+  "$root/rtl/pll_ctrl.sv" "$root/rtl/pll_ctrl_cosim.sv"
+verilator --lint-only -Wall --top-module pll_ctrl_cosim -GBENCH_LOCK_COUNT=1 \
   "$root/rtl/pll_ctrl.sv" "$root/rtl/pll_ctrl_cosim.sv"

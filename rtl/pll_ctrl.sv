@@ -1,7 +1,8 @@
 // Loop control on the reference clock. After reset the controller waits in
-// idle until the warm-start field releases it into acquisition with the stored
-// codes. Acquisition keeps the randomizer in bypass and asserts lock and rnd_en
-// on the 64th consecutive cycle with the PFD's win flag high. In lock a 7-bit
+// idle until warm_start releases it into acquisition with the stored codes,
+// which also loads 16 into the lock-count register. Acquisition keeps the
+// randomizer in bypass and asserts lock and rnd_en once the run of consecutive
+// cycles with the PFD's win flag high reaches the lock count. In lock a 7-bit
 // LFSR moves three bits a cycle to pick a fresh tap every reference period, and
 // 4 misses within the last 16 cycles send the loop back to acquisition.
 
@@ -14,14 +15,29 @@ module pll_ctrl #(
   input  logic       rst_n,
   input  logic       win,
   input  logic       warm_start,
+  input  logic [2:0] addr,
+  input  logic [7:0] wdata,
+  input  logic       we,
+  output logic [7:0] rdata,
   output logic [2:0] sel,
   output logic       rnd_en,
   output logic       lock
 );
 
-  localparam int LOCK_CYCLES = 64;
   localparam int MISS_WINDOW = 16;
   localparam int MISS_LIMIT  = 4;
+
+  // Register map, every other address reads 0 and ignores writes
+  //
+  // | addr | name       | access     | contents                                            |
+  // |------|------------|------------|-----------------------------------------------------|
+  // | 0    | status     | read       | lock (bit 0), rnd_en (1), state (4:2)               |
+  // | 1    | lock_count | read/write | in-window cycles to lock (0 acts as 1), 64 at reset |
+  localparam logic [2:0] ADDR_STATUS     = 3'd0;
+  localparam logic [2:0] ADDR_LOCK_COUNT = 3'd1;
+
+  localparam logic [7:0] LOCK_COUNT_RESET = 8'd64;
+  localparam logic [7:0] LOCK_COUNT_WARM  = 8'd16;
 
   // An all-zero seed would stall the LFSR
   if (LFSR_SEED == 7'd0) begin : seed_check
@@ -39,7 +55,10 @@ module pll_ctrl #(
   state_t                   state;
   logic                     win_meta;
   logic                     win_sync;
-  logic [5:0]               hit_count;
+  logic [7:0]               lock_count;
+  logic [7:0]               hit_count;
+  logic                     count_reached;
+  logic                     warm_entry;
   logic [MISS_WINDOW-2:0]   miss_history;
   logic [MISS_WINDOW-1:0]   miss_window;
   logic [6:0]               lfsr;
@@ -72,6 +91,32 @@ module pll_ctrl #(
     end
   end
 
+  assign warm_entry = (state == IDLE) && warm_start;
+
+  // Lock-count register, a port write wins over the warm-start load
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      lock_count <= LOCK_COUNT_RESET;
+    else if (we && addr == ADDR_LOCK_COUNT)
+      lock_count <= wdata;
+    else if (warm_entry)
+      lock_count <= LOCK_COUNT_WARM;
+  end
+
+  // Register read
+  always_comb begin
+    case (addr)
+      ADDR_STATUS:     rdata = {3'b000, state, rnd_en, lock};
+      ADDR_LOCK_COUNT: rdata = lock_count;
+      default:         rdata = 8'h00;
+    endcase
+  end
+
+  // The comparison is an inequality, so a count of 0 acts as 1 and a count
+  // written below the hits already made during acquisition locks on the next
+  // hit instead of waiting for the counter to wrap.
+  assign count_reached = ({1'b0, hit_count} + 9'd1) >= {1'b0, lock_count};
+
   // Misses of the last 15 cycles and the current one
   assign miss_window = {miss_history, ~win_sync};
 
@@ -86,7 +131,7 @@ module pll_ctrl #(
     end else begin
       case (state)
         IDLE: begin
-          if (warm_start) begin
+          if (warm_entry) begin
             state     <= ACQUIRE;
             hit_count <= '0;
           end
@@ -95,14 +140,14 @@ module pll_ctrl #(
         ACQUIRE: begin
           if (!win_sync) begin
             hit_count <= '0;
-          end else if (hit_count == 6'(LOCK_CYCLES - 1)) begin
+          end else if (count_reached) begin
             state        <= LOCKED;
             hit_count    <= '0;
             miss_history <= '0;
             lock         <= 1'b1;
             rnd_en       <= 1'b1;
           end else begin
-            hit_count <= hit_count + 6'd1;
+            hit_count <= hit_count + 8'd1;
           end
         end
 

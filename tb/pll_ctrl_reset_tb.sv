@@ -10,6 +10,10 @@ module pll_ctrl_reset_tb;
   logic       rst_n;
   logic       win;
   logic       warm_start;
+  logic [2:0] addr;
+  logic [7:0] wdata;
+  logic       we;
+  logic [7:0] rdata;
   logic [2:0] sel;
   logic       rnd_en;
   logic       lock;
@@ -23,6 +27,10 @@ module pll_ctrl_reset_tb;
     .rst_n     (rst_n),
     .win       (win),
     .warm_start(warm_start),
+    .addr      (addr),
+    .wdata     (wdata),
+    .we        (we),
+    .rdata     (rdata),
     .sel       (sel),
     .rnd_en    (rnd_en),
     .lock      (lock)
@@ -30,7 +38,7 @@ module pll_ctrl_reset_tb;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  function automatic int unknown_bits(input logic [4:0] value);
+  function automatic int unknown_bits(input logic [12:0] value);
     int total;
     total = 0;
     foreach (value[index])
@@ -41,22 +49,31 @@ module pll_ctrl_reset_tb;
 
   task automatic sample_outputs(input string phase);
     int found;
-    found = unknown_bits({sel, rnd_en, lock});
+    found = unknown_bits({rdata, sel, rnd_en, lock});
     samples++;
     if (found != 0)
-      $display("unknown output at %0t ps (%s): sel=%b rnd_en=%b lock=%b", $time, phase, sel, rnd_en, lock);
+      $display("unknown output at %0t ps (%s): rdata=%b sel=%b rnd_en=%b lock=%b",
+               $time, phase, rdata, sel, rnd_en, lock);
     unknowns += found;
   endtask
 
+  // An unknown address reads back unknown by design, so the unknown phases
+  // hold the port idle and step the address through every register instead.
   task automatic run_cycles(input int cycles, input bit random_inputs, input string phase);
     repeat (cycles) begin
       @(negedge clk);
       if (random_inputs) begin
         win = 1'($random(seed));
         warm_start = 1'($random(seed));
+        addr = 3'($random(seed));
+        wdata = 8'($random(seed));
+        we = 1'($random(seed));
       end else begin
         win = 1'bx;
         warm_start = 1'bx;
+        addr = addr + 3'd1;
+        wdata = 8'bx;
+        we = 1'b0;
       end
       @(posedge clk);
       #1;
@@ -68,6 +85,9 @@ module pll_ctrl_reset_tb;
     // Reset applied before any clock edge, inputs unknown
     win = 1'bx;
     warm_start = 1'bx;
+    addr = 3'd0;
+    wdata = 8'bx;
+    we = 1'b0;
     #1;
     rst_n = 1'b0;
     #1;
@@ -79,7 +99,7 @@ module pll_ctrl_reset_tb;
     rst_n = 1'b1;
     run_cycles(16, 1'b0, "released, inputs X");
 
-    // Released with random inputs
+    // Released with random inputs and register writes
     @(negedge clk);
     rst_n = 1'b0;
     @(negedge clk);
@@ -90,11 +110,14 @@ module pll_ctrl_reset_tb;
     @(negedge clk);
     rst_n = 1'b0;
     warm_start = 1'b1;
+    we = 1'b0;
+    wdata = 8'bx;
     @(negedge clk);
     rst_n = 1'b1;
     repeat (100) begin
       @(negedge clk);
       win = 1'bx;
+      addr = addr + 3'd1;
       @(posedge clk);
       #1;
       sample_outputs("warm start, win X");

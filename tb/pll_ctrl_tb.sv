@@ -1,17 +1,31 @@
-// Self-checking testbench for pll_ctrl acquisition, lock detect and tap PRBS
+// Self-checking testbench for pll_ctrl acquisition, lock detect, registers and tap PRBS
 
 `timescale 1ns / 1ps
 
 module pll_ctrl_tb;
 
-  localparam real       PERIOD    = 10.0;
-  localparam logic [6:0] SEED     = 7'h5b;
-  localparam int        LOCK_EDGE = 66;
+  localparam real        PERIOD      = 10.0;
+  localparam logic [6:0] SEED        = 7'h5b;
+  localparam int         SYNC_EDGES  = 2;
+  localparam int         RESET_COUNT = 64;
+  localparam int         WARM_COUNT  = 16;
+
+  localparam logic [2:0] ADDR_STATUS     = 3'd0;
+  localparam logic [2:0] ADDR_LOCK_COUNT = 3'd1;
+
+  // Status reads as {3'b000, state, rnd_en, lock}
+  localparam logic [7:0] STATUS_IDLE    = 8'h00;
+  localparam logic [7:0] STATUS_ACQUIRE = 8'h14;
+  localparam logic [7:0] STATUS_LOCKED  = 8'h1b;
 
   logic       clk = 1'b0;
   logic       rst_n;
   logic       win = 1'b0;
   logic       warm_start = 1'b0;
+  logic [2:0] addr = ADDR_STATUS;
+  logic [7:0] wdata = 8'h00;
+  logic       we = 1'b0;
+  logic [7:0] rdata;
   logic [2:0] sel;
   logic       rnd_en;
   logic       lock;
@@ -24,6 +38,10 @@ module pll_ctrl_tb;
     .rst_n     (rst_n),
     .win       (win),
     .warm_start(warm_start),
+    .addr      (addr),
+    .wdata     (wdata),
+    .we        (we),
+    .rdata     (rdata),
     .sel       (sel),
     .rnd_en    (rnd_en),
     .lock      (lock)
@@ -61,6 +79,31 @@ module pll_ctrl_tb;
     rst_n = 1'b1;
   endtask
 
+  // Register write on the next rising edge, ending on the falling edge after it
+  task automatic write_register(input logic [2:0] address, input logic [7:0] value);
+    @(negedge clk);
+    addr = address;
+    wdata = value;
+    we = 1'b1;
+    @(negedge clk);
+    we = 1'b0;
+  endtask
+
+  // rdata follows addr without a clock, so a read takes no edge
+  task automatic read_register(input logic [2:0] address, output logic [7:0] value);
+    addr = address;
+    #1;
+    value = rdata;
+  endtask
+
+  task automatic check_register(input logic [2:0] address, input logic [7:0] expected,
+                                input string name);
+    logic [7:0] value;
+    read_register(address, value);
+    check(value === expected, $sformatf("%s (read %0d at address %0d, expected %0d)",
+                                        name, value, address, expected));
+  endtask
+
   // Edges from now until lock is seen high, or limit + 1 if it never is
   task automatic edges_to_lock(input int limit, output int edges);
     edges = 0;
@@ -70,6 +113,32 @@ module pll_ctrl_tb;
       if (lock)
         return;
     end
+  endtask
+
+  // Lock and rnd_en first seen high exactly on the given edge from now
+  task automatic expect_lock_on(input int expected, input string name);
+    int edges;
+    edges_to_lock(expected + 300, edges);
+    check(edges == expected && rnd_en === 1'b1,
+          $sformatf("%s: lock on edge %0d (got %0d)", name, expected, edges));
+  endtask
+
+  // Reset with warm start, win at win_level and a write of value held over the
+  // release, so that the write meets the warm start on the first edge
+  task automatic reset_with_write(input logic win_level, input logic [7:0] value);
+    @(negedge clk);
+    rst_n = 1'b0;
+    warm_start = 1'b1;
+    win = win_level;
+    addr = ADDR_LOCK_COUNT;
+    wdata = value;
+    we = 1'b1;
+    repeat (3) next_edge();
+    check(rdata === 8'(RESET_COUNT), "write ignored while reset is held");
+    @(negedge clk);
+    rst_n = 1'b1;
+    @(negedge clk);
+    we = 1'b0;
   endtask
 
   // Win low for one cycle, sampled by the next rising edge
@@ -94,6 +163,18 @@ module pll_ctrl_tb;
     end
   endtask
 
+  // Four misses in 16 cycles, ending on the edge where lock drops
+  task automatic drop_lock();
+    miss_pattern(3, 5);
+    single_miss();
+    repeat (2) next_edge();
+  endtask
+
+  // Win low long enough to clear the synchroniser and the hit count
+  task automatic clear_hits();
+    repeat (SYNC_EDGES + 2) drive_win(1'b0);
+  endtask
+
   initial begin
     int edges;
     int counts [8];
@@ -104,48 +185,130 @@ module pll_ctrl_tb;
     bit distinct;
     bit locked_throughout;
     bit sel_steady;
+    bit unused_zero;
     logic [2:0] first_sel;
+    logic [7:0] value;
 
     // Reset values
     rst_n = 1'b0;
     #1;
     check(lock === 1'b0 && rnd_en === 1'b0 && sel === SEED[2:0], "reset values before the first edge");
+    check_register(ADDR_LOCK_COUNT, 8'(RESET_COUNT), "lock count before the first edge");
     reset_dut(1'b0, 1'b0);
     next_edge();
     check(lock === 1'b0 && rnd_en === 1'b0 && sel === SEED[2:0], "reset values after release");
+    check_register(ADDR_LOCK_COUNT, 8'(RESET_COUNT), "lock count after release");
+    check_register(ADDR_STATUS, STATUS_IDLE, "status in idle");
+    unused_zero = 1'b1;
+    for (int address = 2; address < 8; address++) begin
+      read_register(3'(address), value);
+      unused_zero &= (value === 8'h00);
+    end
+    check(unused_zero, "unused addresses read 0");
 
     // Warm start with win high from reset
     reset_dut(1'b1, 1'b1);
-    edges_to_lock(200, edges);
-    check(edges == LOCK_EDGE, $sformatf("warm start locks on edge %0d after release (got %0d)", LOCK_EDGE, edges));
-    check(rnd_en === 1'b1, "rnd_en asserted with lock");
+    next_edge();
+    check_register(ADDR_LOCK_COUNT, 8'(WARM_COUNT), "warm start loads the lock count");
+    check_register(ADDR_STATUS, STATUS_ACQUIRE, "status in acquisition");
+    expect_lock_on(WARM_COUNT + SYNC_EDGES - 1, "warm start from reset, 16th hit");
+    check_register(ADDR_STATUS, STATUS_LOCKED, "status in lock");
 
     // Win rising in acquisition
     reset_dut(1'b1, 1'b0);
     repeat (5) next_edge();
     drive_win(1'b1);
-    edges_to_lock(200, edges);
-    check(edges == LOCK_EDGE, $sformatf("lock %0d edges after win rises (got %0d)", LOCK_EDGE, edges));
-    check(rnd_en === 1'b1, "rnd_en follows lock");
+    expect_lock_on(WARM_COUNT + SYNC_EDGES, "win rising after warm start, 16th hit");
 
     // One miss restarts the count
     reset_dut(1'b1, 1'b0);
     repeat (5) next_edge();
     drive_win(1'b1);
-    repeat (29) drive_win(1'b1);
+    repeat (9) drive_win(1'b1);
     single_miss();
-    edges_to_lock(300, edges);
-    check(edges == LOCK_EDGE, $sformatf("miss after 30 hits restarts the count (got %0d)", edges));
+    expect_lock_on(WARM_COUNT + SYNC_EDGES, "miss after 10 hits restarts the count");
 
     // The last miss before lock is the costliest, so it goes in as its own case
     reset_dut(1'b1, 1'b0);
     repeat (5) next_edge();
     drive_win(1'b1);
-    repeat (62) drive_win(1'b1);
-    check(lock === 1'b0, "no lock before the 64th hit");
+    repeat (14) drive_win(1'b1);
     single_miss();
-    edges_to_lock(300, edges);
-    check(edges == LOCK_EDGE, $sformatf("miss in place of the 64th hit restarts the count (got %0d)", edges));
+    expect_lock_on(WARM_COUNT + SYNC_EDGES, "miss in place of the 16th hit restarts the count");
+
+    // Loss of lock, then relock on the warm-start count
+    enter_lock();
+    drop_lock();
+    check(lock === 1'b0 && rnd_en === 1'b0, "4 misses in 16 cycles drop lock and rnd_en");
+    check_register(ADDR_STATUS, STATUS_ACQUIRE, "status back in acquisition");
+    expect_lock_on(WARM_COUNT, "relock takes 16 fresh hits");
+
+    // Count of 64 written in lock, used on reacquisition
+    enter_lock();
+    write_register(ADDR_LOCK_COUNT, 8'(RESET_COUNT));
+    check(lock === 1'b1 && rnd_en === 1'b1, "write in lock keeps lock");
+    check_register(ADDR_LOCK_COUNT, 8'(RESET_COUNT), "lock count reads back 64");
+    drop_lock();
+    check(lock === 1'b0, "written count: loss of lock");
+    clear_hits();
+    drive_win(1'b1);
+    expect_lock_on(RESET_COUNT + SYNC_EDGES, "written count of 64, relock on the 64th hit");
+
+    // Same, with a miss after 30 hits of the reacquisition
+    drop_lock();
+    clear_hits();
+    drive_win(1'b1);
+    repeat (29) drive_win(1'b1);
+    single_miss();
+    expect_lock_on(RESET_COUNT + SYNC_EDGES, "written count of 64, miss after 30 hits restarts the count");
+
+    // Same, with the miss in place of the 64th hit
+    drop_lock();
+    clear_hits();
+    drive_win(1'b1);
+    repeat (62) drive_win(1'b1);
+    single_miss();
+    expect_lock_on(RESET_COUNT + SYNC_EDGES, "written count of 64, miss in place of the 64th hit");
+
+    // A write on the warm-start edge wins over the load of 16
+    reset_with_write(1'b1, 8'd40);
+    check_register(ADDR_LOCK_COUNT, 8'd40, "write on the warm-start edge wins");
+    expect_lock_on(40 + SYNC_EDGES - 1, "written count of 40 from reset, 40th hit");
+
+    // A count of 0 acts as 1, never as lock without a hit
+    reset_with_write(1'b0, 8'd0);
+    check_register(ADDR_LOCK_COUNT, 8'd0, "lock count reads back 0");
+    repeat (20) drive_win(1'b0);
+    check(lock === 1'b0 && rnd_en === 1'b0, "count 0: no lock with win low");
+    check_register(ADDR_STATUS, STATUS_ACQUIRE, "count 0: stays in acquisition with win low");
+    drive_win(1'b1);
+    expect_lock_on(1 + SYNC_EDGES, "count 0: lock on the first hit");
+    repeat (4) drive_win(1'b0);
+    repeat (SYNC_EDGES + 1) next_edge();
+    check(lock === 1'b0, "count 0: loss of lock");
+    repeat (20) drive_win(1'b0);
+    check(lock === 1'b0, "count 0: no relock with win low");
+    drive_win(1'b1);
+    expect_lock_on(1 + SYNC_EDGES, "count 0: relock on the first hit");
+
+    // A count below the hits so far locks on the next hit
+    reset_dut(1'b1, 1'b0);
+    repeat (5) next_edge();
+    drive_win(1'b1);
+    repeat (12) drive_win(1'b1);
+    check(lock === 1'b0 && dut.hit_count == 8'd10, "10 hits before the count is lowered");
+    write_register(ADDR_LOCK_COUNT, 8'd4);
+    check(lock === 1'b0, "count lowered to 4: the write edge still counts against 16");
+    next_edge();
+    check(lock === 1'b1, "count lowered to 4 after 10 hits locks on the hit after the write");
+
+    // Writes to the status and unused addresses leave the count
+    reset_dut(1'b0, 1'b0);
+    write_register(ADDR_STATUS, 8'hff);
+    for (int address = 2; address < 8; address++)
+      write_register(3'(address), 8'h00);
+    check_register(ADDR_LOCK_COUNT, 8'(RESET_COUNT), "writes elsewhere leave the lock count");
+    check_register(ADDR_STATUS, STATUS_IDLE, "status ignores writes");
 
     // LFSR sequence in lock
     enter_lock();
@@ -207,17 +370,15 @@ module pll_ctrl_tb;
     next_edge();
     check(lock === 1'b1, "misses every 6 cycles keep lock");
 
-    // Four misses in 16 cycles drop lock
+    // Four misses in 16 cycles drop lock on the edge after the 4th is synchronised
     enter_lock();
     miss_pattern(3, 5);
     single_miss();
     next_edge();
     check(lock === 1'b1, "lock held until the 4th miss is synchronised");
     next_edge();
-    check(lock === 1'b0 && rnd_en === 1'b0, "4 misses in 16 cycles drop lock and rnd_en");
+    check(lock === 1'b0 && rnd_en === 1'b0, "lock and rnd_en drop on the next edge");
     check(dut.state == dut.ACQUIRE, "loss of lock returns to acquisition");
-    edges_to_lock(200, edges);
-    check(edges == LOCK_EDGE - 2, $sformatf("relock takes 64 fresh hits (got %0d edges)", edges));
 
     // Four consecutive misses drop lock
     enter_lock();
@@ -228,10 +389,12 @@ module pll_ctrl_tb;
 
     // Asynchronous reset in lock
     enter_lock();
+    write_register(ADDR_LOCK_COUNT, 8'd200);
     #2;
     rst_n = 1'b0;
     #1;
     check(lock === 1'b0 && rnd_en === 1'b0 && sel === SEED[2:0], "reset in lock clears outputs without a clock edge");
+    check_register(ADDR_LOCK_COUNT, 8'(RESET_COUNT), "reset in lock restores the lock count without a clock edge");
 
     // Idle without warm start
     reset_dut(1'b0, 1'b1);
@@ -247,6 +410,7 @@ module pll_ctrl_tb;
     check(edges == 0, "warm_start low keeps lock and rnd_en low");
     check(sel_steady, "warm_start low keeps sel still");
     check(dut.state == dut.IDLE, "warm_start low stays in idle");
+    check_register(ADDR_LOCK_COUNT, 8'(RESET_COUNT), "warm_start low keeps the reset lock count");
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish_and_return(failed != 0);

@@ -4,7 +4,7 @@ set -uo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 status=0
 
-for bench in pll_ctrl_tb pll_ctrl_reset_tb; do
+for bench in pll_ctrl_tb pll_ctrl_reset_tb pll_ctrl_cosim_tb; do
   vvp -n "$root/build/logic/$bench.vvp" || { echo "tb/run.sh: $bench failed" >&2; status=1; }
 done
 exit $status

@@ -19,8 +19,8 @@ Rref ref_s ref_r 100
 Xref_buffer ref_r vss vss vddb vddb ref sky130_fd_sc_hd__clkbuf_4
 Cw_ref ref vss 20f
 
-* reset released after the supply, warm start set
-Vrst rst_s 0 PWL(0 0 15n 0 15.1n {vdd})
+* reset released before the first reference edge, warm start set
+Vrst rst_s 0 PWL(0 0 0.5n 0 0.6n {vdd})
 Xrst_buffer rst_s vss vss vddb vddb rst_n sky130_fd_sc_hd__buf_2
 Xwarm_buffer vddb vss vss vddb vddb warm_start sky130_fd_sc_hd__buf_2
 
@@ -57,8 +57,11 @@ Xcoil tank_p tank_n ctap coil
 Xspine clk_p clk_n spine
 Xlogic ref rst_n win warm_start sel0 sel1 sel2 rnd_en lock vddb vss pll_ctrl_spice
 
-.ic v(vctrl)={{VCTRL0}} v(xpll.xcore.xlpf.zero)={{VCTRL0}} v(tank_p)=0.8 v(tank_n)=0.7
-.option method=trap klu
+* The oscillator starts settled, from its settled point at the lock vctrl. With so many nodes
+* held, the operating point at ff overflowed a varactor's cosh on the way, and a 1 Tohm shunt on
+* every node keeps it in range.
+.ic v(vctrl)={{VCTRL0}} v(xpll.xcore.xlpf.zero)={{VCTRL0}}{{START_IC}}
+.option method=trap klu rshunt=1e12
 
 .control
 set num_threads=1

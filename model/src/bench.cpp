@@ -75,8 +75,12 @@ StoredCodes stored_codes(const std::string& root, const std::string& corner, boo
         if (line.empty() || line[0] == '#') continue;
         std::istringstream fields(line);
         StoredCodes codes;
-        if (!(fields >> codes.corner >> codes.band >> codes.icp >> codes.trim))
+        std::string rest;
+        if (!(fields >> codes.corner >> codes.band >> codes.icp >> codes.trim >> codes.vctrl) || (fields >> rest))
             throw std::runtime_error("warm_start.txt: bad line: " + line);
+        if (codes.band < 0 || codes.band > 7 || codes.icp < 0 || codes.icp > 31 || codes.trim < 0 || codes.trim > 127 ||
+            !(codes.vctrl >= 0.4 && codes.vctrl <= 1.4))
+            throw std::runtime_error("warm_start.txt: code or vctrl out of range: " + line);
         table[codes.corner] = codes;
     }
     if (table.count(corner)) return table[corner];
@@ -84,8 +88,8 @@ StoredCodes stored_codes(const std::string& root, const std::string& corner, boo
     throw std::runtime_error("no warm-start codes stored for corner " + corner);
 }
 
-void link_logic(const std::string& root, const std::string& folder) {
-    std::string compiled = root + "/build/logic/pll_ctrl.vvp";
+void link_logic(const std::string& root, const std::string& folder, const std::string& build) {
+    std::string compiled = root + "/build/logic/" + build;
     if (::access(compiled.c_str(), R_OK) != 0) throw std::runtime_error(compiled + " is missing (run rtl/build.sh)");
     ::mkdir(folder.c_str(), 0755);
     std::string link = folder + "/pll_ctrl.vvp";

@@ -41,6 +41,7 @@ double figure(const std::map<std::string, double>& figures, const std::string& n
 // Codes of the warm-start field, benches/loop/warm_start.txt, one line a corner
 struct StoredCodes {
     int band = -1, icp = -1, trim = -1;
+    double vctrl = 0;     // settled vctrl of 3.2 GHz in that band
     std::string corner;   // the corner whose line they come from
 };
 
@@ -48,7 +49,8 @@ struct StoredCodes {
 // takes tt's; without it, or when tt has none either, it throws.
 StoredCodes stored_codes(const std::string& root, const std::string& corner, bool typical_fallback);
 
-// d_cosim opens the compiled logic by a name relative to the run folder.
-void link_logic(const std::string& root, const std::string& folder);
+// d_cosim opens the compiled logic as pll_ctrl.vvp in the run folder; compiled names one of
+// the builds of rtl/build.sh.
+void link_logic(const std::string& root, const std::string& folder, const std::string& compiled = "pll_ctrl.vvp");
 
 }  // namespace pll

@@ -68,6 +68,20 @@ double high_time(const std::vector<double>& t, const std::vector<double>& v, dou
     return total;
 }
 
+double filter_charge(const std::vector<double>& t, const std::vector<double>& vctrl, const std::vector<double>& zero,
+                     double vctrl_capacitance, double zero_capacitance, double from, double to) {
+    if (t.size() != vctrl.size() || t.size() != zero.size() || t.size() < 2)
+        throw std::invalid_argument("filter_charge: uneven or empty record");
+    if (!(vctrl_capacitance > 0) || !(zero_capacitance > 0))
+        throw std::invalid_argument("filter_charge: capacitances must be positive");
+    if (!(to > from)) throw std::out_of_range("filter_charge: empty window");
+
+    // i_pump = C dv/dt + (v - v_zero)/R and Cz dv_zero/dt = (v - v_zero)/R
+    double node = vctrl_capacitance * (value_at(t, vctrl, to) - value_at(t, vctrl, from));
+    double behind = zero_capacitance * (value_at(t, zero, to) - value_at(t, zero, from));
+    return node + behind;
+}
+
 std::size_t worst_index(const std::vector<double>& values) {
     if (values.empty()) throw std::invalid_argument("worst_index: no values");
     std::size_t worst = 0;

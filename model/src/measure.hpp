@@ -43,6 +43,12 @@ LockVerdict judge_lock(const PhaseRecord& record, const std::vector<bool>& rando
 double average_power(const std::vector<double>& t, const std::vector<double>& supply_voltage,
                      const std::vector<double>& source_current, double from, double to);
 
+// Charge that the pump put into the loop filter between from and to: the change of the charge
+// held on vctrl's capacitance and on the zero capacitor behind the filter resistor. Positive
+// when the pump has moved vctrl up.
+double filter_charge(const std::vector<double>& t, const std::vector<double>& vctrl, const std::vector<double>& zero,
+                     double vctrl_capacitance, double zero_capacitance, double from, double to);
+
 // Time that v spends above level within [from, to].
 double high_time(const std::vector<double>& t, const std::vector<double>& v, double level, double from, double to);
 

@@ -1,7 +1,7 @@
 // pllchar: runs the project's decks for one corner through signoff's header and netlist,
 // measures them and prints "name = number" figures.
 #include <algorithm>
-
+#include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -35,8 +35,9 @@ using pll::number;
 constexpr double reference_hz = 100e6;
 constexpr int divide_ratio = 32;
 constexpr double lock_window = 60e-12;
+// the settling run judges its last 64 cycles, every one of them randomized
 constexpr std::size_t lock_cycles = 64;
-constexpr std::size_t min_randomized = 127;
+constexpr std::size_t min_randomized = lock_cycles;
 // the randomizer's decoders serve the second cycle after the logic raises rnd_en
 constexpr int randomizer_latency = 2;
 
@@ -65,10 +66,52 @@ std::map<std::string, std::string> common_keys(const Setting& setting, const War
 struct Oscillator {
     pll::Cubic curve;
     double vctrl_cap = 0, lock_vctrl = 0, kvco = 0;
-    double cpu = 0;
+    double cpu = 0, worst_residual = 0, gate_max = 0;
+    int unsettled = 0;
+    std::vector<double> points;
+    std::vector<std::map<std::string, double>> starts;   // settled start voltages of each point
 };
 
-// tuning points of the transistor VCO in the stored band, fitted for the behavioural oscillator
+// Node of the transistor deck that a point's printed start value belongs to
+std::string start_node(const std::string& name) {
+    static const std::map<std::string, std::string> nodes{
+        {"start_tank_p_v", "tank_p"},
+        {"start_tank_n_v", "tank_n"},
+        {"start_gate0p_v", "xpll.xvco.xv0.gate_p"}, {"start_gate0n_v", "xpll.xvco.xv0.gate_n"},
+        {"start_gate1p_v", "xpll.xvco.xv1.gate_p"}, {"start_gate1n_v", "xpll.xvco.xv1.gate_n"},
+        {"start_gate2p_v", "xpll.xvco.xv2.gate_p"}, {"start_gate2n_v", "xpll.xvco.xv2.gate_n"},
+        {"start_gate3p_v", "xpll.xvco.xv3.gate_p"}, {"start_gate3n_v", "xpll.xvco.xv3.gate_n"},
+        {"start_xvco_vbias0_v", "xpll.xvco.vbias0"}, {"start_xvco_vbias1_v", "xpll.xvco.vbias1"},
+        {"start_xvco_vbias2_v", "xpll.xvco.vbias2"}, {"start_xvco_vbias3_v", "xpll.xvco.vbias3"},
+        {"start_xdiv32_gate_p_v", "xpll.xdiv32.gate_p"}, {"start_xdiv32_gate_n_v", "xpll.xdiv32.gate_n"},
+        {"start_xclkbuf_xpath_p_gate_v", "xpll.xclkbuf.xpath_p.gate"},
+        {"start_xclkbuf_xpath_n_gate_v", "xpll.xclkbuf.xpath_n.gate"},
+    };
+    auto found = nodes.find(name);
+    if (found == nodes.end()) throw std::runtime_error("vco_point.sp printed a start value for no known node: " + name);
+    return found->second;
+}
+
+// .ic terms that start the transistor oscillator settled at vctrl, interpolated between the
+// two fitted points around it
+std::string settled_start(const Oscillator& oscillator, double vctrl) {
+    const auto& v = oscillator.points;
+    if (v.size() < 2 || oscillator.starts.size() != v.size())
+        throw std::runtime_error("no settled start values, because the oscillator was not fitted");
+    std::size_t upper = 1;
+    while (upper + 1 < v.size() && v[upper] < vctrl) ++upper;
+    double weight = std::clamp((vctrl - v[upper - 1]) / (v[upper] - v[upper - 1]), 0.0, 1.0);
+    std::string terms;
+    for (const auto& [name, low] : oscillator.starts[upper - 1]) {
+        auto high = oscillator.starts[upper].find(name);
+        if (high == oscillator.starts[upper].end()) throw std::runtime_error("start value " + name + " missing at one point");
+        terms += " v(" + start_node(name) + ")=" + number(low + weight * (high->second - low));
+    }
+    if (terms.empty()) throw std::runtime_error("vco_point.sp printed no start values");
+    return terms;
+}
+
+// settled tuning points of the transistor VCO in the stored band, fitted for the behavioural oscillator
 Oscillator fit_oscillator(const Setting& setting, const WarmStart& codes) {
     const std::vector<double> points{0.4, 0.6, 0.8, 0.9, 1.0, 1.2, 1.4};
     std::string deck = pll::read_text(setting.root + "/benches/loop/vco_point.sp");
@@ -81,6 +124,7 @@ Oscillator fit_oscillator(const Setting& setting, const WarmStart& codes) {
         runs.push_back(std::async(std::launch::async, checked_run, folders.back(), pll::fill_template(deck, keys)));
     }
     Oscillator oscillator;
+    oscillator.points = points;
     std::vector<double> frequencies;
     for (std::size_t i = 0; i < runs.size(); ++i) {
         auto result = runs[i].get();
@@ -88,6 +132,14 @@ Oscillator fit_oscillator(const Setting& setting, const WarmStart& codes) {
         auto figures = pll::printed_figures(result.log);
         frequencies.push_back(figure(figures, "freq_hz", folders[i]));
         if (points[i] == 0.9) oscillator.vctrl_cap = figure(figures, "vctrl_cap_f", folders[i]);
+        if (figure(figures, "settled", folders[i]) < 0.5) ++oscillator.unsettled;
+        oscillator.worst_residual = std::max(oscillator.worst_residual, figure(figures, "gate_resid_v", folders[i]));
+        oscillator.gate_max = std::max(oscillator.gate_max, figure(figures, "varactor_gate_max_v", folders[i]));
+        std::map<std::string, double> start;
+        // vctrl is the filter's in the loop decks, preset to the lock point
+        for (const auto& [name, value] : figures)
+            if (name.rfind("start_", 0) == 0 && name != "start_vctrl_v") start[name] = value;
+        oscillator.starts.push_back(start);
     }
     oscillator.curve = pll::fit_cubic(points, frequencies, 0.9);
     oscillator.lock_vctrl = pll::solve_for(oscillator.curve, reference_hz * divide_ratio, 0.4, 1.4);
@@ -122,8 +174,21 @@ struct Settling {
 };
 
 // A settling run stops run_on() after the randomizer turns on, or at tstop_settle() if it never does.
-double tstop_settle() { return 3e-6; }
-double run_on() { return (min_randomized + randomizer_latency + 3) / reference_hz + 6e-9; }
+// With the warm start's count of 16 the randomizer turns on near 0.35 us at tt.
+double tstop_settle() { return 1.6e-6; }
+double run_on() { return (lock_cycles + randomizer_latency + 3) / reference_hz + 6e-9; }
+
+// Randomizer state of each cycle of a record: the logic's enable a quarter period after the
+// edge that lies randomizer_latency cycles earlier
+std::vector<bool> randomized_cycles(const pll::PhaseRecord& record, const std::vector<double>& t,
+                                    const std::vector<double>& enable, double half) {
+    std::vector<bool> randomized;
+    for (double edge : record.reference_edges) {
+        double at = edge - randomizer_latency / reference_hz + 2.5e-9;
+        randomized.push_back(at >= t.front() && at <= t.back() && pll::value_at(t, enable, at) > half);
+    }
+    return randomized;
+}
 
 Settling judge_settling(const pll::Waveforms& waves, double vdd) {
     const auto& t = waves.get("time");
@@ -132,14 +197,8 @@ Settling judge_settling(const pll::Waveforms& waves, double vdd) {
     auto divider = pll::crossings(t, waves.get("v(div)"), half, Edge::rising);
     auto record = pll::phase_error(reference, divider);
 
-    // randomizer state of each judged cycle: the logic's enable a quarter period after the edge
-    // that lies randomizer_latency cycles earlier
-    std::vector<bool> randomized;
     const auto& enable = waves.get("v(rnd_en)");
-    for (double edge : record.reference_edges) {
-        double at = edge - randomizer_latency / reference_hz + 2.5e-9;
-        randomized.push_back(at >= t.front() && at <= t.back() && pll::value_at(t, enable, at) > half);
-    }
+    auto randomized = randomized_cycles(record, t, enable, half);
 
     Settling settling;
     settling.verdict = pll::judge_lock(record, randomized, lock_window, lock_cycles, min_randomized);
@@ -185,8 +244,44 @@ Settling settling_run(const Setting& setting, const WarmStart& codes, const Osci
 struct TransistorRun {
     bool count_ok = false, sign_ok = false;
     int cycles = 0;
-    double start_error = 0, mean_error = 0, up_minus_down = 0, vctrl_change = 0, power = 0, cpu = 0;
+    std::size_t randomized = 0;
+    double start_error = 0, mean_error = 0, up_minus_down = 0, vctrl_change = 0, charge = 0, power = 0, cpu = 0;
 };
+
+// Filter capacitors at their drawn values and nominal MIM density, for the pump's charge. vctrl
+// also carries the oscillator's varactors, whose capacitance the oscillator fit measures.
+constexpr double filter_cp = 2.0e-12;
+constexpr double filter_cz = 80e-12;
+
+struct LineStep {
+    double span = 0, half_span = 0, cpu = 0;
+};
+
+// The line's span at the settling run's maximum step and at half of it, from short runs of
+// the randomizer alone at the stored code
+LineStep line_step(const Setting& setting, const WarmStart& codes) {
+    std::string deck = pll::read_text(setting.root + "/benches/loop/line_step.sp");
+    std::vector<double> steps{setting.settle_step, 0.5 * setting.settle_step};
+    std::vector<std::string> folders;
+    std::vector<std::future<pll::RunResult>> runs;
+    for (double step : steps) {
+        auto keys = common_keys(setting, codes);
+        keys["TMAX"] = number(step);
+        keys["HALF"] = number(0.5 * setting.vdd);
+        folders.push_back(setting.dir + "/line_step_" + number(step * 1e12) + "ps");
+        runs.push_back(std::async(std::launch::async, checked_run, folders.back(), pll::fill_template(deck, keys)));
+    }
+    LineStep line;
+    std::vector<double> spans;
+    for (std::size_t i = 0; i < runs.size(); ++i) {
+        auto result = runs[i].get();
+        line.cpu += result.cpu_seconds;
+        spans.push_back(figure(pll::printed_figures(result.log), "span_ns", folders[i]) * 1e-9);
+    }
+    line.span = spans[0];
+    line.half_span = spans[1];
+    return line;
+}
 
 // Reference start that puts the transistor divider's first edge `lateness` after the reference
 // at the IP's input. A first short run holds the reference low to find that edge.
@@ -203,8 +298,11 @@ double reference_start(const Setting& setting, std::map<std::string, std::string
     auto first = pll::crossings(waves.get("time"), waves.get("v(div)"), 0.5 * setting.vdd, Edge::rising);
     if (first.empty()) throw std::runtime_error("the transistor divider gave no rising edge in 25 ns");
 
-    // the reference source and its buffer add about 0.18 ns (ten-cycle development run at tt)
-    return first.front() - lateness - 0.18e-9;
+    // the reference source and its buffer add about 0.18 ns (ten-cycle development run at tt),
+    // and the logic leaves reset at 0.6 ns, so the first edge comes a divider cycle later if need be
+    double start = first.front() - lateness - 0.18e-9;
+    while (start < 2e-9) start += 1 / reference_hz;
+    return start;
 }
 
 struct FullRun {
@@ -215,9 +313,10 @@ struct FullRun {
 // The whole loop on transistors from the settling run's start, for the make target alone:
 // at 5 ps steps it takes hours of CPU.
 FullRun full_run(const Setting& setting, const WarmStart& codes, const Oscillator& oscillator) {
-    const double full_length = 2.3e-6;
+    const double full_length = 1.3e-6;
     auto keys = common_keys(setting, codes);
     keys["VCTRL0"] = number(oscillator.lock_vctrl);
+    keys["START_IC"] = settled_start(oscillator, oscillator.lock_vctrl);
     keys["SAVE"] = "";
     keys["HALF"] = number(0.5 * setting.vdd);
     keys["FIND_EDGE"] = "0";
@@ -239,14 +338,18 @@ FullRun full_run(const Setting& setting, const WarmStart& codes, const Oscillato
     return run;
 }
 
-// ten reference cycles on transistors, started near lock with the divider a little late
+// Twelve reference cycles on transistors, started in lock: the oscillator settled at the fitted
+// lock point, the divider a little late inside the lock window, and the logic's lock count set
+// to one through its register port. The logic's synchroniser and the decoders' latency still
+// leave the first cycles in bypass, hence two cycles more than the ten the two-run form asks.
 TransistorRun transistor_run(const Setting& setting, const WarmStart& codes, const Oscillator& oscillator) {
-    const double lateness = 80e-12;
+    const double lateness = 50e-12;
     auto keys = common_keys(setting, codes);
     keys["VCTRL0"] = number(oscillator.lock_vctrl);
+    keys["START_IC"] = settled_start(oscillator, oscillator.lock_vctrl);
     std::string deck = pll::read_text(setting.root + "/benches/loop/transistor.sp");
 
-    keys["SAVE"] = "v(tank_p) v(tank_n) v(xpll.xcore.up) v(xpll.xcore.dn)";
+    keys["SAVE"] = "v(tank_p) v(tank_n) v(xpll.xcore.up) v(xpll.xcore.dn) v(xpll.xcore.xlpf.zero)";
     keys["HALF"] = number(0.5 * setting.vdd);
     keys["FIND_EDGE"] = "0";
     double pre_cpu = 0;
@@ -254,9 +357,9 @@ TransistorRun transistor_run(const Setting& setting, const WarmStart& codes, con
     double half = 0.5 * setting.vdd;
     TransistorRun run;
     keys["TREF"] = number(reference_time);
-    keys["TSTOP"] = number(reference_time + 10.6e-9 * 10);
+    keys["TSTOP"] = number(reference_time + 10.6e-9 * 12);
     std::string folder = setting.dir + "/transistor";
-    link_logic(setting.root, folder);
+    link_logic(setting.root, folder, "pll_ctrl_start.vvp");
     auto result = checked_run(folder, pll::fill_template(deck, keys));
     run.cpu = pre_cpu + result.cpu_seconds;
 
@@ -279,19 +382,23 @@ TransistorRun transistor_run(const Setting& setting, const WarmStart& codes, con
         ++run.cycles;
     }
 
-    // correction: with the divider late the PFD must hold up longer than dn, and the reverse
+    // correction: with the divider late the pump must put charge into the filter, and the reverse
     auto record = pll::phase_error(reference, divider);
     if (record.error.empty()) throw std::runtime_error("no paired reference and divider edges in the transistor run");
     run.start_error = record.error.front();
+    auto randomized = randomized_cycles(record, t, waves.get("v(rnd_en)"), half);
+    run.randomized = static_cast<std::size_t>(std::count(randomized.begin(), randomized.end(), true));
     const auto& vctrl = waves.get("v(vctrl)");
     run.vctrl_change = pll::value_at(t, vctrl, reference.back() - 0.5e-9) - pll::value_at(t, vctrl, reference.front() + 0.5e-9);
+    run.charge = pll::filter_charge(t, vctrl, waves.get("v(xpll.xcore.xlpf.zero)"), filter_cp + oscillator.vctrl_cap,
+                                    filter_cz, reference.front(), reference.back());
     double up = pll::high_time(t, waves.get("v(xpll.xcore.up)"), half, reference.front(), reference.back());
     double down = pll::high_time(t, waves.get("v(xpll.xcore.dn)"), half, reference.front(), reference.back());
     run.up_minus_down = (up - down) / static_cast<double>(reference.size() - 1);
     double mean_error = 0;
     for (double e : record.error) mean_error += e / static_cast<double>(record.error.size());
     run.mean_error = mean_error;
-    run.sign_ok = std::fabs(mean_error) > 5e-12 && (mean_error > 0) == (run.up_minus_down > 0);
+    run.sign_ok = std::fabs(mean_error) > 5e-12 && (mean_error > 0) == (run.charge > 0);
 
     // supply power over the last five cycles
     double to = reference.back(), from = to - 5 / reference_hz;
@@ -318,14 +425,23 @@ int loop_bench(const Options& options) {
     setting.vdd = corner.vdd;
     setting.root = corner.root;
 
+    auto wall_start = std::chrono::steady_clock::now();
     auto codes = pll::stored_codes(setting.root, setting.corner, false);
     std::cout << "loop bench at " << setting.corner << ": band " << codes.band << ", icp code " << codes.icp
               << ", trim code " << codes.trim << " (warm start)\n";
+    std::cout << "stored_vctrl_v = " << codes.vctrl << "\n";
 
     Oscillator oscillator;
     if (options.oscillator.empty()) {
         oscillator = fit_oscillator(setting, codes);
-        std::cout << "oscillator fit from the transistor vco at " << setting.corner << "\n";
+        std::cout << "oscillator fit from settled points of the transistor vco at " << setting.corner
+                  << " (schematic, divider, buffer and spine as load)\n";
+        std::cout << "fit_unsettled_points = " << oscillator.unsettled << "\n";
+        std::cout << "fit_gate_residual_mv = " << oscillator.worst_residual * 1e3 << "\n";
+        std::cout << "varactor_gate_max_v = " << oscillator.gate_max << "\n";
+        std::cout << "fit_cpu_minutes = " << oscillator.cpu / 60 << "\n";
+        if (oscillator.unsettled > 0)
+            throw std::runtime_error("an oscillator point did not settle, so the fit gives no settled tuning");
     } else {
         oscillator.curve.c = {options.oscillator[0], options.oscillator[1], 0, 0};
         oscillator.vctrl_cap = options.oscillator[2];
@@ -360,9 +476,32 @@ int loop_bench(const Options& options) {
     std::cout << "icp_dn_ua = " << pump.down * 1e6 << "\n";
     std::cout << "pump_leakage_na = " << pump.leakage * 1e9 << "\n";
 
+    std::cout << "pump_cpu_minutes = " << pump.cpu / 60 << "\n";
+
     auto settle = std::async(std::launch::async, settling_run, setting, codes, oscillator);
+    auto line = std::async(std::launch::async, line_step, setting, codes);
     std::future<TransistorRun> transistors;
     if (!options.settle_only) transistors = std::async(std::launch::async, transistor_run, setting, codes, oscillator);
+
+    // A failed line or transistor run is reported and leaves the loop unlocked, but the other
+    // runs' figures are still printed.
+    LineStep step;
+    std::string line_failure;
+    try {
+        step = line.get();
+    } catch (const std::exception& error) {
+        line_failure = error.what();
+    }
+    if (line_failure.empty()) {
+        std::cout << "line alone at the stored code, schematic, at the settling step and at half of it\n";
+        std::cout << "step_span_ns = " << step.span * 1e9 << "\n";
+        std::cout << "half_step_span_ns = " << step.half_span * 1e9 << "\n";
+        std::cout << "step_span_error_pct = " << 100 * (step.span - step.half_span) / step.half_span << "\n";
+        std::cout << "line_step_cpu_minutes = " << step.cpu / 60 << "\n";
+    } else {
+        std::cout << "line run failed, so the settling step's span error is unknown: " << line_failure << "\n";
+    }
+
     auto settled = settle.get();
 
     std::cout << "settling run: behavioural oscillator and divider fitted at " << setting.corner
@@ -377,26 +516,49 @@ int loop_bench(const Options& options) {
     std::cout << "cycle_slips = " << settled.verdict.slips << "\n";
     std::cout << "settled_locked = " << (settled.verdict.locked ? 1 : 0) << "\n";
 
+    std::cout << "settling_cpu_minutes = " << settled.cpu / 60 << "\n";
+
+    auto wall_minutes = [&wall_start] {
+        return std::chrono::duration<double>(std::chrono::steady_clock::now() - wall_start).count() / 60;
+    };
     if (options.settle_only) {
         std::cout << "transistor run not made (bring-up only), so no locked figure\n";
-        std::cout << "settling_cpu_minutes = " << settled.cpu / 60 << "\n";
+        std::cout << "wall_minutes = " << wall_minutes() << "\n";
         return 0;
     }
-    auto checked = transistors.get();
-    std::cout << "transistor run: ten reference cycles, every block on transistors (schematic)\n";
+    TransistorRun checked;
+    std::string transistor_failure;
+    try {
+        checked = transistors.get();
+    } catch (const std::exception& error) {
+        transistor_failure = error.what();
+    }
+    if (!transistor_failure.empty()) {
+        std::cout << "transistor run failed: " << transistor_failure << "\n";
+        std::cout << "locked = 0\n";
+        std::cout << "the failed runs' CPU is not counted below\n";
+        std::cout << "cpu_minutes = " << (oscillator.cpu + pump.cpu + step.cpu + settled.cpu) / 60 << "\n";
+        std::cout << "wall_minutes = " << wall_minutes() << "\n";
+        return 0;
+    }
+    std::cout << "transistor run: twelve reference cycles, every block on transistors (schematic), started in lock\n";
     std::cout << "transistor_start_error_ps = " << checked.start_error * 1e12 << "\n";
     std::cout << "transistor_cycles = " << checked.cycles << "\n";
+    std::cout << "transistor_randomized_cycles = " << checked.randomized << "\n";
     std::cout << "count_right = " << (checked.count_ok ? 1 : 0) << "\n";
     std::cout << "mean_error_ps = " << checked.mean_error * 1e12 << "\n";
+    std::cout << "pump_charge_fc = " << checked.charge * 1e15 << "\n";
     std::cout << "up_minus_down_ps = " << checked.up_minus_down * 1e12 << "\n";
     std::cout << "vctrl_change_mv = " << checked.vctrl_change * 1e3 << "\n";
     std::cout << "correction_right = " << (checked.sign_ok ? 1 : 0) << "\n";
     std::cout << "power_mw = " << checked.power * 1e3 << "\n";
+    std::cout << "transistor_cpu_minutes = " << checked.cpu / 60 << "\n";
 
-    bool locked = settled.verdict.locked && checked.count_ok && checked.sign_ok;
+    bool locked = settled.verdict.locked && line_failure.empty() && checked.count_ok && checked.sign_ok;
     std::cout << "locked = " << (locked ? 1 : 0) << "\n";
-    std::cout << "cpu_minutes = " << (oscillator.cpu + pump.cpu + settled.cpu + checked.cpu) / 60 << "\n";
-    std::cout << "settling_cpu_minutes = " << settled.cpu / 60 << "\n";
+    if (!line_failure.empty()) std::cout << "the failed line runs' CPU is not counted below\n";
+    std::cout << "cpu_minutes = " << (oscillator.cpu + pump.cpu + step.cpu + settled.cpu + checked.cpu) / 60 << "\n";
+    std::cout << "wall_minutes = " << wall_minutes() << "\n";
     return 0;
 }
 

@@ -15,6 +15,7 @@ TEST_CASE("stored codes are read for their own corner") {
     CHECK(ss.band == 5);
     CHECK(ss.icp == 22);
     CHECK(ss.trim == 40);
+    CHECK(ss.vctrl == 0.95);
     CHECK(ss.corner == "ss");
     auto tt = pll::stored_codes(cases + "/good", "tt", false);
     CHECK(tt.icp == 20);
@@ -31,6 +32,8 @@ TEST_CASE("a corner without codes takes tt's only when asked, and says so") {
 TEST_CASE("a garbled or missing table of codes fails") {
     CHECK_THROWS_AS(pll::stored_codes(cases + "/garbled", "tt", true), std::runtime_error);
     CHECK_THROWS_AS(pll::stored_codes(cases + "/missing", "tt", true), std::runtime_error);
+    CHECK_THROWS_AS(pll::stored_codes(cases + "/short", "tt", true), std::runtime_error);
+    CHECK_THROWS_AS(pll::stored_codes(cases + "/outside", "tt", true), std::runtime_error);
 }
 
 TEST_CASE("a line trim code puts its coarse band in bit 6") {

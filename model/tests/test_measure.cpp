@@ -220,3 +220,36 @@ TEST_CASE("high time of known pulses, and not of their complement") {
     CHECK(up_time - down_time > 0);
     CHECK_THROWS(pll::high_time(t, up, 0.9, 0, 30e-9));
 }
+
+TEST_CASE("filter charge of a known pump pulse train, either way round") {
+    // 200 uA for 0.5 ns in each of 4 cycles into 3 pF on vctrl, 11k and 80 pF behind it,
+    // stepped by hand with 1 ps steps: 0.4 pC in all
+    const double current = 200e-6, c_node = 3e-12, c_zero = 80e-12, r = 11e3, dt = 1e-12;
+    for (double sign : {1.0, -1.0}) {
+        std::vector<double> t, vctrl, zero;
+        double v = 0.9, vz = 0.9;
+        for (int k = 0; k <= 40000; ++k) {
+            double time = k * dt;
+            t.push_back(time);
+            vctrl.push_back(v);
+            zero.push_back(vz);
+            double pump = std::fmod(time, 10e-9) < 0.5e-9 ? sign * current : 0.0;
+            double through = (v - vz) / r;
+            v += dt * (pump - through) / c_node;
+            vz += dt * through / c_zero;
+        }
+        double charge = pll::filter_charge(t, vctrl, zero, c_node, c_zero, 0, 40e-9);
+        CHECK(charge == Approx(sign * 0.4e-12).epsilon(0.01));
+        // vctrl's own capacitance holds only about half of it 10 ns after the last pulse
+        double node_only = c_node * (vctrl.back() - vctrl.front());
+        CHECK(std::fabs(node_only) < 0.6 * std::fabs(charge));
+    }
+}
+
+TEST_CASE("filter charge refuses uneven records, a bad window or a missing capacitance") {
+    std::vector<double> t{0, 1e-9, 2e-9}, v{0.9, 0.91, 0.92}, short_zero{0.9, 0.9};
+    CHECK_THROWS(pll::filter_charge(t, v, short_zero, 3e-12, 80e-12, 0, 2e-9));
+    CHECK_THROWS(pll::filter_charge(t, v, v, 3e-12, 80e-12, 2e-9, 1e-9));
+    CHECK_THROWS(pll::filter_charge(t, v, v, 3e-12, 80e-12, 0, 3e-9));
+    CHECK_THROWS(pll::filter_charge(t, v, v, 0, 80e-12, 0, 2e-9));
+}

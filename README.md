@@ -12,42 +12,46 @@ kosi-strobe is a 3.2 GHz integer-N charge-pump PLL for the clock and strobe path
           +---------------------- div <------------------- div32 (TSPC, /32) <---------------+
 ```
 
-The randomizer sits ahead of the PFD. Its encoder turns the reference edge into a pulse and the divider edge, delayed by Ts, into a second pulse on the same delay line, so both edges cross the same transistors and mismatch cannot give them different delays at any tap. The tap mux picks one of 8 taps and the decoder hands the PFD two rising edges (refr, divr) whose spacing is the phase error at the inputs. The logic (`pll_ctrl`) runs on the reference, turns the randomizer on after 64 cycles inside the PFD's lock window, and steps a 7-bit LFSR three bits a cycle to choose the tap.
+The randomizer sits ahead of the PFD. Its encoder turns the reference edge into a pulse and the divider edge, delayed by Ts, into a second pulse on the same delay line, so both edges cross the same transistors and mismatch cannot give them different delays at any tap. The tap mux picks one of 8 taps and the decoder hands the PFD two rising edges (refr, divr) whose spacing is the phase error at the inputs. The logic (`pll_ctrl`) runs on the reference, turns the randomizer on after a register-set count of consecutive cycles inside the PFD's lock window (64 after reset, 16 after a warm start), and steps a 7-bit LFSR three bits a cycle to choose the tap.
 
 ## Status
 
-Every block is a first-cut transistor circuit, and the whole loop holds lock at the typical corner with the randomizer running, so `pll:spec:lock_typical` and `pll:spec:power` are met. The logic that acts during the run (PRBS, lock detection, warm start) runs in Icarus inside ngspice. Everything else of the specification is open and stands in `signoff/pending`, which CI prints.
+Every block is a first-cut transistor circuit, and the whole loop holds lock at the typical corner with the randomizer running, so `pll:spec:lock_typical` and `pll:spec:power` are met. The loop bench now runs at tt, ss and ff from stored codes, and in development runs it locks at tt and ss. The logic that acts during the run (PRBS, lock detection with its register-set count, warm start) runs in Icarus inside ngspice. Everything else of the specification is open and stands in `signoff/pending`, which CI prints.
 
-The randomizer was rebuilt in this landing with two ping-pong sets, an enable register per tap, matched decoder paths, a pair ended at its window and a 7-bit line trim that reaches the period at every corner in the line's design runs (section Randomizer and pump benches below). The pair no longer meets a clear or a select change, so the settling run holds lock at a 40 ps step. Its line is still not truly starved, its Ts moves 1.2 to 1.6 ps/mV with supply, and the three randomizer benches of `pllchar` have not yet been rerun on it, so its three rows stay open. The new randomizer has 1374 devices against 1046 and slower edges, so the `loop` bench costs about as much as before (124 CPU minutes at tt against 45 a corner) even with the settling run at 40 ps (80.6 CPU minutes, against 126.2 at 20 ps).
+This landing shortened the loop bench and took it to the corners. The lock count is a register of `pll_ctrl` (64 after reset) that the warm start sets to 16, so the randomizer turns on about 0.30 us into the settling run instead of 0.78 us, and the run judges its last 64 cycles, all randomized, instead of waiting out a full PRBS period. The oscillator is fitted to settled points of the transistor VCO with the filter's MIM on vctrl (`doc/notes/loop-oscillator-fit.md`), the transistor run starts settled at that lock point with the randomizer turned on by the logic, and its correction is judged on the pump's charge into the filter. The bench also runs the line alone at the settling step and at half of it and prints the span error between the two.
 
-The loop figures below come from the `loop` bench at tt as `signoff run` runs it in CI (`.ci/run` on a clean clone of commit 5633ef8, which holds this landing's circuits and benches; 6021 s of wall time in all). The bench uses the specification's two-run form: a settling run with a behavioural oscillator and divider fitted at that corner (every other block on transistors) and ten reference cycles with every block on transistors, started near lock.
+The loop bench uses the specification's two-run form: a settling run with a behavioural oscillator and divider fitted at that corner (every other block on transistors) and a run of twelve reference cycles with every block on transistors, started in lock. The figures below come from development runs of the bench on this landing's circuits and decks (`benches/run.sh loop CORNER`, on a machine running up to eight other simulations). The line run of those development runs used a ramped transient start, which this landing replaced after it left the bias in its slow state at ff. The same deck with the new start gave 9.999 ns at tt and 10.032 ns at ss at a 20 ps step, against 10.002 and 10.032 ns. No development run at ff used the final decks, so ff's figures come only from the sign-off run.
 
-| Figure (tt) | Value | Source and run |
-|---|---|---|
-| Locked with the randomizer running | yes (1) | schematic, both runs |
-| Settling run: start error, lock time | 314.3 ps (divider late), 0.151 us | schematic with behavioural oscillator and divider, settling run at a 40 ps step |
-| Settling run: randomizer on, randomized cycles, slips | 0.781 us, 130, 0 | same run |
-| Settling run: residual and worst of the last 64 cycles | -14.7 ps, -19.6 ps (limit ±60 ps) | same run |
-| Settling run at half the step | locked, residual -13.2 ps and worst -15.5 ps against -14.7 and -19.6 ps at 40 ps, 130 randomized cycles, 0 slips, 126.2 CPU minutes | `make loop-halfstep` (settling run alone at 20 ps) on a clone of the same commit |
-| Transistor run: divider count | 32 in each of 10 cycles | schematic, ten-cycle run |
-| Transistor run: correction | divider 210.7 ps late on average, up held 208.6 ps a cycle longer than dn, vctrl up 71.8 mV | schematic, ten-cycle run (started 109.7 ps off, in bypass) |
-| Supply power of the IP | 20.30 mW (limit 35 mW) | schematic, ten-cycle run, last five cycles |
-| Kvco at the lock point | 155.0 MHz/V at vctrl 0.656 V, band 4 | schematic, oscillator fit of the `loop` bench (14 ns runs from start-up, divider, buffer and spine as load) |
-| Capacitance on vctrl | 1.13 pF | schematic, same fit, AC at 2 MHz |
-| Icp at the lock point, code 20 | 195.4 uA up, 195.8 uA down | schematic, pump alone at the fit's lock point, `benches/loop/cp_point.sp` in the `loop` bench |
-| CPU time of the `loop` bench | 123.6 min, of which 80.6 min in the settling run | the CI run above, on a machine shared with up to six other simulations |
+| Figure | tt | ss | Source |
+|---|---|---|---|
+| Codes: band, Icp, line trim | 4, 20, 46 | 5, 23, 84 | `benches/loop/warm_start.txt` |
+| Locked with the randomizer running | yes (1) | yes (1) | both runs |
+| Settling run: start error, lock time | 314.3 ps, 0.161 us | 329.8 ps, 0.171 us | settling run, 40 ps step |
+| Settling run: randomizer on, randomized cycles, slips | 0.301 us, 67, 0 | 0.301 us, 67, 0 | same run |
+| Settling run: residual and worst of the last 64 cycles | -26.2 ps, -36.7 ps | 4.1 ps, -15.0 ps | same run (window ±60 ps) |
+| Line span at 40 and 20 ps steps | 10.067, 10.002 ns (+0.65%) | 10.100, 10.032 ns (+0.68%) | line alone at the stored code, trim mode |
+| Transistor run: start error, randomized cycles | 52.2 ps, 6 of 12 | 6.9 ps, 6 of 12 | twelve-cycle run |
+| Transistor run: count, correction | 32 in every cycle; divider 65.6 ps late on average, 145.8 fC into the filter | 32 in every cycle; 35.4 ps late, 61.9 fC | same run |
+| Supply power of the IP | 16.92 mW (limit 35 mW) | 12.98 mW | same run, last five cycles |
+| Kvco and vctrl at the lock point | 149.7 MHz/V at 0.764 V | 142.1 MHz/V at 0.784 V | oscillator fit (settled points, divider, buffer and spine as load) |
+| Capacitance on vctrl (oscillator) | 1.17 pF | 0.96 pF | same fit, AC at 2 MHz |
+| Icp at the lock point | 197.2 uA up, 197.3 uA down | 182.6 uA up, 182.5 uA down | pump alone, `benches/loop/cp_point.sp` |
+| CPU of the bench: fit, line, settling, transistor, all | 9.8, 3.4, 23.9, 26.4, 63.4 min | 9.5, 2.9, 23.4, 25.4, 61.2 min | same runs |
+| Wall time of the bench | 29.7 min | 28.5 min | same runs |
 
-On the first randomizer the same bench gave a residual of -16.1 ps and a worst of -18.4 ps at a 20 ps step, with 16.44 mW. The rebuilt randomizer adds about 3.9 mW, which has not been broken down by block yet.
+Everything here is schematic, meaning the hand-written netlists with junction areas and estimated wire loads. Nothing is drawn or extracted yet. The Icp code at ss and ff is tt's code 20 scaled by the ratio of Kvco and by 1.8 V over the corner's supply, because Icp·R follows the supply alone. The ten-cycle run of the previous landing gave 20.30 mW at tt, against 16.92 mW here. That run started with its oscillator far from settled and its randomizer in bypass, and the difference has not been broken down by block.
+
+Two things in these runs are weaker than they look. In the transistor run the randomizer serves only the last six of twelve cycles, because the logic's synchroniser and the decoders' latency come after the lock count of one that the bench writes. The run's phase error also grows by about 2 ps a cycle from its start (52 to 69 ps at tt), so the fitted lock point sits a few hundred kHz from the transistor oscillator's. At tt the settling run's residual was still drifting toward zero at the end of the run (see the plot).
 
 ![Lock transient at tt](doc/plots/lock-transient-tt.png)
 
-The plot shows that settling run (the CI run of commit 5633ef8, 40 ps step) cycle by cycle: the phase error from the 0.3 ns start, lock after about 0.2 us, the logic's rnd_en rising at 0.78 us (the decoders take over two cycles later) and the residual near -15 ps after it. `doc/plots/plot.sh` made it and the tuning plot below, from the run's `settle.raw` and from `benches/blocks/vco_tune_tt.txt`.
+The plot shows the tt settling run cycle by cycle: the phase error from the 0.3 ns start, lock after about 0.16 us, the logic's rnd_en rising at 0.30 us (the decoders take over two cycles later) and the residual creeping from -36 ps toward -20 ps after it. `doc/plots/plot.sh` made it and the tuning plot below, from the run's `settle.raw` and from `benches/blocks/vco_tune_tt.txt`.
 
 ![Tuning curves at tt](doc/plots/vco-tuning-tt.png)
 
-"Schematic" means the hand-written netlists with junction areas and estimated wire loads. Nothing is drawn or extracted yet. The fitted oscillator starts with its varactor gates at their ladder taps, so the lock point of the fit (0.656 V) is lower than the settled tuning table of `benches/blocks/vco_tune.sp` (3.2 GHz at 0.882 V in band 4), and the ten-cycle run starts about 108 ps off instead of in lock.
+The tuning table was made with a 50 fF stand-in on each tank side, heavier than the divider, buffer and spine, so it puts 3.2 GHz at 0.882 V in band 4 where the loop bench's settled points put it at 0.764 V.
 
-The whole loop on transistors from the settling run's start is the make target `loop-full`. It takes hours of CPU, so CI does not run it. A run at tt was started during this work and had not finished when this was written, so no figure from it is given.
+The whole loop on transistors from the settling run's start is the make target `loop-full`. It takes hours of CPU, so CI does not run it, and no run of it has finished.
 
 ## Randomizer and pump benches
 
@@ -76,7 +80,7 @@ The project needs `signoff`, the sign-off command installed on every machine. It
 On a fresh machine these two commands do all set-up, each installing the Debian packages first:
 
 ```
-make lock     # builds everything and runs the loop at the typical corner (about 100 minutes of wall time on a machine shared with other simulations)
+make lock     # builds everything and runs the loop at the typical corner (about 30 minutes of wall time on a machine shared with other simulations)
 make test     # builds everything and passes the measurement and logic tests
 ```
 

@@ -1,9 +1,11 @@
-# Settling run over its CPU budget
+# Loop bench over its CPU budget
 
-The `loop` bench must stay under 45 CPU minutes a corner, so that the three corners and the other benches fit a 2-core machine inside CI's two hours. With the settling run at a 20 ps maximum step it does not. A development run at tt (`benches/loop/run.sh tt`, the circuits of this landing, the settling run to 2.3 us) took 89.0 CPU minutes: 65.8 in the settling run, about 18 in the ten-cycle transistor run with its start-up run, and about 5 in the oscillator fit. `make lock` on the committed bench took 120.4 CPU minutes, 90.7 of them in the settling run, on the same machine while three other simulations ran. Both runs shared the machine with three other simulations, so the difference is more likely ngspice's mode than the load: signoff runs ngspice with `ngbehavior=hsa`, which `benches/loop/run.sh` does not set, and each step of the settling run cost about 50 ms under signoff against 33 ms without it. No run compared the two modes alone. The runners outside signoff (`benches/run.sh`, `benches/run-deck.sh` and `bringup.sh`) now set the same ngspice settings as signoff, so their later figures come from the same mode. The same settling run at a 40 ps step took 21.2 minutes in an earlier CI run, so halving the step costs about three times the CPU here, not two.
+The `loop` bench must stay under 90 CPU minutes and 55 minutes of wall time a corner, so that tt, ss and ff fit CI's two hours on 8 cores together with the build and tests. On the rebuilt randomizer it did not: 123.6 CPU minutes at tt in the CI run of 5633ef8, 80.6 of them in a settling run of 2.1 us at a 40 ps step, and the whole `.ci/run` took 6021 s with that one corner.
 
-The cost is the randomizer. With its 196 starved stages, mux and decoder it holds 1039 transistors against 203 in the PFD and pump, and every one of them is evaluated at every step whether it switches or not. A bring-up run with the randomizer replaced by its bypass path took 4.2 CPU minutes for 3.4 us at 40 ps, against 32.2 with it.
+The cost is the randomizer. With the PFD it takes about 4.0 CPU seconds per simulated ns at a 20 ps maximum step and 2.7 at 40 ps, and its line carries some pair at every moment, so no stretch of the run is idle. A longer step does not help (at 40 ps the span already runs 0.65% long at tt against a 20 ps step), so the run had to get shorter.
 
-Two changes in the bench bring the run down without touching its accuracy. The settling run now stops 130 reference cycles after the randomizer turns on (the 127 it needs and a margin of three; `make lock` on 656a223 ran with a margin of nine, hence its 136 cycles) instead of at a fixed 2.3 us, and the start-up run of the transistor deck stops at the divider's first rising edge instead of at 25 ns. That saves about a tenth. The rest needs a step longer than 20 ps, which the line's timing does not allow today: at 40 ps the tap-7 pair arrives 2.6% late and the loop slips (see the loop-slip note). The rebuilt randomizer is planned with a pair budget of most of a reference period, and with that margin the settling run can use the longest step whose span error stays under a third of it. Until then the overrun stays on the pending list as `loop_cpu`.
+Most of the settling run was spent waiting. The logic turned the randomizer on only after 64 consecutive cycles inside the PFD's window, at about 0.78 us, and the bench then ran 127 randomized cycles, a full PRBS period. The lock count is now a register of `pll_ctrl` (64 after reset) that the warm start sets to 16, and the bench judges the last 64 cycles, all of which must be randomized, so the run ends 69 cycles after the randomizer turns on. At tt the randomizer now turns on at 0.30 us and the run ends near 1.0 us.
 
-A whole `.ci/run` of commit 392c879 on this machine failed: its loop bench hit the 110-minute time-out with the settling run 107.5 CPU minutes in and not finished, while `make lock` of the same bench had finished in 92 minutes. The time-out is now 118 minutes, the most that CI's 120 leave after the build and tests, and the settling run ends three cycles past the 127 it needs. No run has shown that this is enough, so the loop bench may still time out in CI until the step can be lengthened.
+The ten-cycle transistor run keeps its cost, because it runs the oscillator at a 5 ps step. It now runs twelve cycles, since the randomizer serves only from about the fifth. The oscillator fit costs more than before (about 10 CPU minutes for seven settled points against about 5), and the bench also runs the line alone twice for the settling step's span error (about 4 CPU minutes).
+
+A development run of the bench at tt on this landing's decks, before the last changes to the transistor and line decks (`benches/run.sh loop tt`, on a machine running up to eight other simulations), took 66.3 CPU minutes and 29.4 minutes of wall time: 10.4 in the fit, 3.9 in the line runs, 26.3 in the settling run and 25.6 in a ten-cycle transistor run with its start-up run. The figures of the sign-off run are in the README.
