@@ -53,10 +53,9 @@ Cw_div div vss 30f
 Xlogic ref rst_n win warm_start sel0 sel1 sel2 rnd_en lock vddb vss pll_ctrl_spice
 
 .ic v(vctrl)={{VCTRL0}} v(xcore.xlpf.zero)={{VCTRL0}} v(xoscillator.cos)={{COS0}} v(xoscillator.sin)={{SIN0}}
-* At ss no method found the operating point without a 1 Tohm shunt on every node: the transient
-* method drove the oscillator's phase vector out of range. With it true gmin stepping finds the
-* line's bias in its running state.
-.option method=trap klu rshunt=1e12
+* SHUNT is empty on the first try and a 1 Tohm shunt on every node on the second (see the
+* loop operating-point note).
+.option method=trap klu {{SHUNT}}
 
 .control
 set num_threads=1

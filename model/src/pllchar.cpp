@@ -169,6 +169,7 @@ PumpPoint pump_point(const Setting& setting, const WarmStart& codes, double vctr
 
 struct Settling {
     pll::LockVerdict verdict;
+    bool shunt = false;
     double start_error = 0, randomizer_on = -1, cpu = 0;
     std::size_t cycles = 0;
 };
@@ -232,12 +233,26 @@ Settling settling_run(const Setting& setting, const WarmStart& codes, const Osci
     keys["CORE"] = setting.core;
     keys["BRINGUP"] = setting.core == "pll_core" ? "" :
         ".include " + setting.root + "/benches/behavioural/pfd_cp.spice\n.include " + setting.root + "/benches/behavioural/cores.spice";
+    // No single operating-point method served every corner: at ss only a 1 Tohm shunt on every
+    // node let ngspice find one, and at ff the shunt sent it into a transient start that did not
+    // finish. So the run tries without the shunt and, when ngspice fails, once more with it.
+    std::string deck = pll::read_text(setting.root + "/benches/loop/settle.sp");
     std::string folder = setting.dir + "/settle";
     link_logic(setting.root, folder);
-    auto result = checked_run(folder, pll::fill_template(pll::read_text(setting.root + "/benches/loop/settle.sp"), keys));
+    keys["SHUNT"] = "";
+    double failed_cpu = 0;
+    auto result = pll::run_ngspice(folder, pll::fill_template(deck, keys));
+    if (result.status != 0 || !pll::clean_log(result.log)) {
+        failed_cpu = result.cpu_seconds;
+        folder = setting.dir + "/settle_shunt";
+        link_logic(setting.root, folder);
+        keys["SHUNT"] = "rshunt=1e12";
+        result = checked_run(folder, pll::fill_template(deck, keys));
+    }
 
     auto settling = judge_settling(pll::read_raw(folder + "/settle.raw"), setting.vdd);
-    settling.cpu = result.cpu_seconds;
+    settling.cpu = failed_cpu + result.cpu_seconds;
+    settling.shunt = !keys["SHUNT"].empty();
     return settling;
 }
 
@@ -507,6 +522,7 @@ int loop_bench(const Options& options) {
     std::cout << "settling run: behavioural oscillator and divider fitted at " << setting.corner
               << ", every other block on transistors (schematic)\n";
     std::cout << "settle_step_ps = " << setting.settle_step * 1e12 << "\n";
+    std::cout << "settle_shunt = " << (settled.shunt ? 1 : 0) << "\n";
     std::cout << "start_error_ps = " << settled.start_error * 1e12 << "\n";
     std::cout << "residual_ps = " << settled.verdict.residual * 1e12 << "\n";
     std::cout << "worst_error_ps = " << settled.verdict.worst * 1e12 << "\n";
