@@ -175,9 +175,13 @@ struct Settling {
 };
 
 // A settling run stops run_on() after the randomizer turns on, or at tstop_settle() if it never does.
-// With the warm start's count of 16 the randomizer turns on near 0.35 us at tt.
+// With the warm start's count of 16 the randomizer turns on near 0.30 us. The run then goes 20
+// cycles past the judged 64, to about 1.2 us, because the loop's overshoot from the 0.3 ns start
+// decays with the filter zero's time constant: at ff a run that judged from 0.37 us caught its
+// tail at -63 ps, against about -50 ps from 0.56 us on.
+constexpr std::size_t settled_margin = 20;
 double tstop_settle() { return 1.6e-6; }
-double run_on() { return (lock_cycles + randomizer_latency + 3) / reference_hz + 6e-9; }
+double run_on() { return (lock_cycles + settled_margin + randomizer_latency + 3) / reference_hz + 6e-9; }
 
 // Randomizer state of each cycle of a record: the logic's enable a quarter period after the
 // edge that lies randomizer_latency cycles earlier
