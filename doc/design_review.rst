@@ -86,7 +86,7 @@ case today, and the part it needs is on the pending list.
      - The ``loop`` bench prints lock time, randomized cycles, residual and its CPU time, and
        gives ``locked = 0`` with the randomizer off in any of the 64 judged cycles. The lock
        count is a register that the warm start sets to 16 (finding L16), so the judged cycles
-       replace the full PRBS period. It locks at tt and ss in development runs (README). The
+       replace the full PRBS period. It locks at tt and ss in sign-off (README). The
        model replay is not built yet.
    * - R10
      - The runs add to 290 CPU minutes, about 40 minutes of CI on 8 cores.
@@ -214,7 +214,8 @@ has not, and most rows below are still open.
      - Fixed. The fit uses settled points of ``benches/loop/vco_point.sp`` with the filter's MIM
        on vctrl, and the transistor run starts from their settled node voltages with the
        randomizer turned on by the logic. It printed start errors of 52.2 ps at tt and 6.9 ps
-       at ss (README). The randomizer serves only the run's last six of twelve cycles
+       at ss in sign-off (README). At ff the divider starts partway through a count, so the run
+       could not start in lock there (listed under ``pll:spec:lock_corners``). The randomizer serves only the run's last six of twelve cycles
        (``loop_transistor_randomized``).
    * - L7
      - The top varactor gate reaches 2.03 to 2.10 V at tt and 2.12 to 2.19 V at ff against 1.95 V.
@@ -230,7 +231,8 @@ has not, and most rows below are still open.
      - The settling run is at 40 ps on the rebuilt randomizer, checked against a 20 ps run
        (README). The rebuilt line's span moves 0.200% from 20 to 10 ps in
        ``randomizer_line.sp`` at tt, at the rule's limit. The loop bench prints its own step's
-       span error from a short run of the line at 40 and 20 ps (+0.65% at tt, +0.68% at ss).
+       span error from a short run of the line at 40 and 20 ps (+0.66%, +0.68% and +0.54% at
+       tt, ss and ff).
        The shorter settling run has had no half-step run (``halfstep_checks``).
    * - L9
      - A lost second pulse costs a whole cycle of pump current: vctrl jumped from 0.658 to
@@ -258,6 +260,6 @@ has not, and most rows below are still open.
      - serious
      - A register-set lock count that the warm start sets to 16, the last 64 randomized cycles
        judged, warm-start codes for ss and ff, and the two runs in parallel.
-     - The bench prints the CPU of each run. Development runs took 63.4 and 61.2 CPU minutes
-       and about 29 minutes of wall time at tt and ss (README). Whole CI with three corners:
-       see ``loop_cpu`` until a sign-off run shows it.
+     - The bench prints the CPU of each run. In the sign-off run of ``.ci/run`` on a clean clone
+       of 1c30743 it took 50.0, 49.5 and 61.8 CPU minutes and 24 to 30 minutes of wall time at
+       tt, ss and ff, and the whole of ``.ci/run`` took 1834 s.

@@ -16,36 +16,38 @@ The randomizer sits ahead of the PFD. Its encoder turns the reference edge into 
 
 ## Status
 
-Every block is a first-cut transistor circuit, and the whole loop holds lock at the typical corner with the randomizer running, so `pll:spec:lock_typical` and `pll:spec:power` are met. The loop bench now runs at tt, ss and ff from stored codes, and in development runs it locks at tt and ss. The logic that acts during the run (PRBS, lock detection with its register-set count, warm start) runs in Icarus inside ngspice. Everything else of the specification is open and stands in `signoff/pending`, which CI prints.
+Every block is a first-cut transistor circuit, and the whole loop holds lock at the typical corner with the randomizer running, so `pll:spec:lock_typical` and `pll:spec:power` are met. The loop bench now runs in sign-off at tt, ss and ff from stored codes. It locks at tt and ss, and at ff its settling run locks but its transistor run failed (below). The logic that acts during the run (PRBS, lock detection with its register-set count, warm start) runs in Icarus inside ngspice. Everything else of the specification is open and stands in `signoff/pending`, which CI prints.
 
-This landing shortened the loop bench and took it to the corners. The lock count is a register of `pll_ctrl` (64 after reset) that the warm start sets to 16, so the randomizer turns on about 0.30 us into the settling run instead of 0.78 us, and the run judges its last 64 cycles, all randomized, instead of waiting out a full PRBS period. The oscillator is fitted to settled points of the transistor VCO with the filter's MIM on vctrl (`doc/notes/loop-oscillator-fit.md`), the transistor run starts settled at that lock point with the randomizer turned on by the logic, and its correction is judged on the pump's charge into the filter. The bench also runs the line alone at the settling step and at half of it and prints the span error between the two.
+This landing shortened the loop bench and took it to the corners. The lock count is a register of `pll_ctrl` (64 after reset) that the warm start sets to 16, so the randomizer turns on about 0.30 us into the settling run instead of 0.78 us. The run judges its last 64 cycles, all randomized, and ends 20 cycles later than that needs, at about 1.2 us, so that the judged cycles start past the loop's overshoot. The oscillator is fitted to settled points of the transistor VCO with the filter's MIM on vctrl (`doc/notes/loop-oscillator-fit.md`), the transistor run starts settled at that lock point with the randomizer turned on by the logic, and its correction is judged on the pump's charge into the filter. The bench also runs the line alone at the settling step and at half of it and prints the span error between the two. Finding an operating point at every corner took some care with ngspice (`doc/notes/loop-operating-point.md`).
 
-The loop bench uses the specification's two-run form: a settling run with a behavioural oscillator and divider fitted at that corner (every other block on transistors) and a run of twelve reference cycles with every block on transistors, started in lock. The figures below come from development runs of the bench on this landing's circuits and decks (`benches/run.sh loop CORNER`, on a machine running up to eight other simulations). The line run of those development runs used a ramped transient start, which this landing replaced after it left the bias in its slow state at ff. The same deck with the new start gave 9.999 ns at tt and 10.032 ns at ss at a 20 ps step, against 10.002 and 10.032 ns. No development run at ff used the final decks, so ff's figures come only from the sign-off run.
+The loop bench uses the specification's two-run form: a settling run with a behavioural oscillator and divider fitted at that corner (every other block on transistors) and a run of twelve reference cycles with every block on transistors, started in lock. The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 1c30743 (1834 s of wall time in all, `signoff/pll.toml` 1822 s and 9626 s of user CPU), with the three corners in parallel on 8 cores.
 
-| Figure | tt | ss | Source |
-|---|---|---|---|
-| Codes: band, Icp, line trim | 4, 20, 46 | 5, 23, 84 | `benches/loop/warm_start.txt` |
-| Locked with the randomizer running | yes (1) | yes (1) | both runs |
-| Settling run: start error, lock time | 314.3 ps, 0.161 us | 329.8 ps, 0.171 us | settling run, 40 ps step |
-| Settling run: randomizer on, randomized cycles, slips | 0.301 us, 67, 0 | 0.301 us, 67, 0 | same run |
-| Settling run: residual and worst of the last 64 cycles | -26.2 ps, -36.7 ps | 4.1 ps, -15.0 ps | same run (window ±60 ps) |
-| Line span at 40 and 20 ps steps | 10.067, 10.002 ns (+0.65%) | 10.100, 10.032 ns (+0.68%) | line alone at the stored code, trim mode |
-| Transistor run: start error, randomized cycles | 52.2 ps, 6 of 12 | 6.9 ps, 6 of 12 | twelve-cycle run |
-| Transistor run: count, correction | 32 in every cycle; divider 65.6 ps late on average, 145.8 fC into the filter | 32 in every cycle; 35.4 ps late, 61.9 fC | same run |
-| Supply power of the IP | 16.92 mW (limit 35 mW) | 12.98 mW | same run, last five cycles |
-| Kvco and vctrl at the lock point | 149.7 MHz/V at 0.764 V | 142.1 MHz/V at 0.784 V | oscillator fit (settled points, divider, buffer and spine as load) |
-| Capacitance on vctrl (oscillator) | 1.17 pF | 0.96 pF | same fit, AC at 2 MHz |
-| Icp at the lock point | 197.2 uA up, 197.3 uA down | 182.6 uA up, 182.5 uA down | pump alone, `benches/loop/cp_point.sp` |
-| CPU of the bench: fit, line, settling, transistor, all | 9.8, 3.4, 23.9, 26.4, 63.4 min | 9.5, 2.9, 23.4, 25.4, 61.2 min | same runs |
-| Wall time of the bench | 29.7 min | 28.5 min | same runs |
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| Codes: band, Icp, line trim | 4, 20, 46 | 5, 23, 84 | 3, 16, 28 | `benches/loop/warm_start.txt` |
+| Locked with the randomizer running | yes (1) | yes (1) | no (0) | both runs |
+| Settling run: start error, lock time | 314.3 ps, 0.161 us | 329.8 ps, 0.171 us | 287.8 ps, 0.481 us | settling run, 40 ps step |
+| Settling run: randomizer on, randomized cycles, slips | 0.301 us, 87, 0 | 0.301 us, 87, 0 | 0.321 us, 87, 0 | same run |
+| Settling run: residual and worst of the last 64 cycles | -21.7 ps, -28.9 ps | 6.6 ps, 9.0 ps | -42.9 ps, -51.9 ps | same run (window ±60 ps) |
+| Line span at 40 and 20 ps steps | 10.065, 9.999 ns (+0.66%) | 10.100, 10.032 ns (+0.68%) | 10.019, 9.965 ns (+0.54%) | line alone at the stored code, trim mode |
+| Transistor run: start error, randomized cycles | 52.2 ps, 6 of 12 | 6.9 ps, 6 of 12 | -3493 ps, 0 (failed) | twelve-cycle run |
+| Transistor run: count, correction | 32 in every cycle; divider 65.6 ps late on average, 145.8 fC into the filter | 32 in every cycle; 35.4 ps late, 61.9 fC | count wrong, vctrl pulled to 0.07 V | same run |
+| Supply power of the IP | 16.92 mW (limit 35 mW) | 12.98 mW | not valid | same run, last five cycles |
+| Kvco and vctrl at the lock point | 149.7 MHz/V at 0.764 V | 142.1 MHz/V at 0.784 V | 163.8 MHz/V at 0.660 V | oscillator fit (settled points, divider, buffer and spine as load) |
+| Capacitance on vctrl (oscillator) | 1.17 pF | 0.96 pF | 1.40 pF | same fit, AC at 2 MHz |
+| Icp at the lock point | 197.2 uA up, 197.3 uA down | 182.6 uA up, 182.5 uA down | 197.3 uA up, 197.8 uA down | pump alone, `benches/loop/cp_point.sp` |
+| CPU of the bench: fit, line, settling, transistor, all | 8.5, 3.3, 19.5, 18.5, 50.0 min | 8.0, 3.1, 19.9, 18.4, 49.5 min | 7.9, 4.9, 26.1, 22.8, 61.8 min | same runs |
+| Wall time of the bench | 24.2 min | 24.3 min | 30.4 min | same runs |
 
-Everything here is schematic, meaning the hand-written netlists with junction areas and estimated wire loads. Nothing is drawn or extracted yet. The Icp code at ss and ff is tt's code 20 scaled by the ratio of Kvco and by 1.8 V over the corner's supply, because Icp·R follows the supply alone. The ten-cycle run of the previous landing gave 20.30 mW at tt, against 16.92 mW here. That run started with its oscillator far from settled and its randomizer in bypass, and the difference has not been broken down by block.
+Everything here is schematic, meaning the hand-written netlists with junction areas and estimated wire loads. Nothing is drawn or extracted yet. The Icp code at ss and ff is tt's code 20 scaled by the ratio of Kvco and by 1.8 V over the corner's supply, because Icp·R follows the supply alone. The settling run at ss found its operating point only on its second try, with the shunt, and its CPU includes the failed first try. The ten-cycle run of the previous landing gave 20.30 mW at tt, against 16.92 mW here. That run started with its oscillator far from settled and its randomizer in bypass, and the difference has not been broken down by block.
 
-Two things in these runs are weaker than they look. In the transistor run the randomizer serves only the last six of twelve cycles, because the logic's synchroniser and the decoders' latency come after the lock count of one that the bench writes. The run's phase error also grows by about 2 ps a cycle from its start (52 to 69 ps at tt), so the fitted lock point sits a few hundred kHz from the transistor oscillator's. At tt the settling run's residual was still drifting toward zero at the end of the run (see the plot).
+The transistor run at ff failed at its start. The divider's first edge came at about 1.4 ns, and the bench moved the reference a whole period later to clear the logic's reset, so the PFD saw that divider edge alone and held dn for 10 ns, which pulled vctrl from 0.66 to 0.07 V. A development run with the reference ahead of that edge failed too, because at ff the divider starts partway through a count and its second edge comes after 20 oscillator cycles instead of 32 (`doc/notes/loop-transistor-reference.md`). The divider needs a defined state at power-up, or the run a start at a steady divider edge, and `pll:spec:lock_corners` stays pending at ff.
+
+Two things in these runs are weaker than they look. In the transistor run the randomizer serves only the last six of twelve cycles, because the logic's synchroniser and the decoders' latency come after the lock count of one that the bench writes. The run's phase error also grows by about 2 ps a cycle from its start (52 to 69 ps at tt), so the fitted lock point sits a few hundred kHz from the transistor oscillator's. At tt and ff the settling run's residual was still drifting toward zero at the end of the run (see the plot).
 
 ![Lock transient at tt](doc/plots/lock-transient-tt.png)
 
-The plot shows the tt settling run cycle by cycle: the phase error from the 0.3 ns start, lock after about 0.16 us, the logic's rnd_en rising at 0.30 us (the decoders take over two cycles later) and the residual creeping from -36 ps toward -20 ps after it. `doc/plots/plot.sh` made it and the tuning plot below, from the run's `settle.raw` and from `benches/blocks/vco_tune_tt.txt`.
+The plot shows the sign-off run's settling run at tt cycle by cycle: the phase error from the 0.3 ns start, lock after about 0.16 us, the logic's rnd_en rising at 0.30 us (the decoders take over two cycles later) and the phase error creeping from -36 ps to -17 ps after it. `doc/plots/plot.sh` made it and the tuning plot below, from the run's `settle.raw` and from `benches/blocks/vco_tune_tt.txt`.
 
 ![Tuning curves at tt](doc/plots/vco-tuning-tt.png)
 

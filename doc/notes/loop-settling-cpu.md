@@ -8,4 +8,4 @@ Most of the settling run was spent waiting. The logic turned the randomizer on o
 
 The ten-cycle transistor run keeps its cost, because it runs the oscillator at a 5 ps step. It now runs twelve cycles, since the randomizer serves only from about the fifth. The oscillator fit costs more than before (about 10 CPU minutes for seven settled points against about 5), and the bench also runs the line alone twice for the settling step's span error (about 4 CPU minutes).
 
-A development run of the bench at tt on this landing's decks, before the last changes to the transistor and line decks (`benches/run.sh loop tt`, on a machine running up to eight other simulations), took 66.3 CPU minutes and 29.4 minutes of wall time: 10.4 in the fit, 3.9 in the line runs, 26.3 in the settling run and 25.6 in a ten-cycle transistor run with its start-up run. The figures of the sign-off run are in the README.
+In the sign-off run of `.ci/run` on a clean clone of 1c30743, with the three corners in parallel on 8 cores, the bench took 50.0, 49.5 and 61.8 CPU minutes and 24.2, 24.3 and 30.4 minutes of wall time at tt, ss and ff. The settling run took 19.5 to 26.1 of them and the transistor run 18.4 to 22.8. The whole of `.ci/run` took 1834 s, against 6021 s with one corner before.
