@@ -19,6 +19,15 @@ Rref ref_s ref_r 100
 Xref_buffer ref_r vss vss vddb vddb ref sky130_fd_sc_hd__clkbuf_4
 Cw_ref ref vss 20f
 
+* A copy of the reference driver into a copy of the IP's reference-pin load (its wire and the
+* randomizer's input inverter), one edge at 0.2 ns, from which the bench reads the driver's
+* delay at this corner to place the reference against the divider
+Vprobe probe_s 0 PWL(0 0 0.2n 0 0.3n {vdd})
+Rprobe probe_s probe_r 100
+Xprobe_buffer probe_r vss vss vddb vddb probe sky130_fd_sc_hd__clkbuf_4
+Cw_probe probe vss 20f
+Xprobe_load probe probe_b vddb vss randomizer_inv
+
 * reset released before the first reference edge, warm start set
 Vrst rst_s 0 PWL(0 0 0.5n 0 0.6n {vdd})
 Xrst_buffer rst_s vss vss vddb vddb rst_n sky130_fd_sc_hd__buf_2
@@ -61,12 +70,31 @@ Xlogic ref rst_n win warm_start sel0 sel1 sel2 rnd_en lock vddb vss pll_ctrl_spi
 * held, the operating point at ff overflowed a varactor's cosh on the way, and a 1 Tohm shunt on
 * every node keeps it in range.
 .ic v(vctrl)={{VCTRL0}} v(xpll.xcore.xlpf.zero)={{VCTRL0}}{{START_IC}}
+
+* The divider's TSPC stages have no reset, and the operating point leaves them anywhere in a count
+* (at ff partway through one, behind a retime chain that sent an early, lone edge). The run starts
+* them at 25 of their down count (q5..q1 = 11001): q5 falls ten oscillator cycles in, and the
+* retime chain passes it on as the first divider edge, a whole count's edge clear of the logic's
+* reset (5.4 ns in at ff, then 32 cycles a count, in a development run without a reference). Each
+* stage's dynamic nodes match its clock's level (clock high: a low, b the inverse of q; clock
+* low: b precharged, a the inverse of q), and the retime flops hold the q5 they last sampled.
+* Stage 1 and the last retime flop run on the oscillator's phase and are left to it, which
+* moves the first edge by at most one oscillator cycle.
+.ic v(xpll.xdiv32.q1)={vdd} v(xpll.xdiv32.q2)=0 v(xpll.xdiv32.q3)=0 v(xpll.xdiv32.q4)={vdd} v(xpll.xdiv32.q5)={vdd}
++ v(xpll.xdiv32.xstage2.a)=0 v(xpll.xdiv32.xstage2.b)={vdd}
++ v(xpll.xdiv32.xstage3.a)={vdd} v(xpll.xdiv32.xstage3.b)={vdd}
++ v(xpll.xdiv32.xstage4.a)=0 v(xpll.xdiv32.xstage4.b)={vdd}
++ v(xpll.xdiv32.xstage5.a)=0 v(xpll.xdiv32.xstage5.b)=0
++ v(xpll.xdiv32.q5_at_q2)=0 v(xpll.xdiv32.xretime3.a)=0 v(xpll.xdiv32.xretime3.b)={vdd}
++ v(xpll.xdiv32.q5_at_q1)={vdd} v(xpll.xdiv32.xretime2.a)={vdd} v(xpll.xdiv32.xretime2.b)=0
++ v(xpll.xdiv32.retimed)=0 v(xpll.xdiv32.xretime1.a)=0 v(xpll.xdiv32.xretime1.b)={vdd}
++ v(xpll.xdiv32.retimed_b)={vdd} v(div)=0
 .option method=trap klu rshunt=1e12
 
 .control
 set num_threads=1
 set filetype=binary
-save v(ref) v(div) v(rnd_en) v(lock) v(win) v(vctrl) v(vdd_s) i(vsup) {{SAVE}}
+save v(ref) v(probe) v(div) v(rnd_en) v(lock) v(win) v(vctrl) v(vdd_s) i(vsup) {{SAVE}}
 
 * the first run stops at the divider's first rising edge, which comes after a falling one
 if {{FIND_EDGE}}

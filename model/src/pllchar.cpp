@@ -261,10 +261,11 @@ Settling settling_run(const Setting& setting, const WarmStart& codes, const Osci
 }
 
 struct TransistorRun {
-    bool count_ok = false, sign_ok = false;
+    bool count_ok = false, sign_ok = false, start_ok = false;
     int cycles = 0;
     std::size_t randomized = 0;
     double start_error = 0, mean_error = 0, up_minus_down = 0, vctrl_change = 0, charge = 0, power = 0, cpu = 0;
+    double first_edge = 0, driver_delay = 0;
 };
 
 // Filter capacitors at their drawn values and nominal MIM density, for the pump's charge. vctrl
@@ -302,10 +303,22 @@ LineStep line_step(const Setting& setting, const WarmStart& codes) {
     return line;
 }
 
+// Where the transistor divider's first edge falls, and the reference driver's delay at the corner
+struct ReferencePlace {
+    double start = 0, first_edge = 0, driver_delay = 0;
+};
+
+// The logic leaves reset at 0.6 ns; a first divider edge before this has not come from the
+// deck's imposed count
+constexpr double earliest_edge = 2e-9;
+// the probe's source edge starts at 0.2 ns (transistor.sp)
+constexpr double probe_start = 0.2e-9;
+
 // Reference start that puts the transistor divider's first edge `lateness` after the reference
-// at the IP's input. A first short run holds the reference low to find that edge.
-double reference_start(const Setting& setting, std::map<std::string, std::string> keys, const std::string& deck,
-                       double lateness, double& cpu) {
+// at the IP's input. A first short run holds the reference low to find that edge, and reads the
+// reference driver's delay from the deck's copy of the driver and its load.
+ReferencePlace reference_start(const Setting& setting, std::map<std::string, std::string> keys, const std::string& deck,
+                               double lateness, double& cpu) {
     keys["TREF"] = "1";
     keys["TSTOP"] = number(25e-9);
     keys["FIND_EDGE"] = "1";
@@ -316,12 +329,19 @@ double reference_start(const Setting& setting, std::map<std::string, std::string
     auto waves = pll::read_raw(folder + "/transistor.raw");
     auto first = pll::crossings(waves.get("time"), waves.get("v(div)"), 0.5 * setting.vdd, Edge::rising);
     if (first.empty()) throw std::runtime_error("the transistor divider gave no rising edge in 25 ns");
+    auto probe = pll::crossings(waves.get("time"), waves.get("v(probe)"), 0.5 * setting.vdd, Edge::rising);
+    if (probe.empty()) throw std::runtime_error("the reference driver's copy gave no rising edge");
 
-    // the reference source and its buffer add about 0.18 ns (ten-cycle development run at tt),
-    // and the logic leaves reset at 0.6 ns, so the first edge comes a divider cycle later if need be
-    double start = first.front() - lateness - 0.18e-9;
-    while (start < 2e-9) start += 1 / reference_hz;
-    return start;
+    ReferencePlace place;
+    place.first_edge = first.front();
+    place.driver_delay = probe.front() - probe_start;
+    if (!(place.driver_delay > 0 && place.driver_delay < 1e-9))
+        throw std::runtime_error("the reference driver's delay read " + number(place.driver_delay * 1e9) + " ns");
+    if (place.first_edge < earliest_edge)
+        throw std::runtime_error("the divider's first edge came at " + number(place.first_edge * 1e9) +
+                                 " ns, so the deck's imposed count did not hold");
+    place.start = place.first_edge - lateness - place.driver_delay;
+    return place;
 }
 
 struct FullRun {
@@ -341,7 +361,7 @@ FullRun full_run(const Setting& setting, const WarmStart& codes, const Oscillato
     keys["FIND_EDGE"] = "0";
     std::string deck = pll::read_text(setting.root + "/benches/loop/transistor.sp");
     FullRun run;
-    double reference_time = reference_start(setting, keys, deck, 0.3e-9, run.cpu);
+    double reference_time = reference_start(setting, keys, deck, 0.3e-9, run.cpu).start;
     keys["TREF"] = number(reference_time);
     keys["TSTOP"] = number(reference_time + full_length);
     std::string folder = setting.dir + "/full";
@@ -362,7 +382,7 @@ FullRun full_run(const Setting& setting, const WarmStart& codes, const Oscillato
 // to one through its register port. The logic's synchroniser and the decoders' latency still
 // leave the first cycles in bypass, hence two cycles more than the ten the two-run form asks.
 TransistorRun transistor_run(const Setting& setting, const WarmStart& codes, const Oscillator& oscillator) {
-    const double lateness = 50e-12;
+    const double lateness = 40e-12;   // inside the 60 ps window with room, past the 5 ps the sign test needs
     auto keys = common_keys(setting, codes);
     keys["VCTRL0"] = number(oscillator.lock_vctrl);
     keys["START_IC"] = settled_start(oscillator, oscillator.lock_vctrl);
@@ -372,9 +392,12 @@ TransistorRun transistor_run(const Setting& setting, const WarmStart& codes, con
     keys["HALF"] = number(0.5 * setting.vdd);
     keys["FIND_EDGE"] = "0";
     double pre_cpu = 0;
-    double reference_time = reference_start(setting, keys, deck, lateness, pre_cpu);
+    auto place = reference_start(setting, keys, deck, lateness, pre_cpu);
+    double reference_time = place.start;
     double half = 0.5 * setting.vdd;
     TransistorRun run;
+    run.first_edge = place.first_edge;
+    run.driver_delay = place.driver_delay;
     keys["TREF"] = number(reference_time);
     keys["TSTOP"] = number(reference_time + 10.6e-9 * 12);
     std::string folder = setting.dir + "/transistor";
@@ -405,6 +428,7 @@ TransistorRun transistor_run(const Setting& setting, const WarmStart& codes, con
     auto record = pll::phase_error(reference, divider);
     if (record.error.empty()) throw std::runtime_error("no paired reference and divider edges in the transistor run");
     run.start_error = record.error.front();
+    run.start_ok = std::fabs(run.start_error) < lock_window;
     auto randomized = randomized_cycles(record, t, waves.get("v(rnd_en)"), half);
     run.randomized = static_cast<std::size_t>(std::count(randomized.begin(), randomized.end(), true));
     const auto& vctrl = waves.get("v(vctrl)");
@@ -425,9 +449,27 @@ TransistorRun transistor_run(const Setting& setting, const WarmStart& codes, con
     return run;
 }
 
+void print_transistor_run(const TransistorRun& checked) {
+    std::cout << "transistor run: twelve reference cycles, every block on transistors (schematic), started in lock\n";
+    std::cout << "transistor_first_edge_ns = " << checked.first_edge * 1e9 << "\n";
+    std::cout << "reference_driver_ns = " << checked.driver_delay * 1e9 << "\n";
+    std::cout << "transistor_start_error_ps = " << checked.start_error * 1e12 << "\n";
+    std::cout << "start_in_window = " << (checked.start_ok ? 1 : 0) << "\n";
+    std::cout << "transistor_cycles = " << checked.cycles << "\n";
+    std::cout << "transistor_randomized_cycles = " << checked.randomized << "\n";
+    std::cout << "count_right = " << (checked.count_ok ? 1 : 0) << "\n";
+    std::cout << "mean_error_ps = " << checked.mean_error * 1e12 << "\n";
+    std::cout << "pump_charge_fc = " << checked.charge * 1e15 << "\n";
+    std::cout << "up_minus_down_ps = " << checked.up_minus_down * 1e12 << "\n";
+    std::cout << "vctrl_change_mv = " << checked.vctrl_change * 1e3 << "\n";
+    std::cout << "correction_right = " << (checked.sign_ok ? 1 : 0) << "\n";
+    std::cout << "power_mw = " << checked.power * 1e3 << "\n";
+    std::cout << "transistor_cpu_minutes = " << checked.cpu / 60 << "\n";
+}
+
 struct Options {
     std::string core = "pll_core";
-    bool settle_only = false, full = false;
+    bool settle_only = false, transistor_only = false, full = false;
     double settle_step = 40e-12;
     std::vector<double> oscillator;   // f0, k1, cvar in place of the fit
 };
@@ -497,6 +539,18 @@ int loop_bench(const Options& options) {
 
     std::cout << "pump_cpu_minutes = " << pump.cpu / 60 << "\n";
 
+    auto wall_minutes = [&wall_start] {
+        return std::chrono::duration<double>(std::chrono::steady_clock::now() - wall_start).count() / 60;
+    };
+    if (options.transistor_only) {
+        auto checked = transistor_run(setting, codes, oscillator);
+        print_transistor_run(checked);
+        std::cout << "settling and line runs not made (bring-up only), so no locked figure\n";
+        std::cout << "cpu_minutes = " << (oscillator.cpu + pump.cpu + checked.cpu) / 60 << "\n";
+        std::cout << "wall_minutes = " << wall_minutes() << "\n";
+        return 0;
+    }
+
     auto settle = std::async(std::launch::async, settling_run, setting, codes, oscillator);
     auto line = std::async(std::launch::async, line_step, setting, codes);
     std::future<TransistorRun> transistors;
@@ -538,9 +592,6 @@ int loop_bench(const Options& options) {
 
     std::cout << "settling_cpu_minutes = " << settled.cpu / 60 << "\n";
 
-    auto wall_minutes = [&wall_start] {
-        return std::chrono::duration<double>(std::chrono::steady_clock::now() - wall_start).count() / 60;
-    };
     if (options.settle_only) {
         std::cout << "transistor run not made (bring-up only), so no locked figure\n";
         std::cout << "wall_minutes = " << wall_minutes() << "\n";
@@ -561,20 +612,9 @@ int loop_bench(const Options& options) {
         std::cout << "wall_minutes = " << wall_minutes() << "\n";
         return 0;
     }
-    std::cout << "transistor run: twelve reference cycles, every block on transistors (schematic), started in lock\n";
-    std::cout << "transistor_start_error_ps = " << checked.start_error * 1e12 << "\n";
-    std::cout << "transistor_cycles = " << checked.cycles << "\n";
-    std::cout << "transistor_randomized_cycles = " << checked.randomized << "\n";
-    std::cout << "count_right = " << (checked.count_ok ? 1 : 0) << "\n";
-    std::cout << "mean_error_ps = " << checked.mean_error * 1e12 << "\n";
-    std::cout << "pump_charge_fc = " << checked.charge * 1e15 << "\n";
-    std::cout << "up_minus_down_ps = " << checked.up_minus_down * 1e12 << "\n";
-    std::cout << "vctrl_change_mv = " << checked.vctrl_change * 1e3 << "\n";
-    std::cout << "correction_right = " << (checked.sign_ok ? 1 : 0) << "\n";
-    std::cout << "power_mw = " << checked.power * 1e3 << "\n";
-    std::cout << "transistor_cpu_minutes = " << checked.cpu / 60 << "\n";
+    print_transistor_run(checked);
 
-    bool locked = settled.verdict.locked && line_failure.empty() && checked.count_ok && checked.sign_ok;
+    bool locked = settled.verdict.locked && line_failure.empty() && checked.start_ok && checked.count_ok && checked.sign_ok;
     std::cout << "locked = " << (locked ? 1 : 0) << "\n";
     if (!line_failure.empty()) std::cout << "the failed line runs' CPU is not counted below\n";
     std::cout << "cpu_minutes = " << (oscillator.cpu + pump.cpu + step.cpu + settled.cpu + checked.cpu) / 60 << "\n";
@@ -588,7 +628,7 @@ int main(int argc, char** argv) {
     std::vector<std::string> args(argv + 1, argv + argc);
     try {
         if (args.empty() || (args[0] != "loop" && args[0] != "line" && args[0] != "phase" && args[0] != "spur")) {
-            std::cerr << "usage: pllchar loop [--core NAME] [--settle-only | --full] [--step PS] [--oscillator F0,K1,CVAR]\n"
+            std::cerr << "usage: pllchar loop [--core NAME] [--settle-only | --transistor-only | --full] [--step PS] [--oscillator F0,K1,CVAR]\n"
                          "       pllchar line | phase | spur\n"
                          "  run by signoff, or by benches/run.sh, with the SIGNOFF_* variables set; the loop's options are for bring-up\n";
             return 2;
@@ -610,6 +650,8 @@ int main(int argc, char** argv) {
                 options.full = true;
             } else if (args[i] == "--settle-only") {
                 options.settle_only = true;
+            } else if (args[i] == "--transistor-only") {
+                options.transistor_only = true;
             } else if (args[i] == "--oscillator" && i + 1 < args.size()) {
                 std::istringstream fields(args[++i]);
                 std::string field;
