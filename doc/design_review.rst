@@ -213,10 +213,12 @@ has not, and most rows below are still open.
        starts in lock with the randomizer on.
      - Fixed. The fit uses settled points of ``benches/loop/vco_point.sp`` with the filter's MIM
        on vctrl, and the transistor run starts from their settled node voltages with the
-       randomizer turned on by the logic. It printed start errors of 52.2 ps at tt and 6.9 ps
-       at ss in sign-off (README). At ff the divider starts partway through a count, so the run
-       could not start in lock there (listed under ``pll:spec:lock_corners``). The randomizer serves only the run's last six of twelve cycles
-       (``loop_transistor_randomized``).
+       randomizer turned on by the logic. At ff the operating point left the divider partway
+       through a count and the run could not start in lock, so the deck now imposes the
+       divider's count as well, and the bench reads the reference driver's delay at the corner
+       (``doc/notes/loop-transistor-reference.md``). The run then started 40 ps late at every
+       corner and locked at tt, ss and ff in sign-off (README). The randomizer serves only the
+       run's last six or seven of twelve cycles (``loop_transistor_randomized``).
    * - L7
      - The top varactor gate reaches 2.03 to 2.10 V at tt and 2.12 to 2.19 V at ff against 1.95 V.
      - serious
@@ -233,7 +235,9 @@ has not, and most rows below are still open.
        ``randomizer_line.sp`` at tt, at the rule's limit. The loop bench prints its own step's
        span error from a short run of the line at 40 and 20 ps (+0.66%, +0.68% and +0.54% at
        tt, ss and ff).
-       The shorter settling run has had no half-step run (``halfstep_checks``).
+       The shorter settling run's residual and worst cycle moved by at most 4.2 ps at a 20 ps
+       step (``make loop-halfstep`` at tt, ss and ff), less than their margins; the line's
+       span moved +0.228% from 20 to 10 ps at ff, past the 0.2% rule (``halfstep_checks``).
    * - L9
      - A lost second pulse costs a whole cycle of pump current: vctrl jumped from 0.658 to
        1.087 V and the divider slipped.

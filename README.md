@@ -16,34 +16,37 @@ The randomizer sits ahead of the PFD. Its encoder turns the reference edge into 
 
 ## Status
 
-Every block is a first-cut transistor circuit, and the whole loop holds lock at the typical corner with the randomizer running, so `pll:spec:lock_typical` and `pll:spec:power` are met. The loop bench now runs in sign-off at tt, ss and ff from stored codes. It locks at tt and ss, and at ff its settling run locks but its transistor run failed (below). The logic that acts during the run (PRBS, lock detection with its register-set count, warm start) runs in Icarus inside ngspice. Everything else of the specification is open and stands in `signoff/pending`, which CI prints.
+Every block is a first-cut transistor circuit, and the whole loop holds lock at the typical corner with the randomizer running, so `pll:spec:lock_typical` and `pll:spec:power` are met. The loop bench runs in sign-off at tt, ss and ff from stored codes and locks at all three, so `pll:spec:lock_corners` is met too. The logic that acts during the run (PRBS, lock detection with its register-set count, warm start) runs in Icarus inside ngspice. Everything else of the specification is open and stands in `signoff/pending`, which CI prints.
 
 This landing shortened the loop bench and took it to the corners. The lock count is a register of `pll_ctrl` (64 after reset) that the warm start sets to 16, so the randomizer turns on about 0.30 us into the settling run instead of 0.78 us. The run judges its last 64 cycles, all randomized, and ends 20 cycles later than that needs, at about 1.2 us, so that the judged cycles start past the loop's overshoot. The oscillator is fitted to settled points of the transistor VCO with the filter's MIM on vctrl (`doc/notes/loop-oscillator-fit.md`), the transistor run starts settled at that lock point with the randomizer turned on by the logic, and its correction is judged on the pump's charge into the filter. The bench also runs the line alone at the settling step and at half of it and prints the span error between the two. Finding an operating point at every corner took some care with ngspice (`doc/notes/loop-operating-point.md`).
 
-The loop bench uses the specification's two-run form: a settling run with a behavioural oscillator and divider fitted at that corner (every other block on transistors) and a run of twelve reference cycles with every block on transistors, started in lock. The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 1c30743 (1834 s of wall time in all, `signoff/pll.toml` 1822 s and 9626 s of user CPU), with the three corners in parallel on 8 cores.
+The transistor run failed at ff in the first sign-off run of the three corners, because div32 has no reset and the operating point left it partway through a count, with a lone early edge from its retime chain. The run now starts the divider at a defined point of its count by `.ic`, as it starts the oscillator at its settled point, reads the reference driver's delay at the corner from a copy of the driver and its load instead of taking tt's 0.18 ns, places the first reference edge 40 ps ahead of the first divider edge, and fails on its own when its start lies outside the 60 ps window (`doc/notes/loop-transistor-reference.md`, three attempts).
+
+The loop bench uses the specification's two-run form: a settling run with a behavioural oscillator and divider fitted at that corner (every other block on transistors) and a run of twelve reference cycles with every block on transistors, started in lock. The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 674ca30 (2155 s of wall time in all, `signoff/pll.toml` 2144 s and 10462 s of user CPU), with the three corners in parallel on 8 cores.
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
 | Codes: band, Icp, line trim | 4, 20, 46 | 5, 23, 84 | 3, 16, 28 | `benches/loop/warm_start.txt` |
-| Locked with the randomizer running | yes (1) | yes (1) | no (0) | both runs |
+| Locked with the randomizer running | yes (1) | yes (1) | yes (1) | both runs |
 | Settling run: start error, lock time | 314.3 ps, 0.161 us | 329.8 ps, 0.171 us | 287.8 ps, 0.481 us | settling run, 40 ps step |
 | Settling run: randomizer on, randomized cycles, slips | 0.301 us, 87, 0 | 0.301 us, 87, 0 | 0.321 us, 87, 0 | same run |
 | Settling run: residual and worst of the last 64 cycles | -21.7 ps, -28.9 ps | 6.6 ps, 9.0 ps | -42.9 ps, -51.9 ps | same run (window ±60 ps) |
 | Line span at 40 and 20 ps steps | 10.065, 9.999 ns (+0.66%) | 10.100, 10.032 ns (+0.68%) | 10.019, 9.965 ns (+0.54%) | line alone at the stored code, trim mode |
-| Transistor run: start error, randomized cycles | 52.2 ps, 6 of 12 | 6.9 ps, 6 of 12 | -3493 ps, 0 (failed) | twelve-cycle run |
-| Transistor run: count, correction | 32 in every cycle; divider 65.6 ps late on average, 145.8 fC into the filter | 32 in every cycle; 35.4 ps late, 61.9 fC | count wrong, vctrl pulled to 0.07 V | same run |
-| Supply power of the IP | 16.92 mW (limit 35 mW) | 12.98 mW | not valid | same run, last five cycles |
+| Transistor run: first divider edge, reference driver delay | 5.53 ns, 0.184 ns | 5.93 ns, 0.229 ns | 5.46 ns, 0.158 ns | twelve-cycle run and its start run |
+| Transistor run: start error, randomized cycles | 45.6 ps, 6 of 12 | 45.6 ps, 6 of 12 | 44.8 ps, 7 of 12 | twelve-cycle run (first judged cycle) |
+| Transistor run: count, correction | 32 in every cycle; divider 60.3 ps late on average, 128.0 fC into the filter | 32 in every cycle; 64.0 ps late, 149.3 fC | 32 in every cycle; 60.5 ps late, 255.4 fC | same run |
+| Supply power of the IP | 16.92 mW (limit 35 mW) | 12.98 mW | 19.31 mW | same run, last five cycles |
 | Kvco and vctrl at the lock point | 149.7 MHz/V at 0.764 V | 142.1 MHz/V at 0.784 V | 163.8 MHz/V at 0.660 V | oscillator fit (settled points, divider, buffer and spine as load) |
 | Capacitance on vctrl (oscillator) | 1.17 pF | 0.96 pF | 1.40 pF | same fit, AC at 2 MHz |
 | Icp at the lock point | 197.2 uA up, 197.3 uA down | 182.6 uA up, 182.5 uA down | 197.3 uA up, 197.8 uA down | pump alone, `benches/loop/cp_point.sp` |
-| CPU of the bench: fit, line, settling, transistor, all | 8.5, 3.3, 19.5, 18.5, 50.0 min | 8.0, 3.1, 19.9, 18.4, 49.5 min | 7.9, 4.9, 26.1, 22.8, 61.8 min | same runs |
-| Wall time of the bench | 24.2 min | 24.3 min | 30.4 min | same runs |
+| CPU of the bench: fit, line, settling, transistor, all | 7.4, 3.4, 22.7, 19.2, 52.8 min | 7.0, 3.0, 21.0, 18.1, 49.1 min | 6.9, 5.0, 29.0, 32.3, 73.3 min | same runs |
+| Wall time of the bench | 26.5 min | 24.4 min | 35.7 min | same runs |
 
 Everything here is schematic, meaning the hand-written netlists with junction areas and estimated wire loads. Nothing is drawn or extracted yet. The Icp code at ss and ff is tt's code 20 scaled by the ratio of Kvco and by 1.8 V over the corner's supply, because Icp·R follows the supply alone. The settling run at ss found its operating point only on its second try, with the shunt, and its CPU includes the failed first try. The ten-cycle run of the previous landing gave 20.30 mW at tt, against 16.92 mW here. That run started with its oscillator far from settled and its randomizer in bypass, and the difference has not been broken down by block.
 
-The transistor run at ff failed at its start. The divider's first edge came at about 1.4 ns, and the bench moved the reference a whole period later to clear the logic's reset, so the PFD saw that divider edge alone and held dn for 10 ns, which pulled vctrl from 0.66 to 0.07 V. A development run with the reference ahead of that edge failed too, because at ff the divider starts partway through a count and its second edge comes after 20 oscillator cycles instead of 32 (`doc/notes/loop-transistor-reference.md`). The divider needs a defined state at power-up, or the run a start at a steady divider edge, and `pll:spec:lock_corners` stays pending at ff.
+The settling runs are the same decks as in the previous sign-off run (commit 1c30743) and gave the same figures. Their lock figures hold at half the step: `make loop-halfstep` at 20 ps moved the residual and the worst judged cycle by 1.6 and 2.0 ps at tt, 1.9 and 2.2 ps at ss and 0.7 and 4.2 ps at ff (to -43.6 and -56.1 ps), each less than its margin to the window. In those runs the line's span moved +0.196%, +0.199% and +0.228% from 20 to 10 ps, so at ff the randomizer's 20 ps block benches miss the 0.2% rule (`halfstep_checks`).
 
-Two things in these runs are weaker than they look. In the transistor run the randomizer serves only the last six of twelve cycles, because the logic's synchroniser and the decoders' latency come after the lock count of one that the bench writes. The run's phase error also grows by about 2 ps a cycle from its start (52 to 69 ps at tt), so the fitted lock point sits a few hundred kHz from the transistor oscillator's. At tt and ff the settling run's residual was still drifting toward zero at the end of the run (see the plot).
+Two things in these runs are weaker than they look. In the transistor run the randomizer serves only the last six of twelve cycles, because the logic's synchroniser and the decoders' latency come after the lock count of one that the bench writes. The run's phase error also grows from the 40 ps it starts at to about 67 ps over its first eight cycles at tt and ff and then holds while the pump corrects, and at ss to 76.8 ps, still rising by about 1 ps a cycle at the end (the sign-off run's waveforms), so the fitted lock point sits a few hundred kHz from the transistor oscillator's and the run ends past the 60 ps window. At tt and ff the settling run's residual was still drifting toward zero at the end of the run (see the plot).
 
 ![Lock transient at tt](doc/plots/lock-transient-tt.png)
 
@@ -88,7 +91,7 @@ make test     # builds everything and passes the measurement and logic tests
 
 `make lock` prints the loop bench's figures and the rows it judges. It still exits with an error, because the bench gives no `model_error_pct` until the loop model is built (`pll:spec:model_agreement` is pending).
 
-`make signoff` runs `signoff run signoff/pll.toml` whole, and `.ci/run` does what CI does: installs the packages, runs `make test`, runs `signoff run` on each configuration with its wall and CPU time, and prints `signoff/pending`. Two longer runs are make targets outside CI. `make loop-halfstep` runs the settling run alone at a 20 ps step, to check the loop's timing figures against the bench's 40 ps, and `make loop-full` runs the whole loop on transistors. Both write into `build/runs/` and take `CORNER=` (tt by default).
+`make signoff` runs `signoff run signoff/pll.toml` whole, and `.ci/run` does what CI does: installs the packages, runs `make test`, runs `signoff run` on each configuration with its wall and CPU time, and prints `signoff/pending`. Two longer runs are make targets outside CI. `make loop-halfstep` runs the settling run alone at a 20 ps step, to check the loop's timing figures against the bench's 40 ps, and `make loop-full` runs the whole loop on transistors. Both write into `build/runs/` and take `CORNER=` (tt by default). For bring-up, `benches/run.sh loop CORNER FOLDER --transistor-only` runs the loop bench's twelve-cycle transistor run without the settling and line runs, and prints no locked figure.
 
 ## Layout
 

@@ -30,8 +30,8 @@ Development runs of the transistor run alone (`pllchar loop --transistor-only`, 
 | power | 16.92 mW | 12.98 mW | 19.31 mW |
 | CPU | 17.6 min | 17.4 min | 30.3 min |
 
-The first reference edge stands 40.0 ps ahead of its divider edge at tt and 39.9 ps at ff, read from the runs' waveforms; the bench's start error is that of the first judged cycle, the second, because the first edge only bounds its neighbour's cycle. The error then grows by about 5 ps in the first cycle and less in each after, and holds near 67 ps over the last five at tt and ff, while the pump corrects (`loop_transistor_randomized`).
+The first reference edge stands 40.0, 39.9 and 39.9 ps ahead of its divider edge at tt, ss and ff, read from the sign-off run's waveforms; the bench's start error is that of the first judged cycle, the second, because the first edge only bounds its neighbour's cycle. The error then grows by about 5 ps in the first cycle and less in each after, and holds near 67 ps over the last five at tt and ff, while the pump corrects; at ss it reaches 76.8 ps and still rises by about 1 ps a cycle at the end (`loop_transistor_randomized`).
 
-The ff start run spent about 8 of its CPU minutes in ngspice's operating point (gmin stepping failed, source stepping finished). The settling run is unchanged by this fix. The sign-off run of the three corners is what closes `pll:spec:lock_corners`, and the README gives its figures.
+In the ff development run the start run took 9.7 minutes of wall time for 5.5 ns of simulation, and its log was still in ngspice's operating point (gmin stepping failed, then source stepping) four minutes in. The settling run is unchanged by this fix. The sign-off run of `.ci/run` on a clean clone of 674ca30 gave the same transistor-run figures at all three corners, and the loop locked at tt, ss and ff there, which meets `pll:spec:lock_corners` (README).
 
 div32 itself still has no reset. In the loop that costs at most one irregular first divider cycle, which acquisition in bypass absorbs, but no transistor run has shown acquisition from the divider's power-up state, so `div32_powerup_state` stays pending.
