@@ -53,14 +53,17 @@ Xb_bb bb vss vss vddb vddb bb_q sky130_fd_sc_hd__buf_2
 Xb_lost lost vss vss vddb vddb lost_q sky130_fd_sc_hd__buf_2
 * the oscillator's varactor load on vctrl
 Cvco vctrl vss 1.2p
-.ic v(vctrl)=0.9
 
-.option method=trap klu
+* The loop filter is preset to mid-window and every node carries the loop decks' 1 Tohm shunt.
+* From this start ngspice's operating point finds the line's bias running at tt, ss and ff.
+.ic v(vctrl)=0.9 v(xcore.xlpf.zero)=0.9
+.option method=trap klu rshunt=1e12
 
 .control
 set num_threads=1
 set filetype=binary
-save v(ref) v(div) v(xcore.refr) v(xcore.divr)
+save v(ref) v(div) v(xcore.refr) v(xcore.divr) v(xcore.xrandomizer.refr_pb_a) v(xcore.xrandomizer.refr_pb_b)
++ v(xcore.xrandomizer.nbias) v(xcore.xrandomizer.pbias) v(xcore.xrandomizer.tap0) v(xcore.xrandomizer.tap8)
 tran 5p {{TSTOP}} 0 {{TMAX}}
 write tap_skew.raw
 .endc

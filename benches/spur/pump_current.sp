@@ -63,12 +63,14 @@ Xbb_load bb vss vss vddb vddb bb_q sky130_fd_sc_hd__buf_2
 Xlost_load lost vss vss vddb vddb lost_q sky130_fd_sc_hd__buf_2
 
 .ic v(vctrl)={{VCTRL0}} v(sense)={{VCTRL0}} v(pump)={{VCTRL0}} v(xlpf.zero)={{VCTRL0}}
-.option method=trap klu
+* The 1 Tohm shunt on every node is the loop decks' own. With it ngspice's operating point found
+* the line's bias in its running state at tt, ss and ff, and the bench checks it from nbias and pbias.
+.option method=trap klu rshunt=1e12
 
 .control
 set num_threads=1
 set filetype=binary
-save v(ref) v(refr) v(divr) v(up) v(dn) v(vctrl) i(vsense)
+save v(ref) v(refr) v(divr) v(up) v(dn) v(vctrl) i(vsense) v(xrandomizer.t) v(xrandomizer.nbias) v(xrandomizer.pbias)
 tran 5p {{TSTOP}} 0 {{TMAX}}
 write pump_current.raw
 .endc

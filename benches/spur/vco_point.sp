@@ -11,9 +11,13 @@ Rsup vdd_s vdd 0.2
 Vbench vddb 0 {vdd}
 Vgnd vss 0 0
 
-* vctrl through the filter's series resistance
+* vctrl through the filter's series resistance, with the MIM part of Cp on the node, because
+* it sets the ripple that the varactors put on vctrl at twice the tank frequency (without it
+* the tank ran 11 MHz fast at tt). The VCO's own vctrl current is read through Vsense.
 Vctrl vctrl_s 0 DC {{VCTRL}} AC 1
 Rctrl vctrl_s vctrl 11k
+XCp vctrl vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+Vsense vctrl vctrl_vco 0
 
 * stored band through kit buffers
 Xb_band0 {{BAND0}} vss vss vddb vddb band0 sky130_fd_sc_hd__buf_2
@@ -22,7 +26,7 @@ Xb_band2 {{BAND2}} vss vss vddb vddb band2 sky130_fd_sc_hd__buf_2
 
 * oscillator with its loads: divider, clock buffer and spine
 Xbias ibias vdd vss bias
-Xvco tank_p tank_n ctap vctrl band0 band1 band2 ibias vdd vss vco
+Xvco tank_p tank_n ctap vctrl_vco band0 band1 band2 ibias vdd vss vco
 Xcoil tank_p tank_n ctap coil
 Xdiv32 tank_p tank_n div ibias vdd vss div32
 Xclkbuf tank_p tank_n clk_p clk_n ibias vdd vss clkbuf
@@ -37,10 +41,9 @@ Cw_tank_n tank_n vss 6f
 .control
 set num_threads=1
 
-* Capacitance on vctrl at the reference frequency, before the tank starts. The node's own
-* admittance is read, so the 11 kohm in series does not enter.
+* Capacitance of the VCO's vctrl pin at the reference frequency, before the tank starts
 ac lin 1 {{FREF}} {{FREF}}
-let vctrl_cap_f = imag(-i(vctrl)/v(vctrl))/(2*3.141592653589793*{{FREF}})
+let vctrl_cap_f = imag(i(vsense)/v(vctrl))/(2*3.141592653589793*{{FREF}})
 print vctrl_cap_f
 
 * frequency from the differential tank after start-up, kicked by .ic

@@ -5,7 +5,6 @@
 #include <future>
 #include <iostream>
 #include <map>
-#include <optional>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -27,9 +26,9 @@ constexpr int taps = 8;
 const std::vector<double> pump_points{0.4, 0.65, 0.9, 1.15, 1.4};
 const std::vector<int> leads_ps{0, 50, 100};
 
-// at most two ngspice runs at once
-constexpr unsigned parallel_runs = 2;
-constexpr int skew_decks = 2;
+// One ngspice run at a time, because sign-off runs this bench beside the loop's two runs a
+// corner and the other sampled benches.
+constexpr unsigned parallel_runs = 1;
 
 std::string volts_tag(double volts) {
     std::string text = number(volts);
@@ -48,8 +47,17 @@ struct Job {
     std::string folder, deck;
 };
 
-std::vector<RunResult> run_jobs(const std::vector<Job>& jobs) {
+// With measure_only the runs already in the folders are measured again and no CPU is known.
+std::vector<RunResult> run_jobs(const std::vector<Job>& jobs, bool measure_only) {
     std::vector<RunResult> results(jobs.size());
+    if (measure_only) {
+        for (std::size_t j = 0; j < jobs.size(); ++j) {
+            results[j].log = read_text(jobs[j].folder + "/run.log");
+            if (!clean_log(results[j].log)) throw std::runtime_error("an error or failed measurement in " + jobs[j].folder);
+            results[j].status = 0;
+        }
+        return results;
+    }
     std::atomic<std::size_t> next{0};
     auto worker = [&]() {
         for (std::size_t i = next++; i < jobs.size(); i = next++) results[i] = checked_run(jobs[i].folder, jobs[i].deck);
@@ -75,22 +83,29 @@ struct SkewDeck {
 
 constexpr double first_fall = 1e-9, first_rise = 3e-9, edge_time = 100e-12, select_delay = 0.5e-9;
 constexpr double output_window = 1.6 * period, divr_window = 0.35e-9;
+// a set's refr pulse starts within this of refr at the randomizer's output
+constexpr double set_pulse_window = 1.0e-9;
 
-// Every lead's taps 0 to 7 in order, split into consecutive decks. Each deck starts with a warm-up
-// cycle on the tap before its first, so tap 0 always follows tap 7, and ends with one more edge
-// on tap 7 so that its last pair is taken as in lock, with a next reference edge.
+// Every (tap, set) at every lead, in one deck so that the operating point is paid once. Each
+// lead's taps 0 to 7 are ordered so that every tap falls once on each parity, so both sets serve
+// it whatever parity the operating point left. The deck starts with a warm-up cycle, whose outputs
+// hang on the operating point's register states, and ends with one more edge on tap 7 so that its
+// last pair is taken as in lock, with a next reference edge.
+//
+// The warm-up cycle takes tap 7. At ff with mismatch a deck whose select started on tap 3 failed
+// every stepping method and stayed in ngspice's transient start for over 18 CPU minutes.
 std::vector<SkewDeck> plan_skew_decks() {
-    std::vector<Cycle> sequence;
-    for (int lead : leads_ps)
-        for (int tap = 0; tap < taps; ++tap) sequence.push_back({lead, tap, true});
+    std::vector<int> all{0, 1, 2, 3, 4, 5, 6, 7};
+    std::vector<std::vector<std::pair<int, std::vector<int>>>> groups{{{leads_ps[0], all}, {leads_ps[1], all}, {leads_ps[2], all}}};
     std::vector<SkewDeck> decks;
-    std::size_t per_deck = (sequence.size() + skew_decks - 1) / skew_decks;
-    for (std::size_t first = 0; first < sequence.size(); first += per_deck) {
-        std::size_t last = std::min(sequence.size(), first + per_deck);
+    for (const auto& deck_groups : groups) {
+        std::vector<Cycle> sequence;
+        for (const auto& [lead, group_taps] : deck_groups)
+            for (int tap : both_parity_order(group_taps)) sequence.push_back({lead, tap, true});
         SkewDeck deck;
-        deck.cycles.push_back({sequence[first].lead_ps, (sequence[first].tap + taps - 1) % taps, false});
-        deck.cycles.insert(deck.cycles.end(), sequence.begin() + static_cast<long>(first), sequence.begin() + static_cast<long>(last));
-        deck.cycles.push_back({sequence[last - 1].lead_ps, taps - 1, false});
+        deck.cycles.push_back({sequence.front().lead_ps, taps - 1, false});
+        deck.cycles.insert(deck.cycles.end(), sequence.begin(), sequence.end());
+        deck.cycles.push_back({sequence.back().lead_ps, taps - 1, false});
         for (std::size_t c = 0; c < deck.cycles.size(); ++c) deck.starts.push_back(first_rise + static_cast<double>(c) * period);
         deck.stop = deck.starts[deck.starts.size() - 2] + output_window;
         decks.push_back(deck);
@@ -125,8 +140,12 @@ std::map<std::string, std::string> skew_keys(const SkewDeck& deck, double vdd) {
 
 struct PairTimes {
     Cycle cycle;
-    double ref = 0, div = 0, refr = 0;
-    std::optional<double> divr;
+    double ref = 0, div = 0, refr = 0, divr = 0;
+    int set = -1;
+};
+
+struct DeckBias {
+    double nbias_start = 0, pbias_start = 0, nbias_mean = 0, pbias_mean = 0, span = 0;
 };
 
 std::vector<double> edges_between(const std::vector<double>& edges, double from, double to) {
@@ -136,11 +155,42 @@ std::vector<double> edges_between(const std::vector<double>& edges, double from,
     return kept;
 }
 
-// Pins in every cycle, refr in every cycle but the trailing one, whose pair is still on the line.
-// A divr edge belongs to the refr edge beside it; consecutive cycles' outputs lie over a
-// nanosecond apart, and a pair whose divr is lost is kept to be reported.
-std::vector<PairTimes> read_pairs(const SkewDeck& deck, const std::string& raw, double vdd) {
-    auto waves = read_raw(raw);
+double mean_between(const std::vector<double>& t, const std::vector<double>& v, double from, double to) {
+    double sum = 0, span = 0;
+    for (std::size_t i = 1; i < t.size(); ++i) {
+        double a = std::max(t[i - 1], from), b = std::min(t[i], to);
+        if (b <= a) continue;
+        sum += 0.5 * (value_at(t, v, a) + value_at(t, v, b)) * (b - a);
+        span += b - a;
+    }
+    if (!(span > 0)) throw std::runtime_error("no record between " + number(from) + " and " + number(to) + " s");
+    return sum / span;
+}
+
+// The bias at the operating point and over the measured cycles, and the line's span in the first
+// measured cycle: tap 0's first rise after the reference edge to tap 8's first rise half a period
+// or more later. The bias's slow state shows as a span of several periods.
+DeckBias read_bias(const SkewDeck& deck, const Waveforms& waves, double vdd) {
+    const auto& t = waves.get("time");
+    const auto& nbias = waves.get("v(xcore.xrandomizer.nbias)");
+    const auto& pbias = waves.get("v(xcore.xrandomizer.pbias)");
+    DeckBias bias;
+    bias.nbias_start = nbias.front();
+    bias.pbias_start = pbias.front();
+    double from = deck.starts[1], to = deck.starts[deck.starts.size() - 2] + period;
+    bias.nbias_mean = mean_between(t, nbias, from, to);
+    bias.pbias_mean = mean_between(t, pbias, from, to);
+    auto tap0 = edges_between(crossings(t, waves.get("v(xcore.xrandomizer.tap0)"), 0.5 * vdd, Edge::rising), from, t.back());
+    if (tap0.empty()) throw std::runtime_error("no pulse at tap 0 after the first measured reference edge");
+    auto tap8 = edges_between(crossings(t, waves.get("v(xcore.xrandomizer.tap8)"), 0.5 * vdd, Edge::rising),
+                              tap0.front() + period / 2, t.back());
+    bias.span = tap8.empty() ? t.back() - tap0.front() : tap8.front() - tap0.front();
+    return bias;
+}
+
+// Every measured cycle must give one refr and one divr within 0.35 ns of it, and its refr must
+// come from one set. The trailing cycle's pair is still on the line when the run stops.
+std::vector<PairTimes> read_pairs(const SkewDeck& deck, const Waveforms& waves, const std::string& deck_name, double vdd) {
     const auto& t = waves.get("time");
     double half = 0.5 * vdd;
     std::vector<double> ref_windows, div_windows;
@@ -152,31 +202,58 @@ std::vector<PairTimes> read_pairs(const SkewDeck& deck, const std::string& raw, 
     auto ref = edges_by_cycle(ref_windows, edges_between(crossings(t, waves.get("v(ref)"), half, Edge::rising), from, t.back()), period / 2);
     auto div = edges_by_cycle(div_windows, edges_between(crossings(t, waves.get("v(div)"), half, Edge::rising), from, t.back()), period / 2);
 
-    // The switch from bypass at start-up may leave a stray output edge just after the first reference edge.
-    std::vector<double> output_starts(ref.begin(), ref.end() - 1);
-    from = ref.front() + 1.5e-9;
-    auto refr_edges = edges_between(crossings(t, waves.get("v(xcore.refr)"), half, Edge::rising), from, t.back());
-    std::vector<double> refr;
-    try {
-        refr = edges_by_cycle(output_starts, refr_edges, output_window);
-    } catch (const std::exception&) {
-        std::cout << raw << ": " << refr_edges.size() << " refr edges for " << output_starts.size()
-                  << " cycles, at (cycle, ns after its reference edge):";
-        for (double e : refr_edges) {
-            std::size_t c = 0;
-            while (c + 1 < ref.size() && ref[c + 1] < e) ++c;
-            std::cout << " (" << c << ", " << (e - ref[c]) * 1e9 << ")";
-        }
-        std::cout << "\n";
-        throw;
-    }
-    auto divr = edges_near(refr, edges_between(crossings(t, waves.get("v(xcore.divr)"), half, Edge::rising), from, t.back()), divr_window);
+    // Cycle c owns the outputs from half a slot before its tap 0 would send refr to the same point
+    // of the next cycle. Tap 0's refr comes 2.4 to 3.5 ns after the reference edge (ff to ss), and
+    // the previous cycle's tap 7 about a slot before that.
+    auto refr_edges = crossings(t, waves.get("v(xcore.refr)"), half, Edge::rising);
+    std::vector<double> measured_refs(ref.begin() + 1, ref.end() - 1);
+    std::vector<int> measured_taps;
+    for (std::size_t c = 1; c + 1 < deck.cycles.size(); ++c) measured_taps.push_back(deck.cycles[c].tap);
+    double slot = period / taps;
+    double offset = tap0_delay(measured_refs, measured_taps, refr_edges, slot) - slot / 2;
+    std::vector<double> bounds;
+    for (std::size_t c = 1; c < deck.cycles.size(); ++c) bounds.push_back(ref[c] + offset);
+    bounds.push_back(t.back() + 1e-12);
+    auto refr = edges_in_windows(bounds, refr_edges);
+    auto divr = edges_in_windows(bounds, crossings(t, waves.get("v(xcore.divr)"), half, Edge::rising));
+    auto falls_a = crossings(t, waves.get("v(xcore.xrandomizer.refr_pb_a)"), half, Edge::falling);
+    auto falls_b = crossings(t, waves.get("v(xcore.xrandomizer.refr_pb_b)"), half, Edge::falling);
 
     std::vector<PairTimes> pairs;
-    for (std::size_t c = 0; c < output_starts.size(); ++c)
-        if (deck.cycles[c].measured) pairs.push_back({deck.cycles[c], ref[c], div[c], refr[c], divr[c]});
+    std::vector<std::string> faults;
+    for (std::size_t c = 1; c + 1 < deck.cycles.size(); ++c) {
+        const auto& cycle = deck.cycles[c];
+        std::string name = deck_name + " cycle " + std::to_string(c) + " (reference edge at " + number(ref[c] * 1e9) +
+                           " ns, lead " + std::to_string(cycle.lead_ps) + " ps, tap " + std::to_string(cycle.tap) + ")";
+        const auto& r = refr[c - 1];
+        const auto& d = divr[c - 1];
+        std::string edges = ": refr at";
+        for (double e : r) edges += " " + number((e - ref[c]) * 1e9);
+        edges += ", divr at";
+        for (double e : d) edges += " " + number((e - ref[c]) * 1e9);
+        edges += " ns after its reference edge";
+        if (r.size() != 1 || d.size() != 1 || std::fabs(d.front() - r.front()) > divr_window) {
+            faults.push_back(name + edges);
+            continue;
+        }
+        int set = -1;
+        try {
+            set = serving_set(falls_a, falls_b, r.front(), set_pulse_window);
+        } catch (const std::exception& error) {
+            faults.push_back(name + ": " + error.what());
+            continue;
+        }
+        pairs.push_back({cycle, ref[c], div[c], r.front(), d.front(), set});
+    }
+    if (!faults.empty()) {
+        for (const auto& fault : faults) std::cout << "no single refr and divr pair in " << fault << "\n";
+        throw std::runtime_error(std::to_string(faults.size()) + " measured cycles of " + deck_name +
+                                 " without one refr and one divr, so the tap skews are not measured");
+    }
     return pairs;
 }
+
+std::string set_name(int set) { return set == 0 ? "a" : "b"; }
 
 // pump offset
 
@@ -251,16 +328,19 @@ PumpPoint read_pump(const std::string& raw, double vctrl, double vdd) {
 }  // namespace
 
 int phase_bench(const std::vector<std::string>& options) {
-    double skew_step = 10e-12, pump_step = 20e-12;
+    double skew_step = 20e-12, pump_step = 20e-12;
+    bool measure_only = false;
     for (std::size_t i = 0; i < options.size(); ++i) {
-        if (options[i] == "--half-step") {
+        if (options[i] == "--measure-only") {
+            measure_only = true;
+        } else if (options[i] == "--half-step") {
             skew_step /= 2;
             pump_step /= 2;
         } else if (options[i] == "--skew-step" && i + 1 < options.size()) {
             skew_step = std::stod(options[++i]) * 1e-12;
             if (!(skew_step >= 5e-12 && skew_step <= 100e-12)) throw std::runtime_error("--skew-step takes 5 to 100 ps");
         } else {
-            throw std::runtime_error("phase: unknown option " + options[i] + " (--half-step, --skew-step PS)");
+            throw std::runtime_error("phase: unknown option " + options[i] + " (--half-step, --skew-step PS, --measure-only)");
         }
     }
 
@@ -299,13 +379,17 @@ int phase_bench(const std::vector<std::string>& options) {
     std::string current_folder = corner.dir + "/pump_current";
     jobs.push_back({current_folder, fill_template(read_text(corner.root + "/benches/phase/pump_current.sp"), keys)});
 
-    auto results = run_jobs(jobs);
-    double cpu = 0;
-    for (std::size_t j = 0; j < jobs.size(); ++j) {
-        cpu += results[j].cpu_seconds;
-        std::cout << "cpu_minutes_" << jobs[j].folder.substr(corner.dir.size() + 1) << " = " << results[j].cpu_seconds / 60 << "\n";
+    auto results = run_jobs(jobs, measure_only);
+    if (measure_only) {
+        std::cout << "runs of an earlier bench measured again, so their CPU is not known here\n";
+    } else {
+        double cpu = 0;
+        for (std::size_t j = 0; j < jobs.size(); ++j) {
+            cpu += results[j].cpu_seconds;
+            std::cout << "cpu_minutes_" << jobs[j].folder.substr(corner.dir.size() + 1) << " = " << results[j].cpu_seconds / 60 << "\n";
+        }
+        std::cout << "cpu_minutes = " << cpu / 60 << "\n";
     }
-    std::cout << "cpu_minutes = " << cpu / 60 << "\n";
 
     // pump offset at each point
     auto currents = printed_figures(results.back().log);
@@ -335,56 +419,96 @@ int phase_bench(const std::vector<std::string>& options) {
     double pump_worst = signed_worst(offsets);
     std::cout << "pump_offset_ps = " << pump_worst * 1e12 << "\n";
 
-    // tap skew at each lead
+    // bias and line span of each skew deck, read before any edge
+    std::vector<Waveforms> skew_waves;
+    bool slow = false;
+    for (std::size_t d = 0; d < decks.size(); ++d) {
+        skew_waves.push_back(read_raw(jobs[d].folder + "/tap_skew.raw"));
+        auto bias = read_bias(decks[d], skew_waves.back(), corner.vdd);
+        std::string tag = "_skew" + std::to_string(d);
+        std::cout << "nbias_start_v" << tag << " = " << bias.nbias_start << "\n";
+        std::cout << "pbias_start_v" << tag << " = " << bias.pbias_start << "\n";
+        std::cout << "nbias_v" << tag << " = " << bias.nbias_mean << "\n";
+        std::cout << "pbias_v" << tag << " = " << bias.pbias_mean << "\n";
+        std::cout << "line_span_ns" << tag << " = " << bias.span * 1e9 << "\n";
+        try {
+            check_line_span(bias.span, period);
+        } catch (const std::exception& error) {
+            slow = true;
+            std::cout << "skew deck " << d << ": " << error.what() << "\n";
+        }
+    }
+    if (slow) throw std::runtime_error("the line's bias started in its slow state, so the tap skews are not measured");
+
+    // tap skew of every (tap, set) at each lead
     std::map<int, std::vector<PairTimes>> by_lead;
     for (std::size_t d = 0; d < decks.size(); ++d)
-        for (const auto& pair : read_pairs(decks[d], jobs[d].folder + "/tap_skew.raw", corner.vdd))
+        for (const auto& pair : read_pairs(decks[d], skew_waves[d], "skew deck " + std::to_string(d), corner.vdd))
             by_lead[pair.cycle.lead_ps].push_back(pair);
     std::vector<double> all_skews, spreads;
-    int lost = 0, faults = 0;
+    int faults = 0;
     for (int lead : leads_ps) {
-        const auto& pairs = by_lead[lead];
-        if (pairs.size() != static_cast<std::size_t>(taps))
-            throw std::runtime_error("lead " + std::to_string(lead) + " ps has " + std::to_string(pairs.size()) + " taps measured");
-        std::vector<double> skews, delays;
-        double pin_lead = 0;
+        auto pairs = by_lead[lead];
         std::string tag = "lead" + std::to_string(lead);
-        for (int tap = 0; tap < taps; ++tap) {
-            const auto& pair = pairs[static_cast<std::size_t>(tap)];
-            if (pair.cycle.tap != tap) throw std::runtime_error("taps out of order in the skew decks");
-            delays.push_back(pair.refr - pair.ref);
-            pin_lead += (pair.ref - pair.div) / taps;
-            if (pair.divr) {
-                skews.push_back(tap_skew(pair.ref, pair.div, pair.refr, *pair.divr));
-                std::cout << "tap_skew_ps_" << tag << "_tap" << tap << " = " << skews.back() * 1e12 << "\n";
-            } else {
-                ++lost;
-                std::cout << "no divr edge for tap " << tap << " at a lead of " << lead << " ps (refr at "
-                          << (pair.refr - pair.ref) * 1e9 << " ns after ref)\n";
-            }
+        std::vector<std::pair<int, int>> served;
+        for (const auto& pair : pairs) served.push_back({pair.cycle.tap, pair.set});
+        auto gap = pair_coverage(served, taps);
+        if (!gap.empty()) {
+            ++faults;
+            std::cout << "at a lead of " << lead << " ps: " << gap << "\n";
+            continue;
+        }
+        std::sort(pairs.begin(), pairs.end(), [](const PairTimes& a, const PairTimes& b) {
+            return std::make_pair(a.set, a.cycle.tap) < std::make_pair(b.set, b.cycle.tap);
+        });
+
+        std::vector<double> skews;
+        double pin_lead = 0;
+        for (const auto& pair : pairs) {
+            skews.push_back(tap_skew(pair.ref, pair.div, pair.refr, pair.divr));
+            pin_lead += (pair.ref - pair.div) / static_cast<double>(pairs.size());
+            std::cout << "tap_skew_ps_" << tag << "_tap" << pair.cycle.tap << "_set" << set_name(pair.set) << " = "
+                      << skews.back() * 1e12 << "\n";
         }
         bool in_step = true;
-        try {
-            check_tap_order(delays);
-        } catch (const std::exception& error) {
-            in_step = false;
-            ++faults;
-            std::cout << "at a lead of " << lead << " ps: " << error.what() << "\n";
+        for (int set = 0; set < 2; ++set) {
+            std::vector<double> delays, set_skews;
+            for (std::size_t p = 0; p < pairs.size(); ++p)
+                if (pairs[p].set == set) {
+                    delays.push_back(pairs[p].refr - pairs[p].ref);
+                    set_skews.push_back(skews[p]);
+                }
+            double set_mean = 0;
+            for (double skew : set_skews) set_mean += skew / static_cast<double>(set_skews.size());
+            std::cout << "tap_skew_mean_ps_" << tag << "_set" << set_name(set) << " = " << set_mean * 1e12 << "\n";
+            std::cout << "tap_skew_spread_ps_rms_" << tag << "_set" << set_name(set) << " = " << rms_spread(set_skews) * 1e12 << "\n";
+            try {
+                check_tap_order(delays);
+            } catch (const std::exception& error) {
+                in_step = false;
+                std::cout << "at a lead of " << lead << " ps, set " << set_name(set) << ": " << error.what() << "\n";
+            }
+            std::cout << "refr_delay_ns_" << tag << "_set" << set_name(set) << "_tap0 = " << delays.front() * 1e9 << "\n";
+            std::cout << "refr_delay_ns_" << tag << "_set" << set_name(set) << "_tap7 = " << delays.back() * 1e9 << "\n";
         }
         std::cout << "pin_lead_ps_" << tag << " = " << pin_lead * 1e12 << "\n";
-        std::cout << "refr_delay_ns_" << tag << "_tap0 = " << delays.front() * 1e9 << "\n";
-        std::cout << "refr_delay_ns_" << tag << "_tap7 = " << delays.back() * 1e9 << "\n";
-        if (skews.size() != static_cast<std::size_t>(taps) || !in_step) continue;
+        if (!in_step) {
+            ++faults;
+            continue;
+        }
+        double mean = 0;
+        for (double skew : skews) mean += skew / static_cast<double>(skews.size());
         spreads.push_back(rms_spread(skews));
+        std::cout << "tap_skew_mean_ps_" << tag << " = " << mean * 1e12 << "\n";
         std::cout << "tap_skew_spread_ps_rms_" << tag << " = " << spreads.back() * 1e12 << "\n";
         all_skews.insert(all_skews.end(), skews.begin(), skews.end());
     }
-    if (lost > 0 || faults > 0) {
-        throw std::runtime_error(std::to_string(lost) + " of the " + std::to_string(taps * leads_ps.size()) +
-                                 " pairs gave no divr edge and " + std::to_string(faults) +
-                                 " leads had taps out of step, so the worst tap skew, the spread and error_ps are not measured");
-    }
+    if (faults > 0)
+        throw std::runtime_error(std::to_string(faults) + " of the " + std::to_string(leads_ps.size()) +
+                                 " leads lack a (tap, set) pair or have taps out of step, so the worst tap skew, the "
+                                 "spread and error_ps are not measured");
     double skew_worst = signed_worst(all_skews);
+    std::cout << "tap_skew_pairs_measured = " << all_skews.size() << "\n";
     std::cout << "worst_tap_skew_ps = " << skew_worst * 1e12 << "\n";
     std::cout << "tap_skew_spread_ps_rms = " << signed_worst(spreads) * 1e12 << "\n";
     std::cout << "error_ps = " << (std::fabs(pump_worst) + std::fabs(skew_worst)) * 1e12 << "\n";

@@ -2,7 +2,9 @@
 
 #include <algorithm>
 #include <cmath>
+#include <sstream>
 #include <stdexcept>
+#include <string>
 
 namespace pll {
 
@@ -60,14 +62,20 @@ double relative_change(double value, double reference) {
     return (value - reference) / reference;
 }
 
-int interpolated_code(double span_low_code, double span_high_code, int low_code, int high_code, double target) {
+int interpolated_code(double span_low_code, double span_high_code, int low_code, int high_code, double floor_units,
+                      double target) {
     require_span(span_low_code, "interpolated_code");
     require_span(span_high_code, "interpolated_code");
     require_span(target, "interpolated_code");
     if (!(high_code > low_code)) throw std::invalid_argument("interpolated_code: empty code range");
-    double rate_low = 1 / span_low_code, rate_high = 1 / span_high_code;
-    if (rate_high == rate_low) throw std::invalid_argument("interpolated_code: equal spans at both ends");
-    double code = low_code + (high_code - low_code) * (1 / target - rate_low) / (rate_high - rate_low);
+    if (!(floor_units + low_code > 0)) throw std::invalid_argument("interpolated_code: no trim current at the low code");
+    if (!(span_low_code > span_high_code))
+        throw std::invalid_argument("interpolated_code: the span does not fall from the low code to the high one");
+    double inverse_low = 1 / (floor_units + low_code), inverse_high = 1 / (floor_units + high_code);
+    double a = (span_low_code - span_high_code) / (inverse_low - inverse_high);
+    double b = span_low_code - a * inverse_low;
+    if (target <= b) return high_code;
+    double code = a / (target - b) - floor_units;
     return static_cast<int>(std::lround(std::clamp(code, double(low_code), double(high_code))));
 }
 
@@ -98,6 +106,80 @@ TrimSettling settle_trim(int start, int lowest, int highest, const std::function
         }
         code = next;
     }
+}
+
+int code_from_levels(const std::vector<double>& levels, double vdd) {
+    if (!(vdd > 0)) throw std::invalid_argument("code_from_levels: no supply");
+    if (levels.empty() || levels.size() > 16) throw std::invalid_argument("code_from_levels: no bits");
+    int code = 0;
+    for (std::size_t bit = 0; bit < levels.size(); ++bit) {
+        double level = levels[bit];
+        if (!std::isfinite(level) || std::fabs(level - 0.5 * vdd) < 0.2 * vdd)
+            throw std::invalid_argument("code_from_levels: bit " + std::to_string(bit) + " between the rails");
+        if (level > 0.5 * vdd) code |= 1 << bit;
+    }
+    return code;
+}
+
+bool sampler_long(double end_first, double bb, double vdd) {
+    auto between = [&](double level) { return !std::isfinite(level) || std::fabs(level - 0.5 * vdd) < 0.2 * vdd; };
+    if (!(vdd > 0)) throw std::invalid_argument("sampler_long: no supply");
+    if (between(end_first)) throw std::invalid_argument("sampler_long: the sampler's clock is between the rails");
+    if (end_first < 0.5 * vdd) return true;
+    if (between(bb)) throw std::invalid_argument("sampler_long: the sampler's output is between the rails");
+    return bb > 0.5 * vdd;
+}
+
+LinePulse nth_pulse(const std::vector<double>& tap0_rises, const std::vector<double>& end_rises, std::size_t n) {
+    if (n >= tap0_rises.size()) throw std::invalid_argument("nth_pulse: pulse " + std::to_string(n) + " never left tap 0");
+    if (n >= end_rises.size()) throw std::invalid_argument("nth_pulse: pulse " + std::to_string(n) + " never reached the line's end");
+    LinePulse pulse{tap0_rises[n], end_rises[n]};
+    if (!(pulse.arrival > pulse.launch))
+        throw std::invalid_argument("nth_pulse: pulse " + std::to_string(n) + " reached the line's end before it left tap 0");
+    return pulse;
+}
+
+bool whole_pulse(double launch, double at_tap7, double arrival) {
+    double share = (at_tap7 - launch) / (arrival - launch);
+    return std::isfinite(share) && arrival > launch && share >= 0.85 && share <= 0.90;
+}
+
+LinePulse arrived_pulse(const std::vector<double>& tap0_rises, const std::vector<double>& tap7_rises, double arrival) {
+    for (auto launch = tap0_rises.rbegin(); launch != tap0_rises.rend(); ++launch) {
+        if (!(*launch < arrival)) continue;
+        for (double at_tap7 : tap7_rises)
+            if (at_tap7 > *launch && at_tap7 < arrival && whole_pulse(*launch, at_tap7, arrival)) return {*launch, arrival};
+    }
+    throw std::invalid_argument("arrived_pulse: no edge at tap 0 makes a whole pulse with the arrival");
+}
+
+double sampler_threshold(double span, double clock_rise, double data_rise) {
+    require_span(span, "sampler_threshold");
+    if (!std::isfinite(clock_rise) || !std::isfinite(data_rise)) throw std::invalid_argument("sampler_threshold: no edge");
+    double threshold = span + (data_rise - clock_rise);
+    require_span(threshold, "sampler_threshold");
+    return threshold;
+}
+
+std::string operating_point_nodeset(const std::string& log) {
+    std::istringstream lines(log);
+    std::string line;
+    while (std::getline(lines, line) && line.find("Initial Transient Solution") == std::string::npos) {}
+    while (std::getline(lines, line) && line.rfind("----", 0) != 0) {}
+    while (std::getline(lines, line) && line.rfind("----", 0) != 0) {}
+    std::string nodeset;
+    int nodes = 0;
+    while (std::getline(lines, line)) {
+        std::istringstream fields(line);
+        std::string name, rest;
+        double value = 0;
+        if (!(fields >> name >> value) || (fields >> rest)) break;
+        if (name.find('#') != std::string::npos || !std::isfinite(value)) continue;
+        nodeset += ".nodeset v(" + name + ")=" + std::to_string(value) + "\n";
+        ++nodes;
+    }
+    if (nodes == 0) throw std::invalid_argument("operating_point_nodeset: no node voltages in the log");
+    return nodeset;
 }
 
 }  // namespace pll

@@ -1,6 +1,8 @@
 // Span, trim reach and trim settling of the randomizer's delay line
 #pragma once
+#include <cstddef>
 #include <functional>
+#include <string>
 #include <vector>
 
 namespace pll {
@@ -33,10 +35,12 @@ double worse_span_error(double span_a, double span_b, double target);
 // (value - reference) / reference
 double relative_change(double value, double reference);
 
-// Code whose span is `target`, from the spans at the trim's two ends. The stage delay is close to
-// C*VDD/2I and the trim current is linear in the code, so 1/span is interpolated rather than the
-// span. The result is rounded and held inside the trim.
-int interpolated_code(double span_low_code, double span_high_code, int low_code, int high_code, double target);
+// Code whose span is `target`, from the spans at the trim's two ends. The trim current is
+// floor_units + code units and a stage's delay is C*VDD/2I plus a part that the current does not
+// set, so span = a / (floor_units + code) + b is fitted through the two ends and solved for the
+// target. The result is rounded and held inside the trim.
+int interpolated_code(double span_low_code, double span_high_code, int low_code, int high_code, double floor_units,
+                      double target);
 
 struct TrimSettling {
     int code = -1;          // code where the sampler's answer changed sign, or the trim's end
@@ -49,5 +53,42 @@ struct TrimSettling {
 // changes sign, as the trim loop does. too_long(code) is the sampler's answer at a code: true
 // when the line is longer than the period and asks for a higher code.
 TrimSettling settle_trim(int start, int lowest, int highest, const std::function<bool(int)>& too_long);
+
+// The trim code that the bit levels at the block's pins spell, bit 0 first. Throws when a level
+// lies between 0.3 and 0.7 of vdd.
+int code_from_levels(const std::vector<double>& levels, double vdd);
+
+// The sampler's answer read at one instant: true when the line is long. A sampler whose clock
+// (end_first) has not risen yet has not seen the line's end, which counts as long. Throws on a
+// level between 0.3 and 0.7 of vdd.
+bool sampler_long(double end_first, double bb, double vdd);
+
+// One pulse through the line: the n-th rising edge at tap 0 and at the line's end. The line is
+// idle before its first pulse and keeps them in order, so the n-th edges belong together.
+// Throws when an edge is missing or the end's edge is not after tap 0's.
+struct LinePulse {
+    double launch = 0, arrival = 0;
+    double span() const { return arrival - launch; }
+};
+LinePulse nth_pulse(const std::vector<double>& tap0_rises, const std::vector<double>& end_rises, std::size_t n);
+
+// False when a pulse's edges at tap 0, tap 7 and the line's end cannot be one pulse: tap 7 must
+// lie 7/8 of the span along, within 0.85 to 0.90. Pairing the n-th edges of a line that lost a
+// pulse on the way shifts both later edges by a period, which moves the share out of that range
+// for spans up to about 35 ns.
+bool whole_pulse(double launch, double at_tap7, double arrival);
+
+// The pulse that reached the line's end at `arrival`: the latest edge at tap 0 before it that, with
+// an edge at tap 7 between them, makes a whole pulse. Works where the line lost pulses on the way,
+// which the n-th edges do not. Throws when no edge at tap 0 fits.
+LinePulse arrived_pulse(const std::vector<double>& tap0_rises, const std::vector<double>& tap7_rises, double arrival);
+
+// Span at which the sampler turns over, from one pulse's span and the times its clock (end_first)
+// and its data (ref_late, from the next reference edge) rose: the span plus the data's lead.
+double sampler_threshold(double span, double clock_rise, double data_rise);
+
+// .nodeset lines for every node voltage of the "Initial Transient Solution" listing in an ngspice
+// log, to start a later run's operating point from this one. Throws when the log has no listing.
+std::string operating_point_nodeset(const std::string& log);
 
 }  // namespace pll

@@ -10,6 +10,7 @@
 #include "benches.hpp"
 #include "measure.hpp"
 #include "raw.hpp"
+#include "span.hpp"
 #include "spectrum.hpp"
 
 namespace pll {
@@ -28,6 +29,10 @@ constexpr double first_edge = 1e-9;
 constexpr double select_delay = 0.5e-9;   // the logic's update after its clock edge
 constexpr double default_step = 20e-12;
 constexpr double vco_half_span = 0.05;
+
+// The last cycle's frame ends a cut after the run's last reference edge, and the cut read
+// 3.03 ns at ss with mismatch seed 1.
+constexpr double run_tail = 5e-9;
 
 using Codes = StoredCodes;
 
@@ -69,6 +74,10 @@ std::pair<VcoPoint, VcoPoint> vco_pair(const Corner& corner, const Codes& codes,
         cpu += result.cpu_seconds;
         auto figures = printed_figures(result.log);
         points.push_back({level, figure(figures, "freq_hz", folder), figure(figures, "vctrl_cap_f", folder)});
+        if (!(points.back().capacitance > 0) || !(points.back().frequency > 0))
+            throw std::runtime_error("the VCO point at " + number(level) + " V gave no frequency or no vctrl capacitance");
+        std::cout << "VCO point at " << number(level) << " V: " << points.back().frequency * 1e-9 << " GHz, "
+                  << points.back().capacitance * 1e12 << " pF, " << result.cpu_seconds << " CPU s\n";
     }
     return {points[0], points[1]};
 }
@@ -124,7 +133,7 @@ struct Plan {
 Plan plan_run() {
     Plan plan;
     plan.sequence = prbs_taps(lfsr_seed, sequence_length);
-    plan.window = shortest_covering_run(plan.sequence, tap_count);
+    plan.window = shortest_covering_run(plan.sequence, tap_count, 2);
     std::size_t lead = (plan.window.start + sequence_length - 1) % sequence_length;
     plan.lead_tap = plan.sequence[lead];
     plan.taps.assign(bypass_cycles, -1);
@@ -157,10 +166,6 @@ std::map<std::string, std::string> stimulus_keys(const Plan& plan, double vdd) {
             {"SEL2_PWL", pwl(bits[2], vdd)}};
 }
 
-struct CycleEdges {
-    double reference = 0, refr = 0, divr = 0, start = 0, end = 0;
-};
-
 double first_after(const std::vector<double>& edges, double after) {
     auto found = std::upper_bound(edges.begin(), edges.end(), after);
     if (found == edges.end()) throw std::runtime_error("no edge after " + number(after * 1e9) + " ns");
@@ -170,7 +175,7 @@ double first_after(const std::vector<double>& edges, double after) {
 struct PumpRun {
     Waveforms waves;
     std::vector<double> reference;   // the reference pin's rising edges
-    double pin_delay = 0, cpu = 0;
+    double pin_delay = 0, nbias = 0, pbias = 0, cpu = 0;
 
     // frame of cycle n, at the reference pin
     double frame(std::size_t n) const { return first_edge + static_cast<double>(n) * period + pin_delay; }
@@ -180,7 +185,7 @@ PumpRun pump_run(const Corner& corner, const Codes& codes, const Plan& plan, con
     auto keys = common_keys(corner, codes);
     for (const auto& [key, value] : stimulus_keys(plan, corner.vdd)) keys[key] = value;
     keys["TREF"] = number(first_edge);
-    keys["TSTOP"] = number(first_edge + static_cast<double>(plan.cycles - 1) * period + 3e-9);
+    keys["TSTOP"] = number(first_edge + static_cast<double>(plan.cycles - 1) * period + run_tail);
     keys["TMAX"] = number(step);
     keys["VCTRL0"] = number(oscillator.lock_vctrl);
     keys["CVCO"] = number(oscillator.capacitance);
@@ -190,6 +195,8 @@ PumpRun pump_run(const Corner& corner, const Codes& codes, const Plan& plan, con
     PumpRun run;
     run.cpu = result.cpu_seconds;
     run.waves = read_raw(folder + "/pump_current.raw");
+    run.nbias = run.waves.get("v(xrandomizer.nbias)").front();
+    run.pbias = run.waves.get("v(xrandomizer.pbias)").front();
     run.reference = crossings(run.waves.get("time"), run.waves.get("v(ref)"), 0.5 * corner.vdd, Edge::rising);
     if (run.reference.size() < plan.cycles) throw std::runtime_error("the reference pin gave fewer edges than cycles run");
     for (std::size_t n = 0; n < plan.cycles; ++n)
@@ -216,9 +223,11 @@ Bypass bypass_line(const PumpRun& run, const Plan& plan) {
 }
 
 struct Randomized {
-    double icp = 0, cut = 0, gap = 0, tap_step = 0, vctrl_drift = 0;
-    std::map<int, double> tap_delay, tap_charge;
-    std::size_t simulated = 0;
+    double icp = 0, icp_half = 0, cut = 0, gap = 0, vctrl_drift = 0;
+    TapLine refr_line, divr_line;
+    std::map<TapSet, double> pair_delay, pair_charge;
+    double set_skew[2] = {0, 0};   // mean divr less refr of each set's cycles
+    int first_set = 0;
 };
 
 Randomized randomized_line(const PumpRun& run, const Plan& plan, double vdd) {
@@ -229,100 +238,86 @@ Randomized randomized_line(const PumpRun& run, const Plan& plan, double vdd) {
     auto divr = crossings(t, run.waves.get("v(divr)"), half, Edge::rising);
     auto up_falls = crossings(t, run.waves.get("v(up)"), half, Edge::falling);
     auto dn_falls = crossings(t, run.waves.get("v(dn)"), half, Edge::falling);
-    const auto& reference = run.reference;
 
-    // Randomized cycles own the refr and divr edges in order from their first reference edge
-    // on; the bypass edge of the first randomized cycle is dropped by the switch-over.
-    std::vector<CycleEdges> cycles;
-    std::size_t first = plan.first_randomized;
-    double floor_refr = reference[first] + 0.2e-9, floor_divr = floor_refr;
-    for (std::size_t n = first; n < plan.taps.size(); ++n) {
-        std::string name = "cycle " + std::to_string(n) + " (tap " + std::to_string(plan.taps[n]) + ")";
-        CycleEdges edges;
-        edges.reference = reference[n];
-        edges.refr = first_after(refr, floor_refr);
-        edges.divr = first_after(divr, floor_divr);
-        floor_refr = edges.refr;
-        floor_divr = edges.divr;
-        if (std::fabs(edges.divr - edges.refr) > 0.5e-9)
-            throw std::runtime_error(name + ": refr " + number((edges.refr - edges.reference) * 1e9) + " ns and divr " +
-                                     number((edges.divr - edges.reference) * 1e9) +
-                                     " ns after its reference edge, so the randomizer lost or added an edge");
+    // one refr and one divr edge for every randomized cycle, each where its tap puts it
+    std::size_t first = plan.first_randomized, last = plan.taps.size();
+    std::vector<double> reference(run.reference.begin() + static_cast<long>(first), run.reference.begin() + static_cast<long>(last));
+    std::vector<int> taps(plan.taps.begin() + static_cast<long>(first), plan.taps.end());
+    Randomized line;
+    line.refr_line = fit_tap_line(refr, reference, taps, period, tap_count);
+    line.divr_line = fit_tap_line(divr, reference, taps, period, tap_count);
+    auto refr_edges = cycle_edges(refr, reference, taps, line.refr_line, first, "refr");
+    auto divr_edges = cycle_edges(divr, reference, taps, line.divr_line, first, "divr");
+
+    // set of each cycle from the parity flop, read mid-cycle
+    std::vector<double> parity;
+    for (double edge : reference) parity.push_back(value_at(t, run.waves.get("v(xrandomizer.t)"), edge + 0.5 * period));
+    auto sets = alternating_sets(parity, half, first);
+
+    int set_cycles[2] = {0, 0};
+    for (std::size_t k = 0; k < taps.size(); ++k) {
+        line.set_skew[sets[k]] += divr_edges[k] - refr_edges[k];
+        ++set_cycles[sets[k]];
+    }
+    for (int set = 0; set < 2; ++set) line.set_skew[set] /= set_cycles[set];
+
+    double spill = -period, start = period;
+    for (std::size_t k = 0; k < taps.size(); ++k) {
+        std::size_t n = first + k;
+        std::string name = "cycle " + std::to_string(n) + " (tap " + std::to_string(taps[k]) + ")";
+        if (std::fabs(divr_edges[k] - refr_edges[k]) > 0.5e-9)
+            throw std::runtime_error(name + ": refr " + number((refr_edges[k] - reference[k]) * 1e9) + " ns and divr " +
+                                     number((divr_edges[k] - reference[k]) * 1e9) + " ns after its reference edge");
 
         // the PFD must have reset both outputs shortly after the later edge
-        double later = std::max(edges.refr, edges.divr);
+        double later = std::max(refr_edges[k], divr_edges[k]);
         double up_end = first_after(up_falls, later), dn_end = first_after(dn_falls, later);
         if (std::max(up_end, dn_end) - later > 1.5e-9)
-            throw std::runtime_error(name + ": refr at " + number(edges.refr * 1e9) + " ns and divr at " +
-                                     number(edges.divr * 1e9) + " ns, but the PFD held up until " +
+            throw std::runtime_error(name + ": refr at " + number(refr_edges[k] * 1e9) + " ns and divr at " +
+                                     number(divr_edges[k] * 1e9) + " ns, but the PFD held up until " +
                                      number(up_end * 1e9) + " ns and dn until " + number(dn_end * 1e9) +
                                      " ns, so it missed an edge");
-        edges.start = std::min(edges.refr, edges.divr);
-        edges.end = std::max(up_end, dn_end);
-        cycles.push_back(edges);
-    }
 
-    // refr delay against the tap, a straight line when every cycle took the tap it was sent
-    Randomized line;
-    double mean_tap = 0, mean_delay = 0;
-    for (std::size_t k = 0; k < cycles.size(); ++k) {
-        mean_tap += plan.taps[first + k] / static_cast<double>(cycles.size());
-        mean_delay += (cycles[k].refr - cycles[k].reference) / static_cast<double>(cycles.size());
-    }
-    double covariance = 0, spread = 0;
-    for (std::size_t k = 0; k < cycles.size(); ++k) {
-        double tap = plan.taps[first + k] - mean_tap;
-        covariance += tap * (cycles[k].refr - cycles[k].reference - mean_delay);
-        spread += tap * tap;
-    }
-    line.tap_step = covariance / spread;
-    for (std::size_t k = 0; k < cycles.size(); ++k) {
-        double fitted = mean_delay + line.tap_step * (plan.taps[first + k] - mean_tap);
-        double off = cycles[k].refr - cycles[k].reference - fitted;
-        if (!(line.tap_step > 0) || std::fabs(off) > 0.3 * line.tap_step)
-            throw std::runtime_error("cycle " + std::to_string(first + k) + ": refr " +
-                                     number((cycles[k].refr - cycles[k].reference) * 1e9) +
-                                     " ns after its reference edge does not fit tap " +
-                                     std::to_string(plan.taps[first + k]));
-    }
-
-    // Cut every cycle in the quiet time between the latest spill of a cycle into the next
-    // frame and the earliest start of a cycle in its own.
-    double spill = -period, start = period;
-    for (std::size_t k = 0; k < cycles.size(); ++k) {
-        std::size_t n = first + k;
-        spill = std::max(spill, cycles[k].end - reference[n + 1]);
-        start = std::min(start, cycles[k].start - reference[n]);
+        // Cut every cycle in the quiet time between the latest spill of a cycle into the next
+        // frame and the earliest start of a cycle in its own.
+        spill = std::max(spill, std::max(up_end, dn_end) - run.reference[n + 1]);
+        start = std::min(start, std::min(refr_edges[k], divr_edges[k]) - reference[k]);
     }
     line.gap = start - spill;
     line.cut = 0.5 * (start + spill);
-    if (run.frame(plan.taps.size() - 1) + line.cut + period > t.back())
+    if (run.frame(last - 1) + line.cut + period > t.back())
         throw std::runtime_error("the run ends before the last cycle's frame (cut " + number(line.cut * 1e9) + " ns)");
 
-    // per-tap cycles of the window; the lead-in cycle follows bypass, not its own neighbour
-    std::map<int, std::vector<std::vector<double>>> by_tap;
-    for (std::size_t n = first + 1; n < plan.taps.size(); ++n)
-        by_tap[plan.taps[n]].push_back(cell_averages(t, current, run.frame(n) + line.cut, period, points_per_cycle));
-    std::map<int, std::vector<double>> per_tap;
-    for (const auto& [tap, cycles_of_tap] : by_tap) {
-        per_tap[tap] = mean_cycle(cycles_of_tap);
+    // cycles of each (tap, set) pair of the window; the lead-in cycle follows bypass, not its own neighbour
+    std::map<TapSet, std::vector<std::vector<double>>> by_pair;
+    std::map<TapSet, std::vector<double>> delays;
+    for (std::size_t k = 1; k < taps.size(); ++k) {
+        TapSet pair{taps[k], sets[k]};
+        by_pair[pair].push_back(cell_averages(t, current, run.frame(first + k) + line.cut, period, points_per_cycle));
+        delays[pair].push_back(refr_edges[k] - reference[k]);
+    }
+    std::map<TapSet, std::vector<double>> per_pair;
+    for (const auto& [pair, cycles_of_pair] : by_pair) {
+        per_pair[pair] = mean_cycle(cycles_of_pair);
         double charge = 0;
-        for (double sample : per_tap[tap]) charge += sample * period / points_per_cycle;
-        line.tap_charge[tap] = charge;
+        for (double sample : per_pair[pair]) charge += sample * period / points_per_cycle;
+        line.pair_charge[pair] = charge;
+        double delay = 0;
+        for (double value : delays[pair]) delay += value / static_cast<double>(delays[pair].size());
+        line.pair_delay[pair] = delay;
     }
-    std::map<int, int> seen;
-    for (std::size_t k = 0; k < cycles.size(); ++k) {
-        int tap = plan.taps[first + k];
-        double delay = cycles[k].refr - cycles[k].reference;
-        line.tap_delay[tap] = (line.tap_delay[tap] * seen[tap] + delay) / (seen[tap] + 1);
-        ++seen[tap];
-    }
-    line.icp = std::abs(dft_bin(sequence_record(per_tap, plan.sequence), sequence_length));
-    line.simulated = plan.taps.size() - first;
+
+    // Two periods of the sequence from the window's first cycle, because with 127 cycles a
+    // position's set alternates between repeats.
+    std::vector<int> rotated;
+    for (std::size_t k = 0; k < sequence_length; ++k) rotated.push_back(plan.sequence[(plan.window.start + k) % sequence_length]);
+    line.first_set = sets[1];
+    auto record = sequence_record(per_pair, rotated, line.first_set);
+    line.icp = std::abs(dft_bin(record, 2 * sequence_length));
+    line.icp_half = std::abs(dft_bin(record, sequence_length));
 
     const auto& vctrl = run.waves.get("v(vctrl)");
-    line.vctrl_drift = value_at(t, vctrl, run.frame(plan.taps.size() - 1) + line.cut) -
-                       value_at(t, vctrl, run.frame(first) + line.cut);
+    line.vctrl_drift = value_at(t, vctrl, run.frame(last - 1) + line.cut) - value_at(t, vctrl, run.frame(first) + line.cut);
     return line;
 }
 
@@ -370,14 +365,28 @@ int spur_bench(const std::vector<std::string>& options) {
     std::cout << "lock_vctrl_v = " << oscillator.lock_vctrl << "\n";
     std::cout << "vctrl_cap_pf = " << oscillator.capacitance * 1e12 << "\n";
 
+    std::cout << "cpu_vco_s = " << oscillator.cpu << "\n";
+
     auto plan = plan_run();
     auto filter = filter_impedance(corner, oscillator.capacitance);
-    auto pump = pump_run(corner, codes, plan, oscillator, step);
     std::cout << "zlp_ohm = " << filter.ohm << "\n";
+    std::cout << "cpu_filter_s = " << filter.cpu << "\n";
+
+    std::ostringstream window;
+    for (std::size_t n = plan.first_randomized + 1; n < plan.taps.size(); ++n) window << ' ' << plan.taps[n];
+    std::cout << "pump run: " << bypass_cycles << " bypass cycles, then " << plan.taps.size() - plan.first_randomized
+              << " randomized cycles (lead-in tap " << plan.lead_tap << ", then PRBS positions " << plan.window.start
+              << " to " << plan.window.start + plan.window.length - 1 << ", taps" << window.str()
+              << "), which hold every tap in both sets\n";
+    auto pump = pump_run(corner, codes, plan, oscillator, step);
     std::cout << "pump_step_ps = " << step * 1e12 << "\n";
+    std::cout << "cpu_pump_s = " << pump.cpu << "\n";
     std::cout << "cpu_minutes = " << (oscillator.cpu + filter.cpu + pump.cpu) / 60 << "\n";
+    std::cout << "nbias_start_v = " << pump.nbias << "\n";
+    std::cout << "pbias_start_v = " << pump.pbias << "\n";
+    require_running_bias(pump.nbias, pump.pbias);
     std::cout << "figures from the schematic: randomizer, PFD, pump, loop filter and VCO on transistors at " << corner.name
-              << "\n";
+              << (corner.seed > 0 ? ", mismatch seed " + std::to_string(corner.seed) : std::string(", no mismatch")) << "\n";
 
     auto bypass = bypass_line(pump, plan);
     double spur_off = spur_dbc(bypass.icp, filter.ohm, oscillator.kvco, reference_hz);
@@ -385,22 +394,30 @@ int spur_bench(const std::vector<std::string>& options) {
     std::cout << "icp_fr_off_na = " << bypass.icp * 1e9 << "\n";
     std::cout << "spur_off_dbc = " << spur_off << "\n";
 
-    std::ostringstream window;
-    for (std::size_t n = plan.first_randomized + 1; n < plan.taps.size(); ++n) window << ' ' << plan.taps[n];
-    std::cout << "icp_fr_on_na comes from the current of the whole 127-cycle PRBS period built by superposition of "
-                 "per-tap cycles: "
-              << plan.taps.size() - plan.first_randomized << " randomized cycles simulated (lead-in tap " << plan.lead_tap
-              << ", then taps" << window.str() << ") after " << bypass_cycles << " bypass cycles\n";
     auto line = randomized_line(pump, plan, corner.vdd);
+    std::cout << "refr_tap0_delay_ns = " << line.refr_line.offset * 1e9 << "\n";
+    std::cout << "tap_step_ns = " << line.refr_line.step * 1e9 << "\n";
+    std::cout << "span_ns = " << tap_count * line.refr_line.step * 1e9 << "\n";
+    std::cout << "span at trim code " << codes.trim << " from the refr delays against the tap\n";
+    std::cout << "span_error_pct = " << 100 * span_error(tap_count * line.refr_line.step, period) << "\n";
+    std::cout << "divr_minus_refr_ps = " << (line.divr_line.offset - line.refr_line.offset) * 1e12 << "\n";
+    std::cout << "skew_set_a_ps = " << line.set_skew[0] * 1e12 << "\n";
+    std::cout << "skew_set_b_ps = " << line.set_skew[1] * 1e12 << "\n";
     std::cout << "cut_offset_ns = " << line.cut * 1e9 << "\n";
     std::cout << "quiet_gap_ns = " << line.gap * 1e9 << "\n";
     if (line.gap <= 0)
         std::cout << "the pump pulses of neighbouring cycles overlap, so each cut cycle carries part of a neighbour's pulse\n";
-    std::cout << "tap_step_ns = " << line.tap_step * 1e9 << "\n";
-    for (const auto& [tap, delay] : line.tap_delay) std::cout << "refr_delay_tap" << tap << "_ns = " << delay * 1e9 << "\n";
-    for (const auto& [tap, charge] : line.tap_charge) std::cout << "charge_tap" << tap << "_fc = " << charge * 1e15 << "\n";
+    const char* set_name[] = {"a", "b"};
+    for (const auto& [pair, delay] : line.pair_delay)
+        std::cout << "refr_delay_tap" << pair.first << set_name[pair.second] << "_ns = " << delay * 1e9 << "\n";
+    for (const auto& [pair, charge] : line.pair_charge)
+        std::cout << "charge_tap" << pair.first << set_name[pair.second] << "_fc = " << charge * 1e15 << "\n";
     std::cout << "vctrl_drift_mv = " << line.vctrl_drift * 1e3 << "\n";
+    std::cout << "icp_fr_on_na comes from 254 cycles, two periods of the PRBS, each cycle the measured one of its tap and "
+                 "set (set "
+              << set_name[line.first_set] << " serves PRBS position " << plan.window.start << " in the first period)\n";
     std::cout << "icp_fr_on_na = " << line.icp * 1e9 << "\n";
+    std::cout << "icp_half_fr_on_na = " << line.icp_half * 1e9 << "\n";
 
     double spur_on = spur_dbc(line.icp, filter.ohm, oscillator.kvco, reference_hz);
     std::cout << "spur_dbc = " << spur_on << "\n";

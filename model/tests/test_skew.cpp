@@ -1,8 +1,11 @@
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
 
+#include <algorithm>
 #include <cmath>
 #include <stdexcept>
+#include <string>
+#include <utility>
 #include <vector>
 
 #include "skew.hpp"
@@ -118,4 +121,93 @@ TEST_CASE("pump offset is the charge over the current") {
     CHECK_THROWS(pll::pump_offset(4.78e-15, 0));
     CHECK_THROWS(pll::pump_offset(4.78e-15, -200e-6));
     CHECK_THROWS(pll::pump_offset(std::nan(""), 200e-6));
+}
+
+TEST_CASE("edges fall into the window they start in") {
+    std::vector<double> bounds{1e-9, 11e-9, 21e-9, 31e-9};
+    // an edge before the first window and one after the last are left out, and a window may hold two
+    auto split = pll::edges_in_windows(bounds, {0.5e-9, 2.5e-9, 11e-9, 10.9e-9, 22e-9, 30e-9, 32e-9});
+    REQUIRE(split.size() == 3);
+    REQUIRE(split[0].size() == 2);
+    CHECK(split[0][1] == Approx(10.9e-9));
+    REQUIRE(split[1].size() == 1);
+    CHECK(split[1][0] == Approx(11e-9));
+    CHECK(split[2].size() == 2);
+    CHECK(pll::edges_in_windows(bounds, {}).at(1).empty());
+    CHECK_THROWS(pll::edges_in_windows({1e-9}, {2e-9}));
+    CHECK_THROWS(pll::edges_in_windows({11e-9, 1e-9}, {2e-9}));
+}
+
+TEST_CASE("every tap falls on both parities") {
+    auto order = pll::both_parity_order({0, 1, 2, 3, 4, 5, 6, 7});
+    CHECK(order == std::vector<int>{0, 1, 2, 3, 4, 5, 6, 7, 7, 0, 1, 2, 3, 4, 5, 6});
+    CHECK(pll::both_parity_order({4, 5, 6, 7}) == std::vector<int>{4, 5, 6, 7, 7, 4, 5, 6});
+    for (int tap = 0; tap < 8; ++tap) {
+        int even = 0, odd = 0;
+        for (std::size_t c = 0; c < order.size(); ++c)
+            if (order[c] == tap) (c % 2 == 0 ? even : odd)++;
+        CHECK(even == 1);
+        CHECK(odd == 1);
+    }
+    CHECK_THROWS(pll::both_parity_order({0, 1, 2}));
+    CHECK_THROWS(pll::both_parity_order({}));
+}
+
+TEST_CASE("the set whose pulse fell just before refr served it") {
+    std::vector<double> a{5e-9, 25.6e-9}, b{15.7e-9};
+    CHECK(pll::serving_set(a, b, 16e-9, 1e-9) == 1);
+    CHECK(pll::serving_set(a, b, 26e-9, 1e-9) == 0);
+    // the sets swapped give the other answer
+    CHECK(pll::serving_set(b, a, 16e-9, 1e-9) == 0);
+    // a pulse after refr or too long before it does not count
+    CHECK_THROWS(pll::serving_set(a, b, 15.5e-9, 1e-9));
+    CHECK_THROWS(pll::serving_set(a, b, 17e-9, 1e-9));
+    // both sets at once
+    CHECK_THROWS(pll::serving_set({15.8e-9}, {15.7e-9}, 16e-9, 1e-9));
+    CHECK_THROWS(pll::serving_set(a, b, 16e-9, 0));
+}
+
+TEST_CASE("every tap in both sets is measured once") {
+    std::vector<std::pair<int, int>> pairs;
+    for (int tap = 0; tap < 8; ++tap)
+        for (int set = 0; set < 2; ++set) pairs.push_back({tap, set});
+    CHECK(pll::pair_coverage(pairs, 8).empty());
+
+    auto twice = pairs;
+    twice[7] = {2, 0};
+    CHECK(pll::pair_coverage(twice, 8) == "tap 2 in set A measured twice");
+    auto short_list = pairs;
+    short_list.erase(short_list.begin() + 5);
+    CHECK(pll::pair_coverage(short_list, 8) == "tap 2 in set B missing");
+    CHECK(pll::pair_coverage({}, 8) == "tap 0 in set A missing");
+    CHECK_THROWS(pll::pair_coverage({{8, 0}}, 8));
+    CHECK_THROWS(pll::pair_coverage({{0, 2}}, 8));
+}
+
+TEST_CASE("a line far off the period means the slow bias") {
+    CHECK_NOTHROW(pll::check_line_span(10.03e-9, 10e-9));
+    CHECK_NOTHROW(pll::check_line_span(9.2e-9, 10e-9));
+    CHECK_THROWS(pll::check_line_span(28.5e-9, 10e-9));
+    CHECK_THROWS(pll::check_line_span(5e-9, 10e-9));
+    CHECK_THROWS(pll::check_line_span(std::nan(""), 10e-9));
+    CHECK_THROWS(pll::check_line_span(10e-9, 0));
+}
+
+TEST_CASE("tap 0's delay comes from cycles that step to a later tap") {
+    // 2.8 ns through tap 0, 1.2 ns slots; tap 7 then tap 0 puts the tap-7 edge after the next
+    // reference edge, and cycle 0's stray edge sits before cycle 1's
+    double delay = 2.8e-9, slot = 1.2e-9, period = 10e-9;
+    std::vector<int> taps{7, 0, 1, 2, 7, 0, 3};
+    std::vector<double> refs, edges{8e-9};
+    for (std::size_t c = 0; c < taps.size(); ++c) {
+        refs.push_back(3e-9 + c * period);
+        edges.push_back(refs.back() + delay + taps[c] * slot);
+    }
+    std::sort(edges.begin(), edges.end());
+    CHECK(pll::tap0_delay(refs, taps, edges, slot) == Approx(delay).epsilon(1e-9));
+    // a slower line moves it by the taps' share of the slot
+    CHECK(pll::tap0_delay(refs, taps, edges, 1.25e-9) < delay);
+    CHECK_THROWS(pll::tap0_delay(refs, {7, 6, 5, 4, 3, 2, 1}, edges, slot));
+    CHECK_THROWS(pll::tap0_delay(refs, {0, 1}, edges, slot));
+    CHECK_THROWS(pll::tap0_delay(refs, taps, edges, 0));
 }

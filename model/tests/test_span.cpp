@@ -2,6 +2,7 @@
 #include <catch2/catch_test_macros.hpp>
 
 #include <map>
+#include <string>
 #include <stdexcept>
 #include <vector>
 
@@ -96,15 +97,65 @@ TEST_CASE("relative change against the reference") {
     CHECK_THROWS_AS(pll::relative_change(1, 0), std::invalid_argument);
 }
 
-TEST_CASE("start code interpolates 1/span between the trim's ends") {
-    // span = 720 ns / (16 + code): 10 ns at code 56
-    auto span = [](int code) { return 720e-9 / (16 + code); };
-    CHECK(pll::interpolated_code(span(0), span(63), 0, 63, 10e-9) == 56);
-    CHECK(pll::interpolated_code(span(0), span(63), 0, 63, span(20)) == 20);
-    CHECK(pll::interpolated_code(span(0), span(63), 0, 63, 8e-9) == 63);
-    CHECK(pll::interpolated_code(span(0), span(63), 0, 63, 60e-9) == 0);
-    CHECK_THROWS_AS(pll::interpolated_code(10e-9, 10e-9, 0, 63, 10e-9), std::invalid_argument);
-    CHECK_THROWS_AS(pll::interpolated_code(0, 9e-9, 0, 63, 10e-9), std::invalid_argument);
+TEST_CASE("start code solves span = a / (32 + code) + b through the trim's ends") {
+    // 720 ns / (32 + code) + 1 ns: 10 ns at code 48, 23.5 ns at code 0, 5.53 ns at code 127
+    auto span = [](int code) { return 720e-9 / (32 + code) + 1e-9; };
+    CHECK(pll::interpolated_code(span(0), span(127), 0, 127, 32, 10e-9) == 48);
+    CHECK(pll::interpolated_code(span(0), span(127), 0, 127, 32, span(20)) == 20);
+    CHECK(pll::interpolated_code(span(0), span(127), 0, 127, 32, span(100)) == 100);
+    CHECK(pll::interpolated_code(span(0), span(127), 0, 127, 32, 1.5e-9) == 127);
+    CHECK(pll::interpolated_code(span(0), span(127), 0, 127, 32, 0.5e-9) == 127);
+    CHECK(pll::interpolated_code(span(0), span(127), 0, 127, 32, 60e-9) == 0);
+
+    // without the fixed part the span is 720 ns / (32 + code), 10 ns at code 40
+    auto starved = [](int code) { return 720e-9 / (32 + code); };
+    CHECK(pll::interpolated_code(starved(0), starved(127), 0, 127, 32, 10e-9) == 40);
+}
+
+TEST_CASE("start code with the ends swapped, equal or missing throws") {
+    auto span = [](int code) { return 720e-9 / (32 + code) + 1e-9; };
+    CHECK_THROWS_AS(pll::interpolated_code(span(127), span(0), 0, 127, 32, 10e-9), std::invalid_argument);
+    CHECK_THROWS_AS(pll::interpolated_code(10e-9, 10e-9, 0, 127, 32, 10e-9), std::invalid_argument);
+    CHECK_THROWS_AS(pll::interpolated_code(0, 9e-9, 0, 127, 32, 10e-9), std::invalid_argument);
+    CHECK_THROWS_AS(pll::interpolated_code(span(0), span(127), 0, 127, 0, 10e-9), std::invalid_argument);
+}
+
+TEST_CASE("code from the trim pins, bit 0 first") {
+    CHECK(pll::code_from_levels({1.8, 1.8, 1.8, 1.8, 0, 1.8, 0}, 1.8) == 47);
+    CHECK(pll::code_from_levels({0, 0, 0, 0, 1.8, 0, 1.8}, 1.8) == 80);
+    CHECK(pll::code_from_levels({0.05, 0, 0, 0, 0, 0, 0}, 1.8) == 0);
+    CHECK(pll::code_from_levels({1.71, 1.7, 1.71, 1.7, 1.71, 1.7, 1.71}, 1.71) == 127);
+    CHECK_THROWS_AS(pll::code_from_levels({1.8, 0.9, 0, 0, 0, 0, 0}, 1.8), std::invalid_argument);
+    CHECK_THROWS_AS(pll::code_from_levels({}, 1.8), std::invalid_argument);
+    CHECK_THROWS_AS(pll::code_from_levels({1.8, 0}, 0), std::invalid_argument);
+}
+
+TEST_CASE("sampler answer: long when bb is high or the clock has not come") {
+    CHECK(pll::sampler_long(1.8, 1.8, 1.8));
+    CHECK_FALSE(pll::sampler_long(1.8, 0.01, 1.8));
+    CHECK(pll::sampler_long(0.01, 0.01, 1.8));
+    CHECK(pll::sampler_long(0.01, 1.8, 1.8));
+    CHECK_THROWS_AS(pll::sampler_long(0.9, 1.8, 1.8), std::invalid_argument);
+    CHECK_THROWS_AS(pll::sampler_long(1.8, 0.8, 1.8), std::invalid_argument);
+}
+
+TEST_CASE("n-th pulse pairs the n-th edges at tap 0 and the line's end") {
+    std::vector<double> tap0{5.9e-9, 15.9e-9, 25.9e-9};
+    std::vector<double> end{15.8e-9, 25.85e-9};
+    CHECK(pll::nth_pulse(tap0, end, 0).span() == Approx(9.9e-9));
+    CHECK(pll::nth_pulse(tap0, end, 1).span() == Approx(9.95e-9));
+    CHECK(pll::nth_pulse(tap0, end, 1).launch == Approx(15.9e-9));
+    CHECK_THROWS_AS(pll::nth_pulse(tap0, end, 2), std::invalid_argument);
+    CHECK_THROWS_AS(pll::nth_pulse({}, end, 0), std::invalid_argument);
+    CHECK_THROWS_AS(pll::nth_pulse(end, tap0, 0), std::invalid_argument);
+}
+
+TEST_CASE("sampler turnover is the span plus the data's lead over the clock") {
+    // the data rose 3.0 ns after the clock: the sampler turns over 3.0 ns longer
+    CHECK(pll::sampler_threshold(6.8e-9, 12.9e-9, 15.9e-9) == Approx(9.8e-9));
+    CHECK(pll::sampler_threshold(10.2e-9, 16.3e-9, 15.9e-9) == Approx(9.8e-9));
+    CHECK_THROWS_AS(pll::sampler_threshold(0, 12.9e-9, 15.9e-9), std::invalid_argument);
+    CHECK_THROWS_AS(pll::sampler_threshold(2e-9, 15.9e-9, 12.9e-9), std::invalid_argument);
 }
 
 TEST_CASE("trim settles where the sampler's answer changes sign") {
@@ -162,4 +213,45 @@ TEST_CASE("trim search without a sampler or a range throws") {
     CHECK_THROWS_AS(settle_trim(64, 0, 63, std::ref(sampler)), std::invalid_argument);
     CHECK_THROWS_AS(settle_trim(-1, 0, 63, std::ref(sampler)), std::invalid_argument);
     CHECK_THROWS_AS(settle_trim(0, 63, 63, std::ref(sampler)), std::invalid_argument);
+}
+
+TEST_CASE("nodeset from the operating point listing, node voltages only") {
+    std::string log =
+        "Note: Starting dynamic gmin stepping\n"
+        "\tInitial Transient Solution\n--------------------------\n\n"
+        "Node                                   Voltage\n----                                   -------\n"
+        "vdd                                     1.7999\n"
+        "xdut.nbias                             1.03124\n"
+        "xdut.xbias.leg0                    3.84626e-07\n"
+        "vsup#branch                        -0.00051197\n"
+        "\n Source\tCurrent\n";
+    auto nodeset = pll::operating_point_nodeset(log);
+    CHECK(nodeset == ".nodeset v(vdd)=1.799900\n.nodeset v(xdut.nbias)=1.031240\n.nodeset v(xdut.xbias.leg0)=0.000000\n");
+    CHECK_THROWS_AS(pll::operating_point_nodeset("Note: no listing\n"), std::invalid_argument);
+    CHECK_THROWS_AS(pll::operating_point_nodeset("Initial Transient Solution\n----\nNode Voltage\n----\n\n"), std::invalid_argument);
+}
+
+TEST_CASE("a pulse is whole when tap 7 lies 7/8 of its span along") {
+    CHECK(pll::whole_pulse(6.3e-9, 14.87e-9, 16.09e-9));
+    CHECK(pll::whole_pulse(46.3e-9, 62.9e-9, 65.29e-9));
+    // the same edges paired one pulse late, after a pulse was lost in the line
+    CHECK_FALSE(pll::whole_pulse(6.3e-9, 24.87e-9, 26.09e-9));
+    CHECK_FALSE(pll::whole_pulse(46.3e-9, 72.9e-9, 75.29e-9));
+    CHECK_FALSE(pll::whole_pulse(46.3e-9, 62.9e-9, 46.0e-9));
+    CHECK_FALSE(pll::whole_pulse(6.3e-9, 16.09e-9, 14.87e-9));
+}
+
+TEST_CASE("an arrival is matched to its own launch where the line lost pulses") {
+    // launches every 10 ns with a 21.3 ns span, tap 7 at 7/8 of it; the pulses from 46.6 and
+    // 56.6 ns were lost before tap 7 and before the end
+    std::vector<double> tap0{46.6e-9, 56.6e-9, 66.6e-9, 76.6e-9, 86.6e-9};
+    std::vector<double> tap7{74.6e-9, 85.24e-9, 95.24e-9, 105.24e-9};
+    auto pulse = pll::arrived_pulse(tap0, tap7, 97.9e-9);
+    CHECK(pulse.launch == Approx(76.6e-9));
+    CHECK(pulse.span() == Approx(21.3e-9));
+    CHECK(pll::arrived_pulse(tap0, tap7, 87.9e-9).launch == Approx(66.6e-9));
+    // n-th edges would pair 46.6 ns with 87.9 ns and call it whole neither
+    CHECK_FALSE(pll::whole_pulse(46.6e-9, 74.6e-9, 87.9e-9));
+    CHECK_THROWS_AS(pll::arrived_pulse(tap0, {}, 97.9e-9), std::invalid_argument);
+    CHECK_THROWS_AS(pll::arrived_pulse({}, tap7, 97.9e-9), std::invalid_argument);
 }

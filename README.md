@@ -74,7 +74,7 @@ The stage and bias were designed on block decks of the line alone, which are not
 | Full-on span over locked span (the plan asks at most 0.33) | 0.58 | 0.76 | 0.44 |
 | Ts per mV of supply (the plan asks 0.035 ps/mV at ss) | -1.49 to -1.53 ps/mV | -1.16 to -1.31 ps/mV | -1.60 to -1.63 ps/mV |
 
-The `line`, `phase` and `spur` benches of `pllchar` (make targets, outside signoff) were not rerun on the rebuilt randomizer. The `line` bench's first run at tt stayed in ngspice's transient operating point for 30 CPU minutes at both trim ends and was stopped, so its deck's start needs changing before it can give the rows' figures. Their figures on the first randomizer are in the history of this file (commit d91dc15).
+The `line`, `phase` and `spur` benches of `pllchar` run in sign-off at tt, ss and ff with three mismatch seeds each, for the rows `randomizer_span`, `static_phase_error` and `reference_spur` (`doc/notes/randomizer-signoff-benches.md`). In their development runs the spur stays below -80 dBc with randomization on (-84.2 to -100.2 dBc, seeds 0 to 3 at ff) against the -42 dBc row. The line settles within the span row at tt, ss and ff with seed 1 (-2.77, -3.28 and -2.72%), but its run at 20 mV more supply starts the bias in its slow state at ff and fails. The static phase error reads 73.2 ps at tt and 106.3 ps at ss with seed 1, over the 60 ps row, because the two ping-pong sets differ by 10 to 33 ps under mismatch and the pump's offset adds to it. All three benches cost more than their 6 CPU minutes a run.
 
 The pump is the one of the previous landing. Its offset without mismatch stays within 7.3, 13.0 and 18.2 ps at tt, ss and ff over vctrl 0.4 to 1.4 V (`benches/blocks/pfd_cp_offset_window.sp`, commit 85dacef), and with mismatch seed 1 at tt it reads -31 to -57 ps.
 
