@@ -156,6 +156,12 @@ has not, and most rows below are still open.
        The two-thirds rule is not met: with the starving devices fully on the span is 0.58, 0.76
        and 0.44 of the locked span at tt, ss and ff against at most 0.33 (the stacked stage's
        own delay is 44 to 76 ps of 104 ps). Listed miss (``randomizer_starving``).
+       The ``line`` bench (``make line``) covers the trim's reach and the span after trim under
+       mismatch (row ``randomizer_span``). With seed 1 it spans 19.14 and 7.13 ns at codes 0
+       and 127 at tt, 21.67 and 9.16 ns at ss and 16.62 and 5.57 ns at ff, and settles at
+       -2.77, -3.28 and -2.72% (development runs, 40 ps step). In its one sign-off run (CI of
+       de89225) it gave no figure at ss seed 3 (bias in its slow state) or ff seeds 1 and 2
+       (no convergence), and the trim's spare range at ss is 4.1 to 4.8% against 10%.
    * - L2
      - At 102.5 MHz the second tap-7 pulse reaches the decoder at the next clear, and with the
        span 5% long 0.43 ns after it, so refr comes without divr and the pump holds up for most
@@ -177,8 +183,11 @@ has not, and most rows below are still open.
      - Ping-pong removes the clear and the select change from every tap's pulses.
      - Built. Development runs of the rebuilt randomizer without mismatch: 1.7 ps rms at tt in
        step, 1.5 ps rms at 102.5 MHz with the divider 100 ps ahead, 2.3 to 3.3 ps rms at ss and
-       ff, worst tap 10.2 ps. Still over the 1.0 ps rms budget; the ``phase`` bench has not
-       been run on it under mismatch. Listed miss.
+       ff, worst tap 10.2 ps. Still over the 1.0 ps rms budget. The ``phase`` bench
+       (``make phase``) measures all 16 pairs of tap and set at leads of 0, 50 and 100 ps:
+       2.55 ps rms at tt without mismatch and 5.3 to 58.2 ps rms over tt, ss and ff with seeds
+       1 to 3 (CI of de89225), mostly a difference between the two sets
+       (``randomizer_set_mismatch``). Listed miss.
    * - L4
      - Static phase error is 23.8 ps of pump offset plus 39 ps of worst tap skew at tt before
        mismatch, over 60 ps. The mean skew comes from unlike refr and divr paths balanced by a
@@ -192,8 +201,9 @@ has not, and most rows below are still open.
        circuit, -5.4 to 6.1 ps at ss and ff in development runs; the two tt figures have not
        been reconciled. The pump holds 7.3,
        13.0 and 18.2 ps at tt, ss and ff without mismatch and -31 to -57 ps with seed 1 at
-       tt (``pump_offset_mismatch``). The ``phase`` bench was not run on the rebuilt
-       randomizer. Listed miss.
+       tt (``pump_offset_mismatch``). The ``phase`` bench (row ``static_phase_error``) reads
+       25.1 ps at tt without mismatch (development run) and 50.0 to 224.1 ps over tt, ss and
+       ff with seeds 1 to 3 (CI of de89225), within 60 ps only at ff seed 1. Listed miss.
    * - L5
      - Ts moves 0.68 ps/mV at tt, so 20 mV of ripple near fr aliases to about 14 ps pp in the
        loop band against 5 ps pp.

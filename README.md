@@ -16,7 +16,7 @@ The randomizer sits ahead of the PFD. Its encoder turns the reference edge into 
 
 ## Status
 
-Every block is a first-cut transistor circuit, and the whole loop holds lock at the typical corner with the randomizer running, so `pll:spec:lock_typical` and `pll:spec:power` are met. The loop bench runs in sign-off at tt, ss and ff from stored codes and locks at all three, so `pll:spec:lock_corners` is met too. The logic that acts during the run (PRBS, lock detection with its register-set count, warm start) runs in Icarus inside ngspice. Everything else of the specification is open and stands in `signoff/pending`, which CI prints.
+Every block is a first-cut transistor circuit, and the whole loop holds lock at the typical corner with the randomizer running, so `pll:spec:lock_typical` and `pll:spec:power` are met. The loop bench runs in sign-off at tt, ss and ff from stored codes and locks at all three, so `pll:spec:lock_corners` is met too (CI of 674ca30). In the later CI run of de89225 the loop's transistor start run at ff failed with an empty log while the kernel's out-of-memory killer was stopping ngspice runs, with the randomizer's benches running beside the loop, and `lock_corners` failed there; those benches were taken out of sign-off again (section Randomizer and pump benches). The logic that acts during the run (PRBS, lock detection with its register-set count, warm start) runs in Icarus inside ngspice. Everything else of the specification is open and stands in `signoff/pending`, which CI prints.
 
 This landing shortened the loop bench and took it to the corners. The lock count is a register of `pll_ctrl` (64 after reset) that the warm start sets to 16, so the randomizer turns on about 0.30 us into the settling run instead of 0.78 us. The run judges its last 64 cycles, all randomized, and ends 20 cycles later than that needs, at about 1.2 us, so that the judged cycles start past the loop's overshoot. The oscillator is fitted to settled points of the transistor VCO with the filter's MIM on vctrl (`doc/notes/loop-oscillator-fit.md`), the transistor run starts settled at that lock point with the randomizer turned on by the logic, and its correction is judged on the pump's charge into the filter. The bench also runs the line alone at the settling step and at half of it and prints the span error between the two. Finding an operating point at every corner took some care with ngspice (`doc/notes/loop-operating-point.md`).
 
@@ -74,7 +74,17 @@ The stage and bias were designed on block decks of the line alone, which are not
 | Full-on span over locked span (the plan asks at most 0.33) | 0.58 | 0.76 | 0.44 |
 | Ts per mV of supply (the plan asks 0.035 ps/mV at ss) | -1.49 to -1.53 ps/mV | -1.16 to -1.31 ps/mV | -1.60 to -1.63 ps/mV |
 
-The `line`, `phase` and `spur` benches of `pllchar` run in sign-off at tt, ss and ff with three mismatch seeds each, for the rows `randomizer_span`, `static_phase_error` and `reference_spur` (`doc/notes/randomizer-signoff-benches.md`). In their development runs the spur stays below -80 dBc with randomization on (-84.2 to -100.2 dBc, seeds 0 to 3 at ff) against the -42 dBc row. The line settles within the span row at tt, ss and ff with seed 1 (-2.77, -3.28 and -2.72%), but its run at 20 mV more supply starts the bias in its slow state at ff and fails. The static phase error reads 73.2 ps at tt and 106.3 ps at ss with seed 1, over the 60 ps row, because the two ping-pong sets differ by 10 to 33 ps under mismatch and the pump's offset adds to it. All three benches cost more than their 6 CPU minutes a run.
+The `line`, `phase` and `spur` benches of `pllchar` were rebuilt for the rebuilt randomizer (`doc/notes/randomizer-signoff-benches.md`) and ran in sign-off once, in the CI run of commit de89225, at tt, ss and ff with three mismatch seeds each. That run failed: with them, sign-off ran up to 15 ngspice runs of about 2 GB at once on a 23 GB machine, the kernel's log shows its out-of-memory killer stopping two of them, and the loop's transistor start run at ff failed with an empty log, so `lock_corners` failed there. The three benches are make targets again (`make line`, `phase`, `spur` with `CORNER=` and `SEED=`, and `make randomizer-rows` for all 27 runs) until sign-off bounds how many such runs share the machine (`signoff_memory`), and their rows stay in `signoff/pending`. Their figures from that run:
+
+| Figure, seeds 1 to 3 | tt | ss | ff |
+|---|---|---|---|
+| `spur_dbc` (row at most -42 dBc) | -95.8, -91.6, -95.4 | -99.2, -88.8, -87.6 | -84.2, -94.8, -100.2 |
+| `error_ps` (row at most 60 ps) | 73.2, 145.5, 127.6 | 106.3, 224.1, 196.7 | 50.0, 93.9, 98.8 |
+| Tap-skew spread over 16 pairs of tap and set, ps rms | 9.3, 8.6, 41.2 | 16.5, 14.9, 58.2 | 5.3, 5.6, 34.8 |
+| `span_error_pct` (row ±5%) | -2.77, -2.95, -4.19 | -3.28, -3.20, no figure (bias in its slow state) | no figure, no figure (no convergence), -1.86 |
+| CPU a run: line, phase, spur | 10.1 to 10.9, 20.2 to 20.5, 11.5 to 12.1 min | 9.1 to 9.5, 19.0 to 19.4, 10.6 to 11.2 min | 26.0, 24.2 to 25.0, 13.1 to 13.4 min |
+
+The spur stays far below its row with randomization on. The static phase error misses its row at eight of nine samples, because under mismatch the two ping-pong sets differ by tens of ps and the pump's offset adds to the worst tap. All three benches cost more than their 6 CPU minutes a run.
 
 The pump is the one of the previous landing. Its offset without mismatch stays within 7.3, 13.0 and 18.2 ps at tt, ss and ff over vctrl 0.4 to 1.4 V (`benches/blocks/pfd_cp_offset_window.sp`, commit 85dacef), and with mismatch seed 1 at tt it reads -31 to -57 ps.
 

@@ -1,6 +1,6 @@
 # The randomizer's benches in sign-off
 
-The `line`, `phase` and `spur` benches of `pllchar` now run in `signoff/pll.toml` on the rebuilt randomizer, each at tt, ss and ff with three mismatch seeds. Before that they were make targets written for the first randomizer, and none of them ran on the rebuilt one. This note gives what had to change in each, what their development runs measured and what failed. All figures below are development runs through `benches/run.sh` (seed 0 without mismatch, seeds 1 to 3 with it), on the schematic.
+The `line`, `phase` and `spur` benches of `pllchar` were written for the first randomizer, and none of them ran on the rebuilt one. This note gives what had to change in each, what their development runs measured and what failed, and why they are still make targets. The figures in the tables are development runs through `benches/run.sh` (seed 0 without mismatch, seeds 1 to 3 with it), on the schematic. The README gives the figures of their one sign-off run.
 
 ## Line
 
@@ -16,7 +16,7 @@ The old deck held the trim code from time zero, so every code needed its own ope
 | Ts per mV, tap 7 per mV | -1.18, -9.15 ps/mV | -1.32, -8.51 ps/mV | failed (slow bias state) |
 | CPU of the bench | 7.2 min | 7.2 min | 25.2 min |
 
-The +20 mV run at ff starts the bias in its slow state (nbias 0.830 V, pbias 0.702 V) in every run, seeded from the nominal operating point or not, so the bench fails there and the row has no figure at ff. This is the bias's second state (review finding L17), and the bench reports it rather than working round it. At ff every run goes through ngspice's transient operating point, about 4 CPU minutes each, which is why the bench costs 25 minutes there.
+In the development runs at ff with seed 1 the +20 mV run started the bias in its slow state (nbias 0.830 V, pbias 0.702 V), seeded from the nominal operating point or not, so the bench failed there. In the sign-off run with seed 3 the same run came up running and read -1.57 ps/mV. This is the bias's second state (review finding L17), and the bench reports it rather than working round it. At ff every run goes through ngspice's transient operating point, about 4 CPU minutes each, which is why the bench costs 25 minutes there.
 
 The walk holds each code for two cycles, which is too short after a major carry of the trim DAC. At tt at a 20 ps step it read 9.691 ns at code 47 against 9.914 ns at code 48, so that run's dither pair was wrong. Holding three cycles should cure it, and has not been tried. The 40 ps step moves the span by -0.5 to -0.8% when halved, over the 0.2% that the line's timing benches are held to, and the figures per mV moved by up to 29%. A 20 ps step doubles the bench's CPU.
 
@@ -48,6 +48,10 @@ The record of 127 cycles was built from each tap's cycle, whichever set served i
 
 Halving the step moved `spur_dbc` by +2.65 dB at tt and +3.30 dB at ff (seed 1), far inside the 38 dB of margin but not converged. A 40 ps step moved it by up to 12.9 dB (ff seed 3) and saved only about 15% of the CPU, so the bench keeps 20 ps. The spur uses the stored trim code, whose span under mismatch is -7.7 to +5.4% off at ff.
 
-## Cost
+## Cost and memory
 
-Each of the three benches misses its 6 CPU minutes a run. The phase bench measures 48 cycles, the spur bench 28, and at ff every line run pays a transient operating point. Their 27 sampled runs add roughly 300 CPU minutes to the loop's 175, which is over the 450 that sign-off aims at.
+Each of the three benches misses its 6 CPU minutes a run. The phase bench measures 48 cycles, the spur bench 28, and at ff every line run pays a transient operating point. In the CI run of de89225, which had them in `signoff/pll.toml`, sign-off took 561 CPU minutes and 83 minutes of wall time on 8 cores.
+
+That run failed on memory. Every ngspice run of a deck that holds the randomizer grows to about 1.6 to 2.2 GB (2.1 GB for the loop's settling deck and 2.2 GB for its transistor deck after two minutes at tt, measured here), and sign-off ran eight bench runs at once, of which the loop runs up to four such decks a corner and the line bench two. With up to 15 of them at once on a 23 GB machine the kernel's log shows its out-of-memory killer stopping two ngspice runs, and the loop's transistor start run at ff failed with an empty log, so `lock_corners` failed there. The line bench also failed at ff with seeds 1 and 2 (too many iterations without convergence in its first run) and at ss with seed 3 (the bias in its slow state), which are circuit failures and not memory.
+
+So the three benches were taken out of sign-off again, which returns it to the configuration of the green CI run of 674ca30. They go back once sign-off bounds how many of these runs share the machine, for example by running the loop's two line runs after its settling and transistor runs and letting no bench run more than one ngspice at a time.
