@@ -26,8 +26,8 @@ constexpr int taps = 8;
 const std::vector<double> pump_points{0.4, 0.65, 0.9, 1.15, 1.4};
 const std::vector<int> leads_ps{0, 50, 100};
 
-// One ngspice run at a time, because sign-off runs this bench beside the loop's two runs a
-// corner and the other sampled benches.
+// One ngspice run at a time, because each run of a deck with the randomizer holds about 2 GB
+// and the sampled benches are meant to run beside the loop's.
 constexpr unsigned parallel_runs = 1;
 
 std::string volts_tag(double volts) {
