@@ -12,6 +12,8 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "slots.hpp"
+
 namespace pll {
 
 std::string read_text(const std::string& path) {
@@ -30,9 +32,14 @@ RunResult run_ngspice(const std::string& folder, const std::string& deck_text) {
         deck << deck_text;
     }
 
+    // A machine-wide slot for the run's whole life, waited for without a time limit. The child
+    // keeps its copy of the slot's descriptor through exec, so the slot stays held while ngspice
+    // runs even if this process dies first; every other slot descriptor closes on exec.
+    Slot slot = acquire_ngspice_slot();
     pid_t child = ::fork();
     if (child < 0) throw std::runtime_error("fork failed");
     if (child == 0) {
+        if (::fcntl(slot.descriptor(), F_SETFD, 0) != 0) ::_exit(126);
         if (::chdir(folder.c_str()) != 0) ::_exit(126);
         int log = ::open("run.log", O_WRONLY | O_CREAT | O_TRUNC, 0644);
         if (log < 0) ::_exit(126);
@@ -49,6 +56,7 @@ RunResult run_ngspice(const std::string& folder, const std::string& deck_text) {
     while (::wait4(child, &status, 0, &usage) < 0) {
         if (errno != EINTR) throw std::runtime_error("wait4 failed");
     }
+    slot.release();
     RunResult result;
     result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
     result.cpu_seconds = static_cast<double>(usage.ru_utime.tv_sec + usage.ru_stime.tv_sec) +
