@@ -5,10 +5,10 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 out=$root/build/logic
 mkdir -p "$out"
 
-# d_cosim images, pll_ctrl_start.vvp with the bench write of a lock count of 1
+# d_cosim images, pll_ctrl_start.vvp with a lock count of 1 and locked before the first reference edge
 iverilog -g2012 -Wall -s pll_ctrl_cosim -o "$out/pll_ctrl.vvp" \
   "$root/rtl/pll_ctrl.sv" "$root/rtl/pll_ctrl_cosim.sv"
-iverilog -g2012 -Wall -s pll_ctrl_cosim -P pll_ctrl_cosim.BENCH_LOCK_COUNT=1 \
+iverilog -g2012 -Wall -s pll_ctrl_cosim -P pll_ctrl_cosim.BENCH_LOCK_COUNT=1 -P pll_ctrl_cosim.BENCH_START_LOCKED=1 \
   -o "$out/pll_ctrl_start.vvp" "$root/rtl/pll_ctrl.sv" "$root/rtl/pll_ctrl_cosim.sv"
 
 # Testbenches
@@ -24,4 +24,6 @@ verilator --lint-only -Wall "$root/rtl/pll_ctrl.sv"
 verilator --lint-only -Wall --top-module pll_ctrl_cosim \
   "$root/rtl/pll_ctrl.sv" "$root/rtl/pll_ctrl_cosim.sv"
 verilator --lint-only -Wall --top-module pll_ctrl_cosim -GBENCH_LOCK_COUNT=1 \
+  "$root/rtl/pll_ctrl.sv" "$root/rtl/pll_ctrl_cosim.sv"
+verilator --lint-only -Wall --timing --top-module pll_ctrl_cosim -GBENCH_LOCK_COUNT=1 -GBENCH_START_LOCKED=1 \
   "$root/rtl/pll_ctrl.sv" "$root/rtl/pll_ctrl_cosim.sv"

@@ -9,8 +9,15 @@
 // wrapper writes it to the lock-count register on the first clock edge after
 // reset release, which wins over the warm start's load on the same edge, so a
 // short transistor bench can have the randomizer on after one in-window cycle.
+//
+// BENCH_START_LOCKED (with a lock count of 1) goes one step further for the
+// transistor run that starts in lock: right after reset release the wrapper
+// gives the controller four clock pulses of its own, 0.4 ns apart, with win
+// held high. The controller walks its normal path (warm start, synchroniser,
+// one hit) and is locked with rnd_en high before the first reference edge.
 module pll_ctrl_cosim #(
-  parameter int BENCH_LOCK_COUNT = 0
+  parameter int BENCH_LOCK_COUNT   = 0,
+  parameter bit BENCH_START_LOCKED = 1'b0
 ) (
   input  wire [3:0] inputs,
   output wire [4:0] outputs
@@ -22,12 +29,39 @@ module pll_ctrl_cosim #(
     $error("pll_ctrl_cosim: BENCH_LOCK_COUNT must be 0 to 255");
   end
 
-  wire       clk   = inputs[3];
   wire       rst_n = inputs[2];
+  wire       clk;
+  wire       win;
   wire [2:0] sel;
   wire       rnd_en;
   wire       lock;
   logic      we;
+
+  if (BENCH_START_LOCKED && BENCH_LOCK_COUNT != 1) begin : locked_check
+    $error("pll_ctrl_cosim: BENCH_START_LOCKED needs BENCH_LOCK_COUNT=1");
+  end
+
+  // Bench clock burst before the first reference edge
+  if (BENCH_START_LOCKED) begin : start_locked
+    logic burst_clk = 1'b0;
+    logic burst_on  = 1'b0;
+
+    initial begin
+      @(posedge rst_n);
+      burst_on = 1'b1;
+      repeat (4) begin
+        #0.2 burst_clk = 1'b1;
+        #0.2 burst_clk = 1'b0;
+      end
+      burst_on = 1'b0;
+    end
+
+    assign clk = inputs[3] | burst_clk;
+    assign win = inputs[1] | burst_on;
+  end else begin : reference_clock
+    assign clk = inputs[3];
+    assign win = inputs[1];
+  end
 
   // Bench write of the lock count
   if (BENCH_LOCK_COUNT != 0) begin : bench_write
@@ -50,7 +84,7 @@ module pll_ctrl_cosim #(
   pll_ctrl controller (
     .clk       (clk),
     .rst_n     (rst_n),
-    .win       (inputs[1]),
+    .win       (win),
     .warm_start(inputs[0]),
     .addr      (ADDR_LOCK_COUNT),
     .wdata     (8'(BENCH_LOCK_COUNT)),

@@ -15,6 +15,7 @@ module pll_ctrl_cosim_tb;
   wire  [3:0] inputs = {clk, rst_n, win, warm_start};
   wire  [4:0] plain_outputs;
   wire  [4:0] start_outputs;
+  wire  [4:0] locked_outputs;
 
   int passed = 0;
   int failed = 0;
@@ -27,6 +28,11 @@ module pll_ctrl_cosim_tb;
   pll_ctrl_cosim #(.BENCH_LOCK_COUNT(1)) start (
     .inputs (inputs),
     .outputs(start_outputs)
+  );
+
+  pll_ctrl_cosim #(.BENCH_LOCK_COUNT(1), .BENCH_START_LOCKED(1'b1)) locked (
+    .inputs (inputs),
+    .outputs(locked_outputs)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -94,8 +100,12 @@ module pll_ctrl_cosim_tb;
     check(start_outputs === 5'b11000 && plain_outputs === 5'b11000,
           "outputs in reset are {sel[0], sel[1], sel[2], rnd_en, lock} with sel 3");
 
-    // Warm start from reset with win high
+    // Warm start from reset with win high; the locked image walks to lock on its own burst
     reset_both(1'b1);
+    check(locked_outputs[1:0] === 2'b00, "BENCH_START_LOCKED: not locked at reset release");
+    #2;
+    check(locked_outputs[1:0] === 2'b11 && locked.controller.lock_count == 8'd1,
+          "BENCH_START_LOCKED: lock and rnd_en high 2 ns after release, before a reference edge");
     edges_to_rnd_en(40, start_edge, plain_edge);
     check(start_edge == 1 + SYNC_EDGES,
           $sformatf("BENCH_LOCK_COUNT=1: rnd_en on the first hit, edge %0d after release (got %0d)",
@@ -121,6 +131,7 @@ module pll_ctrl_cosim_tb;
     end
     check(order_kept, "outputs are {sel[0], sel[1], sel[2], rnd_en, lock}");
     check(sel_moved, "sel moves in lock");
+    check(locked_outputs[1:0] === 2'b11, "BENCH_START_LOCKED: still locked 40 edges on");
     check(no_rewrite, "bench write happens once");
 
     // Win rising after the warm start

@@ -33,6 +33,10 @@ Vc vctrl 0 DC {{VCTRL}}
 Xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 force0 force1 vctrl vdd vss cp
 Cw_vctrl vctrl vss 15f
 
+* The loop filter alone on a small-signal source, for the loop's time constant at this corner
+Vfilter filter_in 0 DC {{VCTRL}} AC 1
+Xlpf filter_in vss lpf
+
 .control
 set num_threads=1
 
@@ -56,5 +60,14 @@ let icp_up_ua = ($up_on - $idle) * 1e6
 let icp_dn_ua = ($idle - vc#branch) * 1e6
 let leak_na = $idle * 1e9
 print icp_up_ua icp_dn_ua leak_na
+
+* filter resistor from the real part at 10 MHz, where Cz is a short (199 ohm against 11 kohm),
+* and the whole filter capacitance from the imaginary part at 10 kHz
+ac dec 3 10k 10meg
+let admittance = -i(vfilter)/v(filter_in)
+let last = length(admittance) - 1
+let filter_r_ohm = 1/real(admittance[last])
+let filter_c_f = imag(admittance[0])/(2*3.141592653589793*1e4)
+print filter_r_ohm filter_c_f
 .endc
 .end

@@ -61,7 +61,7 @@ Xlogic ref rst_n win warm_start sel0 sel1 sel2 rnd_en lock vddb vss pll_ctrl_spi
 set num_threads=1
 set filetype=binary
 set xtrtol=7
-save v(ref) v(div) v(rnd_en) v(lock) v(win) v(vctrl) v(vdd_s) i(vsup)
+save v(ref) v(div) v(rnd_en) {{SAVE_OUT}} v(lock) v(win) v(vctrl) v(vdd_s) i(vsup)
 
 * run to the randomizer's turn-on, then for the judged cycles after it
 stop when v(rnd_en) > {{HALF}}

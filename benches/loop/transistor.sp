@@ -94,7 +94,7 @@ Xlogic ref rst_n win warm_start sel0 sel1 sel2 rnd_en lock vddb vss pll_ctrl_spi
 .control
 set num_threads=1
 set filetype=binary
-save v(ref) v(probe) v(div) v(rnd_en) v(lock) v(win) v(vctrl) v(vdd_s) i(vsup) {{SAVE}}
+save v(ref) v(probe) v(div) v(rnd_en) v(xpll.xcore.xrandomizer.rnd_out) v(lock) v(win) v(vctrl) v(vdd_s) i(vsup) {{SAVE}}
 
 * the first run stops at the divider's first rising edge, which comes after a falling one
 if {{FIND_EDGE}}

@@ -274,4 +274,28 @@ double interpolate(const std::vector<double>& v, const std::vector<double>& y, d
     return y[below] + (y[above] - y[below]) * (at - v[below]) / (v[above] - v[below]);
 }
 
+std::vector<bool> switch_states(const PhaseRecord& record, const std::vector<double>& t,
+                                const std::vector<double>& state, double level, double delay) {
+    if (t.size() != state.size() || t.size() < 2) throw std::invalid_argument("switch_states: uneven or empty record");
+    std::vector<bool> on;
+    for (double edge : record.reference_edges) {
+        double at = edge + delay;
+        on.push_back(at >= t.front() && at <= t.back() && value_at(t, state, at) > level);
+    }
+    return on;
+}
+
+double free_running_frequency(const std::vector<double>& t, const std::vector<double>& differential, double from,
+                              double to, std::size_t min_periods) {
+    if (t.size() != differential.size() || t.size() < 2)
+        throw std::invalid_argument("free_running_frequency: uneven or empty record");
+    std::vector<double> edges;
+    for (double edge : crossings(t, differential, 0.0, Edge::rising))
+        if (edge >= from && edge <= to) edges.push_back(edge);
+    if (edges.size() < min_periods + 1)
+        throw std::runtime_error("free_running_frequency: " + std::to_string(edges.size() > 0 ? edges.size() - 1 : 0) +
+                                 " whole periods, fewer than asked");
+    return static_cast<double>(edges.size() - 1) / (edges.back() - edges.front());
+}
+
 }  // namespace pll

@@ -80,4 +80,15 @@ Cubic local_cubic(const std::vector<double>& v, const std::vector<double>& f, do
 // Linear interpolation between the points on either side of at; v need not be sorted.
 double interpolate(const std::vector<double>& v, const std::vector<double>& y, double at);
 
+// For each cycle of record, whether the randomizer's output switch (high when its decoders feed
+// the PFD) lies above level `delay` after the cycle's reference edge. A cycle whose sample falls
+// outside the record counts as not randomized. Throws on an uneven or empty record.
+std::vector<bool> switch_states(const PhaseRecord& record, const std::vector<double>& t,
+                                const std::vector<double>& state, double level, double delay);
+
+// Mean frequency of a free-running oscillator from the rising zero crossings of its differential
+// voltage between from and to; throws with fewer than min_periods whole periods there.
+double free_running_frequency(const std::vector<double>& t, const std::vector<double>& differential, double from,
+                              double to, std::size_t min_periods);
+
 }  // namespace pll

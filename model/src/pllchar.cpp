@@ -17,6 +17,7 @@
 #include "bench.hpp"
 #include "benches.hpp"
 #include "fit.hpp"
+#include "judge.hpp"
 #include "measure.hpp"
 #include "raw.hpp"
 #include "run.hpp"
@@ -37,9 +38,18 @@ constexpr int divide_ratio = 32;
 constexpr double lock_window = 60e-12;
 // the settling run judges its last 64 cycles, every one of them randomized
 constexpr std::size_t lock_cycles = 64;
-constexpr std::size_t min_randomized = lock_cycles;
-// the randomizer's decoders serve the second cycle after the logic raises rnd_en
+// The randomizer's decoders serve the second cycle after the logic raises rnd_en. The bench
+// reads each cycle's state from the randomizer's own output switch; this sizes the runs only.
 constexpr int randomizer_latency = 2;
+// the ten-cycle run: reference cycles, and the randomized ones that it judges
+constexpr int transistor_cycles = 12;   // periods; its 13 reference edges bound 11 judged cycles
+constexpr std::size_t transistor_randomized = 10;
+// Sign test guard on the pump's charge. Tank-period means leave well under 1 fC of the
+// 6.4 GHz ripple on vctrl, and 40 ps of error at 200 uA is 8 fC a cycle.
+constexpr double charge_guard = 10e-15;
+// filter as drawn, for the parts that the bench does not measure
+constexpr double filter_mim_cp = 2.0e-12;
+constexpr double vctrl_wire = 15e-15;
 
 struct Setting {
     std::string corner, dir, header, netlist, root;
@@ -66,6 +76,7 @@ std::map<std::string, std::string> common_keys(const Setting& setting, const War
 struct Oscillator {
     pll::Cubic curve;
     double vctrl_cap = 0, lock_vctrl = 0, kvco = 0;
+    std::vector<double> frequencies, capacitances;
     double cpu = 0, worst_residual = 0, gate_max = 0;
     int unsettled = 0;
     std::vector<double> points;
@@ -111,9 +122,13 @@ std::string settled_start(const Oscillator& oscillator, double vctrl) {
     return terms;
 }
 
-// settled tuning points of the transistor VCO in the stored band, fitted for the behavioural oscillator
+// Settled tuning points of the transistor VCO in the stored band, four around the stored lock
+// vctrl, for the behavioural oscillator. A cubic through the four is the tuning law of the
+// settling run, and Kvco and the vctrl capacitance are read from them at the lock point.
 Oscillator fit_oscillator(const Setting& setting, const WarmStart& codes) {
-    const std::vector<double> points{0.4, 0.6, 0.8, 0.9, 1.0, 1.2, 1.4};
+    std::vector<double> points;
+    for (double offset : {-0.15, -0.05, 0.05, 0.15})
+        points.push_back(std::round(1e3 * std::clamp(codes.vctrl + offset, 0.4, 1.4)) * 1e-3);
     std::string deck = pll::read_text(setting.root + "/benches/loop/vco_point.sp");
     std::vector<std::future<pll::RunResult>> runs;
     std::vector<std::string> folders;
@@ -125,13 +140,12 @@ Oscillator fit_oscillator(const Setting& setting, const WarmStart& codes) {
     }
     Oscillator oscillator;
     oscillator.points = points;
-    std::vector<double> frequencies;
     for (std::size_t i = 0; i < runs.size(); ++i) {
         auto result = runs[i].get();
         oscillator.cpu += result.cpu_seconds;
         auto figures = pll::printed_figures(result.log);
-        frequencies.push_back(figure(figures, "freq_hz", folders[i]));
-        if (points[i] == 0.9) oscillator.vctrl_cap = figure(figures, "vctrl_cap_f", folders[i]);
+        oscillator.frequencies.push_back(figure(figures, "freq_hz", folders[i]));
+        oscillator.capacitances.push_back(figure(figures, "vctrl_cap_f", folders[i]));
         if (figure(figures, "settled", folders[i]) < 0.5) ++oscillator.unsettled;
         oscillator.worst_residual = std::max(oscillator.worst_residual, figure(figures, "gate_resid_v", folders[i]));
         oscillator.gate_max = std::max(oscillator.gate_max, figure(figures, "varactor_gate_max_v", folders[i]));
@@ -141,17 +155,22 @@ Oscillator fit_oscillator(const Setting& setting, const WarmStart& codes) {
             if (name.rfind("start_", 0) == 0 && name != "start_vctrl_v") start[name] = value;
         oscillator.starts.push_back(start);
     }
-    oscillator.curve = pll::fit_cubic(points, frequencies, 0.9);
-    oscillator.lock_vctrl = pll::solve_for(oscillator.curve, reference_hz * divide_ratio, 0.4, 1.4);
-    oscillator.kvco = oscillator.curve.slope(oscillator.lock_vctrl);
+    // The behavioural oscillator takes its cubic about 0.9 V. Through four points it is the same
+    // cubic as the local one about the lock point.
+    const double target = reference_hz * divide_ratio;
+    oscillator.curve = pll::fit_cubic(points, oscillator.frequencies, 0.9);
+    oscillator.lock_vctrl = pll::solve_for(oscillator.curve, target, points.front(), points.back());
+    oscillator.kvco = pll::local_cubic(points, oscillator.frequencies, oscillator.lock_vctrl).slope(oscillator.lock_vctrl);
+    oscillator.vctrl_cap = pll::interpolate(points, oscillator.capacitances, oscillator.lock_vctrl);
     return oscillator;
 }
 
 struct PumpPoint {
     double up = 0, down = 0, leakage = 0, cpu = 0;
+    double filter_r = 0, filter_c = 0;   // the filter's resistor and its whole capacitance
 };
 
-// pump currents at the lock point with the stored code, for the figures of the run
+// pump currents at the lock point with the stored code, and the filter's R and C at the corner
 PumpPoint pump_point(const Setting& setting, const WarmStart& codes, double vctrl) {
     auto keys = common_keys(setting, codes);
     keys["VCTRL"] = number(vctrl);
@@ -163,58 +182,64 @@ PumpPoint pump_point(const Setting& setting, const WarmStart& codes, double vctr
     point.up = figure(figures, "icp_up_ua", folder) * 1e-6;
     point.down = figure(figures, "icp_dn_ua", folder) * 1e-6;
     point.leakage = figure(figures, "leak_na", folder) * 1e-9;
+    point.filter_r = figure(figures, "filter_r_ohm", folder);
+    point.filter_c = figure(figures, "filter_c_f", folder);
     point.cpu = result.cpu_seconds;
     return point;
 }
 
+// The loop's slow closed-loop pole at this corner from its measured parts, which the settling
+// run's error decays with
+double loop_time_constant(const PumpPoint& pump, const Oscillator& oscillator) {
+    double cz = pump.filter_c - filter_mim_cp;
+    double cp = filter_mim_cp + oscillator.vctrl_cap + vctrl_wire;
+    return pll::slow_time_constant(0.5 * (pump.up + pump.down), oscillator.kvco, divide_ratio, pump.filter_r, cz, cp);
+}
+
 struct Settling {
-    pll::LockVerdict verdict;
+    pll::SettledVerdict verdict;
     bool shunt = false;
-    double start_error = 0, randomizer_on = -1, cpu = 0;
+    double start_error = 0, randomizer_on = -1, cpu = 0, tau = 0;
     std::size_t cycles = 0;
 };
 
-// A settling run stops run_on() after the randomizer turns on, or at tstop_settle() if it never does.
-// With the warm start's count of 16 the randomizer turns on near 0.30 us. The run then goes 20
-// cycles past the judged 64, to about 1.2 us, because the loop's overshoot from the 0.3 ns start
-// decays with the filter zero's time constant: at ff a run that judged from 0.37 us caught its
-// tail at -63 ps, against about -50 ps from 0.56 us on.
-constexpr std::size_t settled_margin = 20;
+// A settling run stops run_on() after the randomizer turns on, or at tstop_settle() if it never
+// does. With the warm start's count of 16 the randomizer turns on near 0.30 us. The judged 64
+// cycles start a few cycles after the decoders take over, because the settled-error fit models
+// the loop's slow tail but not the step that the randomizer's turn-on gives.
+constexpr std::size_t settled_margin = 4;
 double tstop_settle() { return 1.6e-6; }
-double run_on() { return (lock_cycles + settled_margin + randomizer_latency + 3) / reference_hz + 6e-9; }
+double run_on() { return (lock_cycles + settled_margin + randomizer_latency + 2) / reference_hz + 6e-9; }
 
-// Randomizer state of each cycle of a record: the logic's enable a quarter period after the
-// edge that lies randomizer_latency cycles earlier
+// Randomizer state of each cycle: the randomizer's output switch (rnd_out, high when the
+// decoders feed the PFD) 2.5 ns after the cycle's reference edge, when that cycle's pair is on
+// its way through the line
 std::vector<bool> randomized_cycles(const pll::PhaseRecord& record, const std::vector<double>& t,
-                                    const std::vector<double>& enable, double half) {
-    std::vector<bool> randomized;
-    for (double edge : record.reference_edges) {
-        double at = edge - randomizer_latency / reference_hz + 2.5e-9;
-        randomized.push_back(at >= t.front() && at <= t.back() && pll::value_at(t, enable, at) > half);
-    }
-    return randomized;
+                                    const std::vector<double>& switch_state, double half) {
+    return pll::switch_states(record, t, switch_state, half, 2.5e-9);
 }
 
-Settling judge_settling(const pll::Waveforms& waves, double vdd) {
+Settling judge_settling(const pll::Waveforms& waves, double vdd, const std::string& switch_node, double tau) {
     const auto& t = waves.get("time");
     double half = 0.5 * vdd;
     auto reference = pll::crossings(t, waves.get("v(ref)"), half, Edge::rising);
     auto divider = pll::crossings(t, waves.get("v(div)"), half, Edge::rising);
     auto record = pll::phase_error(reference, divider);
 
-    const auto& enable = waves.get("v(rnd_en)");
-    auto randomized = randomized_cycles(record, t, enable, half);
+    std::vector<bool> randomized(record.error.size(), false);
+    if (!switch_node.empty()) randomized = randomized_cycles(record, t, waves.get(switch_node), half);
 
     Settling settling;
-    settling.verdict = pll::judge_lock(record, randomized, lock_window, lock_cycles, min_randomized);
+    settling.tau = tau;
+    settling.verdict = pll::judge_settled(record, randomized, lock_window, lock_cycles, tau);
     settling.start_error = record.error.empty() ? 0 : record.error.front();
     settling.cycles = record.error.size();
-    auto enable_edges = pll::crossings(t, enable, half, Edge::rising);
+    auto enable_edges = pll::crossings(t, waves.get("v(rnd_en)"), half, Edge::rising);
     if (!enable_edges.empty()) settling.randomizer_on = enable_edges.front();
     return settling;
 }
 
-Settling settling_run(const Setting& setting, const WarmStart& codes, const Oscillator& oscillator) {
+Settling settling_run(const Setting& setting, const WarmStart& codes, const Oscillator& oscillator, double tau) {
     // divider phase at t = 0 that puts its first edge about 0.3 ns after the reference's
     const double first_reference = 1e-9, start_error = 0.3e-9;
     double divider_hz = reference_hz;
@@ -235,6 +260,8 @@ Settling settling_run(const Setting& setting, const WarmStart& codes, const Osci
     keys["HALF"] = number(0.5 * setting.vdd);
     keys["TMAX"] = number(setting.settle_step);
     keys["CORE"] = setting.core;
+    std::string switch_node = setting.core == "pll_core" ? "v(xcore.xrandomizer.rnd_out)" : "";
+    keys["SAVE_OUT"] = switch_node;
     keys["BRINGUP"] = setting.core == "pll_core" ? "" :
         ".include " + setting.root + "/benches/behavioural/pfd_cp.spice\n.include " + setting.root + "/benches/behavioural/cores.spice";
     // No single operating-point method served every corner: at ss only a 1 Tohm shunt on every
@@ -254,23 +281,23 @@ Settling settling_run(const Setting& setting, const WarmStart& codes, const Osci
         result = checked_run(folder, pll::fill_template(deck, keys));
     }
 
-    auto settling = judge_settling(pll::read_raw(folder + "/settle.raw"), setting.vdd);
+    auto settling = judge_settling(pll::read_raw(folder + "/settle.raw"), setting.vdd, switch_node, tau);
     settling.cpu = failed_cpu + result.cpu_seconds;
     settling.shunt = !keys["SHUNT"].empty();
     return settling;
 }
 
 struct TransistorRun {
-    bool count_ok = false, sign_ok = false, start_ok = false;
+    pll::TransistorVerdict verdict;
+    bool count_ok = false, start_ok = false;
     int cycles = 0;
-    std::size_t randomized = 0;
-    double start_error = 0, mean_error = 0, up_minus_down = 0, vctrl_change = 0, charge = 0, power = 0, cpu = 0;
-    double first_edge = 0, driver_delay = 0;
+    double start_error = 0, up_minus_down = 0, power = 0, cpu = 0;
+    double first_edge = 0, driver_delay = 0, first_period = 0;
+    double free_hz = 0, trimmed_hz = 0, vctrl = 0;
 };
 
-// Filter capacitors at their drawn values and nominal MIM density, for the pump's charge. vctrl
-// also carries the oscillator's varactors, whose capacitance the oscillator fit measures.
-constexpr double filter_cp = 2.0e-12;
+// Zero capacitor at its drawn value, for the pump's charge. vctrl carries the MIM part of Cp
+// and the oscillator's varactors, whose capacitance the oscillator fit measures.
 constexpr double filter_cz = 80e-12;
 
 struct LineStep {
@@ -306,6 +333,7 @@ LineStep line_step(const Setting& setting, const WarmStart& codes) {
 // Where the transistor divider's first edge falls, and the reference driver's delay at the corner
 struct ReferencePlace {
     double start = 0, first_edge = 0, driver_delay = 0;
+    double tank_hz = 0;   // the oscillator's mean frequency ahead of the first divider edge
 };
 
 // The logic leaves reset at 0.6 ns; a first divider edge before this has not come from the
@@ -318,11 +346,12 @@ constexpr double probe_start = 0.2e-9;
 // at the IP's input. A first short run holds the reference low to find that edge, and reads the
 // reference driver's delay from the deck's copy of the driver and its load.
 ReferencePlace reference_start(const Setting& setting, std::map<std::string, std::string> keys, const std::string& deck,
-                               double lateness, double& cpu) {
+                               double lateness, double& cpu, const std::string& name = "transistor_start") {
     keys["TREF"] = "1";
     keys["TSTOP"] = number(25e-9);
     keys["FIND_EDGE"] = "1";
-    std::string folder = setting.dir + "/transistor_start";
+    keys["SAVE"] = "v(tank_p) v(tank_n)";
+    std::string folder = setting.dir + "/" + name;
     link_logic(setting.root, folder);
     auto result = checked_run(folder, pll::fill_template(deck, keys));
     cpu += result.cpu_seconds;
@@ -341,6 +370,15 @@ ReferencePlace reference_start(const Setting& setting, std::map<std::string, std
         throw std::runtime_error("the divider's first edge came at " + number(place.first_edge * 1e9) +
                                  " ns, so the deck's imposed count did not hold");
     place.start = place.first_edge - lateness - place.driver_delay;
+
+    // Until the first divider edge the PFD has seen no edge, so the oscillator runs free at
+    // the preset vctrl. The first nanosecond is left to the tank's start from its .ic.
+    const auto& t = waves.get("time");
+    std::vector<double> differential(t.size());
+    const auto& p = waves.get("v(tank_p)");
+    const auto& n = waves.get("v(tank_n)");
+    for (std::size_t i = 0; i < t.size(); ++i) differential[i] = p[i] - n[i];
+    place.tank_hz = pll::free_running_frequency(t, differential, 1e-9, place.first_edge, 8);
     return place;
 }
 
@@ -351,7 +389,7 @@ struct FullRun {
 
 // The whole loop on transistors from the settling run's start, for the make target alone:
 // at 5 ps steps it takes hours of CPU.
-FullRun full_run(const Setting& setting, const WarmStart& codes, const Oscillator& oscillator) {
+FullRun full_run(const Setting& setting, const WarmStart& codes, const Oscillator& oscillator, double tau) {
     const double full_length = 1.3e-6;
     auto keys = common_keys(setting, codes);
     keys["VCTRL0"] = number(oscillator.lock_vctrl);
@@ -370,41 +408,52 @@ FullRun full_run(const Setting& setting, const WarmStart& codes, const Oscillato
     run.cpu += result.cpu_seconds;
 
     auto waves = pll::read_raw(folder + "/transistor.raw");
-    run.settling = judge_settling(waves, setting.vdd);
+    run.settling = judge_settling(waves, setting.vdd, "v(xpll.xcore.xrandomizer.rnd_out)", tau);
     const auto& t = waves.get("time");
     double to = t.back() - 1e-9, from = to - lock_cycles / reference_hz;
     run.power = pll::average_power(t, waves.get("v(vdd_s)"), waves.get("i(vsup)"), from, to);
     return run;
 }
 
-// Twelve reference cycles on transistors, started in lock: the oscillator settled at the fitted
-// lock point, the divider a little late inside the lock window, and the logic's lock count set
-// to one through its register port. The logic's synchroniser and the decoders' latency still
-// leave the first cycles in bypass, hence two cycles more than the ten the two-run form asks.
+// Twelve reference cycles on transistors, started in lock. The oscillator starts settled at
+// the vctrl where the transistor tank runs at 3.2 GHz, which two start runs find from the fitted
+// lock point: the fit's deck drives vctrl through an ideal resistor with no pump on it, and its
+// lock point sits up to a few MHz off the whole IP's. The divider starts a little late inside
+// the lock window, and the logic is locked before the first reference edge, so the decoders
+// serve from the third cycle on and ten randomized cycles are judged.
 TransistorRun transistor_run(const Setting& setting, const WarmStart& codes, const Oscillator& oscillator) {
     const double lateness = 40e-12;   // inside the 60 ps window with room, past the 5 ps the sign test needs
-    auto keys = common_keys(setting, codes);
-    keys["VCTRL0"] = number(oscillator.lock_vctrl);
-    keys["START_IC"] = settled_start(oscillator, oscillator.lock_vctrl);
+    const double target = reference_hz * divide_ratio;
     std::string deck = pll::read_text(setting.root + "/benches/loop/transistor.sp");
-
-    keys["SAVE"] = "v(tank_p) v(tank_n) v(xpll.xcore.up) v(xpll.xcore.dn) v(xpll.xcore.xlpf.zero)";
+    auto keys = common_keys(setting, codes);
     keys["HALF"] = number(0.5 * setting.vdd);
     keys["FIND_EDGE"] = "0";
-    double pre_cpu = 0;
-    auto place = reference_start(setting, keys, deck, lateness, pre_cpu);
-    double reference_time = place.start;
-    double half = 0.5 * setting.vdd;
     TransistorRun run;
+    double pre_cpu = 0;
+
+    // free-running tank at the fitted lock point, then at the vctrl that corrects it
+    keys["VCTRL0"] = number(oscillator.lock_vctrl);
+    keys["START_IC"] = settled_start(oscillator, oscillator.lock_vctrl);
+    auto free = reference_start(setting, keys, deck, lateness, pre_cpu);
+    run.free_hz = free.tank_hz;
+    run.vctrl = oscillator.lock_vctrl + (target - free.tank_hz) / oscillator.kvco;
+    keys["VCTRL0"] = number(run.vctrl);
+    keys["START_IC"] = settled_start(oscillator, run.vctrl);
+    auto place = reference_start(setting, keys, deck, lateness, pre_cpu, "transistor_start_trimmed");
+    run.trimmed_hz = place.tank_hz;
     run.first_edge = place.first_edge;
     run.driver_delay = place.driver_delay;
-    keys["TREF"] = number(reference_time);
-    keys["TSTOP"] = number(reference_time + 10.6e-9 * 12);
+
+    keys["SAVE"] = "v(tank_p) v(tank_n) v(xpll.xcore.up) v(xpll.xcore.dn) v(xpll.xcore.xlpf.zero)";
+    keys["TREF"] = number(place.start);
+    // the last reference edge only bounds the cycle before it, so the run ends just past it
+    keys["TSTOP"] = number(place.start + transistor_cycles / reference_hz + 0.5e-9);
     std::string folder = setting.dir + "/transistor";
     link_logic(setting.root, folder, "pll_ctrl_start.vvp");
     auto result = checked_run(folder, pll::fill_template(deck, keys));
     run.cpu = pre_cpu + result.cpu_seconds;
 
+    double half = 0.5 * setting.vdd;
     auto waves = pll::read_raw(folder + "/transistor.raw");
     const auto& t = waves.get("time");
     auto reference = pll::crossings(t, waves.get("v(ref)"), half, Edge::rising);
@@ -416,53 +465,68 @@ TransistorRun transistor_run(const Setting& setting, const WarmStart& codes, con
     auto oscillator_edges = pll::crossings(t, differential, 0.0, Edge::rising);
 
     // count: 32 oscillator cycles between consecutive divider edges
-    run.count_ok = divider.size() >= 10;
+    run.count_ok = divider.size() >= transistor_randomized;
     for (std::size_t k = 1; k < divider.size(); ++k) {
         auto first = std::lower_bound(oscillator_edges.begin(), oscillator_edges.end(), divider[k - 1]);
         auto last = std::lower_bound(oscillator_edges.begin(), oscillator_edges.end(), divider[k]);
         if (last - first != divide_ratio) run.count_ok = false;
         ++run.cycles;
     }
+    if (divider.size() >= 2) run.first_period = divider[1] - divider[0];
 
-    // correction: with the divider late the pump must put charge into the filter, and the reverse
     auto record = pll::phase_error(reference, divider);
     if (record.error.empty()) throw std::runtime_error("no paired reference and divider edges in the transistor run");
     run.start_error = record.error.front();
     run.start_ok = std::fabs(run.start_error) < lock_window;
-    auto randomized = randomized_cycles(record, t, waves.get("v(rnd_en)"), half);
-    run.randomized = static_cast<std::size_t>(std::count(randomized.begin(), randomized.end(), true));
-    const auto& vctrl = waves.get("v(vctrl)");
-    run.vctrl_change = pll::value_at(t, vctrl, reference.back() - 0.5e-9) - pll::value_at(t, vctrl, reference.front() + 0.5e-9);
-    run.charge = pll::filter_charge(t, vctrl, waves.get("v(xpll.xcore.xlpf.zero)"), filter_cp + oscillator.vctrl_cap,
-                                    filter_cz, reference.front(), reference.back());
+    auto randomized = randomized_cycles(record, t, waves.get("v(xpll.xcore.xrandomizer.rnd_out)"), half);
+
+    // correction: the pump's charge into the filter over the randomized cycles, from tank-period
+    // means of vctrl and the zero node, which drop the ripple at twice the tank frequency
+    double charge = 0;
+    auto first_randomized = std::find(randomized.begin(), randomized.end(), true);
+    if (first_randomized != randomized.end()) {
+        double from = record.reference_edges[static_cast<std::size_t>(first_randomized - randomized.begin())];
+        double to = record.reference_edges.back();
+        if (to > from)
+            charge = pll::filter_charge_mean(t, waves.get("v(vctrl)"), waves.get("v(xpll.xcore.xlpf.zero)"),
+                                             oscillator_edges, filter_mim_cp + oscillator.vctrl_cap + vctrl_wire,
+                                             filter_cz, from, to);
+    }
+    run.verdict = pll::judge_transistor(record, randomized, lock_window, transistor_randomized, charge, charge_guard);
     double up = pll::high_time(t, waves.get("v(xpll.xcore.up)"), half, reference.front(), reference.back());
     double down = pll::high_time(t, waves.get("v(xpll.xcore.dn)"), half, reference.front(), reference.back());
     run.up_minus_down = (up - down) / static_cast<double>(reference.size() - 1);
-    double mean_error = 0;
-    for (double e : record.error) mean_error += e / static_cast<double>(record.error.size());
-    run.mean_error = mean_error;
-    run.sign_ok = std::fabs(mean_error) > 5e-12 && (mean_error > 0) == (run.charge > 0);
 
     // supply power over the last five cycles
     double to = reference.back(), from = to - 5 / reference_hz;
     run.power = pll::average_power(t, waves.get("v(vdd_s)"), waves.get("i(vsup)"), from, to);
+
+    std::cout << "transistor run: phase error of each cycle, r where randomized\n";
+    for (std::size_t k = 0; k < record.error.size(); ++k)
+        std::cout << "  cycle " << k + 1 << ": " << record.error[k] * 1e12 << " ps" << (randomized[k] ? " r" : "") << "\n";
     return run;
 }
 
 void print_transistor_run(const TransistorRun& checked) {
+    const auto& verdict = checked.verdict;
     std::cout << "transistor run: twelve reference cycles, every block on transistors (schematic), started in lock\n";
+    std::cout << "free_tank_mhz = " << checked.free_hz * 1e-6 << "\n";
+    std::cout << "transistor_vctrl_v = " << checked.vctrl << "\n";
+    std::cout << "trimmed_tank_mhz = " << checked.trimmed_hz * 1e-6 << "\n";
     std::cout << "transistor_first_edge_ns = " << checked.first_edge * 1e9 << "\n";
+    std::cout << "first_divider_period_ns = " << checked.first_period * 1e9 << "\n";
     std::cout << "reference_driver_ns = " << checked.driver_delay * 1e9 << "\n";
     std::cout << "transistor_start_error_ps = " << checked.start_error * 1e12 << "\n";
     std::cout << "start_in_window = " << (checked.start_ok ? 1 : 0) << "\n";
     std::cout << "transistor_cycles = " << checked.cycles << "\n";
-    std::cout << "transistor_randomized_cycles = " << checked.randomized << "\n";
     std::cout << "count_right = " << (checked.count_ok ? 1 : 0) << "\n";
-    std::cout << "mean_error_ps = " << checked.mean_error * 1e12 << "\n";
-    std::cout << "pump_charge_fc = " << checked.charge * 1e15 << "\n";
+    std::cout << "transistor_randomized_cycles = " << verdict.randomized << "\n";
+    std::cout << "randomized_worst_error_ps = " << verdict.worst * 1e12 << "\n";
+    std::cout << "randomized_mean_error_ps = " << verdict.mean * 1e12 << "\n";
+    std::cout << "randomized_pump_charge_fc = " << verdict.charge * 1e15 << "\n";
     std::cout << "up_minus_down_ps = " << checked.up_minus_down * 1e12 << "\n";
-    std::cout << "vctrl_change_mv = " << checked.vctrl_change * 1e3 << "\n";
-    std::cout << "correction_right = " << (checked.sign_ok ? 1 : 0) << "\n";
+    std::cout << "correction_right = " << (verdict.sign_right ? 1 : 0) << "\n";
+    std::cout << "transistor_locked = " << (verdict.locked ? 1 : 0) << "\n";
     std::cout << "power_mw = " << checked.power * 1e3 << "\n";
     std::cout << "transistor_cpu_minutes = " << checked.cpu / 60 << "\n";
 }
@@ -514,30 +578,40 @@ int loop_bench(const Options& options) {
     std::cout << "lock_vctrl_v = " << oscillator.lock_vctrl << "\n";
     std::cout << "vctrl_cap_pf = " << oscillator.vctrl_cap * 1e12 << "\n";
 
-    if (options.full) {
-        auto full = full_run(setting, codes, oscillator);
-        const auto& verdict = full.settling.verdict;
-        std::cout << "full run: every block on transistors (schematic), started 0.3 ns off in bypass\n";
-        std::cout << "start_error_ps = " << full.settling.start_error * 1e12 << "\n";
-        std::cout << "residual_ps = " << verdict.residual * 1e12 << "\n";
-        std::cout << "worst_error_ps = " << verdict.worst * 1e12 << "\n";
-        std::cout << "lock_time_us = " << (verdict.lock_time < 0 ? -1 : verdict.lock_time * 1e6) << "\n";
-        std::cout << "randomizer_on_us = " << full.settling.randomizer_on * 1e6 << "\n";
-        std::cout << "randomized_cycles = " << verdict.randomized << "\n";
-        std::cout << "cycle_slips = " << verdict.slips << "\n";
-        std::cout << "power_mw = " << full.power * 1e3 << "\n";
-        std::cout << "locked = " << (verdict.locked ? 1 : 0) << "\n";
-        std::cout << "cpu_minutes = " << (oscillator.cpu + full.cpu) / 60 << "\n";
-        return 0;
-    }
-
     auto pump = pump_point(setting, codes, oscillator.lock_vctrl);
-    std::cout << "pump at the lock point, code " << codes.icp << " (schematic)\n";
+    std::cout << "pump at the lock point, code " << codes.icp << ", and the loop filter (schematic)\n";
     std::cout << "icp_up_ua = " << pump.up * 1e6 << "\n";
     std::cout << "icp_dn_ua = " << pump.down * 1e6 << "\n";
     std::cout << "pump_leakage_na = " << pump.leakage * 1e9 << "\n";
-
+    std::cout << "filter_r_kohm = " << pump.filter_r * 1e-3 << "\n";
+    std::cout << "filter_c_pf = " << pump.filter_c * 1e12 << "\n";
     std::cout << "pump_cpu_minutes = " << pump.cpu / 60 << "\n";
+    double tau = loop_time_constant(pump, oscillator);
+    std::cout << "loop_tau_us = " << tau * 1e6 << "\n";
+
+    auto print_settling = [](const Settling& settling) {
+        const auto& verdict = settling.verdict;
+        std::cout << "start_error_ps = " << settling.start_error * 1e12 << "\n";
+        std::cout << "residual_ps = " << verdict.fit.settled * 1e12 << "\n";
+        std::cout << "settled_tail_ps = " << verdict.fit.amplitude * 1e12 << "\n";
+        std::cout << "settled_scatter_ps = " << verdict.fit.scatter * 1e12 << "\n";
+        std::cout << "settled_drift_ps = " << verdict.fit.drift * 1e12 << "\n";
+        std::cout << "worst_error_ps = " << verdict.worst * 1e12 << "\n";
+        std::cout << "lock_time_us = " << (verdict.lock_time < 0 ? -1 : verdict.lock_time * 1e6) << "\n";
+        std::cout << "randomizer_on_us = " << settling.randomizer_on * 1e6 << "\n";
+        std::cout << "randomized_cycles = " << verdict.randomized << "\n";
+        std::cout << "cycle_slips = " << verdict.slips << "\n";
+    };
+
+    if (options.full) {
+        auto full = full_run(setting, codes, oscillator, tau);
+        std::cout << "full run: every block on transistors (schematic), started 0.3 ns off in bypass\n";
+        print_settling(full.settling);
+        std::cout << "power_mw = " << full.power * 1e3 << "\n";
+        std::cout << "locked = " << (full.settling.verdict.locked ? 1 : 0) << "\n";
+        std::cout << "cpu_minutes = " << (oscillator.cpu + pump.cpu + full.cpu) / 60 << "\n";
+        return 0;
+    }
 
     auto wall_minutes = [&wall_start] {
         return std::chrono::duration<double>(std::chrono::steady_clock::now() - wall_start).count() / 60;
@@ -551,7 +625,7 @@ int loop_bench(const Options& options) {
         return 0;
     }
 
-    auto settle = std::async(std::launch::async, settling_run, setting, codes, oscillator);
+    auto settle = std::async(std::launch::async, settling_run, setting, codes, oscillator, tau);
     auto line = std::async(std::launch::async, line_step, setting, codes);
     std::future<TransistorRun> transistors;
     if (!options.settle_only) transistors = std::async(std::launch::async, transistor_run, setting, codes, oscillator);
@@ -581,13 +655,7 @@ int loop_bench(const Options& options) {
               << ", every other block on transistors (schematic)\n";
     std::cout << "settle_step_ps = " << setting.settle_step * 1e12 << "\n";
     std::cout << "settle_shunt = " << (settled.shunt ? 1 : 0) << "\n";
-    std::cout << "start_error_ps = " << settled.start_error * 1e12 << "\n";
-    std::cout << "residual_ps = " << settled.verdict.residual * 1e12 << "\n";
-    std::cout << "worst_error_ps = " << settled.verdict.worst * 1e12 << "\n";
-    std::cout << "lock_time_us = " << (settled.verdict.lock_time < 0 ? -1 : settled.verdict.lock_time * 1e6) << "\n";
-    std::cout << "randomizer_on_us = " << settled.randomizer_on * 1e6 << "\n";
-    std::cout << "randomized_cycles = " << settled.verdict.randomized << "\n";
-    std::cout << "cycle_slips = " << settled.verdict.slips << "\n";
+    print_settling(settled);
     std::cout << "settled_locked = " << (settled.verdict.locked ? 1 : 0) << "\n";
 
     std::cout << "settling_cpu_minutes = " << settled.cpu / 60 << "\n";
@@ -614,7 +682,8 @@ int loop_bench(const Options& options) {
     }
     print_transistor_run(checked);
 
-    bool locked = settled.verdict.locked && line_failure.empty() && checked.start_ok && checked.count_ok && checked.sign_ok;
+    bool locked = settled.verdict.locked && line_failure.empty() && checked.start_ok && checked.count_ok &&
+                  checked.verdict.locked;
     std::cout << "locked = " << (locked ? 1 : 0) << "\n";
     if (!line_failure.empty()) std::cout << "the failed line runs' CPU is not counted below\n";
     std::cout << "cpu_minutes = " << (oscillator.cpu + pump.cpu + step.cpu + settled.cpu + checked.cpu) / 60 << "\n";

@@ -495,3 +495,39 @@ TEST_CASE("local cubic and interpolation refuse too few, repeated, uneven or out
     CHECK_THROWS(pll::interpolate({0.6, 0.8, 0.8}, {1, 2, 3}, 0.7));
     CHECK_THROWS(pll::interpolate({}, {}, 0.7));
 }
+
+TEST_CASE("switch states follow the output switch a set delay after each reference edge") {
+    auto record = record_of({10, 20, 30, 40});   // edges at 1, 11, 21 and 31 ns
+    // switch high from 14 ns on, as when the decoders take over at the second cycle's edge
+    std::vector<double> t{0, 14e-9, 14.1e-9, 40e-9};
+    std::vector<double> state{0, 0, 1.8, 1.8};
+    auto on = pll::switch_states(record, t, state, 0.9, 2.5e-9);
+    CHECK(on == std::vector<bool>{false, false, true, true});
+
+    // a later sample sees the second cycle switched, and a falling switch reads the other way
+    CHECK(pll::switch_states(record, t, state, 0.9, 4e-9) == std::vector<bool>{false, true, true, true});
+    std::vector<double> falling{1.8, 1.8, 0, 0};
+    CHECK(pll::switch_states(record, t, falling, 0.9, 2.5e-9) == std::vector<bool>{true, true, false, false});
+
+    // a sample past the record's end counts as not randomized
+    CHECK(pll::switch_states(record, t, state, 0.9, 12e-9) == std::vector<bool>{false, true, true, false});
+    CHECK_THROWS(pll::switch_states(record, t, {0, 1.8}, 0.9, 2.5e-9));
+    CHECK_THROWS(pll::switch_states(record, {}, {}, 0.9, 2.5e-9));
+}
+
+TEST_CASE("free-running frequency of a tank counts whole periods between the crossings") {
+    std::vector<double> t, differential;
+    for (int k = 0; k <= 6000; ++k) {
+        double time = 1e-12 * k;
+        t.push_back(time);
+        differential.push_back(0.7 * std::sin(2 * pi * 3.19e9 * time + 0.4));
+    }
+    CHECK(pll::free_running_frequency(t, differential, 1e-9, 5.5e-9, 8) == Approx(3.19e9).epsilon(1e-6));
+    // half the frequency reads half, so a count of falling edges or of both would show
+    std::vector<double> slower;
+    for (double time : t) slower.push_back(0.7 * std::sin(2 * pi * 1.595e9 * time + 0.4));
+    CHECK(pll::free_running_frequency(t, slower, 1e-9, 5.5e-9, 4) == Approx(1.595e9).epsilon(1e-6));
+    CHECK_THROWS(pll::free_running_frequency(t, slower, 1e-9, 5.5e-9, 8));
+    CHECK_THROWS(pll::free_running_frequency(t, differential, 5e-9, 5.2e-9, 8));
+    CHECK_THROWS(pll::free_running_frequency(t, {0.1, -0.1}, 1e-9, 5.5e-9, 8));
+}
