@@ -298,4 +298,27 @@ double free_running_frequency(const std::vector<double>& t, const std::vector<do
     return static_cast<double>(edges.size() - 1) / (edges.back() - edges.front());
 }
 
+StartReading read_start(const std::vector<double>& t, const std::vector<double>& divider,
+                        const std::vector<double>& probe, double level, double probe_start, double earliest_edge,
+                        double lateness) {
+    if (t.size() != divider.size() || t.size() != probe.size() || t.size() < 2)
+        throw std::invalid_argument("read_start: uneven or empty record");
+    auto first = crossings(t, divider, level, Edge::rising);
+    if (first.empty()) throw std::runtime_error("read_start: the divider gave no rising edge");
+    auto driven = crossings(t, probe, level, Edge::rising);
+    if (driven.empty()) throw std::runtime_error("read_start: the reference driver's copy gave no rising edge");
+
+    StartReading reading;
+    reading.first_edge = first.front();
+    reading.driver_delay = driven.front() - probe_start;
+    if (!(reading.driver_delay > 0 && reading.driver_delay < 1e-9))
+        throw std::runtime_error("read_start: the reference driver's delay read " +
+                                 std::to_string(reading.driver_delay * 1e9) + " ns");
+    if (reading.first_edge < earliest_edge)
+        throw std::runtime_error("read_start: the divider's first edge came at " + std::to_string(reading.first_edge * 1e9) +
+                                 " ns, so the imposed count did not hold");
+    reading.reference = reading.first_edge - lateness - reading.driver_delay;
+    return reading;
+}
+
 }  // namespace pll

@@ -91,4 +91,18 @@ std::vector<bool> switch_states(const PhaseRecord& record, const std::vector<dou
 double free_running_frequency(const std::vector<double>& t, const std::vector<double>& differential, double from,
                               double to, std::size_t min_periods);
 
+struct StartReading {
+    double first_edge = 0;     // the divider's first rising edge
+    double driver_delay = 0;   // the reference driver's delay, its copy's edge less probe_start
+    double reference = 0;      // where the reference source must start
+};
+
+// Places the transistor run's reference from its start run: the divider's first rising edge
+// less lateness and the driver's delay. Throws when either edge is missing, when the delay lies
+// outside 0 to 1 ns, or when the divider's first edge comes before earliest_edge, which means the
+// deck's imposed count did not hold.
+StartReading read_start(const std::vector<double>& t, const std::vector<double>& divider,
+                        const std::vector<double>& probe, double level, double probe_start, double earliest_edge,
+                        double lateness);
+
 }  // namespace pll

@@ -122,13 +122,17 @@ std::string settled_start(const Oscillator& oscillator, double vctrl) {
     return terms;
 }
 
-// Settled tuning points of the transistor VCO in the stored band, four around the stored lock
-// vctrl, for the behavioural oscillator. A cubic through the four is the tuning law of the
+// Settled tuning points of the transistor VCO in the stored band, two on each side of the stored
+// lock vctrl, for the behavioural oscillator. A cubic through the four is the tuning law of the
 // settling run, and Kvco and the vctrl capacitance are read from them at the lock point.
+// The points come from a fixed grid whose every point has found its operating point at tt, ss
+// and ff: at ff, band 3, a point at 0.712 V left ngspice in its transient operating point for
+// over 8 CPU minutes after three settled attempts (loop_fit_start).
 Oscillator fit_oscillator(const Setting& setting, const WarmStart& codes) {
-    std::vector<double> points;
-    for (double offset : {-0.15, -0.05, 0.05, 0.15})
-        points.push_back(std::round(1e3 * std::clamp(codes.vctrl + offset, 0.4, 1.4)) * 1e-3);
+    const std::vector<double> grid{0.4, 0.6, 0.8, 0.9, 1.0, 1.2, 1.4};
+    auto above = std::upper_bound(grid.begin(), grid.end(), codes.vctrl);
+    long first = std::clamp<long>((above - grid.begin()) - 2, 0, static_cast<long>(grid.size()) - 4);
+    std::vector<double> points(grid.begin() + first, grid.begin() + first + 4);
     std::string deck = pll::read_text(setting.root + "/benches/loop/vco_point.sp");
     std::vector<std::future<pll::RunResult>> runs;
     std::vector<std::string> folders;
@@ -356,20 +360,12 @@ ReferencePlace reference_start(const Setting& setting, std::map<std::string, std
     auto result = checked_run(folder, pll::fill_template(deck, keys));
     cpu += result.cpu_seconds;
     auto waves = pll::read_raw(folder + "/transistor.raw");
-    auto first = pll::crossings(waves.get("time"), waves.get("v(div)"), 0.5 * setting.vdd, Edge::rising);
-    if (first.empty()) throw std::runtime_error("the transistor divider gave no rising edge in 25 ns");
-    auto probe = pll::crossings(waves.get("time"), waves.get("v(probe)"), 0.5 * setting.vdd, Edge::rising);
-    if (probe.empty()) throw std::runtime_error("the reference driver's copy gave no rising edge");
-
+    auto reading = pll::read_start(waves.get("time"), waves.get("v(div)"), waves.get("v(probe)"), 0.5 * setting.vdd,
+                                   probe_start, earliest_edge, lateness);
     ReferencePlace place;
-    place.first_edge = first.front();
-    place.driver_delay = probe.front() - probe_start;
-    if (!(place.driver_delay > 0 && place.driver_delay < 1e-9))
-        throw std::runtime_error("the reference driver's delay read " + number(place.driver_delay * 1e9) + " ns");
-    if (place.first_edge < earliest_edge)
-        throw std::runtime_error("the divider's first edge came at " + number(place.first_edge * 1e9) +
-                                 " ns, so the deck's imposed count did not hold");
-    place.start = place.first_edge - lateness - place.driver_delay;
+    place.first_edge = reading.first_edge;
+    place.driver_delay = reading.driver_delay;
+    place.start = reading.reference;
 
     // Until the first divider edge the PFD has seen no edge, so the oscillator runs free at
     // the preset vctrl. The first nanosecond is left to the tank's start from its .ic.

@@ -531,3 +531,26 @@ TEST_CASE("free-running frequency of a tank counts whole periods between the cro
     CHECK_THROWS(pll::free_running_frequency(t, differential, 5e-9, 5.2e-9, 8));
     CHECK_THROWS(pll::free_running_frequency(t, {0.1, -0.1}, 1e-9, 5.5e-9, 8));
 }
+
+TEST_CASE("the start run places the reference from the divider's first edge and the driver's delay") {
+    // divider rising through 0.9 V at 5.5 ns; probe source edge at 0.2 ns, driver output through 0.9 V at 0.35 ns
+    std::vector<double> t{0, 0.3e-9, 0.4e-9, 5.4e-9, 5.6e-9, 8e-9};
+    std::vector<double> divider{0, 0, 0, 0, 1.8, 1.8};
+    std::vector<double> probe{0, 0, 1.8, 1.8, 1.8, 1.8};
+    auto reading = pll::read_start(t, divider, probe, 0.9, 0.2e-9, 2e-9, 40e-12);
+    CHECK(reading.first_edge == Approx(5.5e-9).epsilon(1e-9));
+    CHECK(reading.driver_delay == Approx(0.15e-9).epsilon(1e-9));
+    CHECK(reading.reference == Approx(5.5e-9 - 40e-12 - 0.15e-9).epsilon(1e-9));
+
+    // a falling divider is no first edge, and a first edge before 2 ns means the count slipped
+    std::vector<double> falling{1.8, 1.8, 1.8, 1.8, 0, 0};
+    CHECK_THROWS(pll::read_start(t, falling, probe, 0.9, 0.2e-9, 2e-9, 40e-12));
+    CHECK_THROWS(pll::read_start(t, divider, probe, 0.9, 0.2e-9, 6e-9, 40e-12));
+
+    // no driver edge, or one that reads a delay outside 0 to 1 ns
+    std::vector<double> silent(t.size(), 0);
+    CHECK_THROWS(pll::read_start(t, divider, silent, 0.9, 0.2e-9, 2e-9, 40e-12));
+    CHECK_THROWS(pll::read_start(t, divider, probe, 0.9, 0.4e-9, 2e-9, 40e-12));
+    CHECK_THROWS(pll::read_start(t, divider, divider, 0.9, 0.2e-9, 2e-9, 40e-12));
+    CHECK_THROWS(pll::read_start(t, divider, {0, 1.8}, 0.9, 0.2e-9, 2e-9, 40e-12));
+}
