@@ -297,7 +297,7 @@ struct TransistorRun {
     int cycles = 0;
     double start_error = 0, up_minus_down = 0, power = 0, cpu = 0;
     double first_edge = 0, driver_delay = 0, first_period = 0;
-    double free_hz = 0, trimmed_hz = 0, vctrl = 0;
+    double free_hz = 0, vctrl = 0;
 };
 
 // Zero capacitor at its drawn value, for the pump's charge. vctrl carries the MIM part of Cp
@@ -350,12 +350,12 @@ constexpr double probe_start = 0.2e-9;
 // at the IP's input. A first short run holds the reference low to find that edge, and reads the
 // reference driver's delay from the deck's copy of the driver and its load.
 ReferencePlace reference_start(const Setting& setting, std::map<std::string, std::string> keys, const std::string& deck,
-                               double lateness, double& cpu, const std::string& name = "transistor_start") {
+                               double lateness, double& cpu) {
     keys["TREF"] = "1";
     keys["TSTOP"] = number(25e-9);
     keys["FIND_EDGE"] = "1";
     keys["SAVE"] = "v(tank_p) v(tank_n)";
-    std::string folder = setting.dir + "/" + name;
+    std::string folder = setting.dir + "/transistor_start";
     link_logic(setting.root, folder);
     auto result = checked_run(folder, pll::fill_template(deck, keys));
     cpu += result.cpu_seconds;
@@ -412,7 +412,7 @@ FullRun full_run(const Setting& setting, const WarmStart& codes, const Oscillato
 }
 
 // Twelve reference cycles on transistors, started in lock. The oscillator starts settled at
-// the vctrl where the transistor tank runs at 3.2 GHz, which two start runs find from the fitted
+// the vctrl where the transistor tank runs at 3.2 GHz, which a start run finds from the fitted
 // lock point: the fit's deck drives vctrl through an ideal resistor with no pump on it, and its
 // lock point sits up to a few MHz off the whole IP's. The divider starts a little late inside
 // the lock window, and the logic is locked before the first reference edge, so the decoders
@@ -427,18 +427,19 @@ TransistorRun transistor_run(const Setting& setting, const WarmStart& codes, con
     TransistorRun run;
     double pre_cpu = 0;
 
-    // free-running tank at the fitted lock point, then at the vctrl that corrects it
+    // Free-running tank at the fitted lock point, and the vctrl that moves it to 3.2 GHz. The
+    // tank starts from its .ic at t = 0, so the first divider edge moves in proportion to the
+    // period, by about 3 ps for 1.7 MHz. The run's own first divider period checks the result.
     keys["VCTRL0"] = number(oscillator.lock_vctrl);
     keys["START_IC"] = settled_start(oscillator, oscillator.lock_vctrl);
-    auto free = reference_start(setting, keys, deck, lateness, pre_cpu);
-    run.free_hz = free.tank_hz;
-    run.vctrl = oscillator.lock_vctrl + (target - free.tank_hz) / oscillator.kvco;
+    auto place = reference_start(setting, keys, deck, lateness, pre_cpu);
+    run.free_hz = place.tank_hz;
+    run.vctrl = oscillator.lock_vctrl + (target - place.tank_hz) / oscillator.kvco;
     keys["VCTRL0"] = number(run.vctrl);
     keys["START_IC"] = settled_start(oscillator, run.vctrl);
-    auto place = reference_start(setting, keys, deck, lateness, pre_cpu, "transistor_start_trimmed");
-    run.trimmed_hz = place.tank_hz;
-    run.first_edge = place.first_edge;
+    run.first_edge = place.first_edge * place.tank_hz / target;
     run.driver_delay = place.driver_delay;
+    place.start = run.first_edge - lateness - place.driver_delay;
 
     keys["SAVE"] = "v(tank_p) v(tank_n) v(xpll.xcore.up) v(xpll.xcore.dn) v(xpll.xcore.xlpf.zero)";
     keys["TREF"] = number(place.start);
@@ -508,7 +509,6 @@ void print_transistor_run(const TransistorRun& checked) {
     std::cout << "transistor run: twelve reference cycles, every block on transistors (schematic), started in lock\n";
     std::cout << "free_tank_mhz = " << checked.free_hz * 1e-6 << "\n";
     std::cout << "transistor_vctrl_v = " << checked.vctrl << "\n";
-    std::cout << "trimmed_tank_mhz = " << checked.trimmed_hz * 1e-6 << "\n";
     std::cout << "transistor_first_edge_ns = " << checked.first_edge * 1e9 << "\n";
     std::cout << "first_divider_period_ns = " << checked.first_period * 1e9 << "\n";
     std::cout << "reference_driver_ns = " << checked.driver_delay * 1e9 << "\n";
