@@ -277,3 +277,77 @@ has not, and most rows below are still open.
      - The bench prints the CPU of each run. In the sign-off run of ``.ci/run`` on a clean clone
        of 1c30743 it took 50.0, 49.5 and 61.8 CPU minutes and 24 to 30 minutes of wall time at
        tt, ss and ff, and the whole of ``.ci/run`` took 1834 s.
+
+Review of the loop at every corner
+----------------------------------
+
+The loop bench at tt, ss and ff was read again, by a reviewer who had no part in it, with the
+waveforms of the CI run of 9e8546e and its own rerun of ``.ci/run`` on a slower machine.
+Findings L18 to L23 concern the bench's verdict and what sign-off takes from the machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L18
+     - ngspice takes about 1 MB for each kit transistor instance, so a deck holding the
+       randomizer takes 1.6 to 2.2 GB. The loop bench at three corners held 12 ngspice runs and
+       20.3 GB of the machine's 23.5 GB, and with the randomizer benches beside it the kernel's
+       out-of-memory killer stopped two runs.
+     - serious
+     - Every ngspice run of ``pllchar`` holds one of a machine-wide set of slots (a ``flock``
+       on a slot file), as many as the machine's memory holds at 2.5 GiB a run and no more than
+       its cores, and waits for one to come free.
+     - Unit tests of the slot count, the ``/proc/meminfo`` reading and the pool
+       (``model/tests/test_slots.cpp``). ``.ci/run`` prints each configuration's peak used
+       memory.
+   * - L19
+     - The ten-cycle transistor run is not in lock: its oscillator runs about 1.7 MHz slow at the
+       fitted lock vctrl, the error climbs from 45.6 to 67.6 ps at tt and to 75.9 ps at ss, and the
+       verdict read only the first cycle.
+     - serious
+     - Two start runs measure the free-running tank and move vctrl to its 3.2 GHz point, the logic
+       image is locked before the first reference edge, and every judged cycle must lie inside
+       the window (``doc/notes/loop-verdict.md``).
+     - Judge tests: the recorded tt sequence and a rise to 75.9 ps give not locked.
+   * - L20
+     - The ten-cycle verdict never needs the randomizer: it does not read the randomized-cycle
+       count, and the pump's charge from the first edge lets the bypass cycles give the sign.
+     - serious
+     - At least ten randomized cycles, read from the randomizer's output switch, with the mean
+       error and the charge taken over them only.
+     - Judge tests: no randomized cycle, nine of ten, a charge of the wrong sign or under the
+       guard all give not locked.
+   * - L21
+     - The settling run is judged in its own tail: its last 64 cycles still carry 10 to 29 ps of
+       the slow pole's decay, so a loop settling at +70 ps would read about +50 ps and pass.
+     - serious
+     - A fit of e = e_ss + A·exp(−(t − t0)/τ) over the judged cycles, with τ the slow pole of the
+       loop's measured Icp, Kvco, varactor capacitance and filter R and C; |e_ss| plus the fit's
+       scatter against the window, and at most 6 ps of drift between the first and last 16
+       judged cycles.
+     - Judge test: e = 70 − 29·exp(−(t − 0.55 µs)/0.8 µs) over 64 cycles gives not locked (the
+       old judge passed it).
+   * - L22
+     - vctrl carries 26 mV pp of ripple at twice the tank frequency, and reading it at single
+       instants puts the pump's charge up to about 82 fC off, against a sign guard of about 12 fC.
+     - moderate
+     - Tank-period means of vctrl and of the zero node, and a 10 fC guard.
+     - Judge test: a ramp with 13 mV of 6.4 GHz ripple gives its charge within 1 fC, where the
+       single-instant reading is over 10 fC off.
+   * - L23
+     - ``.ci/run`` of 9e8546e failed after 4830 s on a slower machine because the loop bench at
+       ff did not finish in its 80 minutes; at ss Kvco came from a cubic over 0.4 to 1.4 V
+       (142.1 MHz/V against 134.3 to 134.8 beside the lock point), and the vctrl capacitance from
+       0.9 V.
+     - serious
+     - Four oscillator points, two on each side of the stored lock vctrl (Kvco from their cubic
+       at the lock point, the capacitance interpolated there), a settling run 16 cycles shorter,
+       one start run for the ten-cycle run, gmin stepping skipped in the transistor deck, and
+       100 minutes for the bench.
+     - Fit test: the ss points give 134.2 MHz/V at 0.7845 V.
