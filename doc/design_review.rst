@@ -348,6 +348,6 @@ Findings L18 to L23 concern the bench's verdict and what sign-off takes from the
      - serious
      - Four oscillator points, two on each side of the stored lock vctrl (Kvco from their cubic
        at the lock point, the capacitance interpolated there), a settling run 16 cycles shorter,
-       one start run for the ten-cycle run, gmin stepping skipped in the transistor deck, and
-       100 minutes for the bench.
+       one start run for the ten-cycle run, the transistor deck tried first without gmin
+       stepping, and 100 minutes for the bench.
      - Fit test: the ss points give 134.2 MHz/V at 0.7845 V.

@@ -89,10 +89,10 @@ Xlogic ref rst_n win warm_start sel0 sel1 sel2 rnd_en lock vddb vss pll_ctrl_spi
 + v(xpll.xdiv32.q5_at_q1)={vdd} v(xpll.xdiv32.xretime2.a)={vdd} v(xpll.xdiv32.xretime2.b)=0
 + v(xpll.xdiv32.retimed)=0 v(xpll.xdiv32.xretime1.a)=0 v(xpll.xdiv32.xretime1.b)={vdd}
 + v(xpll.xdiv32.retimed_b)={vdd} v(div)=0
-* Gmin stepping fails on this deck at ff after about 5 CPU minutes before source stepping finds
-* the operating point, so it is skipped. The start run at ff found the same operating point, node
-* for node, either way (a development run of this landing, 2.4 against 8 CPU minutes).
-.option method=trap klu rshunt=1e12 gminsteps=0
+* GMIN is gminsteps=0 on a first try and empty on a second (see the loop verdict note): at ff
+* gmin stepping fails after about 5 CPU minutes before source stepping finds the operating point,
+* and at tt the start run without it failed to converge when it resumed at the divider's edge.
+.option method=trap klu rshunt=1e12 {{GMIN}}
 
 .control
 set num_threads=1

@@ -334,6 +334,26 @@ LineStep line_step(const Setting& setting, const WarmStart& codes) {
     return line;
 }
 
+// Runs the transistor deck with gmin stepping skipped, and once more with it when ngspice fails.
+// Skipping it saves about 5 CPU minutes of failed stepping at ff, where source stepping then
+// finds the same operating point, but at tt the start run without it stopped with "too many
+// iterations" where it resumed at the divider's edge. The failed try's CPU counts.
+pll::RunResult transistor_deck_run(const std::string& folder, std::map<std::string, std::string> keys,
+                                   const std::string& deck, const std::string& root, const std::string& logic,
+                                   std::string& used_folder) {
+    keys["GMIN"] = "gminsteps=0";
+    link_logic(root, folder, logic);
+    auto first = pll::run_ngspice(folder, pll::fill_template(deck, keys));
+    used_folder = folder;
+    if (first.status == 0 && pll::clean_log(first.log)) return first;
+    keys["GMIN"] = "";
+    used_folder = folder + "_gmin";
+    link_logic(root, used_folder, logic);
+    auto second = checked_run(used_folder, pll::fill_template(deck, keys));
+    second.cpu_seconds += first.cpu_seconds;
+    return second;
+}
+
 // Where the transistor divider's first edge falls, and the reference driver's delay at the corner
 struct ReferencePlace {
     double start = 0, first_edge = 0, driver_delay = 0;
@@ -355,9 +375,8 @@ ReferencePlace reference_start(const Setting& setting, std::map<std::string, std
     keys["TSTOP"] = number(25e-9);
     keys["FIND_EDGE"] = "1";
     keys["SAVE"] = "v(tank_p) v(tank_n)";
-    std::string folder = setting.dir + "/transistor_start";
-    link_logic(setting.root, folder);
-    auto result = checked_run(folder, pll::fill_template(deck, keys));
+    std::string folder;
+    auto result = transistor_deck_run(setting.dir + "/transistor_start", keys, deck, setting.root, "pll_ctrl.vvp", folder);
     cpu += result.cpu_seconds;
     auto waves = pll::read_raw(folder + "/transistor.raw");
     auto reading = pll::read_start(waves.get("time"), waves.get("v(div)"), waves.get("v(probe)"), 0.5 * setting.vdd,
@@ -398,9 +417,8 @@ FullRun full_run(const Setting& setting, const WarmStart& codes, const Oscillato
     double reference_time = reference_start(setting, keys, deck, 0.3e-9, run.cpu).start;
     keys["TREF"] = number(reference_time);
     keys["TSTOP"] = number(reference_time + full_length);
-    std::string folder = setting.dir + "/full";
-    link_logic(setting.root, folder);
-    auto result = checked_run(folder, pll::fill_template(deck, keys));
+    std::string folder;
+    auto result = transistor_deck_run(setting.dir + "/full", keys, deck, setting.root, "pll_ctrl.vvp", folder);
     run.cpu += result.cpu_seconds;
 
     auto waves = pll::read_raw(folder + "/transistor.raw");
@@ -445,9 +463,8 @@ TransistorRun transistor_run(const Setting& setting, const WarmStart& codes, con
     keys["TREF"] = number(place.start);
     // the last reference edge only bounds the cycle before it, so the run ends just past it
     keys["TSTOP"] = number(place.start + transistor_cycles / reference_hz + 0.5e-9);
-    std::string folder = setting.dir + "/transistor";
-    link_logic(setting.root, folder, "pll_ctrl_start.vvp");
-    auto result = checked_run(folder, pll::fill_template(deck, keys));
+    std::string folder;
+    auto result = transistor_deck_run(setting.dir + "/transistor", keys, deck, setting.root, "pll_ctrl_start.vvp", folder);
     run.cpu = pre_cpu + result.cpu_seconds;
 
     double half = 0.5 * setting.vdd;

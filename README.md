@@ -74,7 +74,7 @@ The stage and bias were designed on block decks of the line alone, which are not
 | Full-on span over locked span (the plan asks at most 0.33) | 0.58 | 0.76 | 0.44 |
 | Ts per mV of supply (the plan asks 0.035 ps/mV at ss) | -1.49 to -1.53 ps/mV | -1.16 to -1.31 ps/mV | -1.60 to -1.63 ps/mV |
 
-The `line`, `phase` and `spur` benches of `pllchar` were rebuilt for the rebuilt randomizer (`doc/notes/randomizer-signoff-benches.md`) and ran in sign-off once, in the CI run of commit de89225, at tt, ss and ff with three mismatch seeds each. That run failed: with them, sign-off ran up to 15 ngspice runs of about 2 GB at once on a 23 GB machine, the kernel's log shows its out-of-memory killer stopping two of them, and the loop's transistor start run at ff failed with an empty log, so `lock_corners` failed there. The three benches are make targets again (`make line`, `phase`, `spur` with `CORNER=` and `SEED=`, and `make randomizer-rows` for all 27 runs) until sign-off bounds how many such runs share the machine (`signoff_memory`), and their rows stay in `signoff/pending`. Their figures from that run:
+The `line`, `phase` and `spur` benches of `pllchar` were rebuilt for the rebuilt randomizer (`doc/notes/randomizer-signoff-benches.md`) and ran in sign-off once, in the CI run of commit de89225, at tt, ss and ff with three mismatch seeds each. That run failed: with them, sign-off ran up to 15 ngspice runs of about 2 GB at once on a 23 GB machine, the kernel's log shows its out-of-memory killer stopping two of them, and the loop's transistor start run at ff failed with an empty log, so `lock_corners` failed there. The three benches are make targets again (`make line`, `phase`, `spur` with `CORNER=` and `SEED=`, and `make randomizer-rows` for all 27 runs), and their rows stay in `signoff/pending`. Every ngspice run of `pllchar` now waits for one of a machine-wide set of slots (see Set-up and use), so memory no longer keeps them out, but each still takes more than its 6 CPU minutes (`randomizer_benches_cpu`). Their figures from that run:
 
 | Figure, seeds 1 to 3 | tt | ss | ff |
 |---|---|---|---|
@@ -101,7 +101,11 @@ make test     # builds everything and passes the measurement and logic tests
 
 `make lock` prints the loop bench's figures and the rows it judges. It still exits with an error, because the bench gives no `model_error_pct` until the loop model is built (`pll:spec:model_agreement` is pending).
 
-`make signoff` runs `signoff run signoff/pll.toml` whole, and `.ci/run` does what CI does: installs the packages, runs `make test`, runs `signoff run` on each configuration with its wall and CPU time, and prints `signoff/pending`. Two longer runs are make targets outside CI. `make loop-halfstep` runs the settling run alone at a 20 ps step, to check the loop's timing figures against the bench's 40 ps, and `make loop-full` runs the whole loop on transistors. Both write into `build/runs/` and take `CORNER=` (tt by default). For bring-up, `benches/run.sh loop CORNER FOLDER --transistor-only` runs the loop bench's twelve-cycle transistor run without the settling and line runs, and prints no locked figure.
+`make signoff` runs `signoff run signoff/pll.toml` whole, and `.ci/run` does what CI does: installs the packages, runs `make test`, runs `signoff run` on each configuration with its wall and CPU time and the machine's peak used memory, and prints `signoff/pending`.
+
+ngspice takes about 1 MB for every kit transistor instance, so a deck holding the randomizer takes about 2 GB. Every ngspice run that `pllchar` starts therefore holds one of a machine-wide set of slots, a `flock` on a file in `/tmp/kosi-strobe-ngspice-slots` (or `$KOSI_STROBE_NGSPICE_SLOTS`), and waits until one is free. There are as many slots as the machine's memory holds at 2.5 GiB a run, and no more than its cores, so on this 8-core, 23.5 GB machine eight runs share it whichever benches start them.
+
+Two longer runs are make targets outside CI. `make loop-halfstep` runs the settling run alone at a 20 ps step, to check the loop's timing figures against the bench's 40 ps, and `make loop-full` runs the whole loop on transistors. Both write into `build/runs/` and take `CORNER=` (tt by default). For bring-up, `benches/run.sh loop CORNER FOLDER --transistor-only` runs the loop bench's ten-cycle transistor run (twelve reference periods) without the settling and line runs, and prints no locked figure.
 
 ## Layout
 

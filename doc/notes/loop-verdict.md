@@ -36,3 +36,5 @@ Development runs of the bench (`benches/run.sh loop CORNER FOLDER`, working tree
 At tt the ten-cycle run then read 40.1, 39.6, 38.7, 37.4, 35.5, 33.2, 30.7, 28.6, 26.1, 23.1 and 20.1 ps, the last ten randomized, with +94.5 fC into the filter over them. The settling run's fit gave e_ss = −5.6 ps, a tail of −30.1 ps at the first judged cycle, 0.53 ps of scatter and −0.2 ps of drift, with τ = 0.765 µs from Icp 197.2 µA, Kvco 147.3 MHz/V, 11.02 kΩ and 81.8 pF. The old judge's mean over the same kind of cycles read −21.7 ps.
 
 Two development runs failed on the way. The first handed the settling run's behavioural oscillator a cubic centred at the lock point where the oscillator model takes its cubic about 0.9 V, so the oscillator started about 20 MHz off, the settling run started 386 ps off and turned the randomizer on only at 1.56 µs; the verdict gave `settled_locked = 0`. At ff, four points centred on the stored vctrl put one at 0.712 V, where the oscillator deck's fourth attempt sat in ngspice's transient operating point for over 8 CPU minutes, so the points now come from the grid that has finished at every corner (`loop_fit_start`).
+
+At ff the transistor deck's operating point spent about 5 of the start run's 8 CPU minutes in gmin stepping that failed before source stepping succeeded, and with `gminsteps=0` the start run found the same operating point, node for node, in 2.4 CPU minutes. At tt the same option made the start run fail where it resumes at the divider's edge ("too many iterations without convergence", then a failed transient operating point), which a first `.ci/run` of this landing showed at tt and ss. The transistor deck now tries without gmin stepping and runs once more with it when ngspice fails, and the bench counts the failed try's CPU.
