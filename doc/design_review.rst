@@ -305,7 +305,7 @@ Findings L18 to L23 concern the bench's verdict and what sign-off takes from the
        its cores, and waits for one to come free.
      - Unit tests of the slot count, the ``/proc/meminfo`` reading and the pool
        (``model/tests/test_slots.cpp``). ``.ci/run`` prints each configuration's peak used
-       memory.
+       memory: 13.9 GB of 23.5 GB for ``signoff/pll.toml`` on a clean clone of 4adf68c.
    * - L19
      - The ten-cycle transistor run is not in lock: its oscillator runs about 1.7 MHz slow at the
        fitted lock vctrl, the error climbs from 45.6 to 67.6 ps at tt and to 75.9 ps at ss, and the
@@ -314,7 +314,9 @@ Findings L18 to L23 concern the bench's verdict and what sign-off takes from the
      - Two start runs measure the free-running tank and move vctrl to its 3.2 GHz point, the logic
        image is locked before the first reference edge, and every judged cycle must lie inside
        the window (``doc/notes/loop-verdict.md``).
-     - Judge tests: the recorded tt sequence and a rise to 75.9 ps give not locked.
+     - Judge tests: the recorded tt sequence and a rise to 75.9 ps give not locked. In the CI
+       run of 4adf68c the first divider period read 9.99991, 10.0000 and 9.99921 ns at tt, ss
+       and ff, and every randomized cycle lay between 19.7 and 40.1 ps.
    * - L20
      - The ten-cycle verdict never needs the randomizer: it does not read the randomized-cycle
        count, and the pump's charge from the first edge lets the bypass cycles give the sign.
@@ -322,7 +324,8 @@ Findings L18 to L23 concern the bench's verdict and what sign-off takes from the
      - At least ten randomized cycles, read from the randomizer's output switch, with the mean
        error and the charge taken over them only.
      - Judge tests: no randomized cycle, nine of ten, a charge of the wrong sign or under the
-       guard all give not locked.
+       guard all give not locked. Same CI run: 10, 10 and 11 randomized cycles, +93.7, +43.4
+       and +110.3 fC over them.
    * - L21
      - The settling run is judged in its own tail: its last 64 cycles still carry 10 to 29 ps of
        the slow pole's decay, so a loop settling at +70 ps would read about +50 ps and pass.
@@ -332,7 +335,8 @@ Findings L18 to L23 concern the bench's verdict and what sign-off takes from the
        scatter against the window, and at most 6 ps of drift between the first and last 16
        judged cycles.
      - Judge test: e = 70 − 29·exp(−(t − 0.55 µs)/0.8 µs) over 64 cycles gives not locked (the
-       old judge passed it).
+       old judge passed it). Same CI run: e_ss −5.8, +20.2 and −28.4 ps with 0.6 to 2.8 ps of
+       scatter and at most 0.5 ps of drift, τ 0.765, 1.058 and 0.524 µs.
    * - L22
      - vctrl carries 26 mV pp of ripple at twice the tank frequency, and reading it at single
        instants puts the pump's charge up to about 82 fC off, against a sign guard of about 12 fC.
@@ -350,4 +354,6 @@ Findings L18 to L23 concern the bench's verdict and what sign-off takes from the
        at the lock point, the capacitance interpolated there), a settling run 16 cycles shorter,
        one start run for the ten-cycle run, the transistor deck tried first without gmin
        stepping, and 100 minutes for the bench.
-     - Fit test: the ss points give 134.2 MHz/V at 0.7845 V.
+     - Fit test: the ss points give 134.2 MHz/V at 0.7845 V. ``.ci/run`` of 4adf68c took 1978 s
+       on 8 cores, and the loop bench 55.8, 52.5 and 65.9 CPU minutes; ff is over its 60
+       (``loop_cpu``).

@@ -16,41 +16,39 @@ The randomizer sits ahead of the PFD. Its encoder turns the reference edge into 
 
 ## Status
 
-Every block is a first-cut transistor circuit, and the whole loop holds lock at the typical corner with the randomizer running, so `pll:spec:lock_typical` and `pll:spec:power` are met. The loop bench runs in sign-off at tt, ss and ff from stored codes and locks at all three, so `pll:spec:lock_corners` is met too (CI of 674ca30). In the later CI run of de89225 the loop's transistor start run at ff failed with an empty log while the kernel's out-of-memory killer was stopping ngspice runs, with the randomizer's benches running beside the loop, and `lock_corners` failed there; those benches were taken out of sign-off again (section Randomizer and pump benches). The logic that acts during the run (PRBS, lock detection with its register-set count, warm start) runs in Icarus inside ngspice. Everything else of the specification is open and stands in `signoff/pending`, which CI prints.
+Every block is a first-cut transistor circuit. The whole loop reaches and holds lock with the randomizer running at tt, ss and ff, judged by the repaired verdict of this landing, so `pll:spec:lock_typical`, `pll:spec:lock_corners` and `pll:spec:power` are met (`.ci/run` on a clean clone of 4adf68c). The logic that acts during the run (PRBS, lock detection with its register-set count, warm start) runs in Icarus inside ngspice. Everything else of the specification is open and stands in `signoff/pending`, which CI prints.
 
-This landing shortened the loop bench and took it to the corners. The lock count is a register of `pll_ctrl` (64 after reset) that the warm start sets to 16, so the randomizer turns on about 0.30 us into the settling run instead of 0.78 us. The run judges its last 64 cycles, all randomized, and ends 20 cycles later than that needs, at about 1.2 us, so that the judged cycles start past the loop's overshoot. The oscillator is fitted to settled points of the transistor VCO with the filter's MIM on vctrl (`doc/notes/loop-oscillator-fit.md`), the transistor run starts settled at that lock point with the randomizer turned on by the logic, and its correction is judged on the pump's charge into the filter. The bench also runs the line alone at the settling step and at half of it and prints the span error between the two. Finding an operating point at every corner took some care with ngspice (`doc/notes/loop-operating-point.md`).
+The loop bench uses the specification's two-run form: a settling run with a behavioural oscillator and divider fitted at that corner (every other block on transistors) and a ten-cycle run with every block on transistors, started in lock. This landing made the verdict of both hold what it claims (`doc/notes/loop-verdict.md`). The ten-cycle run used to start at the fitted lock vctrl, where the transistor oscillator ran about 1.7 MHz slow, and it drifted out of the window while the verdict read only its first cycle. Now a start run measures the free-running tank at the fitted point, vctrl moves to where the tank runs at 3.2 GHz, and the logic is locked before the first reference edge. The run has 13 reference edges, and at least 10 of its 11 judged cycles must be randomized (read from the randomizer's own output switch), every one of them inside the 60 ps window, with the pump's charge over them, from tank-period means of vctrl and the zero node, of the sign of their mean error. The settling run is judged on its settled error: a fit of e = e_ss + A·exp(−(t − t0)/τ) over its last 64 cycles with τ the loop's slow closed-loop pole from its measured Icp, Kvco, varactor capacitance and filter R and C, where |e_ss| plus the fit's scatter must lie inside the window and the fit's drift between the first and last 16 judged cycles under 6 ps. Kvco is read at the lock point from the cubic through four settled oscillator points, two on each side of the stored lock vctrl.
 
-The transistor run failed at ff in the first sign-off run of the three corners, because div32 has no reset and the operating point left it partway through a count, with a lone early edge from its retime chain. The run now starts the divider at a defined point of its count by `.ic`, as it starts the oscillator at its settled point, reads the reference driver's delay at the corner from a copy of the driver and its load instead of taking tt's 0.18 ns, places the first reference edge 40 ps ahead of the first divider edge, and fails on its own when its start lies outside the 60 ps window (`doc/notes/loop-transistor-reference.md`, three attempts).
-
-The loop bench uses the specification's two-run form: a settling run with a behavioural oscillator and divider fitted at that corner (every other block on transistors) and a run of twelve reference cycles with every block on transistors, started in lock. The figures below come from the sign-off run of `.ci/run` on a clean clone of commit 674ca30 (2155 s of wall time in all, `signoff/pll.toml` 2144 s and 10462 s of user CPU), with the three corners in parallel on 8 cores.
+The figures below come from that run, `.ci/run` on a clean clone of commit 4adf68c with an empty HOME (1978 s of wall time in all; `signoff/pll.toml` took 1964 s, 10403 s of user CPU and at most 13.9 GB of the machine's 23.5 GB), with the three corners in parallel on 8 cores. Each lies in `build/signoff/pll/spec/loop/CORNER/command.log` of such a run.
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
 | Codes: band, Icp, line trim | 4, 20, 46 | 5, 23, 84 | 3, 16, 28 | `benches/loop/warm_start.txt` |
 | Locked with the randomizer running | yes (1) | yes (1) | yes (1) | both runs |
-| Settling run: start error, lock time | 314.3 ps, 0.161 us | 329.8 ps, 0.171 us | 287.8 ps, 0.481 us | settling run, 40 ps step |
-| Settling run: randomizer on, randomized cycles, slips | 0.301 us, 87, 0 | 0.301 us, 87, 0 | 0.321 us, 87, 0 | same run |
-| Settling run: residual and worst of the last 64 cycles | -21.7 ps, -28.9 ps | 6.6 ps, 9.0 ps | -42.9 ps, -51.9 ps | same run (window ±60 ps) |
+| Kvco and vctrl at the lock point | 147.6 MHz/V at 0.764 V | 134.2 MHz/V at 0.784 V | 175.7 MHz/V at 0.663 V | oscillator fit, settled points at 0.4, 0.6, 0.8 and 0.9 V |
+| Capacitance on vctrl (oscillator) | 1.25 pF | 1.03 pF | 1.57 pF | same points, AC at 2 MHz, at the lock vctrl |
+| Icp up and down at the lock point | 197.2, 197.3 uA | 182.6, 182.5 uA | 197.3, 197.8 uA | pump alone, `benches/loop/cp_point.sp` |
+| Filter R and whole C, loop τ | 11.02 kΩ, 81.8 pF, 0.765 us | 13.05 kΩ, 91.5 pF, 1.058 us | 9.18 kΩ, 72.4 pF, 0.524 us | filter alone (AC), slow closed-loop pole |
+| Settling run: start error, randomizer on | 314.3 ps, 0.301 us | 329.8 ps, 0.301 us | 287.8 ps, 0.311 us | settling run, 40 ps step |
+| Settling run: e_ss, tail A, scatter, drift (window ±60 ps) | −5.8, −29.7, 0.63, −0.27 ps | +20.2, −21.6, 2.82, +0.05 ps | −28.4, −31.5, 2.14, −0.50 ps | fit over its last 64 cycles, all randomized, no slip |
+| Settling run: worst raw judged cycle | −36.7 ps | −11.8 ps | −63.7 ps | same run (the first judged cycles, in the tail) |
 | Line span at 40 and 20 ps steps | 10.065, 9.999 ns (+0.66%) | 10.100, 10.032 ns (+0.68%) | 10.019, 9.965 ns (+0.54%) | line alone at the stored code, trim mode |
-| Transistor run: first divider edge, reference driver delay | 5.53 ns, 0.184 ns | 5.93 ns, 0.229 ns | 5.46 ns, 0.158 ns | twelve-cycle run and its start run |
-| Transistor run: start error, randomized cycles | 45.6 ps, 6 of 12 | 45.6 ps, 6 of 12 | 44.8 ps, 7 of 12 | twelve-cycle run (first judged cycle) |
-| Transistor run: count, correction | 32 in every cycle; divider 60.3 ps late on average, 128.0 fC into the filter | 32 in every cycle; 64.0 ps late, 149.3 fC | 32 in every cycle; 60.5 ps late, 255.4 fC | same run |
-| Supply power of the IP | 16.92 mW (limit 35 mW) | 12.98 mW | 19.31 mW | same run, last five cycles |
-| Kvco and vctrl at the lock point | 149.7 MHz/V at 0.764 V | 142.1 MHz/V at 0.784 V | 163.8 MHz/V at 0.660 V | oscillator fit (settled points, divider, buffer and spine as load) |
-| Capacitance on vctrl (oscillator) | 1.17 pF | 0.96 pF | 1.40 pF | same fit, AC at 2 MHz |
-| Icp at the lock point | 197.2 uA up, 197.3 uA down | 182.6 uA up, 182.5 uA down | 197.3 uA up, 197.8 uA down | pump alone, `benches/loop/cp_point.sp` |
-| CPU of the bench: fit, line, settling, transistor, all | 7.4, 3.4, 22.7, 19.2, 52.8 min | 7.0, 3.0, 21.0, 18.1, 49.1 min | 6.9, 5.0, 29.0, 32.3, 73.3 min | same runs |
-| Wall time of the bench | 26.5 min | 24.4 min | 35.7 min | same runs |
+| Ten-cycle run: free tank at the fitted point, vctrl used | 3198.33 MHz, 0.7754 V | 3198.23 MHz, 0.7977 V | 3198.75 MHz, 0.6704 V | start run, then the run |
+| Ten-cycle run: first divider period, start error | 9.99991 ns, 40.6 ps | 10.0000 ns, 40.1 ps | 9.99921 ns, 39.2 ps | ten-cycle run |
+| Ten-cycle run: randomized cycles, their errors | 10 of 11, 40.1 down to 19.7 ps | 10 of 11, 40.0 down to 32.5 ps | 11 of 11, 39.2 down to 24.3 ps | same run |
+| Ten-cycle run: count, mean error and charge over randomized cycles | 32 each cycle, 31.4 ps, +93.7 fC | 32 each cycle, 36.9 ps, +43.4 fC | 32 each cycle, 34.4 ps, +110.3 fC | same run, tank-period means |
+| Supply power of the IP | 16.76 mW (limit 35 mW) | 12.95 mW | 19.29 mW | same run, last five cycles |
+| CPU of the bench: fit, line, settling, ten-cycle, all | 4.3, 4.2, 24.8, 22.5, 55.8 min | 4.1, 4.2, 21.6, 22.6, 52.5 min | 4.1, 6.6, 31.6, 23.6, 65.9 min | same runs |
+| Wall time of the bench | 26.8 min | 26.9 min | 32.7 min | same runs |
 
-Everything here is schematic, meaning the hand-written netlists with junction areas and estimated wire loads. Nothing is drawn or extracted yet. The Icp code at ss and ff is tt's code 20 scaled by the ratio of Kvco and by 1.8 V over the corner's supply, because Icp·R follows the supply alone. The settling run at ss found its operating point only on its second try, with the shunt, and its CPU includes the failed first try. The ten-cycle run of the previous landing gave 20.30 mW at tt, against 16.92 mW here. That run started with its oscillator far from settled and its randomizer in bypass, and the difference has not been broken down by block.
+Everything here is schematic, meaning the hand-written netlists with junction areas and estimated wire loads. Nothing is drawn or extracted yet. The Icp code at ss and ff is tt's code 20 scaled by the ratio of Kvco and by 1.8 V over the corner's supply, because Icp·R follows the supply alone. The ten-cycle run's CPU includes its start run and the first tries without gmin stepping that failed, the start run's at tt and both runs' at ss (the transistor deck tries without it first, because at ff it costs about 5 CPU minutes of failed stepping). The run starts div32 at a defined point of its count by `.ic`, because div32 has no reset (`doc/notes/loop-transistor-reference.md`). At ff the bench took 65.9 CPU minutes, over its 60 (`loop_cpu`).
 
-The settling runs are the same decks as in the previous sign-off run (commit 1c30743) and gave the same figures. Their lock figures hold at half the step: `make loop-halfstep` at 20 ps moved the residual and the worst judged cycle by 1.6 and 2.0 ps at tt, 1.9 and 2.2 ps at ss and 0.7 and 4.2 ps at ff (to -43.6 and -56.1 ps), each less than its margin to the window. In those runs the line's span moved +0.196%, +0.199% and +0.228% from 20 to 10 ps, so at ff the randomizer's 20 ps block benches miss the 0.2% rule (`halfstep_checks`).
-
-Two things in these runs are weaker than they look. In the transistor run the randomizer serves only the last six of twelve cycles, because the logic's synchroniser and the decoders' latency come after the lock count of one that the bench writes. The run's phase error also grows from the 40 ps it starts at to about 67 ps over its first eight cycles at tt and ff and then holds while the pump corrects, and at ss to 76.8 ps, still rising by about 1 ps a cycle at the end (the sign-off run's waveforms), so the fitted lock point sits a few hundred kHz from the transistor oscillator's and the run ends past the 60 ps window. At tt and ff the settling run's residual was still drifting toward zero at the end of the run (see the plot).
+The old judge read the settling run's mean over its judged cycles as the residual, −21.7, +6.6 and −42.9 ps at tt, ss and ff in the CI run of 674ca30, and most of that was the slow pole's tail. The fit gives the settled error itself: at ss it is +20.2 ps, on the other side of zero. At ff the first judged cycles lie in the tail, and the worst of them reads −63.7 ps, beyond the window, while the fitted settled error is −28.4 ps. No run of the settling run under the new judge has been made at half its step (`halfstep_checks`).
 
 ![Lock transient at tt](doc/plots/lock-transient-tt.png)
 
-The plot shows the sign-off run's settling run at tt cycle by cycle: the phase error from the 0.3 ns start, lock after about 0.16 us, the logic's rnd_en rising at 0.30 us (the decoders take over two cycles later) and the phase error creeping from -36 ps to -17 ps after it. `doc/plots/plot.sh` made it and the tuning plot below, from the run's `settle.raw` and from `benches/blocks/vco_tune_tt.txt`.
+The plot shows the settling run at tt of the same CI run cycle by cycle: the phase error from the 0.3 ns start, the logic's rnd_en rising at 0.30 us (the decoders take over two cycles later) and the phase error creeping from about −36 ps to −18 ps toward its fitted −5.8 ps. `doc/plots/plot.sh` made it and the tuning plot below, from the run's `settle.raw` and from `benches/blocks/vco_tune_tt.txt`.
 
 ![Tuning curves at tt](doc/plots/vco-tuning-tt.png)
 

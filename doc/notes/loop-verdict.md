@@ -24,6 +24,17 @@ Each judge has tests with known answers that fail the old judge (`model/tests/te
 
 ## Runs
 
+In the sign-off run of `.ci/run` on a clean clone of 4adf68c every corner locked under the new verdict:
+
+| | tt | ss | ff |
+|---|---|---|---|
+| free tank at the fitted point, vctrl used | 3198.33 MHz, 0.7754 V | 3198.23 MHz, 0.7977 V | 3198.75 MHz, 0.6704 V |
+| first divider period | 9.99991 ns | 10.0000 ns | 9.99921 ns |
+| randomized cycles, their errors | 10, 40.1 to 19.7 ps | 10, 40.0 to 32.5 ps | 11, 39.2 to 24.3 ps |
+| charge over them | +93.7 fC | +43.4 fC | +110.3 fC |
+| settling run: e_ss, scatter, drift, τ | −5.8, 0.63, −0.27 ps, 0.765 µs | +20.2, 2.82, +0.05 ps, 1.058 µs | −28.4, 2.14, −0.50 ps, 0.524 µs |
+
+
 Development runs of the bench (`benches/run.sh loop CORNER FOLDER`, working tree of this landing):
 
 | | tt | ff |
