@@ -44,7 +44,7 @@ The figures below come from that run, `.ci/run` on a clean clone of commit 4adf6
 
 Everything here is schematic, meaning the hand-written netlists with junction areas and estimated wire loads. Nothing is drawn or extracted yet. The Icp code at ss and ff is tt's code 20 scaled by the ratio of Kvco and by 1.8 V over the corner's supply, because Icp·R follows the supply alone. The ten-cycle run's CPU includes its start run and the first tries without gmin stepping that failed, the start run's at tt and both runs' at ss (the transistor deck tries without it first, because at ff it costs about 5 CPU minutes of failed stepping). The run starts div32 at a defined point of its count by `.ic`, because div32 has no reset (`doc/notes/loop-transistor-reference.md`). At ff the bench took 65.9 CPU minutes, over its 60 (`loop_cpu`).
 
-The old judge read the settling run's mean over its judged cycles as the residual, −21.7, +6.6 and −42.9 ps at tt, ss and ff in the CI run of 674ca30, and most of that was the slow pole's tail. The fit gives the settled error itself: at ss it is +20.2 ps, on the other side of zero. At ff the first judged cycles lie in the tail, and the worst of them reads −63.7 ps, beyond the window, while the fitted settled error is −28.4 ps. No run of the settling run under the new judge has been made at half its step (`halfstep_checks`).
+The old judge read the settling run's mean over its judged cycles as the residual, −21.7, +6.6 and −42.9 ps at tt, ss and ff in the CI run of 674ca30, and most of that was the slow pole's tail. The fit gives the settled error itself: at ss it is +20.2 ps, on the other side of zero. At ff the first judged cycles lie in the tail, and the worst of them reads −63.7 ps, beyond the window, while the fitted settled error is −28.4 ps. At tt the new judge holds at half the step: `make loop-halfstep` on the same decks at 20 ps gave e_ss −0.9 ps with 1.03 ps of scatter and −0.09 ps of drift, 4.9 ps from the 40 ps run's figure against 53.6 ps of margin (34.2 CPU minutes). ss and ff have had no such run (`halfstep_checks`).
 
 ![Lock transient at tt](doc/plots/lock-transient-tt.png)
 

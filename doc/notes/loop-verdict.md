@@ -35,6 +35,8 @@ In the sign-off run of `.ci/run` on a clean clone of 4adf68c every corner locked
 | settling run: e_ss, scatter, drift, τ | −5.8, 0.63, −0.27 ps, 0.765 µs | +20.2, 2.82, +0.05 ps, 1.058 µs | −28.4, 2.14, −0.50 ps, 0.524 µs |
 
 
+`make loop-halfstep` at tt on the decks of 4adf68c (settling run at 20 ps) gave e_ss −0.9 ps, scatter 1.03 ps and drift −0.09 ps, and was locked. That is 4.9 ps from the 40 ps figure, against 53.6 ps of margin to the window. ss and ff have not been run at half the step.
+
 Development runs of the bench (`benches/run.sh loop CORNER FOLDER`, working tree of this landing):
 
 | | tt | ff |
