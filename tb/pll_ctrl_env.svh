@@ -172,10 +172,43 @@
     return answer;
   endfunction
 
+  // Balanced noise: every 8-cycle block holds four high answers in random order
+  bit         bb_noise = 1'b0;
+  logic [7:0] noise_blocks [64];
+  int         noise_seed = 2026;
+
+  initial
+    foreach (noise_blocks[block]) begin
+      logic [7:0] pattern;
+      pattern = 8'h0f;
+      for (int position = 7; position > 0; position--) begin
+        int   other;
+        logic held;
+        other = $unsigned($random(noise_seed)) % (position + 1);
+        held = pattern[position];
+        pattern[position] = pattern[other];
+        pattern[other] = held;
+      end
+      noise_blocks[block] = pattern;
+    end
+
+  function automatic logic noise_answer();
+    return noise_blocks[(cycle_count / 8) % 64][cycle_count % 8];
+  endfunction
+
   always @(negedge clk) begin
     #1;
-    bb = bb_driven ? bb_drive : line_answer();
+    bb = !bb_driven ? line_answer() : (bb_noise ? noise_answer() : bb_drive);
   end
+
+  // Noise ends at a block boundary, so what it left in the tracking sum is small
+  task automatic end_noise(input logic value);
+    do
+      @(negedge clk);
+    while (cycle_count % 8 != 0);
+    bb_noise = 1'b0;
+    bb_drive = value;
+  endtask
 
   // PFD window: with the loop settling, high whenever force is off and the
   // target is reachable in the band in use
@@ -262,6 +295,7 @@
   task automatic drive_bb(input logic value);
     @(negedge clk);
     bb_driven = 1'b1;
+    bb_noise = 1'b0;
     bb_drive = value;
   endtask
 
