@@ -79,17 +79,29 @@ module pll_ctrl_cosim #(
     assign we = 1'b0;
   end
 
-  // rdata unread
+  // With div, lost and early low the warm start goes to lock untouched. bb low
+  // lets tracking walk the line code down to 0, which no output of the vector
+  // carries, so the loop decks see the same five signals as before.
   /* verilator lint_off PINCONNECTEMPTY */
   pll_ctrl controller (
     .clk       (clk),
     .rst_n     (rst_n),
+    .div       (1'b0),
     .win       (win),
+    .bb        (1'b0),
+    .lost      (1'b0),
+    .early     (1'b0),
     .warm_start(inputs[0]),
     .addr      (ADDR_LOCK_COUNT),
     .wdata     (8'(BENCH_LOCK_COUNT)),
     .we        (we),
     .rdata     (),
+    .band      (),
+    .icp       (),
+    .trim      (),
+    .coarse    (),
+    .\force    (),
+    .trim_mode (),
     .sel       (sel),
     .rnd_en    (rnd_en),
     .lock      (lock)

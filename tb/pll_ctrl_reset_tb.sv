@@ -14,6 +14,12 @@ module pll_ctrl_reset_tb;
   logic [7:0] wdata;
   logic       we;
   logic [7:0] rdata;
+  logic [2:0] band;
+  logic [4:0] icp;
+  logic [5:0] trim;
+  logic       coarse;
+  logic [1:0] force_level;
+  logic       trim_mode;
   logic [2:0] sel;
   logic       rnd_en;
   logic       lock;
@@ -25,12 +31,22 @@ module pll_ctrl_reset_tb;
   pll_ctrl dut (
     .clk       (clk),
     .rst_n     (rst_n),
+    .div       (1'b0),
     .win       (win),
+    .bb        (1'b0),
+    .lost      (1'b0),
+    .early     (1'b0),
     .warm_start(warm_start),
     .addr      (addr),
     .wdata     (wdata),
     .we        (we),
     .rdata     (rdata),
+    .band      (band),
+    .icp       (icp),
+    .trim      (trim),
+    .coarse    (coarse),
+    .\force    (force_level),
+    .trim_mode (trim_mode),
     .sel       (sel),
     .rnd_en    (rnd_en),
     .lock      (lock)

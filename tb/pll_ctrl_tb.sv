@@ -13,8 +13,11 @@ module pll_ctrl_tb;
   localparam logic [2:0] ADDR_STATUS     = 3'd0;
   localparam logic [2:0] ADDR_LOCK_COUNT = 3'd1;
 
-  // Status reads as {3'b000, state, rnd_en, lock}
-  localparam logic [7:0] STATUS_IDLE    = 8'h00;
+  // Control, codes {icp 20, band 4}, trim 64, seed, events and lost count
+  localparam logic [63:0] REGISTER_RESET = {8'h00, 8'h00, 1'b0, SEED, 8'h40, 8'ha4, 8'h06, 8'h00, 8'h00};
+
+  // Status reads as {trim_fail, band_fail, state, rnd_en, lock}
+  localparam logic [7:0] STATUS_BIAS_WAIT = 8'h04;
   localparam logic [7:0] STATUS_ACQUIRE = 8'h14;
   localparam logic [7:0] STATUS_LOCKED  = 8'h1b;
 
@@ -26,6 +29,12 @@ module pll_ctrl_tb;
   logic [7:0] wdata = 8'h00;
   logic       we = 1'b0;
   logic [7:0] rdata;
+  logic [2:0] band;
+  logic [4:0] icp;
+  logic [5:0] trim;
+  logic       coarse;
+  logic [1:0] force_level;
+  logic       trim_mode;
   logic [2:0] sel;
   logic       rnd_en;
   logic       lock;
@@ -36,12 +45,22 @@ module pll_ctrl_tb;
   pll_ctrl #(.LFSR_SEED(SEED)) dut (
     .clk       (clk),
     .rst_n     (rst_n),
+    .div       (1'b0),
     .win       (win),
+    .bb        (1'b0),
+    .lost      (1'b0),
+    .early     (1'b0),
     .warm_start(warm_start),
     .addr      (addr),
     .wdata     (wdata),
     .we        (we),
     .rdata     (rdata),
+    .band      (band),
+    .icp       (icp),
+    .trim      (trim),
+    .coarse    (coarse),
+    .\force    (force_level),
+    .trim_mode (trim_mode),
     .sel       (sel),
     .rnd_en    (rnd_en),
     .lock      (lock)
@@ -185,7 +204,7 @@ module pll_ctrl_tb;
     bit distinct;
     bit locked_throughout;
     bit sel_steady;
-    bit unused_zero;
+    bit reset_values_kept;
     logic [2:0] first_sel;
     logic [7:0] value;
 
@@ -198,13 +217,13 @@ module pll_ctrl_tb;
     next_edge();
     check(lock === 1'b0 && rnd_en === 1'b0 && sel === SEED[2:0], "reset values after release");
     check_register(ADDR_LOCK_COUNT, 8'(RESET_COUNT), "lock count after release");
-    check_register(ADDR_STATUS, STATUS_IDLE, "status in idle");
-    unused_zero = 1'b1;
+    check_register(ADDR_STATUS, STATUS_BIAS_WAIT, "status in bias wait");
+    reset_values_kept = 1'b1;
     for (int address = 2; address < 8; address++) begin
       read_register(3'(address), value);
-      unused_zero &= (value === 8'h00);
+      reset_values_kept &= (value === REGISTER_RESET[8*address +: 8]);
     end
-    check(unused_zero, "unused addresses read 0");
+    check(reset_values_kept, "addresses 2 to 7 read their reset values");
 
     // Warm start with win high from reset
     reset_dut(1'b1, 1'b1);
@@ -302,13 +321,13 @@ module pll_ctrl_tb;
     next_edge();
     check(lock === 1'b1, "count lowered to 4 after 10 hits locks on the hit after the write");
 
-    // Writes to the status and unused addresses leave the count
+    // Writes to the status and the other registers leave the count
     reset_dut(1'b0, 1'b0);
     write_register(ADDR_STATUS, 8'hff);
     for (int address = 2; address < 8; address++)
       write_register(3'(address), 8'h00);
     check_register(ADDR_LOCK_COUNT, 8'(RESET_COUNT), "writes elsewhere leave the lock count");
-    check_register(ADDR_STATUS, STATUS_IDLE, "status ignores writes");
+    check_register(ADDR_STATUS, STATUS_BIAS_WAIT, "status ignores writes");
 
     // LFSR sequence in lock
     enter_lock();
@@ -396,7 +415,7 @@ module pll_ctrl_tb;
     check(lock === 1'b0 && rnd_en === 1'b0 && sel === SEED[2:0], "reset in lock clears outputs without a clock edge");
     check_register(ADDR_LOCK_COUNT, 8'(RESET_COUNT), "reset in lock restores the lock count without a clock edge");
 
-    // Idle without warm start
+    // Without warm start the sequencer waits 256 cycles for the bias, then trims
     reset_dut(1'b0, 1'b1);
     first_sel = sel;
     sel_steady = 1'b1;
@@ -409,7 +428,7 @@ module pll_ctrl_tb;
     end
     check(edges == 0, "warm_start low keeps lock and rnd_en low");
     check(sel_steady, "warm_start low keeps sel still");
-    check(dut.state == dut.IDLE, "warm_start low stays in idle");
+    check(dut.state == dut.TRIM, "warm_start low goes through bias wait into trim");
     check_register(ADDR_LOCK_COUNT, 8'(RESET_COUNT), "warm_start low keeps the reset lock count");
 
     $display("%0d passed, %0d failed", passed, failed);
