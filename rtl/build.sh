@@ -12,10 +12,10 @@ iverilog -g2012 -Wall -s pll_ctrl_cosim -P pll_ctrl_cosim.BENCH_LOCK_COUNT=1 -P 
   -o "$out/pll_ctrl_start.vvp" "$root/rtl/pll_ctrl.sv" "$root/rtl/pll_ctrl_cosim.sv"
 
 # Testbenches
-iverilog -g2012 -Wall -s pll_ctrl_tb -o "$out/pll_ctrl_tb.vvp" \
-  "$root/rtl/pll_ctrl.sv" "$root/tb/pll_ctrl_tb.sv"
-iverilog -g2012 -Wall -s pll_ctrl_reset_tb -o "$out/pll_ctrl_reset_tb.vvp" \
-  "$root/rtl/pll_ctrl.sv" "$root/tb/pll_ctrl_reset_tb.sv"
+for bench in pll_ctrl_start_tb pll_ctrl_trim_tb pll_ctrl_lock_tb pll_ctrl_reset_tb; do
+  iverilog -g2012 -Wall -I "$root/tb" -s "$bench" -o "$out/$bench.vvp" \
+    "$root/rtl/pll_ctrl.sv" "$root/tb/$bench.sv"
+done
 iverilog -g2012 -Wall -s pll_ctrl_cosim_tb -o "$out/pll_ctrl_cosim_tb.vvp" \
   "$root/rtl/pll_ctrl.sv" "$root/rtl/pll_ctrl_cosim.sv" "$root/tb/pll_ctrl_cosim_tb.sv"
 

@@ -17,7 +17,7 @@ module pll_ctrl_cosim_tb;
   wire  [4:0] start_outputs;
   wire  [4:0] locked_outputs;
 
-  int passed = 0;
+  int cases = 0;
   int failed = 0;
 
   pll_ctrl_cosim plain (
@@ -37,12 +37,13 @@ module pll_ctrl_cosim_tb;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  task automatic check(input bit condition, input string name);
+  task automatic check(input bit condition, input string name, input string detail);
+    cases++;
     if (condition) begin
-      passed++;
+      $display("PASS %s", name);
     end else begin
       failed++;
-      $display("FAIL %s at %0t ps", name, $time);
+      $display("FAIL %s: %s at %0t ps", name, detail, $time);
     end
   endtask
 
@@ -88,33 +89,33 @@ module pll_ctrl_cosim_tb;
     logic [4:0] first_outputs;
 
     // Vector widths and the input order
-    check($bits(start.inputs) == 4 && $bits(start.outputs) == 5, "wrapper keeps 4 inputs and 5 outputs");
+    check($bits(start.inputs) == 4 && $bits(start.outputs) == 5, "cosim.vector_widths", "wrapper keeps 4 inputs and 5 outputs");
     rst_n = 1'b0;
     #1;
     check(start.controller.rst_n === 1'b0 && start.controller.warm_start === 1'b0 && start.controller.win === 1'b0,
-          "inputs[2:0] reach rst_n, win and warm_start");
+          "cosim.input_order", "inputs[2:0] reach rst_n, win and warm_start");
     @(posedge clk);
     #0;
-    check(start.controller.clk === 1'b1, "inputs[3] reaches clk");
+    check(start.controller.clk === 1'b1, "cosim.clock_input", "inputs[3] reaches clk");
     // Seed 5b gives sel 3, so sel[0] and sel[1] are the two high bits
     check(start_outputs === 5'b11000 && plain_outputs === 5'b11000,
-          "outputs in reset are {sel[0], sel[1], sel[2], rnd_en, lock} with sel 3");
+          "cosim.reset_outputs", "outputs in reset are {sel[0], sel[1], sel[2], rnd_en, lock} with sel 3");
 
     // Warm start from reset with win high; the locked image walks to lock on its own burst
     reset_both(1'b1);
-    check(locked_outputs[1:0] === 2'b00, "BENCH_START_LOCKED: not locked at reset release");
+    check(locked_outputs[1:0] === 2'b00, "cosim.start_locked_released_unlocked", "BENCH_START_LOCKED: not locked at reset release");
     #2;
     check(locked_outputs[1:0] === 2'b11 && locked.controller.lock_count == 8'd1,
-          "BENCH_START_LOCKED: lock and rnd_en high 2 ns after release, before a reference edge");
+          "cosim.start_locked_before_first_edge", "BENCH_START_LOCKED: lock and rnd_en high 2 ns after release, before a reference edge");
     edges_to_rnd_en(40, start_edge, plain_edge);
-    check(start_edge == 1 + SYNC_EDGES,
+    check(start_edge == 1 + SYNC_EDGES, "cosim.lock_count_1_from_reset",
           $sformatf("BENCH_LOCK_COUNT=1: rnd_en on the first hit, edge %0d after release (got %0d)",
                     1 + SYNC_EDGES, start_edge));
-    check(plain_edge == WARM_COUNT + SYNC_EDGES,
+    check(plain_edge == WARM_COUNT + SYNC_EDGES, "cosim.warm_start_from_reset",
           $sformatf("no bench write: rnd_en on the 16th hit, edge %0d after release (got %0d)",
                     WARM_COUNT + SYNC_EDGES, plain_edge));
-    check(start.controller.lock_count == 8'd1, "bench write wins over the warm-start load");
-    check(plain.controller.lock_count == 8'(WARM_COUNT), "no bench write: warm start loads 16");
+    check(start.controller.lock_count == 8'd1, "cosim.bench_write_wins", "bench write wins over the warm-start load");
+    check(plain.controller.lock_count == 8'(WARM_COUNT), "cosim.warm_start_loads_16", "no bench write: warm start loads 16");
 
     // Output order in lock, with sel moving
     order_kept = 1'b1;
@@ -129,30 +130,30 @@ module pll_ctrl_cosim_tb;
       sel_moved |= (start_outputs[4:2] !== first_outputs[4:2]);
       no_rewrite &= (start.controller.we === 1'b0);
     end
-    check(order_kept, "outputs are {sel[0], sel[1], sel[2], rnd_en, lock}");
-    check(sel_moved, "sel moves in lock");
-    check(locked_outputs[1:0] === 2'b11, "BENCH_START_LOCKED: still locked 40 edges on");
-    check(no_rewrite, "bench write happens once");
+    check(order_kept, "cosim.output_order", "outputs are {sel[0], sel[1], sel[2], rnd_en, lock}");
+    check(sel_moved, "cosim.sel_moves", "sel moves in lock");
+    check(locked_outputs[1:0] === 2'b11, "cosim.start_locked_holds", "BENCH_START_LOCKED: still locked 40 edges on");
+    check(no_rewrite, "cosim.bench_write_once", "bench write happens once");
 
     // Win rising after the warm start
     reset_both(1'b0);
     repeat (5) next_edge();
-    check(start_outputs[1:0] === 2'b00, "BENCH_LOCK_COUNT=1: no rnd_en with win low");
+    check(start_outputs[1:0] === 2'b00, "cosim.win_low_no_randomizer", "BENCH_LOCK_COUNT=1: no rnd_en with win low");
     drive_win(1'b1);
     edges_to_rnd_en(40, start_edge, plain_edge);
-    check(start_edge == 1 + SYNC_EDGES,
+    check(start_edge == 1 + SYNC_EDGES, "cosim.lock_count_1_win_rising",
           $sformatf("BENCH_LOCK_COUNT=1: rnd_en one hit after win rises (got edge %0d)", start_edge));
-    check(plain_edge == WARM_COUNT + SYNC_EDGES,
+    check(plain_edge == WARM_COUNT + SYNC_EDGES, "cosim.warm_start_win_rising",
           $sformatf("no bench write: rnd_en 16 hits after win rises (got edge %0d)", plain_edge));
 
-    $display("%0d passed, %0d failed", passed, failed);
+    $display("pll_ctrl_cosim_tb: %0d cases, %0d failures", cases, failed);
     $finish_and_return(failed != 0);
   end
 
   initial begin
     #1ms;
-    $display("FAIL timeout");
-    $display("%0d passed, %0d failed", passed, failed + 1);
+    $display("FAIL cosim.timeout: bench did not finish");
+    $display("pll_ctrl_cosim_tb: %0d cases, %0d failures", cases + 1, failed + 1);
     $finish_and_return(1);
   end
 

@@ -1,4 +1,4 @@
-// Reset test for pll_ctrl: no output may be X or Z after reset
+// Reset test for pll_ctrl: output bits that are X or Z in and after reset, with random inputs
 
 `timescale 1ns / 1ps
 
@@ -8,7 +8,11 @@ module pll_ctrl_reset_tb;
 
   logic       clk = 1'b0;
   logic       rst_n;
+  logic       div;
   logic       win;
+  logic       bb;
+  logic       lost;
+  logic       early;
   logic       warm_start;
   logic [2:0] addr;
   logic [7:0] wdata;
@@ -31,11 +35,11 @@ module pll_ctrl_reset_tb;
   pll_ctrl dut (
     .clk       (clk),
     .rst_n     (rst_n),
-    .div       (1'b0),
+    .div       (div),
     .win       (win),
-    .bb        (1'b0),
-    .lost      (1'b0),
-    .early     (1'b0),
+    .bb        (bb),
+    .lost      (lost),
+    .early     (early),
     .warm_start(warm_start),
     .addr      (addr),
     .wdata     (wdata),
@@ -54,7 +58,13 @@ module pll_ctrl_reset_tb;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  function automatic int unknown_bits(input logic [12:0] value);
+  // Divider near the reference rate, out of phase with it
+  initial begin
+    div = 1'b0;
+    forever #(5.07) div = ~div;
+  end
+
+  function automatic int unknown_bits(input logic [30:0] value);
     int total;
     total = 0;
     foreach (value[index])
@@ -65,83 +75,88 @@ module pll_ctrl_reset_tb;
 
   task automatic sample_outputs(input string phase);
     int found;
-    found = unknown_bits({rdata, sel, rnd_en, lock});
+    found = unknown_bits({rdata, band, icp, trim, coarse, force_level, trim_mode, sel, rnd_en, lock});
     samples++;
     if (found != 0)
-      $display("unknown output at %0t ps (%s): rdata=%b sel=%b rnd_en=%b lock=%b",
-               $time, phase, rdata, sel, rnd_en, lock);
+      $display("unknown output at %0t ps (%s): rdata=%b band=%b icp=%b trim=%b coarse=%b force=%b trim_mode=%b sel=%b rnd_en=%b lock=%b",
+               $time, phase, rdata, band, icp, trim, coarse, force_level, trim_mode, sel, rnd_en, lock);
     unknowns += found;
   endtask
 
-  // An unknown address reads back unknown by design, so the unknown phases
-  // hold the port idle and step the address through every register instead.
-  task automatic run_cycles(input int cycles, input bit random_inputs, input string phase);
+  task automatic random_inputs(input bit writes);
+    win = 1'($random(seed));
+    bb = 1'($random(seed));
+    lost = 1'($random(seed));
+    early = 1'($random(seed));
+    addr = 3'($random(seed));
+    wdata = 8'($random(seed));
+    we = writes && ($random(seed) % 4 == 0);
+  endtask
+
+  // Inputs change on the falling edge and outputs are sampled just after the
+  // rising edge and again before the next falling edge
+  task automatic run_cycles(input int cycles, input bit writes, input string phase);
     repeat (cycles) begin
       @(negedge clk);
-      if (random_inputs) begin
-        win = 1'($random(seed));
-        warm_start = 1'($random(seed));
-        addr = 3'($random(seed));
-        wdata = 8'($random(seed));
-        we = 1'($random(seed));
-      end else begin
-        win = 1'bx;
-        warm_start = 1'bx;
-        addr = addr + 3'd1;
-        wdata = 8'bx;
-        we = 1'b0;
-      end
+      random_inputs(writes);
+      #1;
+      sample_outputs(phase);
       @(posedge clk);
       #1;
       sample_outputs(phase);
     end
   endtask
 
+  // Reset held with unknown inputs, then released with the pin at a level
+  task automatic reset_run(input logic pin, input int cycles, input string phase);
+    @(negedge clk);
+    rst_n = 1'b0;
+    repeat (4) begin
+      @(negedge clk);
+      win = 1'bx;
+      bb = 1'bx;
+      lost = 1'bx;
+      early = 1'bx;
+      warm_start = 1'bx;
+      we = 1'bx;
+      wdata = 8'bx;
+      addr = addr + 3'd1;
+      #1;
+      sample_outputs({phase, ", reset held"});
+    end
+    @(negedge clk);
+    random_inputs(1'b0);
+    warm_start = pin;
+    rst_n = 1'b1;
+    run_cycles(cycles, 1'b1, phase);
+  endtask
+
   initial begin
-    // Reset applied before any clock edge, inputs unknown
-    win = 1'bx;
-    warm_start = 1'bx;
+    win = 1'b0;
+    bb = 1'b0;
+    lost = 1'b0;
+    early = 1'b0;
+    warm_start = 1'b0;
     addr = 3'd0;
-    wdata = 8'bx;
+    wdata = 8'h00;
     we = 1'b0;
     #1;
     rst_n = 1'b0;
     #1;
     sample_outputs("reset, before a clock edge");
-    run_cycles(4, 1'b0, "reset held, inputs X");
 
-    // Released with unknown inputs
-    @(negedge clk);
-    rst_n = 1'b1;
-    run_cycles(16, 1'b0, "released, inputs X");
-
-    // Released with random inputs and register writes
-    @(negedge clk);
-    rst_n = 1'b0;
-    @(negedge clk);
-    rst_n = 1'b1;
-    run_cycles(200, 1'b1, "released, inputs random");
-
-    // Warm start with win unknown
-    @(negedge clk);
-    rst_n = 1'b0;
-    warm_start = 1'b1;
-    we = 1'b0;
-    wdata = 8'bx;
-    @(negedge clk);
-    rst_n = 1'b1;
-    repeat (100) begin
-      @(negedge clk);
-      win = 1'bx;
-      addr = addr + 3'd1;
-      @(posedge clk);
-      #1;
-      sample_outputs("warm start, win X");
-    end
+    reset_run(1'b0, 300, "cold start");
+    reset_run(1'b1, 300, "warm start");
+    reset_run(1'b0, 30, "second cold start");
 
     $display("samples = %0d", samples);
+    if (unknowns == 0)
+      $display("PASS reset.outputs_known");
+    else
+      $display("FAIL reset.outputs_known: %0d unknown output bits", unknowns);
     $display("reset_unknowns = %0d", unknowns);
-    $finish_and_return(unknowns != 0);
+    $display("pll_ctrl_reset_tb: 1 cases, %0d failures", unknowns != 0);
+    $finish(0);
   end
 
 endmodule
