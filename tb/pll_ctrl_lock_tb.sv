@@ -147,6 +147,13 @@ module pll_ctrl_lock_tb;
     read_status(value);
     report(value == {2'b00, BIAS_WAIT, 2'b00}, "registers.status_ignores_writes", $sformatf("status %h", value));
 
+    // A restart goes back to bias wait, with the warm_start bit set too
+    write_register(ADDR_CONTROL, CONTROL_RESET | WARM_START | RESTART);
+    next_edge();
+    read_state(state);
+    report(state == BIAS_WAIT, "registers.restart_with_warm_bit_to_bias_wait",
+           $sformatf("state %0d after a restart written with warm_start set", state));
+
     // Overrides skip their calibration
     warm_start = 1'b0;
     win_driven = 1'b0;
