@@ -1,4 +1,4 @@
-// Shared testbench body for pll_ctrl: the controller, a behavioural VCO, divider and line, and helpers
+// Shared testbench body for pll_ctrl with a behavioural VCO, divider and line
 
   localparam real PERIOD    = 10.0;
   localparam real TARGET_HZ = 3.2e9;
@@ -84,7 +84,7 @@
 
   always #(PERIOD / 2) clk = ~clk;
 
-  // VCO: frequency of each band at 0.9 V plus Kvco times (vctrl - 0.9 V)
+  // VCO frequency from the band's value at 0.9 V plus Kvco times (vctrl - 0.9 V)
   real band_hz [8];
   real kvco = KVCO_NOM;
   real vctrl_free = 0.9;
@@ -149,7 +149,7 @@
     #(PERIOD * 4);
   endtask
 
-  // Line: codes below the crossover give a long span (bb high)
+  // Line with a long span (bb high) below the crossover code
   int   crossover = 64;
   bit   bb_driven = 1'b0;
   logic bb_drive = 1'b0;
@@ -172,7 +172,7 @@
     return answer;
   endfunction
 
-  // Balanced noise: every 8-cycle block holds four high answers in random order
+  // Balanced noise with four high answers in random order in every 8-cycle block
   bit         bb_noise = 1'b0;
   logic [7:0] noise_blocks [64];
   int         noise_seed = 2026;

@@ -111,13 +111,11 @@ module pll_ctrl_start_tb;
     logic [7:0] value;
     logic [4:0] code;
     logic       fail;
-    int         edges;
-    int         restart_stints;
     bit         stayed;
 
     bench_name = "pll_ctrl_start_tb";
 
-    // Cold start: target 30 MHz above band 3 and 40 below band 4, line crossing at 70
+    // Cold start with the target 30 MHz above band 3 and 40 below band 4, line crossing at 70
     set_bands(2.95e9, 70e6);
     crossover = 70;
     start_run(0.0, CONTROL_RESET, LOCKED, 20000);
@@ -173,10 +171,9 @@ module pll_ctrl_start_tb;
     band_sweep(100e6);
     band_sweep(220e6);
 
-    // Unreachable target: three timeouts, band_fail on the third
+    // Unreachable target, band_fail on the third timeout
     set_bands(2.60e9, 40e6);
     start_run(0.0, SKIP_TRIM_ICP, 4'hf, 3 * (3200 + 8192) + 400);
-    restart_stints = acquire_stints.size();
     report(acquire_stints.size() >= 1 && acquire_stints[0] >= 8192 && acquire_stints[0] <= 8200,
            "band_search.restart_after_8192", $sformatf("first acquisition lasted %0d edges",
                                                        acquire_stints.size() ? acquire_stints[0] : -1));
