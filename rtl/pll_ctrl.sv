@@ -23,8 +23,9 @@
 // |      |            |                |           | band restarts (4:3)                                      |
 // | 7    | lost_count | read, w clear  | 0         | lost pulses, saturating at 255                           |
 //
-// A restart written with the warm_start bit set goes straight to acquisition as a
-// warm start does, because the sequencer passes through idle only once after reset.
+// The warm_start pin acts in idle, straight after reset. The warm_start bit acts at
+// the end of the bias wait, so a restart written with it set waits for the bias and
+// then acquires with the stored codes.
 
 `timescale 1ns / 1ps
 
@@ -47,8 +48,8 @@ module pll_ctrl #(
   output logic [4:0] icp,
   output logic [5:0] trim,
   output logic       coarse,
-  // force is a keyword, so the port is an escaped identifier
-  output logic [1:0] \force ,
+  // the pump's force[1:0], renamed because force is a keyword
+  output logic [1:0] force_level,
   output logic       trim_mode,
   output logic [2:0] sel,
   output logic       rnd_en,
@@ -174,7 +175,6 @@ module pll_ctrl #(
   logic                     events_write;
   logic                     restart_write;
   logic                     warm_request;
-  logic                     warm_restart;
   logic                     rnd_allow;
   logic                     track_en;
   logic                     band_override;
@@ -343,8 +343,8 @@ module pll_ctrl #(
   assign events_write  = we && addr == ADDR_EVENTS;
   assign restart_write = control_write && wdata[CONTROL_RESTART];
   assign warm_request  = warm_start || control[CONTROL_WARM_START];
-  assign warm_restart  = wdata[CONTROL_WARM_START];
-  assign warm_load     = entering && state_next == ACQUIRE && (state == IDLE || restart_write);
+  assign warm_load     = entering && state_next == ACQUIRE
+                         && (state == IDLE || (state == BIAS_WAIT && control[CONTROL_WARM_START]));
 
   // Registers
   always_ff @(posedge clk or negedge rst_n) begin
@@ -507,7 +507,9 @@ module pll_ctrl #(
 
       BIAS_WAIT: begin
         if (timer == BIAS_LAST) begin
-          if (!trim_override)
+          if (control[CONTROL_WARM_START])
+            state_next = ACQUIRE;
+          else if (!trim_override)
             state_next = TRIM;
           else if (!band_override)
             state_next = BAND;
@@ -562,12 +564,8 @@ module pll_ctrl #(
       default: state_next = IDLE;
     endcase
 
-    if (restart_write) begin
-      if (warm_restart)
-        state_next = ACQUIRE;
-      else
-        state_next = BIAS_WAIT;
-    end
+    if (restart_write)
+      state_next = BIAS_WAIT;
   end
 
   // A restart enters its state afresh even when the sequencer is already there
@@ -599,7 +597,7 @@ module pll_ctrl #(
       band_code     <= BAND_RESET;
       icp_code      <= ICP_RESET;
       line_code     <= LINE_MIDDLE;
-      \force        <= FORCE_OFF;
+      force_level   <= FORCE_OFF;
       trim_mode     <= 1'b0;
       lock          <= 1'b0;
       rnd_en        <= 1'b0;
@@ -669,7 +667,7 @@ module pll_ctrl #(
             if (step == STEP_COUNT_LOW) begin
               count_first <= window_count;
               step        <= STEP_COUNT_HIGH;
-              \force      <= FORCE_HIGH;
+              force_level <= FORCE_HIGH;
             end else if (count_difference <= 0) begin
               band_fail <= 1'b1;
             end else begin
@@ -758,7 +756,7 @@ module pll_ctrl #(
         miss_history  <= '0;
         trim_votes    <= '0;
         trim_answered <= 1'b0;
-        \force        <= FORCE_OFF;
+        force_level   <= FORCE_OFF;
         trim_mode     <= 1'b0;
         lock          <= 1'b0;
         rnd_en        <= 1'b0;
@@ -769,11 +767,11 @@ module pll_ctrl #(
             line_code <= LINE_MIDDLE;
           end
           BAND: begin
-            \force    <= FORCE_MID;
+            force_level <= FORCE_MID;
             band_code <= 3'b100;
           end
           ICP:
-            \force <= FORCE_LOW;
+            force_level <= FORCE_LOW;
           LOCKED: begin
             lock        <= 1'b1;
             rnd_en      <= rnd_allow;

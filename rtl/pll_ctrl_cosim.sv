@@ -100,7 +100,7 @@ module pll_ctrl_cosim #(
     .icp       (),
     .trim      (),
     .coarse    (),
-    .\force    (),
+    .force_level(),
     .trim_mode (),
     .sel       (sel),
     .rnd_en    (rnd_en),

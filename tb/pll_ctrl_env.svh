@@ -75,7 +75,7 @@
     .icp       (icp),
     .trim      (trim),
     .coarse    (coarse),
-    .\force    (force_level),
+    .force_level(force_level),
     .trim_mode (trim_mode),
     .sel       (sel),
     .rnd_en    (rnd_en),

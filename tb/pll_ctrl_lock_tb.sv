@@ -153,6 +153,11 @@ module pll_ctrl_lock_tb;
     read_state(state);
     report(state == BIAS_WAIT, "registers.restart_with_warm_bit_to_bias_wait",
            $sformatf("state %0d after a restart written with warm_start set", state));
+    repeat (260) next_edge();
+    read_state(state);
+    read_register(ADDR_LOCK_COUNT, value);
+    report(state == ACQUIRE && value == 8'd16, "registers.warm_bit_acquires_after_bias_wait",
+           $sformatf("state %0d, lock count %0d after the bias wait", state, value));
 
     // Overrides skip their calibration
     warm_start = 1'b0;

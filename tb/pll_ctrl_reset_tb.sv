@@ -49,7 +49,7 @@ module pll_ctrl_reset_tb;
     .icp       (icp),
     .trim      (trim),
     .coarse    (coarse),
-    .\force    (force_level),
+    .force_level(force_level),
     .trim_mode (trim_mode),
     .sel       (sel),
     .rnd_en    (rnd_en),
