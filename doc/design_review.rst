@@ -65,7 +65,10 @@ case today, and the part it needs is on the pending list.
      - serious
      - force[1:0] ladder in the pump, 4096-cycle counts, 5-bit Icp in 10 uA steps.
      - The ladder is measured by ``benches/blocks/cp_current.sp`` at tt. The calibration is
-       not built.
+       built, and ``tb/pll_ctrl_start_tb.sv`` sweeps Kvco over 100, 120, 150, 180 and 220 MHz/V
+       against a behavioural VCO, each with the count started at 8 phases of the divider: the
+       chosen Icp times Kvco is within 6% of 200 uA times 150 MHz/V, and the code clamps at 8
+       and 31. Not yet run around the loop model.
    * - R7
      - The varactors add up to 1.2 pF to Cp and move the pole from 4.7 to 2.7 MHz at ss.
      - serious
@@ -76,7 +79,11 @@ case today, and the part it needs is on the pending list.
      - serious
      - Count both bracketing bands and keep the nearer, restart after 8192 cycles, band_fail
        on the third restart.
-     - Not tested yet (band search is not built).
+     - ``tb/pll_ctrl_start_tb.sv`` against a behavioural VCO: targets above, below and
+       exactly between two bands keep the nearer, a target swept across one band step in 5 MHz
+       steps at 100, 150 and 220 MHz/V leaves 3.2 GHz inside 0.45 to 1.35 V every time, and an
+       unreachable target returns to band search after 8192 cycles and sets band_fail on the
+       third return. Not yet run on the corners' tuning tables (needs the loop model).
    * - R9
      - From a 1 ns step the loop locks too late for a full PRBS period in 2 us, and the
        sequencer takes 12 us before acquisition.
@@ -121,7 +128,10 @@ case today, and the part it needs is on the pending list.
      - serious
      - Keep trimming in lock from the filtered bang-bang output, and trim again after a loss
        of lock with the randomizer on.
-     - Not built yet (the trim loop is pending).
+     - Built. ``tb/pll_ctrl_trim_tb.sv``: a sustained answer moves the code one step after 16
+       net answers, balanced answers hold it, the code stops at 0 and 127, tracking holds with
+       its enable clear and in acquisition, and the sum is cleared on every relock. The
+       transistor loop does not carry the logic's trim code (``loop_codes_from_logic``).
 
 Review of the first transistor loop
 -----------------------------------
@@ -258,8 +268,8 @@ has not, and most rows below are still open.
        tap 3 (a development run at 102.5 MHz) divr comes 1.16 to 1.20 ns after refr at the
        window end, ``lost`` rises and the next cycles are normal. At tap 7 the ended pair's divr
        lands just before the next cycle's tap-0 refr and that cycle loses its divr, a cycle of
-       pump current again. Fails at tap 7; listed miss (``randomizer_tap7_end``). The logic does
-       not count ``lost`` yet (``logic_sequencer``).
+       pump current again. Fails at tap 7; listed miss (``randomizer_tap7_end``). The logic counts
+       ``lost`` in a saturating register and a sticky bit (``tb/pll_ctrl_lock_tb.sv``).
    * - L10
      - At ss the least band overlap is 22%, band steps reach 118 MHz and the slope-to-chord
        ratio spans 0.61 to 1.11; at ff the top gate reaches 2.18 V; the tank swing at ss is

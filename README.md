@@ -56,6 +56,23 @@ The tuning table was made with a 50 fF stand-in on each tank side, heavier than 
 
 The whole loop on transistors from the settling run's start is the make target `loop-full`. It takes hours of CPU, so CI does not run it, and no run of it has finished.
 
+## Logic
+
+`rtl/pll_ctrl.sv` starts the PLL by itself. After reset it waits 256 reference cycles for the bias, then trims the line with `trim_mode` high: from code 64 it moves one code every 16 cycles toward the majority answer of the bang-bang sampler and stops where the answer turns over, or sets `trim_fail` at code 0 or 127. Band search forces vctrl to 0.9 V and runs a binary search over the band code, counting divider cycles against 256 reference cycles with a Gray counter in the divider's clock domain, and then counts both bands around the target over 1024 cycles and keeps the nearer. Icp calibration counts 4096 cycles with vctrl forced to 0.6 V and to 1.2 V and sets the code to round(2304/D), where D is the count difference, so that Icp·Kvco stays at 200 µA × 150 MHz/V. Acquisition runs in bypass until the window flag has held for the lock count, and in lock the randomizer runs, the line trim keeps tracking (one code for every net 16 answers of the sampler) and 4 misses in 16 cycles return to acquisition. No lock within 8192 cycles of acquisition starts band search again, and the third return sets `band_fail`. An early-divider cycle drops `rnd_en` at once.
+
+| addr | Register | Access | Reset | Contents |
+|---|---|---|---|---|
+| 0 | status | read | | lock (0), rnd_en (1), state (5:2), band_fail (6), trim_fail (7) |
+| 1 | lock_count | read, write | 64 | in-window cycles to lock, 16 after a warm start |
+| 2 | control | read, write | 0000 0110 | warm_start (0), rnd_allow (1), track_en (2), band, icp and trim overrides (3 to 5), restart (6, write 1) |
+| 3 | codes | read, write | icp 20, band 4 | override values on write, codes in use on read |
+| 4 | trim | read, write | 64 | override line code on write, code in use on read |
+| 5 | seed | read, write | 5b hex | LFSR seed, loaded on every entry to lock |
+| 6 | events | read, write 1 to clear | 0 | lost seen (0), early seen (1), lock lost (2), band restarts (4:3) |
+| 7 | lost_count | read, any write clears | 0 | lost pulses, saturating at 255 |
+
+The `warm_start` pin sends the controller from reset straight into acquisition with the override codes and a lock count of 16, which the transistor loop bench uses. The `warm_start` bit does the same at the end of a bias wait, after a restart. The testbenches in `tb/` (157 cases under `make test`) close the calibration loops around a behavioural VCO, divider and line: Kvco from 100 to 220 MHz/V with the counters started at 8 phases of the divider, band targets swept across a band step in 5 MHz steps, samplers that turn over anywhere or never, and every register. Sign-off runs the reset test as bench `logic` (`reset_unknowns`). The loop decks still take the band, Icp and trim codes from `benches/loop/warm_start.txt` rather than from the logic (`loop_codes_from_logic`), and the self-checking bench around the loop model waits for the model (`logic_bench`).
+
 ## Randomizer and pump benches
 
 The randomizer was rebuilt in this landing to the changed plan (`doc/notes/randomizer-pingpong.md`): a line of 12 starved stages a tap with a 7-bit trim, two ping-pong sets of tap gates, mux and decoder with an enable register per tap and set, decoders whose refr and divr paths are the same cells, a pair ended at its set's window with a `lost` output, a sampler that compares like with like, and a trim mode. Its ports gained `trim_mode`, `coarse` and `lost`.
