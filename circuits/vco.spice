@@ -2,10 +2,10 @@
 
 * one switched MIM pair of the band bank
 .subckt vco_bank_unit tank_p tank_n swon swoff vss
-XCp tank_p sw_p sky130_fd_pr__cap_mim_m3_1 w=10.15 l=10.15  $ 212 fF sets the band step
-XCn tank_n sw_n sky130_fd_pr__cap_mim_m3_1 w=10.15 l=10.15  $ same as XCp
-XMsw sw_p swon sw_n vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12
-+ ad=8.7 as=10.15 pd=63.48 ps=74.06  $ Lmin, Q 37 at tt and 24 at ss
+XCp tank_p sw_p sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1  $ 170 fF sets the band step near 70 MHz
+XCn tank_n sw_n sky130_fd_pr__cap_mim_m3_1 w=9.1 l=9.1  $ same as XCp
+XMsw sw_p swon sw_n vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12
++ ad=6.96 as=8.12 pd=51.48 ps=60.06  $ Lmin, scaled with the MIM to keep Q 37 at tt and 24 at ss
 * switch nodes go to vhold when off, so the junctions are reverse biased
 XRp sw_p swoff vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.4  $ 50k, far above the MIM reactance
 XRn sw_n swoff vss sky130_fd_pr__res_xhigh_po w=0.35 l=7.4  $ same as XRp
@@ -60,22 +60,26 @@ XB2c tank_p tank_n swon2 swoff2 vss vco_bank_unit
 XB2d tank_p tank_n swon2 swoff2 vss vco_bank_unit
 
 * fixed tank capacitance, centres the bank on 3.2 GHz
-XCfix tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=20.6 l=20.6  $ 0.86 pF differential
+XCfix tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=21.6 l=21.6  $ 0.93 pF differential, centres the range on 3.2 GHz
 
-* varactor sections a third of a volt apart, the top one 0.37 V
-* The outer sections are 1.4x the inner ones to hold the slope up at the window ends.
+* varactor sections 0.32 V apart, the top one 0.26 V
+* The bottom section is 1.4x the inner ones to hold the slope up at 0.4 V. The top section
+* is 2.2x, on a MIM of only 2.2x its varactor maximum, because its low tap leaves little
+* slope at 1.4 V and the smaller MIM cuts its gate swing.
 XV0 tank_p tank_n vctrl vbias0 vss vco_varactor_section units=72 side=27.2
 XV1 tank_p tank_n vctrl vbias1 vss vco_varactor_section units=51 side=22.9
 XV2 tank_p tank_n vctrl vbias2 vss vco_varactor_section units=51 side=22.9
-XV3 tank_p tank_n vctrl vbias3 vss vco_varactor_section units=72 side=27.2
+XV3 tank_p tank_n vctrl vbias3 vss vco_varactor_section units=110 side=22.5
 
-* bias ladder, 1.25 uA, taps 0.626 0.959 1.292 1.665 V at 1.8 V
-* High resistance and 2 pF a tap keep supply ripple above 1 MHz off the varactors.
-XR4 vdd vbias3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=14.67  $ 108k
-XR3 vbias3 vbias2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=40.49  $ 299k, the wider top step holds the slope up at 1.4 V
-XR2 vbias2 vbias1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=36.12  $ 267k for each 0.333 V
-XR1 vbias1 vbias0 vss sky130_fd_pr__res_xhigh_po w=0.35 l=36.12  $ same step as XR2
-XR0 vbias0 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=67.83  $ 500k
+* bias ladder, 1.25 uA, taps 0.60 0.92 1.24 1.50 V at 1.8 V
+* High resistance and 2 pF a tap keep supply ripple above 1 MHz off the varactors. The top
+* tap sits 0.3 V under vdd because its gate rides up to 0.4 V of swing in band 7, and at ff
+* that gate must stay under 1.95 V.
+XR4 vdd vbias3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=32.56  $ 240k, sets the top tap
+XR3 vbias3 vbias2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=28.22  $ 208k, narrower top step under the lowered top tap
+XR2 vbias2 vbias1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34.74  $ 256k for each 0.32 V
+XR1 vbias1 vbias0 vss sky130_fd_pr__res_xhigh_po w=0.35 l=34.74  $ same step as XR2
+XR0 vbias0 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=65.14  $ 480k
 XC3 vbias3 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  $ 2 pF, corners 0.25 to 0.8 MHz with the ladder
 XC2 vbias2 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  $ same as XC3
 XC1 vbias1 vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5  $ same as XC3

@@ -11,13 +11,13 @@ Rsup vdd_s vdd 0.2
 Vbench vddb 0 {vdd}
 Vgnd vss 0 0
 
-* vctrl from the loop filter: Cz as a source behind the series resistance, and the MIM part
-* of Cp on the node itself, because it sets the ripple that the varactors put on vctrl at
-* twice the tank frequency (without it the tank runs 11 MHz fast at tt). The VCO's own
-* vctrl current is read through Vsense.
+* vctrl on the loop filter's own cell, held by a source behind 1 Mohm of kit poly, which is
+* near the pump's output resistance. Cz starts at the set value, so vctrl relaxes through the
+* filter's Rz on its own MIM part of Cp and the varactors. The VCO's own vctrl current is read
+* through Vsense.
 Vctrl vctrl_s 0 DC {{VCTRL}} AC 1
-Rctrl vctrl_s vctrl 11k
-XCp vctrl vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XRsrc vctrl_s vctrl vss sky130_fd_pr__res_xhigh_po w=0.35 l=147.5  $ 1 Mohm, well above Rz
+Xlpf vctrl vss lpf
 Vsense vctrl vctrl_vco 0
 
 * stored band through kit buffers
@@ -48,7 +48,7 @@ Cw_tank_n tank_n vss 6f
 * near amplitude/(2 Q) that current equals the coil current of the steady orbit, so the
 * tank starts close to its limit cycle. The ladder taps are held too, because the forced
 * gates would otherwise pull them through 200k in the initial operating point.
-.ic v(tank_p)={st_cm+st_kick} v(tank_n)={st_cm-st_kick} v(vctrl)={st_vc}
+.ic v(tank_p)={st_cm+st_kick} v(tank_n)={st_cm-st_kick} v(vctrl)={st_vc} v(xlpf.zero)={{VCTRL}}
 + v(xvco.xv0.gate_p)={st_g0p} v(xvco.xv0.gate_n)={st_g0n}
 + v(xvco.xv1.gate_p)={st_g1p} v(xvco.xv1.gate_n)={st_g1n}
 + v(xvco.xv2.gate_p)={st_g2p} v(xvco.xv2.gate_n)={st_g2n}
@@ -121,7 +121,8 @@ let value = 0
 * the whole node for its time constant
 ac lin 1 2meg 2meg
 let vctrl_cap_f = abs(imag(i(vsense)/v(vctrl)))/(2*3.141592653589793*2e6)
-let node_cap = abs(imag(i(vctrl)/v(vctrl)))/(2*3.141592653589793*2e6)
+* the filter's 2 pF MIM and wire beside the VCO pin, which Rz charges
+let node_cap = vctrl_cap_f + 2.01e-12
 print vctrl_cap_f
 
 * first start: ladder taps, tank common mode and input bias from the operating point
@@ -315,7 +316,7 @@ while done = 0
   * A gate follows a step of its tank side by its capacitive divider, which is also the ratio
   * of its swing to the tank's, so a move of the tank's start moves each gate's start by that
   * ratio. The tank starts at a differential offset of 2 kick, so each input bias node starts
-  * off its mean by its ratio times kick. vctrl relaxes through 11k on its own capacitance
+  * off its mean by its ratio times kick. vctrl relaxes through Rz (11k) on its own capacitance
   * during the run, so its start moves by the residual over the relaxation's mean in the
   * window, and it learns nothing while the tank's start is still far off.
   if done = 0
