@@ -34,6 +34,10 @@ Xclkbuf tank_p tank_n clk_p clk_n ibias vdd vss clkbuf
 Xspine clk_p clk_n spine
 Xdiv_load div vss vss vddb vddb div_load sky130_fd_sc_hd__inv_2
 Cw_div div vss 30f
+* Without these wire loads the forced start stalled at a band buffer's output at tt and ss.
+Cw_band0 band0 vss 10f
+Cw_band1 band1 vss 10f
+Cw_band2 band2 vss 10f
 Cw_tank_p tank_p vss 6f
 Cw_tank_n tank_n vss 6f
 
@@ -48,7 +52,7 @@ Cw_tank_n tank_n vss 6f
 * near amplitude/(2 Q) that current equals the coil current of the steady orbit, so the
 * tank starts close to its limit cycle. The ladder taps are held too, because the forced
 * gates would otherwise pull them through 200k in the initial operating point.
-.ic v(tank_p)={st_cm+st_kick} v(tank_n)={st_cm-st_kick} v(vctrl)={st_vc} v(xlpf.zero)={{VCTRL}}
+.ic v(tank_p)={st_cm+st_kick} v(tank_n)={st_cm-st_kick} v(vctrl)={st_vc}
 + v(xvco.xv0.gate_p)={st_g0p} v(xvco.xv0.gate_n)={st_g0n}
 + v(xvco.xv1.gate_p)={st_g1p} v(xvco.xv1.gate_n)={st_g1n}
 + v(xvco.xv2.gate_p)={st_g2p} v(xvco.xv2.gate_n)={st_g2n}
@@ -63,6 +67,8 @@ Cw_tank_n tank_n vss 6f
 + v(xvco.vbias0) v(xvco.vbias1) v(xvco.vbias2) v(xvco.vbias3)
 + v(xdiv32.gate_p) v(xdiv32.gate_n) v(xdiv32.clock) v(xdiv32.clock_b)
 + v(xclkbuf.xpath_p.gate) v(xclkbuf.xpath_n.gate) v(xclkbuf.xpath_p.first) v(xclkbuf.xpath_n.first)
++ v(vdd) v(xvco.pgate) v(xvco.swon0) v(xvco.swon1) v(xvco.swon2)
++ v(xvco.xb0a.sw_p) v(xvco.xb0a.sw_n) v(xvco.xb1a.sw_p) v(xvco.xb1a.sw_n) v(xvco.xb2a.sw_p) v(xvco.xb2a.sw_n)
 
 * A 1 Tohm shunt on every node lets the operating point under the forced start converge.
 * Without it ff band 3 stalled there, at a varactor's inner node.
@@ -115,6 +121,10 @@ let amp_first = 0
 let amp_drift = 0
 let tank_max_v = 0
 let varactor_gate_max_v = 0
+let device_pair_max_v = 0
+let tank_cm_v = 0
+let gate_top = 0
+let pair_top = 0
 let value = 0
 
 * capacitance of the VCO's vctrl pin at the loop's bandwidth, before the tank starts, and of
@@ -248,13 +258,99 @@ while done = 0
   meas tran m_bpsrc avg v(xclkbuf.xpath_p.first) from=$&m_ta to=$&m_tb >> measures.txt
   meas tran m_bnsrc avg v(xclkbuf.xpath_n.first) from=$&m_ta to=$&m_tb >> measures.txt
 
+  * every varactor gate, and every terminal pair of the tank's devices (pair, tail, fixed and
+  * coupling MIMs, varactors, one bank unit of each bit; the other units of a bit are copies)
+  let gate_top = 0
+  let pair_top = 0
+  foreach gate xvco.xv0.gate_p xvco.xv0.gate_n xvco.xv1.gate_p xvco.xv1.gate_n xvco.xv2.gate_p xvco.xv2.gate_n xvco.xv3.gate_p xvco.xv3.gate_n
+    meas tran m_gate max v($gate) from=$&m_ta to=$&m_tb >> measures.txt
+    let gate_top = max(gate_top, m_gate)
+    let across = abs(v($gate) - v(vctrl))
+    meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+    let pair_top = max(pair_top, m_across)
+  end
+  let across = abs(v(xvco.xv0.gate_p) - v(tank_p))
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(max(pair_top, m_across), gate_top)
+  let across = abs(v(xvco.xv3.gate_p) - v(tank_p))
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = abs(v(tank_p) - v(tank_n))
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(max(pair_top, m_across), max(m_pmax, m_nmax))
+  let across = v(vdd) - v(ctap)
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = abs(v(ctap) - v(xvco.pgate))
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = v(vdd) - v(xvco.pgate)
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = abs(v(tank_p) - v(xvco.xb0a.sw_p))
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = abs(v(xvco.xb0a.sw_p) - v(xvco.xb0a.sw_n))
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = v(xvco.xb0a.sw_p)
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = v(xvco.xb0a.sw_n)
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = abs(v(tank_p) - v(xvco.xb1a.sw_p))
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = abs(v(xvco.xb1a.sw_p) - v(xvco.xb1a.sw_n))
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = v(xvco.xb1a.sw_p)
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = v(xvco.xb1a.sw_n)
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = abs(v(tank_p) - v(xvco.xb2a.sw_p))
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = abs(v(xvco.xb2a.sw_p) - v(xvco.xb2a.sw_n))
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = v(xvco.xb2a.sw_p)
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = v(xvco.xb2a.sw_n)
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = abs(v(xvco.xb0a.sw_p) - v(xvco.swon0))
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = abs(v(xvco.xb0a.sw_n) - v(xvco.swon0))
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = abs(v(xvco.xb1a.sw_p) - v(xvco.swon1))
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = abs(v(xvco.xb1a.sw_n) - v(xvco.swon1))
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = abs(v(xvco.xb2a.sw_p) - v(xvco.swon2))
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = abs(v(xvco.xb2a.sw_n) - v(xvco.swon2))
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+
   * figures of this attempt
   let freq_hz = ncyc/(m_tb - m_ta)
   let amp_diff_v = (m_vdmax - m_vdmin)/2
   let amp_first = max(m_fmax, -m_fmin)
   let amp_drift = abs(m_late - m_early)/amp_diff_v
   let tank_max_v = max(m_pmax, m_nmax)
-  let varactor_gate_max_v = max(m_x3p, m_x3n)
+  let varactor_gate_max_v = gate_top
+  let device_pair_max_v = pair_top
+  let tank_cm_v = m_cm
   let cm_mean = m_cm
   let vc_mean = m_vc
   let gmean[0] = m_g0p
@@ -366,6 +462,8 @@ print amp_diff_v
 print amp_drift
 print tank_max_v
 print varactor_gate_max_v
+print device_pair_max_v
+print tank_cm_v
 print start_tank_p_v
 print start_tank_n_v
 print start_vctrl_v
