@@ -71,8 +71,9 @@ Cw_tank_n tank_n vss 6f
 + v(xvco.xb0a.sw_p) v(xvco.xb0a.sw_n) v(xvco.xb1a.sw_p) v(xvco.xb1a.sw_n) v(xvco.xb2a.sw_p) v(xvco.xb2a.sw_n)
 
 * A 1 Tohm shunt on every node lets the operating point under the forced start converge.
-* Without it ff band 3 stalled there, at a varactor's inner node.
-.option method=trap klu noinit rshunt=1e12
+* Without it ff band 3 stalled there, at a varactor's inner node. At the default reltol the
+* first step after the start failed at tt, band 4, 1.2 V, at a band switch driver.
+.option method=trap klu noinit rshunt=1e12 reltol=5e-4
 .control
 set num_threads=1
 
