@@ -80,11 +80,13 @@ let taps[7] = v(xvco.vbias3)
 let gstart = taps
 destroy all
 
-* two passes a point, the second with the gates corrected by the first's error
+* The gates start from the corrected starts of the point before, so one pass a point is
+* enough after two at the first.
+let passes = 2
 while index < points
   let vc_now = first_v + index*step_v
   let pass = 0
-  while pass < 2
+  while pass < passes
     alterparam vc = $&vc_now
     let value = gstart[0]
     alterparam g0p = $&value
@@ -143,6 +145,7 @@ while index < points
     let gstart = gstart - (gmean - taps)
     let pass = pass + 1
   end
+  let passes = 1
   echo "cv_vctrl_$&index = $&vc_mean"
   echo "cv_cap_$&index = $&cap"
   echo "cv_gate_max_$&index = $&gate_max"

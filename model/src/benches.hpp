@@ -1,4 +1,4 @@
-// The randomizer's block benches; each reads its corner from the SIGNOFF_* variables and prints
+// Block benches; each reads its corner from the SIGNOFF_* variables and prints
 // "name = number" figures, as signoff runs a command bench
 #pragma once
 #include <string>
@@ -9,5 +9,6 @@ namespace pll {
 int line_bench(const std::vector<std::string>& options);
 int phase_bench(const std::vector<std::string>& options);
 int spur_bench(const std::vector<std::string>& options);
+int vco_bench(const std::vector<std::string>& options);
 
 }  // namespace pll

@@ -1,0 +1,219 @@
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <future>
+#include <iostream>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "bench.hpp"
+#include "benches.hpp"
+#include "measure.hpp"
+#include "raw.hpp"
+#include "run.hpp"
+#include "tuning.hpp"
+
+namespace pll {
+
+namespace {
+
+constexpr int band_count = 8;
+constexpr double window_low = 0.4;
+constexpr double window_high = 1.4;
+constexpr double window_centre = 0.9;
+constexpr double grid_step = 0.05;
+// the logic calibrates Icp·Kvco from counts with vctrl forced to these two
+constexpr double chord_low = 0.6;
+constexpr double chord_high = 1.2;
+constexpr double coil_inductance = 1.5e-9;
+
+// need run: differential peak amplitudes, each held for need_hold after need_lead at the first
+const std::vector<double> need_amplitudes{0.7, 0.6, 0.5, 0.45, 0.4, 0.35, 0.3, 0.25, 0.2, 0.15, 0.1};
+constexpr double need_frequency = 3.2e9;
+constexpr double need_lead = 3e-9;
+constexpr double need_hold = 2.5e-9;
+constexpr int need_judged_periods = 4;
+constexpr double need_common_mode = 0.65;
+
+struct Point {
+    TankPoint tank;
+    double swing = 0, common_mode = 0, vctrl_cap = 0, gate_max = 0, pair_max = 0, cpu = 0;
+};
+
+std::map<std::string, std::string> base_keys(const Corner& corner, int band) {
+    std::map<std::string, std::string> keys{
+        {"HEADER", corner.header},
+        {"NETLIST", corner.netlist},
+        {"ROOT", corner.root},
+        {"STDCELLS", standard_cells()},
+    };
+    code_bits(keys, "BAND", band, 3);
+    return keys;
+}
+
+// settled oscillator with its real loads, vctrl on the filter
+Point oscillator_point(const Corner& corner, int band, double vctrl) {
+    auto keys = base_keys(corner, band);
+    keys["VCTRL"] = number(vctrl);
+    std::string folder = corner.dir + "/point_b" + std::to_string(band) + "_" + number(vctrl);
+    auto result = checked_run(folder, fill_template(read_text(corner.root + "/benches/loop/vco_point.sp"), keys));
+    auto figures = printed_figures(result.log);
+    if (figure(figures, "settled", folder) < 0.5) throw std::runtime_error("the oscillator point in " + folder + " did not settle");
+    Point point;
+    point.tank = {band, vctrl, figure(figures, "freq_hz", folder)};
+    point.swing = figure(figures, "amp_diff_v", folder);
+    point.common_mode = figure(figures, "tank_cm_v", folder);
+    point.vctrl_cap = figure(figures, "vctrl_cap_f", folder);
+    point.gate_max = figure(figures, "varactor_gate_max_v", folder);
+    point.pair_max = figure(figures, "device_pair_max_v", folder);
+    point.cpu = result.cpu_seconds;
+    return point;
+}
+
+struct Drive {
+    CapacitanceCurve curve;
+    double cpu = 0;
+};
+
+// the tank's large-signal capacitance over the window at the centre point's swing
+Drive drive_run(const Corner& corner, const Point& centre) {
+    auto keys = base_keys(corner, centre.tank.band);
+    keys["CM"] = number(centre.common_mode);
+    keys["AMP"] = number(centre.swing / 2);
+    keys["FREQ"] = number(centre.tank.frequency);
+    keys["POINTS"] = number(std::lround((window_high - window_low) / grid_step) + 1);
+    keys["FIRST"] = number(window_low);
+    keys["STEP"] = number(grid_step);
+    std::string folder = corner.dir + "/drive";
+    auto result = checked_run(folder, fill_template(read_text(corner.root + "/benches/loop/vco_cv.sp"), keys));
+    return {read_capacitance(printed_figures(result.log)), result.cpu_seconds};
+}
+
+struct Need {
+    double divider = 0, buffer = 0, cpu = 0;
+};
+
+// Least differential peak at which the divider's first stage toggles every second period and
+// both buffer outputs swing rail to rail every period, judged over the last periods of a step.
+Need need_run(const Corner& corner) {
+    std::string pwl = "0 " + number(need_amplitudes.front());
+    double at = need_lead;
+    for (std::size_t i = 1; i < need_amplitudes.size(); ++i) {
+        pwl += " " + number(at + need_hold * static_cast<double>(i - 1)) + " " + number(need_amplitudes[i - 1]);
+        pwl += " " + number(at + need_hold * static_cast<double>(i - 1) + 20e-12) + " " + number(need_amplitudes[i]);
+    }
+    double stop = need_lead + need_hold * static_cast<double>(need_amplitudes.size() - 1);
+    auto keys = base_keys(corner, 0);
+    keys["AMP_PWL"] = pwl;
+    keys["CM"] = number(need_common_mode);
+    keys["TSTOP"] = number(stop);
+    std::string folder = corner.dir + "/need";
+    auto result = checked_run(folder, fill_template(read_text(corner.root + "/benches/loop/vco_need.sp"), keys));
+    auto waves = read_raw(folder + "/need.raw");
+    const auto& t = waves.get("time");
+    double half = 0.5 * corner.vdd;
+    auto stage = crossings(t, waves.get("v(xdiv32.q1)"), half, Edge::rising);
+    auto clock_p = crossings(t, waves.get("v(clk_p)"), half, Edge::rising);
+    auto clock_n = crossings(t, waves.get("v(clk_n)"), half, Edge::rising);
+
+    std::vector<bool> divider_works, buffer_works;
+    for (std::size_t i = 0; i < need_amplitudes.size(); ++i) {
+        double end = i == 0 ? need_lead : need_lead + need_hold * static_cast<double>(i);
+        double begin = end - need_judged_periods / need_frequency;
+        auto count = [begin, end](const std::vector<double>& edges) {
+            return std::count_if(edges.begin(), edges.end(), [=](double e) { return e >= begin && e < end; });
+        };
+        auto full_swing = [&](const std::string& name) {
+            const auto& v = waves.get(name);
+            double low = INFINITY, high = -INFINITY;
+            for (std::size_t k = 0; k < t.size(); ++k)
+                if (t[k] >= begin && t[k] < end) low = std::min(low, v[k]), high = std::max(high, v[k]);
+            return low < 0.1 * corner.vdd && high > 0.9 * corner.vdd;
+        };
+        divider_works.push_back(count(stage) == need_judged_periods / 2);
+        buffer_works.push_back(count(clock_p) == need_judged_periods && count(clock_n) == need_judged_periods &&
+                               full_swing("v(clk_p)") && full_swing("v(clk_n)"));
+    }
+    return {least_working(need_amplitudes, divider_works), least_working(need_amplitudes, buffer_works), result.cpu_seconds};
+}
+
+void write_table(const std::string& path, const std::string& corner, const std::vector<BandCurve>& table) {
+    std::ofstream out(path);
+    if (!out) throw std::runtime_error("cannot write " + path);
+    out << "# " << corner << ": band vctrl_v frequency_ghz, tank model pinned to the settled points\n";
+    for (const auto& row : table) {
+        for (std::size_t i = 0; i < row.vctrl.size(); ++i)
+            out << row.band << " " << number(row.vctrl[i]) << " " << number(row.frequency[i] * 1e-9) << "\n";
+        out << "\n";
+    }
+}
+
+}  // namespace
+
+// Range from settled transistor points at band 0, 0.4 V and band 7, 1.4 V, which the table
+// shows to be the ends. Overlap and slopes from the table, which is the drive run's capacitance
+// spread over the bands by a tank model and pinned to those two points and the stored band at
+// 0.9 V. Swing, vctrl capacitance and common mode from the stored band's point at 0.9 V; gate and
+// terminal voltages the highest of the three points and the drive run.
+int vco_bench(const std::vector<std::string>& options) {
+    if (!options.empty()) throw std::runtime_error("vco takes no options");
+    auto corner = corner_from_env();
+    int centre_band = stored_codes(corner.root, corner.name, true).band;
+    if (centre_band < 1 || centre_band > band_count - 2) throw std::runtime_error("stored band must lie inside the bank");
+
+    auto low = std::async(std::launch::async, oscillator_point, corner, 0, window_low);
+    auto high = std::async(std::launch::async, oscillator_point, corner, band_count - 1, window_high);
+    auto need = std::async(std::launch::async, need_run, corner);
+    Point centre = oscillator_point(corner, centre_band, window_centre);
+    auto drive = drive_run(corner, centre);
+    Point low_end = low.get(), high_end = high.get();
+    Need least = need.get();
+
+    auto model = fit_tank(drive.curve, coil_inductance, centre.tank, low_end.tank, high_end.tank);
+    auto table = tuning_table(model, drive.curve, band_count, window_low, window_high, grid_step);
+    write_table(corner.dir + "/tuning.txt", corner.name, table);
+    auto range = frequency_range(table);
+    auto overlap = least_overlap(table, window_low, window_high, window_centre);
+
+    std::cout << "vco bench at " << corner.name << ": settled transistor points (schematic, divider, buffer and spine as load, "
+              << "vctrl on the filter) at band 0, 0.4 V, band " << centre_band << ", 0.9 V and band 7, 1.4 V\n";
+    std::cout << "fmin_ghz = " << range.low * 1e-9 << "\n";
+    std::cout << "fmax_ghz = " << range.high * 1e-9 << "\n";
+    std::cout << "fmin_band = " << range.low_band << "\n";
+    std::cout << "fmax_band = " << range.high_band << "\n";
+    std::cout << "overlap_pct = " << 100 * overlap.fraction << "\n";
+    std::cout << "overlap_lower_band = " << overlap.lower_band << "\n";
+    std::cout << "model_low_end_error_mhz = " << model.low_end_error * 1e-6 << "\n";
+    std::cout << "model_high_end_error_mhz = " << model.high_end_error * 1e-6 << "\n";
+    std::cout << "model_extra_ff = " << model.extra * 1e15 << "\n";
+    std::cout << "model_band_step_ff = " << model.step * 1e15 << "\n";
+    for (const auto& row : table) {
+        auto ratio = slope_to_chord(row, chord_low, chord_high);
+        std::string band = "band" + std::to_string(row.band);
+        std::cout << band << "_low_ghz = " << frequency_at(row, window_low) * 1e-9 << "\n";
+        std::cout << band << "_high_ghz = " << frequency_at(row, window_high) * 1e-9 << "\n";
+        std::cout << band << "_slope_ratio_least = " << ratio.least << "\n";
+        std::cout << band << "_slope_ratio_greatest = " << ratio.greatest << "\n";
+    }
+    std::cout << "centre_band = " << centre_band << "\n";
+    std::cout << "centre_ghz = " << centre.tank.frequency * 1e-9 << "\n";
+    std::cout << "vctrl_cap_pf = " << centre.vctrl_cap * 1e12 << "\n";
+    std::cout << "tank_swing_v = " << centre.swing << "\n";
+    std::cout << "low_end_swing_v = " << low_end.swing << "\n";
+    std::cout << "high_end_swing_v = " << high_end.swing << "\n";
+    std::cout << "divider_need_v = " << least.divider << "\n";
+    std::cout << "buffer_need_v = " << least.buffer << "\n";
+    double smallest_swing = std::min({centre.swing, low_end.swing, high_end.swing});
+    std::cout << "swing_margin = " << smallest_swing / std::max(least.divider, least.buffer) << "\n";
+    double gate_max = std::max({centre.gate_max, low_end.gate_max, high_end.gate_max, drive.curve.gate_max});
+    double pair_max = std::max({centre.pair_max, low_end.pair_max, high_end.pair_max, gate_max});
+    std::cout << "varactor_gate_max_v = " << gate_max << "\n";
+    std::cout << "device_pair_max_v = " << pair_max << "\n";
+    double cpu = centre.cpu + low_end.cpu + high_end.cpu + drive.cpu + least.cpu;
+    std::cout << "cpu_s = " << cpu << "\n";
+    return 0;
+}
+
+}  // namespace pll
