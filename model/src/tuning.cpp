@@ -21,7 +21,9 @@ void check_curve(const std::vector<double>& x, const std::vector<double>& y, con
 
 double interpolate_at(const std::vector<double>& x, const std::vector<double>& y, double v, const char* what) {
     check_curve(x, y, what);
-    const double slack = 1e-9;
+    // The drive run's mean vctrl sits a few mV off its set value, so its ends may be extended
+    // along their end segments by up to 10 mV.
+    const double slack = 10e-3;
     if (v < x.front() - slack || v > x.back() + slack) throw std::runtime_error(std::string(what) + ": vctrl outside the curve");
     std::size_t upper = 1;
     while (upper + 1 < x.size() && x[upper] < v) ++upper;

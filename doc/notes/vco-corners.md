@@ -1,0 +1,37 @@
+# VCO at the corners
+
+The VCO's tuning is measured by the `vco` bench of `pllchar` (`benches/run.sh vco CORNER FOLDER`). Three settled transistor points set the range and anchor the table: band 0 at 0.4 V, band 7 at 1.4 V and the corner's stored band at 0.9 V, each with the divider, buffer and spine as load and vctrl on the filter's own cell behind 1 Mohm. A drive run gives the tank's large-signal capacitance against vctrl at the stored band's swing, and a tank model (the coil's 1.5 nH, a fixed extra capacitance and a band step) spreads it over the eight bands. The model is pinned to the three points, and its error at the two end points before pinning is printed (3.1 and 7.8 MHz at tt). Overlap and the slope ratios come from that table. The bench costs about 4.6 CPU minutes at tt.
+
+## Band step
+
+The first review's tuning gave 22% least overlap at ss with band steps up to 118 MHz. One attempt was made.
+
+| Attempt | Change | Figure |
+|---|---|---|
+| 1 | Bank unit MIM 212 to 170 fF with its switch scaled (60 to 48 um), fixed MIM 0.86 to 0.93 pF to bring the range back onto 3.2 GHz | step 70 MHz at tt between bands 3 and 4 at 0.9 V (3.1159 to 3.1856 GHz), least overlap 131% at tt |
+
+## Varactor gate voltage
+
+The top section's gate rides the tank swing on its ladder tap, and the swing is largest in band 7, where every bank switch is off and the tank's Q is highest. At tt, band 7, 1.4 V the settled differential peak is 0.93 V against 0.71 V in band 4.
+
+| Attempt | Change | Figure |
+|---|---|---|
+| 1 | Taps 0.626, 0.959, 1.292, 1.665 V to 0.60, 0.92, 1.24, 1.53 V at 1.8 V | top gate 1.975 V at ff, band 7, 1.4 V (over 1.95 V); 1.90 V at ff, band 4, 0.9 V |
+| 2 | Top tap 1.50 V, top section 110 units on a MIM of only 2.2x its varactor maximum, which cuts its gate swing | top gate 1.877 V at ff, band 7, 1.4 V; 1.851 V at tt over the bench's points |
+
+The lower top tap costs slope at the top of the window, because no section's transition lies there any longer. In the drive runs used to choose the ladder (0.1 V steps, stored band's swing) the ratio of local slope to the 0.6 to 1.2 V chord fell to 0.47 to 0.50 between 1.3 and 1.4 V at ss, against 0.37 with the first attempt's ladder and the original sizes. A tap high enough to put a transition at 1.35 V at ss would sit above the ss supply, so a ladder from VDD cannot give it. The bench prints each band's least and greatest ratio over the window in 0.05 V steps (0.82 to 1.20 at tt).
+
+## Start of the oscillator point
+
+`benches/loop/vco_point.sp` starts each attempt from forced node voltages. On the filter's own cell its first time step failed in development runs (tt, band 4, 0.8 and 1.2 V, and ss, band 5, 1.0 V), with ngspice naming a band buffer or a band switch driver. Wire loads of 10 fF on the band nets and a reltol of 5e-4 cleared the tt cases. The ss case still failed at reltol 5e-4 and passed with gmin at 1e-11 instead, so the start remains sensitive to the solver's path and a corner point can still fail its first step. The bench then exits non-zero.
+
+At ss the bench's band 0 point at 0.4 V failed in its third attempt: the tank crossed zero fewer times than the attempt's measurement window needs (`m_tb` out of interval) after two attempts at 2.77 GHz, so the bench gave no ss figures. The rows at ss are therefore not shown by this bench yet.
+
+## Figures
+
+Runs of `benches/run.sh vco` on this landing's circuits (schematic).
+
+| Corner | fmin (GHz) | fmax (GHz) | Least overlap | Slope ratio | Top gate (V) | Highest terminal pair (V) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 2.869 | 3.532 | 131% | 0.82 to 1.20 | 1.851 | 1.851 | 277 |
+| ff | 2.974 | 3.637 | 178% | 0.80 to 1.36 | 1.876 | 1.897 | 260 |
