@@ -11,13 +11,13 @@ Rsup vdd_s vdd 0.2
 Vbench vddb 0 {vdd}
 Vgnd vss 0 0
 
-* vctrl from the loop filter: Cz as a source behind the series resistance, and the MIM part
-* of Cp on the node itself, because it sets the ripple that the varactors put on vctrl at
-* twice the tank frequency (without it the tank runs 11 MHz fast at tt). The VCO's own
-* vctrl current is read through Vsense.
+* vctrl on the loop filter's own cell, held by a source behind 1 Mohm of kit poly, which is
+* near the pump's output resistance. Cz starts at the set value, so vctrl relaxes through the
+* filter's Rz on its own MIM part of Cp and the varactors. The VCO's own vctrl current is read
+* through Vsense.
 Vctrl vctrl_s 0 DC {{VCTRL}} AC 1
-Rctrl vctrl_s vctrl 11k
-XCp vctrl vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XRsrc vctrl_s vctrl vss sky130_fd_pr__res_xhigh_po w=0.35 l=147.5  $ 1 Mohm, well above Rz
+Xlpf vctrl vss lpf
 Vsense vctrl vctrl_vco 0
 
 * stored band through kit buffers
@@ -34,6 +34,10 @@ Xclkbuf tank_p tank_n clk_p clk_n ibias vdd vss clkbuf
 Xspine clk_p clk_n spine
 Xdiv_load div vss vss vddb vddb div_load sky130_fd_sc_hd__inv_2
 Cw_div div vss 30f
+* Without these wire loads the forced start stalled at a band buffer's output at tt and ss.
+Cw_band0 band0 vss 10f
+Cw_band1 band1 vss 10f
+Cw_band2 band2 vss 10f
 Cw_tank_p tank_p vss 6f
 Cw_tank_n tank_n vss 6f
 
@@ -63,10 +67,13 @@ Cw_tank_n tank_n vss 6f
 + v(xvco.vbias0) v(xvco.vbias1) v(xvco.vbias2) v(xvco.vbias3)
 + v(xdiv32.gate_p) v(xdiv32.gate_n) v(xdiv32.clock) v(xdiv32.clock_b)
 + v(xclkbuf.xpath_p.gate) v(xclkbuf.xpath_n.gate) v(xclkbuf.xpath_p.first) v(xclkbuf.xpath_n.first)
++ v(vdd) v(xvco.pgate) v(xvco.swon0) v(xvco.swon1) v(xvco.swon2)
++ v(xvco.xb0a.sw_p) v(xvco.xb0a.sw_n) v(xvco.xb1a.sw_p) v(xvco.xb1a.sw_n) v(xvco.xb2a.sw_p) v(xvco.xb2a.sw_n)
 
 * A 1 Tohm shunt on every node lets the operating point under the forced start converge.
-* Without it ff band 3 stalled there, at a varactor's inner node.
-.option method=trap klu noinit rshunt=1e12
+* Without it ff band 3 stalled there, at a varactor's inner node. At the default reltol the
+* first step after the start failed at tt, band 4, 1.2 V, at a band switch driver.
+.option method=trap klu noinit rshunt=1e12 reltol=5e-4
 .control
 set num_threads=1
 
@@ -115,13 +122,18 @@ let amp_first = 0
 let amp_drift = 0
 let tank_max_v = 0
 let varactor_gate_max_v = 0
+let device_pair_max_v = 0
+let tank_cm_v = 0
+let gate_top = 0
+let pair_top = 0
 let value = 0
 
 * capacitance of the VCO's vctrl pin at the loop's bandwidth, before the tank starts, and of
 * the whole node for its time constant
 ac lin 1 2meg 2meg
 let vctrl_cap_f = abs(imag(i(vsense)/v(vctrl)))/(2*3.141592653589793*2e6)
-let node_cap = abs(imag(i(vctrl)/v(vctrl)))/(2*3.141592653589793*2e6)
+* the filter's 2 pF MIM and wire beside the VCO pin, which Rz charges
+let node_cap = vctrl_cap_f + 2.01e-12
 print vctrl_cap_f
 
 * first start: ladder taps, tank common mode and input bias from the operating point
@@ -247,13 +259,99 @@ while done = 0
   meas tran m_bpsrc avg v(xclkbuf.xpath_p.first) from=$&m_ta to=$&m_tb >> measures.txt
   meas tran m_bnsrc avg v(xclkbuf.xpath_n.first) from=$&m_ta to=$&m_tb >> measures.txt
 
+  * every varactor gate, and every terminal pair of the tank's devices (pair, tail, fixed and
+  * coupling MIMs, varactors, one bank unit of each bit; the other units of a bit are copies)
+  let gate_top = 0
+  let pair_top = 0
+  foreach gate xvco.xv0.gate_p xvco.xv0.gate_n xvco.xv1.gate_p xvco.xv1.gate_n xvco.xv2.gate_p xvco.xv2.gate_n xvco.xv3.gate_p xvco.xv3.gate_n
+    meas tran m_gate max v($gate) from=$&m_ta to=$&m_tb >> measures.txt
+    let gate_top = max(gate_top, m_gate)
+    let across = abs(v($gate) - v(vctrl))
+    meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+    let pair_top = max(pair_top, m_across)
+  end
+  let across = abs(v(xvco.xv0.gate_p) - v(tank_p))
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(max(pair_top, m_across), gate_top)
+  let across = abs(v(xvco.xv3.gate_p) - v(tank_p))
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = abs(v(tank_p) - v(tank_n))
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(max(pair_top, m_across), max(m_pmax, m_nmax))
+  let across = v(vdd) - v(ctap)
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = abs(v(ctap) - v(xvco.pgate))
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = v(vdd) - v(xvco.pgate)
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = abs(v(tank_p) - v(xvco.xb0a.sw_p))
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = abs(v(xvco.xb0a.sw_p) - v(xvco.xb0a.sw_n))
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = v(xvco.xb0a.sw_p)
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = v(xvco.xb0a.sw_n)
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = abs(v(tank_p) - v(xvco.xb1a.sw_p))
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = abs(v(xvco.xb1a.sw_p) - v(xvco.xb1a.sw_n))
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = v(xvco.xb1a.sw_p)
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = v(xvco.xb1a.sw_n)
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = abs(v(tank_p) - v(xvco.xb2a.sw_p))
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = abs(v(xvco.xb2a.sw_p) - v(xvco.xb2a.sw_n))
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = v(xvco.xb2a.sw_p)
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = v(xvco.xb2a.sw_n)
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = abs(v(xvco.xb0a.sw_p) - v(xvco.swon0))
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = abs(v(xvco.xb0a.sw_n) - v(xvco.swon0))
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = abs(v(xvco.xb1a.sw_p) - v(xvco.swon1))
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = abs(v(xvco.xb1a.sw_n) - v(xvco.swon1))
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = abs(v(xvco.xb2a.sw_p) - v(xvco.swon2))
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+  let across = abs(v(xvco.xb2a.sw_n) - v(xvco.swon2))
+  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+  let pair_top = max(pair_top, m_across)
+
   * figures of this attempt
   let freq_hz = ncyc/(m_tb - m_ta)
   let amp_diff_v = (m_vdmax - m_vdmin)/2
   let amp_first = max(m_fmax, -m_fmin)
   let amp_drift = abs(m_late - m_early)/amp_diff_v
   let tank_max_v = max(m_pmax, m_nmax)
-  let varactor_gate_max_v = max(m_x3p, m_x3n)
+  let varactor_gate_max_v = gate_top
+  let device_pair_max_v = pair_top
+  let tank_cm_v = m_cm
   let cm_mean = m_cm
   let vc_mean = m_vc
   let gmean[0] = m_g0p
@@ -315,7 +413,7 @@ while done = 0
   * A gate follows a step of its tank side by its capacitive divider, which is also the ratio
   * of its swing to the tank's, so a move of the tank's start moves each gate's start by that
   * ratio. The tank starts at a differential offset of 2 kick, so each input bias node starts
-  * off its mean by its ratio times kick. vctrl relaxes through 11k on its own capacitance
+  * off its mean by its ratio times kick. vctrl relaxes through Rz (11k) on its own capacitance
   * during the run, so its start moves by the residual over the relaxation's mean in the
   * window, and it learns nothing while the tank's start is still far off.
   if done = 0
@@ -365,6 +463,8 @@ print amp_diff_v
 print amp_drift
 print tank_max_v
 print varactor_gate_max_v
+print device_pair_max_v
+print tank_cm_v
 print start_tank_p_v
 print start_tank_n_v
 print start_vctrl_v
