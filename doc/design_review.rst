@@ -21,8 +21,10 @@ case today, and the part it needs is on the pending list.
        over 0.4 to 1.4 V at ss, so loop gain spreads 0.1 to 9.
      - serious
      - Four AC-coupled varactor sections biased 0.25 V apart.
-     - Not tested yet (the vco bench over corners is pending). The tt tuning table is in
-       ``benches/blocks/vco_tune_tt.txt``.
+     - The ``vco`` bench prints each band's least and greatest slope-to-chord ratio in 0.05 V
+       steps at every corner: 0.82 to 1.20 at tt, 0.28 to 1.14 at ss and 0.80 to 1.36 at ff
+       (development runs). Fails. The lowered top tap of L7 costs the slope near 1.4 V at ss
+       (``vco_slope_ratio``).
    * - R2
      - A 0.3 ns pulse and 0.2 ns gap cannot cross starved stages of 156 to 312 ps, so the
        decoder sees one pulse and swaps refr and divr.
@@ -73,7 +75,9 @@ case today, and the part it needs is on the pending list.
      - The varactors add up to 1.2 pF to Cp and move the pole from 4.7 to 2.7 MHz at ss.
      - serious
      - Cp counts the varactor and pump capacitance, and the MIM part shrinks to near 2 pF.
-     - The loop bench measures the vctrl capacitance at each run. The peaking row is pending.
+     - The loop bench and the ``vco`` bench measure the vctrl capacitance at every corner
+       (1.29, 1.05 and 1.52 pF at tt, ss and ff in the vco bench's development runs). The
+       peaking row is pending.
    * - R8
      - A binary band search can keep a band whose range never reaches the target.
      - serious
@@ -243,7 +247,10 @@ has not, and most rows below are still open.
      - The top varactor gate reaches 2.03 to 2.10 V at tt and 2.12 to 2.19 V at ff against 1.95 V.
      - serious
      - Ladder taps from a supply-independent reference, or a lower top tap.
-     - Not built yet (pending as ``vco_gate_voltage``).
+     - Fixed with a lower top tap (1.50 V at 1.8 V) and a smaller coupling MIM on the top
+       section. The ``vco`` bench's highest gate is 1.851, 1.802 and 1.876 V at tt, ss and ff,
+       and the highest voltage across any tank device 1.897 V at ff (development runs,
+       ``doc/notes/vco-corners.md``). The slope near 1.4 V paid for it (R1).
    * - L8
      - The settling run's 40 ps step makes the line 2.6% slow (tap 7 at 8.42, 8.47 and 8.64 ns
        at 10, 20 and 40 ps).
@@ -277,7 +284,11 @@ has not, and most rows below are still open.
      - serious
      - A band step near 70 MHz at tt and a varactor bias that holds the slope within 10% of the
        chord at ss.
-     - Not built yet (the vco bench over corners is pending).
+     - The band unit is 170 fF, a 70 MHz step at tt. The ``vco`` bench in sign-off gives the
+       least overlap as 131%, 67% and 178% at tt, ss and ff (development runs). The slope is not
+       held (R1), and at ss the buffer needs a 1.0 V tank swing to drive the spine past a quarter
+       of the supply either side of mid-supply against 0.47 to 0.90 V from the tank
+       (``clkbuf_swing``). The divider needs 0.35 V at ss.
    * - L16
      - The loop bench costs 124 CPU minutes at tt, 81 of them in a settling run of 2.1 us, and
        three corners would pass CI's two hours.

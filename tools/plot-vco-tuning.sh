@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
 # Tuning curves of every band from the vco bench's tuning.txt tables, one colour a corner:
 # plot-vco-tuning.sh OUT.png CORNER=FOLDER...
-# doc/plots/vco-tuning.png was made from benches/run.sh vco runs at tt and ff with the bench of the
-# commit that adds this script; the run at ss failed at band 0, 0.4 V, so ss is not drawn.
+# doc/plots/vco-tuning.png was made from development runs of benches/run.sh vco on the circuits of
+# the commit that adds the vco bench to signoff/pll.toml, at tt, ss and ff.
 set -euo pipefail
 out=${1:?png}
 shift

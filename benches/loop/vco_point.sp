@@ -73,7 +73,7 @@ Cw_tank_n tank_n vss 6f
 * A 1 Tohm shunt on every node lets the operating point under the forced start converge.
 * Without it ff band 3 stalled there, at a varactor's inner node. At the default reltol the
 * first step after the start failed at tt, band 4, 1.2 V, at a band switch driver.
-.option method=trap klu noinit rshunt=1e12 reltol=5e-4
+.option method=trap klu noinit rshunt=1e12 reltol=5e-4 {{START_OPTION}}
 .control
 set num_threads=1
 
@@ -206,8 +206,9 @@ while done = 0
   alterparam st_bn = $&value
   reset
 
-  * 2 ps steps, about 150 a period; ncyc periods after tfrom
-  let tstop = tfrom + (ncyc + 3)/fprev
+  * 2 ps steps, about 150 a period; ncyc periods after tfrom. Eight spare periods, because at
+  * ss, band 0, 0.4 V an attempt with a smaller kick counted too few crossings with three.
+  let tstop = tfrom + (ncyc + 8)/fprev
   tran 2p $&tstop 0 2p
   let vd = v(tank_p) - v(tank_n)
   let cm = (v(tank_p) + v(tank_n))/2

@@ -34,6 +34,8 @@ std::string standard_cells();
 
 // Runs a deck and throws on a non-zero exit, an error in the log or a failed measure.
 RunResult checked_run(const std::string& folder, const std::string& deck);
+RunResult oscillator_point_run(const std::string& folder, const std::string& deck,
+                               std::map<std::string, std::string> keys, std::string& used_folder);
 
 // A printed figure of a run; throws when it is missing.
 double figure(const std::map<std::string, double>& figures, const std::string& name, const std::string& folder);

@@ -140,7 +140,10 @@ Oscillator fit_oscillator(const Setting& setting, const WarmStart& codes) {
         auto keys = common_keys(setting, codes);
         keys["VCTRL"] = number(v);
         folders.push_back(setting.dir + "/vco_" + number(v));
-        runs.push_back(std::async(std::launch::async, checked_run, folders.back(), pll::fill_template(deck, keys)));
+        runs.push_back(std::async(std::launch::async, [deck, keys, folder = folders.back()]() {
+            std::string used;
+            return pll::oscillator_point_run(folder, deck, keys, used);
+        }));
     }
     Oscillator oscillator;
     oscillator.points = points;

@@ -30,7 +30,7 @@ constexpr double chord_high = 1.2;
 constexpr double coil_inductance = 1.5e-9;
 
 // need run: differential peak amplitudes, each held for need_hold after need_lead at the first
-const std::vector<double> need_amplitudes{0.7, 0.6, 0.5, 0.45, 0.4, 0.35, 0.3, 0.25, 0.2, 0.15, 0.1};
+const std::vector<double> need_amplitudes{1.0, 0.9, 0.8, 0.7, 0.6, 0.5, 0.45, 0.4, 0.35, 0.3, 0.25, 0.2, 0.15, 0.1};
 constexpr double need_frequency = 3.2e9;
 constexpr double need_lead = 3e-9;
 constexpr double need_hold = 2.5e-9;
@@ -58,7 +58,9 @@ Point oscillator_point(const Corner& corner, int band, double vctrl) {
     auto keys = base_keys(corner, band);
     keys["VCTRL"] = number(vctrl);
     std::string folder = corner.dir + "/point_b" + std::to_string(band) + "_" + number(vctrl);
-    auto result = checked_run(folder, fill_template(read_text(corner.root + "/benches/loop/vco_point.sp"), keys));
+    std::string used;
+    auto result = oscillator_point_run(folder, read_text(corner.root + "/benches/loop/vco_point.sp"), keys, used);
+    folder = used;
     auto figures = printed_figures(result.log);
     if (figure(figures, "settled", folder) < 0.5) throw std::runtime_error("the oscillator point in " + folder + " did not settle");
     Point point;
@@ -130,7 +132,9 @@ Need need_run(const Corner& corner) {
             double low = INFINITY, high = -INFINITY;
             for (std::size_t k = 0; k < t.size(); ++k)
                 if (t[k] >= begin && t[k] < end) low = std::min(low, v[k]), high = std::max(high, v[k]);
-            return low < 0.1 * corner.vdd && high > 0.9 * corner.vdd;
+            // The spine's receivers are inverters with their threshold near mid-supply, so the
+            // buffer must take the spine past a quarter of the supply either side of it.
+            return low < 0.25 * corner.vdd && high > 0.75 * corner.vdd;
         };
         divider_works.push_back(count(stage) == need_judged_periods / 2);
         buffer_works.push_back(count(clock_p) == need_judged_periods && count(clock_n) == need_judged_periods &&

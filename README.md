@@ -56,6 +56,22 @@ The tuning table was made with a 50 fF stand-in on each tank side, heavier than 
 
 The whole loop on transistors from the settling run's start is the make target `loop-full`. It takes hours of CPU, so CI does not run it, and no run of it has finished.
 
+## VCO
+
+The oscillator's eight bands step by about 70 MHz at tt (a 170 fF MIM pair a band unit), and four AC-coupled varactor sections on a ladder from 0.60 to 1.50 V at 1.8 V spread the varactor's C-V step over the control window. The `vco` bench of sign-off measures each corner on transistors with the divider, buffer and spine as load and vctrl on the filter's own cell: settled points at band 0 at 0.4 V, band 7 at 1.4 V and the corner's stored band at 0.9 V set the range, and a drive run at the stored band's swing gives the tank's large-signal capacitance, from which a tank model pinned to the three points draws every band (`doc/notes/vco-corners.md`). The same bench measures the least tank swing that the divider and the clock buffer follow. Its development runs of this landing gave:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Lowest and highest output frequency (GHz) | 2.869, 3.532 | 2.768, 3.411 | 2.974, 3.637 |
+| Least overlap of adjacent bands | 131% | 67% | 178% |
+| Local slope against the 0.6 to 1.2 V chord | 0.82 to 1.20 | 0.28 to 1.14 | 0.80 to 1.36 |
+| Highest varactor gate, highest voltage across a tank device (V) | 1.851, 1.851 | 1.802, 1.802 | 1.876, 1.897 |
+| Capacitance on vctrl at the stored band, 0.9 V (pF) | 1.29 | 1.05 | 1.52 |
+| Tank swing, differential peak, band 0 to band 7 (V) | 0.55 to 0.93 | 0.47 to 0.90 | 0.60 to 0.91 |
+| Bench CPU (s) | 277 | 305 | 260 |
+
+The slope misses its 10% at every corner, worst at ss near 1.4 V, because the top tap was lowered to keep the gates under 1.95 V (`vco_slope_ratio`). At ss the buffer needs the bench's largest step, 1.0 V of swing, to drive the spine (`clkbuf_swing`). The tuning curves are in `doc/plots/vco-tuning.png`, drawn by `tools/plot-vco-tuning.sh`.
+
 ## Logic
 
 `rtl/pll_ctrl.sv` starts the PLL by itself. After reset it waits 256 reference cycles for the bias, then trims the line with `trim_mode` high: from code 64 it moves one code every 16 cycles toward the majority answer of the bang-bang sampler and stops where the answer turns over, or sets `trim_fail` at code 0 or 127. Band search forces vctrl to 0.9 V and runs a binary search over the band code, counting divider cycles against 256 reference cycles with a Gray counter in the divider's clock domain, and then counts both bands around the target over 1024 cycles and keeps the nearer. Icp calibration counts 4096 cycles with vctrl forced to 0.6 V and to 1.2 V and sets the code to round(2304/D), where D is the count difference, so that Icp·Kvco stays at 200 µA × 150 MHz/V. Acquisition runs in bypass until the window flag has held for the lock count, and in lock the randomizer runs, the line trim keeps tracking (one code for every net 16 answers of the sampler) and 4 misses in 16 cycles return to acquisition. No lock within 8192 cycles of acquisition starts band search again, and the third return sets `band_fail`. An early-divider cycle drops `rnd_en` at once.

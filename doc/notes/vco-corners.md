@@ -25,7 +25,11 @@ The lower top tap costs slope at the top of the window, because no section's tra
 
 `benches/loop/vco_point.sp` starts each attempt from forced node voltages. On the filter's own cell its first time step failed in development runs (tt, band 4, 0.8 and 1.2 V, and ss, band 5, 1.0 V), with ngspice naming a band buffer or a band switch driver. Wire loads of 10 fF on the band nets and a reltol of 5e-4 cleared the tt cases. The ss case still failed at reltol 5e-4 and passed with gmin at 1e-11 instead, so the start remains sensitive to the solver's path and a corner point can still fail its first step. The bench then exits non-zero.
 
-At ss the bench's band 0 point at 0.4 V failed in its third attempt: the tank crossed zero fewer times than the attempt's measurement window needs (`m_tb` out of interval) after two attempts at 2.77 GHz, so the bench gave no ss figures. The rows at ss are therefore not shown by this bench yet.
+At ss the bench's band 0 point at 0.4 V failed in its third attempt: the tank crossed zero fewer times than the attempt's measurement window needs (`m_tb` out of interval) after two attempts at 2.77 GHz. Five more spare periods in the window did not help. A failed point now runs once more with gmin at 1e-11 (folder suffix `_gmin`), and that run settled at 2.768 GHz in five attempts.
+
+## Divider and buffer need
+
+The bench drives the divider, buffer and spine with a stepped tank swing and reads the least swing that each follows. The buffer was first required to take the spine's input within 10% of either rail. That was stricter than its receivers need, and at ss no step up to 0.7 V met it, so the bench failed there. Its receivers are inverters with their threshold near mid-supply, so the buffer must now take the spine past a quarter of the supply either side of mid-supply, and the steps start at 1.0 V. At ss the buffer still needs the 1.0 V step, against settled tank swings of 0.47 to 0.90 V, which is an open fault of the buffer (`clkbuf_swing`).
 
 ## Figures
 
@@ -35,3 +39,6 @@ Runs of `benches/run.sh vco` on this landing's circuits (schematic).
 |---|---|---|---|---|---|---|---|
 | tt | 2.869 | 3.532 | 131% | 0.82 to 1.20 | 1.851 | 1.851 | 277 |
 | ff | 2.974 | 3.637 | 178% | 0.80 to 1.36 | 1.876 | 1.897 | 260 |
+| ss | 2.768 | 3.411 | 67% | 0.28 to 1.14 | 1.802 | 1.802 | 305 |
+
+The tt and ff runs used the first buffer rule (divider and buffer need 0.25 and 0.70 V at tt, 0.15 and 0.40 V at ff); the ss run used the present one (0.35 and 1.0 V).
