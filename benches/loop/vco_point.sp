@@ -77,6 +77,10 @@ Cw_tank_n tank_n vss 6f
 .control
 set num_threads=1
 
+* Bound the transient operating point to 4 ns. Its default 10 us, with the tank oscillating at
+* a few ps a step, never ended when gmin and source stepping failed (ff, band 3, 0.6 and 0.8 V).
+optran 1 1 1 1n 4n 0
+
 * Every variable that must outlive an attempt is made here, in the const plot, because
 * destroy all removes the attempt's own vectors.
 let vctrl_set = {{VCTRL}}

@@ -79,7 +79,7 @@ struct Oscillator {
     std::vector<double> frequencies, capacitances;
     double cpu = 0, worst_residual = 0, gate_max = 0;
     int unsettled = 0;
-    std::vector<double> points;
+    std::vector<double> points, skipped;
     std::vector<std::map<std::string, double>> starts;   // settled start voltages of each point
 };
 
@@ -122,46 +122,95 @@ std::string settled_start(const Oscillator& oscillator, double vctrl) {
     return terms;
 }
 
+// One settled point of the fit, or none when the point failed twice or did not settle
+struct FitPoint {
+    bool settled = false;
+    double frequency = 0, capacitance = 0, residual = 0, gate_max = 0, cpu = 0;
+    std::map<std::string, double> start;
+};
+
+FitPoint fit_point(const Setting& setting, const WarmStart& codes, const std::string& deck, double v) {
+    auto keys = common_keys(setting, codes);
+    keys["VCTRL"] = number(v);
+    FitPoint point;
+    std::string folder;
+    pll::RunResult result;
+    try {
+        result = pll::oscillator_point_run(setting.dir + "/vco_" + number(v), deck, keys, folder);
+    } catch (const std::runtime_error& error) {
+        std::cout << "oscillator point at " << number(v) << " V failed: " << error.what() << "\n";
+        return point;
+    }
+    point.cpu = result.cpu_seconds;
+    auto figures = pll::printed_figures(result.log);
+    if (figure(figures, "settled", folder) < 0.5) {
+        std::cout << "oscillator point at " << number(v) << " V did not settle (" << folder << ")\n";
+        return point;
+    }
+    point.settled = true;
+    point.frequency = figure(figures, "freq_hz", folder);
+    point.capacitance = figure(figures, "vctrl_cap_f", folder);
+    point.residual = figure(figures, "gate_resid_v", folder);
+    point.gate_max = figure(figures, "varactor_gate_max_v", folder);
+    // vctrl is the filter's in the loop decks, preset to the lock point
+    for (const auto& [name, value] : figures)
+        if (name.rfind("start_", 0) == 0 && name != "start_vctrl_v") point.start[name] = value;
+    return point;
+}
+
 // Settled tuning points of the transistor VCO in the stored band, two on each side of the stored
 // lock vctrl, for the behavioural oscillator. A cubic through the four is the tuning law of the
-// settling run, and Kvco and the vctrl capacitance are read from them at the lock point.
-// The points come from a fixed grid whose every point has found its operating point at tt, ss
-// and ff: at ff, band 3, a point at 0.712 V left ngspice in its transient operating point for
-// over 8 CPU minutes after three settled attempts (loop_fit_start).
+// settling run, and Kvco and the vctrl capacitance are read from them at the lock point. The
+// points come from a fixed grid, because points off it have hung in the transient operating
+// point (loop_fit_start). A point whose forced start fails twice or does not settle is replaced
+// by the unused grid point nearest the stored vctrl, so the fit still has four settled points
+// (ff, band 3, 0.6 V failed both ways in a development run of this landing).
 Oscillator fit_oscillator(const Setting& setting, const WarmStart& codes) {
     const std::vector<double> grid{0.4, 0.6, 0.8, 0.9, 1.0, 1.2, 1.4};
     auto above = std::upper_bound(grid.begin(), grid.end(), codes.vctrl);
     long first = std::clamp<long>((above - grid.begin()) - 2, 0, static_cast<long>(grid.size()) - 4);
-    std::vector<double> points(grid.begin() + first, grid.begin() + first + 4);
+    std::vector<double> batch(grid.begin() + first, grid.begin() + first + 4);
+    std::vector<double> unused;
+    for (double v : grid)
+        if (std::find(batch.begin(), batch.end(), v) == batch.end()) unused.push_back(v);
+    std::sort(unused.begin(), unused.end(), [&](double a, double b) {
+        return std::fabs(a - codes.vctrl) < std::fabs(b - codes.vctrl);
+    });
     std::string deck = pll::read_text(setting.root + "/benches/loop/vco_point.sp");
-    std::vector<std::future<pll::RunResult>> runs;
-    std::vector<std::string> folders;
-    for (double v : points) {
-        auto keys = common_keys(setting, codes);
-        keys["VCTRL"] = number(v);
-        folders.push_back(setting.dir + "/vco_" + number(v));
-        runs.push_back(std::async(std::launch::async, [deck, keys, folder = folders.back()]() {
-            std::string used;
-            return pll::oscillator_point_run(folder, deck, keys, used);
-        }));
-    }
+
     Oscillator oscillator;
-    oscillator.points = points;
-    for (std::size_t i = 0; i < runs.size(); ++i) {
-        auto result = runs[i].get();
-        oscillator.cpu += result.cpu_seconds;
-        auto figures = pll::printed_figures(result.log);
-        oscillator.frequencies.push_back(figure(figures, "freq_hz", folders[i]));
-        oscillator.capacitances.push_back(figure(figures, "vctrl_cap_f", folders[i]));
-        if (figure(figures, "settled", folders[i]) < 0.5) ++oscillator.unsettled;
-        oscillator.worst_residual = std::max(oscillator.worst_residual, figure(figures, "gate_resid_v", folders[i]));
-        oscillator.gate_max = std::max(oscillator.gate_max, figure(figures, "varactor_gate_max_v", folders[i]));
-        std::map<std::string, double> start;
-        // vctrl is the filter's in the loop decks, preset to the lock point
-        for (const auto& [name, value] : figures)
-            if (name.rfind("start_", 0) == 0 && name != "start_vctrl_v") start[name] = value;
-        oscillator.starts.push_back(start);
+    std::map<double, FitPoint> settled;
+    while (!batch.empty()) {
+        std::vector<std::future<FitPoint>> runs;
+        for (double v : batch)
+            runs.push_back(std::async(std::launch::async, fit_point, std::cref(setting), std::cref(codes), std::cref(deck), v));
+        std::size_t missing = 0;
+        for (std::size_t i = 0; i < runs.size(); ++i) {
+            FitPoint point = runs[i].get();
+            oscillator.cpu += point.cpu;
+            if (point.settled) {
+                settled[batch[i]] = point;
+            } else {
+                oscillator.skipped.push_back(batch[i]);
+                ++missing;
+            }
+        }
+        if (missing > unused.size())
+            throw std::runtime_error("the oscillator fit has fewer than four settled points on its grid");
+        batch.assign(unused.begin(), unused.begin() + static_cast<long>(missing));
+        unused.erase(unused.begin(), unused.begin() + static_cast<long>(missing));
     }
+
+    for (const auto& [v, point] : settled) {
+        oscillator.points.push_back(v);
+        oscillator.frequencies.push_back(point.frequency);
+        oscillator.capacitances.push_back(point.capacitance);
+        oscillator.worst_residual = std::max(oscillator.worst_residual, point.residual);
+        oscillator.gate_max = std::max(oscillator.gate_max, point.gate_max);
+        oscillator.starts.push_back(point.start);
+    }
+    const auto& points = oscillator.points;
+
     // The behavioural oscillator takes its cubic about 0.9 V. Through four points it is the same
     // cubic as the local one about the lock point.
     const double target = reference_hz * divide_ratio;
@@ -578,6 +627,9 @@ int loop_bench(const Options& options) {
         std::cout << "oscillator fit from settled points of the transistor vco at " << setting.corner
                   << " (schematic, divider, buffer and spine as load)\n";
         std::cout << "fit_unsettled_points = " << oscillator.unsettled << "\n";
+        std::cout << "fit_skipped_points = " << oscillator.skipped.size() << "\n";
+        for (std::size_t i = 0; i < oscillator.points.size(); ++i)
+            std::cout << "fit_point_" << i << "_v = " << oscillator.points[i] << "\n";
         std::cout << "fit_gate_residual_mv = " << oscillator.worst_residual * 1e3 << "\n";
         std::cout << "varactor_gate_max_v = " << oscillator.gate_max << "\n";
         std::cout << "fit_cpu_minutes = " << oscillator.cpu / 60 << "\n";
