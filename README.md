@@ -16,7 +16,9 @@ The randomizer sits ahead of the PFD. Its encoder turns the reference edge into 
 
 ## Status
 
-Every block is a first-cut transistor circuit. The whole loop reaches and holds lock with the randomizer running at tt, ss and ff, judged by the repaired verdict of this landing, so `pll:spec:lock_typical`, `pll:spec:lock_corners` and `pll:spec:power` are met (`.ci/run` on a clean clone of 4adf68c). The logic that acts during the run (PRBS, lock detection with its register-set count, warm start) runs in Icarus inside ngspice. Everything else of the specification is open and stands in `signoff/pending`, which CI prints.
+Every block is a first-cut transistor circuit. The logic is whole: it starts the PLL by itself (bias wait, line trim, band search, Icp calibration, acquisition, lock), and 157 Icarus cases close its loops around a behavioural VCO and line. The VCO has a 70 MHz band step and a lower varactor ladder, and its range and overlap rows are met at tt, ss and ff in sign-off. The loop has been shown locked with this VCO at tt only.
+
+The last `.ci/run`, on a clean clone of 3f2f642 with an empty HOME, ended in SIGNOFF FAIL after 2249 s (`signoff/pll.toml` 2208 s of wall time, 8554 s of user CPU, at most 10.4 GB of the machine's 23.5 GB). `make test` passed (122 model tests, 157 logic cases, no miss listed). `lock_typical`, `power`, `logic_reset` and the three VCO rows were met. `lock_corners` gave no value at ss and ff. At ff the loop bench's oscillator fit hung in ngspice's transient operating point (`doc/notes/vco-corners.md`), and its runs were stopped by hand after 26 CPU minutes. The ss bench was stopped by hand at the same time, by mistake, while its settling run was still going. The fit was then mended (e760d45: a bounded transient operating point, and a failed point replaced by the next grid point), and the loop bench ran again at ss and ff outside CI. Those runs are described below, and no whole `.ci/run` has been made since.
 
 The loop bench uses the specification's two-run form: a settling run with a behavioural oscillator and divider fitted at that corner (every other block on transistors) and a ten-cycle run with every block on transistors, started in lock. This landing made the verdict of both hold what it claims (`doc/notes/loop-verdict.md`). The ten-cycle run used to start at the fitted lock vctrl, where the transistor oscillator ran about 1.7 MHz slow, and it drifted out of the window while the verdict read only its first cycle. Now a start run measures the free-running tank at the fitted point, vctrl moves to where the tank runs at 3.2 GHz, and the logic is locked before the first reference edge. The run has 13 reference edges, and at least 10 of its 11 judged cycles must be randomized (read from the randomizer's own output switch), every one of them inside the 60 ps window, with the pump's charge over them, from tank-period means of vctrl and the zero node, of the sign of their mean error. The settling run is judged on its settled error: a fit of e = e_ss + A·exp(−(t − t0)/τ) over its last 64 cycles with τ the loop's slow closed-loop pole from its measured Icp, Kvco, varactor capacitance and filter R and C, where |e_ss| plus the fit's scatter must lie inside the window and the fit's drift between the first and last 16 judged cycles under 6 ps. Kvco is read at the lock point from the cubic through four settled oscillator points, two on each side of the stored lock vctrl.
 

@@ -27,6 +27,8 @@ The lower top tap costs slope at the top of the window, because no section's tra
 
 At ss the bench's band 0 point at 0.4 V failed in its third attempt: the tank crossed zero fewer times than the attempt's measurement window needs (`m_tb` out of interval) after two attempts at 2.77 GHz. Five more spare periods in the window did not help. A failed point now runs once more with gmin at 1e-11 (folder suffix `_gmin`), and that run settled at 2.768 GHz in five attempts.
 
+In the sign-off run of `.ci/run` on a clean clone of 3f2f642 the loop bench's fit at ff hung. Its point at band 3, 0.8 V ran one attempt and then sat in ngspice's transient operating point for 26 CPU minutes, after gmin and source stepping had failed, and the retry of its 0.6 V point hung the same way. The transient operating point runs 10 us by default, and with the tank oscillating at a few ps a step it does not end. The runs were stopped by hand. The deck now bounds it to 4 ns (`optran 1 1 1 1n 4n 0`), which turns the hang into a failed attempt. In the development run that followed, the 0.8 V point failed once and settled on its retry with gmin at 1e-11, and the 0.6 V point failed both ways (one attempt aborted with a time step too small at a band driver's output, the retry counted too few tank crossings). The loop bench's fit now replaces a point that fails twice or does not settle by the unused grid point nearest the stored vctrl and prints the points it used.
+
 ## Divider and buffer need
 
 The bench drives the divider, buffer and spine with a stepped tank swing and reads the least swing that each follows. The buffer was first required to take the spine's input within 10% of either rail. That was stricter than its receivers need, and at ss no step up to 0.7 V met it, so the bench failed there. Its receivers are inverters with their threshold near mid-supply, so the buffer must now take the spine past a quarter of the supply either side of mid-supply, and the steps start at 1.0 V. At ss the buffer still needs the 1.0 V step, against settled tank swings of 0.47 to 0.90 V, which is an open fault of the buffer (`clkbuf_swing`).
