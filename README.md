@@ -22,39 +22,29 @@ The last `.ci/run`, on a clean clone of 3f2f642 with an empty HOME, ended in SIG
 
 The loop bench uses the specification's two-run form: a settling run with a behavioural oscillator and divider fitted at that corner (every other block on transistors) and a ten-cycle run with every block on transistors, started in lock. This landing made the verdict of both hold what it claims (`doc/notes/loop-verdict.md`). The ten-cycle run used to start at the fitted lock vctrl, where the transistor oscillator ran about 1.7 MHz slow, and it drifted out of the window while the verdict read only its first cycle. Now a start run measures the free-running tank at the fitted point, vctrl moves to where the tank runs at 3.2 GHz, and the logic is locked before the first reference edge. The run has 13 reference edges, and at least 10 of its 11 judged cycles must be randomized (read from the randomizer's own output switch), every one of them inside the 60 ps window, with the pump's charge over them, from tank-period means of vctrl and the zero node, of the sign of their mean error. The settling run is judged on its settled error: a fit of e = e_ss + A·exp(−(t − t0)/τ) over its last 64 cycles with τ the loop's slow closed-loop pole from its measured Icp, Kvco, varactor capacitance and filter R and C, where |e_ss| plus the fit's scatter must lie inside the window and the fit's drift between the first and last 16 judged cycles under 6 ps. Kvco is read at the lock point from the cubic through four settled oscillator points, two on each side of the stored lock vctrl.
 
-The figures below come from that run, `.ci/run` on a clean clone of commit 4adf68c with an empty HOME (1978 s of wall time in all; `signoff/pll.toml` took 1964 s, 10403 s of user CPU and at most 13.9 GB of the machine's 23.5 GB), with the three corners in parallel on 8 cores. Each lies in `build/signoff/pll/spec/loop/CORNER/command.log` of such a run.
+The tt column below comes from the CI run of 3f2f642 (`build/signoff/pll/spec/loop/tt/command.log` of such a run). The ss and ff columns come from development runs of the loop bench alone on e760d45 (`benches/run.sh loop CORNER FOLDER`), made while the two benches shared the machine. At ss the bench's settling run did not end within 52 CPU minutes (its transient restart after the randomizer's turn-on went through failed gmin and source stepping into ngspice's transient operating point) and was stopped by hand, so the bench printed nothing there. At ff the settling run locked, but the ten-cycle run's start run hung in the transient operating point and was stopped by hand, so the bench printed locked = 0 (`loop_transistor_start_ff`).
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Codes: band, Icp, line trim | 4, 20, 46 | 5, 23, 84 | 3, 16, 28 | `benches/loop/warm_start.txt` |
-| Locked with the randomizer running | yes (1) | yes (1) | yes (1) | both runs |
-| Kvco and vctrl at the lock point | 147.6 MHz/V at 0.764 V | 134.2 MHz/V at 0.784 V | 175.7 MHz/V at 0.663 V | oscillator fit, settled points at 0.4, 0.6, 0.8 and 0.9 V |
-| Capacitance on vctrl (oscillator) | 1.25 pF | 1.03 pF | 1.57 pF | same points, AC at 2 MHz, at the lock vctrl |
-| Icp up and down at the lock point | 197.2, 197.3 uA | 182.6, 182.5 uA | 197.3, 197.8 uA | pump alone, `benches/loop/cp_point.sp` |
-| Filter R and whole C, loop τ | 11.02 kΩ, 81.8 pF, 0.765 us | 13.05 kΩ, 91.5 pF, 1.058 us | 9.18 kΩ, 72.4 pF, 0.524 us | filter alone (AC), slow closed-loop pole |
-| Settling run: start error, randomizer on | 314.3 ps, 0.301 us | 329.8 ps, 0.301 us | 287.8 ps, 0.311 us | settling run, 40 ps step |
-| Settling run: e_ss, tail A, scatter, drift (window ±60 ps) | −5.8, −29.7, 0.63, −0.27 ps | +20.2, −21.6, 2.82, +0.05 ps | −28.4, −31.5, 2.14, −0.50 ps | fit over its last 64 cycles, all randomized, no slip |
-| Settling run: worst raw judged cycle | −36.7 ps | −11.8 ps | −63.7 ps | same run (the first judged cycles, in the tail) |
-| Line span at 40 and 20 ps steps | 10.065, 9.999 ns (+0.66%) | 10.100, 10.032 ns (+0.68%) | 10.019, 9.965 ns (+0.54%) | line alone at the stored code, trim mode |
-| Ten-cycle run: free tank at the fitted point, vctrl used | 3198.33 MHz, 0.7754 V | 3198.23 MHz, 0.7977 V | 3198.75 MHz, 0.6704 V | start run, then the run |
-| Ten-cycle run: first divider period, start error | 9.99991 ns, 40.6 ps | 10.0000 ns, 40.1 ps | 9.99921 ns, 39.2 ps | ten-cycle run |
-| Ten-cycle run: randomized cycles, their errors | 10 of 11, 40.1 down to 19.7 ps | 10 of 11, 40.0 down to 32.5 ps | 11 of 11, 39.2 down to 24.3 ps | same run |
-| Ten-cycle run: count, mean error and charge over randomized cycles | 32 each cycle, 31.4 ps, +93.7 fC | 32 each cycle, 36.9 ps, +43.4 fC | 32 each cycle, 34.4 ps, +110.3 fC | same run, tank-period means |
-| Supply power of the IP | 16.76 mW (limit 35 mW) | 12.95 mW | 19.29 mW | same run, last five cycles |
-| CPU of the bench: fit, line, settling, ten-cycle, all | 4.3, 4.2, 24.8, 22.5, 55.8 min | 4.1, 4.2, 21.6, 22.6, 52.5 min | 4.1, 6.6, 31.6, 23.6, 65.9 min | same runs |
-| Wall time of the bench | 26.8 min | 26.9 min | 32.7 min | same runs |
+| Codes: band, Icp, line trim | 4, 16, 46 | 5, 20, 84 | 3, 17, 28 | `benches/loop/warm_start.txt` |
+| Locked with the randomizer running | yes (1) | no result | no (0) | both runs |
+| Kvco and vctrl at the lock point | 182.0 MHz/V at 0.982 V | – MHz/V at – V | 163.4 MHz/V at 0.763 V | oscillator fit, four settled grid points |
+| Capacitance on vctrl (oscillator) | 1.23 pF | – pF | 1.63 pF | same points, at the lock vctrl |
+| Icp up and down at the lock point | 160.4, 160.1 uA | –, – uA | 211.6, 211.8 uA | pump alone, `benches/loop/cp_point.sp` |
+| Filter R and whole C, loop τ | 11.02 kΩ, 81.8 pF, 0.765 us | – kΩ, – pF, – us | 9.18 kΩ, 72.4 pF, 0.524 us | filter alone (AC), slow closed-loop pole |
+| Settling run: e_ss, tail A, scatter, drift (window ±60 ps) | 31.4, -39.6, 1.71, -0.87 ps | –, –, –, – ps | -38.4, -19.1, 2.06, 0.19 ps | fit over its last 64 cycles |
+| Settling run: randomized cycles, slips, worst raw judged cycle | 64, 0, 12.6 ps | –, –, – ps | 64, 0, -61.2 ps | same run, 40 ps step |
+| Ten-cycle run: free tank, vctrl used | 3198.24 MHz, 0.9914 V | – MHz, – V | – MHz, – V | start run, then the run |
+| Ten-cycle run: randomized cycles, worst and mean error, charge | 10, 42.2, 39.5 ps, +78.5 fC | –, –, – ps, – fC | –, –, – ps, – fC | ten-cycle run, tank-period means |
+| Supply power of the IP | 16.75 mW | – mW | – mW | same run, last five cycles |
+| CPU of the bench: fit, line, settling, ten-cycle, all | 4.7, 2.6, 16.6, 17.5, 41.3 min | –, –, –, –, – min | 6.1, 5.3, 21.7, –, 33.0 min | same runs |
+| Wall time of the bench | 22.0 min | – min | 41.0 min | same runs |
 
-Everything here is schematic, meaning the hand-written netlists with junction areas and estimated wire loads. Nothing is drawn or extracted yet. The Icp code at ss and ff is tt's code 20 scaled by the ratio of Kvco and by 1.8 V over the corner's supply, because Icp·R follows the supply alone. The ten-cycle run's CPU includes its start run and the first tries without gmin stepping that failed, the start run's at tt and both runs' at ss (the transistor deck tries without it first, because at ff it costs about 5 CPU minutes of failed stepping). The run starts div32 at a defined point of its count by `.ic`, because div32 has no reset (`doc/notes/loop-transistor-reference.md`). At ff the bench took 65.9 CPU minutes, over its 60 (`loop_cpu`).
-
-The old judge read the settling run's mean over its judged cycles as the residual, −21.7, +6.6 and −42.9 ps at tt, ss and ff in the CI run of 674ca30, and most of that was the slow pole's tail. The fit gives the settled error itself: at ss it is +20.2 ps, on the other side of zero. At ff the first judged cycles lie in the tail, and the worst of them reads −63.7 ps, beyond the window, while the fitted settled error is −28.4 ps. At tt the new judge holds at half the step: `make loop-halfstep` on the same decks at 20 ps gave e_ss −0.9 ps with 1.03 ps of scatter and −0.09 ps of drift, 4.9 ps from the 40 ps run's figure against 53.6 ps of margin (34.2 CPU minutes). ss and ff have had no such run (`halfstep_checks`).
+Everything here is schematic, meaning the hand-written netlists with junction areas and estimated wire loads. Nothing is drawn or extracted yet. The band and vctrl of each corner come from settled oscillator points of this landing's VCO, and the Icp code is tt's design code 20 at 148.3 MHz/V scaled by the corner's Kvco at its lock point and by 1.8 V over the corner's supply, because Icp·R follows the supply alone (`benches/loop/warm_start.txt`). The ten-cycle run starts div32 at a defined point of its count by `.ic`, because div32 has no reset (`doc/notes/loop-transistor-reference.md`). With this VCO the settled error at tt is +31.4 ps, against −5.8 ps with the previous VCO (CI run of 4adf68c), and no half-step run has been made on it (`halfstep_checks`).
 
 ![Lock transient at tt](doc/plots/lock-transient-tt.png)
 
-The plot shows the settling run at tt of the same CI run cycle by cycle: the phase error from the 0.3 ns start, the logic's rnd_en rising at 0.30 us (the decoders take over two cycles later) and the phase error creeping from about −36 ps to −18 ps toward its fitted −5.8 ps. `doc/plots/plot.sh` made it and the tuning plot below, from the run's `settle.raw` and from `benches/blocks/vco_tune_tt.txt`.
-
-![Tuning curves at tt](doc/plots/vco-tuning-tt.png)
-
-The tuning table was made with a 50 fF stand-in on each tank side, heavier than the divider, buffer and spine, so it puts 3.2 GHz at 0.882 V in band 4 where the loop bench's settled points put it at 0.764 V.
+The plot shows the settling run at tt of the CI run of 3f2f642 cycle by cycle: the phase error from the 0.3 ns start, the logic's rnd_en rising at 0.31 us (the decoders take over two cycles later) and the phase error creeping from about −18 ps to +12 ps toward its fitted +31.4 ps. `doc/plots/plot.sh` made it from the run's `settle.raw`.
 
 The whole loop on transistors from the settling run's start is the make target `loop-full`. It takes hours of CPU, so CI does not run it, and no run of it has finished.
 
