@@ -61,6 +61,11 @@ Xlogic ref rst_n win warm_start sel0 sel1 sel2 rnd_en lock vddb vss pll_ctrl_spi
 set num_threads=1
 set filetype=binary
 set xtrtol=7
+
+* Bound the transient operating point to 20 ns. Its default 10 us, with the oscillator and the
+* line running, never ended when gmin and source stepping failed (ss, the second operating point
+* that the logic's events ask for). A bounded one that fails sends the run to its shunt retry.
+optran 1 1 1 1n 20n 0
 save v(ref) v(div) v(rnd_en) {{SAVE_OUT}} v(lock) v(win) v(vctrl) v(vdd_s) i(vsup)
 
 * run to the randomizer's turn-on, then for the judged cycles after it

@@ -97,6 +97,11 @@ Xlogic ref rst_n win warm_start sel0 sel1 sel2 rnd_en lock vddb vss pll_ctrl_spi
 .control
 set num_threads=1
 set filetype=binary
+
+* Bound the transient operating point to 4 ns, as the oscillator point's is. Its default 10 us,
+* with the tank oscillating at a few ps a step, never ended when gmin and source stepping failed
+* (ff, the start run and its gmin retry). A bounded one that fails sends the run to its retry.
+optran 1 1 1 1n 4n 0
 save v(ref) v(probe) v(div) v(rnd_en) v(xpll.xcore.xrandomizer.rnd_out) v(lock) v(win) v(vctrl) v(vdd_s) i(vsup) {{SAVE}}
 
 * the first run stops at the divider's first rising edge, which comes after a falling one
