@@ -1,0 +1,84 @@
+#include "logic.hpp"
+
+#include "Vpll_ctrl.h"
+#include "verilated.h"
+
+namespace pll::loop {
+
+struct Logic::Model {
+    VerilatedContext context;
+    Vpll_ctrl top{&context};
+};
+
+Logic::Logic() : model_(std::make_unique<Model>()) {
+    auto& top = model_->top;
+    top.clk = 0;
+    top.rst_n = 0;
+    top.div = 0;
+    top.win = 0;
+    top.bb = 0;
+    top.lost = 0;
+    top.early = 0;
+    top.warm_start = 0;
+    top.addr = 0;
+    top.wdata = 0;
+    top.we = 0;
+    top.eval();
+}
+
+Logic::~Logic() { model_->top.final(); }
+
+void Logic::reset() {
+    auto& top = model_->top;
+    top.rst_n = 0;
+    top.eval();
+    for (int edge = 0; edge < 2; ++edge) {
+        top.clk = 1;
+        top.eval();
+        top.clk = 0;
+        top.eval();
+    }
+    top.rst_n = 1;
+    top.eval();
+}
+
+void Logic::clock(const LogicInputs& inputs) {
+    auto& top = model_->top;
+    top.win = inputs.win;
+    top.bb = inputs.bb;
+    top.lost = inputs.lost;
+    top.early = inputs.early;
+    top.clk = 1;
+    top.eval();
+    top.clk = 0;
+    top.eval();
+}
+
+void Logic::divider_edge() {
+    auto& top = model_->top;
+    top.div = 1;
+    top.eval();
+    top.div = 0;
+    top.eval();
+}
+
+LogicOutputs Logic::outputs() const {
+    auto& top = model_->top;
+    LogicOutputs out;
+    out.band = top.band;
+    out.icp = top.icp;
+    out.line_code = (top.coarse << 6) | top.trim;
+    out.sel = top.sel;
+    out.force_level = top.force_level;
+    out.rnd_en = top.rnd_en;
+    out.trim_mode = top.trim_mode;
+    out.lock = top.lock;
+
+    // The status register, read with addr left at 0
+    out.state = (top.rdata >> 2) & 0xf;
+    out.band_fail = (top.rdata >> 6) & 1;
+    out.trim_fail = (top.rdata >> 7) & 1;
+    return out;
+}
+
+}  // namespace pll::loop

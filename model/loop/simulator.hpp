@@ -1,0 +1,67 @@
+// Event-driven loop model: reference, randomizer, tri-state PFD, pump, R-Cz-Cp filter, VCO and divider,
+// with the Verilated logic or with fixed codes
+#pragma once
+#include <vector>
+
+#include "parameters.hpp"
+#include "tuning.hpp"
+
+namespace pll::loop {
+
+struct Codes {
+    int band = 4;
+    int icp = design_icp_code;
+    int line = 64;   // {coarse, trim}
+};
+
+// One reference cycle. error is the divider edge minus the reference edge, before the randomizer,
+// wrapped into half a period, and charge is the net charge of the PFD pulse that the cycle's
+// edges started (the pump's offset current excluded).
+struct CycleRecord {
+    double time = 0, error = 0, vctrl = 0, charge = 0;
+    int tap = 0;
+    bool randomized = false, lock = false, window = false;
+    int band = 0, icp = 0, trim = 0;
+    int state = -1;   // sequencer state, -1 without the logic
+};
+
+struct StartState {
+    Codes codes;
+    double vctrl = 0.9;         // on Cp
+    double vctrl_zero = 0.9;    // on Cz
+    double phase_error = 0;     // first divider edge after the first reference edge at t = 0
+};
+
+struct FixedRun {
+    StartState start;
+    long cycles = 200;
+    bool randomize = false;
+    std::vector<int> taps;      // repeated; the PRBS from seed when empty
+    unsigned seed = 0x5b;
+    double pump_current = 0;    // up current in A; codes.icp x icp_per_code when 0
+};
+
+struct StartupRun {
+    StartState start;           // codes are the logic's own
+    long max_cycles = 20000;
+    long cycles_after_lock = 100;
+    std::vector<long> lost_cycles, early_cycles;   // reference cycles with the input pulsed high
+};
+
+struct StartupResult {
+    bool locked = false;        // lock and rnd_en both high
+    long lock_cycle = -1;
+    Codes codes;                // in use at the last cycle
+    bool band_fail = false, trim_fail = false;
+    double vctrl = 0;           // mean over the cycles after lock, or the last cycle's
+    std::vector<CycleRecord> cycles;
+};
+
+// With an empty table the VCO is linear: N fr at lock_vctrl and kvco about it, in every band.
+std::vector<CycleRecord> run_fixed(const Parameters& p, const std::vector<BandCurve>& table, const FixedRun& run);
+StartupResult run_startup(const Parameters& p, const std::vector<BandCurve>& table, const StartupRun& run);
+
+// Output frequency of a band at v, linear along a table's end segments beyond its ends
+double vco_frequency(const Parameters& p, const std::vector<BandCurve>& table, int band, double v);
+
+}  // namespace pll::loop
