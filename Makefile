@@ -17,6 +17,7 @@ model: deps
 	cmake --build build/model -j $(JOBS)
 	mkdir -p build/bin && cp build/model/pllchar build/bin/pllchar.new && mv -f build/bin/pllchar.new build/bin/pllchar
 	cp build/model/pllcycles build/bin/pllcycles
+	cp build/model/pllmodel build/bin/pllmodel
 	@rm -f build-model.log
 
 logic: deps

@@ -142,6 +142,10 @@ LinearFigures linear_figures(const Parameters& p, double delay) {
         double whole = width / 6 * (fa + 4 * fm + fb);
         total += simpson(integrand, a_i, b_i, fa, fm, fb, whole, 1e-9 * natural, 30);
     }
+    // Tail above the grid, with |H|^2 falling as the power of f it has at the grid's end
+    double slope = (std::log(h2(high)) - std::log(h2(high - step))) / step;
+    if (!(slope < -1)) throw std::runtime_error("linear view: |H|^2 does not fall fast enough to integrate");
+    total += h2(high) * std::exp(high) / (-slope - 1);
     figures.noise_bandwidth = total;
     return figures;
 }

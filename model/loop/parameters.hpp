@@ -31,7 +31,7 @@ struct Parameters {
     // Line: span at span_code and its change per code (a higher code is a shorter span)
     double span = 10e-9;
     double span_code = 64;
-    double span_per_code = 0;
+    double span_per_code = -75e-12;
 
     // Divider edge against reference edge at each tap, and of the ping-pong sets on odd and even cycles
     std::vector<double> skews = std::vector<double>(8, 0.0);

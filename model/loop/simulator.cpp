@@ -55,6 +55,12 @@ public:
     Loop(const Parameters& p, const std::vector<BandCurve>& table, Logic* logic)
         : p_(p), table_(table), logic_(logic), filter_{p.R, p.Cz, p.Cp}, period_(p.period()) {
         check_parameters(p);
+
+        // A divider edge may leave the line ahead of its reference edge, so both edges take a common
+        // insertion delay that keeps every randomized edge after the edge that launched it.
+        double least = *std::min_element(p.skews.begin(), p.skews.end()) + std::min(p.odd_offset, p.even_offset);
+        insertion_ = std::max(0.0, -least);
+
         if (!table.empty())
             for (int band = 0; band < 8; ++band) vco_frequency(p, table, band, p.lock_vctrl);
     }
@@ -82,6 +88,7 @@ private:
     Logic* logic_;
     Filter filter_;
     double period_;
+    double insertion_ = 0;
 
     double t_ = 0, vp_ = 0, vz_ = 0, phase_ = 0;
     bool up_ = false, down_ = false, reset_pending_ = false, window_ = false;
@@ -209,7 +216,7 @@ bool Loop::randomized_of(long cycle) const {
 
 double Loop::tap_delay(long cycle) const {
     if (!randomized_of(cycle)) return 0;
-    return tap_of(cycle) * p_.span_at(codes.line) / p_.n;
+    return insertion_ + tap_of(cycle) * p_.span_at(codes.line) / p_.n;
 }
 
 double Loop::divider_extra(long cycle) const {
