@@ -95,15 +95,14 @@ int main(int argc, char** argv) {
         std::printf("noise_bandwidth_mhz = %.4f\n", figures.noise_bandwidth * 1e-6);
 
         if (step_run) {
-            // Bypass with a continuous-time view that keeps the PFD's sampling delay alone
             pll::loop::FixedRun run;
             run.start.vctrl = run.start.vctrl_zero = p.lock_vctrl;
             run.start.phase_error = step;
             run.cycles = cycles;
             run.pump_current = p.icp;
             auto records = pll::loop::run_fixed(p, {}, run);
-            pll::loop::StepResponse linear(p, step, p.sampling_delay);
-            std::printf("# phase step of %.1f ps, event model and linear view\n", step * 1e12);
+            pll::loop::StepResponse linear(p, step, 0);
+            std::printf("# phase step of %.1f ps, event model in bypass and linear view without delay\n", step * 1e12);
             std::printf("# cycle time_ns error_ps linear_ps vctrl_v\n");
             for (std::size_t i = 0; i < records.size(); ++i) {
                 const auto& record = records[i];
@@ -123,6 +122,11 @@ int main(int argc, char** argv) {
             std::printf("band_fail = %d\ntrim_fail = %d\n", result.band_fail ? 1 : 0, result.trim_fail ? 1 : 0);
             std::printf("lock_vctrl_v = %.4f\n", result.vctrl);
             if (!result.locked) return 1;
+            auto locked = pll::loop::locked_parameters(p, table, result);
+            auto at_lock = pll::loop::linear_figures(locked);
+            std::printf("# linear view at the chosen codes, Kvco %.1f MHz/V\n", locked.kvco * 1e-6);
+            std::printf("locked_bandwidth_mhz = %.4f\n", at_lock.bandwidth * 1e-6);
+            std::printf("locked_peaking_db = %.4f\n", at_lock.peaking_db);
         }
         return 0;
     } catch (const std::exception& error) {

@@ -400,6 +400,20 @@ double vco_frequency(const Parameters& p, const std::vector<BandCurve>& table, i
     return std::max(f, 0.05 * p.N * p.fr);
 }
 
+double vco_gain(const Parameters& p, const std::vector<BandCurve>& table, int band, double v) {
+    const double half = 5e-3;
+    return (vco_frequency(p, table, band, v + half) - vco_frequency(p, table, band, v - half)) / (2 * half);
+}
+
+Parameters locked_parameters(const Parameters& p, const std::vector<BandCurve>& table, const StartupResult& result) {
+    if (!result.locked) throw std::runtime_error("loop model: the start-up did not lock");
+    Parameters locked = p;
+    locked.icp = p.icp_per_code * result.codes.icp;
+    locked.kvco = vco_gain(p, table, result.codes.band, result.vctrl);
+    check_parameters(locked);
+    return locked;
+}
+
 std::vector<CycleRecord> run_fixed(const Parameters& p, const std::vector<BandCurve>& table, const FixedRun& run) {
     if (run.cycles < 1) throw std::runtime_error("loop model: no cycles to run");
     Loop loop(p, table, nullptr);

@@ -1,5 +1,4 @@
-// Event-driven loop model: reference, randomizer, tri-state PFD, pump, R-Cz-Cp filter, VCO and divider,
-// with the Verilated logic or with fixed codes
+// Event-driven loop model around the Verilated logic or with fixed codes
 #pragma once
 #include <vector>
 
@@ -57,11 +56,25 @@ struct StartupResult {
     std::vector<CycleRecord> cycles;
 };
 
+// Every time is counted from the first reference edge, and the reference edges fall at whole
+// periods. With rnd_en high both edges of a cycle leave the line after tap x span / n, and the
+// divider's edge also after the tap's skew and its set's offset (odd or even cycle), so skews and
+// offsets are the divider's delay against the reference's at that tap and set. While trim_mode is
+// high the line passes no pair, so the pump is idle. Under force_level vctrl sits at 0.6, 0.9 or
+// 1.2 V on both capacitors.
+//
 // With an empty table the VCO is linear: N fr at lock_vctrl and kvco about it, in every band.
 std::vector<CycleRecord> run_fixed(const Parameters& p, const std::vector<BandCurve>& table, const FixedRun& run);
 StartupResult run_startup(const Parameters& p, const std::vector<BandCurve>& table, const StartupRun& run);
 
 // Output frequency of a band at v, linear along a table's end segments beyond its ends
 double vco_frequency(const Parameters& p, const std::vector<BandCurve>& table, int band, double v);
+
+// Kvco of a band at v, from the frequencies 5 mV either side
+double vco_gain(const Parameters& p, const std::vector<BandCurve>& table, int band, double v);
+
+// The parameters of the linear view at a start-up's lock: Icp of the chosen code and Kvco of the
+// chosen band at the lock vctrl. Throws when the run did not lock.
+Parameters locked_parameters(const Parameters& p, const std::vector<BandCurve>& table, const StartupResult& result);
 
 }  // namespace pll::loop

@@ -209,6 +209,10 @@ TEST_CASE("the logic starts the loop from reset to lock on a made-up tuning tabl
     CHECK(result.vctrl < 1.35);
     CHECK(result.vctrl == Approx(0.9 - 20.0 / 150).margin(0.01));
 
+    auto locked = pll::loop::locked_parameters(p, made_up_table(), result);
+    CHECK(locked.icp == Approx(200e-6));
+    CHECK(locked.kvco == Approx(150e6).epsilon(1e-6));
+
     // Calibration runs forced, 256 + 4096 + 4096 cycles at least, before the lock
     CHECK(result.lock_cycle > 8448);
     for (std::size_t i = result.lock_cycle + 20; i < result.cycles.size(); ++i) CHECK(std::fabs(result.cycles[i].error) < 60e-12);
