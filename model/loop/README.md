@@ -1,0 +1,67 @@
+# Loop model
+
+The loop model runs the PLL one event at a time: reference edges, the randomizer's delayed edges, divider edges and the PFD's reset. Between two events the pump's current is constant, so the charge on Cp and Cz follows its closed-form solution and no time step is involved. The VCO's phase is the integral of the band's tuning curve over vctrl on Cp, and a divider edge falls where that phase has gained another 32 cycles. The logic is `rtl/pll_ctrl.sv` itself, built by Verilator and clocked by the model's reference and divider edges, so the model goes through the same bias wait, line trim, band search, Icp calibration and acquisition as the chip.
+
+A linear view works from the same parameters. It gives the closed loop's bandwidth, peaking and noise bandwidth and the step response that the event model is checked against.
+
+## Parameter file
+
+A parameter file holds one `name = value` line per parameter in SI units, and `#` starts a comment. `fr`, `N`, `n`, `R`, `Cz`, `Cp`, `kvco`, `span`, `skews` and one of `icp` and `icp_per_code` must be given. An unknown or repeated name, a value that is not a number and a count of skews other than `n` make the reader fail. `tests/cases/model/nominal.txt` holds the nominal loop.
+
+| Name | Unit | Default | Meaning |
+|---|---|---|---|
+| `fr`, `N`, `n` | Hz, –, – | 100e6, 32, 8 | reference, division ratio, tap positions a period |
+| `icp`, `icp_per_code` | A | 200e-6, 10e-6 | up current of the linear view and of fixed runs, and per code for the logic; either follows from the other at code 20 |
+| `down_over_up` | – | 1 | pump's down current over its up current |
+| `offset_current` | A | 0 | steady current into vctrl (positive raises vctrl) |
+| `R`, `Cz`, `Cp` | Ω, F | 11e3, 80e-12, 3.2e-12 | filter, with the varactors counted in Cp |
+| `kvco`, `lock_vctrl` | Hz/V, V | 150e6, 0.9 | the oscillator without a tuning table runs at N·fr at `lock_vctrl` |
+| `span`, `span_code`, `span_per_code` | s, –, s | 10e-9, 64, -75e-12 | line span at one trim code and its change per code |
+| `skews` | s | 0 (n values) | divider edge's delay against the reference edge's, per tap |
+| `odd_offset`, `even_offset` | s | 0 | the same for the ping-pong set of odd and of even cycles |
+| `reset_delay`, `window` | s | 100e-12, 60e-12 | PFD reset delay and half width of its lock window |
+| `sampling_delay`, `randomizer_delay` | s | 5e-9, 4.4e-9 | delays of the linear view |
+| `vdd` | V | 1.8 | vctrl is held between 0 and vdd |
+
+## Event model
+
+Each reference cycle the randomizer delays the reference edge by tap × span / n when `rnd_en` is high. The divider edge nearest that reference edge takes the same tap, plus the tap's skew and the offset of the cycle's set. In bypass neither edge is delayed. The tri-state PFD sets up on the delayed reference edge and down on the delayed divider edge, and clears both after the reset delay. `win` is high when the last pair of PFD edges lay within the window, and `bb` is high when the span at the logic's trim code is longer than a reference period. `lost` and `early` stay low unless a run pulses them in chosen cycles.
+
+While `force_level` is non-zero, vctrl sits on both capacitors at 0.6, 0.9 or 1.2 V. While `trim_mode` is high the line passes no pair, and we keep the pump idle, because band search forces vctrl straight afterwards.
+
+A run records every reference cycle:
+
+| Field | Contents |
+|---|---|
+| `time` | reference edge, from the first at 0 |
+| `error` | divider edge minus reference edge, before the randomizer, wrapped into ±T/2 |
+| `vctrl` | vctrl on Cp at the reference edge |
+| `charge` | net charge of the PFD pulse that the cycle's edges started, offset current excluded |
+| `tap`, `randomized` | tap of the cycle and whether `rnd_en` was high |
+| `lock`, `state`, `band`, `icp`, `trim` | the logic's outputs and codes in use at the edge |
+
+`run_fixed` runs with fixed codes and no logic, from a given vctrl on each capacitor and a given error of the first divider edge, with the taps of a list or of the logic's PRBS. `run_startup` runs the logic from reset until it has held lock with the randomizer on for a given number of cycles, and returns the codes it chose, the lock vctrl and the cycle records. `locked_parameters` turns the codes and the band's slope at lock into parameters for the linear view.
+
+## Linear view
+
+The open loop is G(f) = (Icp/2π) Z(f) (2π Kvco / j2πf) / N e^(−j2πf(sampling delay + randomizer delay)), and H = G/(1 + G). The bandwidth is where |H| falls through −3 dB above its peak, and the peaking is the largest 20 log |H|. Both are bracketed on a log grid and closed by bisection and golden section. The step response comes from the residues of the closed loop with the delay as its first-order Padé approximant.
+
+With the nominal parameters `pllmodel tests/cases/model/nominal.txt` gives:
+
+| Figure | Value |
+|---|---|
+| Bandwidth (−3 dB) | 2.583 MHz |
+| Peaking | 0.909 dB |
+| Noise bandwidth | 3.186 MHz |
+| Output jitter of a 0 to 15 ps skew ramp, white taps | 1.24 ps (closed form), 1.20 ps (event model, 19000 cycles) |
+| Same ramp with the logic's PRBS taps | 0.95 ps (event model) |
+
+The event model follows a phase step of the linear view most closely with no delay at all, because the PFD's charge is delivered at the sampling instant. With 200 ps of step it stays within 7 ps of the linear view without delay and within 13 ps of the one with the 5 ns sampling delay. The PRBS taps give less jitter than white taps because the tap sequence repeats every 127 cycles. Its power lies in lines at multiples of fr/127 (787 kHz), none below the first, and the first two lines carry about a third of a white sequence's share. Summing those lines through |H| gives 0.92 ps, close to the event model's 0.95 ps.
+
+## Command line
+
+```
+pllmodel PARAMETERS [--step PS [--cycles COUNT]] [--startup TABLE]
+```
+
+It prints `bandwidth_mhz`, `peaking_db` and `noise_bandwidth_mhz`. `--step` adds a phase step of the event model in bypass at `icp`, one line a cycle with the event model's error and the linear view's. `--startup` runs the logic from reset on a tuning table of `band vctrl_v frequency_hz` lines and prints the codes, the lock vctrl and the linear view at the chosen codes, and exits with an error when the loop does not lock.
