@@ -218,6 +218,23 @@ TEST_CASE("the logic starts the loop from reset to lock on a made-up tuning tabl
     for (std::size_t i = result.lock_cycle + 20; i < result.cycles.size(); ++i) CHECK(std::fabs(result.cycles[i].error) < 60e-12);
 }
 
+TEST_CASE("at a 97.5 MHz reference the logic picks band 3 and a longer line") {
+    auto p = pll::loop::nominal_parameters();
+    p.fr = 97.5e6;
+    pll::loop::StartupRun run;
+    auto result = pll::loop::run_startup(p, made_up_table(), run);
+    REQUIRE(result.locked);
+
+    // 3.12 GHz: band 3 is 30 MHz off at 0.9 V and band 2 40 MHz, so band 3 at 0.700 V. The line
+    // is a period long at code 64 - 256 / 75 = 60.6, and D = 118.2 counts gives Icp code 19.5.
+    CHECK(result.codes.band == 3);
+    CHECK(result.vctrl == Approx(0.700).margin(0.01));
+    CHECK(result.codes.line >= 60);
+    CHECK(result.codes.line <= 61);
+    CHECK(result.codes.icp >= 19);
+    CHECK(result.codes.icp <= 20);
+}
+
 TEST_CASE("an early cycle drops rnd_en and keeps the lock") {
     auto p = pll::loop::nominal_parameters();
     pll::loop::StartupRun first;
