@@ -18,6 +18,7 @@ model: deps
 	mkdir -p build/bin && cp build/model/pllchar build/bin/pllchar.new && mv -f build/bin/pllchar.new build/bin/pllchar
 	cp build/model/pllcycles build/bin/pllcycles
 	cp build/model/pllmodel build/bin/pllmodel
+	cp build/model/pllmodel-logic build/bin/pllmodel-logic
 	@rm -f build-model.log
 
 logic: deps

@@ -1,5 +1,7 @@
 #include "logic.hpp"
 
+#include <stdexcept>
+
 #include "Vpll_ctrl.h"
 #include "verilated.h"
 
@@ -51,6 +53,30 @@ void Logic::clock(const LogicInputs& inputs) {
     top.clk = 1;
     top.eval();
     top.clk = 0;
+    top.eval();
+    if (top.we || top.addr) {
+        top.we = 0;
+        top.addr = 0;
+        top.eval();
+    }
+}
+
+int Logic::read(int address) {
+    auto& top = model_->top;
+    if (top.we) throw std::logic_error("logic: register read while a write waits for its edge");
+    top.addr = address & 7;
+    top.eval();
+    int value = top.rdata;
+    top.addr = 0;
+    top.eval();
+    return value;
+}
+
+void Logic::write(int address, int value) {
+    auto& top = model_->top;
+    top.addr = address & 7;
+    top.wdata = value & 0xff;
+    top.we = 1;
     top.eval();
 }
 

@@ -33,6 +33,11 @@ public:
 
     LogicOutputs outputs() const;
 
+    // Register port. A read is combinational and leaves the port on the status register. A write
+    // is taken by the next reference edge, and the port is released after it.
+    int read(int address);
+    void write(int address, int value);
+
 private:
     struct Model;
     std::unique_ptr<Model> model_;

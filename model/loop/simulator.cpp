@@ -72,6 +72,8 @@ public:
 
     // Start-up inputs
     std::set<long> lost_cycles, early_cycles;
+    std::vector<PhaseStep> reference_steps;
+    std::function<void(long, Logic&)> port;
 
     Codes codes;
     LogicOutputs outputs;
@@ -107,6 +109,12 @@ private:
     double current() const { return pulse_current() + p_.offset_current; }
 
     void schedule(double time, Kind kind, long cycle) { queue_.push({time, order_++, kind, cycle}); }
+    double reference_shift(long cycle) const {
+        double shift = 0;
+        for (const auto& step : reference_steps)
+            if (step.cycle <= cycle) shift += step.shift;
+        return shift;
+    }
     CycleRecord& record(long cycle) {
         if (cycle < 0) throw std::logic_error("loop model: record of a cycle before the first");
         if (static_cast<long>(records.size()) <= cycle) records.resize(cycle + 1);
@@ -317,18 +325,19 @@ void Loop::on_reference(long cycle) {
         inputs.early = early_cycles.count(cycle) > 0;
         entry.lock = outputs.lock;
         entry.state = outputs.state;
+        if (port) port(cycle, *logic_);
         logic_->clock(inputs);
         apply_outputs();
     }
 
     if (!idle) schedule(t_ + tap_delay(cycle), Kind::refr, cycle);
     schedule(t_ + 0.5 * period_, Kind::record, cycle);
-    schedule((cycle + 1) * period_, Kind::reference, cycle + 1);
+    schedule((cycle + 1) * period_ + reference_shift(cycle + 1), Kind::reference, cycle + 1);
 }
 
 void Loop::on_divider() {
     last_divider_ = t_;
-    long cycle = std::lround(t_ / period_);
+    long cycle = std::lround((t_ - reference_shift(last_reference_)) / period_);
     if (logic_) {
         logic_->divider_edge();
         apply_outputs();
@@ -436,6 +445,14 @@ StartupResult run_startup(const Parameters& p, const std::vector<BandCurve>& tab
     Loop loop(p, table, &logic);
     loop.lost_cycles.insert(run.lost_cycles.begin(), run.lost_cycles.end());
     loop.early_cycles.insert(run.early_cycles.begin(), run.early_cycles.end());
+    double shifted = 0;
+    for (const auto& step : run.reference_steps) {
+        shifted += step.shift;
+        if (step.cycle < 1 || std::fabs(shifted) >= 0.25 * p.period())
+            throw std::runtime_error("loop model: reference steps must start after cycle 0 and add up to under a quarter period");
+    }
+    loop.reference_steps = run.reference_steps;
+    loop.port = run.port;
     loop.start(run.start, run.max_cycles);
 
     StartupResult result;

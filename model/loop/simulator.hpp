@@ -1,11 +1,14 @@
 // Event-driven loop model around the Verilated logic or with fixed codes
 #pragma once
+#include <functional>
 #include <vector>
 
 #include "parameters.hpp"
 #include "tuning.hpp"
 
 namespace pll::loop {
+
+class Logic;
 
 struct Codes {
     int band = 4;
@@ -40,11 +43,21 @@ struct FixedRun {
     double pump_current = 0;    // up current in A; codes.icp x icp_per_code when 0
 };
 
+// From its cycle on, every reference edge falls later by shift (the steps add up)
+struct PhaseStep {
+    long cycle = 0;
+    double shift = 0;
+};
+
 struct StartupRun {
     StartState start;           // codes are the logic's own
     long max_cycles = 20000;
     long cycles_after_lock = 100;
     std::vector<long> lost_cycles, early_cycles;   // reference cycles with the input pulsed high
+    std::vector<PhaseStep> reference_steps;
+
+    // Called at every reference edge before the logic takes it, to read and write its registers
+    std::function<void(long cycle, Logic& logic)> port;
 };
 
 struct StartupResult {
