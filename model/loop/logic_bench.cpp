@@ -300,7 +300,9 @@ std::string icp_fail_case(const BenchInputs& inputs) {
     return format("no band_fail in %zu cycles (%s)", port.size(), end_state(port.back()).c_str());
 }
 
-// Linear bands at kvco, started at 8 divider phases: the calibrated Icp x Kvco against its target
+// Linear bands at kvco. The loop is phase locked in the bias wait, so the start phase is lost
+// before calibration. We set the divider's phase against the reference at 8 values instead, by a
+// reference step in the settling time ahead of the first Icp count.
 std::string icp_kvco_case(const BenchInputs& inputs, double kvco) {
     auto p = inputs.parameters;
     p.fr = 100e6;
@@ -308,18 +310,30 @@ std::string icp_kvco_case(const BenchInputs& inputs, double kvco) {
     const auto& limits = inputs.limits;
     double ideal = limits.product_target / (kvco * p.icp_per_code);
 
+    auto base = from_reset(30000);
+    base.start.vctrl = base.start.vctrl_zero = 0.9;
+    auto first = run_logged(p, table, base);
+    long entry = -1;
+    for (std::size_t i = 0; i < first.port.size() && entry < 0; ++i)
+        if (first.port[i].state() == icp_calibration) entry = static_cast<long>(i);
+    if (entry < 0) return "no Icp calibration (" + end_state(first.port.back()) + ")";
+
     std::string reasons;
     for (int phase = 0; phase < 8; ++phase) {
-        auto run = from_reset(30000);
-        run.start.vctrl = run.start.vctrl_zero = 0.9;
-        run.start.phase_error = (phase - 3.5) * p.period() / 8;
+        auto run = base;
+        double shift = (phase - 3.5) * p.period() / 8;
+        run.reference_steps.push_back({entry + 4, shift});
         auto logged = run_logged(p, table, run);
         const auto& port = logged.port;
-        std::string where = format("start %+.3f ns: ", run.start.phase_error * 1e9);
+        std::string where = format("step %+.3f ns: ", shift * 1e9);
 
         long done = -1;
-        for (std::size_t i = 1; i < port.size() && done < 0; ++i)
+        for (std::size_t i = entry + 1; i < port.size() && done < 0; ++i)
             if (port[i - 1].state() == icp_calibration && port[i].state() == acquire) done = static_cast<long>(i);
+        if (port.size() <= static_cast<std::size_t>(entry + 4) || port[entry + 4].state() != icp_calibration) {
+            add_reason(reasons, where + "the step missed the Icp calibration");
+            continue;
+        }
         if (done < 0) {
             add_reason(reasons, where + "calibration did not end (" + end_state(port.back()) + ")");
             continue;
@@ -430,7 +444,7 @@ std::string lost_pulse_case(const BenchInputs& inputs) {
     return reasons;
 }
 
-const std::vector<double> kvco_points = {100e6, 120e6, 140e6, 160e6, 180e6, 200e6, 220e6};
+const std::vector<double> kvco_points = {100e6, 110e6, 120e6, 130e6, 140e6, 150e6, 160e6, 170e6, 180e6, 190e6, 200e6, 210e6, 220e6};
 
 struct Case {
     std::string name;

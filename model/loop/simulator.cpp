@@ -445,12 +445,9 @@ StartupResult run_startup(const Parameters& p, const std::vector<BandCurve>& tab
     Loop loop(p, table, &logic);
     loop.lost_cycles.insert(run.lost_cycles.begin(), run.lost_cycles.end());
     loop.early_cycles.insert(run.early_cycles.begin(), run.early_cycles.end());
-    double shifted = 0;
-    for (const auto& step : run.reference_steps) {
-        shifted += step.shift;
-        if (step.cycle < 1 || std::fabs(shifted) >= 0.25 * p.period())
-            throw std::runtime_error("loop model: reference steps must start after cycle 0 and add up to under a quarter period");
-    }
+    for (const auto& step : run.reference_steps)
+        if (step.cycle < 1 || std::fabs(step.shift) >= 0.5 * p.period())
+            throw std::runtime_error("loop model: a reference step must come after cycle 0 and be under half a period");
     loop.reference_steps = run.reference_steps;
     loop.port = run.port;
     loop.start(run.start, run.max_cycles);
