@@ -537,7 +537,12 @@ std::vector<CaseResult> run_logic_bench(const BenchInputs& inputs, const std::ve
 }
 
 int logic_bench_main(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err) {
-    const char* usage = "usage: pllmodel-logic PARAMETERS TT_TABLE SS_TABLE FF_TABLE [--case NAME]...\n";
+    const char* usage = "usage: pllmodel-logic PARAMETERS TT_TABLE SS_TABLE FF_TABLE [--case NAME]...\n"
+                        "       pllmodel-logic --list\n";
+    if (arguments.size() == 1 && arguments[0] == "--list") {
+        for (const auto& name : logic_bench_cases()) out << name << "\n";
+        return 0;
+    }
     std::vector<std::string> files, names;
     for (std::size_t i = 0; i < arguments.size(); ++i) {
         if (arguments[i] == "--case") {

@@ -42,7 +42,7 @@ std::vector<CaseResult> run_logic_bench(const BenchInputs& inputs, const std::ve
 
 // The command line: PARAMETERS TT_TABLE SS_TABLE FF_TABLE [--case NAME]... Prints a PASS or FAIL
 // line a case and then `failures = N`, and returns 0. On unreadable inputs it prints the error
-// to err and no figure, and returns 1, or 2 on a wrong command line.
+// to err and no figure, and returns 1, or 2 on a wrong command line. --list prints the case names.
 int logic_bench_main(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err);
 
 }  // namespace pll::loop
