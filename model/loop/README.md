@@ -65,3 +65,30 @@ pllmodel PARAMETERS [--step PS [--cycles COUNT]] [--startup TABLE]
 ```
 
 It prints `bandwidth_mhz`, `peaking_db` and `noise_bandwidth_mhz`. `--step` adds a phase step of the event model in bypass at `icp`, one line a cycle with the event model's error and the linear view's. `--startup` runs the logic from reset on a tuning table of `band vctrl_v frequency_hz` lines and prints the codes, the lock vctrl and the linear view at the chosen codes, and exits with an error when the loop does not lock.
+
+## Logic bench
+
+`pllmodel-logic` runs the logic's own cases around the event model and checks each one from what the logic shows: its status, codes, trim, events and lost-count registers, read through the register port before every reference edge. The vctrl at lock is the one analog figure it judges, as the mean over the cycles after lock. Each case prints `PASS name` or `FAIL name: reason`, and the last line is `failures = N`. There are no random inputs, the LFSR runs from its reset seed, and every run is limited by a count of reference cycles.
+
+```
+pllmodel-logic PARAMETERS TT_TABLE SS_TABLE FF_TABLE [--case NAME]...
+pllmodel-logic --list
+```
+
+The tables are the vco bench's (`band vctrl_v frequency_ghz`), and every band from 0 to 7 must have at least two points with rising vctrl. A missing or garbled file stops the bench with an error and no `failures` line. `tb/logic-bench.sh` runs the Icarus reset test and then this bench on `tests/cases/model/`, and prints `reset_unknowns` and `failures`, with the case lines on stderr. A failing case stays in the bench and is listed by name with its reason in `tb/logic-misses`, and it still counts in `failures`.
+
+| Case | Run | Passes when |
+|---|---|---|
+| `start_tt`, `start_ss`, `start_ff` | the corner's table from reset at 100 MHz, vctrl starting at 0 V | lock with `rnd_en` held for 100 cycles, vctrl at lock from 0.45 to 1.35 V, neither flag and an events register of 0 |
+| `band_sweep_tt` | tt, N·fr from band 4's frequency at 0.9 V to band 5's in 5 MHz steps (3.185 to 3.260 GHz) | every step passes as a start, and the logic moves from band 4 to band 5 on the way |
+| `band_sweep_unreachable` | tt at 120 MHz, above band 7 at vdd | `band_fail` on the third acquisition timeout, restarts reading 3, band 7, never a lock |
+| `icp_kvco_100` to `icp_kvco_220` | linear bands 70 MHz apart at 100 to 220 MHz/V in 10 MHz/V steps, the reference stepped by ±0.625 to ±4.375 ns at the start of Icp calibration | Icp·Kvco of the chosen code within 6% of 200 µA × 150 MHz/V (or the code at its end of 8 to 31 where the ideal code lies outside), then a normal lock |
+| `trim_fail_short_line` | a line 5 ns long at code 64, so it is under a period at every code | `trim_fail` at the end of the trim, line code 0 |
+| `band_fail_fast_vco` | every tt band 20% fast, so band 0 at 0 V is above the target | as `band_sweep_unreachable`, in band 0 |
+| `icp_fail_flat_vco` | bands that do not tune, band 4 on the target | `band_fail` on leaving Icp calibration, the Icp code left at 20 |
+| `lock_loss_recovery` | tt, the reference 1 ns later from 200 cycles into lock | back to acquisition within 20 cycles, bypass throughout, lock with `rnd_en` again, lock lost in the events register, no band restart |
+| `lost_pulse` | tt, `lost` high for one cycle 50 and 60 cycles into lock | lock and `rnd_en` held, lost count 2 and lost seen until they are cleared through the port |
+
+The loop is phase locked during the bias wait, so a run's start phase is lost before calibration. The Icp cases therefore set the divider's phase against the reference with a reference step in the settling time ahead of the first count, and the 140 MHz/V case shows it: the code is 21 at four of the eight steps and 22 at the others.
+
+For the bench the event model takes reference steps (`StartupRun::reference_steps`, each under half a period) and a function that is called with the logic at every reference edge before the edge, which reads registers at once and writes them at that edge (`StartupRun::port`, `Logic::read`, `Logic::write`).
