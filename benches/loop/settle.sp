@@ -64,7 +64,8 @@ set xtrtol=7
 
 * Bound the transient operating point to 20 ns. Its default 10 us, with the oscillator and the
 * line running, never ended when gmin and source stepping failed (ss, the second operating point
-* that the logic's events ask for). A bounded one that fails sends the run to its shunt retry.
+* that the logic's events ask for). A run that needed it at all is a failed try, because the
+* oscillator's phase has moved (1.86 ns of start error at ss), and goes to the shunt retry.
 optran 1 1 1 1n 20n 0
 save v(ref) v(div) v(rnd_en) {{SAVE_OUT}} v(lock) v(win) v(vctrl) v(vdd_s) i(vsup)
 

@@ -89,19 +89,21 @@ Xlogic ref rst_n win warm_start sel0 sel1 sel2 rnd_en lock vddb vss pll_ctrl_spi
 + v(xpll.xdiv32.q5_at_q1)={vdd} v(xpll.xdiv32.xretime2.a)={vdd} v(xpll.xdiv32.xretime2.b)=0
 + v(xpll.xdiv32.retimed)=0 v(xpll.xdiv32.xretime1.a)=0 v(xpll.xdiv32.xretime1.b)={vdd}
 + v(xpll.xdiv32.retimed_b)={vdd} v(div)=0
-* GMIN is gminsteps=0 on a first try and empty on a second (see the loop verdict note): at ff
-* gmin stepping fails after about 5 CPU minutes before source stepping finds the operating point,
-* and at tt the start run without it failed to converge when it resumed at the divider's edge.
-.option method=trap klu rshunt=1e12 {{GMIN}}
+.option method=trap klu rshunt=1e12 {{GMIN_VALUE}}
 
 .control
 set num_threads=1
 set filetype=binary
 
-* Bound the transient operating point to 4 ns, as the oscillator point's is. Its default 10 us,
-* with the tank oscillating at a few ps a step, never ended when gmin and source stepping failed
-* (ff, the start run and its gmin retry). A bounded one that fails sends the run to its retry.
-optran 1 1 1 1n 4n 0
+* The operating point's methods, and the transient one bounded to 4 ns as the oscillator point's
+* is. Its default 10 us, with the tank oscillating at a few ps a step, never ended when gmin and
+* source stepping failed (ff, the start run and its gmin retry), and a bounded one that fails sends
+* the run to its retry. GMIN is 0 on a first try and 1 on the second (see the loop verdict note):
+* at ff gmin stepping fails after about 5 CPU minutes before source stepping finds the operating
+* point, and at tt the start run without it failed to converge when it resumed at the divider's edge.
+* The retry also raises gmin to 1e-10 (GMIN_VALUE), without which gmin stepping, source stepping
+* and the transient start all failed at ff with this VCO's settled start.
+optran 1 {{GMIN}} 1 1n 4n 0
 save v(ref) v(probe) v(div) v(rnd_en) v(xpll.xcore.xrandomizer.rnd_out) v(lock) v(win) v(vctrl) v(vdd_s) i(vsup) {{SAVE}}
 
 * the first run stops at the divider's first rising edge, which comes after a falling one

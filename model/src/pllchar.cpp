@@ -252,6 +252,10 @@ double loop_time_constant(const PumpPoint& pump, const Oscillator& oscillator) {
     return pll::slow_time_constant(0.5 * (pump.up + pump.down), oscillator.kvco, divide_ratio, pump.filter_r, cz, cp);
 }
 
+// ngspice's transient operating point runs the circuit from rest for a while, so the oscillator's
+// phase and vctrl no longer hold the run's start. A run that needed it is a failed try.
+bool transient_start(const std::string& log) { return log.find("Transient op started") != std::string::npos; }
+
 struct Settling {
     pll::SettledVerdict verdict;
     bool shunt = false;
@@ -329,12 +333,15 @@ Settling settling_run(const Setting& setting, const WarmStart& codes, const Osci
     keys["SHUNT"] = "";
     double failed_cpu = 0;
     auto result = pll::run_ngspice(folder, pll::fill_template(deck, keys));
-    if (result.status != 0 || !pll::clean_log(result.log)) {
+    if (result.status != 0 || !pll::clean_log(result.log) || transient_start(result.log)) {
         failed_cpu = result.cpu_seconds;
         folder = setting.dir + "/settle_shunt";
         link_logic(setting.root, folder);
         keys["SHUNT"] = "rshunt=1e12";
         result = checked_run(folder, pll::fill_template(deck, keys));
+        if (transient_start(result.log))
+            throw std::runtime_error("the settling run's operating point needed a transient start, which moves the "
+                                     "oscillator's phase and vctrl from the run's start (" + folder + ")");
     }
 
     auto settling = judge_settling(pll::read_raw(folder + "/settle.raw"), setting.vdd, switch_node, tau);
@@ -393,15 +400,20 @@ LineStep line_step(const Setting& setting, const WarmStart& codes) {
 pll::RunResult transistor_deck_run(const std::string& folder, std::map<std::string, std::string> keys,
                                    const std::string& deck, const std::string& root, const std::string& logic,
                                    std::string& used_folder) {
-    keys["GMIN"] = "gminsteps=0";
+    keys["GMIN"] = "0";
+    keys["GMIN_VALUE"] = "";
     link_logic(root, folder, logic);
     auto first = pll::run_ngspice(folder, pll::fill_template(deck, keys));
     used_folder = folder;
-    if (first.status == 0 && pll::clean_log(first.log)) return first;
-    keys["GMIN"] = "";
+    if (first.status == 0 && pll::clean_log(first.log) && !transient_start(first.log)) return first;
+    keys["GMIN"] = "1";
+    keys["GMIN_VALUE"] = "gmin=1e-10";
     used_folder = folder + "_gmin";
     link_logic(root, used_folder, logic);
     auto second = checked_run(used_folder, pll::fill_template(deck, keys));
+    if (transient_start(second.log))
+        throw std::runtime_error("the transistor run's operating point needed a transient start, which moves the "
+                                 "oscillator from its settled start (" + used_folder + ")");
     second.cpu_seconds += first.cpu_seconds;
     return second;
 }
