@@ -1,5 +1,9 @@
 #include "logic.hpp"
 
+#include <deque>
+#include <stdexcept>
+#include <utility>
+
 #include "Vpll_ctrl.h"
 #include "verilated.h"
 
@@ -8,6 +12,7 @@ namespace pll::loop {
 struct Logic::Model {
     VerilatedContext context;
     Vpll_ctrl top{&context};
+    std::deque<std::pair<int, int>> writes;
 };
 
 Logic::Logic() : model_(std::make_unique<Model>()) {
@@ -48,10 +53,39 @@ void Logic::clock(const LogicInputs& inputs) {
     top.bb = inputs.bb;
     top.lost = inputs.lost;
     top.early = inputs.early;
+    bool writing = top.rst_n && !model_->writes.empty();
+    if (writing) {
+        top.addr = model_->writes.front().first;
+        top.wdata = model_->writes.front().second;
+        top.we = 1;
+        model_->writes.pop_front();
+    }
     top.clk = 1;
     top.eval();
     top.clk = 0;
     top.eval();
+
+    // The status register is read with addr at 0
+    if (writing) {
+        top.we = 0;
+        top.addr = 0;
+        top.eval();
+    }
+}
+
+void Logic::set_warm_start(bool high) {
+    model_->top.warm_start = high;
+    model_->top.eval();
+}
+
+void Logic::hold_reset(bool held) {
+    model_->top.rst_n = !held;
+    model_->top.eval();
+}
+
+void Logic::write(int address, int data) {
+    if (address < 0 || address > 7 || data < 0 || data > 255) throw std::runtime_error("logic: register write out of range");
+    model_->writes.emplace_back(address, data);
 }
 
 void Logic::divider_edge() {

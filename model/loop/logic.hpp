@@ -4,6 +4,11 @@
 
 namespace pll::loop {
 
+// Register addresses and control bits of the logic's port
+constexpr int register_control = 2, register_codes = 3, register_trim = 4;
+constexpr int control_rnd_allow = 1 << 1, control_track = 1 << 2, control_band_override = 1 << 3,
+              control_icp_override = 1 << 4, control_trim_override = 1 << 5;
+
 struct LogicInputs {
     bool win = false, bb = false, lost = false, early = false;
 };
@@ -30,6 +35,15 @@ public:
 
     // One divider edge (the Gray counter's clock)
     void divider_edge();
+
+    // The warm_start pin
+    void set_warm_start(bool high);
+
+    // rst_n held low, or released, over the reference edges that follow
+    void hold_reset(bool held);
+
+    // A register write on a later reference edge out of reset, one an edge in the order given
+    void write(int address, int data);
 
     LogicOutputs outputs() const;
 

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <memory>
+#include <optional>
 #include <queue>
 #include <set>
 #include <stdexcept>
@@ -52,7 +53,7 @@ struct Filter {
 
 class Loop {
 public:
-    Loop(const Parameters& p, const std::vector<BandCurve>& table, Logic* logic)
+    Loop(const Parameters& p, const std::vector<BandCurve>& table, Logic* logic, bool every_band = true)
         : p_(p), table_(table), logic_(logic), filter_{p.R, p.Cz, p.Cp}, period_(p.period()) {
         check_parameters(p);
 
@@ -61,7 +62,7 @@ public:
         double least = *std::min_element(p.skews.begin(), p.skews.end()) + std::min(p.odd_offset, p.even_offset);
         insertion_ = std::max(0.0, -least);
 
-        if (!table.empty())
+        if (!table.empty() && every_band)
             for (int band = 0; band < 8; ++band) vco_frequency(p, table, band, p.lock_vctrl);
     }
 
@@ -72,6 +73,10 @@ public:
 
     // Start-up inputs
     std::set<long> lost_cycles, early_cycles;
+
+    // Warm start: codes that the logic's outputs do not move, and reference edges in reset
+    std::optional<Codes> held_codes;
+    long reset_cycles = 0;
 
     Codes codes;
     LogicOutputs outputs;
@@ -230,6 +235,7 @@ void Loop::apply_outputs() {
     codes.band = outputs.band;
     codes.icp = outputs.icp;
     codes.line = outputs.line_code;
+    if (held_codes) codes = *held_codes;
     if (outputs.force_level != 0) vp_ = vz_ = force_levels[outputs.force_level];
     if (outputs.trim_mode) up_ = down_ = reset_pending_ = false;
 }
@@ -317,6 +323,7 @@ void Loop::on_reference(long cycle) {
         inputs.early = early_cycles.count(cycle) > 0;
         entry.lock = outputs.lock;
         entry.state = outputs.state;
+        if (reset_cycles > 0) logic_->hold_reset(cycle < reset_cycles);
         logic_->clock(inputs);
         apply_outputs();
     }
@@ -462,6 +469,44 @@ StartupResult run_startup(const Parameters& p, const std::vector<BandCurve>& tab
     } else {
         result.vctrl = result.cycles.back().vctrl;
     }
+    return result;
+}
+
+WarmStartResult run_warm_start(const Parameters& p, const std::vector<BandCurve>& table, const WarmStartRun& run) {
+    if (table.empty()) throw std::runtime_error("loop model: the warm start needs a tuning table");
+    if (p.n != 8) throw std::runtime_error("loop model: the logic selects one of 8 taps, so n must be 8");
+    if (run.cycles < 1) throw std::runtime_error("loop model: no cycles to run");
+    if (run.reset_cycles < 0) throw std::runtime_error("loop model: a negative count of reset cycles");
+    const auto& codes = run.start.codes;
+    if (codes.band < 0 || codes.band > 7 || codes.icp < 0 || codes.icp > 31 || codes.line < 0 || codes.line > 127)
+        throw std::runtime_error("loop model: warm-start codes outside the logic's registers");
+    vco_frequency(p, table, codes.band, p.lock_vctrl);
+
+    Logic logic;
+    logic.set_warm_start(true);
+    logic.write(register_codes, (codes.icp << 3) | codes.band);
+    logic.write(register_trim, codes.line);
+    logic.write(register_control, control_rnd_allow | control_track | control_band_override | control_icp_override |
+                                       control_trim_override);
+
+    Loop loop(p, table, &logic, false);
+    loop.held_codes = codes;
+    loop.reset_cycles = run.reset_cycles;
+    loop.start(run.start, run.cycles);
+    while (loop.step()) {
+    }
+    loop.records.resize(run.cycles);
+
+    WarmStartResult result;
+    result.cycles = loop.records;
+    for (std::size_t k = 1; k < result.cycles.size(); ++k)
+        if (result.cycles[k].randomized) {
+            result.randomizer_on = static_cast<long>(k) - 1;
+            break;
+        }
+    result.logic_codes.band = loop.outputs.band;
+    result.logic_codes.icp = loop.outputs.icp;
+    result.logic_codes.line = loop.outputs.line_code;
     return result;
 }
 

@@ -56,6 +56,20 @@ struct StartupResult {
     std::vector<CycleRecord> cycles;
 };
 
+// A warm start as the settling run makes it: warm_start high from reset, rst_n low over the first
+// reset_cycles reference edges, and the loop on the start's codes from the first cycle.
+struct WarmStartRun {
+    StartState start;
+    long cycles = 200;
+    long reset_cycles = 2;
+};
+
+struct WarmStartResult {
+    std::vector<CycleRecord> cycles;
+    long randomizer_on = -1;    // reference edge at which rnd_en rose, -1 when it stayed low
+    Codes logic_codes;          // the logic's own codes after the last edge
+};
+
 // Every time is counted from the first reference edge, and the reference edges fall at whole
 // periods. With rnd_en high both edges of a cycle leave the line after tap x span / n, and the
 // divider's edge also after the tap's skew and its set's offset (odd or even cycle), so skews and
@@ -66,6 +80,12 @@ struct StartupResult {
 // With an empty table the VCO is linear: N fr at lock_vctrl and kvco about it, in every band.
 std::vector<CycleRecord> run_fixed(const Parameters& p, const std::vector<BandCurve>& table, const FixedRun& run);
 StartupResult run_startup(const Parameters& p, const std::vector<BandCurve>& table, const StartupRun& run);
+
+// The table needs only the start's band. The pin's warm start loads the override registers on
+// its first edge, before a write can reach them, so the logic is given the codes on the next
+// three edges with every override set, and the loop's blocks take them from the first cycle, as
+// the settling run's buffers give them.
+WarmStartResult run_warm_start(const Parameters& p, const std::vector<BandCurve>& table, const WarmStartRun& run);
 
 // Output frequency of a band at v, linear along a table's end segments beyond its ends
 double vco_frequency(const Parameters& p, const std::vector<BandCurve>& table, int band, double v);

@@ -269,3 +269,74 @@ TEST_CASE("the model refuses what it cannot run") {
     run = settled_run(p, 0);
     CHECK_THROWS(pll::loop::run_fixed(p, {}, run));
 }
+
+// Band 4 alone, 3.2 GHz at 0.9 V and 150 MHz/V, as the loop bench builds it from its fit
+std::vector<pll::BandCurve> one_band_table() {
+    pll::BandCurve curve;
+    curve.band = 4;
+    for (int i = 0; i <= 100; ++i) {
+        double v = 0.4 + 0.01 * i;
+        curve.vctrl.push_back(v);
+        curve.frequency.push_back(3.2e9 + 150e6 * (v - 0.9));
+    }
+    return {curve};
+}
+
+pll::loop::WarmStartRun warm_run(double phase_error, long reset_cycles) {
+    pll::loop::WarmStartRun run;
+    run.start.codes = {4, 16, 46};
+    run.start.vctrl = run.start.vctrl_zero = 0.9;
+    run.start.phase_error = phase_error;
+    run.cycles = 60;
+    run.reset_cycles = reset_cycles;
+    return run;
+}
+
+// Inside the window from the start, win reaches the logic one edge after the first pulse. The
+// logic leaves idle on the first edge out of reset, its synchroniser takes two more, and the
+// 16th hit raises rnd_en: edge 2 + 17 with two edges in reset.
+TEST_CASE("a warm start holds the stored codes and turns the randomizer on after 16 hits") {
+    auto p = pll::loop::nominal_parameters();
+    auto result = pll::loop::run_warm_start(p, one_band_table(), warm_run(20e-12, 2));
+    REQUIRE(result.cycles.size() == 60);
+    CHECK(result.randomizer_on == 19);
+    CHECK_FALSE(result.cycles[19].randomized);
+    CHECK(result.cycles[20].randomized);
+    CHECK(result.cycles.back().lock);
+
+    for (const auto& cycle : result.cycles) {
+        CHECK(cycle.band == 4);
+        CHECK(cycle.icp == 16);
+        CHECK(cycle.trim == 46);
+    }
+    CHECK(result.logic_codes.band == 4);
+    CHECK(result.logic_codes.icp == 16);
+    CHECK(result.logic_codes.line == 46);
+
+    // the first pulse at code 16, not at the reset code 20
+    CHECK(result.cycles[0].charge == Approx(16 * p.icp_per_code * 20e-12).epsilon(0.02));
+
+    // Out of reset at once, the first edge comes before any PFD pulse and sees win low
+    auto unheld = pll::loop::run_warm_start(p, one_band_table(), warm_run(20e-12, 0));
+    CHECK(unheld.randomizer_on == 18);
+}
+
+TEST_CASE("a warm start outside the window follows the step in bypass") {
+    auto p = pll::loop::nominal_parameters();
+    auto result = pll::loop::run_warm_start(p, one_band_table(), warm_run(300e-12, 2));
+    CHECK(result.cycles[0].error == Approx(300e-12).margin(1e-15));
+    CHECK(result.cycles[1].error < 300e-12);
+    CHECK(result.randomizer_on > 19);
+    for (long k = 0; k <= result.randomizer_on; ++k) CHECK_FALSE(result.cycles[k].randomized);
+}
+
+TEST_CASE("a warm start refuses codes and tables it cannot run") {
+    auto p = pll::loop::nominal_parameters();
+    auto run = warm_run(20e-12, 2);
+    run.start.codes.band = 3;
+    CHECK_THROWS_WITH(pll::loop::run_warm_start(p, one_band_table(), run), ContainsSubstring("no band 3"));
+    run = warm_run(20e-12, 2);
+    run.start.codes.icp = 32;
+    CHECK_THROWS(pll::loop::run_warm_start(p, one_band_table(), run));
+    CHECK_THROWS(pll::loop::run_warm_start(p, {}, warm_run(20e-12, 2)));
+}
