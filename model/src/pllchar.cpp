@@ -14,10 +14,12 @@
 #include <string>
 #include <vector>
 
+#include "agreement.hpp"
 #include "bench.hpp"
 #include "benches.hpp"
 #include "fit.hpp"
 #include "judge.hpp"
+#include "loop.hpp"
 #include "measure.hpp"
 #include "raw.hpp"
 #include "run.hpp"
@@ -257,6 +259,7 @@ struct Settling {
     bool shunt = false;
     double start_error = 0, randomizer_on = -1, cpu = 0, tau = 0;
     std::size_t cycles = 0;
+    std::vector<double> reference_edges, divider_edges;
 };
 
 // A settling run stops run_on() after the randomizer turns on, or at tstop_settle() if it never
@@ -292,6 +295,8 @@ Settling judge_settling(const pll::Waveforms& waves, double vdd, const std::stri
     settling.cycles = record.error.size();
     auto enable_edges = pll::crossings(t, waves.get("v(rnd_en)"), half, Edge::rising);
     if (!enable_edges.empty()) settling.randomizer_on = enable_edges.front();
+    settling.reference_edges = reference;
+    settling.divider_edges = divider;
     return settling;
 }
 
@@ -341,6 +346,152 @@ Settling settling_run(const Setting& setting, const WarmStart& codes, const Osci
     settling.cpu = failed_cpu + result.cpu_seconds;
     settling.shunt = !keys["SHUNT"].empty();
     return settling;
+}
+
+// The model against the settling run on its own step, over its first 100 cycles
+constexpr std::size_t agreement_cycles = 100;
+// settle.sp releases rst_n at 15 ns, so the logic sees the reference edges ahead of it in reset
+constexpr double settle_reset_release = 15.05e-9;
+
+struct AgreementInputs {
+    WarmStart codes;
+    pll::Cubic curve;
+    double vctrl_cap = 0, lock_vctrl = 0, span = 0, vdd = 1.8;
+    PumpPoint pump;
+};
+
+// The loop model started as the settling run starts: its codes, its preset vctrl on both
+// capacitors, its first reference and divider edges, the fitted cubic as band's only curve, and
+// the measured pump, filter and line span. Cp is counted as the bench counts it.
+pll::loop::WarmStartResult model_settling(const AgreementInputs& inputs, double start_error, long reset_cycles) {
+    pll::loop::Parameters p = pll::loop::nominal_parameters();
+    p.fr = reference_hz;
+    p.N = divide_ratio;
+    p.icp = inputs.pump.up;
+    p.icp_per_code = inputs.pump.up / inputs.codes.icp;
+    p.down_over_up = inputs.pump.down / inputs.pump.up;
+    p.R = inputs.pump.filter_r;
+    p.Cz = inputs.pump.filter_c - filter_mim_cp;
+    p.Cp = filter_mim_cp + inputs.vctrl_cap + vctrl_wire;
+    p.kvco = inputs.curve.slope(inputs.lock_vctrl);
+    p.lock_vctrl = inputs.lock_vctrl;
+    p.vdd = inputs.vdd;
+    p.span = inputs.span;
+    p.span_code = inputs.codes.trim;
+
+    pll::BandCurve band;
+    band.band = inputs.codes.band;
+    for (int i = 0; i <= 500; ++i) {
+        double v = 0.4 + 0.002 * i;
+        band.vctrl.push_back(v);
+        band.frequency.push_back(inputs.curve(v));
+    }
+
+    pll::loop::WarmStartRun run;
+    run.start.codes = {inputs.codes.band, inputs.codes.icp, inputs.codes.trim};
+    run.start.vctrl = run.start.vctrl_zero = inputs.lock_vctrl;
+    run.start.phase_error = start_error;
+    run.cycles = static_cast<long>(agreement_cycles);
+    run.reset_cycles = reset_cycles;
+    return pll::loop::run_warm_start(p, {band}, run);
+}
+
+// A figure that cannot be made is explained and left out.
+void print_agreement(const AgreementInputs& inputs, const std::vector<double>& reference_edges,
+                     const std::vector<double>& divider_edges, double randomizer_on) {
+    std::cout << "model against the settling run on its own step, the first " << agreement_cycles
+              << " cycles, error of each cycle divider minus reference\n";
+    std::vector<double> transistor;
+    pll::loop::WarmStartResult model;
+    pll::StepAgreement agreement;
+    try {
+        transistor = pll::cycle_errors(reference_edges, divider_edges, agreement_cycles);
+        long reset_cycles = std::lower_bound(reference_edges.begin(), reference_edges.end(), settle_reset_release) -
+                            reference_edges.begin();
+        model = model_settling(inputs, transistor.front(), reset_cycles);
+        std::vector<double> errors;
+        for (const auto& cycle : model.cycles) errors.push_back(cycle.error);
+        agreement = pll::compare_steps(errors, transistor, agreement_cycles);
+    } catch (const std::exception& error) {
+        std::cout << "no model comparison, because " << error.what() << "\n";
+        return;
+    }
+
+    std::cout << "model_step_ps = " << transistor.front() * 1e12 << "\n";
+    std::cout << "model_error_pct = " << agreement.error_pct << "\n";
+    std::cout << "model_error_ps = " << agreement.difference * 1e12 << "\n";
+    std::cout << "model_error_cycle = " << agreement.difference_cycle << "\n";
+    auto print_shape = [](const std::string& run, const pll::StepShape& shape) {
+        if (shape.zero_crossing < 0) {
+            std::cout << "the " << run << " error does not cross zero in " << agreement_cycles
+                      << " cycles, so it has no zero crossing or undershoot\n";
+            return;
+        }
+        std::cout << run << "_zero_crossing_cycle = " << shape.zero_crossing << "\n";
+        std::cout << run << "_undershoot_ps = " << shape.undershoot * 1e12 << "\n";
+    };
+    print_shape("model", agreement.model);
+    print_shape("settle", agreement.transistor);
+
+    if (model.randomizer_on < 0)
+        std::cout << "rnd_en stays low in the model's " << agreement_cycles << " cycles\n";
+    else
+        std::cout << "model_randomizer_on_cycle = " << model.randomizer_on << "\n";
+    if (randomizer_on < 0)
+        std::cout << "rnd_en stays low in the settling run, so it has no turn-on cycle\n";
+    else
+        std::cout << "settle_randomizer_on_cycle = " << pll::cycle_at(reference_edges, randomizer_on) << "\n";
+
+    std::cout << "model and settling run, error of each cycle in ps, r where the model randomizes\n";
+    for (std::size_t k = 0; k < agreement_cycles; ++k)
+        std::cout << "  cycle " << k << ": " << model.cycles[k].error * 1e12 << " " << transistor[k] * 1e12
+                  << (model.cycles[k].randomized ? " r" : "") << "\n";
+}
+
+// Bring-up: the comparison alone on a finished loop bench's folder, from its log, its settling
+// deck and that run's record
+int compare_finished(const std::string& folder) {
+    std::string log_path = folder + "/command.log";
+    if (!std::ifstream(log_path)) log_path = folder + "/figures.txt";
+    std::string log = pll::read_text(log_path);
+    auto figures = pll::printed_figures(log);
+
+    AgreementInputs inputs;
+    char corner[16] = {};
+    auto intro = log.find("loop bench at ");
+    if (intro == std::string::npos ||
+        std::sscanf(log.c_str() + intro, "loop bench at %15[^:]: band %d, icp code %d, trim code %d", corner,
+                    &inputs.codes.band, &inputs.codes.icp, &inputs.codes.trim) != 4)
+        throw std::runtime_error(log_path + " names no warm-start codes");
+    inputs.codes.corner = corner;
+
+    std::string settle = folder + (figure(figures, "settle_shunt", log_path) > 0.5 ? "/settle_shunt" : "/settle");
+    std::string deck = pll::read_text(settle + "/deck.sp");
+    auto deck_value = [&](const std::string& text, const std::string& key, const std::string& source) {
+        auto at = text.find(key + "=");
+        if (at == std::string::npos) throw std::runtime_error(source + " has no " + key);
+        return std::stod(text.substr(at + key.size() + 1));
+    };
+    inputs.curve.c = {deck_value(deck, " f0", settle), deck_value(deck, " k1", settle), deck_value(deck, " k2", settle),
+                      deck_value(deck, " k3", settle)};
+    inputs.vctrl_cap = deck_value(deck, " cvar", settle);
+    inputs.lock_vctrl = deck_value(deck, " v(vctrl)", settle);
+    inputs.vdd = deck_value(pll::read_text(folder + "/header.spice"), ".param vdd", folder + "/header.spice");
+    inputs.span = figure(figures, "step_span_ns", log_path) * 1e-9;
+    inputs.pump.up = figure(figures, "icp_up_ua", log_path) * 1e-6;
+    inputs.pump.down = figure(figures, "icp_dn_ua", log_path) * 1e-6;
+    inputs.pump.filter_r = figure(figures, "filter_r_kohm", log_path) * 1e3;
+    inputs.pump.filter_c = figure(figures, "filter_c_pf", log_path) * 1e-12;
+
+    auto waves = pll::read_raw(settle + "/settle.raw");
+    const auto& t = waves.get("time");
+    double half = 0.5 * inputs.vdd;
+    auto enable_edges = pll::crossings(t, waves.get("v(rnd_en)"), half, Edge::rising);
+    std::cout << "model comparison on the finished settling run of " << folder << " (bring-up only)\n";
+    print_agreement(inputs, pll::crossings(t, waves.get("v(ref)"), half, Edge::rising),
+                    pll::crossings(t, waves.get("v(div)"), half, Edge::rising),
+                    enable_edges.empty() ? -1 : enable_edges.front());
+    return 0;
 }
 
 struct TransistorRun {
@@ -601,6 +752,7 @@ struct Options {
     bool settle_only = false, transistor_only = false, full = false;
     double settle_step = 40e-12;
     std::vector<double> oscillator;   // f0, k1, cvar in place of the fit
+    std::string compare;              // a finished bench's folder, for the model comparison alone
 };
 
 int loop_bench(const Options& options) {
@@ -728,6 +880,14 @@ int loop_bench(const Options& options) {
 
     std::cout << "settling_cpu_minutes = " << settled.cpu / 60 << "\n";
 
+    if (line_failure.empty()) {
+        AgreementInputs inputs{codes, oscillator.curve, oscillator.vctrl_cap, oscillator.lock_vctrl, step.span,
+                               setting.vdd, pump};
+        print_agreement(inputs, settled.reference_edges, settled.divider_edges, settled.randomizer_on);
+    } else {
+        std::cout << "no model comparison, because the line run gave no span\n";
+    }
+
     if (options.settle_only) {
         std::cout << "transistor run not made (bring-up only), so no locked figure\n";
         std::cout << "wall_minutes = " << wall_minutes() << "\n";
@@ -766,6 +926,7 @@ int main(int argc, char** argv) {
     try {
         if (args.empty() || (args[0] != "loop" && args[0] != "line" && args[0] != "phase" && args[0] != "spur" && args[0] != "vco")) {
             std::cerr << "usage: pllchar loop [--core NAME] [--settle-only | --transistor-only | --full] [--step PS] [--oscillator F0,K1,CVAR]\n"
+                         "       pllchar loop --compare FOLDER\n"
                          "       pllchar line | phase | spur | vco\n"
                          "  run by signoff, or by benches/run.sh, with the SIGNOFF_* variables set; the loop's options are for bring-up\n";
             return 2;
@@ -790,6 +951,8 @@ int main(int argc, char** argv) {
                 options.settle_only = true;
             } else if (args[i] == "--transistor-only") {
                 options.transistor_only = true;
+            } else if (args[i] == "--compare" && i + 1 < args.size()) {
+                options.compare = args[++i];
             } else if (args[i] == "--oscillator" && i + 1 < args.size()) {
                 std::istringstream fields(args[++i]);
                 std::string field;
@@ -799,6 +962,7 @@ int main(int argc, char** argv) {
                 throw std::runtime_error("unknown option " + args[i]);
             }
         }
+        if (!options.compare.empty()) return compare_finished(options.compare);
         return loop_bench(options);
     } catch (const std::exception& error) {
         std::cerr << "pllchar: " << error.what() << "\n";
