@@ -40,7 +40,11 @@ A run records every reference cycle:
 | `tap`, `randomized` | tap of the cycle and whether `rnd_en` was high |
 | `lock`, `state`, `band`, `icp`, `trim` | the logic's outputs and codes in use at the edge |
 
-`run_fixed` runs with fixed codes and no logic, from a given vctrl on each capacitor and a given error of the first divider edge, with the taps of a list or of the logic's PRBS. `run_startup` runs the logic from reset until it has held lock with the randomizer on for a given number of cycles, and returns the codes it chose, the lock vctrl and the cycle records. `locked_parameters` turns the codes and the band's slope at lock into parameters for the linear view.
+`run_fixed` runs with fixed codes and no logic, from a given vctrl on each capacitor and a given error of the first divider edge, with the taps of a list or of the logic's PRBS. `run_startup` runs the logic from reset until it has held lock with the randomizer on for a given number of cycles, and returns the codes it chose, the lock vctrl and the cycle records.
+
+`run_warm_start` starts the logic as the loop bench's settling run does, with `warm_start` high from reset and `rst_n` held low over the first few reference edges (two in the settling run). The logic then goes straight to acquisition with a lock count of 16. The pin's warm start loads the override registers on its first edge, while they still hold their reset values, so the model writes the stored codes through the register port on the next three edges with every override set. The loop's own blocks run on the stored codes from the first cycle, as the settling run's buffers give them, and the table needs only the stored band. The run returns the cycle records, the reference edge at which `rnd_en` rose and the logic's own codes after the last edge. The loop bench runs it from its settling run's start and prints the largest difference of the two runs' errors over the first 100 cycles as `model_error_pct`, in percent of the first error.
+
+`locked_parameters` turns the codes and the band's slope at lock into parameters for the linear view.
 
 ## Linear view
 
