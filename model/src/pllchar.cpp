@@ -361,8 +361,8 @@ struct AgreementInputs {
 };
 
 // The loop model started as the settling run starts: its codes, its preset vctrl on both
-// capacitors, its first reference and divider edges, the fitted cubic as band's only curve, and
-// the measured pump, filter and line span. Cp is counted as the bench counts it.
+// capacitors, its first reference and divider edges, the fitted cubic as the table's one band,
+// and the measured pump, filter and line span. Cp is counted as the bench counts it.
 pll::loop::WarmStartResult model_settling(const AgreementInputs& inputs, double start_error, long reset_cycles) {
     pll::loop::Parameters p = pll::loop::nominal_parameters();
     p.fr = reference_hz;
