@@ -3,7 +3,7 @@
 # run.sh BENCH CORNER FOLDER [--seed N] [pllchar options]
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
-bench=${1:?bench (loop, line, phase, spur or vco)}
+bench=${1:?bench (loop, line, phase, spur, vco or model)}
 corner=${2:?corner (tt, ss or ff)}
 run=${3:?run folder}
 shift 3

@@ -63,17 +63,18 @@ RunResult checked_run(const std::string& folder, const std::string& deck) {
 
 // The forced start of benches/loop/vco_point.sp can fail its first time step on the solver's
 // path alone (ss, band 5, 1.0 V), so a failed point runs once more with gmin raised to 1e-11.
+// The failed try's CPU counts.
 RunResult oscillator_point_run(const std::string& folder, const std::string& deck,
                                std::map<std::string, std::string> keys, std::string& used_folder) {
     keys["START_OPTION"] = "";
     used_folder = folder;
-    try {
-        return checked_run(folder, fill_template(deck, keys));
-    } catch (const std::runtime_error&) {
-        keys["START_OPTION"] = "gmin=1e-11";
-        used_folder = folder + "_gmin";
-        return checked_run(used_folder, fill_template(deck, keys));
-    }
+    auto first = run_ngspice(folder, fill_template(deck, keys));
+    if (first.status == 0 && clean_log(first.log)) return first;
+    keys["START_OPTION"] = "gmin=1e-11";
+    used_folder = folder + "_gmin";
+    auto second = checked_run(used_folder, fill_template(deck, keys));
+    second.cpu_seconds += first.cpu_seconds;
+    return second;
 }
 
 double figure(const std::map<std::string, double>& figures, const std::string& name, const std::string& folder) {

@@ -10,5 +10,6 @@ int line_bench(const std::vector<std::string>& options);
 int phase_bench(const std::vector<std::string>& options);
 int spur_bench(const std::vector<std::string>& options);
 int vco_bench(const std::vector<std::string>& options);
+int model_bench(const std::vector<std::string>& options);
 
 }  // namespace pll

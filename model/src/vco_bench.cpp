@@ -14,20 +14,19 @@
 #include "raw.hpp"
 #include "run.hpp"
 #include "tuning.hpp"
+#include "vco_runs.hpp"
 
 namespace pll {
 
 namespace {
 
-constexpr int band_count = 8;
-constexpr double window_low = 0.4;
-constexpr double window_high = 1.4;
-constexpr double window_centre = 0.9;
-constexpr double grid_step = 0.05;
+constexpr int band_count = vco_bands;
+constexpr double window_low = vco_window_low;
+constexpr double window_high = vco_window_high;
+constexpr double window_centre = vco_window_centre;
 // the logic calibrates Icp·Kvco from counts with vctrl forced to these two
 constexpr double chord_low = 0.6;
 constexpr double chord_high = 1.2;
-constexpr double coil_inductance = 1.5e-9;
 
 // need run: differential peak amplitudes, each held for need_hold after need_lead at the first
 const std::vector<double> need_amplitudes{1.0, 0.9, 0.8, 0.7, 0.6, 0.5, 0.45, 0.4, 0.35, 0.3, 0.25, 0.2, 0.15, 0.1};
@@ -36,62 +35,6 @@ constexpr double need_lead = 3e-9;
 constexpr double need_hold = 2.5e-9;
 constexpr int need_judged_periods = 4;
 constexpr double need_common_mode = 0.65;
-
-struct Point {
-    TankPoint tank;
-    double swing = 0, common_mode = 0, vctrl_cap = 0, gate_max = 0, pair_max = 0, cpu = 0;
-};
-
-std::map<std::string, std::string> base_keys(const Corner& corner, int band) {
-    std::map<std::string, std::string> keys{
-        {"HEADER", corner.header},
-        {"NETLIST", corner.netlist},
-        {"ROOT", corner.root},
-        {"STDCELLS", standard_cells()},
-    };
-    code_bits(keys, "BAND", band, 3);
-    return keys;
-}
-
-// settled oscillator with its real loads, vctrl on the filter
-Point oscillator_point(const Corner& corner, int band, double vctrl) {
-    auto keys = base_keys(corner, band);
-    keys["VCTRL"] = number(vctrl);
-    std::string folder = corner.dir + "/point_b" + std::to_string(band) + "_" + number(vctrl);
-    std::string used;
-    auto result = oscillator_point_run(folder, read_text(corner.root + "/benches/loop/vco_point.sp"), keys, used);
-    folder = used;
-    auto figures = printed_figures(result.log);
-    if (figure(figures, "settled", folder) < 0.5) throw std::runtime_error("the oscillator point in " + folder + " did not settle");
-    Point point;
-    point.tank = {band, vctrl, figure(figures, "freq_hz", folder)};
-    point.swing = figure(figures, "amp_diff_v", folder);
-    point.common_mode = figure(figures, "tank_cm_v", folder);
-    point.vctrl_cap = figure(figures, "vctrl_cap_f", folder);
-    point.gate_max = figure(figures, "varactor_gate_max_v", folder);
-    point.pair_max = figure(figures, "device_pair_max_v", folder);
-    point.cpu = result.cpu_seconds;
-    return point;
-}
-
-struct Drive {
-    CapacitanceCurve curve;
-    double cpu = 0;
-};
-
-// the tank's large-signal capacitance over the window at the centre point's swing
-Drive drive_run(const Corner& corner, const Point& centre) {
-    auto keys = base_keys(corner, centre.tank.band);
-    keys["CM"] = number(centre.common_mode);
-    keys["AMP"] = number(centre.swing / 2);
-    keys["FREQ"] = number(centre.tank.frequency);
-    keys["POINTS"] = number(std::lround((window_high - window_low) / grid_step) + 1);
-    keys["FIRST"] = number(window_low);
-    keys["STEP"] = number(grid_step);
-    std::string folder = corner.dir + "/drive";
-    auto result = checked_run(folder, fill_template(read_text(corner.root + "/benches/loop/vco_cv.sp"), keys));
-    return {read_capacitance(printed_figures(result.log)), result.cpu_seconds};
-}
 
 struct Need {
     double divider = 0, buffer = 0, cpu = 0;
@@ -107,7 +50,7 @@ Need need_run(const Corner& corner) {
         pwl += " " + number(at + need_hold * static_cast<double>(i - 1) + 20e-12) + " " + number(need_amplitudes[i]);
     }
     double stop = need_lead + need_hold * static_cast<double>(need_amplitudes.size() - 1);
-    auto keys = base_keys(corner, 0);
+    auto keys = vco_keys(corner, 0);
     keys["AMP_PWL"] = pwl;
     keys["CM"] = number(need_common_mode);
     keys["TSTOP"] = number(stop);
@@ -167,16 +110,15 @@ int vco_bench(const std::vector<std::string>& options) {
     int centre_band = stored_codes(corner.root, corner.name, true).band;
     if (centre_band < 1 || centre_band > band_count - 2) throw std::runtime_error("stored band must lie inside the bank");
 
-    auto low = std::async(std::launch::async, oscillator_point, corner, 0, window_low);
-    auto high = std::async(std::launch::async, oscillator_point, corner, band_count - 1, window_high);
     auto need = std::async(std::launch::async, need_run, corner);
-    Point centre = oscillator_point(corner, centre_band, window_centre);
-    auto drive = drive_run(corner, centre);
-    Point low_end = low.get(), high_end = high.get();
+    auto runs = tuning_runs(corner, centre_band);
     Need least = need.get();
-
-    auto model = fit_tank(drive.curve, coil_inductance, centre.tank, low_end.tank, high_end.tank);
-    auto table = tuning_table(model, drive.curve, band_count, window_low, window_high, grid_step);
+    const auto& centre = runs.centre;
+    const auto& low_end = runs.low_end;
+    const auto& high_end = runs.high_end;
+    const auto& drive = runs.drive;
+    const auto& model = runs.model;
+    const auto& table = runs.table;
     write_table(corner.dir + "/tuning.txt", corner.name, table);
     auto range = frequency_range(table);
     auto overlap = least_overlap(table, window_low, window_high, window_centre);

@@ -1,0 +1,263 @@
+#include <cmath>
+#include <complex>
+#include <fstream>
+#include <future>
+#include <iostream>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "bench.hpp"
+#include "benches.hpp"
+#include "model_inputs.hpp"
+#include "run.hpp"
+#include "tuning.hpp"
+#include "vco_runs.hpp"
+
+namespace pll {
+
+namespace {
+
+constexpr double reference_hz = 100e6;
+constexpr int divide_ratio = 32;
+constexpr int tap_count = 8;
+// Cw_vctrl of the loop decks
+constexpr double vctrl_wire = 15e-15;
+// the settling run's maximum step, at which the loop bench reads the line too
+constexpr double line_step_limit = 40e-12;
+const std::vector<double> pump_levels{0.6, 0.9, 1.2};
+// two codes beside the stored one, the first two of these that differ from it
+const std::vector<int> spare_codes{8, 31, 24, 4};
+
+struct PumpCode {
+    int code = 0;
+    std::vector<double> vctrl, up, down, idle;
+    double low_hz = 0, high_hz = 0;
+    std::complex<double> low_admittance, high_admittance;
+    double cpu = 0;
+};
+
+// up, down and idle currents of one code at each level of the window, and the filter's admittance
+PumpCode pump_code(const Corner& corner, int code) {
+    std::map<std::string, std::string> keys{
+        {"HEADER", corner.header},
+        {"NETLIST", corner.netlist},
+        {"STDCELLS", standard_cells()},
+        {"VDD", number(corner.vdd)},
+    };
+    code_bits(keys, "ICP", code, 5);
+    std::string levels;
+    for (double level : pump_levels) levels += (levels.empty() ? "" : " ") + number(level);
+    keys["LEVELS"] = levels;
+    std::string folder = corner.dir + "/cp_table_code" + std::to_string(code);
+    auto result = checked_run(folder, fill_template(read_text(corner.root + "/benches/loop/cp_table.sp"), keys));
+    auto figures = printed_figures(result.log);
+
+    PumpCode pump;
+    pump.code = code;
+    pump.cpu = result.cpu_seconds;
+    if (figure(figures, "levels", folder) != static_cast<double>(pump_levels.size()))
+        throw std::runtime_error("cp_table.sp in " + folder + " ran a different number of levels");
+    for (std::size_t i = 0; i < pump_levels.size(); ++i) {
+        std::string index = std::to_string(i);
+        double level = figure(figures, "vctrl_v_" + index, folder);
+        if (std::fabs(level - pump_levels[i]) > 1e-6) throw std::runtime_error("cp_table.sp in " + folder + " ran at another vctrl");
+        pump.vctrl.push_back(level);
+        pump.up.push_back(figure(figures, "icp_up_ua_" + index, folder) * 1e-6);
+        pump.down.push_back(figure(figures, "icp_dn_ua_" + index, folder) * 1e-6);
+        pump.idle.push_back(figure(figures, "leak_na_" + index, folder) * 1e-9);
+    }
+    pump.low_hz = figure(figures, "f_low_hz", folder);
+    pump.high_hz = figure(figures, "f_high_hz", folder);
+    pump.low_admittance = {figure(figures, "y_low_re", folder), figure(figures, "y_low_im", folder)};
+    pump.high_admittance = {figure(figures, "y_high_re", folder), figure(figures, "y_high_im", folder)};
+    return pump;
+}
+
+struct LineSpan {
+    int code = 0;
+    double span = 0, cpu = 0;
+};
+
+// The line in trim mode with the PFD and pump as load (benches/loop/line_step.sp)
+LineSpan line_span(const Corner& corner, const StoredCodes& codes, int code) {
+    std::map<std::string, std::string> keys{
+        {"HEADER", corner.header},
+        {"NETLIST", corner.netlist},
+        {"STDCELLS", standard_cells()},
+        {"TMAX", number(line_step_limit)},
+        {"HALF", number(0.5 * corner.vdd)},
+    };
+    code_bits(keys, "ICP", codes.icp, 5);
+    trim_bits(keys, code);
+    std::string folder = corner.dir + "/line_step_code" + std::to_string(code);
+    auto result = checked_run(folder, fill_template(read_text(corner.root + "/benches/loop/line_step.sp"), keys));
+    return {code, figure(printed_figures(result.log), "span_ns", folder) * 1e-9, result.cpu_seconds};
+}
+
+struct Capacitance {
+    double value = 0, cpu = 0;
+};
+
+// The varactors' share of the capacitance on vctrl at one band and vctrl (benches/loop/vco_cap.sp)
+Capacitance vctrl_capacitance(const Corner& corner, int band, double vctrl) {
+    auto keys = vco_keys(corner, band);
+    keys["VCTRL"] = number(vctrl);
+    std::string folder = corner.dir + "/vctrl_cap_b" + std::to_string(band);
+    auto result = checked_run(folder, fill_template(read_text(corner.root + "/benches/loop/vco_cap.sp"), keys));
+    double value = figure(printed_figures(result.log), "vctrl_cap_f", folder);
+    if (!(value > 0)) throw std::runtime_error("no positive vctrl capacitance in " + folder);
+    return {value, result.cpu_seconds};
+}
+
+void write_tuning(const std::string& path, const std::vector<BandCurve>& table) {
+    std::ofstream out(path);
+    for (const auto& row : table)
+        for (std::size_t i = 0; i < row.vctrl.size(); ++i)
+            out << row.band << " " << number(row.vctrl[i]) << " " << number(row.frequency[i]) << "\n";
+    if (!out) throw std::runtime_error("cannot write " + path);
+}
+
+void print(const std::string& name, double value) {
+    if (!std::isfinite(value)) throw std::runtime_error("figure " + name + " is not finite");
+    std::cout << name << " = " << number(value) << "\n";
+}
+
+std::string level_name(double level) { return std::to_string(std::lround(level * 1e3)) + "mv"; }
+
+}  // namespace
+
+// Every figure of the loop model from schematic runs at one corner and sample: the tuning table
+// and Kvco at 3.2 GHz, the varactors' capacitance there, the pump per code over the window with
+// its leakage, the filter's parts, and the line's span at the stored trim code and either side.
+int model_bench(const std::vector<std::string>& options) {
+    if (!options.empty()) throw std::runtime_error("model takes no options");
+    auto corner = corner_from_env();
+    auto codes = stored_codes(corner.root, corner.name, true);
+    if (codes.trim < 1 || codes.trim > 126) throw std::runtime_error("the stored trim code has no code on both sides");
+    std::vector<int> pump_codes{codes.icp};
+    for (int code : spare_codes)
+        if (code != codes.icp && pump_codes.size() < 3) pump_codes.push_back(code);
+
+    std::vector<std::future<PumpCode>> pump_runs;
+    for (int code : pump_codes) pump_runs.push_back(std::async(std::launch::async, pump_code, corner, code));
+    std::vector<std::future<LineSpan>> line_runs;
+    for (int code : {codes.trim - 1, codes.trim, codes.trim + 1})
+        line_runs.push_back(std::async(std::launch::async, line_span, corner, codes, code));
+    auto tuning = tuning_runs(corner, codes.band);
+    check_monotonic(tuning.table);
+    write_tuning(corner.dir + "/tuning.txt", tuning.table);
+    auto lock = lock_point(tuning.table, reference_hz * divide_ratio, vco_window_centre, vco_grid_step);
+    auto capacitance = vctrl_capacitance(corner, lock.band, lock.vctrl);
+
+    std::vector<PumpCode> pumps;
+    for (auto& run : pump_runs) pumps.push_back(run.get());
+    std::vector<LineSpan> spans;
+    for (auto& run : line_runs) spans.push_back(run.get());
+
+    // pump at the lock vctrl
+    const PumpCode& stored = pumps.front();
+    std::vector<double> up_at_lock;
+    for (const auto& pump : pumps) up_at_lock.push_back(window_value(pump.vctrl, pump.up, lock.vctrl));
+    double per_code = current_per_code(pump_codes, up_at_lock);
+    double up = window_value(stored.vctrl, stored.up, lock.vctrl);
+    double down = window_value(stored.vctrl, stored.down, lock.vctrl);
+    double offset = window_value(stored.vctrl, stored.idle, lock.vctrl);
+    auto filter = filter_parts(stored.low_hz, stored.low_admittance, stored.high_hz, stored.high_admittance);
+
+    std::cout << "model bench at " << corner.name << (corner.seed ? ", mismatch seed " + std::to_string(corner.seed) : ", no mismatch")
+              << ", stored codes of " << codes.corner << " (band " << codes.band << ", Icp " << codes.icp << ", trim " << codes.trim
+              << "), schematic\n";
+    std::cout << "tuning table: settled points at band 0, 0.4 V, band " << codes.band
+              << ", 0.9 V and band 7, 1.4 V with the divider, buffer and spine as load and vctrl on the filter, "
+              << "and the drive run's capacitance through the tank model\n";
+    for (const auto& row : tuning.table) {
+        std::string band = "band" + std::to_string(row.band);
+        print(band + "_low_hz", row.frequency.front());
+        print(band + "_high_hz", row.frequency.back());
+    }
+    print("model_low_end_error_mhz", tuning.model.low_end_error * 1e-6);
+    print("model_high_end_error_mhz", tuning.model.high_end_error * 1e-6);
+    print("centre_point_hz", tuning.centre.tank.frequency);
+    print("tuning_cpu_s", tuning.cpu);
+
+    std::cout << "lock point: 3.2 GHz in the band nearest it at 0.9 V, from the tuning table\n";
+    print("lock_band", lock.band);
+    print("lock_vctrl_v", lock.vctrl);
+    print("kvco_mhz_per_v", lock.kvco * 1e-6);
+    std::cout << "vctrl capacitance: the VCO's own share at the lock band and vctrl, AC at 2 MHz before the tank starts "
+              << "(benches/loop/vco_cap.sp)\n";
+    print("vctrl_cap_pf", capacitance.value * 1e12);
+    print("vctrl_cap_cpu_s", capacitance.cpu);
+
+    for (const auto& pump : pumps) {
+        std::cout << "pump at code " << pump.code << ", vctrl held by a source (benches/loop/cp_table.sp)\n";
+        std::string code = "code" + std::to_string(pump.code);
+        for (std::size_t i = 0; i < pump.vctrl.size(); ++i) {
+            std::string at = code + "_" + level_name(pump.vctrl[i]);
+            print("up_ua_" + at, pump.up[i] * 1e6);
+            print("down_ua_" + at, pump.down[i] * 1e6);
+            print("leak_na_" + at, pump.idle[i] * 1e9);
+        }
+        auto ratio = down_over_up_range(pump.up, pump.down);
+        print("down_over_up_least_" + code, ratio.least);
+        print("down_over_up_greatest_" + code, ratio.greatest);
+        print("pump_cpu_s_" + code, pump.cpu);
+    }
+    std::cout << "pump at the lock vctrl, interpolated over the window; the current per code is the up current's fit "
+              << "through zero over the three codes\n";
+    print("icp_up_ua", up * 1e6);
+    print("icp_down_ua", down * 1e6);
+    print("down_over_up", down / up);
+    print("offset_current_na", offset * 1e9);
+    print("icp_per_code_ua", per_code * 1e6);
+    for (std::size_t i = 0; i < pumps.size(); ++i)
+        print("up_per_code_ua_code" + std::to_string(pumps[i].code), up_at_lock[i] / pump_codes[i] * 1e6);
+
+    std::cout << "filter alone on a small-signal source, admittance at " << number(stored.low_hz) << " and "
+              << number(stored.high_hz) << " Hz (same run as the pump at code " << stored.code << ")\n";
+    print("filter_r_ohm", filter.resistance);
+    print("filter_cz_pf", filter.zero_capacitance * 1e12);
+    print("filter_cp_pf", filter.shunt_capacitance * 1e12);
+    double cp = filter.shunt_capacitance + capacitance.value + vctrl_wire;
+    print("loop_cp_pf", cp * 1e12);
+
+    std::cout << "line in trim mode with the PFD and pump as load, " << number(line_step_limit * 1e12)
+              << " ps maximum step, mean span of pulses 1 and 2 (benches/loop/line_step.sp)\n";
+    for (const auto& span : spans) {
+        print("span_ns_code" + std::to_string(span.code), span.span * 1e9);
+        print("line_cpu_s_code" + std::to_string(span.code), span.cpu);
+    }
+    double span_step = span_per_code(spans[0].span, spans[1].span, spans[2].span);
+    print("span_per_code_ps", span_step * 1e12);
+
+    ModelInputs inputs;
+    inputs.fr = reference_hz;
+    inputs.divide_ratio = divide_ratio;
+    inputs.taps = tap_count;
+    inputs.icp_per_code = per_code;
+    inputs.down_over_up = down / up;
+    inputs.offset_current = offset;
+    inputs.resistance = filter.resistance;
+    inputs.zero_capacitance = filter.zero_capacitance;
+    inputs.shunt_capacitance = cp;
+    inputs.kvco = lock.kvco;
+    inputs.span = spans[1].span;
+    inputs.span_code = codes.trim;
+    inputs.span_per_code = span_step;
+    std::string text = model_inputs_text(inputs);
+    std::string path = corner.dir + "/model_inputs.txt";
+    std::ofstream out(path);
+    out << text;
+    if (!out) throw std::runtime_error("cannot write " + path);
+    std::cout << "model inputs written to " << path << " and the tuning table to " << corner.dir << "/tuning.txt\n";
+
+    double cpu = tuning.cpu + capacitance.cpu;
+    for (const auto& pump : pumps) cpu += pump.cpu;
+    for (const auto& span : spans) cpu += span.cpu;
+    print("cpu_minutes", cpu / 60);
+    return 0;
+}
+
+}  // namespace pll

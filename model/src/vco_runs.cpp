@@ -1,0 +1,82 @@
+#include "vco_runs.hpp"
+
+#include <cmath>
+#include <future>
+#include <stdexcept>
+
+#include "raw.hpp"
+#include "run.hpp"
+
+namespace pll {
+
+std::map<std::string, std::string> vco_keys(const Corner& corner, int band) {
+    std::map<std::string, std::string> keys{
+        {"HEADER", corner.header},
+        {"NETLIST", corner.netlist},
+        {"ROOT", corner.root},
+        {"STDCELLS", standard_cells()},
+    };
+    code_bits(keys, "BAND", band, 3);
+    return keys;
+}
+
+OscillatorPoint oscillator_point(const Corner& corner, int band, double vctrl) {
+    auto keys = vco_keys(corner, band);
+    keys["VCTRL"] = number(vctrl);
+    std::string folder = corner.dir + "/point_b" + std::to_string(band) + "_" + number(vctrl);
+    std::string used;
+    auto result = oscillator_point_run(folder, read_text(corner.root + "/benches/loop/vco_point.sp"), keys, used);
+    folder = used;
+    auto figures = printed_figures(result.log);
+    if (figure(figures, "settled", folder) < 0.5) throw std::runtime_error("the oscillator point in " + folder + " did not settle");
+    OscillatorPoint point;
+    point.tank = {band, vctrl, figure(figures, "freq_hz", folder)};
+    point.swing = figure(figures, "amp_diff_v", folder);
+    point.common_mode = figure(figures, "tank_cm_v", folder);
+    point.vctrl_cap = figure(figures, "vctrl_cap_f", folder);
+    point.gate_max = figure(figures, "varactor_gate_max_v", folder);
+    point.pair_max = figure(figures, "device_pair_max_v", folder);
+    point.cpu = result.cpu_seconds;
+    return point;
+}
+
+DriveRun drive_run(const Corner& corner, const OscillatorPoint& centre) {
+    auto keys = vco_keys(corner, centre.tank.band);
+    keys["CM"] = number(centre.common_mode);
+    keys["AMP"] = number(centre.swing / 2);
+    keys["FREQ"] = number(centre.tank.frequency);
+    keys["POINTS"] = number(std::lround((vco_window_high - vco_window_low) / vco_grid_step) + 1);
+    keys["FIRST"] = number(vco_window_low);
+    keys["STEP"] = number(vco_grid_step);
+    std::string folder = corner.dir + "/drive";
+    auto result = checked_run(folder, fill_template(read_text(corner.root + "/benches/loop/vco_cv.sp"), keys));
+    return {read_capacitance(printed_figures(result.log)), result.cpu_seconds};
+}
+
+TuningRuns tuning_runs(const Corner& corner, int centre_band) {
+    if (centre_band < 1 || centre_band > vco_bands - 2) throw std::runtime_error("stored band must lie inside the bank");
+    auto low = std::async(std::launch::async, oscillator_point, corner, 0, vco_window_low);
+    auto high = std::async(std::launch::async, oscillator_point, corner, vco_bands - 1, vco_window_high);
+
+    // The end points are waited for even when the centre fails, so no run outlives the bench.
+    TuningRuns runs;
+    std::exception_ptr failure;
+    try {
+        runs.centre = oscillator_point(corner, centre_band, vco_window_centre);
+        runs.drive = drive_run(corner, runs.centre);
+    } catch (...) {
+        failure = std::current_exception();
+    }
+    low.wait();
+    high.wait();
+    if (failure) std::rethrow_exception(failure);
+    runs.low_end = low.get();
+    runs.high_end = high.get();
+
+    runs.model = fit_tank(runs.drive.curve, coil_inductance, runs.centre.tank, runs.low_end.tank, runs.high_end.tank);
+    runs.table = tuning_table(runs.model, runs.drive.curve, vco_bands, vco_window_low, vco_window_high, vco_grid_step);
+    runs.cpu = runs.centre.cpu + runs.low_end.cpu + runs.high_end.cpu + runs.drive.cpu;
+    return runs;
+}
+
+}  // namespace pll

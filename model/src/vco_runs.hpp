@@ -1,0 +1,52 @@
+// Settled oscillator points, the drive run and the tuning table that the vco and model benches share
+#pragma once
+#include <map>
+#include <string>
+#include <vector>
+
+#include "bench.hpp"
+#include "tuning.hpp"
+
+namespace pll {
+
+constexpr int vco_bands = 8;
+constexpr double vco_window_low = 0.4;
+constexpr double vco_window_high = 1.4;
+constexpr double vco_window_centre = 0.9;
+constexpr double vco_grid_step = 0.05;
+constexpr double coil_inductance = 1.5e-9;
+
+// HEADER, NETLIST, ROOT, STDCELLS and the band code of the oscillator decks
+std::map<std::string, std::string> vco_keys(const Corner& corner, int band);
+
+struct OscillatorPoint {
+    TankPoint tank;
+    double swing = 0, common_mode = 0, vctrl_cap = 0, gate_max = 0, pair_max = 0, cpu = 0;
+};
+
+// A settled oscillator with its real loads and vctrl on the filter (benches/loop/vco_point.sp);
+// throws when the point fails twice or does not settle.
+OscillatorPoint oscillator_point(const Corner& corner, int band, double vctrl);
+
+struct DriveRun {
+    CapacitanceCurve curve;
+    double cpu = 0;
+};
+
+// The tank's large-signal capacitance over the window at the centre point's swing
+DriveRun drive_run(const Corner& corner, const OscillatorPoint& centre);
+
+struct TuningRuns {
+    OscillatorPoint low_end, centre, high_end;
+    DriveRun drive;
+    TankModel model;
+    std::vector<BandCurve> table;
+    double cpu = 0;
+};
+
+// Settled points at band 0, 0.4 V, the centre band at 0.9 V and band 7, 1.4 V, the drive run
+// at the centre point's swing, and every band of the tank model pinned to the three points.
+// The end points run in parallel with the centre point and the drive run.
+TuningRuns tuning_runs(const Corner& corner, int centre_band);
+
+}  // namespace pll
