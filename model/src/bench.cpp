@@ -56,8 +56,8 @@ std::string standard_cells() {
 
 RunResult checked_run(const std::string& folder, const std::string& deck) {
     auto result = run_ngspice(folder, deck);
-    if (result.status != 0) throw std::runtime_error("ngspice failed in " + folder + " (see run.log)");
-    if (!clean_log(result.log)) throw std::runtime_error("an error or failed measurement in " + folder + " (see run.log)");
+    if (result.status != 0) throw FailedRun("ngspice failed in " + folder + " (see run.log)", result.cpu_seconds);
+    if (!clean_log(result.log)) throw FailedRun("an error or failed measurement in " + folder + " (see run.log)", result.cpu_seconds);
     return result;
 }
 
@@ -72,9 +72,13 @@ RunResult oscillator_point_run(const std::string& folder, const std::string& dec
     if (first.status == 0 && clean_log(first.log)) return first;
     keys["START_OPTION"] = "gmin=1e-11";
     used_folder = folder + "_gmin";
-    auto second = checked_run(used_folder, fill_template(deck, keys));
-    second.cpu_seconds += first.cpu_seconds;
-    return second;
+    try {
+        auto second = checked_run(used_folder, fill_template(deck, keys));
+        second.cpu_seconds += first.cpu_seconds;
+        return second;
+    } catch (const FailedRun& failure) {
+        throw FailedRun(failure.what(), failure.cpu_seconds + first.cpu_seconds);
+    }
 }
 
 double figure(const std::map<std::string, double>& figures, const std::string& name, const std::string& folder) {

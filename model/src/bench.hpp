@@ -1,6 +1,7 @@
 // What every pllchar bench shares: the corner from signoff's variables, runs and printed figures
 #pragma once
 #include <map>
+#include <stdexcept>
 #include <string>
 
 #include "run.hpp"
@@ -32,7 +33,13 @@ void trim_bits(std::map<std::string, std::string>& keys, int code);
 // The standard cells of the kit, for the benches' drivers and loads
 std::string standard_cells();
 
-// Runs a deck and throws on a non-zero exit, an error in the log or a failed measure.
+// A run that failed, with the CPU it took
+struct FailedRun : std::runtime_error {
+    FailedRun(const std::string& message, double cpu) : std::runtime_error(message), cpu_seconds(cpu) {}
+    double cpu_seconds = 0;
+};
+
+// Runs a deck and throws FailedRun on a non-zero exit, an error in the log or a failed measure.
 RunResult checked_run(const std::string& folder, const std::string& deck);
 RunResult oscillator_point_run(const std::string& folder, const std::string& deck,
                                std::map<std::string, std::string> keys, std::string& used_folder);

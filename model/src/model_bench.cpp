@@ -75,25 +75,50 @@ PumpCode pump_code(const Corner& corner, int code) {
     return pump;
 }
 
-struct LineSpan {
-    int code = 0;
-    double span = 0, cpu = 0;
+// The line's code schedule: the stored code, one up, one down, the stored code again. Each step
+// comes this long after the reference edge that follows a measured pulse (benches/loop/line_codes.sp).
+constexpr double first_edge = 5.55e-9;
+constexpr double reference_period = 10e-9;
+constexpr double change_lag = 1.5e-9;
+constexpr double change_ramp = 100e-12;
+
+struct LineRun {
+    std::vector<int> codes;
+    std::vector<double> spans;   // of the measured pulses 1, 3, 5 and 7
+    double cpu = 0;
 };
 
-// The line in trim mode with the PFD and pump as load (benches/loop/line_step.sp)
-LineSpan line_span(const Corner& corner, const StoredCodes& codes, int code) {
+// The line in trim mode with the PFD and pump as load, its code stepped between measured pulses
+LineRun line_run(const Corner& corner, const StoredCodes& stored) {
+    LineRun run;
+    run.codes = {stored.trim, stored.trim + 1, stored.trim - 1, stored.trim};
     std::map<std::string, std::string> keys{
         {"HEADER", corner.header},
         {"NETLIST", corner.netlist},
         {"STDCELLS", standard_cells()},
         {"TMAX", number(line_step_limit)},
         {"HALF", number(0.5 * corner.vdd)},
+        {"CHANGE_LAG", number(change_lag)},
     };
-    code_bits(keys, "ICP", codes.icp, 5);
-    trim_bits(keys, code);
-    std::string folder = corner.dir + "/line_step_code" + std::to_string(code);
-    auto result = checked_run(folder, fill_template(read_text(corner.root + "/benches/loop/line_step.sp"), keys));
-    return {code, figure(printed_figures(result.log), "span_ns", folder) * 1e-9, result.cpu_seconds};
+    code_bits(keys, "ICP", stored.icp, 5);
+    for (int code : run.codes)
+        if (code < 0 || code > 127) throw std::runtime_error("line code " + std::to_string(code) + " outside the trim");
+    auto level = [&](int code, int bit) { return number(((code >> bit) & 1) ? corner.vdd : 0.0); };
+    for (int bit = 0; bit < 7; ++bit) {
+        std::string wave = "PWL(0 " + level(run.codes[0], bit);
+        for (std::size_t step = 1; step < run.codes.size(); ++step) {
+            double at = first_edge + 2 * static_cast<double>(step) * reference_period + change_lag;
+            wave += " " + number(at) + " " + level(run.codes[step - 1], bit);
+            wave += " " + number(at + change_ramp) + " " + level(run.codes[step], bit);
+        }
+        keys[bit < 6 ? "TRIM" + std::to_string(bit) : "COARSE0"] = wave + ")";
+    }
+    std::string folder = corner.dir + "/line_codes";
+    auto result = checked_run(folder, fill_template(read_text(corner.root + "/benches/loop/line_codes.sp"), keys));
+    auto figures = printed_figures(result.log);
+    for (int pulse : {1, 3, 5, 7}) run.spans.push_back(figure(figures, "span_ns_pulse" + std::to_string(pulse), folder) * 1e-9);
+    run.cpu = result.cpu_seconds;
+    return run;
 }
 
 struct Capacitance {
@@ -135,16 +160,13 @@ int model_bench(const std::vector<std::string>& options) {
     if (!options.empty()) throw std::runtime_error("model takes no options");
     auto corner = corner_from_env();
     auto codes = stored_codes(corner.root, corner.name, true);
-    if (codes.trim < 1 || codes.trim > 126) throw std::runtime_error("the stored trim code has no code on both sides");
     std::vector<int> pump_codes{codes.icp};
     for (int code : spare_codes)
         if (code != codes.icp && pump_codes.size() < 3) pump_codes.push_back(code);
 
     std::vector<std::future<PumpCode>> pump_runs;
     for (int code : pump_codes) pump_runs.push_back(std::async(std::launch::async, pump_code, corner, code));
-    std::vector<std::future<LineSpan>> line_runs;
-    for (int code : {codes.trim - 1, codes.trim, codes.trim + 1})
-        line_runs.push_back(std::async(std::launch::async, line_span, corner, codes, code));
+    auto line = std::async(std::launch::async, line_run, corner, codes);
     auto tuning = tuning_runs(corner, codes.band);
     check_monotonic(tuning.table);
     write_tuning(corner.dir + "/tuning.txt", tuning.table);
@@ -153,8 +175,7 @@ int model_bench(const std::vector<std::string>& options) {
 
     std::vector<PumpCode> pumps;
     for (auto& run : pump_runs) pumps.push_back(run.get());
-    std::vector<LineSpan> spans;
-    for (auto& run : line_runs) spans.push_back(run.get());
+    auto line_codes = line.get();
 
     // pump at the lock vctrl
     const PumpCode& stored = pumps.front();
@@ -169,8 +190,8 @@ int model_bench(const std::vector<std::string>& options) {
     std::cout << "model bench at " << corner.name << (corner.seed ? ", mismatch seed " + std::to_string(corner.seed) : ", no mismatch")
               << ", stored codes of " << codes.corner << " (band " << codes.band << ", Icp " << codes.icp << ", trim " << codes.trim
               << "), schematic\n";
-    std::cout << "tuning table: settled points at band 0, 0.4 V, band " << codes.band
-              << ", 0.9 V and band 7, 1.4 V with the divider, buffer and spine as load and vctrl on the filter, "
+    std::cout << "tuning table: settled points at band 0, 0.4 V, band " << codes.band << ", "
+              << number(tuning.centre.tank.vctrl) << " V and band 7, 1.4 V with the divider, buffer and spine as load and vctrl on the filter, "
               << "and the drive run's capacitance through the tank model\n";
     for (const auto& row : tuning.table) {
         std::string band = "band" + std::to_string(row.band);
@@ -224,13 +245,16 @@ int model_bench(const std::vector<std::string>& options) {
     print("loop_cp_pf", cp * 1e12);
 
     std::cout << "line in trim mode with the PFD and pump as load, " << number(line_step_limit * 1e12)
-              << " ps maximum step, mean span of pulses 1 and 2 (benches/loop/line_step.sp)\n";
-    for (const auto& span : spans) {
-        print("span_ns_code" + std::to_string(span.code), span.span * 1e9);
-        print("line_cpu_s_code" + std::to_string(span.code), span.cpu);
-    }
-    double span_step = span_per_code(spans[0].span, spans[1].span, spans[2].span);
-    print("span_per_code_ps", span_step * 1e12);
+              << " ps maximum step, one run from the stored code's operating point, pulses 1, 3, 5 and 7 at codes";
+    for (int code : line_codes.codes) std::cout << " " << code;
+    std::cout << " (benches/loop/line_codes.sp)\n";
+    for (std::size_t i = 0; i < line_codes.codes.size(); ++i)
+        print("span_ns_pulse" + std::to_string(2 * i + 1) + "_code" + std::to_string(line_codes.codes[i]), line_codes.spans[i] * 1e9);
+    auto spans = line_spans(line_codes.spans[0], line_codes.spans[1], line_codes.spans[2], line_codes.spans[3]);
+    print("span_ns", spans.span * 1e9);
+    print("span_creep_ps_per_cycle", spans.drift / 2 * 1e12);
+    print("span_per_code_ps", spans.per_code * 1e12);
+    print("line_cpu_s", line_codes.cpu);
 
     ModelInputs inputs;
     inputs.fr = reference_hz;
@@ -243,9 +267,9 @@ int model_bench(const std::vector<std::string>& options) {
     inputs.zero_capacitance = filter.zero_capacitance;
     inputs.shunt_capacitance = cp;
     inputs.kvco = lock.kvco;
-    inputs.span = spans[1].span;
+    inputs.span = spans.span;
     inputs.span_code = codes.trim;
-    inputs.span_per_code = span_step;
+    inputs.span_per_code = spans.per_code;
     std::string text = model_inputs_text(inputs);
     std::string path = corner.dir + "/model_inputs.txt";
     std::ofstream out(path);
@@ -255,7 +279,7 @@ int model_bench(const std::vector<std::string>& options) {
 
     double cpu = tuning.cpu + capacitance.cpu;
     for (const auto& pump : pumps) cpu += pump.cpu;
-    for (const auto& span : spans) cpu += span.cpu;
+    cpu += line_codes.cpu;
     print("cpu_minutes", cpu / 60);
     return 0;
 }

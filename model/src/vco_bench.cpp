@@ -124,7 +124,8 @@ int vco_bench(const std::vector<std::string>& options) {
     auto overlap = least_overlap(table, window_low, window_high, window_centre);
 
     std::cout << "vco bench at " << corner.name << ": settled transistor points (schematic, divider, buffer and spine as load, "
-              << "vctrl on the filter) at band 0, 0.4 V, band " << centre_band << ", 0.9 V and band 7, 1.4 V\n";
+              << "vctrl on the filter) at band 0, 0.4 V, band " << centre_band << ", " << number(centre.tank.vctrl)
+              << " V and band 7, 1.4 V\n";
     std::cout << "fmin_ghz = " << range.low * 1e-9 << "\n";
     std::cout << "fmax_ghz = " << range.high * 1e-9 << "\n";
     std::cout << "fmin_band = " << range.low_band << "\n";

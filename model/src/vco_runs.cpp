@@ -28,7 +28,8 @@ OscillatorPoint oscillator_point(const Corner& corner, int band, double vctrl) {
     auto result = oscillator_point_run(folder, read_text(corner.root + "/benches/loop/vco_point.sp"), keys, used);
     folder = used;
     auto figures = printed_figures(result.log);
-    if (figure(figures, "settled", folder) < 0.5) throw std::runtime_error("the oscillator point in " + folder + " did not settle");
+    if (figure(figures, "settled", folder) < 0.5)
+        throw FailedRun("the oscillator point in " + folder + " did not settle", result.cpu_seconds);
     OscillatorPoint point;
     point.tank = {band, vctrl, figure(figures, "freq_hz", folder)};
     point.swing = figure(figures, "amp_diff_v", folder);
@@ -61,8 +62,17 @@ TuningRuns tuning_runs(const Corner& corner, int centre_band) {
     // The end points are waited for even when the centre fails, so no run outlives the bench.
     TuningRuns runs;
     std::exception_ptr failure;
+    double failed_cpu = 0;
     try {
-        runs.centre = oscillator_point(corner, centre_band, vco_window_centre);
+        // The forced start at exactly 0.9 V failed its first time step both ways at ss, seed 1,
+        // band 5 (a varactor's cosh out of range) and started 20 mV higher, so a centre point
+        // that fails runs once more there. The tank model takes the point where it was made.
+        try {
+            runs.centre = oscillator_point(corner, centre_band, vco_window_centre);
+        } catch (const FailedRun& failure) {
+            failed_cpu = failure.cpu_seconds;
+            runs.centre = oscillator_point(corner, centre_band, vco_window_centre + vco_centre_shift);
+        }
         runs.drive = drive_run(corner, runs.centre);
     } catch (...) {
         failure = std::current_exception();
@@ -75,7 +85,7 @@ TuningRuns tuning_runs(const Corner& corner, int centre_band) {
 
     runs.model = fit_tank(runs.drive.curve, coil_inductance, runs.centre.tank, runs.low_end.tank, runs.high_end.tank);
     runs.table = tuning_table(runs.model, runs.drive.curve, vco_bands, vco_window_low, vco_window_high, vco_grid_step);
-    runs.cpu = runs.centre.cpu + runs.low_end.cpu + runs.high_end.cpu + runs.drive.cpu;
+    runs.cpu = failed_cpu + runs.centre.cpu + runs.low_end.cpu + runs.high_end.cpu + runs.drive.cpu;
     return runs;
 }
 

@@ -14,6 +14,7 @@ constexpr double vco_window_low = 0.4;
 constexpr double vco_window_high = 1.4;
 constexpr double vco_window_centre = 0.9;
 constexpr double vco_grid_step = 0.05;
+constexpr double vco_centre_shift = 0.02;
 constexpr double coil_inductance = 1.5e-9;
 
 // HEADER, NETLIST, ROOT, STDCELLS and the band code of the oscillator decks
@@ -44,7 +45,8 @@ struct TuningRuns {
     double cpu = 0;
 };
 
-// Settled points at band 0, 0.4 V, the centre band at 0.9 V and band 7, 1.4 V, the drive run
+// Settled points at band 0, 0.4 V, the centre band at 0.9 V (or 0.92 V when that fails) and
+// band 7, 1.4 V, the drive run
 // at the centre point's swing, and every band of the tank model pinned to the three points.
 // The end points run in parallel with the centre point and the drive run.
 TuningRuns tuning_runs(const Corner& corner, int centre_band);
