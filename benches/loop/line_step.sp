@@ -75,16 +75,20 @@ Xlost_load lost vss vss vddb vddb lost_q sky130_fd_sc_hd__buf_2
 * the line's bias in its running state at tt, ss and ff.
 .option method=trap klu rshunt=1e12
 
+* A run at a code next to another run's may start its operating point from that run's.
+{{NODESET}}
+
 .control
 set num_threads=1
 set filetype=binary
 
 * Pulse k leaves tap 0 about 5.6 + 10k ns and reaches tap 8 one span later. The first pulse
-* lets the bias take up the line's load and the next two are measured, about 130 CPU s at tt
-* and a 20 ps step. The span still creeps by 0.03 to 0.1% a cycle (ss to ff), so two runs of
-* this deck at different steps compare like cycles but the span itself reads a little short.
+* lets the bias take up the line's load and the pulses from 1 to the last are measured, two of
+* them in about 130 CPU s at tt and a 20 ps step. The span still creeps by 0.03 to 0.1% a cycle
+* (ss to ff), so two runs of this deck compare like cycles but the span itself reads a little
+* short.
 let first = 1
-let last = 2
+let last = {{LAST}}
 let period = 10n
 let tstop = 5.55n + (last + 1) * period + 2n
 

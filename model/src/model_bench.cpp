@@ -12,6 +12,7 @@
 #include "benches.hpp"
 #include "model_inputs.hpp"
 #include "run.hpp"
+#include "span.hpp"
 #include "tuning.hpp"
 #include "vco_runs.hpp"
 
@@ -75,50 +76,66 @@ PumpCode pump_code(const Corner& corner, int code) {
     return pump;
 }
 
-// The line's code schedule: the stored code, one up, one down, the stored code again. Each step
-// comes this long after the reference edge that follows a measured pulse (benches/loop/line_codes.sp).
-constexpr double first_edge = 5.55e-9;
-constexpr double reference_period = 10e-9;
-constexpr double change_lag = 1.5e-9;
-constexpr double change_ramp = 100e-12;
-
-struct LineRun {
-    std::vector<int> codes;
-    std::vector<double> spans;   // of the measured pulses 1, 3, 5 and 7
-    double cpu = 0;
+struct LineSpan {
+    int code = 0;
+    double span = 0, cpu = 0;
+    bool seeded = false;
+    std::string nodeset;   // this run's operating point, for a run at a code beside it
 };
 
-// The line in trim mode with the PFD and pump as load, its code stepped between measured pulses
-LineRun line_run(const Corner& corner, const StoredCodes& stored) {
-    LineRun run;
-    run.codes = {stored.trim, stored.trim + 1, stored.trim - 1, stored.trim};
+// The line in trim mode with the PFD and pump as load (benches/loop/line_step.sp), measured on
+// the pulse after the one that lets the bias take up the line's load
+LineSpan line_span(const Corner& corner, const StoredCodes& stored, int code, const std::string& nodeset_file) {
     std::map<std::string, std::string> keys{
         {"HEADER", corner.header},
         {"NETLIST", corner.netlist},
         {"STDCELLS", standard_cells()},
         {"TMAX", number(line_step_limit)},
         {"HALF", number(0.5 * corner.vdd)},
-        {"CHANGE_LAG", number(change_lag)},
+        {"LAST", "1"},
     };
     code_bits(keys, "ICP", stored.icp, 5);
-    for (int code : run.codes)
-        if (code < 0 || code > 127) throw std::runtime_error("line code " + std::to_string(code) + " outside the trim");
-    auto level = [&](int code, int bit) { return number(((code >> bit) & 1) ? corner.vdd : 0.0); };
-    for (int bit = 0; bit < 7; ++bit) {
-        std::string wave = "PWL(0 " + level(run.codes[0], bit);
-        for (std::size_t step = 1; step < run.codes.size(); ++step) {
-            double at = first_edge + 2 * static_cast<double>(step) * reference_period + change_lag;
-            wave += " " + number(at) + " " + level(run.codes[step - 1], bit);
-            wave += " " + number(at + change_ramp) + " " + level(run.codes[step], bit);
+    trim_bits(keys, code);
+    std::string deck = read_text(corner.root + "/benches/loop/line_step.sp");
+    std::string folder = corner.dir + "/line_step_code" + std::to_string(code);
+    LineSpan line;
+    line.code = code;
+
+    // A run seeded from the stored code's operating point skips most of ngspice's gmin stepping.
+    // Should the seed lead it astray, the run is made once more unseeded.
+    RunResult result;
+    if (!nodeset_file.empty()) {
+        keys["NODESET"] = ".include " + nodeset_file;
+        try {
+            result = checked_run(folder + "_seeded", fill_template(deck, keys));
+            folder += "_seeded";
+            line.seeded = true;
+        } catch (const FailedRun& failure) {
+            line.cpu += failure.cpu_seconds;
         }
-        keys[bit < 6 ? "TRIM" + std::to_string(bit) : "COARSE0"] = wave + ")";
     }
-    std::string folder = corner.dir + "/line_codes";
-    auto result = checked_run(folder, fill_template(read_text(corner.root + "/benches/loop/line_codes.sp"), keys));
-    auto figures = printed_figures(result.log);
-    for (int pulse : {1, 3, 5, 7}) run.spans.push_back(figure(figures, "span_ns_pulse" + std::to_string(pulse), folder) * 1e-9);
-    run.cpu = result.cpu_seconds;
-    return run;
+    if (!line.seeded) {
+        keys["NODESET"] = "";
+        result = checked_run(folder, fill_template(deck, keys));
+    }
+    line.cpu += result.cpu_seconds;
+    line.span = figure(printed_figures(result.log), "span_ns", folder) * 1e-9;
+    if (nodeset_file.empty()) line.nodeset = operating_point_nodeset(result.log);
+    return line;
+}
+
+// The stored code's run first, then the codes either side of it from its operating point
+std::vector<LineSpan> line_spans_run(const Corner& corner, const StoredCodes& stored) {
+    if (stored.trim < 1 || stored.trim > 126) throw std::runtime_error("the stored trim code has no code on both sides");
+    auto centre = line_span(corner, stored, stored.trim, "");
+    std::string file = corner.dir + "/line_step_code" + std::to_string(stored.trim) + "_nodeset.spice";
+    std::ofstream out(file);
+    out << centre.nodeset;
+    if (!out) throw std::runtime_error("cannot write " + file);
+    out.close();
+    auto below = std::async(std::launch::async, line_span, corner, stored, stored.trim - 1, file);
+    auto above = line_span(corner, stored, stored.trim + 1, file);
+    return {below.get(), centre, above};
 }
 
 struct Capacitance {
@@ -166,7 +183,7 @@ int model_bench(const std::vector<std::string>& options) {
 
     std::vector<std::future<PumpCode>> pump_runs;
     for (int code : pump_codes) pump_runs.push_back(std::async(std::launch::async, pump_code, corner, code));
-    auto line = std::async(std::launch::async, line_run, corner, codes);
+    auto line = std::async(std::launch::async, line_spans_run, corner, codes);
     auto tuning = tuning_runs(corner, codes.band);
     check_monotonic(tuning.table);
     write_tuning(corner.dir + "/tuning.txt", tuning.table);
@@ -175,7 +192,7 @@ int model_bench(const std::vector<std::string>& options) {
 
     std::vector<PumpCode> pumps;
     for (auto& run : pump_runs) pumps.push_back(run.get());
-    auto line_codes = line.get();
+    auto spans = line.get();
 
     // pump at the lock vctrl
     const PumpCode& stored = pumps.front();
@@ -200,7 +217,12 @@ int model_bench(const std::vector<std::string>& options) {
     }
     print("model_low_end_error_mhz", tuning.model.low_end_error * 1e-6);
     print("model_high_end_error_mhz", tuning.model.high_end_error * 1e-6);
+    print("centre_point_vctrl_v", tuning.centre.tank.vctrl);
     print("centre_point_hz", tuning.centre.tank.frequency);
+    print("low_end_cpu_s", tuning.low_end.cpu);
+    print("centre_cpu_s", tuning.centre.cpu);
+    print("high_end_cpu_s", tuning.high_end.cpu);
+    print("drive_cpu_s", tuning.drive.cpu);
     print("tuning_cpu_s", tuning.cpu);
 
     std::cout << "lock point: 3.2 GHz in the band nearest it at 0.9 V, from the tuning table\n";
@@ -245,16 +267,16 @@ int model_bench(const std::vector<std::string>& options) {
     print("loop_cp_pf", cp * 1e12);
 
     std::cout << "line in trim mode with the PFD and pump as load, " << number(line_step_limit * 1e12)
-              << " ps maximum step, one run from the stored code's operating point, pulses 1, 3, 5 and 7 at codes";
-    for (int code : line_codes.codes) std::cout << " " << code;
-    std::cout << " (benches/loop/line_codes.sp)\n";
-    for (std::size_t i = 0; i < line_codes.codes.size(); ++i)
-        print("span_ns_pulse" + std::to_string(2 * i + 1) + "_code" + std::to_string(line_codes.codes[i]), line_codes.spans[i] * 1e9);
-    auto spans = line_spans(line_codes.spans[0], line_codes.spans[1], line_codes.spans[2], line_codes.spans[3]);
-    print("span_ns", spans.span * 1e9);
-    print("span_creep_ps_per_cycle", spans.drift / 2 * 1e12);
-    print("span_per_code_ps", spans.per_code * 1e12);
-    print("line_cpu_s", line_codes.cpu);
+              << " ps maximum step, pulse 1 of each run (benches/loop/line_step.sp); the runs beside the stored code "
+              << "start from its operating point\n";
+    for (const auto& span : spans) {
+        std::string code = "_code" + std::to_string(span.code);
+        print("span_ns" + code, span.span * 1e9);
+        print("line_seeded" + code, span.seeded ? 1 : 0);
+        print("line_cpu_s" + code, span.cpu);
+    }
+    double span_step = span_per_code(spans[0].span, spans[1].span, spans[2].span);
+    print("span_per_code_ps", span_step * 1e12);
 
     ModelInputs inputs;
     inputs.fr = reference_hz;
@@ -267,9 +289,9 @@ int model_bench(const std::vector<std::string>& options) {
     inputs.zero_capacitance = filter.zero_capacitance;
     inputs.shunt_capacitance = cp;
     inputs.kvco = lock.kvco;
-    inputs.span = spans.span;
+    inputs.span = spans[1].span;
     inputs.span_code = codes.trim;
-    inputs.span_per_code = spans.per_code;
+    inputs.span_per_code = span_step;
     std::string text = model_inputs_text(inputs);
     std::string path = corner.dir + "/model_inputs.txt";
     std::ofstream out(path);
@@ -279,7 +301,7 @@ int model_bench(const std::vector<std::string>& options) {
 
     double cpu = tuning.cpu + capacitance.cpu;
     for (const auto& pump : pumps) cpu += pump.cpu;
-    cpu += line_codes.cpu;
+    for (const auto& span : spans) cpu += span.cpu;
     print("cpu_minutes", cpu / 60);
     return 0;
 }

@@ -118,17 +118,12 @@ FilterParts filter_parts(double low_hz, std::complex<double> low_admittance, dou
     return parts;
 }
 
-LineSpans line_spans(double stored_first, double code_up, double code_down, double stored_again) {
-    for (double value : {stored_first, code_up, code_down, stored_again})
-        if (!std::isfinite(value) || !(value > 0)) throw std::runtime_error("line spans: a span is not positive");
-    LineSpans spans;
-    spans.span = stored_first;
-    spans.drift = (stored_again - stored_first) / 3;
-    double up = code_up - spans.drift, down = code_down - 2 * spans.drift;
-    if (!(down > stored_first && stored_first > up))
-        throw std::runtime_error("line spans: the span does not fall as the code rises");
-    spans.per_code = (up - down) / 2;
-    return spans;
+double span_per_code(double span_below, double span, double span_above) {
+    for (double value : {span_below, span, span_above})
+        if (!std::isfinite(value) || !(value > 0)) throw std::runtime_error("span per code: a span is not positive");
+    if (!(span_below > span && span > span_above))
+        throw std::runtime_error("span per code: the span does not fall as the code rises");
+    return (span_above - span_below) / 2;
 }
 
 std::string model_inputs_text(const ModelInputs& inputs) {

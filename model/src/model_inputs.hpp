@@ -46,14 +46,9 @@ struct FilterParts {
 FilterParts filter_parts(double low_hz, std::complex<double> low_admittance, double high_hz,
                          std::complex<double> high_admittance);
 
-struct LineSpans {
-    double span = 0, per_code = 0, drift = 0;   // drift: the stored code's span change a measurement
-};
-
-// Spans of one run measured at equal intervals at the stored code, one code up, one code down and
-// the stored code again. The span's slow creep is taken as linear over the four and removed
-// from the other two. Throws unless the span falls as the code rises.
-LineSpans line_spans(double stored_first, double code_up, double code_down, double stored_again);
+// Span change per code from the codes either side of the stored one; throws unless the span
+// falls as the code rises.
+double span_per_code(double span_below, double span, double span_above);
 
 // Every figure of the model's inputs file in SI units. A figure left unset stays NaN, so
 // model_inputs_text refuses it.

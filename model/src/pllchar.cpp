@@ -371,6 +371,8 @@ LineStep line_step(const Setting& setting, const WarmStart& codes) {
         auto keys = common_keys(setting, codes);
         keys["TMAX"] = number(step);
         keys["HALF"] = number(0.5 * setting.vdd);
+        keys["LAST"] = "2";
+        keys["NODESET"] = "";
         folders.push_back(setting.dir + "/line_step_" + number(step * 1e12) + "ps");
         runs.push_back(std::async(std::launch::async, checked_run, folders.back(), pll::fill_template(deck, keys)));
     }

@@ -132,21 +132,13 @@ TEST_CASE("filter parts from the admittance at two frequencies") {
                     std::runtime_error);
 }
 
-TEST_CASE("span per code with the creep removed, and a span that rises with the code fails") {
-    // 10.0 ns at the stored code, 9.93 and 10.08 ns either side, creeping 5 ps a measurement
-    auto spans = pll::line_spans(10.0e-9, 9.935e-9, 10.09e-9, 10.015e-9);
-    CHECK(spans.span == Approx(10.0e-9));
-    CHECK(spans.per_code == Approx(-75e-12));
-    CHECK(spans.drift == Approx(5e-12));
-    // the same creep shrinking
-    auto shrinking = pll::line_spans(10.0e-9, 9.925e-9, 10.07e-9, 9.985e-9);
-    CHECK(shrinking.per_code == Approx(-75e-12));
-    CHECK(shrinking.drift == Approx(-5e-12));
-
-    CHECK_THROWS_AS(pll::line_spans(10.0e-9, 10.08e-9, 9.93e-9, 10.0e-9), std::runtime_error);
-    CHECK_THROWS_AS(pll::line_spans(10.0e-9, 9.93e-9, 9.99e-9, 10.0e-9), std::runtime_error);
-    CHECK_THROWS_AS(pll::line_spans(10.0e-9, NAN, 10.08e-9, 10.0e-9), std::runtime_error);
-    CHECK_THROWS_AS(pll::line_spans(10.0e-9, 9.93e-9, 10.08e-9, 0), std::runtime_error);
+TEST_CASE("span per code falls with the code, and a span that rises with it fails") {
+    // 10.08, 10.0 and 9.93 ns at codes 45, 46 and 47
+    CHECK(pll::span_per_code(10.08e-9, 10.0e-9, 9.93e-9) == Approx(-75e-12));
+    CHECK_THROWS_AS(pll::span_per_code(9.93e-9, 10.0e-9, 10.08e-9), std::runtime_error);
+    CHECK_THROWS_AS(pll::span_per_code(10.08e-9, 10.1e-9, 9.93e-9), std::runtime_error);
+    CHECK_THROWS_AS(pll::span_per_code(10.08e-9, NAN, 9.93e-9), std::runtime_error);
+    CHECK_THROWS_AS(pll::span_per_code(10.08e-9, 10.0e-9, 0), std::runtime_error);
 }
 
 TEST_CASE("model inputs are written whole, and a missing figure fails") {
