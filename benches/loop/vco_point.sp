@@ -131,6 +131,7 @@ let tank_cm_v = 0
 let gate_top = 0
 let pair_top = 0
 let value = 0
+let reached = 0
 
 * capacitance of the VCO's vctrl pin at the loop's bandwidth, before the tank starts, and of
 * the whole node for its time constant
@@ -214,6 +215,13 @@ while done = 0
   * ss, band 0, 0.4 V an attempt with a smaller kick counted too few crossings with three.
   let tstop = tfrom + (ncyc + 8)/fprev
   tran 2p $&tstop 0 2p
+  * An aborted start fails the point whatever follows, so the run stops here rather than
+  * spend five more attempts on it (ss, seed 1, band 5, 0.9 V).
+  let reached = time[length(time) - 1]
+  if reached lt tstop - 1p
+    echo "vco_point: the transient stopped at $&reached s"
+    quit 1
+  end
   let vd = v(tank_p) - v(tank_n)
   let cm = (v(tank_p) + v(tank_n))/2
   meas tran m_ta when vd=0 rise=1 td=$&tfrom >> measures.txt

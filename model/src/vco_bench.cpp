@@ -102,8 +102,9 @@ void write_table(const std::string& path, const std::string& corner, const std::
 // Range from settled transistor points at band 0, 0.4 V and band 7, 1.4 V, which the table
 // shows to be the ends. Overlap and slopes from the table, which is the drive run's capacitance
 // spread over the bands by a tank model and pinned to those two points and the stored band at
-// 0.9 V. Swing, vctrl capacitance and common mode from the stored band's point at 0.9 V; gate and
-// terminal voltages the highest of the three points and the drive run.
+// 0.9 V (0.92 V when the point at 0.9 V fails). Swing, vctrl capacitance and common mode from
+// the stored band's point; gate and terminal voltages the highest of the three points and the
+// drive run.
 int vco_bench(const std::vector<std::string>& options) {
     if (!options.empty()) throw std::runtime_error("vco takes no options");
     auto corner = corner_from_env();
@@ -158,7 +159,7 @@ int vco_bench(const std::vector<std::string>& options) {
     double pair_max = std::max({centre.pair_max, low_end.pair_max, high_end.pair_max, gate_max});
     std::cout << "varactor_gate_max_v = " << gate_max << "\n";
     std::cout << "device_pair_max_v = " << pair_max << "\n";
-    double cpu = centre.cpu + low_end.cpu + high_end.cpu + drive.cpu + least.cpu;
+    double cpu = runs.cpu + least.cpu;
     std::cout << "cpu_s = " << cpu << "\n";
     return 0;
 }
