@@ -54,7 +54,10 @@ case today, and the part it needs is on the pending list.
        alone.
      - serious
      - The spread is budgeted at 1.0 ps rms and 15 ps stays for the static phase error.
-     - Not tested yet (needs the loop model). The tt skews of the pairs bench are its input.
+     - A loop model test (``model/tests``): a 0 to 15 ps ramp over the 8 taps gives 1.24 ps
+       of output jitter at nominal gain from the linear view's noise bandwidth, and 1.20 ps in
+       the event model with random taps over 19000 cycles. The ``jitter`` row, which takes each
+       sample's measured skews, is pending.
    * - R5
      - Ts acts at the reference edge and Ts' up to 8.75 ns later, so 99 MHz ripple aliases to
        1 MHz (7.6 ps pp at tt, more at ss).
@@ -70,7 +73,9 @@ case today, and the part it needs is on the pending list.
        built, and ``tb/pll_ctrl_start_tb.sv`` sweeps Kvco over 100, 120, 150, 180 and 220 MHz/V
        against a behavioural VCO, each with the count started at 8 phases of the divider: the
        chosen Icp times Kvco is within 6% of 200 uA times 150 MHz/V, and the code clamps at 8
-       and 31. Not yet run around the loop model.
+       and 31. The logic bench (``tb/logic-bench.sh``, the Verilated logic in the loop model)
+       sweeps Kvco from 100 to 220 MHz/V in 10 MHz/V steps with the reference phase moved over
+       8 values before the first count: worst +2.7% (development run).
    * - R7
      - The varactors add up to 1.2 pF to Cp and move the pole from 4.7 to 2.7 MHz at ss.
      - serious
@@ -87,7 +92,10 @@ case today, and the part it needs is on the pending list.
        exactly between two bands keep the nearer, a target swept across one band step in 5 MHz
        steps at 100, 150 and 220 MHz/V leaves 3.2 GHz inside 0.45 to 1.35 V every time, and an
        unreachable target returns to band search after 8192 cycles and sets band_fail on the
-       third return. Not yet run on the corners' tuning tables (needs the loop model).
+       third return. The logic bench runs the same sweep in the loop model on the tt tuning
+       table of the vco bench (3.185 to 3.260 GHz, 16 targets, vctrl at lock 0.70 to 1.09 V),
+       starts from reset on the tt, ss and ff tables, and ends an unreachable target in
+       band_fail (development run).
    * - R9
      - From a 1 ns step the loop locks too late for a full PRBS period in 2 us, and the
        sequencer takes 12 us before acquisition.
