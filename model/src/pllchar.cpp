@@ -256,7 +256,9 @@ double loop_time_constant(const PumpPoint& pump, const Oscillator& oscillator) {
 
 // ngspice's transient operating point runs the circuit from rest for a while, so the oscillator's
 // phase and vctrl no longer hold the run's start. A run that needed it is a failed try.
-bool transient_start(const std::string& log) { return log.find("Transient op started") != std::string::npos; }
+// It is stopped as soon as its log shows it.
+const std::string transient_note = "Transient op started";
+bool transient_start(const std::string& log) { return log.find(transient_note) != std::string::npos; }
 
 struct Settling {
     pll::SettledVerdict verdict;
@@ -337,16 +339,18 @@ Settling settling_run(const Setting& setting, const WarmStart& codes, const Osci
     link_logic(setting.root, folder);
     keys["SHUNT"] = "";
     double failed_cpu = 0;
-    auto result = pll::run_ngspice(folder, pll::fill_template(deck, keys));
+    auto result = pll::run_ngspice(folder, pll::fill_template(deck, keys), transient_note);
     if (result.status != 0 || !pll::clean_log(result.log) || transient_start(result.log)) {
         failed_cpu = result.cpu_seconds;
         folder = setting.dir + "/settle_shunt";
         link_logic(setting.root, folder);
         keys["SHUNT"] = "rshunt=1e12";
-        result = checked_run(folder, pll::fill_template(deck, keys));
+        result = pll::run_ngspice(folder, pll::fill_template(deck, keys), transient_note);
         if (transient_start(result.log))
             throw std::runtime_error("the settling run's operating point needed a transient start, which moves the "
                                      "oscillator's phase and vctrl from the run's start (" + folder + ")");
+        if (result.status != 0 || !pll::clean_log(result.log))
+            throw std::runtime_error("ngspice failed or printed an error in " + folder + " (see run.log)");
     }
 
     auto settling = judge_settling(pll::read_raw(folder + "/settle.raw"), setting.vdd, switch_node, tau);
@@ -556,17 +560,19 @@ pll::RunResult transistor_deck_run(const std::string& folder, std::map<std::stri
     keys["GMIN"] = "0";
     keys["GMIN_VALUE"] = "";
     link_logic(root, folder, logic);
-    auto first = pll::run_ngspice(folder, pll::fill_template(deck, keys));
+    auto first = pll::run_ngspice(folder, pll::fill_template(deck, keys), transient_note);
     used_folder = folder;
     if (first.status == 0 && pll::clean_log(first.log) && !transient_start(first.log)) return first;
     keys["GMIN"] = "1";
     keys["GMIN_VALUE"] = "gmin=1e-10";
     used_folder = folder + "_gmin";
     link_logic(root, used_folder, logic);
-    auto second = checked_run(used_folder, pll::fill_template(deck, keys));
+    auto second = pll::run_ngspice(used_folder, pll::fill_template(deck, keys), transient_note);
     if (transient_start(second.log))
         throw std::runtime_error("the transistor run's operating point needed a transient start, which moves the "
                                  "oscillator from its settled start (" + used_folder + ")");
+    if (second.status != 0 || !pll::clean_log(second.log))
+        throw std::runtime_error("ngspice failed or printed an error in " + used_folder + " (see run.log)");
     second.cpu_seconds += first.cpu_seconds;
     return second;
 }

@@ -6,6 +6,7 @@
 #include <unistd.h>
 
 #include <cerrno>
+#include <csignal>
 #include <fcntl.h>
 #include <fstream>
 #include <regex>
@@ -24,7 +25,7 @@ std::string read_text(const std::string& path) {
     return text.str();
 }
 
-RunResult run_ngspice(const std::string& folder, const std::string& deck_text) {
+RunResult run_ngspice(const std::string& folder, const std::string& deck_text, const std::string& stop_at) {
     ::mkdir(folder.c_str(), 0755);
     {
         std::ofstream deck(folder + "/deck.sp");
@@ -53,11 +54,26 @@ RunResult run_ngspice(const std::string& folder, const std::string& deck_text) {
 
     int status = 0;
     struct rusage usage {};
-    while (::wait4(child, &status, 0, &usage) < 0) {
-        if (errno != EINTR) throw std::runtime_error("wait4 failed");
+    bool stopped = false;
+    while (true) {
+        pid_t done = ::wait4(child, &status, stop_at.empty() || stopped ? 0 : WNOHANG, &usage);
+        if (done == child) break;
+        if (done < 0) {
+            if (errno == EINTR) continue;
+            throw std::runtime_error("wait4 failed");
+        }
+        ::sleep(1);
+        std::ifstream log(folder + "/run.log");
+        std::ostringstream text;
+        text << log.rdbuf();
+        if (text.str().find(stop_at) != std::string::npos) {
+            ::kill(child, SIGKILL);
+            stopped = true;
+        }
     }
     slot.release();
     RunResult result;
+    result.stopped = stopped;
     result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
     result.cpu_seconds = static_cast<double>(usage.ru_utime.tv_sec + usage.ru_stime.tv_sec) +
                          1e-6 * static_cast<double>(usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
