@@ -94,6 +94,24 @@ RatioRange down_over_up_range(const std::vector<double>& up, const std::vector<d
     return range;
 }
 
+RangeWorst worst_in_range(const std::vector<double>& values, double low, double high) {
+    if (values.empty()) throw std::runtime_error("worst in range: no values");
+    if (!(low < high) || std::isnan(low) || !std::isfinite(high)) throw std::runtime_error("worst in range: limits out of order");
+    RangeWorst choice{values.front(), INFINITY, -INFINITY};
+    double least_margin = INFINITY;
+    for (double value : values) {
+        if (!std::isfinite(value)) throw std::runtime_error("worst in range: a value is not finite");
+        double margin = std::min(value - low, high - value);
+        if (margin < least_margin) {
+            least_margin = margin;
+            choice.worst = value;
+        }
+        choice.least = std::min(choice.least, value);
+        choice.greatest = std::max(choice.greatest, value);
+    }
+    return choice;
+}
+
 FilterParts filter_parts(double low_hz, std::complex<double> low_admittance, double high_hz,
                          std::complex<double> high_admittance) {
     if (!(low_hz > 0) || !(high_hz > 100 * low_hz)) throw std::runtime_error("filter parts: frequencies too close or not positive");

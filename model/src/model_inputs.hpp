@@ -37,6 +37,15 @@ struct RatioRange {
 // Least and greatest of down over up; throws on unequal lengths or a current that is not positive.
 RatioRange down_over_up_range(const std::vector<double>& up, const std::vector<double>& down);
 
+struct RangeWorst {
+    double worst = 0, least = 0, greatest = 0;
+};
+
+// The value with the least margin to either limit of low to high, negative when outside, with the
+// least and greatest beside it. low may be -infinity for a figure with an upper limit alone.
+// Throws on no values or one that is not finite.
+RangeWorst worst_in_range(const std::vector<double>& values, double low, double high);
+
 struct FilterParts {
     double resistance = 0, zero_capacitance = 0, shunt_capacitance = 0;
 };

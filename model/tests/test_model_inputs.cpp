@@ -108,6 +108,34 @@ TEST_CASE("down over up picks its least and greatest in either order") {
     CHECK_THROWS_AS(pll::down_over_up_range({100e-6}, {}), std::runtime_error);
 }
 
+TEST_CASE("worst of a range is the value nearest either limit, in either order") {
+    // 1.5 to 4.0 MHz: 1.7 lies 0.2 inside, 3.6 lies 0.4 inside
+    auto rising = pll::worst_in_range({1.7e6, 2.6e6, 3.6e6}, 1.5e6, 4.0e6);
+    CHECK(rising.worst == Approx(1.7e6));
+    CHECK(rising.least == Approx(1.7e6));
+    CHECK(rising.greatest == Approx(3.6e6));
+    auto falling = pll::worst_in_range({3.6e6, 2.6e6, 1.7e6}, 1.5e6, 4.0e6);
+    CHECK(falling.worst == Approx(1.7e6));
+    CHECK(falling.least == Approx(1.7e6));
+    CHECK(falling.greatest == Approx(3.6e6));
+
+    // nearer the upper limit
+    CHECK(pll::worst_in_range({1.9e6, 3.8e6}, 1.5e6, 4.0e6).worst == Approx(3.8e6));
+    CHECK(pll::worst_in_range({3.8e6, 1.9e6}, 1.5e6, 4.0e6).worst == Approx(3.8e6));
+
+    // outside on either side beats any value inside
+    CHECK(pll::worst_in_range({2.0e6, 0.9e6, 3.9e6}, 1.5e6, 4.0e6).worst == Approx(0.9e6));
+    CHECK(pll::worst_in_range({1.6e6, 4.5e6, 2.0e6}, 1.5e6, 4.0e6).worst == Approx(4.5e6));
+
+    // an upper limit alone picks the greatest
+    CHECK(pll::worst_in_range({0.9, 1.2, 0.7}, -INFINITY, 1.5).worst == Approx(1.2));
+    CHECK(pll::worst_in_range({12.4, 0.9, 0.7}, -INFINITY, 1.5).worst == Approx(12.4));
+
+    CHECK_THROWS_AS(pll::worst_in_range({}, 1.5e6, 4.0e6), std::runtime_error);
+    CHECK_THROWS_AS(pll::worst_in_range({2e6, NAN}, 1.5e6, 4.0e6), std::runtime_error);
+    CHECK_THROWS_AS(pll::worst_in_range({2e6}, 4.0e6, 1.5e6), std::runtime_error);
+}
+
 TEST_CASE("window value interpolates and refuses points outside") {
     std::vector<double> vctrl{0.6, 0.9, 1.2}, current{150e-6, 160e-6, 166e-6};
     CHECK(pll::window_value(vctrl, current, 0.75) == Approx(155e-6));
