@@ -1,9 +1,11 @@
 #include <cmath>
 #include <complex>
+#include <ctime>
 #include <fstream>
 #include <future>
 #include <iostream>
 #include <map>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -11,6 +13,8 @@
 #include "bench.hpp"
 #include "benches.hpp"
 #include "model_inputs.hpp"
+#include "model_loop.hpp"
+#include "parameters.hpp"
 #include "run.hpp"
 #include "span.hpp"
 #include "tuning.hpp"
@@ -30,6 +34,11 @@ constexpr double line_step_limit = 40e-12;
 const std::vector<double> pump_levels{0.6, 0.9, 1.2};
 // two codes beside the stored one, the first two of these that differ from it
 const std::vector<int> spare_codes{8, 31, 24, 4};
+// the references of the allowed range, and the one of the spur runs
+const std::vector<double> model_references{97.5e6, 100e6, 102.5e6};
+constexpr double spur_reference = 100e6;
+constexpr double bandwidth_low = 1.5e6, bandwidth_high = 4.0e6;
+constexpr double peaking_limit_db = 1.5;
 
 struct PumpCode {
     int code = 0;
@@ -168,11 +177,27 @@ void print(const std::string& name, double value) {
 
 std::string level_name(double level) { return std::to_string(std::lround(level * 1e3)) + "mv"; }
 
+// 97.5e6 as 97p5mhz
+std::string reference_name(double hz) {
+    std::string text = number(hz * 1e-6);
+    auto point = text.find('.');
+    if (point != std::string::npos) text[point] = 'p';
+    return text + "mhz";
+}
+
+double process_cpu_seconds() {
+    timespec now{};
+    if (clock_gettime(CLOCK_PROCESS_CPUTIME_ID, &now) != 0) throw std::runtime_error("cannot read the process CPU time");
+    return static_cast<double>(now.tv_sec) + 1e-9 * static_cast<double>(now.tv_nsec);
+}
+
 }  // namespace
 
 // Every figure of the loop model from schematic runs at one corner and sample: the tuning table
 // and Kvco at 3.2 GHz, the varactors' capacitance there, the pump per code over the window with
 // its leakage, the filter's parts, and the line's span at the stored trim code and either side.
+// The loop model then runs on those figures: the logic's start-up at 97.5, 100 and 102.5 MHz with
+// the linear view at each lock, and the reference spur at 100 MHz with the randomizer off and on.
 int model_bench(const std::vector<std::string>& options) {
     if (!options.empty()) throw std::runtime_error("model takes no options");
     auto corner = corner_from_env();
@@ -299,10 +324,68 @@ int model_bench(const std::vector<std::string>& options) {
     if (!out) throw std::runtime_error("cannot write " + path);
     std::cout << "model inputs written to " << path << " and the tuning table to " << corner.dir << "/tuning.txt\n";
 
-    double cpu = tuning.cpu + capacitance.cpu;
-    for (const auto& pump : pumps) cpu += pump.cpu;
-    for (const auto& span : spans) cpu += span.cpu;
-    print("cpu_minutes", cpu / 60);
+    // loop model on these figures alone
+    double model_start = process_cpu_seconds();
+    std::istringstream stream(text);
+    auto measured = loop::parse_parameters(stream, path);
+    std::vector<ModelLock> locks;
+    for (double fr : model_references) locks.push_back(model_lock(measured, tuning.table, fr));
+    const ModelLock* spur_lock = nullptr;
+    for (const auto& lock : locks)
+        if (lock.fr == spur_reference) spur_lock = &lock;
+    if (!spur_lock) throw std::runtime_error("no model start-up at the spur runs' reference");
+    auto spurs = model_spurs(*spur_lock, tuning.table);
+    double model_cpu = process_cpu_seconds() - model_start;
+
+    std::cout << "loop model on the inputs above: the logic's own start-up from reset with vctrl at 0 V on the tuning table, "
+              << "then the linear view at its lock with half a reference period of sampling delay and the mean tap delay "
+              << "of the line at the chosen trim code\n";
+    std::vector<double> bandwidths, peakings;
+    for (const auto& lock : locks) {
+        std::string run = reference_name(lock.fr);
+        std::cout << "start-up at a " << number(lock.fr * 1e-6) << " MHz reference (" << number(lock.fr * divide_ratio * 1e-9)
+                  << " GHz)\n";
+        print("model_band_" + run, lock.codes.band);
+        print("model_icp_code_" + run, lock.codes.icp);
+        print("model_trim_code_" + run, lock.codes.line);
+        print("model_lock_cycle_" + run, lock.lock_cycle);
+        print("model_lock_vctrl_v_" + run, lock.vctrl);
+        print("model_kvco_mhz_per_v_" + run, lock.kvco * 1e-6);
+        print("model_icp_ua_" + run, lock.icp * 1e6);
+        print("model_bandwidth_mhz_" + run, lock.bandwidth * 1e-6);
+        print("model_peaking_db_" + run, lock.peaking_db);
+        bandwidths.push_back(lock.bandwidth);
+        peakings.push_back(lock.peaking_db);
+    }
+    auto bandwidth = worst_in_range(bandwidths, bandwidth_low, bandwidth_high);
+    auto peaking = worst_in_range(peakings, -INFINITY, peaking_limit_db);
+    std::cout << "over 97.5 to 102.5 MHz: the bandwidth nearest either limit of 1.5 to 4.0 MHz, and the greatest peaking\n";
+    print("bandwidth_mhz", bandwidth.worst * 1e-6);
+    print("bandwidth_least_mhz", bandwidth.least * 1e-6);
+    print("bandwidth_greatest_mhz", bandwidth.greatest * 1e-6);
+    print("peaking_db", peaking.worst);
+
+    std::cout << "reference spur at " << number(spur_reference * 1e-6) << " MHz on the codes of its start-up, one run in bypass and one "
+              << "with the logic's PRBS taps, each from the band's lock vctrl and the static error, settled over "
+              << spur_settle_cycles << " cycles (20 us, over 20 of the loop's slowest time constants) and read over the next "
+              << spur_read_cycles << "; both counts are whole periods of the 127-cycle PRBS, so the tap sequence's own lines "
+              << "leave nothing at fr\n";
+    std::cout << "the pump's mismatch (down_over_up) and offset current come from this bench's schematic pump runs; no tap skew "
+              << "is measured yet, so every skew is zero and the rejection is optimistic until the skews are measured\n";
+    print("spur_lock_vctrl_v", spurs.vctrl);
+    print("spur_static_error_ps", spurs.static_error * 1e12);
+    print("pump_line_bypass_pa", spurs.current_off * 1e12);
+    print("pump_line_randomized_pa", spurs.current_on * 1e12);
+    print("reference_spur_bypass_dbc", spurs.spur_off_dbc);
+    print("reference_spur_randomized_dbc", spurs.spur_on_dbc);
+    print("spur_rejection_db", spurs.rejection_db);
+
+    double spice_cpu = tuning.cpu + capacitance.cpu;
+    for (const auto& pump : pumps) spice_cpu += pump.cpu;
+    for (const auto& span : spans) spice_cpu += span.cpu;
+    print("spice_cpu_minutes", spice_cpu / 60);
+    print("model_cpu_s", model_cpu);
+    print("cpu_minutes", (spice_cpu + model_cpu) / 60);
     return 0;
 }
 
