@@ -96,3 +96,22 @@ The tables are the vco bench's (`band vctrl_v frequency_ghz`), and every band fr
 The loop is phase locked during the bias wait, so a run's start phase is lost before calibration. The Icp cases therefore set the divider's phase against the reference with a reference step in the settling time ahead of the first count, and the 140 MHz/V case shows it: the code is 21 at four of the eight steps and 22 at the others.
 
 For the bench the event model takes reference steps (`StartupRun::reference_steps`, each under half a period) and a function that is called with the logic at every reference edge before the edge, which reads registers at once and writes them at that edge (`StartupRun::port`, `Logic::read`, `Logic::write`).
+
+## Model bench
+
+`pllchar model` measures the model's inputs on the schematic circuits at one corner and writes them to `model_inputs.txt` and `tuning.txt` in its folder. It then runs the model on those figures alone. At 97.5, 100 and 102.5 MHz the logic starts the loop from reset with vctrl at 0 V, and the linear view is taken at each lock with half a reference period of sampling delay and 3.5/8 of the line's span at the chosen trim code as the randomizer's delay. `bandwidth_mhz` is the bandwidth of the three that lies nearest either limit of 1.5 to 4.0 MHz, printed beside the least and greatest, and `peaking_db` is the greatest peaking. A start-up that has not locked after 80000 cycles, or that raises `band_fail` or `trim_fail`, stops the bench with an error and no model figure.
+
+The reference spur comes from two fixed runs at 100 MHz on the codes of that start-up, one in bypass and one with the PRBS taps from the logic's seed. Both start at the band's own lock vctrl with the static error that balances the pump's mismatch and offset current. They settle over 2032 cycles and are read over the next 2032. Both counts are whole periods of the 127-cycle PRBS, so the sequence's own lines fall clear of fr, and 20 µs is over 20 of the loop's slowest time constants. Each spur is 20 log(Icp(fr) |Zlp(fr)| Kvco / 2fr), with Icp(fr) from the run's charges and taps, and `spur_rejection_db` is the bypass spur less the randomized one.
+
+Note that a cycle's charge enters the model as one number. The line at fr is then that of the net charge a cycle, which the loop sets to cancel the offset current, and the pulse shape of a mismatched pump is not in it. The mismatch and offset current come from the bench's own pump runs, but no tap skew is measured yet, so every skew is zero and the rejection is optimistic until the skews are measured.
+
+| Figure | Meaning |
+|---|---|
+| `model_band_`, `model_icp_code_`, `model_trim_code_` + reference | codes the logic chose (`97p5mhz`, `100mhz`, `102p5mhz`) |
+| `model_lock_vctrl_v_`, `model_kvco_mhz_per_v_`, `model_icp_ua_` + reference | mean vctrl after lock, Kvco there and Icp of the chosen code |
+| `model_bandwidth_mhz_`, `model_peaking_db_` + reference | linear view at that lock |
+| `bandwidth_mhz`, `peaking_db` | worst over the three references |
+| `reference_spur_bypass_dbc`, `reference_spur_randomized_dbc`, `spur_rejection_db` | spur runs at 100 MHz |
+| `cpu_minutes` | ngspice runs and the model together |
+
+The planted fault `tests/faults/lpf_resistor_length.patch` draws the filter resistor a tenth as long, and the bench must then print `bandwidth_mhz` and `peaking_db` outside their limits.
