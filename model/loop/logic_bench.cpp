@@ -467,46 +467,7 @@ std::vector<Case> cases() {
     return list;
 }
 
-double ghz_number(const std::string& text, const std::string& where) {
-    char* end = nullptr;
-    double value = std::strtod(text.c_str(), &end);
-    if (text.empty() || *end != '\0' || !std::isfinite(value)) throw std::runtime_error(where + ": '" + text + "' is not a number");
-    return value;
-}
-
 }  // namespace
-
-std::vector<BandCurve> read_tuning_table(const std::string& path) {
-    std::ifstream input(path);
-    if (!input) throw std::runtime_error("cannot open tuning table " + path);
-    std::vector<BandCurve> table(band_count);
-    for (int band = 0; band < band_count; ++band) table[band].band = band;
-    std::string line;
-    int count = 0;
-    while (std::getline(input, line)) {
-        ++count;
-        auto hash = line.find('#');
-        if (hash != std::string::npos) line.erase(hash);
-        std::istringstream fields(line);
-        std::string band_text, vctrl_text, frequency_text, extra;
-        if (!(fields >> band_text)) continue;
-        std::string where = path + ":" + std::to_string(count);
-        if (!(fields >> vctrl_text >> frequency_text) || (fields >> extra))
-            throw std::runtime_error(where + ": expected band vctrl_v frequency_ghz");
-        double band = ghz_number(band_text, where);
-        if (band != std::floor(band) || band < 0 || band >= band_count) throw std::runtime_error(where + ": band outside 0 to 7");
-        double frequency = ghz_number(frequency_text, where);
-        if (frequency < 1 || frequency > 10) throw std::runtime_error(where + ": frequency outside 1 to 10 GHz");
-        auto& curve = table[static_cast<int>(band)];
-        double vctrl = ghz_number(vctrl_text, where);
-        if (!curve.vctrl.empty() && !(vctrl > curve.vctrl.back())) throw std::runtime_error(where + ": vctrl does not rise");
-        curve.vctrl.push_back(vctrl);
-        curve.frequency.push_back(frequency * 1e9);
-    }
-    for (const auto& curve : table)
-        if (curve.vctrl.size() < 2) throw std::runtime_error(path + ": band " + std::to_string(curve.band) + " has under two points");
-    return table;
-}
 
 std::vector<std::string> logic_bench_cases() {
     std::vector<std::string> names;

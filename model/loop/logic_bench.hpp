@@ -10,11 +10,6 @@
 
 namespace pll::loop {
 
-// Reads a tuning table of the vco bench (`band vctrl_v frequency_ghz` lines, `#` comments). Throws,
-// naming the file and line, on a missing file, a garbled line, a frequency outside 1 to 10 GHz,
-// a band other than 0 to 7, a missing band, fewer than two points or a vctrl that does not rise.
-std::vector<BandCurve> read_tuning_table(const std::string& path);
-
 // What the cases hold the logic to
 struct BenchLimits {
     double vctrl_low = 0.45, vctrl_high = 1.35;   // V, vctrl at lock

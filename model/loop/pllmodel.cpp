@@ -17,39 +17,13 @@ const char* usage =
     "usage: pllmodel PARAMETERS [--step PS [--cycles COUNT]] [--startup TABLE]\n"
     "  --step PS        phase step of the divider at the design Icp, bypass, no logic: error per cycle\n"
     "  --cycles COUNT   cycles of the step run (200)\n"
-    "  --startup TABLE  the logic from reset on a tuning table of 'band vctrl_v frequency_hz' lines\n";
+    "  --startup TABLE  the logic from reset on a tuning table of 'band vctrl_v frequency_ghz' lines, as the vco and model benches write it\n";
 
 double number(const std::string& text, const std::string& what) {
     char* end = nullptr;
     double value = std::strtod(text.c_str(), &end);
     if (text.empty() || *end != '\0' || !std::isfinite(value)) throw std::runtime_error(what + ": '" + text + "' is not a number");
     return value;
-}
-
-std::vector<pll::BandCurve> read_table(const std::string& path) {
-    std::ifstream input(path);
-    if (!input) throw std::runtime_error("cannot open tuning table " + path);
-    std::map<int, pll::BandCurve> bands;
-    std::string line;
-    int count = 0;
-    while (std::getline(input, line)) {
-        ++count;
-        auto hash = line.find('#');
-        if (hash != std::string::npos) line.erase(hash);
-        std::istringstream fields(line);
-        std::string band, vctrl, frequency, extra;
-        if (!(fields >> band)) continue;
-        std::string where = path + ":" + std::to_string(count);
-        if (!(fields >> vctrl >> frequency) || (fields >> extra)) throw std::runtime_error(where + ": expected band vctrl frequency");
-        auto& curve = bands[static_cast<int>(number(band, where))];
-        curve.band = static_cast<int>(number(band, where));
-        curve.vctrl.push_back(number(vctrl, where));
-        curve.frequency.push_back(number(frequency, where));
-    }
-    std::vector<pll::BandCurve> table;
-    for (auto& entry : bands) table.push_back(entry.second);
-    if (table.empty()) throw std::runtime_error(path + ": no points");
-    return table;
 }
 
 }  // namespace
@@ -112,7 +86,7 @@ int main(int argc, char** argv) {
         }
 
         if (startup) {
-            auto table = read_table(table_file);
+            auto table = pll::read_tuning_table(table_file);
             pll::loop::StartupRun run;
             auto result = pll::loop::run_startup(p, table, run);
             std::printf("# the logic from reset on %s\n", table_file.c_str());

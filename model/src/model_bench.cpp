@@ -162,14 +162,6 @@ Capacitance vctrl_capacitance(const Corner& corner, int band, double vctrl) {
     return {value, result.cpu_seconds};
 }
 
-void write_tuning(const std::string& path, const std::vector<BandCurve>& table) {
-    std::ofstream out(path);
-    for (const auto& row : table)
-        for (std::size_t i = 0; i < row.vctrl.size(); ++i)
-            out << row.band << " " << number(row.vctrl[i]) << " " << number(row.frequency[i]) << "\n";
-    if (!out) throw std::runtime_error("cannot write " + path);
-}
-
 void print(const std::string& name, double value) {
     if (!std::isfinite(value)) throw std::runtime_error("figure " + name + " is not finite");
     std::cout << name << " = " << number(value) << "\n";
@@ -211,7 +203,7 @@ int model_bench(const std::vector<std::string>& options) {
     auto line = std::async(std::launch::async, line_spans_run, corner, codes);
     auto tuning = tuning_runs(corner, codes.band);
     check_monotonic(tuning.table);
-    write_tuning(corner.dir + "/tuning.txt", tuning.table);
+    write_tuning_table(corner.dir + "/tuning.txt", corner.name + ", tank model pinned to the settled points", tuning.table);
     auto lock = lock_point(tuning.table, reference_hz * divide_ratio, vco_window_centre, vco_grid_step);
     auto capacitance = vctrl_capacitance(corner, lock.band, lock.vctrl);
 

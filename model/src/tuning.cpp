@@ -1,6 +1,10 @@
 #include "tuning.hpp"
 
 #include <algorithm>
+#include <cstdio>
+#include <fstream>
+#include <sstream>
+#include <string>
 #include <cmath>
 #include <numeric>
 #include <stdexcept>
@@ -10,6 +14,15 @@ namespace pll {
 namespace {
 
 constexpr double two_pi = 6.283185307179586;
+constexpr int tuning_bands = 8;
+
+double ghz_number(const std::string& text, const std::string& where) {
+    char* end = nullptr;
+    double value = std::strtod(text.c_str(), &end);
+    if (text.empty() || *end != '\0' || !std::isfinite(value)) throw std::runtime_error(where + ": '" + text + "' is not a number");
+    return value;
+}
+
 
 void check_curve(const std::vector<double>& x, const std::vector<double>& y, const char* what) {
     if (x.size() < 2 || x.size() != y.size()) throw std::runtime_error(std::string(what) + ": too few points or unequal lengths");
@@ -183,6 +196,53 @@ double least_working(const std::vector<double>& amplitudes, const std::vector<bo
         least = amplitudes[i];
     }
     return least;
+}
+
+void write_tuning_table(const std::string& path, const std::string& heading, const std::vector<BandCurve>& table) {
+    std::ofstream out(path);
+    if (!out) throw std::runtime_error("cannot write " + path);
+    out << "# " << heading << ": band vctrl_v frequency_ghz\n";
+    for (const auto& row : table) {
+        for (std::size_t i = 0; i < row.vctrl.size(); ++i) {
+            char line[96];
+            std::snprintf(line, sizeof line, "%d %.6g %.9g\n", row.band, row.vctrl[i], row.frequency[i] * 1e-9);
+            out << line;
+        }
+        out << "\n";
+    }
+    if (!out) throw std::runtime_error("cannot write " + path);
+}
+
+std::vector<BandCurve> read_tuning_table(const std::string& path) {
+    std::ifstream input(path);
+    if (!input) throw std::runtime_error("cannot open tuning table " + path);
+    std::vector<BandCurve> table(tuning_bands);
+    for (int band = 0; band < tuning_bands; ++band) table[band].band = band;
+    std::string line;
+    int count = 0;
+    while (std::getline(input, line)) {
+        ++count;
+        auto hash = line.find('#');
+        if (hash != std::string::npos) line.erase(hash);
+        std::istringstream fields(line);
+        std::string band_text, vctrl_text, frequency_text, extra;
+        if (!(fields >> band_text)) continue;
+        std::string where = path + ":" + std::to_string(count);
+        if (!(fields >> vctrl_text >> frequency_text) || (fields >> extra))
+            throw std::runtime_error(where + ": expected band vctrl_v frequency_ghz");
+        double band = ghz_number(band_text, where);
+        if (band != std::floor(band) || band < 0 || band >= tuning_bands) throw std::runtime_error(where + ": band outside 0 to 7");
+        double frequency = ghz_number(frequency_text, where);
+        if (frequency < 1 || frequency > 10) throw std::runtime_error(where + ": frequency outside 1 to 10 GHz");
+        auto& curve = table[static_cast<int>(band)];
+        double vctrl = ghz_number(vctrl_text, where);
+        if (!curve.vctrl.empty() && !(vctrl > curve.vctrl.back())) throw std::runtime_error(where + ": vctrl does not rise");
+        curve.vctrl.push_back(vctrl);
+        curve.frequency.push_back(frequency * 1e9);
+    }
+    for (const auto& curve : table)
+        if (curve.vctrl.size() < 2) throw std::runtime_error(path + ": band " + std::to_string(curve.band) + " has under two points");
+    return table;
 }
 
 }  // namespace pll

@@ -79,4 +79,12 @@ std::vector<BandCurve> tuning_table(const TankModel& model, const CapacitanceCur
 // when the largest one fails or the lists differ in length.
 double least_working(const std::vector<double>& amplitudes, const std::vector<bool>& works);
 
+// Tuning table file: `band vctrl_v frequency_ghz` lines, `#` comments, a blank line after each band
+void write_tuning_table(const std::string& path, const std::string& heading, const std::vector<BandCurve>& table);
+
+// Reads such a file. Throws, naming the file and line, on a missing file, a garbled line, a
+// frequency outside 1 to 10 GHz, a band other than 0 to 7, a missing band, fewer than two points
+// or a vctrl that does not rise.
+std::vector<BandCurve> read_tuning_table(const std::string& path);
+
 }  // namespace pll

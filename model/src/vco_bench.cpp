@@ -86,17 +86,6 @@ Need need_run(const Corner& corner) {
     return {least_working(need_amplitudes, divider_works), least_working(need_amplitudes, buffer_works), result.cpu_seconds};
 }
 
-void write_table(const std::string& path, const std::string& corner, const std::vector<BandCurve>& table) {
-    std::ofstream out(path);
-    if (!out) throw std::runtime_error("cannot write " + path);
-    out << "# " << corner << ": band vctrl_v frequency_ghz, tank model pinned to the settled points\n";
-    for (const auto& row : table) {
-        for (std::size_t i = 0; i < row.vctrl.size(); ++i)
-            out << row.band << " " << number(row.vctrl[i]) << " " << number(row.frequency[i] * 1e-9) << "\n";
-        out << "\n";
-    }
-}
-
 }  // namespace
 
 // Range from settled transistor points at band 0, 0.4 V and band 7, 1.4 V, which the table
@@ -120,7 +109,7 @@ int vco_bench(const std::vector<std::string>& options) {
     const auto& drive = runs.drive;
     const auto& model = runs.model;
     const auto& table = runs.table;
-    write_table(corner.dir + "/tuning.txt", corner.name, table);
+    write_tuning_table(corner.dir + "/tuning.txt", corner.name + ", tank model pinned to the settled points", table);
     auto range = frequency_range(table);
     auto overlap = least_overlap(table, window_low, window_high, window_centre);
 

@@ -27,7 +27,7 @@ pll::loop::BenchInputs genuine_inputs() {
     pll::loop::BenchInputs inputs;
     inputs.parameters = pll::loop::read_parameters(cases_dir + "nominal.txt");
     for (const char* corner : {"tt", "ss", "ff"})
-        inputs.tables[corner] = pll::loop::read_tuning_table(cases_dir + "tuning-" + corner + ".txt");
+        inputs.tables[corner] = pll::read_tuning_table(cases_dir + "tuning-" + corner + ".txt");
     return inputs;
 }
 
@@ -75,7 +75,7 @@ Outcome bench(const std::vector<std::string>& arguments) {
 }  // namespace
 
 TEST_CASE("the vco bench's tt table reads as 8 bands in GHz") {
-    auto table = pll::loop::read_tuning_table(cases_dir + "tuning-tt.txt");
+    auto table = pll::read_tuning_table(cases_dir + "tuning-tt.txt");
     REQUIRE(table.size() == 8);
     for (int band = 0; band < 8; ++band) {
         CHECK(table[band].band == band);

@@ -2,6 +2,7 @@
 #include <catch2/catch_test_macros.hpp>
 
 #include <cmath>
+#include <cstdio>
 #include <map>
 #include <stdexcept>
 #include <string>
@@ -145,4 +146,20 @@ TEST_CASE("least working amplitude in either order, and a need that fails everyw
     CHECK(pll::least_working({0.7, 0.5, 0.3, 0.1}, {true, false, true, true}) == Approx(0.7));
     CHECK_THROWS_AS(pll::least_working({0.7, 0.5}, {false, true}), std::runtime_error);
     CHECK_THROWS_AS(pll::least_working({0.7}, {true, true}), std::runtime_error);
+}
+
+TEST_CASE("a written tuning table reads back in Hz, band by band") {
+    std::vector<pll::BandCurve> table;
+    for (int band = 0; band < 8; ++band)
+        table.push_back({band, {0.4, 0.9, 1.4}, {2.9e9 + band * 70e6, 3.0e9 + band * 70e6, 3.05e9 + band * 70e6}});
+    std::string path = "/tmp/kosi-strobe-tuning-test.txt";
+    pll::write_tuning_table(path, "tt", table);
+    auto back = pll::read_tuning_table(path);
+    REQUIRE(back.size() == 8);
+    CHECK(back[5].band == 5);
+    CHECK(back[5].vctrl[1] == Approx(0.9));
+    CHECK(back[5].frequency[1] == Approx(3.35e9).epsilon(1e-9));
+    CHECK(back[0].frequency[2] == Approx(3.05e9).epsilon(1e-9));
+    std::remove(path.c_str());
+    CHECK_THROWS(pll::read_tuning_table(path));
 }

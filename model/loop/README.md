@@ -68,7 +68,7 @@ The event model follows a phase step of the linear view most closely with no del
 pllmodel PARAMETERS [--step PS [--cycles COUNT]] [--startup TABLE]
 ```
 
-It prints `bandwidth_mhz`, `peaking_db` and `noise_bandwidth_mhz`. `--step` adds a phase step of the event model in bypass at `icp`, one line a cycle with the event model's error and the linear view's. `--startup` runs the logic from reset on a tuning table of `band vctrl_v frequency_hz` lines and prints the codes, the lock vctrl and the linear view at the chosen codes, and exits with an error when the loop does not lock.
+It prints `bandwidth_mhz`, `peaking_db` and `noise_bandwidth_mhz`. `--step` adds a phase step of the event model in bypass at `icp`, one line a cycle with the event model's error and the linear view's. `--startup` runs the logic from reset on a tuning table as the vco and model benches write it (`band vctrl_v frequency_ghz` lines) and prints the codes, the lock vctrl and the linear view at the chosen codes, and exits with an error when the loop does not lock.
 
 ## Logic bench
 
