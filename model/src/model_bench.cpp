@@ -193,6 +193,13 @@ double process_cpu_seconds() {
 int model_bench(const std::vector<std::string>& options) {
     if (!options.empty()) throw std::runtime_error("model takes no options");
     auto corner = corner_from_env();
+
+    // Only jitter_ps is sampled under mismatch, and it needs the noise inputs that the model does
+    // not have yet, so a sample would measure for nothing (about 7 CPU minutes each).
+    if (corner.seed != 0)
+        throw std::runtime_error("no jitter estimate yet, so the mismatch sample " + std::to_string(corner.seed) +
+                                 " is not measured");
+
     auto codes = stored_codes(corner.root, corner.name, true);
     std::vector<int> pump_codes{codes.icp};
     for (int code : spare_codes)
