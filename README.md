@@ -79,7 +79,9 @@ The slope misses its 10% at every corner, worst at ss near 1.4 V, because the to
 | 6 | events | read, write 1 to clear | 0 | lost seen (0), early seen (1), lock lost (2), band restarts (4:3) |
 | 7 | lost_count | read, any write clears | 0 | lost pulses, saturating at 255 |
 
-The `warm_start` pin sends the controller from reset straight into acquisition with the override codes and a lock count of 16, which the transistor loop bench uses. The `warm_start` bit does the same at the end of a bias wait, after a restart. The testbenches in `tb/` (157 cases under `make test`) close the calibration loops around a behavioural VCO, divider and line: Kvco from 100 to 220 MHz/V with the counters started at 8 phases of the divider, band targets swept across a band step in 5 MHz steps, samplers that turn over anywhere or never, and every register. Sign-off runs the reset test as bench `logic` (`reset_unknowns`). The loop decks still take the band, Icp and trim codes from `benches/loop/warm_start.txt` rather than from the logic (`loop_codes_from_logic`), and the self-checking bench around the loop model waits for the model (`logic_bench`).
+The `warm_start` pin sends the controller from reset straight into acquisition with the override codes and a lock count of 16, which the transistor loop bench uses. The `warm_start` bit does the same at the end of a bias wait, after a restart. Note that the override registers hold their reset values (band 4, Icp 20, line 64) when the pin acts, so a pin warm start on the chip acquires on those codes unless they are written over the port afterwards (`logic_warm_start_codes`). The testbenches in `tb/` (157 cases under `make test`) close the calibration loops around a behavioural VCO, divider and line: Kvco from 100 to 220 MHz/V with the counters started at 8 phases of the divider, band targets swept across a band step in 5 MHz steps, samplers that turn over anywhere or never, and every register.
+
+Sign-off runs bench `logic` (`tb/logic-bench.sh`): the Icarus reset test (`reset_unknowns`) and the self-checking bench `pllmodel-logic`, which runs the Verilated logic in the loop model and prints `failures`. Its 23 cases are a start from reset on the vco bench's tuning tables of tt, ss and ff, a target swept across a band step in 5 MHz steps on the tt table (vctrl at lock inside 0.45 to 1.35 V every time) and one that no band reaches (`band_fail`), Kvco from 100 to 220 MHz/V in 10 MHz/V steps with the reference phase moved over 8 values before the count (Icp·Kvco within 6% of its target), a line that never reaches the period (`trim_fail`), bands 20% fast and bands that do not tune (`band_fail`), loss of lock with recovery, and lost randomizer pulses. Every check reads the logic through its outputs and register port. A failing case stays in the bench and is listed in `tb/logic-misses`; none is listed today. The loop decks still take the band, Icp and trim codes from `benches/loop/warm_start.txt` rather than from the logic (`loop_codes_from_logic`).
 
 ## Randomizer and pump benches
 
