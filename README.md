@@ -124,7 +124,7 @@ make lock     # builds everything and runs the loop at the typical corner (about
 make test     # builds everything and passes the measurement and logic tests
 ```
 
-`make lock` prints the loop bench's figures and the rows it judges. It still exits with an error, because the bench gives no `model_error_pct` until the loop model is built (`pll:spec:model_agreement` is pending).
+`make lock` prints the loop bench's figures and the rows it judges at tt (`lock_typical`, `lock_corners`, `model_agreement` and `power`).
 
 `make signoff` runs `signoff run signoff/pll.toml` whole, and `.ci/run` does what CI does: installs the packages, runs `make test`, runs `signoff run` on each configuration with its wall and CPU time and the machine's peak used memory, and prints `signoff/pending`.
 
