@@ -24,7 +24,10 @@ case today, and the part it needs is on the pending list.
      - The ``vco`` bench prints each band's least and greatest slope-to-chord ratio in 0.05 V
        steps at every corner: 0.82 to 1.20 at tt, 0.28 to 1.14 at ss and 0.80 to 1.36 at ff
        (development runs). Fails. The lowered top tap of L7 costs the slope near 1.4 V at ss
-       (``vco_slope_ratio``).
+       (``vco_slope_ratio``). The ``model`` bench takes Kvco from each corner's measured table
+       at the lock the logic chooses at 3.12, 3.2 and 3.28 GHz, and its bandwidth and peaking
+       rows hold at tt, ss and ff (2.21 to 2.95 MHz, at most 1.18 dB, CI run of b1fc0ab). The
+       lock points lie between 0.76 and 1.11 V, away from the worst slope near 1.4 V.
    * - R2
      - A 0.3 ns pulse and 0.2 ns gap cannot cross starved stages of 156 to 312 ps, so the
        decoder sees one pulse and swaps refr and divr.
@@ -82,7 +85,8 @@ case today, and the part it needs is on the pending list.
      - Cp counts the varactor and pump capacitance, and the MIM part shrinks to near 2 pF.
      - The loop bench and the ``vco`` bench measure the vctrl capacitance at every corner
        (1.29, 1.05 and 1.52 pF at tt, ss and ff in the vco bench's development runs). The
-       peaking row is pending.
+       ``model`` bench measures it at its own lock point and counts it in Cp, and its peaking
+       row holds: 0.94, 0.78 and 1.18 dB at tt, ss and ff (CI run of b1fc0ab).
    * - R8
      - A binary band search can keep a band whose range never reaches the target.
      - serious

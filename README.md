@@ -16,41 +16,47 @@ The randomizer sits ahead of the PFD. Its encoder turns the reference edge into 
 
 ## Status
 
-Every block is a first-cut transistor circuit. The logic is whole: it starts the PLL by itself (bias wait, line trim, band search, Icp calibration, acquisition, lock), and 157 Icarus cases close its loops around a behavioural VCO and line. The VCO has a 70 MHz band step and a lower varactor ladder, and its range and overlap rows are met at tt, ss and ff in sign-off. The loop has been shown locked with this VCO at tt only.
+Every block is a first-cut transistor circuit. The logic is whole: it starts the PLL by itself (bias wait, line trim, band search, Icp calibration, acquisition, lock), and its self-checking bench runs it in the loop model. The VCO has a 70 MHz band step and a lower varactor ladder. The loop locks on transistors at tt, ss and ff, and the loop model agrees with it within 12.6% on the same phase step.
 
-The last `.ci/run`, on a clean clone of 3f2f642 with an empty HOME, ended in SIGNOFF FAIL after 2249 s (`signoff/pll.toml` 2208 s of wall time, 8554 s of user CPU, at most 10.4 GB of the machine's 23.5 GB). `make test` passed (122 model tests, 157 logic cases, no miss listed). `lock_typical`, `power`, `logic_reset` and the three VCO rows were met. `lock_corners` gave no value at ss and ff. At ff the loop bench's oscillator fit hung in ngspice's transient operating point (`doc/notes/vco-corners.md`), and its runs were stopped by hand after 26 CPU minutes. The ss bench was stopped by hand at the same time, by mistake, while its settling run was still going. The fit was then mended (e760d45: a bounded transient operating point, and a failed point replaced by the next grid point), and the loop bench ran again at ss and ff outside CI. Those runs are described below, and no whole `.ci/run` has been made since.
+The last `.ci/run`, on a clean clone of b1fc0ab with an empty HOME, ended in SIGNOFF OPEN after 2714 s (`signoff/pll.toml` 2653 s of wall time, 14177 s of user CPU, at most 13.8 GB of the machine's 23.5 GB). `make test` passed (184 model tests, 157 logic cases, no miss listed). Every row with a bench was met: `lock_typical`, `lock_corners`, `model_agreement`, `power`, `bandwidth`, `peaking`, `logic_bench`, `logic_reset` and the three VCO rows, and the stretch row `spur_rejection` printed 40.5 to 45.9 dB. Both planted faults were caught. The rows still open are the randomizer's three block rows, jitter, supply jitter and the OpenROAD flow's four, all in `signoff/pending`.
 
-The loop bench uses the specification's two-run form: a settling run with a behavioural oscillator and divider fitted at that corner (every other block on transistors) and a ten-cycle run with every block on transistors, started in lock. This landing made the verdict of both hold what it claims (`doc/notes/loop-verdict.md`). The ten-cycle run used to start at the fitted lock vctrl, where the transistor oscillator ran about 1.7 MHz slow, and it drifted out of the window while the verdict read only its first cycle. Now a start run measures the free-running tank at the fitted point, vctrl moves to where the tank runs at 3.2 GHz, and the logic is locked before the first reference edge. The run has 13 reference edges, and at least 10 of its 11 judged cycles must be randomized (read from the randomizer's own output switch), every one of them inside the 60 ps window, with the pump's charge over them, from tank-period means of vctrl and the zero node, of the sign of their mean error. The settling run is judged on its settled error: a fit of e = e_ss + A·exp(−(t − t0)/τ) over its last 64 cycles with τ the loop's slow closed-loop pole from its measured Icp, Kvco, varactor capacitance and filter R and C, where |e_ss| plus the fit's scatter must lie inside the window and the fit's drift between the first and last 16 judged cycles under 6 ps. Kvco is read at the lock point from the cubic through four settled oscillator points, two on each side of the stored lock vctrl.
+The loop bench uses the specification's two-run form: a settling run with a behavioural oscillator and divider fitted at that corner (every other block on transistors) and a ten-cycle run with every block on transistors, started in lock (`doc/notes/loop-verdict.md`). A start run measures the free-running tank at the fitted point, vctrl moves to where the tank runs at 3.2 GHz, and the logic is locked before the first reference edge. The run has 13 reference edges, and at least 10 of its 11 judged cycles must be randomized (read from the randomizer's own output switch), every one of them inside the 60 ps window, with the pump's charge over them, from tank-period means of vctrl and the zero node, of the sign of their mean error. The settling run is judged on its settled error: a fit of e = e_ss + A·exp(−(t − t0)/τ) over its last 64 cycles with τ the loop's slow closed-loop pole from its measured Icp, Kvco, varactor capacitance and filter R and C, where |e_ss| plus the fit's scatter must lie inside the window and the fit's drift between the first and last 16 judged cycles under 6 ps. Kvco is read at the lock point from the cubic through four settled oscillator points, two on each side of the stored lock vctrl. After the settling run the loop model runs the same step from the same start (see Loop model).
 
-The tt column below comes from the CI run of 3f2f642 (`build/signoff/pll/spec/loop/tt/command.log` of such a run). The ss and ff columns come from development runs of the loop bench alone on e760d45 (`benches/run.sh loop CORNER FOLDER`), made while the two benches shared the machine. At ss the bench's settling run did not end within 52 CPU minutes (its transient restart after the randomizer's turn-on went through failed gmin and source stepping into ngspice's transient operating point) and was stopped by hand, so the bench printed nothing there. At ff the settling run locked, but the ten-cycle run's start run hung in the transient operating point and was stopped by hand, so the bench printed locked = 0 (`loop_transistor_start_ff`).
+A try whose operating point needs ngspice's transient start is stopped at once and retried, because that start runs the oscillator for a while before time zero: at ss the settling run takes its retry with a 1 Tohm shunt on every node, and at ff both transistor runs take theirs with gmin at 1e-10 (`doc/notes/loop-operating-point.md`). Every figure below comes from the CI run of b1fc0ab (`build/signoff/pll/spec/loop/CORNER/command.log` of such a run).
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
 | Codes: band, Icp, line trim | 4, 16, 46 | 5, 20, 84 | 3, 17, 28 | `benches/loop/warm_start.txt` |
-| Locked with the randomizer running | yes (1) | no result | no (0) | both runs |
-| Kvco and vctrl at the lock point | 182.0 MHz/V at 0.982 V | – MHz/V at – V | 163.4 MHz/V at 0.763 V | oscillator fit, four settled grid points |
-| Capacitance on vctrl (oscillator) | 1.23 pF | – pF | 1.63 pF | same points, at the lock vctrl |
-| Icp up and down at the lock point | 160.4, 160.1 uA | –, – uA | 211.6, 211.8 uA | pump alone, `benches/loop/cp_point.sp` |
-| Filter R and whole C, loop τ | 11.02 kΩ, 81.8 pF, 0.765 us | – kΩ, – pF, – us | 9.18 kΩ, 72.4 pF, 0.524 us | filter alone (AC), slow closed-loop pole |
-| Settling run: e_ss, tail A, scatter, drift (window ±60 ps) | 31.4, -39.6, 1.71, -0.87 ps | –, –, –, – ps | -38.4, -19.1, 2.06, 0.19 ps | fit over its last 64 cycles |
-| Settling run: randomized cycles, slips, worst raw judged cycle | 64, 0, 12.6 ps | –, –, – ps | 64, 0, -61.2 ps | same run, 40 ps step |
-| Ten-cycle run: free tank, vctrl used | 3198.24 MHz, 0.9914 V | – MHz, – V | – MHz, – V | start run, then the run |
-| Ten-cycle run: randomized cycles, worst and mean error, charge | 10, 42.2, 39.5 ps, +78.5 fC | –, –, – ps, – fC | –, –, – ps, – fC | ten-cycle run, tank-period means |
-| Supply power of the IP | 16.75 mW | – mW | – mW | same run, last five cycles |
-| CPU of the bench: fit, line, settling, ten-cycle, all | 4.7, 2.6, 16.6, 17.5, 41.3 min | –, –, –, –, – min | 6.1, 5.3, 21.7, –, 33.0 min | same runs |
-| Wall time of the bench | 22.0 min | – min | 41.0 min | same runs |
+| Locked with the randomizer running | yes (1) | yes (1) | yes (1) | both runs |
+| Kvco and vctrl at the lock point | 182.0 MHz/V at 0.982 V | 154.3 MHz/V at 1.094 V | 163.4 MHz/V at 0.763 V | oscillator fit, four settled grid points |
+| Capacitance on vctrl (oscillator) | 1.23 pF | 0.88 pF | 1.63 pF | same points, at the lock vctrl |
+| Icp up and down at the lock point | 160.4, 160.1 uA | 162.1, 161.5 uA | 211.6, 211.8 uA | pump alone, `benches/loop/cp_point.sp` |
+| Filter R and whole C, loop τ | 11.02 kΩ, 81.8 pF, 0.765 us | 13.05 kΩ, 91.5 pF, 1.060 us | 9.18 kΩ, 72.4 pF, 0.524 us | filter alone (AC), slow closed-loop pole |
+| Settling run: e_ss, tail A, scatter, drift (window ±60 ps) | 31.4, -39.6, 1.71, -0.87 ps | 6.3, -25.3, 2.53, -0.26 ps | -38.4, -19.1, 2.06, 0.19 ps | fit over its last 64 cycles |
+| Settling run: randomized cycles, slips, worst raw judged cycle | 64, 0, 12.6 ps | 64, 0, -27.9 ps | 64, 0, -61.2 ps | same run, 40 ps step |
+| Model against the settling run: largest difference (row at most 20%) | 12.1% | 12.6% | 11.6% | first 100 cycles, share of the 0.3 ns step |
+| Zero crossing, model and settling run | cycle 20, 21 | cycle 22, 21 | cycle 20, 18 | same |
+| Undershoot, model and settling run | -34.7, -19.9 ps | -31.1, -40.1 ps | -39.4, -61.2 ps | same |
+| rnd_en rises, model and settling run | cycle 32, 31 | cycle 33, 30 | cycle 32, 31 | same |
+| Ten-cycle run: free tank, vctrl used | 3198.24 MHz, 0.9914 V | 3198.74 MHz, 1.1023 V | 3197.90 MHz, 0.7761 V | start run, then the run |
+| Ten-cycle run: randomized cycles, worst and mean error, charge | 10, 42.2, 39.5 ps, +78.4 fC | 10, 40.2, 35.4 ps, +67.5 fC | 11, 37.7, 26.7 ps, +104.4 fC | ten-cycle run, tank-period means |
+| Supply power of the IP (row at most 35 mW at tt) | 16.75 mW | 13.21 mW | 19.35 mW | same run, last five cycles |
+| CPU of the bench: fit, line, settling, ten-cycle, all | 5.4, 3.3, 20.0, 19.4, 48.2 min | 5.1, 3.3, 20.2, 18.2, 46.7 min | 8.7, 5.0, 25.0, 23.2, 61.9 min | same runs |
+| Wall time of the bench | 28.5 min | 27.5 min | 33.5 min | same runs |
+
+The model's largest difference falls at cycle 8 at tt and ss, where the settling run acts on its first edge pair about one cycle later than the model does, and at cycle 88 at ff, where the settling run heads for its settled offset (−38.4 ps) while the model, which has no tap skew and no pump offset of its own there, settles near zero. The bench at ff takes 61.9 CPU minutes against its 60 (`loop_cpu`).
 
 Everything here is schematic, meaning the hand-written netlists with junction areas and estimated wire loads. Nothing is drawn or extracted yet. The band and vctrl of each corner come from settled oscillator points of this landing's VCO, and the Icp code is tt's design code 20 at 148.3 MHz/V scaled by the corner's Kvco at its lock point and by 1.8 V over the corner's supply, because Icp·R follows the supply alone (`benches/loop/warm_start.txt`). The ten-cycle run starts div32 at a defined point of its count by `.ic`, because div32 has no reset (`doc/notes/loop-transistor-reference.md`). With this VCO the settled error at tt is +31.4 ps, against −5.8 ps with the previous VCO (CI run of 4adf68c), and no half-step run has been made on it (`halfstep_checks`).
 
 ![Lock transient at tt](doc/plots/lock-transient-tt.png)
 
-The plot shows the settling run at tt of the CI run of 3f2f642 cycle by cycle: the phase error from the 0.3 ns start, the logic's rnd_en rising at 0.31 us (the decoders take over two cycles later) and the phase error creeping from about −18 ps to +12 ps toward its fitted +31.4 ps. `doc/plots/plot.sh` made it from the run's `settle.raw`.
+The plot shows the settling run at tt of the CI run of 3f2f642 cycle by cycle (its settling run gave the same figures as that of b1fc0ab): the phase error from the 0.3 ns start, the logic's rnd_en rising at 0.31 us (the decoders take over two cycles later) and the phase error creeping from about −18 ps to +12 ps toward its fitted +31.4 ps. `doc/plots/plot.sh` made it from the run's `settle.raw`.
 
 The whole loop on transistors from the settling run's start is the make target `loop-full`. It takes hours of CPU, so CI does not run it, and no run of it has finished.
 
 ## VCO
 
-The oscillator's eight bands step by about 70 MHz at tt (a 170 fF MIM pair a band unit), and four AC-coupled varactor sections on a ladder from 0.60 to 1.50 V at 1.8 V spread the varactor's C-V step over the control window. The `vco` bench of sign-off measures each corner on transistors with the divider, buffer and spine as load and vctrl on the filter's own cell: settled points at band 0 at 0.4 V, band 7 at 1.4 V and the corner's stored band at 0.9 V set the range, and a drive run at the stored band's swing gives the tank's large-signal capacitance, from which a tank model pinned to the three points draws every band (`doc/notes/vco-corners.md`). The same bench measures the least tank swing that the divider and the clock buffer follow. Its development runs of this landing gave:
+The oscillator's eight bands step by about 70 MHz at tt (a 170 fF MIM pair a band unit), and four AC-coupled varactor sections on a ladder from 0.60 to 1.50 V at 1.8 V spread the varactor's C-V step over the control window. The `vco` bench of sign-off measures each corner on transistors with the divider, buffer and spine as load and vctrl on the filter's own cell: settled points at band 0 at 0.4 V, band 7 at 1.4 V and the corner's stored band at 0.9 V set the range, and a drive run at the stored band's swing gives the tank's large-signal capacitance, from which a tank model pinned to the three points draws every band (`doc/notes/vco-corners.md`). The same bench measures the least tank swing that the divider and the clock buffer follow. The CI run of b1fc0ab gave:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -60,7 +66,8 @@ The oscillator's eight bands step by about 70 MHz at tt (a 170 fF MIM pair a ban
 | Highest varactor gate, highest voltage across a tank device (V) | 1.851, 1.851 | 1.802, 1.802 | 1.876, 1.897 |
 | Capacitance on vctrl at the stored band, 0.9 V (pF) | 1.29 | 1.05 | 1.52 |
 | Tank swing, differential peak, band 0 to band 7 (V) | 0.55 to 0.93 | 0.47 to 0.90 | 0.60 to 0.91 |
-| Bench CPU (s) | 277 | 305 | 260 |
+| Divider and buffer need, differential peak (V) | 0.30, 0.70 | 0.35, 1.0 | 0.10, 0.35 |
+| Bench CPU (s) | 316 | 475 | 284 |
 
 The slope misses its 10% at every corner, worst at ss near 1.4 V, because the top tap was lowered to keep the gates under 1.95 V (`vco_slope_ratio`). At ss the buffer needs the bench's largest step, 1.0 V of swing, to drive the spine (`clkbuf_swing`). The tuning curves are in `doc/plots/vco-tuning.png`, drawn by `tools/plot-vco-tuning.sh`.
 
@@ -82,6 +89,28 @@ The slope misses its 10% at every corner, worst at ss near 1.4 V, because the to
 The `warm_start` pin sends the controller from reset straight into acquisition with the override codes and a lock count of 16, which the transistor loop bench uses. The `warm_start` bit does the same at the end of a bias wait, after a restart. Note that the override registers hold their reset values (band 4, Icp 20, line 64) when the pin acts, so a pin warm start on the chip acquires on those codes unless they are written over the port afterwards (`logic_warm_start_codes`). The testbenches in `tb/` (157 cases under `make test`) close the calibration loops around a behavioural VCO, divider and line: Kvco from 100 to 220 MHz/V with the counters started at 8 phases of the divider, band targets swept across a band step in 5 MHz steps, samplers that turn over anywhere or never, and every register.
 
 Sign-off runs bench `logic` (`tb/logic-bench.sh`): the Icarus reset test (`reset_unknowns`) and the self-checking bench `pllmodel-logic`, which runs the Verilated logic in the loop model and prints `failures`. Its 23 cases are a start from reset on the vco bench's tuning tables of tt, ss and ff, a target swept across a band step in 5 MHz steps on the tt table (vctrl at lock inside 0.45 to 1.35 V every time) and one that no band reaches (`band_fail`), Kvco from 100 to 220 MHz/V in 10 MHz/V steps with the reference phase moved over 8 values before the count (Icp·Kvco within 6% of its target), a line that never reaches the period (`trim_fail`), bands 20% fast and bands that do not tune (`band_fail`), loss of lock with recovery, and lost randomizer pulses. Every check reads the logic through its outputs and register port. A failing case stays in the bench and is listed in `tb/logic-misses`; none is listed today. The loop decks still take the band, Icp and trim codes from `benches/loop/warm_start.txt` rather than from the logic (`loop_codes_from_logic`).
+
+## Loop model
+
+The loop model (`model/loop/`, note in `model/loop/README.md`) runs the PLL one event at a time around the logic itself, `rtl/pll_ctrl.sv` built by Verilator. The VCO's phase follows the tuning table of the band in use, the divider fires every 32 cycles, the randomizer delays both edges of a cycle by its tap's share of the measured span, the tri-state PFD drives the pump's up and down currents with their measured mismatch, and the filter's R, Cz and Cp are solved in closed form between events. The logic sees the model's divider, window and sampler, so it goes through bias wait, line trim, band search, Icp calibration and acquisition exactly as on the chip. A linear view of the same parameters gives the closed loop's bandwidth, peaking and noise bandwidth. `build/bin/pllmodel FILE` runs both on a parameter file of the user's own (`tests/cases/model/nominal.txt` holds the plan's loop, 2.58 MHz and 0.91 dB).
+
+Sign-off runs bench `model` (`pllchar model`) at tt, ss and ff. It measures what the model takes on the schematic circuits at its corner: the tuning table of every band from settled oscillator points and the drive run (as the `vco` bench does), the capacitance on vctrl, the pump's current per code and its up-to-down ratio at 0.6, 0.9 and 1.2 V, the filter's R and C, and the line's span at the stored trim code and either side of it. Then the logic's own start-up in the model chooses the codes at 97.5, 100 and 102.5 MHz, and the linear view at each lock gives bandwidth and peaking. The bench prints the worst of the three. The CI run of b1fc0ab gave:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Codes chosen at 3.12 GHz: band, Icp, trim | 3, 18, 43 | 4, 20, 79 | 1, 19, 26 |
+| Codes chosen at 3.2 GHz | 4, 17, 46 | 5, 19, 88 | 3, 17, 28 |
+| Codes chosen at 3.28 GHz | 5, 17, 50 | 6, 18, 96 | 4, 17, 30 |
+| Kvco at lock, 3.12 / 3.2 / 3.28 GHz (MHz/V) | 156.7, 176.1, 200.6 | 135.6, 157.9, 175.5 | 156.6, 169.3, 173.2 |
+| Icp at lock, 3.12 / 3.2 / 3.28 GHz (uA) | 180.2, 170.2, 170.2 | 162.0, 153.9, 145.8 | 236.2, 211.3, 211.3 |
+| Bandwidth, least and greatest (row 1.5 to 4 MHz) | 2.43, 2.95 MHz | 2.21, 2.59 MHz | 2.58, 2.68 MHz |
+| Peaking, greatest (row at most 1.5 dB) | 0.94 dB | 0.78 dB | 1.18 dB |
+| Spur rejection, randomization on against off (stretch row 15 dB) | 45.9 dB | 40.5 dB | 44.8 dB |
+| Bench CPU | 6.9 min | 10.3 min | 11.8 min |
+
+The spur figures come from the model's per-cycle pump charge with the schematic pump's measured mismatch and no tap skew, so they are optimistic. The model keeps one net charge a cycle and not the shape of a mismatched pump's pulses, which is why the absolute spur levels (about -180 dBc at tt) mean nothing, while the rejection, a ratio set by where the taps fall, does. The `jitter` row samples mismatch three times a corner, but the model has no noise inputs yet, so a mismatch sample stops at once and says why. The bench's line runs at ff go through ngspice's transient operating point, which puts it over its 8 CPU minutes there (`model_bench_cpu`).
+
+The loop bench compares the model with its settling run on the same 0.3 ns step. The model starts from the settling run's codes, vctrl and first edges, with the fitted oscillator, the pump currents and the filter that the bench measured and the line span at its step, and the largest difference of the per-cycle phase error over the first 100 cycles is `model_error_pct` (row at most 20%).
 
 ## Randomizer and pump benches
 
@@ -143,7 +172,7 @@ Two longer runs are make targets outside CI. `make loop-halfstep` runs the settl
 | `benches/line/`, `benches/phase/`, `benches/spur/` | the decks of the randomizer's benches |
 | `benches/run.sh` | runs any `pllchar` bench outside signoff at a corner and seed, with signoff's ngspice settings |
 | `benches/behavioural/` | the fitted oscillator and divider of the settling run, and the behavioural PFD and pump used to close the loop first |
-| `model/` | `pllchar` (measurement code and loop bench) and its tests |
+| `model/` | `pllchar` (measurement code and the vco, model and loop benches), the loop model in `model/loop/` (`pllmodel`, `pllmodel-logic`) and their tests |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tools/` | the package installer that `make` and `.ci/run` share |
 | `doc/` | the review table, the bring-up record, one note for each design failure, and the plots with their generator |
