@@ -92,7 +92,7 @@ Sign-off runs bench `logic` (`tb/logic-bench.sh`): the Icarus reset test (`reset
 
 ## Loop model
 
-The loop model (`model/loop/`, note in `model/loop/README.md`) runs the PLL one event at a time around the logic itself, `rtl/pll_ctrl.sv` built by Verilator. The VCO's phase follows the tuning table of the band in use, the divider fires every 32 cycles, the randomizer delays both edges of a cycle by its tap's share of the measured span, the tri-state PFD drives the pump's up and down currents with their measured mismatch, and the filter's R, Cz and Cp are solved in closed form between events. The logic sees the model's divider, window and sampler, so it goes through bias wait, line trim, band search, Icp calibration and acquisition exactly as on the chip. A linear view of the same parameters gives the closed loop's bandwidth, peaking and noise bandwidth. `build/bin/pllmodel FILE` runs both on a parameter file of the user's own (`tests/cases/model/nominal.txt` holds the plan's loop, 2.58 MHz and 0.91 dB).
+The loop model (`model/loop/`, note in `model/loop/README.md`) runs the PLL one event at a time around the logic itself, `rtl/pll_ctrl.sv` built by Verilator. The VCO's phase follows the tuning table of the band in use, the divider fires every 32 cycles, the randomizer delays both edges of a cycle by its tap's share of the measured span, the tri-state PFD drives the pump's up and down currents with their measured mismatch, and the filter's R, Cz and Cp are solved in closed form between events. The logic sees the model's divider, window and sampler, so it goes through bias wait, line trim, band search, Icp calibration and acquisition in the same order and with the same counts as on the chip. A linear view of the same parameters gives the closed loop's bandwidth, peaking and noise bandwidth. `build/bin/pllmodel FILE` runs both on a parameter file of the user's own (`tests/cases/model/nominal.txt` holds the plan's loop, 2.58 MHz and 0.91 dB).
 
 Sign-off runs bench `model` (`pllchar model`) at tt, ss and ff. It measures what the model takes on the schematic circuits at its corner: the tuning table of every band from settled oscillator points and the drive run (as the `vco` bench does), the capacitance on vctrl, the pump's current per code and its up-to-down ratio at 0.6, 0.9 and 1.2 V, the filter's R and C, and the line's span at the stored trim code and either side of it. Then the logic's own start-up in the model chooses the codes at 97.5, 100 and 102.5 MHz, and the linear view at each lock gives bandwidth and peaking. The bench prints the worst of the three. The CI run of b1fc0ab gave:
 

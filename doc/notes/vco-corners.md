@@ -44,3 +44,5 @@ Runs of `benches/run.sh vco` on this landing's circuits (schematic).
 | ss | 2.768 | 3.411 | 67% | 0.28 to 1.14 | 1.802 | 1.802 | 305 |
 
 The tt and ff runs used the first buffer rule (divider and buffer need 0.25 and 0.70 V at tt, 0.15 and 0.40 V at ff); the ss run used the present one (0.35 and 1.0 V).
+
+At ss the oscillator point of band 5 at 0.9 V fails its first time step both ways, the forced start and its gmin retry (a varactor's cosh out of range), in the model bench's development runs with seed 1. At 0.92 V it settles. So a failed centre point now runs once more at 0.92 V in both the vco and the model bench, and the tank model takes the point where it was made. In the CI run of b1fc0ab neither bench needed it at ss without mismatch.
