@@ -1,6 +1,7 @@
 #include "noise.hpp"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -204,6 +205,9 @@ std::vector<NoiseSource> parse_sources(std::istream& input, const std::string& o
     int number = 0;
 
     auto add = [&](NoiseSource source, const std::string& where) {
+        for (char c : source.name)
+            if (!std::isalnum(static_cast<unsigned char>(c)) && c != '_' && c != '-' && c != '.')
+                throw std::runtime_error(where + ": a source name takes letters, digits, '_', '-' and '.'");
         if (source.name == "sum") throw std::runtime_error(where + ": 'sum' names the total and cannot name a source");
         if (!names.insert(source.name).second) throw std::runtime_error(where + ": source " + source.name + " given twice");
         sources.push_back(std::move(source));

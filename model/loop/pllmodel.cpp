@@ -1,4 +1,5 @@
-// pllmodel: the loop model's linear figures, a phase step of the event model and the logic's start-up
+// pllmodel: the loop model's linear figures, a phase step of the event model, the logic's start-up and
+// the jitter estimate of a list of noise sources
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -17,13 +18,58 @@ const char* usage =
     "usage: pllmodel PARAMETERS [--step PS [--cycles COUNT]] [--startup TABLE]\n"
     "  --step PS        phase step of the divider at the design Icp, bypass, no logic: error per cycle\n"
     "  --cycles COUNT   cycles of the step run (200)\n"
-    "  --startup TABLE  the logic from reset on a tuning table of 'band vctrl_v frequency_ghz' lines, as the vco and model benches write it\n";
+    "  --startup TABLE  the logic from reset on a tuning table of 'band vctrl_v frequency_ghz' lines, as the vco and model benches write it\n"
+    "usage: pllmodel noise PARAMETERS SOURCES TABLE [--from HZ] [--to HZ] [--points-per-decade COUNT]\n"
+    "  integrated jitter of each source and their sum, 10 kHz to 50 MHz, and the output phase noise\n"
+    "  of each in TABLE, from HZ (10e3) to HZ (50e6) at COUNT (20) points a decade\n";
 
 double number(const std::string& text, const std::string& what) {
     char* end = nullptr;
     double value = std::strtod(text.c_str(), &end);
     if (text.empty() || *end != '\0' || !std::isfinite(value)) throw std::runtime_error(what + ": '" + text + "' is not a number");
     return value;
+}
+
+int noise(int argc, char** argv) {
+    if (argc < 5) {
+        std::cerr << usage;
+        return 2;
+    }
+    double low = pll::loop::jitter_low, high = pll::loop::jitter_high;
+    int points_per_decade = 20;
+    for (int i = 5; i < argc; ++i) {
+        std::string option = argv[i];
+        if (i + 1 >= argc) throw std::runtime_error(option + " needs a value");
+        double value = number(argv[++i], option);
+        if (option == "--from")
+            low = value;
+        else if (option == "--to")
+            high = value;
+        else if (option == "--points-per-decade" && value >= 1 && value == std::floor(value))
+            points_per_decade = static_cast<int>(value);
+        else {
+            std::cerr << usage;
+            return 2;
+        }
+    }
+
+    auto p = pll::loop::read_parameters(argv[2]);
+    auto sources = pll::loop::read_sources(argv[3], p);
+    auto estimate = pll::loop::integrated_jitter(p, sources);
+    std::printf("# jitter estimate from the densities of %s through the linear view, delay %.3f ns, 10 kHz to 50 MHz\n",
+                argv[3], pll::loop::loop_delay(p) * 1e9);
+    for (const auto& source : estimate.sources) std::printf("jitter_fs_%s = %.2f\n", source.name.c_str(), source.rms * 1e15);
+    std::printf("jitter_fs = %.2f\n", estimate.total * 1e15);
+
+    std::ostringstream text;
+    text << "# output phase noise in dBc/Hz of " << argv[3] << " with " << argv[2] << "\n";
+    pll::loop::write_phase_noise(text, p, sources, low, high, points_per_decade);
+    std::ofstream table(argv[4]);
+    if (!table) throw std::runtime_error(std::string("cannot write ") + argv[4]);
+    table << text.str();
+    table.close();
+    if (!table) throw std::runtime_error(std::string("write error on ") + argv[4]);
+    return 0;
 }
 
 }  // namespace
@@ -34,6 +80,7 @@ int main(int argc, char** argv) {
             std::cerr << usage;
             return 2;
         }
+        if (std::string(argv[1]) == "noise") return noise(argc, argv);
         std::string parameter_file = argv[1];
         bool step_run = false, startup = false;
         double step = 0;

@@ -201,6 +201,8 @@ TEST_CASE("a grid that misses the band, a bad value or a garbled file throws") {
     CHECK_THROWS(garbled("white divider 1e-13\nwhite divider 2e-13\n"));
     CHECK_THROWS(garbled("tap_skew taps 1e-12 2e-12\n"));
     CHECK_THROWS(garbled("# nothing\n"));
+    CHECK_THROWS(garbled("white \"divider\" 1e-13\n"));
+    CHECK_THROWS(garbled("white sum 1e-13\n"));
     CHECK_THROWS(pll::loop::read_sources(CASES_DIR "/model/no_such_file.txt", p));
 }
 

@@ -62,6 +62,56 @@ With the nominal parameters `pllmodel tests/cases/model/nominal.txt` gives:
 
 The event model follows a phase step of the linear view most closely with no delay at all, because the PFD's charge is delivered at the sampling instant. With 200 ps of step it stays within 7 ps of the linear view without delay and within 13 ps of the one with the 5 ns sampling delay. The PRBS taps give less jitter than white taps because the tap sequence repeats every 127 cycles. Its power lies in lines at multiples of fr/127 (787 kHz), none below the first, and the first two lines carry about a third of a white sequence's share. Summing those lines through |H| gives 0.92 ps, close to the event model's 0.95 ps.
 
+## Jitter estimate
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is estimated from noise densities through the linear view. Each source is a one-sided density on an ascending grid of positive frequencies, and it enters the loop at one of five points. Its timing density at the 3.2 GHz output, S_out(f) in s²/Hz, follows from where it enters, with H = G/(1 + G) (1 in band, the reference's timing error to the output's) and f_vco = N·fr:
+
+| Entry | Density | S_out |
+|---|---|---|
+| `input_time` | s²/Hz at the PFD input | \|H\|² S |
+| `pump_current` | A²/Hz into vctrl, averaged over a period | \|H\|² S / (Icp·fr)² |
+| `vctrl_voltage` | V²/Hz on vctrl with the loop open | S (Kvco / 2π f f_vco)² / \|1 + G\|² |
+| `vco_phase` | rad²/Hz of the free-running oscillator, twice L(f) | S / (2π f_vco)² / \|1 + G\|² |
+| `output_time` | s²/Hz after the loop | S |
+
+The pump's entry uses `icp`, because a timing error dt at the PFD gives an average current Icp·dt·fr. The rms jitter of a source is the square root of S_out integrated from 10 kHz to 50 MHz, and the variances of the sources add. We integrate by Simpson's rule in ln f at 200 panels a decade, with a break at every point of the source's grid, and take the density log-log between its points. A source whose grid does not reach from 10 kHz to 50 MHz, a grid out of order, and a density or frequency that is not positive and finite make the estimate fail with the source's name.
+
+A white per-cycle timing error of rms σ at the PFD is the density 2σ²/fr from 1 kHz to fr/2 (`white_input_timing`). The tap skews come as the 8 measured skews of each ping-pong set (`tap_skew_source`). The PRBS picks a tap every cycle, so the skews about their own set's mean are a white per-cycle error, with both sets weighted equally. The difference of the two sets' means alternates every cycle. It is a line at fr/2, not noise, so it is returned apart as `set_offset` and left out of the density. Skews with no spread about their set means make the helper fail instead of giving a zero density.
+
+For example, odd skews of 7 ± 1 ps and even skews of 3 ± 3 ps give a spread of √5 = 2.24 ps, a set offset of 4 ps and a density of 1.0e-31 s²/Hz with fr at 100 MHz.
+
+### Sources file
+
+A sources file lists the sources, one keyword line each, and `#` starts a comment. Names take letters, digits, `_`, `-` and `.`, each name is used once, and `sum` is kept for the total.
+
+| Line | Source |
+|---|---|
+| `source NAME ENTRY`, then `FREQUENCY DENSITY` lines | a density on its own grid, with ENTRY one of the five above |
+| `white NAME SIGMA` | a white per-cycle error of SIGMA seconds rms at the PFD |
+| `tap_skew NAME` and 2n skews | the tap-skew source, the odd set's n skews first, in seconds |
+
+Any other line, a garbled number or an unknown entry makes the reader fail with the file and line. `tests/cases/model/noise_sources.txt` holds a made-up list for the tests and the plot.
+
+### Command and plot
+
+```
+pllmodel noise PARAMETERS SOURCES TABLE [--from HZ] [--to HZ] [--points-per-decade COUNT]
+```
+
+It prints `jitter_fs_NAME` for each source and `jitter_fs` for the sum, over 10 kHz to 50 MHz. TABLE receives the output phase noise L(f) = 10 log (S_φ/2) in dBc/Hz, with S_φ = (2π f_vco)² S_out, one column per source and `sum` last, on a log grid from 10 kHz to 50 MHz at 20 points a decade unless told otherwise. Every source must cover the table's range, and the table is not written when one does not. `tools/plot-phase-noise.sh TABLE OUT.png` draws it.
+
+With the nominal parameters and the made-up sources, `pllmodel noise tests/cases/model/nominal.txt tests/cases/model/noise_sources.txt TABLE` gives:
+
+| Source | Entry | rms jitter (fs) |
+|---|---|---|
+| `reference` | white, 100 fs per cycle | 25.2 |
+| `taps` | tap skews, 1.12 ps spread | 281.8 |
+| `pump` | 10 pA/√Hz, 100 kHz flicker corner | 910.7 |
+| `vctrl` | 10 nV/√Hz | 92.0 |
+| `vco` | −110 dBc/Hz at 1 MHz | 274.1 |
+| `spine` | 1e-36 s²/Hz | 7.1 |
+| sum | | 996.5 |
+
 ## Command line
 
 ```
