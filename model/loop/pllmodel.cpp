@@ -1,6 +1,7 @@
-// pllmodel: the loop model's linear figures, a phase step of the event model and the logic's start-up
+// pllmodel: the loop model's linear figures, a phase step of the event model, the logic's start-up and supply jitter
 #include <cmath>
 #include <cstdio>
+#include <ctime>
 #include <cstdlib>
 #include <fstream>
 #include <iostream>
@@ -15,15 +16,52 @@ namespace {
 
 const char* usage =
     "usage: pllmodel PARAMETERS [--step PS [--cycles COUNT]] [--startup TABLE]\n"
+    "       pllmodel supply PARAMETERS SENSITIVITIES\n"
     "  --step PS        phase step of the divider at the design Icp, bypass, no logic: error per cycle\n"
     "  --cycles COUNT   cycles of the step run (200)\n"
-    "  --startup TABLE  the logic from reset on a tuning table of 'band vctrl_v frequency_ghz' lines, as the vco and model benches write it\n";
+    "  --startup TABLE  the logic from reset on a tuning table of 'band vctrl_v frequency_ghz' lines, as the vco and model benches write it\n"
+    "  supply           supply-induced jitter of the linear oscillator at 97.5, 100 and 102.5 MHz for a file of sensitivities\n";
 
 double number(const std::string& text, const std::string& what) {
     char* end = nullptr;
     double value = std::strtod(text.c_str(), &end);
     if (text.empty() || *end != '\0' || !std::isfinite(value)) throw std::runtime_error(what + ": '" + text + "' is not a number");
     return value;
+}
+
+std::string megahertz(double f) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%g", f * 1e-6);
+    std::string name = text;
+    for (auto& c : name)
+        if (c == '.') c = 'p';
+    return name + "mhz";
+}
+
+int supply(const std::string& parameter_file, const std::string& sensitivity_file) {
+    auto p = pll::loop::read_parameters(parameter_file);
+    auto s = pll::loop::read_sensitivities(sensitivity_file);
+    std::clock_t begin = std::clock();
+    auto sweep = pll::loop::supply_sweep(p, s);
+    double cpu = static_cast<double>(std::clock() - begin) / CLOCKS_PER_SEC;
+
+    std::printf("# supply-induced jitter, an estimate from block sensitivities in the event model with the linear\n");
+    std::printf("# oscillator, PRBS taps from seed 0x5b, output TIE pp, larger of ripple phases 0 and 90 degrees\n");
+    std::printf("settle_cycles = %ld\n", pll::loop::settle_cycles(p));
+    std::size_t swept = pll::loop::sweep_frequencies().size();
+    for (std::size_t i = 0; i < sweep.points.size(); ++i) {
+        const auto& point = sweep.points[i];
+        std::string name = megahertz(point.reference) + "_" + (i < swept ? megahertz(point.frequency) : std::string("peak"));
+        if (i >= swept) std::printf("supply_ripple_mhz_%s = %.4f\n", name.c_str(), point.frequency * 1e-6);
+        std::printf("supply_jitter_ps_%s = %.4f\n", name.c_str(), point.jitter_pp * 1e12);
+    }
+    std::printf("supply_jitter_ps = %.4f\n", sweep.worst.jitter_pp * 1e12);
+    std::printf("supply_jitter_ripple_mhz = %.4f\n", sweep.worst.frequency * 1e-6);
+    std::printf("supply_jitter_reference_mhz = %.4f\n", sweep.worst.reference * 1e-6);
+    std::printf("supply_cycles = %ld\n", sweep.cycles);
+    std::printf("supply_evaluations = %ld\n", sweep.evaluations);
+    std::printf("supply_cpu_s = %.2f\n", cpu);
+    return 0;
 }
 
 }  // namespace
@@ -33,6 +71,13 @@ int main(int argc, char** argv) {
         if (argc < 2) {
             std::cerr << usage;
             return 2;
+        }
+        if (std::string(argv[1]) == "supply") {
+            if (argc != 4) {
+                std::cerr << usage;
+                return 2;
+            }
+            return supply(argv[2], argv[3]);
         }
         std::string parameter_file = argv[1];
         bool step_run = false, startup = false;

@@ -16,6 +16,7 @@ namespace pll::loop {
 namespace {
 
 constexpr double force_levels[4] = {0, 0.6, 0.9, 1.2};
+constexpr double two_pi = 6.283185307179586;
 
 // Five-point Gauss-Legendre on [-1, 1]
 constexpr double gauss_nodes[5] = {-0.9061798459386640, -0.5384693101056831, 0, 0.5384693101056831, 0.9061798459386640};
@@ -80,6 +81,12 @@ public:
     std::optional<Codes> held_codes;
     long reset_cycles = 0;
 
+    // Supply ripple, and the oscillator's edges kept from edges_from on when edges is set
+    double edges_from = 0;
+    std::vector<double>* edges = nullptr;
+    mutable long evaluations = 0;
+    void set_ripple(const Ripple& tone);
+
     Codes codes;
     LogicOutputs outputs;
     std::vector<CycleRecord> records;
@@ -96,6 +103,8 @@ private:
     Filter filter_;
     double period_;
     double insertion_ = 0;
+    Ripple ripple_;
+    double ripple_insertion_ = 0;
 
     double t_ = 0, vp_ = 0, vz_ = 0, phase_ = 0;
     bool up_ = false, down_ = false, reset_pending_ = false, window_ = false;
@@ -126,6 +135,13 @@ private:
         return records[cycle];
     }
 
+    bool rippled() const { return ripple_.amplitude != 0; }
+    double pushed_cycles(double from, double dt) const;
+    double pushed_frequency(double t) const { return rippled() ? ripple_.vco_hz_per_v * ripple_.value(t) : 0; }
+    double reference_ripple() const;
+    double divider_ripple(long cycle) const;
+    void keep_edges(double upto, double limit);
+
     // VCO cycles gained over dt from the present state, Gauss panels no longer than tau / 2
     double phase_gain(double dt) const;
     void advance(double dt);
@@ -146,9 +162,53 @@ private:
     void on_record(long cycle);
 };
 
+void Loop::set_ripple(const Ripple& tone) {
+    ripple_ = tone;
+    if (!rippled()) return;
+    if (!(tone.frequency > 0) || !std::isfinite(tone.frequency) || !std::isfinite(tone.amplitude))
+        throw std::runtime_error("loop model: ripple needs a positive frequency and a finite amplitude");
+
+    // Ripple can bring either PFD edge ahead of the edge that launched it, so both take a common
+    // insertion delay of the most that ripple can take away.
+    ripple_insertion_ = std::fabs(tone.amplitude) * (std::fabs(tone.reference_s_per_v) + std::fabs(tone.divider_s_per_v)) +
+                        std::fabs(tone.skew_amplitude);
+}
+
+// Pushing integrated in closed form: cos a - cos b = 2 sin((a + b) / 2) sin((b - a) / 2)
+double Loop::pushed_cycles(double from, double dt) const {
+    if (!rippled() || ripple_.vco_hz_per_v == 0 || dt <= 0) return 0;
+    double w = two_pi * ripple_.frequency;
+    double middle = w * (from + 0.5 * dt) + ripple_.phase;
+    return ripple_.vco_hz_per_v * ripple_.amplitude / w * 2 * std::sin(middle) * std::sin(0.5 * w * dt);
+}
+
+double Loop::reference_ripple() const {
+    if (!rippled()) return 0;
+    return ripple_insertion_ + ripple_.reference_s_per_v * ripple_.value(t_);
+}
+
+double Loop::divider_ripple(long cycle) const {
+    if (!rippled()) return 0;
+    double delay = ripple_insertion_ + ripple_.divider_s_per_v * ripple_.value(t_);
+    if (randomized_of(cycle)) {
+        double edge = cycle * period_ + reference_shift(cycle);
+        delay += ripple_.skew_amplitude * std::sin(two_pi * ripple_.frequency * edge + ripple_.phase);
+    }
+    return delay;
+}
+
+// Keeps the edges at whole phases above the present one, up to upto and short of the divider's
+void Loop::keep_edges(double upto, double limit) {
+    if (!edges || t_ + limit < edges_from) return;
+    for (double m = std::floor(phase_) + 1; m <= upto && m < p_.N; m += 1) {
+        double at = t_ + crossing(m - phase_, limit);
+        if (at >= edges_from) edges->push_back(at);
+    }
+}
+
 double Loop::phase_gain(double dt) const {
     if (dt <= 0) return 0;
-    if (forced()) return frequency(force_levels[outputs.force_level]) * dt;
+    if (forced()) return frequency(force_levels[outputs.force_level]) * dt + pushed_cycles(t_, dt);
     int panels = std::max(1, static_cast<int>(std::ceil(dt / (0.5 * filter_.tau()))));
     double width = dt / panels, gain = 0;
     for (int panel = 0; panel < panels; ++panel)
@@ -157,8 +217,9 @@ double Loop::phase_gain(double dt) const {
             double vp = vp_, vz = vz_;
             filter_.advance(vp, vz, current(), at);
             gain += 0.5 * width * gauss_weights[k] * frequency(vp);
+            ++evaluations;
         }
-    return gain;
+    return gain + pushed_cycles(t_, dt);
 }
 
 void Loop::advance(double dt) {
@@ -185,7 +246,8 @@ double Loop::crossing(double target, double limit) const {
         if (high - low < 1e-17) break;
         double vp = vp_, vz = vz_;
         if (!forced()) filter_.advance(vp, vz, current(), x);
-        double next = x - error / frequency(forced() ? force_levels[outputs.force_level] : vp);
+        double slope = frequency(forced() ? force_levels[outputs.force_level] : vp) + pushed_frequency(t_ + x);
+        double next = x - error / slope;
         if (!(next > low && next < high)) next = 0.5 * (low + high);
         if (std::fabs(next - x) < 1e-18) {
             x = next;
@@ -203,11 +265,14 @@ bool Loop::advance_to(double time) {
     if (forced()) vp_ = vz_ = force_levels[outputs.force_level];
     double gain = phase_gain(dt);
     if (phase_ + gain < p_.N) {
+        keep_edges(phase_ + gain, dt);
         advance(dt);
         phase_ += gain;
         return true;
     }
     double at = crossing(p_.N - phase_, dt);
+    keep_edges(p_.N, at);
+    if (edges && t_ + at >= edges_from) edges->push_back(t_ + at);
     advance(at);
     phase_ = 0;
     on_divider();
@@ -284,6 +349,7 @@ void Loop::start(const StartState& state, long cycles) {
             gain(std::min(0.0, e0) - begin, p_.offset_current);
             if (e0 > 0) gain(e0, p_.offset_current + (pulse ? up_current() : 0));
         }
+        needed += pushed_cycles(begin, e0 - begin);
     }
     phase_ = p_.N - needed;
     if (phase_ < 0) throw std::runtime_error("loop model: start error longer than a divider period");
@@ -337,7 +403,7 @@ void Loop::on_reference(long cycle) {
         apply_outputs();
     }
 
-    if (!idle) schedule(t_ + tap_delay(cycle), Kind::refr, cycle);
+    if (!idle) schedule(t_ + tap_delay(cycle) + reference_ripple(), Kind::refr, cycle);
     schedule(t_ + 0.5 * period_, Kind::record, cycle);
     schedule((cycle + 1) * period_ + reference_shift(cycle + 1), Kind::reference, cycle + 1);
 }
@@ -349,7 +415,7 @@ void Loop::on_divider() {
         logic_->divider_edge();
         apply_outputs();
     }
-    if (!pump_idle()) schedule(t_ + tap_delay(cycle) + divider_extra(cycle), Kind::divr, cycle);
+    if (!pump_idle()) schedule(t_ + tap_delay(cycle) + divider_extra(cycle) + divider_ripple(cycle), Kind::divr, cycle);
 }
 
 void Loop::on_refr(long cycle) {
@@ -394,6 +460,8 @@ void Loop::on_record(long cycle) {
 }
 
 }  // namespace
+
+double Ripple::value(double t) const { return amplitude * std::sin(two_pi * frequency * t + phase); }
 
 double vco_frequency(const Parameters& p, const std::vector<BandCurve>& table, int band, double v) {
     double f = 0;
@@ -443,6 +511,31 @@ std::vector<CycleRecord> run_fixed(const Parameters& p, const std::vector<BandCu
     }
     loop.records.resize(run.cycles);
     return loop.records;
+}
+
+RippleResult run_ripple(const Parameters& p, const std::vector<BandCurve>& table, const RippleRun& run) {
+    const auto& fixed = run.fixed;
+    if (fixed.cycles < 1) throw std::runtime_error("loop model: no cycles to run");
+    if (run.edges_from < 0 || run.edges_from >= fixed.cycles)
+        throw std::runtime_error("loop model: edges must be kept from a cycle of the run");
+    Loop loop(p, table, nullptr);
+    loop.randomize = fixed.randomize;
+    loop.taps = fixed.taps.empty() ? prbs_taps(fixed.seed, 127) : fixed.taps;
+    for (int tap : loop.taps)
+        if (tap < 0 || tap >= p.n) throw std::runtime_error("loop model: tap outside 0 to n - 1");
+    loop.fixed_current = fixed.pump_current;
+    loop.set_ripple(run.ripple);
+
+    RippleResult result;
+    loop.edges = &result.edges;
+    loop.edges_from = run.edges_from * p.period();
+    loop.start(fixed.start, fixed.cycles);
+    while (loop.step()) {
+    }
+    loop.records.resize(fixed.cycles);
+    result.cycles = loop.records;
+    result.evaluations = loop.evaluations;
+    return result;
 }
 
 StartupResult run_startup(const Parameters& p, const std::vector<BandCurve>& table, const StartupRun& run) {

@@ -83,6 +83,32 @@ struct WarmStartResult {
     Codes logic_codes;          // the logic's own codes after the last edge
 };
 
+// One tone of supply ripple, v(t) = amplitude sin(2 pi frequency t + phase), and what it moves.
+// The oscillator's frequency rises by vco_hz_per_v v(t). A reference edge reaches the PFD
+// reference_s_per_v v(t) later and a divider edge divider_s_per_v v(t) later, each with v taken
+// at the edge that makes it. On randomized cycles divr also moves skew_amplitude sin(2 pi
+// frequency t + phase) against refr, with t the cycle's reference edge.
+struct Ripple {
+    double amplitude = 0;   // V peak, no ripple when 0
+    double frequency = 0;   // Hz
+    double phase = 0;       // rad
+    double vco_hz_per_v = 0, reference_s_per_v = 0, divider_s_per_v = 0;
+    double skew_amplitude = 0;   // s peak
+    double value(double t) const;
+};
+
+struct RippleRun {
+    FixedRun fixed;
+    Ripple ripple;
+    long edges_from = 0;   // reference cycle from whose edge on the oscillator's edges are kept
+};
+
+struct RippleResult {
+    std::vector<CycleRecord> cycles;
+    std::vector<double> edges;   // oscillator edges from edges_from's reference edge to the run's end
+    long evaluations = 0;        // points at which the oscillator's frequency was taken
+};
+
 // Every time is counted from the first reference edge, and the reference edges fall at whole
 // periods. With rnd_en high both edges of a cycle leave the line after tap x span / n, and the
 // divider's edge also after the tap's skew and its set's offset (odd or even cycle), so skews and
@@ -92,6 +118,8 @@ struct WarmStartResult {
 //
 // With an empty table the VCO is linear: N fr at lock_vctrl and kvco about it, in every band.
 std::vector<CycleRecord> run_fixed(const Parameters& p, const std::vector<BandCurve>& table, const FixedRun& run);
+// run_fixed with supply ripple, which also keeps the oscillator's edges
+RippleResult run_ripple(const Parameters& p, const std::vector<BandCurve>& table, const RippleRun& run);
 StartupResult run_startup(const Parameters& p, const std::vector<BandCurve>& table, const StartupRun& run);
 
 // The table needs only the start's band. The pin's warm start loads the override registers on
