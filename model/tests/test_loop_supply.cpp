@@ -83,6 +83,11 @@ TEST_CASE("pushing alone well above the bandwidth gives the TIE of sinusoidal FM
 
     // Twice the ripple frequency halves it
     CHECK(larger_phase(s, 60e6) == Approx(expected / 2).epsilon(0.05));
+
+    // With the pump at 1 nA the loop hardly acts, so the closed-form phase gives the FM exactly
+    auto open = nominal_lock();
+    open.pump_current = 1e-9;
+    CHECK(pll::loop::supply_tie(open, s, 30e6, 0).jitter_pp == Approx(expected).epsilon(1e-3));
 }
 
 TEST_CASE("buffer alone gives its sensitivity times the ripple") {

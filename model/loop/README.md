@@ -62,13 +62,47 @@ With the nominal parameters `pllmodel tests/cases/model/nominal.txt` gives:
 
 The event model follows a phase step of the linear view most closely with no delay at all, because the PFD's charge is delivered at the sampling instant. With 200 ps of step it stays within 7 ps of the linear view without delay and within 13 ps of the one with the 5 ns sampling delay. The PRBS taps give less jitter than white taps because the tap sequence repeats every 127 cycles. Its power lies in lines at multiples of fr/127 (787 kHz), none below the first, and the first two lines carry about a third of a white sequence's share. Summing those lines through |H| gives 0.92 ps, close to the event model's 0.95 ps.
 
+## Supply ripple
+
+Supply-induced jitter is an estimate from block sensitivities, not a transistor run. `run_ripple` is a fixed run with one tone of ripple v(t) = (ripple_pp/2) sin(2πft + θ) on the supply. The tone moves the loop in four places:
+
+| Sensitivity | Unit | Effect of v(t) |
+|---|---|---|
+| `vco_hz_per_v` | Hz/V | the oscillator's frequency, whose phase is integrated in closed form |
+| `reference_s_per_v` | s/V | delay of the reference edge to the PFD, v taken at the reference edge |
+| `divider_s_per_v` | s/V | delay of the divider edge to the PFD, v taken at the oscillator edge that makes it |
+| `randomizer` | s pp | skew of divr against refr on randomized cycles, a sinusoid taken at the cycle's reference edge |
+| `buffer_s_per_v` | s/V | delay of each output edge after the loop |
+
+The randomizer's skew is given as `frequency skew_pp` pairs, linear in frequency between them and held beyond. The bench gives its size and not its phase, so we add it to the residual of the reference path over the divider path, which is the worse sign. Both PFD edges take a common insertion delay as large as ripple can take away, so no edge leaves ahead of the edge that launched it. With no ripple the run is `run_fixed` itself, and the test suite holds the two equal.
+
+`supply_tie` starts a loop at its lock point with the PRBS taps from the logic's seed and returns the output's time interval error pp: every output edge (oscillator edge plus the buffer's delay) against an ideal clock at N·fr. The loop first settles for 12 time constants of its slowest closed-loop pole (926 cycles at the nominal loop, e^−12 of any start transient left). The error is then read over whole PRBS periods of 127 cycles that hold at least two periods of the ripple's alias at fr. That is 127 cycles from 10 to 90 MHz and at 100 MHz (alias at DC), and 254 cycles at 99 MHz (1 MHz alias). A window that does not hold N edges a cycle means that the loop slipped, and the run fails. `supply_point` keeps the larger of θ = 0 and 90 degrees.
+
+`supply_sweep` runs 10 to 100 MHz in 10 MHz steps and 99 MHz at fr = 100 MHz. At 97.5 and 102.5 MHz it runs fr less the loop's peak frequency (1 MHz below fr without peaking), where the aliased ripple meets the loop's peaking. It returns every point and the worst with its frequency and reference, and counts cycles and frequency evaluations. An evaluation costs about 40 ns, so its ceiling of 1 µs bounds the sweep's CPU by count.
+
+A sensitivities file holds one `name = value` line for each row of the table above and `ripple_pp` (V pp), with `#` starting a comment. Every name is required, and a missing, unknown or repeated name, a garbled number, an odd count of randomizer values, falling randomizer frequencies, a negative skew or negative ripple make the reader fail. `tests/cases/model/supply-made-up.txt` holds made-up figures for the model's own runs. With it and the nominal loop, `pllmodel supply` gives:
+
+| Point | Supply jitter (ps pp) |
+|---|---|
+| 100 MHz, ripple at 10 MHz | 1.94 |
+| 100 MHz, ripple at 20 to 90 MHz | 1.76 to 1.85 |
+| 100 MHz, ripple at 99 MHz | 3.42 |
+| 100 MHz, ripple at 100 MHz | 1.72 |
+| 97.5 MHz, ripple at 96.96 MHz | 3.49 |
+| 102.5 MHz, ripple at 101.96 MHz | 3.49 |
+
+The buffer's 1.72 ps pp reaches the output directly at every point. Near fr the reference and divider residual (1 ps pp) and the randomizer's 0.6 ps pp alias into the loop's band, where the peaking raises them by about 10%.
+
 ## Command line
 
 ```
 pllmodel PARAMETERS [--step PS [--cycles COUNT]] [--startup TABLE]
+pllmodel supply PARAMETERS SENSITIVITIES
 ```
 
 It prints `bandwidth_mhz`, `peaking_db` and `noise_bandwidth_mhz`. `--step` adds a phase step of the event model in bypass at `icp`, one line a cycle with the event model's error and the linear view's. `--startup` runs the logic from reset on a tuning table as the vco and model benches write it (`band vctrl_v frequency_ghz` lines) and prints the codes, the lock vctrl and the linear view at the chosen codes, and exits with an error when the loop does not lock.
+
+`pllmodel supply` runs the supply sweep with the linear oscillator at 97.5, 100 and 102.5 MHz and prints `supply_jitter_ps_` + reference + ripple frequency for every point (`peak` for the peak alias, whose ripple frequency is printed beside it), then `supply_jitter_ps` with its ripple frequency and reference, the cycles and evaluations run and the CPU seconds.
 
 ## Logic bench
 
