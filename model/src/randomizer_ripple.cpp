@@ -1,0 +1,282 @@
+// The randomizer's divr and refr paths cross the same starved stages over the same interval, so
+// ripple on its supply mostly cancels at the PFD. Each frequency is run twice with the ripple's
+// phase 90 degrees apart and compared cycle by cycle with a run without ripple; the two
+// deviations of a cycle give the amplitude of its linear response over every ripple phase.
+#include "randomizer_ripple.hpp"
+
+#include <cmath>
+#include <fstream>
+#include <future>
+#include <iostream>
+#include <map>
+#include <stdexcept>
+#include <utility>
+
+#include "measure.hpp"
+#include "run.hpp"
+#include "skew.hpp"
+#include "span.hpp"
+
+namespace pll {
+namespace {
+
+constexpr double period = 10e-9, slot = period / 8;
+constexpr double first_fall = 1e-9, first_rise = 3e-9, edge_time = 100e-12, select_delay = 0.5e-9;
+constexpr double window_start = 1.0e-9, window_length = 4.0e-9, divr_window = 0.35e-9;
+constexpr double ripple_amplitude = 10e-3;
+const std::vector<double> ripple_frequencies{10e6, 99e6};
+
+std::string pwl(const std::vector<std::pair<double, double>>& points) {
+    std::string text;
+    for (const auto& [time, value] : points) text += (text.empty() ? "" : " ") + number(time) + " " + number(value);
+    return text;
+}
+
+// reference and divider in step, select of cycle c + 1 set just after cycle c's reference edge
+std::map<std::string, std::string> cycle_keys(const RippleCycles& cycles, double vdd) {
+    std::vector<std::pair<double, double>> edges{{0, vdd}, {first_fall, vdd}, {first_fall + edge_time, 0}};
+    for (double rise : cycles.starts)
+        edges.insert(edges.end(), {{rise, 0}, {rise + edge_time, vdd}, {rise + period / 2, vdd}, {rise + period / 2 + edge_time, 0}});
+    std::map<std::string, std::string> keys{{"REF_PWL", pwl(edges)}, {"DIV_PWL", pwl(edges)}, {"TSTOP", number(cycles.stop)}};
+    for (int bit = 0; bit < 3; ++bit) {
+        auto level = [&](std::size_t c) { return (cycles.taps[c] >> bit) & 1 ? vdd : 0.0; };
+        std::vector<std::pair<double, double>> select{{0, level(0)}};
+        for (std::size_t c = 0; c + 1 < cycles.taps.size(); ++c) {
+            double change = cycles.starts[c] + select_delay;
+            select.insert(select.end(), {{change, level(c)}, {change + edge_time, level(c + 1)}});
+        }
+        keys["SEL" + std::to_string(bit) + "_PWL"] = pwl(select);
+    }
+    return keys;
+}
+
+std::vector<double> rising_after(const Waveforms& waves, const std::string& name, double level, double from) {
+    std::vector<double> kept;
+    for (double e : crossings(waves.get("time"), waves.get(name), level, Edge::rising))
+        if (e > from) kept.push_back(e);
+    return kept;
+}
+
+std::string frequency_tag(double frequency) { return std::to_string(static_cast<int>(std::lround(frequency / 1e6))) + "mhz"; }
+
+std::string run_name(double frequency, double phase) {
+    return "ripple_" + frequency_tag(frequency) + "_" + std::to_string(static_cast<int>(phase)) + "deg";
+}
+
+const std::string head_current_name = "@m.xrandomizer.xbias.xmhd.msky130_fd_pr__pfet_01v8[id]";
+const std::string foot_current_name = "@m.xrandomizer.xbias.xmfd.msky130_fd_pr__nfet_01v8[id]";
+
+// A seeded run that fails is made once more unseeded; the failed try's CPU counts.
+RippleRun ripple_run(const Corner& corner, std::map<std::string, std::string> keys, RippleRun run, const std::string& nodeset_file) {
+    std::string deck = read_text(corner.root + "/benches/supply/randomizer_ripple.sp");
+    std::string folder = corner.dir + "/" + run.name;
+    keys["AMPLITUDE"] = number(run.amplitude);
+    keys["FREQUENCY"] = number(run.frequency);
+    keys["PHASE"] = number(run.phase_degrees);
+    RunResult result;
+    if (!nodeset_file.empty()) {
+        keys["NODESET"] = ".include " + nodeset_file;
+        try {
+            result = checked_run(folder + "_seeded", fill_template(deck, keys));
+            folder += "_seeded";
+            run.seeded = true;
+        } catch (const FailedRun& failure) {
+            run.cpu_seconds += failure.cpu_seconds;
+            std::cout << run.name << ": the seeded run failed after " << failure.cpu_seconds << " CPU s, run again unseeded\n";
+        }
+    }
+    if (!run.seeded) {
+        keys["NODESET"] = "";
+        try {
+            result = checked_run(folder, fill_template(deck, keys));
+        } catch (const FailedRun& failure) {
+            throw FailedRun(failure.what(), failure.cpu_seconds + run.cpu_seconds);
+        }
+    }
+    run.cpu_seconds += result.cpu_seconds;
+    if (nodeset_file.empty()) {
+        std::ofstream out(corner.dir + "/" + run.name + "_nodeset.spice");
+        out << operating_point_nodeset(result.log);
+        if (!out) throw std::runtime_error("cannot write the nodeset of " + run.name);
+    }
+    auto waves = read_raw(folder + "/randomizer_ripple.raw");
+    run.head_current = std::fabs(waves.get(head_current_name).front());
+    run.foot_current = std::fabs(waves.get(foot_current_name).front());
+    run.nbias = waves.get("v(xrandomizer.nbias)").front();
+    run.pbias = waves.get("v(xrandomizer.pbias)").front();
+    auto cycles = ripple_cycles();
+    run.span = ripple_line_span(cycles, waves, corner.vdd);
+    check_line_span(run.span, period);
+    run.pairs = read_ripple_pairs(cycles, waves, corner.vdd);
+    return run;
+}
+
+}  // namespace
+
+RippleCycles ripple_cycles() {
+    // Tap 3 last, so the run stops soon after its pair. Cycle 0 takes tap 7 as the phase bench's
+    // warm-up does, because a select that starts on tap 3 has held ngspice's transient start at ff.
+    RippleCycles cycles;
+    cycles.taps = {7, 7, 3};
+    for (std::size_t c = 0; c < cycles.taps.size(); ++c) cycles.starts.push_back(first_rise + static_cast<double>(c) * period);
+    cycles.stop = cycles.starts.back() + 0.9 * period;
+    return cycles;
+}
+
+std::vector<RipplePair> read_ripple_pairs(const RippleCycles& cycles, const Waveforms& waves, double vdd) {
+    double half = 0.5 * vdd, from = first_rise - 1e-9;
+    std::vector<double> opens;
+    for (double start : cycles.starts) opens.push_back(start - 0.5e-9);
+    auto ref = edges_by_cycle(opens, rising_after(waves, "v(ref)", half, from), period / 2);
+    auto div = edges_by_cycle(opens, rising_after(waves, "v(div)", half, from), period / 2);
+    auto refr_edges = rising_after(waves, "v(refr)", half, from);
+    auto divr_edges = rising_after(waves, "v(divr)", half, from);
+
+    std::vector<RipplePair> pairs;
+    for (std::size_t c = 1; c < cycles.taps.size(); ++c) {
+        int tap = cycles.taps[c];
+        double open = ref[c] + tap * slot + window_start;
+        std::vector<double> bounds{open, open + window_length};
+        auto refr = edges_in_windows(bounds, refr_edges).front();
+        auto divr = edges_in_windows(bounds, divr_edges).front();
+        std::string name = "cycle " + std::to_string(c) + " (tap " + std::to_string(tap) + ")";
+        if (refr.size() != 1 || divr.size() != 1)
+            throw std::runtime_error(name + " has " + std::to_string(refr.size()) + " refr and " + std::to_string(divr.size()) +
+                                     " divr edges in its window, not one each");
+        if (std::fabs(divr.front() - refr.front()) > divr_window)
+            throw std::runtime_error(name + ": divr lies " + number((divr.front() - refr.front()) * 1e9) + " ns from refr");
+        pairs.push_back({tap, ref[c], div[c], refr.front(), divr.front()});
+    }
+    return pairs;
+}
+
+double ripple_line_span(const RippleCycles& cycles, const Waveforms& waves, double vdd) {
+    double end = waves.get("time").back();
+    auto tap0 = rising_after(waves, "v(xrandomizer.tap0)", 0.5 * vdd, cycles.starts.at(1));
+    if (tap0.empty()) throw std::runtime_error("no pulse at tap 0 after the first measured reference edge");
+    auto tap8 = rising_after(waves, "v(xrandomizer.tap8)", 0.5 * vdd, tap0.front() + period / 2);
+    return tap8.empty() ? end - tap0.front() : tap8.front() - tap0.front();
+}
+
+double quadrature_amplitude(double in_phase, double quadrature) {
+    if (!std::isfinite(in_phase) || !std::isfinite(quadrature)) throw std::invalid_argument("quadrature_amplitude: a deviation is not finite");
+    return std::hypot(in_phase, quadrature);
+}
+
+double peak_to_peak(const std::vector<double>& values) {
+    if (values.size() < 2) throw std::invalid_argument("peak_to_peak: fewer than two values");
+    double low = values.front(), high = values.front();
+    for (double v : values) {
+        if (!std::isfinite(v)) throw std::invalid_argument("peak_to_peak: a value is not finite");
+        low = std::min(low, v);
+        high = std::max(high, v);
+    }
+    return high - low;
+}
+
+RandomizerRipple randomizer_ripple(const Corner& corner, double step) {
+    auto codes = stored_codes(corner.root, corner.name, true);
+    std::map<std::string, std::string> keys{
+        {"HEADER", corner.header}, {"NETLIST", corner.netlist}, {"STDCELLS", standard_cells()}, {"TMAX", number(step)}};
+    code_bits(keys, "ICP", codes.icp, 5);
+    trim_bits(keys, codes.trim);
+    for (auto& [key, value] : cycle_keys(ripple_cycles(), corner.vdd)) keys[key] = value;
+
+    RandomizerRipple result;
+    result.step = step;
+    RippleRun quiet;
+    quiet.name = "static";
+    quiet.frequency = ripple_frequencies.front();
+    result.runs.push_back(ripple_run(corner, keys, quiet, ""));
+
+    std::string nodeset = corner.dir + "/static_nodeset.spice";
+    std::vector<std::future<RippleRun>> pending;
+    for (double frequency : ripple_frequencies)
+        for (double phase : {0.0, 90.0}) {
+            RippleRun run;
+            run.name = run_name(frequency, phase);
+            run.frequency = frequency;
+            run.phase_degrees = phase;
+            run.amplitude = ripple_amplitude;
+            pending.push_back(std::async(std::launch::async, ripple_run, std::cref(corner), keys, run, nodeset));
+        }
+    std::string failures;
+    for (auto& p : pending) {
+        try {
+            result.runs.push_back(p.get());
+        } catch (const std::exception& error) {
+            failures += std::string(failures.empty() ? "" : "; ") + error.what();
+        }
+    }
+    if (!failures.empty()) throw std::runtime_error(failures);
+
+    const auto& reference = result.runs.front().pairs;
+    for (std::size_t f = 0; f < ripple_frequencies.size(); ++f) {
+        const auto& in_phase = result.runs[1 + 2 * f].pairs;
+        const auto& quadrature = result.runs[2 + 2 * f].pairs;
+        for (std::size_t c = 0; c < reference.size(); ++c) {
+            auto skew = [](const RipplePair& p) { return tap_skew(p.ref, p.div, p.refr, p.divr); };
+            TapRipple tap;
+            tap.tap = reference[c].tap;
+            tap.frequency = ripple_frequencies[f];
+            tap.static_skew = skew(reference[c]);
+            tap.in_phase = skew(in_phase.at(c)) - tap.static_skew;
+            tap.quadrature = skew(quadrature.at(c)) - tap.static_skew;
+            tap.peak_to_peak = 2 * quadrature_amplitude(tap.in_phase, tap.quadrature);
+            result.taps.push_back(tap);
+        }
+    }
+    return result;
+}
+
+int randomizer_ripple_bench(const std::vector<std::string>& options) {
+    double step = 40e-12;
+    for (std::size_t i = 0; i < options.size(); ++i) {
+        if (options[i] == "--step" && i + 1 < options.size()) {
+            step = std::stod(options[++i]) * 1e-12;
+            if (!(step >= 5e-12 && step <= 100e-12)) throw std::runtime_error("--step takes 5 to 100 ps");
+        } else {
+            throw std::runtime_error("randomizer-ripple: unknown option " + options[i] + " (--step PS)");
+        }
+    }
+    auto corner = corner_from_env();
+    std::cout << "randomizer ripple bench at " << corner.name << ", seed " << corner.seed
+              << ": 20 mV pp on the randomizer's supply through 0.5 ohm, PFD, pump and drivers on clean supplies\n";
+    std::cout << "figures from the schematic, each ripple run against the run without ripple, cycle by cycle\n";
+
+    RandomizerRipple ripple;
+    try {
+        ripple = randomizer_ripple(corner, step);
+    } catch (const FailedRun& failure) {
+        std::cout << "failed_run_cpu_s = " << failure.cpu_seconds << "\n";
+        throw;
+    }
+    std::cout << "step_ps = " << step * 1e12 << "\n";
+    double cpu = 0;
+    for (const auto& run : ripple.runs) {
+        cpu += run.cpu_seconds;
+        std::cout << "cpu_s_" << run.name << " = " << run.cpu_seconds << "\n";
+        std::cout << "seeded_" << run.name << " = " << (run.seeded ? 1 : 0) << "\n";
+        std::cout << "head_current_ua_start_" << run.name << " = " << run.head_current * 1e6 << "\n";
+        std::cout << "foot_current_ua_start_" << run.name << " = " << run.foot_current * 1e6 << "\n";
+        std::cout << "nbias_start_v_" << run.name << " = " << run.nbias << "\n";
+        std::cout << "pbias_start_v_" << run.name << " = " << run.pbias << "\n";
+        std::cout << "line_span_ns_" << run.name << " = " << run.span * 1e9 << "\n";
+    }
+    std::cout << "cpu_minutes = " << cpu / 60 << "\n";
+
+    double worst = 0;
+    for (const auto& tap : ripple.taps) {
+        std::string tag = "_" + frequency_tag(tap.frequency) + "_tap" + std::to_string(tap.tap);
+        if (tap.frequency == ripple_frequencies.front())
+            std::cout << "static_skew_ps_tap" << tap.tap << " = " << tap.static_skew * 1e12 << "\n";
+        std::cout << "skew_change_ps_0deg" << tag << " = " << tap.in_phase * 1e12 << "\n";
+        std::cout << "skew_change_ps_90deg" << tag << " = " << tap.quadrature * 1e12 << "\n";
+        std::cout << "ripple_skew_pp_ps" << tag << " = " << tap.peak_to_peak * 1e12 << "\n";
+        worst = std::max(worst, tap.peak_to_peak);
+    }
+    std::cout << "ripple_skew_pp_ps = " << worst * 1e12 << "\n";
+    return 0;
+}
+
+}  // namespace pll

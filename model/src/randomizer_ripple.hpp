@@ -1,0 +1,68 @@
+// Tap skew of the randomizer at the PFD with ripple on the randomizer's supply
+#pragma once
+#include <string>
+#include <vector>
+
+#include "bench.hpp"
+#include "raw.hpp"
+
+namespace pll {
+
+// Cycle 0 is a warm-up whose pair hangs on the operating point's register states.
+struct RippleCycles {
+    std::vector<int> taps;
+    std::vector<double> starts;   // rising edges of the reference source
+    double stop = 0;
+};
+
+RippleCycles ripple_cycles();
+
+struct RipplePair {
+    int tap = 0;
+    double ref = 0, div = 0, refr = 0, divr = 0;
+};
+
+// One refr and one divr edge from each measured cycle, at most 0.35 ns apart, inside a window
+// 1 to 5 ns after the cycle's reference edge plus its tap's slots. Throws on a missing vector,
+// a missing or extra edge, or a pair that has come apart.
+std::vector<RipplePair> read_ripple_pairs(const RippleCycles& cycles, const Waveforms& waves, double vdd);
+
+// The line's span from tap 0 to tap 8 in the first measured cycle
+double ripple_line_span(const RippleCycles& cycles, const Waveforms& waves, double vdd);
+
+// Amplitude of a sin(phase + psi) response from its values at phase 0 and 90 degrees
+double quadrature_amplitude(double in_phase, double quadrature);
+
+// Largest less smallest; throws on fewer than two values or one that is not finite.
+double peak_to_peak(const std::vector<double>& values);
+
+struct RippleRun {
+    std::string name;
+    double frequency = 0, phase_degrees = 0, amplitude = 0;
+    double head_current = 0, foot_current = 0;   // bias diodes at the run's first point
+    double nbias = 0, pbias = 0, span = 0;
+    double cpu_seconds = 0;
+    bool seeded = false;
+    std::vector<RipplePair> pairs;
+};
+
+struct TapRipple {
+    int tap = 0;
+    double frequency = 0;
+    double static_skew = 0, in_phase = 0, quadrature = 0;
+    double peak_to_peak = 0;   // skew at the PFD for 20 mV pp
+};
+
+struct RandomizerRipple {
+    double step = 0;
+    std::vector<RippleRun> runs;
+    std::vector<TapRipple> taps;
+};
+
+// The static run, then the four ripple runs from its operating point. Throws when a run fails
+// or any run's bias started in its slow state.
+RandomizerRipple randomizer_ripple(const Corner& corner, double step = 40e-12);
+
+int randomizer_ripple_bench(const std::vector<std::string>& options);
+
+}  // namespace pll
