@@ -63,8 +63,8 @@ std::string run_name(double frequency, double phase) {
     return "ripple_" + frequency_tag(frequency) + "_" + std::to_string(static_cast<int>(phase)) + "deg";
 }
 
-const std::string head_current_name = "@m.xrandomizer.xbias.xmhd.msky130_fd_pr__pfet_01v8[id]";
-const std::string foot_current_name = "@m.xrandomizer.xbias.xmfd.msky130_fd_pr__nfet_01v8[id]";
+const std::string head_current_name = "i(@m.xrandomizer.xbias.xmhd.msky130_fd_pr__pfet_01v8[id])";
+const std::string foot_current_name = "i(@m.xrandomizer.xbias.xmfd.msky130_fd_pr__nfet_01v8[id])";
 
 // A seeded run that fails is made once more unseeded; the failed try's CPU counts.
 RippleRun ripple_run(const Corner& corner, std::map<std::string, std::string> keys, RippleRun run, const std::string& nodeset_file) {
