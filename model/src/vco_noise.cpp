@@ -291,10 +291,27 @@ VcoNoise vco_noise(const Corner& corner, int band, double vctrl, double max_step
     out.step = max_step;
 
     // settled start state
+    // The forced start can fail its first step at one vctrl on the solver's path alone (tt, band 4,
+    // 0.983 V, a varactor's cosh out of range), so a failed point moves 20 mV up, as the tuning
+    // runs' centre point does.
     auto keys = vco_keys(corner, band);
-    keys["VCTRL"] = number(vctrl);
     std::string folder;
-    auto point = oscillator_point_run(corner.dir + "/noise_point", read_text(corner.root + "/benches/loop/vco_point.sp"), keys, folder);
+    std::string deck = read_text(corner.root + "/benches/loop/vco_point.sp");
+    RunResult point;
+    try {
+        keys["VCTRL"] = number(vctrl);
+        point = oscillator_point_run(corner.dir + "/noise_point", deck, keys, folder);
+    } catch (const FailedRun& failure) {
+        out.cpu += failure.cpu_seconds;
+        vctrl += vco_centre_shift;
+        keys["VCTRL"] = number(vctrl);
+        try {
+            point = oscillator_point_run(corner.dir + "/noise_point_shifted", deck, keys, folder);
+        } catch (const FailedRun& second) {
+            throw FailedRun(second.what(), second.cpu_seconds + out.cpu);
+        }
+    }
+    out.vctrl = vctrl;
     out.cpu += point.cpu_seconds;
     auto figures = printed_figures(point.log);
     if (figure(figures, "settled", folder) < 0.5) throw FailedRun("the oscillator point in " + folder + " did not settle", out.cpu);
@@ -503,8 +520,8 @@ int vco_noise_bench(const std::vector<std::string>& options) {
         return 10 * std::log10(density_at(noise.source.frequency, noise.source.density, offset) / 2);
     };
     std::cout << "VCO phase noise: an estimate from the impulse sensitivity of one kicked transient and .noise at "
-              << noise.points << " points of the cycle, band " << codes.band << ", vctrl " << number(codes.vctrl)
-              << " V (stored for " << codes.corner << "), corner " << corner.name << ", seed " << corner.seed << "\n";
+              << noise.points << " points of the cycle, band " << codes.band << ", vctrl " << number(noise.vctrl)
+              << " V (stored " << number(codes.vctrl) << " V for " << codes.corner << "), corner " << corner.name << ", seed " << corner.seed << "\n";
     std::cout << "L_100k_dbc_hz = " << number(dbc(100e3)) << "\n";
     std::cout << "L_1m_dbc_hz = " << number(dbc(1e6)) << "\n";
     std::cout << "L_10m_dbc_hz = " << number(dbc(10e6)) << "\n";
@@ -517,6 +534,7 @@ int vco_noise_bench(const std::vector<std::string>& options) {
     std::cout << "linearity_rel = " << number(noise.linearity) << "\n";
     std::cout << "carrier_hz = " << number(noise.carrier) << "\n";
     std::cout << "swing_v = " << number(noise.swing) << "\n";
+    std::cout << "vctrl_v = " << number(noise.vctrl) << "\n";
     std::cout << "step_ps = " << number(noise.step * 1e12) << "\n";
     for (std::size_t i = 0; i < noise.devices.size() && i < 6; ++i) {
         const auto& device = noise.devices[i];

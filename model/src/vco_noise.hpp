@@ -65,6 +65,7 @@ struct VcoNoise {
     std::vector<DeviceShare> devices;    // by share at 1 MHz, largest first
     double gamma_rms_tank = 0, gamma_dc_tank = 0, gamma_rms_common = 0, gamma_dc_common = 0;
     double qmax = 0, kick_charge = 0, carrier = 0, swing = 0;
+    double vctrl = 0;   // where the point settled, the stored vctrl or 20 mV above it
     double linearity = 0;   // largest |Gamma| difference at twice the kick, over the tank's peak |Gamma|
     double step = 0, cpu = 0;
     int kicks_tank = 0, kicks_common = 0, points = 0;

@@ -1,0 +1,143 @@
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "vco_noise.hpp"
+
+namespace {
+
+constexpr double pi = 3.141592653589793;
+
+// rising crossings of a slowly drifting free run, shifted by `advance` rad after the kick
+std::vector<double> kicked_crossings(double period, double kick_index, double advance) {
+    std::vector<double> times;
+    for (int n = 0; n < 12; ++n) {
+        double t = 1e-9 + n * period + 2e-17 * n * n;
+        if (n > kick_index) t -= advance / (2 * pi) * period;
+        times.push_back(t);
+    }
+    return times;
+}
+
+pll::Sensitivity cosine(double dc, int count) {
+    pll::Sensitivity isf;
+    for (int i = 0; i < count; ++i) {
+        double x = (i + 0.5) / count;
+        isf.phase.push_back(x);
+        isf.gamma.push_back(dc + std::cos(2 * pi * x));
+    }
+    return isf;
+}
+
+pll::LtvInput flat_input(double dc) {
+    pll::LtvInput input;
+    input.tank = cosine(dc, 40);
+    input.common = cosine(0, 40);
+    for (int j = 0; j < 12; ++j) input.points.push_back(j / 12.0);
+    input.noise_frequency = {1e3, 1e4, 1e5, 1e6, 1e7, 1e8, 1e9, 1e10};
+    input.carrier = 3.2e9;
+    input.qmax = 1e-12;
+    return input;
+}
+
+pll::DeviceNoise into_tank(const pll::LtvInput& input, double white, double corner) {
+    pll::DeviceNoise device;
+    device.name = "made_up";
+    std::vector<double> amplitude, zero;
+    for (double f : input.noise_frequency) {
+        amplitude.push_back(std::sqrt(white * (1 + corner / f)));
+        zero.push_back(0);
+    }
+    device.into_p.assign(input.points.size(), amplitude);
+    device.into_n.assign(input.points.size(), zero);
+    device.into_c.assign(input.points.size(), zero);
+    return device;
+}
+
+std::string write_file(const std::string& name, const std::string& text) {
+    std::string path = "/tmp/vco_noise_test_" + name;
+    std::ofstream(path) << text;
+    return path;
+}
+
+const std::string good_raw =
+    "Title: t\nPlotname: Noise Spectral Density Curves\nFlags: real\nNo. Variables: 3\nNo. Points: 2\n"
+    "Variables:\n\t0\tfrequency\tfrequency grid=3\n\t1\tonoise_r1\tvoltage-density\n\t2\tonoise_r1_thermal\tvoltage-density\n"
+    "Values:\n 0\t1.0e+03\n\t2.0e-09\n\t2.0e-09\n\n 1\t1.0e+04\n\t3.0e-09\n\t3.0e-09\n";
+
+}  // namespace
+
+TEST_CASE("a kick's phase step is read with its sign and size from the crossings around it") {
+    double period = 312.5e-12;
+    double start = 1e-9 + 4.28 * period;
+    double centre = 1e-9 + 4.3 * period;
+
+    auto advanced = pll::phase_step(kicked_crossings(period, 4.3, 0.02), start, centre, 2, 3);
+    CHECK(advanced.step == Catch::Approx(0.02).epsilon(0.02));
+    CHECK(advanced.phase == Catch::Approx(0.3).margin(0.005));
+
+    auto delayed = pll::phase_step(kicked_crossings(period, 4.3, -0.005), start, centre, 2, 3);
+    CHECK(delayed.step == Catch::Approx(-0.005).epsilon(0.02));
+
+    // no step: the drift alone reads as none
+    auto free_run = pll::phase_step(kicked_crossings(period, 4.3, 0), start, centre, 2, 3);
+    CHECK(std::abs(free_run.step) < 1e-4);
+}
+
+TEST_CASE("a kick without crossings on both sides throws") {
+    double period = 312.5e-12;
+    auto times = kicked_crossings(period, 9.5, 0.01);
+    CHECK_THROWS_AS(pll::phase_step(times, 1e-9 + 9.4 * period, 1e-9 + 9.5 * period, 2, 3), std::runtime_error);
+    CHECK_THROWS_AS(pll::phase_step(times, 1e-9 + 0.4 * period, 1e-9 + 0.5 * period, 2, 3), std::runtime_error);
+}
+
+TEST_CASE("white noise through a cosine sensitivity gives Hajimiri's L") {
+    auto input = flat_input(0);
+    auto device = into_tank(input, 1e-22, 0);
+    // Gamma_rms^2 = 1/2, so L = 0.5 x 1e-22 / (2 x 1e-24 x (2 pi 1 MHz)^2)
+    double expected = 0.5 * 1e-22 / (2 * 1e-24 * std::pow(2 * pi * 1e6, 2));
+    auto density = pll::device_phase_noise(input, device, {1e6, 2e6});
+    CHECK(density[0] == Catch::Approx(expected).epsilon(0.01));
+    CHECK(density[1] == Catch::Approx(expected / 4).epsilon(0.01));
+}
+
+TEST_CASE("flicker reaches the carrier through Gamma_dc alone") {
+    auto input = flat_input(0.2);
+    auto device = into_tank(input, 1e-22, 1e6);
+    // Gamma_rms^2 - Gamma_dc^2 = 1/2 carries the white density; Gamma_dc^2 = 0.04 the density at 100 kHz, 11 x white
+    double omega = 2 * pi * 1e5;
+    double expected = (0.5 * 1e-22 + 0.04 * 11e-22) / (2 * 1e-24 * omega * omega);
+    CHECK(pll::device_phase_noise(input, device, {1e5})[0] == Catch::Approx(expected).epsilon(0.01));
+
+    // the coil's winding takes the carrier's density for the mean too
+    device.series_source = true;
+    double series = (0.5 * 1e-22 + 0.04 * 1e-22) / (2 * 1e-24 * omega * omega);
+    CHECK(pll::device_phase_noise(input, device, {1e5})[0] == Catch::Approx(series).epsilon(0.01));
+}
+
+TEST_CASE("a device missing at a bias point throws") {
+    auto input = flat_input(0);
+    auto device = into_tank(input, 1e-22, 0);
+    device.into_n.pop_back();
+    CHECK_THROWS_AS(pll::device_phase_noise(input, device, {1e6}), std::runtime_error);
+}
+
+TEST_CASE("noise raw files are read, and missing or garbled ones throw") {
+    auto vectors = pll::read_noise_raw(write_file("good.raw", good_raw));
+    REQUIRE(vectors.at("frequency").size() == 2);
+    CHECK(vectors.at("onoise_r1")[1] == 3e-9);
+
+    std::string truncated = good_raw.substr(0, good_raw.size() - 10);
+    CHECK_THROWS_AS(pll::read_noise_raw(write_file("truncated.raw", truncated)), std::runtime_error);
+    std::string garbled = good_raw;
+    garbled.replace(garbled.find("3.0e-09"), 7, "3.0e-0x");
+    CHECK_THROWS_AS(pll::read_noise_raw(write_file("garbled.raw", garbled)), std::runtime_error);
+    CHECK_THROWS_AS(pll::read_noise_raw("/tmp/vco_noise_test_none.raw"), std::runtime_error);
+    CHECK_THROWS_AS(pll::read_noise_raw(write_file("empty.raw", "")), std::runtime_error);
+}
