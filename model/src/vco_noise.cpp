@@ -93,14 +93,23 @@ std::vector<double> log_grid(double low, double high, int per_decade) {
     return grid;
 }
 
-// "onoise_m.xvco.xm1.msky130_fd_pr__nfet_01v8" to "xvco.xm1"
+// ngspice names a device's vector onoise_ or onoise. and its generators with _ or . after it
+bool noise_vector(const std::string& name) {
+    return (name.rfind("onoise_", 0) == 0 || name.rfind("onoise.", 0) == 0) && name != "onoise_spectrum";
+}
+
+// "onoise.m.xvco.xm1.msky130_fd_pr__nfet_01v8" to "xvco.xm1", and the body, head and ends of a
+// kit resistor ("onoise_r.xbias.xrs.rbody") to the resistor, "xbias.xrs"
 std::string device_label(const std::string& vector) {
     std::string name = vector.substr(std::string("onoise_").size());
     if (name.size() > 2 && name[1] == '.') name = name.substr(2);
     auto kit = name.find(".msky130");
-    if (kit == std::string::npos) kit = name.find(".rsky130");
-    if (kit == std::string::npos) kit = name.find(".csky130");
-    if (kit != std::string::npos) name = name.substr(0, kit);
+    if (kit != std::string::npos) return name.substr(0, kit);
+    for (const char* part : {".rbody", ".rhead", ".rend1", ".rend2"}) {
+        std::string suffix = part;
+        if (name.size() > suffix.size() && name.compare(name.size() - suffix.size(), suffix.size(), suffix) == 0)
+            return name.substr(0, name.size() - suffix.size());
+    }
     return name;
 }
 
@@ -313,6 +322,7 @@ VcoNoise vco_noise(const Corner& corner, int band, double vctrl, double max_step
     }
     out.vctrl = vctrl;
     out.cpu += point.cpu_seconds;
+    out.point_cpu = out.cpu;
     auto figures = printed_figures(point.log);
     if (figure(figures, "settled", folder) < 0.5) throw FailedRun("the oscillator point in " + folder + " did not settle", out.cpu);
     out.carrier = figure(figures, "freq_hz", folder);
@@ -369,6 +379,7 @@ VcoNoise vco_noise(const Corner& corner, int band, double vctrl, double max_step
         throw FailedRun(failure.what(), failure.cpu_seconds + out.cpu);
     }
     out.cpu += isf_run.cpu_seconds;
+    out.isf_cpu = isf_run.cpu_seconds;
     if (figure(printed_figures(isf_run.log), "reached", isf_folder) < stop - 1e-12)
         throw FailedRun("the kicked run in " + isf_folder + " stopped early", out.cpu);
 
@@ -399,6 +410,13 @@ VcoNoise vco_noise(const Corner& corner, int band, double vctrl, double max_step
     out.gamma_dc_tank = dc_of(input.tank);
     out.gamma_rms_common = rms_of(input.common);
     out.gamma_dc_common = dc_of(input.common);
+    std::ofstream table(isf_folder + "/isf.txt");
+    table << "# node phase gamma, kicks of " << number(out.kick_charge) << " C (twice that for tank2x), qmax " << number(out.qmax) << " C\n";
+    for (const auto& step : tank_steps) table << "tank_p " << number(step.phase) << " " << number(step.step * out.qmax / out.kick_charge) << "\n";
+    for (const auto& step : linearity_steps)
+        table << "tank2x " << number(step.phase) << " " << number(step.step * out.qmax / (2 * out.kick_charge)) << "\n";
+    for (const auto& step : common_steps) table << "ctap " << number(step.phase) << " " << number(step.step * out.qmax / out.kick_charge) << "\n";
+
     double peak = *std::max_element(input.tank.gamma.begin(), input.tank.gamma.end(),
                                     [](double a, double b) { return std::abs(a) < std::abs(b); });
     for (const auto& step : linearity_steps) {
@@ -436,6 +454,7 @@ VcoNoise vco_noise(const Corner& corner, int band, double vctrl, double max_step
         throw FailedRun(failure.what(), failure.cpu_seconds + out.cpu);
     }
     out.cpu += noise_run.cpu_seconds;
+    out.noise_cpu = noise_run.cpu_seconds;
 
     // device densities
     std::map<std::string, DeviceNoise> devices;
@@ -447,10 +466,12 @@ VcoNoise vco_noise(const Corner& corner, int band, double vctrl, double max_step
             else if (frequency != input.noise_frequency) throw std::runtime_error("noise runs on different grids");
             std::set<std::string> totals;
             for (const auto& [name, values] : vectors) {
-                if (name.rfind("onoise_", 0) != 0 || name == "onoise_spectrum") continue;
+                if (!noise_vector(name)) continue;
                 bool part = false;
                 for (const auto& [other, unused] : vectors)
-                    if (other != name && other.rfind("onoise_", 0) == 0 && name.rfind(other + "_", 0) == 0) part = true;
+                    if (other != name && noise_vector(other) &&
+                        (name.rfind(other + "_", 0) == 0 || name.rfind(other + ".", 0) == 0))
+                        part = true;
                 if (!part) totals.insert(name);
             }
             if (totals.empty()) throw std::runtime_error("no device contributions in " + noise_folder);
@@ -469,7 +490,7 @@ VcoNoise vco_noise(const Corner& corner, int band, double vctrl, double max_step
     auto grid = log_grid(grid_low, grid_high, grid_per_decade);
     const std::vector<double> marks{100e3, 1e6, 10e6};
     std::vector<double> total(grid.size(), 0.0), total_marks(marks.size(), 0.0);
-    std::vector<std::pair<DeviceShare, std::vector<double>>> shares;
+    std::map<std::string, std::pair<DeviceShare, std::vector<double>>> shares;
     for (auto& [name, device] : devices) {
         for (auto* into : {&device.into_p, &device.into_n, &device.into_c})
             if (into->size() != static_cast<std::size_t>(bias_points))
@@ -480,13 +501,16 @@ VcoNoise vco_noise(const Corner& corner, int band, double vctrl, double max_step
         for (std::size_t i = 0; i < marks.size(); ++i) total_marks[i] += at_marks[i];
         DeviceNoise white_only = device;
         white_only.series_source = true;
-        double flicker = at_marks[0] - device_phase_noise(input, white_only, {marks[0]})[0];
-        DeviceShare share;
-        share.name = device.name;
-        share.flicker_100k = at_marks[0] > 0 ? std::max(flicker, 0.0) / at_marks[0] : 0;
-        shares.push_back({share, at_marks});
+        double flicker = std::max(at_marks[0] - device_phase_noise(input, white_only, {marks[0]})[0], 0.0);
+        auto& entry = shares[device.name];
+        entry.first.name = device.name;
+        entry.first.flicker_100k += flicker;
+        entry.second.resize(marks.size(), 0.0);
+        for (std::size_t i = 0; i < marks.size(); ++i) entry.second[i] += at_marks[i];
     }
-    for (auto& [share, at_marks] : shares) {
+    for (auto& [label, entry] : shares) {
+        auto& [share, at_marks] = entry;
+        share.flicker_100k = at_marks[0] > 0 ? share.flicker_100k / at_marks[0] : 0;
         share.share_100k = at_marks[0] / total_marks[0];
         share.share_1m = at_marks[1] / total_marks[1];
         share.share_10m = at_marks[2] / total_marks[2];
@@ -545,6 +569,9 @@ int vco_noise_bench(const std::vector<std::string>& options) {
         std::cout << key << "_share_10m = " << number(device.share_10m) << "\n";
         std::cout << key << "_flicker_at_100k = " << number(device.flicker_100k) << "\n";
     }
+    std::cout << "point_cpu_s = " << number(noise.point_cpu) << "\n";
+    std::cout << "isf_cpu_s = " << number(noise.isf_cpu) << "\n";
+    std::cout << "noise_cpu_s = " << number(noise.noise_cpu) << "\n";
     std::cout << "cpu_s = " << number(noise.cpu) << "\n";
     return 0;
 }

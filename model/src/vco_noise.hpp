@@ -67,7 +67,7 @@ struct VcoNoise {
     double qmax = 0, kick_charge = 0, carrier = 0, swing = 0;
     double vctrl = 0;   // where the point settled, the stored vctrl or 20 mV above it
     double linearity = 0;   // largest |Gamma| difference at twice the kick, over the tank's peak |Gamma|
-    double step = 0, cpu = 0;
+    double step = 0, cpu = 0, point_cpu = 0, isf_cpu = 0, noise_cpu = 0;
     int kicks_tank = 0, kicks_common = 0, points = 0;
 };
 
