@@ -40,6 +40,12 @@ Cw_tank_n tank_n vss 6f
 Ikick_p 0 tank_p PWL({{KICKS_P}})
 Ikick_c 0 ctap PWL({{KICKS_C}})
 
+* kicks of charge on one varactor gate of each section, for each section's share of Kvco
+Ikick_g0 0 xvco.xv0.gate_p PWL({{KICKS_G0}})
+Ikick_g1 0 xvco.xv1.gate_p PWL({{KICKS_G1}})
+Ikick_g2 0 xvco.xv2.gate_p PWL({{KICKS_G2}})
+Ikick_g3 0 xvco.xv3.gate_p PWL({{KICKS_G3}})
+
 * start state learned by the settled oscillator point
 .ic v(tank_p)={{START_TANK_P}} v(tank_n)={{START_TANK_N}} v(vctrl)={{START_VCTRL}}
 + v(xvco.xv0.gate_p)={{START_GATE0P}} v(xvco.xv0.gate_n)={{START_GATE0N}}
@@ -50,7 +56,7 @@ Ikick_c 0 ctap PWL({{KICKS_C}})
 + v(xdiv32.gate_p)={{START_DIV_P}} v(xdiv32.gate_n)={{START_DIV_N}}
 + v(xclkbuf.xpath_p.gate)={{START_BUF_P}} v(xclkbuf.xpath_n.gate)={{START_BUF_N}}
 
-.save v(tank_p) v(tank_n) v(ctap)
+.save v(tank_p) v(tank_n) v(ctap) v(xvco.xv0.gate_p) v(xvco.xv1.gate_p) v(xvco.xv2.gate_p) v(xvco.xv3.gate_p)
 .option method=trap klu noinit rshunt=1e12 reltol=5e-4 {{START_OPTION}}
 .control
 set num_threads=1
@@ -58,6 +64,6 @@ optran 1 1 1 1n 4n 0
 tran {{STEP}} {{STOP}} 0 {{STEP}}
 let reached = time[length(time) - 1]
 print reached
-write isf.raw v(tank_p) v(tank_n) v(ctap)
+write isf.raw v(tank_p) v(tank_n) v(ctap) v(xvco.xv0.gate_p) v(xvco.xv1.gate_p) v(xvco.xv2.gate_p) v(xvco.xv3.gate_p)
 .endc
 .end

@@ -36,6 +36,10 @@ constexpr int lead_cycles = 3;
 constexpr int slot_cycles = 5;
 constexpr int settle_cycles = 2;
 constexpr int fit_crossings = 3;
+constexpr int sections = 4;
+constexpr double gate_kick = 25e-15;   // about 20 mV on a gate
+constexpr int gate_slot_cycles = 10;
+constexpr int gate_fit_crossings = 6;
 
 // noise runs
 constexpr int bias_points = 12;
@@ -115,8 +119,7 @@ std::string device_label(const std::string& vector) {
 
 struct Kick {
     double start = 0, charge = 0;
-    int kind = 0;   // 0 tank, 1 linearity, 2 common
-    int slot = 0;
+    int kind = 0;   // 0 tank, 1 linearity, 2 common, 3 + k the gate of section k
 };
 
 std::string pwl(const std::vector<Kick>& kicks, int kind_a, int kind_b) {
@@ -170,6 +173,32 @@ PhaseStep phase_step(const std::vector<double>& crossings, double kick_start, do
     step.phase -= std::floor(step.phase);
     step.step = 2 * pi * ((before.offset + before.period * at) - (later.offset + later.period * at)) / before.period;
     return step;
+}
+
+double frequency_step(const std::vector<double>& time, const std::vector<double>& node, const std::vector<double>& crossings,
+                      double kick_start, int skip, int window) {
+    auto after = std::upper_bound(crossings.begin(), crossings.end(), kick_start);
+    int last_before = static_cast<int>(after - crossings.begin()) - 1;
+    int first_after = last_before + 1 + skip;
+    if (last_before - window + 1 < 0 || first_after + window > static_cast<int>(crossings.size()) || window < 2)
+        throw std::runtime_error("frequency step: too few crossings around the kick at " + number(kick_start) + " s");
+    Line before = fit_line(crossings, last_before - window + 1, window);
+    Line later = fit_line(crossings, first_after, window);
+    auto average = [&](double from, double to) {
+        if (from < time.front() || to > time.back()) throw std::runtime_error("frequency step: window outside the record");
+        double sum = 0;
+        for (std::size_t i = 1; i < time.size(); ++i) {
+            double a = std::max(time[i - 1], from), b = std::min(time[i], to);
+            if (b <= a) continue;
+            double slope = (node[i] - node[i - 1]) / (time[i] - time[i - 1]);
+            sum += (b - a) * (node[i - 1] + slope * ((a + b) / 2 - time[i - 1]));
+        }
+        return sum / (to - from);
+    };
+    double moved = average(crossings[first_after], crossings[first_after + window - 1]) -
+                   average(crossings[last_before - window + 1], crossings[last_before]);
+    if (std::abs(moved) < 1e-6) throw std::runtime_error("frequency step: the kicked node did not move");
+    return (1 / later.period - 1 / before.period) / moved;
 }
 
 double gamma_at(const Sensitivity& isf, double phase) {
@@ -336,21 +365,23 @@ VcoNoise vco_noise(const Corner& corner, int band, double vctrl, double max_step
     // kicks, one a slot of slot_cycles
     double period = 1 / out.carrier;
     std::vector<Kick> kicks;
-    auto add = [&](int kind, double phase, double charge) {
+    int cycle = lead_cycles;
+    auto add = [&](int kind, double phase, double charge, int cycles) {
         Kick kick;
         kick.kind = kind;
         kick.charge = charge;
-        kick.slot = static_cast<int>(kicks.size());
-        double centre = start_lead + (lead_cycles + kick.slot * slot_cycles + phase) * period;
+        double centre = start_lead + (cycle + phase) * period;
         kick.start = centre - kick_edge - kick_top / 2;
         kicks.push_back(kick);
+        cycle += cycles;
     };
     std::vector<double> tank_phases;
     for (int k = 0; k < tank_kicks; ++k) tank_phases.push_back((k + 0.5) / tank_kicks);
-    for (double phase : tank_phases) add(0, phase, out.kick_charge);
-    for (int k : linearity_kicks) add(1, tank_phases[k], 2 * out.kick_charge);
-    for (int k = 0; k < common_kicks; ++k) add(2, (k + 0.25) / common_kicks, out.kick_charge);
-    double stop = start_lead + (lead_cycles + (kicks.size() + 1) * slot_cycles) * period;
+    for (double phase : tank_phases) add(0, phase, out.kick_charge, slot_cycles);
+    for (int k : linearity_kicks) add(1, tank_phases[k], 2 * out.kick_charge, slot_cycles);
+    for (int k = 0; k < common_kicks; ++k) add(2, (k + 0.25) / common_kicks, out.kick_charge, slot_cycles);
+    for (int k = 0; k < sections; ++k) add(3 + k, 0.5, gate_kick, gate_slot_cycles);
+    double stop = start_lead + (cycle + slot_cycles) * period;
 
     auto isf_keys = keys;
     isf_keys["START_OPTION"] = folder.size() > 5 && folder.substr(folder.size() - 5) == "_gmin" ? "gmin=1e-11" : "";
@@ -369,6 +400,7 @@ VcoNoise vco_noise(const Corner& corner, int band, double vctrl, double max_step
     for (const auto& [key, name] : starts) isf_keys[key] = number(figure(figures, name, folder));
     isf_keys["KICKS_P"] = pwl(kicks, 0, 1);
     isf_keys["KICKS_C"] = pwl(kicks, 2, 2);
+    for (int k = 0; k < sections; ++k) isf_keys["KICKS_G" + std::to_string(k)] = pwl(kicks, 3 + k, 3 + k);
     isf_keys["STEP"] = number(max_step);
     isf_keys["STOP"] = number(stop);
     std::string isf_folder = corner.dir + "/noise_isf";
@@ -394,6 +426,11 @@ VcoNoise vco_noise(const Corner& corner, int band, double vctrl, double max_step
     auto rising = crossings(time, differential, 0.0, Edge::rising);
     std::vector<PhaseStep> tank_steps, common_steps, linearity_steps;
     for (const auto& kick : kicks) {
+        if (kick.kind >= 3) {
+            auto gate = waves.get("v(xvco.xv" + std::to_string(kick.kind - 3) + ".gate_p)");
+            out.gate_gain.push_back(frequency_step(time, gate, rising, kick.start, settle_cycles, gate_fit_crossings));
+            continue;
+        }
         auto step = phase_step(rising, kick.start, kick.start + kick_edge + kick_top / 2, settle_cycles, fit_crossings);
         if (kick.kind == 0) tank_steps.push_back(step);
         else if (kick.kind == 1) linearity_steps.push_back(step);
@@ -443,6 +480,12 @@ VcoNoise vco_noise(const Corner& corner, int band, double vctrl, double max_step
                     << "destroy all\n";
         }
     }
+    for (int k = 0; k < sections; ++k)
+        control << "noise v(xvco.xv" << k << ".gate_p) vhold_p dec " << noise_per_decade << " " << number(noise_low) << " "
+                << number(noise_high) << " 1\n"
+                << "setplot noise1\n"
+                << "write noise_gate" << k << ".raw all\n"
+                << "destroy all\n";
     out.points = bias_points;
     auto noise_keys = keys;
     noise_keys["POINTS"] = control.str();
@@ -508,6 +551,22 @@ VcoNoise vco_noise(const Corner& corner, int band, double vctrl, double max_step
         entry.second.resize(marks.size(), 0.0);
         for (std::size_t i = 0; i < marks.size(); ++i) entry.second[i] += at_marks[i];
     }
+    // Each gate's low-frequency noise moves the frequency by its section's gain. The n side
+    // mirrors the p side, so each section counts twice: S_phi = 2 K^2 S_v / f^2 and L = S_phi / 2.
+    for (int k = 0; k < sections; ++k) {
+        auto vectors = read_noise_raw(noise_folder + "/noise_gate" + std::to_string(k) + ".raw");
+        const auto& frequency = vectors.at("frequency");
+        if (!vectors.count("onoise_spectrum")) throw std::runtime_error("no gate noise in " + noise_folder);
+        const auto& amplitude = vectors.at("onoise_spectrum");
+        double gain = out.gate_gain.at(k);
+        auto fm = [&](double offset) { return gain * gain * std::pow(density_at(frequency, amplitude, offset), 2) / (offset * offset); };
+        for (std::size_t i = 0; i < grid.size(); ++i) total[i] += fm(grid[i]);
+        auto& entry = shares["xvco.xv" + std::to_string(k) + " gates"];
+        entry.first.name = "xvco.xv" + std::to_string(k) + " gates";
+        entry.second = {fm(marks[0]), fm(marks[1]), fm(marks[2])};
+        entry.first.flicker_100k = entry.second[0];
+        for (std::size_t i = 0; i < marks.size(); ++i) total_marks[i] += entry.second[i];
+    }
     for (auto& [label, entry] : shares) {
         auto& [share, at_marks] = entry;
         share.flicker_100k = at_marks[0] > 0 ? share.flicker_100k / at_marks[0] : 0;
@@ -559,6 +618,8 @@ int vco_noise_bench(const std::vector<std::string>& options) {
     std::cout << "carrier_hz = " << number(noise.carrier) << "\n";
     std::cout << "swing_v = " << number(noise.swing) << "\n";
     std::cout << "vctrl_v = " << number(noise.vctrl) << "\n";
+    for (std::size_t k = 0; k < noise.gate_gain.size(); ++k)
+        std::cout << "gate" << k << "_hz_per_v = " << number(noise.gate_gain[k]) << "\n";
     std::cout << "step_ps = " << number(noise.step * 1e12) << "\n";
     for (std::size_t i = 0; i < noise.devices.size() && i < 6; ++i) {
         const auto& device = noise.devices[i];

@@ -22,6 +22,13 @@ struct PhaseStep {
 // do not surround the kick.
 PhaseStep phase_step(const std::vector<double>& crossings, double kick_start, double kick_centre, int skip, int window);
 
+// The frequency's move per volt on a node after a kick on it: lines through `window` crossings
+// before the kick and after `skip` more cycles give the periods, and the node's mean over the
+// same spans gives its move. Throws when the crossings do not surround the kick or the node did
+// not move.
+double frequency_step(const std::vector<double>& time, const std::vector<double>& node, const std::vector<double>& crossings,
+                      double kick_start, int skip, int window);
+
 // One device's noise current into the held nodes at each bias point of the cycle, as
 // amplitude densities (A/sqrt(Hz)) on a common frequency grid
 struct DeviceNoise {
@@ -67,6 +74,7 @@ struct VcoNoise {
     double qmax = 0, kick_charge = 0, carrier = 0, swing = 0;
     double vctrl = 0;   // where the point settled, the stored vctrl or 20 mV above it
     double linearity = 0;   // largest |Gamma| difference at twice the kick, over the tank's peak |Gamma|
+    std::vector<double> gate_gain;   // Hz/V of one varactor gate (p side) of each section
     double step = 0, cpu = 0, point_cpu = 0, isf_cpu = 0, noise_cpu = 0;
     int kicks_tank = 0, kicks_common = 0, points = 0;
 };

@@ -141,3 +141,30 @@ TEST_CASE("noise raw files are read, and missing or garbled ones throw") {
     CHECK_THROWS_AS(pll::read_noise_raw("/tmp/vco_noise_test_none.raw"), std::runtime_error);
     CHECK_THROWS_AS(pll::read_noise_raw(write_file("empty.raw", "")), std::runtime_error);
 }
+
+TEST_CASE("a gate kick's frequency gain is the period change over the gate's move") {
+    // 3.2 GHz before, 3.2 GHz + 4 MHz after a 20 mV step on the gate: 200 MHz/V
+    double before = 1 / 3.2e9, after = 1 / 3.204e9;
+    std::vector<double> crossings, time, gate;
+    double t = 1e-9;
+    for (int n = 0; n < 20; ++n) {
+        crossings.push_back(t);
+        t += n < 6 ? before : after;
+    }
+    double kick = crossings[5] + 0.5 * before;
+    for (int i = 0; i <= 2000; ++i) {
+        double at = 0.9e-9 + i * 4e-12;
+        time.push_back(at);
+        gate.push_back(at < kick ? 0.60 : 0.62);
+    }
+    double gain = pll::frequency_step(time, gate, crossings, kick, 2, 6);
+    CHECK(gain == Catch::Approx(200e6).epsilon(0.01));
+
+    // a rising gate that slows the oscillator reads negative
+    std::vector<double> falling(gate.size());
+    for (std::size_t i = 0; i < gate.size(); ++i) falling[i] = 1.22 - gate[i];
+    CHECK(pll::frequency_step(time, falling, crossings, kick, 2, 6) == Catch::Approx(-200e6).epsilon(0.01));
+
+    std::vector<double> still(gate.size(), 0.6);
+    CHECK_THROWS_AS(pll::frequency_step(time, still, crossings, kick, 2, 6), std::runtime_error);
+}
