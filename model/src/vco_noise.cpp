@@ -159,14 +159,32 @@ Sensitivity sorted(std::vector<PhaseStep> steps, double scale) {
 
 }  // namespace
 
-PhaseStep phase_step(const std::vector<double>& crossings, double kick_start, double kick_centre, int skip, int window) {
-    auto after = std::upper_bound(crossings.begin(), crossings.end(), kick_start);
-    int last_before = static_cast<int>(after - crossings.begin()) - 1;
-    int first_after = last_before + 1 + skip;
-    if (last_before - window + 1 < 0 || first_after + window > static_cast<int>(crossings.size()) || window < 2)
-        throw std::runtime_error("phase step: too few crossings around the kick at " + number(kick_start) + " s");
+namespace {
+
+// The crossings before a kick and after it, the later ones ending before the next kick
+struct Windows {
+    int last_before = 0, first_after = 0, after_count = 0;
+};
+
+Windows windows(const std::vector<double>& crossings, double kick_start, int skip, int window, double limit) {
+    Windows found;
+    found.last_before = static_cast<int>(std::upper_bound(crossings.begin(), crossings.end(), kick_start) - crossings.begin()) - 1;
+    found.first_after = found.last_before + 1 + skip;
+    int below_limit = static_cast<int>(std::lower_bound(crossings.begin(), crossings.end(), limit) - crossings.begin());
+    found.after_count = std::min(window, below_limit - found.first_after);
+    if (window < 2 || found.last_before - window + 1 < 0 || found.after_count < 2)
+        throw std::runtime_error("too few crossings around the kick at " + number(kick_start) + " s");
+    return found;
+}
+
+}  // namespace
+
+PhaseStep phase_step(const std::vector<double>& crossings, double kick_start, double kick_centre, int skip, int window,
+                     double limit) {
+    auto found = windows(crossings, kick_start, skip, window, limit);
+    int last_before = found.last_before;
     Line before = fit_line(crossings, last_before - window + 1, window);
-    Line later = fit_line(crossings, first_after, window);
+    Line later = fit_line(crossings, found.first_after, found.after_count);
     double at = last_before + (kick_centre - crossings[last_before]) / before.period;
     PhaseStep step;
     step.phase = (kick_centre - crossings[last_before]) / before.period;
@@ -176,14 +194,11 @@ PhaseStep phase_step(const std::vector<double>& crossings, double kick_start, do
 }
 
 double frequency_step(const std::vector<double>& time, const std::vector<double>& node, const std::vector<double>& crossings,
-                      double kick_start, int skip, int window) {
-    auto after = std::upper_bound(crossings.begin(), crossings.end(), kick_start);
-    int last_before = static_cast<int>(after - crossings.begin()) - 1;
-    int first_after = last_before + 1 + skip;
-    if (last_before - window + 1 < 0 || first_after + window > static_cast<int>(crossings.size()) || window < 2)
-        throw std::runtime_error("frequency step: too few crossings around the kick at " + number(kick_start) + " s");
+                      double kick_start, int skip, int window, double limit) {
+    auto found = windows(crossings, kick_start, skip, window, limit);
+    int last_before = found.last_before, first_after = found.first_after;
     Line before = fit_line(crossings, last_before - window + 1, window);
-    Line later = fit_line(crossings, first_after, window);
+    Line later = fit_line(crossings, first_after, found.after_count);
     auto average = [&](double from, double to) {
         if (from < time.front() || to > time.back()) throw std::runtime_error("frequency step: window outside the record");
         double sum = 0;
@@ -195,7 +210,7 @@ double frequency_step(const std::vector<double>& time, const std::vector<double>
         }
         return sum / (to - from);
     };
-    double moved = average(crossings[first_after], crossings[first_after + window - 1]) -
+    double moved = average(crossings[first_after], crossings[first_after + found.after_count - 1]) -
                    average(crossings[last_before - window + 1], crossings[last_before]);
     if (std::abs(moved) < 1e-6) throw std::runtime_error("frequency step: the kicked node did not move");
     return (1 / later.period - 1 / before.period) / moved;
@@ -425,13 +440,15 @@ VcoNoise vco_noise(const Corner& corner, int band, double vctrl, double max_step
     for (std::size_t i = 0; i < time.size(); ++i) differential[i] = tank_p[i] - tank_n[i];
     auto rising = crossings(time, differential, 0.0, Edge::rising);
     std::vector<PhaseStep> tank_steps, common_steps, linearity_steps;
-    for (const auto& kick : kicks) {
+    for (std::size_t i = 0; i < kicks.size(); ++i) {
+        const auto& kick = kicks[i];
+        double limit = i + 1 < kicks.size() ? kicks[i + 1].start : stop;
         if (kick.kind >= 3) {
             auto gate = waves.get("v(xvco.xv" + std::to_string(kick.kind - 3) + ".gate_p)");
-            out.gate_gain.push_back(frequency_step(time, gate, rising, kick.start, settle_cycles, gate_fit_crossings));
+            out.gate_gain.push_back(frequency_step(time, gate, rising, kick.start, settle_cycles, gate_fit_crossings, limit));
             continue;
         }
-        auto step = phase_step(rising, kick.start, kick.start + kick_edge + kick_top / 2, settle_cycles, fit_crossings);
+        auto step = phase_step(rising, kick.start, kick.start + kick_edge + kick_top / 2, settle_cycles, fit_crossings, limit);
         if (kick.kind == 0) tank_steps.push_back(step);
         else if (kick.kind == 1) linearity_steps.push_back(step);
         else common_steps.push_back(step);

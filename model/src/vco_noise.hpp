@@ -17,17 +17,18 @@ struct PhaseStep {
 };
 
 // The phase step of a kick from the rising crossings around it. Lines through `window`
-// crossings before the kick and through `window` crossings after `skip` more cycles are both
-// evaluated at the kick, so a slow drift of the free run cancels. Throws when the crossings
-// do not surround the kick.
-PhaseStep phase_step(const std::vector<double>& crossings, double kick_start, double kick_centre, int skip, int window);
+// crossings before the kick and through up to `window` crossings after `skip` more cycles, all
+// before `limit` (the next kick), are both evaluated at the kick, so a slow drift of the free
+// run cancels. Throws when fewer than two crossings lie on either side.
+PhaseStep phase_step(const std::vector<double>& crossings, double kick_start, double kick_centre, int skip, int window,
+                     double limit);
 
-// The frequency's move per volt on a node after a kick on it: lines through `window` crossings
-// before the kick and after `skip` more cycles give the periods, and the node's mean over the
+// The frequency's move per volt on a node after a kick on it: lines through the crossings
+// before and after the kick, chosen as for phase_step, give the periods, and the node's mean over the
 // same spans gives its move. Throws when the crossings do not surround the kick or the node did
 // not move.
 double frequency_step(const std::vector<double>& time, const std::vector<double>& node, const std::vector<double>& crossings,
-                      double kick_start, int skip, int window);
+                      double kick_start, int skip, int window, double limit);
 
 // One device's noise current into the held nodes at each bias point of the cycle, as
 // amplitude densities (A/sqrt(Hz)) on a common frequency grid

@@ -78,23 +78,35 @@ TEST_CASE("a kick's phase step is read with its sign and size from the crossings
     double start = 1e-9 + 4.28 * period;
     double centre = 1e-9 + 4.3 * period;
 
-    auto advanced = pll::phase_step(kicked_crossings(period, 4.3, 0.02), start, centre, 2, 3);
+    auto advanced = pll::phase_step(kicked_crossings(period, 4.3, 0.02), start, centre, 2, 3, 1);
     CHECK(advanced.step == Catch::Approx(0.02).epsilon(0.02));
     CHECK(advanced.phase == Catch::Approx(0.3).margin(0.005));
 
-    auto delayed = pll::phase_step(kicked_crossings(period, 4.3, -0.005), start, centre, 2, 3);
+    auto delayed = pll::phase_step(kicked_crossings(period, 4.3, -0.005), start, centre, 2, 3, 1);
     CHECK(delayed.step == Catch::Approx(-0.005).epsilon(0.02));
 
     // no step: the drift alone reads as none
-    auto free_run = pll::phase_step(kicked_crossings(period, 4.3, 0), start, centre, 2, 3);
+    auto free_run = pll::phase_step(kicked_crossings(period, 4.3, 0), start, centre, 2, 3, 1);
     CHECK(std::abs(free_run.step) < 1e-4);
+}
+
+TEST_CASE("the crossings after a kick end before the next one") {
+    double period = 312.5e-12;
+    double start = 1e-9 + 4.28 * period;
+    double centre = 1e-9 + 4.3 * period;
+    auto times = kicked_crossings(period, 4.3, 0.02);
+    // a second kick of twice the step after crossing 8 would spoil a window of crossings 7 to 9
+    for (std::size_t n = 9; n < times.size(); ++n) times[n] -= 0.04 / (2 * pi) * period;
+    double next = 1e-9 + 8.3 * period;
+    CHECK(pll::phase_step(times, start, centre, 2, 3, next).step == Catch::Approx(0.02).epsilon(0.02));
+    CHECK_THROWS_AS(pll::phase_step(times, start, centre, 2, 3, 1e-9 + 7.5 * period), std::runtime_error);
 }
 
 TEST_CASE("a kick without crossings on both sides throws") {
     double period = 312.5e-12;
     auto times = kicked_crossings(period, 9.5, 0.01);
-    CHECK_THROWS_AS(pll::phase_step(times, 1e-9 + 9.4 * period, 1e-9 + 9.5 * period, 2, 3), std::runtime_error);
-    CHECK_THROWS_AS(pll::phase_step(times, 1e-9 + 0.4 * period, 1e-9 + 0.5 * period, 2, 3), std::runtime_error);
+    CHECK_THROWS_AS(pll::phase_step(times, 1e-9 + 9.4 * period, 1e-9 + 9.5 * period, 2, 3, 1), std::runtime_error);
+    CHECK_THROWS_AS(pll::phase_step(times, 1e-9 + 0.4 * period, 1e-9 + 0.5 * period, 2, 3, 1), std::runtime_error);
 }
 
 TEST_CASE("white noise through a cosine sensitivity gives Hajimiri's L") {
@@ -157,14 +169,14 @@ TEST_CASE("a gate kick's frequency gain is the period change over the gate's mov
         time.push_back(at);
         gate.push_back(at < kick ? 0.60 : 0.62);
     }
-    double gain = pll::frequency_step(time, gate, crossings, kick, 2, 6);
+    double gain = pll::frequency_step(time, gate, crossings, kick, 2, 6, 1);
     CHECK(gain == Catch::Approx(200e6).epsilon(0.01));
 
     // a rising gate that slows the oscillator reads negative
     std::vector<double> falling(gate.size());
     for (std::size_t i = 0; i < gate.size(); ++i) falling[i] = 1.22 - gate[i];
-    CHECK(pll::frequency_step(time, falling, crossings, kick, 2, 6) == Catch::Approx(-200e6).epsilon(0.01));
+    CHECK(pll::frequency_step(time, falling, crossings, kick, 2, 6, 1) == Catch::Approx(-200e6).epsilon(0.01));
 
     std::vector<double> still(gate.size(), 0.6);
-    CHECK_THROWS_AS(pll::frequency_step(time, still, crossings, kick, 2, 6), std::runtime_error);
+    CHECK_THROWS_AS(pll::frequency_step(time, still, crossings, kick, 2, 6, 1), std::runtime_error);
 }
