@@ -949,7 +949,7 @@ int main(int argc, char** argv) {
                               args[0] != "vco-noise" && args[0] != "model")) {
             std::cerr << "usage: pllchar loop [--core NAME] [--settle-only | --transistor-only | --full] [--step PS] [--oscillator F0,K1,CVAR]\n"
                          "       pllchar loop --compare FOLDER\n"
-                         "       pllchar line | phase | spur | vco | vco-noise [--step PS] | model\n"
+                         "       pllchar line | phase | spur | vco | vco-noise [--step PS] [--linearity] | model\n"
                          "  run by signoff, or by benches/run.sh, with the SIGNOFF_* variables set; the loop's options are for bring-up\n";
             return 2;
         }

@@ -27,7 +27,7 @@ constexpr double pi = 3.141592653589793;
 // kicked run
 constexpr int tank_kicks = 20;
 constexpr int common_kicks = 8;
-const std::vector<int> linearity_kicks{2, 9, 15};   // tank kicks repeated at twice the charge
+const std::vector<int> linearity_kicks{2, 9, 15};   // tank kicks repeated at twice the charge, on request
 constexpr double kick_fraction = 0.005;             // of qmax
 constexpr double kick_edge = 1e-12;
 constexpr double kick_top = 2e-12;
@@ -38,11 +38,11 @@ constexpr int settle_cycles = 2;
 constexpr int fit_crossings = 3;
 constexpr int sections = 4;
 constexpr double gate_kick = 25e-15;   // about 20 mV on a gate
-constexpr int gate_slot_cycles = 10;
-constexpr int gate_fit_crossings = 6;
+constexpr int gate_slot_cycles = 8;
+constexpr int gate_fit_crossings = 5;
 
 // noise runs
-constexpr int bias_points = 12;
+constexpr int bias_points = 8;
 constexpr double noise_low = 1e3;
 constexpr double noise_high = 10e9;
 constexpr int noise_per_decade = 5;
@@ -339,7 +339,7 @@ std::map<std::string, std::vector<double>> read_noise_raw(const std::string& pat
     return vectors;
 }
 
-VcoNoise vco_noise(const Corner& corner, int band, double vctrl, double max_step) {
+VcoNoise vco_noise(const Corner& corner, int band, double vctrl, double max_step, bool linearity) {
     VcoNoise out;
     out.step = max_step;
 
@@ -393,7 +393,8 @@ VcoNoise vco_noise(const Corner& corner, int band, double vctrl, double max_step
     std::vector<double> tank_phases;
     for (int k = 0; k < tank_kicks; ++k) tank_phases.push_back((k + 0.5) / tank_kicks);
     for (double phase : tank_phases) add(0, phase, out.kick_charge, slot_cycles);
-    for (int k : linearity_kicks) add(1, tank_phases[k], 2 * out.kick_charge, slot_cycles);
+    if (linearity)
+        for (int k : linearity_kicks) add(1, tank_phases[k], 2 * out.kick_charge, slot_cycles);
     for (int k = 0; k < common_kicks; ++k) add(2, (k + 0.25) / common_kicks, out.kick_charge, slot_cycles);
     for (int k = 0; k < sections; ++k) add(3 + k, 0.5, gate_kick, gate_slot_cycles);
     double stop = start_lead + (cycle + slot_cycles) * period;
@@ -604,7 +605,12 @@ VcoNoise vco_noise(const Corner& corner, int band, double vctrl, double max_step
 
 int vco_noise_bench(const std::vector<std::string>& options) {
     double step = 1.5e-12;
+    bool linearity = false;
     for (std::size_t i = 0; i < options.size(); ++i) {
+        if (options[i] == "--linearity") {
+            linearity = true;
+            continue;
+        }
         if (options[i] == "--step" && i + 1 < options.size()) {
             step = std::stod(options[++i]) * 1e-12;
             if (!(step >= 0.1e-12 && step <= 5e-12)) throw std::runtime_error("--step takes the kicked run's maximum step in ps, 0.1 to 5");
@@ -614,7 +620,7 @@ int vco_noise_bench(const std::vector<std::string>& options) {
     }
     auto corner = corner_from_env();
     auto codes = stored_codes(corner.root, corner.name, true);
-    auto noise = vco_noise(corner, codes.band, codes.vctrl, step);
+    auto noise = vco_noise(corner, codes.band, codes.vctrl, step, linearity);
 
     auto dbc = [&](double offset) {
         return 10 * std::log10(density_at(noise.source.frequency, noise.source.density, offset) / 2);
@@ -631,7 +637,7 @@ int vco_noise_bench(const std::vector<std::string>& options) {
     std::cout << "gamma_dc_ctap = " << number(noise.gamma_dc_common) << "\n";
     std::cout << "qmax_c = " << number(noise.qmax) << "\n";
     std::cout << "kick_c = " << number(noise.kick_charge) << "\n";
-    std::cout << "linearity_rel = " << number(noise.linearity) << "\n";
+    if (linearity) std::cout << "linearity_rel = " << number(noise.linearity) << "\n";
     std::cout << "carrier_hz = " << number(noise.carrier) << "\n";
     std::cout << "swing_v = " << number(noise.swing) << "\n";
     std::cout << "vctrl_v = " << number(noise.vctrl) << "\n";

@@ -74,7 +74,7 @@ struct VcoNoise {
     double gamma_rms_tank = 0, gamma_dc_tank = 0, gamma_rms_common = 0, gamma_dc_common = 0;
     double qmax = 0, kick_charge = 0, carrier = 0, swing = 0;
     double vctrl = 0;   // where the point settled, the stored vctrl or 20 mV above it
-    double linearity = 0;   // largest |Gamma| difference at twice the kick, over the tank's peak |Gamma|
+    double linearity = 0;   // with linearity: largest |Gamma| difference at twice the kick, over the tank's peak |Gamma|
     std::vector<double> gate_gain;   // Hz/V of one varactor gate (p side) of each section
     double step = 0, cpu = 0, point_cpu = 0, isf_cpu = 0, noise_cpu = 0;
     int kicks_tank = 0, kicks_common = 0, points = 0;
@@ -82,8 +82,9 @@ struct VcoNoise {
 
 // The oscillator point (benches/loop/vco_point.sp) for the start state, then the kicked free run
 // (benches/noise/vco_isf.sp) and .noise at the cycle's bias points (benches/noise/vco_noise.sp).
-// max_step is the transient's maximum step.
-VcoNoise vco_noise(const Corner& corner, int band, double vctrl, double max_step = 1.5e-12);
+// max_step is the transient's maximum step. With linearity, three tank kicks are repeated at
+// twice the charge.
+VcoNoise vco_noise(const Corner& corner, int band, double vctrl, double max_step = 1.5e-12, bool linearity = false);
 
 // The device vectors of an ASCII noise raw file: name to amplitude density, frequency under
 // "frequency". Throws on a missing, truncated or garbled file.
