@@ -24,6 +24,7 @@
 #include "randomizer_ripple.hpp"
 #include "raw.hpp"
 #include "run.hpp"
+#include "vco_noise.hpp"
 
 namespace {
 
@@ -945,21 +946,27 @@ int loop_bench(const Options& options) {
 int main(int argc, char** argv) {
     std::vector<std::string> args(argv + 1, argv + argc);
     try {
-        if (args.empty() || (args[0] != "loop" && args[0] != "line" && args[0] != "phase" && args[0] != "spur" && args[0] != "vco" &&
-                              args[0] != "model" && args[0] != "randomizer-ripple")) {
+        // benches of their own, each with its options
+        const std::map<std::string, int (*)(const std::vector<std::string>&)> benches{
+            {"line", pll::line_bench},
+            {"phase", pll::phase_bench},
+            {"spur", pll::spur_bench},
+            {"vco", pll::vco_bench},
+            {"model", pll::model_bench},
+            {"vco-noise", pll::vco_noise_bench},
+            {"randomizer-ripple", pll::randomizer_ripple_bench},
+        };
+        if (args.empty() || (args[0] != "loop" && !benches.count(args[0]))) {
             std::cerr << "usage: pllchar loop [--core NAME] [--settle-only | --transistor-only | --full] [--step PS] [--oscillator F0,K1,CVAR]\n"
                          "       pllchar loop --compare FOLDER\n"
-                         "       pllchar line | phase | spur | vco | model | randomizer-ripple\n"
+                         "       pllchar line | phase | spur | vco | model\n"
+                         "       pllchar vco-noise [--step PS] [--linearity]\n"
+                         "       pllchar randomizer-ripple [--step PS]\n"
                          "  run by signoff, or by benches/run.sh, with the SIGNOFF_* variables set; the loop's options are for bring-up\n";
             return 2;
         }
         std::vector<std::string> rest(args.begin() + 1, args.end());
-        if (args[0] == "line") return pll::line_bench(rest);
-        if (args[0] == "phase") return pll::phase_bench(rest);
-        if (args[0] == "spur") return pll::spur_bench(rest);
-        if (args[0] == "vco") return pll::vco_bench(rest);
-        if (args[0] == "model") return pll::model_bench(rest);
-        if (args[0] == "randomizer-ripple") return pll::randomizer_ripple_bench(rest);
+        if (benches.count(args[0])) return benches.at(args[0])(rest);
 
         Options options;
         for (std::size_t i = 1; i < args.size(); ++i) {
