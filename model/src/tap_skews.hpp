@@ -1,0 +1,43 @@
+// Tap skews of one corner and mismatch sample: each of the 8 taps of both ping-pong sets once
+#pragma once
+#include <string>
+#include <vector>
+
+#include "bench.hpp"
+#include "skew_deck.hpp"
+
+namespace pll {
+
+struct TapSkewOptions {
+    double step = 40e-12;        // maximum time step of every run
+    int lead_ps = 0;             // divider ahead of the reference at the randomizer's pins
+    int runs = 2;                // 1, 2 or 4 decks, each with its own share of the taps
+    bool measure_only = false;   // measure the runs already in the folders again
+};
+
+struct TapSkews {
+    std::vector<double> set_a, set_b;   // s, taps 0 to 7
+    double mean = 0;                    // of all 16
+    double spread = 0;                  // rms of the 16 about their mean
+    double set_difference = 0;          // mean of set A less mean of set B
+    double worst = 0;                   // skew of largest magnitude, with its sign
+    int worst_tap = -1, worst_set = -1;
+    std::vector<double> cpu_seconds;    // one a run, none when measured again
+    std::vector<DeckBias> bias;         // one a run
+    std::vector<std::string> folders;   // one a run
+};
+
+// Mean, spread, set difference and worst of 8 skews a set. Throws on another count or a value
+// that is not finite.
+TapSkews summarize_tap_skews(const std::vector<double>& set_a, const std::vector<double>& set_b);
+
+// Skews of the pairs of every run, which must give every (tap, set) once with each set's taps in
+// step. Throws naming the gap or the set out of step.
+TapSkews skews_from_pairs(const std::vector<PairTimes>& pairs);
+
+// Measured cycles of each run. A run's taps are ordered so that each falls once on each parity.
+std::vector<std::vector<SkewCycle>> plan_tap_skew_runs(int runs, int lead_ps);
+
+TapSkews tap_skews(const Corner& corner, const StoredCodes& codes, const TapSkewOptions& options = {});
+
+}  // namespace pll
