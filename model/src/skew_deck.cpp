@@ -12,8 +12,10 @@
 namespace pll {
 namespace {
 
+constexpr double period = reference_period;
+constexpr int taps = line_taps;
 constexpr double first_fall = 1e-9, first_rise = 3e-9, edge_time = 100e-12, select_delay = 0.5e-9;
-constexpr double output_window = 1.6 * reference_period, divr_window = 0.35e-9;
+constexpr double output_window = 1.6 * period, divr_window = 0.35e-9;
 // a set's refr pulse starts within this of refr at the randomizer's output
 constexpr double set_pulse_window = 1.0e-9;
 
@@ -47,11 +49,11 @@ std::string pwl(const std::vector<std::pair<double, double>>& points) {
 SkewDeck skew_deck(const std::vector<SkewCycle>& measured) {
     if (measured.empty()) throw std::invalid_argument("skew_deck: no measured cycles");
     SkewDeck deck;
-    deck.cycles.push_back({measured.front().lead_ps, line_taps - 1, false});
+    deck.cycles.push_back({measured.front().lead_ps, taps - 1, false});
     deck.cycles.insert(deck.cycles.end(), measured.begin(), measured.end());
-    deck.cycles.push_back({measured.back().lead_ps, line_taps - 1, false});
+    deck.cycles.push_back({measured.back().lead_ps, taps - 1, false});
     for (std::size_t c = 0; c < deck.cycles.size(); ++c)
-        deck.starts.push_back(first_rise + static_cast<double>(c) * reference_period);
+        deck.starts.push_back(first_rise + static_cast<double>(c) * period);
     deck.stop = deck.starts[deck.starts.size() - 2] + output_window;
     return deck;
 }
@@ -61,9 +63,9 @@ std::map<std::string, std::string> skew_keys(const SkewDeck& deck, double vdd) {
     std::vector<std::pair<double, double>> div = ref;
     for (std::size_t c = 0; c < deck.cycles.size(); ++c) {
         double rise = deck.starts[c], lead = deck.cycles[c].lead_ps * 1e-12;
-        ref.insert(ref.end(), {{rise, 0}, {rise + edge_time, vdd}, {rise + reference_period / 2, vdd}, {rise + reference_period / 2 + edge_time, 0}});
-        div.insert(div.end(), {{rise - lead, 0}, {rise - lead + edge_time, vdd}, {rise - lead + reference_period / 2, vdd},
-                               {rise - lead + reference_period / 2 + edge_time, 0}});
+        ref.insert(ref.end(), {{rise, 0}, {rise + edge_time, vdd}, {rise + period / 2, vdd}, {rise + period / 2 + edge_time, 0}});
+        div.insert(div.end(), {{rise - lead, 0}, {rise - lead + edge_time, vdd}, {rise - lead + period / 2, vdd},
+                               {rise - lead + period / 2 + edge_time, 0}});
     }
     std::map<std::string, std::string> keys{{"REF_PWL", pwl(ref)}, {"DIV_PWL", pwl(div)}};
 
@@ -91,13 +93,13 @@ DeckBias read_bias(const SkewDeck& deck, const Waveforms& waves, double vdd) {
     DeckBias bias;
     bias.nbias_start = nbias.front();
     bias.pbias_start = pbias.front();
-    double from = deck.starts[1], to = deck.starts[deck.starts.size() - 2] + reference_period;
+    double from = deck.starts[1], to = deck.starts[deck.starts.size() - 2] + period;
     bias.nbias_mean = mean_between(t, nbias, from, to);
     bias.pbias_mean = mean_between(t, pbias, from, to);
     auto tap0 = edges_between(crossings(t, waves.get("v(xcore.xrandomizer.tap0)"), 0.5 * vdd, Edge::rising), from, t.back());
     if (tap0.empty()) throw std::runtime_error("no pulse at tap 0 after the first measured reference edge");
     auto tap8 = edges_between(crossings(t, waves.get("v(xcore.xrandomizer.tap8)"), 0.5 * vdd, Edge::rising),
-                              tap0.front() + reference_period / 2, t.back());
+                              tap0.front() + period / 2, t.back());
     bias.span = tap8.empty() ? t.back() - tap0.front() : tap8.front() - tap0.front();
     return bias;
 }
@@ -113,8 +115,8 @@ std::vector<PairTimes> read_pairs(const SkewDeck& deck, const Waveforms& waves, 
         div_windows.push_back(deck.starts[c] - deck.cycles[c].lead_ps * 1e-12 - 0.5e-9);
     }
     double from = first_rise - 1e-9;
-    auto ref = edges_by_cycle(ref_windows, edges_between(crossings(t, waves.get("v(ref)"), half, Edge::rising), from, t.back()), reference_period / 2);
-    auto div = edges_by_cycle(div_windows, edges_between(crossings(t, waves.get("v(div)"), half, Edge::rising), from, t.back()), reference_period / 2);
+    auto ref = edges_by_cycle(ref_windows, edges_between(crossings(t, waves.get("v(ref)"), half, Edge::rising), from, t.back()), period / 2);
+    auto div = edges_by_cycle(div_windows, edges_between(crossings(t, waves.get("v(div)"), half, Edge::rising), from, t.back()), period / 2);
 
     // SkewCycle c owns the outputs from half a slot before its tap 0 would send refr to the same point
     // of the next cycle. Tap 0's refr comes 2.4 to 3.5 ns after the reference edge (ff to ss), and
@@ -123,7 +125,7 @@ std::vector<PairTimes> read_pairs(const SkewDeck& deck, const Waveforms& waves, 
     std::vector<double> measured_refs(ref.begin() + 1, ref.end() - 1);
     std::vector<int> measured_taps;
     for (std::size_t c = 1; c + 1 < deck.cycles.size(); ++c) measured_taps.push_back(deck.cycles[c].tap);
-    double slot = reference_period / line_taps;
+    double slot = period / taps;
     double offset = tap0_delay(measured_refs, measured_taps, refr_edges, slot) - slot / 2;
     std::vector<double> bounds;
     for (std::size_t c = 1; c < deck.cycles.size(); ++c) bounds.push_back(ref[c] + offset);
