@@ -8,8 +8,10 @@
 
 namespace pll {
 
+// The runs take every step at the maximum, edges included. At 40 ps a single skew moved by up to
+// 11 ps with the run's plan, and tt without mismatch read 6.3 ps rms of spread against 1.2 at 20 ps.
 struct TapSkewOptions {
-    double step = 40e-12;        // maximum time step of every run
+    double step = 20e-12;        // maximum time step of every run
     int lead_ps = 0;             // divider ahead of the reference at the randomizer's pins
     int runs = 2;                // 1, 2 or 4 decks, each with its own share of the taps
     bool measure_only = false;   // measure the runs already in the folders again
