@@ -1,0 +1,581 @@
+#include "block_noise.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <future>
+#include <iostream>
+#include <sstream>
+#include <stdexcept>
+#include <sys/stat.h>
+
+#include "run.hpp"
+
+namespace pll {
+
+NoiseTable parse_noise_table(const std::string& text, const std::string& source) {
+    NoiseTable table;
+    std::istringstream lines(text);
+    std::string line;
+    int row = 0;
+    while (std::getline(lines, line)) {
+        ++row;
+        if (line.find_first_not_of(" \t\r") == std::string::npos) continue;
+        std::istringstream fields(line);
+        double f = 0, s = 0;
+        std::string rest;
+        if (!(fields >> f >> s) || (fields >> rest))
+            throw std::runtime_error(source + ": line " + std::to_string(row) + " is not a frequency and a density");
+        if (!(f > 0) || !std::isfinite(f) || !(s >= 0) || !std::isfinite(s))
+            throw std::runtime_error(source + ": line " + std::to_string(row) + " holds a frequency or density out of range");
+        if (!table.frequency.empty() && !(f > table.frequency.back()))
+            throw std::runtime_error(source + ": the frequency does not ascend at line " + std::to_string(row));
+        table.frequency.push_back(f);
+        table.density.push_back(s);
+    }
+    if (table.frequency.size() < 2) throw std::runtime_error(source + ": fewer than two rows of noise");
+    return table;
+}
+
+NoiseTable read_noise_table(const std::string& path) {
+    std::ifstream file(path);
+    if (!file) throw std::runtime_error("no noise table " + path);
+    std::stringstream text;
+    text << file.rdbuf();
+    return parse_noise_table(text.str(), path);
+}
+
+std::vector<double> log_grid(double from, double to, int per_decade) {
+    if (!(from > 0) || !(to > from) || per_decade < 1) throw std::runtime_error("log_grid: bad range");
+    std::vector<double> grid;
+    double decades = std::log10(to / from);
+    int steps = static_cast<int>(std::floor(decades * per_decade + 1e-9));
+    for (int i = 0; i <= steps; ++i) grid.push_back(from * std::pow(10.0, static_cast<double>(i) / per_decade));
+    if (grid.back() < to * (1 - 1e-9)) grid.push_back(to);
+    return grid;
+}
+
+double density_at(const NoiseTable& table, double frequency) {
+    const auto& f = table.frequency;
+    const auto& s = table.density;
+    if (f.size() < 2 || s.size() != f.size()) throw std::runtime_error("density_at: table too short");
+    if (frequency <= f.front()) return s.front();
+    if (frequency >= f.back()) return s.back();
+    std::size_t i = static_cast<std::size_t>(std::upper_bound(f.begin(), f.end(), frequency) - f.begin());
+    double x0 = std::log(f[i - 1]), x1 = std::log(f[i]), x = std::log(frequency);
+    if (!(s[i - 1] > 0) || !(s[i] > 0)) return s[i - 1] + (s[i] - s[i - 1]) * (frequency - f[i - 1]) / (f[i] - f[i - 1]);
+    double y = std::log(s[i - 1]) + (std::log(s[i]) - std::log(s[i - 1])) * (x - x0) / (x1 - x0);
+    return std::exp(y);
+}
+
+double integrate(const NoiseTable& table, double from, double to) {
+    std::vector<double> points{from};
+    for (double f : table.frequency)
+        if (f > from && f < to) points.push_back(f);
+    points.push_back(to);
+    double sum = 0;
+    for (std::size_t i = 1; i < points.size(); ++i)
+        sum += 0.5 * (density_at(table, points[i - 1]) + density_at(table, points[i])) * (points[i] - points[i - 1]);
+    return sum;
+}
+
+NoiseTable timing_density(const NoiseTable& voltage, double slew) {
+    if (!(std::abs(slew) > 0) || !std::isfinite(slew)) throw std::runtime_error("timing_density: no slope");
+    return scaled(voltage, 1.0 / (slew * slew));
+}
+
+NoiseTable fold_sampled(const NoiseTable& timing, double sample_rate, const std::vector<double>& grid) {
+    double nyquist = sample_rate / 2;
+    if (grid.empty() || grid.back() > nyquist * (1 + 1e-9)) throw std::runtime_error("fold_sampled: the grid runs past half the sampling rate");
+    double above = timing.frequency.back() > nyquist ? integrate(timing, nyquist, timing.frequency.back()) : 0.0;
+    double white = 2 * above / sample_rate;
+    NoiseTable folded;
+    folded.frequency = grid;
+    for (double f : grid) folded.density.push_back(density_at(timing, f) + white);
+    return folded;
+}
+
+double pair_filter(double frequency, double offset) {
+    double s = std::sin(M_PI * frequency * offset);
+    return 4 * s * s;
+}
+
+NoiseTable filtered(const NoiseTable& table, double offset) {
+    NoiseTable out = table;
+    for (std::size_t i = 0; i < out.frequency.size(); ++i) out.density[i] *= pair_filter(out.frequency[i], offset);
+    return out;
+}
+
+NoiseTable scaled(const NoiseTable& table, double factor) {
+    NoiseTable out = table;
+    for (double& s : out.density) s *= factor;
+    return out;
+}
+
+NoiseTable summed(const std::vector<NoiseTable>& tables) {
+    if (tables.empty()) throw std::runtime_error("summed: no tables");
+    NoiseTable out = tables.front();
+    for (std::size_t t = 1; t < tables.size(); ++t)
+        for (std::size_t i = 0; i < out.frequency.size(); ++i) out.density[i] += density_at(tables[t], out.frequency[i]);
+    return out;
+}
+
+namespace {
+
+constexpr double reference_hz = 100e6;
+constexpr double vco_hz = 3.2e9;
+constexpr int taps = 8;
+constexpr int stages_per_tap = 12;
+constexpr int offset_stages = 12;   // Ts in the encoder and Ts' in each decoder
+constexpr double noise_from = 1e3, noise_to = 10e9, block_to = 100e6;
+constexpr int per_decade = 10;
+
+// One gate of a path. Its lines name the input {IN}, the output {OUT} and its own nodes {P}.
+struct Stage {
+    std::string name;
+    std::string gate;
+    std::string side;             // loads besides the next gate of the chain
+    std::string next;             // the next gate, in the held copy and after the chain's last gate
+    bool rising = true;           // direction of the timed edge at the output
+    std::string probe = "{OUT}";  // the node whose noise and slope are taken
+    bool self_biased = false;     // biases itself, so its input is not swept
+};
+
+std::string replaced(std::string text, const std::string& key, const std::string& value) {
+    for (std::size_t at = text.find(key); at != std::string::npos; at = text.find(key, at + value.size()))
+        text.replace(at, key.size(), value);
+    return text;
+}
+
+std::string expand(const std::string& text, const std::string& name, const std::string& in, const std::string& out) {
+    return replaced(replaced(replaced(text, "{P}", name), "{IN}", in), "{OUT}", out);
+}
+
+std::string lower(std::string text) {
+    for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+// devices copied from the IP where a gate is written inline in its cell
+const std::string refr_driver =
+    "X{P}_p {OUT} {IN} vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62\n"
+    "X{P}_n {OUT} {IN} vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26\n";
+const std::string flop_output =
+    "X{P}_7 {OUT} {IN} vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58\n"
+    "X{P}_8 {OUT} vdd {P}_s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42\n"
+    "X{P}_9 {P}_s3 {IN} vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88\n"
+    "C{P}_s3 {P}_s3 vss 1f\nC{P}_q {OUT} vss 2f\n";
+const std::string div_inverter1 =
+    "X{P}_p {OUT} {IN} vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+    "X{P}_n {OUT} {IN} vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58\n"
+    "C{P}_w {OUT} vss 2f\n";
+const std::string div_inverter2 =
+    "X{P}_p {OUT} {IN} vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58\n"
+    "X{P}_n {OUT} {IN} vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58\n";
+const std::string clock_second =
+    "X{P}_p {OUT} {IN} vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=2 ad=2.17 as=4.35 pd=15.58 ps=31.16\n"
+    "X{P}_n {OUT} {IN} vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58\n"
+    "C{P}_w {OUT} vss 2f\n";
+const std::string clock_third =
+    "X{P}_p {OUT} {IN} vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 nf=6 ad=6.52 as=8.70 pd=46.74 ps=62.32\n"
+    "X{P}_n {OUT} {IN} vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=2.17 as=4.35 pd=15.58 ps=31.16\n";
+
+// ref to refr in bypass, for a rising refr
+std::vector<Stage> reference_stages() {
+    const std::string inv = "X{P} {IN} {OUT} vdd vss randomizer_inv\n";
+    const std::string slow = "X{P} {IN} {OUT} vdd vss randomizer_slow\n";
+    return {
+        {"ref_in", inv,
+         "X{P}_pg {OUT} {P}_pg vdd vss randomizer_inv\nX{P}_rep {OUT} {P}_rep vdd vss randomizer_inv\n"
+         "X{P}_ck {OUT} {P}_ck vdd vss randomizer_drive\nC{P}_w {OUT} vss 4f\n",
+         "X{P}_l {OUT} {P}_l vdd vss randomizer_inv\n", false},
+        {"ref_buf", inv, "C{P}_w {OUT} vss 6f\n", "X{P}_l {OUT} {P}_l vdd vss randomizer_slow\n", true},
+        {"bypass1", slow, "", "X{P}_l {OUT} {P}_l vdd vss randomizer_slow\n", false},
+        {"bypass2", slow, "", "X{P}_l {OUT} {P}_l vdd vss randomizer_slow\n", true},
+        {"bypass3", slow, "", "X{P}_l {OUT} {P}_l vdd vss randomizer_slow\n", false},
+        {"bypass4", slow, "X{P}_dec vss {OUT} vss vdd vdd vss randomizer_tgate\n",
+         "X{P}_l {OUT} {P}_l vdd vss vdd vss randomizer_tgate\nX{P}_li {P}_l {P}_li vdd vss randomizer_inv\n", true},
+        {"output_mux", "X{P} {IN} {OUT} vdd vss vdd vss randomizer_tgate\n", "X{P}_off vss {OUT} vss vdd vdd vss randomizer_tgate\n",
+         "X{P}_l {OUT} {P}_l vdd vss randomizer_inv\n", true},
+        {"output_inv", inv, "", replaced(replaced(refr_driver, "{OUT}", "{P}_l"), "{IN}", "{OUT}"), false},
+        {"refr_driver", refr_driver, "X{P}_pfd {OUT} vss {P}_up {P}_upb {P}_dn {P}_dnb {P}_win vdd vss pfd\nC{P}_w {OUT} vss 4f\n", "",
+         true},
+    };
+}
+
+// div32's retiming flop and output driver, for a rising div
+std::vector<Stage> divider_stages() {
+    Stage evaluate{"flop_evaluate", "X{P} {IN} vss {P}_q vdd vss div32_flop\n", "", "", false, "x{P}.b"};
+    Stage output{"flop_output", flop_output, "", replaced(replaced(div_inverter1, "{OUT}", "{P}_l"), "{IN}", "{OUT}"), true};
+    Stage first{"driver1", div_inverter1, "", "", false};
+    first.next = "X{P}_lp {P}_l {OUT} vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58\n"
+                 "X{P}_ln {P}_l {OUT} vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58\n";
+    Stage second{"driver2", div_inverter2, "X{P}_l {OUT} {P}_l vdd vss randomizer_inv\nC{P}_w {OUT} vss 30f\n", "", true};
+    return {evaluate, output, first, second};
+}
+
+// clkbuf's path to clk_p, for a rising clk_p
+std::vector<Stage> clock_stages() {
+    Stage first{"first", "X{P} {IN} {P}_out vdd vss clkbuf_chain\nX{P}_n vss {P}_outn vdd vss clkbuf_chain\nX{P}_sp {P}_out {P}_outn spine\n",
+                "", "", true, "x{P}.first", true};
+    Stage second{"second", clock_second, "", "", false};
+    second.next = "X{P}_lp {P}_l {OUT} vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 nf=6 ad=6.52 as=8.70 pd=46.74 ps=62.32\n"
+                  "X{P}_ln {P}_l {OUT} vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=2.17 as=4.35 pd=15.58 ps=31.16\n"
+                  "C{P}_lw {P}_l vss 2f\n";
+    Stage third{"third", clock_third,
+                "X{P}_np {P}_on vss vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 nf=6 ad=6.52 as=8.70 pd=46.74 ps=62.32\n"
+                "X{P}_sp {OUT} {P}_on spine\n",
+                "", true};
+    return {first, second, third};
+}
+
+std::vector<Stage> line_stages(int count) {
+    std::vector<Stage> stages;
+    for (int i = 1; i <= count; ++i)
+        stages.push_back({"line" + std::to_string(i), "X{P} {IN} {OUT} nbias pbias vdd vss randomizer_stage\n", "",
+                          "X{P}_l {OUT} {P}_l nbias pbias vdd vss randomizer_stage\n", i % 2 == 0});
+    return stages;
+}
+
+std::string bias_lines(const std::map<std::string, std::string>& keys) {
+    return "* the line's bias at the stored trim code\nXbias " + keys.at("TRIM0") + " " + keys.at("TRIM1") + " " + keys.at("TRIM2") + " " +
+           keys.at("TRIM3") + " " + keys.at("TRIM4") + " " + keys.at("TRIM5") + " " + keys.at("COARSE0") + " nbias pbias vdd vss randomizer_bias\n";
+}
+
+std::string probe_of(const Stage& stage, const std::string& in, const std::string& out) {
+    return lower(expand(stage.probe, stage.name, in, out));
+}
+
+std::string noise_deck(const Corner& corner, const std::vector<Stage>& stages, const std::string& bias, const std::string& tag) {
+    std::string lines, control;
+    std::string half = number(corner.vdd / 2);
+    for (const auto& s : stages) control += "let trip_" + tag + "_" + s.name + " = 0\nlet level_" + tag + "_" + s.name + " = 0\n";
+    for (const auto& s : stages) {
+        std::string in = "in_" + s.name, out = "out_" + s.name, probe = probe_of(s, in, out);
+        lines += "Vin_" + s.name + " " + in + " 0 DC " + half + "\n" + expand(s.gate + s.side + s.next, s.name, in, out) + "\n";
+        if (s.self_biased) continue;
+        std::string trip = "trip_" + tag + "_" + s.name;
+        control += "dc vin_" + s.name + " 0 " + number(corner.vdd) + " 5m\n";
+        control += "meas dc coarse when v(" + probe + ")=" + half + "\n";
+        control += "let lo = coarse - 0.02\nlet hi = coarse + 0.02\n";
+        control += "dc vin_" + s.name + " $&lo $&hi 0.1m\n";
+        control += "meas dc fine when v(" + probe + ")=" + half + "\n";
+        control += "let " + trip + " = fine\n";
+        control += "alter vin_" + s.name + " dc = $&" + trip + "\ndestroy all\n";
+    }
+    control += "op\n";
+    for (const auto& s : stages) {
+        std::string probe = probe_of(s, "in_" + s.name, "out_" + s.name);
+        control += "let level_" + tag + "_" + s.name + " = v(" + probe + ")\n";
+    }
+    if (!bias.empty()) control += "let " + tag + "_nbias = v(nbias)\nlet " + tag + "_pbias = v(pbias)\nprint " + tag + "_nbias\nprint " + tag + "_pbias\n";
+    control += "destroy all\n";
+    for (const auto& s : stages) {
+        std::string probe = probe_of(s, "in_" + s.name, "out_" + s.name);
+        if (!s.self_biased) control += "print trip_" + tag + "_" + s.name + "\n";
+        control += "print level_" + tag + "_" + s.name + "\n";
+        control += "noise v(" + probe + ") vin_" + s.name + " dec " + std::to_string(per_decade) + " " + number(noise_from) + " " +
+                   number(noise_to) + "\nsetplot noise1\nwrdata noise_" + s.name + ".txt onoise_spectrum\ndestroy all\n";
+    }
+    std::string text = read_text(corner.root + "/benches/noise/gate_noise.sp");
+    return fill_template(text, {{"HEADER", corner.header}, {"NETLIST", corner.netlist}, {"STDCELLS", standard_cells()},
+                                {"BIAS", bias}, {"STAGES", lines}, {"CONTROL", control}});
+}
+
+std::string pwl(const std::vector<std::pair<double, double>>& points) {
+    std::string text;
+    for (const auto& [t, v] : points) text += (text.empty() ? "" : " ") + number(t) + " " + number(v);
+    return text;
+}
+
+// The chain's input rises at 1 ns and falls at 3 ns, so every gate gives both edges.
+std::string edge_deck(const Corner& corner, const std::vector<Stage>& stages, const std::string& bias, double step, const std::string& tag) {
+    std::string lines, control, half = number(corner.vdd / 2);
+    std::string in = "chain_in";
+    for (std::size_t k = 0; k < stages.size(); ++k) {
+        const auto& s = stages[k];
+        std::string out = "chain_" + s.name;
+        lines += expand(s.gate + s.side + (k + 1 == stages.size() ? s.next : ""), s.name, in, out) + "\n";
+        std::string probe = probe_of(s, in, out);
+        control += "meas tran rise_" + tag + "_" + s.name + " deriv v(" + probe + ") when v(" + probe + ")=" + half + " rise=1 td=0.5n\n";
+        control += "meas tran fall_" + tag + "_" + s.name + " deriv v(" + probe + ") when v(" + probe + ")=" + half + " fall=1 td=0.5n\n";
+        control += "meas tran at_" + tag + "_" + s.name + " when v(" + probe + ")=" + half + " cross=1 td=0.5n\n";
+        in = out;
+    }
+    double v = corner.vdd;
+    std::string edge = pwl({{0, v}, {1e-9, v}, {1.03e-9, 0}, {3e-9, 0}, {3.03e-9, v}});
+    std::string text = read_text(corner.root + "/benches/noise/gate_edges.sp");
+    return fill_template(text, {{"HEADER", corner.header}, {"NETLIST", corner.netlist}, {"STDCELLS", standard_cells()}, {"BIAS", bias},
+                                {"STAGES", lines}, {"EDGE_PWL", edge}, {"TSTOP", "6n"}, {"STEP", number(step)}, {"CONTROL", control}});
+}
+
+// nodes of the divider and clock buffer in tank_edges.sp, with the stage each one times
+const std::vector<std::tuple<std::string, std::string, bool>> tank_nodes{
+    {"flop_evaluate", "xdiv32.xretime1.b", false}, {"flop_output", "xdiv32.retimed", true},
+    {"driver1", "xdiv32.retimed_b", false},        {"driver2", "div", true},
+    {"first", "xclkbuf.xpath_p.first", true},      {"second", "xclkbuf.xpath_p.second", false},
+    {"third", "clk_p", true},
+};
+
+std::string tank_deck(const Corner& corner, double step) {
+    std::string control, half = number(corner.vdd / 2);
+    for (const auto& [name, node, rising] : tank_nodes)
+        control += "meas tran slope_" + name + " deriv v(" + node + ") when v(" + node + ")=" + half + (rising ? " rise=1" : " fall=1") +
+                   " td=6n\n";
+    std::string text = read_text(corner.root + "/benches/noise/tank_edges.sp");
+    return fill_template(text, {{"HEADER", corner.header}, {"NETLIST", corner.netlist}, {"STDCELLS", standard_cells()},
+                                {"ROOT", corner.root}, {"TANK_CM", "0.75"}, {"TANK_AMPLITUDE", "0.5"}, {"TANK_HZ", number(vco_hz)},
+                                {"TSTOP", "17n"}, {"STEP", number(step)}, {"CONTROL", control}});
+}
+
+struct Job {
+    std::string name, deck;
+};
+
+struct Done {
+    std::string folder;
+    std::map<std::string, double> figures;
+};
+
+std::string make_folder(const std::string& path) {
+    ::mkdir(path.c_str(), 0755);
+    return path;
+}
+
+double stage_slope(const std::map<std::string, double>& figures, const std::string& tag, const Stage& s, const std::string& folder) {
+    return std::abs(figure(figures, (s.rising ? "rise_" : "fall_") + tag + "_" + s.name, folder));
+}
+
+// Sum over gates of S_v / slew^2, each gate's table from its own .noise
+NoiseTable path_timing(const std::string& folder, const std::vector<Stage>& stages, const std::vector<double>& slews) {
+    std::vector<NoiseTable> parts;
+    for (std::size_t k = 0; k < stages.size(); ++k)
+        parts.push_back(timing_density(read_noise_table(folder + "/noise_" + stages[k].name + ".txt"), slews[k]));
+    return summed(parts);
+}
+
+double sigma_ps(const NoiseTable& timing) {
+    return std::sqrt(integrate(timing, timing.frequency.front(), timing.frequency.back())) * 1e12;
+}
+
+loop::NoiseSource source(const std::string& name, loop::NoiseEntry entry, const NoiseTable& table) {
+    loop::NoiseSource s;
+    s.name = name;
+    s.entry = entry;
+    s.frequency = table.frequency;
+    s.density = table.density;
+    return s;
+}
+
+NoiseTable on_grid(const NoiseTable& table, const std::vector<double>& grid) {
+    NoiseTable out;
+    out.frequency = grid;
+    for (double f : grid) out.density.push_back(density_at(table, f));
+    return out;
+}
+
+}  // namespace
+
+BlockNoise block_noise(const Corner& corner) {
+    StoredCodes codes = stored_codes(corner.root, corner.name, true);
+    std::map<std::string, std::string> keys{{"HEADER", corner.header}, {"NETLIST", corner.netlist}, {"STDCELLS", standard_cells()},
+                                            {"VCTRL", number(codes.vctrl)}};
+    code_bits(keys, "ICP", codes.icp, 5);
+    trim_bits(keys, codes.trim);
+    std::string bias = bias_lines(keys);
+    std::string half = number(corner.vdd / 2);
+    constexpr double step = 2e-12;
+    const int line_count = 6;
+
+    auto reference = reference_stages();
+    auto divider = divider_stages();
+    auto clock = clock_stages();
+    auto line = line_stages(line_count);
+    std::vector<Stage> line_held{line.front()};
+
+    std::string spine_include = ".include " + corner.root + "/circuits/spine.spice\n";
+    std::map<std::string, std::string> table_keys{{"PER_DECADE", std::to_string(per_decade)}, {"FROM", number(noise_from)},
+                                                  {"TO", number(block_to)}};
+    auto pump_keys = keys;
+    pump_keys.insert(table_keys.begin(), table_keys.end());
+    pump_keys["TABLE"] = "pump_on.txt";
+    auto filter_keys = pump_keys;
+    filter_keys["TABLE"] = "filter.txt";
+    auto duty_keys = keys;
+    double v = corner.vdd;
+    duty_keys["EDGE_PWL"] = pwl({{0, v}, {2e-9, v}, {2.03e-9, 0}, {7e-9, 0}, {7.03e-9, v}, {12e-9, v}, {12.03e-9, 0}});
+    duty_keys["TSTOP"] = "14n";
+    duty_keys["HALF"] = half;
+
+    std::vector<Job> jobs{
+        {"pump_on", fill_template(read_text(corner.root + "/benches/noise/pump_on.sp"), pump_keys)},
+        {"filter", fill_template(read_text(corner.root + "/benches/noise/filter.sp"),
+                                 {{"HEADER", corner.header}, {"NETLIST", corner.netlist}, {"PER_DECADE", table_keys["PER_DECADE"]},
+                                  {"FROM", table_keys["FROM"]}, {"TO", table_keys["TO"]}, {"TABLE", "filter.txt"}})},
+        {"reference_noise", noise_deck(corner, reference, "", "reference")},
+        {"divider_noise", noise_deck(corner, divider, "", "divider")},
+        {"clock_noise", replaced(noise_deck(corner, clock, "", "clock"), ".include " + corner.netlist + "\n",
+                                 ".include " + corner.netlist + "\n" + spine_include)},
+        {"line_noise", noise_deck(corner, line_held, bias, "line")},
+        {"reference_edges", edge_deck(corner, reference, "", step, "reference")},
+        {"reference_edges_half", edge_deck(corner, reference, "", step / 2, "reference")},
+        {"line_edges", edge_deck(corner, line, bias, step, "line")},
+        {"line_edges_half", edge_deck(corner, line, bias, step / 2, "line")},
+        {"tank_edges", tank_deck(corner, step)},
+        {"tank_edges_half", tank_deck(corner, step / 2)},
+    };
+    for (const char* name : {"pump_duty", "pump_duty_half"}) {
+        auto k = duty_keys;
+        k["STEP"] = number(std::string(name) == "pump_duty" ? step : step / 2);
+        jobs.push_back({name, fill_template(read_text(corner.root + "/benches/noise/pump_duty.sp"), k)});
+    }
+
+    std::string base = make_folder(corner.dir + "/block-noise");
+    std::vector<std::future<RunResult>> runs;
+    for (const auto& job : jobs) {
+        std::string folder = make_folder(base + "/" + job.name);
+        runs.push_back(std::async(std::launch::async, [folder, deck = job.deck]() { return checked_run(folder, deck); }));
+    }
+    BlockNoise result;
+    std::map<std::string, Done> done;
+    std::string failure;
+    for (std::size_t j = 0; j < jobs.size(); ++j) {
+        try {
+            RunResult run = runs[j].get();
+            result.cpu_seconds += run.cpu_seconds;
+            done[jobs[j].name] = {base + "/" + jobs[j].name, printed_figures(run.log)};
+        } catch (const FailedRun& e) {
+            result.cpu_seconds += e.cpu_seconds;
+            if (failure.empty()) failure = e.what();
+        }
+    }
+    if (!failure.empty()) throw std::runtime_error(failure);
+    auto& fig = result.figures;
+
+    // pump: on-state density times its duty in lock
+    auto width = [&](const std::string& job, const std::string& name) { return figure(done[job].figures, name, done[job].folder); };
+    double up = width("pump_duty", "up_width_s"), dn = width("pump_duty", "dn_width_s");
+    double up_half = width("pump_duty_half", "up_width_s"), dn_half = width("pump_duty_half", "dn_width_s");
+    if (!(up > 0) || !(dn > 0)) throw std::runtime_error("pump_duty: no pulse width");
+    result.pump_duty = 0.5 * (up + dn) * reference_hz;
+    fig["pump_up_width_ps"] = up * 1e12;
+    fig["pump_dn_width_ps"] = dn * 1e12;
+    fig["pump_width_halving_change_ps"] = 0.5 * (up_half + dn_half - up - dn) * 1e12;
+    fig["pump_dc_current_a"] = figure(done["pump_on"].figures, "pump_dc_a", done["pump_on"].folder);
+    result.pump_on = read_noise_table(done["pump_on"].folder + "/pump_on.txt");
+    auto sampled_grid = log_grid(noise_from, reference_hz / 2, per_decade);
+    auto open_grid = log_grid(noise_from, block_to, per_decade);
+    result.sources.push_back(source("pump", loop::NoiseEntry::pump_current, on_grid(scaled(result.pump_on, result.pump_duty), sampled_grid)));
+
+    // filter
+    auto filter = read_noise_table(done["filter"].folder + "/filter.txt");
+    result.sources.push_back(source("filter_resistor", loop::NoiseEntry::vctrl_voltage, on_grid(filter, open_grid)));
+
+    // gate paths: slopes from the edges run, noise from the held copies
+    auto slopes = [&](const std::vector<Stage>& stages, const std::string& tag, const std::string& job) {
+        std::vector<double> slews;
+        for (const auto& s : stages) {
+            double slew = stage_slope(done[job].figures, tag, s, done[job].folder);
+            double half_step = stage_slope(done[job + "_half"].figures, tag, s, done[job + "_half"].folder);
+            fig["slope_" + tag + "_" + s.name + "_v_per_ps"] = slew * 1e-12;
+            fig["slope_" + tag + "_" + s.name + "_halving_change"] = half_step / slew - 1;
+            slews.push_back(slew);
+        }
+        return slews;
+    };
+    auto levels = [&](const std::vector<Stage>& stages, const std::string& tag, const std::string& job) {
+        for (const auto& s : stages) {
+            if (!s.self_biased) fig["trip_" + tag + "_" + s.name + "_v"] = figure(done[job].figures, "trip_" + tag + "_" + s.name, done[job].folder);
+            fig["level_" + tag + "_" + s.name + "_v"] = figure(done[job].figures, "level_" + tag + "_" + s.name, done[job].folder);
+        }
+    };
+
+    levels(reference, "reference", "reference_noise");
+    auto reference_timing = path_timing(done["reference_noise"].folder, reference, slopes(reference, "reference", "reference_edges"));
+    result.sigma_ps["reference_path"] = sigma_ps(reference_timing);
+    result.sources.push_back(source("reference_path", loop::NoiseEntry::input_time, fold_sampled(reference_timing, reference_hz, sampled_grid)));
+
+    // divider and clock buffer slopes from the tank-driven run
+    auto tank_slopes = [&](const std::vector<Stage>& stages) {
+        std::vector<double> slews;
+        for (const auto& s : stages) {
+            double slew = std::abs(figure(done["tank_edges"].figures, "slope_" + s.name, done["tank_edges"].folder));
+            double half_step = std::abs(figure(done["tank_edges_half"].figures, "slope_" + s.name, done["tank_edges_half"].folder));
+            fig["slope_tank_" + s.name + "_v_per_ps"] = slew * 1e-12;
+            fig["slope_tank_" + s.name + "_halving_change"] = half_step / slew - 1;
+            slews.push_back(slew);
+        }
+        return slews;
+    };
+    levels(divider, "divider", "divider_noise");
+    auto divider_timing = path_timing(done["divider_noise"].folder, divider, tank_slopes(divider));
+    result.sigma_ps["divider"] = sigma_ps(divider_timing);
+    result.sources.push_back(source("divider", loop::NoiseEntry::input_time, fold_sampled(divider_timing, reference_hz, sampled_grid)));
+
+    // line: one held stage, its slope as the mean of both edges' 1/slew^2 in the middle of the chain
+    levels(line_held, "line", "line_noise");
+    fig["line_nbias_v"] = figure(done["line_noise"].figures, "line_nbias", done["line_noise"].folder);
+    fig["line_pbias_v"] = figure(done["line_noise"].figures, "line_pbias", done["line_noise"].folder);
+    const Stage& middle = line[2];
+    const auto& edges = done["line_edges"].figures;
+    const std::string& edges_folder = done["line_edges"].folder;
+    double rise = std::abs(figure(edges, "rise_line_" + middle.name, edges_folder));
+    double fall = std::abs(figure(edges, "fall_line_" + middle.name, edges_folder));
+    double stage_delay = (figure(edges, "at_line_" + line[4].name, edges_folder) - figure(edges, "at_line_" + middle.name, edges_folder)) / 2;
+    double delay_half = (figure(done["line_edges_half"].figures, "at_line_" + line[4].name, done["line_edges_half"].folder) -
+                         figure(done["line_edges_half"].figures, "at_line_" + middle.name, done["line_edges_half"].folder)) / 2;
+    if (!(stage_delay > 0)) throw std::runtime_error("line_edges: no stage delay");
+    double offset = offset_stages * stage_delay;
+    double inverse_slew2 = 0.5 * (1 / (rise * rise) + 1 / (fall * fall));
+    fig["line_stage_delay_ps"] = stage_delay * 1e12;
+    fig["line_stage_delay_halving_change_ps"] = (delay_half - stage_delay) * 1e12;
+    fig["line_rise_slope_v_per_ps"] = rise * 1e-12;
+    fig["line_fall_slope_v_per_ps"] = fall * 1e-12;
+    fig["line_offset_ps"] = offset * 1e12;
+    auto stage_timing = scaled(read_noise_table(done["line_noise"].folder + "/noise_" + line_held[0].name + ".txt"), inverse_slew2);
+    std::vector<NoiseTable> per_tap;
+    double mean_variance = 0;
+    for (int k = 0; k < taps; ++k) {
+        auto tap = summed({scaled(filtered(stage_timing, offset), stages_per_tap * k), scaled(stage_timing, 2 * offset_stages)});
+        double sigma = sigma_ps(tap);
+        result.line_tap_sigma_ps.push_back(sigma);
+        mean_variance += sigma * sigma / taps;
+        per_tap.push_back(fold_sampled(tap, reference_hz, sampled_grid));
+    }
+    NoiseTable line_mean = scaled(summed(per_tap), 1.0 / taps);
+    result.sigma_ps["line"] = std::sqrt(mean_variance);
+    result.sources.push_back(source("line", loop::NoiseEntry::input_time, line_mean));
+
+    // clock buffer, per output edge at the oscillator's rate
+    levels(clock, "clock", "clock_noise");
+    auto clock_timing = path_timing(done["clock_noise"].folder, clock, tank_slopes(clock));
+    result.sigma_ps["clock_buffer"] = sigma_ps(clock_timing);
+    result.sources.push_back(source("clock_buffer", loop::NoiseEntry::output_time, fold_sampled(clock_timing, vco_hz, open_grid)));
+    return result;
+}
+
+int block_noise_bench(const std::vector<std::string>& options) {
+    if (!options.empty()) throw std::runtime_error("block-noise takes no options");
+    Corner corner = corner_from_env();
+    BlockNoise noise = block_noise(corner);
+    auto print = [](const std::string& name, double value) { std::cout << name << " = " << number(value) << "\n"; };
+    std::cout << "# estimates from .noise at the bias points and slopes from transients; corner " << corner.name << ", seed " << corner.seed
+              << "\n";
+    for (const auto& [name, value] : noise.figures) print(name, value);
+    print("pump_duty", noise.pump_duty);
+    print("pump_on_density_10k_a2_per_hz", density_at(noise.pump_on, 1e4));
+    print("pump_on_density_1m_a2_per_hz", density_at(noise.pump_on, 1e6));
+    for (const auto& [name, value] : noise.sigma_ps) print(name + "_sigma_ps", value);
+    for (int k = 0; k < static_cast<int>(noise.line_tap_sigma_ps.size()); ++k) print("line_tap" + std::to_string(k) + "_sigma_ps", noise.line_tap_sigma_ps[k]);
+    for (const auto& s : noise.sources)
+        for (double f : {1e4, 1e5, 1e6, 1e7}) {
+            NoiseTable t{s.frequency, s.density};
+            char tag[32];
+            std::snprintf(tag, sizeof tag, "%gk", f / 1e3);
+            print(s.name + "_density_" + tag, density_at(t, f));
+        }
+    print("block_noise_cpu_s", noise.cpu_seconds);
+    return 0;
+}
+
+}  // namespace pll

@@ -1,0 +1,60 @@
+// Noise of the loop's in-band sources at the lock point, from .noise at their bias points
+#pragma once
+#include <map>
+#include <string>
+#include <vector>
+
+#include "bench.hpp"
+#include "noise.hpp"
+
+namespace pll {
+
+// A one-sided density on an ascending grid of positive frequencies
+struct NoiseTable {
+    std::vector<double> frequency, density;
+};
+
+// The two columns that ngspice's wrdata writes for onoise_spectrum. Throws on a missing file, an
+// unparsed line, fewer than two rows, a frequency that does not ascend or a negative density.
+NoiseTable read_noise_table(const std::string& path);
+NoiseTable parse_noise_table(const std::string& text, const std::string& source);
+
+std::vector<double> log_grid(double from, double to, int per_decade);
+
+// Log-log interpolation, held flat outside the table
+double density_at(const NoiseTable& table, double frequency);
+
+// Trapezoids on the table's own points between from and to
+double integrate(const NoiseTable& table, double from, double to);
+
+// An edge's timing density from its output voltage noise and its slope at the crossing (s^2/Hz)
+NoiseTable timing_density(const NoiseTable& voltage, double slew);
+
+// An edge sampled at sample_rate. The part above sample_rate / 2 folds into a white per-edge
+// error (density 2 sigma^2 / sample_rate); the part below passes as it is. The grid must lie
+// at or below sample_rate / 2.
+NoiseTable fold_sampled(const NoiseTable& timing, double sample_rate, const std::vector<double>& grid);
+
+// The filter that the difference of two samples of one noise, offset apart, sees: 4 sin^2(pi f offset)
+double pair_filter(double frequency, double offset);
+NoiseTable filtered(const NoiseTable& table, double offset);
+
+NoiseTable scaled(const NoiseTable& table, double factor);
+NoiseTable summed(const std::vector<NoiseTable>& tables);   // on the first table's grid
+
+struct BlockNoise {
+    std::vector<loop::NoiseSource> sources;
+    std::map<std::string, double> sigma_ps;      // per source where it has a timing figure
+    std::vector<double> line_tap_sigma_ps;       // taps 0 to 7
+    double pump_duty = 0;
+    NoiseTable pump_on;                          // A^2/Hz while both switches conduct
+    std::map<std::string, double> figures;       // bias points, slopes and widths the runs gave
+    double cpu_seconds = 0;
+};
+
+// Runs the decks of benches/noise at the corner's lock point.
+BlockNoise block_noise(const Corner& corner);
+
+int block_noise_bench(const std::vector<std::string>& options);
+
+}  // namespace pll

@@ -1,0 +1,95 @@
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+
+#include "block_noise.hpp"
+
+using Catch::Approx;
+using pll::NoiseTable;
+
+namespace {
+
+NoiseTable flat(double density, double from, double to) {
+    NoiseTable t;
+    t.frequency = pll::log_grid(from, to, 10);
+    t.density.assign(t.frequency.size(), density);
+    return t;
+}
+
+}  // namespace
+
+TEST_CASE("timing density of a known voltage noise and slope") {
+    // 1e-16 V^2/Hz at 10 V/ns gives 1e-36 s^2/Hz; a factor of 2 in the slope moves it 4x
+    auto timing = pll::timing_density(flat(1e-16, 1e3, 1e9), 1e10);
+    CHECK(timing.density.front() == Approx(1e-36).epsilon(1e-9));
+    CHECK(pll::density_at(timing, 3.3e6) == Approx(1e-36).epsilon(1e-9));
+    auto steeper = pll::timing_density(flat(1e-16, 1e3, 1e9), 2e10);
+    CHECK(steeper.density.front() == Approx(2.5e-37).epsilon(1e-9));
+    // a falling edge's negative slope gives the same density
+    CHECK(pll::timing_density(flat(1e-16, 1e3, 1e9), -1e10).density.back() == Approx(1e-36).epsilon(1e-9));
+    CHECK_THROWS(pll::timing_density(flat(1e-16, 1e3, 1e9), 0));
+}
+
+TEST_CASE("a white timing density folds into the sampled band") {
+    // 1e-30 s^2/Hz from 1 kHz to 10 GHz sampled at 100 MHz: the part above 50 MHz holds
+    // 1e-30 x (1e10 - 5e7) s^2 and spreads as 2 sigma^2 / 100 MHz over the band
+    auto white = flat(1e-30, 1e3, 1e10);
+    auto grid = pll::log_grid(1e3, 50e6, 10);
+    auto folded = pll::fold_sampled(white, 100e6, grid);
+    double expected = 1e-30 + 2 * 1e-30 * (1e10 - 5e7) / 100e6;
+    REQUIRE(folded.frequency.size() == grid.size());
+    CHECK(folded.density.front() == Approx(expected).epsilon(1e-6));
+    CHECK(folded.density.back() == Approx(expected).epsilon(1e-6));
+    CHECK(pll::integrate(white, 1e3, 1e10) == Approx(1e-30 * (1e10 - 1e3)).epsilon(1e-9));
+    // a density that ends below half the sampling rate passes as it is
+    auto low = pll::fold_sampled(flat(3e-30, 1e3, 40e6), 100e6, pll::log_grid(1e3, 40e6, 10));
+    CHECK(low.density.back() == Approx(3e-30).epsilon(1e-9));
+    CHECK_THROWS(pll::fold_sampled(white, 100e6, pll::log_grid(1e3, 100e6, 10)));
+}
+
+TEST_CASE("the pair filter's known values") {
+    // 4 sin^2(pi x 100 MHz x 1.25 ns) = 4 sin^2(pi/8) = 2 - sqrt(2)
+    CHECK(pll::pair_filter(100e6, 1.25e-9) == Approx(2 - std::sqrt(2.0)).epsilon(1e-12));
+    // a quarter period apart it is 2, half a period 4, and it vanishes at low frequency
+    CHECK(pll::pair_filter(200e6, 1.25e-9) == Approx(2).epsilon(1e-12));
+    CHECK(pll::pair_filter(400e6, 1.25e-9) == Approx(4).epsilon(1e-12));
+    CHECK(pll::pair_filter(1e3, 1.25e-9) < 1e-10);
+    auto table = pll::filtered(flat(1e-30, 1e6, 1e9), 1.25e-9);
+    CHECK(pll::density_at(table, 1e8) == Approx(1e-30 * (2 - std::sqrt(2.0))).epsilon(1e-9));
+}
+
+TEST_CASE("sums and scales keep the first table's grid") {
+    auto a = flat(1e-30, 1e3, 1e8), b = flat(3e-30, 1e3, 1e8);
+    auto s = pll::summed({a, pll::scaled(b, 2)});
+    CHECK(s.frequency == a.frequency);
+    CHECK(s.density[5] == Approx(7e-30).epsilon(1e-12));
+}
+
+TEST_CASE("a noise table is read from wrdata's columns") {
+    auto t = pll::parse_noise_table(" 1.000000e+03  4.0e-16\n 1.000000e+04  2.0e-16\n\n 1.0e+05 1.0e-16\n", "text");
+    REQUIRE(t.frequency.size() == 3);
+    CHECK(t.density[1] == Approx(2e-16));
+    // log-log interpolation between 1 and 10 kHz halfway in log gives the geometric mean
+    CHECK(pll::density_at(t, std::sqrt(1e7)) == Approx(std::sqrt(8e-32)).epsilon(1e-9));
+}
+
+TEST_CASE("a missing or garbled noise table throws") {
+    CHECK_THROWS(pll::read_noise_table("/nonexistent/noise_table.txt"));
+    CHECK_THROWS(pll::parse_noise_table("", "empty"));
+    CHECK_THROWS(pll::parse_noise_table("1e3 1e-16\n", "one row"));
+    CHECK_THROWS(pll::parse_noise_table("1e3 1e-16\n1e4 nan\n", "nan"));
+    CHECK_THROWS(pll::parse_noise_table("1e3 1e-16\n1e4 2e-16 7\n", "three columns"));
+    CHECK_THROWS(pll::parse_noise_table("1e3 1e-16\n1e4\n", "one column"));
+    CHECK_THROWS(pll::parse_noise_table("1e4 1e-16\n1e3 1e-16\n", "descending"));
+    CHECK_THROWS(pll::parse_noise_table("1e3 1e-16\n1e4 -1e-16\n", "negative"));
+    CHECK_THROWS(pll::parse_noise_table("1e3 1e-16\nError: no such vector\n", "error text"));
+    std::string path = "block_noise_garbled.txt";
+    {
+        std::ofstream file(path);
+        file << "1e3 1e-16\n1e4 abc\n";
+    }
+    CHECK_THROWS(pll::read_noise_table(path));
+    std::remove(path.c_str());
+}
