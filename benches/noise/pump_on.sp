@@ -29,7 +29,7 @@ Cw_dnb dnb vss 3f
 
 * vctrl held at the lock point. The 0 V source reads the pump's current and the probe gives
 * it as a voltage (1 V per A), because .noise takes only a voltage as its output.
-Vhold vctrl 0 DC {{VCTRL}}
+Vhold vctrl 0 DC {{VCTRL}} AC 1
 Vsense pump_out vctrl 0
 Hprobe probe 0 Vsense 1
 

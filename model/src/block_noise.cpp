@@ -252,15 +252,15 @@ std::string noise_deck(const Corner& corner, const std::vector<Stage>& stages, c
     for (const auto& s : stages) control += "let trip_" + tag + "_" + s.name + " = 0\nlet level_" + tag + "_" + s.name + " = 0\n";
     for (const auto& s : stages) {
         std::string in = "in_" + s.name, out = "out_" + s.name, probe = probe_of(s, in, out);
-        lines += "Vin_" + s.name + " " + in + " 0 DC " + half + "\n" + expand(s.gate + s.side + s.next, s.name, in, out) + "\n";
+        lines += "Vin_" + s.name + " " + in + " 0 DC " + half + " AC 1\n" + expand(s.gate + s.side + s.next, s.name, in, out) + "\n";
         if (s.self_biased) continue;
         std::string trip = "trip_" + tag + "_" + s.name;
         control += "dc vin_" + s.name + " 0 " + number(corner.vdd) + " 5m\n";
-        control += "meas dc coarse when v(" + probe + ")=" + half + "\n";
-        control += "let lo = coarse - 0.02\nlet hi = coarse + 0.02\n";
+        control += "meas dc coarse_" + s.name + " when v(" + probe + ")=" + half + "\n";
+        control += "let lo = coarse_" + s.name + " - 0.02\nlet hi = coarse_" + s.name + " + 0.02\n";
         control += "dc vin_" + s.name + " $&lo $&hi 0.1m\n";
-        control += "meas dc fine when v(" + probe + ")=" + half + "\n";
-        control += "let " + trip + " = fine\n";
+        control += "meas dc fine_" + s.name + " when v(" + probe + ")=" + half + "\n";
+        control += "let " + trip + " = fine_" + s.name + "\n";
         control += "alter vin_" + s.name + " dc = $&" + trip + "\ndestroy all\n";
     }
     control += "op\n";
@@ -288,6 +288,22 @@ std::string pwl(const std::vector<std::pair<double, double>>& points) {
     return text;
 }
 
+// An edge's slope at its crossing is taken between 45% and 55% of the supply, because ngspice's
+// deriv-when measure failed on some of these edges.
+constexpr double slope_span = 0.1;
+
+std::string crossing_measures(const std::string& node, const std::string& name, bool rising, double vdd, const std::string& after) {
+    std::string edge = rising ? " rise=1" : " fall=1";
+    return "meas tran " + name + "_lo when v(" + node + ")=" + number((0.5 - slope_span / 2) * vdd) + edge + " td=" + after + "\n" +
+           "meas tran " + name + "_hi when v(" + node + ")=" + number((0.5 + slope_span / 2) * vdd) + edge + " td=" + after + "\n";
+}
+
+double crossing_slope(const std::map<std::string, double>& figures, const std::string& name, double vdd, const std::string& folder) {
+    double span = figure(figures, name + "_hi", folder) - figure(figures, name + "_lo", folder);
+    if (!(std::abs(span) > 0)) throw std::runtime_error(name + ": no time between the edge's crossings in " + folder);
+    return slope_span * vdd / std::abs(span);
+}
+
 // The chain's input rises at 1 ns and falls at 3 ns, so every gate gives both edges.
 std::string edge_deck(const Corner& corner, const std::vector<Stage>& stages, const std::string& bias, double step, const std::string& tag) {
     std::string lines, control, half = number(corner.vdd / 2);
@@ -297,8 +313,8 @@ std::string edge_deck(const Corner& corner, const std::vector<Stage>& stages, co
         std::string out = "chain_" + s.name;
         lines += expand(s.gate + s.side + (k + 1 == stages.size() ? s.next : ""), s.name, in, out) + "\n";
         std::string probe = probe_of(s, in, out);
-        control += "meas tran rise_" + tag + "_" + s.name + " deriv v(" + probe + ") when v(" + probe + ")=" + half + " rise=1 td=0.5n\n";
-        control += "meas tran fall_" + tag + "_" + s.name + " deriv v(" + probe + ") when v(" + probe + ")=" + half + " fall=1 td=0.5n\n";
+        control += crossing_measures(probe, "rise_" + tag + "_" + s.name, true, corner.vdd, "0.5n");
+        control += crossing_measures(probe, "fall_" + tag + "_" + s.name, false, corner.vdd, "0.5n");
         control += "meas tran at_" + tag + "_" + s.name + " when v(" + probe + ")=" + half + " cross=1 td=0.5n\n";
         in = out;
     }
@@ -320,8 +336,7 @@ const std::vector<std::tuple<std::string, std::string, bool>> tank_nodes{
 std::string tank_deck(const Corner& corner, double step) {
     std::string control, half = number(corner.vdd / 2);
     for (const auto& [name, node, rising] : tank_nodes)
-        control += "meas tran slope_" + name + " deriv v(" + node + ") when v(" + node + ")=" + half + (rising ? " rise=1" : " fall=1") +
-                   " td=6n\n";
+        control += crossing_measures(node, "slope_" + name, rising, corner.vdd, "6n");
     std::string text = read_text(corner.root + "/benches/noise/tank_edges.sp");
     return fill_template(text, {{"HEADER", corner.header}, {"NETLIST", corner.netlist}, {"STDCELLS", standard_cells()},
                                 {"ROOT", corner.root}, {"TANK_CM", "0.75"}, {"TANK_AMPLITUDE", "0.5"}, {"TANK_HZ", number(vco_hz)},
@@ -342,8 +357,8 @@ std::string make_folder(const std::string& path) {
     return path;
 }
 
-double stage_slope(const std::map<std::string, double>& figures, const std::string& tag, const Stage& s, const std::string& folder) {
-    return std::abs(figure(figures, (s.rising ? "rise_" : "fall_") + tag + "_" + s.name, folder));
+double stage_slope(const std::map<std::string, double>& figures, const std::string& tag, const Stage& s, double vdd, const std::string& folder) {
+    return crossing_slope(figures, (s.rising ? "rise_" : "fall_") + tag + "_" + s.name, vdd, folder);
 }
 
 // Sum over gates of S_v / slew^2, each gate's table from its own .noise
@@ -475,8 +490,8 @@ BlockNoise block_noise(const Corner& corner) {
     auto slopes = [&](const std::vector<Stage>& stages, const std::string& tag, const std::string& job) {
         std::vector<double> slews;
         for (const auto& s : stages) {
-            double slew = stage_slope(done[job].figures, tag, s, done[job].folder);
-            double half_step = stage_slope(done[job + "_half"].figures, tag, s, done[job + "_half"].folder);
+            double slew = stage_slope(done[job].figures, tag, s, corner.vdd, done[job].folder);
+            double half_step = stage_slope(done[job + "_half"].figures, tag, s, corner.vdd, done[job + "_half"].folder);
             fig["slope_" + tag + "_" + s.name + "_v_per_ps"] = slew * 1e-12;
             fig["slope_" + tag + "_" + s.name + "_halving_change"] = half_step / slew - 1;
             slews.push_back(slew);
@@ -499,8 +514,8 @@ BlockNoise block_noise(const Corner& corner) {
     auto tank_slopes = [&](const std::vector<Stage>& stages) {
         std::vector<double> slews;
         for (const auto& s : stages) {
-            double slew = std::abs(figure(done["tank_edges"].figures, "slope_" + s.name, done["tank_edges"].folder));
-            double half_step = std::abs(figure(done["tank_edges_half"].figures, "slope_" + s.name, done["tank_edges_half"].folder));
+            double slew = crossing_slope(done["tank_edges"].figures, "slope_" + s.name, corner.vdd, done["tank_edges"].folder);
+            double half_step = crossing_slope(done["tank_edges_half"].figures, "slope_" + s.name, corner.vdd, done["tank_edges_half"].folder);
             fig["slope_tank_" + s.name + "_v_per_ps"] = slew * 1e-12;
             fig["slope_tank_" + s.name + "_halving_change"] = half_step / slew - 1;
             slews.push_back(slew);
@@ -519,8 +534,8 @@ BlockNoise block_noise(const Corner& corner) {
     const Stage& middle = line[2];
     const auto& edges = done["line_edges"].figures;
     const std::string& edges_folder = done["line_edges"].folder;
-    double rise = std::abs(figure(edges, "rise_line_" + middle.name, edges_folder));
-    double fall = std::abs(figure(edges, "fall_line_" + middle.name, edges_folder));
+    double rise = crossing_slope(edges, "rise_line_" + middle.name, corner.vdd, edges_folder);
+    double fall = crossing_slope(edges, "fall_line_" + middle.name, corner.vdd, edges_folder);
     double stage_delay = (figure(edges, "at_line_" + line[4].name, edges_folder) - figure(edges, "at_line_" + middle.name, edges_folder)) / 2;
     double delay_half = (figure(done["line_edges_half"].figures, "at_line_" + line[4].name, done["line_edges_half"].folder) -
                          figure(done["line_edges_half"].figures, "at_line_" + middle.name, done["line_edges_half"].folder)) / 2;
