@@ -42,7 +42,13 @@ Cvco vctrl vss 1.2p
 .control
 set num_threads=1
 tran 1p {{TSTOP}} 0 {{STEP}}
-meas tran up_width_s trig v(up) val={{HALF}} rise=2 targ v(up) val={{HALF}} fall=2
-meas tran dn_width_s trig v(dn) val={{HALF}} rise=2 targ v(dn) val={{HALF}} fall=2
+meas tran up_rise when v(up)={{HALF}} rise=2
+meas tran up_fall when v(up)={{HALF}} fall=2
+meas tran dn_rise when v(dn)={{HALF}} rise=2
+meas tran dn_fall when v(dn)={{HALF}} fall=2
+let up_width_s = up_fall - up_rise
+let dn_width_s = dn_fall - dn_rise
+print up_width_s
+print dn_width_s
 .endc
 .end

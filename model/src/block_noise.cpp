@@ -45,6 +45,14 @@ NoiseTable read_noise_table(const std::string& path) {
     return parse_noise_table(text.str(), path);
 }
 
+NoiseTable power_density(const NoiseTable& amplitude) {
+    NoiseTable out = amplitude;
+    for (double& s : out.density) s *= s;
+    return out;
+}
+
+NoiseTable read_noise_spectrum(const std::string& path) { return power_density(read_noise_table(path)); }
+
 std::vector<double> log_grid(double from, double to, int per_decade) {
     if (!(from > 0) || !(to > from) || per_decade < 1) throw std::runtime_error("log_grid: bad range");
     std::vector<double> grid;
@@ -365,7 +373,7 @@ double stage_slope(const std::map<std::string, double>& figures, const std::stri
 NoiseTable path_timing(const std::string& folder, const std::vector<Stage>& stages, const std::vector<double>& slews) {
     std::vector<NoiseTable> parts;
     for (std::size_t k = 0; k < stages.size(); ++k)
-        parts.push_back(timing_density(read_noise_table(folder + "/noise_" + stages[k].name + ".txt"), slews[k]));
+        parts.push_back(timing_density(read_noise_spectrum(folder + "/noise_" + stages[k].name + ".txt"), slews[k]));
     return summed(parts);
 }
 
@@ -477,13 +485,13 @@ BlockNoise block_noise(const Corner& corner) {
     fig["pump_dn_width_ps"] = dn * 1e12;
     fig["pump_width_halving_change_ps"] = 0.5 * (up_half + dn_half - up - dn) * 1e12;
     fig["pump_dc_current_a"] = figure(done["pump_on"].figures, "pump_dc_a", done["pump_on"].folder);
-    result.pump_on = read_noise_table(done["pump_on"].folder + "/pump_on.txt");
+    result.pump_on = read_noise_spectrum(done["pump_on"].folder + "/pump_on.txt");
     auto sampled_grid = log_grid(noise_from, reference_hz / 2, per_decade);
     auto open_grid = log_grid(noise_from, block_to, per_decade);
     result.sources.push_back(source("pump", loop::NoiseEntry::pump_current, on_grid(scaled(result.pump_on, result.pump_duty), sampled_grid)));
 
     // filter
-    auto filter = read_noise_table(done["filter"].folder + "/filter.txt");
+    auto filter = read_noise_spectrum(done["filter"].folder + "/filter.txt");
     result.sources.push_back(source("filter_resistor", loop::NoiseEntry::vctrl_voltage, on_grid(filter, open_grid)));
 
     // gate paths: slopes from the edges run, noise from the held copies
@@ -547,7 +555,7 @@ BlockNoise block_noise(const Corner& corner) {
     fig["line_rise_slope_v_per_ps"] = rise * 1e-12;
     fig["line_fall_slope_v_per_ps"] = fall * 1e-12;
     fig["line_offset_ps"] = offset * 1e12;
-    auto stage_timing = scaled(read_noise_table(done["line_noise"].folder + "/noise_" + line_held[0].name + ".txt"), inverse_slew2);
+    auto stage_timing = scaled(read_noise_spectrum(done["line_noise"].folder + "/noise_" + line_held[0].name + ".txt"), inverse_slew2);
     std::vector<NoiseTable> per_tap;
     double mean_variance = 0;
     for (int k = 0; k < taps; ++k) {

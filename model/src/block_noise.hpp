@@ -19,6 +19,10 @@ struct NoiseTable {
 NoiseTable read_noise_table(const std::string& path);
 NoiseTable parse_noise_table(const std::string& text, const std::string& source);
 
+// ngspice's onoise_spectrum is an amplitude density (V or A per root Hz); this squares it.
+NoiseTable power_density(const NoiseTable& amplitude);
+NoiseTable read_noise_spectrum(const std::string& path);
+
 std::vector<double> log_grid(double from, double to, int per_decade);
 
 // Log-log interpolation, held flat outside the table

@@ -93,3 +93,9 @@ TEST_CASE("a missing or garbled noise table throws") {
     CHECK_THROWS(pll::read_noise_table(path));
     std::remove(path.c_str());
 }
+
+TEST_CASE("ngspice's amplitude spectrum becomes a power density") {
+    // 13.5 nV per root Hz, the thermal noise of 11 kohm, is 1.82e-16 V^2/Hz
+    auto t = pll::power_density(pll::parse_noise_table("1e3 1.35e-8\n1e4 1.35e-8\n", "text"));
+    CHECK(t.density[0] == Approx(1.8225e-16).epsilon(1e-9));
+}
