@@ -17,6 +17,7 @@
 #include "agreement.hpp"
 #include "bench.hpp"
 #include "benches.hpp"
+#include "block_noise.hpp"
 #include "fit.hpp"
 #include "judge.hpp"
 #include "loop.hpp"
@@ -956,6 +957,7 @@ int main(int argc, char** argv) {
             {"vco-noise", pll::vco_noise_bench},
             {"randomizer-ripple", pll::randomizer_ripple_bench},
             {"tap-skews", pll::tap_skews_bench},
+            {"block-noise", pll::block_noise_bench},
         };
         if (args.empty() || (args[0] != "loop" && !benches.count(args[0]))) {
             std::cerr << "usage: pllchar loop [--core NAME] [--settle-only | --transistor-only | --full] [--step PS] [--oscillator F0,K1,CVAR]\n"
@@ -963,6 +965,7 @@ int main(int argc, char** argv) {
                          "       pllchar line | phase | spur | vco | model\n"
                          "       pllchar vco-noise [--step PS] [--linearity]\n"
                          "       pllchar randomizer-ripple [--step PS]\n"
+                         "       pllchar block-noise\n"
                          "       pllchar tap-skews [--step PS] [--lead PS] [--runs 1|2|4] [--measure-only]\n"
                          "  run by signoff, or by benches/run.sh, with the SIGNOFF_* variables set; the loop's options are for bring-up\n";
             return 2;
