@@ -12,12 +12,17 @@
 
 #include "bench.hpp"
 #include "benches.hpp"
+#include "block_noise.hpp"
+#include "linear.hpp"
 #include "model_inputs.hpp"
 #include "model_loop.hpp"
+#include "noise.hpp"
 #include "parameters.hpp"
 #include "run.hpp"
 #include "span.hpp"
+#include "tap_skews.hpp"
 #include "tuning.hpp"
+#include "vco_noise.hpp"
 #include "vco_runs.hpp"
 
 namespace pll {
@@ -183,6 +188,145 @@ double process_cpu_seconds() {
     return static_cast<double>(now.tv_sec) + 1e-9 * static_cast<double>(now.tv_nsec);
 }
 
+// The oscillator's gain at the lock point from its noise point and a second settled point 50 mV
+// above it, the chord's slope standing in for the slope at the lock point
+constexpr double kvco_chord = 0.05;
+
+// Sum and breakdown of the jitter estimate, and the phase noise table for the plot
+void print_jitter(const Corner& corner, const loop::Parameters& p, const std::vector<loop::NoiseSource>& sources) {
+    auto estimate = loop::integrated_jitter(p, sources);
+    std::cout << "jitter estimate, 10 kHz to 50 MHz at the output: each source's density through the linear view at the "
+              << "stored codes (" << number(loop::loop_delay(p) * 1e9) << " ns of delay); an estimate from simulated device "
+              << "noise, sensitivities and this sample's tap skews, since ngspice has no periodic noise analysis\n";
+    for (const auto& source : estimate.sources) print("jitter_ps_" + source.name, source.rms * 1e12);
+    print("jitter_ps", estimate.total * 1e12);
+
+    std::ostringstream table;
+    table << "# output phase noise in dBc/Hz by source, model bench at " << corner.name << ", mismatch seed " << corner.seed
+          << ", schematic\n";
+    loop::write_phase_noise(table, p, sources);
+    std::string path = corner.dir + "/phase_noise.txt";
+    std::ofstream out(path);
+    out << table.str();
+    if (!out) throw std::runtime_error("cannot write " + path);
+    std::cout << "output phase noise by source written to " << path << "\n";
+}
+
+// A mismatch sample serves the jitter row alone, so it measures what the estimate needs and
+// nothing else: the pump and filter at the stored Icp code, the oscillator at the stored band
+// and vctrl with its phase noise, the device noise of the other blocks and this sample's skews.
+int jitter_sample(const Corner& corner, const StoredCodes& codes) {
+    auto skews = std::async(std::launch::async, [&] { return tap_skews(corner, codes); });
+    auto blocks = std::async(std::launch::async, block_noise, corner);
+    auto pump = std::async(std::launch::async, pump_code, corner, codes.icp);
+    auto upper = std::async(std::launch::async, oscillator_point, corner, codes.band, codes.vctrl + kvco_chord);
+    auto vco = vco_noise(corner, codes.band, codes.vctrl);
+    auto above = upper.get();
+    auto stored = pump.get();
+    auto block = blocks.get();
+    auto skew = skews.get();
+
+    std::cout << "model bench at " << corner.name << ", mismatch seed " << corner.seed << ", stored codes of " << codes.corner
+              << " (band " << codes.band << ", Icp " << codes.icp << ", trim " << codes.trim << "), schematic; the sample "
+              << "serves the jitter row alone\n";
+
+    if (std::fabs(vco.vctrl - codes.vctrl) > 1e-9)
+        std::cout << "the noise point settled at " << number(vco.vctrl) << " V, 20 mV above the stored vctrl\n";
+    double chord = above.tank.vctrl - vco.vctrl;
+    if (!(chord > 0.01)) throw std::runtime_error("the oscillator's second point is not above its noise point");
+    double kvco = (above.tank.frequency - vco.carrier) / chord;
+    if (!(kvco > 0)) throw std::runtime_error("the oscillator's frequency does not rise with vctrl between its two points");
+    std::cout << "oscillator: noise point and a settled point " << number(chord * 1e3) << " mV above it, same band\n";
+    print("oscillator_hz", vco.carrier);
+    print("oscillator_vctrl_v", vco.vctrl);
+    print("kvco_mhz_per_v", kvco * 1e-6);
+    print("vctrl_cap_pf", above.vctrl_cap * 1e12);
+    print("upper_point_cpu_s", above.cpu);
+
+    double up = window_value(stored.vctrl, stored.up, vco.vctrl);
+    double down = window_value(stored.vctrl, stored.down, vco.vctrl);
+    auto filter = filter_parts(stored.low_hz, stored.low_admittance, stored.high_hz, stored.high_admittance);
+    std::cout << "pump at code " << codes.icp << " at the noise point's vctrl, and the filter alone (benches/loop/cp_table.sp)\n";
+    print("icp_up_ua", up * 1e6);
+    print("icp_down_ua", down * 1e6);
+    print("filter_r_ohm", filter.resistance);
+    print("filter_cz_pf", filter.zero_capacitance * 1e12);
+    print("loop_cp_pf", (filter.shunt_capacitance + above.vctrl_cap + vctrl_wire) * 1e12);
+    print("pump_cpu_s", stored.cpu);
+
+    loop::Parameters p = loop::nominal_parameters();
+    p.fr = reference_hz;
+    p.N = divide_ratio;
+    p.n = tap_count;
+    p.icp = up;
+    p.icp_per_code = up / codes.icp;
+    p.down_over_up = down / up;
+    p.R = filter.resistance;
+    p.Cz = filter.zero_capacitance;
+    p.Cp = filter.shunt_capacitance + above.vctrl_cap + vctrl_wire;
+    p.kvco = kvco;
+    p.lock_vctrl = vco.vctrl;
+    p.vdd = corner.vdd;
+    // The line is trimmed to the period, and the view takes half a period of sampling delay as
+    // the model's lock does.
+    p.span = p.period();
+    p.span_code = codes.trim;
+    p.sampling_delay = 0.5 * p.period();
+    p.randomizer_delay = p.span * (p.n - 1) / (2.0 * p.n);
+    loop::check_parameters(p);
+    auto linear = loop::linear_figures(p);
+    std::cout << "linear view at the stored codes\n";
+    print("bandwidth_at_stored_codes_mhz", linear.bandwidth * 1e-6);
+    print("peaking_at_stored_codes_db", linear.peaking_db);
+    print("noise_bandwidth_mhz", linear.noise_bandwidth * 1e-6);
+
+    std::cout << "oscillator phase noise: impulse sensitivity from charge kicks in one settled transient, device noise from "
+              << ".noise at " << vco.points << " bias points of the cycle, combined by the linear time-variant model\n";
+    print("vco_l_dbc_100khz", 10 * std::log10(0.5 * loop::source_density(vco.source, 100e3)));
+    print("vco_l_dbc_1mhz", 10 * std::log10(0.5 * loop::source_density(vco.source, 1e6)));
+    print("vco_l_dbc_10mhz", 10 * std::log10(0.5 * loop::source_density(vco.source, 10e6)));
+    print("vco_gamma_rms_tank", vco.gamma_rms_tank);
+    print("vco_gamma_dc_tank", vco.gamma_dc_tank);
+    print("vco_qmax_fc", vco.qmax * 1e15);
+    for (std::size_t i = 0; i < vco.devices.size() && i < 3; ++i) {
+        std::string rank = std::to_string(i + 1);
+        std::cout << "vco device " << rank << " at 1 MHz: " << vco.devices[i].name << "\n";
+        print("vco_device_" + rank + "_share_100khz", vco.devices[i].share_100k);
+        print("vco_device_" + rank + "_share_1mhz", vco.devices[i].share_1m);
+        print("vco_device_" + rank + "_share_10mhz", vco.devices[i].share_10m);
+    }
+    print("vco_noise_cpu_s", vco.cpu);
+
+    std::cout << "device noise of the other blocks from .noise at their bias points (benches/noise)\n";
+    for (const auto& [name, sigma] : block.sigma_ps) print("sigma_ps_" + name, sigma);
+    for (std::size_t k = 0; k < block.line_tap_sigma_ps.size(); ++k) print("line_sigma_ps_tap" + std::to_string(k), block.line_tap_sigma_ps[k]);
+    print("pump_duty", block.pump_duty);
+    print("block_noise_cpu_s", block.cpu_seconds);
+
+    std::cout << "tap skews of this sample at the stored trim code, each tap of both sets once (the phase bench's measurement)\n";
+    for (int k = 0; k < tap_count; ++k) {
+        print("skew_ps_set_a_tap" + std::to_string(k), skew.set_a[k] * 1e12);
+        print("skew_ps_set_b_tap" + std::to_string(k), skew.set_b[k] * 1e12);
+    }
+    auto taps = loop::tap_skew_source("tap_skew", skew.set_a, skew.set_b, p.fr);
+    print("skew_mean_ps", skew.mean * 1e12);
+    print("skew_worst_ps", skew.worst * 1e12);
+    print("skew_spread_about_set_means_ps", taps.spread * 1e12);
+    print("skew_set_offset_ps", taps.set_offset * 1e12);
+    double skew_cpu = 0;
+    for (double cpu : skew.cpu_seconds) skew_cpu += cpu;
+    print("skew_cpu_s", skew_cpu);
+
+    std::vector<loop::NoiseSource> sources{vco.source};
+    for (const auto& source : block.sources) sources.push_back(source);
+    sources.push_back(taps.noise);
+    print_jitter(corner, p, sources);
+
+    double spice_cpu = vco.cpu + above.cpu + stored.cpu + block.cpu_seconds + skew_cpu;
+    print("cpu_minutes", spice_cpu / 60);
+    return 0;
+}
+
 }  // namespace
 
 // Every figure of the loop model from schematic runs at one corner and sample: the tuning table
@@ -194,13 +338,9 @@ int model_bench(const std::vector<std::string>& options) {
     if (!options.empty()) throw std::runtime_error("model takes no options");
     auto corner = corner_from_env();
 
-    // Only jitter_ps is sampled under mismatch, and it needs the noise inputs that the model does
-    // not have yet, so a sample would measure for nothing (about 7 CPU minutes each).
-    if (corner.seed != 0)
-        throw std::runtime_error("no jitter estimate yet, so the mismatch sample " + std::to_string(corner.seed) +
-                                 " is not measured");
-
     auto codes = stored_codes(corner.root, corner.name, true);
+    if (corner.seed != 0) return jitter_sample(corner, codes);
+
     std::vector<int> pump_codes{codes.icp};
     for (int code : spare_codes)
         if (code != codes.icp && pump_codes.size() < 3) pump_codes.push_back(code);
