@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <fstream>
+#include <functional>
 #include <future>
 #include <iostream>
 #include <sstream>
@@ -90,6 +91,24 @@ double integrate(const NoiseTable& table, double from, double to) {
 NoiseTable timing_density(const NoiseTable& voltage, double slew) {
     if (!(std::abs(slew) > 0) || !std::isfinite(slew)) throw std::runtime_error("timing_density: no slope");
     return scaled(voltage, 1.0 / (slew * slew));
+}
+
+NoiseTable gate_timing(const NoiseTable& input_noise, double input_slew, const NoiseTable& output_noise, double output_slew) {
+    auto from_input = timing_density(input_noise, input_slew);
+    auto out = timing_density(output_noise, output_slew);
+    for (std::size_t i = 0; i < out.frequency.size(); ++i) out.density[i] = std::min(out.density[i], density_at(from_input, out.frequency[i]));
+    return out;
+}
+
+bool input_sets_timing(const NoiseTable& input_noise, double input_slew, const NoiseTable& output_noise, double output_slew,
+                       double frequency) {
+    return density_at(timing_density(input_noise, input_slew), frequency) < density_at(timing_density(output_noise, output_slew), frequency);
+}
+
+double gain_at(const NoiseTable& output_noise, const NoiseTable& input_noise, double frequency) {
+    double in = density_at(input_noise, frequency);
+    if (!(in > 0)) throw std::runtime_error("gain_at: no input-referred noise");
+    return std::sqrt(density_at(output_noise, frequency) / in);
 }
 
 NoiseTable fold_sampled(const NoiseTable& timing, double sample_rate, const std::vector<double>& grid) {
@@ -265,7 +284,7 @@ std::string noise_deck(const Corner& corner, const std::vector<Stage>& stages, c
         std::string trip = "trip_" + tag + "_" + s.name;
         control += "dc vin_" + s.name + " 0 " + number(corner.vdd) + " 5m\n";
         control += "meas dc coarse_" + s.name + " when v(" + probe + ")=" + half + "\n";
-        control += "let lo = coarse_" + s.name + " - 0.02\nlet hi = coarse_" + s.name + " + 0.02\n";
+        control += "let lo = coarse_" + s.name + " - 0.01\nlet hi = coarse_" + s.name + " + 0.01\n";
         control += "dc vin_" + s.name + " $&lo $&hi 0.1m\n";
         control += "meas dc fine_" + s.name + " when v(" + probe + ")=" + half + "\n";
         control += "let " + trip + " = fine_" + s.name + "\n";
@@ -283,7 +302,8 @@ std::string noise_deck(const Corner& corner, const std::vector<Stage>& stages, c
         if (!s.self_biased) control += "print trip_" + tag + "_" + s.name + "\n";
         control += "print level_" + tag + "_" + s.name + "\n";
         control += "noise v(" + probe + ") vin_" + s.name + " dec " + std::to_string(per_decade) + " " + number(noise_from) + " " +
-                   number(noise_to) + "\nsetplot noise1\nwrdata noise_" + s.name + ".txt onoise_spectrum\ndestroy all\n";
+                   number(noise_to) + "\nsetplot noise1\nwrdata noise_" + s.name + ".txt onoise_spectrum\nwrdata inoise_" + s.name +
+                   ".txt inoise_spectrum\ndestroy all\n";
     }
     std::string text = read_text(corner.root + "/benches/noise/gate_noise.sp");
     return fill_template(text, {{"HEADER", corner.header}, {"NETLIST", corner.netlist}, {"STDCELLS", standard_cells()},
@@ -316,6 +336,8 @@ double crossing_slope(const std::map<std::string, double>& figures, const std::s
 std::string edge_deck(const Corner& corner, const std::vector<Stage>& stages, const std::string& bias, double step, const std::string& tag) {
     std::string lines, control, half = number(corner.vdd / 2);
     std::string in = "chain_in";
+    control += crossing_measures(in, "rise_" + tag + "_chain_in", true, corner.vdd, "0.5n");
+    control += crossing_measures(in, "fall_" + tag + "_chain_in", false, corner.vdd, "0.5n");
     for (std::size_t k = 0; k < stages.size(); ++k) {
         const auto& s = stages[k];
         std::string out = "chain_" + s.name;
@@ -343,6 +365,7 @@ const std::vector<std::tuple<std::string, std::string, bool>> tank_nodes{
 
 std::string tank_deck(const Corner& corner, double step) {
     std::string control, half = number(corner.vdd / 2);
+    control += crossing_measures("tank_p", "slope_tank_p", true, corner.vdd, "6n");
     for (const auto& [name, node, rising] : tank_nodes)
         control += crossing_measures(node, "slope_" + name, rising, corner.vdd, "6n");
     std::string text = read_text(corner.root + "/benches/noise/tank_edges.sp");
@@ -369,11 +392,28 @@ double stage_slope(const std::map<std::string, double>& figures, const std::stri
     return crossing_slope(figures, (s.rising ? "rise_" : "fall_") + tag + "_" + s.name, vdd, folder);
 }
 
-// Sum over gates of S_v / slew^2, each gate's table from its own .noise
-NoiseTable path_timing(const std::string& folder, const std::vector<Stage>& stages, const std::vector<double>& slews) {
+struct GateNoise {
+    NoiseTable input, output;
+};
+
+GateNoise gate_noise(const std::string& folder, const std::string& name) {
+    return {read_noise_spectrum(folder + "/inoise_" + name + ".txt"), read_noise_spectrum(folder + "/noise_" + name + ".txt")};
+}
+
+// Sum over gates of each gate's timing density. A gate's input slope is the slope of the edge
+// that drives it in the chain transient.
+NoiseTable path_timing(const std::string& folder, const std::vector<Stage>& stages, const std::vector<double>& input_slews,
+                       const std::vector<double>& output_slews, const std::string& tag, BlockNoise& result) {
     std::vector<NoiseTable> parts;
-    for (std::size_t k = 0; k < stages.size(); ++k)
-        parts.push_back(timing_density(read_noise_spectrum(folder + "/noise_" + stages[k].name + ".txt"), slews[k]));
+    for (std::size_t k = 0; k < stages.size(); ++k) {
+        auto noise = gate_noise(folder, stages[k].name);
+        std::string gate = tag + "_" + stages[k].name;
+        result.figures["gain_" + gate + "_10k"] = gain_at(noise.output, noise.input, 1e4);
+        for (auto [f, label] : {std::pair{1e4, "10k"}, std::pair{1e7, "10m"}})
+            result.regimes[gate + "_" + label] =
+                input_sets_timing(noise.input, input_slews[k], noise.output, output_slews[k], f) ? "input" : "output";
+        parts.push_back(gate_timing(noise.input, input_slews[k], noise.output, output_slews[k]));
+    }
     return summed(parts);
 }
 
@@ -399,7 +439,7 @@ NoiseTable on_grid(const NoiseTable& table, const std::vector<double>& grid) {
 
 }  // namespace
 
-BlockNoise block_noise(const Corner& corner) {
+BlockNoise block_noise(const Corner& corner, bool halving) {
     StoredCodes codes = stored_codes(corner.root, corner.name, true);
     std::map<std::string, std::string> keys{{"HEADER", corner.header}, {"NETLIST", corner.netlist}, {"STDCELLS", standard_cells()},
                                             {"VCTRL", number(codes.vctrl)}};
@@ -440,17 +480,21 @@ BlockNoise block_noise(const Corner& corner) {
         {"clock_noise", replaced(noise_deck(corner, clock, "", "clock"), ".include " + corner.netlist + "\n",
                                  ".include " + corner.netlist + "\n" + spine_include)},
         {"line_noise", noise_deck(corner, line_held, bias, "line")},
-        {"reference_edges", edge_deck(corner, reference, "", step, "reference")},
-        {"reference_edges_half", edge_deck(corner, reference, "", step / 2, "reference")},
-        {"line_edges", edge_deck(corner, line, bias, step, "line")},
-        {"line_edges_half", edge_deck(corner, line, bias, step / 2, "line")},
-        {"tank_edges", tank_deck(corner, step)},
-        {"tank_edges_half", tank_deck(corner, step / 2)},
     };
-    for (const char* name : {"pump_duty", "pump_duty_half"}) {
+    auto duty_deck = [&](double at) {
         auto k = duty_keys;
-        k["STEP"] = number(std::string(name) == "pump_duty" ? step : step / 2);
-        jobs.push_back({name, fill_template(read_text(corner.root + "/benches/noise/pump_duty.sp"), k)});
+        k["STEP"] = number(at);
+        return fill_template(read_text(corner.root + "/benches/noise/pump_duty.sp"), k);
+    };
+    std::vector<std::pair<std::string, std::function<std::string(double)>>> transients{
+        {"reference_edges", [&](double at) { return edge_deck(corner, reference, "", at, "reference"); }},
+        {"line_edges", [&](double at) { return edge_deck(corner, line, bias, at, "line"); }},
+        {"tank_edges", [&](double at) { return tank_deck(corner, at); }},
+        {"pump_duty", duty_deck},
+    };
+    for (const auto& [name, deck] : transients) {
+        jobs.push_back({name, deck(step)});
+        if (halving) jobs.push_back({name + "_half", deck(step / 2)});
     }
 
     std::string base = make_folder(corner.dir + "/block-noise");
@@ -460,12 +504,14 @@ BlockNoise block_noise(const Corner& corner) {
         runs.push_back(std::async(std::launch::async, [folder, deck = job.deck]() { return checked_run(folder, deck); }));
     }
     BlockNoise result;
+    result.halving = halving;
     std::map<std::string, Done> done;
     std::string failure;
     for (std::size_t j = 0; j < jobs.size(); ++j) {
         try {
             RunResult run = runs[j].get();
             result.cpu_seconds += run.cpu_seconds;
+            result.figures["cpu_" + jobs[j].name + "_s"] = run.cpu_seconds;
             done[jobs[j].name] = {base + "/" + jobs[j].name, printed_figures(run.log)};
         } catch (const FailedRun& e) {
             result.cpu_seconds += e.cpu_seconds;
@@ -478,12 +524,14 @@ BlockNoise block_noise(const Corner& corner) {
     // pump: on-state density times its duty in lock
     auto width = [&](const std::string& job, const std::string& name) { return figure(done[job].figures, name, done[job].folder); };
     double up = width("pump_duty", "up_width_s"), dn = width("pump_duty", "dn_width_s");
-    double up_half = width("pump_duty_half", "up_width_s"), dn_half = width("pump_duty_half", "dn_width_s");
     if (!(up > 0) || !(dn > 0)) throw std::runtime_error("pump_duty: no pulse width");
     result.pump_duty = 0.5 * (up + dn) * reference_hz;
     fig["pump_up_width_ps"] = up * 1e12;
     fig["pump_dn_width_ps"] = dn * 1e12;
-    fig["pump_width_halving_change_ps"] = 0.5 * (up_half + dn_half - up - dn) * 1e12;
+    if (halving) {
+        double up_half = width("pump_duty_half", "up_width_s"), dn_half = width("pump_duty_half", "dn_width_s");
+        fig["pump_width_halving_change_ps"] = 0.5 * (up_half + dn_half - up - dn) * 1e12;
+    }
     fig["pump_dc_current_a"] = figure(done["pump_on"].figures, "pump_dc_a", done["pump_on"].folder);
     result.pump_on = read_noise_spectrum(done["pump_on"].folder + "/pump_on.txt");
     auto sampled_grid = log_grid(noise_from, reference_hz / 2, per_decade);
@@ -499,9 +547,11 @@ BlockNoise block_noise(const Corner& corner) {
         std::vector<double> slews;
         for (const auto& s : stages) {
             double slew = stage_slope(done[job].figures, tag, s, corner.vdd, done[job].folder);
-            double half_step = stage_slope(done[job + "_half"].figures, tag, s, corner.vdd, done[job + "_half"].folder);
             fig["slope_" + tag + "_" + s.name + "_v_per_ps"] = slew * 1e-12;
-            fig["slope_" + tag + "_" + s.name + "_halving_change"] = half_step / slew - 1;
+            if (halving) {
+                double half_step = stage_slope(done[job + "_half"].figures, tag, s, corner.vdd, done[job + "_half"].folder);
+                fig["slope_" + tag + "_" + s.name + "_halving_change"] = half_step / slew - 1;
+            }
             slews.push_back(slew);
         }
         return slews;
@@ -513,25 +563,49 @@ BlockNoise block_noise(const Corner& corner) {
         }
     };
 
+    // Every gate but the first is driven by the gate before it. ref_in inverts, so its input
+    // edge is the driver's edge of the other direction.
+    auto inputs = [](const std::vector<double>& output_slews, double first) {
+        std::vector<double> in{first};
+        in.insert(in.end(), output_slews.begin(), output_slews.end() - 1);
+        return in;
+    };
     levels(reference, "reference", "reference_noise");
-    auto reference_timing = path_timing(done["reference_noise"].folder, reference, slopes(reference, "reference", "reference_edges"));
+    auto reference_slews = slopes(reference, "reference", "reference_edges");
+    double driver_slew = crossing_slope(done["reference_edges"].figures, (reference.front().rising ? "fall_" : "rise_") + std::string("reference_chain_in"),
+                                        corner.vdd, done["reference_edges"].folder);
+    fig["slope_reference_chain_in_v_per_ps"] = driver_slew * 1e-12;
+    auto reference_timing = path_timing(done["reference_noise"].folder, reference, inputs(reference_slews, driver_slew), reference_slews,
+                                        "reference", result);
     result.sigma_ps["reference_path"] = sigma_ps(reference_timing);
-    result.sources.push_back(source("reference_path", loop::NoiseEntry::input_time, fold_sampled(reference_timing, reference_hz, sampled_grid)));
+    auto reference_folded = fold_sampled(reference_timing, reference_hz, sampled_grid);
+    result.sources.push_back(source("reference_path", loop::NoiseEntry::input_time, reference_folded));
+
+    // The divider's edge crosses the randomizer through its own bypass gates (div_in, div_buf,
+    // bd1 to bd4, output mux and driver), the same cells with the same loads as the reference's,
+    // so the reference path's density is counted again for them as an independent source.
+    result.sigma_ps["divider_bypass"] = result.sigma_ps["reference_path"];
+    result.sources.push_back(source("divider_bypass", loop::NoiseEntry::input_time, reference_folded));
 
     // divider and clock buffer slopes from the tank-driven run
     auto tank_slopes = [&](const std::vector<Stage>& stages) {
         std::vector<double> slews;
         for (const auto& s : stages) {
             double slew = crossing_slope(done["tank_edges"].figures, "slope_" + s.name, corner.vdd, done["tank_edges"].folder);
-            double half_step = crossing_slope(done["tank_edges_half"].figures, "slope_" + s.name, corner.vdd, done["tank_edges_half"].folder);
             fig["slope_tank_" + s.name + "_v_per_ps"] = slew * 1e-12;
-            fig["slope_tank_" + s.name + "_halving_change"] = half_step / slew - 1;
+            if (halving) {
+                double half_step = crossing_slope(done["tank_edges_half"].figures, "slope_" + s.name, corner.vdd, done["tank_edges_half"].folder);
+                fig["slope_tank_" + s.name + "_halving_change"] = half_step / slew - 1;
+            }
             slews.push_back(slew);
         }
         return slews;
     };
+    double tank_slew = crossing_slope(done["tank_edges"].figures, "slope_tank_p", corner.vdd, done["tank_edges"].folder);
+    fig["slope_tank_tank_p_v_per_ps"] = tank_slew * 1e-12;
     levels(divider, "divider", "divider_noise");
-    auto divider_timing = path_timing(done["divider_noise"].folder, divider, tank_slopes(divider));
+    auto divider_slews = tank_slopes(divider);
+    auto divider_timing = path_timing(done["divider_noise"].folder, divider, inputs(divider_slews, tank_slew), divider_slews, "divider", result);
     result.sigma_ps["divider"] = sigma_ps(divider_timing);
     result.sources.push_back(source("divider", loop::NoiseEntry::input_time, fold_sampled(divider_timing, reference_hz, sampled_grid)));
 
@@ -545,17 +619,22 @@ BlockNoise block_noise(const Corner& corner) {
     double rise = crossing_slope(edges, "rise_line_" + middle.name, corner.vdd, edges_folder);
     double fall = crossing_slope(edges, "fall_line_" + middle.name, corner.vdd, edges_folder);
     double stage_delay = (figure(edges, "at_line_" + line[4].name, edges_folder) - figure(edges, "at_line_" + middle.name, edges_folder)) / 2;
-    double delay_half = (figure(done["line_edges_half"].figures, "at_line_" + line[4].name, done["line_edges_half"].folder) -
-                         figure(done["line_edges_half"].figures, "at_line_" + middle.name, done["line_edges_half"].folder)) / 2;
     if (!(stage_delay > 0)) throw std::runtime_error("line_edges: no stage delay");
     double offset = offset_stages * stage_delay;
     double inverse_slew2 = 0.5 * (1 / (rise * rise) + 1 / (fall * fall));
     fig["line_stage_delay_ps"] = stage_delay * 1e12;
-    fig["line_stage_delay_halving_change_ps"] = (delay_half - stage_delay) * 1e12;
+    if (halving) {
+        const auto& half_edges = done["line_edges_half"].figures;
+        const std::string& half_folder = done["line_edges_half"].folder;
+        double delay_half = (figure(half_edges, "at_line_" + line[4].name, half_folder) - figure(half_edges, "at_line_" + middle.name, half_folder)) / 2;
+        fig["line_stage_delay_halving_change_ps"] = (delay_half - stage_delay) * 1e12;
+    }
     fig["line_rise_slope_v_per_ps"] = rise * 1e-12;
     fig["line_fall_slope_v_per_ps"] = fall * 1e-12;
     fig["line_offset_ps"] = offset * 1e12;
-    auto stage_timing = scaled(read_noise_spectrum(done["line_noise"].folder + "/noise_" + line_held[0].name + ".txt"), inverse_slew2);
+    // A stage's input edge is the stage before it, so both sides see the same mean over the two edges.
+    double mean_slew = 1 / std::sqrt(inverse_slew2);
+    auto stage_timing = path_timing(done["line_noise"].folder, line_held, {mean_slew}, {mean_slew}, "line", result);
     std::vector<NoiseTable> per_tap;
     double mean_variance = 0;
     for (int k = 0; k < taps; ++k) {
@@ -571,20 +650,27 @@ BlockNoise block_noise(const Corner& corner) {
 
     // clock buffer, per output edge at the oscillator's rate
     levels(clock, "clock", "clock_noise");
-    auto clock_timing = path_timing(done["clock_noise"].folder, clock, tank_slopes(clock));
+    auto clock_slews = tank_slopes(clock);
+    auto clock_timing = path_timing(done["clock_noise"].folder, clock, inputs(clock_slews, tank_slew), clock_slews, "clock", result);
     result.sigma_ps["clock_buffer"] = sigma_ps(clock_timing);
     result.sources.push_back(source("clock_buffer", loop::NoiseEntry::output_time, fold_sampled(clock_timing, vco_hz, open_grid)));
     return result;
 }
 
 int block_noise_bench(const std::vector<std::string>& options) {
-    if (!options.empty()) throw std::runtime_error("block-noise takes no options");
+    bool halving = false;
+    for (const auto& option : options) {
+        if (option == "--halving") halving = true;
+        else throw std::runtime_error("block-noise takes only --halving, not " + option);
+    }
     Corner corner = corner_from_env();
-    BlockNoise noise = block_noise(corner);
+    BlockNoise noise = block_noise(corner, halving);
     auto print = [](const std::string& name, double value) { std::cout << name << " = " << number(value) << "\n"; };
     std::cout << "# estimates from .noise at the bias points and slopes from transients; corner " << corner.name << ", seed " << corner.seed
               << "\n";
+    std::cout << "# transients at the " << (noise.halving ? "2 ps step and again at 1 ps" : "2 ps step only, no halving check") << "\n";
     for (const auto& [name, value] : noise.figures) print(name, value);
+    for (const auto& [name, regime] : noise.regimes) std::cout << "regime_" << name << " = " << regime << "\n";
     print("pump_duty", noise.pump_duty);
     print("pump_on_density_10k_a2_per_hz", density_at(noise.pump_on, 1e4));
     print("pump_on_density_1m_a2_per_hz", density_at(noise.pump_on, 1e6));

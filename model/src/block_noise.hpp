@@ -34,6 +34,17 @@ double integrate(const NoiseTable& table, double from, double to);
 // An edge's timing density from its output voltage noise and its slope at the crossing (s^2/Hz)
 NoiseTable timing_density(const NoiseTable& voltage, double slew);
 
+// A gate's timing density, on the output table's grid. Below the gate's bandwidth its noise moves
+// the trip point and acts as input-referred noise over the input edge's slope. Above it the noise
+// acts on the output node during the transition, as output noise over the output slope. Each
+// formula overstates the other's regime, so the smaller of the two is taken at every frequency.
+NoiseTable gate_timing(const NoiseTable& input_noise, double input_slew, const NoiseTable& output_noise, double output_slew);
+bool input_sets_timing(const NoiseTable& input_noise, double input_slew, const NoiseTable& output_noise, double output_slew,
+                       double frequency);
+
+// The gate's small-signal gain |A(f)| from its output and input-referred densities
+double gain_at(const NoiseTable& output_noise, const NoiseTable& input_noise, double frequency);
+
 // An edge sampled at sample_rate. The part above sample_rate / 2 folds into a white per-edge
 // error (density 2 sigma^2 / sample_rate); the part below passes as it is. The grid must lie
 // at or below sample_rate / 2.
@@ -53,11 +64,14 @@ struct BlockNoise {
     double pump_duty = 0;
     NoiseTable pump_on;                          // A^2/Hz while both switches conduct
     std::map<std::string, double> figures;       // bias points, slopes and widths the runs gave
+    std::map<std::string, std::string> regimes;  // per gate and frequency, "input" or "output"
+    bool halving = false;
     double cpu_seconds = 0;
 };
 
-// Runs the decks of benches/noise at the corner's lock point.
-BlockNoise block_noise(const Corner& corner);
+// Runs the decks of benches/noise at the corner's lock point. With halving, every transient
+// is run again at half the step and the change is reported.
+BlockNoise block_noise(const Corner& corner, bool halving = false);
 
 int block_noise_bench(const std::vector<std::string>& options);
 

@@ -99,3 +99,45 @@ TEST_CASE("ngspice's amplitude spectrum becomes a power density") {
     auto t = pll::power_density(pll::parse_noise_table("1e3 1.35e-8\n1e4 1.35e-8\n", "text"));
     CHECK(t.density[0] == Approx(1.8225e-16).epsilon(1e-9));
 }
+
+TEST_CASE("a gate's timing density is the smaller of the input and output forms") {
+    // input 1e-18 V^2/Hz over 10 V/ns gives 1e-38 s^2/Hz; output 1e-16 over 20 V/ns gives 2.5e-37
+    auto input = flat(1e-18, 1e3, 1e9), output = flat(1e-16, 1e3, 1e9);
+    auto timing = pll::gate_timing(input, 1e10, output, 2e10);
+    CHECK(pll::density_at(timing, 1e5) == Approx(1e-38).epsilon(1e-9));
+    CHECK(pll::input_sets_timing(input, 1e10, output, 2e10, 1e5));
+    // the same densities the other way round pick the output form
+    auto swapped = pll::gate_timing(output, 2e10, input, 1e10);
+    CHECK(pll::density_at(swapped, 1e5) == Approx(1e-38).epsilon(1e-9));
+    CHECK_FALSE(pll::input_sets_timing(output, 2e10, input, 1e10, 1e5));
+
+    // crossing regimes: input 1e-18 below 1 MHz and 1e-14 above, output flat 1e-16 at equal slopes
+    NoiseTable stepped;
+    stepped.frequency = pll::log_grid(1e3, 1e9, 10);
+    for (double f : stepped.frequency) stepped.density.push_back(f < 1.5e6 ? 1e-18 : 1e-14);
+    auto mixed = pll::gate_timing(stepped, 1e10, output, 1e10);
+    CHECK(pll::density_at(mixed, 1e4) == Approx(1e-38).epsilon(1e-9));
+    CHECK(pll::density_at(mixed, 1e8) == Approx(1e-36).epsilon(1e-9));
+    CHECK(pll::input_sets_timing(stepped, 1e10, output, 1e10, 1e4));
+    CHECK_FALSE(pll::input_sets_timing(stepped, 1e10, output, 1e10, 1e8));
+    CHECK_THROWS(pll::gate_timing(input, 0, output, 1e10));
+    CHECK_THROWS(pll::gate_timing(input, 1e10, output, 0));
+}
+
+TEST_CASE("input-referred noise with a known gain") {
+    // A gate of static gain 20 with a pole at 1 MHz: its output noise is |A|^2 times the input's
+    NoiseTable input = flat(4e-16, 1e3, 1e9), output;
+    output.frequency = input.frequency;
+    for (double f : output.frequency) output.density.push_back(4e-16 * 400 / (1 + (f / 1e6) * (f / 1e6)));
+    CHECK(pll::gain_at(output, input, 1e3) == Approx(20).epsilon(1e-5));
+    CHECK(pll::gain_at(output, input, 1e6) == Approx(20 / std::sqrt(2.0)).epsilon(1e-9));
+    // with both slopes 10 V/ns the input form wins at low frequency, 4e-36 s^2/Hz instead of 400 times that
+    auto timing = pll::gate_timing(input, 1e10, output, 1e10);
+    CHECK(timing.density.front() == Approx(4e-36).epsilon(1e-5));
+    CHECK(pll::timing_density(output, 1e10).density.front() == Approx(1.6e-33).epsilon(1e-5));
+    // far above the pole the output form is the smaller
+    CHECK(pll::density_at(timing, 1e9) == Approx(4e-36 * 400 / (1 + 1e6)).epsilon(1e-5));
+    CHECK_FALSE(pll::input_sets_timing(input, 1e10, output, 1e10, 1e9));
+    NoiseTable silent = flat(0, 1e3, 1e9);
+    CHECK_THROWS(pll::gain_at(output, silent, 1e4));
+}
