@@ -217,7 +217,7 @@ void print_jitter(const Corner& corner, const loop::Parameters& p, const std::ve
 // and vctrl with its phase noise, the device noise of the other blocks and this sample's skews.
 int jitter_sample(const Corner& corner, const StoredCodes& codes) {
     auto skews = std::async(std::launch::async, [&] { return tap_skews(corner, codes); });
-    auto blocks = std::async(std::launch::async, block_noise, corner);
+    auto blocks = std::async(std::launch::async, [&] { return block_noise(corner); });
     auto pump = std::async(std::launch::async, pump_code, corner, codes.icp);
     auto upper = std::async(std::launch::async, oscillator_point, corner, codes.band, codes.vctrl + kvco_chord);
     auto vco = vco_noise(corner, codes.band, codes.vctrl);
