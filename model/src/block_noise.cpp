@@ -133,6 +133,33 @@ NoiseTable filtered(const NoiseTable& table, double offset) {
     return out;
 }
 
+NoiseTable gated(const NoiseTable& on, double duty, double rate, const std::vector<double>& grid) {
+    if (!(duty > 0 && duty < 1)) throw std::runtime_error("gated noise: the duty must lie between 0 and 1");
+    if (!(rate > 0)) throw std::runtime_error("gated noise: the rate must be positive");
+    if (on.frequency.empty() || on.frequency.back() < 10 * rate / duty)
+        throw std::runtime_error("gated noise: the on-state density stops below ten times rate / duty");
+    const double pi = 3.141592653589793;
+    auto coefficient = [&](long k) {
+        if (k == 0) return duty * duty;
+        double x = pi * static_cast<double>(k) * duty;
+        return duty * duty * std::pow(std::sin(x) / x, 2);
+    };
+    long harmonics = static_cast<long>(std::ceil(100 / duty));
+
+    NoiseTable out;
+    for (double f : grid) {
+        if (!(f > 0) || f > rate / 2) throw std::runtime_error("gated noise: the grid must lie in (0, rate / 2]");
+        double sum = coefficient(0) * density_at(on, f);
+        for (long k = 1; k <= harmonics; ++k) {
+            double harmonic = static_cast<double>(k) * rate;
+            sum += coefficient(k) * (density_at(on, harmonic - f) + density_at(on, harmonic + f));
+        }
+        out.frequency.push_back(f);
+        out.density.push_back(sum);
+    }
+    return out;
+}
+
 NoiseTable scaled(const NoiseTable& table, double factor) {
     NoiseTable out = table;
     for (double& s : out.density) s *= factor;
@@ -154,7 +181,7 @@ constexpr double vco_hz = 3.2e9;
 constexpr int taps = 8;
 constexpr int stages_per_tap = 12;
 constexpr int offset_stages = 12;   // Ts in the encoder and Ts' in each decoder
-constexpr double noise_from = 1e3, noise_to = 10e9, block_to = 100e6;
+constexpr double noise_from = 1e3, noise_to = 10e9, block_to = 100e6, pump_to = 100e9;
 constexpr int per_decade = 10;
 
 // One gate of a path. Its lines name the input {IN}, the output {OUT} and its own nodes {P}.
@@ -462,6 +489,8 @@ BlockNoise block_noise(const Corner& corner, bool halving) {
     auto pump_keys = keys;
     pump_keys.insert(table_keys.begin(), table_keys.end());
     pump_keys["TABLE"] = "pump_on.txt";
+    // far past fr / duty, so that the pulses' folding of the white part is summed
+    pump_keys["TO"] = number(pump_to);
     auto filter_keys = pump_keys;
     filter_keys["TABLE"] = "filter.txt";
     auto duty_keys = keys;
@@ -521,7 +550,7 @@ BlockNoise block_noise(const Corner& corner, bool halving) {
     if (!failure.empty()) throw std::runtime_error(failure);
     auto& fig = result.figures;
 
-    // pump: on-state density times its duty in lock
+    // pump: the on-state density gated by its pulses in lock
     auto width = [&](const std::string& job, const std::string& name) { return figure(done[job].figures, name, done[job].folder); };
     double up = width("pump_duty", "up_width_s"), dn = width("pump_duty", "dn_width_s");
     if (!(up > 0) || !(dn > 0)) throw std::runtime_error("pump_duty: no pulse width");
@@ -536,7 +565,7 @@ BlockNoise block_noise(const Corner& corner, bool halving) {
     result.pump_on = read_noise_spectrum(done["pump_on"].folder + "/pump_on.txt");
     auto sampled_grid = log_grid(noise_from, reference_hz / 2, per_decade);
     auto open_grid = log_grid(noise_from, block_to, per_decade);
-    result.sources.push_back(source("pump", loop::NoiseEntry::pump_current, on_grid(scaled(result.pump_on, result.pump_duty), sampled_grid)));
+    result.sources.push_back(source("pump", loop::NoiseEntry::pump_current, gated(result.pump_on, result.pump_duty, reference_hz, sampled_grid)));
 
     // filter
     auto filter = read_noise_spectrum(done["filter"].folder + "/filter.txt");

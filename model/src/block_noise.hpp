@@ -55,6 +55,13 @@ double pair_filter(double frequency, double offset);
 NoiseTable filtered(const NoiseTable& table, double offset);
 
 NoiseTable scaled(const NoiseTable& table, double factor);
+
+// A noise current that flows only while a window of the given duty is open once a period, as the
+// pump's does during the PFD's reset pulse. The window's Fourier coefficients c_k = d sinc(k d)
+// fold the on-state density about every harmonic of the rate: S(f) = sum |c_k|^2 S_on(|f - k rate|).
+// White noise far wider than the rate comes out as d S_on, noise narrower than it as d^2 S_on.
+// The on-state table must reach well past rate / duty; it is held flat beyond its last point.
+NoiseTable gated(const NoiseTable& on, double duty, double rate, const std::vector<double>& grid);
 NoiseTable summed(const std::vector<NoiseTable>& tables);   // on the first table's grid
 
 struct BlockNoise {

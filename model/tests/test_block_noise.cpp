@@ -141,3 +141,23 @@ TEST_CASE("input-referred noise with a known gain") {
     NoiseTable silent = flat(0, 1e3, 1e9);
     CHECK_THROWS(pll::gain_at(output, silent, 1e4));
 }
+
+TEST_CASE("a gated noise current folds white noise to duty times and narrow noise to duty squared times its density") {
+    const double duty = 0.02, rate = 100e6, level = 4e-21;
+    auto grid = pll::log_grid(1e3, 50e6, 10);
+
+    pll::NoiseTable white{pll::log_grid(1e3, 1e12, 10), {}};
+    for (std::size_t i = 0; i < white.frequency.size(); ++i) white.density.push_back(level);
+    auto folded = pll::gated(white, duty, rate, grid);
+    for (double density : folded.density) CHECK(density == Approx(duty * level).epsilon(0.02));
+
+    // flat to 1 MHz, then twelve decades down
+    pll::NoiseTable narrow{{1e3, 1e6, 2e6, 1e12}, {level, level, level * 1e-12, level * 1e-12}};
+    auto low = pll::gated(narrow, duty, rate, {10e3});
+    CHECK(low.density[0] == Approx(duty * duty * level).epsilon(0.01));
+
+    CHECK_THROWS(pll::gated(white, 0, rate, grid));
+    CHECK_THROWS(pll::gated(white, duty, rate, {60e6}));
+    pll::NoiseTable short_table{{1e3, 1e9}, {level, level}};
+    CHECK_THROWS(pll::gated(short_table, duty, rate, grid));
+}
