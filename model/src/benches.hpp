@@ -11,5 +11,6 @@ int phase_bench(const std::vector<std::string>& options);
 int spur_bench(const std::vector<std::string>& options);
 int vco_bench(const std::vector<std::string>& options);
 int model_bench(const std::vector<std::string>& options);
+int pushing_bench(const std::vector<std::string>& options);
 
 }  // namespace pll

@@ -945,10 +945,10 @@ int main(int argc, char** argv) {
     std::vector<std::string> args(argv + 1, argv + argc);
     try {
         if (args.empty() || (args[0] != "loop" && args[0] != "line" && args[0] != "phase" && args[0] != "spur" && args[0] != "vco" &&
-                              args[0] != "model")) {
+                              args[0] != "model" && args[0] != "pushing")) {
             std::cerr << "usage: pllchar loop [--core NAME] [--settle-only | --transistor-only | --full] [--step PS] [--oscillator F0,K1,CVAR]\n"
                          "       pllchar loop --compare FOLDER\n"
-                         "       pllchar line | phase | spur | vco | model\n"
+                         "       pllchar line | phase | spur | vco | model | pushing [--step PS]\n"
                          "  run by signoff, or by benches/run.sh, with the SIGNOFF_* variables set; the loop's options are for bring-up\n";
             return 2;
         }
@@ -958,6 +958,7 @@ int main(int argc, char** argv) {
         if (args[0] == "spur") return pll::spur_bench(rest);
         if (args[0] == "vco") return pll::vco_bench(rest);
         if (args[0] == "model") return pll::model_bench(rest);
+        if (args[0] == "pushing") return pll::pushing_bench(rest);
 
         Options options;
         for (std::size_t i = 1; i < args.size(); ++i) {

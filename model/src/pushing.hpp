@@ -1,0 +1,56 @@
+// Supply sensitivities of the oscillator and of the timing paths at a corner's lock point
+#pragma once
+#include <cstddef>
+#include <string>
+#include <vector>
+
+#include "bench.hpp"
+#include "raw.hpp"
+
+namespace pll {
+
+// Slope of a regression on the supply, with the rms of what the fit leaves
+struct Sensitivity {
+    double slope = 0;      // s/V for a delay, Hz/V for a frequency
+    double residual = 0;   // s for a delay, Hz for a frequency
+    std::size_t edges = 0;
+    double supply_pp = 0;  // supply swing over the regressed edges, V
+};
+
+// Delay from each output edge back to its input edge, regressed on the supply at the middle of
+// the delay. The input is periodic, so each output edge is paired with the input edge that
+// gives the delay nearest the circular mean over one input period. Throws on fewer than
+// min_edges pairs, a pairing that falls apart, or a supply that did not ripple.
+Sensitivity delay_regression(const std::vector<double>& input_edges, const std::vector<double>& output_edges,
+                             double input_period, const std::vector<double>& t, const std::vector<double>& supply,
+                             std::size_t min_edges);
+
+// Frequency of each cycle between successive crossings, regressed on the supply at the middle
+// of the cycle and on time, which takes up a slow drift of the settled point.
+Sensitivity frequency_regression(const std::vector<double>& crossings, const std::vector<double>& t,
+                                 const std::vector<double>& supply, std::size_t min_cycles);
+
+// The regressions on the raw files that the decks of benches/supply write, from `from` on
+struct SampledPaths {
+    Sensitivity reference, divider;
+};
+Sensitivity buffer_sensitivity(const Waveforms& waves, double period, double from);
+SampledPaths sampled_sensitivity(const Waveforms& waves, double period, double reference_period, double vdd,
+                                 double from);
+Sensitivity vco_sensitivity(const Waveforms& waves, double from);
+
+struct Pushing {
+    Sensitivity vco, buffer, reference, divider;
+    double frequency = 0, swing = 0;                             // the settled oscillator point
+    double point_cpu = 0, vco_cpu = 0, buffer_cpu = 0, sampled_cpu = 0;
+    double step = 0, ripple_pp = 0;
+    double vco_ripple_hz = 0, buffer_ripple_hz = 0, sampled_ripple_hz = 0;
+};
+
+// Settles the oscillator at the corner's stored band and vctrl, then runs the three ripple
+// decks in parallel. step is the tank decks' maximum step.
+Pushing pushing(const Corner& corner, double step = 2e-12);
+
+int pushing_bench(const std::vector<std::string>& options);
+
+}  // namespace pll

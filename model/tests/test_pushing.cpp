@@ -1,0 +1,128 @@
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+
+#include <unistd.h>
+
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <string>
+#include <vector>
+
+#include "pushing.hpp"
+
+namespace {
+
+constexpr double tank_period = 312.5e-12;
+constexpr double ripple_hz = 20e6;
+
+// 1.8 V with 20 mV pp at 20 MHz, sampled every 5 ps over 110 ns
+struct Supply {
+    std::vector<double> t, v;
+    Supply() {
+        for (double time = 0; time <= 110e-9; time += 5e-12) {
+            t.push_back(time);
+            v.push_back(level(time));
+        }
+    }
+    static double level(double time) { return 1.8 + 10e-3 * std::sin(2 * M_PI * ripple_hz * time); }
+};
+
+// Output edges delay + slope * supply after every input edge
+std::vector<double> delayed(const std::vector<double>& input, double delay, double slope) {
+    std::vector<double> output;
+    for (double edge : input) {
+        double out = edge + delay;
+        for (int pass = 0; pass < 4; ++pass) out = edge + delay + slope * (Supply::level((edge + out) / 2) - 1.8);
+        output.push_back(out);
+    }
+    return output;
+}
+
+std::vector<double> periodic(double first, double period, int count) {
+    std::vector<double> edges;
+    for (int k = 0; k < count; ++k) edges.push_back(first + k * period);
+    return edges;
+}
+
+// Crossings of an oscillator whose frequency is f0 + slope * (supply - 1.8), by integrating its phase
+std::vector<double> pushed_crossings(double f0, double slope) {
+    std::vector<double> edges;
+    double phase = 0, dt = 0.05e-12;
+    for (double time = 0; time < 100e-9; time += dt) {
+        double next = phase + (f0 + slope * (Supply::level(time + dt / 2) - 1.8)) * dt;
+        if (std::floor(next) > std::floor(phase)) edges.push_back(time + dt * (std::floor(next) - phase) / (next - phase));
+        phase = next;
+    }
+    return edges;
+}
+
+}  // namespace
+
+TEST_CASE("delay regression recovers a known supply sensitivity with its sign", "[pushing]") {
+    Supply supply;
+    auto input = periodic(1e-9, tank_period, 320);
+    for (double slope : {-86e-12, 43e-12}) {   // -0.086 ps/mV, then +0.043 ps/mV
+        auto result = pll::delay_regression(input, delayed(input, 95e-12, slope), tank_period, supply.t, supply.v, 200);
+        CHECK(result.slope == Catch::Approx(slope).epsilon(0.02));
+        CHECK(result.residual < 1e-15);
+        CHECK(result.supply_pp > 19e-3);
+    }
+}
+
+TEST_CASE("delay regression pairs edges across a period boundary", "[pushing]") {
+    Supply supply;
+    auto input = periodic(1e-9, tank_period, 320);
+    // a delay of 1.02 periods, so the nearest input edge before the output is the wrong one half the time
+    auto result = pll::delay_regression(input, delayed(input, 1.02 * tank_period, 60e-12), tank_period, supply.t,
+                                        supply.v, 200);
+    CHECK(result.slope == Catch::Approx(60e-12).epsilon(0.02));
+}
+
+TEST_CASE("delay regression refuses a flat supply, too few edges and unpaired edges", "[pushing]") {
+    Supply supply;
+    std::vector<double> flat(supply.t.size(), 1.8);
+    auto input = periodic(1e-9, tank_period, 320);
+    auto output = delayed(input, 95e-12, 50e-12);
+    CHECK_THROWS(pll::delay_regression(input, output, tank_period, supply.t, flat, 200));
+    CHECK_THROWS(pll::delay_regression(input, std::vector<double>(output.begin(), output.begin() + 50), tank_period,
+                                       supply.t, supply.v, 200));
+    std::vector<double> scattered = output;
+    for (std::size_t k = 0; k < scattered.size(); k += 2) scattered[k] += tank_period / 2;
+    CHECK_THROWS(pll::delay_regression(input, scattered, tank_period, supply.t, supply.v, 200));
+}
+
+TEST_CASE("frequency regression recovers a known pushing with its sign", "[pushing]") {
+    Supply supply;
+    for (double slope : {8e6, -4e6}) {
+        auto result = pll::frequency_regression(pushed_crossings(3.2e9, slope), supply.t, supply.v, 300);
+        CHECK(result.slope == Catch::Approx(slope).epsilon(0.03));
+        CHECK(result.edges > 300);
+    }
+}
+
+TEST_CASE("the deck outputs must be present and whole", "[pushing]") {
+    char pattern[] = "/tmp/kosi-strobe-pushing-XXXXXX";
+    std::string folder = ::mkdtemp(pattern);
+    CHECK_THROWS(pll::buffer_sensitivity(pll::read_raw(folder + "/buffer.raw"), tank_period, 5e-9));
+    {
+        std::ofstream garbled(folder + "/buffer.raw");
+        garbled << "Title: buffer\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 3\nNo. Points: 40\n"
+                   "Variables:\n\t0\ttime\ttime\n\t1\tpath_in\tvoltage\n\t2\tpath_out\tvoltage\nBinary:\n"
+                << "\x01\x02\x03";
+    }
+    CHECK_THROWS(pll::buffer_sensitivity(pll::read_raw(folder + "/buffer.raw"), tank_period, 5e-9));
+
+    // whole waveforms without the supply vector
+    pll::Waveforms waves;
+    Supply supply;
+    waves.vectors["time"] = supply.t;
+    std::vector<double> tank;
+    for (double time : supply.t) tank.push_back(std::sin(2 * M_PI * time / tank_period));
+    waves.vectors["path_in"] = tank;
+    waves.vectors["path_out"] = tank;
+    CHECK_THROWS(pll::buffer_sensitivity(waves, tank_period, 5e-9));
+    waves.vectors["tank"] = tank;
+    CHECK_THROWS(pll::vco_sensitivity(waves, 5e-9));
+    std::system(("rm -rf " + folder).c_str());
+}
