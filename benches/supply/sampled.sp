@@ -18,7 +18,7 @@ Cw_tank_p tank_p vss 6f
 Cw_tank_n tank_n vss 6f
 
 * reference through a kit buffer on the clean supply
-Vref ref_src 0 PULSE(0 {vdd} 1.3n 100p 100p {0.5/{{REF_HZ}}-100p} {1/{{REF_HZ}}})
+Vref ref_src 0 PULSE(0 {vdd} 1.3n 100p 100p {0.5/{{REF_HZ}}-1e-10} {1/{{REF_HZ}}})
 Xref_drv ref_src vss vss vddb vddb ref sky130_fd_sc_hd__buf_2
 Cw_ref ref vss 20f
 

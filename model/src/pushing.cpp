@@ -80,6 +80,22 @@ std::vector<double> after(const std::vector<double>& edges, double from) {
     return kept;
 }
 
+// The supply's slope at a time over the ripple's angular frequency, which is the quadrature of
+// a sinusoidal ripple at the same amplitude
+double quadrature(const std::vector<double>& t, const std::vector<double>& supply, double at, double ripple_hz) {
+    double h = 1 / (40 * ripple_hz);
+    double early = std::max(at - h, t.front()), late = std::min(at + h, t.back());
+    return (value_at(t, supply, late) - value_at(t, supply, early)) / (late - early) / (2 * M_PI * ripple_hz);
+}
+
+// Magnitude, in-phase part and lag from the coefficients of the supply and its quadrature
+void resolve(Sensitivity& result, double in_phase, double quadrature_part) {
+    double sign = in_phase < 0 ? -1 : 1;
+    result.in_phase = in_phase;
+    result.slope = sign * std::hypot(in_phase, quadrature_part);
+    result.lag = std::atan2(-quadrature_part * sign, std::fabs(in_phase)) * 180 / M_PI;
+}
+
 double swing(const std::vector<double>& values) {
     auto [low, high] = std::minmax_element(values.begin(), values.end());
     return *high - *low;
@@ -89,7 +105,7 @@ double swing(const std::vector<double>& values) {
 
 Sensitivity delay_regression(const std::vector<double>& input_edges, const std::vector<double>& output_edges,
                              double input_period, const std::vector<double>& t, const std::vector<double>& supply,
-                             std::size_t min_edges) {
+                             double ripple_hz, std::size_t min_edges) {
     if (!(input_period > 0)) throw std::runtime_error("delay regression: no input period");
     if (input_edges.size() < 2 || output_edges.size() < min_edges)
         throw std::runtime_error("delay regression: " + std::to_string(output_edges.size()) + " output edges, " +
@@ -108,7 +124,7 @@ Sensitivity delay_regression(const std::vector<double>& input_edges, const std::
     double mean = std::atan2(sum_sin, sum_cos) / two_pi * input_period;
     if (mean < 0) mean += input_period;
 
-    std::vector<double> delays, levels;
+    std::vector<double> delays, levels, quadratures;
     for (double out : output_edges) {
         double target = out - mean;
         // its input edge lies outside the record
@@ -120,6 +136,7 @@ Sensitivity delay_regression(const std::vector<double>& input_edges, const std::
             throw std::runtime_error("delay regression: an output edge has no input edge a period's delay before it");
         delays.push_back(out - *near);
         levels.push_back(value_at(t, supply, (out + *near) / 2));
+        quadratures.push_back(quadrature(t, supply, (out + *near) / 2, ripple_hz));
     }
     if (delays.size() < min_edges)
         throw std::runtime_error("delay regression: " + std::to_string(delays.size()) + " paired edges, " +
@@ -129,22 +146,24 @@ Sensitivity delay_regression(const std::vector<double>& input_edges, const std::
     result.supply_pp = swing(levels);
     if (result.supply_pp < min_supply_pp) throw std::runtime_error("delay regression: the supply did not ripple");
     std::vector<double> ones(delays.size(), 1.0);
-    result.slope = least_squares({ones, levels}, delays, result.residual)[1];
+    auto fit = least_squares({ones, levels, quadratures}, delays, result.residual);
+    resolve(result, fit[1], fit[2]);
     return result;
 }
 
 Sensitivity frequency_regression(const std::vector<double>& crossings, const std::vector<double>& t,
-                                 const std::vector<double>& supply, std::size_t min_cycles) {
+                                 const std::vector<double>& supply, double ripple_hz, std::size_t min_cycles) {
     if (crossings.size() < min_cycles + 1)
         throw std::runtime_error("frequency regression: " + std::to_string(crossings.size()) + " crossings, " +
                                  std::to_string(min_cycles + 1) + " needed");
-    std::vector<double> frequency, levels, ones, time;
+    std::vector<double> frequency, levels, quadratures, ones, time;
     for (std::size_t k = 0; k + 1 < crossings.size(); ++k) {
         double period = crossings[k + 1] - crossings[k];
         if (!(period > 0)) throw std::runtime_error("frequency regression: crossings out of order");
         double middle = (crossings[k] + crossings[k + 1]) / 2;
         frequency.push_back(1 / period);
         levels.push_back(value_at(t, supply, middle));
+        quadratures.push_back(quadrature(t, supply, middle, ripple_hz));
         ones.push_back(1.0);
         time.push_back(middle - crossings.front());
     }
@@ -152,34 +171,35 @@ Sensitivity frequency_regression(const std::vector<double>& crossings, const std
     result.edges = frequency.size();
     result.supply_pp = swing(levels);
     if (result.supply_pp < min_supply_pp) throw std::runtime_error("frequency regression: the supply did not ripple");
-    result.slope = least_squares({ones, time, levels}, frequency, result.residual)[2];
+    auto fit = least_squares({ones, time, levels, quadratures}, frequency, result.residual);
+    resolve(result, fit[2], fit[3]);
     return result;
 }
 
-Sensitivity buffer_sensitivity(const Waveforms& waves, double period, double from) {
+Sensitivity buffer_sensitivity(const Waveforms& waves, double period, double ripple_hz, double from) {
     const auto& t = waves.get("time");
     auto input = after(crossings(t, waves.get("path_in"), 0, Edge::rising), from);
     auto output = after(crossings(t, waves.get("path_out"), 0, Edge::rising), from);
-    return delay_regression(input, output, period, t, waves.get("supply"), buffer_cycles * 3 / 4);
+    return delay_regression(input, output, period, t, waves.get("v(supply)"), ripple_hz, buffer_cycles * 3 / 4);
 }
 
 SampledPaths sampled_sensitivity(const Waveforms& waves, double period, double reference_period, double vdd,
-                                 double from) {
+                                 double ripple_hz, double from) {
     const auto& t = waves.get("time");
-    const auto& supply = waves.get("supply");
+    const auto& supply = waves.get("v(supply)");
     auto tank = after(crossings(t, waves.get("tank"), 0, Edge::rising), from);
     auto ref = after(crossings(t, waves.get("v(ref)"), vdd / 2, Edge::rising), from);
     auto refr = after(crossings(t, waves.get("v(refr)"), vdd / 2, Edge::rising), from);
     auto divr = after(crossings(t, waves.get("v(divr)"), vdd / 2, Edge::rising), from);
     const std::size_t needed = sampled_cycles * 3 / 4;
-    return {delay_regression(ref, refr, reference_period, t, supply, needed),
-            delay_regression(tank, divr, period, t, supply, needed)};
+    return {delay_regression(ref, refr, reference_period, t, supply, ripple_hz, needed),
+            delay_regression(tank, divr, period, t, supply, ripple_hz, needed)};
 }
 
-Sensitivity vco_sensitivity(const Waveforms& waves, double from) {
+Sensitivity vco_sensitivity(const Waveforms& waves, double ripple_hz, double from) {
     const auto& t = waves.get("time");
     auto tank = after(crossings(t, waves.get("tank"), 0, Edge::rising), from);
-    return frequency_regression(tank, t, waves.get("supply"), vco_cycles * 3 / 4);
+    return frequency_regression(tank, t, waves.get("v(supply)"), ripple_hz, vco_cycles * 3 / 4);
 }
 
 namespace {
@@ -278,14 +298,14 @@ Pushing pushing(const Corner& corner, double step) {
         keys["RIPPLE_HZ"] = number(result.vco_ripple_hz);
         std::string folder = corner.dir + "/vco";
         auto run = checked_run(folder, fill_template(read_text(corner.root + "/benches/supply/vco.sp"), keys));
-        return Run{vco_sensitivity(read_raw(folder + "/vco.raw"), from), {}, run.cpu_seconds};
+        return Run{vco_sensitivity(read_raw(folder + "/vco.raw"), result.vco_ripple_hz, from), {}, run.cpu_seconds};
     };
     auto buffer_run = [&]() {
         double from = buffer_lead_cycles * period;
         auto keys = drive_keys(result.buffer_ripple_hz, from + (buffer_cycles + 1.5) * period);
         std::string folder = corner.dir + "/buffer";
         auto run = checked_run(folder, fill_template(read_text(corner.root + "/benches/supply/buffer.sp"), keys));
-        return Run{buffer_sensitivity(read_raw(folder + "/buffer.raw"), period, from), {}, run.cpu_seconds};
+        return Run{buffer_sensitivity(read_raw(folder + "/buffer.raw"), period, result.buffer_ripple_hz, from), {}, run.cpu_seconds};
     };
     auto sampled_run = [&]() {
         double from = sampled_lead_cycles * reference_period;
@@ -293,7 +313,8 @@ Pushing pushing(const Corner& corner, double step) {
         keys["REF_HZ"] = number(reference_hz);
         std::string folder = corner.dir + "/sampled";
         auto run = checked_run(folder, fill_template(read_text(corner.root + "/benches/supply/sampled.sp"), keys));
-        auto paths = sampled_sensitivity(read_raw(folder + "/sampled.raw"), period, reference_period, corner.vdd, from);
+        auto paths = sampled_sensitivity(read_raw(folder + "/sampled.raw"), period, reference_period, corner.vdd,
+                                         result.sampled_ripple_hz, from);
         return Run{paths.reference, paths.divider, run.cpu_seconds};
     };
 
@@ -348,12 +369,16 @@ int pushing_bench(const std::vector<std::string>& options) {
 
     auto delay = [](const std::string& name, const Sensitivity& s, double ripple_hz) {
         std::cout << name << "_ps_per_mv = " << s.slope * 1e9 << "\n";
+        std::cout << name << "_in_phase_ps_per_mv = " << s.in_phase * 1e9 << "\n";
+        std::cout << name << "_lag_deg = " << s.lag << "\n";
         std::cout << name << "_fit_residual_fs = " << s.residual * 1e15 << "\n";
         std::cout << name << "_edges = " << s.edges << "\n";
         std::cout << name << "_supply_pp_mv = " << s.supply_pp * 1e3 << "\n";
         std::cout << name << "_ripple_mhz = " << ripple_hz * 1e-6 << "\n";
     };
     std::cout << "vco_mhz_per_v = " << result.vco.slope * 1e-6 << "\n";
+    std::cout << "vco_in_phase_mhz_per_v = " << result.vco.in_phase * 1e-6 << "\n";
+    std::cout << "vco_lag_deg = " << result.vco.lag << "\n";
     std::cout << "vco_fit_residual_khz = " << result.vco.residual * 1e-3 << "\n";
     std::cout << "vco_cycles = " << result.vco.edges << "\n";
     std::cout << "vco_supply_pp_mv = " << result.vco.supply_pp * 1e3 << "\n";

@@ -9,35 +9,39 @@
 
 namespace pll {
 
-// Slope of a regression on the supply, with the rms of what the fit leaves
+// Response to a sinusoidal ripple per volt of it, with the rms of what the fit leaves. The
+// response is fitted on the supply and on its quadrature, because a self-biased stage follows
+// its supply with a lag, and the slope is the magnitude with the sign of the in-phase part.
 struct Sensitivity {
     double slope = 0;      // s/V for a delay, Hz/V for a frequency
+    double in_phase = 0;   // the part in phase with the supply, same unit
+    double lag = 0;        // degrees behind the supply
     double residual = 0;   // s for a delay, Hz for a frequency
     std::size_t edges = 0;
     double supply_pp = 0;  // supply swing over the regressed edges, V
 };
 
 // Delay from each output edge back to its input edge, regressed on the supply at the middle of
-// the delay. The input is periodic, so each output edge is paired with the input edge that
+// the delay and on its quadrature at ripple_hz. The input is periodic, so each output edge is paired with the input edge that
 // gives the delay nearest the circular mean over one input period. Throws on fewer than
 // min_edges pairs, a pairing that falls apart, or a supply that did not ripple.
 Sensitivity delay_regression(const std::vector<double>& input_edges, const std::vector<double>& output_edges,
                              double input_period, const std::vector<double>& t, const std::vector<double>& supply,
-                             std::size_t min_edges);
+                             double ripple_hz, std::size_t min_edges);
 
 // Frequency of each cycle between successive crossings, regressed on the supply at the middle
-// of the cycle and on time, which takes up a slow drift of the settled point.
+// of the cycle, on its quadrature and on time, which takes up a slow drift of the settled point.
 Sensitivity frequency_regression(const std::vector<double>& crossings, const std::vector<double>& t,
-                                 const std::vector<double>& supply, std::size_t min_cycles);
+                                 const std::vector<double>& supply, double ripple_hz, std::size_t min_cycles);
 
 // The regressions on the raw files that the decks of benches/supply write, from `from` on
 struct SampledPaths {
     Sensitivity reference, divider;
 };
-Sensitivity buffer_sensitivity(const Waveforms& waves, double period, double from);
+Sensitivity buffer_sensitivity(const Waveforms& waves, double period, double ripple_hz, double from);
 SampledPaths sampled_sensitivity(const Waveforms& waves, double period, double reference_period, double vdd,
-                                 double from);
-Sensitivity vco_sensitivity(const Waveforms& waves, double from);
+                                 double ripple_hz, double from);
+Sensitivity vco_sensitivity(const Waveforms& waves, double ripple_hz, double from);
 
 struct Pushing {
     Sensitivity vco, buffer, reference, divider;

@@ -28,12 +28,13 @@ struct Supply {
     static double level(double time) { return 1.8 + 10e-3 * std::sin(2 * M_PI * ripple_hz * time); }
 };
 
-// Output edges delay + slope * supply after every input edge
-std::vector<double> delayed(const std::vector<double>& input, double delay, double slope) {
+// Output edges delay + slope * supply after every input edge, the supply taken lag seconds earlier
+std::vector<double> delayed(const std::vector<double>& input, double delay, double slope, double lag = 0) {
     std::vector<double> output;
     for (double edge : input) {
         double out = edge + delay;
-        for (int pass = 0; pass < 4; ++pass) out = edge + delay + slope * (Supply::level((edge + out) / 2) - 1.8);
+        for (int pass = 0; pass < 4; ++pass)
+            out = edge + delay + slope * (Supply::level((edge + out) / 2 - lag) - 1.8);
         output.push_back(out);
     }
     return output;
@@ -63,11 +64,23 @@ TEST_CASE("delay regression recovers a known supply sensitivity with its sign", 
     Supply supply;
     auto input = periodic(1e-9, tank_period, 320);
     for (double slope : {-86e-12, 43e-12}) {   // -0.086 ps/mV, then +0.043 ps/mV
-        auto result = pll::delay_regression(input, delayed(input, 95e-12, slope), tank_period, supply.t, supply.v, 200);
+        auto result = pll::delay_regression(input, delayed(input, 95e-12, slope), tank_period, supply.t, supply.v, ripple_hz, 200);
         CHECK(result.slope == Catch::Approx(slope).epsilon(0.02));
         CHECK(result.residual < 1e-15);
         CHECK(result.supply_pp > 19e-3);
     }
+}
+
+TEST_CASE("delay regression takes the whole response of a lagging path", "[pushing]") {
+    Supply supply;
+    auto input = periodic(1e-9, tank_period, 320);
+    // 54 degrees behind the supply, as a self-biased input stage at 20 MHz
+    double lag = 54.0 / 360 / ripple_hz;
+    auto result = pll::delay_regression(input, delayed(input, 95e-12, -86e-12, lag), tank_period, supply.t, supply.v,
+                                        ripple_hz, 200);
+    CHECK(result.slope == Catch::Approx(-86e-12).epsilon(0.02));
+    CHECK(result.in_phase == Catch::Approx(-86e-12 * std::cos(54 * M_PI / 180)).epsilon(0.03));
+    CHECK(result.lag == Catch::Approx(54).margin(1));
 }
 
 TEST_CASE("delay regression pairs edges across a period boundary", "[pushing]") {
@@ -75,7 +88,7 @@ TEST_CASE("delay regression pairs edges across a period boundary", "[pushing]") 
     auto input = periodic(1e-9, tank_period, 320);
     // a delay of 1.02 periods, so the nearest input edge before the output is the wrong one half the time
     auto result = pll::delay_regression(input, delayed(input, 1.02 * tank_period, 60e-12), tank_period, supply.t,
-                                        supply.v, 200);
+                                        supply.v, ripple_hz, 200);
     CHECK(result.slope == Catch::Approx(60e-12).epsilon(0.02));
 }
 
@@ -84,18 +97,18 @@ TEST_CASE("delay regression refuses a flat supply, too few edges and unpaired ed
     std::vector<double> flat(supply.t.size(), 1.8);
     auto input = periodic(1e-9, tank_period, 320);
     auto output = delayed(input, 95e-12, 50e-12);
-    CHECK_THROWS(pll::delay_regression(input, output, tank_period, supply.t, flat, 200));
+    CHECK_THROWS(pll::delay_regression(input, output, tank_period, supply.t, flat, ripple_hz, 200));
     CHECK_THROWS(pll::delay_regression(input, std::vector<double>(output.begin(), output.begin() + 50), tank_period,
-                                       supply.t, supply.v, 200));
+                                       supply.t, supply.v, ripple_hz, 200));
     std::vector<double> scattered = output;
     for (std::size_t k = 0; k < scattered.size(); k += 2) scattered[k] += tank_period / 2;
-    CHECK_THROWS(pll::delay_regression(input, scattered, tank_period, supply.t, supply.v, 200));
+    CHECK_THROWS(pll::delay_regression(input, scattered, tank_period, supply.t, supply.v, ripple_hz, 200));
 }
 
 TEST_CASE("frequency regression recovers a known pushing with its sign", "[pushing]") {
     Supply supply;
     for (double slope : {8e6, -4e6}) {
-        auto result = pll::frequency_regression(pushed_crossings(3.2e9, slope), supply.t, supply.v, 300);
+        auto result = pll::frequency_regression(pushed_crossings(3.2e9, slope), supply.t, supply.v, ripple_hz, 300);
         CHECK(result.slope == Catch::Approx(slope).epsilon(0.03));
         CHECK(result.edges > 300);
     }
@@ -104,14 +117,14 @@ TEST_CASE("frequency regression recovers a known pushing with its sign", "[pushi
 TEST_CASE("the deck outputs must be present and whole", "[pushing]") {
     char pattern[] = "/tmp/kosi-strobe-pushing-XXXXXX";
     std::string folder = ::mkdtemp(pattern);
-    CHECK_THROWS(pll::buffer_sensitivity(pll::read_raw(folder + "/buffer.raw"), tank_period, 5e-9));
+    CHECK_THROWS(pll::buffer_sensitivity(pll::read_raw(folder + "/buffer.raw"), tank_period, ripple_hz, 5e-9));
     {
         std::ofstream garbled(folder + "/buffer.raw");
         garbled << "Title: buffer\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 3\nNo. Points: 40\n"
                    "Variables:\n\t0\ttime\ttime\n\t1\tpath_in\tvoltage\n\t2\tpath_out\tvoltage\nBinary:\n"
                 << "\x01\x02\x03";
     }
-    CHECK_THROWS(pll::buffer_sensitivity(pll::read_raw(folder + "/buffer.raw"), tank_period, 5e-9));
+    CHECK_THROWS(pll::buffer_sensitivity(pll::read_raw(folder + "/buffer.raw"), tank_period, ripple_hz, 5e-9));
 
     // whole waveforms without the supply vector
     pll::Waveforms waves;
@@ -121,8 +134,8 @@ TEST_CASE("the deck outputs must be present and whole", "[pushing]") {
     for (double time : supply.t) tank.push_back(std::sin(2 * M_PI * time / tank_period));
     waves.vectors["path_in"] = tank;
     waves.vectors["path_out"] = tank;
-    CHECK_THROWS(pll::buffer_sensitivity(waves, tank_period, 5e-9));
+    CHECK_THROWS(pll::buffer_sensitivity(waves, tank_period, ripple_hz, 5e-9));
     waves.vectors["tank"] = tank;
-    CHECK_THROWS(pll::vco_sensitivity(waves, 5e-9));
+    CHECK_THROWS(pll::vco_sensitivity(waves, ripple_hz, 5e-9));
     std::system(("rm -rf " + folder).c_str());
 }
