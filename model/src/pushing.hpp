@@ -15,7 +15,7 @@ namespace pll {
 struct Sensitivity {
     double slope = 0;      // s/V for a delay, Hz/V for a frequency
     double in_phase = 0;   // the part in phase with the supply, same unit
-    double lag = 0;        // degrees behind the supply
+    double lag = 0;        // degrees behind the supply, negative where it leads
     double residual = 0;   // s for a delay, Hz for a frequency
     std::size_t edges = 0;
     double supply_pp = 0;  // supply swing over the regressed edges, V
