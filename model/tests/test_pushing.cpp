@@ -47,11 +47,11 @@ std::vector<double> periodic(double first, double period, int count) {
 }
 
 // Crossings of an oscillator whose frequency is f0 + slope * (supply - 1.8), by integrating its phase
-std::vector<double> pushed_crossings(double f0, double slope) {
+std::vector<double> pushed_crossings(double f0, double slope, double lag = 0) {
     std::vector<double> edges;
     double phase = 0, dt = 0.05e-12;
     for (double time = 0; time < 100e-9; time += dt) {
-        double next = phase + (f0 + slope * (Supply::level(time + dt / 2) - 1.8)) * dt;
+        double next = phase + (f0 + slope * (Supply::level(time + dt / 2 - lag) - 1.8)) * dt;
         if (std::floor(next) > std::floor(phase)) edges.push_back(time + dt * (std::floor(next) - phase) / (next - phase));
         phase = next;
     }
@@ -138,4 +138,12 @@ TEST_CASE("the deck outputs must be present and whole", "[pushing]") {
     waves.vectors["tank"] = tank;
     CHECK_THROWS(pll::vco_sensitivity(waves, ripple_hz, 5e-9));
     std::system(("rm -rf " + folder).c_str());
+}
+
+TEST_CASE("frequency regression takes the whole response of a lagging oscillator", "[pushing]") {
+    Supply supply;
+    double lag = 30.0 / 360 / ripple_hz;
+    auto result = pll::frequency_regression(pushed_crossings(3.2e9, 9e6, lag), supply.t, supply.v, ripple_hz, 300);
+    CHECK(result.slope == Catch::Approx(9e6).epsilon(0.03));
+    CHECK(result.lag == Catch::Approx(30).margin(2));
 }
