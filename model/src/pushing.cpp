@@ -90,6 +90,8 @@ double quadrature(const std::vector<double>& t, const std::vector<double>& suppl
 
 // Magnitude, in-phase part and lag from the coefficients of the supply and its quadrature
 void resolve(Sensitivity& result, double in_phase, double quadrature_part) {
+    if (!std::isfinite(in_phase) || !std::isfinite(quadrature_part) || !std::isfinite(result.residual))
+        throw std::runtime_error("regression: the fit is not a number");
     double sign = in_phase < 0 ? -1 : 1;
     result.in_phase = in_phase;
     result.slope = sign * std::hypot(in_phase, quadrature_part);
