@@ -228,29 +228,48 @@ std::string start_node(const std::string& name) {
 }
 
 struct Point {
-    double frequency = 0, swing = 0, common_mode = 0, cpu = 0;
+    double vctrl = 0, frequency = 0, swing = 0, common_mode = 0, cpu = 0;
     std::string start_ic, start_option;
 };
 
-Point settled_point(const Corner& corner, const StoredCodes& codes) {
-    auto keys = vco_keys(corner, codes.band);
-    keys["VCTRL"] = number(codes.vctrl);
-    std::string used;
-    auto result = oscillator_point_run(corner.dir + "/point", read_text(corner.root + "/benches/loop/vco_point.sp"),
-                                       keys, used);
+Point settled_point(const Corner& corner, int band, double vctrl) {
+    auto keys = vco_keys(corner, band);
+    keys["VCTRL"] = number(vctrl);
+    std::string used, folder = corner.dir + "/point_" + number(vctrl);
+    auto result = oscillator_point_run(folder, read_text(corner.root + "/benches/loop/vco_point.sp"), keys, used);
     auto figures = printed_figures(result.log);
     if (figure(figures, "settled", used) < 0.5)
         throw FailedRun("the oscillator point in " + used + " did not settle", result.cpu_seconds);
     Point point;
+    point.vctrl = vctrl;
     point.frequency = figure(figures, "freq_hz", used);
     point.swing = figure(figures, "amp_diff_v", used);
     point.common_mode = figure(figures, "tank_cm_v", used);
     point.cpu = result.cpu_seconds;
-    point.start_option = used == corner.dir + "/point" ? "" : "gmin=1e-11";
+    point.start_option = used == folder ? "" : "gmin=1e-11";
     for (const auto& [name, value] : figures)
         if (name.rfind("start_", 0) == 0) point.start_ic += " v(" + start_node(name) + ")=" + number(value);
     if (point.start_ic.empty()) throw std::runtime_error("vco_point.sp printed no start values in " + used);
     return point;
+}
+
+// The forced start failed its first step both ways at tt, band 4, 0.983 V, so a stored vctrl whose
+// point fails is moved by the oscillator bench's centre shift, up and then down. 20 mV moves the
+// frequency by under 4 MHz, which leaves the pushing as it is. The failed tries' CPU counts.
+Point lock_point(const Corner& corner, const StoredCodes& codes) {
+    double failed_cpu = 0;
+    std::string failures;
+    for (double shift : {0.0, vco_centre_shift, -vco_centre_shift}) {
+        try {
+            Point point = settled_point(corner, codes.band, codes.vctrl + shift);
+            point.cpu += failed_cpu;
+            return point;
+        } catch (const FailedRun& failure) {
+            failed_cpu += failure.cpu_seconds;
+            failures += std::string(failures.empty() ? "" : "; ") + failure.what();
+        }
+    }
+    throw FailedRun("no settled oscillator point near the stored vctrl: " + failures, failed_cpu);
 }
 
 struct Run {
@@ -262,11 +281,12 @@ struct Run {
 
 Pushing pushing(const Corner& corner, double step) {
     auto codes = stored_codes(corner.root, corner.name, true);
-    Point point = settled_point(corner, codes);
+    Point point = lock_point(corner, codes);
     const double period = 1 / point.frequency;
     const double reference_period = 1 / reference_hz;
 
     Pushing result;
+    result.vctrl = point.vctrl;
     result.frequency = point.frequency;
     result.swing = point.swing;
     result.point_cpu = point.cpu;
@@ -291,7 +311,7 @@ Pushing pushing(const Corner& corner, double step) {
     auto vco_run = [&]() {
         auto keys = vco_keys(corner, codes.band);
         double from = vco_lead_cycles * period;
-        keys["VCTRL"] = number(codes.vctrl);
+        keys["VCTRL"] = number(point.vctrl);
         keys["START_IC"] = point.start_ic;
         keys["START_OPTION"] = point.start_option;
         keys["STEP"] = number(step);
@@ -366,6 +386,7 @@ int pushing_bench(const std::vector<std::string>& options) {
     std::cout << "estimate from transients with 20 mV pp on the supply of the block under test behind 0.2 ohm; "
                  "drivers and loads on a clean supply\n";
     std::cout << "step_ps = " << step * 1e12 << "\n";
+    std::cout << "point_vctrl_v = " << result.vctrl << "\n";
     std::cout << "point_freq_ghz = " << result.frequency * 1e-9 << "\n";
     std::cout << "point_swing_v = " << result.swing << "\n";
 

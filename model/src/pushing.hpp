@@ -45,14 +45,14 @@ Sensitivity vco_sensitivity(const Waveforms& waves, double ripple_hz, double fro
 
 struct Pushing {
     Sensitivity vco, buffer, reference, divider;
-    double frequency = 0, swing = 0;                             // the settled oscillator point
+    double vctrl = 0, frequency = 0, swing = 0;                  // the settled oscillator point
     double point_cpu = 0, vco_cpu = 0, buffer_cpu = 0, sampled_cpu = 0;
     double step = 0, ripple_pp = 0;
     double vco_ripple_hz = 0, buffer_ripple_hz = 0, sampled_ripple_hz = 0;
 };
 
-// Settles the oscillator at the corner's stored band and vctrl, then runs the three ripple
-// decks in parallel. step is the tank decks' maximum step.
+// Settles the oscillator at the corner's stored band and vctrl (20 mV off it when that point
+// fails), then runs the three ripple decks in parallel. step is the tank decks' maximum step.
 Pushing pushing(const Corner& corner, double step = 2e-12);
 
 int pushing_bench(const std::vector<std::string>& options);
