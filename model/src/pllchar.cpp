@@ -957,6 +957,7 @@ int main(int argc, char** argv) {
             {"vco-noise", pll::vco_noise_bench},
             {"randomizer-ripple", pll::randomizer_ripple_bench},
             {"tap-skews", pll::tap_skews_bench},
+            {"pushing", pll::pushing_bench},
             {"block-noise", pll::block_noise_bench},
         };
         if (args.empty() || (args[0] != "loop" && !benches.count(args[0]))) {
@@ -966,6 +967,7 @@ int main(int argc, char** argv) {
                          "       pllchar vco-noise [--step PS] [--linearity]\n"
                          "       pllchar randomizer-ripple [--step PS]\n"
                          "       pllchar block-noise\n"
+                         "       pllchar pushing\n"
                          "       pllchar tap-skews [--step PS] [--lead PS] [--runs 1|2|4] [--measure-only]\n"
                          "  run by signoff, or by benches/run.sh, with the SIGNOFF_* variables set; the loop's options are for bring-up\n";
             return 2;
