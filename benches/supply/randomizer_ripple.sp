@@ -66,12 +66,18 @@ Xb_lost lost vss vss vddb vddb lost_q sky130_fd_sc_hd__buf_2
 Cvco vctrl vss 1.2p
 
 .ic v(vctrl)=0.9 v(xlpf.zero)=0.9
-.option method=trap klu rshunt=1e12
+* SHUNT is a 1 Tohm shunt on every node on the first try and empty on the retry. At ff every
+* stepping method fails with the shunt and source stepping finds the running bias without it.
+.option method=trap klu {{SHUNT}}
 {{NODESET}}
 
 .control
 set num_threads=1
 set filetype=binary
+
+* Bound the transient operating point to 4 ns. A run that reaches it is stopped and counts as a
+* failed try, because its default 10 us took over 2 CPU minutes a run at ff.
+optran 1 1 1 1n 4n 0
 save v(ref) v(div) v(refr) v(divr) v(vddr) v(xrandomizer.nbias) v(xrandomizer.pbias)
 + v(xrandomizer.tap0) v(xrandomizer.tap8)
 + @m.xrandomizer.xbias.xmhd.msky130_fd_pr__pfet_01v8[id] @m.xrandomizer.xbias.xmfd.msky130_fd_pr__nfet_01v8[id]

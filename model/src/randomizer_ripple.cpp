@@ -23,8 +23,8 @@ namespace {
 constexpr double period = 10e-9, slot = period / 8;
 constexpr double first_fall = 1e-9, first_rise = 3e-9, edge_time = 100e-12, select_delay = 0.5e-9;
 constexpr double window_start = 1.0e-9, window_length = 4.0e-9, divr_window = 0.35e-9;
-constexpr double ripple_amplitude = 10e-3;
 const std::vector<double> ripple_frequencies{10e6, 99e6};
+constexpr double target_ripple = 20e-3;
 
 std::string pwl(const std::vector<std::pair<double, double>>& points) {
     std::string text;
@@ -66,33 +66,50 @@ std::string run_name(double frequency, double phase) {
 const std::string head_current_name = "i(@m.xrandomizer.xbias.xmhd.msky130_fd_pr__pfet_01v8[id])";
 const std::string foot_current_name = "i(@m.xrandomizer.xbias.xmfd.msky130_fd_pr__nfet_01v8[id])";
 
-// A seeded run that fails is made once more unseeded; the failed try's CPU counts.
-RippleRun ripple_run(const Corner& corner, std::map<std::string, std::string> keys, RippleRun run, const std::string& nodeset_file) {
+// ngspice's transient operating point at ff took over 2 CPU minutes a run and can leave the
+// bias in its slow state, so a try that reaches it is stopped and counts as failed.
+const std::string transient_note = "Transient op started";
+
+RunResult start_try(const std::string& folder, const std::string& deck) {
+    auto result = run_ngspice(folder, deck, transient_note);
+    if (result.log.find(transient_note) != std::string::npos)
+        throw FailedRun("the operating point of " + folder + " needed a transient start", result.cpu_seconds);
+    if (result.status != 0 || !clean_log(result.log))
+        throw FailedRun("ngspice failed or printed an error in " + folder + " (see run.log)", result.cpu_seconds);
+    return result;
+}
+
+struct StartTry {
+    bool seeded = false, shunt = true;
+};
+
+// The tries in order until one holds; every failed try's CPU counts.
+RippleRun ripple_run(const Corner& corner, std::map<std::string, std::string> keys, RippleRun run,
+                     const std::vector<StartTry>& tries, const std::string& nodeset_file) {
     std::string deck = read_text(corner.root + "/benches/supply/randomizer_ripple.sp");
-    std::string folder = corner.dir + "/" + run.name;
     keys["AMPLITUDE"] = number(run.amplitude);
     keys["FREQUENCY"] = number(run.frequency);
     keys["PHASE"] = number(run.phase_degrees);
     RunResult result;
-    if (!nodeset_file.empty()) {
-        keys["NODESET"] = ".include " + nodeset_file;
+    std::string folder, failures;
+    bool done = false;
+    for (const auto& start : tries) {
+        folder = corner.dir + "/" + run.name + (start.seeded ? "_seeded" : "") + (start.shunt ? "" : "_noshunt");
+        keys["NODESET"] = start.seeded ? ".include " + nodeset_file : "";
+        keys["SHUNT"] = start.shunt ? "rshunt=1e12" : "";
         try {
-            result = checked_run(folder + "_seeded", fill_template(deck, keys));
-            folder += "_seeded";
-            run.seeded = true;
+            result = start_try(folder, fill_template(deck, keys));
+            run.seeded = start.seeded;
+            run.shunt = start.shunt;
+            done = true;
+            break;
         } catch (const FailedRun& failure) {
             run.cpu_seconds += failure.cpu_seconds;
-            std::cout << run.name << ": the seeded run failed after " << failure.cpu_seconds << " CPU s, run again unseeded\n";
+            failures += std::string(failures.empty() ? "" : "; ") + failure.what();
+            std::cout << run.name << ": a try failed after " << failure.cpu_seconds << " CPU s (" << failure.what() << ")\n";
         }
     }
-    if (!run.seeded) {
-        keys["NODESET"] = "";
-        try {
-            result = checked_run(folder, fill_template(deck, keys));
-        } catch (const FailedRun& failure) {
-            throw FailedRun(failure.what(), failure.cpu_seconds + run.cpu_seconds);
-        }
-    }
+    if (!done) throw FailedRun(run.name + ": every try failed: " + failures, run.cpu_seconds);
     run.cpu_seconds += result.cpu_seconds;
     if (nodeset_file.empty()) {
         std::ofstream out(corner.dir + "/" + run.name + "_nodeset.spice");
@@ -174,7 +191,14 @@ double peak_to_peak(const std::vector<double>& values) {
     return high - low;
 }
 
-RandomizerRipple randomizer_ripple(const Corner& corner, double step) {
+double scaled_peak_to_peak(double in_phase, double quadrature, double run_ripple, double target_ripple) {
+    if (!(std::isfinite(run_ripple) && run_ripple > 0 && std::isfinite(target_ripple) && target_ripple > 0))
+        throw std::invalid_argument("scaled_peak_to_peak: a ripple is not a positive number");
+    return 2 * quadrature_amplitude(in_phase, quadrature) * target_ripple / run_ripple;
+}
+
+RandomizerRipple randomizer_ripple(const Corner& corner, double step, double ripple) {
+    if (!(std::isfinite(ripple) && ripple > 0)) throw std::invalid_argument("randomizer_ripple: the ripple is not a positive number");
     auto codes = stored_codes(corner.root, corner.name, true);
     std::map<std::string, std::string> keys{
         {"HEADER", corner.header}, {"NETLIST", corner.netlist}, {"STDCELLS", standard_cells()}, {"TMAX", number(step)}};
@@ -184,10 +208,12 @@ RandomizerRipple randomizer_ripple(const Corner& corner, double step) {
 
     RandomizerRipple result;
     result.step = step;
+    result.ripple = ripple;
     RippleRun quiet;
     quiet.name = "static";
     quiet.frequency = ripple_frequencies.front();
-    result.runs.push_back(ripple_run(corner, keys, quiet, ""));
+    result.runs.push_back(ripple_run(corner, keys, quiet, {{false, true}, {false, false}}, ""));
+    bool shunt = result.runs.front().shunt;
 
     std::string nodeset = corner.dir + "/static_nodeset.spice";
     std::vector<std::future<RippleRun>> pending;
@@ -197,8 +223,9 @@ RandomizerRipple randomizer_ripple(const Corner& corner, double step) {
             run.name = run_name(frequency, phase);
             run.frequency = frequency;
             run.phase_degrees = phase;
-            run.amplitude = ripple_amplitude;
-            pending.push_back(std::async(std::launch::async, ripple_run, std::cref(corner), keys, run, nodeset));
+            run.amplitude = ripple / 2;
+            std::vector<StartTry> tries{{true, shunt}, {false, shunt}};
+            pending.push_back(std::async(std::launch::async, ripple_run, std::cref(corner), keys, run, tries, nodeset));
         }
     std::string failures;
     for (auto& p : pending) {
@@ -222,7 +249,7 @@ RandomizerRipple randomizer_ripple(const Corner& corner, double step) {
             tap.static_skew = skew(reference[c]);
             tap.in_phase = skew(in_phase.at(c)) - tap.static_skew;
             tap.quadrature = skew(quadrature.at(c)) - tap.static_skew;
-            tap.peak_to_peak = 2 * quadrature_amplitude(tap.in_phase, tap.quadrature);
+            tap.peak_to_peak = scaled_peak_to_peak(tap.in_phase, tap.quadrature, ripple, target_ripple);
             result.taps.push_back(tap);
         }
     }
@@ -230,33 +257,39 @@ RandomizerRipple randomizer_ripple(const Corner& corner, double step) {
 }
 
 int randomizer_ripple_bench(const std::vector<std::string>& options) {
-    double step = 40e-12;
+    double step = default_step, ripple = default_ripple;
     for (std::size_t i = 0; i < options.size(); ++i) {
         if (options[i] == "--step" && i + 1 < options.size()) {
             step = std::stod(options[++i]) * 1e-12;
             if (!(step >= 5e-12 && step <= 100e-12)) throw std::runtime_error("--step takes 5 to 100 ps");
+        } else if (options[i] == "--ripple" && i + 1 < options.size()) {
+            ripple = std::stod(options[++i]) * 1e-3;
+            if (!(ripple >= 20e-3 && ripple <= 200e-3)) throw std::runtime_error("--ripple takes 20 to 200 mV pp");
         } else {
-            throw std::runtime_error("randomizer-ripple: unknown option " + options[i] + " (--step PS)");
+            throw std::runtime_error("randomizer-ripple: unknown option " + options[i] + " (--step PS, --ripple MV)");
         }
     }
     auto corner = corner_from_env();
     std::cout << "randomizer ripple bench at " << corner.name << ", seed " << corner.seed
-              << ": 20 mV pp on the randomizer's supply through 0.5 ohm, PFD, pump and drivers on clean supplies\n";
+              << ": ripple on the randomizer's supply through 0.5 ohm, PFD, pump and drivers on clean supplies\n";
     std::cout << "figures from the schematic, each ripple run against the run without ripple, cycle by cycle\n";
 
-    RandomizerRipple ripple;
+    RandomizerRipple result;
     try {
-        ripple = randomizer_ripple(corner, step);
+        result = randomizer_ripple(corner, step, ripple);
     } catch (const FailedRun& failure) {
         std::cout << "failed_run_cpu_s = " << failure.cpu_seconds << "\n";
         throw;
     }
     std::cout << "step_ps = " << step * 1e12 << "\n";
+    std::cout << "ripple_pp_mv = " << ripple * 1e3 << "\n";
+    std::cout << "scale_to_20mv = " << target_ripple / ripple << "\n";
     double cpu = 0;
-    for (const auto& run : ripple.runs) {
+    for (const auto& run : result.runs) {
         cpu += run.cpu_seconds;
         std::cout << "cpu_s_" << run.name << " = " << run.cpu_seconds << "\n";
         std::cout << "seeded_" << run.name << " = " << (run.seeded ? 1 : 0) << "\n";
+        std::cout << "shunt_" << run.name << " = " << (run.shunt ? 1 : 0) << "\n";
         std::cout << "head_current_ua_start_" << run.name << " = " << run.head_current * 1e6 << "\n";
         std::cout << "foot_current_ua_start_" << run.name << " = " << run.foot_current * 1e6 << "\n";
         std::cout << "nbias_start_v_" << run.name << " = " << run.nbias << "\n";
@@ -266,7 +299,7 @@ int randomizer_ripple_bench(const std::vector<std::string>& options) {
     std::cout << "cpu_minutes = " << cpu / 60 << "\n";
 
     double worst = 0;
-    for (const auto& tap : ripple.taps) {
+    for (const auto& tap : result.taps) {
         std::string tag = "_" + frequency_tag(tap.frequency) + "_tap" + std::to_string(tap.tap);
         if (tap.frequency == ripple_frequencies.front())
             std::cout << "static_skew_ps_tap" << tap.tap << " = " << tap.static_skew * 1e12 << "\n";

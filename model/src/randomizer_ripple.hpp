@@ -33,6 +33,10 @@ double ripple_line_span(const RippleCycles& cycles, const Waveforms& waves, doub
 // Amplitude of a sin(phase + psi) response from its values at phase 0 and 90 degrees
 double quadrature_amplitude(double in_phase, double quadrature);
 
+// pp skew at target_ripple from the deviations at 0 and 90 degrees measured with run_ripple, both
+// ripples pp, on a linear response. Throws on a ripple that is not a positive number.
+double scaled_peak_to_peak(double in_phase, double quadrature, double run_ripple, double target_ripple);
+
 // Largest less smallest; throws on fewer than two values or one that is not finite.
 double peak_to_peak(const std::vector<double>& values);
 
@@ -42,26 +46,30 @@ struct RippleRun {
     double head_current = 0, foot_current = 0;   // bias diodes at the run's first point
     double nbias = 0, pbias = 0, span = 0;
     double cpu_seconds = 0;
-    bool seeded = false;
+    bool seeded = false, shunt = true;
     std::vector<RipplePair> pairs;
 };
 
 struct TapRipple {
     int tap = 0;
     double frequency = 0;
-    double static_skew = 0, in_phase = 0, quadrature = 0;
-    double peak_to_peak = 0;   // skew at the PFD for 20 mV pp
+    double static_skew = 0, in_phase = 0, quadrature = 0;   // deviations at the run's ripple
+    double peak_to_peak = 0;                                // skew at the PFD scaled to 20 mV pp
 };
 
 struct RandomizerRipple {
-    double step = 0;
+    double step = 0, ripple = 0;   // ripple pp of the runs
     std::vector<RippleRun> runs;
     std::vector<TapRipple> taps;
 };
 
-// The static run, then the four ripple runs from its operating point. Throws when a run fails
-// or any run's bias started in its slow state.
-RandomizerRipple randomizer_ripple(const Corner& corner, double step = 40e-12);
+constexpr double default_step = 20e-12, default_ripple = 100e-3;
+
+// The static run, then the four ripple runs from its operating point. The ripple is run at
+// `ripple` pp and the skew scaled linearly to 20 mV pp, because at 20 mV the step error of the
+// separate runs outweighs the skew. Throws when a run fails or any run's bias started in its
+// slow state.
+RandomizerRipple randomizer_ripple(const Corner& corner, double step = default_step, double ripple = default_ripple);
 
 int randomizer_ripple_bench(const std::vector<std::string>& options);
 

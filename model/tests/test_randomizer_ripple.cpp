@@ -78,6 +78,23 @@ TEST_CASE("two quadrature deviations give the response's amplitude") {
     CHECK_THROWS_AS(pll::quadrature_amplitude(0.1e-12, std::numeric_limits<double>::infinity()), std::invalid_argument);
 }
 
+TEST_CASE("the pp at 100 mV of ripple scales linearly to 20 mV") {
+    // 0.3 and -0.4 ps at 100 mV pp: 0.5 ps amplitude, 1.0 ps pp, 0.2 ps pp at 20 mV
+    CHECK(pll::scaled_peak_to_peak(0.3e-12, -0.4e-12, 100e-3, 20e-3) == Approx(0.2e-12).epsilon(1e-9));
+    CHECK(pll::scaled_peak_to_peak(-0.4e-12, 0.3e-12, 100e-3, 20e-3) == Approx(0.2e-12).epsilon(1e-9));
+
+    // the two ripples are not interchangeable
+    CHECK(pll::scaled_peak_to_peak(0.3e-12, -0.4e-12, 20e-3, 100e-3) == Approx(5.0e-12).epsilon(1e-9));
+    CHECK(pll::scaled_peak_to_peak(0.6e-12, 0.8e-12, 200e-3, 20e-3) == Approx(0.2e-12).epsilon(1e-9));
+    CHECK(pll::scaled_peak_to_peak(0.6e-12, 0.8e-12, 20e-3, 20e-3) == Approx(2.0e-12).epsilon(1e-9));
+
+    CHECK_THROWS_AS(pll::scaled_peak_to_peak(0.3e-12, 0.4e-12, 0.0, 20e-3), std::invalid_argument);
+    CHECK_THROWS_AS(pll::scaled_peak_to_peak(0.3e-12, 0.4e-12, -100e-3, 20e-3), std::invalid_argument);
+    CHECK_THROWS_AS(pll::scaled_peak_to_peak(0.3e-12, 0.4e-12, std::nan(""), 20e-3), std::invalid_argument);
+    CHECK_THROWS_AS(pll::scaled_peak_to_peak(0.3e-12, 0.4e-12, 100e-3, 0.0), std::invalid_argument);
+    CHECK_THROWS_AS(pll::scaled_peak_to_peak(std::nan(""), 0.4e-12, 100e-3, 20e-3), std::invalid_argument);
+}
+
 TEST_CASE("the pp of a sequence is its largest less its smallest") {
     std::vector<double> values{0.1e-12, -0.3e-12, 0.25e-12, -0.05e-12};
     CHECK(pll::peak_to_peak(values) == Approx(0.55e-12).epsilon(1e-12));
