@@ -66,8 +66,7 @@ Xb_lost lost vss vss vddb vddb lost_q sky130_fd_sc_hd__buf_2
 Cvco vctrl vss 1.2p
 
 .ic v(vctrl)=0.9 v(xlpf.zero)=0.9
-* SHUNT is a 1 Tohm shunt on every node on the first try and empty on the retry. At ff every
-* stepping method fails with the shunt and source stepping finds the running bias without it.
+* SHUNT is a 1 Tohm shunt on every node on the first try and empty on the second.
 .option method=trap klu {{SHUNT}}
 {{NODESET}}
 
@@ -75,9 +74,10 @@ Cvco vctrl vss 1.2p
 set num_threads=1
 set filetype=binary
 
-* Bound the transient operating point to 4 ns. A run that reaches it is stopped and counts as a
-* failed try, because its default 10 us took over 2 CPU minutes a run at ff.
-optran 1 1 1 1n 4n 0
+* OPTRAN bounds the transient operating point to 4 ns on the first try, and a run that reaches
+* it is stopped. At ff gmin and source stepping fail with and without the shunt after 70 to 85
+* CPU s, so the second try skips them and takes ngspice's transient operating point at once.
+{{OPTRAN}}
 save v(ref) v(div) v(refr) v(divr) v(vddr) v(xrandomizer.nbias) v(xrandomizer.pbias)
 + v(xrandomizer.tap0) v(xrandomizer.tap8)
 + @m.xrandomizer.xbias.xmhd.msky130_fd_pr__pfet_01v8[id] @m.xrandomizer.xbias.xmfd.msky130_fd_pr__nfet_01v8[id]

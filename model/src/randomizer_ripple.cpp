@@ -66,13 +66,13 @@ std::string run_name(double frequency, double phase) {
 const std::string head_current_name = "i(@m.xrandomizer.xbias.xmhd.msky130_fd_pr__pfet_01v8[id])";
 const std::string foot_current_name = "i(@m.xrandomizer.xbias.xmfd.msky130_fd_pr__nfet_01v8[id])";
 
-// ngspice's transient operating point at ff took over 2 CPU minutes a run and can leave the
-// bias in its slow state, so a try that reaches it is stopped and counts as failed.
+// A stepping try that reaches ngspice's transient operating point is stopped and counts as
+// failed. The transient try can leave the bias in its slow state, which the span check catches.
 const std::string transient_note = "Transient op started";
 
-RunResult start_try(const std::string& folder, const std::string& deck) {
-    auto result = run_ngspice(folder, deck, transient_note);
-    if (result.log.find(transient_note) != std::string::npos)
+RunResult start_try(const std::string& folder, const std::string& deck, bool transient) {
+    auto result = run_ngspice(folder, deck, transient ? "" : transient_note);
+    if (!transient && result.log.find(transient_note) != std::string::npos)
         throw FailedRun("the operating point of " + folder + " needed a transient start", result.cpu_seconds);
     if (result.status != 0 || !clean_log(result.log))
         throw FailedRun("ngspice failed or printed an error in " + folder + " (see run.log)", result.cpu_seconds);
@@ -80,7 +80,7 @@ RunResult start_try(const std::string& folder, const std::string& deck) {
 }
 
 struct StartTry {
-    bool seeded = false, shunt = true;
+    bool seeded = false, shunt = true, transient = false;
 };
 
 // The tries in order until one holds; every failed try's CPU counts.
@@ -94,13 +94,15 @@ RippleRun ripple_run(const Corner& corner, std::map<std::string, std::string> ke
     std::string folder, failures;
     bool done = false;
     for (const auto& start : tries) {
-        folder = corner.dir + "/" + run.name + (start.seeded ? "_seeded" : "") + (start.shunt ? "" : "_noshunt");
+        folder = corner.dir + "/" + run.name + (start.seeded ? "_seeded" : "") + (start.transient ? "_transient" : "");
         keys["NODESET"] = start.seeded ? ".include " + nodeset_file : "";
         keys["SHUNT"] = start.shunt ? "rshunt=1e12" : "";
+        keys["OPTRAN"] = start.transient ? "optran 0 0 0 100n 10u 0" : "optran 1 1 1 1n 4n 0";
         try {
-            result = start_try(folder, fill_template(deck, keys));
+            result = start_try(folder, fill_template(deck, keys), start.transient);
             run.seeded = start.seeded;
             run.shunt = start.shunt;
+            run.transient = start.transient;
             done = true;
             break;
         } catch (const FailedRun& failure) {
@@ -212,8 +214,8 @@ RandomizerRipple randomizer_ripple(const Corner& corner, double step, double rip
     RippleRun quiet;
     quiet.name = "static";
     quiet.frequency = ripple_frequencies.front();
-    result.runs.push_back(ripple_run(corner, keys, quiet, {{false, true}, {false, false}}, ""));
-    bool shunt = result.runs.front().shunt;
+    result.runs.push_back(ripple_run(corner, keys, quiet, {{false, true, false}, {false, false, true}}, ""));
+    const auto& first = result.runs.front();
 
     std::string nodeset = corner.dir + "/static_nodeset.spice";
     std::vector<std::future<RippleRun>> pending;
@@ -224,7 +226,7 @@ RandomizerRipple randomizer_ripple(const Corner& corner, double step, double rip
             run.frequency = frequency;
             run.phase_degrees = phase;
             run.amplitude = ripple / 2;
-            std::vector<StartTry> tries{{true, shunt}, {false, shunt}};
+            std::vector<StartTry> tries{{true, first.shunt, first.transient}, {false, first.shunt, first.transient}};
             pending.push_back(std::async(std::launch::async, ripple_run, std::cref(corner), keys, run, tries, nodeset));
         }
     std::string failures;
@@ -290,6 +292,7 @@ int randomizer_ripple_bench(const std::vector<std::string>& options) {
         std::cout << "cpu_s_" << run.name << " = " << run.cpu_seconds << "\n";
         std::cout << "seeded_" << run.name << " = " << (run.seeded ? 1 : 0) << "\n";
         std::cout << "shunt_" << run.name << " = " << (run.shunt ? 1 : 0) << "\n";
+        std::cout << "transient_start_" << run.name << " = " << (run.transient ? 1 : 0) << "\n";
         std::cout << "head_current_ua_start_" << run.name << " = " << run.head_current * 1e6 << "\n";
         std::cout << "foot_current_ua_start_" << run.name << " = " << run.foot_current * 1e6 << "\n";
         std::cout << "nbias_start_v_" << run.name << " = " << run.nbias << "\n";
