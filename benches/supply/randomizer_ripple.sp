@@ -75,8 +75,9 @@ set num_threads=1
 set filetype=binary
 
 * OPTRAN bounds the transient operating point to 4 ns on the first try, and a run that reaches
-* it is stopped. At ff gmin and source stepping fail with and without the shunt after 70 to 85
-* CPU s, so the second try skips them and takes ngspice's transient operating point at once.
+* it is stopped. At ff gmin and source stepping fail with and without the shunt, and a transient
+* start with stepping skipped left the bias in its slow state, so the second try keeps ngspice's
+* full sequence with its default 10 us transient start.
 {{OPTRAN}}
 save v(ref) v(div) v(refr) v(divr) v(vddr) v(xrandomizer.nbias) v(xrandomizer.pbias)
 + v(xrandomizer.tap0) v(xrandomizer.tap8)

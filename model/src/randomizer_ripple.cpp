@@ -97,7 +97,7 @@ RippleRun ripple_run(const Corner& corner, std::map<std::string, std::string> ke
         folder = corner.dir + "/" + run.name + (start.seeded ? "_seeded" : "") + (start.transient ? "_transient" : "");
         keys["NODESET"] = start.seeded ? ".include " + nodeset_file : "";
         keys["SHUNT"] = start.shunt ? "rshunt=1e12" : "";
-        keys["OPTRAN"] = start.transient ? "optran 0 0 0 100n 10u 0" : "optran 1 1 1 1n 4n 0";
+        keys["OPTRAN"] = start.transient ? "optran 1 1 1 100n 10u 0" : "optran 1 1 1 1n 4n 0";
         try {
             result = start_try(folder, fill_template(deck, keys), start.transient);
             run.seeded = start.seeded;
@@ -214,7 +214,7 @@ RandomizerRipple randomizer_ripple(const Corner& corner, double step, double rip
     RippleRun quiet;
     quiet.name = "static";
     quiet.frequency = ripple_frequencies.front();
-    result.runs.push_back(ripple_run(corner, keys, quiet, {{false, true, false}, {false, false, true}}, ""));
+    result.runs.push_back(ripple_run(corner, keys, quiet, {{false, true, false}, {false, true, true}}, ""));
     const auto& first = result.runs.front();
 
     std::string nodeset = corner.dir + "/static_nodeset.spice";
