@@ -66,7 +66,7 @@ Xb_lost lost vss vss vddb vddb lost_q sky130_fd_sc_hd__buf_2
 Cvco vctrl vss 1.2p
 
 .ic v(vctrl)=0.9 v(xlpf.zero)=0.9
-* SHUNT is a 1 Tohm shunt on every node on the first try and empty on the second.
+* SHUNT is a 1 Tohm shunt on every node; without it stepping failed at ff as well.
 .option method=trap klu {{SHUNT}}
 {{NODESET}}
 
