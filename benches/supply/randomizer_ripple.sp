@@ -66,12 +66,19 @@ Xb_lost lost vss vss vddb vddb lost_q sky130_fd_sc_hd__buf_2
 Cvco vctrl vss 1.2p
 
 .ic v(vctrl)=0.9 v(xlpf.zero)=0.9
-.option method=trap klu rshunt=1e12
+* SHUNT is a 1 Tohm shunt on every node; without it stepping failed at ff as well.
+.option method=trap klu {{SHUNT}}
 {{NODESET}}
 
 .control
 set num_threads=1
 set filetype=binary
+
+* OPTRAN bounds the transient operating point to 4 ns on the first try, and a run that reaches
+* it is stopped. At ff gmin and source stepping fail with and without the shunt, and a transient
+* start with stepping skipped left the bias in its slow state, so the second try keeps ngspice's
+* full sequence with its default 10 us transient start.
+{{OPTRAN}}
 save v(ref) v(div) v(refr) v(divr) v(vddr) v(xrandomizer.nbias) v(xrandomizer.pbias)
 + v(xrandomizer.tap0) v(xrandomizer.tap8)
 + @m.xrandomizer.xbias.xmhd.msky130_fd_pr__pfet_01v8[id] @m.xrandomizer.xbias.xmfd.msky130_fd_pr__nfet_01v8[id]
