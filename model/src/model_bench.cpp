@@ -17,6 +17,9 @@
 #include "model_inputs.hpp"
 #include "model_loop.hpp"
 #include "noise.hpp"
+#include "pushing.hpp"
+#include "randomizer_ripple.hpp"
+#include "supply.hpp"
 #include "parameters.hpp"
 #include "run.hpp"
 #include "span.hpp"
@@ -192,6 +195,36 @@ double process_cpu_seconds() {
 // above it, the chord's slope standing in for the slope at the lock point
 constexpr double kvco_chord = 0.05;
 
+// The pushing figures as the loop model takes them, with the randomizer's ripple at each measured
+// frequency as the worst of its two taps
+loop::SupplySensitivities supply_sensitivities(const Pushing& push, const RandomizerRipple& ripple) {
+    loop::SupplySensitivities s;
+    s.ripple_pp = 0.02;
+    s.vco_hz_per_v = push.vco.slope;
+    s.reference_s_per_v = push.reference.slope;
+    s.divider_s_per_v = push.divider.slope;
+    s.buffer_s_per_v = push.buffer.slope;
+    std::map<double, double> worst;
+    for (const auto& tap : ripple.taps) worst[tap.frequency] = std::max(worst[tap.frequency], tap.peak_to_peak);
+    for (const auto& [frequency, pp] : worst) s.randomizer.push_back({frequency, pp});
+    if (s.randomizer.size() != 2) throw std::runtime_error("the randomizer's ripple deck gave " + std::to_string(s.randomizer.size()) +
+                                                            " frequencies, not 2");
+    loop::check_sensitivities(s);
+    return s;
+}
+
+// A lock of the start-up as the supply sweep takes it: its linear view, the tuning table, and a
+// start at its codes and lock vctrl with no phase error
+loop::LockPoint supply_lock(const ModelLock& lock, const std::vector<BandCurve>& table) {
+    loop::LockPoint point;
+    point.parameters = lock.locked;
+    point.table = table;
+    point.start.codes = lock.codes;
+    point.start.vctrl = point.start.vctrl_zero = lock.vctrl;
+    point.start.phase_error = 0;
+    return point;
+}
+
 // Sum and breakdown of the jitter estimate, and the phase noise table for the plot. The two
 // ping-pong sets' offset alternates every cycle, so it is a line at fr / 2 at the band's top
 // rather than noise. It is added to the sum as the line's rms at the output, |H(fr/2)| times
@@ -354,6 +387,8 @@ int model_bench(const std::vector<std::string>& options) {
     std::vector<std::future<PumpCode>> pump_runs;
     for (int code : pump_codes) pump_runs.push_back(std::async(std::launch::async, pump_code, corner, code));
     auto line = std::async(std::launch::async, line_spans_run, corner, codes);
+    auto push = std::async(std::launch::async, [&] { return pushing(corner); });
+    auto ripple = std::async(std::launch::async, [&] { return randomizer_ripple(corner); });
     auto tuning = tuning_runs(corner, codes.band);
     check_monotonic(tuning.table);
     write_tuning_table(corner.dir + "/tuning.txt", corner.name + ", tank model pinned to the settled points", tuning.table);
@@ -525,9 +560,58 @@ int model_bench(const std::vector<std::string>& options) {
     print("reference_spur_randomized_dbc", spurs.spur_on_dbc);
     print("spur_rejection_db", spurs.rejection_db);
 
+    // supply ripple
+    auto pushed = push.get();
+    auto rippled = ripple.get();
+    auto sensitivities = supply_sensitivities(pushed, rippled);
+    std::cout << "supply pushing at the stored codes, 20 mV pp of ripple on each block's own supply through 0.2 ohm (benches/supply): "
+              << "the oscillator's frequency and each path's delay regressed on the supply at the edge and on its quadrature\n";
+    print("push_vco_mhz_per_v", pushed.vco.slope * 1e-6);
+    print("push_buffer_ps_per_mv", pushed.buffer.slope * 1e9);
+    print("push_divider_ps_per_mv", pushed.divider.slope * 1e9);
+    print("push_reference_ps_per_mv", pushed.reference.slope * 1e9);
+    print("push_reference_minus_divider_ps_per_mv", (pushed.reference.slope - pushed.divider.slope) * 1e9);
+    print("push_vco_lag_deg", pushed.vco.lag);
+    print("push_buffer_lag_deg", pushed.buffer.lag);
+    print("push_cpu_s", pushed.point_cpu + pushed.vco_cpu + pushed.buffer_cpu + pushed.sampled_cpu);
+    std::cout << "randomizer ripple deck: the tap skew at the PFD with " << number(rippled.ripple * 1e3)
+              << " mV pp on the randomizer's supply, scaled to 20 mV pp, taps 3 and 7, at a " << number(rippled.step * 1e12)
+              << " ps maximum step\n";
+    double ripple_cpu = 0;
+    for (const auto& run : rippled.runs) ripple_cpu += run.cpu_seconds;
+    for (const auto& tap : rippled.taps)
+        print("ripple_skew_pp_ps_" + reference_name(tap.frequency) + "_tap" + std::to_string(tap.tap), tap.peak_to_peak * 1e12);
+    print("ripple_cpu_s", ripple_cpu);
+
+    std::vector<ModelLock> by_reference(3);
+    for (const auto& lock : locks) {
+        if (lock.fr == 100e6) by_reference[0] = lock;
+        if (lock.fr == 97.5e6) by_reference[1] = lock;
+        if (lock.fr == 102.5e6) by_reference[2] = lock;
+    }
+    double sweep_start = process_cpu_seconds();
+    auto sweep = loop::supply_sweep(supply_lock(by_reference[0], tuning.table), supply_lock(by_reference[1], tuning.table),
+                                    supply_lock(by_reference[2], tuning.table), sensitivities);
+    double sweep_cpu = process_cpu_seconds() - sweep_start;
+    std::cout << "supply jitter: the loop model at each start-up's lock on the tuning table, 20 mV pp on the supply at 10 to 100 MHz "
+              << "with the 100 MHz reference and at fr less the loop's peak frequency with 97.5 and 102.5 MHz, output TIE pp, "
+              << "the larger of ripple phases 0 and 90 degrees; an estimate from the pushing and ripple benches\n";
+    std::size_t swept = loop::sweep_frequencies().size();
+    for (std::size_t i = 0; i < sweep.points.size(); ++i) {
+        const auto& point = sweep.points[i];
+        std::string name = reference_name(point.reference) + "_" + (i < swept ? reference_name(point.frequency) : std::string("peak"));
+        if (i >= swept) print("supply_ripple_mhz_" + name, point.frequency * 1e-6);
+        print("supply_jitter_ps_" + name, point.jitter_pp * 1e12);
+    }
+    print("supply_jitter_worst_ripple_mhz", sweep.worst.frequency * 1e-6);
+    print("supply_jitter_worst_reference_mhz", sweep.worst.reference * 1e-6);
+    print("supply_jitter_ps", sweep.worst.jitter_pp * 1e12);
+    model_cpu += sweep_cpu;
+
     double spice_cpu = tuning.cpu + capacitance.cpu;
     for (const auto& pump : pumps) spice_cpu += pump.cpu;
     for (const auto& span : spans) spice_cpu += span.cpu;
+    spice_cpu += pushed.point_cpu + pushed.vco_cpu + pushed.buffer_cpu + pushed.sampled_cpu + ripple_cpu;
     print("spice_cpu_minutes", spice_cpu / 60);
     print("model_cpu_s", model_cpu);
     print("cpu_minutes", (spice_cpu + model_cpu) / 60);

@@ -135,21 +135,21 @@ std::string pwl(const std::vector<Kick>& kicks, int kind_a, int kind_b) {
     return text.str();
 }
 
-double rms_of(const Sensitivity& isf) {
+double rms_of(const ImpulseSensitivity& isf) {
     double sum = 0;
     for (int i = 0; i < 360; ++i) sum += std::pow(gamma_at(isf, i / 360.0), 2);
     return std::sqrt(sum / 360);
 }
 
-double dc_of(const Sensitivity& isf) {
+double dc_of(const ImpulseSensitivity& isf) {
     double sum = 0;
     for (int i = 0; i < 360; ++i) sum += gamma_at(isf, i / 360.0);
     return sum / 360;
 }
 
-Sensitivity sorted(std::vector<PhaseStep> steps, double scale) {
+ImpulseSensitivity sorted(std::vector<PhaseStep> steps, double scale) {
     std::sort(steps.begin(), steps.end(), [](const PhaseStep& a, const PhaseStep& b) { return a.phase < b.phase; });
-    Sensitivity isf;
+    ImpulseSensitivity isf;
     for (const auto& step : steps) {
         isf.phase.push_back(step.phase);
         isf.gamma.push_back(step.step * scale);
@@ -216,7 +216,7 @@ double frequency_step(const std::vector<double>& time, const std::vector<double>
     return (1 / later.period - 1 / before.period) / moved;
 }
 
-double gamma_at(const Sensitivity& isf, double phase) {
+double gamma_at(const ImpulseSensitivity& isf, double phase) {
     std::size_t count = isf.phase.size();
     if (count == 0 || count != isf.gamma.size()) throw std::runtime_error("empty impulse sensitivity");
     for (std::size_t i = 1; i < count; ++i)

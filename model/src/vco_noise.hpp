@@ -38,16 +38,16 @@ struct DeviceNoise {
     bool series_source = false;   // the coil's winding: its low-frequency current circulates in the coil
 };
 
-struct Sensitivity {
+struct ImpulseSensitivity {
     std::vector<double> phase;   // ascending in [0, 1)
     std::vector<double> gamma;
 };
 
 // Gamma at a phase by periodic linear interpolation; throws on an empty or unsorted table.
-double gamma_at(const Sensitivity& isf, double phase);
+double gamma_at(const ImpulseSensitivity& isf, double phase);
 
 struct LtvInput {
-    Sensitivity tank, common;    // kicks on tank_p and on ctap; tank_n takes tank_p's half a cycle on
+    ImpulseSensitivity tank, common;    // kicks on tank_p and on ctap; tank_n takes tank_p's half a cycle on
     std::vector<double> points;  // phases of the bias points
     std::vector<double> noise_frequency;
     double carrier = 0, qmax = 0;

@@ -25,8 +25,8 @@ std::vector<double> kicked_crossings(double period, double kick_index, double ad
     return times;
 }
 
-pll::Sensitivity cosine(double dc, int count) {
-    pll::Sensitivity isf;
+pll::ImpulseSensitivity cosine(double dc, int count) {
+    pll::ImpulseSensitivity isf;
     for (int i = 0; i < count; ++i) {
         double x = (i + 0.5) / count;
         isf.phase.push_back(x);
