@@ -369,7 +369,7 @@ Pushing pushing(const Corner& corner, double step) {
 }
 
 int pushing_bench(const std::vector<std::string>& options) {
-    double step = 2e-12;
+    double step = 4e-12;
     for (std::size_t i = 0; i < options.size(); ++i) {
         if (options[i] == "--step" && i + 1 < options.size()) {
             step = std::stod(options[++i]) * 1e-12;

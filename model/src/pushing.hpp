@@ -53,7 +53,7 @@ struct Pushing {
 
 // Settles the oscillator at the corner's stored band and vctrl (20 mV off it when that point
 // fails), then runs the three ripple decks in parallel. step is the tank decks' maximum step.
-Pushing pushing(const Corner& corner, double step = 2e-12);
+Pushing pushing(const Corner& corner, double step = 4e-12);
 
 int pushing_bench(const std::vector<std::string>& options);
 
