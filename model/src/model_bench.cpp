@@ -195,6 +195,10 @@ double process_cpu_seconds() {
 // above it, the chord's slope standing in for the slope at the lock point
 constexpr double kvco_chord = 0.05;
 
+// The kicked transient's step. Against 1.5 ps at tt it moved L by 1.1 to 1.7 dB and Gamma_rms by
+// 0.1%, worth under 0.1 ps of the estimate, and saves about a minute a sample.
+constexpr double vco_noise_step = 3e-12;
+
 // The pushing figures as the loop model takes them, with the randomizer's ripple at each measured
 // frequency as the worst of its two taps
 loop::SupplySensitivities supply_sensitivities(const Pushing& push, const RandomizerRipple& ripple) {
@@ -259,7 +263,7 @@ int jitter_sample(const Corner& corner, const StoredCodes& codes) {
     auto blocks = std::async(std::launch::async, [&] { return block_noise(corner); });
     auto pump = std::async(std::launch::async, pump_code, corner, codes.icp);
     auto upper = std::async(std::launch::async, oscillator_point, corner, codes.band, codes.vctrl + kvco_chord);
-    auto vco = vco_noise(corner, codes.band, codes.vctrl);
+    auto vco = vco_noise(corner, codes.band, codes.vctrl, vco_noise_step);
     auto above = upper.get();
     auto stored = pump.get();
     auto block = blocks.get();
