@@ -1,0 +1,40 @@
+# Supply-induced jitter
+
+The model bench estimates the output jitter that 20 mV pp of ripple on the 1.8 V supply causes, from block sensitivities in the loop model's event runs. Every figure is an estimate from noiseless transients and the model, and says so.
+
+## Pushing benches
+
+Each deck ripples the supply of the block under test through 0.2 ohm and keeps its drivers and loads on a clean supply (`benches/supply`). The delay of each edge, or the frequency of each tank cycle, is regressed on the supply at the edge and on its quadrature, because a self-biased stage follows its supply with a lag (the clock buffer leads it by 51° at 20 MHz at ss). The printed slope is the response's magnitude with the sign of its in-phase part.
+
+| Figure | Deck | Ripple |
+|---|---|---|
+| VCO, MHz/V | `vco.sp`, the oscillator settled at the stored band and vctrl with its real loads | 10 MHz, 480 tank cycles |
+| clock buffer and spine, ps/mV | `buffer.sp`, a tank-like drive through kit poly | 20 MHz, 320 edges |
+| divider path, ps/mV | `sampled.sp`, tank drive into div32 and the randomizer's divider bypass gates, to the PFD's input | 10 MHz, 20 edges |
+| reference path, ps/mV | `sampled.sp`, a kit `buf_2` into the randomizer's reference bypass gates, to the PFD's input | same run |
+| randomizer residual, ps pp at the PFD | `randomizer_ripple.sp`, taps 3 and 7, with the PFD, pump and filter | 10 MHz and fr − 1 MHz, at 0 and 90° |
+
+The randomizer deck runs its ripple at 100 mV pp and scales the skew's change to 20 mV pp, because at 20 mV the change is of the size of the step's own error. At ss at a 40 ps step the 20 mV deck read 15.7 ps pp at 10 MHz, tap 7, against 2.1 ps at 20 ps. With 100 mV at 20 ps the figures agree with 200 mV within 0.2 ps at 99 MHz, and halving the step to 10 ps moved the worst by 0.15 ps.
+
+## Model sweep
+
+The loop model runs each start-up's lock on the tuning table with the ripple applied to all five sensitivities at once: the oscillator's frequency, the reference and divider edges at the PFD, the randomizer's skew on randomized cycles (added in the sense that worsens the residual of the two paths, since its phase is not measured) and the output buffer's delay. After twelve of the loop's slowest time constants it reads the output's time interval error over whole PRBS periods that hold at least two periods of the ripple's alias at fr. The sweep covers 10 to 100 MHz in 10 MHz steps and 99 MHz at fr = 100 MHz, and fr less the loop's peak frequency at 97.5 and 102.5 MHz, at ripple phases 0 and 90°.
+
+## Where it misses
+
+In the development run of the model bench at ss (`/work/runs/m23-ss0`) the sweep read 25.0 ps pp at 97.08 MHz with the 97.5 MHz reference, against 5 ps, and 24.3 ps at 99 MHz. Between 20 and 80 MHz it stays near 2.1 to 2.3 ps, which is the clock buffer's direct 1.76 ps and the VCO.
+
+Two terms set the miss, and both alias into the loop band:
+
+- The reference and divider paths are not balanced. At ss they move by −1.85 and −2.60 ps/mV, a difference of 0.75 ps/mV, which is 15 ps pp at the PFD for 20 mV. The plan's budget is 1.0 ps pp. The ratio of the two is nearly the same at every corner (1.41, 1.40 and 1.37 at ss, tt and ff), because both are chains of CMOS gates whose delay follows the supply alike, and the divider's is about 1.4 times longer.
+- The randomizer's residual is 6.4 ps pp at 99 MHz on tap 7 and 3.6 ps on tap 3 at ss, against the 0.6 ps pp of the rule. The gates that the divr and refr paths cross at different times do not cancel the ripple.
+
+The VCO moves 9.6 MHz/V at ss but 14.5 and 11.3 MHz/V at tt and ff, over the plan's 10 MHz/V. Its share of the sweep is about 1 ps at 10 MHz.
+
+## Attempts
+
+| Attempt | Change | Figure |
+|---|---|---|
+| 1 | The plan as built: the reference and divider paths' sensitivities balanced by design, every gate from the encoder inputs to the merge gates on the line's supply | 25.0 ps pp at ss (development run above) |
+
+The repairs not yet built are a reference path whose supply-sensitive delay matches the divider's (about 1.4 times its present delay in the same gates, which the constant ratio makes possible at every corner) and the local regulator for the randomizer, clkbuf and div32 that the plan gives as the fallback. A regulator lowers the supply of the blocks it feeds, so the line's trim range and div32's speed at ss must be checked on it.
