@@ -338,6 +338,8 @@ int jitter_sample(const Corner& corner, const StoredCodes& codes) {
         print("vco_device_" + rank + "_share_1mhz", vco.devices[i].share_1m);
         print("vco_device_" + rank + "_share_10mhz", vco.devices[i].share_10m);
     }
+    print("vco_kicked_step_ps", vco.step * 1e12);
+    print("vco_kicked_run_retried", vco.isf_retried ? 1 : 0);
     print("vco_noise_cpu_s", vco.cpu);
 
     std::cout << "device noise of the other blocks from .noise at their bias points (benches/noise)\n";

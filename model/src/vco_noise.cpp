@@ -419,17 +419,27 @@ VcoNoise vco_noise(const Corner& corner, int band, double vctrl, double max_step
     for (int k = 0; k < sections; ++k) isf_keys["KICKS_G" + std::to_string(k)] = pwl(kicks, 3 + k, 3 + k);
     isf_keys["STEP"] = number(max_step);
     isf_keys["STOP"] = number(stop);
+    // A kicked run that stops short (a time step too small at a band switch, seen at tt with
+    // mismatch at 3 ps) is run once more at half the step, and both runs' CPU counts.
     std::string isf_folder = corner.dir + "/noise_isf";
     RunResult isf_run;
-    try {
-        isf_run = checked_run(isf_folder, fill_template(read_text(corner.root + "/benches/noise/vco_isf.sp"), isf_keys));
-    } catch (const FailedRun& failure) {
-        throw FailedRun(failure.what(), failure.cpu_seconds + out.cpu);
+    for (int attempt = 0;; ++attempt) {
+        try {
+            isf_run = checked_run(isf_folder, fill_template(read_text(corner.root + "/benches/noise/vco_isf.sp"), isf_keys));
+            out.cpu += isf_run.cpu_seconds;
+            out.isf_cpu += isf_run.cpu_seconds;
+            if (figure(printed_figures(isf_run.log), "reached", isf_folder) >= stop - 1e-12) break;
+            if (attempt > 0) throw FailedRun("the kicked run in " + isf_folder + " stopped early", out.cpu);
+        } catch (const FailedRun& failure) {
+            if (attempt > 0) throw FailedRun(failure.what(), failure.cpu_seconds + out.cpu);
+            out.cpu += failure.cpu_seconds;
+            out.isf_cpu += failure.cpu_seconds;
+        }
+        isf_keys["STEP"] = number(0.5 * max_step);
+        isf_folder = corner.dir + "/noise_isf_half";
+        out.isf_retried = true;
+        out.step = 0.5 * max_step;
     }
-    out.cpu += isf_run.cpu_seconds;
-    out.isf_cpu = isf_run.cpu_seconds;
-    if (figure(printed_figures(isf_run.log), "reached", isf_folder) < stop - 1e-12)
-        throw FailedRun("the kicked run in " + isf_folder + " stopped early", out.cpu);
 
     // phase steps
     auto waves = read_raw(isf_folder + "/isf.raw");

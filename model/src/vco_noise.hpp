@@ -78,6 +78,7 @@ struct VcoNoise {
     std::vector<double> gate_gain;   // Hz/V of one varactor gate (p side) of each section
     double step = 0, cpu = 0, point_cpu = 0, isf_cpu = 0, noise_cpu = 0;
     int kicks_tank = 0, kicks_common = 0, points = 0;
+    bool isf_retried = false;   // the kicked run ran again at half the step
 };
 
 // The oscillator point (benches/loop/vco_point.sp) for the start state, then the kicked free run
