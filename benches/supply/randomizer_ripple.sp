@@ -68,16 +68,17 @@ Cvco vctrl vss 1.2p
 .ic v(vctrl)=0.9 v(xlpf.zero)=0.9
 * SHUNT is a 1 Tohm shunt on every node; without it stepping failed at ff as well.
 .option method=trap klu {{SHUNT}}
-{{NODESET}}
+{{HELD}}
 
 .control
 set num_threads=1
 set filetype=binary
 
-* OPTRAN bounds the transient operating point to 4 ns on the first try, and a run that reaches
-* it is stopped. At ff gmin and source stepping fail with and without the shunt, and a transient
-* start with stepping skipped left the bias in its slow state, so the second try keeps ngspice's
-* full sequence with its default 10 us transient start.
+* The static run keeps ngspice's full sequence in OPTRAN with its default 10 us transient start.
+* At ff gmin and source stepping fail (with and without the shunt, and with gmin at 1e-10), and a
+* transient start with stepping skipped left the bias in its slow state. A ripple run holds the
+* static run's operating point by .ic (HELD) and bounds the transient start to 4 ns, and a ripple
+* run that reaches it is stopped.
 {{OPTRAN}}
 save v(ref) v(div) v(refr) v(divr) v(vddr) v(xrandomizer.nbias) v(xrandomizer.pbias)
 + v(xrandomizer.tap0) v(xrandomizer.tap8)

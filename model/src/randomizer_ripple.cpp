@@ -80,12 +80,20 @@ RunResult start_try(const std::string& folder, const std::string& deck, bool tra
 }
 
 struct StartTry {
-    bool seeded = false, shunt = true, transient = false;
+    bool held = false, shunt = true, transient = false;
 };
 
-// The tries in order until one holds; every failed try's CPU counts.
+// A ripple run holds every node at the static run's operating point by .ic, so it starts in the
+// static run's bias state without a search of its own. The ripple source's nodes are left free.
+// Note that the 90 degree runs therefore start with a 50 mV step on the randomizer's supply, which
+// the warm-up cycle does not fully settle. At ss their 10 MHz deviations differ by up to 0.7 ps from
+// an operating point solved at the raised supply, and by more with the bias left free as well.
+const std::vector<std::string> ripple_nodes{"vddr_s", "vddr"};
+
+// The tries in order until one holds; every failed try's CPU counts. The static run writes its
+// operating point as .ic lines to held_file, and a held try reads them.
 RippleRun ripple_run(const Corner& corner, std::map<std::string, std::string> keys, RippleRun run,
-                     const std::vector<StartTry>& tries, const std::string& nodeset_file) {
+                     const std::vector<StartTry>& tries, const std::string& held_file, bool write_held) {
     std::string deck = read_text(corner.root + "/benches/supply/randomizer_ripple.sp");
     keys["AMPLITUDE"] = number(run.amplitude);
     keys["FREQUENCY"] = number(run.frequency);
@@ -94,13 +102,13 @@ RippleRun ripple_run(const Corner& corner, std::map<std::string, std::string> ke
     std::string folder, failures;
     bool done = false;
     for (const auto& start : tries) {
-        folder = corner.dir + "/" + run.name + (start.seeded ? "_seeded" : "") + (start.transient ? "_transient" : "");
-        keys["NODESET"] = start.seeded ? ".include " + nodeset_file : "";
+        folder = corner.dir + "/" + run.name + (start.held ? "_held" : "") + (start.transient ? "_transient" : "");
+        keys["HELD"] = start.held ? ".include " + held_file : "";
         keys["SHUNT"] = start.shunt ? "rshunt=1e12" : "";
         keys["OPTRAN"] = start.transient ? "optran 1 1 1 100n 10u 0" : "optran 1 1 1 1n 4n 0";
         try {
             result = start_try(folder, fill_template(deck, keys), start.transient);
-            run.seeded = start.seeded;
+            run.held = start.held;
             run.shunt = start.shunt;
             run.transient = start.transient;
             done = true;
@@ -113,10 +121,10 @@ RippleRun ripple_run(const Corner& corner, std::map<std::string, std::string> ke
     }
     if (!done) throw FailedRun(run.name + ": every try failed: " + failures, run.cpu_seconds);
     run.cpu_seconds += result.cpu_seconds;
-    if (nodeset_file.empty()) {
-        std::ofstream out(corner.dir + "/" + run.name + "_nodeset.spice");
-        out << operating_point_nodeset(result.log);
-        if (!out) throw std::runtime_error("cannot write the nodeset of " + run.name);
+    if (write_held) {
+        std::ofstream out(held_file);
+        out << operating_point_ic(result.log, ripple_nodes);
+        if (!out) throw std::runtime_error("cannot write " + held_file);
     }
     auto waves = read_raw(folder + "/randomizer_ripple.raw");
     run.head_current = std::fabs(waves.get(head_current_name).front());
@@ -214,10 +222,10 @@ RandomizerRipple randomizer_ripple(const Corner& corner, double step, double rip
     RippleRun quiet;
     quiet.name = "static";
     quiet.frequency = ripple_frequencies.front();
-    result.runs.push_back(ripple_run(corner, keys, quiet, {{false, true, false}, {false, true, true}}, ""));
+    std::string held = corner.dir + "/static_operating_point.spice";
+    result.runs.push_back(ripple_run(corner, keys, quiet, {{false, true, true}}, held, true));
     const auto& first = result.runs.front();
 
-    std::string nodeset = corner.dir + "/static_nodeset.spice";
     std::vector<std::future<RippleRun>> pending;
     for (double frequency : ripple_frequencies)
         for (double phase : {0.0, 90.0}) {
@@ -226,8 +234,8 @@ RandomizerRipple randomizer_ripple(const Corner& corner, double step, double rip
             run.frequency = frequency;
             run.phase_degrees = phase;
             run.amplitude = ripple / 2;
-            std::vector<StartTry> tries{{true, first.shunt, first.transient}, {false, first.shunt, first.transient}};
-            pending.push_back(std::async(std::launch::async, ripple_run, std::cref(corner), keys, run, tries, nodeset));
+            std::vector<StartTry> tries{{true, first.shunt, false}};
+            pending.push_back(std::async(std::launch::async, ripple_run, std::cref(corner), keys, run, tries, held, false));
         }
     std::string failures;
     for (auto& p : pending) {
@@ -290,7 +298,7 @@ int randomizer_ripple_bench(const std::vector<std::string>& options) {
     for (const auto& run : result.runs) {
         cpu += run.cpu_seconds;
         std::cout << "cpu_s_" << run.name << " = " << run.cpu_seconds << "\n";
-        std::cout << "seeded_" << run.name << " = " << (run.seeded ? 1 : 0) << "\n";
+        std::cout << "held_start_" << run.name << " = " << (run.held ? 1 : 0) << "\n";
         std::cout << "shunt_" << run.name << " = " << (run.shunt ? 1 : 0) << "\n";
         std::cout << "transient_start_" << run.name << " = " << (run.transient ? 1 : 0) << "\n";
         std::cout << "head_current_ua_start_" << run.name << " = " << run.head_current * 1e6 << "\n";

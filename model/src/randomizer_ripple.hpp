@@ -46,7 +46,7 @@ struct RippleRun {
     double head_current = 0, foot_current = 0;   // bias diodes at the run's first point
     double nbias = 0, pbias = 0, span = 0;
     double cpu_seconds = 0;
-    bool seeded = false, shunt = true, transient = false;
+    bool held = false, shunt = true, transient = false;
     std::vector<RipplePair> pairs;
 };
 

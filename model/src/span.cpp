@@ -5,6 +5,7 @@
 #include <sstream>
 #include <stdexcept>
 #include <string>
+#include <utility>
 
 namespace pll {
 
@@ -161,25 +162,41 @@ double sampler_threshold(double span, double clock_rise, double data_rise) {
     return threshold;
 }
 
-std::string operating_point_nodeset(const std::string& log) {
+namespace {
+
+std::vector<std::pair<std::string, double>> operating_point_listing(const std::string& log, const std::string& caller) {
     std::istringstream lines(log);
     std::string line;
     while (std::getline(lines, line) && line.find("Initial Transient Solution") == std::string::npos) {}
     while (std::getline(lines, line) && line.rfind("----", 0) != 0) {}
     while (std::getline(lines, line) && line.rfind("----", 0) != 0) {}
-    std::string nodeset;
-    int nodes = 0;
+    std::vector<std::pair<std::string, double>> nodes;
     while (std::getline(lines, line)) {
         std::istringstream fields(line);
         std::string name, rest;
         double value = 0;
         if (!(fields >> name >> value) || (fields >> rest)) break;
         if (name.find('#') != std::string::npos || !std::isfinite(value)) continue;
-        nodeset += ".nodeset v(" + name + ")=" + std::to_string(value) + "\n";
-        ++nodes;
+        nodes.emplace_back(name, value);
     }
-    if (nodes == 0) throw std::invalid_argument("operating_point_nodeset: no node voltages in the log");
+    if (nodes.empty()) throw std::invalid_argument(caller + ": no node voltages in the log");
+    return nodes;
+}
+
+}  // namespace
+
+std::string operating_point_nodeset(const std::string& log) {
+    std::string nodeset;
+    for (const auto& [name, value] : operating_point_listing(log, "operating_point_nodeset"))
+        nodeset += ".nodeset v(" + name + ")=" + std::to_string(value) + "\n";
     return nodeset;
+}
+
+std::string operating_point_ic(const std::string& log, const std::vector<std::string>& free) {
+    std::string held;
+    for (const auto& [name, value] : operating_point_listing(log, "operating_point_ic"))
+        if (std::find(free.begin(), free.end(), name) == free.end()) held += ".ic v(" + name + ")=" + std::to_string(value) + "\n";
+    return held;
 }
 
 }  // namespace pll

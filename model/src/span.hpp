@@ -91,4 +91,8 @@ double sampler_threshold(double span, double clock_rise, double data_rise);
 // log, to start a later run's operating point from this one. Throws when the log has no listing.
 std::string operating_point_nodeset(const std::string& log);
 
+// .ic lines for the same listing, every node but those in `free`, to hold a later run's operating
+// point at this one. Throws when the log has no listing.
+std::string operating_point_ic(const std::string& log, const std::vector<std::string>& free);
+
 }  // namespace pll

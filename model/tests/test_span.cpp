@@ -215,7 +215,7 @@ TEST_CASE("trim search without a sampler or a range throws") {
     CHECK_THROWS_AS(settle_trim(0, 63, 63, std::ref(sampler)), std::invalid_argument);
 }
 
-TEST_CASE("nodeset from the operating point listing, node voltages only") {
+TEST_CASE("nodeset and held start from the operating point listing, node voltages only") {
     std::string log =
         "Note: Starting dynamic gmin stepping\n"
         "\tInitial Transient Solution\n--------------------------\n\n"
@@ -229,6 +229,12 @@ TEST_CASE("nodeset from the operating point listing, node voltages only") {
     CHECK(nodeset == ".nodeset v(vdd)=1.799900\n.nodeset v(xdut.nbias)=1.031240\n.nodeset v(xdut.xbias.leg0)=0.000000\n");
     CHECK_THROWS_AS(pll::operating_point_nodeset("Note: no listing\n"), std::invalid_argument);
     CHECK_THROWS_AS(pll::operating_point_nodeset("Initial Transient Solution\n----\nNode Voltage\n----\n\n"), std::invalid_argument);
+
+    CHECK(pll::operating_point_ic(log, {"vdd"}) == ".ic v(xdut.nbias)=1.031240\n.ic v(xdut.xbias.leg0)=0.000000\n");
+    CHECK(pll::operating_point_ic(log, {}) == ".ic v(vdd)=1.799900\n.ic v(xdut.nbias)=1.031240\n.ic v(xdut.xbias.leg0)=0.000000\n");
+    CHECK_THROWS_AS(pll::operating_point_ic("Note: no listing\n", {}), std::invalid_argument);
+    CHECK_THROWS_AS(pll::operating_point_ic("Initial Transient Solution\n----\nNode Voltage\n----\nvdd 1.8 garbled\n", {}),
+                    std::invalid_argument);
 }
 
 TEST_CASE("a pulse is whole when tap 7 lies 7/8 of its span along") {
