@@ -174,6 +174,20 @@ NoiseTable summed(const std::vector<NoiseTable>& tables) {
     return out;
 }
 
+std::map<std::string, double> held_inputs(const std::vector<std::string>& gates, const std::string& tag,
+                                          const std::map<std::string, double>& figures, double vdd) {
+    std::map<std::string, double> held;
+    for (const auto& gate : gates) {
+        std::string name = "trip_" + tag + "_" + gate;
+        auto found = figures.find(name);
+        if (found == figures.end()) throw std::runtime_error("no switching point " + name);
+        if (!(found->second > 0 && found->second < vdd))
+            throw std::runtime_error("switching point " + name + " = " + std::to_string(found->second) + " V lies outside the supply");
+        held[gate] = found->second;
+    }
+    return held;
+}
+
 namespace {
 
 constexpr double reference_hz = 100e6;
@@ -193,6 +207,7 @@ struct Stage {
     bool rising = true;           // direction of the timed edge at the output
     std::string probe = "{OUT}";  // the node whose noise and slope are taken
     bool self_biased = false;     // biases itself, so its input is not swept
+    std::string latch_load{};     // gate-only loads holding latches, left out of the trip search
 };
 
 std::string replaced(std::string text, const std::string& key, const std::string& value) {
@@ -238,6 +253,8 @@ const std::string clock_third =
 std::vector<Stage> reference_stages() {
     const std::string inv = "X{P} {IN} {OUT} vdd vss randomizer_inv\n";
     const std::string slow = "X{P} {IN} {OUT} vdd vss randomizer_slow\n";
+    Stage driver{"refr_driver", refr_driver, "C{P}_w {OUT} vss 4f\n", "", true};
+    driver.latch_load = "X{P}_pfd {OUT} vss {P}_up {P}_upb {P}_dn {P}_dnb {P}_win vdd vss pfd\n";
     return {
         {"ref_in", inv,
          "X{P}_pg {OUT} {P}_pg vdd vss randomizer_inv\nX{P}_rep {OUT} {P}_rep vdd vss randomizer_inv\n"
@@ -252,8 +269,7 @@ std::vector<Stage> reference_stages() {
         {"output_mux", "X{P} {IN} {OUT} vdd vss vdd vss randomizer_tgate\n", "X{P}_off vss {OUT} vss vdd vdd vss randomizer_tgate\n",
          "X{P}_l {OUT} {P}_l vdd vss randomizer_inv\n", true},
         {"output_inv", inv, "", replaced(replaced(refr_driver, "{OUT}", "{P}_l"), "{IN}", "{OUT}"), false},
-        {"refr_driver", refr_driver, "X{P}_pfd {OUT} vss {P}_up {P}_upb {P}_dn {P}_dnb {P}_win vdd vss pfd\nC{P}_w {OUT} vss 4f\n", "",
-         true},
+        driver,
     };
 }
 
@@ -300,13 +316,17 @@ std::string probe_of(const Stage& stage, const std::string& in, const std::strin
     return lower(expand(stage.probe, stage.name, in, out));
 }
 
-std::string noise_deck(const Corner& corner, const std::vector<Stage>& stages, const std::string& bias, const std::string& tag) {
+// With the PFD's flops in the circuit, ngspice fell back to gmin stepping at every DC point of
+// every sweep (over 10 CPU minutes at ff). A latch load draws no DC current, so the switching
+// points are found without it and the noise deck then holds every gate at the points found.
+std::string trip_deck(const Corner& corner, const std::vector<Stage>& stages, const std::string& bias, const std::string& tag) {
     std::string lines, control;
     std::string half = number(corner.vdd / 2);
-    for (const auto& s : stages) control += "let trip_" + tag + "_" + s.name + " = 0\nlet level_" + tag + "_" + s.name + " = 0\n";
+    for (const auto& s : stages)
+        if (!s.self_biased) control += "let trip_" + tag + "_" + s.name + " = 0\n";
     for (const auto& s : stages) {
         std::string in = "in_" + s.name, out = "out_" + s.name, probe = probe_of(s, in, out);
-        lines += "Vin_" + s.name + " " + in + " 0 DC " + half + " AC 1\n" + expand(s.gate + s.side + s.next, s.name, in, out) + "\n";
+        lines += "Vin_" + s.name + " " + in + " 0 DC " + half + "\n" + expand(s.gate + s.side + s.next, s.name, in, out) + "\n";
         if (s.self_biased) continue;
         std::string trip = "trip_" + tag + "_" + s.name;
         control += "dc vin_" + s.name + " 0 " + number(corner.vdd) + " 5m\n";
@@ -317,17 +337,32 @@ std::string noise_deck(const Corner& corner, const std::vector<Stage>& stages, c
         control += "let " + trip + " = fine_" + s.name + "\n";
         control += "alter vin_" + s.name + " dc = $&" + trip + "\ndestroy all\n";
     }
+    for (const auto& s : stages)
+        if (!s.self_biased) control += "print trip_" + tag + "_" + s.name + "\n";
+    std::string text = read_text(corner.root + "/benches/noise/gate_trips.sp");
+    return fill_template(text, {{"HEADER", corner.header}, {"NETLIST", corner.netlist}, {"STDCELLS", standard_cells()},
+                                {"BIAS", bias}, {"STAGES", lines}, {"CONTROL", control}});
+}
+
+std::string noise_deck(const Corner& corner, const std::vector<Stage>& stages, const std::string& bias, const std::string& tag,
+                       const std::map<std::string, double>& trips) {
+    std::string lines, control;
+    std::string half = number(corner.vdd / 2);
+    for (const auto& s : stages) {
+        std::string in = "in_" + s.name, out = "out_" + s.name;
+        std::string level = s.self_biased ? half : number(trips.at(s.name));
+        lines += "Vin_" + s.name + " " + in + " 0 DC " + level + " AC 1\n" + expand(s.gate + s.side + s.latch_load + s.next, s.name, in, out) +
+                 "\n";
+    }
     control += "op\n";
     for (const auto& s : stages) {
         std::string probe = probe_of(s, "in_" + s.name, "out_" + s.name);
-        control += "let level_" + tag + "_" + s.name + " = v(" + probe + ")\n";
+        control += "let level_" + tag + "_" + s.name + " = v(" + probe + ")\nprint level_" + tag + "_" + s.name + "\n";
     }
     if (!bias.empty()) control += "let " + tag + "_nbias = v(nbias)\nlet " + tag + "_pbias = v(pbias)\nprint " + tag + "_nbias\nprint " + tag + "_pbias\n";
     control += "destroy all\n";
     for (const auto& s : stages) {
         std::string probe = probe_of(s, "in_" + s.name, "out_" + s.name);
-        if (!s.self_biased) control += "print trip_" + tag + "_" + s.name + "\n";
-        control += "print level_" + tag + "_" + s.name + "\n";
         control += "noise v(" + probe + ") vin_" + s.name + " dec " + std::to_string(per_decade) + " " + number(noise_from) + " " +
                    number(noise_to) + "\nsetplot noise1\nwrdata noise_" + s.name + ".txt onoise_spectrum\nwrdata inoise_" + s.name +
                    ".txt inoise_spectrum\ndestroy all\n";
@@ -368,7 +403,7 @@ std::string edge_deck(const Corner& corner, const std::vector<Stage>& stages, co
     for (std::size_t k = 0; k < stages.size(); ++k) {
         const auto& s = stages[k];
         std::string out = "chain_" + s.name;
-        lines += expand(s.gate + s.side + (k + 1 == stages.size() ? s.next : ""), s.name, in, out) + "\n";
+        lines += expand(s.gate + s.side + s.latch_load + (k + 1 == stages.size() ? s.next : ""), s.name, in, out) + "\n";
         std::string probe = probe_of(s, in, out);
         control += crossing_measures(probe, "rise_" + tag + "_" + s.name, true, corner.vdd, "0.5n");
         control += crossing_measures(probe, "fall_" + tag + "_" + s.name, false, corner.vdd, "0.5n");
@@ -401,8 +436,12 @@ std::string tank_deck(const Corner& corner, double step) {
                                 {"TSTOP", "17n"}, {"STEP", number(step)}, {"CONTROL", control}});
 }
 
+// A job whose deck needs the figures of an earlier run gives that run's deck as first and
+// builds its own deck from the first run's figures.
 struct Job {
     std::string name, deck;
+    std::string first_name{}, first_deck{};
+    std::function<std::string(const std::map<std::string, double>&)> after_first{};
 };
 
 struct Done {
@@ -413,6 +452,31 @@ struct Done {
 std::string make_folder(const std::string& path) {
     ::mkdir(path.c_str(), 0755);
     return path;
+}
+
+struct JobRuns {
+    std::vector<std::pair<std::string, RunResult>> runs;
+    std::string failure;
+    double failed_cpu_seconds = 0;
+};
+
+JobRuns run_job(const std::string& base, const Job& job) {
+    JobRuns out;
+    try {
+        std::string deck = job.deck;
+        if (!job.first_name.empty()) {
+            RunResult first = checked_run(base + "/" + job.first_name, job.first_deck);
+            out.runs.push_back({job.first_name, first});
+            deck = job.after_first(printed_figures(first.log));
+        }
+        out.runs.push_back({job.name, checked_run(base + "/" + job.name, deck)});
+    } catch (const FailedRun& e) {
+        out.failure = e.what();
+        out.failed_cpu_seconds = e.cpu_seconds;
+    } catch (const std::exception& e) {
+        out.failure = e.what();
+    }
+    return out;
 }
 
 double stage_slope(const std::map<std::string, double>& figures, const std::string& tag, const Stage& s, double vdd, const std::string& folder) {
@@ -504,12 +568,26 @@ BlockNoise block_noise(const Corner& corner, bool halving) {
         {"filter", fill_template(read_text(corner.root + "/benches/noise/filter.sp"),
                                  {{"HEADER", corner.header}, {"NETLIST", corner.netlist}, {"PER_DECADE", table_keys["PER_DECADE"]},
                                   {"FROM", table_keys["FROM"]}, {"TO", table_keys["TO"]}, {"TABLE", "filter.txt"}})},
-        {"reference_noise", noise_deck(corner, reference, "", "reference")},
-        {"divider_noise", noise_deck(corner, divider, "", "divider")},
-        {"clock_noise", replaced(noise_deck(corner, clock, "", "clock"), ".include " + corner.netlist + "\n",
-                                 ".include " + corner.netlist + "\n" + spine_include)},
-        {"line_noise", noise_deck(corner, line_held, bias, "line")},
     };
+    auto with_spine = [&](const std::string& deck) {
+        return replaced(deck, ".include " + corner.netlist + "\n", ".include " + corner.netlist + "\n" + spine_include);
+    };
+    auto held_gates = [&](const std::vector<Stage>& stages, const std::string& bias_text, const std::string& tag, bool spine) {
+        Job job{tag + "_noise", "", tag + "_trips", trip_deck(corner, stages, bias_text, tag), {}};
+        if (spine) job.first_deck = with_spine(job.first_deck);
+        job.after_first = [&corner, stages, bias_text, tag, spine, with_spine](const std::map<std::string, double>& figures) {
+            std::vector<std::string> swept;
+            for (const auto& s : stages)
+                if (!s.self_biased) swept.push_back(s.name);
+            auto deck = noise_deck(corner, stages, bias_text, tag, held_inputs(swept, tag, figures, corner.vdd));
+            return spine ? with_spine(deck) : deck;
+        };
+        return job;
+    };
+    jobs.push_back(held_gates(reference, "", "reference", false));
+    jobs.push_back(held_gates(divider, "", "divider", false));
+    jobs.push_back(held_gates(clock, "", "clock", true));
+    jobs.push_back(held_gates(line_held, bias, "line", false));
     auto duty_deck = [&](double at) {
         auto k = duty_keys;
         k["STEP"] = number(at);
@@ -527,25 +605,25 @@ BlockNoise block_noise(const Corner& corner, bool halving) {
     }
 
     std::string base = make_folder(corner.dir + "/block-noise");
-    std::vector<std::future<RunResult>> runs;
+    std::vector<std::future<JobRuns>> runs;
     for (const auto& job : jobs) {
-        std::string folder = make_folder(base + "/" + job.name);
-        runs.push_back(std::async(std::launch::async, [folder, deck = job.deck]() { return checked_run(folder, deck); }));
+        make_folder(base + "/" + job.name);
+        if (!job.first_name.empty()) make_folder(base + "/" + job.first_name);
+        runs.push_back(std::async(std::launch::async, [&base, job]() { return run_job(base, job); }));
     }
     BlockNoise result;
     result.halving = halving;
     std::map<std::string, Done> done;
     std::string failure;
-    for (std::size_t j = 0; j < jobs.size(); ++j) {
-        try {
-            RunResult run = runs[j].get();
+    for (auto& pending : runs) {
+        JobRuns job = pending.get();
+        for (const auto& [name, run] : job.runs) {
             result.cpu_seconds += run.cpu_seconds;
-            result.figures["cpu_" + jobs[j].name + "_s"] = run.cpu_seconds;
-            done[jobs[j].name] = {base + "/" + jobs[j].name, printed_figures(run.log)};
-        } catch (const FailedRun& e) {
-            result.cpu_seconds += e.cpu_seconds;
-            if (failure.empty()) failure = e.what();
+            result.figures["cpu_" + name + "_s"] = run.cpu_seconds;
+            done[name] = {base + "/" + name, printed_figures(run.log)};
         }
+        result.cpu_seconds += job.failed_cpu_seconds;
+        if (failure.empty()) failure = job.failure;
     }
     if (!failure.empty()) throw std::runtime_error(failure);
     auto& fig = result.figures;
@@ -587,7 +665,7 @@ BlockNoise block_noise(const Corner& corner, bool halving) {
     };
     auto levels = [&](const std::vector<Stage>& stages, const std::string& tag, const std::string& job) {
         for (const auto& s : stages) {
-            if (!s.self_biased) fig["trip_" + tag + "_" + s.name + "_v"] = figure(done[job].figures, "trip_" + tag + "_" + s.name, done[job].folder);
+            if (!s.self_biased) fig["trip_" + tag + "_" + s.name + "_v"] = figure(done[tag + "_trips"].figures, "trip_" + tag + "_" + s.name, done[tag + "_trips"].folder);
             fig["level_" + tag + "_" + s.name + "_v"] = figure(done[job].figures, "level_" + tag + "_" + s.name, done[job].folder);
         }
     };

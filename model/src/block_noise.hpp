@@ -64,6 +64,11 @@ NoiseTable scaled(const NoiseTable& table, double factor);
 NoiseTable gated(const NoiseTable& on, double duty, double rate, const std::vector<double>& grid);
 NoiseTable summed(const std::vector<NoiseTable>& tables);   // on the first table's grid
 
+// The input at which each swept gate is held, from the printed figures trip_TAG_GATE of the
+// run that swept them. Throws when a gate has no figure or its figure lies outside (0, vdd).
+std::map<std::string, double> held_inputs(const std::vector<std::string>& gates, const std::string& tag,
+                                          const std::map<std::string, double>& figures, double vdd);
+
 struct BlockNoise {
     std::vector<loop::NoiseSource> sources;
     std::map<std::string, double> sigma_ps;      // per source where it has a timing figure

@@ -3,6 +3,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <map>
 
 #include "block_noise.hpp"
 
@@ -160,4 +161,23 @@ TEST_CASE("a gated noise current folds white noise to duty times and narrow nois
     CHECK_THROWS(pll::gated(white, duty, rate, {60e6}));
     pll::NoiseTable short_table{{1e3, 1e9}, {level, level}};
     CHECK_THROWS(pll::gated(short_table, duty, rate, grid));
+}
+
+TEST_CASE("each swept gate is held at the switching point its own sweep found") {
+    std::map<std::string, double> figures{{"trip_reference_bypass1", 0.7455426}, {"trip_reference_ref_in", 0.9054276},
+                                          {"coarse_bypass1", 0.745}, {"trip_divider_driver1", 0.8804043}};
+    auto held = pll::held_inputs({"ref_in", "bypass1"}, "reference", figures, 1.8);
+    REQUIRE(held.size() == 2);
+    CHECK(held.at("ref_in") == 0.9054276);
+    CHECK(held.at("bypass1") == 0.7455426);
+
+    // a gate without its figure, or with another path's, fails
+    CHECK_THROWS(pll::held_inputs({"ref_in", "output_inv"}, "reference", figures, 1.8));
+    CHECK_THROWS(pll::held_inputs({"driver1"}, "reference", figures, 1.8));
+    // the sweep's starting value of 0, a negative one and one above the supply fail
+    for (double wrong : {0.0, -0.2, 1.95}) {
+        auto bad = figures;
+        bad["trip_reference_bypass1"] = wrong;
+        CHECK_THROWS(pll::held_inputs({"ref_in", "bypass1"}, "reference", bad, 1.8));
+    }
 }
