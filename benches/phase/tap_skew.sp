@@ -54,14 +54,20 @@ Xb_lost lost vss vss vddb vddb lost_q sky130_fd_sc_hd__buf_2
 * the oscillator's varactor load on vctrl
 Cvco vctrl vss 1.2p
 
-* The loop filter is preset to mid-window and every node carries the loop decks' 1 Tohm shunt.
-* From this start ngspice's operating point finds the line's bias running at tt, ss and ff.
+* The loop filter is preset to mid-window. START holds the try's options: the loop decks' 1 Tohm
+* shunt on every node first, from which true gmin stepping finds the line's bias running at tt and
+* ss. At ff with mismatch every stepping method failed with the shunt, with or without gmin at
+* 1e-10, and the retry drops the shunt and raises gmin to 1e-10, from which source stepping finds it.
 .ic v(vctrl)=0.9 v(xcore.xlpf.zero)=0.9
-.option method=trap klu rshunt=1e12
+.option method=trap klu {{START}}
 
 .control
 set num_threads=1
 set filetype=binary
+
+* The transient operating point is bounded to 4 ns and a try that reaches it is stopped. Its
+* default 10 us ran for many CPU minutes at ff with mismatch and then failed on its time step.
+optran 1 1 1 1n 4n 0
 save v(ref) v(div) v(xcore.refr) v(xcore.divr) v(xcore.xrandomizer.refr_pb_a) v(xcore.xrandomizer.refr_pb_b)
 + v(xcore.xrandomizer.nbias) v(xcore.xrandomizer.pbias) v(xcore.xrandomizer.tap0) v(xcore.xrandomizer.tap8)
 tran 5p {{TSTOP}} 0 {{TMAX}}

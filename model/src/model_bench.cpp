@@ -352,6 +352,14 @@ int jitter_sample(const Corner& corner, const StoredCodes& codes) {
     print("skew_worst_ps", skew.worst * 1e12);
     print("skew_spread_about_set_means_ps", taps.spread * 1e12);
     print("skew_set_offset_ps", taps.set_offset * 1e12);
+    for (const auto& failure : skew.failed_tries) std::cout << "a tap-skew try failed: " << failure << "\n";
+    for (std::size_t r = 0; r < skew.folders.size(); ++r) {
+        std::string tag = "_run" + std::to_string(r);
+        print("skew_start_try" + tag, skew.start_try[r]);
+        print("skew_nbias_v" + tag, skew.bias[r].nbias_mean);
+        print("skew_pbias_v" + tag, skew.bias[r].pbias_mean);
+        print("skew_line_span_ns" + tag, skew.bias[r].span * 1e9);
+    }
     double skew_cpu = 0;
     for (double cpu : skew.cpu_seconds) skew_cpu += cpu;
     print("skew_cpu_s", skew_cpu);

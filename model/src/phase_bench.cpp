@@ -18,6 +18,7 @@
 #include "run.hpp"
 #include "skew.hpp"
 #include "skew_deck.hpp"
+#include "tap_skews.hpp"
 
 namespace pll {
 namespace {
@@ -193,6 +194,7 @@ int phase_bench(const std::vector<std::string>& options) {
         auto keys = common;
         for (auto& [key, value] : skew_keys(decks[d], corner.vdd)) keys[key] = value;
         keys["TMAX"] = number(skew_step);
+        keys["START"] = skew_start_tries().front().options;
         jobs.push_back({corner.dir + "/skew_" + std::to_string(d), fill_template(skew_template, keys)});
     }
     auto keys = common;

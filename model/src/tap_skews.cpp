@@ -85,6 +85,51 @@ std::vector<std::vector<SkewCycle>> plan_tap_skew_runs(int runs, int lead_ps) {
     return plans;
 }
 
+const std::vector<SkewStart>& skew_start_tries() {
+    static const std::vector<SkewStart> tries{{"the 1 Tohm shunt", "rshunt=1e12", ""},
+                                              {"gmin at 1e-10 without the shunt", "gmin=1e-10", "_gmin"}};
+    return tries;
+}
+
+TryOutcome first_working_try(int tries, const std::function<double(int)>& attempt) {
+    TryOutcome outcome;
+    std::string failures;
+    for (int i = 0; i < tries; ++i) {
+        try {
+            outcome.cpu_seconds += attempt(i);
+            outcome.index = i;
+            return outcome;
+        } catch (const FailedRun& failure) {
+            outcome.cpu_seconds += failure.cpu_seconds;
+            outcome.failures.push_back(std::string(failure.what()) + " (" + number(failure.cpu_seconds / 60) + " CPU minutes)");
+            failures += (failures.empty() ? "" : "; ") + outcome.failures.back();
+        }
+    }
+    if (tries < 1) throw FailedRun("no try to take", 0);
+    throw FailedRun("every try failed: " + failures, outcome.cpu_seconds);
+}
+
+namespace {
+
+// ngspice's transient operating point runs the circuit from rest for a while, so a try that
+// reaches it is stopped and fails.
+const std::string transient_note = "Transient op started";
+
+struct RunStart {
+    TryOutcome outcome;
+    std::string folder;
+    Waveforms waves;
+    DeckBias bias;
+};
+
+void check_start_log(const std::string& folder, const std::string& log, double cpu) {
+    if (log.find(transient_note) != std::string::npos)
+        throw FailedRun(folder + ": the operating point reached ngspice's transient start", cpu);
+    if (!clean_log(log)) throw FailedRun("an error or failed measurement in " + folder + " (see run.log)", cpu);
+}
+
+}  // namespace
+
 TapSkews tap_skews(const Corner& corner, const StoredCodes& codes, const TapSkewOptions& options) {
     if (!(options.step >= 5e-12 && options.step <= 100e-12)) throw std::invalid_argument("tap_skews: a step of 5 to 100 ps");
     std::map<std::string, std::string> common{
@@ -94,62 +139,89 @@ TapSkews tap_skews(const Corner& corner, const StoredCodes& codes, const TapSkew
     std::string deck_template = read_text(corner.root + "/benches/phase/tap_skew.sp");
 
     std::vector<SkewDeck> decks;
-    std::vector<std::string> folders, texts;
+    std::vector<std::map<std::string, std::string>> run_keys;
+    std::vector<std::string> folders;
     for (const auto& cycles : plan_tap_skew_runs(options.runs, options.lead_ps)) {
         decks.push_back(skew_deck(cycles));
         auto keys = common;
         for (auto& [key, value] : skew_keys(decks.back(), corner.vdd)) keys[key] = value;
         keys["TMAX"] = number(options.step);
         folders.push_back(corner.dir + "/tap_skews_" + std::to_string(folders.size()));
-        texts.push_back(fill_template(deck_template, keys));
+        run_keys.push_back(keys);
     }
 
-    // every run starts at once and waits for its own machine-wide slot
-    std::vector<double> cpu;
-    if (options.measure_only) {
-        for (const auto& folder : folders)
-            if (!clean_log(read_text(folder + "/run.log"))) throw std::runtime_error("an error or failed measurement in " + folder);
-    } else {
-        std::vector<std::future<RunResult>> running;
-        for (std::size_t d = 0; d < decks.size(); ++d)
-            running.push_back(std::async(std::launch::async, [&, d]() { return checked_run(folders[d], texts[d]); }));
-        std::string failures;
-        double failed_cpu = 0;
-        for (auto& run : running) {
-            try {
-                cpu.push_back(run.get().cpu_seconds);
-            } catch (const FailedRun& error) {
-                failures += std::string(failures.empty() ? "" : "; ") + error.what();
-                failed_cpu += error.cpu_seconds;
+    // A try holds when ngspice ends cleanly without a transient start and the line's span shows
+    // the bias running, so a start in its slow state sends the run to its next try.
+    const auto& tries = skew_start_tries();
+    auto run_deck = [&](std::size_t d) {
+        RunStart run;
+        auto attempt = [&](int i) {
+            std::string folder = folders[d] + tries[i].suffix;
+            double cpu = 0;
+            if (options.measure_only) {
+                std::string log;
+                try {
+                    log = read_text(folder + "/run.log");
+                } catch (const std::exception& error) {
+                    throw FailedRun(error.what(), 0);
+                }
+                check_start_log(folder, log, 0);
+            } else {
+                auto keys = run_keys[d];
+                keys["START"] = tries[i].options;
+                auto result = run_ngspice(folder, fill_template(deck_template, keys), transient_note);
+                cpu = result.cpu_seconds;
+                check_start_log(folder, result.log, cpu);
+                if (result.status != 0) throw FailedRun("ngspice failed in " + folder + " (see run.log)", cpu);
             }
+            try {
+                run.waves = read_raw(folder + "/tap_skew.raw");
+                run.bias = read_bias(decks[d], run.waves, corner.vdd);
+                check_line_span(run.bias.span, reference_period);
+            } catch (const std::exception& error) {
+                throw FailedRun(folder + ": " + error.what(), cpu);
+            }
+            run.folder = folder;
+            return cpu;
+        };
+        run.outcome = first_working_try(static_cast<int>(tries.size()), attempt);
+        return run;
+    };
+
+    // every run starts at once and waits for its own machine-wide slot
+    std::vector<std::future<RunStart>> running;
+    for (std::size_t d = 0; d < decks.size(); ++d) running.push_back(std::async(std::launch::async, run_deck, d));
+    std::vector<RunStart> runs;
+    std::string failures;
+    double failed_cpu = 0;
+    for (auto& run : running) {
+        try {
+            runs.push_back(run.get());
+        } catch (const FailedRun& error) {
+            failures += std::string(failures.empty() ? "" : "; ") + error.what();
+            failed_cpu += error.cpu_seconds;
         }
-        if (!failures.empty()) {
-            for (double seconds : cpu) failed_cpu += seconds;
-            throw FailedRun(failures + " (" + number(failed_cpu / 60) + " CPU minutes in all runs)", failed_cpu);
-        }
+    }
+    if (!failures.empty()) {
+        for (const auto& run : runs) failed_cpu += run.outcome.cpu_seconds;
+        throw FailedRun(failures + " (" + number(failed_cpu / 60) + " CPU minutes in all runs), so the tap skews are not measured",
+                        failed_cpu);
     }
 
     std::vector<PairTimes> pairs;
-    std::vector<DeckBias> bias;
-    std::string slow;
     for (std::size_t d = 0; d < decks.size(); ++d) {
-        auto waves = read_raw(folders[d] + "/tap_skew.raw");
-        bias.push_back(read_bias(decks[d], waves, corner.vdd));
-        try {
-            check_line_span(bias.back().span, reference_period);
-        } catch (const std::exception& error) {
-            slow += std::string(slow.empty() ? "" : "; ") + folders[d] + ": " + error.what();
-            continue;
-        }
-        auto found = read_pairs(decks[d], waves, folders[d], corner.vdd);
+        auto found = read_pairs(decks[d], runs[d].waves, runs[d].folder, corner.vdd);
         pairs.insert(pairs.end(), found.begin(), found.end());
     }
-    if (!slow.empty()) throw std::runtime_error(slow + ", so the tap skews are not measured");
 
     auto skews = skews_from_pairs(pairs);
-    skews.cpu_seconds = cpu;
-    skews.bias = bias;
-    skews.folders = folders;
+    for (const auto& run : runs) {
+        if (!options.measure_only) skews.cpu_seconds.push_back(run.outcome.cpu_seconds);
+        skews.bias.push_back(run.bias);
+        skews.folders.push_back(run.folder);
+        skews.start_try.push_back(run.outcome.index);
+        skews.failed_tries.insert(skews.failed_tries.end(), run.outcome.failures.begin(), run.outcome.failures.end());
+    }
     return skews;
 }
 

@@ -1,5 +1,6 @@
 // Tap skews of one corner and mismatch sample: each of the 8 taps of both ping-pong sets once
 #pragma once
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -24,10 +25,30 @@ struct TapSkews {
     double set_difference = 0;          // mean of set A less mean of set B
     double worst = 0;                   // skew of largest magnitude, with its sign
     int worst_tap = -1, worst_set = -1;
-    std::vector<double> cpu_seconds;    // one a run, none when measured again
+    std::vector<double> cpu_seconds;    // one a run with its failed tries, none when measured again
     std::vector<DeckBias> bias;         // one a run
-    std::vector<std::string> folders;   // one a run
+    std::vector<std::string> folders;   // one a run, the folder of its working try
+    std::vector<int> start_try;         // one a run, the index in skew_start_tries()
+    std::vector<std::string> failed_tries;
 };
+
+// One way into the deck's operating point: START's options and the run folder's suffix
+struct SkewStart {
+    std::string name, options, suffix;
+};
+
+// The tries in order: the 1 Tohm shunt, then gmin at 1e-10 without the shunt
+const std::vector<SkewStart>& skew_start_tries();
+
+struct TryOutcome {
+    int index = -1;
+    double cpu_seconds = 0;   // every try taken, failed or not
+    std::vector<std::string> failures;
+};
+
+// Calls attempt(0), attempt(1) and so on until one returns its CPU seconds. A try fails by
+// throwing FailedRun, whose CPU counts; when every try fails it throws FailedRun naming them all.
+TryOutcome first_working_try(int tries, const std::function<double(int)>& attempt);
 
 // Mean, spread, set difference and worst of 8 skews a set. Throws on another count or a value
 // that is not finite.

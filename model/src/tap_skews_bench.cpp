@@ -42,8 +42,13 @@ int tap_skews_bench(const std::vector<std::string>& arguments) {
     std::cout << "step_ps = " << options.step * 1e12 << "\n";
     std::cout << "lead_ps = " << options.lead_ps << "\n";
     std::cout << "runs = " << skews.folders.size() << "\n";
+    for (const auto& failure : skews.failed_tries) std::cout << "a try failed: " << failure << "\n";
     for (std::size_t r = 0; r < skews.folders.size(); ++r) {
         std::string tag = "_run" + std::to_string(r);
+        int start = skews.start_try[r];
+        std::cout << "run " << r << " found its operating point with " << skew_start_tries()[start].name << " (" << skews.folders[r]
+                  << ")\n";
+        std::cout << "start_try" << tag << " = " << start << "\n";
         std::cout << "nbias_start_v" << tag << " = " << skews.bias[r].nbias_start << "\n";
         std::cout << "pbias_start_v" << tag << " = " << skews.bias[r].pbias_start << "\n";
         std::cout << "nbias_v" << tag << " = " << skews.bias[r].nbias_mean << "\n";

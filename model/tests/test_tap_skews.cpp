@@ -215,3 +215,90 @@ TEST_CASE("runs that are missing or did not finish throw when measured again") {
     CHECK_THROWS_AS(pll::tap_skews(corner, codes, options), std::invalid_argument);
     fs::remove_all(folder);
 }
+
+TEST_CASE("the first try that holds is taken, and every failed try's CPU counts") {
+    std::vector<int> taken;
+    auto attempt = [&](int i) -> double {
+        taken.push_back(i);
+        if (i == 0) throw pll::FailedRun("reached the transient start", 30);
+        if (i == 1) throw pll::FailedRun("slow bias", 45);
+        return 200;
+    };
+    auto outcome = pll::first_working_try(3, attempt);
+    CHECK(outcome.index == 2);
+    CHECK(outcome.cpu_seconds == Approx(275));
+    CHECK(taken == std::vector<int>{0, 1, 2});
+    REQUIRE(outcome.failures.size() == 2);
+    CHECK(outcome.failures[0] == "reached the transient start (0.5 CPU minutes)");
+    CHECK(outcome.failures[1] == "slow bias (0.75 CPU minutes)");
+
+    taken.clear();
+    auto first = pll::first_working_try(3, [&](int i) -> double {
+        taken.push_back(i);
+        return 120;
+    });
+    CHECK(first.index == 0);
+    CHECK(first.cpu_seconds == Approx(120));
+    CHECK(first.failures.empty());
+    CHECK(taken == std::vector<int>{0});
+}
+
+TEST_CASE("when every try fails the run fails with all their CPU") {
+    try {
+        pll::first_working_try(2, [](int i) -> double { throw pll::FailedRun("try " + std::to_string(i), 60.0 + 20 * i); });
+        FAIL("no throw");
+    } catch (const pll::FailedRun& failure) {
+        CHECK(failure.cpu_seconds == Approx(140));
+        std::string message = failure.what();
+        CHECK(message.find("try 0") != std::string::npos);
+        CHECK(message.find("try 1") != std::string::npos);
+    }
+    CHECK_THROWS_AS(pll::first_working_try(0, [](int) { return 1.0; }), pll::FailedRun);
+
+    // a fault that is not a failed try is not taken for one
+    int calls = 0;
+    CHECK_THROWS_AS(pll::first_working_try(2, [&](int) -> double {
+                        ++calls;
+                        throw std::logic_error("no such key");
+                    }),
+                    std::logic_error);
+    CHECK(calls == 1);
+}
+
+TEST_CASE("a try that reached the transient start, without a retry in its folder, throws when measured again") {
+    namespace fs = std::filesystem;
+    auto folder = fs::temp_directory_path() / "kosi_tap_skews_start_test";
+    fs::remove_all(folder);
+    setenv("PDK_ROOT", "/nonexistent", 0);
+    pll::Corner corner;
+    corner.name = "ff";
+    corner.dir = folder.string();
+    corner.root = CASES_DIR "/../..";
+    pll::StoredCodes codes;
+    codes.icp = 20;
+    codes.trim = 56;
+    pll::TapSkewOptions options;
+    options.measure_only = true;
+    for (const char* run : {"tap_skews_0", "tap_skews_1"}) {
+        fs::create_directories(folder / run);
+        std::ofstream(folder / run / "run.log") << "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n";
+    }
+    try {
+        pll::tap_skews(corner, codes, options);
+        FAIL("no throw");
+    } catch (const pll::FailedRun& failure) {
+        std::string message = failure.what();
+        CHECK(message.find("transient start") != std::string::npos);
+        CHECK(message.find("tap_skews_1_gmin") != std::string::npos);
+    }
+    fs::remove_all(folder);
+}
+
+TEST_CASE("the start tries begin with the shunt and retry without it at gmin 1e-10") {
+    const auto& tries = pll::skew_start_tries();
+    REQUIRE(tries.size() >= 2);
+    CHECK(tries[0].options == "rshunt=1e12");
+    CHECK(tries[0].suffix.empty());
+    CHECK(tries[1].options == "gmin=1e-10");
+    CHECK(tries[1].suffix == "_gmin");
+}
