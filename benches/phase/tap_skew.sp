@@ -57,7 +57,8 @@ Cvco vctrl vss 1.2p
 * The loop filter is preset to mid-window. START holds the try's options: the loop decks' 1 Tohm
 * shunt on every node first, from which true gmin stepping finds the line's bias running at tt and
 * ss. At ff with mismatch every stepping method failed with the shunt, with or without gmin at
-* 1e-10, and the retry drops the shunt and raises gmin to 1e-10, from which source stepping finds it.
+* 1e-10, and the retry drops the shunt and raises gmin to 1e-10, from which source stepping finds it
+* (seeds 1 and 2).
 .ic v(vctrl)=0.9 v(xcore.xlpf.zero)=0.9
 .option method=trap klu {{START}}
 
@@ -65,9 +66,12 @@ Cvco vctrl vss 1.2p
 set num_threads=1
 set filetype=binary
 
-* The transient operating point is bounded to 4 ns and a try that reaches it is stopped. Its
-* default 10 us ran for many CPU minutes at ff with mismatch and then failed on its time step.
-optran 1 1 1 1n 4n 0
+* OPTRAN bounds the transient operating point. The stepping tries bound it to 4 ns and are stopped
+* when they reach it, since its default 10 us ran for many CPU minutes at ff with mismatch and then
+* failed on its time step with the shunt. At ff seed 3 every stepping method failed on both tries,
+* so the last try runs it for 100 ns without the shunt. That brings the bias up running, but it
+* ignores the filter's preset and leaves vctrl near 0.75 V.
+{{OPTRAN}}
 save v(ref) v(div) v(xcore.refr) v(xcore.divr) v(xcore.xrandomizer.refr_pb_a) v(xcore.xrandomizer.refr_pb_b)
 + v(xcore.xrandomizer.nbias) v(xcore.xrandomizer.pbias) v(xcore.xrandomizer.tap0) v(xcore.xrandomizer.tap8)
 tran 5p {{TSTOP}} 0 {{TMAX}}

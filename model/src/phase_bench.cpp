@@ -195,6 +195,7 @@ int phase_bench(const std::vector<std::string>& options) {
         for (auto& [key, value] : skew_keys(decks[d], corner.vdd)) keys[key] = value;
         keys["TMAX"] = number(skew_step);
         keys["START"] = skew_start_tries().front().options;
+        keys["OPTRAN"] = skew_start_tries().front().optran;
         jobs.push_back({corner.dir + "/skew_" + std::to_string(d), fill_template(skew_template, keys)});
     }
     auto keys = common;

@@ -86,8 +86,10 @@ std::vector<std::vector<SkewCycle>> plan_tap_skew_runs(int runs, int lead_ps) {
 }
 
 const std::vector<SkewStart>& skew_start_tries() {
-    static const std::vector<SkewStart> tries{{"the 1 Tohm shunt", "rshunt=1e12", ""},
-                                              {"gmin at 1e-10 without the shunt", "gmin=1e-10", "_gmin"}};
+    static const std::vector<SkewStart> tries{
+        {"the 1 Tohm shunt", "rshunt=1e12", "optran 1 1 1 1n 4n 0", "", false},
+        {"gmin at 1e-10 without the shunt", "gmin=1e-10", "optran 1 1 1 1n 4n 0", "_gmin", false},
+        {"a 100 ns transient start at gmin 1e-10 without the shunt", "gmin=1e-10", "optran 1 1 1 1n 100n 0", "_transient", true}};
     return tries;
 }
 
@@ -111,8 +113,8 @@ TryOutcome first_working_try(int tries, const std::function<double(int)>& attemp
 
 namespace {
 
-// ngspice's transient operating point runs the circuit from rest for a while, so a try that
-// reaches it is stopped and fails.
+// ngspice's transient operating point runs the circuit from rest for a while, so a stepping try
+// that reaches it is stopped and fails.
 const std::string transient_note = "Transient op started";
 
 struct RunStart {
@@ -122,8 +124,8 @@ struct RunStart {
     DeckBias bias;
 };
 
-void check_start_log(const std::string& folder, const std::string& log, double cpu) {
-    if (log.find(transient_note) != std::string::npos)
+void check_start_log(const std::string& folder, const std::string& log, bool transient, double cpu) {
+    if (!transient && log.find(transient_note) != std::string::npos)
         throw FailedRun(folder + ": the operating point reached ngspice's transient start", cpu);
     if (!clean_log(log)) throw FailedRun("an error or failed measurement in " + folder + " (see run.log)", cpu);
 }
@@ -165,13 +167,14 @@ TapSkews tap_skews(const Corner& corner, const StoredCodes& codes, const TapSkew
                 } catch (const std::exception& error) {
                     throw FailedRun(error.what(), 0);
                 }
-                check_start_log(folder, log, 0);
+                check_start_log(folder, log, tries[i].transient, 0);
             } else {
                 auto keys = run_keys[d];
                 keys["START"] = tries[i].options;
-                auto result = run_ngspice(folder, fill_template(deck_template, keys), transient_note);
+                keys["OPTRAN"] = tries[i].optran;
+                auto result = run_ngspice(folder, fill_template(deck_template, keys), tries[i].transient ? "" : transient_note);
                 cpu = result.cpu_seconds;
-                check_start_log(folder, result.log, cpu);
+                check_start_log(folder, result.log, tries[i].transient, cpu);
                 if (result.status != 0) throw FailedRun("ngspice failed in " + folder + " (see run.log)", cpu);
             }
             try {

@@ -32,12 +32,15 @@ struct TapSkews {
     std::vector<std::string> failed_tries;
 };
 
-// One way into the deck's operating point: START's options and the run folder's suffix
+// One way into the deck's operating point: START's options, OPTRAN's line and the run folder's
+// suffix. A stepping try is stopped when it reaches ngspice's transient operating point.
 struct SkewStart {
-    std::string name, options, suffix;
+    std::string name, options, optran, suffix;
+    bool transient = false;
 };
 
-// The tries in order: the 1 Tohm shunt, then gmin at 1e-10 without the shunt
+// The tries in order: the 1 Tohm shunt, gmin at 1e-10 without the shunt, and the same with a
+// transient operating point of 100 ns
 const std::vector<SkewStart>& skew_start_tries();
 
 struct TryOutcome {

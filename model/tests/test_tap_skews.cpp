@@ -290,15 +290,39 @@ TEST_CASE("a try that reached the transient start, without a retry in its folder
         std::string message = failure.what();
         CHECK(message.find("transient start") != std::string::npos);
         CHECK(message.find("tap_skews_1_gmin") != std::string::npos);
+        CHECK(message.find("tap_skews_1_transient") != std::string::npos);
+    }
+
+    // the last try may take the transient start, and then its waveforms decide
+    for (const char* run : {"tap_skews_0_transient", "tap_skews_1_transient"}) {
+        fs::create_directories(folder / run);
+        std::ofstream(folder / run / "run.log") << "Note: Transient op started\nNote: Transient op finished successfully\n";
+        std::ofstream(folder / run / "tap_skew.raw") << "Title: not a raw file\n";
+    }
+    try {
+        pll::tap_skews(corner, codes, options);
+        FAIL("no throw");
+    } catch (const pll::FailedRun& failure) {
+        std::string message = failure.what();
+        CHECK(message.find("tap_skews_1_transient: the operating point reached") == std::string::npos);
+        CHECK(message.find("tap_skews_1_transient/tap_skew.raw") != std::string::npos);
     }
     fs::remove_all(folder);
 }
 
-TEST_CASE("the start tries begin with the shunt and retry without it at gmin 1e-10") {
+TEST_CASE("the start tries step with the shunt, then without it at gmin 1e-10, then take a transient start") {
     const auto& tries = pll::skew_start_tries();
-    REQUIRE(tries.size() >= 2);
+    REQUIRE(tries.size() == 3);
     CHECK(tries[0].options == "rshunt=1e12");
     CHECK(tries[0].suffix.empty());
     CHECK(tries[1].options == "gmin=1e-10");
     CHECK(tries[1].suffix == "_gmin");
+    CHECK(tries[2].options == "gmin=1e-10");
+    CHECK(tries[2].suffix == "_transient");
+    for (int i = 0; i < 2; ++i) {
+        CHECK_FALSE(tries[i].transient);
+        CHECK(tries[i].optran == "optran 1 1 1 1n 4n 0");
+    }
+    CHECK(tries[2].transient);
+    CHECK(tries[2].optran == "optran 1 1 1 1n 100n 0");
 }
