@@ -30,8 +30,10 @@ Cw_clk_p clk_p vss 300f
 Cw_clk_n clk_n vss 300f
 Cw_div div vss 30f
 
+* extra slow stages ahead of the reference input, none in the product
+{{REFERENCE_CHAIN}}
 * reference bypass path of the randomizer, with the other gates on its nodes as loads
-Xref_in ref ref_b vdd vss randomizer_inv
+Xref_in {{REFERENCE_INPUT}} ref_b vdd vss randomizer_inv
 Xref_buf ref_b ref_x vdd vss randomizer_inv
 Xref_pg_in ref_b ref_pg vdd vss randomizer_inv
 Xref_rep_in ref_b rep_x vdd vss randomizer_inv

@@ -967,7 +967,7 @@ int main(int argc, char** argv) {
                          "       pllchar vco-noise [--step PS] [--linearity]\n"
                          "       pllchar randomizer-ripple [--step PS]\n"
                          "       pllchar block-noise\n"
-                         "       pllchar pushing\n"
+                         "       pllchar pushing [--step PS] [--reference-stages N]\n"
                          "       pllchar tap-skews [--step PS] [--lead PS] [--runs 1|2|4] [--measure-only]\n"
                          "  run by signoff, or by benches/run.sh, with the SIGNOFF_* variables set; the loop's options are for bring-up\n";
             return 2;

@@ -147,6 +147,7 @@ Sensitivity delay_regression(const std::vector<double>& input_edges, const std::
     result.edges = delays.size();
     result.supply_pp = swing(levels);
     if (result.supply_pp < min_supply_pp) throw std::runtime_error("delay regression: the supply did not ripple");
+    for (double delay : delays) result.delay += delay / delays.size();
     std::vector<double> ones(delays.size(), 1.0);
     auto fit = least_squares({ones, levels, quadratures}, delays, result.residual);
     resolve(result, fit[1], fit[2]);
@@ -202,6 +203,59 @@ Sensitivity vco_sensitivity(const Waveforms& waves, double ripple_hz, double fro
     const auto& t = waves.get("time");
     auto tank = after(crossings(t, waves.get("tank"), 0, Edge::rising), from);
     return frequency_regression(tank, t, waves.get("v(supply)"), ripple_hz, vco_cycles * 3 / 4);
+}
+
+ReferenceChain reference_chain(int stages) {
+    if (stages < 0 || stages > max_reference_stages || stages % 2 != 0)
+        throw std::runtime_error("the reference chain takes an even count of stages, 0 to " +
+                                 std::to_string(max_reference_stages) + ", not " + std::to_string(stages));
+    ReferenceChain chain{"", "ref"};
+    for (int k = 1; k <= stages; ++k) {
+        std::string node = "ref_chain" + std::to_string(k);
+        chain.lines += "Xref_chain" + std::to_string(k) + " " + chain.input + " " + node + " vdd vss randomizer_slow\n";
+        chain.input = node;
+    }
+    return chain;
+}
+
+namespace {
+
+// The whole of text as a number, or a throw naming the option
+double option_number(const std::string& option, const std::string& text) {
+    std::size_t used = 0;
+    double value = 0;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (text.empty() || used != text.size() || !std::isfinite(value))
+        throw std::runtime_error(option + " takes a number, not \"" + text + "\"");
+    return value;
+}
+
+}  // namespace
+
+PushingOptions pushing_options(const std::vector<std::string>& options) {
+    PushingOptions result;
+    for (std::size_t i = 0; i < options.size(); ++i) {
+        const std::string& option = options[i];
+        if (option != "--step" && option != "--reference-stages") throw std::runtime_error("unknown option " + option);
+        if (i + 1 >= options.size()) throw std::runtime_error(option + " needs a value");
+        double value = option_number(option, options[++i]);
+        if (option == "--step") {
+            result.step = value * 1e-12;
+            if (!(result.step >= 0.25e-12 && result.step <= 5e-12))
+                throw std::runtime_error("--step takes the tank decks' step in ps, 0.25 to 5");
+        } else {
+            if (value != std::floor(value) || std::fabs(value) > max_reference_stages)
+                throw std::runtime_error("--reference-stages takes a whole count of stages, not " + options[i]);
+            result.reference_stages = static_cast<int>(value);
+            reference_chain(result.reference_stages);
+            result.chain_given = true;
+        }
+    }
+    return result;
 }
 
 namespace {
@@ -279,7 +333,8 @@ struct Run {
 
 }  // namespace
 
-Pushing pushing(const Corner& corner, double step) {
+Pushing pushing(const Corner& corner, double step, int reference_stages) {
+    auto chain = reference_chain(reference_stages);
     auto codes = stored_codes(corner.root, corner.name, true);
     Point point = lock_point(corner, codes);
     const double period = 1 / point.frequency;
@@ -291,6 +346,7 @@ Pushing pushing(const Corner& corner, double step) {
     result.swing = point.swing;
     result.point_cpu = point.cpu;
     result.step = step;
+    result.reference_stages = reference_stages;
     result.ripple_pp = 2 * ripple_amplitude;
     result.vco_ripple_hz = point.frequency / vco_ripple_divisor;
     result.buffer_ripple_hz = point.frequency / buffer_ripple_divisor;
@@ -333,6 +389,8 @@ Pushing pushing(const Corner& corner, double step) {
         double from = sampled_lead_cycles * reference_period;
         auto keys = drive_keys(result.sampled_ripple_hz, from + (sampled_cycles + 0.5) * reference_period);
         keys["REF_HZ"] = number(reference_hz);
+        keys["REFERENCE_CHAIN"] = chain.lines;
+        keys["REFERENCE_INPUT"] = chain.input;
         std::string folder = corner.dir + "/sampled";
         auto run = checked_run(folder, fill_template(read_text(corner.root + "/benches/supply/sampled.sp"), keys));
         auto paths = sampled_sensitivity(read_raw(folder + "/sampled.raw"), period, reference_period, corner.vdd,
@@ -369,20 +427,13 @@ Pushing pushing(const Corner& corner, double step) {
 }
 
 int pushing_bench(const std::vector<std::string>& options) {
-    double step = 4e-12;
-    for (std::size_t i = 0; i < options.size(); ++i) {
-        if (options[i] == "--step" && i + 1 < options.size()) {
-            step = std::stod(options[++i]) * 1e-12;
-            if (!(step >= 0.25e-12 && step <= 5e-12)) throw std::runtime_error("--step takes the tank decks' step in ps, 0.25 to 5");
-        } else {
-            throw std::runtime_error("unknown option " + options[i]);
-        }
-    }
+    auto settings = pushing_options(options);
+    const double step = settings.step;
     auto corner = corner_from_env();
     auto codes = stored_codes(corner.root, corner.name, true);
     std::cout << "supply pushing at " << corner.name << ", seed " << corner.seed << ", band " << codes.band
               << ", vctrl " << codes.vctrl << " V (warm start of " << codes.corner << "), schematic\n";
-    auto result = pushing(corner, step);
+    auto result = pushing(corner, step, settings.reference_stages);
     std::cout << "estimate from transients with 20 mV pp on the supply of the block under test behind 0.2 ohm; "
                  "drivers and loads on a clean supply\n";
     std::cout << "step_ps = " << step * 1e12 << "\n";
@@ -410,6 +461,10 @@ int pushing_bench(const std::vector<std::string>& options) {
     delay("divider", result.divider, result.sampled_ripple_hz);
     delay("reference", result.reference, result.sampled_ripple_hz);
     std::cout << "reference_minus_divider_ps_per_mv = " << (result.reference.slope - result.divider.slope) * 1e9 << "\n";
+    if (settings.chain_given) {
+        std::cout << "reference_stages = " << result.reference_stages << "\n";
+        std::cout << "reference_delay_ps = " << result.reference.delay * 1e12 << "\n";
+    }
     std::cout << "point_cpu_s = " << result.point_cpu << "\n";
     std::cout << "vco_cpu_s = " << result.vco_cpu << "\n";
     std::cout << "buffer_cpu_s = " << result.buffer_cpu << "\n";

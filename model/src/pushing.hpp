@@ -17,6 +17,7 @@ struct Sensitivity {
     double in_phase = 0;   // the part in phase with the supply, same unit
     double lag = 0;        // degrees behind the supply, negative where it leads
     double residual = 0;   // s for a delay, Hz for a frequency
+    double delay = 0;      // mean of the paired delays within one input period, s, 0 for a frequency
     std::size_t edges = 0;
     double supply_pp = 0;  // supply swing over the regressed edges, V
 };
@@ -43,8 +44,27 @@ SampledPaths sampled_sensitivity(const Waveforms& waves, double period, double r
                                  double ripple_hz, double from);
 Sensitivity vco_sensitivity(const Waveforms& waves, double ripple_hz, double from);
 
+// Extra copies of the bypass's slow inverter between the reference buffer and the randomizer's
+// reference input in benches/supply/sampled.sp, on the rippled supply. Only an even count keeps
+// the reference's polarity, so an odd or negative one, or one over max_reference_stages, throws.
+struct ReferenceChain {
+    std::string lines;   // deck lines, empty for none
+    std::string input;   // the node that feeds the randomizer's reference input
+};
+constexpr int max_reference_stages = 16;
+ReferenceChain reference_chain(int stages);
+
+struct PushingOptions {
+    double step = 4e-12;
+    int reference_stages = 0;
+    bool chain_given = false;   // print the chain's figures
+};
+// Throws on an unknown option, a missing or garbled value, or one out of range
+PushingOptions pushing_options(const std::vector<std::string>& options);
+
 struct Pushing {
     Sensitivity vco, buffer, reference, divider;
+    int reference_stages = 0;
     double vctrl = 0, frequency = 0, swing = 0;                  // the settled oscillator point
     double point_cpu = 0, vco_cpu = 0, buffer_cpu = 0, sampled_cpu = 0;
     double step = 0, ripple_pp = 0;
@@ -53,7 +73,7 @@ struct Pushing {
 
 // Settles the oscillator at the corner's stored band and vctrl (20 mV off it when that point
 // fails), then runs the three ripple decks in parallel. step is the tank decks' maximum step.
-Pushing pushing(const Corner& corner, double step = 4e-12);
+Pushing pushing(const Corner& corner, double step = 4e-12, int reference_stages = 0);
 
 int pushing_bench(const std::vector<std::string>& options);
 

@@ -6,10 +6,12 @@
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
+#include <map>
 #include <string>
 #include <vector>
 
 #include "pushing.hpp"
+#include "run.hpp"
 
 namespace {
 
@@ -90,6 +92,72 @@ TEST_CASE("delay regression pairs edges across a period boundary", "[pushing]") 
     auto result = pll::delay_regression(input, delayed(input, 1.02 * tank_period, 60e-12), tank_period, supply.t,
                                         supply.v, ripple_hz, 200);
     CHECK(result.slope == Catch::Approx(60e-12).epsilon(0.02));
+    // a periodic input gives the delay within one of its periods
+    CHECK(result.delay == Catch::Approx(0.02 * tank_period).margin(0.5e-12));
+}
+
+TEST_CASE("delay regression gives the mean delay of the path it pairs", "[pushing]") {
+    Supply supply;
+    auto input = periodic(1e-9, tank_period, 320);
+    for (double delay : {60e-12, 150e-12}) {
+        auto result = pll::delay_regression(input, delayed(input, delay, -86e-12), tank_period, supply.t, supply.v,
+                                            ripple_hz, 200);
+        CHECK(result.delay == Catch::Approx(delay).margin(0.5e-12));
+    }
+}
+
+TEST_CASE("the reference chain is empty by default and keeps the edge's polarity", "[pushing]") {
+    auto none = pll::reference_chain(0);
+    CHECK(none.lines.empty());
+    CHECK(none.input == "ref");
+
+    auto two = pll::reference_chain(2);
+    CHECK(two.lines ==
+          "Xref_chain1 ref ref_chain1 vdd vss randomizer_slow\n"
+          "Xref_chain2 ref_chain1 ref_chain2 vdd vss randomizer_slow\n");
+    CHECK(two.input == "ref_chain2");
+    CHECK(pll::reference_chain(6).input == "ref_chain6");
+
+    for (int stages : {-2, 1, 3, 18}) CHECK_THROWS(pll::reference_chain(stages));
+}
+
+TEST_CASE("the sampled deck takes the chain ahead of the randomizer's reference input", "[pushing]") {
+    std::string deck = pll::read_text(std::string(CASES_DIR) + "/../../benches/supply/sampled.sp");
+    auto filled = [&deck](int stages) {
+        auto chain = pll::reference_chain(stages);
+        std::map<std::string, std::string> keys{{"REFERENCE_CHAIN", chain.lines}, {"REFERENCE_INPUT", chain.input}};
+        for (const char* key : {"HEADER", "STDCELLS", "NETLIST", "RIPPLE_AMP", "RIPPLE_HZ", "CM", "AMP", "FREQ",
+                                "REF_HZ", "STEP", "STOP"})
+            keys[key] = "1";
+        return pll::fill_template(deck, keys);
+    };
+    auto product = filled(0);
+    CHECK(product.find("\nXref_in ref ref_b vdd vss randomizer_inv\n") != std::string::npos);
+    CHECK(product.find("ref_chain") == std::string::npos);
+    auto study = filled(4);
+    CHECK(study.find("\nXref_chain1 ref ref_chain1 vdd vss randomizer_slow\n") != std::string::npos);
+    CHECK(study.find("\nXref_in ref_chain4 ref_b vdd vss randomizer_inv\n") != std::string::npos);
+}
+
+TEST_CASE("the pushing options are read whole and in range", "[pushing]") {
+    auto plain = pll::pushing_options({});
+    CHECK(plain.step == Catch::Approx(4e-12));
+    CHECK(plain.reference_stages == 0);
+    CHECK_FALSE(plain.chain_given);
+
+    auto study = pll::pushing_options({"--reference-stages", "4", "--step", "2"});
+    CHECK(study.reference_stages == 4);
+    CHECK(study.step == Catch::Approx(2e-12));
+    CHECK(study.chain_given);
+    CHECK(pll::pushing_options({"--reference-stages", "0"}).chain_given);
+
+    using options = std::vector<std::string>;
+    for (const auto& bad : {options{"--reference-stages"}, options{"--reference-stages", "3"},
+                            options{"--reference-stages", "2x"}, options{"--reference-stages", "2.5"},
+                            options{"--reference-stages", "-2"}, options{"--reference-stages", "18"},
+                            options{"--reference-stages", ""}, options{"--step", "abc"}, options{"--step", "4ps"},
+                            options{"--step", "9"}, options{"--stages", "2"}})
+        CHECK_THROWS(pll::pushing_options(bad));
 }
 
 TEST_CASE("delay regression refuses a flat supply, too few edges and unpaired edges", "[pushing]") {
