@@ -67,7 +67,11 @@ case today, and the part it needs is on the pending list.
      - serious
      - Budget at ss with an alias gain of 1.2. Line and pulse widths run on a VDD-proportional
        current. Reference and divider path sensitivities are balanced.
-     - Not tested yet (pushing benches and the model are pending).
+     - The ``model`` bench's pushing decks (``benches/supply``: VCO, clock buffer, divider and
+       reference paths) at tt, ss and ff, and its supply sweep of 10 to 100 MHz with fr less
+       the loop's peak frequency at 97.5 and 102.5 MHz (row ``supply_jitter``). The paths are
+       not balanced: -1.85 and -2.60 ps/mV at ss, and the sweep reads 25.0 ps pp there
+       (development run, ``doc/notes/supply-jitter.md``). Listed miss.
    * - R6
      - A one-bit force cannot set 0.6 and 1.2 V, and a 256-cycle count reads Kvco to 21%.
      - serious
@@ -301,6 +305,19 @@ has not, and most rows below are still open.
        held (R1), and at ss the buffer needs a 1.0 V tank swing to drive the spine past a quarter
        of the supply either side of mid-supply against 0.47 to 0.90 V from the tank
        (``clkbuf_swing``). The divider needs 0.35 V at ss.
+   * - L13
+     - The supply rule of L5 judges Ts alone, but the divr and refr paths cross the same starved
+       stages over the same interval, so what reaches the PFD is the residual of the gates they
+       cross at different times (encoder, tap buffers, mux, decoder). A regulator for the line
+       alone would break that cancellation.
+     - serious
+     - Every gate from the encoder inputs to the merge gates runs on the line's supply. 20 mV pp
+       at fr - 1 MHz and at 10 MHz may move the tap skew by at most 0.6 ps pp at the PFD at ss
+       and ff, and a local regulator for all of these is the fallback.
+     - ``benches/supply/randomizer_ripple.sp`` in the ``model`` bench at tt, ss and ff (taps 3
+       and 7, 100 mV pp scaled to 20 mV pp), whose figures feed ``supply_jitter``: 6.45 ps pp at
+       ss and 4.73 ps pp at ff at 99 MHz on tap 7 (development runs). Listed miss
+       (``randomizer_regulator``).
    * - L16
      - The loop bench costs 124 CPU minutes at tt, 81 of them in a settling run of 2.1 us, and
        three corners would pass CI's two hours.

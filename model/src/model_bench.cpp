@@ -382,11 +382,13 @@ int jitter_sample(const Corner& corner, const StoredCodes& codes) {
 
 }  // namespace
 
-// Every figure of the loop model from schematic runs at one corner and sample: the tuning table
-// and Kvco at 3.2 GHz, the varactors' capacitance there, the pump per code over the window with
-// its leakage, the filter's parts, and the line's span at the stored trim code and either side.
-// The loop model then runs on those figures: the logic's start-up at 97.5, 100 and 102.5 MHz with
-// the linear view at each lock, and the reference spur at 100 MHz with the randomizer off and on.
+// Every figure of the loop model from schematic runs at one corner: the tuning table and Kvco at
+// 3.2 GHz, the varactors' capacitance there, the pump per code over the window with its leakage,
+// the filter's parts, the line's span at the stored trim code and either side, and the supply
+// pushing of the oscillator, buffer, divider and reference paths and of the randomizer. The loop
+// model then runs on those figures: the logic's start-up at 97.5, 100 and 102.5 MHz with the
+// linear view at each lock, the reference spur at 100 MHz with the randomizer off and on, and
+// the supply ripple sweep. A mismatch sample measures the jitter estimate alone.
 int model_bench(const std::vector<std::string>& options) {
     if (!options.empty()) throw std::runtime_error("model takes no options");
     auto corner = corner_from_env();
