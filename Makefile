@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 CORNER ?= tt
 SEED ?= 0
 
-.PHONY: all deps model logic cases test lock signoff loop-halfstep loop-full line phase spur randomizer-rows blocks review-cases clean
+.PHONY: all deps model logic cases test lock signoff loop-halfstep loop-full line phase spur randomizer-rows blocks review-cases phase-noise-plot clean
 
 all: deps model logic cases
 
@@ -54,6 +54,11 @@ line phase spur: all
 # the three randomizer benches at tt, ss and ff with seeds 1 to 3, as their rows are sampled
 randomizer-rows: all
 	benches/randomizer-rows.sh $(JOBS)
+
+# the output phase noise by source of one mismatch sample of the model bench, as a PNG
+PHASE_NOISE_RUN ?= build/signoff/pll/spec/model/tt_sample_1
+phase-noise-plot:
+	tools/plot-phase-noise.sh $(PHASE_NOISE_RUN)/phase_noise.txt doc/plots/phase-noise-tt.png
 
 # every block bench at one corner, outside signoff
 blocks:
