@@ -6,6 +6,8 @@ kosi-strobe supply: tap skew of the randomizer with ripple on its supply
 * supplies: the randomizer's with ripple, PFD and pump clean, each through 0.5 ohm
 Vsup_r vddr_s 0 SIN({vdd} {{AMPLITUDE}} {{FREQUENCY}} 0 0 {{PHASE}})
 Rsup_r vddr_s vddr 0.5
+* optional RC filter from vddr to the randomizer's pin (vddr_f), empty by default
+{{SUPPLY_FILTER}}
 Vsup vdd_s 0 {vdd}
 Rsup vdd_s vdd 0.5
 Vbench vddb 0 {vdd}
@@ -48,7 +50,7 @@ Xb_trim_mode vss vss vss vddb vddb trim_mode sky130_fd_sc_hd__buf_2
 
 * The loop core's blocks as pll_core connects them, with the randomizer on its own supply node.
 Xrandomizer ref div sel0 sel1 sel2 rnd_en trim_mode trim0 trim1 trim2 trim3 trim4 trim5 coarse
-+ refr divr bb lost vddr vss randomizer
++ refr divr bb lost {{RANDOMIZER_SUPPLY}} vss randomizer
 Xpfd refr divr up upb dn dnb win vdd vss pfd
 Xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 force0 force1 vctrl vdd vss cp
 Xlpf vctrl vss lpf
@@ -81,7 +83,7 @@ set filetype=binary
 * run that reaches it is stopped.
 {{OPTRAN}}
 save v(ref) v(div) v(refr) v(divr) v(vddr) v(xrandomizer.nbias) v(xrandomizer.pbias)
-+ v(xrandomizer.tap0) v(xrandomizer.tap8)
++ v(xrandomizer.tap0) v(xrandomizer.tap8) {{FILTER_SAVE}}
 + @m.xrandomizer.xbias.xmhd.msky130_fd_pr__pfet_01v8[id] @m.xrandomizer.xbias.xmfd.msky130_fd_pr__nfet_01v8[id]
 tran 5p {{TSTOP}} 0 {{TMAX}}
 write randomizer_ripple.raw

@@ -965,7 +965,7 @@ int main(int argc, char** argv) {
                          "       pllchar loop --compare FOLDER\n"
                          "       pllchar line | phase | spur | vco | model\n"
                          "       pllchar vco-noise [--step PS] [--linearity]\n"
-                         "       pllchar randomizer-ripple [--step PS]\n"
+                         "       pllchar randomizer-ripple [--step PS] [--ripple MV] [--supply-filter OHMS,PF]\n"
                          "       pllchar block-noise\n"
                          "       pllchar pushing [--step PS] [--reference-stages N]\n"
                          "       pllchar tap-skews [--step PS] [--lead PS] [--runs 1|2|4] [--measure-only]\n"

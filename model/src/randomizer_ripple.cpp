@@ -88,7 +88,27 @@ struct StartTry {
 // Note that the 90 degree runs therefore start with a 50 mV step on the randomizer's supply, which
 // the warm-up cycle does not fully settle. At ss their 10 MHz deviations differ by up to 0.7 ps from
 // an operating point solved at the raised supply, and by more with the bias left free as well.
-const std::vector<std::string> ripple_nodes{"vddr_s", "vddr"};
+const std::vector<std::string> ripple_nodes{"vddr_s", "vddr", "vddr_f"};
+
+// Whole string as a finite number, or throw
+double whole_number(const std::string& text, const std::string& what) {
+    std::size_t used = 0;
+    double value = 0;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (text.empty() || used != text.size() || !std::isfinite(value)) throw std::invalid_argument(what + ": " + "'" + text + "' is not a number");
+    return value;
+}
+
+double time_average(const std::vector<double>& time, const std::vector<double>& values) {
+    if (time.size() < 2 || time.size() != values.size()) throw std::runtime_error("time_average: too few or unequal points");
+    double area = 0;
+    for (std::size_t i = 1; i < time.size(); ++i) area += 0.5 * (values[i] + values[i - 1]) * (time[i] - time[i - 1]);
+    return area / (time.back() - time.front());
+}
 
 // The tries in order until one holds; every failed try's CPU counts. The static run writes its
 // operating point as .ic lines to held_file, and a held try reads them.
@@ -133,12 +153,51 @@ RippleRun ripple_run(const Corner& corner, std::map<std::string, std::string> ke
     run.pbias = waves.get("v(xrandomizer.pbias)").front();
     auto cycles = ripple_cycles();
     run.span = ripple_line_span(cycles, waves, corner.vdd);
+    if (keys["FILTER_SAVE"].empty()) {
+        run.filter_drop = 0;
+    } else {
+        const auto& rail = waves.get("v(vddr)");
+        const auto& pin = waves.get("v(vddr_f)");
+        std::vector<double> drop(rail.size());
+        for (std::size_t i = 0; i < rail.size(); ++i) drop[i] = rail[i] - pin.at(i);
+        run.filter_drop = time_average(waves.get("time"), drop);
+    }
     check_line_span(run.span, period);
     run.pairs = read_ripple_pairs(cycles, waves, corner.vdd);
     return run;
 }
 
 }  // namespace
+
+SupplyFilter parse_supply_filter(const std::string& text) {
+    auto comma = text.find(',');
+    if (comma == std::string::npos || text.find(',', comma + 1) != std::string::npos)
+        throw std::invalid_argument("--supply-filter takes OHMS,PF, not '" + text + "'");
+    SupplyFilter filter;
+    filter.resistance = whole_number(text.substr(0, comma), "--supply-filter");
+    filter.capacitance = whole_number(text.substr(comma + 1), "--supply-filter") * 1e-12;
+    if (!(filter.resistance >= 0.5 && filter.resistance <= 1000)) throw std::invalid_argument("--supply-filter takes 0.5 to 1000 ohm");
+    if (!(filter.capacitance >= 1e-12 && filter.capacitance <= 5000e-12)) throw std::invalid_argument("--supply-filter takes 1 to 5000 pF");
+    return filter;
+}
+
+FilterLayout filter_layout(const SupplyFilter& filter) {
+    constexpr double sheet = 48.2, width = 10, tile = 80e-12 / 44, tile_area_mm2 = 30e-3 * 30e-3;
+    FilterLayout layout;
+    if (!filter.present()) return layout;
+    layout.resistor_length_um = filter.resistance * width / sheet;
+    layout.capacitor_tiles = std::max(1, static_cast<int>(std::lround(filter.capacitance / tile)));
+    layout.capacitor_area_mm2 = layout.capacitor_tiles * tile_area_mm2;
+    return layout;
+}
+
+std::map<std::string, std::string> supply_filter_keys(const SupplyFilter& filter) {
+    if (!filter.present()) return {{"SUPPLY_FILTER", ""}, {"RANDOMIZER_SUPPLY", "vddr"}, {"FILTER_SAVE", ""}};
+    auto layout = filter_layout(filter);
+    std::string devices = "XRfilter vddr vddr_f sky130_fd_pr__res_generic_po w=10 l=" + number(layout.resistor_length_um) + "\n" +
+                          "XCfilter vddr_f vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=" + std::to_string(layout.capacitor_tiles);
+    return {{"SUPPLY_FILTER", devices}, {"RANDOMIZER_SUPPLY", "vddr_f"}, {"FILTER_SAVE", "v(vddr_f)"}};
+}
 
 RippleCycles ripple_cycles() {
     // Tap 3 last, so the run stops soon after its pair. Cycle 0 takes tap 7 as the phase bench's
@@ -207,7 +266,7 @@ double scaled_peak_to_peak(double in_phase, double quadrature, double run_ripple
     return 2 * quadrature_amplitude(in_phase, quadrature) * target_ripple / run_ripple;
 }
 
-RandomizerRipple randomizer_ripple(const Corner& corner, double step, double ripple) {
+RandomizerRipple randomizer_ripple(const Corner& corner, double step, double ripple, const SupplyFilter& filter) {
     if (!(std::isfinite(ripple) && ripple > 0)) throw std::invalid_argument("randomizer_ripple: the ripple is not a positive number");
     auto codes = stored_codes(corner.root, corner.name, true);
     std::map<std::string, std::string> keys{
@@ -215,10 +274,12 @@ RandomizerRipple randomizer_ripple(const Corner& corner, double step, double rip
     code_bits(keys, "ICP", codes.icp, 5);
     trim_bits(keys, codes.trim);
     for (auto& [key, value] : cycle_keys(ripple_cycles(), corner.vdd)) keys[key] = value;
+    for (auto& [key, value] : supply_filter_keys(filter)) keys[key] = value;
 
     RandomizerRipple result;
     result.step = step;
     result.ripple = ripple;
+    result.filter = filter;
     RippleRun quiet;
     quiet.name = "static";
     quiet.frequency = ripple_frequencies.front();
@@ -268,6 +329,7 @@ RandomizerRipple randomizer_ripple(const Corner& corner, double step, double rip
 
 int randomizer_ripple_bench(const std::vector<std::string>& options) {
     double step = default_step, ripple = default_ripple;
+    SupplyFilter filter;
     for (std::size_t i = 0; i < options.size(); ++i) {
         if (options[i] == "--step" && i + 1 < options.size()) {
             step = std::stod(options[++i]) * 1e-12;
@@ -275,18 +337,23 @@ int randomizer_ripple_bench(const std::vector<std::string>& options) {
         } else if (options[i] == "--ripple" && i + 1 < options.size()) {
             ripple = std::stod(options[++i]) * 1e-3;
             if (!(ripple >= 20e-3 && ripple <= 200e-3)) throw std::runtime_error("--ripple takes 20 to 200 mV pp");
+        } else if (options[i] == "--supply-filter" && i + 1 < options.size()) {
+            filter = parse_supply_filter(options[++i]);
         } else {
-            throw std::runtime_error("randomizer-ripple: unknown option " + options[i] + " (--step PS, --ripple MV)");
+            throw std::runtime_error("randomizer-ripple: unknown option or missing value " + options[i] +
+                                     " (--step PS, --ripple MV, --supply-filter OHMS,PF)");
         }
     }
     auto corner = corner_from_env();
     std::cout << "randomizer ripple bench at " << corner.name << ", seed " << corner.seed
               << ": ripple on the randomizer's supply through 0.5 ohm, PFD, pump and drivers on clean supplies\n";
     std::cout << "figures from the schematic, each ripple run against the run without ripple, cycle by cycle\n";
+    if (filter.present())
+        std::cout << "bench study: an RC filter between the rippled node and the randomizer's pin, not in the product\n";
 
     RandomizerRipple result;
     try {
-        result = randomizer_ripple(corner, step, ripple);
+        result = randomizer_ripple(corner, step, ripple, filter);
     } catch (const FailedRun& failure) {
         std::cout << "failed_run_cpu_s = " << failure.cpu_seconds << "\n";
         throw;
@@ -294,6 +361,15 @@ int randomizer_ripple_bench(const std::vector<std::string>& options) {
     std::cout << "step_ps = " << step * 1e12 << "\n";
     std::cout << "ripple_pp_mv = " << ripple * 1e3 << "\n";
     std::cout << "scale_to_20mv = " << target_ripple / ripple << "\n";
+    if (filter.present()) {
+        auto layout = filter_layout(filter);
+        std::cout << "filter_ohm = " << filter.resistance << "\n";
+        std::cout << "filter_pf = " << filter.capacitance * 1e12 << "\n";
+        std::cout << "filter_pole_mhz = " << 1 / (2 * std::acos(-1.0) * filter.resistance * filter.capacitance) / 1e6 << "\n";
+        std::cout << "filter_resistor_length_um = " << layout.resistor_length_um << "\n";
+        std::cout << "filter_mim_tiles = " << layout.capacitor_tiles << "\n";
+        std::cout << "filter_mim_area_mm2 = " << layout.capacitor_area_mm2 << "\n";
+    }
     double cpu = 0;
     for (const auto& run : result.runs) {
         cpu += run.cpu_seconds;
@@ -306,6 +382,7 @@ int randomizer_ripple_bench(const std::vector<std::string>& options) {
         std::cout << "nbias_start_v_" << run.name << " = " << run.nbias << "\n";
         std::cout << "pbias_start_v_" << run.name << " = " << run.pbias << "\n";
         std::cout << "line_span_ns_" << run.name << " = " << run.span * 1e9 << "\n";
+        if (filter.present()) std::cout << "filter_drop_mv_" << run.name << " = " << run.filter_drop * 1e3 << "\n";
     }
     std::cout << "cpu_minutes = " << cpu / 60 << "\n";
 

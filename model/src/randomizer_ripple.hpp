@@ -1,5 +1,6 @@
 // Tap skew of the randomizer at the PFD with ripple on the randomizer's supply
 #pragma once
+#include <map>
 #include <string>
 #include <vector>
 
@@ -40,11 +41,34 @@ double scaled_peak_to_peak(double in_phase, double quadrature, double run_ripple
 // Largest less smallest; throws on fewer than two values or one that is not finite.
 double peak_to_peak(const std::vector<double>& values);
 
+// Series resistor and shunt capacitor between the rippled node and the randomizer's pin. The
+// default has neither, and the randomizer sits on the rippled node as in the product.
+struct SupplyFilter {
+    double resistance = 0, capacitance = 0;
+    bool present() const { return resistance > 0; }
+};
+
+// "OHMS,PF", 0.5 to 1000 ohm and 1 to 5000 pF. Throws on a missing or garbled value.
+SupplyFilter parse_supply_filter(const std::string& text);
+
+// Kit devices for the filter: a 48 ohm/sq poly resistor 10 um wide and 30 um MIM tiles
+struct FilterLayout {
+    double resistor_length_um = 0;
+    int capacitor_tiles = 0;
+    double capacitor_area_mm2 = 0;
+};
+
+FilterLayout filter_layout(const SupplyFilter& filter);
+
+// Template keys for the deck; with no filter the randomizer's pin is vddr itself.
+std::map<std::string, std::string> supply_filter_keys(const SupplyFilter& filter);
+
 struct RippleRun {
     std::string name;
     double frequency = 0, phase_degrees = 0, amplitude = 0;
     double head_current = 0, foot_current = 0;   // bias diodes at the run's first point
     double nbias = 0, pbias = 0, span = 0;
+    double filter_drop = 0;   // time average of v(vddr) - v(vddr_f)
     double cpu_seconds = 0;
     bool held = false, shunt = true, transient = false;
     std::vector<RipplePair> pairs;
@@ -59,6 +83,7 @@ struct TapRipple {
 
 struct RandomizerRipple {
     double step = 0, ripple = 0;   // ripple pp of the runs
+    SupplyFilter filter;
     std::vector<RippleRun> runs;
     std::vector<TapRipple> taps;
 };
@@ -69,7 +94,8 @@ constexpr double default_step = 20e-12, default_ripple = 100e-3;
 // `ripple` pp and the skew scaled linearly to 20 mV pp, because at 20 mV the step error of the
 // separate runs outweighs the skew. Throws when a run fails or any run's bias started in its
 // slow state.
-RandomizerRipple randomizer_ripple(const Corner& corner, double step = default_step, double ripple = default_ripple);
+RandomizerRipple randomizer_ripple(const Corner& corner, double step = default_step, double ripple = default_ripple,
+                                   const SupplyFilter& filter = {});
 
 int randomizer_ripple_bench(const std::vector<std::string>& options);
 

@@ -173,3 +173,41 @@ TEST_CASE("the line's span runs from tap 0 to tap 8 and the slow state fails") {
     CHECK(slow == Approx(time.back() - tap0).margin(0.05e-12));
     CHECK_THROWS(pll::check_line_span(slow, 10e-9));
 }
+
+TEST_CASE("the supply filter option reads ohms and picofarads") {
+    auto filter = pll::parse_supply_filter("10,800");
+    CHECK(filter.resistance == Approx(10));
+    CHECK(filter.capacitance == Approx(800e-12));
+    CHECK(filter.present());
+
+    auto other = pll::parse_supply_filter("800,10");
+    CHECK(other.resistance == Approx(800));
+    CHECK(other.capacitance == Approx(10e-12));
+
+    auto layout = pll::filter_layout(filter);
+    CHECK(layout.resistor_length_um == Approx(10 * 10 / 48.2));
+    CHECK(layout.capacitor_tiles == 440);
+    CHECK(layout.capacitor_area_mm2 == Approx(0.396));
+}
+
+TEST_CASE("a missing or garbled supply filter fails") {
+    for (std::string text : {"", "10", "10,", ",800", "10x,800", "abc,800", "10,800pF", "10,800,1", "10;800", "nan,800", "0,800",
+                             "10,0", "-10,800", "2000,800", "10,9000"})
+        CHECK_THROWS(pll::parse_supply_filter(text));
+    CHECK_THROWS(pll::randomizer_ripple_bench({"--supply-filter"}));
+    CHECK_THROWS(pll::randomizer_ripple_bench({"--supply-filter", "10"}));
+    CHECK_THROWS(pll::randomizer_ripple_bench({"--supply-filter", "10,abc"}));
+}
+
+TEST_CASE("with no filter the randomizer sits on the rippled node") {
+    auto keys = pll::supply_filter_keys({});
+    CHECK(keys.at("SUPPLY_FILTER").empty());
+    CHECK(keys.at("RANDOMIZER_SUPPLY") == "vddr");
+    CHECK(keys.at("FILTER_SAVE").empty());
+
+    auto filtered = pll::supply_filter_keys(pll::parse_supply_filter("10,800"));
+    CHECK(filtered.at("RANDOMIZER_SUPPLY") == "vddr_f");
+    CHECK(filtered.at("FILTER_SAVE") == "v(vddr_f)");
+    CHECK(filtered.at("SUPPLY_FILTER").find("XRfilter vddr vddr_f sky130_fd_pr__res_generic_po w=10 l=") == 0);
+    CHECK(filtered.at("SUPPLY_FILTER").find("sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=440") != std::string::npos);
+}
