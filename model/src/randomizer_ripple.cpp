@@ -88,6 +88,9 @@ struct StartTry {
 // Note that the 90 degree runs therefore start with a 50 mV step on the randomizer's supply, which
 // the warm-up cycle does not fully settle. At ss their 10 MHz deviations differ by up to 0.7 ps from
 // an operating point solved at the raised supply, and by more with the bias left free as well.
+// A supply filter's pin node (vddr_f) is left free too, so it starts at its DC drop below the
+// source. Its steady ripple lags that start, and the difference decays with the filter's RC (8 ns
+// for 10 ohm and 800 pF) before the first measured pair, about 25 ns in.
 const std::vector<std::string> ripple_nodes{"vddr_s", "vddr", "vddr_f"};
 
 // Whole string as a finite number, or throw
