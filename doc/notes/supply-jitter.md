@@ -35,6 +35,10 @@ The VCO moves 9.6 MHz/V at ss but 14.5 and 11.3 MHz/V at tt and ff, over the pla
 
 | Attempt | Change | Figure |
 |---|---|---|
-| 1 | The plan as built: the reference and divider paths' sensitivities balanced by design, every gate from the encoder inputs to the merge gates on the line's supply | 25.0 ps pp at ss (development run above) |
+| 1 | The plan as built: the reference and divider paths' sensitivities balanced by design, every gate from the encoder inputs to the merge gates on the line's supply | 25.0 ps pp at ss (model bench, development run above) |
+| 2 | Bench study (`pllchar pushing --reference-stages 2`, `benches/supply/balance`): two more of the bypass's slow inverters on the reference path, on the rippled supply | the difference falls to 0.234, 0.185 and 0.106 ps/mV at ss, tt and ff (about 70% less at every corner, 0.51 ns more delay at ss); 14.0 ps pp at ss on the nominal loop with the ss sensitivities, and 8.9 ps pp with the paths balanced exactly, because the randomizer's residual stays |
+| 3 | Bench study (`pllchar randomizer-ripple --supply-filter 10,800`): the randomizer's supply through 10 ohm of kit poly and 800 pF of MIM (pole 19.9 MHz, 0.40 mm², 6.4 mV of DC drop), beside attempt 2 | the randomizer's residual falls to 0.66 ps pp at 99 MHz on tap 7 at ss; 7.66 ps pp at ss on the nominal loop (`benches/supply/balance/ss-stages-2-filter.txt`) |
 
-The repairs not yet built are a reference path whose supply-sensitive delay matches the divider's (about 1.4 times its present delay in the same gates, which the constant ratio makes possible at every corner) and the local regulator for the randomizer, clkbuf and div32 that the plan gives as the fallback. A regulator lowers the supply of the blocks it feeds, so the line's trim range and div32's speed at ss must be checked on it.
+Attempts 2 and 3 are studies in bench decks. The product's reference path and supply are unchanged, and the row stays unmet at its best figure from the product, 25.0 ps pp at ss. In attempt 3 every 0° run moved the skew by about 1.1 ps whatever the frequency or tap, which looks like a common offset of the start rather than the ripple, so its residual may be smaller; no half-step or 200 mV run checked it. The studies' model figures use the linear oscillator of the plan's loop (`tests/cases/model/nominal.txt`), not the corner's tuning table.
+
+What remains after both is the reference and divider paths' leftover difference: two slow inverters are too coarse a step to balance them. The next steps are a finer delay cell on the reference path and the local regulator for the randomizer, clkbuf and div32 that the plan gives as the fallback. A regulator lowers the supply of the blocks it feeds, so the line's trim range and div32's speed at ss must be checked on it.
