@@ -59,8 +59,9 @@ case today, and the part it needs is on the pending list.
      - The spread is budgeted at 1.0 ps rms and 15 ps stays for the static phase error.
      - A loop model test (``model/tests``): a 0 to 15 ps ramp over the 8 taps gives 1.24 ps
        of output jitter at nominal gain from the linear view's noise bandwidth, and 1.20 ps in
-       the event model with random taps over 19000 cycles. The ``jitter`` row, which takes each
-       sample's measured skews, is pending.
+       the event model with random taps over 19000 cycles. The ``jitter`` row takes each
+       sample's own 16 skews and held at 0.60 to 1.06 ps over tt, ss and ff with seeds 1 to 3
+       (development runs of the ``model`` bench), its tap-skew share 0.25 to 0.94 ps.
    * - R5
      - Ts acts at the reference edge and Ts' up to 8.75 ns later, so 99 MHz ripple aliases to
        1 MHz (7.6 ps pp at tt, more at ss).
