@@ -61,7 +61,7 @@ case today, and the part it needs is on the pending list.
        of output jitter at nominal gain from the linear view's noise bandwidth, and 1.20 ps in
        the event model with random taps over 19000 cycles. The ``jitter`` row takes each
        sample's own 16 skews and held at 0.60 to 1.06 ps over tt, ss and ff with seeds 1 to 3
-       (development runs of the ``model`` bench), its tap-skew share 0.25 to 0.94 ps.
+       (CI run of 3af5049), its tap-skew share 0.25 to 0.94 ps.
    * - R5
      - Ts acts at the reference edge and Ts' up to 8.75 ns later, so 99 MHz ripple aliases to
        1 MHz (7.6 ps pp at tt, more at ss).
@@ -71,8 +71,8 @@ case today, and the part it needs is on the pending list.
      - The ``model`` bench's pushing decks (``benches/supply``: VCO, clock buffer, divider and
        reference paths) at tt, ss and ff, and its supply sweep of 10 to 100 MHz with fr less
        the loop's peak frequency at 97.5 and 102.5 MHz (row ``supply_jitter``). The paths are
-       not balanced: -1.85 and -2.60 ps/mV at ss, and the sweep reads 25.0 ps pp there
-       (development run, ``doc/notes/supply-jitter.md``). Listed miss.
+       not balanced: -1.85 and -2.60 ps/mV at ss, and the sweep reads 25.1 ps pp there
+       (CI run of 3af5049, ``doc/notes/supply-jitter.md``). Listed miss.
    * - R6
      - A one-bit force cannot set 0.6 and 1.2 V, and a 256-cycle count reads Kvco to 21%.
      - serious
@@ -317,7 +317,7 @@ has not, and most rows below are still open.
        and ff, and a local regulator for all of these is the fallback.
      - ``benches/supply/randomizer_ripple.sp`` in the ``model`` bench at tt, ss and ff (taps 3
        and 7, 100 mV pp scaled to 20 mV pp), whose figures feed ``supply_jitter``: 6.45 ps pp at
-       ss and 4.73 ps pp at ff at 99 MHz on tap 7 (development runs). Listed miss
+       ss and 4.73 ps pp at ff at 99 MHz on tap 7 (CI run of 3af5049). Listed miss
        (``randomizer_regulator``).
    * - L16
      - The loop bench costs 124 CPU minutes at tt, 81 of them in a settling run of 2.1 us, and

@@ -18,7 +18,7 @@ The randomizer sits ahead of the PFD. Its encoder turns the reference edge into 
 
 Every block is a first-cut transistor circuit. The logic is whole: it starts the PLL by itself (bias wait, line trim, band search, Icp calibration, acquisition, lock), and its self-checking bench runs it in the loop model. The VCO has a 70 MHz band step and a lower varactor ladder. The loop locks on transistors at tt, ss and ff, and the loop model agrees with it within 12.6% on the same phase step.
 
-The last `.ci/run`, on a clean clone of b1fc0ab with an empty HOME, ended in SIGNOFF OPEN after 2714 s (`signoff/pll.toml` 2653 s of wall time, 14177 s of user CPU, at most 13.8 GB of the machine's 23.5 GB). `make test` passed (184 model tests, 157 logic cases, no miss listed). Every row with a bench was met: `lock_typical`, `lock_corners`, `model_agreement`, `power`, `bandwidth`, `peaking`, `logic_bench`, `logic_reset` and the three VCO rows, and the stretch row `spur_rejection` printed 40.5 to 45.9 dB. Both planted faults were caught. The rows still open are the randomizer's three block rows, jitter, supply jitter and the OpenROAD flow's four, all in `signoff/pending`.
+The last `.ci/run`, on a clean clone of 3af5049 with an empty HOME, ended in SIGNOFF OPEN after 4277 s (`signoff/pll.toml` 4197 s of wall time, 25848 s of user CPU, at most 13.6 GB of the machine's 23.5 GB). That is over the 60 minutes `.ci/run` must stay within on this machine: the model bench's mismatch samples and supply decks added about 190 CPU minutes, and the loop benches waited for ngspice slots behind them (`ci_wall_time`). `make test` passed (255 model tests, 157 logic cases, no miss listed). Every row with a bench except one was met: `lock_typical`, `lock_corners`, `model_agreement`, `power`, `bandwidth`, `peaking`, `jitter` (0.58 to 1.06 ps rms over the nine samples), `logic_bench`, `logic_reset` and the three VCO rows, and the stretch row `spur_rejection` printed 40.5 to 45.9 dB. `supply_jitter` printed 16.5 to 25.1 ps pp against 5 and misses. Both planted faults were caught. The rows still open are supply jitter, the randomizer's three block rows and the OpenROAD flow's four, all in `signoff/pending`.
 
 The loop bench uses the specification's two-run form: a settling run with a behavioural oscillator and divider fitted at that corner (every other block on transistors) and a ten-cycle run with every block on transistors, started in lock (`doc/notes/loop-verdict.md`). A start run measures the free-running tank at the fitted point, vctrl moves to where the tank runs at 3.2 GHz, and the logic is locked before the first reference edge. The run has 13 reference edges, and at least 10 of its 11 judged cycles must be randomized (read from the randomizer's own output switch), every one of them inside the 60 ps window, with the pump's charge over them, from tank-period means of vctrl and the zero node, of the sign of their mean error. The settling run is judged on its settled error: a fit of e = e_ss + A·exp(−(t − t0)/τ) over its last 64 cycles with τ the loop's slow closed-loop pole from its measured Icp, Kvco, varactor capacitance and filter R and C, where |e_ss| plus the fit's scatter must lie inside the window and the fit's drift between the first and last 16 judged cycles under 6 ps. Kvco is read at the lock point from the cubic through four settled oscillator points, two on each side of the stored lock vctrl. After the settling run the loop model runs the same step from the same start (see Loop model).
 
@@ -108,9 +108,51 @@ Sign-off runs bench `model` (`pllchar model`) at tt, ss and ff. It measures what
 | Spur rejection, randomization on against off (stretch row 15 dB) | 45.9 dB | 40.5 dB | 44.8 dB |
 | Bench CPU | 6.9 min | 10.3 min | 11.8 min |
 
-The spur figures come from the model's per-cycle pump charge with the schematic pump's measured mismatch and no tap skew, so they are optimistic. The model keeps one net charge a cycle and not the shape of a mismatched pump's pulses, which is why the absolute spur levels (about -180 dBc at tt) mean nothing, while the rejection, a ratio set by where the taps fall, does. The `jitter` row samples mismatch three times a corner, but the model has no noise inputs yet, so a mismatch sample stops at once and says why. The bench's line runs at ff go through ngspice's transient operating point, which puts it over its 8 CPU minutes there (`model_bench_cpu`).
+The spur figures come from the model's per-cycle pump charge with the schematic pump's measured mismatch and no tap skew, so they are optimistic. The model keeps one net charge a cycle and not the shape of a mismatched pump's pulses, which is why the absolute spur levels (about -180 dBc at tt) mean nothing, while the rejection, a ratio set by where the taps fall, does. The bench's line runs at ff go through ngspice's transient operating point, and with the supply benches below it takes 19 to 28 CPU minutes a corner, over its 8 (`model_bench_cpu`).
 
 The loop bench compares the model with its settling run on the same 0.3 ns step. The model starts from the settling run's codes, vctrl and first edges, with the fitted oscillator, the pump currents and the filter that the bench measured and the line span at its step, and the largest difference of the per-cycle phase error over the first 100 cycles is `model_error_pct` (row at most 20%).
+
+## Jitter and supply
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so both figures are estimates from simulated device noise and sensitivities, and the bench prints them as such.
+
+The integrated jitter is judged at tt, ss and ff with three mismatch seeds each, and each such sample of the `model` bench measures the jitter estimate alone (`doc/notes/jitter-estimate.md`). The oscillator's phase noise comes from its impulse sensitivity, read from charge kicks over one cycle of a settled transient, and `.noise` of its devices at eight points of the cycle. The pump, the filter resistor, the reference and divider paths, the line between a pair's two pulses and the clock buffer come from `.noise` at their bias points, and the tap skews from the sample's own run of the phase bench's measurement (16 skews, 20 ps step). The loop's linear view at the stored codes carries each source to the output, and the bench integrates it from 10 kHz to 50 MHz. Figures in ps rms (CI run of 3af5049, seeds 1 to 3 at each corner):
+
+| Source | tt | ss | ff |
+|---|---|---|---|
+| VCO | 0.22 to 0.36 | 0.11 to 0.16 | 0.39 to 0.53 |
+| pump | 0.23 | 0.26 | 0.17 to 0.19 |
+| filter resistor | 0.14 | 0.13 to 0.14 | 0.10 to 0.11 |
+| reference path, and the divider's bypass gates | 0.13 each | 0.17 to 0.18 each | 0.09 to 0.10 each |
+| div32 | 0.02 | 0.03 | 0.02 |
+| line between the pulses | 0.22 to 0.25 | 0.22 to 0.25 | 0.22 to 0.25 |
+| clock buffer | 0.16 | 0.17 | 0.15 |
+| tap skew, spread about each set's mean | 0.25 to 0.51 | 0.27 to 0.94 | 0.37 to 0.54 |
+| the sets' offset, a line at fr/2 | 0.00 to 0.12 | 0.00 to 0.13 | 0.00 to 0.10 |
+| **sum (row at most 1.5 ps)** | **0.60, 0.69, 0.70** | **0.58, 1.06, 0.75** | **0.74, 0.72, 0.82** |
+| VCO L at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | -75 to -78, -110 to -113, -140 to -141 | -83 to -89, -116 to -119, -139 to -141 | -72, -106 to -107, -140 to -142 |
+| Bench CPU a sample | 12.0 to 14.2 min | 11.2 to 14.2 min | 16.0 to 19.1 min |
+
+Close in, the VCO's noise is the flicker of the bias cell's NMOS mirror (`xbias.xmn1`, `xmn3`, `xmn2`, 90% of L at 100 kHz at tt), which the tail copies about 340 times and the common node's mean sensitivity upconverts; at 10 MHz the cross-coupled pair leads. Under mismatch the two ping-pong sets differ by up to 67 ps (ff, seed 3), but that offset alternates every cycle and reaches the output only through |H(fr/2)|, so what the PRBS turns into noise is the spread about each set's own mean.
+
+The plot shows the output phase noise by source of the tt sample with seed 1 in the CI run of 3af5049, drawn by `make phase-noise-plot` from the table the bench writes (`phase_noise.txt` in its run folder).
+
+![Output phase noise by source at tt, seed 1](doc/plots/phase-noise-tt.png)
+
+The supply-induced jitter (row at most 5 ps pp for 20 mV pp, 10 to 100 MHz) misses by a wide margin (`doc/notes/supply-jitter.md`). The pushing decks ripple each block's own supply, and the loop model then sweeps the ripple over 10 to 100 MHz and at fr less the loop's peak frequency with the 97.5 and 102.5 MHz references (CI run of 3af5049, no mismatch):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| VCO pushing at 10 MHz (plan at most 10 MHz/V) | 14.5 MHz/V | 9.6 MHz/V | 11.3 MHz/V |
+| Clock buffer and spine | -0.130 ps/mV | -0.088 ps/mV | -0.129 ps/mV |
+| Divider path, reference path | -1.96, -1.41 ps/mV | -2.60, -1.85 ps/mV | -1.40, -1.02 ps/mV |
+| Reference less divider | 0.56 ps/mV | 0.75 ps/mV | 0.38 ps/mV |
+| Randomizer at the PFD, 10 / 99 MHz, worst of taps 3 and 7 (rule 0.6 ps pp) | 1.43 / 7.30 ps pp | 0.89 / 6.45 ps pp | 1.54 / 4.73 ps pp |
+| Supply jitter at 10, 50 and 99 MHz | 4.0, 3.0, 22.3 ps pp | 3.1, 2.2, 24.3 ps pp | 3.6, 2.9, 16.0 ps pp |
+| Bench CPU: pushing decks, ripple deck, all | 5.1, 6.7, 19.2 min | 5.0, 7.0, 22.0 min | 7.2, 7.7, 27.2 min |
+| Worst (row at most 5 ps pp) | 23.0 ps pp at 96.99 MHz, 97.5 MHz reference | 25.1 ps pp at 97.08 MHz, 97.5 MHz reference | 16.5 ps pp at 101.89 MHz, 102.5 MHz reference |
+
+The reference and divider paths both alias into the loop band, and their difference, not the buffer, sets the figure near fr. The divider path is about 1.4 times as sensitive as the reference path at every corner, so a longer reference path can balance them: in a bench study two more slow inverters on the reference path removed about 70% of the difference, and an RC filter of 10 ohm and 800 pF on the randomizer's supply took its residual to 0.66 ps pp, leaving 7.66 ps pp at ss on the plan's loop. Neither is in the product yet, and the local regulator of the plan's fallback is not built.
 
 ## Randomizer and pump benches
 

@@ -1,6 +1,6 @@
 # Jitter estimate
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the integrated jitter is an estimate. Each source is a noise density from `.noise` at the block's bias points (or a timing figure from a transient), it enters the loop where it acts, and the loop model's linear view carries it to the output (`model/loop/noise.hpp`, table in `model/loop/README.md`). The model bench prints each source's rms over 10 kHz to 50 MHz and their sum at every mismatch sample (`jitter_ps_NAME`, `jitter_ps`). A run without mismatch does not compute it, because the row is judged on samples alone.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the integrated jitter is an estimate. Each source is a noise density from `.noise` at the block's bias points (or a timing figure from a transient), it enters the loop where it acts, and the loop model's linear view carries it to the output (`model/loop/noise.hpp`, table in `model/loop/README.md`). The model bench prints each source's rms over 10 kHz to 50 MHz and their sum at every mismatch sample (`jitter_ps_NAME`, `jitter_ps`). A run without mismatch does not compute it, because the row is judged on samples alone. In the CI run of 3af5049 the sum read 0.58 to 1.06 ps rms over the nine samples, with the breakdown in the README.
 
 ## Sources
 
@@ -20,11 +20,11 @@ The loop's view is taken at the corner's stored codes: Icp and the filter from t
 
 ## Gates at their trip point
 
-A gate's edge jitter was first taken as its output noise, with the input held where the output crosses mid-supply, over its output slope. In the first tt run that gave 5.84 ps per cycle for the reference path and 3.15 ps rms for the line, and 4.5 ps of output jitter from the reference path alone. At the trip point a CMOS gate is an amplifier with a static gain of 11 to 23 (109 for the randomizer's slow bypass gates), so its input's flicker noise reached the output multiplied by that gain, while a real edge crosses the threshold once. Low-frequency noise moves the trip point and acts as input-referred noise over the input slope. Only noise above the gate's bandwidth acts on the output node during the output's transition. Each gate now takes, at every frequency, the smaller of input-referred noise over input slope and output noise over output slope, because each form overstates the other's regime. The reference path then read 0.41 ps and the line 0.90 ps at tt.
+A gate's edge jitter was first taken as its output noise, with the input held where the output crosses mid-supply, over its output slope. In the first development run at tt that gave 5.84 ps per cycle for the reference path and 3.15 ps rms for the line, and 4.5 ps of output jitter from the reference path alone. At the trip point a CMOS gate is an amplifier with a static gain of 11 to 23 (109 for the randomizer's slow bypass gates), so its input's flicker noise reached the output multiplied by that gain, while a real edge crosses the threshold once. Low-frequency noise moves the trip point and acts as input-referred noise over the input slope. Only noise above the gate's bandwidth acts on the output node during the output's transition. Each gate now takes, at every frequency, the smaller of input-referred noise over input slope and output noise over output slope, because each form overstates the other's regime. The reference path then read 0.41 ps and the line 0.90 ps at tt (development run).
 
 ## The pump's pulses
 
-The pump's noise flows only during the PFD's reset pulse, about 196 ps of the 10 ns period at tt (duty 0.0197). Taking the on-state density times the duty is right only for noise far wider than the reference rate. Noise narrower than it, such as the mirrors' flicker, is sampled by the pulse and comes out as duty squared times its density, 50 times less. The density is now the on-state spectrum folded about every harmonic of fr with the pulse's Fourier coefficients, S(f) = Σ d² sinc²(kd) S_on(|f − k fr|), from `.noise` up to 100 GHz. At tt it gave 4.1e-24 A²/Hz at 1 MHz against 8.9e-23 from duty times density.
+The pump's noise flows only during the PFD's reset pulse, about 196 ps of the 10 ns period at tt (duty 0.0197). Taking the on-state density times the duty is right only for noise far wider than the reference rate. Noise narrower than it, such as the mirrors' flicker, is sampled by the pulse and comes out as duty squared times its density, 50 times less. The density is now the on-state spectrum folded about every harmonic of fr with the pulse's Fourier coefficients, S(f) = Σ d² sinc²(kd) S_on(|f − k fr|), from `.noise` up to 100 GHz. At tt it gave 4.1e-24 A²/Hz at 1 MHz against 8.9e-23 from duty times density (development runs).
 
 ## Step and cost
 
