@@ -160,7 +160,7 @@ std::vector<double> sweep_frequencies() {
 
 double peak_alias_frequency(const Parameters& p) {
     double peak = linear_figures(p).peak_frequency;
-    return p.fr - (peak > 0 ? peak : 1e6);
+    return std::min(p.fr - (peak > 0 ? peak : 1e6), ripple_highest);
 }
 
 SupplySweep supply_sweep(const LockPoint& at_100, const LockPoint& at_97p5, const LockPoint& at_102p5,
@@ -168,8 +168,14 @@ SupplySweep supply_sweep(const LockPoint& at_100, const LockPoint& at_97p5, cons
     check_sensitivities(s);
     SupplySweep sweep;
     for (double frequency : sweep_frequencies()) sweep.points.push_back(supply_point(at_100, s, frequency));
-    for (const auto* lock : {&at_97p5, &at_102p5})
+    for (const auto* lock : {&at_97p5, &at_102p5}) {
         sweep.points.push_back(supply_point(*lock, s, peak_alias_frequency(lock->parameters)));
+        sweep.points.back().peak_alias = true;
+    }
+
+    // The top of the range is run at the 102.5 MHz reference too, because that reference's alias
+    // falls above 100 MHz.
+    sweep.points.push_back(supply_point(at_102p5, s, ripple_highest));
     for (const auto& point : sweep.points) {
         sweep.cycles += point.cycles;
         sweep.evaluations += point.evaluations;

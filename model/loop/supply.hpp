@@ -49,6 +49,7 @@ struct SupplyPoint {
     double jitter_pp = 0;                  // s, output TIE pp, the larger of the two ripple phases
     double phase = 0;                      // rad, ripple phase of the larger
     long cycles = 0, evaluations = 0;      // both phases together
+    bool peak_alias = false;               // the point placed by peak_alias_frequency
 };
 
 // Output TIE pp for one ripple tone at one phase, randomized with the PRBS taps from the
@@ -63,10 +64,14 @@ SupplyPoint supply_point(const LockPoint& lock, const SupplySensitivities& s, do
 // The first point of the largest jitter. Throws when there is none or a figure is not finite.
 SupplyPoint worst_point(const std::vector<SupplyPoint>& points);
 
+// the ripple range of the supply row
+constexpr double ripple_lowest = 10e6, ripple_highest = 100e6;
+
 // 10 to 100 MHz in 10 MHz steps, and 99 MHz
 std::vector<double> sweep_frequencies();
 
-// fr less the loop's peak frequency, or 1 MHz below fr where the loop has no peaking
+// fr less the loop's peak frequency, or 1 MHz below fr where the loop has no peaking, and never
+// above 100 MHz
 double peak_alias_frequency(const Parameters& p);
 
 struct SupplySweep {
@@ -75,7 +80,8 @@ struct SupplySweep {
     long cycles = 0, evaluations = 0;
 };
 
-// The sweep at the 100 MHz lock, then the peak alias at the 97.5 and 102.5 MHz locks
+// The sweep at the 100 MHz lock, the peak alias at the 97.5 and 102.5 MHz locks, and 100 MHz at
+// the 102.5 MHz lock
 SupplySweep supply_sweep(const LockPoint& at_100, const LockPoint& at_97p5, const LockPoint& at_102p5,
                          const SupplySensitivities& s);
 SupplySweep supply_sweep(const Parameters& p, const SupplySensitivities& s);

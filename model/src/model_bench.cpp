@@ -21,6 +21,7 @@
 #include "randomizer_ripple.hpp"
 #include "supply.hpp"
 #include "parameters.hpp"
+#include "pump_offsets.hpp"
 #include "run.hpp"
 #include "span.hpp"
 #include "tap_skews.hpp"
@@ -286,6 +287,22 @@ int jitter_sample(const Corner& corner, const StoredCodes& codes) {
     print("vctrl_cap_pf", above.vctrl_cap * 1e12);
     print("upper_point_cpu_s", above.cpu);
 
+    // pump offsets at the lock points
+    auto lock_at = lock_points(vco.vctrl, vco.carrier, kvco);
+    std::vector<double> lock_vctrl;
+    for (const auto& point : lock_at) lock_vctrl.push_back(point.vctrl);
+    auto offsets = pump_offsets(corner, codes, lock_vctrl);
+    std::cout << "PFD and pump offset at code " << codes.icp << " where the oscillator's chord puts 3.12, 3.2 and 3.28 GHz, "
+              << "clamped to 0.4 to 1.4 V, refr and divr rising together (benches/phase/pump_offset.sp)\n";
+    for (std::size_t i = 0; i < lock_at.size(); ++i) {
+        std::string tag = frequency_tag(lock_at[i].hz);
+        print("pump_vctrl_v_" + tag, lock_at[i].vctrl);
+        print("pump_vctrl_clamped_" + tag, lock_at[i].clamped ? 1 : 0);
+        print("pump_offset_ps_" + tag, offsets.offset[i] * 1e12);
+    }
+    print("pump_offset_worst_ps", offsets.worst * 1e12);
+    print("pump_offset_cpu_s", offsets.cpu);
+
     double up = window_value(stored.vctrl, stored.up, vco.vctrl);
     double down = window_value(stored.vctrl, stored.down, vco.vctrl);
     auto filter = filter_parts(stored.low_hz, stored.low_admittance, stored.high_hz, stored.high_admittance);
@@ -375,7 +392,7 @@ int jitter_sample(const Corner& corner, const StoredCodes& codes) {
     sources.push_back(taps.noise);
     print_jitter(corner, p, sources, taps.set_offset);
 
-    double spice_cpu = vco.cpu + above.cpu + stored.cpu + block.cpu_seconds + skew_cpu;
+    double spice_cpu = vco.cpu + above.cpu + stored.cpu + block.cpu_seconds + skew_cpu + offsets.cpu;
     print("cpu_minutes", spice_cpu / 60);
     return 0;
 }
@@ -610,13 +627,12 @@ int model_bench(const std::vector<std::string>& options) {
                                     supply_lock(by_reference[2], tuning.table), sensitivities);
     double sweep_cpu = process_cpu_seconds() - sweep_start;
     std::cout << "supply jitter: the loop model at each start-up's lock on the tuning table, 20 mV pp on the supply at 10 to 100 MHz "
-              << "with the 100 MHz reference and at fr less the loop's peak frequency with 97.5 and 102.5 MHz, output TIE pp, "
-              << "the larger of ripple phases 0 and 90 degrees; an estimate from the pushing and ripple benches\n";
-    std::size_t swept = loop::sweep_frequencies().size();
-    for (std::size_t i = 0; i < sweep.points.size(); ++i) {
-        const auto& point = sweep.points[i];
-        std::string name = reference_name(point.reference) + "_" + (i < swept ? reference_name(point.frequency) : std::string("peak"));
-        if (i >= swept) print("supply_ripple_mhz_" + name, point.frequency * 1e-6);
+              << "with the 100 MHz reference, at fr less the loop's peak frequency (at most 100 MHz) with 97.5 and 102.5 MHz, "
+              << "and at 100 MHz with 102.5 MHz, output TIE pp, the larger of ripple phases 0 and 90 degrees; an estimate from "
+              << "the pushing and ripple benches\n";
+    for (const auto& point : sweep.points) {
+        std::string name = reference_name(point.reference) + "_" + (point.peak_alias ? std::string("peak") : reference_name(point.frequency));
+        if (point.peak_alias) print("supply_ripple_mhz_" + name, point.frequency * 1e-6);
         print("supply_jitter_ps_" + name, point.jitter_pp * 1e12);
     }
     print("supply_jitter_worst_ripple_mhz", sweep.worst.frequency * 1e-6);

@@ -14,6 +14,7 @@
 #include "bench.hpp"
 #include "benches.hpp"
 #include "measure.hpp"
+#include "pump_offsets.hpp"
 #include "raw.hpp"
 #include "run.hpp"
 #include "skew.hpp"
@@ -82,76 +83,6 @@ std::vector<SkewDeck> plan_skew_decks() {
     return decks;
 }
 
-// pump offset
-
-constexpr double pump_first_edge = 1e-9, pump_edge_time = 50e-12;
-constexpr int pump_cycles = 3;
-
-double pump_edge(int k) { return pump_first_edge + k * period; }
-double pump_stop() { return pump_edge(pump_cycles - 1) + period / 2 + 0.2e-9; }
-
-std::string pump_runs(double step) {
-    std::string text;
-    for (std::size_t p = 0; p < pump_points.size(); ++p) {
-        text += "alterparam vstart = " + number(pump_points[p]) + "\nreset\n";
-        text += "tran 5p " + number(pump_stop()) + " 0 " + number(step) + "\n";
-        text += "write pump_" + std::to_string(p) + ".raw\n";
-    }
-    return text;
-}
-
-std::string pump_edges(double vdd) {
-    std::vector<std::pair<double, double>> points{{0, vdd}};
-    for (int k = 0; k < pump_cycles; ++k) {
-        double fall = pump_edge(k);
-        points.insert(points.end(), {{fall, vdd}, {fall + pump_edge_time, 0}, {fall + period / 2, 0},
-                                     {fall + period / 2 + pump_edge_time, vdd}});
-    }
-    return pwl(points);
-}
-
-std::string current_points(double vdd) {
-    std::string text, v = number(vdd);
-    for (std::size_t p = 0; p < pump_points.size(); ++p) {
-        std::string k = std::to_string(p);
-        text += "alter vc dc = " + number(pump_points[p]) + "\n";
-        text += "alter vup dc = 0\nalter vupb dc = " + v + "\nalter vdn dc = 0\nalter vdnb dc = " + v + "\n";
-        text += "op\nset idle = $&vc#branch\n";
-        text += "alter vup dc = " + v + "\nalter vupb dc = 0\n";
-        text += "op\nset up_on = $&vc#branch\n";
-        text += "alter vup dc = 0\nalter vupb dc = " + v + "\nalter vdn dc = " + v + "\nalter vdnb dc = 0\n";
-        text += "op\nlet up_ua = ($up_on - $idle) * 1e6\nlet dn_ua = ($idle - vc#branch) * 1e6\n";
-        text += "echo \"icp_up_ua_" + k + " = $&up_ua\"\necho \"icp_dn_ua_" + k + " = $&dn_ua\"\n";
-    }
-    return text;
-}
-
-struct PumpPoint {
-    double charge = 0, current = 0, pin_skew = 0, drift = 0, offset = 0;
-};
-
-// Mean net charge into the filter over every cycle but the first, with refr and divr as they reach the PFD.
-PumpPoint read_pump(const std::string& raw, double vctrl, double vdd) {
-    auto waves = read_raw(raw);
-    const auto& t = waves.get("time");
-    const auto& vc = waves.get("v(vctrl)");
-    const auto& current = waves.get("i(vsense)");
-    double half = 0.5 * vdd;
-    std::vector<double> starts;
-    for (int k = 0; k < pump_cycles; ++k) starts.push_back(pump_edge(k) - 0.5e-9);
-    auto refr = edges_by_cycle(starts, crossings(t, waves.get("v(refr)"), half, Edge::rising), period / 2);
-    auto divr = edges_by_cycle(starts, crossings(t, waves.get("v(divr)"), half, Edge::rising), period / 2);
-
-    PumpPoint point;
-    for (int k = 1; k < pump_cycles; ++k) {
-        double from = pump_edge(k) - period / 2, to = pump_edge(k) + period / 2;
-        point.charge += net_charge(t, current, from, to) / (pump_cycles - 1);
-        point.pin_skew += (divr[k] - refr[k]) / (pump_cycles - 1);
-        for (double at : {from, to}) point.drift = std::max(point.drift, std::fabs(value_at(t, vc, at) - vctrl));
-    }
-    return point;
-}
-
 }  // namespace
 
 int phase_bench(const std::vector<std::string>& options) {
@@ -198,15 +129,10 @@ int phase_bench(const std::vector<std::string>& options) {
         keys["OPTRAN"] = skew_start_tries().front().optran;
         jobs.push_back({corner.dir + "/skew_" + std::to_string(d), fill_template(skew_template, keys)});
     }
-    auto keys = common;
-    keys["EDGE_PWL"] = pump_edges(corner.vdd);
-    keys["RUNS"] = pump_runs(pump_step);
     std::string pump_folder = corner.dir + "/pump_offset";
-    jobs.push_back({pump_folder, fill_template(read_text(corner.root + "/benches/phase/pump_offset.sp"), keys)});
-    keys = common;
-    keys["POINTS"] = current_points(corner.vdd);
+    jobs.push_back({pump_folder, pump_offset_deck(corner, codes.icp, pump_points, pump_step)});
     std::string current_folder = corner.dir + "/pump_current";
-    jobs.push_back({current_folder, fill_template(read_text(corner.root + "/benches/phase/pump_current.sp"), keys)});
+    jobs.push_back({current_folder, pump_current_deck(corner, codes.icp, pump_points)});
 
     auto results = run_jobs(jobs, measure_only);
     if (measure_only) {
@@ -221,31 +147,19 @@ int phase_bench(const std::vector<std::string>& options) {
     }
 
     // pump offset at each point
-    auto currents = printed_figures(results.back().log);
-    std::vector<double> offsets;
+    auto pump = read_pump_offsets(pump_folder, results.back().log, current_folder, pump_points, corner.vdd);
     std::cout << "skew_step_ps = " << skew_step * 1e12 << "\n";
     std::cout << "pump_step_ps = " << pump_step * 1e12 << "\n";
     for (std::size_t p = 0; p < pump_points.size(); ++p) {
-        std::string k = std::to_string(p), tag = volts_tag(pump_points[p]);
-        double up = figure(currents, "icp_up_ua_" + k, current_folder) * 1e-6;
-        double down = figure(currents, "icp_dn_ua_" + k, current_folder) * 1e-6;
-        auto point = read_pump(pump_folder + "/pump_" + k + ".raw", pump_points[p], corner.vdd);
-        // A tenth of the points' spacing: the charge of one cycle stays mostly on Cp until it
-        // leaks through R into Cz (35 ns), so a large offset moves vctrl by several mV a cycle.
-        if (point.drift > 25e-3)
-            throw std::runtime_error("vctrl moved " + number(point.drift * 1e3) + " mV from " + number(pump_points[p]) +
-                                     " V in the measured cycles");
-        point.current = 0.5 * (up + down);
-        point.offset = pump_offset(point.charge, point.current) - point.pin_skew;
-        offsets.push_back(point.offset);
-        std::cout << "icp_up_ua_" << tag << " = " << up * 1e6 << "\n";
-        std::cout << "icp_dn_ua_" << tag << " = " << down * 1e6 << "\n";
-        std::cout << "pump_charge_fc_" << tag << " = " << point.charge * 1e15 << "\n";
-        std::cout << "pfd_pin_skew_ps_" << tag << " = " << point.pin_skew * 1e12 << "\n";
-        std::cout << "vctrl_drift_mv_" << tag << " = " << point.drift * 1e3 << "\n";
-        std::cout << "pump_offset_ps_" << tag << " = " << point.offset * 1e12 << "\n";
+        std::string tag = volts_tag(pump_points[p]);
+        std::cout << "icp_up_ua_" << tag << " = " << pump.up[p] * 1e6 << "\n";
+        std::cout << "icp_dn_ua_" << tag << " = " << pump.down[p] * 1e6 << "\n";
+        std::cout << "pump_charge_fc_" << tag << " = " << pump.charge[p] * 1e15 << "\n";
+        std::cout << "pfd_pin_skew_ps_" << tag << " = " << pump.pin_skew[p] * 1e12 << "\n";
+        std::cout << "vctrl_drift_mv_" << tag << " = " << pump.drift[p] * 1e3 << "\n";
+        std::cout << "pump_offset_ps_" << tag << " = " << pump.offset[p] * 1e12 << "\n";
     }
-    double pump_worst = signed_worst(offsets);
+    double pump_worst = pump.worst;
     std::cout << "pump_offset_ps = " << pump_worst * 1e12 << "\n";
 
     // bias and line span of each skew deck, read before any edge

@@ -22,6 +22,7 @@
 #include "judge.hpp"
 #include "loop.hpp"
 #include "measure.hpp"
+#include "pump_offsets.hpp"
 #include "randomizer_ripple.hpp"
 #include "raw.hpp"
 #include "run.hpp"
@@ -959,6 +960,7 @@ int main(int argc, char** argv) {
             {"tap-skews", pll::tap_skews_bench},
             {"pushing", pll::pushing_bench},
             {"block-noise", pll::block_noise_bench},
+            {"pump-offsets", pll::pump_offsets_bench},
         };
         if (args.empty() || (args[0] != "loop" && !benches.count(args[0]))) {
             std::cerr << "usage: pllchar loop [--core NAME] [--settle-only | --transistor-only | --full] [--step PS] [--oscillator F0,K1,CVAR]\n"
@@ -967,6 +969,7 @@ int main(int argc, char** argv) {
                          "       pllchar vco-noise [--step PS] [--linearity]\n"
                          "       pllchar randomizer-ripple [--step PS] [--ripple MV] [--supply-filter OHMS,PF]\n"
                          "       pllchar block-noise\n"
+                         "       pllchar pump-offsets --kvco MHZ_PER_V | --vctrl V,V,... [--step PS] [--half-step]\n"
                          "       pllchar pushing [--step PS] [--reference-stages N]\n"
                          "       pllchar tap-skews [--step PS] [--lead PS] [--runs 1|2|4] [--measure-only]\n"
                          "  run by signoff, or by benches/run.sh, with the SIGNOFF_* variables set; the loop's options are for bring-up\n";

@@ -191,7 +191,7 @@ TEST_CASE("the sweep covers its points and stays within 30 CPU s by count") {
     auto s = pll::loop::read_sensitivities(std::string(CASES_DIR) + "/model/supply-made-up.txt");
     auto sweep = pll::loop::supply_sweep(p, s);
 
-    REQUIRE(sweep.points.size() == 13);
+    REQUIRE(sweep.points.size() == 14);
     auto frequencies = pll::loop::sweep_frequencies();
     for (std::size_t i = 0; i < frequencies.size(); ++i) {
         CHECK(sweep.points[i].reference == 100e6);
@@ -202,6 +202,11 @@ TEST_CASE("the sweep covers its points and stays within 30 CPU s by count") {
     auto low = p;
     low.fr = 97.5e6;
     CHECK(sweep.points[11].frequency == Approx(pll::loop::peak_alias_frequency(low)).epsilon(1e-12));
+    CHECK(sweep.points[11].peak_alias);
+    CHECK(sweep.points[12].peak_alias);
+    CHECK(sweep.points[13].reference == 102.5e6);
+    CHECK(sweep.points[13].frequency == 100e6);
+    CHECK_FALSE(sweep.points[13].peak_alias);
 
     // The buffer alone gives 1.72 ps pp at every point, and the worst is one of the points
     for (const auto& point : sweep.points) CHECK(point.jitter_pp > 1.0e-12);
@@ -209,6 +214,32 @@ TEST_CASE("the sweep covers its points and stays within 30 CPU s by count") {
 
     CHECK(sweep.cycles < 60000);
     CHECK(static_cast<double>(sweep.evaluations) * pll::loop::evaluation_cpu_ceiling < 30);
+}
+
+TEST_CASE("every swept ripple frequency lies within 10 to 100 MHz") {
+    auto p = pll::loop::read_parameters(std::string(CASES_DIR) + "/model/nominal.txt");
+    auto s = pll::loop::read_sensitivities(std::string(CASES_DIR) + "/model/supply-made-up.txt");
+    auto sweep = pll::loop::supply_sweep(p, s);
+
+    REQUIRE(!sweep.points.empty());
+    for (const auto& point : sweep.points) {
+        CHECK(point.frequency >= 10e6);
+        CHECK(point.frequency <= 100e6);
+    }
+    CHECK(sweep.worst.frequency <= 100e6);
+}
+
+TEST_CASE("the peak alias is held at 100 MHz where fr less the peak lies above it") {
+    auto p = pll::loop::read_parameters(std::string(CASES_DIR) + "/model/nominal.txt");
+    double peak = pll::loop::linear_figures(p).peak_frequency;
+    REQUIRE(peak > 0);
+    REQUIRE(peak < 2.5e6);
+
+    p.fr = 102.5e6;
+    CHECK(pll::loop::peak_alias_frequency(p) == 100e6);
+    p.fr = 97.5e6;
+    CHECK(pll::loop::peak_alias_frequency(p) == Approx(97.5e6 - pll::loop::linear_figures(p).peak_frequency).epsilon(1e-12));
+    CHECK(pll::loop::peak_alias_frequency(p) < 100e6);
 }
 
 TEST_CASE("a sensitivities file is read strictly") {
