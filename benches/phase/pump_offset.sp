@@ -1,4 +1,4 @@
-kosi-strobe phase: offset of PFD and pump on the loop filter, refr and divr rising together
+kosi-strobe phase: offset of PFD and pump on the loop filter, refr and divr rising at set spacings
 .include {{HEADER}}
 .include {{STDCELLS}}
 .include {{NETLIST}}
@@ -11,10 +11,11 @@ Rsup vdd_s vdd 0.5
 Vbench vddb 0 {vdd}
 Vgnd vss 0 0
 
-* refr and divr from one source through a kit inverter each
-Vedge edge_s 0 PWL({{EDGE_PWL}})
-Xrefr_drive edge_s vss vss vddb vddb refr sky130_fd_sc_hd__inv_2
-Xdivr_drive edge_s vss vss vddb vddb divr sky130_fd_sc_hd__inv_2
+* refr and divr from their own sources through a kit inverter each
+Vref_edge ref_s 0 PWL({{REF_PWL}})
+Vdiv_edge div_s 0 PWL({{DIV_PWL}})
+Xrefr_drive ref_s vss vss vddb vddb refr sky130_fd_sc_hd__inv_2
+Xdivr_drive div_s vss vss vddb vddb divr sky130_fd_sc_hd__inv_2
 
 * stored code through kit buffers, force off
 Xb_icp0 {{ICP0}} vss vss vddb vddb icp0 sky130_fd_sc_hd__buf_2

@@ -293,7 +293,7 @@ int jitter_sample(const Corner& corner, const StoredCodes& codes) {
     for (const auto& point : lock_at) lock_vctrl.push_back(point.vctrl);
     auto offsets = pump_offsets(corner, codes, lock_vctrl);
     std::cout << "PFD and pump offset at code " << codes.icp << " where the oscillator's chord puts 3.12, 3.2 and 3.28 GHz, "
-              << "clamped to 0.4 to 1.4 V, refr and divr rising together (benches/phase/pump_offset.sp)\n";
+              << "clamped to 0.4 to 1.4 V, the zero of the charge between refr-divr spacings of -100 to 100 ps (benches/phase/pump_offset.sp)\n";
     for (std::size_t i = 0; i < lock_at.size(); ++i) {
         std::string tag = frequency_tag(lock_at[i].hz);
         print("pump_vctrl_v_" + tag, lock_at[i].vctrl);

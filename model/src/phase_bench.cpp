@@ -155,7 +155,7 @@ int phase_bench(const std::vector<std::string>& options) {
         std::cout << "icp_up_ua_" << tag << " = " << pump.up[p] * 1e6 << "\n";
         std::cout << "icp_dn_ua_" << tag << " = " << pump.down[p] * 1e6 << "\n";
         std::cout << "pump_charge_fc_" << tag << " = " << pump.charge[p] * 1e15 << "\n";
-        std::cout << "pfd_pin_skew_ps_" << tag << " = " << pump.pin_skew[p] * 1e12 << "\n";
+        std::cout << "charge_slope_ua_" << tag << " = " << pump.slope[p] * 1e6 << "\n";
         std::cout << "vctrl_drift_mv_" << tag << " = " << pump.drift[p] * 1e3 << "\n";
         std::cout << "pump_offset_ps_" << tag << " = " << pump.offset[p] * 1e12 << "\n";
     }

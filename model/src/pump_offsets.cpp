@@ -20,7 +20,12 @@ namespace {
 
 constexpr double period = reference_period;
 constexpr double first_edge = 1e-9, edge_time = 50e-12;
-constexpr int cycles = 3;
+
+// t(divr) - t(refr) of each cycle at the sources. The first cycle lets the PFD and pump settle
+// and is not measured. The pump's charge in a short pulse is not Icp times its width, so the
+// zero is found between measured spacings rather than from the current.
+const std::vector<double> spacings{0, 0, -40e-12, 40e-12, -100e-12, 100e-12};
+const int cycles = static_cast<int>(spacings.size());
 
 // A tenth of the old grid's spacing. The charge of one cycle stays mostly on Cp until it leaks
 // through R into Cz (35 ns), so a large offset moves vctrl by several mV a cycle.
@@ -43,11 +48,11 @@ std::string transient_runs(const std::vector<double>& vctrl, double step) {
     return text;
 }
 
-// refr and divr fall together half a period before each edge and rise together at it
-std::string edges(double vdd) {
+// A source falls at each edge, so its inverter's output rises there, and returns half a period later
+std::string edges(double vdd, bool divider) {
     std::vector<std::pair<double, double>> points{{0, vdd}};
     for (int k = 0; k < cycles; ++k) {
-        double fall = edge_at(k);
+        double fall = edge_at(k) + (divider ? spacings[static_cast<std::size_t>(k)] : 0.0);
         points.insert(points.end(), {{fall, vdd}, {fall + edge_time, 0}, {fall + period / 2, 0},
                                      {fall + period / 2 + edge_time, vdd}});
     }
@@ -84,10 +89,11 @@ void check_vctrl(const std::vector<double>& vctrl) {
 }
 
 struct Cycles {
-    double charge = 0, pin_skew = 0, drift = 0;
+    std::vector<double> charge, spacing;
+    double drift = 0;
 };
 
-// Mean net charge into the filter over every cycle but the first, with refr and divr as they reach the PFD
+// Net charge into the filter and t(divr) - t(refr) at the PFD's pins in every cycle but the first
 Cycles read_cycles(const std::string& raw, double vctrl, double vdd) {
     auto waves = read_raw(raw);
     const auto& t = waves.get("time");
@@ -102,8 +108,8 @@ Cycles read_cycles(const std::string& raw, double vctrl, double vdd) {
     Cycles out;
     for (int k = 1; k < cycles; ++k) {
         double from = edge_at(k) - period / 2, to = edge_at(k) + period / 2;
-        out.charge += net_charge(t, current, from, to) / (cycles - 1);
-        out.pin_skew += (divr[k] - refr[k]) / (cycles - 1);
+        out.charge.push_back(net_charge(t, current, from, to));
+        out.spacing.push_back(divr[k] - refr[k]);
         for (double at : {from, to}) out.drift = std::max(out.drift, std::fabs(value_at(t, vc, at) - vctrl));
     }
     return out;
@@ -111,13 +117,32 @@ Cycles read_cycles(const std::string& raw, double vctrl, double vdd) {
 
 }  // namespace
 
-double zero_charge_offset(double charge, double pin_skew, double up, double down) {
-    require_finite(charge, "the pump's charge");
-    require_finite(pin_skew, "the skew at the PFD's pins");
-    require_finite(up, "the up current");
-    require_finite(down, "the down current");
-    if (!(up > 0) || !(down > 0)) throw std::invalid_argument("zero_charge_offset: the up and down currents must be positive");
-    return charge / (charge > 0 ? down : up) - pin_skew;
+ChargeZero zero_charge(const std::vector<double>& spacing, const std::vector<double>& charge) {
+    if (spacing.size() < 2 || spacing.size() != charge.size())
+        throw std::invalid_argument("zero_charge: " + std::to_string(charge.size()) + " charges for " + std::to_string(spacing.size()) +
+                                    " spacings");
+    for (double value : spacing) require_finite(value, "a spacing");
+    for (double value : charge) require_finite(value, "a charge");
+    std::vector<std::size_t> order(spacing.size());
+    for (std::size_t i = 0; i < order.size(); ++i) order[i] = i;
+    std::sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) { return spacing[a] < spacing[b]; });
+
+    // The charge must rise with the spacing, or there is no single zero to report.
+    for (std::size_t i = 1; i < order.size(); ++i)
+        if (!(spacing[order[i]] > spacing[order[i - 1]]) || !(charge[order[i]] > charge[order[i - 1]]))
+            throw std::runtime_error("zero_charge: the charge does not rise with the spacing between " +
+                                     number(spacing[order[i - 1]] * 1e12) + " and " + number(spacing[order[i]] * 1e12) + " ps");
+    for (std::size_t i = 1; i < order.size(); ++i) {
+        std::size_t low = order[i - 1], high = order[i];
+        if (charge[low] <= 0 && charge[high] >= 0) {
+            ChargeZero zero;
+            zero.slope = (charge[high] - charge[low]) / (spacing[high] - spacing[low]);
+            zero.spacing = spacing[low] - charge[low] / zero.slope;
+            return zero;
+        }
+    }
+    throw std::runtime_error("zero_charge: the charge keeps one sign from " + number(spacing[order.front()] * 1e12) + " to " +
+                             number(spacing[order.back()] * 1e12) + " ps, so its zero lies outside the measured spacings");
 }
 
 PumpOffsets summarize_pump_offsets(const std::vector<double>& vctrl, const std::vector<double>& offset) {
@@ -168,7 +193,8 @@ std::string frequency_tag(double hz) {
 std::string pump_offset_deck(const Corner& corner, int icp_code, const std::vector<double>& vctrl, double step) {
     check_vctrl(vctrl);
     auto keys = common_keys(corner, icp_code);
-    keys["EDGE_PWL"] = edges(corner.vdd);
+    keys["REF_PWL"] = edges(corner.vdd, false);
+    keys["DIV_PWL"] = edges(corner.vdd, true);
     keys["RUNS"] = transient_runs(vctrl, step);
     return fill_template(read_text(corner.root + "/benches/phase/pump_offset.sp"), keys);
 }
@@ -184,7 +210,7 @@ PumpOffsets read_pump_offsets(const std::string& offset_folder, const std::strin
                               const std::vector<double>& vctrl, double vdd) {
     check_vctrl(vctrl);
     auto currents = printed_figures(current_log);
-    std::vector<double> offset, up, down, charge, pin_skew, drift;
+    std::vector<double> offset, up, down, charge, slope, drift;
     for (std::size_t p = 0; p < vctrl.size(); ++p) {
         std::string k = std::to_string(p);
         up.push_back(figure(currents, "icp_up_ua_" + k, current_folder) * 1e-6);
@@ -193,16 +219,17 @@ PumpOffsets read_pump_offsets(const std::string& offset_folder, const std::strin
         if (measured.drift > drift_limit)
             throw std::runtime_error("vctrl moved " + number(measured.drift * 1e3) + " mV from " + number(vctrl[p]) +
                                      " V in the measured cycles (" + offset_folder + ")");
-        charge.push_back(measured.charge);
-        pin_skew.push_back(measured.pin_skew);
+        auto zero = zero_charge(measured.spacing, measured.charge);
+        charge.push_back(measured.charge.front());
+        slope.push_back(zero.slope);
         drift.push_back(measured.drift);
-        offset.push_back(zero_charge_offset(measured.charge, measured.pin_skew, up.back(), down.back()));
+        offset.push_back(-zero.spacing);
     }
     auto out = summarize_pump_offsets(vctrl, offset);
     out.up = up;
     out.down = down;
     out.charge = charge;
-    out.pin_skew = pin_skew;
+    out.slope = slope;
     out.drift = drift;
     return out;
 }
@@ -245,7 +272,7 @@ int pump_offsets_bench(const std::vector<std::string>& options) {
     auto corner = corner_from_env();
     auto codes = stored_codes(corner.root, corner.name, true);
     std::cout << "pump offsets at " << corner.name << ", seed " << corner.seed << ", Icp code " << codes.icp << " of " << codes.corner
-              << "; PFD, pump and filter on transistors, refr and divr from one source through kit inverters\n";
+              << "; PFD, pump and filter on transistors, refr and divr from their own sources through kit inverters\n";
 
     std::vector<std::string> tags;
     if (given.empty()) {
@@ -272,7 +299,7 @@ int pump_offsets_bench(const std::vector<std::string>& options) {
         std::cout << "icp_up_ua_" << tag << " = " << number(offsets.up[p] * 1e6) << "\n";
         std::cout << "icp_dn_ua_" << tag << " = " << number(offsets.down[p] * 1e6) << "\n";
         std::cout << "pump_charge_fc_" << tag << " = " << number(offsets.charge[p] * 1e15) << "\n";
-        std::cout << "pfd_pin_skew_ps_" << tag << " = " << number(offsets.pin_skew[p] * 1e12) << "\n";
+        std::cout << "charge_slope_ua_" << tag << " = " << number(offsets.slope[p] * 1e6) << "\n";
         std::cout << "vctrl_drift_mv_" << tag << " = " << number(offsets.drift[p] * 1e3) << "\n";
         std::cout << "pump_offset_ps_" << tag << " = " << number(offsets.offset[p] * 1e12) << "\n";
     }

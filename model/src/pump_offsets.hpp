@@ -14,16 +14,22 @@ constexpr double vctrl_lowest = 0.4, vctrl_highest = 1.4;
 // The offset is t(refr) - t(divr) at which the pump's net charge per correction is zero. It
 // has the sign of the tap skew, so an offset and a skew of one sign add at the PFD.
 struct PumpOffsets {
-    std::vector<double> vctrl, offset;                  // V, s
-    std::vector<double> up, down, charge, pin_skew, drift;   // A, A, C, s, V at each vctrl
-    double worst = 0, cpu = 0;                          // offset of largest magnitude with its sign, CPU s
-    double step = 0;                                    // maximum step of the transient
+    std::vector<double> vctrl, offset;        // V, s
+    std::vector<double> up, down;             // A, the pump's static currents at each vctrl
+    std::vector<double> charge;               // C, net charge of the first measured cycle (no spacing)
+    std::vector<double> slope;                // A, charge per spacing about the zero
+    std::vector<double> drift;                // V, vctrl's largest move in the measured cycles
+    double worst = 0, cpu = 0;                // offset of largest magnitude with its sign, CPU s
+    double step = 0;                          // maximum step of the transient
 };
 
-// Where the offset is zero from one cycle's net charge, read with refr and divr rising
-// pin_skew apart (t(divr) - t(refr)). The pulse that grows toward the zero sets the slope: the
-// down current when the charge is positive, the up current when it is negative.
-double zero_charge_offset(double charge, double pin_skew, double up, double down);
+// The zero of the charge against t(divr) - t(refr), interpolated between the two measured
+// spacings that bracket it. Throws on uneven or non-finite lists, a charge that does not rise
+// with the spacing, or a charge of one sign throughout.
+struct ChargeZero {
+    double spacing = 0, slope = 0;   // s, A
+};
+ChargeZero zero_charge(const std::vector<double>& spacing, const std::vector<double>& charge);
 
 // Checks that the lists match and hold finite values, and picks the worst
 PumpOffsets summarize_pump_offsets(const std::vector<double>& vctrl, const std::vector<double>& offset);

@@ -34,21 +34,24 @@ double pwl_value(const Points& points, double t) {
     return points.back().second;
 }
 
-// The deck's record: refr and divr rise 1, 11 and 21 ns in, divr late by skew, and the pump
-// puts a 9 ps wide pulse of current (1 mA of plateau) into the filter after each edge. The
-// first cycle's pulse is five times larger, because the first cycle must be left out.
-void write_record(const std::string& path, double skew, double charge_sign, double vctrl_step) {
+// The deck's record: refr rises 1 ns into each of six cycles 10 ns apart and divr follows at the
+// deck's spacing plus shift. After each edge the pump puts a 9 ps wide pulse of current into the
+// filter whose charge is gain (spacing - zero); the first cycle's charge is far off, because that
+// cycle must be left out.
+void write_record(const std::string& path, double shift, double zero, double gain, double vctrl_step) {
+    const std::vector<double> spacing{0, 0, -40 * ps, 40 * ps, -100 * ps, 100 * ps};
     Points refr{{0, 0}}, divr{{0, 0}}, current{{0, 0}}, vctrl{{0, 0.9}};
-    for (int k = 0; k < 3; ++k) {
-        double edge = 1 * ns + k * 10 * ns;
+    for (int k = 0; k < 6; ++k) {
+        double edge = 1 * ns + k * 10 * ns, late = spacing[k] + shift;
         refr.insert(refr.end(), {{edge, 0}, {edge + 10 * ps, 1.8}, {edge + 5 * ns, 1.8}, {edge + 5 * ns + 10 * ps, 0}});
-        divr.insert(divr.end(), {{edge + skew, 0}, {edge + skew + 10 * ps, 1.8}, {edge + 5 * ns, 1.8}, {edge + 5 * ns + 10 * ps, 0}});
-        double amplitude = charge_sign * (k == 0 ? 5e-3 : 1e-3);
-        double start = edge + 100 * ps;
+        divr.insert(divr.end(), {{edge + late, 0}, {edge + late + 10 * ps, 1.8}, {edge + 5 * ns, 1.8}, {edge + 5 * ns + 10 * ps, 0}});
+        double charge = k == 0 ? 50e-15 : gain * (late - zero);
+        double amplitude = charge / (9 * ps);
+        double start = edge + 200 * ps;
         current.insert(current.end(), {{start, 0}, {start + 1 * ps, amplitude}, {start + 9 * ps, amplitude}, {start + 10 * ps, 0}});
-        vctrl.insert(vctrl.end(), {{edge + 200 * ps, 0.9 + k * vctrl_step}});
+        vctrl.insert(vctrl.end(), {{edge + 300 * ps, 0.9 + k * vctrl_step}});
     }
-    for (auto* signal : {&refr, &divr, &current, &vctrl}) signal->push_back({26.2 * ns, signal->back().second});
+    for (auto* signal : {&refr, &divr, &current, &vctrl}) signal->push_back({56.2 * ns, signal->back().second});
 
     std::set<double> times;
     for (const auto* signal : {&refr, &divr, &current, &vctrl})
@@ -75,21 +78,30 @@ const std::string currents = "icp_up_ua_0 = 100\nicp_dn_ua_0 = 150\n";
 
 }  // namespace
 
-TEST_CASE("the zero-charge offset takes the current of the pulse that grows") {
-    // 8 fC over 200 uA of down current is 40 ps, less the 2 ps that divr already lags
-    CHECK(pll::zero_charge_offset(8e-15, 2 * ps, 160e-6, 200e-6) == Approx(38 * ps).epsilon(1e-12));
-    CHECK(pll::zero_charge_offset(-8e-15, 2 * ps, 160e-6, 200e-6) == Approx(-52 * ps).epsilon(1e-12));
-    // swapped currents give another answer
-    CHECK(pll::zero_charge_offset(8e-15, 2 * ps, 200e-6, 160e-6) == Approx(48 * ps).epsilon(1e-12));
-    CHECK(pll::zero_charge_offset(0, -3 * ps, 160e-6, 200e-6) == Approx(3 * ps).epsilon(1e-12));
+TEST_CASE("the charge's zero is interpolated between the spacings that bracket it") {
+    // -2 fC at -40 ps and 4 fC at 0 bracket it: 150 uA, zero 13.3 ps after -40 ps
+    auto zero = pll::zero_charge({0, 40 * ps, -40 * ps}, {4e-15, 12e-15, -2e-15});
+    CHECK(zero.spacing == Approx(-80 * ps / 3).epsilon(1e-9));
+    CHECK(zero.slope == Approx(150e-6).epsilon(1e-9));
+
+    auto sorted = pll::zero_charge({-40 * ps, 0, 40 * ps}, {-2e-15, 4e-15, 12e-15});
+    CHECK(sorted.spacing == Approx(zero.spacing).epsilon(1e-12));
+
+    // the other side of zero takes the other pair's slope
+    auto late = pll::zero_charge({-100 * ps, -40 * ps, 0, 40 * ps}, {-20e-15, -10e-15, -4e-15, 4e-15});
+    CHECK(late.spacing == Approx(20 * ps).epsilon(1e-9));
+    CHECK(late.slope == Approx(200e-6).epsilon(1e-9));
 }
 
-TEST_CASE("a garbled charge or current for the offset throws") {
-    CHECK_THROWS_AS(pll::zero_charge_offset(nan_value, 0, 160e-6, 160e-6), std::invalid_argument);
-    CHECK_THROWS_AS(pll::zero_charge_offset(1e-15, nan_value, 160e-6, 160e-6), std::invalid_argument);
-    CHECK_THROWS_AS(pll::zero_charge_offset(1e-15, 0, 0, 160e-6), std::invalid_argument);
-    CHECK_THROWS_AS(pll::zero_charge_offset(1e-15, 0, 160e-6, -160e-6), std::invalid_argument);
-    CHECK_THROWS_AS(pll::zero_charge_offset(1e-15, 0, 160e-6, INFINITY), std::invalid_argument);
+TEST_CASE("a charge without a single zero, or garbled lists, throw") {
+    CHECK_THROWS(pll::zero_charge({-40 * ps, 0, 40 * ps}, {1e-15, 2e-15, 3e-15}));
+    CHECK_THROWS(pll::zero_charge({-40 * ps, 0, 40 * ps}, {-3e-15, -2e-15, -1e-15}));
+    CHECK_THROWS(pll::zero_charge({-40 * ps, 0, 40 * ps}, {-3e-15, 2e-15, 1e-15}));
+    CHECK_THROWS(pll::zero_charge({0, 0, 40 * ps}, {-3e-15, 2e-15, 5e-15}));
+    CHECK_THROWS_AS(pll::zero_charge({0, 40 * ps}, {-1e-15, nan_value}), std::invalid_argument);
+    CHECK_THROWS_AS(pll::zero_charge({nan_value, 40 * ps}, {-1e-15, 1e-15}), std::invalid_argument);
+    CHECK_THROWS_AS(pll::zero_charge({0, 40 * ps}, {-1e-15}), std::invalid_argument);
+    CHECK_THROWS_AS(pll::zero_charge({0}, {-1e-15}), std::invalid_argument);
 }
 
 TEST_CASE("the worst pump offset is picked with its sign whatever the order") {
@@ -163,31 +175,36 @@ TEST_CASE("frequency tags name the lock points") {
 
 TEST_CASE("offsets are read from a record of the deck") {
     auto folder = scratch("known");
-    write_record(folder + "/pump_0.raw", 2 * ps, 1, 0);
+    // zero charge where divr lags by 25 ps, so refr lags by -25 ps
+    write_record(folder + "/pump_0.raw", 1 * ps, 25 * ps, 250e-6, 0);
     auto offsets = pll::read_pump_offsets(folder, currents, folder, {0.9}, 1.8);
     REQUIRE(offsets.offset.size() == 1);
-    // 9 fC a cycle over the 150 uA down current is 60 ps, less divr's 2 ps lag
-    CHECK(offsets.charge[0] == Approx(9e-15).epsilon(1e-6));
-    CHECK(offsets.pin_skew[0] == Approx(2 * ps).epsilon(1e-6));
-    CHECK(offsets.offset[0] == Approx(58 * ps).epsilon(1e-6));
+    CHECK(offsets.offset[0] == Approx(-25 * ps).epsilon(1e-6));
+    CHECK(offsets.slope[0] == Approx(250e-6).epsilon(1e-6));
+    CHECK(offsets.charge[0] == Approx(250e-6 * (1 - 25) * ps).epsilon(1e-6));
+    CHECK(offsets.up[0] == Approx(100e-6).epsilon(1e-12));
+    CHECK(offsets.down[0] == Approx(150e-6).epsilon(1e-12));
     CHECK(offsets.worst == offsets.offset[0]);
 
-    write_record(folder + "/pump_0.raw", -2 * ps, -1, 0);
-    auto negative = pll::read_pump_offsets(folder, currents, folder, {0.9}, 1.8);
-    CHECK(negative.offset[0] == Approx(-88 * ps).epsilon(1e-6));
+    write_record(folder + "/pump_0.raw", 0, -60 * ps, 180e-6, 0);
+    CHECK(pll::read_pump_offsets(folder, currents, folder, {0.9}, 1.8).offset[0] == Approx(60 * ps).epsilon(1e-6));
     std::filesystem::remove_all(folder);
 }
 
-TEST_CASE("a missing record, a missing current or a drifting vctrl throws") {
+TEST_CASE("a missing record, a missing current, a zero out of range or a drifting vctrl throws") {
     auto folder = scratch("faults");
     CHECK_THROWS(pll::read_pump_offsets(folder, currents, folder, {0.9}, 1.8));
 
-    write_record(folder + "/pump_0.raw", 0, 1, 0);
+    write_record(folder + "/pump_0.raw", 0, 10 * ps, 200e-6, 0);
+    CHECK_NOTHROW(pll::read_pump_offsets(folder, currents, folder, {0.9}, 1.8));
     CHECK_THROWS(pll::read_pump_offsets(folder, "icp_up_ua_0 = 100\n", folder, {0.9}, 1.8));
     CHECK_THROWS(pll::read_pump_offsets(folder, currents, folder, {0.9, 1.1}, 1.8));
     CHECK_THROWS(pll::read_pump_offsets(folder, currents, folder, {}, 1.8));
 
-    write_record(folder + "/pump_0.raw", 0, 1, 30e-3);
+    write_record(folder + "/pump_0.raw", 0, 150 * ps, 200e-6, 0);
+    CHECK_THROWS(pll::read_pump_offsets(folder, currents, folder, {0.9}, 1.8));
+
+    write_record(folder + "/pump_0.raw", 0, 10 * ps, 200e-6, 30e-3);
     CHECK_THROWS(pll::read_pump_offsets(folder, currents, folder, {0.9}, 1.8));
 
     std::ofstream(folder + "/pump_0.raw") << "Title: cut\nNo. Variables: 5\n";
