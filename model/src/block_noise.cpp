@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <fstream>
+#include <atomic>
 #include <functional>
 #include <future>
 #include <iostream>
@@ -208,6 +209,7 @@ struct Stage {
     std::string probe = "{OUT}";  // the node whose noise and slope are taken
     bool self_biased = false;     // biases itself, so its input is not swept
     std::string latch_load{};     // gate-only loads holding latches, left out of the trip search
+    bool timed = true;            // false for a gate that only shapes the next one's input edge
 };
 
 std::string replaced(std::string text, const std::string& key, const std::string& value) {
@@ -299,6 +301,91 @@ std::vector<Stage> clock_stages() {
     return {first, second, third};
 }
 
+// The gates that an edge crosses in lock and shares with no edge of the other input. The line,
+// the tap gates and the mux carry both pulses, so they are left out here.
+const std::string inverter = "X{P} {IN} {OUT} vdd vss randomizer_inv\n";
+const std::string starved = "X{P} {IN} {OUT} nbias pbias vdd vss randomizer_stage\n";
+
+Stage untimed(Stage stage) {
+    stage.timed = false;
+    return stage;
+}
+
+std::vector<Stage> timed_only(const std::vector<Stage>& stages) {
+    std::vector<Stage> out;
+    for (const auto& s : stages)
+        if (s.timed) out.push_back(s);
+    return out;
+}
+
+// ref to the line's entry, for a rising ref
+std::vector<Stage> reference_encoder_stages() {
+    return {
+        {"ref_in", inverter,
+         "X{P}_buf {OUT} {P}_buf vdd vss randomizer_inv\nX{P}_rep {OUT} {P}_rep vdd vss randomizer_inv\n"
+         "X{P}_ck {OUT} {P}_ck vdd vss randomizer_drive\nC{P}_w {OUT} vss 4f\n",
+         "X{P}_l {OUT} {P}_l vdd vss randomizer_inv\n", false},
+        {"pulse_in", inverter, "X{P}_width {OUT} {P}_width nbias pbias vdd vss randomizer_stage\nC{P}_w {OUT} vss 2f\n",
+         "X{P}_l {OUT} vdd vdd {P}_l vdd vss randomizer_nand3\n", true},
+        {"pulse", "X{P} {IN} vdd vdd {OUT} vdd vss randomizer_nand3\n", "", "X{P}_l {OUT} vdd {P}_l vdd vss randomizer_nand2s\n", false},
+        {"entry", "X{P} {IN} vdd {OUT} vdd vss randomizer_nand2s\n", "C{P}_w {OUT} vss 2f\n", "X{P}_l {OUT} {P}_l vdd vss randomizer_inv\n", true},
+    };
+}
+
+// div to the line's entry, for a rising div. Two starved stages stand for Ts ahead of the pulse
+// cell, whose noise the line's term already holds.
+std::vector<Stage> divider_encoder_stages() {
+    return {
+        {"div_in", inverter, "X{P}_buf {OUT} {P}_buf vdd vss randomizer_inv\nX{P}_spare {OUT} {P}_spare vdd vss randomizer_drive\nC{P}_w {OUT} vss 4f\n",
+         "X{P}_l {OUT} {P}_l vdd vss randomizer_inv\n", false},
+        {"offset_in", inverter, "X{P}_load {OUT} {P}_load vdd vss randomizer_inv\nC{P}_w {OUT} vss 4f\n",
+         "X{P}_l {OUT} {P}_l nbias pbias vdd vss randomizer_stage\n", true},
+        untimed({"offset_a", starved, "", "", false}),
+        untimed({"offset_b", starved, "X{P}_width {OUT} {P}_width nbias pbias vdd vss randomizer_stage\n", "", true}),
+        {"pulse", "X{P} {IN} vdd vdd {OUT} vdd vss randomizer_nand3\n", "", "X{P}_l vdd {OUT} {P}_l vdd vss randomizer_nand2s\n", false},
+        {"entry", "X{P} vdd {IN} {OUT} vdd vss randomizer_nand2s\n", "C{P}_w {OUT} vss 2f\n", "X{P}_l {OUT} {P}_l vdd vss randomizer_inv\n", true},
+    };
+}
+
+// One set's mux to refr (first) or divr (second), for a rising output. The chain's input rises at
+// 1 ns and falls at 3 ns, so the flop is cleared before 1 ns while its clock is high and takes the
+// clock's rise at 3 ns. The flop has no bias point to hold, so it only shapes the edge. For refr,
+// two starved stages stand for Ts', whose noise the line's term already holds.
+std::vector<Stage> decoder_stages(bool reference, double vdd) {
+    std::string v = number(vdd);
+    std::string clear = "V{P}_rst {P}_rst 0 PWL(0 " + v + " 0.3n " + v + " 0.33n 0)\nV{P}_rstb {P}_rstb 0 PWL(0 0 0.3n 0 0.33n " + v + ")\n";
+    Stage mux{"mux", "X{P} {IN} {OUT} vdd vss randomizer_drive\n", "X{P}_other {OUT} vss {P}_other vdd vss randomizer_nor2\nC{P}_w {OUT} vss 4f\n",
+              "", true};
+    Stage clock{"clock", "X{P} {IN} vss {OUT} vdd vss randomizer_nor2\n", "C{P}_w {OUT} vss 1f\n", "X{P}_l {OUT} {P}_l vdd vss randomizer_inv\n", false};
+    Stage clock_inv{"clock_inv", inverter, "C{P}_w {OUT} vss 2f\n", "", true};
+    clock_inv.latch_load = "X{P}_ff vdd {OUT} vss vdd {P}_ff vdd vss randomizer_tspcr\n";
+    Stage flop{"flop", "X{P} vdd {IN} {P}_rst {P}_rstb {OUT} vdd vss randomizer_tspcr\n" + clear, "", "", false};
+    flop.latch_load = reference ? "X{P}_load {OUT} {P}_load vdd vss randomizer_inv\nC{P}_lw {P}_load vss 1f\n"
+                                : "X{P}_kept {OUT} vss vss vdd {P}_kept vdd vss randomizer_tspcr\n";
+    Stage flop_inv{"flop_inv", inverter, "", "", true};
+    Stage edge{"edge", "X{P} {IN} vdd vdd {OUT} vdd vss randomizer_nand3\n", "C{P}_w {OUT} vss 4f\n",
+               "X{P}_l {OUT} vdd {P}_l vdd vss randomizer_nand2\n", false};
+    Stage merge{"merge", "X{P} {IN} vdd {OUT} vdd vss randomizer_nand2\n", "C{P}_w {OUT} vss 4f\n",
+                "X{P}_l {OUT} {P}_l vdd vss vdd vss randomizer_tgate\nX{P}_li {P}_l {P}_li vdd vss randomizer_inv\n", true};
+    auto output = reference_stages();
+    std::vector<Stage> stages{untimed(mux), clock, clock_inv, untimed(flop)};
+    if (reference) {
+        flop_inv.side = "C{P}_w {OUT} vss 4f\n";
+        flop_inv.latch_load = "X{P}_d {OUT} vss vss vdd {P}_d vdd vss randomizer_tspcr\n";
+        flop_inv.next = "X{P}_l {OUT} {P}_l nbias pbias vdd vss randomizer_stage\n";
+        stages.push_back(flop_inv);
+        stages.push_back(untimed({"offset_a", starved, "", "", false}));
+        stages.push_back(untimed({"offset_b", starved, "X{P}_width {OUT} {P}_width vdd vss randomizer_inv\n", "", true}));
+    } else {
+        flop_inv.side = "X{P}_width {OUT} {P}_width vdd vss randomizer_inv\nC{P}_w {OUT} vss 2f\n";
+        flop_inv.next = "X{P}_l {OUT} vdd vdd {P}_l vdd vss randomizer_nand3\n";
+        stages.push_back(flop_inv);
+    }
+    stages.insert(stages.end(), {edge, merge});
+    stages.insert(stages.end(), output.end() - 3, output.end());
+    return stages;
+}
+
 std::vector<Stage> line_stages(int count) {
     std::vector<Stage> stages;
     for (int i = 1; i <= count; ++i)
@@ -346,14 +433,18 @@ std::string trip_deck(const Corner& corner, const std::vector<Stage>& stages, co
 
 std::string noise_deck(const Corner& corner, const std::vector<Stage>& stages, const std::string& bias, const std::string& tag,
                        const std::map<std::string, double>& trips) {
-    std::string lines, control;
+    std::string lines, latches, control;
     std::string half = number(corner.vdd / 2);
     for (const auto& s : stages) {
         std::string in = "in_" + s.name, out = "out_" + s.name;
         std::string level = s.self_biased ? half : number(trips.at(s.name));
-        lines += "Vin_" + s.name + " " + in + " 0 DC " + level + " AC 1\n" + expand(s.gate + s.side + s.latch_load + s.next, s.name, in, out) +
-                 "\n";
+        lines += "Vin_" + s.name + " " + in + " 0 DC " + level + " AC 1\n" + expand(s.gate + s.side + s.next, s.name, in, out) + "\n";
+        latches += expand(s.latch_load, s.name, in, out);
     }
+    // The latch loads go after every gate, as the trip search left them out. Under mismatch each
+    // device draws its own sample in netlist order, so any device placed between two gates would
+    // shift every later gate's sample away from the one whose switching point was found.
+    lines += latches;
     control += "op\n";
     for (const auto& s : stages) {
         std::string probe = probe_of(s, "in_" + s.name, "out_" + s.name);
@@ -394,8 +485,10 @@ double crossing_slope(const std::map<std::string, double>& figures, const std::s
     return slope_span * vdd / std::abs(span);
 }
 
-// The chain's input rises at 1 ns and falls at 3 ns, so every gate gives both edges.
-std::string edge_deck(const Corner& corner, const std::vector<Stage>& stages, const std::string& bias, double step, const std::string& tag) {
+// The chain's input rises at 1 ns and falls at 3 ns, so every gate gives both edges unless a flop
+// holds the chain after it. With both_edges false only each gate's timed edge is measured.
+std::string edge_deck(const Corner& corner, const std::vector<Stage>& stages, const std::string& bias, double step, const std::string& tag,
+                      bool both_edges = true) {
     std::string lines, control, half = number(corner.vdd / 2);
     std::string in = "chain_in";
     control += crossing_measures(in, "rise_" + tag + "_chain_in", true, corner.vdd, "0.5n");
@@ -405,8 +498,8 @@ std::string edge_deck(const Corner& corner, const std::vector<Stage>& stages, co
         std::string out = "chain_" + s.name;
         lines += expand(s.gate + s.side + s.latch_load + (k + 1 == stages.size() ? s.next : ""), s.name, in, out) + "\n";
         std::string probe = probe_of(s, in, out);
-        control += crossing_measures(probe, "rise_" + tag + "_" + s.name, true, corner.vdd, "0.5n");
-        control += crossing_measures(probe, "fall_" + tag + "_" + s.name, false, corner.vdd, "0.5n");
+        if (both_edges || s.rising) control += crossing_measures(probe, "rise_" + tag + "_" + s.name, true, corner.vdd, "0.5n");
+        if (both_edges || !s.rising) control += crossing_measures(probe, "fall_" + tag + "_" + s.name, false, corner.vdd, "0.5n");
         control += "meas tran at_" + tag + "_" + s.name + " when v(" + probe + ")=" + half + " cross=1 td=0.5n\n";
         in = out;
     }
@@ -530,7 +623,7 @@ NoiseTable on_grid(const NoiseTable& table, const std::vector<double>& grid) {
 
 }  // namespace
 
-BlockNoise block_noise(const Corner& corner, bool halving) {
+BlockNoise block_noise(const Corner& corner, bool halving, unsigned parallel) {
     StoredCodes codes = stored_codes(corner.root, corner.name, true);
     std::map<std::string, std::string> keys{{"HEADER", corner.header}, {"NETLIST", corner.netlist}, {"STDCELLS", standard_cells()},
                                             {"VCTRL", number(codes.vctrl)}};
@@ -541,7 +634,12 @@ BlockNoise block_noise(const Corner& corner, bool halving) {
     constexpr double step = 2e-12;
     const int line_count = 6;
 
-    auto reference = reference_stages();
+    const std::vector<std::pair<std::string, std::vector<Stage>>> randomized{
+        {"reference_encoder", reference_encoder_stages()},
+        {"divider_encoder", divider_encoder_stages()},
+        {"reference_decoder", decoder_stages(true, corner.vdd)},
+        {"divider_decoder", decoder_stages(false, corner.vdd)},
+    };
     auto divider = divider_stages();
     auto clock = clock_stages();
     auto line = line_stages(line_count);
@@ -584,7 +682,7 @@ BlockNoise block_noise(const Corner& corner, bool halving) {
         };
         return job;
     };
-    jobs.push_back(held_gates(reference, "", "reference", false));
+    for (const auto& [tag, chain] : randomized) jobs.push_back(held_gates(timed_only(chain), bias, tag, false));
     jobs.push_back(held_gates(divider, "", "divider", false));
     jobs.push_back(held_gates(clock, "", "clock", true));
     jobs.push_back(held_gates(line_held, bias, "line", false));
@@ -594,7 +692,10 @@ BlockNoise block_noise(const Corner& corner, bool halving) {
         return fill_template(read_text(corner.root + "/benches/noise/pump_duty.sp"), k);
     };
     std::vector<std::pair<std::string, std::function<std::string(double)>>> transients{
-        {"reference_edges", [&](double at) { return edge_deck(corner, reference, "", at, "reference"); }},
+        {"reference_encoder_edges", [&](double at) { return edge_deck(corner, randomized[0].second, bias, at, randomized[0].first, false); }},
+        {"divider_encoder_edges", [&](double at) { return edge_deck(corner, randomized[1].second, bias, at, randomized[1].first, false); }},
+        {"reference_decoder_edges", [&](double at) { return edge_deck(corner, randomized[2].second, bias, at, randomized[2].first, false); }},
+        {"divider_decoder_edges", [&](double at) { return edge_deck(corner, randomized[3].second, bias, at, randomized[3].first, false); }},
         {"line_edges", [&](double at) { return edge_deck(corner, line, bias, at, "line"); }},
         {"tank_edges", [&](double at) { return tank_deck(corner, at); }},
         {"pump_duty", duty_deck},
@@ -605,18 +706,24 @@ BlockNoise block_noise(const Corner& corner, bool halving) {
     }
 
     std::string base = make_folder(corner.dir + "/block-noise");
-    std::vector<std::future<JobRuns>> runs;
     for (const auto& job : jobs) {
         make_folder(base + "/" + job.name);
         if (!job.first_name.empty()) make_folder(base + "/" + job.first_name);
-        runs.push_back(std::async(std::launch::async, [&base, job]() { return run_job(base, job); }));
     }
+    std::vector<JobRuns> outcomes(jobs.size());
+    std::atomic<std::size_t> next{0};
+    auto worker = [&]() {
+        for (std::size_t i = next++; i < jobs.size(); i = next++) outcomes[i] = run_job(base, jobs[i]);
+    };
+    std::size_t workers = parallel > 0 ? std::min<std::size_t>(parallel, jobs.size()) : jobs.size();
+    std::vector<std::future<void>> runs;
+    for (std::size_t w = 0; w < workers; ++w) runs.push_back(std::async(std::launch::async, worker));
+    for (auto& run : runs) run.get();
     BlockNoise result;
     result.halving = halving;
     std::map<std::string, Done> done;
     std::string failure;
-    for (auto& pending : runs) {
-        JobRuns job = pending.get();
+    for (const auto& job : outcomes) {
         for (const auto& [name, run] : job.runs) {
             result.cpu_seconds += run.cpu_seconds;
             result.figures["cpu_" + name + "_s"] = run.cpu_seconds;
@@ -677,22 +784,30 @@ BlockNoise block_noise(const Corner& corner, bool halving) {
         in.insert(in.end(), output_slews.begin(), output_slews.end() - 1);
         return in;
     };
-    levels(reference, "reference", "reference_noise");
-    auto reference_slews = slopes(reference, "reference", "reference_edges");
-    double driver_slew = crossing_slope(done["reference_edges"].figures, (reference.front().rising ? "fall_" : "rise_") + std::string("reference_chain_in"),
-                                        corner.vdd, done["reference_edges"].folder);
-    fig["slope_reference_chain_in_v_per_ps"] = driver_slew * 1e-12;
-    auto reference_timing = path_timing(done["reference_noise"].folder, reference, inputs(reference_slews, driver_slew), reference_slews,
-                                        "reference", result);
-    result.sigma_ps["reference_path"] = sigma_ps(reference_timing);
-    auto reference_folded = fold_sampled(reference_timing, reference_hz, sampled_grid);
-    result.sources.push_back(source("reference_path", loop::NoiseEntry::input_time, reference_folded));
 
-    // The divider's edge crosses the randomizer through its own bypass gates (div_in, div_buf,
-    // bd1 to bd4, output mux and driver), the same cells with the same loads as the reference's,
-    // so the reference path's density is counted again for them as an independent source.
-    result.sigma_ps["divider_bypass"] = result.sigma_ps["reference_path"];
-    result.sources.push_back(source("divider_bypass", loop::NoiseEntry::input_time, reference_folded));
+    // randomized paths: each timed gate on its own, summed per input
+    std::map<std::string, std::vector<NoiseTable>> path_parts;
+    for (const auto& [tag, chain] : randomized) {
+        std::string job = tag + "_edges";
+        levels(timed_only(chain), tag, tag + "_noise");
+        auto slews = slopes(chain, tag, job);
+        double driver_slew = crossing_slope(done[job].figures, (chain.front().rising ? "fall_" : "rise_") + tag + "_chain_in", corner.vdd,
+                                            done[job].folder);
+        fig["slope_" + tag + "_chain_in_v_per_ps"] = driver_slew * 1e-12;
+        auto input_slews = inputs(slews, driver_slew);
+        std::string path = tag.substr(0, tag.find('_')) + "_path";
+        for (std::size_t k = 0; k < chain.size(); ++k) {
+            if (!chain[k].timed) continue;
+            auto gate = path_timing(done[tag + "_noise"].folder, {chain[k]}, {input_slews[k]}, {slews[k]}, tag, result);
+            result.sigma_ps[tag + "_" + chain[k].name] = sigma_ps(gate);
+            path_parts[path].push_back(gate);
+        }
+    }
+    for (const std::string path : {"reference_path", "divider_path"}) {
+        auto timing = summed(path_parts.at(path));
+        result.sigma_ps[path] = sigma_ps(timing);
+        result.sources.push_back(source(path, loop::NoiseEntry::input_time, fold_sampled(timing, reference_hz, sampled_grid)));
+    }
 
     // divider and clock buffer slopes from the tank-driven run
     auto tank_slopes = [&](const std::vector<Stage>& stages) {
@@ -766,12 +881,20 @@ BlockNoise block_noise(const Corner& corner, bool halving) {
 
 int block_noise_bench(const std::vector<std::string>& options) {
     bool halving = false;
-    for (const auto& option : options) {
-        if (option == "--halving") halving = true;
-        else throw std::runtime_error("block-noise takes only --halving, not " + option);
+    unsigned parallel = 0;
+    for (std::size_t i = 0; i < options.size(); ++i) {
+        if (options[i] == "--halving") {
+            halving = true;
+        } else if (options[i] == "--jobs" && i + 1 < options.size()) {
+            int count = std::stoi(options[++i]);
+            if (count < 1) throw std::runtime_error("--jobs takes a count of at least 1");
+            parallel = static_cast<unsigned>(count);
+        } else {
+            throw std::runtime_error("block-noise takes only --halving and --jobs N, not " + options[i]);
+        }
     }
     Corner corner = corner_from_env();
-    BlockNoise noise = block_noise(corner, halving);
+    BlockNoise noise = block_noise(corner, halving, parallel);
     auto print = [](const std::string& name, double value) { std::cout << name << " = " << number(value) << "\n"; };
     std::cout << "# estimates from .noise at the bias points and slopes from transients; corner " << corner.name << ", seed " << corner.seed
               << "\n";

@@ -82,8 +82,9 @@ struct BlockNoise {
 };
 
 // Runs the decks of benches/noise at the corner's lock point. With halving, every transient
-// is run again at half the step and the change is reported.
-BlockNoise block_noise(const Corner& corner, bool halving = false);
+// is run again at half the step and the change is reported. With parallel above 0 at most that
+// many jobs run at once, otherwise all of them.
+BlockNoise block_noise(const Corner& corner, bool halving = false, unsigned parallel = 0);
 
 int block_noise_bench(const std::vector<std::string>& options);
 

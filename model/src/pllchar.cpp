@@ -968,7 +968,7 @@ int main(int argc, char** argv) {
                          "       pllchar line | phase | spur | vco | model\n"
                          "       pllchar vco-noise [--step PS] [--linearity]\n"
                          "       pllchar randomizer-ripple [--step PS] [--ripple MV] [--supply-filter OHMS,PF]\n"
-                         "       pllchar block-noise\n"
+                         "       pllchar block-noise [--halving] [--jobs N]\n"
                          "       pllchar pump-offsets --kvco MHZ_PER_V | --vctrl V,V,... [--step PS] [--half-step]\n"
                          "       pllchar pushing [--step PS] [--reference-stages N]\n"
                          "       pllchar tap-skews [--step PS] [--lead PS] [--runs 1|2|4] [--measure-only]\n"

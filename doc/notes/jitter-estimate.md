@@ -9,7 +9,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 | `vco` | oscillator phase | `benches/noise/vco_isf.sp`, `vco_noise.sp` | impulse sensitivity from charge kicks on tank_p, ctap and one gate of each varactor section in one settled transient; device currents from `.noise` with the tank held at 8 points of the cycle; the linear time-variant sum, flicker through each node's mean sensitivity |
 | `pump` | current into vctrl | `pump_on.sp`, `pump_duty.sp` | output current with both switches on at the lock vctrl, gated by the PFD's reset pulses (below) |
 | `filter_resistor` | vctrl voltage, loop open | `filter.sp` | `.noise` of the filter cell alone |
-| `reference_path`, `divider_bypass` | time at the PFD | `gate_noise.sp`, `gate_edges.sp` | each gate of the randomizer's bypass path (below); the divider side's gates are the same cells and are counted as a second copy |
+| `reference_path`, `divider_path` | time at the PFD | `gate_noise.sp`, `gate_edges.sp` | each gate of the randomizer that its input's edge crosses in lock and the other input's edge does not (below) |
 | `divider` | time at the PFD | `gate_noise.sp`, `tank_edges.sp` | div32's retiming flop and output drivers |
 | `line` | time at the PFD | `gate_noise.sp`, `gate_edges.sp` | one line stage, the difference of two edges Ts apart through it (4 sin²(πfTs)), times the stages a tap's pair crosses, rms over the 8 taps |
 | `clock_buffer` | time at the output | `gate_noise.sp`, `tank_edges.sp` | clkbuf's three stages, per output edge |
@@ -21,6 +21,19 @@ The loop's view is taken at the corner's stored codes: Icp and the filter from t
 ## Gates at their trip point
 
 A gate's edge jitter was first taken as its output noise, with the input held where the output crosses mid-supply, over its output slope. In the first development run at tt that gave 5.84 ps per cycle for the reference path and 3.15 ps rms for the line, and 4.5 ps of output jitter from the reference path alone. At the trip point a CMOS gate is an amplifier with a static gain of 11 to 23 (109 for the randomizer's slow bypass gates), so its input's flicker noise reached the output multiplied by that gain, while a real edge crosses the threshold once. Low-frequency noise moves the trip point and acts as input-referred noise over the input slope. Only noise above the gate's bandwidth acts on the output node during the output's transition. Each gate now takes, at every frequency, the smaller of input-referred noise over input slope and output noise over output slope, because each form overstates the other's regime. The reference path then read 0.41 ps and the line 0.90 ps at tt (development run).
+
+## The randomized path
+
+In lock `rnd_out` is high, so refr and divr come from the decoders and the bypass gates (br1 to br4, bd1 to bd4) carry no edge. The two path terms time the gates that each edge crosses alone:
+
+| Path | Gates |
+|---|---|
+| reference | ref_in, the pulse cell's input inverter and NAND3, the entry NAND's own input; the set's ck1 NOR and inverter, the first flop's output inverter, the edge cell's NAND3, the refr merge NAND, the output transmission gate, inverter and driver |
+| divider | div_in, the inverter ahead of Ts, the pulse cell's NAND3, the entry NAND's own input; the set's ck2 NOR and inverter, the second flop's output inverter, the edge cell's NAND3, the divr merge NAND, the output transmission gate, inverter and driver |
+
+The line, the tap gates and the set's mux carry both pulses of a pair and are left out of these terms. Ts and Ts' are starved stages, whose noise the line term already holds (two offsets of 12 stages), so their chains only shape the next gate's input edge. The TSPC flops have no bias point to hold them at, so each one is in its chain transient (cleared before the chain's first edge) but is not timed. Each timed gate prints its own sigma (`sigma_ps_reference_decoder_edge` and so on). At tt seed 1 the reference path read 0.224 ps and the divider path 0.223 ps, with no gate above 0.104 ps (development run, 94 CPU s for the whole block-noise run).
+
+Under mismatch every device draws its own sample in netlist order, so the held copies place the latch loads after every gate. Otherwise a flop load between two gates would give each later gate another sample than the one whose switching point the trip search found, and the first such run held the decoder's gates up to 0.6 V away from mid-supply.
 
 ## The pump's pulses
 
