@@ -8,6 +8,8 @@
 #include <map>
 #include <sstream>
 #include <stdexcept>
+#include <utility>
+#include <vector>
 
 namespace pll {
 
@@ -62,23 +64,26 @@ RunResult checked_run(const std::string& folder, const std::string& deck) {
 }
 
 // The forced start of benches/loop/vco_point.sp can fail its first time step on the solver's
-// path alone (ss, band 5, 1.0 V), so a failed point runs once more with gmin raised to 1e-11.
-// The failed try's CPU counts.
+// path alone (ss, band 5, 1.0 V), so a failed point runs once more with gmin raised to 1e-11, or
+// the other way round where the caller knows the plain start fails. Every failed try's CPU counts.
 RunResult oscillator_point_run(const std::string& folder, const std::string& deck,
-                               std::map<std::string, std::string> keys, std::string& used_folder) {
-    keys["START_OPTION"] = "";
-    used_folder = folder;
-    auto first = run_ngspice(folder, fill_template(deck, keys));
-    if (first.status == 0 && clean_log(first.log)) return first;
-    keys["START_OPTION"] = "gmin=1e-11";
-    used_folder = folder + "_gmin";
-    try {
-        auto second = checked_run(used_folder, fill_template(deck, keys));
-        second.cpu_seconds += first.cpu_seconds;
-        return second;
-    } catch (const FailedRun& failure) {
-        throw FailedRun(failure.what(), failure.cpu_seconds + first.cpu_seconds);
+                               std::map<std::string, std::string> keys, std::string& used_folder, bool gmin_first) {
+    std::vector<std::pair<std::string, std::string>> tries{{"", ""}, {"gmin=1e-11", "_gmin"}};
+    if (gmin_first) std::swap(tries[0], tries[1]);
+    double failed_cpu = 0;
+    for (std::size_t i = 0; i < tries.size(); ++i) {
+        keys["START_OPTION"] = tries[i].first;
+        used_folder = folder + tries[i].second;
+        try {
+            auto result = checked_run(used_folder, fill_template(deck, keys));
+            result.cpu_seconds += failed_cpu;
+            return result;
+        } catch (const FailedRun& failure) {
+            failed_cpu += failure.cpu_seconds;
+            if (i + 1 == tries.size()) throw FailedRun(failure.what(), failed_cpu);
+        }
     }
+    throw std::logic_error("oscillator_point_run: no try");
 }
 
 double figure(const std::map<std::string, double>& figures, const std::string& name, const std::string& folder) {

@@ -42,7 +42,7 @@ struct FailedRun : std::runtime_error {
 // Runs a deck and throws FailedRun on a non-zero exit, an error in the log or a failed measure.
 RunResult checked_run(const std::string& folder, const std::string& deck);
 RunResult oscillator_point_run(const std::string& folder, const std::string& deck,
-                               std::map<std::string, std::string> keys, std::string& used_folder);
+                               std::map<std::string, std::string> keys, std::string& used_folder, bool gmin_first = false);
 
 // A printed figure of a run; throws when it is missing.
 double figure(const std::map<std::string, double>& figures, const std::string& name, const std::string& folder);

@@ -25,6 +25,7 @@
 #include "randomizer_ripple.hpp"
 #include "raw.hpp"
 #include "run.hpp"
+#include "slots.hpp"
 #include "vco_noise.hpp"
 
 namespace {
@@ -789,6 +790,11 @@ int loop_bench(const Options& options) {
     setting.netlist = corner.netlist;
     setting.vdd = corner.vdd;
     setting.root = corner.root;
+
+    // loop runs first
+    pll::set_ngspice_slot_class(pll::SlotClass::loop);
+    auto kept_slots = pll::keep_ngspice_slots_for_loop();
+    std::cout << "ngspice slots kept for the loop's chains: " << kept_slots.size() << "\n";
 
     auto wall_start = std::chrono::steady_clock::now();
     auto codes = pll::stored_codes(setting.root, setting.corner, false);

@@ -290,7 +290,8 @@ Point settled_point(const Corner& corner, int band, double vctrl) {
     auto keys = vco_keys(corner, band);
     keys["VCTRL"] = number(vctrl);
     std::string used, folder = corner.dir + "/point_" + number(vctrl);
-    auto result = oscillator_point_run(folder, read_text(corner.root + "/benches/loop/vco_point.sp"), keys, used);
+    auto result = oscillator_point_run(folder, read_text(corner.root + "/benches/loop/vco_point.sp"), keys, used,
+                                       lock_point_gmin_first(corner.name));
     auto figures = printed_figures(result.log);
     if (figure(figures, "settled", used) < 0.5)
         throw FailedRun("the oscillator point in " + used + " did not settle", result.cpu_seconds);
@@ -332,6 +333,12 @@ struct Run {
 };
 
 }  // namespace
+
+bool lock_point_gmin_first(const std::string& corner) {
+    if (corner == "tt" || corner == "ss") return false;
+    if (corner == "ff") return true;
+    throw std::invalid_argument("lock_point_gmin_first: no corner \"" + corner + "\"");
+}
 
 Pushing pushing(const Corner& corner, double step, int reference_stages) {
     auto chain = reference_chain(reference_stages);

@@ -73,6 +73,11 @@ struct Pushing {
 
 // Settles the oscillator at the corner's stored band and vctrl (20 mV off it when that point
 // fails), then runs the three ripple decks in parallel. step is the tank decks' maximum step.
+// Whether the oscillator point at the stored codes starts with gmin raised. At ff its plain start
+// runs into a varactor's cosh out of range after gmin and source stepping fail, at about 100 CPU s,
+// and the retry at gmin 1e-11 is the point the decks take. Throws on an unknown corner.
+bool lock_point_gmin_first(const std::string& corner);
+
 Pushing pushing(const Corner& corner, double step = 4e-12, int reference_stages = 0);
 
 int pushing_bench(const std::vector<std::string>& options);

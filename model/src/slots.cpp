@@ -6,6 +6,7 @@
 #include <unistd.h>
 
 #include <algorithm>
+#include <atomic>
 #include <cerrno>
 #include <cstdlib>
 #include <cstring>
@@ -18,6 +19,16 @@
 #include "run.hpp"
 
 namespace pll {
+
+std::vector<unsigned> slot_try_order(SlotClass run_class, const std::vector<bool>& kept) {
+    std::vector<unsigned> order;
+    for (unsigned k = 0; k < kept.size(); ++k)
+        if (kept[k]) order.push_back(k);
+    if (run_class == SlotClass::other) order.clear();
+    for (unsigned k = 0; k < kept.size(); ++k)
+        if (!kept[k]) order.push_back(k);
+    return order;
+}
 
 unsigned slot_count(unsigned cores, std::uint64_t mem_total_bytes) {
     std::uint64_t by_memory = mem_total_bytes / slot_memory_bytes;
@@ -99,17 +110,50 @@ void make_folder(const std::string& folder) {
 int open_slot_file(const std::string& path) {
     for (int attempt = 0; attempt < 3; ++attempt) {
         int fd = ::open(path.c_str(), O_RDONLY | O_CLOEXEC);
-        if (fd >= 0) return fd;
-        if (errno != ENOENT) fail("cannot open " + path);
-        fd = ::open(path.c_str(), O_RDONLY | O_CREAT | O_EXCL | O_CLOEXEC, 0666);
-        if (fd >= 0) {
+        if (fd < 0 && errno != ENOENT) fail("cannot open " + path);
+        if (fd < 0) {
+            fd = ::open(path.c_str(), O_RDONLY | O_CREAT | O_EXCL | O_CLOEXEC, 0666);
+            if (fd < 0 && errno != EEXIST) fail("cannot make " + path);
+            if (fd < 0) continue;
             ::fchmod(fd, 0666);  // past the umask; best effort
-            return fd;
         }
-        if (errno != EEXIST) fail("cannot make " + path);
+        struct stat status {};
+        if (::fstat(fd, &status) != 0) fail("cannot stat " + path);
+        if (!S_ISREG(status.st_mode)) {
+            ::close(fd);
+            errno = EINVAL;
+            fail(path + " is not a plain file");
+        }
+        return fd;
     }
     fail("cannot open " + path);
 }
+
+// A non-blocking flock, retried on a signal; false when another open file holds a conflicting lock.
+bool try_lock(int fd, int operation, const std::string& path) {
+    while (true) {
+        if (::flock(fd, operation | LOCK_NB) == 0) return true;
+        if (errno == EINTR) continue;
+        if (errno == EWOULDBLOCK) return false;
+        fail("cannot lock " + path);
+    }
+}
+
+void lock(int fd, int operation, const std::string& path) {
+    while (::flock(fd, operation) != 0)
+        if (errno != EINTR) fail("cannot lock " + path);
+}
+
+// An open file closed at the end of its scope.
+struct OpenFile {
+    int fd;
+    explicit OpenFile(const std::string& path) : fd(open_slot_file(path)) {}
+    OpenFile(const OpenFile&) = delete;
+    OpenFile& operator=(const OpenFile&) = delete;
+    ~OpenFile() { ::close(fd); }
+};
+
+std::atomic<SlotClass> process_class{SlotClass::other};
 
 }  // namespace
 
@@ -117,34 +161,98 @@ SlotPool::SlotPool(std::string folder, unsigned count) : folder_(std::move(folde
     if (folder_.empty()) throw std::runtime_error("ngspice slots: empty folder name");
 }
 
-std::optional<Slot> SlotPool::try_acquire() const {
+std::vector<bool> SlotPool::kept() const {
     make_folder(folder_);
+    std::vector<bool> kept(count_, false);
     for (unsigned k = 0; k < count_; ++k) {
-        int fd = open_slot_file(folder_ + "/slot-" + std::to_string(k));
-        int locked;
-        while ((locked = ::flock(fd, LOCK_EX | LOCK_NB)) != 0 && errno == EINTR) {
+        std::string path = folder_ + "/keep-" + std::to_string(k);
+        OpenFile file(path);
+        kept[k] = !try_lock(file.fd, LOCK_SH, path);
+    }
+    return kept;
+}
+
+bool SlotPool::loop_waiting() const {
+    make_folder(folder_);
+    std::string path = folder_ + "/loop-waiting";
+    OpenFile gate(path);
+    return !try_lock(gate.fd, LOCK_EX, path);
+}
+
+std::optional<Slot> SlotPool::try_acquire(SlotClass run_class) const {
+    make_folder(folder_);
+
+    // An other run holds the gate while it looks, so that a loop run that starts to wait
+    // meanwhile is never passed over.
+    std::string gate_path = folder_ + "/loop-waiting";
+    OpenFile gate(gate_path);
+    if (run_class == SlotClass::other && !try_lock(gate.fd, LOCK_EX, gate_path)) return std::nullopt;
+
+    for (unsigned k : slot_try_order(run_class, kept())) {
+        std::string path = folder_ + "/slot-" + std::to_string(k);
+        int fd = open_slot_file(path);
+        bool locked = false;
+        try {
+            locked = try_lock(fd, LOCK_EX, path);
+        } catch (...) {
+            ::close(fd);
+            throw;
         }
-        if (locked == 0) return Slot(fd, k);
-        int error = errno;
+        if (locked) return Slot(fd, k);
         ::close(fd);
-        if (error != EWOULDBLOCK) {
-            errno = error;
-            fail("cannot lock " + folder_ + "/slot-" + std::to_string(k));
-        }
     }
     return std::nullopt;
 }
 
-Slot SlotPool::acquire(std::chrono::milliseconds poll) const {
+Slot SlotPool::acquire(SlotClass run_class, std::chrono::milliseconds poll) const {
+    if (auto slot = try_acquire(run_class)) return std::move(*slot);
+    std::optional<OpenFile> waiting;
+    if (run_class == SlotClass::loop) {
+        std::string path = folder_ + "/loop-waiting";
+        waiting.emplace(path);
+        lock(waiting->fd, LOCK_SH, path);
+    }
     while (true) {
-        if (auto slot = try_acquire()) return std::move(*slot);
         std::this_thread::sleep_for(poll);
+        if (auto slot = try_acquire(run_class)) return std::move(*slot);
     }
 }
 
+// Testers of keep-K hold a shared lock for an instant, so a failed try is retried a few times
+// before the file counts as kept by another loop bench.
+std::vector<Slot> SlotPool::keep_for_loop(unsigned wanted) const {
+    make_folder(folder_);
+    std::vector<Slot> held;
+    for (unsigned k = 0; k + 1 < count_ && held.size() < wanted; ++k) {
+        std::string path = folder_ + "/keep-" + std::to_string(k);
+        int fd = open_slot_file(path);
+        bool locked = false;
+        try {
+            for (int attempt = 0; attempt < 20 && !locked; ++attempt) {
+                locked = try_lock(fd, LOCK_EX, path);
+                if (!locked) std::this_thread::sleep_for(std::chrono::milliseconds(1));
+            }
+        } catch (...) {
+            ::close(fd);
+            throw;
+        }
+        if (locked)
+            held.push_back(Slot(fd, k));
+        else
+            ::close(fd);
+    }
+    return held;
+}
+
+void set_ngspice_slot_class(SlotClass run_class) { process_class = run_class; }
+
 Slot acquire_ngspice_slot() {
     static const unsigned count = machine_slot_count();
-    return SlotPool(slot_folder(), count).acquire();
+    return SlotPool(slot_folder(), count).acquire(process_class);
+}
+
+std::vector<Slot> keep_ngspice_slots_for_loop() {
+    return SlotPool(slot_folder(), machine_slot_count()).keep_for_loop(loop_reserved_slots);
 }
 
 }  // namespace pll

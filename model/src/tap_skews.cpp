@@ -93,6 +93,12 @@ const std::vector<SkewStart>& skew_start_tries() {
     return tries;
 }
 
+int first_skew_try(const std::string& corner) {
+    if (corner == "tt" || corner == "ss") return 0;
+    if (corner == "ff") return 1;
+    throw std::invalid_argument("first_skew_try: no corner \"" + corner + "\"");
+}
+
 TryOutcome first_working_try(int tries, const std::function<double(int)>& attempt) {
     TryOutcome outcome;
     std::string failures;
@@ -155,6 +161,7 @@ TapSkews tap_skews(const Corner& corner, const StoredCodes& codes, const TapSkew
     // A try holds when ngspice ends cleanly without a transient start and the line's span shows
     // the bias running, so a start in its slow state sends the run to its next try.
     const auto& tries = skew_start_tries();
+    const int first = first_skew_try(corner.name);
     auto run_deck = [&](std::size_t d) {
         RunStart run;
         auto attempt = [&](int i) {
@@ -187,7 +194,8 @@ TapSkews tap_skews(const Corner& corner, const StoredCodes& codes, const TapSkew
             run.folder = folder;
             return cpu;
         };
-        run.outcome = first_working_try(static_cast<int>(tries.size()), attempt);
+        run.outcome = first_working_try(static_cast<int>(tries.size()) - first, [&](int i) { return attempt(i + first); });
+        run.outcome.index += first;
         return run;
     };
 

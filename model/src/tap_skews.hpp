@@ -43,6 +43,10 @@ struct SkewStart {
 // transient operating point of 100 ns
 const std::vector<SkewStart>& skew_start_tries();
 
+// The index of the first try taken at a corner. At ff the shunt's try reached ngspice's transient
+// start in every run of the sign-off samples, so ff starts at gmin 1e-10; throws on an unknown corner.
+int first_skew_try(const std::string& corner);
+
 struct TryOutcome {
     int index = -1;
     double cpu_seconds = 0;   // every try taken, failed or not

@@ -215,3 +215,12 @@ TEST_CASE("frequency regression takes the whole response of a lagging oscillator
     CHECK(result.slope == Catch::Approx(9e6).epsilon(0.03));
     CHECK(result.lag == Catch::Approx(30).margin(2));
 }
+
+TEST_CASE("the oscillator point of the pushing decks starts at gmin 1e-11 at ff alone") {
+    CHECK_FALSE(pll::lock_point_gmin_first("tt"));
+    CHECK_FALSE(pll::lock_point_gmin_first("ss"));
+    CHECK(pll::lock_point_gmin_first("ff"));
+    CHECK_THROWS_AS(pll::lock_point_gmin_first(""), std::invalid_argument);
+    CHECK_THROWS_AS(pll::lock_point_gmin_first("Ff"), std::invalid_argument);
+    CHECK_THROWS_AS(pll::lock_point_gmin_first("sf"), std::invalid_argument);
+}

@@ -8,6 +8,7 @@
 #include <fstream>
 #include <string>
 
+#include "bench.hpp"
 #include "run.hpp"
 
 namespace {
@@ -73,4 +74,44 @@ TEST_CASE("a run that fails on its own is not taken for a stopped one") {
     auto result = pll::run_ngspice(fake.folder + "/run", "* deck\n", "Transient op started");
     CHECK_FALSE(result.stopped);
     CHECK(result.status == 1);
+}
+
+TEST_CASE("an oscillator point tries its plain start and gmin 1e-11 in the order asked, and every failed try's CPU counts") {
+    // the stand-in fails the start named in its first argument's deck
+    auto fails_on = [](const std::string& text) {
+        return "if grep -q '" + text + "' deck.sp; then echo 'Error: no convergence' >&2; exit 1; fi\necho 'settled = 1'\n";
+    };
+    const std::string deck = "* point\n.option {{START_OPTION}}\n.end\n";
+    std::string used;
+
+    SECTION("plain start fails, plain first: both folders, the gmin one used") {
+        FakeNgspice fake(fails_on("option $"));
+        auto result = pll::oscillator_point_run(fake.folder + "/point", deck, {}, used, false);
+        CHECK(used == fake.folder + "/point_gmin");
+        CHECK(result.status == 0);
+        CHECK(::access((fake.folder + "/point/run.log").c_str(), F_OK) == 0);
+    }
+    SECTION("plain start fails, gmin first: the plain start is never run") {
+        FakeNgspice fake(fails_on("option $"));
+        pll::oscillator_point_run(fake.folder + "/point", deck, {}, used, true);
+        CHECK(used == fake.folder + "/point_gmin");
+        CHECK(::access((fake.folder + "/point").c_str(), F_OK) != 0);
+    }
+    SECTION("gmin start fails, gmin first: the plain start is taken after it") {
+        FakeNgspice fake(fails_on("gmin=1e-11"));
+        pll::oscillator_point_run(fake.folder + "/point", deck, {}, used, true);
+        CHECK(used == fake.folder + "/point");
+        CHECK(::access((fake.folder + "/point_gmin/run.log").c_str(), F_OK) == 0);
+    }
+    SECTION("gmin start fails, plain first: one run") {
+        FakeNgspice fake(fails_on("gmin=1e-11"));
+        pll::oscillator_point_run(fake.folder + "/point", deck, {}, used, false);
+        CHECK(used == fake.folder + "/point");
+        CHECK(::access((fake.folder + "/point_gmin").c_str(), F_OK) != 0);
+    }
+    SECTION("both fail in either order") {
+        FakeNgspice fake(fails_on("option"));
+        CHECK_THROWS_AS(pll::oscillator_point_run(fake.folder + "/point", deck, {}, used, false), pll::FailedRun);
+        CHECK_THROWS_AS(pll::oscillator_point_run(fake.folder + "/other", deck, {}, used, true), pll::FailedRun);
+    }
 }

@@ -10,7 +10,10 @@
 #include <future>
 #include <optional>
 #include <stdexcept>
+#include <fstream>
 #include <string>
+#include <thread>
+#include <vector>
 
 #include "slots.hpp"
 
@@ -128,7 +131,7 @@ TEST_CASE("slot pool: a blocking acquire waits for a release") {
     SlotPool pool(temp.path, 1);
     auto held = pool.try_acquire();
     REQUIRE(held);
-    auto waiter = std::async(std::launch::async, [&] { return pool.acquire(std::chrono::milliseconds(10)); });
+    auto waiter = std::async(std::launch::async, [&] { return pool.acquire(pll::SlotClass::other, std::chrono::milliseconds(10)); });
     CHECK(waiter.wait_for(std::chrono::milliseconds(200)) == std::future_status::timeout);
     held->release();
     REQUIRE(waiter.wait_for(std::chrono::seconds(5)) == std::future_status::ready);
@@ -164,4 +167,173 @@ TEST_CASE("slot pool: a slot held by another process is freed when it exits") {
     ::close(ready[0]);
     ::close(ready[1]);
     ::close(go[0]);
+}
+
+using pll::slot_try_order;
+using pll::SlotClass;
+
+TEST_CASE("slot order: a loop run tries the kept slots first, any other run only the rest") {
+    std::vector<bool> low = {true, true, false, false, false};
+    std::vector<bool> high = {false, false, false, true, true};
+    CHECK(slot_try_order(SlotClass::loop, low) == std::vector<unsigned>{0, 1, 2, 3, 4});
+    CHECK(slot_try_order(SlotClass::loop, high) == std::vector<unsigned>{3, 4, 0, 1, 2});
+    CHECK(slot_try_order(SlotClass::other, low) == std::vector<unsigned>{2, 3, 4});
+    CHECK(slot_try_order(SlotClass::other, high) == std::vector<unsigned>{0, 1, 2});
+    CHECK(slot_try_order(SlotClass::loop, {false, true, false, true}) == std::vector<unsigned>{1, 3, 0, 2});
+    CHECK(slot_try_order(SlotClass::other, {true, true}).empty());
+    CHECK(slot_try_order(SlotClass::other, {false, false}) == std::vector<unsigned>{0, 1});
+    CHECK(slot_try_order(SlotClass::loop, {}).empty());
+}
+
+TEST_CASE("slot pool: slots a loop bench keeps are left to loop runs, and the last is never kept") {
+    TempFolder temp;
+    SlotPool pool(temp.path, 4);
+    auto kept = pool.keep_for_loop(2);
+    REQUIRE(kept.size() == 2);
+    CHECK(pool.kept() == std::vector<bool>{true, true, false, false});
+
+    // other runs get the two slots left, loop runs the kept ones
+    auto first = pool.try_acquire(SlotClass::other);
+    auto second = pool.try_acquire(SlotClass::other);
+    REQUIRE(first);
+    REQUIRE(second);
+    CHECK(first->index() == 2);
+    CHECK(second->index() == 3);
+    CHECK_FALSE(pool.try_acquire(SlotClass::other));
+    auto loop = pool.try_acquire(SlotClass::loop);
+    REQUIRE(loop);
+    CHECK(loop->index() == 0);
+
+    // a second loop bench keeps what is left short of the last slot
+    SlotPool other_process(temp.path, 4);
+    auto more = other_process.keep_for_loop(2);
+    REQUIRE(more.size() == 1);
+    CHECK(more[0].index() == 2);
+    CHECK(pool.kept() == std::vector<bool>{true, true, true, false});
+    CHECK(other_process.keep_for_loop(2).empty());
+
+    // released keeps return their slots to every run
+    kept.clear();
+    more.clear();
+    CHECK(pool.kept() == std::vector<bool>{false, false, false, false});
+    auto third = pool.try_acquire(SlotClass::other);
+    REQUIRE(third);
+    CHECK(third->index() == 1);
+}
+
+TEST_CASE("slot pool: a loop bench that starts after other runs hold every slot gets the next free one") {
+    TempFolder temp;
+    SlotPool pool(temp.path, 3);
+    auto first = pool.try_acquire(SlotClass::other);
+    auto second = pool.try_acquire(SlotClass::other);
+    auto third = pool.try_acquire(SlotClass::other);
+    REQUIRE(first);
+    REQUIRE(second);
+    REQUIRE(third);
+    auto kept = pool.keep_for_loop(2);
+    REQUIRE(kept.size() == 2);
+    CHECK_FALSE(pool.try_acquire(SlotClass::loop));
+
+    // slot 0 is kept: an other run may not take it back once it is freed
+    first->release();
+    CHECK_FALSE(pool.try_acquire(SlotClass::other));
+    auto loop = pool.try_acquire(SlotClass::loop);
+    REQUIRE(loop);
+    CHECK(loop->index() == 0);
+
+    // slot 2 is not kept, so it goes to whoever asks
+    third->release();
+    auto other = pool.try_acquire(SlotClass::other);
+    REQUIRE(other);
+    CHECK(other->index() == 2);
+}
+
+TEST_CASE("slot pool: no other run takes a slot while a loop run waits, in either order of arrival") {
+    const auto poll = std::chrono::milliseconds(5);
+    for (bool loop_first : {true, false}) {
+        TempFolder temp;
+        SlotPool pool(temp.path, 1);
+        auto held = pool.try_acquire(SlotClass::other);
+        REQUIRE(held);
+        CHECK_FALSE(pool.loop_waiting());
+
+        std::future<Slot> loop, other;
+        auto start_loop = [&] { loop = std::async(std::launch::async, [&] { return pool.acquire(SlotClass::loop, poll); }); };
+        auto start_other = [&] { other = std::async(std::launch::async, [&] { return pool.acquire(SlotClass::other, poll); }); };
+        if (loop_first) {
+            start_loop();
+            start_other();
+        } else {
+            start_other();
+            std::this_thread::sleep_for(std::chrono::milliseconds(50));
+            start_loop();
+        }
+        for (int k = 0; k < 1000 && !pool.loop_waiting(); ++k) std::this_thread::sleep_for(std::chrono::milliseconds(1));
+        REQUIRE(pool.loop_waiting());
+
+        held->release();
+        REQUIRE(loop.wait_for(std::chrono::seconds(5)) == std::future_status::ready);
+        Slot loop_slot = loop.get();
+        CHECK(loop_slot.index() == 0);
+        CHECK_FALSE(pool.loop_waiting());
+        CHECK(other.wait_for(std::chrono::milliseconds(100)) == std::future_status::timeout);
+
+        loop_slot.release();
+        REQUIRE(other.wait_for(std::chrono::seconds(5)) == std::future_status::ready);
+        CHECK(other.get().index() == 0);
+    }
+}
+
+TEST_CASE("slot pool: slots kept by another process are freed when it exits") {
+    TempFolder temp;
+    SlotPool pool(temp.path, 3);
+    int ready[2], go[2];
+    REQUIRE(::pipe(ready) == 0);
+    REQUIRE(::pipe(go) == 0);
+    pid_t child = ::fork();
+    REQUIRE(child >= 0);
+    if (child == 0) {
+        ::close(go[1]);
+        auto kept = pool.keep_for_loop(2);
+        char byte = kept.size() == 2 ? 'y' : 'n';
+        if (::write(ready[1], &byte, 1) != 1) ::_exit(2);
+        if (::read(go[0], &byte, 1) < 0) ::_exit(2);
+        ::_exit(0);
+    }
+    char byte = 0;
+    REQUIRE(::read(ready[0], &byte, 1) == 1);
+    CHECK(byte == 'y');
+    CHECK(pool.kept() == std::vector<bool>{true, true, false});
+    ::close(go[1]);
+    int status = 0;
+    REQUIRE(::waitpid(child, &status, 0) == child);
+    CHECK(pool.kept() == std::vector<bool>{false, false, false});
+    ::close(ready[0]);
+    ::close(ready[1]);
+    ::close(go[0]);
+}
+
+TEST_CASE("slot pool: a missing or garbled folder throws for every class") {
+    TempFolder temp;
+    for (SlotClass run_class : {SlotClass::loop, SlotClass::other}) {
+        CHECK_THROWS_AS(SlotPool(temp.path + "/missing/slots", 2).try_acquire(run_class), std::runtime_error);
+    }
+    CHECK_THROWS_AS(SlotPool(temp.path + "/missing/slots", 2).keep_for_loop(1), std::runtime_error);
+
+    // a plain file where the folder should be
+    std::string file = temp.path + "/not-a-folder";
+    { std::ofstream(file) << "x"; }
+    CHECK_THROWS_AS(SlotPool(file, 2).try_acquire(SlotClass::other), std::runtime_error);
+    CHECK_THROWS_AS(SlotPool(file, 2).try_acquire(SlotClass::loop), std::runtime_error);
+
+    // folders where the slot, keep and gate files should be
+    for (std::string name : {"slot-0", "keep-0", "loop-waiting"}) {
+        std::string folder = temp.path + "/garbled-" + name;
+        std::filesystem::create_directories(folder + "/" + name);
+        SlotPool pool(folder, 2);
+        CHECK_THROWS_AS(pool.try_acquire(SlotClass::other), std::runtime_error);
+        CHECK_THROWS_AS(pool.acquire(SlotClass::loop, std::chrono::milliseconds(1)), std::runtime_error);
+    }
+    std::filesystem::create_directories(temp.path + "/garbled-keep/keep-1");
+    CHECK_THROWS_AS(SlotPool(temp.path + "/garbled-keep", 3).keep_for_loop(2), std::runtime_error);
 }

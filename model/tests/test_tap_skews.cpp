@@ -271,7 +271,7 @@ TEST_CASE("a try that reached the transient start, without a retry in its folder
     fs::remove_all(folder);
     setenv("PDK_ROOT", "/nonexistent", 0);
     pll::Corner corner;
-    corner.name = "ff";
+    corner.name = "tt";
     corner.dir = folder.string();
     corner.root = CASES_DIR "/../..";
     pll::StoredCodes codes;
@@ -325,4 +325,50 @@ TEST_CASE("the start tries step with the shunt, then without it at gmin 1e-10, t
     }
     CHECK(tries[2].transient);
     CHECK(tries[2].optran == "optran 1 1 1 1n 100n 0");
+}
+
+TEST_CASE("the first start try: the shunt at tt and ss, gmin 1e-10 at ff, and an unknown corner throws") {
+    CHECK(pll::first_skew_try("tt") == 0);
+    CHECK(pll::first_skew_try("ss") == 0);
+    CHECK(pll::first_skew_try("ff") == 1);
+    CHECK(pll::skew_start_tries()[pll::first_skew_try("ff")].suffix == "_gmin");
+    CHECK_THROWS_AS(pll::first_skew_try(""), std::invalid_argument);
+    CHECK_THROWS_AS(pll::first_skew_try("FF"), std::invalid_argument);
+    CHECK_THROWS_AS(pll::first_skew_try("fs"), std::invalid_argument);
+}
+
+TEST_CASE("at ff the runs are measured from the gmin try on and never from the shunt's folder") {
+    namespace fs = std::filesystem;
+    auto folder = fs::temp_directory_path() / "kosi_tap_skews_ff_order_test";
+    fs::remove_all(folder);
+    setenv("PDK_ROOT", "/nonexistent", 0);
+    pll::StoredCodes codes;
+    codes.icp = 17;
+    codes.trim = 28;
+    pll::TapSkewOptions options;
+    options.measure_only = true;
+
+    // a clean shunt folder with a garbled raw file: read at tt, passed over at ff
+    for (const char* run : {"tap_skews_0", "tap_skews_1"}) {
+        fs::create_directories(folder / run);
+        std::ofstream(folder / run / "run.log") << "Note: Simulation executed from .control section\n";
+        std::ofstream(folder / run / "tap_skew.raw") << "Title: not a raw file\n";
+    }
+    for (const char* name : {"tt", "ff"}) {
+        pll::Corner corner;
+        corner.name = name;
+        corner.dir = folder.string();
+        corner.root = CASES_DIR "/../..";
+        try {
+            pll::tap_skews(corner, codes, options);
+            FAIL("no throw");
+        } catch (const pll::FailedRun& failure) {
+            std::string message = failure.what();
+            bool ff = std::string(name) == "ff";
+            CHECK((message.find("tap_skews_0/tap_skew.raw") != std::string::npos) == !ff);
+            CHECK(message.find("tap_skews_0_gmin") != std::string::npos);
+            CHECK(message.find("tap_skews_1_transient") != std::string::npos);
+        }
+    }
+    fs::remove_all(folder);
 }
