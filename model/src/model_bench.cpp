@@ -589,6 +589,10 @@ int model_bench(const std::vector<std::string>& options) {
     print("push_reference_minus_divider_ps_per_mv", (pushed.reference.slope - pushed.divider.slope) * 1e9);
     print("push_vco_lag_deg", pushed.vco.lag);
     print("push_buffer_lag_deg", pushed.buffer.lag);
+    print("push_point_cpu_s", pushed.point_cpu);
+    print("push_vco_cpu_s", pushed.vco_cpu);
+    print("push_buffer_cpu_s", pushed.buffer_cpu);
+    print("push_sampled_cpu_s", pushed.sampled_cpu);
     print("push_cpu_s", pushed.point_cpu + pushed.vco_cpu + pushed.buffer_cpu + pushed.sampled_cpu);
     std::cout << "randomizer ripple deck: the tap skew at the PFD with " << number(rippled.ripple * 1e3)
               << " mV pp on the randomizer's supply, scaled to 20 mV pp, taps 3 and 7, at a " << number(rippled.step * 1e12)
@@ -597,6 +601,7 @@ int model_bench(const std::vector<std::string>& options) {
     for (const auto& run : rippled.runs) ripple_cpu += run.cpu_seconds;
     for (const auto& tap : rippled.taps)
         print("ripple_skew_pp_ps_" + reference_name(tap.frequency) + "_tap" + std::to_string(tap.tap), tap.peak_to_peak * 1e12);
+    for (const auto& run : rippled.runs) print("ripple_deck_cpu_s_" + run.name, run.cpu_seconds);
     print("ripple_cpu_s", ripple_cpu);
 
     std::vector<ModelLock> by_reference(3);
