@@ -205,16 +205,16 @@ std::optional<Slot> SlotPool::try_acquire(SlotClass run_class) const {
 }
 
 Slot SlotPool::acquire(SlotClass run_class, std::chrono::milliseconds poll) const {
-    if (auto slot = try_acquire(run_class)) return std::move(*slot);
     std::optional<OpenFile> waiting;
     if (run_class == SlotClass::loop) {
+        make_folder(folder_);
         std::string path = folder_ + "/loop-waiting";
         waiting.emplace(path);
         lock(waiting->fd, LOCK_SH, path);
     }
     while (true) {
-        std::this_thread::sleep_for(poll);
         if (auto slot = try_acquire(run_class)) return std::move(*slot);
+        std::this_thread::sleep_for(poll);
     }
 }
 
