@@ -44,7 +44,8 @@ struct SkewStart {
 const std::vector<SkewStart>& skew_start_tries();
 
 // The index of the first try taken at a corner. At ff the shunt's try reached ngspice's transient
-// start in every run of the sign-off samples, so ff starts at gmin 1e-10; throws on an unknown corner.
+// start in every run of the mismatch samples (CI run of 3af5049), so ff starts at gmin 1e-10.
+// Throws on an unknown corner.
 int first_skew_try(const std::string& corner);
 
 struct TryOutcome {
