@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 CORNER ?= tt
 SEED ?= 0
 
-.PHONY: all deps model logic cases test lock signoff loop-halfstep loop-full line phase spur randomizer-rows blocks review-cases phase-noise-plot clean
+.PHONY: all deps model logic cases test lock signoff loop-halfstep loop-full line phase spur spur-check randomizer-rows blocks review-cases phase-noise-plot clean
 
 all: deps model logic cases
 
@@ -50,6 +50,13 @@ loop-full: all
 # the randomizer's benches at one corner and seed (0: no mismatch), outside signoff
 line phase spur: all
 	benches/run.sh $@ $(CORNER) build/runs/$@-$(CORNER)-$(SEED) --seed $(SEED)
+
+# A mismatch sample's composed Icp(fr) against a direct run of its first SPUR_CYCLES PRBS cycles,
+# from the model bench's run of the same sample in SAMPLE_RUN (about 4 CPU s a simulated ns)
+SAMPLE_RUN ?= build/runs/model-$(CORNER)-$(SEED)
+SPUR_CYCLES ?= 24
+spur-check: all
+	benches/run.sh spur-check $(CORNER) build/runs/spur-check-$(CORNER)-$(SEED) --seed $(SEED) --sample $(SAMPLE_RUN) --cycles $(SPUR_CYCLES)
 
 # the three randomizer benches at tt, ss and ff with seeds 1 to 3, as their rows are sampled
 randomizer-rows: all

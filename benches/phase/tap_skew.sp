@@ -51,7 +51,7 @@ Xcore ref div sel0 sel1 sel2 rnd_en trim_mode trim0 trim1 trim2 trim3 trim4 trim
 Xb_win win vss vss vddb vddb win_q sky130_fd_sc_hd__buf_2
 Xb_bb bb vss vss vddb vddb bb_q sky130_fd_sc_hd__buf_2
 Xb_lost lost vss vss vddb vddb lost_q sky130_fd_sc_hd__buf_2
-* the oscillator's varactor load on vctrl
+* the oscillator's varactor load on vctrl, which the model bench counts in the pump's charge
 Cvco vctrl vss 1.2p
 
 * The loop filter is preset to mid-window. START holds the try's options: the loop decks' 1 Tohm
@@ -74,6 +74,7 @@ set filetype=binary
 {{OPTRAN}}
 save v(ref) v(div) v(xcore.refr) v(xcore.divr) v(xcore.xrandomizer.refr_pb_a) v(xcore.xrandomizer.refr_pb_b)
 + v(xcore.xrandomizer.nbias) v(xcore.xrandomizer.pbias) v(xcore.xrandomizer.tap0) v(xcore.xrandomizer.tap8)
++ v(vctrl) v(xcore.xlpf.zero)
 tran 5p {{TSTOP}} 0 {{TMAX}}
 write tap_skew.raw
 .endc

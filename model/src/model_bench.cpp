@@ -17,12 +17,17 @@
 #include "model_inputs.hpp"
 #include "model_loop.hpp"
 #include "noise.hpp"
+#include "pair_charges.hpp"
 #include "pushing.hpp"
 #include "randomizer_ripple.hpp"
 #include "supply.hpp"
 #include "parameters.hpp"
 #include "run.hpp"
+#include "sample_figures.hpp"
+#include "skew.hpp"
 #include "span.hpp"
+#include "spectrum.hpp"
+#include "spurs.hpp"
 #include "tap_skews.hpp"
 #include "tuning.hpp"
 #include "vco_noise.hpp"
@@ -231,12 +236,11 @@ loop::LockPoint supply_lock(const ModelLock& lock, const std::vector<BandCurve>&
 
 // Sum and breakdown of the jitter estimate, and the phase noise table for the plot. The two
 // ping-pong sets' offset alternates every cycle, so it is a line at fr / 2 at the band's top
-// rather than noise. It is added to the sum as the line's rms at the output, |H(fr/2)| times
-// half the offset, to avoid leaving it out.
+// rather than noise, and it is added to the sum as the line's rms at the output.
 void print_jitter(const Corner& corner, const loop::Parameters& p, const std::vector<loop::NoiseSource>& sources,
                   double set_offset) {
     auto estimate = loop::integrated_jitter(p, sources);
-    double line = std::abs(loop::closed_loop(p, p.fr / 2, loop::loop_delay(p))) * std::fabs(set_offset) / 2;
+    double line = set_offset_line_rms(p, set_offset);
     std::cout << "jitter estimate, 10 kHz to 50 MHz at the output: each source's density through the linear view at the "
               << "stored codes (" << number(loop::loop_delay(p) * 1e9) << " ns of delay); an estimate from simulated device "
               << "noise, sensitivities and this sample's tap skews, since ngspice has no periodic noise analysis\n";
@@ -253,6 +257,45 @@ void print_jitter(const Corner& corner, const loop::Parameters& p, const std::ve
     out << table.str();
     if (!out) throw std::runtime_error("cannot write " + path);
     std::cout << "output phase noise by source written to " << path << "\n";
+}
+
+// The worst of every pump offset with every pair's skew. The offsets at the lock vctrl of 3.12,
+// 3.2 and 3.28 GHz come from pump_offsets(corner, codes, vctrl), which is not in this branch, so
+// the sample passes none and phase_error_ps stays unprinted, which fails its row.
+void print_phase_error(const TapSkews& skew, const std::vector<double>& pump_offsets) {
+    if (pump_offsets.empty()) {
+        std::cout << "no pump offsets measured, so phase_error_ps is not printed\n";
+        return;
+    }
+    for (std::size_t v = 0; v < pump_offsets.size(); ++v) print("pump_offset_ps_" + std::to_string(v), pump_offsets[v] * 1e12);
+    auto worst = worst_phase_error(pump_offsets, skew.set_a, skew.set_b);
+    std::cout << "worst static phase error with pump offset " << worst.offset_index << " at tap " << worst.tap << " of set "
+              << set_name(worst.set) << "\n";
+    print("phase_error_ps", worst.value * 1e12);
+}
+
+// Icp(fr) over two periods of the PRBS with each pair at its tap's place at `span`, and with
+// every cycle on tap 0, both after the loop has nulled the mean charge
+void print_spur(const loop::Parameters& p, const std::vector<PairCharge>& charges, double span, const PumpCurrents& pump) {
+    for (const auto& pair : charges) {
+        std::string tag = "_set_" + set_name(pair.set) + "_tap" + std::to_string(pair.tap);
+        print("pair_charge_fc" + tag, pair.charge * 1e15);
+        print("pair_line_fc" + tag, std::abs(pair.coefficient) * 1e15);
+    }
+    auto on = compose_line(charges, alternating_cycles(prbs_taps(prbs_seed, prbs_length)), span, pump, p.fr, true);
+    auto off = compose_line(charges, alternating_cycles(std::vector<int>(prbs_length, 0)), span, pump, p.fr, true);
+    std::cout << "reference line composed from this sample's pairs over two periods of the PRBS at a span of "
+              << number(span * 1e9) << " ns, after the common shift that nulls the mean charge, and with every cycle on tap 0\n";
+    print("compose_span_ns", span * 1e9);
+    print("mean_charge_on_fc", on.mean_charge * 1e15);
+    print("nulling_shift_on_ps", on.shift * 1e12);
+    print("mean_charge_off_fc", off.mean_charge * 1e15);
+    print("nulling_shift_off_ps", off.shift * 1e12);
+    print("icp_fr_on_na", on.amplitude * 1e9);
+    print("icp_fr_off_na", off.amplitude * 1e9);
+    print("filter_zlp_fr_ohm", std::abs(loop::filter_impedance(p, p.fr)));
+    print("spur_dbc", loop::reference_spur_dbc(p, on.amplitude));
+    print("spur_off_dbc", loop::reference_spur_dbc(p, off.amplitude));
 }
 
 // A mismatch sample serves the jitter row alone, so it measures what the estimate needs and
@@ -355,6 +398,10 @@ int jitter_sample(const Corner& corner, const StoredCodes& codes) {
     }
     auto taps = loop::tap_skew_source("tap_skew", skew.set_a, skew.set_b, p.fr);
     print("skew_mean_ps", skew.mean * 1e12);
+    print("skew_mean_ps_set_a", (skew.mean + skew.set_difference / 2) * 1e12);
+    print("skew_mean_ps_set_b", (skew.mean - skew.set_difference / 2) * 1e12);
+    print("skew_spread_ps_set_a", rms_spread(skew.set_a) * 1e12);
+    print("skew_spread_ps_set_b", rms_spread(skew.set_b) * 1e12);
     print("skew_worst_ps", skew.worst * 1e12);
     print("skew_spread_about_set_means_ps", taps.spread * 1e12);
     print("skew_set_offset_ps", taps.set_offset * 1e12);
@@ -369,11 +416,19 @@ int jitter_sample(const Corner& corner, const StoredCodes& codes) {
     double skew_cpu = 0;
     for (double cpu : skew.cpu_seconds) skew_cpu += cpu;
     print("skew_cpu_s", skew_cpu);
+    print_phase_error(skew, {});
 
     std::vector<loop::NoiseSource> sources{vco.source};
     for (const auto& source : block.sources) sources.push_back(source);
     sources.push_back(taps.noise);
     print_jitter(corner, p, sources, taps.set_offset);
+
+    // The trim's span is not in this branch, so the composition takes the span that the skew
+    // runs show at the stored code.
+    double run_span = 0;
+    for (const auto& bias : skew.bias) run_span += bias.span / static_cast<double>(skew.bias.size());
+    FilterCharge held{filter.shunt_capacitance + tap_skew_vco_load + vctrl_wire, filter.zero_capacitance};
+    print_spur(p, pair_charges(skew, TapSkewOptions{}, corner.vdd, held, reference_hz), run_span, {up, down});
 
     double spice_cpu = vco.cpu + above.cpu + stored.cpu + block.cpu_seconds + skew_cpu;
     print("cpu_minutes", spice_cpu / 60);

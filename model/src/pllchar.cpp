@@ -957,6 +957,7 @@ int main(int argc, char** argv) {
             {"vco-noise", pll::vco_noise_bench},
             {"randomizer-ripple", pll::randomizer_ripple_bench},
             {"tap-skews", pll::tap_skews_bench},
+            {"spur-check", pll::spur_check_bench},
             {"pushing", pll::pushing_bench},
             {"block-noise", pll::block_noise_bench},
         };

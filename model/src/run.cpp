@@ -6,9 +6,12 @@
 #include <unistd.h>
 
 #include <cerrno>
+#include <condition_variable>
 #include <csignal>
+#include <cstdlib>
 #include <fcntl.h>
 #include <fstream>
+#include <mutex>
 #include <regex>
 #include <sstream>
 #include <stdexcept>
@@ -25,6 +28,50 @@ std::string read_text(const std::string& path) {
     return text.str();
 }
 
+namespace {
+
+// A development run on a shared machine can cap its own ngspice runs below the machine's slots
+// with KOSI_STROBE_OWN_RUNS; unset, a bench runs as many as the slots give it.
+class OwnRuns {
+  public:
+    OwnRuns() {
+        const char* set = std::getenv("KOSI_STROBE_OWN_RUNS");
+        if (set && *set) {
+            limit_ = std::atoi(set);
+            if (limit_ < 1) throw std::runtime_error("KOSI_STROBE_OWN_RUNS must be a positive count");
+        }
+    }
+    void acquire() {
+        std::unique_lock<std::mutex> lock(mutex_);
+        freed_.wait(lock, [&] { return limit_ == 0 || running_ < limit_; });
+        ++running_;
+    }
+    void release() {
+        std::lock_guard<std::mutex> lock(mutex_);
+        --running_;
+        freed_.notify_one();
+    }
+
+  private:
+    std::mutex mutex_;
+    std::condition_variable freed_;
+    int limit_ = 0, running_ = 0;
+};
+
+OwnRuns& own_runs() {
+    static OwnRuns runs;
+    return runs;
+}
+
+struct OwnRun {
+    OwnRun() { own_runs().acquire(); }
+    ~OwnRun() { own_runs().release(); }
+    OwnRun(const OwnRun&) = delete;
+    OwnRun& operator=(const OwnRun&) = delete;
+};
+
+}  // namespace
+
 RunResult run_ngspice(const std::string& folder, const std::string& deck_text, const std::string& stop_at) {
     ::mkdir(folder.c_str(), 0755);
     {
@@ -36,6 +83,7 @@ RunResult run_ngspice(const std::string& folder, const std::string& deck_text, c
     // A machine-wide slot for the run's whole life, waited for without a time limit. The child
     // keeps its copy of the slot's descriptor through exec, so the slot stays held while ngspice
     // runs even if this process dies first; every other slot descriptor closes on exec.
+    OwnRun own;
     Slot slot = acquire_ngspice_slot();
     pid_t child = ::fork();
     if (child < 0) throw std::runtime_error("fork failed");
