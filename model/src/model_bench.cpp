@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <complex>
 #include <ctime>
@@ -259,9 +260,8 @@ void print_jitter(const Corner& corner, const loop::Parameters& p, const std::ve
     std::cout << "output phase noise by source written to " << path << "\n";
 }
 
-// The worst of every pump offset with every pair's skew. The offsets at the lock vctrl of 3.12,
-// 3.2 and 3.28 GHz come from pump_offsets(corner, codes, vctrl), which is not in this branch, so
-// the sample passes none and phase_error_ps stays unprinted, which fails its row.
+// The worst of every pump offset with every pair's skew. Without offsets phase_error_ps is not
+// printed, so its row fails rather than passing on the skews alone.
 void print_phase_error(const TapSkews& skew, const std::vector<double>& pump_offsets) {
     if (pump_offsets.empty()) {
         std::cout << "no pump offsets measured, so phase_error_ps is not printed\n";
@@ -277,7 +277,11 @@ void print_phase_error(const TapSkews& skew, const std::vector<double>& pump_off
 // Icp(fr) over two periods of the PRBS with each pair at its tap's place at `span`, and with
 // every cycle on tap 0, both after the loop has nulled the mean charge
 void print_spur(const loop::Parameters& p, const std::vector<PairCharge>& charges, double span, const PumpCurrents& pump) {
-    for (const auto& pair : charges) {
+    auto sorted = charges;
+    std::sort(sorted.begin(), sorted.end(), [](const PairCharge& a, const PairCharge& b) {
+        return std::make_pair(a.set, a.tap) < std::make_pair(b.set, b.tap);
+    });
+    for (const auto& pair : sorted) {
         std::string tag = "_set_" + set_name(pair.set) + "_tap" + std::to_string(pair.tap);
         print("pair_charge_fc" + tag, pair.charge * 1e15);
         print("pair_line_fc" + tag, std::abs(pair.coefficient) * 1e15);
@@ -416,6 +420,8 @@ int jitter_sample(const Corner& corner, const StoredCodes& codes) {
     double skew_cpu = 0;
     for (double cpu : skew.cpu_seconds) skew_cpu += cpu;
     print("skew_cpu_s", skew_cpu);
+    // The pump offsets at the lock vctrl of 3.12, 3.2 and 3.28 GHz, from pump_offsets(corner,
+    // codes, vctrl) once it is built, are passed here. Until then the sample passes none.
     print_phase_error(skew, {});
 
     std::vector<loop::NoiseSource> sources{vco.source};
@@ -423,8 +429,8 @@ int jitter_sample(const Corner& corner, const StoredCodes& codes) {
     sources.push_back(taps.noise);
     print_jitter(corner, p, sources, taps.set_offset);
 
-    // The trim's span is not in this branch, so the composition takes the span that the skew
-    // runs show at the stored code.
+    // The sample's span after trim is not measured yet, so the composition takes the span that
+    // the skew runs show at the stored code.
     double run_span = 0;
     for (const auto& bias : skew.bias) run_span += bias.span / static_cast<double>(skew.bias.size());
     FilterCharge held{filter.shunt_capacitance + tap_skew_vco_load + vctrl_wire, filter.zero_capacitance};
