@@ -13,5 +13,6 @@ int vco_bench(const std::vector<std::string>& options);
 int model_bench(const std::vector<std::string>& options);
 int tap_skews_bench(const std::vector<std::string>& options);
 int pushing_bench(const std::vector<std::string>& options);
+int line_trim_bench(const std::vector<std::string>& options);
 
 }  // namespace pll

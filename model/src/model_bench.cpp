@@ -13,6 +13,7 @@
 #include "bench.hpp"
 #include "benches.hpp"
 #include "block_noise.hpp"
+#include "line_trim.hpp"
 #include "linear.hpp"
 #include "model_inputs.hpp"
 #include "model_loop.hpp"
@@ -260,6 +261,7 @@ void print_jitter(const Corner& corner, const loop::Parameters& p, const std::ve
 // and vctrl with its phase noise, the device noise of the other blocks and this sample's skews.
 int jitter_sample(const Corner& corner, const StoredCodes& codes) {
     auto skews = std::async(std::launch::async, [&] { return tap_skews(corner, codes); });
+    auto trim = std::async(std::launch::async, [&] { return trim_line(corner, codes); });
     auto blocks = std::async(std::launch::async, [&] { return block_noise(corner); });
     auto pump = std::async(std::launch::async, pump_code, corner, codes.icp);
     auto upper = std::async(std::launch::async, oscillator_point, corner, codes.band, codes.vctrl + kvco_chord);
@@ -375,7 +377,11 @@ int jitter_sample(const Corner& corner, const StoredCodes& codes) {
     sources.push_back(taps.noise);
     print_jitter(corner, p, sources, taps.set_offset);
 
-    double spice_cpu = vco.cpu + above.cpu + stored.cpu + block.cpu_seconds + skew_cpu;
+    // line trim of this sample
+    auto trimmed = trim.get();
+    print_line_trim(trimmed);
+
+    double spice_cpu = vco.cpu + above.cpu + stored.cpu + block.cpu_seconds + skew_cpu + trimmed.cpu;
     print("cpu_minutes", spice_cpu / 60);
     return 0;
 }

@@ -959,6 +959,7 @@ int main(int argc, char** argv) {
             {"tap-skews", pll::tap_skews_bench},
             {"pushing", pll::pushing_bench},
             {"block-noise", pll::block_noise_bench},
+            {"line-trim", pll::line_trim_bench},
         };
         if (args.empty() || (args[0] != "loop" && !benches.count(args[0]))) {
             std::cerr << "usage: pllchar loop [--core NAME] [--settle-only | --transistor-only | --full] [--step PS] [--oscillator F0,K1,CVAR]\n"
@@ -969,6 +970,7 @@ int main(int argc, char** argv) {
                          "       pllchar block-noise\n"
                          "       pllchar pushing [--step PS] [--reference-stages N]\n"
                          "       pllchar tap-skews [--step PS] [--lead PS] [--runs 1|2|4] [--measure-only]\n"
+                         "       pllchar line-trim [--step PS] [--code N]\n"
                          "  run by signoff, or by benches/run.sh, with the SIGNOFF_* variables set; the loop's options are for bring-up\n";
             return 2;
         }

@@ -1,0 +1,166 @@
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+
+#include <cmath>
+#include <map>
+#include <stdexcept>
+#include <vector>
+
+#include "line_trim.hpp"
+
+using Catch::Approx;
+
+namespace {
+
+// The logic's own walk, one code a window: long below `boundary`, short from it on
+int logic_walk(int start, int boundary) {
+    auto long_at = [&](int code) { return code < boundary; };
+    bool previous = long_at(start);
+    int code = start + (previous ? 1 : -1);
+    while (long_at(code) == previous) code += previous ? 1 : -1;
+    return code + (long_at(code) ? 1 : -1);
+}
+
+// The trim's walk with a jump, answering from the same line
+pll::TrimStep walk_with_jump(int start, int jump, int boundary, int& runs) {
+    std::map<int, bool> answers{{start, start < boundary}};
+    runs = 1;
+    if (jump != start) {
+        answers[jump] = jump < boundary;
+        ++runs;
+    }
+    pll::TrimStep step;
+    while (!(step = pll::next_trim_step(start, answers)).done) {
+        answers[step.code] = step.code < boundary;
+        ++runs;
+    }
+    return step;
+}
+
+}  // namespace
+
+TEST_CASE("majority of the sampler's readings, ties short") {
+    CHECK(pll::majority_long({true}));
+    CHECK_FALSE(pll::majority_long({false}));
+    CHECK(pll::majority_long({true, true, false}));
+    CHECK_FALSE(pll::majority_long({true, false}));
+    CHECK_FALSE(pll::majority_long({false, true}));
+    CHECK_FALSE(pll::majority_long({true, true, true, true, false, false, false, false}));
+    CHECK(pll::majority_long({true, false, true, false, true, false, true, true}));
+    CHECK_THROWS(pll::majority_long({}));
+}
+
+TEST_CASE("upward walk keeps the last long code") {
+    std::map<int, bool> answers;
+    auto step = pll::next_trim_step(46, answers);
+    CHECK_FALSE(step.done);
+    CHECK(step.code == 46);
+
+    answers[46] = true;
+    step = pll::next_trim_step(46, answers);
+    CHECK_FALSE(step.done);
+    CHECK(step.code == 47);
+
+    answers[47] = true;
+    answers[48] = true;
+    CHECK(pll::next_trim_step(46, answers).code == 49);
+
+    answers[49] = false;
+    step = pll::next_trim_step(46, answers);
+    CHECK(step.done);
+    CHECK(step.code == 48);
+    CHECK(step.turnover == 49);
+}
+
+TEST_CASE("downward walk keeps the last short code") {
+    std::map<int, bool> answers{{46, false}};
+    CHECK(pll::next_trim_step(46, answers).code == 45);
+    answers[45] = false;
+    CHECK(pll::next_trim_step(46, answers).code == 44);
+    answers[44] = true;
+    auto step = pll::kept_trim_code(46, answers);
+    CHECK(step.code == 45);
+    CHECK(step.turnover == 44);
+}
+
+TEST_CASE("a jump past the turnover closes in from the far side") {
+    std::map<int, bool> answers{{46, true}, {52, false}};
+    CHECK(pll::next_trim_step(46, answers).code == 51);
+    answers[51] = false;
+    CHECK(pll::next_trim_step(46, answers).code == 50);
+    answers[50] = true;
+    auto step = pll::kept_trim_code(46, answers);
+    CHECK(step.code == 50);
+    CHECK(step.turnover == 51);
+
+    std::map<int, bool> down{{84, false}, {78, true}};
+    CHECK(pll::next_trim_step(84, down).code == 79);
+    down[79] = false;
+    step = pll::kept_trim_code(84, down);
+    CHECK(step.code == 79);
+    CHECK(step.turnover == 78);
+}
+
+TEST_CASE("the jump never changes the code the logic keeps") {
+    for (int boundary : {20, 43, 47, 48, 50, 90})
+        for (int start : {28, 46, 47, 84})
+            for (int jump : {start, start - 5, start + 3, boundary - 1, boundary, boundary + 2}) {
+                if (jump < 1 || jump > 126) continue;
+                int runs = 0;
+                auto step = walk_with_jump(start, jump, boundary, runs);
+                INFO("boundary " << boundary << ", start " << start << ", jump " << jump);
+                CHECK(step.code == logic_walk(start, boundary));
+                CHECK(std::abs(step.code - step.turnover) == 1);
+            }
+}
+
+TEST_CASE("a jump near the turnover saves runs") {
+    int runs = 0;
+    walk_with_jump(46, 49, 50, runs);
+    CHECK(runs == 3);
+    walk_with_jump(46, 46, 50, runs);
+    CHECK(runs == 5);
+}
+
+TEST_CASE("a missing answer fails") {
+    CHECK_THROWS(pll::kept_trim_code(46, {}));
+    CHECK_THROWS(pll::kept_trim_code(46, {{46, true}, {47, true}}));
+    CHECK_THROWS(pll::kept_trim_code(46, {{47, true}, {48, false}}));
+    CHECK_THROWS(pll::kept_trim_code(46, {{46, true}, {50, false}}));
+}
+
+TEST_CASE("contradictory answers fail") {
+    CHECK_THROWS(pll::next_trim_step(46, {{46, true}, {45, false}}));
+    CHECK_THROWS(pll::next_trim_step(46, {{46, false}, {47, true}}));
+    CHECK_THROWS(pll::next_trim_step(46, {{46, true}, {47, false}, {50, true}}));
+    CHECK_THROWS(pll::next_trim_step(46, {{46, true}, {200, false}}));
+    CHECK_THROWS(pll::next_trim_step(0, {{0, true}}));
+    CHECK_THROWS(pll::next_trim_step(127, {{127, false}}));
+}
+
+TEST_CASE("the trim's ends stop on trim_fail") {
+    CHECK_THROWS(pll::next_trim_step(125, {{125, true}, {126, true}}));
+    CHECK_THROWS(pll::next_trim_step(125, {{125, true}, {126, true}, {127, false}}));
+    CHECK(pll::kept_trim_code(124, {{124, true}, {125, true}, {126, false}}).code == 125);
+    CHECK_THROWS(pll::next_trim_step(3, {{3, false}, {2, false}, {1, false}}));
+    CHECK(pll::kept_trim_code(3, {{3, false}, {2, false}, {1, true}}).code == 2);
+}
+
+TEST_CASE("the jump's code from the span per code") {
+    CHECK(pll::predicted_trim_code(46, 10.3e-9, 9.8e-9, -75e-12) == 53);
+    CHECK(pll::predicted_trim_code(46, 9.5e-9, 9.8e-9, -75e-12) == 42);
+    CHECK(pll::predicted_trim_code(84, 10.1e-9, 10.0e-9, -29e-12) == 87);
+    CHECK(pll::predicted_trim_code(46, 20e-9, 10e-9, -75e-12) == 126);
+    CHECK(pll::predicted_trim_code(46, 5e-9, 10e-9, -75e-12) == 1);
+    CHECK_THROWS(pll::predicted_trim_code(46, 10.3e-9, 9.8e-9, 75e-12));
+    CHECK_THROWS(pll::predicted_trim_code(46, NAN, 9.8e-9, -75e-12));
+    CHECK_THROWS(pll::predicted_trim_code(46, 10.3e-9, 9.8e-9, 0));
+}
+
+TEST_CASE("span error against the period") {
+    CHECK(pll::span_error_pct(9.8e-9, 10e-9) == Approx(-2.0));
+    CHECK(pll::span_error_pct(10.3e-9, 10e-9) == Approx(3.0));
+    CHECK_THROWS(pll::span_error_pct(9.8e-9, 0));
+    CHECK_THROWS(pll::span_error_pct(NAN, 10e-9));
+    CHECK_THROWS(pll::span_error_pct(0, 10e-9));
+}
