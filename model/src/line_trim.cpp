@@ -96,8 +96,10 @@ double design_span_per_code(const std::string& corner) {
     throw std::runtime_error("no span per code for corner " + corner);
 }
 
-TrimRead parse_trim_read(int code, const RunResult& result, const std::string& folder, double vdd) {
-    auto figures = printed_figures(result.log);
+}  // namespace
+
+TrimRead parse_trim_read(int code, const std::string& log, const std::string& folder, double vdd) {
+    auto figures = printed_figures(log);
     TrimRead read;
     read.code = code;
     read.folder = folder;
@@ -117,8 +119,6 @@ TrimRead parse_trim_read(int code, const RunResult& result, const std::string& f
                                        figure(figures, "data_rise_s" + cycle, folder));
     return read;
 }
-
-}  // namespace
 
 TrimRead read_trim_code(const Corner& corner, const StoredCodes& codes, int code, double step, const std::string& nodeset_file,
                         int first_try) {
@@ -165,7 +165,7 @@ TrimRead read_trim_code(const Corner& corner, const StoredCodes& codes, int code
         if (result.status != 0 || !clean_log(result.log))
             throw FailedRun("ngspice failed or logged an error in " + folder + " (see run.log)", cpu);
         try {
-            read = parse_trim_read(code, result, folder, corner.vdd);
+            read = parse_trim_read(code, result.log, folder, corner.vdd);
             if (!chosen.seeded) read.nodeset = operating_point_nodeset(result.log);
         } catch (const std::exception& error) {
             throw FailedRun(folder + ": " + error.what(), cpu);

@@ -54,6 +54,11 @@ struct TrimRead {
     std::string folder, nodeset;
 };
 
+// The figures of one run of benches/loop/line_trim.sp, its answer taken on pulse 1. Throws when a
+// figure is missing, the bias is not in its running state (span beyond 15% of the period), the line's
+// end has not clocked the sampler or a level lies between the rails.
+TrimRead parse_trim_read(int code, const std::string& log, const std::string& folder, double vdd);
+
 struct LineTrim {
     int start_code = -1, code = -1, steps = 0;
     double span = 0, span_error_pct = 0, cpu = 0;
@@ -62,8 +67,10 @@ struct LineTrim {
     std::vector<TrimRead> reads;   // in the order run
 };
 
+// At 20 ps the span of tt seed 1 at its kept code moved -0.21% against 10 ps and the sampler's
+// answer there turned over, so the trim takes 10 ps.
 struct LineTrimOptions {
-    double step = 20e-12;
+    double step = 10e-12;
     int run_limit = 12;
 };
 

@@ -3,6 +3,7 @@
 
 #include <cmath>
 #include <map>
+#include <sstream>
 #include <stdexcept>
 #include <vector>
 
@@ -163,4 +164,48 @@ TEST_CASE("span error against the period") {
     CHECK_THROWS(pll::span_error_pct(9.8e-9, 0));
     CHECK_THROWS(pll::span_error_pct(NAN, 10e-9));
     CHECK_THROWS(pll::span_error_pct(0, 10e-9));
+}
+
+namespace {
+
+std::string trim_log(double span_ns, double end_first, double bb, double clock_rise, double data_rise) {
+    std::ostringstream log;
+    log << "span_ns_cycle0 = " << span_ns - 0.006 << "\n"
+        << "span_ns_cycle1 = " << span_ns << "\n"
+        << "end_first_v_cycle1 = " << end_first << "\n"
+        << "bb_v_cycle1 = " << bb << "\n"
+        << "clock_rise_s_cycle1 = " << clock_rise << "\n"
+        << "data_rise_s_cycle1 = " << data_rise << "\n"
+        << "span_ns = " << span_ns << "\n"
+        << "nbias_v = 1.0113\n"
+        << "pbias_v = 0.4127\n";
+    return log.str();
+}
+
+}  // namespace
+
+TEST_CASE("one code's run read back") {
+    auto read = pll::parse_trim_read(46, trim_log(9.98048, 1.799, 1.799, 26.4084e-9, 26.2295e-9), "code46", 1.8);
+    CHECK(read.code == 46);
+    CHECK(read.span == Approx(9.98048e-9));
+    CHECK(read.long_answer);
+    CHECK(read.readings.size() == 1);
+    CHECK(read.threshold == Approx(9.80158e-9).epsilon(1e-5));
+    CHECK(read.nbias == Approx(1.0113));
+    CHECK(read.pbias == Approx(0.4127));
+
+    auto short_read = pll::parse_trim_read(49, trim_log(9.71112, 1.799, -0.0004, 26.14e-9, 26.229e-9), "code49", 1.8);
+    CHECK_FALSE(short_read.long_answer);
+    CHECK(short_read.threshold == Approx(9.80012e-9).epsilon(1e-5));
+}
+
+TEST_CASE("a garbled or missing run fails") {
+    CHECK_THROWS(pll::parse_trim_read(46, "", "empty", 1.8));
+    std::string whole = trim_log(9.98, 1.799, 1.799, 26.41e-9, 26.23e-9);
+    std::string no_bb = whole;
+    no_bb.erase(no_bb.find("bb_v_cycle1"), no_bb.find('\n', no_bb.find("bb_v_cycle1")) - no_bb.find("bb_v_cycle1") + 1);
+    CHECK_THROWS(pll::parse_trim_read(46, no_bb, "no bb", 1.8));
+    CHECK_THROWS(pll::parse_trim_read(46, trim_log(9.98, 1.799, 0.9, 26.41e-9, 26.23e-9), "bb between the rails", 1.8));
+    CHECK_THROWS(pll::parse_trim_read(46, trim_log(9.98, 0.02, 1.799, 26.41e-9, 26.23e-9), "not clocked", 1.8));
+    CHECK_THROWS(pll::parse_trim_read(28, trim_log(28.5, 1.799, 1.799, 26.41e-9, 26.23e-9), "slow bias", 1.8));
 }
