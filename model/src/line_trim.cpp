@@ -214,7 +214,7 @@ LineTrim trim_line(const Corner& corner, const StoredCodes& codes, const LineTri
     if (!out) throw std::runtime_error("cannot write " + nodeset_file);
     out.close();
 
-    // jump toward the sampler's own turnover, then the walk
+    // jump toward the estimated turnover, then the walk
     const auto& first = trim.reads.front();
     trim.predicted_code = predicted_trim_code(start, first.span, first.threshold, design_span_per_code(corner.name));
     if (trim.predicted_code != start) read(trim.predicted_code);
@@ -240,7 +240,7 @@ void print_figure(const std::string& name, double value) {
 void print_line_trim(const LineTrim& trim) {
     std::cout << "line trim as the logic makes it, from the stored code " << trim.start_code << ": one static run a code at a "
               << number(trim.step * 1e12) << " ps maximum step, the sampler read on pulse 1 after the one that lets the bias "
-              << "take up the line's load; a jump to code " << trim.predicted_code << " toward the sampler's turnover, then one "
+              << "take up the line's load; a jump to code " << trim.predicted_code << " toward the estimated turnover, then one "
               << "code at a time until its answer turns (benches/loop/line_trim.sp)\n";
     for (const auto& read : trim.reads) {
         std::string code = "_code" + std::to_string(read.code);
