@@ -14,5 +14,6 @@ int model_bench(const std::vector<std::string>& options);
 int tap_skews_bench(const std::vector<std::string>& options);
 int spur_check_bench(const std::vector<std::string>& options);
 int pushing_bench(const std::vector<std::string>& options);
+int line_trim_bench(const std::vector<std::string>& options);
 
 }  // namespace pll

@@ -14,6 +14,7 @@
 #include "bench.hpp"
 #include "benches.hpp"
 #include "block_noise.hpp"
+#include "line_trim.hpp"
 #include "linear.hpp"
 #include "model_inputs.hpp"
 #include "model_loop.hpp"
@@ -302,11 +303,14 @@ void print_spur(const loop::Parameters& p, const std::vector<PairCharge>& charge
     print("spur_off_dbc", loop::reference_spur_dbc(p, off.amplitude));
 }
 
-// A mismatch sample serves the jitter row alone, so it measures what the estimate needs and
-// nothing else: the pump and filter at the stored Icp code, the oscillator at the stored band
-// and vctrl with its phase noise, the device noise of the other blocks and this sample's skews.
+// A mismatch sample serves the rows judged under mismatch: the jitter estimate (the pump and
+// filter at the stored Icp code, the oscillator at the stored band and vctrl with its phase
+// noise, the device noise of the other blocks and this sample's skews), the static phase error
+// (the skews with the pump offsets at the lock points), the span after the sample's own trim, and
+// the reference spur composed from the skew runs' pair charges at that span.
 int jitter_sample(const Corner& corner, const StoredCodes& codes) {
     auto skews = std::async(std::launch::async, [&] { return tap_skews(corner, codes); });
+    auto trim = std::async(std::launch::async, [&] { return trim_line(corner, codes); });
     auto blocks = std::async(std::launch::async, [&] { return block_noise(corner); });
     auto pump = std::async(std::launch::async, pump_code, corner, codes.icp);
     auto upper = std::async(std::launch::async, oscillator_point, corner, codes.band, codes.vctrl + kvco_chord);
@@ -318,7 +322,7 @@ int jitter_sample(const Corner& corner, const StoredCodes& codes) {
 
     std::cout << "model bench at " << corner.name << ", mismatch seed " << corner.seed << ", stored codes of " << codes.corner
               << " (band " << codes.band << ", Icp " << codes.icp << ", trim " << codes.trim << "), schematic; the sample "
-              << "serves the jitter row alone\n";
+              << "serves the rows judged under mismatch\n";
 
     if (std::fabs(vco.vctrl - codes.vctrl) > 1e-9)
         std::cout << "the noise point settled at " << number(vco.vctrl) << " V, 20 mV above the stored vctrl\n";
@@ -443,14 +447,13 @@ int jitter_sample(const Corner& corner, const StoredCodes& codes) {
     sources.push_back(taps.noise);
     print_jitter(corner, p, sources, taps.set_offset);
 
-    // The sample's span after trim is not measured yet, so the composition takes the span that
-    // the skew runs show at the stored code.
-    double run_span = 0;
-    for (const auto& bias : skew.bias) run_span += bias.span / static_cast<double>(skew.bias.size());
+    // line trim of this sample, and the reference line at its span after trim
+    auto trimmed = trim.get();
+    print_line_trim(trimmed);
     FilterCharge held{filter.shunt_capacitance + tap_skew_vco_load + vctrl_wire, filter.zero_capacitance};
-    print_spur(p, pair_charges(skew, TapSkewOptions{}, corner.vdd, held, reference_hz), run_span, {up, down});
+    print_spur(p, pair_charges(skew, TapSkewOptions{}, corner.vdd, held, reference_hz), trimmed.span, {up, down});
 
-    double spice_cpu = vco.cpu + above.cpu + stored.cpu + block.cpu_seconds + skew_cpu + offsets.cpu;
+    double spice_cpu = vco.cpu + above.cpu + stored.cpu + block.cpu_seconds + skew_cpu + offsets.cpu + trimmed.cpu;
     print("cpu_minutes", spice_cpu / 60);
     return 0;
 }
