@@ -408,3 +408,72 @@ Findings L18 to L23 concern the bench's verdict and what sign-off takes from the
      - Fit test: the ss points give 134.2 MHz/V at 0.7845 V. ``.ci/run`` of 4adf68c took 1978 s
        on 8 cores, and the loop bench 55.8, 52.5 and 65.9 CPU minutes; ff is over its 60
        (``loop_cpu``).
+
+Review of the jitter and supply estimates
+-----------------------------------------
+
+The integrated-jitter and supply-jitter estimates of the ``model`` bench, and the VCO and clock
+buffer they rest on, were read again by a reviewer who had no part in them, with the noise and
+supply decks, the code that turns them into figures, the loop model's transfers and a run of
+``.ci/run`` on a clean clone of 75952e0. Findings L24 to L28 concern the buffer's gain and the
+estimates' bookkeeping.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L24
+     - At ss the clock buffer needs 1.0 V of differential peak swing to take the spine past a
+       quarter of the supply either side of mid-supply, against 0.47 to 0.90 V from the tank
+       over the bands. The noise and pushing decks drove the buffer and divider at about 0.97 V
+       at every corner, harder than the tank can.
+     - serious
+     - A second 6/2 µm inverter behind the self-biased input inverter of each side, so the input
+       inverter drives a fanout of one, with clk_p taken from tank_p to keep the polarity
+       (``doc/notes/clkbuf-tank-swing.md``). The tank-driven decks take the swing, common mode
+       and frequency of their corner's settled oscillator point and fail when the buffer's
+       outputs do not pass a quarter of the supply either side of mid-supply.
+     - The ``vco`` bench prints ``buffer_need_over_least_swing`` (at most 0.8): 0.46, 0.74 and
+       0.17 at tt, ss and ff (development runs), and the unit tests of the tank drive
+       (``model/tests/test_tank_drive.cpp``). The divider's need at ss (0.5 V by the bench's
+       edge count, against 0.47 V from band 0) is open (``div32_swing``).
+   * - L25
+     - The two sets' offset line was added as \|H(fr/2)\|·a/2 rms. A charge of ±Icp·a on
+       alternate cycles has an fr/2 component twice that of the averaged model, so the line is
+       √2·\|H(fr/2)\|·\|a\|/2 rms.
+     - moderate
+     - The line's rms is √2·\|H(fr/2)\|·\|a\|/2 (``set_offset_line_rms``).
+     - A test of the loop model's event simulator with +a and −a on alternate cycles
+       (``model/tests/test_sample_figures.cpp``). The simulator reads 2·\|H\|·a·π²/8 at the
+       divider edges, the extra factor being the lines at 3fr/2, 5fr/2 and above folded onto
+       fr/2 by the sampling, and the test holds it within 2%.
+   * - L26
+     - The reference and divider path noise terms timed the bypass gates, which carry no edge
+       in lock, and not the gates that the randomized path crosses.
+     - moderate
+     - The block-noise run times the encoder's input gates, the pulse cells, the decoders' edge
+       cells and the merge and output gates of the path that ``rnd_out`` high selects, each gate
+       that one edge crosses alone.
+     - The block-noise run prints a sigma for each such gate (0.224 and 0.223 ps for the two
+       paths at tt seed 1, development run). The decoders' TSPC flops have no bias point and
+       are not timed (``block_noise_flops``).
+   * - L27
+     - The third supply attempt's residual (0.66 ps pp at 99 MHz) is below what its own RC
+       filter allows (0.93 to 1.21 ps pp), and its runs share a 1.1 ps start offset.
+     - moderate
+     - The study is rerun from an operating point at the raised supply when the supply row is
+       next attempted; div32's own pushing is the first block to fix.
+     - Not run yet (``supply_jitter``).
+   * - L28
+     - The ff worst of the supply sweep was read at 101.89 MHz of ripple, outside the row's 10
+       to 100 MHz.
+     - minor
+     - The alias point is min(fr − f_peak, 100 MHz), and 100 MHz is also run with the 102.5 MHz
+       reference.
+     - A unit test that every swept ripple frequency lies within 10 to 100 MHz
+       (``model/tests/test_loop_supply.cpp``).
