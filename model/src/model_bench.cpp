@@ -259,11 +259,26 @@ void print_jitter(const Corner& corner, const loop::Parameters& p, const std::ve
 // nothing else: the pump and filter at the stored Icp code, the oscillator at the stored band
 // and vctrl with its phase noise, the device noise of the other blocks and this sample's skews.
 int jitter_sample(const Corner& corner, const StoredCodes& codes) {
+    // The block runs drive div32 and clkbuf at the noise point's tank, which the block noise's tank
+    // runs wait for. A failed noise point fails them too, so the block noise ends and is waited for.
+    std::promise<TankDrive> noise_point;
+    auto tank = noise_point.get_future().share();
     auto skews = std::async(std::launch::async, [&] { return tap_skews(corner, codes); });
-    auto blocks = std::async(std::launch::async, [&] { return block_noise(corner); });
+    auto blocks = std::async(std::launch::async, [&] { return block_noise(corner, [tank] { return tank.get(); }); });
     auto pump = std::async(std::launch::async, pump_code, corner, codes.icp);
     auto upper = std::async(std::launch::async, oscillator_point, corner, codes.band, codes.vctrl + kvco_chord);
-    auto vco = vco_noise(corner, codes.band, codes.vctrl, vco_noise_step);
+    auto vco = [&] {
+        try {
+            return vco_noise(corner, codes.band, codes.vctrl, vco_noise_step, false,
+                             [&](const TankDrive& drive) { noise_point.set_value(drive); });
+        } catch (...) {
+            try {
+                noise_point.set_exception(std::current_exception());
+            } catch (const std::future_error&) {
+            }
+            throw;
+        }
+    }();
     auto above = upper.get();
     auto stored = pump.get();
     auto block = blocks.get();
