@@ -32,3 +32,7 @@ The divider need at ss is new with the finer steps. The bench judges the divider
 ## Decks driven from the tank
 
 The noise deck `benches/noise/tank_edges.sp` and the pushing deck `benches/supply/buffer.sp` take the tank's swing, common mode and frequency from the settled point at the stored band and vctrl, and `benches/supply/sampled.sp` shares that drive. The model bench's mismatch samples use their noise point, and the block-noise bench settles its own point. A run whose clk_p or clk_n does not pass a quarter of the supply either side of mid-supply at that drive fails and names the swing. Neither the block-noise nor the pushing bench has been run with these changes. The tank deck alone at ss, driven at band 0's settled point (0.470 V at 0.759 V common mode and 2.768 GHz, through the deck's 100 ohm of poly), took both buffer outputs from 0.051 to 1.642 V, so it passes the check at the least ss swing.
+
+## Loop at tt
+
+The loop bench's ten-cycle run on transistors at tt (`benches/run.sh loop tt DIR --transistor-only`, seed 0) still locks with the new buffer. The free tank ran at 3198.23 MHz with vctrl at 0.990 V, all 10 judged cycles were randomized, the worst and mean errors were 41.8 and 38.8 ps with a pump charge of +77.4 fC, and the IP drew 18.39 mW against 16.75 mW before. The run took 20.0 CPU minutes (26.0 with the oscillator fit) and 21.6 minutes of wall time.
