@@ -347,7 +347,8 @@ VcoNoise vco_noise(const Corner& corner, int band, double vctrl, double max_step
     // settled start state
     // The forced start can fail its first step at one vctrl on the solver's path alone (tt, band 4,
     // 0.983 V, a varactor's cosh out of range), so a failed point moves 20 mV up, as the tuning
-    // runs' centre point does.
+    // runs' centre point does. A point whose attempts end without settling moves up the same way
+    // (ff seed 1, 0.765 V, with the two-stage clock buffer).
     auto keys = vco_keys(corner, band);
     std::string folder;
     std::string deck = read_text(corner.root + "/benches/loop/vco_point.sp");
@@ -355,6 +356,8 @@ VcoNoise vco_noise(const Corner& corner, int band, double vctrl, double max_step
     try {
         keys["VCTRL"] = number(vctrl);
         point = oscillator_point_run(corner.dir + "/noise_point", deck, keys, folder);
+        if (figure(printed_figures(point.log), "settled", folder) < 0.5)
+            throw FailedRun("the oscillator point in " + folder + " did not settle", point.cpu_seconds);
     } catch (const FailedRun& failure) {
         out.cpu += failure.cpu_seconds;
         vctrl += vco_centre_shift;
