@@ -463,12 +463,23 @@ int jitter_sample(const Corner& corner, const StoredCodes& codes) {
     print_jitter(corner, p, sources, taps.set_offset);
 
     // line trim of this sample, and the reference line at its span after trim
-    auto trimmed = trim.get();
-    print_line_trim(trimmed);
-    FilterCharge held{filter.shunt_capacitance + tap_skew_vco_load + vctrl_wire, filter.zero_capacitance};
-    print_spur(p, pair_charges(skew, TapSkewOptions{}, corner.vdd, held, reference_hz), trimmed.span, {up, down});
+    // A trim whose runs fail leaves the span and the spur unprinted, so those two rows fail at
+    // this sample, while the figures above, which do not depend on it, stand.
+    double trim_cpu = 0;
+    try {
+        auto trimmed = trim.get();
+        trim_cpu = trimmed.cpu;
+        print_line_trim(trimmed);
+        FilterCharge held{filter.shunt_capacitance + tap_skew_vco_load + vctrl_wire, filter.zero_capacitance};
+        print_spur(p, pair_charges(skew, TapSkewOptions{}, corner.vdd, held, reference_hz), trimmed.span, {up, down});
+    } catch (const std::exception& failure) {
+        if (auto run = dynamic_cast<const FailedRun*>(&failure)) trim_cpu = run->cpu_seconds;
+        std::cout << "the line trim failed at this sample, so span_error_pct and spur_dbc are not printed and their rows "
+                  << "fail here: " << failure.what() << "\n";
+        print("trim_failed_cpu_s", trim_cpu);
+    }
 
-    double spice_cpu = vco.cpu + above.cpu + stored.cpu + block.cpu_seconds + skew_cpu + offsets.cpu + trimmed.cpu;
+    double spice_cpu = vco.cpu + above.cpu + stored.cpu + block.cpu_seconds + skew_cpu + offsets.cpu + trim_cpu;
     print("cpu_minutes", spice_cpu / 60);
     return 0;
 }

@@ -56,20 +56,22 @@ The whole loop on transistors from the settling run's start is the make target `
 
 ## VCO
 
-The oscillator's eight bands step by about 70 MHz at tt (a 170 fF MIM pair a band unit), and four AC-coupled varactor sections on a ladder from 0.60 to 1.50 V at 1.8 V spread the varactor's C-V step over the control window. The `vco` bench of sign-off measures each corner on transistors with the divider, buffer and spine as load and vctrl on the filter's own cell: settled points at band 0 at 0.4 V, band 7 at 1.4 V and the corner's stored band at 0.9 V set the range, and a drive run at the stored band's swing gives the tank's large-signal capacitance, from which a tank model pinned to the three points draws every band (`doc/notes/vco-corners.md`). The same bench measures the least tank swing that the divider and the clock buffer follow. The CI run of b1fc0ab gave:
+The oscillator's eight bands step by about 70 MHz at tt (a 170 fF MIM pair a band unit), and four AC-coupled varactor sections on a ladder from 0.60 to 1.50 V at 1.8 V spread the varactor's C-V step over the control window. The `vco` bench of sign-off measures each corner on transistors with the divider, buffer and spine as load and vctrl on the filter's own cell: settled points at band 0 at 0.4 V, band 7 at 1.4 V and the corner's stored band at 0.9 V set the range, and a drive run at the stored band's swing gives the tank's large-signal capacitance, from which a tank model pinned to the three points draws every band (`doc/notes/vco-corners.md`). The same bench steps a drive of the divider, buffer and spine from 0.5 V of differential peak down in 25 mV steps and reads the least tank swing that each follows, and the buffer's own supply power at the three settled points. The CI run of 0121dc2 gave:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Lowest and highest output frequency (GHz) | 2.869, 3.532 | 2.768, 3.411 | 2.974, 3.637 |
 | Least overlap of adjacent bands | 131% | 67% | 178% |
 | Local slope against the 0.6 to 1.2 V chord | 0.82 to 1.20 | 0.28 to 1.14 | 0.80 to 1.36 |
-| Highest varactor gate, highest voltage across a tank device (V) | 1.851, 1.851 | 1.802, 1.802 | 1.876, 1.897 |
+| Highest varactor gate, highest voltage across a tank device (V) | 1.849, 1.849 | 1.801, 1.801 | 1.874, 1.897 |
 | Capacitance on vctrl at the stored band, 0.9 V (pF) | 1.29 | 1.05 | 1.52 |
 | Tank swing, differential peak, band 0 to band 7 (V) | 0.55 to 0.93 | 0.47 to 0.90 | 0.60 to 0.91 |
-| Divider and buffer need, differential peak (V) | 0.30, 0.70 | 0.35, 1.0 | 0.10, 0.35 |
-| Bench CPU (s) | 316 | 475 | 284 |
+| Divider and buffer need, differential peak (V) | 0.275, 0.25 | 0.5, 0.35 | 0.15, 0.1 (the least step) |
+| Buffer need over the least swing (at most 0.8) | 0.46 | 0.74 | 0.17 |
+| Buffer supply power, band 0, stored band, band 7 (mW) | 8.53, 9.22, 9.85 | 6.87, 7.43, 7.69 | 10.08, 10.83, 11.97 |
+| Bench CPU (s) | 362 | 408 | 337 |
 
-The slope misses its 10% at every corner, worst at ss near 1.4 V, because the top tap was lowered to keep the gates under 1.95 V (`vco_slope_ratio`). At ss the buffer needs the bench's largest step, 1.0 V of swing, to drive the spine (`clkbuf_swing`). The tuning curves are in `doc/plots/vco-tuning.png`, drawn by `tools/plot-vco-tuning.sh`.
+The slope misses its 10% at every corner, worst at ss near 1.4 V, because the top tap was lowered to keep the gates under 1.95 V (`vco_slope_ratio`). Each side of the clock buffer now has a second 6/2 µm inverter behind its self-biased input inverter, so the buffer needs at most 0.74 of the least tank swing (ss) where it needed 1.0 V before (`doc/notes/clkbuf-tank-swing.md`). It costs about 1.6 mW at tt, and at ff the buffer draws 10.8 mW at the stored band against its 10 mW share (`clkbuf_power_ff`). The finer steps find div32 toggling wrongly at 0.475 and 0.375 V at ss, so its need there reads 0.5 V against 0.47 V from band 0, which is open (`div32_swing`). The tuning curves are in `doc/plots/vco-tuning.png`, drawn by `tools/plot-vco-tuning.sh`.
 
 ## Logic
 
