@@ -425,7 +425,7 @@ VcoNoise vco_noise(const Corner& corner, int band, double vctrl, double max_step
     isf_keys["STEP"] = number(max_step);
     isf_keys["STOP"] = number(stop);
     // A kicked run that stops short (a time step too small at a band switch, seen at tt with
-    // mismatch at 3 ps) is run once more at half the step, and both runs' CPU counts.
+    // mismatch at 3 ps) or fails is run once more at half the step, and both runs' CPU counts.
     std::string isf_folder = corner.dir + "/noise_isf";
     RunResult isf_run;
     for (int attempt = 0;; ++attempt) {
@@ -439,6 +439,9 @@ VcoNoise vco_noise(const Corner& corner, int band, double vctrl, double max_step
             if (attempt > 0) throw FailedRun(failure.what(), failure.cpu_seconds + out.cpu);
             out.cpu += failure.cpu_seconds;
             out.isf_cpu += failure.cpu_seconds;
+            // A run that failed outright most often lost its operating point on a varactor's cosh
+            // (ff seed 2, two-stage clock buffer), which gmin at 1e-11 gets past.
+            isf_keys["START_OPTION"] = "gmin=1e-11";
         }
         isf_keys["STEP"] = number(0.5 * max_step);
         isf_folder = corner.dir + "/noise_isf_half";
