@@ -31,7 +31,7 @@ In the sign-off run of `.ci/run` on a clean clone of 3f2f642 the loop bench's fi
 
 ## Divider and buffer need
 
-The bench drives the divider, buffer and spine with a stepped tank swing and reads the least swing that each follows. The buffer was first required to take the spine's input within 10% of either rail. That was stricter than its receivers need, and at ss no step up to 0.7 V met it, so the bench failed there. Its receivers are inverters with their threshold near mid-supply, so the buffer must now take the spine past a quarter of the supply either side of mid-supply, and the steps start at 1.0 V. At ss the buffer needed the 1.0 V step, against settled tank swings of 0.47 to 0.90 V. A second gain stage in each side of the buffer mended that (`doc/notes/clkbuf-tank-swing.md`), and the steps now run down from 0.5 V by 25 mV.
+The bench drives the divider, buffer and spine with a stepped tank swing and reads the least swing that each follows. The buffer was first required to take the spine's input within 10% of either rail. That was stricter than its receivers need, and at ss no step up to 0.7 V met it, so the bench failed there. Its receivers are inverters with their threshold near mid-supply, so the buffer must now take the spine past a quarter of the supply either side of mid-supply, and the steps start at 1.0 V. At ss the buffer still needs the 1.0 V step, against settled tank swings of 0.47 to 0.90 V, which is an open fault of the buffer (`clkbuf_swing`).
 
 ## Figures
 
