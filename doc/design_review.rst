@@ -433,15 +433,13 @@ estimates' bookkeeping.
        over the bands. The noise and pushing decks drove the buffer and divider at about 0.97 V
        at every corner, harder than the tank can.
      - serious
-     - A second 6/2 µm inverter behind the self-biased input inverter of each side, so the input
-       inverter drives a fanout of one, with clk_p taken from tank_p to keep the polarity
-       (``doc/notes/clkbuf-tank-swing.md``). The tank-driven decks take the swing, common mode
-       and frequency of their corner's settled oscillator point and fail when the buffer's
-       outputs do not pass a quarter of the supply either side of mid-supply.
-     - The ``vco`` bench prints ``buffer_need_over_least_swing`` (at most 0.8): 0.46, 0.74 and
-       0.17 at tt, ss and ff (development runs), and the unit tests of the tank drive
-       (``model/tests/test_tank_drive.cpp``). The divider's need at ss (0.5 V by the bench's
-       edge count, against 0.47 V from band 0) is open (``div32_swing``).
+     - A second 6/2 µm inverter behind the self-biased input inverter of each side, with the
+       tank-driven decks taken from the corner's settled oscillator point. It was built and
+       measured, and then taken out of the product again, because with it the loop bench's
+       settling run at ss found no operating point without a transient start and a mismatch
+       sample's noise point at ff did not settle (CI run of 0121dc2).
+     - The ``vco`` bench of that CI run read the buffer's need over the least swing as 0.46,
+       0.74 and 0.17 at tt, ss and ff with the second stage. Open (``clkbuf_swing``).
    * - L25
      - The two sets' offset line was added as \|H(fr/2)\|·a/2 rms. A charge of ±Icp·a on
        alternate cycles has an fr/2 component twice that of the averaged model, so the line is
