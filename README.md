@@ -172,6 +172,33 @@ The stage and bias were designed on block decks of the line alone, which are not
 | Full-on span over locked span (the plan asks at most 0.33) | 0.58 | 0.76 | 0.44 |
 | Ts per mV of supply (the plan asks 0.035 ps/mV at ss) | -1.49 to -1.53 ps/mV | -1.16 to -1.31 ps/mV | -1.60 to -1.63 ps/mV |
 
+### Rows under mismatch
+
+Every row judged under mismatch is a figure of the `model` bench, whose sample at each corner and seed runs its decks once, so the skews, the pair charges and the jitter's tap terms come from one run of the randomizer. A sample runs:
+
+- the tap-skew decks (`benches/phase/tap_skew.sp`: randomizer, PFD, pump and filter, both ping-pong sets at all eight taps at the corner's stored trim code, 20 ps step), which give each pair's skew and, from the filter's node voltages and its measured capacitances, each pair's net charge and its line at fr (`doc/notes/sample-spur.md`);
+- the PFD-and-pump offset at the vctrl where the sample's own oscillator puts 3.12, 3.2 and 3.28 GHz in the stored band, clamped to 0.4 to 1.4 V, as the zero of the pump's charge between refr-divr spacings (`benches/phase/pump_offset.sp`, `doc/notes/pump-offset.md`);
+- the line trim as the logic makes it, from the stored code, one static run a code at a 10 ps step with the sample's own sampler deciding every step (`benches/loop/line_trim.sp`, `doc/notes/line-trim.md`);
+- the jitter estimate's runs (see Jitter and supply).
+
+`phase_error_ps` is the largest |pump offset + tap skew| over the 16 pairs and the three lock points, before trim. `spur_dbc` is 20·log(Icp(fr)·|Zlp(fr)|·Kvco/2fr) with Icp(fr) composed from the pairs over two periods of the 127-cycle PRBS at the span after trim, once the loop's common shift has nulled the mean charge, and `spur_off_dbc` the same with every cycle on tap 0. A direct 48-cycle PRBS run of the tt sample with seed 1 (`make spur-check`, development run at 20 ps) gave 77.6 nA at fr against 66.8 nA composed over the same cycles, +1.30 dB, inside the 2 dB asked of the composition. The CI run of 0121dc2 (with a clock buffer since taken out again, see `clkbuf_swing`) gave:
+
+| Sample | Span after trim | Pump offset at 3.12, 3.2, 3.28 GHz (ps) | Worst tap skew (ps) | Set means A, B (ps) | Spread about set means (ps rms) | Static phase error (ps, row 60) | Spur on, off (dBc, row -42) | Jitter (ps rms, row 1.5) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt 1 | -1.15% (code 47) | -9.7, -20.2, +1.8 | -28.4 | -27.4, -9.3 | 0.99 | **48.6** | -98.6, -81.5 | 0.584 | 19.7 |
+| tt 2 | no figure | -56.1, -50.7, -36.0 | -45.5 | -42.6, -43.4 | 1.99 | **101.6** | none, none | 0.690 | none |
+| tt 3 | -2.28% (code 46) | -3.1, -11.7, +2.2 | -108.0 | -104.4, -23.3 | 1.59 | **119.7** | -99.7, -70.9 | 0.675 | 19.9 |
+| ss 1 | -2.89% (code 94) | -13.8, -8.1, +2.8 | -45.5 | -43.5, -10.7 | 1.10 | **59.3** | -94.3, -73.2 | 0.520 | 22.5 |
+| ss 2 | -2.83% (code 99) | -72.3, -41.7, -41.2 | -89.5 | -80.6, -83.0 | 4.00 | **161.8** | -87.7, -74.0 | 1.047 | 29.0 |
+| ss 3 | -2.91% (code 93) | -3.4, +3.7, +9.8 | -160.2 | -156.5, -40.4 | 2.35 | **163.6** | -90.3, -66.7 | 0.743 | 25.5 |
+| ff 1 | -1.39% (code 28) | -29.7, +9.6, -7.2 | -20.9 | -18.1, -8.4 | 1.52 | **50.6** | -111.1, -84.5 | 0.744 | 25.2 |
+| ff 2 | no figure | none, none, none | none | none, none | none | **none** | none, none | none | none |
+| ff 3 | -2.89% (code 27) | -11.4, +10.7, -5.2 | -81.1 | -78.1, -11.0 | 2.21 | **92.6** | -98.3, -89.8 | 0.798 | 35.0 |
+
+The span after trim and the spur meet their rows at every sample with a figure. The static phase error misses at six of eight, because the two ping-pong sets differ by up to 116 ps under mismatch and the pump's offset adds with the same sign. tt seed 2 gave no span or spur, because its trim deck found no running start of the line's bias, and ff seed 2 no figure at all, because its oscillator's kicked run failed its operating point. In that run both samples exited with an error, which is why `.ci/run` ended in SIGNOFF FAIL after 5508 s, together with the loop bench's start at ss (`ci_wall_time`). A sample whose trim fails now keeps its other figures, and a kicked run that fails is retried at gmin 1e-11, but neither has been through sign-off.
+
+The old `line`, `phase` and `spur` benches stay make targets for study (`make line`, `phase`, `spur` with `CORNER=` and `SEED=`), and are not part of sign-off.
+
 The `line`, `phase` and `spur` benches of `pllchar` were rebuilt for the rebuilt randomizer (`doc/notes/randomizer-signoff-benches.md`) and ran in sign-off once, in the CI run of commit de89225, at tt, ss and ff with three mismatch seeds each. That run failed: with them, sign-off ran up to 15 ngspice runs of about 2 GB at once on a 23 GB machine, the kernel's log shows its out-of-memory killer stopping two of them, and the loop's transistor start run at ff failed with an empty log, so `lock_corners` failed there. The three benches are make targets again (`make line`, `phase`, `spur` with `CORNER=` and `SEED=`, and `make randomizer-rows` for all 27 runs), and their rows stay in `signoff/pending`. Every ngspice run of `pllchar` now waits for one of a machine-wide set of slots (see Set-up and use), so memory no longer keeps them out, but each still takes more than its 6 CPU minutes (`randomizer_benches_cpu`). Their figures from that run:
 
 | Figure, seeds 1 to 3 | tt | ss | ff |
