@@ -75,7 +75,8 @@ Xlost_load lost vss vss vddb vddb lost_q sky130_fd_sc_hd__buf_2
 * mismatch the line's bias can need gmin at 1e-10 without the shunt, or a short transient start.
 .option method=trap klu {{START}}
 
-* A run at a code next to another run's may start its operating point from that run's.
+* A run may start its operating point from another's: the stored code from the tap-skew run's
+* nodes by .nodeset, and every other code held by .ic at the stored code's, its bias free.
 {{NODESET}}
 
 .control

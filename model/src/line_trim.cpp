@@ -4,7 +4,9 @@
 #include <cmath>
 #include <fstream>
 #include <iostream>
+#include <sstream>
 #include <stdexcept>
+#include <utility>
 
 #include "run.hpp"
 #include "skew.hpp"
@@ -86,6 +88,44 @@ namespace {
 
 const std::string transient_note = "Transient op started";
 
+struct NodesetLine {
+    std::string node, value;
+};
+
+std::vector<NodesetLine> nodeset_lines(const std::string& text, const std::string& caller) {
+    std::vector<NodesetLine> lines;
+    std::istringstream in(text);
+    std::string line;
+    const std::string head = ".nodeset v(";
+    while (std::getline(in, line)) {
+        if (line.empty()) continue;
+        auto close = line.find(")=");
+        if (line.rfind(head, 0) != 0 || close == std::string::npos || close <= head.size())
+            throw std::invalid_argument(caller + ": not a .nodeset line: \"" + line + "\"");
+        std::string value = line.substr(close + 2);
+        std::size_t used = 0;
+        double number = 0;
+        try {
+            number = std::stod(value, &used);
+        } catch (const std::exception&) {
+            used = 0;
+        }
+        if (used == 0 || used != value.size() || !std::isfinite(number))
+            throw std::invalid_argument(caller + ": no voltage in \"" + line + "\"");
+        lines.push_back({line.substr(head.size(), close - head.size()), value});
+    }
+    return lines;
+}
+
+bool has_bias(const std::vector<NodesetLine>& lines) {
+    bool nbias = false, pbias = false;
+    for (const auto& line : lines) {
+        nbias = nbias || line.node == "xdut.nbias";
+        pbias = pbias || line.node == "xdut.pbias";
+    }
+    return nbias && pbias;
+}
+
 // Span change of one code near the stored codes, from the codes for 10.256 and 9.756 ns in the
 // design runs of the line without mismatch. It only aims the jump, so a sample's own slope may
 // differ by some tens of percent at the cost of a step or two.
@@ -97,6 +137,46 @@ double design_span_per_code(const std::string& corner) {
 }
 
 }  // namespace
+
+std::string skew_seed(const std::string& skew_nodeset) {
+    static const std::vector<std::pair<std::string, std::string>> renamed{
+        {"xcore.xrandomizer.", "xdut."}, {"xcore.xpfd.", "xpfd."}, {"xcore.xcp.", "xcp."}, {"xcore.xlpf.", "xlpf."}};
+    static const std::vector<std::string> core_nets{"refr", "divr", "up", "upb", "dn", "dnb"};
+    std::vector<NodesetLine> kept;
+    for (const auto& line : nodeset_lines(skew_nodeset, "skew_seed")) {
+        for (const auto& [from, to] : renamed)
+            if (line.node.rfind(from, 0) == 0) kept.push_back({to + line.node.substr(from.size()), line.value});
+        for (const auto& net : core_nets)
+            if (line.node == "xcore." + net) kept.push_back({net, line.value});
+    }
+    if (!has_bias(kept)) throw std::runtime_error("skew_seed: the tap-skew run's operating point has no randomizer bias");
+    std::string text;
+    for (const auto& line : kept) text += ".nodeset v(" + line.node + ")=" + line.value + "\n";
+    return text;
+}
+
+bool moved_by_code(const std::string& node) {
+    static const std::vector<std::string> bits{"trim0", "trim1", "trim2", "trim3", "trim4", "trim5", "coarse"};
+    if (node == "xdut.nbias" || node == "xdut.pbias" || node.rfind("xdut.xbias.", 0) == 0) return true;
+    for (const auto& bit : bits)
+        if (node == bit || node.rfind("xb_" + bit + ".", 0) == 0) return true;
+    return false;
+}
+
+std::string held_start(const std::string& stored_nodeset) {
+    auto lines = nodeset_lines(stored_nodeset, "held_start");
+    if (!has_bias(lines)) throw std::runtime_error("held_start: the stored code's operating point has no randomizer bias");
+    std::string text;
+    for (const auto& line : lines)
+        text += (moved_by_code(line.node) ? ".nodeset v(" : ".ic v(") + line.node + ")=" + line.value + "\n";
+    return text;
+}
+
+std::string tap_skew_seed(const TapSkews& skews) {
+    if (skews.folders.empty()) throw std::runtime_error("tap_skew_seed: no tap-skew run");
+    const std::string& folder = skews.folders.front();
+    return skew_seed(operating_point_nodeset(read_text(folder + "/run.log")));
+}
 
 TrimRead parse_trim_read(int code, const std::string& log, const std::string& folder, double vdd) {
     auto figures = printed_figures(log);
@@ -166,7 +246,7 @@ TrimRead read_trim_code(const Corner& corner, const StoredCodes& codes, int code
             throw FailedRun("ngspice failed or logged an error in " + folder + " (see run.log)", cpu);
         try {
             read = parse_trim_read(code, result.log, folder, corner.vdd);
-            if (!chosen.seeded) read.nodeset = operating_point_nodeset(result.log);
+            read.nodeset = operating_point_nodeset(result.log);
         } catch (const std::exception& error) {
             throw FailedRun(folder + ": " + error.what(), cpu);
         }
@@ -206,14 +286,20 @@ LineTrim trim_line(const Corner& corner, const StoredCodes& codes, const LineTri
         read_of_code[code] = trim.reads.size() - 1;
     };
 
-    // stored code, its operating point kept for the others
+    // The stored code starts from the tap-skew run's bias where there is one, since at tt seed 2
+    // every try of this deck alone left the bias in its slow state. The other codes hold the
+    // stored code's operating point, the bias and the trim bits free.
+    auto write_seed = [&](const std::string& file, const std::string& text) {
+        std::ofstream out(file);
+        out << text;
+        if (!out) throw std::runtime_error("cannot write " + file);
+        return file;
+    };
+    std::string base = corner.dir + "/line_trim_" + number(options.step * 1e12) + "ps_code" + std::to_string(start);
+    if (!options.start_seed.empty()) nodeset_file = write_seed(base + "_skew_seed.spice", options.start_seed);
     read(start);
     start_try = trim.reads.front().start_try;
-    nodeset_file = trim.reads.front().folder + "_nodeset.spice";
-    std::ofstream out(nodeset_file);
-    out << trim.reads.front().nodeset;
-    if (!out) throw std::runtime_error("cannot write " + nodeset_file);
-    out.close();
+    nodeset_file = write_seed(base + "_held.spice", held_start(trim.reads.front().nodeset));
 
     // jump toward the estimated turnover, then the walk
     const auto& first = trim.reads.front();

@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "bench.hpp"
+#include "tap_skews.hpp"
 
 namespace pll {
 
@@ -67,12 +68,30 @@ struct LineTrim {
     std::vector<TrimRead> reads;   // in the order run
 };
 
+// .nodeset lines for the trim deck from the .nodeset lines of a tap-skew run's operating point:
+// the randomizer, PFD, pump and filter under xcore renamed to the trim deck's own instances, the
+// bench's nodes dropped. Throws on a line that is not a .nodeset of one node, or when the
+// randomizer's bias is not among them.
+std::string skew_seed(const std::string& skew_nodeset);
+
+// The trim deck's own nodes that a change of code moves at the operating point: the trim bits and
+// their buffers, and the randomizer's bias with its DAC
+bool moved_by_code(const std::string& node);
+
+// A later run's start from the .nodeset lines of the stored code's operating point: .ic holds
+// every node but those moved by the code, which keep their .nodeset. Throws like skew_seed.
+std::string held_start(const std::string& stored_nodeset);
+
 // At 20 ps the span of tt seed 1 at its kept code moved -0.21% against 10 ps and the sampler's
 // answer there turned over, so the trim takes 10 ps.
 struct LineTrimOptions {
     double step = 10e-12;
     int run_limit = 12;
+    std::string start_seed;   // .nodeset lines for the stored code's run, none when empty
 };
+
+// The start seed from the first tap-skew run of the same sample, read from its log
+std::string tap_skew_seed(const TapSkews& skews);
 
 // One static run of the line at a code, seeded from a nodeset file when one is given. A run whose
 // bias is not in its running state fails.

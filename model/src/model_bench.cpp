@@ -309,8 +309,15 @@ void print_spur(const loop::Parameters& p, const std::vector<PairCharge>& charge
 // (the skews with the pump offsets at the lock points), the span after the sample's own trim, and
 // the reference spur composed from the skew runs' pair charges at that span.
 int jitter_sample(const Corner& corner, const StoredCodes& codes) {
-    auto skews = std::async(std::launch::async, [&] { return tap_skews(corner, codes); });
-    auto trim = std::async(std::launch::async, [&] { return trim_line(corner, codes); });
+    // one tap-skew run, whose operating point starts the trim
+    TapSkewOptions skew_options;
+    skew_options.runs = 1;
+    auto skews = std::async(std::launch::async, [&] { return tap_skews(corner, codes, skew_options); }).share();
+    auto trim = std::async(std::launch::async, [&] {
+        LineTrimOptions trim_options;
+        trim_options.start_seed = tap_skew_seed(skews.get());
+        return trim_line(corner, codes, trim_options);
+    });
     auto blocks = std::async(std::launch::async, [&] { return block_noise(corner); });
     auto pump = std::async(std::launch::async, pump_code, corner, codes.icp);
     auto upper = std::async(std::launch::async, oscillator_point, corner, codes.band, codes.vctrl + kvco_chord);
@@ -456,7 +463,7 @@ int jitter_sample(const Corner& corner, const StoredCodes& codes) {
         trim_cpu = trimmed.cpu;
         print_line_trim(trimmed);
         FilterCharge held{filter.shunt_capacitance + tap_skew_vco_load + vctrl_wire, filter.zero_capacitance};
-        print_spur(p, pair_charges(skew, TapSkewOptions{}, corner.vdd, held, reference_hz), trimmed.span, {up, down});
+        print_spur(p, pair_charges(skew, skew_options, corner.vdd, held, reference_hz), trimmed.span, {up, down});
     } catch (const std::exception& failure) {
         if (auto run = dynamic_cast<const FailedRun*>(&failure)) trim_cpu = run->cpu_seconds;
         std::cout << "the line trim failed at this sample, so span_error_pct and spur_dbc are not printed and their rows "

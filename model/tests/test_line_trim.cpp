@@ -209,3 +209,62 @@ TEST_CASE("a garbled or missing run fails") {
     CHECK_THROWS(pll::parse_trim_read(46, trim_log(9.98, 0.02, 1.799, 26.41e-9, 26.23e-9), "not clocked", 1.8));
     CHECK_THROWS(pll::parse_trim_read(28, trim_log(28.5, 1.799, 1.799, 26.41e-9, 26.23e-9), "slow bias", 1.8));
 }
+
+TEST_CASE("the tap-skew run's operating point renamed for the trim deck") {
+    std::string skew = ".nodeset v(vdd)=1.799910\n"
+                       ".nodeset v(sel0)=1.800000\n"
+                       ".nodeset v(xcore.xrandomizer.nbias)=1.022548\n"
+                       ".nodeset v(xcore.xrandomizer.pbias)=0.402780\n"
+                       ".nodeset v(xcore.xrandomizer.xbias.unit)=0.607997\n"
+                       ".nodeset v(xcore.xpfd.rst)=0.000120\n"
+                       ".nodeset v(xcore.xcp.gn4)=0.686855\n"
+                       ".nodeset v(xcore.xlpf.zero)=0.900000\n"
+                       ".nodeset v(xcore.refr)=0.000000\n"
+                       ".nodeset v(xcore.refr_late)=1.800000\n"
+                       ".nodeset v(xvco.tank_p)=1.100000\n";
+    std::string seed = pll::skew_seed(skew);
+    CHECK(seed == ".nodeset v(xdut.nbias)=1.022548\n"
+                  ".nodeset v(xdut.pbias)=0.402780\n"
+                  ".nodeset v(xdut.xbias.unit)=0.607997\n"
+                  ".nodeset v(xpfd.rst)=0.000120\n"
+                  ".nodeset v(xcp.gn4)=0.686855\n"
+                  ".nodeset v(xlpf.zero)=0.900000\n"
+                  ".nodeset v(refr)=0.000000\n");
+}
+
+TEST_CASE("a seed without the bias or with a garbled line fails") {
+    CHECK_THROWS(pll::skew_seed(""));
+    CHECK_THROWS(pll::skew_seed(".nodeset v(xcore.xrandomizer.nbias)=1.02\n"));
+    CHECK_THROWS(pll::skew_seed(".nodeset v(xcore.xrandomizer.nbias)=1.02\n.nodeset v(xcore.xrandomizer.pbias)=\n"));
+    CHECK_THROWS(pll::skew_seed(".nodeset v(xcore.xrandomizer.nbias)=1.02\n.nodeset v(xcore.xrandomizer.pbias)=0.4x\n"));
+    CHECK_THROWS(pll::skew_seed(".nodeset v(xcore.xrandomizer.nbias)=1.02\n.ic v(xcore.xrandomizer.pbias)=0.4\n"));
+    CHECK_THROWS(pll::held_start(".nodeset v(xdut.nbias)=1.02\n.nodeset v(xdut.tap0)=0\n"));
+    CHECK_THROWS(pll::held_start(".nodeset v(xdut.nbias)=1.02\n.nodeset v(xdut.pbias)=nan\n"));
+}
+
+TEST_CASE("the other codes hold every node but the bias and the trim bits") {
+    CHECK(pll::moved_by_code("xdut.nbias"));
+    CHECK(pll::moved_by_code("xdut.pbias"));
+    CHECK(pll::moved_by_code("xdut.xbias.leg4"));
+    CHECK(pll::moved_by_code("trim3"));
+    CHECK(pll::moved_by_code("coarse"));
+    CHECK(pll::moved_by_code("xb_trim5.x1"));
+    CHECK_FALSE(pll::moved_by_code("xdut.tap0"));
+    CHECK_FALSE(pll::moved_by_code("xdut.nbias_copy"));
+    CHECK_FALSE(pll::moved_by_code("trim6"));
+    CHECK_FALSE(pll::moved_by_code("vctrl"));
+    CHECK_FALSE(pll::moved_by_code("xcp.gn4"));
+
+    std::string stored = ".nodeset v(vdd)=1.799910\n"
+                         ".nodeset v(trim0)=0.000000\n"
+                         ".nodeset v(xdut.pbias)=0.413465\n"
+                         ".nodeset v(xdut.nbias)=1.010950\n"
+                         ".nodeset v(xdut.xbias.leg1)=0.412152\n"
+                         ".nodeset v(xdut.tap0)=0.000012\n";
+    CHECK(pll::held_start(stored) == ".ic v(vdd)=1.799910\n"
+                                     ".nodeset v(trim0)=0.000000\n"
+                                     ".nodeset v(xdut.pbias)=0.413465\n"
+                                     ".nodeset v(xdut.nbias)=1.010950\n"
+                                     ".nodeset v(xdut.xbias.leg1)=0.412152\n"
+                                     ".ic v(xdut.tap0)=0.000012\n");
+}

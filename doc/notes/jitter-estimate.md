@@ -13,7 +13,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 | `divider` | time at the PFD | `gate_noise.sp`, `tank_edges.sp` | div32's retiming flop and output drivers |
 | `line` | time at the PFD | `gate_noise.sp`, `gate_edges.sp` | one line stage, the difference of two edges Ts apart through it (4 sin²(πfTs)), times the stages a tap's pair crosses, rms over the 8 taps |
 | `clock_buffer` | time at the output | `gate_noise.sp`, `tank_edges.sp` | clkbuf's three stages, per output edge |
-| `tap_skew` | time at the PFD | `benches/phase/tap_skew.sp` | the sample's 16 tap skews (8 taps of each set, two runs of 8 cycles at a 20 ps step); their spread about each set's own mean is a white error, because the PRBS picks a tap every cycle |
+| `tap_skew` | time at the PFD | `benches/phase/tap_skew.sp` | the sample's 16 tap skews (8 taps of each set, one run of 16 cycles at a 20 ps step); their spread about each set's own mean is a white error, because the PRBS picks a tap every cycle |
 | set offset line | (added to the sum) | same run | the difference a of the two sets' means alternates every cycle, a line at fr/2 at the top of the band; sampled once a cycle it reaches the output through both images at ±fr/2, so it adds √2·|H(fr/2)|·|a|/2 rms |
 
 The loop's view is taken at the corner's stored codes: Icp and the filter from the pump alone at the noise point's vctrl, Kvco from the noise point and a settled point 50 mV above it, the varactors' capacitance from that point, the line trimmed to the period.

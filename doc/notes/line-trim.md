@@ -8,7 +8,9 @@ In trim mode the logic sends reference pulses alone down the line, takes the sam
 
 Each code is its own static run of `benches/loop/line_trim.sp`, with the trim bits fixed from the operating point, the PFD and pump as load and the loop filter preset to 0.9 V. The deck is `line_step.sp` with the sampler read as well. Pulse 0 lets the bias take up the line's load, and pulse 1 gives the span (tap 0 to tap 8) and the answer, read 2.5 ns after the next reference edge. A run whose span lies more than 15% from the period has its bias in the slow state and fails, like one whose sampler level lies between the rails or whose clock has not risen. Because no run changes the code under a running line, no run crosses a major carry of the trim DAC (`line_trim_walk`).
 
-The stored code runs first, through the start tries of the tap-skew bench (the 1 Tohm shunt, then gmin at 1e-10, then a 100 ns transient start). Every other code is seeded from the stored code's operating point with the try that worked, and falls back to the tries unseeded. From the stored code the trim jumps to the code that the sampler's estimated turnover (span plus the lead of `ref_late` over `end_first`) and a span per code of the design runs (−75, −29 and −119 ps at tt, ss and ff) predict. From there it steps one code at a time, closing in on the turnover from whichever side the jump landed. The jump only saves runs. `next_trim_step()` gives the code the logic keeps from any set of answers that bracket the turnover, and it fails on answers that no line whose span falls with the code could give. The trim stops after 12 runs.
+The stored code runs first. In a mismatch sample of the model bench it starts from the tap-skew run of the same sample, whose randomizer, PFD, pump and filter nodes (under `xcore`) are given to the trim deck's own instances as `.nodeset` lines, and it still goes through the start tries of the tap-skew bench (the 1 Tohm shunt, then gmin at 1e-10, then a 100 ns transient start), seeded first and then unseeded. The tap-skew run has already passed its own bias check, so the stored code begins next to the running state. Every other code holds the stored code's operating point by `.ic`, except the trim bits and the bias with its DAC (`xdut.xbias`, `nbias`, `pbias`), which keep it as `.nodeset` and settle to their own code. A held run falls back to the tries unseeded. `pllchar line-trim` alone has no tap-skew run and starts the stored code from the tries as before.
+
+From the stored code the trim jumps to the code that the sampler's estimated turnover (span plus the lead of `ref_late` over `end_first`) and a span per code of the design runs (−75, −29 and −119 ps at tt, ss and ff) predict. From there it steps one code at a time, closing in on the turnover from whichever side the jump landed. The jump only saves runs. `next_trim_step()` gives the code the logic keeps from any set of answers that bracket the turnover, and it fails on answers that no line whose span falls with the code could give. The trim stops after 12 runs.
 
 The estimated turnover is not the sampler's own. The flip-flop still reads long with `ref_late` up to about 20 ps behind its clock (ss seed 1, code 94), and short with it 40 ps behind (tt seed 1, code 48), so the sampler alone decides the code.
 

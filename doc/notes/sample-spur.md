@@ -1,6 +1,6 @@
 # Spur and static phase error of a mismatch sample
 
-Every mismatch sample of the model bench runs the randomizer, PFD, pump and filter once through both ping-pong sets at all eight taps (`benches/phase/tap_skew.sp`, two decks of eight cycles at a 20 ps step). The same run now gives each pair's pump charge as well as its skew, so the sample's spur and static phase error come from the same mismatch as its jitter.
+Every mismatch sample of the model bench runs the randomizer, PFD, pump and filter once through both ping-pong sets at all eight taps (`benches/phase/tap_skew.sp`, one deck of 16 cycles at a 20 ps step). The same run now gives each pair's pump charge as well as its skew, so the sample's spur and static phase error come from the same mismatch as its jitter.
 
 ## Pair charges
 
