@@ -218,13 +218,14 @@ TrimRead read_trim_code(const Corner& corner, const StoredCodes& codes, int code
     std::string deck = read_text(corner.root + "/benches/loop/line_trim.sp");
     std::string base = corner.dir + "/line_trim_" + number(step * 1e12) + "ps_code" + std::to_string(code);
 
-    // The seeded run comes first, then each start try from the one given, unseeded.
+    // each start try from the one given, seeded first, then unseeded
     struct Attempt {
         int start_try;
         bool seeded;
     };
     std::vector<Attempt> attempts;
-    if (!nodeset_file.empty()) attempts.push_back({first_try, true});
+    if (!nodeset_file.empty())
+        for (int i = first_try; i < static_cast<int>(tries.size()); ++i) attempts.push_back({i, true});
     for (int i = first_try; i < static_cast<int>(tries.size()); ++i) attempts.push_back({i, false});
 
     TrimRead read;

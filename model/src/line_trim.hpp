@@ -93,8 +93,9 @@ struct LineTrimOptions {
 // The start seed from the first tap-skew run of the same sample, read from its log
 std::string tap_skew_seed(const TapSkews& skews);
 
-// One static run of the line at a code, seeded from a nodeset file when one is given. A run whose
-// bias is not in its running state fails.
+// One static run of the line at a code. With a seed file (.nodeset or .ic lines) it takes every
+// start try from first_try seeded, then the same tries unseeded. A run whose bias is not in its
+// running state fails.
 TrimRead read_trim_code(const Corner& corner, const StoredCodes& codes, int code, double step, const std::string& nodeset_file,
                         int first_try);
 

@@ -17,8 +17,12 @@ int line_trim_bench(const std::vector<std::string>& arguments) {
             options.step = std::stod(arguments[++i]) * 1e-12;
         } else if (arguments[i] == "--code" && i + 1 < arguments.size()) {
             code = std::stoi(arguments[++i]);
+        } else if (arguments[i] == "--skew-run" && i + 1 < arguments.size()) {
+            TapSkews skews;
+            skews.folders.push_back(arguments[++i]);
+            options.start_seed = tap_skew_seed(skews);
         } else {
-            throw std::runtime_error("line-trim: unknown option " + arguments[i] + " (--step PS, --code N)");
+            throw std::runtime_error("line-trim: unknown option " + arguments[i] + " (--step PS, --code N, --skew-run FOLDER)");
         }
     }
 
