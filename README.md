@@ -176,9 +176,9 @@ The stage and bias were designed on block decks of the line alone, which are not
 
 Every row judged under mismatch is a figure of the `model` bench, whose sample at each corner and seed runs its decks once, so the skews, the pair charges and the jitter's tap terms come from one run of the randomizer. A sample runs:
 
-- the tap-skew decks (`benches/phase/tap_skew.sp`: randomizer, PFD, pump and filter, both ping-pong sets at all eight taps at the corner's stored trim code, 20 ps step), which give each pair's skew and, from the filter's node voltages and its measured capacitances, each pair's net charge and its line at fr (`doc/notes/sample-spur.md`);
+- one tap-skew run (`benches/phase/tap_skew.sp`: randomizer, PFD, pump and filter, both ping-pong sets at all eight taps at the corner's stored trim code, 16 cycles at a 20 ps step, `doc/notes/tap-skew-sample-run.md`), which give each pair's skew and, from the filter's node voltages and its measured capacitances, each pair's net charge and its line at fr (`doc/notes/sample-spur.md`);
 - the PFD-and-pump offset at the vctrl where the sample's own oscillator puts 3.12, 3.2 and 3.28 GHz in the stored band, clamped to 0.4 to 1.4 V, as the zero of the pump's charge between refr-divr spacings (`benches/phase/pump_offset.sp`, `doc/notes/pump-offset.md`);
-- the line trim as the logic makes it, from the stored code, one static run a code at a 10 ps step with the sample's own sampler deciding every step (`benches/loop/line_trim.sp`, `doc/notes/line-trim.md`);
+- the line trim as the logic makes it, from the stored code, one static run a code at a 10 ps step with the sample's own sampler deciding every step, the stored code started from the tap-skew run's operating point (`benches/loop/line_trim.sp`, `doc/notes/line-trim.md`);
 - the jitter estimate's runs (see Jitter and supply).
 
 `phase_error_ps` is the largest |pump offset + tap skew| over the 16 pairs and the three lock points, before trim. `spur_dbc` is 20·log(Icp(fr)·|Zlp(fr)|·Kvco/2fr) with Icp(fr) composed from the pairs over two periods of the 127-cycle PRBS at the span after trim, once the loop's common shift has nulled the mean charge, and `spur_off_dbc` the same with every cycle on tap 0. A direct 48-cycle PRBS run of the tt sample with seed 1 (`make spur-check`, development run at 20 ps) gave 77.6 nA at fr against 66.8 nA composed over the same cycles, +1.30 dB, inside the 2 dB asked of the composition. The CI run of 0121dc2 (with a clock buffer since taken out again, see `clkbuf_swing`) gave:

@@ -29,10 +29,32 @@ Development runs of `benches/run.sh line-trim` on this landing's circuits, misma
 
 Every run found the bias in its running state. At tt and ss the stored code's first try (the shunt) worked. At ff it ended in ngspice's transient start and was stopped, and gmin at 1e-10 found the operating point. Every seeded run held.
 
+## Start from the tap-skew run
+
+In the sign-off run of 0121dc2 every start of the trim deck failed at tt seed 2. The shunt and gmin tries reached ngspice's transient start, and the transient start left the line's bias in its slow state (nbias 0.22 V), so `span_error_pct` and `spur_dbc` were not printed there. The tap-skew runs of the same sample had found the running bias, because the two states are both solutions of the same bias circuit (design review L17, pending row `randomizer_bias_startup`) and the two decks reach different ones. The trim's stored code now takes the tap-skew run's nodes as `.nodeset`. With that seed the shunt's try at tt seed 2 found nbias at 0.995 V in 103 CPU s, and the trim went on to print its span.
+
+A seed does not force the state. At ff seed 2 the same seed with the shunt's try (a development run of the deck alone) converged straight to the slow state, nbias 0.25 V and pbias 1.18 V, and ran its whole transient for 219 CPU s before it failed on the missing pulse. With gmin at 1e-10, the try that ff starts with, the seeded run went through gmin stepping to the running state (179 CPU s, against 141 s unseeded in the baseline run). Holding the bias by `.ic` at the tap-skew run's values would force the state, but those values belong to the randomized line (nbias 1.022 V against 1.011 V in trim mode at tt seed 1), and the stored code's span and every held code would start from them, so we have not done it.
+
+The other codes hold the stored code's operating point. Against the baseline's `.nodeset` seed, the held runs read the same spans within 0.03 ps at tt seed 1 (codes 47 and 48) and ff seed 2 (codes 34, 35 and 36), and the same answers.
+
+## Runs in the model bench's samples
+
+Development runs of `benches/run.sh model` on this landing, two ngspice runs at a time, 10 ps maximum step. The baseline is the development run of 6c6c09c.
+
+| Figure | tt seed 1 | tt seed 2 | ff seed 2 |
+|---|---|---|---|
+| Stored code, jump, kept code | 46, 48, 47 | 46, 54, 55 | 28, 34, 35 |
+| Codes run (span in ns, answer) | 46 (9.961, long), 48 (9.760, short), 47 (9.885, long) | 46 (10.432, long), 54 (9.881, long), 55 (9.811, long), 56 (9.725, short) | 28 (10.504, long), 34 (9.942, long), 35 (9.829, long), 36 (9.726, short) |
+| Stored code's start | shunt, seeded | shunt, seeded | gmin, seeded |
+| `span_error_pct` | −1.146 (baseline −1.146) | −1.889 (baseline none) | −1.714 (baseline −1.714) |
+| Trim CPU | 295 s (baseline 319 s) | 399 s | 509 s (baseline 550 s) |
+
+The stored code's seeded run cost 97 s at tt seed 1 against 115 s unseeded, and a held code 97 to 101 s at tt and 107 to 115 s at ff against 99 to 105 s and 127 to 145 s with `.nodeset`. At ff the stored code's seeded gmin start took longer than the unseeded one, so the trim saved only 41 s there. The transient sets the cost of a code at tt, where the whole operating point with the kit's library takes about 20 s of a 100 s run.
+
 ## Step
 
-The trim runs at a 10 ps maximum step. At 20 ps tt seed 1 kept code 48 (9.780 ns, −2.20%), but a run of code 48 alone at 10 ps read 9.760 ns (−0.21%, over the 0.2% rule) and its sampler answered short there. At 5 ps code 47 alone read 9.881 ns against 9.885 ns at 10 ps (−0.05%) and still answered long. That check was made at tt only. At 20 ps ff seed 1 kept code 28 (9.884 ns, −1.16%).
+The trim runs at a 10 ps maximum step. At 20 ps tt seed 1 kept code 48 (9.780 ns, −2.20%), but a run of code 48 alone at 10 ps read 9.760 ns (−0.21%, over the 0.2% rule) and its sampler answered short there. At 5 ps code 47 alone read 9.881 ns against 9.885 ns at 10 ps (−0.05%) and still answered long. That check was made at tt only. At 20 ps ff seed 1 kept code 28 (9.884 ns, −1.16%). The start from the tap-skew run and the held codes change neither the step nor the reading instant, so no half-step check was run for them.
 
 ## Cost
 
-A code costs about 100 to 125 CPU seconds at 10 ps, and a trim needs the stored code and both codes of its turnover (two runs when the stored code is one of them), so tt takes 5.7 minutes and ss, where a code moves the span by only 0.25%, 9.3 minutes. At ff the stored code's failed shunt try and its gmin try together took 6.0 minutes, and the trim 7.7. Every corner is over the 4 minutes aimed at for a sample.
+A code costs about 100 CPU seconds at tt and 110 at ff at 10 ps, of which the 28.6 ns transient takes about 80. A trim needs the stored code and both codes of its turnover, and one more run when the jump lands a code short of the turnover, as at tt seed 2 and ff seed 2. Pulse 0 reads 6.2 ps (0.06%) shorter than pulse 1 at tt seed 1 and 10.5 ps (0.11%) shorter at ff seed 2, so reading on pulse 0 would save about 10 ns of each run's transient. That needs the half-step check at tt and at ss or ff and has not been run. The trim is still over the 4 minutes aimed at for a sample at every corner.
