@@ -39,17 +39,17 @@ The other codes hold the stored code's operating point. Against the baseline's `
 
 ## Runs in the model bench's samples
 
-Development runs of `benches/run.sh model` on this landing, two ngspice runs at a time, 10 ps maximum step. The baseline is the development run of 6c6c09c.
+Development runs of `benches/run.sh model` on this landing, two ngspice runs at a time, 10 ps maximum step. The baseline is the development run of 6c6c09c at tt seed 1 and ff seed 2. The ss run used the start tries in their final order, seeded and then unseeded, and the other three took only the first try seeded, which is all that any of them needed.
 
-| Figure | tt seed 1 | tt seed 2 | ff seed 2 |
-|---|---|---|---|
-| Stored code, jump, kept code | 46, 48, 47 | 46, 54, 55 | 28, 34, 35 |
-| Codes run (span in ns, answer) | 46 (9.961, long), 48 (9.760, short), 47 (9.885, long) | 46 (10.432, long), 54 (9.881, long), 55 (9.811, long), 56 (9.725, short) | 28 (10.504, long), 34 (9.942, long), 35 (9.829, long), 36 (9.726, short) |
-| Stored code's start | shunt, seeded | shunt, seeded | gmin, seeded |
-| `span_error_pct` | −1.146 (baseline −1.146) | −1.889 (baseline none) | −1.714 (baseline −1.714) |
-| Trim CPU | 295 s (baseline 319 s) | 399 s | 509 s (baseline 550 s) |
+| Figure | tt seed 1 | tt seed 2 | ss seed 1 | ff seed 2 |
+|---|---|---|---|---|
+| Stored code, jump, kept code | 46, 48, 47 | 46, 54, 55 | 84, 92, 94 | 28, 34, 35 |
+| Codes run (span in ns, answer) | 46 (9.961, long), 48 (9.760, short), 47 (9.885, long) | 46 (10.432, long), 54 (9.881, long), 55 (9.811, long), 56 (9.725, short) | 84 (9.974, long), 92 (9.760, long), 93 (9.735, long), 94 (9.711, long), 95 (9.688, short) | 28 (10.504, long), 34 (9.942, long), 35 (9.829, long), 36 (9.726, short) |
+| Stored code's start | shunt, seeded | shunt, seeded | shunt, seeded | gmin, seeded |
+| `span_error_pct` | −1.146 (baseline −1.146) | −1.889 (none in the sign-off run of 0121dc2) | −2.888 (−2.89 there) | −1.714 (baseline −1.714) |
+| Trim CPU | 295 s (baseline 319 s) | 399 s | 443 s | 509 s (baseline 550 s) |
 
-The stored code's seeded run cost 97 s at tt seed 1 against 115 s unseeded, and a held code 97 to 101 s at tt and 107 to 115 s at ff against 99 to 105 s and 127 to 145 s with `.nodeset`. At ff the stored code's seeded gmin start took longer than the unseeded one, so the trim saved only 41 s there. The transient sets the cost of a code at tt, where the whole operating point with the kit's library takes about 20 s of a 100 s run.
+The stored code's seeded run cost 97 s at tt seed 1 against 115 s unseeded, and a held code 97 to 101 s at tt, 86 to 95 s at ss and 107 to 115 s at ff against 99 to 105 s and 127 to 145 s with `.nodeset`. At ff the stored code's seeded gmin start took longer than the unseeded one, so the trim saved only 41 s there. The transient sets the cost of a code at tt, where the whole operating point with the kit's library takes about 20 s of a 100 s run.
 
 ## Step
 
