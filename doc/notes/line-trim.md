@@ -31,7 +31,7 @@ Every run found the bias in its running state. At tt and ss the stored code's fi
 
 ## Start from the tap-skew run
 
-In the sign-off run of 0121dc2 every start of the trim deck failed at tt seed 2. The shunt and gmin tries reached ngspice's transient start, and the transient start left the line's bias in its slow state (nbias 0.22 V), so `span_error_pct` and `spur_dbc` were not printed there. The tap-skew runs of the same sample had found the running bias, because the two states are both solutions of the same bias circuit (design review L17, pending row `randomizer_bias_startup`) and the two decks reach different ones. The trim's stored code now takes the tap-skew run's nodes as `.nodeset`. With that seed the shunt's try at tt seed 2 found nbias at 0.995 V in 103 CPU s, and the trim went on to print its span.
+In the sign-off run of 0121dc2 every start of the trim deck failed at tt seed 2. The shunt and gmin tries reached ngspice's transient start, and the transient start left the line's bias in its slow state (nbias 0.22 V), so `span_error_pct` and `spur_dbc` were not printed there. The tap-skew runs of the same sample had found the running bias. Both states are solutions of the same bias circuit (design review L17, pending row `randomizer_bias_startup`), and the two decks reach different ones. The trim's stored code now takes the tap-skew run's nodes as `.nodeset`. With that seed the shunt's try at tt seed 2 found nbias at 0.995 V in 103 CPU s, and the trim went on to print its span.
 
 A seed does not force the state. At ff seed 2 the same seed with the shunt's try (a development run of the deck alone) converged straight to the slow state, nbias 0.25 V and pbias 1.18 V, and ran its whole transient for 219 CPU s before it failed on the missing pulse. With gmin at 1e-10, the try that ff starts with, the seeded run went through gmin stepping to the running state (179 CPU s, against 141 s unseeded in the baseline run). Holding the bias by `.ic` at the tap-skew run's values would force the state, but those values belong to the randomized line (nbias 1.022 V against 1.011 V in trim mode at tt seed 1), and the stored code's span and every held code would start from them, so we have not done it.
 
@@ -46,7 +46,7 @@ Development runs of `benches/run.sh model` on this landing, two ngspice runs at 
 | Stored code, jump, kept code | 46, 48, 47 | 46, 54, 55 | 84, 92, 94 | 28, 34, 35 |
 | Codes run (span in ns, answer) | 46 (9.961, long), 48 (9.760, short), 47 (9.885, long) | 46 (10.432, long), 54 (9.881, long), 55 (9.811, long), 56 (9.725, short) | 84 (9.974, long), 92 (9.760, long), 93 (9.735, long), 94 (9.711, long), 95 (9.688, short) | 28 (10.504, long), 34 (9.942, long), 35 (9.829, long), 36 (9.726, short) |
 | Stored code's start | shunt, seeded | shunt, seeded | shunt, seeded | gmin, seeded |
-| `span_error_pct` | −1.146 (baseline −1.146) | −1.889 (none in the sign-off run of 0121dc2) | −2.888 (−2.89 there) | −1.714 (baseline −1.714) |
+| `span_error_pct` | −1.146 (baseline −1.146) | −1.889 (none in the sign-off run of 0121dc2) | −2.888 (−2.89 in that run) | −1.714 (baseline −1.714) |
 | Trim CPU | 295 s (baseline 319 s) | 399 s | 443 s | 509 s (baseline 550 s) |
 
 The stored code's seeded run cost 97 s at tt seed 1 against 115 s unseeded, and a held code 97 to 101 s at tt, 86 to 95 s at ss and 107 to 115 s at ff against 99 to 105 s and 127 to 145 s with `.nodeset`. At ff the stored code's seeded gmin start took longer than the unseeded one, so the trim saved only 41 s there. The transient sets the cost of a code at tt, where the whole operating point with the kit's library takes about 20 s of a 100 s run.
@@ -57,4 +57,4 @@ The trim runs at a 10 ps maximum step. At 20 ps tt seed 1 kept code 48 (9.780 ns
 
 ## Cost
 
-A code costs about 100 CPU seconds at tt and 110 at ff at 10 ps, of which the 28.6 ns transient takes about 80. A trim needs the stored code and both codes of its turnover, and one more run when the jump lands a code short of the turnover, as at tt seed 2 and ff seed 2. Pulse 0 reads 6.2 ps (0.06%) shorter than pulse 1 at tt seed 1 and 10.5 ps (0.11%) shorter at ff seed 2, so reading on pulse 0 would save about 10 ns of each run's transient. That needs the half-step check at tt and at ss or ff and has not been run. The trim is still over the 4 minutes aimed at for a sample at every corner.
+A code costs about 100 CPU seconds at tt and 110 at ff at 10 ps, of which the 28.6 ns transient takes about 80. A trim needs the stored code and both codes of its turnover, and one more run for each code by which the jump falls short of the turnover (one at tt seed 2 and ff seed 2, two at ss seed 1). Pulse 0 reads 6.2 ps (0.06%) shorter than pulse 1 at tt seed 1 and 10.5 ps (0.11%) shorter at ff seed 2, so reading on pulse 0 would save about 10 ns of each run's transient. That needs the half-step check at tt and at ss or ff and has not been run. The trim is still over the 4 minutes aimed at for a sample at every corner.
