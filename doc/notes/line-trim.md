@@ -8,7 +8,9 @@ In trim mode the logic sends reference pulses alone down the line, takes the sam
 
 Each code is its own static run of `benches/loop/line_trim.sp`, with the trim bits fixed from the operating point, the PFD and pump as load and the loop filter preset to 0.9 V. The deck is `line_step.sp` with the sampler read as well. Pulse 0 lets the bias take up the line's load, and pulse 1 gives the span (tap 0 to tap 8) and the answer, read 2.5 ns after the next reference edge. A run whose span lies more than 15% from the period has its bias in the slow state and fails, like one whose sampler level lies between the rails or whose clock has not risen. Because no run changes the code under a running line, no run crosses a major carry of the trim DAC (`line_trim_walk`).
 
-The stored code runs first, through the start tries of the tap-skew bench (the 1 Tohm shunt, then gmin at 1e-10, then a 100 ns transient start). Every other code is seeded from the stored code's operating point with the try that worked, and falls back to the tries unseeded. From the stored code the trim jumps to the code that the sampler's estimated turnover (span plus the lead of `ref_late` over `end_first`) and a span per code of the design runs (−75, −29 and −119 ps at tt, ss and ff) predict. From there it steps one code at a time, closing in on the turnover from whichever side the jump landed. The jump only saves runs. `next_trim_step()` gives the code the logic keeps from any set of answers that bracket the turnover, and it fails on answers that no line whose span falls with the code could give. The trim stops after 12 runs.
+The stored code runs first. In a mismatch sample of the model bench it starts from the tap-skew run of the same sample, whose randomizer, PFD, pump and filter nodes (under `xcore`) are given to the trim deck's own instances as `.nodeset` lines, and it still goes through the start tries of the tap-skew bench (the 1 Tohm shunt, then gmin at 1e-10, then a 100 ns transient start), seeded first and then unseeded. The tap-skew run has already passed its own bias check, so the stored code begins next to the running state. Every other code holds the stored code's operating point by `.ic`, except the trim bits and the bias with its DAC (`xdut.xbias`, `nbias`, `pbias`), which keep it as `.nodeset` and settle to their own code. A held run falls back to the tries unseeded. `pllchar line-trim` alone has no tap-skew run and starts the stored code from the tries as before.
+
+From the stored code the trim jumps to the code that the sampler's estimated turnover (span plus the lead of `ref_late` over `end_first`) and a span per code of the design runs (−75, −29 and −119 ps at tt, ss and ff) predict. From there it steps one code at a time, closing in on the turnover from whichever side the jump landed. The jump only saves runs. `next_trim_step()` gives the code the logic keeps from any set of answers that bracket the turnover, and it fails on answers that no line whose span falls with the code could give. The trim stops after 12 runs.
 
 The estimated turnover is not the sampler's own. The flip-flop still reads long with `ref_late` up to about 20 ps behind its clock (ss seed 1, code 94), and short with it 40 ps behind (tt seed 1, code 48), so the sampler alone decides the code.
 
@@ -27,10 +29,32 @@ Development runs of `benches/run.sh line-trim` on this landing's circuits, misma
 
 Every run found the bias in its running state. At tt and ss the stored code's first try (the shunt) worked. At ff it ended in ngspice's transient start and was stopped, and gmin at 1e-10 found the operating point. Every seeded run held.
 
+## Start from the tap-skew run
+
+In the sign-off run of 0121dc2 every start of the trim deck failed at tt seed 2. The shunt and gmin tries reached ngspice's transient start, and the transient start left the line's bias in its slow state (nbias 0.22 V), so `span_error_pct` and `spur_dbc` were not printed there. The tap-skew runs of the same sample had found the running bias. Both states are solutions of the same bias circuit (design review L17, pending row `randomizer_bias_startup`), and the two decks reach different ones. The trim's stored code now takes the tap-skew run's nodes as `.nodeset`. With that seed the shunt's try at tt seed 2 found nbias at 0.995 V in 103 CPU s, and the trim went on to print its span.
+
+A seed does not force the state. At ff seed 2 the same seed with the shunt's try (a development run of the deck alone) converged straight to the slow state, nbias 0.25 V and pbias 1.18 V, and ran its whole transient for 219 CPU s before it failed on the missing pulse. With gmin at 1e-10, the try that ff starts with, the seeded run went through gmin stepping to the running state (179 CPU s, against 141 s unseeded in the baseline run). Holding the bias by `.ic` at the tap-skew run's values would force the state, but those values belong to the randomized line (nbias 1.022 V against 1.011 V in trim mode at tt seed 1), and the stored code's span and every held code would start from them, so we have not done it.
+
+The other codes hold the stored code's operating point. Against the baseline's `.nodeset` seed, the held runs read the same spans within 0.03 ps at tt seed 1 (codes 47 and 48) and ff seed 2 (codes 34, 35 and 36), and the same answers.
+
+## Runs in the model bench's samples
+
+Development runs of `benches/run.sh model` on this landing, two ngspice runs at a time, 10 ps maximum step. The baseline is the development run of 6c6c09c at tt seed 1 and ff seed 2. The ss run used the start tries in their final order, seeded and then unseeded, and the other three took only the first try seeded, which is all that any of them needed.
+
+| Figure | tt seed 1 | tt seed 2 | ss seed 1 | ff seed 2 |
+|---|---|---|---|---|
+| Stored code, jump, kept code | 46, 48, 47 | 46, 54, 55 | 84, 92, 94 | 28, 34, 35 |
+| Codes run (span in ns, answer) | 46 (9.961, long), 48 (9.760, short), 47 (9.885, long) | 46 (10.432, long), 54 (9.881, long), 55 (9.811, long), 56 (9.725, short) | 84 (9.974, long), 92 (9.760, long), 93 (9.735, long), 94 (9.711, long), 95 (9.688, short) | 28 (10.504, long), 34 (9.942, long), 35 (9.829, long), 36 (9.726, short) |
+| Stored code's start | shunt, seeded | shunt, seeded | shunt, seeded | gmin, seeded |
+| `span_error_pct` | −1.146 (baseline −1.146) | −1.889 (none in the sign-off run of 0121dc2) | −2.888 (−2.89 in that run) | −1.714 (baseline −1.714) |
+| Trim CPU | 295 s (baseline 319 s) | 399 s | 443 s | 509 s (baseline 550 s) |
+
+The stored code's seeded run cost 97 s at tt seed 1 against 115 s unseeded, and a held code 97 to 101 s at tt, 86 to 95 s at ss and 107 to 115 s at ff against 99 to 105 s and 127 to 145 s with `.nodeset`. At ff the stored code's seeded gmin start took longer than the unseeded one, so the trim saved only 41 s there. The transient sets the cost of a code at tt, where the whole operating point with the kit's library takes about 20 s of a 100 s run.
+
 ## Step
 
-The trim runs at a 10 ps maximum step. At 20 ps tt seed 1 kept code 48 (9.780 ns, −2.20%), but a run of code 48 alone at 10 ps read 9.760 ns (−0.21%, over the 0.2% rule) and its sampler answered short there. At 5 ps code 47 alone read 9.881 ns against 9.885 ns at 10 ps (−0.05%) and still answered long. That check was made at tt only. At 20 ps ff seed 1 kept code 28 (9.884 ns, −1.16%).
+The trim runs at a 10 ps maximum step. At 20 ps tt seed 1 kept code 48 (9.780 ns, −2.20%), but a run of code 48 alone at 10 ps read 9.760 ns (−0.21%, over the 0.2% rule) and its sampler answered short there. At 5 ps code 47 alone read 9.881 ns against 9.885 ns at 10 ps (−0.05%) and still answered long. That check was made at tt only. At 20 ps ff seed 1 kept code 28 (9.884 ns, −1.16%). The start from the tap-skew run and the held codes change neither the step nor the reading instant, so no half-step check was run for them.
 
 ## Cost
 
-A code costs about 100 to 125 CPU seconds at 10 ps, and a trim needs the stored code and both codes of its turnover (two runs when the stored code is one of them), so tt takes 5.7 minutes and ss, where a code moves the span by only 0.25%, 9.3 minutes. At ff the stored code's failed shunt try and its gmin try together took 6.0 minutes, and the trim 7.7. Every corner is over the 4 minutes aimed at for a sample.
+A code costs about 100 CPU seconds at tt and 110 at ff at 10 ps, of which the 28.6 ns transient takes about 80. A trim needs the stored code and both codes of its turnover, and one more run for each code by which the jump falls short of the turnover (one at tt seed 2 and ff seed 2, two at ss seed 1). Pulse 0 reads 6.2 ps (0.06%) shorter than pulse 1 at tt seed 1 and 10.5 ps (0.11%) shorter at ff seed 2, so reading on pulse 0 would save about 10 ns of each run's transient. That needs the half-step check at tt and at ss or ff and has not been run. The trim is still over the 4 minutes aimed at for a sample at every corner.
