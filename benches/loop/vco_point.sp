@@ -30,7 +30,8 @@ Xbias ibias vdd vss bias
 Xvco tank_p tank_n ctap vctrl_vco band0 band1 band2 ibias vdd vss vco
 Xcoil tank_p tank_n ctap coil
 Xdiv32 tank_p tank_n div ibias vdd vss div32
-Xclkbuf tank_p tank_n clk_p clk_n ibias vdd vss clkbuf
+Xclkbuf tank_p tank_n clk_p clk_n ibias vdd_buf vss clkbuf
+Vbuf_sense vdd vdd_buf 0
 Xspine clk_p clk_n spine
 Xdiv_load div vss vss vddb vddb div_load sky130_fd_sc_hd__inv_2
 Cw_div div vss 30f
@@ -61,7 +62,7 @@ Cw_tank_n tank_n vss 6f
 + v(xdiv32.gate_p)={st_dp} v(xdiv32.gate_n)={st_dn}
 + v(xclkbuf.xpath_p.gate)={st_bp} v(xclkbuf.xpath_n.gate)={st_bn}
 
-.save v(tank_p) v(tank_n) v(ctap) v(vctrl) vctrl#branch vsense#branch
+.save v(tank_p) v(tank_n) v(ctap) v(vctrl) vctrl#branch vsense#branch vbuf_sense#branch
 + v(xvco.xv0.gate_p) v(xvco.xv0.gate_n) v(xvco.xv1.gate_p) v(xvco.xv1.gate_n)
 + v(xvco.xv2.gate_p) v(xvco.xv2.gate_n) v(xvco.xv3.gate_p) v(xvco.xv3.gate_n)
 + v(xvco.vbias0) v(xvco.vbias1) v(xvco.vbias2) v(xvco.vbias3)
@@ -128,6 +129,7 @@ let tank_max_v = 0
 let varactor_gate_max_v = 0
 let device_pair_max_v = 0
 let tank_cm_v = 0
+let clkbuf_power_w = 0
 let gate_top = 0
 let pair_top = 0
 let value = 0
@@ -162,8 +164,8 @@ let gside[6] = 1
 let gside[7] = -1
 let bside[0] = 1
 let bside[1] = -1
-let bside[2] = -1
-let bside[3] = 1
+let bside[2] = 1
+let bside[3] = -1
 let cm_start = v(ctap)
 let bbase[0] = v(xdiv32.gate_p)
 let bbase[1] = v(xdiv32.gate_n)
@@ -222,204 +224,225 @@ while done = 0
     echo "vco_point: the transient stopped at $&reached s"
     quit 1
   end
-  let vd = v(tank_p) - v(tank_n)
-  let cm = (v(tank_p) + v(tank_n))/2
-  meas tran m_ta when vd=0 rise=1 td=$&tfrom >> measures.txt
-  let value = ncyc + 1
-  meas tran m_tb when vd=0 rise=$&value td=$&tfrom >> measures.txt
-  meas tran m_vdmax max vd from=$&m_ta to=$&m_tb >> measures.txt
-  meas tran m_vdmin min vd from=$&m_ta to=$&m_tb >> measures.txt
-  let t_early = m_ta + 4*(m_tb - m_ta)/ncyc
-  let t_late = m_tb - 4*(m_tb - m_ta)/ncyc
-  meas tran m_early max vd from=$&m_ta to=$&t_early >> measures.txt
-  meas tran m_late max vd from=$&t_late to=$&m_tb >> measures.txt
-  meas tran m_fmax max vd from=0 to=0.4n >> measures.txt
-  meas tran m_fmin min vd from=0 to=0.4n >> measures.txt
-  meas tran m_cm avg cm from=$&m_ta to=$&m_tb >> measures.txt
-  meas tran m_pmax max v(tank_p) from=$&m_ta to=$&m_tb >> measures.txt
-  meas tran m_nmax max v(tank_n) from=$&m_ta to=$&m_tb >> measures.txt
-  meas tran m_ppp pp v(tank_p) from=$&m_ta to=$&m_tb >> measures.txt
-  meas tran m_ppn pp v(tank_n) from=$&m_ta to=$&m_tb >> measures.txt
-  meas tran m_vc avg v(vctrl) from=$&m_ta to=$&m_tb >> measures.txt
-  meas tran m_g0p avg v(xvco.xv0.gate_p) from=$&m_ta to=$&m_tb >> measures.txt
-  meas tran m_g0n avg v(xvco.xv0.gate_n) from=$&m_ta to=$&m_tb >> measures.txt
-  meas tran m_g1p avg v(xvco.xv1.gate_p) from=$&m_ta to=$&m_tb >> measures.txt
-  meas tran m_g1n avg v(xvco.xv1.gate_n) from=$&m_ta to=$&m_tb >> measures.txt
-  meas tran m_g2p avg v(xvco.xv2.gate_p) from=$&m_ta to=$&m_tb >> measures.txt
-  meas tran m_g2n avg v(xvco.xv2.gate_n) from=$&m_ta to=$&m_tb >> measures.txt
-  meas tran m_g3p avg v(xvco.xv3.gate_p) from=$&m_ta to=$&m_tb >> measures.txt
-  meas tran m_g3n avg v(xvco.xv3.gate_n) from=$&m_ta to=$&m_tb >> measures.txt
-  meas tran m_r0p pp v(xvco.xv0.gate_p) from=$&m_ta to=$&m_tb >> measures.txt
-  meas tran m_r0n pp v(xvco.xv0.gate_n) from=$&m_ta to=$&m_tb >> measures.txt
-  meas tran m_r1p pp v(xvco.xv1.gate_p) from=$&m_ta to=$&m_tb >> measures.txt
-  meas tran m_r1n pp v(xvco.xv1.gate_n) from=$&m_ta to=$&m_tb >> measures.txt
-  meas tran m_r2p pp v(xvco.xv2.gate_p) from=$&m_ta to=$&m_tb >> measures.txt
-  meas tran m_r2n pp v(xvco.xv2.gate_n) from=$&m_ta to=$&m_tb >> measures.txt
-  meas tran m_r3p pp v(xvco.xv3.gate_p) from=$&m_ta to=$&m_tb >> measures.txt
-  meas tran m_r3n pp v(xvco.xv3.gate_n) from=$&m_ta to=$&m_tb >> measures.txt
-  meas tran m_x3p max v(xvco.xv3.gate_p) from=$&m_ta to=$&m_tb >> measures.txt
-  meas tran m_x3n max v(xvco.xv3.gate_n) from=$&m_ta to=$&m_tb >> measures.txt
-  meas tran m_dp avg v(xdiv32.gate_p) from=$&m_ta to=$&m_tb >> measures.txt
-  meas tran m_dn avg v(xdiv32.gate_n) from=$&m_ta to=$&m_tb >> measures.txt
-  meas tran m_bp avg v(xclkbuf.xpath_p.gate) from=$&m_ta to=$&m_tb >> measures.txt
-  meas tran m_bn avg v(xclkbuf.xpath_n.gate) from=$&m_ta to=$&m_tb >> measures.txt
-  meas tran m_qdp pp v(xdiv32.gate_p) from=$&m_ta to=$&m_tb >> measures.txt
-  meas tran m_qdn pp v(xdiv32.gate_n) from=$&m_ta to=$&m_tb >> measures.txt
-  meas tran m_qbp pp v(xclkbuf.xpath_p.gate) from=$&m_ta to=$&m_tb >> measures.txt
-  meas tran m_qbn pp v(xclkbuf.xpath_n.gate) from=$&m_ta to=$&m_tb >> measures.txt
-  meas tran m_dpsrc avg v(xdiv32.clock) from=$&m_ta to=$&m_tb >> measures.txt
-  meas tran m_dnsrc avg v(xdiv32.clock_b) from=$&m_ta to=$&m_tb >> measures.txt
-  meas tran m_bpsrc avg v(xclkbuf.xpath_p.first) from=$&m_ta to=$&m_tb >> measures.txt
-  meas tran m_bnsrc avg v(xclkbuf.xpath_n.first) from=$&m_ta to=$&m_tb >> measures.txt
+  * A start can lose the tank at its first step (ss, band 0, 0.4 V, third attempt: both tank
+  * nodes fell below ground within 20 ps and the tank never restarted, even with a larger kick).
+  * Such an attempt is counted and not measured, and the next start repeats the last correction
+  * with the kick scaled by this attempt's first swing, which settled that point.
+  let t_tail = tstop - 3/fprev
+  meas tran m_tail pp v(tank_p) from=$&t_tail to=$&tstop >> measures.txt
+  if m_tail gt 0.1
+    let vd = v(tank_p) - v(tank_n)
+    let cm = (v(tank_p) + v(tank_n))/2
+    meas tran m_ta when vd=0 rise=1 td=$&tfrom >> measures.txt
+    let value = ncyc + 1
+    meas tran m_tb when vd=0 rise=$&value td=$&tfrom >> measures.txt
+    meas tran m_vdmax max vd from=$&m_ta to=$&m_tb >> measures.txt
+    meas tran m_vdmin min vd from=$&m_ta to=$&m_tb >> measures.txt
+    let t_early = m_ta + 4*(m_tb - m_ta)/ncyc
+    let t_late = m_tb - 4*(m_tb - m_ta)/ncyc
+    meas tran m_early max vd from=$&m_ta to=$&t_early >> measures.txt
+    meas tran m_late max vd from=$&t_late to=$&m_tb >> measures.txt
+    meas tran m_fmax max vd from=0 to=0.4n >> measures.txt
+    meas tran m_fmin min vd from=0 to=0.4n >> measures.txt
+    meas tran m_cm avg cm from=$&m_ta to=$&m_tb >> measures.txt
+    let buffer_power = v(vdd)*vbuf_sense#branch
+    meas tran m_buffer avg buffer_power from=$&m_ta to=$&m_tb >> measures.txt
+    meas tran m_pmax max v(tank_p) from=$&m_ta to=$&m_tb >> measures.txt
+    meas tran m_nmax max v(tank_n) from=$&m_ta to=$&m_tb >> measures.txt
+    meas tran m_ppp pp v(tank_p) from=$&m_ta to=$&m_tb >> measures.txt
+    meas tran m_ppn pp v(tank_n) from=$&m_ta to=$&m_tb >> measures.txt
+    meas tran m_vc avg v(vctrl) from=$&m_ta to=$&m_tb >> measures.txt
+    meas tran m_g0p avg v(xvco.xv0.gate_p) from=$&m_ta to=$&m_tb >> measures.txt
+    meas tran m_g0n avg v(xvco.xv0.gate_n) from=$&m_ta to=$&m_tb >> measures.txt
+    meas tran m_g1p avg v(xvco.xv1.gate_p) from=$&m_ta to=$&m_tb >> measures.txt
+    meas tran m_g1n avg v(xvco.xv1.gate_n) from=$&m_ta to=$&m_tb >> measures.txt
+    meas tran m_g2p avg v(xvco.xv2.gate_p) from=$&m_ta to=$&m_tb >> measures.txt
+    meas tran m_g2n avg v(xvco.xv2.gate_n) from=$&m_ta to=$&m_tb >> measures.txt
+    meas tran m_g3p avg v(xvco.xv3.gate_p) from=$&m_ta to=$&m_tb >> measures.txt
+    meas tran m_g3n avg v(xvco.xv3.gate_n) from=$&m_ta to=$&m_tb >> measures.txt
+    meas tran m_r0p pp v(xvco.xv0.gate_p) from=$&m_ta to=$&m_tb >> measures.txt
+    meas tran m_r0n pp v(xvco.xv0.gate_n) from=$&m_ta to=$&m_tb >> measures.txt
+    meas tran m_r1p pp v(xvco.xv1.gate_p) from=$&m_ta to=$&m_tb >> measures.txt
+    meas tran m_r1n pp v(xvco.xv1.gate_n) from=$&m_ta to=$&m_tb >> measures.txt
+    meas tran m_r2p pp v(xvco.xv2.gate_p) from=$&m_ta to=$&m_tb >> measures.txt
+    meas tran m_r2n pp v(xvco.xv2.gate_n) from=$&m_ta to=$&m_tb >> measures.txt
+    meas tran m_r3p pp v(xvco.xv3.gate_p) from=$&m_ta to=$&m_tb >> measures.txt
+    meas tran m_r3n pp v(xvco.xv3.gate_n) from=$&m_ta to=$&m_tb >> measures.txt
+    meas tran m_x3p max v(xvco.xv3.gate_p) from=$&m_ta to=$&m_tb >> measures.txt
+    meas tran m_x3n max v(xvco.xv3.gate_n) from=$&m_ta to=$&m_tb >> measures.txt
+    meas tran m_dp avg v(xdiv32.gate_p) from=$&m_ta to=$&m_tb >> measures.txt
+    meas tran m_dn avg v(xdiv32.gate_n) from=$&m_ta to=$&m_tb >> measures.txt
+    meas tran m_bp avg v(xclkbuf.xpath_p.gate) from=$&m_ta to=$&m_tb >> measures.txt
+    meas tran m_bn avg v(xclkbuf.xpath_n.gate) from=$&m_ta to=$&m_tb >> measures.txt
+    meas tran m_qdp pp v(xdiv32.gate_p) from=$&m_ta to=$&m_tb >> measures.txt
+    meas tran m_qdn pp v(xdiv32.gate_n) from=$&m_ta to=$&m_tb >> measures.txt
+    meas tran m_qbp pp v(xclkbuf.xpath_p.gate) from=$&m_ta to=$&m_tb >> measures.txt
+    meas tran m_qbn pp v(xclkbuf.xpath_n.gate) from=$&m_ta to=$&m_tb >> measures.txt
+    meas tran m_dpsrc avg v(xdiv32.clock) from=$&m_ta to=$&m_tb >> measures.txt
+    meas tran m_dnsrc avg v(xdiv32.clock_b) from=$&m_ta to=$&m_tb >> measures.txt
+    meas tran m_bpsrc avg v(xclkbuf.xpath_p.first) from=$&m_ta to=$&m_tb >> measures.txt
+    meas tran m_bnsrc avg v(xclkbuf.xpath_n.first) from=$&m_ta to=$&m_tb >> measures.txt
 
-  * every varactor gate, and every terminal pair of the tank's devices (pair, tail, fixed and
-  * coupling MIMs, varactors, one bank unit of each bit; the other units of a bit are copies)
-  let gate_top = 0
-  let pair_top = 0
-  foreach gate xvco.xv0.gate_p xvco.xv0.gate_n xvco.xv1.gate_p xvco.xv1.gate_n xvco.xv2.gate_p xvco.xv2.gate_n xvco.xv3.gate_p xvco.xv3.gate_n
-    meas tran m_gate max v($gate) from=$&m_ta to=$&m_tb >> measures.txt
-    let gate_top = max(gate_top, m_gate)
-    let across = abs(v($gate) - v(vctrl))
+    * every varactor gate, and every terminal pair of the tank's devices (pair, tail, fixed and
+    * coupling MIMs, varactors, one bank unit of each bit; the other units of a bit are copies)
+    let gate_top = 0
+    let pair_top = 0
+    foreach gate xvco.xv0.gate_p xvco.xv0.gate_n xvco.xv1.gate_p xvco.xv1.gate_n xvco.xv2.gate_p xvco.xv2.gate_n xvco.xv3.gate_p xvco.xv3.gate_n
+      meas tran m_gate max v($gate) from=$&m_ta to=$&m_tb >> measures.txt
+      let gate_top = max(gate_top, m_gate)
+      let across = abs(v($gate) - v(vctrl))
+      meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+      let pair_top = max(pair_top, m_across)
+    end
+    let across = abs(v(xvco.xv0.gate_p) - v(tank_p))
+    meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+    let pair_top = max(max(pair_top, m_across), gate_top)
+    let across = abs(v(xvco.xv3.gate_p) - v(tank_p))
     meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
     let pair_top = max(pair_top, m_across)
-  end
-  let across = abs(v(xvco.xv0.gate_p) - v(tank_p))
-  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
-  let pair_top = max(max(pair_top, m_across), gate_top)
-  let across = abs(v(xvco.xv3.gate_p) - v(tank_p))
-  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
-  let pair_top = max(pair_top, m_across)
-  let across = abs(v(tank_p) - v(tank_n))
-  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
-  let pair_top = max(max(pair_top, m_across), max(m_pmax, m_nmax))
-  let across = v(vdd) - v(ctap)
-  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
-  let pair_top = max(pair_top, m_across)
-  let across = abs(v(ctap) - v(xvco.pgate))
-  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
-  let pair_top = max(pair_top, m_across)
-  let across = v(vdd) - v(xvco.pgate)
-  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
-  let pair_top = max(pair_top, m_across)
-  let across = abs(v(tank_p) - v(xvco.xb0a.sw_p))
-  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
-  let pair_top = max(pair_top, m_across)
-  let across = abs(v(xvco.xb0a.sw_p) - v(xvco.xb0a.sw_n))
-  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
-  let pair_top = max(pair_top, m_across)
-  let across = v(xvco.xb0a.sw_p)
-  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
-  let pair_top = max(pair_top, m_across)
-  let across = v(xvco.xb0a.sw_n)
-  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
-  let pair_top = max(pair_top, m_across)
-  let across = abs(v(tank_p) - v(xvco.xb1a.sw_p))
-  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
-  let pair_top = max(pair_top, m_across)
-  let across = abs(v(xvco.xb1a.sw_p) - v(xvco.xb1a.sw_n))
-  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
-  let pair_top = max(pair_top, m_across)
-  let across = v(xvco.xb1a.sw_p)
-  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
-  let pair_top = max(pair_top, m_across)
-  let across = v(xvco.xb1a.sw_n)
-  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
-  let pair_top = max(pair_top, m_across)
-  let across = abs(v(tank_p) - v(xvco.xb2a.sw_p))
-  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
-  let pair_top = max(pair_top, m_across)
-  let across = abs(v(xvco.xb2a.sw_p) - v(xvco.xb2a.sw_n))
-  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
-  let pair_top = max(pair_top, m_across)
-  let across = v(xvco.xb2a.sw_p)
-  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
-  let pair_top = max(pair_top, m_across)
-  let across = v(xvco.xb2a.sw_n)
-  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
-  let pair_top = max(pair_top, m_across)
-  let across = abs(v(xvco.xb0a.sw_p) - v(xvco.swon0))
-  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
-  let pair_top = max(pair_top, m_across)
-  let across = abs(v(xvco.xb0a.sw_n) - v(xvco.swon0))
-  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
-  let pair_top = max(pair_top, m_across)
-  let across = abs(v(xvco.xb1a.sw_p) - v(xvco.swon1))
-  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
-  let pair_top = max(pair_top, m_across)
-  let across = abs(v(xvco.xb1a.sw_n) - v(xvco.swon1))
-  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
-  let pair_top = max(pair_top, m_across)
-  let across = abs(v(xvco.xb2a.sw_p) - v(xvco.swon2))
-  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
-  let pair_top = max(pair_top, m_across)
-  let across = abs(v(xvco.xb2a.sw_n) - v(xvco.swon2))
-  meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
-  let pair_top = max(pair_top, m_across)
+    let across = abs(v(tank_p) - v(tank_n))
+    meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+    let pair_top = max(max(pair_top, m_across), max(m_pmax, m_nmax))
+    let across = v(vdd) - v(ctap)
+    meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+    let pair_top = max(pair_top, m_across)
+    let across = abs(v(ctap) - v(xvco.pgate))
+    meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+    let pair_top = max(pair_top, m_across)
+    let across = v(vdd) - v(xvco.pgate)
+    meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+    let pair_top = max(pair_top, m_across)
+    let across = abs(v(tank_p) - v(xvco.xb0a.sw_p))
+    meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+    let pair_top = max(pair_top, m_across)
+    let across = abs(v(xvco.xb0a.sw_p) - v(xvco.xb0a.sw_n))
+    meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+    let pair_top = max(pair_top, m_across)
+    let across = v(xvco.xb0a.sw_p)
+    meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+    let pair_top = max(pair_top, m_across)
+    let across = v(xvco.xb0a.sw_n)
+    meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+    let pair_top = max(pair_top, m_across)
+    let across = abs(v(tank_p) - v(xvco.xb1a.sw_p))
+    meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+    let pair_top = max(pair_top, m_across)
+    let across = abs(v(xvco.xb1a.sw_p) - v(xvco.xb1a.sw_n))
+    meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+    let pair_top = max(pair_top, m_across)
+    let across = v(xvco.xb1a.sw_p)
+    meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+    let pair_top = max(pair_top, m_across)
+    let across = v(xvco.xb1a.sw_n)
+    meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+    let pair_top = max(pair_top, m_across)
+    let across = abs(v(tank_p) - v(xvco.xb2a.sw_p))
+    meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+    let pair_top = max(pair_top, m_across)
+    let across = abs(v(xvco.xb2a.sw_p) - v(xvco.xb2a.sw_n))
+    meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+    let pair_top = max(pair_top, m_across)
+    let across = v(xvco.xb2a.sw_p)
+    meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+    let pair_top = max(pair_top, m_across)
+    let across = v(xvco.xb2a.sw_n)
+    meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+    let pair_top = max(pair_top, m_across)
+    let across = abs(v(xvco.xb0a.sw_p) - v(xvco.swon0))
+    meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+    let pair_top = max(pair_top, m_across)
+    let across = abs(v(xvco.xb0a.sw_n) - v(xvco.swon0))
+    meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+    let pair_top = max(pair_top, m_across)
+    let across = abs(v(xvco.xb1a.sw_p) - v(xvco.swon1))
+    meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+    let pair_top = max(pair_top, m_across)
+    let across = abs(v(xvco.xb1a.sw_n) - v(xvco.swon1))
+    meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+    let pair_top = max(pair_top, m_across)
+    let across = abs(v(xvco.xb2a.sw_p) - v(xvco.swon2))
+    meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+    let pair_top = max(pair_top, m_across)
+    let across = abs(v(xvco.xb2a.sw_n) - v(xvco.swon2))
+    meas tran m_across max across from=$&m_ta to=$&m_tb >> measures.txt
+    let pair_top = max(pair_top, m_across)
 
-  * figures of this attempt
-  let freq_hz = ncyc/(m_tb - m_ta)
-  let amp_diff_v = (m_vdmax - m_vdmin)/2
-  let amp_first = max(m_fmax, -m_fmin)
-  let amp_drift = abs(m_late - m_early)/amp_diff_v
-  let tank_max_v = max(m_pmax, m_nmax)
-  let varactor_gate_max_v = gate_top
-  let device_pair_max_v = pair_top
-  let tank_cm_v = m_cm
-  let cm_mean = m_cm
-  let vc_mean = m_vc
-  let gmean[0] = m_g0p
-  let gmean[1] = m_g0n
-  let gmean[2] = m_g1p
-  let gmean[3] = m_g1n
-  let gmean[4] = m_g2p
-  let gmean[5] = m_g2n
-  let gmean[6] = m_g3p
-  let gmean[7] = m_g3n
-  let gratio[0] = m_r0p/m_ppp
-  let gratio[1] = m_r0n/m_ppn
-  let gratio[2] = m_r1p/m_ppp
-  let gratio[3] = m_r1n/m_ppn
-  let gratio[4] = m_r2p/m_ppp
-  let gratio[5] = m_r2n/m_ppn
-  let gratio[6] = m_r3p/m_ppp
-  let gratio[7] = m_r3n/m_ppn
-  let bmean[0] = m_dp
-  let bmean[1] = m_dn
-  let bmean[2] = m_bp
-  let bmean[3] = m_bn
-  let bratio[0] = m_qdp/m_ppp
-  let bratio[1] = m_qdn/m_ppn
-  let bratio[2] = m_qbp/m_ppn
-  let bratio[3] = m_qbn/m_ppp
-  let bsource[0] = m_dpsrc
-  let bsource[1] = m_dnsrc
-  let bsource[2] = m_bpsrc
-  let bsource[3] = m_bnsrc
-  let wstart = m_ta
-  let wstop = m_tb
-  destroy all
+    * figures of this attempt
+    let freq_hz = ncyc/(m_tb - m_ta)
+    let amp_diff_v = (m_vdmax - m_vdmin)/2
+    let amp_first = max(m_fmax, -m_fmin)
+    let amp_drift = abs(m_late - m_early)/amp_diff_v
+    let tank_max_v = max(m_pmax, m_nmax)
+    let varactor_gate_max_v = gate_top
+    let device_pair_max_v = pair_top
+    let tank_cm_v = m_cm
+    let clkbuf_power_w = m_buffer
+    let cm_mean = m_cm
+    let vc_mean = m_vc
+    let gmean[0] = m_g0p
+    let gmean[1] = m_g0n
+    let gmean[2] = m_g1p
+    let gmean[3] = m_g1n
+    let gmean[4] = m_g2p
+    let gmean[5] = m_g2n
+    let gmean[6] = m_g3p
+    let gmean[7] = m_g3n
+    let gratio[0] = m_r0p/m_ppp
+    let gratio[1] = m_r0n/m_ppn
+    let gratio[2] = m_r1p/m_ppp
+    let gratio[3] = m_r1n/m_ppn
+    let gratio[4] = m_r2p/m_ppp
+    let gratio[5] = m_r2n/m_ppn
+    let gratio[6] = m_r3p/m_ppp
+    let gratio[7] = m_r3n/m_ppn
+    let bmean[0] = m_dp
+    let bmean[1] = m_dn
+    let bmean[2] = m_bp
+    let bmean[3] = m_bn
+    let bratio[0] = m_qdp/m_ppp
+    let bratio[1] = m_qdn/m_ppn
+    let bratio[2] = m_qbp/m_ppp
+    let bratio[3] = m_qbn/m_ppn
+    let bsource[0] = m_dpsrc
+    let bsource[1] = m_dnsrc
+    let bsource[2] = m_bpsrc
+    let bsource[3] = m_bnsrc
+    let wstart = m_ta
+    let wstop = m_tb
+    destroy all
 
-  * residuals: gates and vctrl against their targets, tank and input bias against their starts
-  let gresid = gmean - taps
-  let gate_resid_v = max(vecmax(abs(gresid)), abs(vc_mean - vctrl_set))
-  let cm_resid_v = abs(cm_mean - cm_start)
-  let input_bias_resid_v = vecmax(abs(bmean - bbase))
-  let value = vecmax(abs(gresid))
-  echo "attempt $&attempt worst gate $&value freq_hz $&freq_hz gate_resid $&gate_resid_v cm_resid $&cm_resid_v input_bias_resid $&input_bias_resid_v amp $&amp_diff_v drift $&amp_drift first $&amp_first kick $&kick"
-  let value = vecmax(abs(bmean - bsource))
-  echo "attempt $&attempt input bias against its source $&value, tank common mode $&cm_mean, vctrl $&vc_mean"
-  if gate_resid_v < tolerance
-    if cm_resid_v < 2*tolerance
-      if input_bias_resid_v < 2*tolerance
-        if amp_drift < 2e-3
-          let settled = 1
-          let done = 1
+    * residuals: gates and vctrl against their targets, tank and input bias against their starts
+    let gresid = gmean - taps
+    let gate_resid_v = max(vecmax(abs(gresid)), abs(vc_mean - vctrl_set))
+    let cm_resid_v = abs(cm_mean - cm_start)
+    let input_bias_resid_v = vecmax(abs(bmean - bbase))
+    let value = vecmax(abs(gresid))
+    echo "attempt $&attempt worst gate $&value freq_hz $&freq_hz gate_resid $&gate_resid_v cm_resid $&cm_resid_v input_bias_resid $&input_bias_resid_v amp $&amp_diff_v drift $&amp_drift first $&amp_first kick $&kick"
+    let value = vecmax(abs(bmean - bsource))
+    echo "attempt $&attempt input bias against its source $&value, tank common mode $&cm_mean, vctrl $&vc_mean"
+    if gate_resid_v < tolerance
+      if cm_resid_v < 2*tolerance
+        if input_bias_resid_v < 2*tolerance
+          if amp_drift < 2e-3
+            let settled = 1
+            let done = 1
+          end
         end
       end
     end
-  end
-  if attempt >= max_attempts
-    let done = 1
+    if attempt >= max_attempts
+      let done = 1
+    end
+  else
+    echo "attempt $&attempt: the tank died at the start"
+    let vd = v(tank_p) - v(tank_n)
+    meas tran m_fmax max vd from=0 to=0.4n >> measures.txt
+    meas tran m_fmin min vd from=0 to=0.4n >> measures.txt
+    let amp_first = max(m_fmax, -m_fmin)
+    destroy all
+    if attempt >= max_attempts
+      let done = 1
+    end
   end
 
   * next start
@@ -478,6 +501,7 @@ print tank_max_v
 print varactor_gate_max_v
 print device_pair_max_v
 print tank_cm_v
+print clkbuf_power_w
 print start_tank_p_v
 print start_tank_n_v
 print start_vctrl_v

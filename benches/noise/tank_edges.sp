@@ -9,10 +9,10 @@ Vsup vdd 0 {vdd}
 Vbench vddb 0 {vdd}
 Vgnd vss 0 0
 
-* The tank swing comes from two antiphase sines through about 100 ohm of kit poly each, near
-* the tank's own impedance at resonance.
-Vtank_p tank_p_s 0 SIN({{TANK_CM}} {{TANK_AMPLITUDE}} {{TANK_HZ}} 0 0 0)
-Vtank_n tank_n_s 0 SIN({{TANK_CM}} {{TANK_AMPLITUDE}} {{TANK_HZ}} 0 0 180)
+* The tank swing comes from two antiphase sines at the settled point's frequency, swing and
+* common mode, through about 100 ohm of kit poly each, near the tank's own impedance at resonance.
+Vtank_p tank_p_s 0 SIN({{CM}} {{AMP}} {{FREQ}} 0 0 0)
+Vtank_n tank_n_s 0 SIN({{CM}} {{AMP}} {{FREQ}} 0 0 180)
 XRtank_p tank_p_s tank_p vss sky130_fd_pr__res_high_po w=5.73 l=1.7  $ about 100 ohm
 XRtank_n tank_n_s tank_n vss sky130_fd_pr__res_high_po w=5.73 l=1.7  $ about 100 ohm
 
@@ -31,5 +31,12 @@ Cw_tank_n tank_n vss 6f
 set num_threads=1
 tran 1p {{TSTOP}} 0 {{STEP}}
 {{CONTROL}}
+
+* buffer outputs over the timed periods
+meas tran buffer_low_p min v(clk_p) from=6n to={{TSTOP}}
+meas tran buffer_high_p max v(clk_p) from=6n to={{TSTOP}}
+meas tran buffer_low_n min v(clk_n) from=6n to={{TSTOP}}
+meas tran buffer_high_n max v(clk_n) from=6n to={{TSTOP}}
+print buffer_low_p buffer_high_p buffer_low_n buffer_high_n
 .endc
 .end

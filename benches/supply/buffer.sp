@@ -29,12 +29,12 @@ Cw_div div vss 30f
 .option method=trap klu
 .control
 set num_threads=1
-save v(tank_p) v(tank_n) v(xspine.p10) v(xspine.n10) v(vdd)
+save v(tank_p) v(tank_n) v(xspine.p10) v(xspine.n10) v(vdd) v(clk_p) v(clk_n)
 tran {{STEP}} {{STOP}} 0 {{STEP}}
 let path_in = v(tank_p) - v(tank_n)
 let path_out = v(xspine.p10) - v(xspine.n10)
 let supply = v(vdd)
 set filetype=binary
-write buffer.raw path_in path_out supply
+write buffer.raw path_in path_out supply v(clk_p) v(clk_n)
 .endc
 .end

@@ -244,10 +244,14 @@ const std::string div_inverter2 =
     "X{P}_p {OUT} {IN} vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58\n"
     "X{P}_n {OUT} {IN} vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58\n";
 const std::string clock_second =
-    "X{P}_p {OUT} {IN} vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=2 ad=2.17 as=4.35 pd=15.58 ps=31.16\n"
-    "X{P}_n {OUT} {IN} vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58\n"
+    "X{P}_p {OUT} {IN} vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58\n"
+    "X{P}_n {OUT} {IN} vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
     "C{P}_w {OUT} vss 2f\n";
 const std::string clock_third =
+    "X{P}_p {OUT} {IN} vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=0.15 nf=2 ad=2.47 as=4.93 pd=17.58 ps=35.16\n"
+    "X{P}_n {OUT} {IN} vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58\n"
+    "C{P}_w {OUT} vss 2f\n";
+const std::string clock_driver =
     "X{P}_p {OUT} {IN} vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 nf=6 ad=6.52 as=8.70 pd=46.74 ps=62.32\n"
     "X{P}_n {OUT} {IN} vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=2.17 as=4.35 pd=15.58 ps=31.16\n";
 
@@ -289,16 +293,20 @@ std::vector<Stage> divider_stages() {
 // clkbuf's path to clk_p, for a rising clk_p
 std::vector<Stage> clock_stages() {
     Stage first{"first", "X{P} {IN} {P}_out vdd vss clkbuf_chain\nX{P}_n vss {P}_outn vdd vss clkbuf_chain\nX{P}_sp {P}_out {P}_outn spine\n",
-                "", "", true, "x{P}.first", true};
-    Stage second{"second", clock_second, "", "", false};
-    second.next = "X{P}_lp {P}_l {OUT} vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 nf=6 ad=6.52 as=8.70 pd=46.74 ps=62.32\n"
-                  "X{P}_ln {P}_l {OUT} vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=2.17 as=4.35 pd=15.58 ps=31.16\n"
+                "", "", false, "x{P}.first", true};
+    Stage second{"second", clock_second, "", "", true};
+    second.next = "X{P}_lp {P}_l {OUT} vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=0.15 nf=2 ad=2.47 as=4.93 pd=17.58 ps=35.16\n"
+                  "X{P}_ln {P}_l {OUT} vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58\n"
                   "C{P}_lw {P}_l vss 2f\n";
-    Stage third{"third", clock_third,
-                "X{P}_np {P}_on vss vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 nf=6 ad=6.52 as=8.70 pd=46.74 ps=62.32\n"
-                "X{P}_sp {OUT} {P}_on spine\n",
-                "", true};
-    return {first, second, third};
+    Stage third{"third", clock_third, "", "", false};
+    third.next = "X{P}_lp {P}_l {OUT} vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 nf=6 ad=6.52 as=8.70 pd=46.74 ps=62.32\n"
+                 "X{P}_ln {P}_l {OUT} vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=2.17 as=4.35 pd=15.58 ps=31.16\n"
+                 "C{P}_lw {P}_l vss 2f\n";
+    Stage fourth{"fourth", clock_driver,
+                 "X{P}_np {P}_on vss vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 nf=6 ad=6.52 as=8.70 pd=46.74 ps=62.32\n"
+                 "X{P}_sp {OUT} {P}_on spine\n",
+                 "", true};
+    return {first, second, third, fourth};
 }
 
 // The gates that an edge crosses in lock and shares with no edge of the other input. The line,
@@ -514,20 +522,26 @@ std::string edge_deck(const Corner& corner, const std::vector<Stage>& stages, co
 const std::vector<std::tuple<std::string, std::string, bool>> tank_nodes{
     {"flop_evaluate", "xdiv32.xretime1.b", false}, {"flop_output", "xdiv32.retimed", true},
     {"driver1", "xdiv32.retimed_b", false},        {"driver2", "div", true},
-    {"first", "xclkbuf.xpath_p.first", true},      {"second", "xclkbuf.xpath_p.second", false},
-    {"third", "clk_p", true},
+    {"first", "xclkbuf.xpath_p.first", false},     {"second", "xclkbuf.xpath_p.second", true},
+    {"third", "xclkbuf.xpath_p.third", false},     {"fourth", "clk_p", true},
 };
 
-std::string tank_deck(const Corner& corner, double step) {
+}  // namespace
+
+std::string tank_deck(const Corner& corner, const TankDrive& drive, double step) {
     std::string control, half = number(corner.vdd / 2);
     control += crossing_measures("tank_p", "slope_tank_p", true, corner.vdd, "6n");
     for (const auto& [name, node, rising] : tank_nodes)
         control += crossing_measures(node, "slope_" + name, rising, corner.vdd, "6n");
     std::string text = read_text(corner.root + "/benches/noise/tank_edges.sp");
-    return fill_template(text, {{"HEADER", corner.header}, {"NETLIST", corner.netlist}, {"STDCELLS", standard_cells()},
-                                {"ROOT", corner.root}, {"TANK_CM", "0.75"}, {"TANK_AMPLITUDE", "0.5"}, {"TANK_HZ", number(vco_hz)},
-                                {"TSTOP", "17n"}, {"STEP", number(step)}, {"CONTROL", control}});
+    std::map<std::string, std::string> keys{{"HEADER", corner.header}, {"NETLIST", corner.netlist}, {"STDCELLS", standard_cells()},
+                                            {"ROOT", corner.root}, {"TSTOP", "17n"}, {"STEP", number(step)}, {"CONTROL", control}};
+    auto drive_keys = tank_drive_keys(drive);
+    keys.insert(drive_keys.begin(), drive_keys.end());
+    return fill_template(text, keys);
 }
+
+namespace {
 
 // A job whose deck needs the figures of an earlier run gives that run's deck as first and
 // builds its own deck from the first run's figures.
@@ -535,6 +549,7 @@ struct Job {
     std::string name, deck;
     std::string first_name{}, first_deck{};
     std::function<std::string(const std::map<std::string, double>&)> after_first{};
+    std::function<std::string()> late_deck{};   // a deck that waits on a figure from outside
 };
 
 struct Done {
@@ -556,7 +571,7 @@ struct JobRuns {
 JobRuns run_job(const std::string& base, const Job& job) {
     JobRuns out;
     try {
-        std::string deck = job.deck;
+        std::string deck = job.late_deck ? job.late_deck() : job.deck;
         if (!job.first_name.empty()) {
             RunResult first = checked_run(base + "/" + job.first_name, job.first_deck);
             out.runs.push_back({job.first_name, first});
@@ -623,7 +638,7 @@ NoiseTable on_grid(const NoiseTable& table, const std::vector<double>& grid) {
 
 }  // namespace
 
-BlockNoise block_noise(const Corner& corner, bool halving, unsigned parallel) {
+BlockNoise block_noise(const Corner& corner, const std::function<TankDrive()>& tank, bool halving, unsigned parallel) {
     StoredCodes codes = stored_codes(corner.root, corner.name, true);
     std::map<std::string, std::string> keys{{"HEADER", corner.header}, {"NETLIST", corner.netlist}, {"STDCELLS", standard_cells()},
                                             {"VCTRL", number(codes.vctrl)}};
@@ -697,12 +712,21 @@ BlockNoise block_noise(const Corner& corner, bool halving, unsigned parallel) {
         {"reference_decoder_edges", [&](double at) { return edge_deck(corner, randomized[2].second, bias, at, randomized[2].first, false); }},
         {"divider_decoder_edges", [&](double at) { return edge_deck(corner, randomized[3].second, bias, at, randomized[3].first, false); }},
         {"line_edges", [&](double at) { return edge_deck(corner, line, bias, at, "line"); }},
-        {"tank_edges", [&](double at) { return tank_deck(corner, at); }},
+        {"tank_edges", [&](double at) { return tank_deck(corner, tank(), at); }},
         {"pump_duty", duty_deck},
     };
+    // The tank deck is built in its job, because it waits for the settled oscillator point.
     for (const auto& [name, deck] : transients) {
-        jobs.push_back({name, deck(step)});
-        if (halving) jobs.push_back({name + "_half", deck(step / 2)});
+        Job job{name, ""}, half{name + "_half", ""};
+        if (name == "tank_edges") {
+            job.late_deck = [deck = deck, at = step]() { return deck(at); };
+            half.late_deck = [deck = deck, at = step / 2]() { return deck(at); };
+        } else {
+            job.deck = deck(step);
+            half.deck = deck(step / 2);
+        }
+        jobs.push_back(job);
+        if (halving) jobs.push_back(half);
     }
 
     std::string base = make_folder(corner.dir + "/block-noise");
@@ -809,6 +833,16 @@ BlockNoise block_noise(const Corner& corner, bool halving, unsigned parallel) {
         result.sources.push_back(source(path, loop::NoiseEntry::input_time, fold_sampled(timing, reference_hz, sampled_grid)));
     }
 
+    // tank drive, refused below the buffer's need
+    TankDrive drive = tank();
+    fig["tank_drive_swing_v"] = drive.swing;
+    fig["tank_drive_cm_v"] = drive.common_mode;
+    fig["tank_drive_ghz"] = drive.frequency * 1e-9;
+    const auto& tank_run = done["tank_edges"];
+    BufferSwing outputs{figure(tank_run.figures, "buffer_low_p", tank_run.folder), figure(tank_run.figures, "buffer_high_p", tank_run.folder),
+                        figure(tank_run.figures, "buffer_low_n", tank_run.folder), figure(tank_run.figures, "buffer_high_n", tank_run.folder)};
+    check_buffer_swing(outputs, corner.vdd, drive.swing, tank_run.folder);
+
     // divider and clock buffer slopes from the tank-driven run
     auto tank_slopes = [&](const std::vector<Stage>& stages) {
         std::vector<double> slews;
@@ -894,7 +928,11 @@ int block_noise_bench(const std::vector<std::string>& options) {
         }
     }
     Corner corner = corner_from_env();
-    BlockNoise noise = block_noise(corner, halving, parallel);
+    StoredCodes codes = stored_codes(corner.root, corner.name, true);
+    auto point = std::async(std::launch::async, stored_point, corner, codes.band, codes.vctrl).share();
+    BlockNoise noise = block_noise(corner, [point] { return tank_drive(point.get()); }, halving, parallel);
+    std::cout << "# divider and buffer driven at the settled point at band " << codes.band << ", " << number(point.get().tank.vctrl)
+              << " V\n";
     auto print = [](const std::string& name, double value) { std::cout << name << " = " << number(value) << "\n"; };
     std::cout << "# estimates from .noise at the bias points and slopes from transients; corner " << corner.name << ", seed " << corner.seed
               << "\n";

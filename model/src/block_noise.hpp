@@ -1,11 +1,13 @@
 // Noise of the loop's in-band sources at the lock point, from .noise at their bias points
 #pragma once
+#include <functional>
 #include <map>
 #include <string>
 #include <vector>
 
 #include "bench.hpp"
 #include "noise.hpp"
+#include "vco_runs.hpp"
 
 namespace pll {
 
@@ -81,10 +83,16 @@ struct BlockNoise {
     double cpu_seconds = 0;
 };
 
-// Runs the decks of benches/noise at the corner's lock point. With halving, every transient
-// is run again at half the step and the change is reported. With parallel above 0 at most that
-// many jobs run at once, otherwise all of them.
-BlockNoise block_noise(const Corner& corner, bool halving = false, unsigned parallel = 0);
+// Runs the decks of benches/noise at the corner's lock point, with the divider and buffer driven
+// at the tank drive that `tank` returns. The tank runs call it from their own threads and wait
+// on it, so the settled point can still be running. With halving, every transient is run again
+// at half the step and the change is reported. With parallel above 0 at most that many jobs run
+// at once, otherwise all of them.
+BlockNoise block_noise(const Corner& corner, const std::function<TankDrive()>& tank, bool halving = false,
+                       unsigned parallel = 0);
+
+// The tank-driven deck of div32 and clkbuf (benches/noise/tank_edges.sp) at the given drive
+std::string tank_deck(const Corner& corner, const TankDrive& drive, double step);
 
 int block_noise_bench(const std::vector<std::string>& options);
 

@@ -309,12 +309,27 @@ void print_spur(const loop::Parameters& p, const std::vector<PairCharge>& charge
 // (the skews with the pump offsets at the lock points), the span after the sample's own trim, and
 // the reference spur composed from the skew runs' pair charges at that span.
 int jitter_sample(const Corner& corner, const StoredCodes& codes) {
+    // The block runs drive div32 and clkbuf at the noise point's tank, which the block noise's tank
+    // runs wait for. A failed noise point fails them too, so the block noise ends and is waited for.
+    std::promise<TankDrive> noise_point;
+    auto tank = noise_point.get_future().share();
     auto skews = std::async(std::launch::async, [&] { return tap_skews(corner, codes); });
     auto trim = std::async(std::launch::async, [&] { return trim_line(corner, codes); });
-    auto blocks = std::async(std::launch::async, [&] { return block_noise(corner); });
+    auto blocks = std::async(std::launch::async, [&] { return block_noise(corner, [tank] { return tank.get(); }); });
     auto pump = std::async(std::launch::async, pump_code, corner, codes.icp);
     auto upper = std::async(std::launch::async, oscillator_point, corner, codes.band, codes.vctrl + kvco_chord);
-    auto vco = vco_noise(corner, codes.band, codes.vctrl, vco_noise_step);
+    auto vco = [&] {
+        try {
+            return vco_noise(corner, codes.band, codes.vctrl, vco_noise_step, false,
+                             [&](const TankDrive& drive) { noise_point.set_value(drive); });
+        } catch (...) {
+            try {
+                noise_point.set_exception(std::current_exception());
+            } catch (const std::future_error&) {
+            }
+            throw;
+        }
+    }();
     auto above = upper.get();
     auto stored = pump.get();
     auto block = blocks.get();

@@ -199,6 +199,23 @@ SampledPaths sampled_sensitivity(const Waveforms& waves, double period, double r
             delay_regression(tank, divr, period, t, supply, ripple_hz, needed)};
 }
 
+BufferSwing buffer_swing(const Waveforms& waves, double from) {
+    const auto& t = waves.get("time");
+    const auto& p = waves.get("v(clk_p)");
+    const auto& n = waves.get("v(clk_n)");
+    if (p.size() != t.size() || n.size() != t.size()) throw std::runtime_error("buffer swing: clk_p, clk_n and time differ in length");
+    BufferSwing swing;
+    for (std::size_t k = 0; k < t.size(); ++k) {
+        if (t[k] < from) continue;
+        swing.low_p = std::isnan(swing.low_p) ? p[k] : std::min(swing.low_p, p[k]);
+        swing.high_p = std::isnan(swing.high_p) ? p[k] : std::max(swing.high_p, p[k]);
+        swing.low_n = std::isnan(swing.low_n) ? n[k] : std::min(swing.low_n, n[k]);
+        swing.high_n = std::isnan(swing.high_n) ? n[k] : std::max(swing.high_n, n[k]);
+    }
+    if (std::isnan(swing.low_p)) throw std::runtime_error("buffer swing: no points after " + number(from) + " s");
+    return swing;
+}
+
 Sensitivity vco_sensitivity(const Waveforms& waves, double ripple_hz, double from) {
     const auto& t = waves.get("time");
     auto tank = after(crossings(t, waves.get("tank"), 0, Edge::rising), from);
@@ -365,9 +382,8 @@ Pushing pushing(const Corner& corner, double step, int reference_stages) {
             {"STDCELLS", standard_cells()}, {"STEP", number(step)}, {"STOP", number(stop)},
             {"RIPPLE_AMP", number(ripple_amplitude)}, {"RIPPLE_HZ", number(ripple_hz)},
         };
-        keys["CM"] = number(point.common_mode);
-        keys["AMP"] = number(point.swing / 2);
-        keys["FREQ"] = number(point.frequency);
+        auto drive = tank_drive_keys({point.swing, point.common_mode, point.frequency});
+        keys.insert(drive.begin(), drive.end());
         return keys;
     };
 
@@ -390,7 +406,9 @@ Pushing pushing(const Corner& corner, double step, int reference_stages) {
         auto keys = drive_keys(result.buffer_ripple_hz, from + (buffer_cycles + 1.5) * period);
         std::string folder = corner.dir + "/buffer";
         auto run = checked_run(folder, fill_template(read_text(corner.root + "/benches/supply/buffer.sp"), keys));
-        return Run{buffer_sensitivity(read_raw(folder + "/buffer.raw"), period, result.buffer_ripple_hz, from), {}, run.cpu_seconds};
+        auto waves = read_raw(folder + "/buffer.raw");
+        check_buffer_swing(buffer_swing(waves, from), corner.vdd, point.swing, folder);
+        return Run{buffer_sensitivity(waves, period, result.buffer_ripple_hz, from), {}, run.cpu_seconds};
     };
     auto sampled_run = [&]() {
         double from = sampled_lead_cycles * reference_period;

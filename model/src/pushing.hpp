@@ -6,6 +6,7 @@
 
 #include "bench.hpp"
 #include "raw.hpp"
+#include "vco_runs.hpp"
 
 namespace pll {
 
@@ -43,6 +44,10 @@ Sensitivity buffer_sensitivity(const Waveforms& waves, double period, double rip
 SampledPaths sampled_sensitivity(const Waveforms& waves, double period, double reference_period, double vdd,
                                  double ripple_hz, double from);
 Sensitivity vco_sensitivity(const Waveforms& waves, double ripple_hz, double from);
+
+// The least and greatest of clk_p and clk_n from `from` on; throws when either is missing or no
+// point lies there
+BufferSwing buffer_swing(const Waveforms& waves, double from);
 
 // Extra copies of the bypass's slow inverter between the reference buffer and the randomizer's
 // reference input in benches/supply/sampled.sp, on the rippled supply. Only an even count keeps

@@ -198,6 +198,17 @@ double least_working(const std::vector<double>& amplitudes, const std::vector<bo
     return least;
 }
 
+double need_over_least_swing(double need, const std::vector<double>& swings) {
+    if (swings.empty()) throw std::runtime_error("need: no swings");
+    if (!(need > 0) || !std::isfinite(need)) throw std::runtime_error("need: not a positive number");
+    double least = INFINITY;
+    for (double swing : swings) {
+        if (!(swing > 0) || !std::isfinite(swing)) throw std::runtime_error("need: a swing that is not a positive number");
+        least = std::min(least, swing);
+    }
+    return need / least;
+}
+
 void write_tuning_table(const std::string& path, const std::string& heading, const std::vector<BandCurve>& table) {
     std::ofstream out(path);
     if (!out) throw std::runtime_error("cannot write " + path);

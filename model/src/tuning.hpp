@@ -79,6 +79,10 @@ std::vector<BandCurve> tuning_table(const TankModel& model, const CapacitanceCur
 // when the largest one fails or the lists differ in length.
 double least_working(const std::vector<double>& amplitudes, const std::vector<bool>& works);
 
+// A need over the least of the settled swings; throws on no swings or a need or swing that is
+// not a positive number.
+double need_over_least_swing(double need, const std::vector<double>& swings);
+
 // Tuning table file: `band vctrl_v frequency_ghz` lines, `#` comments, a blank line after each band
 void write_tuning_table(const std::string& path, const std::string& heading, const std::vector<BandCurve>& table);
 

@@ -29,7 +29,9 @@ constexpr double chord_low = 0.6;
 constexpr double chord_high = 1.2;
 
 // need run: differential peak amplitudes, each held for need_hold after need_lead at the first
-const std::vector<double> need_amplitudes{1.0, 0.9, 0.8, 0.7, 0.6, 0.5, 0.45, 0.4, 0.35, 0.3, 0.25, 0.2, 0.15, 0.1};
+// The 25 mV steps from 0.5 V down resolve a buffer need near 0.8 of the least tank swing at ss.
+const std::vector<double> need_amplitudes{1.0,  0.9,  0.8,   0.7, 0.6,   0.5,  0.475, 0.45, 0.425, 0.4,
+                                          0.375, 0.35, 0.325, 0.3, 0.275, 0.25, 0.2,   0.15, 0.1};
 constexpr double need_frequency = 3.2e9;
 constexpr double need_lead = 3e-9;
 constexpr double need_hold = 2.5e-9;
@@ -77,7 +79,7 @@ Need need_run(const Corner& corner) {
                 if (t[k] >= begin && t[k] < end) low = std::min(low, v[k]), high = std::max(high, v[k]);
             // The spine's receivers are inverters with their threshold near mid-supply, so the
             // buffer must take the spine past a quarter of the supply either side of it.
-            return low < 0.25 * corner.vdd && high > 0.75 * corner.vdd;
+            return buffer_follows(low, high, corner.vdd);
         };
         divider_works.push_back(count(stage) == need_judged_periods / 2);
         buffer_works.push_back(count(clock_p) == need_judged_periods && count(clock_n) == need_judged_periods &&
@@ -144,6 +146,11 @@ int vco_bench(const std::vector<std::string>& options) {
     std::cout << "buffer_need_v = " << least.buffer << "\n";
     double smallest_swing = std::min({centre.swing, low_end.swing, high_end.swing});
     std::cout << "swing_margin = " << smallest_swing / std::max(least.divider, least.buffer) << "\n";
+    std::cout << "buffer_need_over_least_swing = "
+              << need_over_least_swing(least.buffer, {centre.swing, low_end.swing, high_end.swing}) << "\n";
+    std::cout << "clkbuf_power_mw = " << centre.buffer_power * 1e3 << "\n";
+    std::cout << "low_end_clkbuf_power_mw = " << low_end.buffer_power * 1e3 << "\n";
+    std::cout << "high_end_clkbuf_power_mw = " << high_end.buffer_power * 1e3 << "\n";
     double gate_max = std::max({centre.gate_max, low_end.gate_max, high_end.gate_max, drive.curve.gate_max});
     double pair_max = std::max({centre.pair_max, low_end.pair_max, high_end.pair_max, gate_max});
     std::cout << "varactor_gate_max_v = " << gate_max << "\n";

@@ -339,7 +339,8 @@ std::map<std::string, std::vector<double>> read_noise_raw(const std::string& pat
     return vectors;
 }
 
-VcoNoise vco_noise(const Corner& corner, int band, double vctrl, double max_step, bool linearity) {
+VcoNoise vco_noise(const Corner& corner, int band, double vctrl, double max_step, bool linearity,
+                   const std::function<void(const TankDrive&)>& on_point) {
     VcoNoise out;
     out.step = max_step;
 
@@ -374,6 +375,7 @@ VcoNoise vco_noise(const Corner& corner, int band, double vctrl, double max_step
     if (figure(figures, "settled", folder) < 0.5) throw FailedRun("the oscillator point in " + folder + " did not settle", out.cpu);
     out.carrier = figure(figures, "freq_hz", folder);
     out.swing = figure(figures, "amp_diff_v", folder) / 2;
+    if (on_point) on_point({2 * out.swing, figure(figures, "tank_cm_v", folder), out.carrier});
 
     // qmax of tank_p against the differential mode's virtual ground
     double node_capacitance = 1 / (std::pow(2 * pi * out.carrier, 2) * coil_inductance / 2);

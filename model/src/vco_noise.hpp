@@ -1,11 +1,13 @@
 // Phase noise of the free-running VCO at its lock point, an estimate from its impulse sensitivity and device noise
 #pragma once
+#include <functional>
 #include <map>
 #include <string>
 #include <vector>
 
 #include "bench.hpp"
 #include "noise.hpp"
+#include "vco_runs.hpp"
 
 namespace pll {
 
@@ -85,7 +87,9 @@ struct VcoNoise {
 // (benches/noise/vco_isf.sp) and .noise at the cycle's bias points (benches/noise/vco_noise.sp).
 // max_step is the transient's maximum step. With linearity, three tank kicks are repeated at
 // twice the charge.
-VcoNoise vco_noise(const Corner& corner, int band, double vctrl, double max_step = 1.5e-12, bool linearity = false);
+// on_point, when given, gets the settled point's tank drive as soon as the point has settled.
+VcoNoise vco_noise(const Corner& corner, int band, double vctrl, double max_step = 1.5e-12, bool linearity = false,
+                   const std::function<void(const TankDrive&)>& on_point = {});
 
 // The device vectors of an ASCII noise raw file: name to amplitude density, frequency under
 // "frequency". Throws on a missing, truncated or garbled file.

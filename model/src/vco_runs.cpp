@@ -37,8 +37,44 @@ OscillatorPoint oscillator_point(const Corner& corner, int band, double vctrl) {
     point.vctrl_cap = figure(figures, "vctrl_cap_f", folder);
     point.gate_max = figure(figures, "varactor_gate_max_v", folder);
     point.pair_max = figure(figures, "device_pair_max_v", folder);
+    point.buffer_power = figure(figures, "clkbuf_power_w", folder);
     point.cpu = result.cpu_seconds;
     return point;
+}
+
+TankDrive tank_drive(const OscillatorPoint& point) {
+    return {point.swing, point.common_mode, point.tank.frequency};
+}
+
+std::map<std::string, std::string> tank_drive_keys(const TankDrive& drive) {
+    auto positive = [](double value) { return value > 0 && std::isfinite(value); };
+    if (!positive(drive.swing) || !positive(drive.common_mode) || !positive(drive.frequency))
+        throw std::runtime_error("tank drive: swing, common mode and frequency must be positive numbers");
+    return {{"CM", number(drive.common_mode)}, {"AMP", number(drive.swing / 2)}, {"FREQ", number(drive.frequency)}};
+}
+
+OscillatorPoint stored_point(const Corner& corner, int band, double vctrl) {
+    try {
+        return oscillator_point(corner, band, vctrl);
+    } catch (const FailedRun& failure) {
+        auto point = oscillator_point(corner, band, vctrl + vco_centre_shift);
+        point.cpu += failure.cpu_seconds;
+        return point;
+    }
+}
+
+bool buffer_follows(double low, double high, double vdd) {
+    return low < 0.25 * vdd && high > 0.75 * vdd;
+}
+
+void check_buffer_swing(const BufferSwing& outputs, double vdd, double tank_swing, const std::string& deck) {
+    for (double value : {outputs.low_p, outputs.high_p, outputs.low_n, outputs.high_n})
+        if (!std::isfinite(value)) throw std::runtime_error(deck + ": no swing of clk_p or clk_n");
+    if (!buffer_follows(outputs.low_p, outputs.high_p, vdd) || !buffer_follows(outputs.low_n, outputs.high_n, vdd))
+        throw std::runtime_error(deck + ": the settled tank swing of " + number(tank_swing) +
+                                 " V is below the clock buffer's need (clk_p " + number(outputs.low_p) + " to " +
+                                 number(outputs.high_p) + " V, clk_n " + number(outputs.low_n) + " to " +
+                                 number(outputs.high_n) + " V)");
 }
 
 DriveRun drive_run(const Corner& corner, const OscillatorPoint& centre) {

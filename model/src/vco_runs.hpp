@@ -1,5 +1,6 @@
 // Settled oscillator points, the drive run and the tuning table that the vco and model benches share
 #pragma once
+#include <cmath>
 #include <map>
 #include <string>
 #include <vector>
@@ -22,12 +23,34 @@ std::map<std::string, std::string> vco_keys(const Corner& corner, int band);
 
 struct OscillatorPoint {
     TankPoint tank;
-    double swing = 0, common_mode = 0, vctrl_cap = 0, gate_max = 0, pair_max = 0, cpu = 0;
+    double swing = 0, common_mode = 0, vctrl_cap = 0, gate_max = 0, pair_max = 0, buffer_power = 0, cpu = 0;
 };
 
 // A settled oscillator with its real loads and vctrl on the filter (benches/loop/vco_point.sp);
 // throws when the point fails twice or does not settle.
 OscillatorPoint oscillator_point(const Corner& corner, int band, double vctrl);
+
+// The decks that drive div32 and clkbuf from two sine sources in place of the tank take the
+// settled point's swing (differential peak), common mode and frequency.
+struct TankDrive {
+    double swing = 0, common_mode = 0, frequency = 0;
+};
+TankDrive tank_drive(const OscillatorPoint& point);
+
+// CM, AMP (one side's peak, half the swing) and FREQ; throws on a value that is not positive
+std::map<std::string, std::string> tank_drive_keys(const TankDrive& drive);
+
+// The settled point at the stored band and vctrl, or 20 mV above it when that point fails
+OscillatorPoint stored_point(const Corner& corner, int band, double vctrl);
+
+// The buffer follows a swing when each output passes a quarter of the supply either side of
+// mid-supply over the judged periods, the rule by which the vco bench finds its need.
+bool buffer_follows(double low, double high, double vdd);
+struct BufferSwing {
+    double low_p = NAN, high_p = NAN, low_n = NAN, high_n = NAN;
+};
+// Throws, naming the deck and the swing, unless both outputs follow it
+void check_buffer_swing(const BufferSwing& outputs, double vdd, double tank_swing, const std::string& deck);
 
 struct DriveRun {
     CapacitanceCurve curve;

@@ -148,6 +148,16 @@ TEST_CASE("least working amplitude in either order, and a need that fails everyw
     CHECK_THROWS_AS(pll::least_working({0.7}, {true, true}), std::runtime_error);
 }
 
+TEST_CASE("buffer need over the least settled swing, whichever point holds it") {
+    CHECK(pll::need_over_least_swing(0.35, {0.47, 0.71, 0.90}) == Approx(0.35 / 0.47));
+    CHECK(pll::need_over_least_swing(0.35, {0.90, 0.71, 0.47}) == Approx(0.35 / 0.47));
+    CHECK(pll::need_over_least_swing(1.0, {0.55, 0.93}) == Approx(1.0 / 0.55));
+    CHECK_THROWS_AS(pll::need_over_least_swing(0.35, {}), std::runtime_error);
+    CHECK_THROWS_AS(pll::need_over_least_swing(0.35, {0.47, 0.0}), std::runtime_error);
+    CHECK_THROWS_AS(pll::need_over_least_swing(0.35, {0.47, NAN}), std::runtime_error);
+    CHECK_THROWS_AS(pll::need_over_least_swing(0.0, {0.47}), std::runtime_error);
+}
+
 TEST_CASE("a written tuning table reads back in Hz, band by band") {
     std::vector<pll::BandCurve> table;
     for (int band = 0; band < 8; ++band)

@@ -1,0 +1,38 @@
+# clkbuf: gain for the tank's swing at ss
+
+## Cause
+
+Each side of the clock buffer was one AC-coupled, self-biased 6/2 µm inverter followed by a 15/5 and a 45/15 µm taper into the spine. The input inverter drove a fanout of 2.5, so its gain at 3.2 GHz was only about 1.2 at ss and 105 °C, and the `vco` bench found that the buffer needed 1.0 V of differential peak swing to take the spine past a quarter of the supply either side of mid-supply. The tank gives 0.47 V (band 0, 0.4 V) to 0.90 V (band 7, 1.4 V) there.
+
+## Fix
+
+A second 6/2 µm inverter now sits between the self-biased input inverter and the taper, DC-coupled, so the input inverter drives a fanout of 1 and has a gain near 2.4 at ss. With four inversions a side, clk_p is taken from tank_p and clk_n from tank_n. The tail current of the VCO is unchanged.
+
+The taper's first p device is 17 µm rather than 15 µm (3.4 times its n device). In development sweeps of the buffer alone at ss, with a ratio of 3 the spine's low level stayed above a quarter of the supply at ss, and with 4 its high level stayed below three quarters, both from 0.45 V of swing down. At 3.4 both sides pass down to 0.35 V. We also tried an AC coupling and feedback resistor on the second stage, with a ratio of 3 after it. That also needed 0.45 V, so the simpler DC coupling was kept.
+
+The settled oscillator deck now skips an attempt whose tank dies at its first step. At ss, band 0, 0.4 V, the third attempt started with both tank nodes falling below ground within 20 ps, and the tank never restarted, not even from a kick 1.5 times as large. Such an attempt is counted and not measured, and the next start repeats the last correction with the kick scaled by the dead attempt's first swing. That point then settled at its sixth attempt with 0.470 V of swing.
+
+## Results
+
+The `vco` bench now steps its drive by 25 mV from 0.5 V down to 0.25 V and prints the buffer's need over the least settled swing (`buffer_need_over_least_swing`, at most 0.8) and the buffer's own supply power at the three settled points. The runs were `benches/run.sh vco CORNER` on commit 272dafb of the clkbuf branch, at seed 0 with 2 ps steps. No half-step run was made. The power and swing are read from settled points, and the need from the stepped drive after 2.5 ns at each step.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Least settled swing, differential peak (V) | 0.548 | 0.470 | 0.592 |
+| Buffer need (V) | 0.25 | 0.35 | 0.1 (the least step) |
+| Need over least swing | 0.46 | 0.74 | 0.17 |
+| Divider need (V) | 0.275 | 0.5 | 0.15 |
+| Buffer supply power at band 0, stored band, band 7 (mW) | 8.53, 9.22, 9.85 | 6.87, 7.43, 7.69 | 10.08, 10.83, 11.97 |
+| Bench CPU (s) | 337 | 426 | 295 |
+
+The second stage costs about 1.6 mW at tt. Driven alone at 0.7 V of differential peak swing (development sweep, ideal 3.2 GHz drive through 5 ohm), the buffer draws 5.14 mA against 4.26 mA before. At ff the buffer's power at the stored band (10.8 mW) is over its 10 mW share of the power plan.
+
+The divider need at ss is new with the finer steps. The bench judges the divider by counting the rising edges of its first stage in the last four tank periods of a step, and at ss it counted one edge at 0.475 V and three at 0.375 V, against two at every other step from 0.5 V down to 0.275 V. Three edges in four periods means at least one interval shorter than two periods, so the divider did misbehave at 0.375 V, yet it worked again from 0.35 V down to 0.275 V. We have not found whether div32 loses its phase for a while after each 25 mV step or fails at those swings, so the ss divider need of 0.5 V (above the 0.47 V of band 0) is open.
+
+## Decks driven from the tank
+
+The noise deck `benches/noise/tank_edges.sp` and the pushing deck `benches/supply/buffer.sp` take the tank's swing, common mode and frequency from the settled point at the stored band and vctrl, and `benches/supply/sampled.sp` shares that drive. The model bench's mismatch samples use their noise point, and the block-noise bench settles its own point. A run whose clk_p or clk_n does not pass a quarter of the supply either side of mid-supply at that drive fails and names the swing. Neither the block-noise nor the pushing bench has been run with these changes. The tank deck alone at ss, driven at band 0's settled point (0.470 V at 0.759 V common mode and 2.768 GHz, through the deck's 100 ohm of poly), took both buffer outputs from 0.051 to 1.642 V, so it passes the check at the least ss swing.
+
+## Loop at tt
+
+The loop bench's ten-cycle run on transistors at tt (`benches/run.sh loop tt DIR --transistor-only`, seed 0) still locks with the new buffer. The free tank ran at 3198.23 MHz with vctrl at 0.990 V, all 10 judged cycles were randomized, the worst and mean errors were 41.8 and 38.8 ps with a pump charge of +77.4 fC, and the IP drew 18.39 mW against 16.75 mW before. The run took 20.0 CPU minutes (26.0 with the oscillator fit) and 21.6 minutes of wall time.
