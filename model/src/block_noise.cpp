@@ -481,10 +481,13 @@ std::string pwl(const std::vector<std::pair<double, double>>& points) {
 // deriv-when measure failed on some of these edges.
 constexpr double slope_span = 0.1;
 
-std::string crossing_measures(const std::string& node, const std::string& name, bool rising, double vdd, const std::string& after) {
+// Crossings slope_span·vdd apart about `centre`, mid-supply unless given
+std::string crossing_measures(const std::string& node, const std::string& name, bool rising, double vdd, const std::string& after,
+                              double centre = -1) {
+    if (centre < 0) centre = 0.5 * vdd;
     std::string edge = rising ? " rise=1" : " fall=1";
-    return "meas tran " + name + "_lo when v(" + node + ")=" + number((0.5 - slope_span / 2) * vdd) + edge + " td=" + after + "\n" +
-           "meas tran " + name + "_hi when v(" + node + ")=" + number((0.5 + slope_span / 2) * vdd) + edge + " td=" + after + "\n";
+    return "meas tran " + name + "_lo when v(" + node + ")=" + number(centre - slope_span / 2 * vdd) + edge + " td=" + after + "\n" +
+           "meas tran " + name + "_hi when v(" + node + ")=" + number(centre + slope_span / 2 * vdd) + edge + " td=" + after + "\n";
 }
 
 double crossing_slope(const std::map<std::string, double>& figures, const std::string& name, double vdd, const std::string& folder) {
@@ -530,7 +533,9 @@ const std::vector<std::tuple<std::string, std::string, bool>> tank_nodes{
 
 std::string tank_deck(const Corner& corner, const TankDrive& drive, double step) {
     std::string control, half = number(corner.vdd / 2);
-    control += crossing_measures("tank_p", "slope_tank_p", true, corner.vdd, "6n");
+    // The tank swings about its own common mode, which lies far below mid-supply, and at the
+    // settled swing it never reaches mid-supply plus the span at ff.
+    control += crossing_measures("tank_p", "slope_tank_p", true, corner.vdd, "6n", drive.common_mode);
     for (const auto& [name, node, rising] : tank_nodes)
         control += crossing_measures(node, "slope_" + name, rising, corner.vdd, "6n");
     std::string text = read_text(corner.root + "/benches/noise/tank_edges.sp");
