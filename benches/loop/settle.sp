@@ -54,8 +54,10 @@ Xlogic ref rst_n win warm_start sel0 sel1 sel2 rnd_en lock vddb vss pll_ctrl_spi
 
 .ic v(vctrl)={{VCTRL0}} v(xcore.xlpf.zero)={{VCTRL0}} v(xoscillator.cos)={{COS0}} v(xoscillator.sin)={{SIN0}}
 * SHUNT is empty on the first try and a 1 Tohm shunt on every node on the second (see the
-* loop operating-point note).
+* loop operating-point note). NODESET is empty on both, and on a third try it sets the line's
+* bias at the line-alone run's operating point, without the shunt.
 .option method=trap klu {{SHUNT}}
+{{NODESET}}
 
 .control
 set num_threads=1

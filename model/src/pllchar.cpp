@@ -265,9 +265,15 @@ double loop_time_constant(const PumpPoint& pump, const Oscillator& oscillator) {
 const std::string transient_note = "Transient op started";
 bool transient_start(const std::string& log) { return log.find(transient_note) != std::string::npos; }
 
+// The line alone at the stored code, with its bias at the operating point of the first run
+struct LineStep {
+    double span = 0, half_span = 0, cpu = 0;
+    double nbias = 0, pbias = 0;
+};
+
 struct Settling {
     pll::SettledVerdict verdict;
-    bool shunt = false;
+    bool shunt = false, nodeset = false;
     double start_error = 0, randomizer_on = -1, cpu = 0, tau = 0;
     std::size_t cycles = 0;
     std::vector<double> reference_edges, divider_edges;
@@ -311,7 +317,8 @@ Settling judge_settling(const pll::Waveforms& waves, double vdd, const std::stri
     return settling;
 }
 
-Settling settling_run(const Setting& setting, const WarmStart& codes, const Oscillator& oscillator, double tau) {
+Settling settling_run(const Setting& setting, const WarmStart& codes, const Oscillator& oscillator, double tau,
+                      std::shared_future<LineStep> line) {
     // divider phase at t = 0 that puts its first edge about 0.3 ns after the reference's
     const double first_reference = 1e-9, start_error = 0.3e-9;
     double divider_hz = reference_hz;
@@ -339,28 +346,46 @@ Settling settling_run(const Setting& setting, const WarmStart& codes, const Osci
     // No single operating-point method served every corner: at ss only a 1 Tohm shunt on every
     // node let ngspice find one, and at ff the shunt sent it into a transient start that did not
     // finish. So the run tries without the shunt and, when ngspice fails, once more with it.
+    // With the two-stage clock buffer's fit at ss both of those failed, and a nodeset of the
+    // line's bias at the line-alone run's operating point found the running bias, so that is
+    // the third try. It waits for the line run, which the first two tries need not do.
     std::string deck = pll::read_text(setting.root + "/benches/loop/settle.sp");
-    std::string folder = setting.dir + "/settle";
-    link_logic(setting.root, folder);
     keys["SHUNT"] = "";
-    double failed_cpu = 0;
-    auto result = pll::run_ngspice(folder, pll::fill_template(deck, keys), transient_note);
-    if (result.status != 0 || !pll::clean_log(result.log) || transient_start(result.log)) {
-        failed_cpu = result.cpu_seconds;
-        folder = setting.dir + "/settle_shunt";
+    keys["NODESET"] = "";
+    auto failed = [](const pll::RunResult& result) {
+        return result.status != 0 || !pll::clean_log(result.log) || transient_start(result.log);
+    };
+    auto run_try = [&](const std::string& name) {
+        std::string folder = setting.dir + "/" + name;
         link_logic(setting.root, folder);
+        return std::make_pair(folder, pll::run_ngspice(folder, pll::fill_template(deck, keys), transient_note));
+    };
+
+    double failed_cpu = 0;
+    auto [folder, result] = run_try("settle");
+    if (failed(result)) {
+        failed_cpu += result.cpu_seconds;
         keys["SHUNT"] = "rshunt=1e12";
-        result = pll::run_ngspice(folder, pll::fill_template(deck, keys), transient_note);
-        if (transient_start(result.log))
-            throw std::runtime_error("the settling run's operating point needed a transient start, which moves the "
-                                     "oscillator's phase and vctrl from the run's start (" + folder + ")");
-        if (result.status != 0 || !pll::clean_log(result.log))
-            throw std::runtime_error("ngspice failed or printed an error in " + folder + " (see run.log)");
+        std::tie(folder, result) = run_try("settle_shunt");
     }
+    if (failed(result)) {
+        failed_cpu += result.cpu_seconds;
+        auto bias = line.get();
+        keys["SHUNT"] = "";
+        keys["NODESET"] = ".nodeset v(xcore.xrandomizer.nbias)=" + number(bias.nbias) +
+                          " v(xcore.xrandomizer.pbias)=" + number(bias.pbias);
+        std::tie(folder, result) = run_try("settle_nodeset");
+    }
+    if (transient_start(result.log))
+        throw std::runtime_error("the settling run's operating point needed a transient start, which moves the "
+                                 "oscillator's phase and vctrl from the run's start (" + folder + ")");
+    if (result.status != 0 || !pll::clean_log(result.log))
+        throw std::runtime_error("ngspice failed or printed an error in " + folder + " (see run.log)");
 
     auto settling = judge_settling(pll::read_raw(folder + "/settle.raw"), setting.vdd, switch_node, tau);
     settling.cpu = failed_cpu + result.cpu_seconds;
     settling.shunt = !keys["SHUNT"].empty();
+    settling.nodeset = !keys["NODESET"].empty();
     return settling;
 }
 
@@ -482,6 +507,7 @@ int compare_finished(const std::string& folder) {
     inputs.codes.corner = corner;
 
     std::string settle = folder + (figure(figures, "settle_shunt", log_path) > 0.5 ? "/settle_shunt" : "/settle");
+    if (figures.count("settle_nodeset") && figures.at("settle_nodeset") > 0.5) settle = folder + "/settle_nodeset";
     std::string deck = pll::read_text(settle + "/deck.sp");
     auto deck_value = [&](const std::string& text, const std::string& key, const std::string& source) {
         auto at = text.find(key + "=");
@@ -523,10 +549,6 @@ struct TransistorRun {
 // and the oscillator's varactors, whose capacitance the oscillator fit measures.
 constexpr double filter_cz = 80e-12;
 
-struct LineStep {
-    double span = 0, half_span = 0, cpu = 0;
-};
-
 // The line's span at the settling run's maximum step and at half of it, from short runs of
 // the randomizer alone at the stored code
 LineStep line_step(const Setting& setting, const WarmStart& codes) {
@@ -548,7 +570,12 @@ LineStep line_step(const Setting& setting, const WarmStart& codes) {
     for (std::size_t i = 0; i < runs.size(); ++i) {
         auto result = runs[i].get();
         line.cpu += result.cpu_seconds;
-        spans.push_back(figure(pll::printed_figures(result.log), "span_ns", folders[i]) * 1e-9);
+        auto figures = pll::printed_figures(result.log);
+        spans.push_back(figure(figures, "span_ns", folders[i]) * 1e-9);
+        if (i == 0) {
+            line.nbias = figure(figures, "nbias_op_v", folders[i]);
+            line.pbias = figure(figures, "pbias_op_v", folders[i]);
+        }
     }
     line.span = spans[0];
     line.half_span = spans[1];
@@ -875,8 +902,8 @@ int loop_bench(const Options& options) {
         return 0;
     }
 
-    auto settle = std::async(std::launch::async, settling_run, setting, codes, oscillator, tau);
-    auto line = std::async(std::launch::async, line_step, setting, codes);
+    std::shared_future<LineStep> line = std::async(std::launch::async, line_step, setting, codes).share();
+    auto settle = std::async(std::launch::async, settling_run, setting, codes, oscillator, tau, line);
     std::future<TransistorRun> transistors;
     if (!options.settle_only) transistors = std::async(std::launch::async, transistor_run, setting, codes, oscillator);
 
@@ -905,6 +932,7 @@ int loop_bench(const Options& options) {
               << ", every other block on transistors (schematic)\n";
     std::cout << "settle_step_ps = " << setting.settle_step * 1e12 << "\n";
     std::cout << "settle_shunt = " << (settled.shunt ? 1 : 0) << "\n";
+    std::cout << "settle_nodeset = " << (settled.nodeset ? 1 : 0) << "\n";
     print_settling(settled);
     std::cout << "settled_locked = " << (settled.verdict.locked ? 1 : 0) << "\n";
 

@@ -36,3 +36,28 @@ The noise deck `benches/noise/tank_edges.sp` and the pushing deck `benches/suppl
 ## Loop at tt
 
 The loop bench's ten-cycle run on transistors at tt (`benches/run.sh loop tt DIR --transistor-only`, seed 0) still locks with the new buffer. The free tank ran at 3198.23 MHz with vctrl at 0.990 V, all 10 judged cycles were randomized, the worst and mean errors were 41.8 and 38.8 ps with a pump charge of +77.4 fC, and the IP drew 18.39 mW against 16.75 mW before. The run took 20.0 CPU minutes (26.0 with the oscillator fit) and 21.6 minutes of wall time.
+
+## Loop starts with the second stage
+
+In the sign-off run of 0121dc2 the second stage broke two starts, so it was taken out again. The loop bench's settling run at ss found no operating point without ngspice's transient start, neither on its first try nor on its shunt retry, and the model bench at ff seed 2 had its oscillator noise point fail to settle and its kicked run fail its operating point. The stage is now back unchanged, with the same sizes as above.
+
+The settling deck does not contain the clock buffer. It runs the behavioural oscillator, and what the buffer changes is the oscillator fit that feeds it: at ss the lock point moved to vctrl 1.0916 V, with a Kvco of 155 MHz/V and 0.886 pF on vctrl. From that start both tries failed again in our own run (`benches/run.sh loop ss DIR --settle-only`, seed 0). Newton, gmin and source stepping all failed, with ngspice naming the node between the randomizer bias's top two divider resistors as singular, and each try stopped at its transient start after about a CPU minute.
+
+The line alone at the same codes finds the bias running at ss (nbias 1.109 V, pbias 0.297 V), so the settling run now takes a third try that puts a `.nodeset` on the line's nbias and pbias at the line-alone run's operating point, without the shunt. ngspice then finds the operating point by dynamic gmin stepping, for the first point and for the second one that the logic's events ask for, with the bias at nbias 1.1087 V and pbias 0.2963 V. The third try waits for the line run, but it is made only when both earlier tries have failed, so tt and ff are not slowed. The bench prints `settle_nodeset` beside `settle_shunt` to say which try it judged.
+
+That operating point leaves the PFD's window latch balanced at 0.68 and 0.91 V, with win high, where the first try at tt finds win low. The reference and divider edges of the second cycle write it low at 14.0 ns, before the logic leaves reset at 15 ns, so the logic sees the same window sequence as at tt (win rises at 114 ns at ss and at 133 ns at tt). We also tried nodeset terms that set the latch with win low. The gmin stepping did not hold them, the operating point came out the same to every printed digit, and they were taken out again. The ss run in the table below was made with them in the deck.
+
+| Settling run, 40 ps step, seed 0 | tt | ss |
+|---|---|---|
+| Try judged | first | nodeset |
+| Residual settled error (ps) | 31.9 | 10.8 |
+| Settled scatter (ps) | 1.85 | 2.30 |
+| Settled drift (ps) | -1.06 | -0.54 |
+| Worst error of the judged cycles (ps) | 12.4 | -29.9 |
+| Randomizer on (us) | 0.311 | 0.291 |
+| Randomized judged cycles, slips | 64, 0 | 64, 0 |
+| Locked | yes | yes |
+| Settling CPU, failed tries included (min) | 20.8 | 21.3 |
+| Fit, pump, line and settling CPU (min) | 29.5 | 29.9 |
+
+Both runs were made on the clkbuf branch with `KOSI_STROBE_OWN_RUNS=1 benches/run.sh loop CORNER DIR --settle-only`. At ss the lock point, Kvco and capacitance are as above, and at tt the fit gave vctrl 0.980 V, 182 MHz/V and 1.23 pF. The transistor run and the ff settling run were not made.
