@@ -53,7 +53,7 @@ That operating point leaves the PFD's window latch balanced at 0.68 and 0.91 V, 
 | Residual settled error (ps) | 31.9 | 10.8 |
 | Settled scatter (ps) | 1.85 | 2.30 |
 | Settled drift (ps) | -1.06 | -0.54 |
-| Worst error of the judged cycles (ps) | 12.4 | -29.9 |
+| Worst error (ps) | 12.4 | -29.9 |
 | Randomizer on (us) | 0.311 | 0.291 |
 | Randomized judged cycles, slips | 64, 0 | 64, 0 |
 | Locked | yes | yes |
@@ -61,3 +61,9 @@ That operating point leaves the PFD's window latch balanced at 0.68 and 0.91 V, 
 | Fit, pump, line and settling CPU (min) | 29.5 | 29.9 |
 
 Both runs were made on the clkbuf branch with `KOSI_STROBE_OWN_RUNS=1 benches/run.sh loop CORNER DIR --settle-only`. At ss the lock point, Kvco and capacitance are as above, and at tt the fit gave vctrl 0.980 V, 182 MHz/V and 1.23 pF. The transistor run and the ff settling run were not made.
+
+The `vco` bench was run again on the branch with the stage back (`benches/run.sh vco CORNER DIR`, seed 0). It read the same figures as before: need over least swing 0.456, 0.745 and 0.169 at tt, ss and ff (needs 0.25, 0.35 and 0.1 V against least swings of 0.548, 0.470 and 0.592 V), and buffer power at the stored band of 9.22, 7.43 and 10.83 mW, in 292, 362 and 293 CPU s.
+
+## Model bench at ff, seed 2
+
+The model bench at ff with seed 2 (`benches/run.sh model ff DIR --seed 2`) now runs through with the second stage, on the two fallbacks that the oscillator noise run gained after the sign-off run of 0121dc2. The noise point at the stored vctrl did not settle, so the bench moved it 20 mV up and it settled at 0.785 V. The kicked run at a 3 ps step went into ngspice's transient start with a varactor's cosh out of range, and its retry at 1.5 ps with gmin at 1e-11 found the operating point. The sample gave 0.651 ps of jitter against 0.716 ps with the one-stage buffer (development run of 6c6c09c). The clock buffer's term fell from 0.150 to 0.013 ps. It is now read with the second stage and with the tank deck driven at the settled point, and we have not run the two changes apart. The oscillator's term moved from 0.385 to 0.357 ps at the shifted noise point. The run took 29.0 CPU minutes.
