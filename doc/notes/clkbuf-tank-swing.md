@@ -45,7 +45,7 @@ The settling deck does not contain the clock buffer. It runs the behavioural osc
 
 The line alone at the same codes finds the bias running at ss (nbias 1.109 V, pbias 0.297 V), so the settling run now takes a third try that puts a `.nodeset` on the line's nbias and pbias at the line-alone run's operating point, without the shunt. ngspice then finds the operating point by dynamic gmin stepping, for the first point and for the second one that the logic's events ask for, with the bias at nbias 1.1087 V and pbias 0.2963 V. The third try waits for the line run, but it is made only when both earlier tries have failed, so tt and ff are not slowed. The bench prints `settle_nodeset` beside `settle_shunt` to say which try it judged.
 
-That operating point leaves the PFD's window latch balanced at 0.68 and 0.91 V, with win high, where the first try at tt finds win low. The reference and divider edges of the second cycle write it low at 14.0 ns, before the logic leaves reset at 15 ns, so the logic sees the same window sequence as at tt (win rises at 114 ns at ss and at 133 ns at tt). We also tried nodeset terms that set the latch with win low. The gmin stepping did not hold them, the operating point came out the same to every printed digit, and they were taken out again. The ss run in the table below was made with them in the deck.
+That operating point leaves the PFD's window latch balanced at 0.68 and 0.91 V, with win high, where the first try at tt finds win low. The reference and divider edges of the second cycle write it low at 14.0 ns, before the logic leaves reset at 15 ns, so the logic sees the same window sequence as at tt (win rises at 114 ns at ss and at 133 ns at tt). We also tried nodeset terms that set the latch with win low. The gmin stepping did not hold them, every node voltage of the operating point came out within 10 nV of the try without them, and they were taken out again. The ss run in the table below was made with them in the deck. An earlier ss run of the third try without them was stopped by hand after the randomizer had turned on, because the message that ngspice prints at the deck's stop on rnd_en was misread as a failure.
 
 | Settling run, 40 ps step, seed 0 | tt | ss |
 |---|---|---|
