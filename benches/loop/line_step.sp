@@ -82,6 +82,10 @@ Xlost_load lost vss vss vddb vddb lost_q sky130_fd_sc_hd__buf_2
 set num_threads=1
 set filetype=binary
 
+* OPTRAN is empty for ngspice's own sequence. An unseeded run at ff skips its gmin stepping,
+* which fails there before source stepping and the transient start.
+{{OPTRAN}}
+
 * Pulse k leaves tap 0 about 5.6 + 10k ns and reaches tap 8 one span later. The first pulse
 * lets the bias take up the line's load and the pulses from 1 to the last are measured, two of
 * them in about 130 CPU s at tt and a 20 ps step. The span still creeps by 0.03 to 0.1% a cycle

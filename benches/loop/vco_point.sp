@@ -178,6 +178,10 @@ let value = taps[4]
 alterparam st_t2 = $&value
 let value = taps[6]
 alterparam st_t3 = $&value
+
+* A point beside a settled one in the same band may take that point's learned start instead
+* (WARM_START, empty for a start from the operating point), which saves it one or two attempts.
+{{WARM_START}}
 destroy all
 
 while done = 0
@@ -465,6 +469,10 @@ let start_xdiv32_gate_p_v = bstart[0]
 let start_xdiv32_gate_n_v = bstart[1]
 let start_xclkbuf_xpath_p_gate_v = bstart[2]
 let start_xclkbuf_xpath_n_gate_v = bstart[3]
+let input_bias_mean_0_v = bbase[0]
+let input_bias_mean_1_v = bbase[1]
+let input_bias_mean_2_v = bbase[2]
+let input_bias_mean_3_v = bbase[3]
 let settle_attempts = attempt
 print freq_hz
 print settle_attempts
@@ -497,5 +505,9 @@ print start_xdiv32_gate_p_v
 print start_xdiv32_gate_n_v
 print start_xclkbuf_xpath_p_gate_v
 print start_xclkbuf_xpath_n_gate_v
+print input_bias_mean_0_v
+print input_bias_mean_1_v
+print input_bias_mean_2_v
+print input_bias_mean_3_v
 .endc
 .end

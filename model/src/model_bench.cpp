@@ -127,8 +127,10 @@ LineSpan line_span(const Corner& corner, const StoredCodes& stored, int code, co
     line.code = code;
 
     // A run seeded from the stored code's operating point skips most of ngspice's gmin stepping.
-    // Should the seed lead it astray, the run is made once more unseeded.
+    // Should the seed lead it astray, the run is made once more unseeded. An unseeded run takes the
+    // randomizer decks' full start, which leaves out gmin stepping at ff.
     RunResult result;
+    keys["OPTRAN"] = "";
     if (!nodeset_file.empty()) {
         keys["NODESET"] = ".include " + nodeset_file;
         try {
@@ -141,6 +143,7 @@ LineSpan line_span(const Corner& corner, const StoredCodes& stored, int code, co
     }
     if (!line.seeded) {
         keys["NODESET"] = "";
+        keys["OPTRAN"] = full_start_optran(corner.name);
         result = checked_run(folder, fill_template(deck, keys));
     }
     line.cpu += result.cpu_seconds;
@@ -313,9 +316,21 @@ int jitter_sample(const Corner& corner, const StoredCodes& codes) {
     auto trim = std::async(std::launch::async, [&] { return trim_line(corner, codes); });
     auto blocks = std::async(std::launch::async, [&] { return block_noise(corner); });
     auto pump = std::async(std::launch::async, pump_code, corner, codes.icp);
-    auto upper = std::async(std::launch::async, oscillator_point, corner, codes.band, codes.vctrl + kvco_chord);
     auto vco = vco_noise(corner, codes.band, codes.vctrl, vco_noise_step);
-    auto above = upper.get();
+
+    // The second point starts from the noise point's learned start, and from the operating point
+    // should that fail.
+    double upper_vctrl = codes.vctrl + kvco_chord;
+    OscillatorPoint above;
+    bool upper_warm = true;
+    try {
+        above = oscillator_point(corner, codes.band, upper_vctrl, warm_start(vco.point_figures, upper_vctrl - vco.vctrl));
+    } catch (const FailedRun& failure) {
+        std::cout << "the second oscillator point failed from the noise point's start: " << failure.what() << "\n";
+        upper_warm = false;
+        above = oscillator_point(corner, codes.band, upper_vctrl);
+        above.cpu += failure.cpu_seconds;
+    }
     auto stored = pump.get();
     auto block = blocks.get();
     auto skew = skews.get();
@@ -335,6 +350,8 @@ int jitter_sample(const Corner& corner, const StoredCodes& codes) {
     print("oscillator_vctrl_v", vco.vctrl);
     print("kvco_mhz_per_v", kvco * 1e-6);
     print("vctrl_cap_pf", above.vctrl_cap * 1e12);
+    print("upper_point_warm_start", upper_warm ? 1 : 0);
+    print("upper_point_attempts", figure(above.figures, "settle_attempts", "the second oscillator point"));
     print("upper_point_cpu_s", above.cpu);
 
     // pump offsets at the lock points
@@ -405,6 +422,9 @@ int jitter_sample(const Corner& corner, const StoredCodes& codes) {
         print("vco_device_" + rank + "_share_1mhz", vco.devices[i].share_1m);
         print("vco_device_" + rank + "_share_10mhz", vco.devices[i].share_10m);
     }
+    print("vco_point_cpu_s", vco.point_cpu);
+    print("vco_kicked_cpu_s", vco.isf_cpu);
+    print("vco_noise_points_cpu_s", vco.noise_cpu);
     print("vco_kicked_step_ps", vco.step * 1e12);
     print("vco_kicked_run_retried", vco.isf_retried ? 1 : 0);
     print("vco_noise_cpu_s", vco.cpu);
@@ -492,9 +512,22 @@ int model_bench(const std::vector<std::string>& options) {
     std::vector<std::future<PumpCode>> pump_runs;
     for (int code : pump_codes) pump_runs.push_back(std::async(std::launch::async, pump_code, corner, code));
     auto line = std::async(std::launch::async, line_spans_run, corner, codes);
-    auto push = std::async(std::launch::async, [&] { return pushing(corner); });
     auto ripple = std::async(std::launch::async, [&] { return randomizer_ripple(corner); });
-    auto tuning = tuning_runs(corner, codes.band);
+
+    // The pushing decks' oscillator point lies in the centre point's band, so it starts from the
+    // centre point's learned start once that has settled.
+    std::future<Pushing> push;
+    auto start_pushing = [&](const OscillatorPoint& centre) {
+        std::string warm;
+        try {
+            warm = warm_start(centre.figures, codes.vctrl - centre.tank.vctrl);
+        } catch (const std::exception& error) {
+            std::cout << "the pushing decks' oscillator point starts from its operating point: " << error.what() << "\n";
+        }
+        push = std::async(std::launch::async, [&corner, warm] { return pushing(corner, 4e-12, 0, warm); });
+    };
+    auto tuning = tuning_runs(corner, codes.band, start_pushing);
+    if (!push.valid()) throw std::logic_error("the pushing decks did not start");
     check_monotonic(tuning.table);
     write_tuning_table(corner.dir + "/tuning.txt", corner.name + ", tank model pinned to the settled points", tuning.table);
     auto lock = lock_point(tuning.table, reference_hz * divide_ratio, vco_window_centre, vco_grid_step);
@@ -670,7 +703,8 @@ int model_bench(const std::vector<std::string>& options) {
     auto rippled = ripple.get();
     auto sensitivities = supply_sensitivities(pushed, rippled);
     std::cout << "supply pushing at the stored codes, 20 mV pp of ripple on each block's own supply through 0.2 ohm (benches/supply): "
-              << "the oscillator's frequency and each path's delay regressed on the supply at the edge and on its quadrature\n";
+              << "the oscillator's frequency and each path's delay regressed on the supply at the edge and on its quadrature; "
+              << "the oscillator point at " << number(pushed.vctrl) << " V starts from the tuning table's centre point\n";
     print("push_vco_mhz_per_v", pushed.vco.slope * 1e-6);
     print("push_buffer_ps_per_mv", pushed.buffer.slope * 1e9);
     print("push_divider_ps_per_mv", pushed.divider.slope * 1e9);
@@ -678,6 +712,8 @@ int model_bench(const std::vector<std::string>& options) {
     print("push_reference_minus_divider_ps_per_mv", (pushed.reference.slope - pushed.divider.slope) * 1e9);
     print("push_vco_lag_deg", pushed.vco.lag);
     print("push_buffer_lag_deg", pushed.buffer.lag);
+    print("push_point_warm_start", pushed.point_warm ? 1 : 0);
+    print("push_point_attempts", pushed.point_attempts);
     print("push_point_cpu_s", pushed.point_cpu);
     print("push_vco_cpu_s", pushed.vco_cpu);
     print("push_buffer_cpu_s", pushed.buffer_cpu);

@@ -73,6 +73,7 @@ std::map<std::string, std::string> common_keys(const Setting& setting, const War
         {"NETLIST", setting.netlist},
         {"ROOT", setting.root},
         {"STDCELLS", pll::standard_cells()},
+        {"WARM_START", ""},
     };
     code_bits(keys, "BAND", codes.band, 3);
     code_bits(keys, "ICP", codes.icp, 5);
@@ -540,6 +541,7 @@ LineStep line_step(const Setting& setting, const WarmStart& codes) {
         keys["HALF"] = number(0.5 * setting.vdd);
         keys["LAST"] = "2";
         keys["NODESET"] = "";
+        keys["OPTRAN"] = "";
         folders.push_back(setting.dir + "/line_step_" + number(step * 1e12) + "ps");
         runs.push_back(std::async(std::launch::async, checked_run, folders.back(), pll::fill_template(deck, keys)));
     }

@@ -281,42 +281,30 @@ std::string start_node(const std::string& name) {
     return found->second;
 }
 
-struct Point {
-    double vctrl = 0, frequency = 0, swing = 0, common_mode = 0, cpu = 0;
-    std::string start_ic, start_option;
-};
-
-Point settled_point(const Corner& corner, int band, double vctrl) {
+PushingStart settled_point(const Corner& corner, int band, double vctrl, const std::string& warm) {
     auto keys = vco_keys(corner, band);
     keys["VCTRL"] = number(vctrl);
-    std::string used, folder = corner.dir + "/point_" + number(vctrl);
+    keys["WARM_START"] = warm;
+    std::string used, folder = corner.dir + "/point_" + number(vctrl) + (warm.empty() ? "" : "_warm");
     auto result = oscillator_point_run(folder, read_text(corner.root + "/benches/loop/vco_point.sp"), keys, used,
                                        lock_point_gmin_first(corner.name));
-    auto figures = printed_figures(result.log);
-    if (figure(figures, "settled", used) < 0.5)
-        throw FailedRun("the oscillator point in " + used + " did not settle", result.cpu_seconds);
-    Point point;
-    point.vctrl = vctrl;
-    point.frequency = figure(figures, "freq_hz", used);
-    point.swing = figure(figures, "amp_diff_v", used);
-    point.common_mode = figure(figures, "tank_cm_v", used);
-    point.cpu = result.cpu_seconds;
-    point.start_option = used == folder ? "" : "gmin=1e-11";
-    for (const auto& [name, value] : figures)
-        if (name.rfind("start_", 0) == 0) point.start_ic += " v(" + start_node(name) + ")=" + number(value);
-    if (point.start_ic.empty()) throw std::runtime_error("vco_point.sp printed no start values in " + used);
+    auto point = pushing_start(printed_figures(result.log), vctrl, used != folder, result.cpu_seconds, used);
+    point.warm = !warm.empty();
     return point;
 }
 
 // The forced start failed its first step both ways at tt, band 4, 0.983 V, so a stored vctrl whose
 // point fails is moved by the oscillator bench's centre shift, up and then down. 20 mV moves the
-// frequency by under 4 MHz, which leaves the pushing as it is. The failed tries' CPU counts.
-Point lock_point(const Corner& corner, const StoredCodes& codes) {
+// frequency by under 4 MHz, which leaves the pushing as it is. A warm start that fails is made
+// once more from the operating point first. The failed tries' CPU counts.
+PushingStart lock_point(const Corner& corner, const StoredCodes& codes, const std::string& warm) {
+    std::vector<std::pair<double, std::string>> tries{{0.0, ""}, {vco_centre_shift, ""}, {-vco_centre_shift, ""}};
+    if (!warm.empty()) tries.insert(tries.begin(), {0.0, warm});
     double failed_cpu = 0;
     std::string failures;
-    for (double shift : {0.0, vco_centre_shift, -vco_centre_shift}) {
+    for (const auto& [shift, start] : tries) {
         try {
-            Point point = settled_point(corner, codes.band, codes.vctrl + shift);
+            PushingStart point = settled_point(corner, codes.band, codes.vctrl + shift, start);
             point.cpu += failed_cpu;
             return point;
         } catch (const FailedRun& failure) {
@@ -340,10 +328,27 @@ bool lock_point_gmin_first(const std::string& corner) {
     throw std::invalid_argument("lock_point_gmin_first: no corner \"" + corner + "\"");
 }
 
-Pushing pushing(const Corner& corner, double step, int reference_stages) {
+PushingStart pushing_start(const std::map<std::string, double>& figures, double vctrl, bool gmin, double cpu,
+                           const std::string& folder) {
+    if (figure(figures, "settled", folder) < 0.5) throw FailedRun("the oscillator point in " + folder + " did not settle", cpu);
+    PushingStart point;
+    point.vctrl = vctrl;
+    point.frequency = figure(figures, "freq_hz", folder);
+    point.swing = figure(figures, "amp_diff_v", folder);
+    point.common_mode = figure(figures, "tank_cm_v", folder);
+    point.cpu = cpu;
+    point.start_option = gmin ? "gmin=1e-11" : "";
+    point.attempts = static_cast<int>(figure(figures, "settle_attempts", folder));
+    for (const auto& [name, value] : figures)
+        if (name.rfind("start_", 0) == 0) point.start_ic += " v(" + start_node(name) + ")=" + number(value);
+    if (point.start_ic.empty()) throw std::runtime_error("vco_point.sp printed no start values in " + folder);
+    return point;
+}
+
+Pushing pushing(const Corner& corner, double step, int reference_stages, const std::string& warm) {
     auto chain = reference_chain(reference_stages);
     auto codes = stored_codes(corner.root, corner.name, true);
-    Point point = lock_point(corner, codes);
+    PushingStart point = lock_point(corner, codes, warm);
     const double period = 1 / point.frequency;
     const double reference_period = 1 / reference_hz;
 
@@ -352,6 +357,8 @@ Pushing pushing(const Corner& corner, double step, int reference_stages) {
     result.frequency = point.frequency;
     result.swing = point.swing;
     result.point_cpu = point.cpu;
+    result.point_warm = point.warm;
+    result.point_attempts = point.attempts;
     result.step = step;
     result.reference_stages = reference_stages;
     result.ripple_pp = 2 * ripple_amplitude;

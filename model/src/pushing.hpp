@@ -1,6 +1,7 @@
 // Supply sensitivities of the oscillator and of the timing paths at a corner's lock point
 #pragma once
 #include <cstddef>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -67,6 +68,8 @@ struct Pushing {
     int reference_stages = 0;
     double vctrl = 0, frequency = 0, swing = 0;                  // the settled oscillator point
     double point_cpu = 0, vco_cpu = 0, buffer_cpu = 0, sampled_cpu = 0;
+    bool point_warm = false;
+    int point_attempts = 0;
     double step = 0, ripple_pp = 0;
     double vco_ripple_hz = 0, buffer_ripple_hz = 0, sampled_ripple_hz = 0;
 };
@@ -78,7 +81,23 @@ struct Pushing {
 // and the retry at gmin 1e-11 is the point the decks take. Throws on an unknown corner.
 bool lock_point_gmin_first(const std::string& corner);
 
-Pushing pushing(const Corner& corner, double step = 4e-12, int reference_stages = 0);
+// warm holds WARM_START lines of benches/loop/vco_point.sp for the oscillator point, empty for a
+// start from the operating point.
+Pushing pushing(const Corner& corner, double step = 4e-12, int reference_stages = 0, const std::string& warm = "");
+
+// A settled oscillator point as the tank deck starts from it: its .ic terms from the printed
+// start_ values and its start option
+struct PushingStart {
+    double vctrl = 0, frequency = 0, swing = 0, common_mode = 0, cpu = 0;
+    std::string start_ic, start_option;
+    int attempts = 0;
+    bool warm = false;
+};
+
+// From the figures of a run of benches/loop/vco_point.sp at vctrl. Throws when the point did not
+// settle, a figure is missing, a start value names no known node or there is none.
+PushingStart pushing_start(const std::map<std::string, double>& figures, double vctrl, bool gmin, double cpu,
+                           const std::string& folder);
 
 int pushing_bench(const std::vector<std::string>& options);
 

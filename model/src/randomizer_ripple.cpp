@@ -128,7 +128,7 @@ RippleRun ripple_run(const Corner& corner, std::map<std::string, std::string> ke
         folder = corner.dir + "/" + run.name + (start.held ? "_held" : "") + (start.transient ? "_transient" : "");
         keys["HELD"] = start.held ? ".include " + held_file : "";
         keys["SHUNT"] = start.shunt ? "rshunt=1e12" : "";
-        keys["OPTRAN"] = start.transient ? "optran 1 1 1 100n 10u 0" : "optran 1 1 1 1n 4n 0";
+        keys["OPTRAN"] = start.transient ? full_start_optran(corner.name) : "optran 1 1 1 1n 4n 0";
         try {
             result = start_try(folder, fill_template(deck, keys), start.transient);
             run.held = start.held;
@@ -171,6 +171,12 @@ RippleRun ripple_run(const Corner& corner, std::map<std::string, std::string> ke
 }
 
 }  // namespace
+
+std::string full_start_optran(const std::string& corner) {
+    if (corner == "tt" || corner == "ss") return "optran 1 1 1 100n 10u 0";
+    if (corner == "ff") return "optran 1 0 1 100n 10u 0";
+    throw std::invalid_argument("full_start_optran: no corner \"" + corner + "\"");
+}
 
 SupplyFilter parse_supply_filter(const std::string& text) {
     auto comma = text.find(',');

@@ -90,6 +90,12 @@ struct RandomizerRipple {
 
 constexpr double default_step = 20e-12, default_ripple = 100e-3;
 
+// ngspice's own operating point sequence with its 10 us transient start, as an optran line for a
+// deck of the randomizer with the PFD and pump. At ff its gmin stepping fails every time and
+// source stepping then fails as well, so it is skipped there and the transient start follows
+// source stepping at once. Throws on an unknown corner.
+std::string full_start_optran(const std::string& corner);
+
 // The static run, then the four ripple runs from its operating point. The ripple is run at
 // `ripple` pp and the skew scaled linearly to 20 mV pp, because at 20 mV the step error of the
 // separate runs outweighs the skew. Throws when a run fails or any run's bias started in its

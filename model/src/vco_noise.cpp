@@ -14,6 +14,7 @@
 #include <stdexcept>
 
 #include "measure.hpp"
+#include "pushing.hpp"
 #include "raw.hpp"
 #include "run.hpp"
 #include "vco_runs.hpp"
@@ -347,14 +348,15 @@ VcoNoise vco_noise(const Corner& corner, int band, double vctrl, double max_step
     // The forced start can fail its first step at one vctrl on the solver's path alone (tt, band 4,
     // 0.983 V, a varactor's cosh out of range), so a failed point moves 20 mV up, as the tuning
     // runs' centre point does. A point whose attempts end without settling moves up the same way
-    // (ff seed 1, 0.765 V, with the two-stage clock buffer).
+    // (ff seed 1, 0.765 V, with the two-stage clock buffer). At ff the plain start at the stored
+    // codes fails as the pushing bench's does (seed 2), so there the gmin try runs first.
     auto keys = vco_keys(corner, band);
     std::string folder;
     std::string deck = read_text(corner.root + "/benches/loop/vco_point.sp");
     RunResult point;
     try {
         keys["VCTRL"] = number(vctrl);
-        point = oscillator_point_run(corner.dir + "/noise_point", deck, keys, folder);
+        point = oscillator_point_run(corner.dir + "/noise_point", deck, keys, folder, lock_point_gmin_first(corner.name));
         if (figure(printed_figures(point.log), "settled", folder) < 0.5)
             throw FailedRun("the oscillator point in " + folder + " did not settle", point.cpu_seconds);
     } catch (const FailedRun& failure) {
@@ -374,6 +376,7 @@ VcoNoise vco_noise(const Corner& corner, int band, double vctrl, double max_step
     if (figure(figures, "settled", folder) < 0.5) throw FailedRun("the oscillator point in " + folder + " did not settle", out.cpu);
     out.carrier = figure(figures, "freq_hz", folder);
     out.swing = figure(figures, "amp_diff_v", folder) / 2;
+    out.point_figures = figures;
 
     // qmax of tank_p against the differential mode's virtual ground
     double node_capacitance = 1 / (std::pow(2 * pi * out.carrier, 2) * coil_inductance / 2);

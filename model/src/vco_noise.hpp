@@ -74,6 +74,7 @@ struct VcoNoise {
     double gamma_rms_tank = 0, gamma_dc_tank = 0, gamma_rms_common = 0, gamma_dc_common = 0;
     double qmax = 0, kick_charge = 0, carrier = 0, swing = 0;
     double vctrl = 0;   // where the point settled, the stored vctrl or 20 mV above it
+    std::map<std::string, double> point_figures;   // what the oscillator point printed
     double linearity = 0;   // with linearity: largest |Gamma| difference at twice the kick, over the tank's peak |Gamma|
     std::vector<double> gate_gain;   // Hz/V of one varactor gate (p side) of each section
     double step = 0, cpu = 0, point_cpu = 0, isf_cpu = 0, noise_cpu = 0;

@@ -15,15 +15,44 @@ std::map<std::string, std::string> vco_keys(const Corner& corner, int band) {
         {"NETLIST", corner.netlist},
         {"ROOT", corner.root},
         {"STDCELLS", standard_cells()},
+        {"WARM_START", ""},
     };
     code_bits(keys, "BAND", band, 3);
     return keys;
 }
 
-OscillatorPoint oscillator_point(const Corner& corner, int band, double vctrl) {
+std::string warm_start(const std::map<std::string, double>& figures, double vctrl_shift) {
+    auto get = [&figures](const std::string& name) {
+        auto found = figures.find(name);
+        if (found == figures.end()) throw std::runtime_error("warm start: the settled point printed no " + name);
+        if (!std::isfinite(found->second)) throw std::runtime_error("warm start: " + name + " is not finite");
+        return found->second;
+    };
+    if (get("settled") < 0.5) throw std::runtime_error("warm start: the point it would start from did not settle");
+    if (!std::isfinite(vctrl_shift) || std::fabs(vctrl_shift) > 0.2) throw std::runtime_error("warm start: vctrl shift out of range");
+    double tank_p = get("start_tank_p_v"), tank_n = get("start_tank_n_v");
+    std::string lines;
+    auto let = [&lines](const std::string& name, double value) { lines += "let " + name + " = " + number(value) + "\n"; };
+    let("cm_start", (tank_p + tank_n) / 2);
+    let("kick", (tank_p - tank_n) / 2);
+    let("vc_start", get("start_vctrl_v") + vctrl_shift);
+    let("fprev", get("freq_hz"));
+    const char* gates[] = {"0p", "0n", "1p", "1n", "2p", "2n", "3p", "3n"};
+    for (int i = 0; i < 8; ++i) let("gstart[" + std::to_string(i) + "]", get(std::string("start_gate") + gates[i] + "_v"));
+    const char* inputs[] = {"xdiv32_gate_p", "xdiv32_gate_n", "xclkbuf_xpath_p_gate", "xclkbuf_xpath_n_gate"};
+    for (int i = 0; i < 4; ++i) {
+        std::string index = std::to_string(i);
+        let("bstart[" + index + "]", get(std::string("start_") + inputs[i] + "_v"));
+        let("bbase[" + index + "]", get("input_bias_mean_" + index + "_v"));
+    }
+    return lines;
+}
+
+OscillatorPoint oscillator_point(const Corner& corner, int band, double vctrl, const std::string& start) {
     auto keys = vco_keys(corner, band);
     keys["VCTRL"] = number(vctrl);
-    std::string folder = corner.dir + "/point_b" + std::to_string(band) + "_" + number(vctrl);
+    keys["WARM_START"] = start;
+    std::string folder = corner.dir + "/point_b" + std::to_string(band) + "_" + number(vctrl) + (start.empty() ? "" : "_warm");
     std::string used;
     auto result = oscillator_point_run(folder, read_text(corner.root + "/benches/loop/vco_point.sp"), keys, used);
     folder = used;
@@ -38,6 +67,7 @@ OscillatorPoint oscillator_point(const Corner& corner, int band, double vctrl) {
     point.gate_max = figure(figures, "varactor_gate_max_v", folder);
     point.pair_max = figure(figures, "device_pair_max_v", folder);
     point.cpu = result.cpu_seconds;
+    point.figures = figures;
     return point;
 }
 
@@ -54,10 +84,10 @@ DriveRun drive_run(const Corner& corner, const OscillatorPoint& centre) {
     return {read_capacitance(printed_figures(result.log)), result.cpu_seconds};
 }
 
-TuningRuns tuning_runs(const Corner& corner, int centre_band) {
+TuningRuns tuning_runs(const Corner& corner, int centre_band, const std::function<void(const OscillatorPoint&)>& centre_settled) {
     if (centre_band < 1 || centre_band > vco_bands - 2) throw std::runtime_error("stored band must lie inside the bank");
-    auto low = std::async(std::launch::async, oscillator_point, corner, 0, vco_window_low);
-    auto high = std::async(std::launch::async, oscillator_point, corner, vco_bands - 1, vco_window_high);
+    auto low = std::async(std::launch::async, [&corner] { return oscillator_point(corner, 0, vco_window_low); });
+    auto high = std::async(std::launch::async, [&corner] { return oscillator_point(corner, vco_bands - 1, vco_window_high); });
 
     // The end points are waited for even when the centre fails, so no run outlives the bench.
     TuningRuns runs;
@@ -73,6 +103,8 @@ TuningRuns tuning_runs(const Corner& corner, int centre_band) {
             failed_cpu = failure.cpu_seconds;
             runs.centre = oscillator_point(corner, centre_band, vco_window_centre + vco_centre_shift);
         }
+        runs.centre.cpu += failed_cpu;
+        if (centre_settled) centre_settled(runs.centre);
         runs.drive = drive_run(corner, runs.centre);
     } catch (...) {
         failure = std::current_exception();
@@ -85,7 +117,7 @@ TuningRuns tuning_runs(const Corner& corner, int centre_band) {
 
     runs.model = fit_tank(runs.drive.curve, coil_inductance, runs.centre.tank, runs.low_end.tank, runs.high_end.tank);
     runs.table = tuning_table(runs.model, runs.drive.curve, vco_bands, vco_window_low, vco_window_high, vco_grid_step);
-    runs.cpu = failed_cpu + runs.centre.cpu + runs.low_end.cpu + runs.high_end.cpu + runs.drive.cpu;
+    runs.cpu = runs.centre.cpu + runs.low_end.cpu + runs.high_end.cpu + runs.drive.cpu;
     return runs;
 }
 

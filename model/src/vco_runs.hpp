@@ -1,5 +1,6 @@
 // Settled oscillator points, the drive run and the tuning table that the vco and model benches share
 #pragma once
+#include <functional>
 #include <map>
 #include <string>
 #include <vector>
@@ -23,11 +24,17 @@ std::map<std::string, std::string> vco_keys(const Corner& corner, int band);
 struct OscillatorPoint {
     TankPoint tank;
     double swing = 0, common_mode = 0, vctrl_cap = 0, gate_max = 0, pair_max = 0, cpu = 0;
+    std::map<std::string, double> figures;   // all that the run printed, its start state too
 };
 
+// The WARM_START lines of benches/loop/vco_point.sp that start a point from the learned start of
+// a settled point in the same band, with vctrl's start moved by vctrl_shift. Throws when that
+// point did not settle, a figure is missing or not finite, or the shift exceeds 0.2 V.
+std::string warm_start(const std::map<std::string, double>& figures, double vctrl_shift);
+
 // A settled oscillator with its real loads and vctrl on the filter (benches/loop/vco_point.sp);
-// throws when the point fails twice or does not settle.
-OscillatorPoint oscillator_point(const Corner& corner, int band, double vctrl);
+// throws when the point fails twice or does not settle. start holds the deck's WARM_START lines.
+OscillatorPoint oscillator_point(const Corner& corner, int band, double vctrl, const std::string& start = "");
 
 struct DriveRun {
     CapacitanceCurve curve;
@@ -46,9 +53,10 @@ struct TuningRuns {
 };
 
 // Settled points at band 0, 0.4 V, the centre band at 0.9 V (or 0.92 V when that fails) and
-// band 7, 1.4 V, the drive run
-// at the centre point's swing, and every band of the tank model pinned to the three points.
-// The end points run in parallel with the centre point and the drive run.
-TuningRuns tuning_runs(const Corner& corner, int centre_band);
+// band 7, 1.4 V, the drive run at the centre point's swing, and every band of the tank model
+// pinned to the three points. The end points run in parallel with the centre point and the drive
+// run. centre_settled, when given, gets the centre point before the drive run.
+TuningRuns tuning_runs(const Corner& corner, int centre_band,
+                       const std::function<void(const OscillatorPoint&)>& centre_settled = {});
 
 }  // namespace pll

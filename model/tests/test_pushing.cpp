@@ -224,3 +224,35 @@ TEST_CASE("the oscillator point of the pushing decks starts at gmin 1e-11 at ff 
     CHECK_THROWS_AS(pll::lock_point_gmin_first("Ff"), std::invalid_argument);
     CHECK_THROWS_AS(pll::lock_point_gmin_first("sf"), std::invalid_argument);
 }
+
+TEST_CASE("a settled oscillator point gives the tank deck its start", "[pushing]") {
+    std::map<std::string, double> figures{{"settled", 1},          {"freq_hz", 3.2e9},         {"amp_diff_v", 0.62},
+                                          {"tank_cm_v", 0.68},     {"start_tank_p_v", 0.71},   {"start_tank_n_v", 0.65},
+                                          {"start_vctrl_v", 0.98}, {"start_gate0p_v", 0.62},   {"settle_attempts", 3}};
+    auto start = pll::pushing_start(figures, 0.983, false, 12.5, "point");
+    CHECK(start.vctrl == 0.983);
+    CHECK(start.frequency == 3.2e9);
+    CHECK(start.swing == 0.62);
+    CHECK(start.common_mode == 0.68);
+    CHECK(start.cpu == 12.5);
+    CHECK(start.attempts == 3);
+    CHECK(start.start_option.empty());
+    CHECK(start.start_ic.find(" v(tank_p)=0.71") != std::string::npos);
+    CHECK(start.start_ic.find(" v(tank_n)=0.65") != std::string::npos);
+    CHECK(start.start_ic.find(" v(vctrl)=0.98") != std::string::npos);
+    CHECK(start.start_ic.find(" v(xvco.xv0.gate_p)=0.62") != std::string::npos);
+    CHECK(pll::pushing_start(figures, 0.765, true, 0, "point").start_option == "gmin=1e-11");
+
+    auto unsettled = figures;
+    unsettled["settled"] = 0;
+    CHECK_THROWS_AS(pll::pushing_start(unsettled, 0.983, false, 0, "point"), pll::FailedRun);
+    auto unknown = figures;
+    unknown["start_nowhere_v"] = 0.5;
+    CHECK_THROWS(pll::pushing_start(unknown, 0.983, false, 0, "point"));
+    std::map<std::string, double> bare{
+        {"settled", 1}, {"freq_hz", 3.2e9}, {"amp_diff_v", 0.62}, {"tank_cm_v", 0.68}, {"settle_attempts", 3}};
+    CHECK_THROWS(pll::pushing_start(bare, 0.983, false, 0, "point"));
+    auto missing = figures;
+    missing.erase("freq_hz");
+    CHECK_THROWS(pll::pushing_start(missing, 0.983, false, 0, "point"));
+}

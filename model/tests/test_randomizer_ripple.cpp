@@ -211,3 +211,12 @@ TEST_CASE("with no filter the randomizer sits on the rippled node") {
     CHECK(filtered.at("SUPPLY_FILTER").find("XRfilter vddr vddr_f sky130_fd_pr__res_generic_po w=10 l=") == 0);
     CHECK(filtered.at("SUPPLY_FILTER").find("sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=440") != std::string::npos);
 }
+
+TEST_CASE("the full start skips gmin stepping at ff alone") {
+    CHECK(pll::full_start_optran("tt") == "optran 1 1 1 100n 10u 0");
+    CHECK(pll::full_start_optran("ss") == "optran 1 1 1 100n 10u 0");
+    CHECK(pll::full_start_optran("ff") == "optran 1 0 1 100n 10u 0");
+    CHECK_THROWS_AS(pll::full_start_optran(""), std::invalid_argument);
+    CHECK_THROWS_AS(pll::full_start_optran("FF"), std::invalid_argument);
+    CHECK_THROWS_AS(pll::full_start_optran("fs"), std::invalid_argument);
+}

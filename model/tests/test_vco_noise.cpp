@@ -9,6 +9,7 @@
 #include <vector>
 
 #include "vco_noise.hpp"
+#include "vco_runs.hpp"
 
 namespace {
 
@@ -179,4 +180,59 @@ TEST_CASE("a gate kick's frequency gain is the period change over the gate's mov
 
     std::vector<double> still(gate.size(), 0.6);
     CHECK_THROWS_AS(pll::frequency_step(time, still, crossings, kick, 2, 6, 1), std::runtime_error);
+}
+
+namespace {
+
+std::map<std::string, double> settled_figures() {
+    std::map<std::string, double> figures{{"settled", 1}, {"freq_hz", 3.195e9}, {"start_tank_p_v", 0.71},
+                                          {"start_tank_n_v", 0.65}, {"start_vctrl_v", 0.98}};
+    const char* gates[] = {"0p", "0n", "1p", "1n", "2p", "2n", "3p", "3n"};
+    for (int i = 0; i < 8; ++i) figures[std::string("start_gate") + gates[i] + "_v"] = 0.5 + 0.125 * i;
+    const char* inputs[] = {"xdiv32_gate_p", "xdiv32_gate_n", "xclkbuf_xpath_p_gate", "xclkbuf_xpath_n_gate"};
+    for (int i = 0; i < 4; ++i) {
+        figures[std::string("start_") + inputs[i] + "_v"] = 0.8 + 0.01 * i;
+        figures["input_bias_mean_" + std::to_string(i) + "_v"] = 0.85 + 0.01 * i;
+    }
+    return figures;
+}
+
+bool has_line(const std::string& text, const std::string& line) { return text.find(line + "\n") != std::string::npos; }
+
+}  // namespace
+
+TEST_CASE("a warm start carries a settled point's learned start, vctrl moved by the shift") {
+    auto lines = pll::warm_start(settled_figures(), 0.05);
+    CHECK(has_line(lines, "let cm_start = 0.68"));
+    CHECK(has_line(lines, "let kick = 0.03"));
+    CHECK(has_line(lines, "let vc_start = 1.03"));
+    CHECK(has_line(lines, "let fprev = 3.195e+09"));
+    CHECK(has_line(lines, "let gstart[0] = 0.5"));
+    CHECK(has_line(lines, "let gstart[7] = 1.375"));
+    CHECK(has_line(lines, "let bstart[0] = 0.8"));
+    CHECK(has_line(lines, "let bstart[3] = 0.83"));
+    CHECK(has_line(lines, "let bbase[0] = 0.85"));
+    CHECK(has_line(lines, "let bbase[3] = 0.88"));
+
+    auto swapped = settled_figures();
+    std::swap(swapped["start_tank_p_v"], swapped["start_tank_n_v"]);
+    CHECK(has_line(pll::warm_start(swapped, -0.02), "let kick = -0.03"));
+    CHECK(has_line(pll::warm_start(swapped, -0.02), "let vc_start = 0.96"));
+}
+
+TEST_CASE("a warm start needs a settled point with every start value") {
+    auto unsettled = settled_figures();
+    unsettled["settled"] = 0;
+    CHECK_THROWS(pll::warm_start(unsettled, 0.05));
+    auto missing = settled_figures();
+    missing.erase("input_bias_mean_2_v");
+    CHECK_THROWS(pll::warm_start(missing, 0.05));
+    auto gate = settled_figures();
+    gate.erase("start_gate3n_v");
+    CHECK_THROWS(pll::warm_start(gate, 0.05));
+    auto garbled = settled_figures();
+    garbled["start_vctrl_v"] = std::nan("");
+    CHECK_THROWS(pll::warm_start(garbled, 0.05));
+    CHECK_THROWS(pll::warm_start(settled_figures(), 0.5));
+    CHECK_THROWS(pll::warm_start(settled_figures(), std::nan("")));
 }
