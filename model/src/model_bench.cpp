@@ -704,7 +704,8 @@ int model_bench(const std::vector<std::string>& options) {
     auto sensitivities = supply_sensitivities(pushed, rippled);
     std::cout << "supply pushing at the stored codes, 20 mV pp of ripple on each block's own supply through 0.2 ohm (benches/supply): "
               << "the oscillator's frequency and each path's delay regressed on the supply at the edge and on its quadrature; "
-              << "the oscillator point at " << number(pushed.vctrl) << " V starts from the tuning table's centre point\n";
+              << "the oscillator point at " << number(pushed.vctrl) << " V started from "
+              << (pushed.point_warm ? "the tuning table's centre point" : "its operating point") << "\n";
     print("push_vco_mhz_per_v", pushed.vco.slope * 1e-6);
     print("push_buffer_ps_per_mv", pushed.buffer.slope * 1e9);
     print("push_divider_ps_per_mv", pushed.divider.slope * 1e9);

@@ -41,4 +41,4 @@ The pump's noise flows only during the PFD's reset pulse, about 196 ps of the 10
 
 ## Step and cost
 
-The tap skews do not stand at a 40 ps step: a single skew moved by up to 11 ps from running one deck instead of two, and the spread without mismatch read 6.3 ps rms at 40 ps against 1.18 at 20 ps. From 20 to 10 ps at tt seed 1 the spread moved by 0.02 ps and no skew by more than 0.77 ps. The kicked transient runs at 3 ps, where against 1.5 ps at tt L moved by 1.1 to 1.7 dB and Γ_rms by 0.1%. The block decks' transients moved by at most 0.1% in slope from 2 to 1 ps (`pllchar block-noise --halving`).
+The tap skews do not stand at a 40 ps step: a single skew moved by up to 11 ps from running one deck instead of two, and the spread without mismatch read 6.3 ps rms at 40 ps against 1.18 at 20 ps. From 20 to 10 ps at tt seed 1 the spread moved by 0.02 ps and no skew by more than 0.77 ps. The kicked transient runs at 3 ps, where against 1.5 ps at tt L moved by 1.1 to 1.7 dB and Γ_rms by 0.1%. The block decks' transients moved by at most 0.1% in slope from 2 to 1 ps (`pllchar block-noise --halving`). The second oscillator point starts from the noise point's learned start and settles in two attempts instead of four (40 against 75 CPU s at tt seed 1), and at ff the noise point takes its gmin try first, since the plain one fails there (doc/notes/model-bench-cpu.md).

@@ -1,0 +1,52 @@
+# Model bench CPU
+
+Every run of the `model` bench must stay under 15 CPU minutes. The nominal run (tt, ss and ff without mismatch) measures the tuning table, three pump codes, the line's span at three codes, the pushing decks and the randomizer's ripple deck before the loop model runs. A mismatch sample measures the oscillator's phase noise, the other blocks' device noise, a second oscillator point for Kvco, the tap skews and the line trim. In the CI run of 0121dc2 the nominal runs took 20.8, 22.2 and 27.4 CPU minutes at tt, ss and ff and the samples 20 to 35.
+
+## Where the time goes
+
+The nominal run at ff on this machine (development run of 6c6c09c) took 23.2 CPU minutes:
+
+| Part | Runs | CPU s |
+|---|---|---|
+| tuning | band 0 at 0.4 V, band 3 at 0.9 V, band 7 at 1.4 V, drive run | 65, 78, 70, 34 |
+| pump | three codes | 8 |
+| line spans | codes 27 (seeded), 28, 29 (seeded) | 66, 147, 149 |
+| pushing | oscillator point at 0.765 V, tank deck, buffer deck, sampled paths | 98, 112, 22, 95 |
+| ripple deck | static run, four ripple runs | 153, 63 to 80 each |
+
+Two things cost CPU without adding anything. First, at ff ngspice's own operating point sequence fails for the randomizer with the PFD and pump. Dynamic and true gmin stepping fail, then source stepping, and the 10 us transient start finds the bias. The line's run at code 28, its seeded run at code 29 and the ripple deck's static run all went this way. The static run's operating point alone took 71 of its 153 CPU s (10113 iterations, `rusage` of an `op` on its deck). Second, every settled oscillator point started from its operating point, which costs four attempts of about 12.5 ns of tank at a 2 ps step. The first attempt is off by about 0.15 V at the varactor gates and 0.13 V at the tank's common mode.
+
+## What changed
+
+The randomizer decks' full start leaves out gmin stepping at ff (`optran 1 0 1 100n 10u 0`, `full_start_optran`). This applies to the ripple deck's static run and to the unseeded line run. On copies of the ff decks of the run above, the static run's `op` took 48 instead of 75 CPU s and brought the bias up in the same state (nbias 0.96479 against 0.96476 V, pbias 0.49704 against 0.49698 V). The line run at code 28 took 100 instead of 147 CPU s with the same span (10.0243 ns) and bias. The seeded line runs keep ngspice's own sequence, because from the seed gmin stepping settled code 27 (66 CPU s). Without it code 27 went on to the transient start, took 113 CPU s, and read 10.143 ns against 10.1559, so the start also moves the span by 0.13%.
+
+An oscillator point in the same band as one already settled now starts from that point's learned start. `benches/loop/vco_point.sp` takes a `WARM_START` block (empty for the loop and vco benches), which `warm_start` fills from the settled point's printed start state. It moves vctrl's start by the difference of the two set values. The deck now also prints the input bias means (`input_bias_mean_0_v` to `_3_v`), which the warm start needs. We use it in two places:
+
+- The pushing decks' oscillator point at the stored vctrl starts from the tuning table's centre point at 0.9 V, once that has settled.
+- A sample's second oscillator point, 50 mV above the noise point, starts from the noise point.
+
+A warm start that fails is made once more from the operating point, and its CPU counts. The settling rules of the deck are unchanged, so a warm point meets the same residuals as a cold one.
+
+At ff the sample's noise point takes its gmin try first, as the pushing point does, because the plain try at the stored codes fails there (seed 2).
+
+We also tried letting one oscillator point serve both the tuning table and the pushing decks, by moving the centre point from 0.9 V to the stored vctrl. At ff the table then moved by under 0.01%, but the start-up at 102.5 MHz chose Icp code 16 instead of 17. bandwidth_mhz moved from 2.579 to 2.457 MHz and peaking_db from 1.177 to 1.201 dB, so we dropped it.
+
+## Results
+
+Development runs on this machine, before (6c6c09c) and after (this change), with other benches running beside them. A run's CPU seconds vary by 10 to 20% from one run to the next under that load (the unchanged seeded line run at code 29 took 149 and 177 CPU s), so only the larger moves below are the change's own.
+
+| Run | Part | Before, CPU s | After, CPU s |
+|---|---|---|---|
+| ff nominal | pushing's oscillator point | 98 (4 attempts) | 40 (2 attempts, warm) |
+| ff nominal | line at code 28 | 147 | 94 |
+| ff nominal | ripple deck's static run | 153 | 141 |
+| ff nominal | whole run | 1392 (23.2 min) | 1320 (22.0 min) |
+| tt seed 1 | second oscillator point | 75 (4 attempts) | 40 (2 attempts, warm) |
+| tt seed 1 | VCO noise, block noise | 156, 102 | 170, 100 |
+| tt seed 1 | whole run | 1181 (19.7 min) | 1126 (18.8 min) |
+
+The figures that the changed runs feed stayed as they were. At ff without mismatch the tuning table, Kvco (170.72 MHz/V), the three start-ups, bandwidth_mhz (2.579), peaking_db (1.177), the spur figures, every line span and every ripple figure are unchanged to the printed digit. The pushing figures moved by at most 0.3% (push_vco_mhz_per_v 11.269 to 11.300, push_reference_minus_divider_ps_per_mv 0.3767 to 0.3760), and supply_jitter_ps went from 16.440 to 16.424. At tt seed 1 the noise point and its phase noise are unchanged, kvco_mhz_per_v went from 187.62 to 186.45 (-0.62%) and jitter_ps from 0.5821 to 0.5822, of which the vco share went from 0.3380 to 0.3400 ps. The Kvco move is the settled point's own tolerance. The second point read 3.20486 GHz from its cold start and 3.20480 GHz from the warm one, both inside the deck's settling rules, and 0.06 MHz over the 50 mV chord is 1.2 MHz/V.
+
+No maximum step or settling time was changed, so no figure needs a half-step or settling check.
+
+The nominal run is still over its 15 CPU minutes at ff (22.0 here, where the run that CI's 0121dc2 took 27.4 minutes for took 23.2). The rest is in transients that every figure needs as they are: the four ripple runs (about 75 CPU s each), the tank deck (112), the sampled paths (95), the seeded line run at code 29, which still reaches the transient start (150 to 180), and the tuning points.
