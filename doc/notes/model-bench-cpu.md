@@ -49,12 +49,13 @@ Development runs on this machine, before (6c6c09c) and after (this change), with
 | ff seed 2 | block noise | 233 | 221 |
 | ff seed 2 | whole run | 1733 (28.9 min) | 1449 (24.1 min) |
 | tt nominal | whole run | not run here | 1033 (17.2 min) |
+| ss nominal | whole run | not run here | 1158 (19.3 min) |
 
 The figures that the changed runs feed stayed as they were. At ff without mismatch the tuning table, Kvco (170.72 MHz/V), the three start-ups, bandwidth_mhz (2.579), peaking_db (1.177), the spur figures, every line span and every ripple figure are unchanged to the printed digit. The pushing figures moved by at most 0.3% (push_vco_mhz_per_v 11.269 to 11.300, push_reference_minus_divider_ps_per_mv 0.3767 to 0.3760), and supply_jitter_ps went from 16.440 to 16.424. At tt seed 1 the noise point and its phase noise are unchanged, kvco_mhz_per_v went from 187.62 to 186.45 (-0.62%) and jitter_ps from 0.5821 to 0.5822, of which the vco share went from 0.3380 to 0.3400 ps. The Kvco move is the settled point's own tolerance. The second point read 3.20486 GHz from its cold start and 3.20480 GHz from the warm one, both inside the deck's settling rules, and 0.06 MHz over the 50 mV chord is 1.2 MHz/V. At ff seed 2 the noise point and its phase noise are unchanged, kvco_mhz_per_v went from 194.20 to 194.66 (+0.24%) and jitter_ps from 0.7164 to 0.7165, with the vco share from 0.3846 to 0.3838 ps.
 
 The warm start did not help at ff seed 2. Its first attempt came within 5 mV and its second within 2 mV of vctrl's target, just over the 1.5 mV rule, and the deck's vctrl correction then threw the third attempt back out, as it did in the cold run's third attempt. The point settled on its sixth and last allowed attempt. The deck's vctrl correction at ff needs looking at before the warm start saves anything there.
 
-In the tt nominal run the pushing point settled in two attempts from the centre point's start (38 CPU s), its line runs took 37, 69 and 34 CPU s and the ripple deck 361 CPU s in all.
+In the ss nominal run the pushing point settled in three attempts from the centre point's start, 193 mV below it (57 CPU s). The band 0 point at 0.4 V took 258 CPU s there, because its plain try was rejected after six attempts and its gmin retry settled, and that is the largest single item left at ss. In the tt nominal run the pushing point settled in two attempts from the centre point's start (38 CPU s), its line runs took 37, 69 and 34 CPU s and the ripple deck 361 CPU s in all.
 
 No maximum step or settling time was changed, so no figure needs a half-step or settling check.
 
