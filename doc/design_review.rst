@@ -433,13 +433,16 @@ estimates' bookkeeping.
        over the bands. The noise and pushing decks drove the buffer and divider at about 0.97 V
        at every corner, harder than the tank can.
      - serious
-     - A second 6/2 µm inverter behind the self-biased input inverter of each side, with the
-       tank-driven decks taken from the corner's settled oscillator point. It was built and
-       measured, and then taken out of the product again, because with it the loop bench's
-       settling run at ss found no operating point without a transient start and a mismatch
-       sample's noise point at ff did not settle (CI run of 0121dc2).
-     - The ``vco`` bench of that CI run read the buffer's need over the least swing as 0.46,
-       0.74 and 0.17 at tt, ss and ff with the second stage. Open (``clkbuf_swing``).
+     - A second 6/2 µm inverter behind the self-biased input inverter of each side, DC-coupled,
+       with the taper's first p device at 17 µm, and the tank-driven decks taken from the
+       corner's settled oscillator point. Its first build was taken out again, because the loop
+       bench's settling run at ss then found no operating point without a transient start (CI
+       run of 0121dc2). It is back with a third settling try that sets the line's bias by
+       nodeset from the line-alone run at the same codes.
+     - The ``vco`` bench prints ``buffer_need_over_least_swing`` (at most 0.8): 0.456, 0.745 and
+       0.169 at tt, ss and ff in development runs. The tank decks fail a drive at which either
+       buffer output does not pass a quarter of the supply either side of mid-supply. The
+       divider's need at ss is still open (``div32_swing``).
    * - L25
      - The two sets' offset line was added as \|H(fr/2)\|·a/2 rms. A charge of ±Icp·a on
        alternate cycles has an fr/2 component twice that of the averaged model, so the line is
