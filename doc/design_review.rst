@@ -303,9 +303,9 @@ has not, and most rows below are still open.
        chord at ss.
      - The band unit is 170 fF, a 70 MHz step at tt. The ``vco`` bench in sign-off gives the
        least overlap as 131%, 67% and 178% at tt, ss and ff (development runs). The slope is not
-       held (R1), and at ss the buffer needs a 1.0 V tank swing to drive the spine past a quarter
-       of the supply either side of mid-supply against 0.47 to 0.90 V from the tank
-       (``clkbuf_swing``). The divider needs 0.35 V at ss.
+       held (R1). At ss the one-stage buffer needed a 1.0 V tank swing to drive the spine past a
+       quarter of the supply either side of mid-supply against 0.47 to 0.90 V from the tank,
+       which L24 repairs.
    * - L13
      - The supply rule of L5 judges Ts alone, but the divr and refr paths cross the same starved
        stages over the same interval, so what reaches the PFD is the residual of the gates they

@@ -71,7 +71,7 @@ The oscillator's eight bands step by about 70 MHz at tt (a 170 fF MIM pair a ban
 | Buffer supply power, band 0, stored band, band 7 (mW) | 8.53, 9.22, 9.85 | 6.87, 7.43, 7.69 | 10.08, 10.83, 11.97 |
 | Bench CPU (s) | 362 | 408 | 337 |
 
-The slope misses its 10% at every corner, worst at ss near 1.4 V, because the top tap was lowered to keep the gates under 1.95 V (`vco_slope_ratio`). Each side of the clock buffer now has a second 6/2 µm inverter behind its self-biased input inverter, so the buffer needs at most 0.74 of the least tank swing (ss) where it needed 1.0 V before (`doc/notes/clkbuf-tank-swing.md`). It costs about 1.6 mW at tt, and at ff the buffer draws 10.8 mW at the stored band against its 10 mW share (`clkbuf_power_ff`). The finer steps find div32 toggling wrongly at 0.475 and 0.375 V at ss, so its need there reads 0.5 V against 0.47 V from band 0, which is open (`div32_swing`). The tuning curves are in `doc/plots/vco-tuning.png`, drawn by `tools/plot-vco-tuning.sh`.
+The slope misses its 10% at every corner, worst at ss near 1.4 V, because the top tap was lowered to keep the gates under 1.95 V (`vco_slope_ratio`). Each side of the clock buffer now has a second 6/2 µm inverter behind its self-biased input inverter, so the buffer needs at most 0.74 of the least tank swing (ss) where it needed 1.0 V before (`doc/notes/clkbuf-tank-swing.md`). It costs about 1.6 mW at tt, and at ff the buffer draws 10.8 mW at the stored band against its 10 mW share (`clkbuf_power`). The finer steps find div32 toggling wrongly at 0.475 and 0.375 V at ss, so its need there reads 0.5 V against 0.47 V from band 0, which is open (`div32_swing`). The tuning curves are in `doc/plots/vco-tuning.png`, drawn by `tools/plot-vco-tuning.sh`.
 
 ## Logic
 

@@ -21,3 +21,7 @@ A loop run that finds no slot takes a shared `flock` on `loop-waiting` until it 
 Every lock is a `flock` on an open file, so the kernel releases it when the process ends, however it ends. A crashed loop bench leaves no kept slot behind and a crashed waiter leaves no block on the other runs. A slot folder that cannot be made, or a slot, keep or gate file that is not a plain file, throws, and the run fails instead of running without a slot.
 
 Binaries built before this policy take any free slot and ignore `keep-K` and `loop-waiting`. They still share the same eight slots, so the machine's limit holds, but they do not give way to the loop bench.
+
+## Sign-off's jobs
+
+signoff starts its bench runs in the order of the locked rows, and each job runs one bench at one corner or sample. With one job a core (`-j 8`), the three `vco` runs and the first five `model` runs took every job, and the loop benches started about 30 minutes into the CI run of 0121dc2, so the slots' priority never came into play. `.ci/run` now gives signoff 32 jobs, more than the 19 bench runs of `signoff/pll.toml`, so every run starts at once and waits for its ngspice slots, and the loop benches take theirs first. The bench time-outs are wall time and include the wait, so the `vco` bench's is 100 minutes like the others'.

@@ -31,7 +31,7 @@ In the sign-off run of `.ci/run` on a clean clone of 3f2f642 the loop bench's fi
 
 ## Divider and buffer need
 
-The bench drives the divider, buffer and spine with a stepped tank swing and reads the least swing that each follows. The buffer was first required to take the spine's input within 10% of either rail. That was stricter than its receivers need, and at ss no step up to 0.7 V met it, so the bench failed there. Its receivers are inverters with their threshold near mid-supply, so the buffer must now take the spine past a quarter of the supply either side of mid-supply, and the steps start at 1.0 V. At ss the buffer still needs the 1.0 V step, against settled tank swings of 0.47 to 0.90 V, which is an open fault of the buffer (`clkbuf_swing`).
+The bench drives the divider, buffer and spine with a stepped tank swing and reads the least swing that each follows. The buffer was first required to take the spine's input within 10% of either rail. That was stricter than its receivers need, and at ss no step up to 0.7 V met it, so the bench failed there. Its receivers are inverters with their threshold near mid-supply, so the buffer must now take the spine past a quarter of the supply either side of mid-supply, and the steps start at 1.0 V. At ss the one-stage buffer needed the 1.0 V step, against settled tank swings of 0.47 to 0.90 V. The buffer's second stage took that need to 0.35 V, and the steps now run from 0.5 V down in 25 mV (`clkbuf-tank-swing.md`).
 
 ## Figures
 
