@@ -122,7 +122,8 @@ case today, and the part it needs is on the pending list.
      - Three mismatch samples a row, faults on short benches, bench minutes set.
      - ``.ci/run`` prints its wall time and each configuration's wall and CPU time. The loop
        bench prints its own CPU time, 89 to 125 minutes at tt with the settling run at a 20 ps
-       step, over its 45-minute share (pending as ``loop_cpu``).
+       step, over its 45-minute share. It took 43.7, 42.9 and 52.9 CPU minutes at tt, ss and ff
+       in the CI run of 74a7b27.
    * - S1
      - The 50 ps lock window is narrower than the 60 ps static phase error allowed, so a part
        in lock may never assert win at ff.
@@ -406,8 +407,8 @@ Findings L18 to L23 concern the bench's verdict and what sign-off takes from the
        one start run for the ten-cycle run, the transistor deck tried first without gmin
        stepping, and 100 minutes for the bench.
      - Fit test: the ss points give 134.2 MHz/V at 0.7845 V. ``.ci/run`` of 4adf68c took 1978 s
-       on 8 cores, and the loop bench 55.8, 52.5 and 65.9 CPU minutes; ff is over its 60
-       (``loop_cpu``).
+       on 8 cores, and the loop bench 55.8, 52.5 and 65.9 CPU minutes; ff was over its 60. In
+       the CI run of 74a7b27 it took 43.7, 42.9 and 52.9.
 
 Review of the jitter and supply estimates
 -----------------------------------------
@@ -440,7 +441,7 @@ estimates' bookkeeping.
        run of 0121dc2). It is back with a third settling try that sets the line's bias by
        nodeset from the line-alone run at the same codes.
      - The ``vco`` bench prints ``buffer_need_over_least_swing`` (at most 0.8): 0.456, 0.745 and
-       0.169 at tt, ss and ff in development runs. The tank decks fail a drive at which either
+       0.169 at tt, ss and ff in the CI run of 74a7b27, where the loop locked at every corner. The tank decks fail a drive at which either
        buffer output does not pass a quarter of the supply either side of mid-supply. The
        divider's need at ss is still open (``div32_swing``).
    * - L25

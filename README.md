@@ -18,7 +18,7 @@ The randomizer sits ahead of the PFD. Its encoder turns the reference edge into 
 
 Every block is a first-cut transistor circuit. The logic is whole: it starts the PLL by itself (bias wait, line trim, band search, Icp calibration, acquisition, lock), and its self-checking bench runs it in the loop model. The VCO has a 70 MHz band step and a lower varactor ladder. The loop locks on transistors at tt, ss and ff, and the loop model agrees with it within 12.6% on the same phase step.
 
-The last `.ci/run`, on a clean clone of 3af5049 with an empty HOME, ended in SIGNOFF OPEN after 4277 s (`signoff/pll.toml` 4197 s of wall time, 25848 s of user CPU, at most 13.6 GB of the machine's 23.5 GB). That is over the 60 minutes `.ci/run` must stay within on this machine: the model bench's mismatch samples and supply decks added about 190 CPU minutes, and the loop benches waited for ngspice slots behind them (`ci_wall_time`). `make test` passed (255 model tests, 157 logic cases, no miss listed). Every row with a bench except one was met: `lock_typical`, `lock_corners`, `model_agreement`, `power`, `bandwidth`, `peaking`, `jitter` (0.58 to 1.06 ps rms over the nine samples), `logic_bench`, `logic_reset` and the three VCO rows, and the stretch row `spur_rejection` printed 40.5 to 45.9 dB. `supply_jitter` printed 16.5 to 25.1 ps pp against 5 and misses. Both planted faults were caught. The rows still open are supply jitter, the randomizer's three block rows and the OpenROAD flow's four, all in `signoff/pending`.
+The last `.ci/run`, on a clean clone of 74a7b27 with an empty HOME, took 4116 s (`signoff/pll.toml` 4046 s of wall time, 25665 s of user and 335 s of system CPU, at most 13.9 GB of the machine's 23.5 GB) and ended in SIGNOFF FAIL for one reason: `signoff/pending` still listed `reference_spur` and `randomizer_span`, which every one of the nine mismatch samples met, and signoff fails a pending row under which nothing fails. Both rows are now removed; sign-off has not been run since. The run is over the 60 minutes `.ci/run` must stay within on this machine (`ci_wall_time`). `make test` passed (314 model tests, 157 logic cases, no miss listed). Every other row with a bench but two was met: `lock_typical`, `lock_corners`, `model_agreement`, `power` (18.39 mW at tt), `bandwidth`, `peaking`, `jitter` (0.518 to 1.031 ps rms over the nine samples), `reference_spur` (-65.6 to -105.1 dBc), `randomizer_span` (-1.15 to -2.91%), `logic_bench`, `logic_reset` and the three VCO rows, and the stretch row `spur_rejection` printed 40.5 to 46.8 dB. `supply_jitter` printed 16.8 to 27.0 ps pp against 5, and `static_phase_error` 48.7 to 163.5 ps against 60. Both planted faults were caught. The rows still open are those two and the OpenROAD flow's four, all in `signoff/pending`.
 
 The loop bench uses the specification's two-run form: a settling run with a behavioural oscillator and divider fitted at that corner (every other block on transistors) and a ten-cycle run with every block on transistors, started in lock (`doc/notes/loop-verdict.md`). A start run measures the free-running tank at the fitted point, vctrl moves to where the tank runs at 3.2 GHz, and the logic is locked before the first reference edge. The run has 13 reference edges, and at least 10 of its 11 judged cycles must be randomized (read from the randomizer's own output switch), every one of them inside the 60 ps window, with the pump's charge over them, from tank-period means of vctrl and the zero node, of the sign of their mean error. The settling run is judged on its settled error: a fit of e = e_ss + A·exp(−(t − t0)/τ) over its last 64 cycles with τ the loop's slow closed-loop pole from its measured Icp, Kvco, varactor capacitance and filter R and C, where |e_ss| plus the fit's scatter must lie inside the window and the fit's drift between the first and last 16 judged cycles under 6 ps. Kvco is read at the lock point from the cubic through four settled oscillator points, two on each side of the stored lock vctrl. After the settling run the loop model runs the same step from the same start (see Loop model).
 
@@ -44,7 +44,9 @@ A try whose operating point needs ngspice's transient start is stopped at once a
 | CPU of the bench: fit, line, settling, ten-cycle, all | 5.4, 3.3, 20.0, 19.4, 48.2 min | 5.1, 3.3, 20.2, 18.2, 46.7 min | 8.7, 5.0, 25.0, 23.2, 61.9 min | same runs |
 | Wall time of the bench | 28.5 min | 27.5 min | 33.5 min | same runs |
 
-The model's largest difference falls at cycle 8 at tt and ss, where the settling run acts on its first edge pair about one cycle later than the model does, and at cycle 88 at ff, where the settling run heads for its settled offset (−38.4 ps) while the model, which has no tap skew and no pump offset of its own there, settles near zero. The bench at ff takes 61.9 CPU minutes against its 60 (`loop_cpu`).
+The CI run of 74a7b27, with the clock buffer's second stage, locked at every corner again: settled errors of 31.9, 10.8 and -32.6 ps at tt, ss and ff, 10, 10 and 11 randomized cycles in the ten-cycle runs, the model within 12.1, 12.6 and 11.0% of the settling run, and 18.39, 16.13 and 20.37 mW of supply power. The bench took 43.7, 42.9 and 52.9 CPU minutes and 22.0, 21.0 and 25.5 minutes of wall time. At ss its settling run found its operating point only on the third try, with the line's bias set by `.nodeset` from the line-alone run (`doc/notes/clkbuf-tank-swing.md`).
+
+The model's largest difference falls at cycle 8 at tt and ss, where the settling run acts on its first edge pair about one cycle later than the model does, and at cycle 88 at ff, where the settling run heads for its settled offset (−38.4 ps) while the model, which has no tap skew and no pump offset of its own there, settles near zero. The bench at ff took 61.9 CPU minutes against its 60 in that run, and 52.9 in the CI run of 74a7b27.
 
 Everything here is schematic, meaning the hand-written netlists with junction areas and estimated wire loads. Nothing is drawn or extracted yet. The band and vctrl of each corner come from settled oscillator points of this landing's VCO, and the Icp code is tt's design code 20 at 148.3 MHz/V scaled by the corner's Kvco at its lock point and by 1.8 V over the corner's supply, because Icp·R follows the supply alone (`benches/loop/warm_start.txt`). The ten-cycle run starts div32 at a defined point of its count by `.ic`, because div32 has no reset (`doc/notes/loop-transistor-reference.md`). With this VCO the settled error at tt is +31.4 ps, against −5.8 ps with the previous VCO (CI run of 4adf68c), and no half-step run has been made on it (`halfstep_checks`).
 
@@ -56,7 +58,7 @@ The whole loop on transistors from the settling run's start is the make target `
 
 ## VCO
 
-The oscillator's eight bands step by about 70 MHz at tt (a 170 fF MIM pair a band unit), and four AC-coupled varactor sections on a ladder from 0.60 to 1.50 V at 1.8 V spread the varactor's C-V step over the control window. The `vco` bench of sign-off measures each corner on transistors with the divider, buffer and spine as load and vctrl on the filter's own cell: settled points at band 0 at 0.4 V, band 7 at 1.4 V and the corner's stored band at 0.9 V set the range, and a drive run at the stored band's swing gives the tank's large-signal capacitance, from which a tank model pinned to the three points draws every band (`doc/notes/vco-corners.md`). The same bench steps a drive of the divider, buffer and spine from 0.5 V of differential peak down in 25 mV steps and reads the least tank swing that each follows, and the buffer's own supply power at the three settled points. The CI run of 0121dc2 gave:
+The oscillator's eight bands step by about 70 MHz at tt (a 170 fF MIM pair a band unit), and four AC-coupled varactor sections on a ladder from 0.60 to 1.50 V at 1.8 V spread the varactor's C-V step over the control window. The `vco` bench of sign-off measures each corner on transistors with the divider, buffer and spine as load and vctrl on the filter's own cell: settled points at band 0 at 0.4 V, band 7 at 1.4 V and the corner's stored band at 0.9 V set the range, and a drive run at the stored band's swing gives the tank's large-signal capacitance, from which a tank model pinned to the three points draws every band (`doc/notes/vco-corners.md`). The same bench steps a drive of the divider, buffer and spine from 0.5 V of differential peak down in 25 mV steps and reads the least tank swing that each follows, and the buffer's own supply power at the three settled points. The CI run of 74a7b27 gave (the same figures as that of 0121dc2, but for the CPU):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -69,7 +71,7 @@ The oscillator's eight bands step by about 70 MHz at tt (a 170 fF MIM pair a ban
 | Divider and buffer need, differential peak (V) | 0.275, 0.25 | 0.5, 0.35 | 0.15, 0.1 (the least step) |
 | Buffer need over the least swing (at most 0.8) | 0.46 | 0.74 | 0.17 |
 | Buffer supply power, band 0, stored band, band 7 (mW) | 8.53, 9.22, 9.85 | 6.87, 7.43, 7.69 | 10.08, 10.83, 11.97 |
-| Bench CPU (s) | 362 | 408 | 337 |
+| Bench CPU (s) | 297 | 337 | 274 |
 
 The slope misses its 10% at every corner, worst at ss near 1.4 V, because the top tap was lowered to keep the gates under 1.95 V (`vco_slope_ratio`). Each side of the clock buffer now has a second 6/2 µm inverter behind its self-biased input inverter, so the buffer needs at most 0.74 of the least tank swing (ss) where it needed 1.0 V before (`doc/notes/clkbuf-tank-swing.md`). It costs about 1.6 mW at tt, and at ff the buffer draws 10.8 mW at the stored band against its 10 mW share (`clkbuf_power`). The finer steps find div32 toggling wrongly at 0.475 and 0.375 V at ss, so its need there reads 0.5 V against 0.47 V from band 0, which is open (`div32_swing`). The tuning curves are in `doc/plots/vco-tuning.png`, drawn by `tools/plot-vco-tuning.sh`.
 
@@ -181,21 +183,21 @@ Every row judged under mismatch is a figure of the `model` bench, whose sample a
 - the line trim as the logic makes it, from the stored code, one static run a code at a 10 ps step with the sample's own sampler deciding every step, the stored code started from the tap-skew run's operating point (`benches/loop/line_trim.sp`, `doc/notes/line-trim.md`);
 - the jitter estimate's runs (see Jitter and supply).
 
-`phase_error_ps` is the largest |pump offset + tap skew| over the 16 pairs and the three lock points, before trim. `spur_dbc` is 20·log(Icp(fr)·|Zlp(fr)|·Kvco/2fr) with Icp(fr) composed from the pairs over two periods of the 127-cycle PRBS at the span after trim, once the loop's common shift has nulled the mean charge, and `spur_off_dbc` the same with every cycle on tap 0. A direct 48-cycle PRBS run of the tt sample with seed 1 (`make spur-check`, development run at 20 ps) gave 77.6 nA at fr against 66.8 nA composed over the same cycles, +1.30 dB, inside the 2 dB asked of the composition. The CI run of 0121dc2 (with a clock buffer since taken out again, see `clkbuf_swing`) gave:
+`phase_error_ps` is the largest |pump offset + tap skew| over the 16 pairs and the three lock points, before trim. `spur_dbc` is 20·log(Icp(fr)·|Zlp(fr)|·Kvco/2fr) with Icp(fr) composed from the pairs over two periods of the 127-cycle PRBS at the span after trim, once the loop's common shift has nulled the mean charge, and `spur_off_dbc` the same with every cycle on tap 0. A direct 48-cycle PRBS run of the tt sample with seed 1 (`make spur-check`, development run at 20 ps) gave 77.6 nA at fr against 66.8 nA composed over the same cycles, +1.30 dB, inside the 2 dB asked of the composition. The CI run of 74a7b27 gave:
 
 | Sample | Span after trim | Pump offset at 3.12, 3.2, 3.28 GHz (ps) | Worst tap skew (ps) | Set means A, B (ps) | Spread about set means (ps rms) | Static phase error (ps, row 60) | Spur on, off (dBc, row -42) | Jitter (ps rms, row 1.5) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt 1 | -1.15% (code 47) | -9.7, -20.2, +1.8 | -28.4 | -27.4, -9.3 | 0.99 | **48.6** | -98.6, -81.5 | 0.584 | 19.7 |
-| tt 2 | no figure | -56.1, -50.7, -36.0 | -45.5 | -42.6, -43.4 | 1.99 | **101.6** | none, none | 0.690 | none |
-| tt 3 | -2.28% (code 46) | -3.1, -11.7, +2.2 | -108.0 | -104.4, -23.3 | 1.59 | **119.7** | -99.7, -70.9 | 0.675 | 19.9 |
-| ss 1 | -2.89% (code 94) | -13.8, -8.1, +2.8 | -45.5 | -43.5, -10.7 | 1.10 | **59.3** | -94.3, -73.2 | 0.520 | 22.5 |
-| ss 2 | -2.83% (code 99) | -72.3, -41.7, -41.2 | -89.5 | -80.6, -83.0 | 4.00 | **161.8** | -87.7, -74.0 | 1.047 | 29.0 |
-| ss 3 | -2.91% (code 93) | -3.4, +3.7, +9.8 | -160.2 | -156.5, -40.4 | 2.35 | **163.6** | -90.3, -66.7 | 0.743 | 25.5 |
-| ff 1 | -1.39% (code 28) | -29.7, +9.6, -7.2 | -20.9 | -18.1, -8.4 | 1.52 | **50.6** | -111.1, -84.5 | 0.744 | 25.2 |
-| ff 2 | no figure | none, none, none | none | none, none | none | **none** | none, none | none | none |
-| ff 3 | -2.89% (code 27) | -11.4, +10.7, -5.2 | -81.1 | -78.1, -11.0 | 2.21 | **92.6** | -98.3, -89.8 | 0.798 | 35.0 |
+| tt 1 | -1.15% (code 47) | -9.9, -20.2, +1.8 | -28.4 | -27.4, -9.4 | 0.99 | **48.7** | -99.6, -81.6 | 0.584 | 14.5 |
+| tt 2 | -1.89% (code 55) | -57.1, -50.7, -35.7 | -45.4 | -42.8, -43.2 | 1.99 | **102.5** | -94.3, -88.4 | 0.688 | 16.1 |
+| tt 3 | -2.28% (code 46) | -3.4, -11.7, +2.2 | -108.0 | -104.7, -23.5 | 1.64 | **119.7** | -100.5, -71.3 | 0.681 | 12.7 |
+| ss 1 | -2.89% (code 94) | -13.8, -8.1, +2.8 | -45.4 | -43.4, -10.6 | 1.07 | **59.2** | -94.1, -75.7 | 0.518 | 17.1 |
+| ss 2 | -2.83% (code 99) | -72.1, -41.7, -41.2 | -89.3 | -80.7, -83.0 | 3.92 | **161.4** | -88.8, -78.8 | 1.031 | 17.6 |
+| ss 3 | -2.91% (code 93) | -3.4, +3.7, +9.8 | -160.2 | -156.4, -40.3 | 2.38 | **163.5** | -88.7, -68.8 | 0.750 | 16.9 |
+| ff 1 | -1.39% (code 28) | -29.7, +9.6, -7.4 | -20.5 | -18.0, -8.0 | 1.40 | **50.2** | -95.7, -84.9 | 0.802 | 17.6 |
+| ff 2 | -1.71% (code 35) | -78.9, -16.1, -39.9 | -20.5 | -18.4, -18.0 | 1.47 | **99.4** | -65.6, -56.4 | 0.638 | 21.1 |
+| ff 3 | -2.11% (code 26) | -11.4, +10.7, -5.2 | -81.0 | -78.5, -10.7 | 2.25 | **92.5** | -105.1, -88.5 | 0.803 | 23.9 |
 
-The span after trim and the spur meet their rows at every sample with a figure. The static phase error misses at six of eight, because the two ping-pong sets differ by up to 116 ps under mismatch and the pump's offset adds with the same sign. tt seed 2 gave no span or spur, because its trim deck found no running start of the line's bias, and ff seed 2 no figure at all, because its oscillator's kicked run failed its operating point. In that run both samples exited with an error, which is why `.ci/run` ended in SIGNOFF FAIL after 5508 s, together with the loop bench's start at ss (`ci_wall_time`). A sample whose trim fails now keeps its other figures, and a kicked run that fails is retried at gmin 1e-11, but neither has been through sign-off.
+The span after trim, the spur and the jitter meet their rows at all nine samples. The static phase error misses at six of nine, because the two ping-pong sets differ by up to 116 ps under mismatch and the pump's offset adds with the same sign; its repairs are not yet tried. tt seed 2 now prints its span, because the trim's stored code starts from the tap-skew run's operating point, where the trim deck's own starts left the line's bias dead (`doc/notes/line-trim.md`). A sample measures its 16 pairs in one tap-skew run of 16 cycles (`doc/notes/tap-skew-sample-run.md`). At ff seed 2 the first measured pair carries 115 fC against about 10 fC for most, so that sample's spur depends on the cycle order (`spur_after_trim`). Seven of the nine samples take more than the 15 CPU minutes a sample may take (`model_bench_cpu`).
 
 The old `line`, `phase` and `spur` benches stay make targets for study (`make line`, `phase`, `spur` with `CORNER=` and `SEED=`), and are not part of sign-off.
 
