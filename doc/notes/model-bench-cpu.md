@@ -60,3 +60,16 @@ In the ss nominal run the pushing point settled in three attempts from the centr
 No maximum step or settling time was changed, so no figure needs a half-step or settling check.
 
 The nominal run is still over its 15 CPU minutes at ff (22.0 here, where the run that CI's 0121dc2 took 27.4 minutes for took 23.2). The rest is in transients that every figure needs as they are: the four ripple runs (about 75 CPU s each), the tank deck (112), the sampled paths (95), the seeded line run at code 29, which still reaches the transient start (150 to 180), and the tuning points.
+
+## In sign-off
+
+The CI run of 74a7b27 carried these changes together with the one tap-skew run, the seeded trim and the clock buffer's second stage. Its model runs took, in CPU minutes:
+
+| Run | tt | ss | ff |
+|---|---|---|---|
+| Without mismatch | 16.3 | 17.3 | 20.0 |
+| Seed 1 | 14.5 | 17.1 | 17.6 |
+| Seed 2 | 16.1 | 17.6 | 21.1 |
+| Seed 3 | 12.7 | 16.9 | 23.9 |
+
+Every run is still over its 15 minutes but tt seeds 1 and 3. In a sample the tap-skew run takes 5.0 to 7.9 minutes, the trim 2.9 to 8.7, the oscillator's noise runs 2.1 to 2.9 and the block noise 1.3 to 3.7 (3.3 to 3.7 at ff). The tap-skew run and the trim behind it are the sample's longest chain, and they take their ngspice slots with no priority over the sample's shorter runs or the other benches', so in that CI run the tap-skew run of ss seed 2 got its first slot only 43 minutes in and the sample ended about 56 minutes in.

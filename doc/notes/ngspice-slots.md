@@ -25,3 +25,5 @@ Binaries built before this policy take any free slot and ignore `keep-K` and `lo
 ## Sign-off's jobs
 
 signoff starts its bench runs in the order of the locked rows, and each job runs one bench at one corner or sample. With one job a core (`-j 8`), the three `vco` runs and the first five `model` runs took every job, and the loop benches started about 30 minutes into the CI run of 0121dc2, so the slots' priority never came into play. `.ci/run` now gives signoff 32 jobs, more than the 19 bench runs of `signoff/pll.toml`, so every run starts at once and waits for its ngspice slots, and the loop benches take theirs first. The bench time-outs are wall time and include the wait, so the `vco` bench's is 100 minutes like the others'.
+
+In the CI run of 74a7b27, the first with 32 jobs, the three loop benches started at once and ended after 21.0, 22.0 and 25.5 minutes of wall time at ss, tt and ff. The last model sample ended about 56 minutes in, and the two faults then took 678 s more, so `signoff/pll.toml` took 4046 s.
