@@ -53,7 +53,7 @@ The stored code's seeded run cost 97 s at tt seed 1 against 115 s unseeded, and 
 
 ## Step
 
-The trim runs at a 10 ps maximum step. At 20 ps tt seed 1 kept code 48 (9.780 ns, −2.20%), but a run of code 48 alone at 10 ps read 9.760 ns (−0.21%, over the 0.2% rule) and its sampler answered short there. At 5 ps code 47 alone read 9.881 ns against 9.885 ns at 10 ps (−0.05%) and still answered long. That check was made at tt only. At 20 ps ff seed 1 kept code 28 (9.884 ns, −1.16%). The start from the tap-skew run and the held codes change neither the step nor the reading instant, so no half-step check was run for them.
+The trim runs at a 10 ps maximum step. At 20 ps tt seed 1 kept code 48 (9.780 ns, −2.20%), but a run of code 48 alone at 10 ps read 9.760 ns (−0.21%, over the 0.2% rule) and its sampler answered short there. At 5 ps code 47 alone read 9.881 ns against 9.885 ns at 10 ps (−0.05%) and still answered long. That check was made at tt only. At 20 ps ff seed 1 kept code 28 (9.884 ns, −1.16%). The start from the tap-skew run and the held codes change neither the step nor the reading instant, so no half-step check was run for them. At ff seed 2 the whole trim was run again at 5 ps (`benches/run.sh line-trim ff DIR --seed 2 --step 5 --skew-run` on the tap-skew run of the CI run of 74a7b27). Codes 34 and 35 read 9.937 and 9.824 ns against 9.942 and 9.829 ns at 10 ps (−0.05% each), inside the 0.2% rule, but the sampler's answer at code 35 turned from long to short, because the span there lies within 17 ps of the sampler's threshold (9.841 ns). The trim then kept code 34 (−0.63%) where the 10 ps trim of that CI run kept code 35 (−1.71%). The span after trim moves by one code's step, 1.08%, less than its 3.29% margin to the ±5% row, so the figure stands, but a sample's kept code is only as sure as its sampler's answer at the turnover.
 
 ## Cost
 
