@@ -67,3 +67,5 @@ The `vco` bench was run again on the branch with the stage back (`benches/run.sh
 ## Model bench at ff, seed 2
 
 The model bench at ff with seed 2 (`benches/run.sh model ff DIR --seed 2`) now runs through with the second stage, on the two fallbacks that the oscillator noise run gained after the sign-off run of 0121dc2. The noise point at the stored vctrl did not settle, so the bench moved it 20 mV up and it settled at 0.785 V. The kicked run at a 3 ps step went into ngspice's transient start with a varactor's cosh out of range, and its retry at 1.5 ps with gmin at 1e-11 found the operating point. The sample gave 0.651 ps of jitter against 0.716 ps with the one-stage buffer (development run of 6c6c09c). The clock buffer's term fell from 0.150 to 0.013 ps. It is now read with the second stage and with the tank deck driven at the settled point, and we have not run the two changes apart. The oscillator's term moved from 0.385 to 0.357 ps at the shifted noise point. The run took 29.0 CPU minutes.
+
+In the CI run of 74a7b27 the ss settling run again took its third try and locked with the same figures as in the table above. The same run at half its step (`make loop-halfstep CORNER=ss`, 20 ps, development run of 4c4add3) also took the third try and read a residual of 2.7 ps, a scatter of 2.59 ps, a drift of −0.03 ps and a worst error of −32.1 ps, locked. The residual moved 8.1 ps, inside the 46.9 ps left of the ±60 ps window.
