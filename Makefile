@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 CORNER ?= tt
 SEED ?= 0
 
-.PHONY: all deps model logic cases test lock signoff loop-halfstep loop-full line phase spur spur-check randomizer-rows blocks review-cases phase-noise-plot clean
+.PHONY: all deps model logic cases test lock signoff loop-halfstep loop-full line phase spur spur-check randomizer-rows crossings blocks review-cases phase-noise-plot clean
 
 all: deps model logic cases
 
@@ -66,6 +66,11 @@ randomizer-rows: all
 PHASE_NOISE_RUN ?= build/signoff/pll/spec/model/tt_sample_1
 phase-noise-plot:
 	tools/plot-phase-noise.sh $(PHASE_NOISE_RUN)/phase_noise.txt doc/plots/phase-noise-tt.png
+
+# the oscillator chain (VCO, coil, div32, clkbuf, spine) at the twelve crossings of tt, ss and ff
+# with 1.71 and 1.89 V and -40 and 105 C: divider count and spine swing, table in build/runs/crossings
+crossings: all
+	benches/crossings/sweep.sh $(JOBS) build/runs/crossings
 
 # every block bench at one corner, outside signoff
 blocks:

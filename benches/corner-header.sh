@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
 # Model header for benches run outside signoff: corner name and mismatch seed in, includes out
+# (a temperature and supply after the seed override the corner's own, for the crossing runs)
 set -euo pipefail
 corner=${1:?corner (tt, ss or ff)}
 seed=${2:-0}
@@ -11,6 +12,9 @@ case $corner in
   ff) fet=ff; rc=low;  rescap=res_low__cap_low;         temp=-40; vdd=1.89 ;;
   *) echo "corner-header.sh: unknown corner $corner" >&2; exit 2 ;;
 esac
+
+temp=${3:-$temp}
+vdd=${4:-$vdd}
 
 mismatch=0
 [ "$seed" -gt 0 ] && mismatch=1

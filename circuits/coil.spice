@@ -1,9 +1,8 @@
 * coil: pi model of the centre-tapped tank inductor (outside the IP)
 
-* 1.5 nH differential, Q 11 at 3.2 GHz from a series R in each half
-.subckt coil tank_p tank_n ctap
+* 1.5 nH differential, Q 11 at 3.2 GHz unless set, from a series R in each half
+.subckt coil tank_p tank_n ctap qcoil=11
 .param lhalf=0.75n
-.param qcoil=11
 .param fq=3.2e9
 .param rhalf={2*3.14159265359*fq*lhalf/qcoil}
 

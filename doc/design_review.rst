@@ -479,3 +479,9 @@ estimates' bookkeeping.
        reference.
      - A unit test that every swept ripple frequency lies within 10 to 100 MHz
        (``model/tests/test_loop_supply.cpp``).
+   * - L29
+     - At -40 °C with tt or ss transistors div32 miscounts or stops and clkbuf's output stays low
+       from the tank's own swing.
+     - serious
+     - Low-Vt gain stages, each AC-coupled with its own feedback.
+     - ``make crossings`` (``benches/crossings/sweep.sh``).

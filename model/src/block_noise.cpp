@@ -243,11 +243,14 @@ const std::string div_inverter1 =
 const std::string div_inverter2 =
     "X{P}_p {OUT} {IN} vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58\n"
     "X{P}_n {OUT} {IN} vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58\n";
-const std::string clock_second =
-    "X{P}_p {OUT} {IN} vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58\n"
-    "X{P}_n {OUT} {IN} vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
-    "C{P}_w {OUT} vss 2f\n";
-const std::string clock_third =
+// one AC-coupled, self-biased low-Vt stage of clkbuf_chain, with its own coupling and feedback
+const std::string clock_gain =
+    "X{P}_c {IN} {P}_g sky130_fd_pr__cap_mim_m3_1 w=6 l=6\n"
+    "X{P}_r {P}_g {OUT} vss sky130_fd_pr__res_xhigh_po w=0.35 l=3.5\n"
+    "X{P}_p {OUT} {P}_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58\n"
+    "X{P}_n {OUT} {P}_g vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
+    "C{P}_gw {P}_g vss 2f\nC{P}_w {OUT} vss 2f\n";
+const std::string clock_taper =
     "X{P}_p {OUT} {IN} vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=0.15 nf=2 ad=2.47 as=4.93 pd=17.58 ps=35.16\n"
     "X{P}_n {OUT} {IN} vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58\n"
     "C{P}_w {OUT} vss 2f\n";
@@ -293,20 +296,26 @@ std::vector<Stage> divider_stages() {
 // clkbuf's path to clk_p, for a rising clk_p
 std::vector<Stage> clock_stages() {
     Stage first{"first", "X{P} {IN} {P}_out vdd vss clkbuf_chain\nX{P}_n vss {P}_outn vdd vss clkbuf_chain\nX{P}_sp {P}_out {P}_outn spine\n",
-                "", "", false, "x{P}.first", true};
-    Stage second{"second", clock_second, "", "", true};
-    second.next = "X{P}_lp {P}_l {OUT} vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=0.15 nf=2 ad=2.47 as=4.93 pd=17.58 ps=35.16\n"
-                  "X{P}_ln {P}_l {OUT} vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58\n"
-                  "C{P}_lw {P}_l vss 2f\n";
-    Stage third{"third", clock_third, "", "", false};
-    third.next = "X{P}_lp {P}_l {OUT} vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 nf=6 ad=6.52 as=8.70 pd=46.74 ps=62.32\n"
-                 "X{P}_ln {P}_l {OUT} vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=2.17 as=4.35 pd=15.58 ps=31.16\n"
+                "", "", true, "x{P}.first", true};
+    Stage second{"second", clock_gain, "", "", false, "{OUT}", true};
+    second.next = "X{P}_lc {OUT} {P}_lg sky130_fd_pr__cap_mim_m3_1 w=6 l=6\n"
+                  "X{P}_lr {P}_lg {P}_lo vss sky130_fd_pr__res_xhigh_po w=0.35 l=3.5\n"
+                  "X{P}_lp {P}_lo {P}_lg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58\n"
+                  "X{P}_ln {P}_lo {P}_lg vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
+                  "C{P}_lgw {P}_lg vss 2f\nC{P}_lw {P}_lo vss 2f\n";
+    Stage third{"third", clock_gain, "", "", true, "{OUT}", true};
+    third.next = "X{P}_lp {P}_l {OUT} vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=0.15 nf=2 ad=2.47 as=4.93 pd=17.58 ps=35.16\n"
+                 "X{P}_ln {P}_l {OUT} vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58\n"
                  "C{P}_lw {P}_l vss 2f\n";
-    Stage fourth{"fourth", clock_driver,
-                 "X{P}_np {P}_on vss vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 nf=6 ad=6.52 as=8.70 pd=46.74 ps=62.32\n"
-                 "X{P}_sp {OUT} {P}_on spine\n",
-                 "", true};
-    return {first, second, third, fourth};
+    Stage fourth{"fourth", clock_taper, "", "", false};
+    fourth.next = "X{P}_lp {P}_l {OUT} vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 nf=6 ad=6.52 as=8.70 pd=46.74 ps=62.32\n"
+                  "X{P}_ln {P}_l {OUT} vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=2.17 as=4.35 pd=15.58 ps=31.16\n"
+                  "C{P}_lw {P}_l vss 2f\n";
+    Stage fifth{"fifth", clock_driver,
+                "X{P}_np {P}_on vss vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 nf=6 ad=6.52 as=8.70 pd=46.74 ps=62.32\n"
+                "X{P}_sp {OUT} {P}_on spine\n",
+                "", true};
+    return {first, second, third, fourth, fifth};
 }
 
 // The gates that an edge crosses in lock and shares with no edge of the other input. The line,
@@ -525,8 +534,9 @@ std::string edge_deck(const Corner& corner, const std::vector<Stage>& stages, co
 const std::vector<std::tuple<std::string, std::string, bool>> tank_nodes{
     {"flop_evaluate", "xdiv32.xretime1.b", false}, {"flop_output", "xdiv32.retimed", true},
     {"driver1", "xdiv32.retimed_b", false},        {"driver2", "div", true},
-    {"first", "xclkbuf.xpath_p.first", false},     {"second", "xclkbuf.xpath_p.second", true},
-    {"third", "xclkbuf.xpath_p.third", false},     {"fourth", "clk_p", true},
+    {"first", "xclkbuf.xpath_p.first", true},      {"second", "xclkbuf.xpath_p.second", false},
+    {"third", "xclkbuf.xpath_p.third", true},      {"fourth", "xclkbuf.xpath_p.fourth", false},
+    {"fifth", "clk_p", true},
 };
 
 }  // namespace

@@ -135,3 +135,28 @@ double average_power(const std::vector<double>& t, const std::vector<double>& su
 }
 
 }  // namespace pll
+
+namespace pll {
+
+std::vector<int> cycles_per_period(const std::vector<double>& tank_edges, const std::vector<double>& divider_edges, double from) {
+    std::vector<int> cycles;
+    for (std::size_t k = 0; k + 1 < divider_edges.size(); ++k) {
+        double begin = divider_edges[k], end = divider_edges[k + 1];
+        if (begin < from) continue;
+        auto first = std::upper_bound(tank_edges.begin(), tank_edges.end(), begin);
+        auto last = std::upper_bound(tank_edges.begin(), tank_edges.end(), end);
+        cycles.push_back(static_cast<int>(last - first));
+    }
+    return cycles;
+}
+
+std::pair<double, double> extremes_after(const std::vector<double>& t, const std::vector<double>& v, double from) {
+    if (t.size() != v.size()) throw std::runtime_error("extremes_after: time and value differ in length");
+    double low = INFINITY, high = -INFINITY;
+    for (std::size_t k = 0; k < t.size(); ++k)
+        if (t[k] >= from) low = std::min(low, v[k]), high = std::max(high, v[k]);
+    if (!std::isfinite(low) || !std::isfinite(high)) throw std::runtime_error("extremes_after: no point after the start");
+    return {low, high};
+}
+
+}  // namespace pll

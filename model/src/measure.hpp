@@ -2,6 +2,7 @@
 #pragma once
 #include <cstddef>
 #include <optional>
+#include <utility>
 #include <vector>
 
 namespace pll {
@@ -54,5 +55,16 @@ double high_time(const std::vector<double>& t, const std::vector<double>& v, dou
 
 // Index of the entry with the largest magnitude.
 std::size_t worst_index(const std::vector<double>& values);
+
+}  // namespace pll
+
+namespace pll {
+
+// Tank cycles between consecutive rising divider edges, counted as rising zero crossings of the
+// differential tank voltage in (edge, next edge]. Divider edges before `from` start no period.
+std::vector<int> cycles_per_period(const std::vector<double>& tank_edges, const std::vector<double>& divider_edges, double from);
+
+// Lowest and highest value of v over [from, end of record]; throws when no point lies there.
+std::pair<double, double> extremes_after(const std::vector<double>& t, const std::vector<double>& v, double from);
 
 }  // namespace pll

@@ -999,6 +999,7 @@ int main(int argc, char** argv) {
             {"block-noise", pll::block_noise_bench},
             {"pump-offsets", pll::pump_offsets_bench},
             {"line-trim", pll::line_trim_bench},
+            {"chain-count", pll::chain_count_bench},
         };
         if (args.empty() || (args[0] != "loop" && !benches.count(args[0]))) {
             std::cerr << "usage: pllchar loop [--core NAME] [--settle-only | --transistor-only | --full] [--step PS] [--oscillator F0,K1,CVAR]\n"
@@ -1011,6 +1012,7 @@ int main(int argc, char** argv) {
                          "       pllchar pushing [--step PS] [--reference-stages N]\n"
                          "       pllchar tap-skews [--step PS] [--lead PS] [--runs 1|2|4] [--measure-only]\n"
                          "       pllchar line-trim [--step PS] [--code N]\n"
+                         "       pllchar chain-count RAW VDD\n"
                          "  run by signoff, or by benches/run.sh, with the SIGNOFF_* variables set; the loop's options are for bring-up\n";
             return 2;
         }
