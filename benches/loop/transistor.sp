@@ -98,24 +98,21 @@ set filetype=binary
 * The operating point's methods, and the transient one bounded to 4 ns as the oscillator point's
 * is. Its default 10 us, with the tank oscillating at a few ps a step, never ended when gmin and
 * source stepping failed (ff, the start run and its gmin retry), and a bounded one that fails sends
-* the run to its retry. GMIN is 0 on a first try and 1 on the second (see the loop verdict note):
-* at ff gmin stepping fails after about 5 CPU minutes before source stepping finds the operating
-* point, and at tt the start run without it failed to converge when it resumed at the divider's edge.
-* The retry also raises gmin to 1e-10 (GMIN_VALUE), without which gmin stepping, source stepping
-* and the transient start all failed at ff with this VCO's settled start.
+* the run to its retry. GMIN is 0 on the ten-cycle run's first try and 1 on its retry and on the
+* start run (see the loop verdict note): at ff gmin stepping fails after about 5 CPU minutes before
+* source stepping finds the operating point, and at ss and ff the start run's operating point failed
+* without it. GMIN_VALUE raises gmin to 1e-10 alongside, without which gmin stepping, source
+* stepping and the transient start all failed at ff with this VCO's settled start.
 optran 1 {{GMIN}} 1 1n 4n 0
 save v(ref) v(probe) v(div) v(rnd_en) v(xpll.xcore.xrandomizer.rnd_out) v(lock) v(win) v(vctrl) v(vdd_s) i(vsup) {{SAVE}}
 
-* the first run stops at the divider's first rising edge, which comes after a falling one
+* The start run stops at the divider's first rising edge, with div low from its .ic. We use one
+* stop because a stop and resume (a first stop on div low, met at the first time point) made
+* ngspice run its operating point a second time and start the transient again.
 if {{FIND_EDGE}}
-  stop when v(div) < {{HALF}}
+  stop when v(div) > {{HALF}}
 end
 tran 2p {{TSTOP}} 0 5p
-if {{FIND_EDGE}}
-  delete all
-  stop when v(div) > {{HALF}}
-  resume
-end
 write transistor.raw
 .endc
 .end

@@ -586,17 +586,22 @@ LineStep line_step(const Setting& setting, const WarmStart& codes) {
 
 // Runs the transistor deck with gmin stepping skipped, and once more with it when ngspice fails.
 // Skipping it saves about 5 CPU minutes of failed stepping at ff, where source stepping then
-// finds the same operating point, but at tt the start run without it stopped with "too many
-// iterations" where it resumed at the divider's edge. The failed try's CPU counts.
+// finds the same operating point. The start run's operating point failed without gmin stepping
+// at ss and ff (source stepping and the transient start both failed), so that run starts with
+// it at every corner (gmin_first) and has no retry. A failed try's CPU counts.
 pll::RunResult transistor_deck_run(const std::string& folder, std::map<std::string, std::string> keys,
                                    const std::string& deck, const std::string& root, const std::string& logic,
-                                   std::string& used_folder) {
-    keys["GMIN"] = "0";
-    keys["GMIN_VALUE"] = "";
-    link_logic(root, folder, logic);
-    auto first = pll::run_ngspice(folder, pll::fill_template(deck, keys), transient_note);
-    used_folder = folder;
-    if (first.status == 0 && pll::clean_log(first.log) && !transient_start(first.log)) return first;
+                                   std::string& used_folder, bool gmin_first = false) {
+    double failed_cpu = 0;
+    if (!gmin_first) {
+        keys["GMIN"] = "0";
+        keys["GMIN_VALUE"] = "";
+        link_logic(root, folder, logic);
+        auto first = pll::run_ngspice(folder, pll::fill_template(deck, keys), transient_note);
+        used_folder = folder;
+        if (first.status == 0 && pll::clean_log(first.log) && !transient_start(first.log)) return first;
+        failed_cpu = first.cpu_seconds;
+    }
     keys["GMIN"] = "1";
     keys["GMIN_VALUE"] = "gmin=1e-10";
     used_folder = folder + "_gmin";
@@ -607,7 +612,7 @@ pll::RunResult transistor_deck_run(const std::string& folder, std::map<std::stri
                                  "oscillator from its settled start (" + used_folder + ")");
     if (second.status != 0 || !pll::clean_log(second.log))
         throw std::runtime_error("ngspice failed or printed an error in " + used_folder + " (see run.log)");
-    second.cpu_seconds += first.cpu_seconds;
+    second.cpu_seconds += failed_cpu;
     return second;
 }
 
@@ -633,7 +638,8 @@ ReferencePlace reference_start(const Setting& setting, std::map<std::string, std
     keys["FIND_EDGE"] = "1";
     keys["SAVE"] = "v(tank_p) v(tank_n)";
     std::string folder;
-    auto result = transistor_deck_run(setting.dir + "/transistor_start", keys, deck, setting.root, "pll_ctrl.vvp", folder);
+    auto result =
+        transistor_deck_run(setting.dir + "/transistor_start", keys, deck, setting.root, "pll_ctrl.vvp", folder, true);
     cpu += result.cpu_seconds;
     auto waves = pll::read_raw(folder + "/transistor.raw");
     auto reading = pll::read_start(waves.get("time"), waves.get("v(div)"), waves.get("v(probe)"), 0.5 * setting.vdd,
