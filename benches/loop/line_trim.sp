@@ -83,12 +83,12 @@ Xlost_load lost vss vss vddb vddb lost_q sky130_fd_sc_hd__buf_2
 set num_threads=1
 set filetype=binary
 
-* Pulse k leaves tap 0 about 5.6 + 10k ns and reaches tap 8 one span later. The first pulse
-* lets the bias take up the line's load and the pulses from 1 to the last are measured, two of
-* them in about 130 CPU s at tt and a 20 ps step. The span still creeps by 0.03 to 0.1% a cycle
-* (ss to ff), so two runs of this deck compare like cycles but the span itself reads a little
-* short.
-let first = 1
+* Pulse k leaves tap 0 about 5.6 + 10k ns and reaches tap 8 one span later. The pulses from
+* FIRST to LAST are measured. The bias takes up the line's load on pulse 0, which reads 0.06%
+* shorter than pulse 1 at tt and 0.11% at ff, and the span still creeps by 0.03 to 0.1% a cycle
+* (ss to ff) after that, so two runs of this deck compare like cycles but the span itself reads
+* a little short.
+let first = {{FIRST}}
 let last = {{LAST}}
 let period = 10n
 let tstop = 5.55n + (last + 1) * period + 3n
@@ -112,7 +112,8 @@ echo "pbias_op_v = $&pbias_op_v"
 
 * The line is idle until the first pulse and carries one pulse at a time past a tap, so rise
 * k + 1 at tap 0 and at tap 8 is pulse k. Any edge too few or out of place voids the run.
-let spans = vector(last + 1) * 0
+* one entry spare, since ngspice makes vector(1) a scalar that cannot be indexed
+let spans = vector(last + 2) * 0
 let cycle = 0
 while cycle le last
   let rise = cycle + 1

@@ -188,8 +188,7 @@ TrimRead parse_trim_read(int code, const std::string& log, const std::string& fo
     read.pbias = figure(figures, "pbias_v", folder);
     check_line_span(read.span, reference_period);
 
-    // pulse 1, the first after the bias has taken up the line's load
-    std::string cycle = "_cycle1";
+    std::string cycle = "_cycle" + std::to_string(trim_read_pulse);
     bool clocked = figure(figures, "end_first_v" + cycle, folder) > 0.5 * vdd;
     if (!clocked) throw std::runtime_error(folder + ": the line's end did not clock the sampler before its reading");
     read.readings.push_back(sampler_long(figure(figures, "end_first_v" + cycle, folder), figure(figures, "bb_v" + cycle, folder), vdd));
@@ -211,7 +210,8 @@ TrimRead read_trim_code(const Corner& corner, const StoredCodes& codes, int code
         {"STDCELLS", standard_cells()},
         {"TMAX", number(step)},
         {"HALF", number(0.5 * corner.vdd)},
-        {"LAST", "1"},
+        {"FIRST", std::to_string(trim_read_pulse)},
+        {"LAST", std::to_string(trim_read_pulse)},
     };
     code_bits(keys, "ICP", codes.icp, 5);
     trim_bits(keys, code);
@@ -327,8 +327,8 @@ void print_figure(const std::string& name, double value) {
 
 void print_line_trim(const LineTrim& trim) {
     std::cout << "line trim as the logic makes it, from the stored code " << trim.start_code << ": one static run a code at a "
-              << number(trim.step * 1e12) << " ps maximum step, the sampler read on pulse 1 after the one that lets the bias "
-              << "take up the line's load; a jump to code " << trim.predicted_code << " toward the estimated turnover, then one "
+              << number(trim.step * 1e12) << " ps maximum step, the span and the sampler read on pulse " << trim_read_pulse
+              << "; a jump to code " << trim.predicted_code << " toward the estimated turnover, then one "
               << "code at a time until its answer turns (benches/loop/line_trim.sp)\n";
     for (const auto& read : trim.reads) {
         std::string code = "_code" + std::to_string(read.code);

@@ -12,6 +12,11 @@ namespace pll {
 constexpr int trim_lowest = 0;
 constexpr int trim_highest = 127;
 
+// The pulse whose span and sampler answer a code's run reads. Pulse 0 reads 0.055 to 0.065%
+// shorter than pulse 1 at tt (seeds 1 to 3, nine codes) and 0.11% at ff seed 2, inside the 0.2%
+// that the line's timing is held to, and reading it ends each run 10 ns sooner.
+constexpr int trim_read_pulse = 0;
+
 // The sampler's answer over a window as the logic takes it: long when more than half the readings
 // are long, so a tie counts as short. Throws when there is no reading.
 bool majority_long(const std::vector<bool>& readings);
@@ -55,9 +60,9 @@ struct TrimRead {
     std::string folder, nodeset;
 };
 
-// The figures of one run of benches/loop/line_trim.sp, its answer taken on pulse 1. Throws when a
-// figure is missing, the bias is not in its running state (span beyond 15% of the period), the line's
-// end has not clocked the sampler or a level lies between the rails.
+// The figures of one run of benches/loop/line_trim.sp, its answer taken on trim_read_pulse. Throws
+// when a figure is missing, the bias is not in its running state (span beyond 15% of the period),
+// the line's end has not clocked the sampler or a level lies between the rails.
 TrimRead parse_trim_read(int code, const std::string& log, const std::string& folder, double vdd);
 
 struct LineTrim {

@@ -168,14 +168,16 @@ TEST_CASE("span error against the period") {
 
 namespace {
 
-std::string trim_log(double span_ns, double end_first, double bb, double clock_rise, double data_rise) {
+// A run read on one pulse, with the sampler's figures of that pulse alone
+std::string trim_log(double span_ns, double end_first, double bb, double clock_rise, double data_rise,
+                     int pulse = pll::trim_read_pulse) {
+    std::string cycle = "_cycle" + std::to_string(pulse);
     std::ostringstream log;
-    log << "span_ns_cycle0 = " << span_ns - 0.006 << "\n"
-        << "span_ns_cycle1 = " << span_ns << "\n"
-        << "end_first_v_cycle1 = " << end_first << "\n"
-        << "bb_v_cycle1 = " << bb << "\n"
-        << "clock_rise_s_cycle1 = " << clock_rise << "\n"
-        << "data_rise_s_cycle1 = " << data_rise << "\n"
+    log << "span_ns" << cycle << " = " << span_ns << "\n"
+        << "end_first_v" << cycle << " = " << end_first << "\n"
+        << "bb_v" << cycle << " = " << bb << "\n"
+        << "clock_rise_s" << cycle << " = " << clock_rise << "\n"
+        << "data_rise_s" << cycle << " = " << data_rise << "\n"
         << "span_ns = " << span_ns << "\n"
         << "nbias_v = 1.0113\n"
         << "pbias_v = 0.4127\n";
@@ -203,11 +205,14 @@ TEST_CASE("a garbled or missing run fails") {
     CHECK_THROWS(pll::parse_trim_read(46, "", "empty", 1.8));
     std::string whole = trim_log(9.98, 1.799, 1.799, 26.41e-9, 26.23e-9);
     std::string no_bb = whole;
-    no_bb.erase(no_bb.find("bb_v_cycle1"), no_bb.find('\n', no_bb.find("bb_v_cycle1")) - no_bb.find("bb_v_cycle1") + 1);
+    std::string bb_line = "bb_v_cycle" + std::to_string(pll::trim_read_pulse);
+    no_bb.erase(no_bb.find(bb_line), no_bb.find('\n', no_bb.find(bb_line)) - no_bb.find(bb_line) + 1);
     CHECK_THROWS(pll::parse_trim_read(46, no_bb, "no bb", 1.8));
     CHECK_THROWS(pll::parse_trim_read(46, trim_log(9.98, 1.799, 0.9, 26.41e-9, 26.23e-9), "bb between the rails", 1.8));
     CHECK_THROWS(pll::parse_trim_read(46, trim_log(9.98, 0.02, 1.799, 26.41e-9, 26.23e-9), "not clocked", 1.8));
     CHECK_THROWS(pll::parse_trim_read(28, trim_log(28.5, 1.799, 1.799, 26.41e-9, 26.23e-9), "slow bias", 1.8));
+    CHECK_THROWS(pll::parse_trim_read(46, trim_log(9.98, 1.799, 1.799, 26.41e-9, 26.23e-9, pll::trim_read_pulse + 1),
+                                      "another pulse read", 1.8));
 }
 
 TEST_CASE("the tap-skew run's operating point renamed for the trim deck") {

@@ -6,7 +6,7 @@ The `randomizer_span` row judges the line's span after trim, so each mismatch sa
 
 In trim mode the logic sends reference pulses alone down the line, takes the sampler's majority answer over a window (a tie counts as short), and moves one code toward it, a long line asking for a higher code. It stops at the first code whose answer differs from the start's and steps back once more, so it keeps the last code before the turnover. Walking up from a long start it keeps the highest long code, and walking down from a short start the lowest short code. A walk that would reach code 0 or 127 ends on `trim_fail`, and the trim fails there too.
 
-Each code is its own static run of `benches/loop/line_trim.sp`, with the trim bits fixed from the operating point, the PFD and pump as load and the loop filter preset to 0.9 V. The deck is `line_step.sp` with the sampler read as well. Pulse 0 lets the bias take up the line's load, and pulse 1 gives the span (tap 0 to tap 8) and the answer, read 2.5 ns after the next reference edge. A run whose span lies more than 15% from the period has its bias in the slow state and fails, like one whose sampler level lies between the rails or whose clock has not risen. Because no run changes the code under a running line, no run crosses a major carry of the trim DAC (`line_trim_walk`).
+Each code is its own static run of `benches/loop/line_trim.sp`, with the trim bits fixed from the operating point, the PFD and pump as load and the loop filter preset to 0.9 V. The deck is `line_step.sp` with the sampler read as well. Pulse 0 gives the span (tap 0 to tap 8) and the answer, read 2.5 ns after the next reference edge, and the run stops 0.5 ns later (18.55 ns). The bias takes up the line's load on that pulse, so its span reads about 0.06% shorter than the next pulse's (see Cost). A run whose span lies more than 15% from the period has its bias in the slow state and fails, like one whose sampler level lies between the rails or whose clock has not risen. Because no run changes the code under a running line, no run crosses a major carry of the trim DAC (`line_trim_walk`).
 
 The stored code runs first. In a mismatch sample of the model bench it starts from the tap-skew run of the same sample, whose randomizer, PFD, pump and filter nodes (under `xcore`) are given to the trim deck's own instances as `.nodeset` lines, and it still goes through the start tries of the tap-skew bench (the 1 Tohm shunt, then gmin at 1e-10, then a 100 ns transient start), seeded first and then unseeded. The tap-skew run has already passed its own bias check, so the stored code begins next to the running state. Every other code holds the stored code's operating point by `.ic`, except the trim bits and the bias with its DAC (`xdut.xbias`, `nbias`, `pbias`), which keep it as `.nodeset` and settle to their own code. A held run falls back to the tries unseeded. `pllchar line-trim` alone has no tap-skew run and starts the stored code from the tries as before.
 
@@ -57,4 +57,17 @@ The trim runs at a 10 ps maximum step. At 20 ps tt seed 1 kept code 48 (9.780 ns
 
 ## Cost
 
-A code costs about 100 CPU seconds at tt and 110 at ff at 10 ps, of which the 28.6 ns transient takes about 80. A trim needs the stored code and both codes of its turnover, and one more run for each code by which the jump falls short of the turnover (one at tt seed 2 and ff seed 2, two at ss seed 1). Pulse 0 reads 6.2 ps (0.06%) shorter than pulse 1 at tt seed 1 and 10.5 ps (0.11%) shorter at ff seed 2, so reading on pulse 0 would save about 10 ns of each run's transient. That needs the half-step check at tt and at ss or ff and has not been run. The trim is still over the 4 minutes aimed at for a sample at every corner.
+A code cost about 100 CPU seconds at tt and 110 at ff at 10 ps while it read pulse 1, of which the 28.6 ns transient took about 80. A trim needs the stored code and both codes of its turnover, and one more run for each code by which the jump falls short of the turnover (one at tt seed 2 and ff seed 2, two at ss seed 1). Pulse 0 reads 6.2 ps (0.06%) shorter than pulse 1 at tt seed 1 and 10.5 ps (0.11%) shorter at ff seed 2. Over the nine codes that the tt samples of a development run of the model bench on the same circuits ran (seeds 1 to 3), it read 0.055 to 0.065% shorter, inside the 0.2% that the line's timing is held to, so each run now reads pulse 0 and stops at 18.55 ns instead of 28.55 ns (1894 time points against 2906 at 10 ps). No half-step run was made for this, since the step is unchanged.
+
+A development run of `signoff sim signoff/pll.toml model --corner tt --samples 2` on this change (signoff takes no single sample) compared with that run at the same seeds:
+
+| Figure | tt seed 1, pulse 1 | tt seed 1, pulse 0 | tt seed 2, pulse 1 | tt seed 2, pulse 0 |
+|---|---|---|---|---|
+| Codes run and answers | 46 long, 48 short, 47 long | the same | 46, 54, 55 long, 56 short | the same |
+| Kept code | 47 | 47 | 55 | 55 |
+| Span after trim (ns) | 9.88538 | 9.87912 | 9.81112 | 9.80507 |
+| `span_error_pct` (row ±5%) | −1.146 | −1.209 | −1.889 | −1.949 |
+| `spur_dbc` (row −42) | −99.688 | −99.665 | −94.223 | −94.229 |
+| Trim CPU | 548 s | 441 s | 737 s | 534 s |
+
+The sampler thresholds moved by under 0.5 ps, and every other figure of the two samples (`jitter_ps`, `phase_error_ps` and the skews among them) was unchanged. The CPU of that machine varies by up to two from hour to hour. The trim is still over the 4 minutes aimed at for a sample at every corner.
