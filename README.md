@@ -18,11 +18,13 @@ The randomizer sits ahead of the PFD. Its encoder turns the reference edge into 
 
 Every block is a first-cut transistor circuit. The logic is whole: it starts the PLL by itself (bias wait, line trim, band search, Icp calibration, acquisition, lock), and its self-checking bench runs it in the loop model. The VCO has a 70 MHz band step and a lower varactor ladder. The loop locks on transistors at tt, ss and ff, and the loop model agrees with it within 12.6% on the same phase step.
 
-The last `.ci/run`, on a clean clone of 74a7b27 with an empty HOME, took 4116 s (`signoff/pll.toml` 4046 s of wall time, 25665 s of user and 335 s of system CPU, at most 13.9 GB of the machine's 23.5 GB) and ended in SIGNOFF FAIL for one reason: `signoff/pending` still listed `reference_spur` and `randomizer_span`, which every one of the nine mismatch samples met, and signoff fails a pending row under which nothing fails. Both rows are now removed; sign-off has not been run since. The run is over the 60 minutes `.ci/run` must stay within on this machine (`ci_wall_time`). `make test` passed (314 model tests, 157 logic cases, no miss listed). Every other row with a bench but two was met: `lock_typical`, `lock_corners`, `model_agreement`, `power` (18.39 mW at tt), `bandwidth`, `peaking`, `jitter` (0.518 to 1.031 ps rms over the nine samples), `reference_spur` (-65.6 to -105.1 dBc), `randomizer_span` (-1.15 to -2.91%), `logic_bench`, `logic_reset` and the three VCO rows, and the stretch row `spur_rejection` printed 40.5 to 46.8 dB. `supply_jitter` printed 16.8 to 27.0 ps pp against 5, and `static_phase_error` 48.7 to 163.5 ps against 60. Both planted faults were caught. The rows still open are those two and the OpenROAD flow's four, all in `signoff/pending`.
+The last `.ci/run`, on a clean clone of db395d4 with an empty HOME, did not finish within CI's 120 minutes, and neither did the two before it (the CI run of fa10232 and a clean clone of 3142c60). Its install, build and `make test` passed (319 model tests, 157 logic cases). Its sign-off locked the loop at tt, ss and ff in 104.1, 102.5 and 134.2 CPU minutes and ran the vco bench at ss and ff, but the vco bench at tt and all twelve model runs had not finished at their 100-minute time-outs, so the spec step ended in ERROR after 6000 s (`ci_wall_time`). A whole sign-off needs about 810 CPU minutes on this machine, whose host speed varies by up to 2.6 times from one hour to the next, against about 430 in the CI run of 74a7b27. Development runs of fa10232 locked the loop at tt, ss and ff and met every row they judge but `supply_jitter` (22.0, 25.9 and 15.2 ps pp) and `static_phase_error` (47.8, 97.9 and 119.9 ps at tt seeds 1 to 3). The last `.ci/run` that ended, on a clean clone of 74a7b27 with the circuits before that change and an empty HOME, took 4116 s (`signoff/pll.toml` 4046 s of wall time, 25665 s of user and 335 s of system CPU, at most 13.9 GB of the machine's 23.5 GB) and ended in SIGNOFF FAIL for one reason: `signoff/pending` still listed `reference_spur` and `randomizer_span`, which every one of the nine mismatch samples met, and signoff fails a pending row under which nothing fails. Both rows are now removed, and no sign-off has ended since. The run is over the 60 minutes `.ci/run` must stay within on this machine (`ci_wall_time`). `make test` passed (314 model tests, 157 logic cases, no miss listed). Every other row with a bench but two was met: `lock_typical`, `lock_corners`, `model_agreement`, `power` (18.39 mW at tt), `bandwidth`, `peaking`, `jitter` (0.518 to 1.031 ps rms over the nine samples), `reference_spur` (-65.6 to -105.1 dBc), `randomizer_span` (-1.15 to -2.91%), `logic_bench`, `logic_reset` and the three VCO rows, and the stretch row `spur_rejection` printed 40.5 to 46.8 dB. `supply_jitter` printed 16.8 to 27.0 ps pp against 5, and `static_phase_error` 48.7 to 163.5 ps against 60. Both planted faults were caught. The rows still open are those two and the OpenROAD flow's four, all in `signoff/pending`.
+
+The runs named by the commits fa10232, 34edff1, 44a980e, a3ef541, db395d4, 3142c60, fa6fc3f and 3731dd5 were made in an earlier history that did not land. The cold-end circuits, the start run and the first-pulse trim that they ran came back as commits 83860e3, 919e8ea and 3a97d54, with the same netlists and benches.
 
 The loop bench uses the specification's two-run form: a settling run with a behavioural oscillator and divider fitted at that corner (every other block on transistors) and a ten-cycle run with every block on transistors, started in lock (`doc/notes/loop-verdict.md`). A start run measures the free-running tank at the fitted point, vctrl moves to where the tank runs at 3.2 GHz, and the logic is locked before the first reference edge. The run has 13 reference edges, and at least 10 of its 11 judged cycles must be randomized (read from the randomizer's own output switch), every one of them inside the 60 ps window, with the pump's charge over them, from tank-period means of vctrl and the zero node, of the sign of their mean error. The settling run is judged on its settled error: a fit of e = e_ss + A·exp(−(t − t0)/τ) over its last 64 cycles with τ the loop's slow closed-loop pole from its measured Icp, Kvco, varactor capacitance and filter R and C, where |e_ss| plus the fit's scatter must lie inside the window and the fit's drift between the first and last 16 judged cycles under 6 ps. Kvco is read at the lock point from the cubic through four settled oscillator points, two on each side of the stored lock vctrl. After the settling run the loop model runs the same step from the same start (see Loop model).
 
-A try whose operating point needs ngspice's transient start is stopped at once and retried, because that start runs the oscillator for a while before time zero: at ss the settling run takes its retry with a 1 Tohm shunt on every node, and at ff both transistor runs take theirs with gmin at 1e-10 (`doc/notes/loop-operating-point.md`). Every figure below comes from the CI run of b1fc0ab (`build/signoff/pll/spec/loop/CORNER/command.log` of such a run).
+A try whose operating point needs ngspice's transient start is stopped at once and retried, because that start runs the oscillator for a while before time zero: at ss the settling run takes its retry with a 1 Tohm shunt on every node, and at ff the ten-cycle run takes its retry with gmin at 1e-10. The start run takes gmin stepping with gmin at 1e-10 from its first try at every corner and stops once, at the divider's first rising edge (`doc/notes/loop-operating-point.md`, `doc/notes/loop-verdict.md`). Every figure below comes from the CI run of b1fc0ab (`build/signoff/pll/spec/loop/CORNER/command.log` of such a run).
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
@@ -40,13 +42,12 @@ A try whose operating point needs ngspice's transient start is stopped at once a
 | rnd_en rises, model and settling run | cycle 32, 31 | cycle 33, 30 | cycle 32, 31 | same |
 | Ten-cycle run: free tank, vctrl used | 3198.24 MHz, 0.9914 V | 3198.74 MHz, 1.1023 V | 3197.90 MHz, 0.7761 V | start run, then the run |
 | Ten-cycle run: randomized cycles, worst and mean error, charge | 10, 42.2, 39.5 ps, +78.4 fC | 10, 40.2, 35.4 ps, +67.5 fC | 11, 37.7, 26.7 ps, +104.4 fC | ten-cycle run, tank-period means |
-| Supply power of the IP (row at most 35 mW at tt) | 16.75 mW | 13.21 mW | 19.35 mW | same run, last five cycles |
 | CPU of the bench: fit, line, settling, ten-cycle, all | 5.4, 3.3, 20.0, 19.4, 48.2 min | 5.1, 3.3, 20.2, 18.2, 46.7 min | 8.7, 5.0, 25.0, 23.2, 61.9 min | same runs |
 | Wall time of the bench | 28.5 min | 27.5 min | 33.5 min | same runs |
 
-The CI run of 74a7b27, with the clock buffer's second stage, locked at every corner again: settled errors of 31.9, 10.8 and -32.6 ps at tt, ss and ff, 10, 10 and 11 randomized cycles in the ten-cycle runs, the model within 12.1, 12.6 and 11.0% of the settling run, and 18.39, 16.13 and 20.37 mW of supply power. The bench took 43.7, 42.9 and 52.9 CPU minutes and 22.0, 21.0 and 25.5 minutes of wall time. At ss its settling run found its operating point only on the third try, with the line's bias set by `.nodeset` from the line-alone run (`doc/notes/clkbuf-tank-swing.md`).
+With div32 and clkbuf rebuilt for the cold end, the bench locked at tt, ss and ff (development runs of `signoff sim signoff/pll.toml loop --corner CORNER` on the circuits of fa10232, the three corners at once beside the model and vco benches): settled errors of 27.9, 8.8 and −32.1 ps, 10, 10 and 11 randomized cycles in the ten-cycle runs with mean errors of 42.0, 41.0 and 25.7 ps, the model within 12.3, 12.3 and 11.0% of the settling run, and 19.82, 16.96 and 22.55 mW of supply power over the ten-cycle run's last five cycles (the power row holds at tt: at most 35 mW). The bench took 94.4, 88.3 and 121.8 CPU minutes and 45.0, 43.1 and 61.5 minutes of wall time, over its 60 CPU minutes at every corner (`ci_wall_time`): the settling runs took 38.2, 34.0 and 48.7 CPU minutes and the ten-cycle runs 37.8, 37.9 and 49.3. The settling run's deck holds neither div32 nor clkbuf and took 20.0 CPU minutes at tt in the CI run of 3f2f642, so its rise does not come from the change; no run separated this machine's speed from its load. At ss the settling run found its operating point on its first try. With the start run's single stop and gmin-first try, the clean-clone `.ci/run` of db395d4 locked the loop again at tt, ss and ff with the same settling figures and model errors (12.28, 12.26 and 11.04%) and 19.82 mW at tt; its ten-cycle runs gave 10 randomized cycles at every corner (11 before at ff, where the start's error moved from 37.7 to 40.4 ps against the 40 ps aimed at), and the bench took 104.1, 102.5 and 134.2 CPU minutes.
 
-The model's largest difference falls at cycle 8 at tt and ss, where the settling run acts on its first edge pair about one cycle later than the model does, and at cycle 88 at ff, where the settling run heads for its settled offset (−38.4 ps) while the model, which has no tap skew and no pump offset of its own there, settles near zero. The bench at ff took 61.9 CPU minutes against its 60 in that run, and 52.9 in the CI run of 74a7b27.
+The model's largest difference falls at cycle 8 at tt and ss, where the settling run acts on its first edge pair about one cycle later than the model does, and at cycle 88 at ff, where the settling run heads for its settled offset (−38.4 ps) while the model, which has no tap skew and no pump offset of its own there, settles near zero.
 
 Everything here is schematic, meaning the hand-written netlists with junction areas and estimated wire loads. Nothing is drawn or extracted yet. The band and vctrl of each corner come from settled oscillator points of this landing's VCO, and the Icp code is tt's design code 20 at 148.3 MHz/V scaled by the corner's Kvco at its lock point and by 1.8 V over the corner's supply, because Icp·R follows the supply alone (`benches/loop/warm_start.txt`). The ten-cycle run starts div32 at a defined point of its count by `.ic`, because div32 has no reset (`doc/notes/loop-transistor-reference.md`). With this VCO the settled error at tt is +31.4 ps, against −5.8 ps with the previous VCO (CI run of 4adf68c), and no half-step run has been made on it (`halfstep_checks`).
 
@@ -58,26 +59,26 @@ The whole loop on transistors from the settling run's start is the make target `
 
 ## VCO
 
-The oscillator's eight bands step by about 70 MHz at tt (a 170 fF MIM pair a band unit), and four AC-coupled varactor sections on a ladder from 0.60 to 1.50 V at 1.8 V spread the varactor's C-V step over the control window. The `vco` bench of sign-off measures each corner on transistors with the divider, buffer and spine as load and vctrl on the filter's own cell: settled points at band 0 at 0.4 V, band 7 at 1.4 V and the corner's stored band at 0.9 V set the range, and a drive run at the stored band's swing gives the tank's large-signal capacitance, from which a tank model pinned to the three points draws every band (`doc/notes/vco-corners.md`). The same bench steps a drive of the divider, buffer and spine from 0.5 V of differential peak down in 25 mV steps and reads the least tank swing that each follows, and the buffer's own supply power at the three settled points. The CI run of 74a7b27 gave (the same figures as that of 0121dc2, but for the CPU):
+The oscillator's eight bands step by about 70 MHz at tt (a 170 fF MIM pair a band unit), and four AC-coupled varactor sections on a ladder from 0.60 to 1.50 V at 1.8 V spread the varactor's C-V step over the control window. The `vco` bench of sign-off measures each corner on transistors with the divider, buffer and spine as load and vctrl on the filter's own cell: settled points at band 0 at 0.4 V, band 7 at 1.4 V and the corner's stored band at 0.9 V set the range, and a drive run at the stored band's swing gives the tank's large-signal capacitance, from which a tank model pinned to the three points draws every band (`doc/notes/vco-corners.md`). The same bench steps a drive of the divider, buffer and spine from 0.5 V of differential peak down in 25 mV steps and reads the least tank swing that each follows, and the buffer's own supply power at the three settled points. The development runs of `signoff sim signoff/pll.toml vco --corner CORNER` on the circuits of fa10232, with div32 and clkbuf rebuilt for the cold end (the three corners at once beside the model bench), gave:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Lowest and highest output frequency (GHz) | 2.869, 3.532 | 2.768, 3.411 | 2.974, 3.637 |
+| Lowest and highest output frequency (GHz) | 2.866, 3.527 | 2.766, 3.406 | 2.970, 3.631 |
 | Least overlap of adjacent bands | 131% | 67% | 178% |
-| Local slope against the 0.6 to 1.2 V chord | 0.82 to 1.20 | 0.28 to 1.14 | 0.80 to 1.36 |
-| Highest varactor gate, highest voltage across a tank device (V) | 1.849, 1.849 | 1.801, 1.801 | 1.874, 1.897 |
+| Local slope against the 0.6 to 1.2 V chord | 0.83 to 1.21 | 0.27 to 1.14 | 0.80 to 1.36 |
+| Highest varactor gate, highest voltage across a tank device (V) | 1.849, 1.849 | 1.801, 1.801 | 1.874, 1.896 |
 | Capacitance on vctrl at the stored band, 0.9 V (pF) | 1.29 | 1.05 | 1.52 |
-| Tank swing, differential peak, band 0 to band 7 (V) | 0.55 to 0.93 | 0.47 to 0.90 | 0.60 to 0.91 |
-| Divider and buffer need, differential peak (V) | 0.275, 0.25 | 0.5, 0.35 | 0.15, 0.1 (the least step) |
-| Buffer need over the least swing (at most 0.8) | 0.46 | 0.74 | 0.17 |
-| Buffer supply power, band 0, stored band, band 7 (mW) | 8.53, 9.22, 9.85 | 6.87, 7.43, 7.69 | 10.08, 10.83, 11.97 |
-| Bench CPU (s) | 297 | 337 | 274 |
+| Tank swing, differential peak, band 0 to band 7 (V) | 0.55 to 0.92 | 0.47 to 0.90 | 0.59 to 0.90 |
+| Divider and buffer need, differential peak (V) | 0.1, 0.1 (the least step) | 0.1, 0.25 | 0.1, 0.1 |
+| Buffer need over the least swing (at most 0.8) | 0.18 | 0.53 | 0.17 |
+| Buffer supply power, band 0, stored band, band 7 (mW) | 9.36, 9.99, 10.54 | 7.47, 7.80, 7.80 | 11.36, 12.05, 13.12 |
+| Bench CPU (s) | 759 | 765 | 752 |
 
-The slope misses its 10% at every corner, worst at ss near 1.4 V, because the top tap was lowered to keep the gates under 1.95 V (`vco_slope_ratio`). Each side of the clock buffer now has a second 6/2 µm inverter behind its self-biased input inverter, so the buffer needs at most 0.74 of the least tank swing (ss) where it needed 1.0 V before (`doc/notes/clkbuf-tank-swing.md`). It costs about 1.6 mW at tt, and at ff the buffer draws 10.8 mW at the stored band against its 10 mW share (`clkbuf_power`). The finer steps find div32 toggling wrongly at 0.475 and 0.375 V at ss, so its need there reads 0.5 V against 0.47 V from band 0, which is open (`div32_swing`). The tuning curves are in `doc/plots/vco-tuning.png`, drawn by `tools/plot-vco-tuning.sh`.
+The slope misses its 10% at every corner, worst at ss near 1.4 V, because the top tap was lowered to keep the gates under 1.95 V (`vco_slope_ratio`). Each side of the clock buffer and of div32 has three AC-coupled, self-biased low-Vt inverters, and div32's first TSPC stage has low-Vt NMOS devices, because at -40 °C and 1.71 V the standard devices' thresholds come within about 0.1 V of the supply (`doc/notes/div32-clkbuf-cold.md`). The buffer draws 9.99 and 12.05 mW at the stored band at tt and ff, at and over its 10 mW share (`clkbuf_power`), against 9.22 and 10.83 mW before the change (CI run of 74a7b27). The bench takes over its 6 CPU minutes at every corner (`model_bench_cpu`). `make crossings` runs the oscillator chain at the twelve crossings of tt, ss and ff with 1.71 and 1.89 V and -40 and 105 °C and prints the divider's count and the spine's swing (`crossing_runs`). The tuning curves are in `doc/plots/vco-tuning.png`, drawn by `tools/plot-vco-tuning.sh`.
 
 ## Logic
 
-`rtl/pll_ctrl.sv` starts the PLL by itself. After reset it waits 256 reference cycles for the bias, then trims the line with `trim_mode` high: from code 64 it moves one code every 16 cycles toward the majority answer of the bang-bang sampler and stops where the answer turns over, or sets `trim_fail` at code 0 or 127. Band search forces vctrl to 0.9 V and runs a binary search over the band code, counting divider cycles against 256 reference cycles with a Gray counter in the divider's clock domain, and then counts both bands around the target over 1024 cycles and keeps the nearer. Icp calibration counts 4096 cycles with vctrl forced to 0.6 V and to 1.2 V and sets the code to round(2304/D), where D is the count difference, so that Icp·Kvco stays at 200 µA × 150 MHz/V. Acquisition runs in bypass until the window flag has held for the lock count, and in lock the randomizer runs, the line trim keeps tracking (one code for every net 16 answers of the sampler) and 4 misses in 16 cycles return to acquisition. No lock within 8192 cycles of acquisition starts band search again, and the third return sets `band_fail`. An early-divider cycle drops `rnd_en` at once.
+`rtl/pll_ctrl.sv` starts the PLL by itself. After reset it waits 256 reference cycles for the bias, then trims the line with `trim_mode` high: from code 64 it moves one code every 16 cycles toward the majority answer of the bang-bang sampler and stops where the answer turns over, or sets `trim_fail` at code 0 or 127. Band search forces vctrl to 0.9 V and runs a binary search over the band code, counting divider cycles against 256 reference cycles with a Gray counter in the divider's clock domain, and then counts both bands around the target over 1024 cycles and keeps the nearer. Icp calibration counts 4096 cycles with vctrl forced to 0.6 V and to 1.2 V and sets the code to round(2304/D) from the counts it takes, where D is the count difference. The pump's force path, minimum pass gates from its ladder, pulls the 72 to 92 pF filter with a time constant of microseconds, so the forced vctrl has not settled when the 16-cycle wait before each count ends: D is short, the code comes out high and Icp·Kvco lies above 200 µA × 150 MHz/V. No run here has measured by how much; the loop model forces vctrl at once. Acquisition runs in bypass until the window flag has held for the lock count, and in lock the randomizer runs, the line trim keeps tracking (one code for every net 16 answers of the sampler) and 4 misses in 16 cycles return to acquisition. No lock within 8192 cycles of acquisition starts band search again, and the third return sets `band_fail`. An early-divider cycle drops `rnd_en` at once.
 
 | addr | Register | Access | Reset | Contents |
 |---|---|---|---|---|
@@ -92,13 +93,13 @@ The slope misses its 10% at every corner, worst at ss near 1.4 V, because the to
 
 The `warm_start` pin sends the controller from reset straight into acquisition with the override codes and a lock count of 16, which the transistor loop bench uses. The `warm_start` bit does the same at the end of a bias wait, after a restart. Note that the override registers hold their reset values (band 4, Icp 20, line 64) when the pin acts, so a pin warm start on the chip acquires on those codes unless they are written over the port afterwards (`logic_warm_start_codes`). The testbenches in `tb/` (157 cases under `make test`) close the calibration loops around a behavioural VCO, divider and line: Kvco from 100 to 220 MHz/V with the counters started at 8 phases of the divider, band targets swept across a band step in 5 MHz steps, samplers that turn over anywhere or never, and every register.
 
-Sign-off runs bench `logic` (`tb/logic-bench.sh`): the Icarus reset test (`reset_unknowns`) and the self-checking bench `pllmodel-logic`, which runs the Verilated logic in the loop model and prints `failures`. Its 23 cases are a start from reset on the vco bench's tuning tables of tt, ss and ff, a target swept across a band step in 5 MHz steps on the tt table (vctrl at lock inside 0.45 to 1.35 V every time) and one that no band reaches (`band_fail`), Kvco from 100 to 220 MHz/V in 10 MHz/V steps with the reference phase moved over 8 values before the count (Icp·Kvco within 6% of its target), a line that never reaches the period (`trim_fail`), bands 20% fast and bands that do not tune (`band_fail`), loss of lock with recovery, and lost randomizer pulses. Every check reads the logic through its outputs and register port. A failing case stays in the bench and is listed in `tb/logic-misses`; none is listed today. The loop decks still take the band, Icp and trim codes from `benches/loop/warm_start.txt` rather than from the logic (`loop_codes_from_logic`).
+Sign-off runs bench `logic` (`tb/logic-bench.sh`): the Icarus reset test (`reset_unknowns`) and the self-checking bench `pllmodel-logic`, which runs the Verilated logic in the loop model and prints `failures`. Its 23 cases are a start from reset on the vco bench's tuning tables of tt, ss and ff, a target swept across a band step in 5 MHz steps on the tt table (vctrl at lock inside 0.45 to 1.35 V every time) and one that no band reaches (`band_fail`), Kvco from 100 to 220 MHz/V in 10 MHz/V steps with the reference phase moved over 8 values before the count (Icp·Kvco within 6% of its target, with vctrl forced at once as the model forces it), a line that never reaches the period (`trim_fail`), bands 20% fast and bands that do not tune (`band_fail`), loss of lock with recovery, and lost randomizer pulses. Every check reads the logic through its outputs and register port. A failing case stays in the bench and is listed in `tb/logic-misses`; none is listed today. The loop decks still take the band, Icp and trim codes from `benches/loop/warm_start.txt` rather than from the logic (`loop_codes_from_logic`).
 
 ## Loop model
 
 The loop model (`model/loop/`, note in `model/loop/README.md`) runs the PLL one event at a time around the logic itself, `rtl/pll_ctrl.sv` built by Verilator. The VCO's phase follows the tuning table of the band in use, the divider fires every 32 cycles, the randomizer delays both edges of a cycle by its tap's share of the measured span, the tri-state PFD drives the pump's up and down currents with their measured mismatch, and the filter's R, Cz and Cp are solved in closed form between events. The logic sees the model's divider, window and sampler, so it goes through bias wait, line trim, band search, Icp calibration and acquisition in the same order and with the same counts as on the chip. A linear view of the same parameters gives the closed loop's bandwidth, peaking and noise bandwidth. `build/bin/pllmodel FILE` runs both on a parameter file of the user's own (`tests/cases/model/nominal.txt` holds the plan's loop, 2.58 MHz and 0.91 dB).
 
-Sign-off runs bench `model` (`pllchar model`) at tt, ss and ff. It measures what the model takes on the schematic circuits at its corner: the tuning table of every band from settled oscillator points and the drive run (as the `vco` bench does), the capacitance on vctrl, the pump's current per code and its up-to-down ratio at 0.6, 0.9 and 1.2 V, the filter's R and C, and the line's span at the stored trim code and either side of it. Then the logic's own start-up in the model chooses the codes at 97.5, 100 and 102.5 MHz, and the linear view at each lock gives bandwidth and peaking. The bench prints the worst of the three. The CI run of b1fc0ab gave:
+Sign-off runs bench `model` (`pllchar model`) at tt, ss and ff. It measures what the model takes on the schematic circuits at its corner: the tuning table of every band from settled oscillator points and the drive run (as the `vco` bench does), the capacitance on vctrl, the pump's current per code and its up-to-down ratio at 0.6, 0.9 and 1.2 V, the filter's R and C, and the line's span at the stored trim code and either side of it. Then the logic's own start-up in the model chooses the codes at 97.5, 100 and 102.5 MHz, and the linear view at each lock gives bandwidth and peaking. The bench prints the worst of the three. The model forces vctrl at once for the Icp calibration's counts, so its Icp codes leave out the forced vctrl's settling, which on the circuit makes the count difference short and the code high (see Logic). The CI run of b1fc0ab gave:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -137,24 +138,28 @@ The integrated jitter is judged at tt, ss and ff with three mismatch seeds each,
 | VCO L at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | -75 to -78, -110 to -113, -140 to -141 | -83 to -89, -116 to -119, -139 to -141 | -72, -106 to -107, -140 to -142 |
 | Bench CPU a sample | 12.0 to 14.2 min | 11.2 to 14.2 min | 16.0 to 19.1 min |
 
+On the circuits of fa10232, with div32 and clkbuf rebuilt for the cold end, the three tt samples gave 0.58, 0.69 and 0.67 ps rms (development run of `signoff sim signoff/pll.toml model --corner tt --samples 3`), with div32's term 0.026 to 0.031 ps and the clock buffer's 0.012 to 0.013 ps, its five-stage path timed in the block-noise run (`clkbuf_noise_term`); they took 34.5, 36.7 and 30.4 CPU minutes. On the same circuits with the trim read on the line's first pulse (development runs of 34edff1, `--samples 3` at ss and ff), ss seeds 1 to 3 gave 0.521, 1.009 and 0.722 ps rms and ff seeds 1 and 2 gave 0.707 and 0.636 ps rms, with spurs of -94.0, -88.9, -89.0, -95.7 and -66.4 dBc, spans after trim of -2.93, -2.87, -2.69, -1.48 and -0.69% and static phase errors of 58.3, 157.7, 162.9, 50.2 and 99.4 ps, in 44.7, 45.9, 40.3, 47.3 and 53.9 CPU minutes. ff seed 3 was stopped in its trim when the session ended.
+
 Close in, the VCO's noise is the flicker of the bias cell's NMOS mirror (`xbias.xmn1`, `xmn3`, `xmn2`, 90% of L at 100 kHz at tt), which the tail copies about 340 times and the common node's mean sensitivity upconverts; at 10 MHz the cross-coupled pair leads. Under mismatch the two ping-pong sets differ by up to 67 ps (ff, seed 3), but that offset alternates every cycle and reaches the output only through |H(fr/2)|, so what the PRBS turns into noise is the spread about each set's own mean.
 
 The plot shows the output phase noise by source of the tt sample with seed 1 in the CI run of 3af5049, drawn by `make phase-noise-plot` from the table the bench writes (`phase_noise.txt` in its run folder).
 
 ![Output phase noise by source at tt, seed 1](doc/plots/phase-noise-tt.png)
 
-The supply-induced jitter (row at most 5 ps pp for 20 mV pp, 10 to 100 MHz) misses by a wide margin (`doc/notes/supply-jitter.md`). The pushing decks ripple each block's own supply, and the loop model then sweeps the ripple over 10 to 100 MHz and at fr less the loop's peak frequency with the 97.5 and 102.5 MHz references (CI run of 3af5049, no mismatch):
+The supply-induced jitter (row at most 5 ps pp for 20 mV pp, 10 to 100 MHz) misses by a wide margin (`doc/notes/supply-jitter.md`). The pushing decks ripple each block's own supply, and the loop model then sweeps the ripple over 10 to 100 MHz and at fr less the loop's peak frequency with the 97.5 and 102.5 MHz references (development runs of `signoff sim signoff/pll.toml model --corner CORNER` on the circuits of fa10232, with div32 and clkbuf rebuilt for the cold end, no mismatch):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| VCO pushing at 10 MHz (plan at most 10 MHz/V) | 14.5 MHz/V | 9.6 MHz/V | 11.3 MHz/V |
-| Clock buffer and spine | -0.130 ps/mV | -0.088 ps/mV | -0.129 ps/mV |
-| Divider path, reference path | -1.96, -1.41 ps/mV | -2.60, -1.85 ps/mV | -1.40, -1.02 ps/mV |
-| Reference less divider | 0.56 ps/mV | 0.75 ps/mV | 0.38 ps/mV |
+| VCO pushing at 10 MHz (plan at most 10 MHz/V) | 13.5 MHz/V | 9.6 MHz/V | 10.9 MHz/V |
+| Clock buffer and spine | -0.136 ps/mV | -0.158 ps/mV | -0.102 ps/mV |
+| Divider path, reference path | -1.92, -1.41 ps/mV | -2.57, -1.84 ps/mV | -1.37, -1.02 ps/mV |
+| Reference less divider | 0.51 ps/mV | 0.73 ps/mV | 0.35 ps/mV |
 | Randomizer at the PFD, 10 / 99 MHz, worst of taps 3 and 7 (rule 0.6 ps pp) | 1.43 / 7.30 ps pp | 0.89 / 6.45 ps pp | 1.54 / 4.73 ps pp |
-| Supply jitter at 10, 50 and 99 MHz | 4.0, 3.0, 22.3 ps pp | 3.1, 2.2, 24.3 ps pp | 3.6, 2.9, 16.0 ps pp |
-| Bench CPU: pushing decks, ripple deck, all | 5.1, 6.7, 19.2 min | 5.0, 7.0, 22.0 min | 7.2, 7.7, 27.2 min |
-| Worst (row at most 5 ps pp) | 23.0 ps pp at 96.99 MHz, 97.5 MHz reference | 25.1 ps pp at 97.08 MHz, 97.5 MHz reference | 16.5 ps pp at 101.89 MHz, 102.5 MHz reference |
+| Supply jitter at 10, 50 and 99 MHz | 4.2, 3.2, 21.7 ps pp | 4.3, 3.6, 24.7 ps pp | 3.0, 2.3, 14.7 ps pp |
+| Bench CPU: pushing decks, ripple deck, all | 11.4, 11.5, 38.0 min | 13.3, 10.8, 39.5 min | 12.4, 13.8, 48.0 min |
+| Worst (row at most 5 ps pp) | 22.0 ps pp at 96.97 MHz, 97.5 MHz reference | 25.9 ps pp at 97.08 MHz, 97.5 MHz reference | 15.2 ps pp at 96.86 MHz, 97.5 MHz reference |
+
+Against the circuits before the cold-end change (CI run of 74a7b27: 23.9, 27.0 and 16.8 ps pp) the worst fell by 1.1 to 1.9 ps pp, and the divider path's pushing is 0.03 to 0.04 ps/mV below the -1.96, -2.60 and -1.40 ps/mV of the CI run of 3af5049. The bench's CPU in these runs is 1.8 to 2.0 times that of the CI run of 3af5049 (`model_bench_cpu`).
 
 The reference and divider paths both alias into the loop band, and their difference, not the buffer, sets the figure near fr. The divider path is about 1.4 times as sensitive as the reference path at every corner, so a longer reference path can balance them: in a bench study two more slow inverters on the reference path removed about 70% of the difference, and an RC filter of 10 ohm and 800 pF on the randomizer's supply took its residual to 0.66 ps pp, leaving 7.66 ps pp at ss on the plan's loop. Neither is in the product yet, and the local regulator of the plan's fallback is not built.
 
@@ -180,7 +185,7 @@ Every row judged under mismatch is a figure of the `model` bench, whose sample a
 
 - one tap-skew run (`benches/phase/tap_skew.sp`: randomizer, PFD, pump and filter, both ping-pong sets at all eight taps at the corner's stored trim code, 16 cycles at a 20 ps step, `doc/notes/tap-skew-sample-run.md`), which give each pair's skew and, from the filter's node voltages and its measured capacitances, each pair's net charge and its line at fr (`doc/notes/sample-spur.md`);
 - the PFD-and-pump offset at the vctrl where the sample's own oscillator puts 3.12, 3.2 and 3.28 GHz in the stored band, clamped to 0.4 to 1.4 V, as the zero of the pump's charge between refr-divr spacings (`benches/phase/pump_offset.sp`, `doc/notes/pump-offset.md`);
-- the line trim as the logic makes it, from the stored code, one static run a code at a 10 ps step with the sample's own sampler deciding every step, the stored code started from the tap-skew run's operating point (`benches/loop/line_trim.sp`, `doc/notes/line-trim.md`);
+- the line trim as the logic makes it, from the stored code, one static run a code at a 10 ps step, read on the line's first pulse, with the sample's own sampler deciding every step, the stored code started from the tap-skew run's operating point (`benches/loop/line_trim.sp`, `doc/notes/line-trim.md`);
 - the jitter estimate's runs (see Jitter and supply).
 
 `phase_error_ps` is the largest |pump offset + tap skew| over the 16 pairs and the three lock points, before trim. `spur_dbc` is 20·log(Icp(fr)·|Zlp(fr)|·Kvco/2fr) with Icp(fr) composed from the pairs over two periods of the 127-cycle PRBS at the span after trim, once the loop's common shift has nulled the mean charge, and `spur_off_dbc` the same with every cycle on tap 0. A direct 48-cycle PRBS run of the tt sample with seed 1 (`make spur-check`, development run at 20 ps) gave 77.6 nA at fr against 66.8 nA composed over the same cycles, +1.30 dB, inside the 2 dB asked of the composition. The CI run of 74a7b27 gave:
@@ -222,7 +227,7 @@ The project needs `signoff`, the sign-off command installed on every machine. It
 On a fresh machine these two commands do all set-up, each installing the Debian packages first:
 
 ```
-make lock     # builds everything and runs the loop at the typical corner (about 30 minutes of wall time on a machine shared with other simulations)
+make lock     # builds everything and runs the loop at the typical corner (45 minutes of wall time in a development run of fa10232 beside other benches)
 make test     # builds everything and passes the measurement and logic tests
 ```
 

@@ -50,4 +50,4 @@ At tt the ten-cycle run then read 40.1, 39.6, 38.7, 37.4, 35.5, 33.2, 30.7, 28.6
 
 Two development runs failed on the way. The first handed the settling run's behavioural oscillator a cubic centred at the lock point where the oscillator model takes its cubic about 0.9 V, so the oscillator started about 20 MHz off, the settling run started 386 ps off and turned the randomizer on only at 1.56 µs; the verdict gave `settled_locked = 0`. At ff, four points centred on the stored vctrl put one at 0.712 V, where the oscillator deck's fourth attempt sat in ngspice's transient operating point for over 8 CPU minutes, so the points now come from the grid that has finished at every corner (`loop_fit_start`).
 
-At ff the transistor deck's operating point spent about 5 of the start run's 8 CPU minutes in gmin stepping that failed before source stepping succeeded, and with `gminsteps=0` the start run found the same operating point, node for node, in 2.4 CPU minutes. At tt the same option made the start run fail where it resumes at the divider's edge ("too many iterations without convergence", then a failed transient operating point), which a first `.ci/run` of this landing showed at tt and ss. The transistor deck now tries without gmin stepping and runs once more with it when ngspice fails, and the bench counts the failed try's CPU.
+At ff the transistor deck's operating point spent about 5 of the start run's 8 CPU minutes in gmin stepping that failed before source stepping succeeded, and with `gminsteps=0` the start run found the same operating point, node for node, in 2.4 CPU minutes. The ten-cycle run therefore tries without gmin stepping first and runs once more with it when ngspice fails, and the bench counts the failed try's CPU. The start run's plain try failed at every corner in development runs of fa10232, partly because its deck stopped on `div` low, which already holds at the first time point, and then resumed, which made ngspice solve the operating point again and restart the transient from zero. The start deck now stops once, at the divider's first rising edge, and the start run takes gmin stepping with gmin at 1e-10 from its first try. On a copy of the tt start deck the single stop gave the same first edge (5.60372 against 5.60373 ns) and free tank (3198.3469 against 3198.3474 MHz) in 182 instead of 291 CPU s, and the loop bench at tt then printed every settling, fit and power figure of the reference run unchanged, with the ten-cycle figures within 0.011 ps (development runs of 4da4980 and 44a980e). At ss the ten-cycle run's plain try still fails and costs about 2.5 minutes.

@@ -73,3 +73,13 @@ The CI run of 74a7b27 carried these changes together with the one tap-skew run, 
 | Seed 3 | 12.7 | 16.9 | 23.9 |
 
 Every run is still over its 15 minutes but tt seeds 1 and 3. In a sample the tap-skew run takes 5.0 to 7.9 minutes, the trim 2.9 to 8.7, the oscillator's noise runs 2.1 to 2.9 and the block noise 1.3 to 3.7 (3.3 to 3.7 at ff). The tap-skew run and the trim behind it are the sample's longest chain, and they take their ngspice slots with no priority over the sample's shorter runs or the other benches', so in that CI run the tap-skew run of ss seed 2 got its first slot only 43 minutes in and the sample ended about 56 minutes in.
+
+## Oscillator point start and learning step, tried and taken back
+
+Every settled oscillator point (`benches/loop/vco_point.sp`) takes about four attempts of 14 ns of tank at a 2 ps step at tt, and three of them only learn the next start. We tried three changes to the deck together and took them back, because the 4 ps step made the varactor model fail at ff and ss.
+
+The changes were these. The filter's Cz was held at the set vctrl by its own `.ic` term, as it was in the pushing tank deck (`benches/supply/vco.sp`). vctrl's start moved by its whole residual instead of by the residual over its relaxation's mean in the window (0.83 through Rz alone, while at tt the mean moved by 0.86 to 1.03 of a move of its start). An attempt far from its start state ran at a 4 ps step, and only the 2 ps attempts after it were judged, by the unchanged rules.
+
+At tt (development runs of fa6fc3f and 3731dd5) the points took 14000 to 20000 time points against 27000 to 31000, the model bench without mismatch took 31.6 CPU minutes against 38.0 and the vco bench 469 CPU s against 759. The tuning table moved by under 0.01%, `bandwidth_mhz` read 2.537 against 2.528, `peaking_db` 0.923 against 0.924 and `supply_jitter_ps` 21.99 against 21.98. At ff (development run of the merge of those changes) the first 4 ps attempt at band 7, 1.4 V stopped at 12.45 ns with "out of range for cosh" in a varactor's gate source (`b.xvco.xv2.xvp.bcg`) and "Timestep too small" at the tank, in the plain try and in the gmin retry alike, so the vco bench and the model bench found no point there. At ss the plain try at band 5, 0.9 V stopped the same way 0.08 ps into its first attempt, and its gmin retry settled. The deck is back as it was.
+
+One finding stands. With Cz held at the set vctrl in both decks, the pushing tank deck at tt stayed within 0.14 MHz over its whole run and read `push_vco_mhz_per_v` 6.49 MHz/V with a lag of 3.6 degrees, against 13.52 MHz/V and -8.1 degrees in the reference run, whose tank drifts down by 0.73 MHz over its first 80 ns. The point deck's operating point puts Cz at vctrl's learned start, a few mV from the set value, and Cz then drifts through the 1 Mohm source far slower than the run, so the fit's linear time term reads part of that drift as pushing. `supply_jitter_ps` moved by 0.01 ps with it. The pushing deck is also back as it was, since no run at ss or ff has checked it on its own.
