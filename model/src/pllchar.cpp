@@ -829,8 +829,6 @@ int loop_bench(const Options& options) {
 
     // loop runs first
     pll::set_ngspice_slot_class(pll::SlotClass::loop);
-    auto kept_slots = pll::keep_ngspice_slots_for_loop();
-    std::cout << "ngspice slots kept for the loop's chains: " << kept_slots.size() << "\n";
 
     auto wall_start = std::chrono::steady_clock::now();
     auto codes = pll::stored_codes(setting.root, setting.corner, false);

@@ -20,16 +20,6 @@
 
 namespace pll {
 
-std::vector<unsigned> slot_try_order(SlotClass run_class, const std::vector<bool>& kept) {
-    std::vector<unsigned> order;
-    for (unsigned k = 0; k < kept.size(); ++k)
-        if (kept[k]) order.push_back(k);
-    if (run_class == SlotClass::other) order.clear();
-    for (unsigned k = 0; k < kept.size(); ++k)
-        if (!kept[k]) order.push_back(k);
-    return order;
-}
-
 unsigned slot_count(unsigned cores, std::uint64_t mem_total_bytes) {
     std::uint64_t by_memory = mem_total_bytes / slot_memory_bytes;
     std::uint64_t count = std::min<std::uint64_t>(by_memory, cores);
@@ -161,17 +151,6 @@ SlotPool::SlotPool(std::string folder, unsigned count) : folder_(std::move(folde
     if (folder_.empty()) throw std::runtime_error("ngspice slots: empty folder name");
 }
 
-std::vector<bool> SlotPool::kept() const {
-    make_folder(folder_);
-    std::vector<bool> kept(count_, false);
-    for (unsigned k = 0; k < count_; ++k) {
-        std::string path = folder_ + "/keep-" + std::to_string(k);
-        OpenFile file(path);
-        kept[k] = !try_lock(file.fd, LOCK_SH, path);
-    }
-    return kept;
-}
-
 bool SlotPool::loop_waiting() const {
     make_folder(folder_);
     std::string path = folder_ + "/loop-waiting";
@@ -188,7 +167,7 @@ std::optional<Slot> SlotPool::try_acquire(SlotClass run_class) const {
     OpenFile gate(gate_path);
     if (run_class == SlotClass::other && !try_lock(gate.fd, LOCK_EX, gate_path)) return std::nullopt;
 
-    for (unsigned k : slot_try_order(run_class, kept())) {
+    for (unsigned k = 0; k < count_; ++k) {
         std::string path = folder_ + "/slot-" + std::to_string(k);
         int fd = open_slot_file(path);
         bool locked = false;
@@ -218,41 +197,11 @@ Slot SlotPool::acquire(SlotClass run_class, std::chrono::milliseconds poll) cons
     }
 }
 
-// Testers of keep-K hold a shared lock for an instant, so a failed try is retried a few times
-// before the file counts as kept by another loop bench.
-std::vector<Slot> SlotPool::keep_for_loop(unsigned wanted) const {
-    make_folder(folder_);
-    std::vector<Slot> held;
-    for (unsigned k = 0; k + 1 < count_ && held.size() < wanted; ++k) {
-        std::string path = folder_ + "/keep-" + std::to_string(k);
-        int fd = open_slot_file(path);
-        bool locked = false;
-        try {
-            for (int attempt = 0; attempt < 20 && !locked; ++attempt) {
-                locked = try_lock(fd, LOCK_EX, path);
-                if (!locked) std::this_thread::sleep_for(std::chrono::milliseconds(1));
-            }
-        } catch (...) {
-            ::close(fd);
-            throw;
-        }
-        if (locked)
-            held.push_back(Slot(fd, k));
-        else
-            ::close(fd);
-    }
-    return held;
-}
-
 void set_ngspice_slot_class(SlotClass run_class) { process_class = run_class; }
 
 Slot acquire_ngspice_slot() {
     static const unsigned count = machine_slot_count();
     return SlotPool(slot_folder(), count).acquire(process_class);
-}
-
-std::vector<Slot> keep_ngspice_slots_for_loop() {
-    return SlotPool(slot_folder(), machine_slot_count()).keep_for_loop(loop_reserved_slots);
 }
 
 }  // namespace pll

@@ -5,21 +5,11 @@
 #include <cstdint>
 #include <optional>
 #include <string>
-#include <vector>
 
 namespace pll {
 
-// A loop bench's runs take any free slot first, and no other run takes one while a loop run
-// waits. Each loop bench also keeps slots for its settling and ten-cycle chains, which other runs
-// leave alone, so that those chains start at once whatever else holds the machine.
+// No other run takes a slot while a loop run waits, so a loop run gets the next slot to come free.
 enum class SlotClass { loop, other };
-
-// Slots one loop bench keeps for its two chains of runs.
-constexpr unsigned loop_reserved_slots = 2;
-
-// The slots a run of the class tries, in order, given which are kept for loop runs: a loop run
-// tries the kept ones first and then the rest, any other run only those not kept.
-std::vector<unsigned> slot_try_order(SlotClass run_class, const std::vector<bool>& kept);
 
 // Memory one ngspice run of the whole IP may take (about 1 MB per kit transistor instance).
 constexpr std::uint64_t slot_memory_bytes = 5ull << 29;  // 2.5 GiB
@@ -64,21 +54,14 @@ class SlotPool {
 public:
     SlotPool(std::string folder, unsigned count);
 
-    // A free slot that a run of the class may take, or nothing; never waits.
+    // The free slot of lowest index, or nothing; never waits. An other run gets nothing while a
+    // loop run waits.
     std::optional<Slot> try_acquire(SlotClass run_class = SlotClass::other) const;
 
     // Waits for a slot, trying again every poll; no time limit. A loop run marks itself waiting
     // (a shared flock on folder/loop-waiting) until it has one.
     Slot acquire(SlotClass run_class = SlotClass::other,
                  std::chrono::milliseconds poll = std::chrono::seconds(1)) const;
-
-    // Keeps up to wanted slots for this process's loop runs (flocks on folder/keep-K), held until
-    // the returned handles close or the process ends. The last slot is never kept, so that other
-    // runs always have one.
-    std::vector<Slot> keep_for_loop(unsigned wanted) const;
-
-    // Which slots some loop bench keeps now.
-    std::vector<bool> kept() const;
 
     // True while a loop run waits for a slot.
     bool loop_waiting() const;
@@ -97,8 +80,5 @@ void set_ngspice_slot_class(SlotClass run_class);
 // Waits for a slot of this machine's pool (slot_folder(), machine_slot_count()) in this
 // process's class.
 Slot acquire_ngspice_slot();
-
-// Keeps loop_reserved_slots of this machine's pool for this process's loop runs.
-std::vector<Slot> keep_ngspice_slots_for_loop();
 
 }  // namespace pll

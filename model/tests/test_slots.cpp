@@ -13,7 +13,6 @@
 #include <fstream>
 #include <string>
 #include <thread>
-#include <vector>
 
 #include "slots.hpp"
 
@@ -169,83 +168,36 @@ TEST_CASE("slot pool: a slot held by another process is freed when it exits") {
     ::close(go[0]);
 }
 
-using pll::slot_try_order;
 using pll::SlotClass;
 
-TEST_CASE("slot order: a loop run tries the kept slots first, any other run only the rest") {
-    std::vector<bool> low = {true, true, false, false, false};
-    std::vector<bool> high = {false, false, false, true, true};
-    CHECK(slot_try_order(SlotClass::loop, low) == std::vector<unsigned>{0, 1, 2, 3, 4});
-    CHECK(slot_try_order(SlotClass::loop, high) == std::vector<unsigned>{3, 4, 0, 1, 2});
-    CHECK(slot_try_order(SlotClass::other, low) == std::vector<unsigned>{2, 3, 4});
-    CHECK(slot_try_order(SlotClass::other, high) == std::vector<unsigned>{0, 1, 2});
-    CHECK(slot_try_order(SlotClass::loop, {false, true, false, true}) == std::vector<unsigned>{1, 3, 0, 2});
-    CHECK(slot_try_order(SlotClass::other, {true, true}).empty());
-    CHECK(slot_try_order(SlotClass::other, {false, false}) == std::vector<unsigned>{0, 1});
-    CHECK(slot_try_order(SlotClass::loop, {}).empty());
-}
-
-TEST_CASE("slot pool: slots a loop bench keeps are left to loop runs, and the last is never kept") {
-    TempFolder temp;
-    SlotPool pool(temp.path, 4);
-    auto kept = pool.keep_for_loop(2);
-    REQUIRE(kept.size() == 2);
-    CHECK(pool.kept() == std::vector<bool>{true, true, false, false});
-
-    // other runs get the two slots left, loop runs the kept ones
-    auto first = pool.try_acquire(SlotClass::other);
-    auto second = pool.try_acquire(SlotClass::other);
-    REQUIRE(first);
-    REQUIRE(second);
-    CHECK(first->index() == 2);
-    CHECK(second->index() == 3);
-    CHECK_FALSE(pool.try_acquire(SlotClass::other));
-    auto loop = pool.try_acquire(SlotClass::loop);
-    REQUIRE(loop);
-    CHECK(loop->index() == 0);
-
-    // a second loop bench keeps what is left short of the last slot
-    SlotPool other_process(temp.path, 4);
-    auto more = other_process.keep_for_loop(2);
-    REQUIRE(more.size() == 1);
-    CHECK(more[0].index() == 2);
-    CHECK(pool.kept() == std::vector<bool>{true, true, true, false});
-    CHECK(other_process.keep_for_loop(2).empty());
-
-    // released keeps return their slots to every run
-    kept.clear();
-    more.clear();
-    CHECK(pool.kept() == std::vector<bool>{false, false, false, false});
-    auto third = pool.try_acquire(SlotClass::other);
-    REQUIRE(third);
-    CHECK(third->index() == 1);
-}
-
-TEST_CASE("slot pool: a loop bench that starts after other runs hold every slot gets the next free one") {
+TEST_CASE("slot pool: both classes try the slots in index order, and an other run takes a slot freed while no loop run waits") {
     TempFolder temp;
     SlotPool pool(temp.path, 3);
+    for (SlotClass run_class : {SlotClass::loop, SlotClass::other}) {
+        auto slot = pool.try_acquire(run_class);
+        REQUIRE(slot);
+        CHECK(slot->index() == 0);
+    }
+
     auto first = pool.try_acquire(SlotClass::other);
-    auto second = pool.try_acquire(SlotClass::other);
+    auto second = pool.try_acquire(SlotClass::loop);
     auto third = pool.try_acquire(SlotClass::other);
     REQUIRE(first);
     REQUIRE(second);
     REQUIRE(third);
-    auto kept = pool.keep_for_loop(2);
-    REQUIRE(kept.size() == 2);
+    CHECK(first->index() == 0);
+    CHECK(second->index() == 1);
+    CHECK(third->index() == 2);
     CHECK_FALSE(pool.try_acquire(SlotClass::loop));
-
-    // slot 0 is kept: an other run may not take it back once it is freed
-    first->release();
     CHECK_FALSE(pool.try_acquire(SlotClass::other));
-    auto loop = pool.try_acquire(SlotClass::loop);
-    REQUIRE(loop);
-    CHECK(loop->index() == 0);
 
-    // slot 2 is not kept, so it goes to whoever asks
-    third->release();
-    auto other = pool.try_acquire(SlotClass::other);
-    REQUIRE(other);
-    CHECK(other->index() == 2);
+    // a slot that a loop run held goes to a waiting other run
+    auto waiter = std::async(std::launch::async, [&] { return pool.acquire(SlotClass::other, std::chrono::milliseconds(5)); });
+    CHECK(waiter.wait_for(std::chrono::milliseconds(100)) == std::future_status::timeout);
+    CHECK_FALSE(pool.loop_waiting());
+    second->release();
+    REQUIRE(waiter.wait_for(std::chrono::seconds(5)) == std::future_status::ready);
+    CHECK(waiter.get().index() == 1);
 }
 
 TEST_CASE("slot pool: no other run takes a slot while a loop run waits, in either order of arrival") {
@@ -284,41 +236,11 @@ TEST_CASE("slot pool: no other run takes a slot while a loop run waits, in eithe
     }
 }
 
-TEST_CASE("slot pool: slots kept by another process are freed when it exits") {
-    TempFolder temp;
-    SlotPool pool(temp.path, 3);
-    int ready[2], go[2];
-    REQUIRE(::pipe(ready) == 0);
-    REQUIRE(::pipe(go) == 0);
-    pid_t child = ::fork();
-    REQUIRE(child >= 0);
-    if (child == 0) {
-        ::close(go[1]);
-        auto kept = pool.keep_for_loop(2);
-        char byte = kept.size() == 2 ? 'y' : 'n';
-        if (::write(ready[1], &byte, 1) != 1) ::_exit(2);
-        if (::read(go[0], &byte, 1) < 0) ::_exit(2);
-        ::_exit(0);
-    }
-    char byte = 0;
-    REQUIRE(::read(ready[0], &byte, 1) == 1);
-    CHECK(byte == 'y');
-    CHECK(pool.kept() == std::vector<bool>{true, true, false});
-    ::close(go[1]);
-    int status = 0;
-    REQUIRE(::waitpid(child, &status, 0) == child);
-    CHECK(pool.kept() == std::vector<bool>{false, false, false});
-    ::close(ready[0]);
-    ::close(ready[1]);
-    ::close(go[0]);
-}
-
 TEST_CASE("slot pool: a missing or garbled folder throws for every class") {
     TempFolder temp;
     for (SlotClass run_class : {SlotClass::loop, SlotClass::other}) {
         CHECK_THROWS_AS(SlotPool(temp.path + "/missing/slots", 2).try_acquire(run_class), std::runtime_error);
     }
-    CHECK_THROWS_AS(SlotPool(temp.path + "/missing/slots", 2).keep_for_loop(1), std::runtime_error);
 
     // a plain file where the folder should be
     std::string file = temp.path + "/not-a-folder";
@@ -326,14 +248,12 @@ TEST_CASE("slot pool: a missing or garbled folder throws for every class") {
     CHECK_THROWS_AS(SlotPool(file, 2).try_acquire(SlotClass::other), std::runtime_error);
     CHECK_THROWS_AS(SlotPool(file, 2).try_acquire(SlotClass::loop), std::runtime_error);
 
-    // folders where the slot, keep and gate files should be
-    for (std::string name : {"slot-0", "keep-0", "loop-waiting"}) {
+    // folders where the slot and gate files should be
+    for (std::string name : {"slot-0", "loop-waiting"}) {
         std::string folder = temp.path + "/garbled-" + name;
         std::filesystem::create_directories(folder + "/" + name);
         SlotPool pool(folder, 2);
         CHECK_THROWS_AS(pool.try_acquire(SlotClass::other), std::runtime_error);
         CHECK_THROWS_AS(pool.acquire(SlotClass::loop, std::chrono::milliseconds(1)), std::runtime_error);
     }
-    std::filesystem::create_directories(temp.path + "/garbled-keep/keep-1");
-    CHECK_THROWS_AS(SlotPool(temp.path + "/garbled-keep", 3).keep_for_loop(2), std::runtime_error);
 }
