@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 CORNER ?= tt
 SEED ?= 0
 
-.PHONY: all deps model logic cases test lock signoff loop-halfstep loop-full line phase spur spur-check randomizer-rows crossings blocks review-cases phase-noise-plot clean
+.PHONY: all deps model logic cases test lock signoff loop-halfstep loop-full line phase spur spur-check randomizer-rows lead-sweep crossings blocks review-cases phase-noise-plot clean
 
 all: deps model logic cases
 
@@ -61,6 +61,13 @@ spur-check: all
 # the three randomizer benches at tt, ss and ff with seeds 1 to 3, as their rows are sampled
 randomizer-rows: all
 	benches/randomizer-rows.sh $(JOBS)
+
+# The randomizer, PFD, pump and filter with the divider 0 to 500 ps ahead, every tap of both sets
+# at each lead, at CORNER or at tt, ss and ff in turn (about 50 CPU minutes a corner). It fails
+# when a pair pumps the wrong way or cannot be read: table in build/runs/lead-sweep/table.txt.
+LEAD_SWEEP_CORNERS = $(if $(filter command line environment,$(origin CORNER)),$(CORNER),tt ss ff)
+lead-sweep: all
+	benches/phase/lead-sweep.sh build/runs/lead-sweep $(LEAD_SWEEP_CORNERS)
 
 # the output phase noise by source of one mismatch sample of the model bench, as a PNG
 PHASE_NOISE_RUN ?= build/signoff/pll/spec/model/tt_sample_1

@@ -24,6 +24,7 @@ int spur_bench(const std::vector<std::string>& options);
 int vco_bench(const std::vector<std::string>& options);
 int model_bench(const std::vector<std::string>& options);
 int tap_skews_bench(const std::vector<std::string>& options);
+int lead_sweep_bench(const std::vector<std::string>& options);
 int spur_check_bench(const std::vector<std::string>& options);
 int pushing_bench(const std::vector<std::string>& options);
 int line_trim_bench(const std::vector<std::string>& options);

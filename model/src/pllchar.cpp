@@ -1000,6 +1000,7 @@ int main(int argc, char** argv) {
             {"vco-noise", pll::vco_noise_bench},
             {"randomizer-ripple", pll::randomizer_ripple_bench},
             {"tap-skews", pll::tap_skews_bench},
+            {"lead-sweep", pll::lead_sweep_bench},
             {"spur-check", pll::spur_check_bench},
             {"pushing", pll::pushing_bench},
             {"block-noise", pll::block_noise_bench},
@@ -1017,6 +1018,7 @@ int main(int argc, char** argv) {
                          "       pllchar pump-offsets --kvco MHZ_PER_V | --vctrl V,V,... [--step PS] [--half-step]\n"
                          "       pllchar pushing [--step PS] [--reference-stages N]\n"
                          "       pllchar tap-skews [--step PS] [--lead PS] [--runs 1|2|4] [--measure-only]\n"
+                         "       pllchar lead-sweep [--leads PS,PS,...] [--runs N] [--step PS] [--measure-only]\n"
                          "       pllchar line-trim [--step PS] [--code N]\n"
                          "       pllchar chain-count RAW VDD\n"
                          "  run by signoff, or by benches/run.sh, with the SIGNOFF_* variables set; the loop's options are for bring-up\n";
