@@ -485,3 +485,9 @@ estimates' bookkeeping.
      - serious
      - Low-Vt gain stages, each AC-coupled with its own feedback.
      - ``make crossings`` (``benches/crossings/sweep.sh``).
+   * - L30
+     - With the divider 250 to 300 ps or more ahead, a pair's two pulses merge on the later taps
+       and the window end's divr makes the PFD pump up where down is due.
+     - serious
+     - None yet: the early-divider guard is not built (``early_divider_guard``).
+     - ``make lead-sweep`` (``benches/phase/lead-sweep.sh``).

@@ -78,7 +78,7 @@ The slope misses its 10% at every corner, worst at ss near 1.4 V, because the to
 
 ## Logic
 
-`rtl/pll_ctrl.sv` starts the PLL by itself. After reset it waits 256 reference cycles for the bias, then trims the line with `trim_mode` high: from code 64 it moves one code every 16 cycles toward the majority answer of the bang-bang sampler and stops where the answer turns over, or sets `trim_fail` at code 0 or 127. Band search forces vctrl to 0.9 V and runs a binary search over the band code, counting divider cycles against 256 reference cycles with a Gray counter in the divider's clock domain, and then counts both bands around the target over 1024 cycles and keeps the nearer. Icp calibration counts 4096 cycles with vctrl forced to 0.6 V and to 1.2 V and sets the code to round(2304/D) from the counts it takes, where D is the count difference. The pump's force path, minimum pass gates from its ladder, pulls the 72 to 92 pF filter with a time constant of microseconds, so the forced vctrl has not settled when the 16-cycle wait before each count ends: D is short, the code comes out high and Icp·Kvco lies above 200 µA × 150 MHz/V. No run here has measured by how much; the loop model forces vctrl at once. Acquisition runs in bypass until the window flag has held for the lock count, and in lock the randomizer runs, the line trim keeps tracking (one code for every net 16 answers of the sampler) and 4 misses in 16 cycles return to acquisition. No lock within 8192 cycles of acquisition starts band search again, and the third return sets `band_fail`. An early-divider cycle drops `rnd_en` at once.
+`rtl/pll_ctrl.sv` starts the PLL by itself. After reset it waits 256 reference cycles for the bias, then trims the line with `trim_mode` high: from code 64 it moves one code every 16 cycles toward the majority answer of the bang-bang sampler and stops where the answer turns over, or sets `trim_fail` at code 0 or 127. Band search forces vctrl to 0.9 V and runs a binary search over the band code, counting divider cycles against 256 reference cycles with a Gray counter in the divider's clock domain, and then counts both bands around the target over 1024 cycles and keeps the nearer. Icp calibration counts 4096 cycles with vctrl forced to 0.6 V and to 1.2 V and sets the code to round(2304/D) from the counts it takes, where D is the count difference. The pump's force path, minimum pass gates from its ladder, pulls the 72 to 92 pF filter with a time constant of microseconds, so the forced vctrl has not settled when the 16-cycle wait before each count ends: D is short, the code comes out high and Icp·Kvco lies above 200 µA × 150 MHz/V. No run here has measured by how much; the loop model forces vctrl at once. Acquisition runs in bypass until the window flag has held for the lock count, and in lock the randomizer runs, the line trim keeps tracking (one code for every net 16 answers of the sampler) and 4 misses in 16 cycles return to acquisition. No lock within 8192 cycles of acquisition starts band search again, and the third return sets `band_fail`. On its `early` input, two reference edges after it rises, `pll_ctrl` drops `rnd_en` and holds it low until the next lock, but no block drives that input: the randomizer has no early-divider guard and the top level no `early` port (`early_divider_guard`). With the divider 250 to 300 ps or more ahead, the two pulses of a pair merge on the line's later taps, the set's window end sends divr about 1.2 ns after refr, and the pair pumps up where a down correction is due (`make lead-sweep`, `doc/notes/early-divider.md`).
 
 | addr | Register | Access | Reset | Contents |
 |---|---|---|---|---|
@@ -203,6 +203,8 @@ Every row judged under mismatch is a figure of the `model` bench, whose sample a
 | ff 3 | -2.11% (code 26) | -11.4, +10.7, -5.2 | -81.0 | -78.5, -10.7 | 2.25 | **92.5** | -105.1, -88.5 | 0.803 | 23.9 |
 
 The span after trim, the spur and the jitter meet their rows at all nine samples. The static phase error misses at six of nine, because the two ping-pong sets differ by up to 116 ps under mismatch and the pump's offset adds with the same sign; its repairs are not yet tried. tt seed 2 now prints its span, because the trim's stored code starts from the tap-skew run's operating point, where the trim deck's own starts left the line's bias dead (`doc/notes/line-trim.md`). A sample measures its 16 pairs in one tap-skew run of 16 cycles (`doc/notes/tap-skew-sample-run.md`). At ff seed 2 the first measured pair carries 115 fC against about 10 fC for most, so that sample's spur depends on the cycle order (`spur_after_trim`). Seven of the nine samples take more than the 15 CPU minutes a sample may take (`model_bench_cpu`).
+
+`make lead-sweep` runs the randomizer, PFD, pump and filter with the divider 0 to 500 ps ahead at tt, ss and ff and fails on every randomized pair of the wrong sign. Without mismatch it found 62, 68 and 62 of 160 such pairs, from leads of 300, 250 and 300 ps (development run of 8274e27, `doc/notes/early-divider.md`).
 
 The old `line`, `phase` and `spur` benches stay make targets for study (`make line`, `phase`, `spur` with `CORNER=` and `SEED=`), and are not part of sign-off.
 
