@@ -18,7 +18,7 @@ The randomizer sits ahead of the PFD. Its encoder turns the reference edge into 
 
 Every block is a first-cut transistor circuit. The logic is whole: it starts the PLL by itself (bias wait, line trim, band search, Icp calibration, acquisition, lock), and its self-checking bench runs it in the loop model. The VCO has a 70 MHz band step and a lower varactor ladder. The loop locks on transistors at tt, ss and ff, and the loop model agrees with it within 12.6% on the same phase step.
 
-The last `.ci/run`, on a clean clone of db395d4 with an empty HOME, did not finish within CI's 120 minutes, and neither did the two before it (the CI run of fa10232 and a clean clone of 3142c60). Its install, build and `make test` passed (319 model tests, 157 logic cases). Its sign-off locked the loop at tt, ss and ff in 104.1, 102.5 and 134.2 CPU minutes and ran the vco bench at ss and ff, but the vco bench at tt and all twelve model runs had not finished at their 100-minute time-outs, so the spec step ended in ERROR after 6000 s (`ci_wall_time`). A whole sign-off needs about 810 CPU minutes on this machine, whose host speed varies by up to 2.6 times from one hour to the next, against about 430 in the CI run of 74a7b27. Development runs of fa10232 locked the loop at tt, ss and ff and met every row they judge but `supply_jitter` (22.0, 25.9 and 15.2 ps pp) and `static_phase_error` (47.8, 97.9 and 119.9 ps at tt seeds 1 to 3). The last `.ci/run` that ended, on a clean clone of 74a7b27 with the circuits before that change and an empty HOME, took 4116 s (`signoff/pll.toml` 4046 s of wall time, 25665 s of user and 335 s of system CPU, at most 13.9 GB of the machine's 23.5 GB) and ended in SIGNOFF FAIL for one reason: `signoff/pending` still listed `reference_spur` and `randomizer_span`, which every one of the nine mismatch samples met, and signoff fails a pending row under which nothing fails. Both rows are now removed, and no sign-off has ended since. The run is over the 60 minutes `.ci/run` must stay within on this machine (`ci_wall_time`). `make test` passed (314 model tests, 157 logic cases, no miss listed). Every other row with a bench but two was met: `lock_typical`, `lock_corners`, `model_agreement`, `power` (18.39 mW at tt), `bandwidth`, `peaking`, `jitter` (0.518 to 1.031 ps rms over the nine samples), `reference_spur` (-65.6 to -105.1 dBc), `randomizer_span` (-1.15 to -2.91%), `logic_bench`, `logic_reset` and the three VCO rows, and the stretch row `spur_rejection` printed 40.5 to 46.8 dB. `supply_jitter` printed 16.8 to 27.0 ps pp against 5, and `static_phase_error` 48.7 to 163.5 ps against 60. Both planted faults were caught. The rows still open are those two and the OpenROAD flow's four, all in `signoff/pending`.
+The last `.ci/run`, on a clean clone of e45fa45 with an empty HOME and a read-only copy of the shared documents beside it, took 4567 s and ended in SIGNOFF OPEN with exit status 0 (`signoff/pll.toml` 4491 s of wall time, 32334 s of user and 392 s of system CPU, at most 13.5 GB of the machine's 23.5 GB used). Its install, build and `make test` passed (323 model tests, 157 logic cases, no miss listed). The spec step took 3608 s and the faults 882 s, and both planted faults were caught. Every row with a bench was met but two: `lock_typical`, `lock_corners`, `model_agreement` (11.0 to 12.3%), `power` (19.82 mW at tt), `bandwidth` (2.21 to 2.57 MHz), `peaking` (0.78 to 1.18 dB), `jitter` (0.521 to 1.009 ps rms over the nine samples), `reference_spur` (-66.4 to -105.3 dBc), `randomizer_span` (-0.69 to -2.93%), `logic_bench`, `logic_reset` and the three VCO rows, and the stretch row `spur_rejection` printed 40.5 to 50.9 dB. `supply_jitter` printed 15.2 to 25.9 ps pp against 5, and `static_phase_error` 47.8 to 162.9 ps against 60. The rows still open are those two and the OpenROAD flow's four, all in `signoff/pending`. The run is over the 60 minutes `.ci/run` must stay within on this machine (`ci_wall_time`). The loop bench took 59.3, 57.7 and 77.7 CPU minutes at tt, ss and ff, the vco bench 6.0, 6.3 and 5.9, the model bench without mismatch 21.2, 21.1 and 25.4 and its samples 15.6 to 29.7, so every model run is over its 15.
 
 The runs named by the commits fa10232, 34edff1, 44a980e, a3ef541, db395d4, 3142c60, fa6fc3f and 3731dd5 were made in an earlier history that did not land. The cold-end circuits, the start run and the first-pulse trim that they ran came back as commits 83860e3, 919e8ea and 3a97d54, with the same netlists and benches.
 
