@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
 # Tuning curves of every band from the vco bench's tuning.txt tables, one colour a corner:
 # plot-vco-tuning.sh OUT.png CORNER=FOLDER...
-# doc/plots/vco-tuning.png was made from development runs of benches/run.sh vco on the circuits of
-# the commit that adds the vco bench to signoff/pll.toml, at tt, ss and ff.
+# doc/plots/vco-tuning.png was made from the vco bench's folders of the clean-clone CI run of
+# e45fa45 at tt, ss and ff.
 set -euo pipefail
 out=${1:?png}
 shift

@@ -24,42 +24,43 @@ The runs named by the commits fa10232, 34edff1, 44a980e, a3ef541, db395d4, 3142c
 
 The loop bench uses the specification's two-run form: a settling run with a behavioural oscillator and divider fitted at that corner (every other block on transistors) and a ten-cycle run with every block on transistors, started in lock (`doc/notes/loop-verdict.md`). A start run measures the free-running tank at the fitted point, vctrl moves to where the tank runs at 3.2 GHz, and the logic is locked before the first reference edge. The run has 13 reference edges, and at least 10 of its 11 judged cycles must be randomized (read from the randomizer's own output switch), every one of them inside the 60 ps window, with the pump's charge over them, from tank-period means of vctrl and the zero node, of the sign of their mean error. The settling run is judged on its settled error: a fit of e = e_ss + A·exp(−(t − t0)/τ) over its last 64 cycles with τ the loop's slow closed-loop pole from its measured Icp, Kvco, varactor capacitance and filter R and C, where |e_ss| plus the fit's scatter must lie inside the window and the fit's drift between the first and last 16 judged cycles under 6 ps. Kvco is read at the lock point from the cubic through four settled oscillator points, two on each side of the stored lock vctrl. After the settling run the loop model runs the same step from the same start (see Loop model).
 
-A try whose operating point needs ngspice's transient start is stopped at once and retried, because that start runs the oscillator for a while before time zero: at ss the settling run takes its retry with a 1 Tohm shunt on every node, and at ff the ten-cycle run takes its retry with gmin at 1e-10. The start run takes gmin stepping with gmin at 1e-10 from its first try at every corner and stops once, at the divider's first rising edge (`doc/notes/loop-operating-point.md`, `doc/notes/loop-verdict.md`). Every figure below comes from the CI run of b1fc0ab (`build/signoff/pll/spec/loop/CORNER/command.log` of such a run).
+A try whose operating point needs ngspice's transient start is stopped at once and retried, because that start runs the oscillator for a while before time zero: at ss the settling run takes its retry with a 1 Tohm shunt on every node, and at ff the ten-cycle run takes its retry with gmin at 1e-10. The start run takes gmin stepping with gmin at 1e-10 from its first try at every corner and stops once, at the divider's first rising edge (`doc/notes/loop-operating-point.md`, `doc/notes/loop-verdict.md`). Every figure below comes from the clean-clone CI run of e45fa45 (`build/signoff/pll/spec/loop/CORNER/command.log` of such a run).
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
 | Codes: band, Icp, line trim | 4, 16, 46 | 5, 20, 84 | 3, 17, 28 | `benches/loop/warm_start.txt` |
 | Locked with the randomizer running | yes (1) | yes (1) | yes (1) | both runs |
-| Kvco and vctrl at the lock point | 182.0 MHz/V at 0.982 V | 154.3 MHz/V at 1.094 V | 163.4 MHz/V at 0.763 V | oscillator fit, four settled grid points |
-| Capacitance on vctrl (oscillator) | 1.23 pF | 0.88 pF | 1.63 pF | same points, at the lock vctrl |
-| Icp up and down at the lock point | 160.4, 160.1 uA | 162.1, 161.5 uA | 211.6, 211.8 uA | pump alone, `benches/loop/cp_point.sp` |
-| Filter R and whole C, loop τ | 11.02 kΩ, 81.8 pF, 0.765 us | 13.05 kΩ, 91.5 pF, 1.060 us | 9.18 kΩ, 72.4 pF, 0.524 us | filter alone (AC), slow closed-loop pole |
-| Settling run: e_ss, tail A, scatter, drift (window ±60 ps) | 31.4, -39.6, 1.71, -0.87 ps | 6.3, -25.3, 2.53, -0.26 ps | -38.4, -19.1, 2.06, 0.19 ps | fit over its last 64 cycles |
-| Settling run: randomized cycles, slips, worst raw judged cycle | 64, 0, 12.6 ps | 64, 0, -27.9 ps | 64, 0, -61.2 ps | same run, 40 ps step |
-| Model against the settling run: largest difference (row at most 20%) | 12.1% | 12.6% | 11.6% | first 100 cycles, share of the 0.3 ns step |
-| Zero crossing, model and settling run | cycle 20, 21 | cycle 22, 21 | cycle 20, 18 | same |
-| Undershoot, model and settling run | -34.7, -19.9 ps | -31.1, -40.1 ps | -39.4, -61.2 ps | same |
-| rnd_en rises, model and settling run | cycle 32, 31 | cycle 33, 30 | cycle 32, 31 | same |
-| Ten-cycle run: free tank, vctrl used | 3198.24 MHz, 0.9914 V | 3198.74 MHz, 1.1023 V | 3197.90 MHz, 0.7761 V | start run, then the run |
-| Ten-cycle run: randomized cycles, worst and mean error, charge | 10, 42.2, 39.5 ps, +78.4 fC | 10, 40.2, 35.4 ps, +67.5 fC | 11, 37.7, 26.7 ps, +104.4 fC | ten-cycle run, tank-period means |
-| CPU of the bench: fit, line, settling, ten-cycle, all | 5.4, 3.3, 20.0, 19.4, 48.2 min | 5.1, 3.3, 20.2, 18.2, 46.7 min | 8.7, 5.0, 25.0, 23.2, 61.9 min | same runs |
-| Wall time of the bench | 28.5 min | 27.5 min | 33.5 min | same runs |
+| Kvco and vctrl at the lock point | 184.9 MHz/V at 1.004 V | 146.6 MHz/V at 1.118 V | 162.1 MHz/V at 0.791 V | oscillator fit, four settled grid points |
+| Capacitance on vctrl (oscillator) | 1.21 pF | 0.86 pF | 1.60 pF | same points, at the lock vctrl |
+| Icp up and down at the lock point | 160.6, 160.3 uA | 162.4, 161.7 uA | 212.1, 212.3 uA | pump alone, `benches/loop/cp_point.sp` |
+| Filter R and whole C, loop τ | 11.02 kΩ, 81.8 pF, 0.767 us | 13.05 kΩ, 91.5 pF, 1.054 us | 9.18 kΩ, 72.4 pF, 0.523 us | filter alone (AC), slow closed-loop pole |
+| Settling run: e_ss, tail A, scatter, drift (window ±60 ps) | 27.9, -36.8, 2.65, -1.08 ps | 8.8, -31.5, 2.95, 0.05 ps | -32.1, -32.3, 2.02, -1.53 ps | fit over its last 64 cycles |
+| Settling run: randomized cycles, slips, worst raw judged cycle | 64, 0, 13.4 ps | 64, 0, -32.6 ps | 64, 0, -64.1 ps | same run, 40 ps step |
+| Model against the settling run: largest difference (row at most 20%) | 12.3% | 12.3% | 11.0% | first 100 cycles, share of the 0.3 ns step |
+| Zero crossing, model and settling run | cycle 20, 21 | cycle 23, 22 | cycle 20, 18 | same |
+| Undershoot, model and settling run | -34.4, -19.6 ps | -31.2, -39.0 ps | -39.4, -65.2 ps | same |
+| rnd_en rises, model and settling run | cycle 32, 30 | cycle 34, 30 | cycle 32, 31 | same |
+| Ten-cycle run: free tank, vctrl used | 3198.35 MHz, 1.0125 V | 3198.66 MHz, 1.1272 V | 3198.03 MHz, 0.8037 V | start run, then the run |
+| Ten-cycle run: start error, randomized cycles, worst and mean error, charge | 42.7 ps, 10, 44.8, 42.0 ps, +76.9 fC | 46.4 ps, 10, 46.5, 41.0 ps, +76.5 fC | 40.4 ps, 10, 39.4, 27.9 ps, +134.6 fC | ten-cycle run, tank-period means |
+| Supply power of the IP, ten-cycle run's last five cycles (row at most 35 mW at tt) | 19.82 mW | 16.96 mW | 22.55 mW | same run |
+| CPU of the bench: fit, line, settling, ten-cycle, all | 6.5, 4.1, 24.3, 24.4, 59.3 min | 6.0, 4.0, 22.4, 25.2, 57.7 min | 6.6, 7.2, 30.5, 33.4, 77.7 min | same runs |
+| Wall time of the bench | 28.8 min | 31.7 min | 41.5 min | same runs |
 
-With div32 and clkbuf rebuilt for the cold end, the bench locked at tt, ss and ff (development runs of `signoff sim signoff/pll.toml loop --corner CORNER` on the circuits of fa10232, the three corners at once beside the model and vco benches): settled errors of 27.9, 8.8 and −32.1 ps, 10, 10 and 11 randomized cycles in the ten-cycle runs with mean errors of 42.0, 41.0 and 25.7 ps, the model within 12.3, 12.3 and 11.0% of the settling run, and 19.82, 16.96 and 22.55 mW of supply power over the ten-cycle run's last five cycles (the power row holds at tt: at most 35 mW). The bench took 94.4, 88.3 and 121.8 CPU minutes and 45.0, 43.1 and 61.5 minutes of wall time, over its 60 CPU minutes at every corner (`ci_wall_time`): the settling runs took 38.2, 34.0 and 48.7 CPU minutes and the ten-cycle runs 37.8, 37.9 and 49.3. The settling run's deck holds neither div32 nor clkbuf and took 20.0 CPU minutes at tt in the CI run of 3f2f642, so its rise does not come from the change; no run separated this machine's speed from its load. At ss the settling run found its operating point on its first try. With the start run's single stop and gmin-first try, the clean-clone `.ci/run` of db395d4 locked the loop again at tt, ss and ff with the same settling figures and model errors (12.28, 12.26 and 11.04%) and 19.82 mW at tt; its ten-cycle runs gave 10 randomized cycles at every corner (11 before at ff, where the start's error moved from 37.7 to 40.4 ps against the 40 ps aimed at), and the bench took 104.1, 102.5 and 134.2 CPU minutes.
+The bench is over its 60 CPU minutes at ff (`ci_wall_time`). At ff the grid point at 0.6 V did not settle in either of its tries, so the fit took 0.4, 0.8, 0.9 and 1.0 V (`fit_skipped_points` 1). The settling run's worst raw cycle at ff lies 4 ps outside the window, while its settled error and scatter lie inside it. The ten-cycle run at ff starts 40.4 ps late against the 40 ps aimed at and gives 10 randomized cycles, the least its verdict takes (`loop_ff_ten_cycle_margin`).
 
-The model's largest difference falls at cycle 8 at tt and ss, where the settling run acts on its first edge pair about one cycle later than the model does, and at cycle 88 at ff, where the settling run heads for its settled offset (−38.4 ps) while the model, which has no tap skew and no pump offset of its own there, settles near zero.
+The model's largest difference falls at cycle 8 at tt and ss, where the settling run acts on its first edge pair about one cycle later than the model does, and at cycle 96 at ff, where the settling run heads for its settled offset (−32.1 ps) while the model, which has no tap skew and no pump offset of its own there, settles near zero.
 
 Everything here is schematic, meaning the hand-written netlists with junction areas and estimated wire loads. Nothing is drawn or extracted yet. The band and vctrl of each corner come from settled oscillator points of this landing's VCO, and the Icp code is tt's design code 20 at 148.3 MHz/V scaled by the corner's Kvco at its lock point and by 1.8 V over the corner's supply, because Icp·R follows the supply alone (`benches/loop/warm_start.txt`). The ten-cycle run starts div32 at a defined point of its count by `.ic`, because div32 has no reset (`doc/notes/loop-transistor-reference.md`). With this VCO the settled error at tt is +31.4 ps, against −5.8 ps with the previous VCO (CI run of 4adf68c), and no half-step run has been made on it (`halfstep_checks`).
 
 ![Lock transient at tt](doc/plots/lock-transient-tt.png)
 
-The plot shows the settling run at tt of the CI run of 3f2f642 cycle by cycle (its settling run gave the same figures as that of b1fc0ab): the phase error from the 0.3 ns start, the logic's rnd_en rising at 0.31 us (the decoders take over two cycles later) and the phase error creeping from about −18 ps to +12 ps toward its fitted +31.4 ps. `doc/plots/plot.sh` made it from the run's `settle.raw`.
+The plot shows the settling run at tt of the clean-clone CI run of e45fa45 cycle by cycle: the phase error from its 0.31 ns start, the logic's rnd_en rising at 0.30 us (the decoders take over two cycles later) and the phase error creeping from about −19 ps to about +12 ps toward its fitted +27.9 ps. `doc/plots/plot.sh` made it from the run's `settle.raw`.
 
 The whole loop on transistors from the settling run's start is the make target `loop-full`. It takes hours of CPU, so CI does not run it, and no run of it has finished.
 
 ## VCO
 
-The oscillator's eight bands step by about 70 MHz at tt (a 170 fF MIM pair a band unit), and four AC-coupled varactor sections on a ladder from 0.60 to 1.50 V at 1.8 V spread the varactor's C-V step over the control window. The `vco` bench of sign-off measures each corner on transistors with the divider, buffer and spine as load and vctrl on the filter's own cell: settled points at band 0 at 0.4 V, band 7 at 1.4 V and the corner's stored band at 0.9 V set the range, and a drive run at the stored band's swing gives the tank's large-signal capacitance, from which a tank model pinned to the three points draws every band (`doc/notes/vco-corners.md`). The same bench steps a drive of the divider, buffer and spine from 0.5 V of differential peak down in 25 mV steps and reads the least tank swing that each follows, and the buffer's own supply power at the three settled points. The development runs of `signoff sim signoff/pll.toml vco --corner CORNER` on the circuits of fa10232, with div32 and clkbuf rebuilt for the cold end (the three corners at once beside the model bench), gave:
+The oscillator's eight bands step by about 70 MHz at tt (a 170 fF MIM pair a band unit), and four AC-coupled varactor sections on a ladder from 0.60 to 1.50 V at 1.8 V spread the varactor's C-V step over the control window. The `vco` bench of sign-off measures each corner on transistors with the divider, buffer and spine as load and vctrl on the filter's own cell: settled points at band 0 at 0.4 V, band 7 at 1.4 V and the corner's stored band at 0.9 V set the range, and a drive run at the stored band's swing gives the tank's large-signal capacitance, from which a tank model pinned to the three points draws every band (`doc/notes/vco-corners.md`). The same bench steps a drive of the divider, buffer and spine from 0.5 V of differential peak down in 25 mV steps and reads the least tank swing that each follows, and the buffer's own supply power at the three settled points. The clean-clone CI run of e45fa45 gave:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -72,9 +73,9 @@ The oscillator's eight bands step by about 70 MHz at tt (a 170 fF MIM pair a ban
 | Divider and buffer need, differential peak (V) | 0.1, 0.1 (the least step) | 0.1, 0.25 | 0.1, 0.1 |
 | Buffer need over the least swing (at most 0.8) | 0.18 | 0.53 | 0.17 |
 | Buffer supply power, band 0, stored band, band 7 (mW) | 9.36, 9.99, 10.54 | 7.47, 7.80, 7.80 | 11.36, 12.05, 13.12 |
-| Bench CPU (s) | 759 | 765 | 752 |
+| Bench CPU (s) | 359 | 381 | 354 |
 
-The slope misses its 10% at every corner, worst at ss near 1.4 V, because the top tap was lowered to keep the gates under 1.95 V (`vco_slope_ratio`). Each side of the clock buffer and of div32 has three AC-coupled, self-biased low-Vt inverters, and div32's first TSPC stage has low-Vt NMOS devices, because at -40 °C and 1.71 V the standard devices' thresholds come within about 0.1 V of the supply (`doc/notes/div32-clkbuf-cold.md`). The buffer draws 9.99 and 12.05 mW at the stored band at tt and ff, at and over its 10 mW share (`clkbuf_power`), against 9.22 and 10.83 mW before the change (CI run of 74a7b27). The bench takes over its 6 CPU minutes at every corner (`model_bench_cpu`). `make crossings` runs the oscillator chain at the twelve crossings of tt, ss and ff with 1.71 and 1.89 V and -40 and 105 °C and prints the divider's count and the spine's swing (`crossing_runs`). The tuning curves are in `doc/plots/vco-tuning.png`, drawn by `tools/plot-vco-tuning.sh`.
+The slope misses its 10% at every corner, worst at ss near 1.4 V, because the top tap was lowered to keep the gates under 1.95 V (`vco_slope_ratio`). Each side of the clock buffer and of div32 has three AC-coupled, self-biased low-Vt inverters, and div32's first TSPC stage has low-Vt NMOS devices, because at -40 °C and 1.71 V the standard devices' thresholds come within about 0.1 V of the supply (`doc/notes/div32-clkbuf-cold.md`). The buffer draws 9.99 and 12.05 mW at the stored band at tt and ff, at and over its 10 mW share (`clkbuf_power`), against 9.22 and 10.83 mW before the change (CI run of 74a7b27). The bench took 359, 381 and 354 CPU s at tt, ss and ff in the clean-clone CI run of e45fa45, over its 6 CPU minutes at ss (`model_bench_cpu`). `make crossings` runs the oscillator chain at the twelve crossings of tt, ss and ff with 1.71 and 1.89 V and -40 and 105 °C and prints the divider's count and the spine's swing (`crossing_runs`). The tuning curves are in `doc/plots/vco-tuning.png`, drawn by `tools/plot-vco-tuning.sh`.
 
 ## Logic
 
@@ -99,19 +100,19 @@ Sign-off runs bench `logic` (`tb/logic-bench.sh`): the Icarus reset test (`reset
 
 The loop model (`model/loop/`, note in `model/loop/README.md`) runs the PLL one event at a time around the logic itself, `rtl/pll_ctrl.sv` built by Verilator. The VCO's phase follows the tuning table of the band in use, the divider fires every 32 cycles, the randomizer delays both edges of a cycle by its tap's share of the measured span, the tri-state PFD drives the pump's up and down currents with their measured mismatch, and the filter's R, Cz and Cp are solved in closed form between events. The logic sees the model's divider, window and sampler, so it goes through bias wait, line trim, band search, Icp calibration and acquisition in the same order and with the same counts as on the chip. A linear view of the same parameters gives the closed loop's bandwidth, peaking and noise bandwidth. `build/bin/pllmodel FILE` runs both on a parameter file of the user's own (`tests/cases/model/nominal.txt` holds the plan's loop, 2.58 MHz and 0.91 dB).
 
-Sign-off runs bench `model` (`pllchar model`) at tt, ss and ff. It measures what the model takes on the schematic circuits at its corner: the tuning table of every band from settled oscillator points and the drive run (as the `vco` bench does), the capacitance on vctrl, the pump's current per code and its up-to-down ratio at 0.6, 0.9 and 1.2 V, the filter's R and C, and the line's span at the stored trim code and either side of it. Then the logic's own start-up in the model chooses the codes at 97.5, 100 and 102.5 MHz, and the linear view at each lock gives bandwidth and peaking. The bench prints the worst of the three. The model forces vctrl at once for the Icp calibration's counts, so its Icp codes leave out the forced vctrl's settling, which on the circuit makes the count difference short and the code high (see Logic). The CI run of b1fc0ab gave:
+Sign-off runs bench `model` (`pllchar model`) at tt, ss and ff. It measures what the model takes on the schematic circuits at its corner: the tuning table of every band from settled oscillator points and the drive run (as the `vco` bench does), the capacitance on vctrl, the pump's current per code and its up-to-down ratio at 0.6, 0.9 and 1.2 V, the filter's R and C, and the line's span at the stored trim code and either side of it. Then the logic's own start-up in the model chooses the codes at 97.5, 100 and 102.5 MHz, and the linear view at each lock gives bandwidth and peaking. The bench prints the worst of the three. The model forces vctrl at once for the Icp calibration's counts, so its Icp codes leave out the forced vctrl's settling, which on the circuit makes the count difference short and the code high (see Logic). The clean-clone CI run of e45fa45 gave:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Codes chosen at 3.12 GHz: band, Icp, trim | 3, 18, 43 | 4, 20, 79 | 1, 19, 26 |
-| Codes chosen at 3.2 GHz | 4, 17, 46 | 5, 19, 88 | 3, 17, 28 |
+| Codes chosen at 3.2 GHz | 4, 18, 46 | 5, 19, 88 | 3, 17, 28 |
 | Codes chosen at 3.28 GHz | 5, 17, 50 | 6, 18, 96 | 4, 17, 30 |
-| Kvco at lock, 3.12 / 3.2 / 3.28 GHz (MHz/V) | 156.7, 176.1, 200.6 | 135.6, 157.9, 175.5 | 156.6, 169.3, 173.2 |
-| Icp at lock, 3.12 / 3.2 / 3.28 GHz (uA) | 180.2, 170.2, 170.2 | 162.0, 153.9, 145.8 | 236.2, 211.3, 211.3 |
-| Bandwidth, least and greatest (row 1.5 to 4 MHz) | 2.43, 2.95 MHz | 2.21, 2.59 MHz | 2.58, 2.68 MHz |
-| Peaking, greatest (row at most 1.5 dB) | 0.94 dB | 0.78 dB | 1.18 dB |
-| Spur rejection, randomization on against off (stretch row 15 dB) | 45.9 dB | 40.5 dB | 44.8 dB |
-| Bench CPU | 6.9 min | 10.3 min | 11.8 min |
+| Kvco at lock, 3.12 / 3.2 / 3.28 GHz (MHz/V) | 162.5, 186.7, 199.8 | 135.3, 146.3, 175.1 | 159.2, 168.6, 172.2 |
+| Icp at lock, 3.12 / 3.2 / 3.28 GHz (uA) | 180.5, 180.5, 170.4 | 162.3, 154.2, 146.1 | 236.8, 211.9, 211.9 |
+| Bandwidth, least and greatest (row 1.5 to 4 MHz) | 2.53, 2.95 MHz | 2.21, 2.59 MHz | 2.57, 2.74 MHz |
+| Peaking, greatest (row at most 1.5 dB) | 0.92 dB | 0.78 dB | 1.18 dB |
+| Spur rejection, randomization on against off (stretch row 15 dB) | 50.9 dB | 40.5 dB | 44.8 dB |
+| Bench CPU, the whole run without mismatch | 21.2 min | 21.1 min | 25.4 min |
 
 The spur figures come from the model's per-cycle pump charge with the schematic pump's measured mismatch and no tap skew, so they are optimistic. The model keeps one net charge a cycle and not the shape of a mismatched pump's pulses, which is why the absolute spur levels (about -180 dBc at tt) mean nothing, while the rejection, a ratio set by where the taps fall, does. The bench's line runs at ff go through ngspice's transient operating point, and with the supply benches below it takes 19 to 28 CPU minutes a corner, over its 8 (`model_bench_cpu`).
 
@@ -121,32 +122,32 @@ The loop bench compares the model with its settling run on the same 0.3 ns step.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so both figures are estimates from simulated device noise and sensitivities, and the bench prints them as such.
 
-The integrated jitter is judged at tt, ss and ff with three mismatch seeds each, and each such sample of the `model` bench measures the jitter estimate alone (`doc/notes/jitter-estimate.md`). The oscillator's phase noise comes from its impulse sensitivity, read from charge kicks over one cycle of a settled transient, and `.noise` of its devices at eight points of the cycle. The pump, the filter resistor, the reference and divider paths, the line between a pair's two pulses and the clock buffer come from `.noise` at their bias points, and the tap skews from the sample's own run of the phase bench's measurement (16 skews, 20 ps step). The loop's linear view at the stored codes carries each source to the output, and the bench integrates it from 10 kHz to 50 MHz. Figures in ps rms (CI run of 3af5049, seeds 1 to 3 at each corner):
+The integrated jitter is judged at tt, ss and ff with three mismatch seeds each, and each such sample of the `model` bench measures the jitter estimate alone (`doc/notes/jitter-estimate.md`). The oscillator's phase noise comes from its impulse sensitivity, read from charge kicks over one cycle of a settled transient, and `.noise` of its devices at eight points of the cycle. The pump, the filter resistor, the reference and divider paths, the line between a pair's two pulses and the clock buffer come from `.noise` at their bias points, and the tap skews from the sample's own run of the phase bench's measurement (16 skews, 20 ps step). The loop's linear view at the stored codes carries each source to the output, and the bench integrates it from 10 kHz to 50 MHz. Figures in ps rms (clean-clone CI run of e45fa45, seeds 1 to 3 at each corner):
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| VCO | 0.22 to 0.36 | 0.11 to 0.16 | 0.39 to 0.53 |
-| pump | 0.23 | 0.26 | 0.17 to 0.19 |
-| filter resistor | 0.14 | 0.13 to 0.14 | 0.10 to 0.11 |
-| reference path, and the divider's bypass gates | 0.13 each | 0.17 to 0.18 each | 0.09 to 0.10 each |
-| div32 | 0.02 | 0.03 | 0.02 |
-| line between the pulses | 0.22 to 0.25 | 0.22 to 0.25 | 0.22 to 0.25 |
-| clock buffer | 0.16 | 0.17 | 0.15 |
-| tap skew, spread about each set's mean | 0.25 to 0.51 | 0.27 to 0.94 | 0.37 to 0.54 |
-| the sets' offset, a line at fr/2 | 0.00 to 0.12 | 0.00 to 0.13 | 0.00 to 0.10 |
-| **sum (row at most 1.5 ps)** | **0.60, 0.69, 0.70** | **0.58, 1.06, 0.75** | **0.74, 0.72, 0.82** |
-| VCO L at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | -75 to -78, -110 to -113, -140 to -141 | -83 to -89, -116 to -119, -139 to -141 | -72, -106 to -107, -140 to -142 |
-| Bench CPU a sample | 12.0 to 14.2 min | 11.2 to 14.2 min | 16.0 to 19.1 min |
+| VCO | 0.32 to 0.38 | 0.13 to 0.16 | 0.41 to 0.53 |
+| pump | 0.22 to 0.23 | 0.26 | 0.17 to 0.18 |
+| filter resistor | 0.14 | 0.13 to 0.14 | 0.10 |
+| reference path, divider path | 0.07 each | 0.10 each | 0.06 each |
+| div32 | 0.03 | 0.03 to 0.04 | 0.03 |
+| line between the pulses | 0.22 to 0.24 | 0.22 to 0.25 | 0.21 to 0.24 |
+| clock buffer | 0.01 | 0.02 to 0.05 | 0.01 to 0.05 |
+| tap skew, spread about each set's mean | 0.25 to 0.50 | 0.27 to 0.92 | 0.34 to 0.55 |
+| the sets' offset, a line at fr/2 | 0.00 to 0.16 | 0.00 to 0.19 | 0.00 to 0.15 |
+| **sum (row at most 1.5 ps)** | **0.58, 0.69, 0.67** | **0.52, 1.01, 0.72** | **0.71, 0.64, 0.80** |
+| VCO L at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | -74 to -75, -109 to -111, -140 to -141 | -83 to -86, -116 to -118, -139 to -140 | -71 to -73, -106 to -107, -140 to -142 |
+| Bench CPU a sample | 15.6 to 17.9 min | 17.1 to 20.1 min | 20.7 to 29.7 min |
 
-On the circuits of fa10232, with div32 and clkbuf rebuilt for the cold end, the three tt samples gave 0.58, 0.69 and 0.67 ps rms (development run of `signoff sim signoff/pll.toml model --corner tt --samples 3`), with div32's term 0.026 to 0.031 ps and the clock buffer's 0.012 to 0.013 ps, its five-stage path timed in the block-noise run (`clkbuf_noise_term`); they took 34.5, 36.7 and 30.4 CPU minutes. On the same circuits with the trim read on the line's first pulse (development runs of 34edff1, `--samples 3` at ss and ff), ss seeds 1 to 3 gave 0.521, 1.009 and 0.722 ps rms and ff seeds 1 and 2 gave 0.707 and 0.636 ps rms, with spurs of -94.0, -88.9, -89.0, -95.7 and -66.4 dBc, spans after trim of -2.93, -2.87, -2.69, -1.48 and -0.69% and static phase errors of 58.3, 157.7, 162.9, 50.2 and 99.4 ps, in 44.7, 45.9, 40.3, 47.3 and 53.9 CPU minutes. ff seed 3 was stopped in its trim when the session ended.
+The clock buffer's term comes from its five-stage path timed in the block-noise run (`clkbuf_noise_term`).
 
 Close in, the VCO's noise is the flicker of the bias cell's NMOS mirror (`xbias.xmn1`, `xmn3`, `xmn2`, 90% of L at 100 kHz at tt), which the tail copies about 340 times and the common node's mean sensitivity upconverts; at 10 MHz the cross-coupled pair leads. Under mismatch the two ping-pong sets differ by up to 67 ps (ff, seed 3), but that offset alternates every cycle and reaches the output only through |H(fr/2)|, so what the PRBS turns into noise is the spread about each set's own mean.
 
-The plot shows the output phase noise by source of the tt sample with seed 1 in the CI run of 3af5049, drawn by `make phase-noise-plot` from the table the bench writes (`phase_noise.txt` in its run folder).
+The plot shows the output phase noise by source of the tt sample with seed 1 in the clean-clone CI run of e45fa45, drawn by `make phase-noise-plot` from the table the bench writes (`phase_noise.txt` in its run folder).
 
 ![Output phase noise by source at tt, seed 1](doc/plots/phase-noise-tt.png)
 
-The supply-induced jitter (row at most 5 ps pp for 20 mV pp, 10 to 100 MHz) misses by a wide margin (`doc/notes/supply-jitter.md`). The pushing decks ripple each block's own supply, and the loop model then sweeps the ripple over 10 to 100 MHz and at fr less the loop's peak frequency with the 97.5 and 102.5 MHz references (development runs of `signoff sim signoff/pll.toml model --corner CORNER` on the circuits of fa10232, with div32 and clkbuf rebuilt for the cold end, no mismatch):
+The supply-induced jitter (row at most 5 ps pp for 20 mV pp, 10 to 100 MHz) misses by a wide margin (`doc/notes/supply-jitter.md`). The pushing decks ripple each block's own supply, and the loop model then sweeps the ripple over 10 to 100 MHz and at fr less the loop's peak frequency with the 97.5 and 102.5 MHz references (clean-clone CI run of e45fa45, no mismatch):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -156,10 +157,10 @@ The supply-induced jitter (row at most 5 ps pp for 20 mV pp, 10 to 100 MHz) miss
 | Reference less divider | 0.51 ps/mV | 0.73 ps/mV | 0.35 ps/mV |
 | Randomizer at the PFD, 10 / 99 MHz, worst of taps 3 and 7 (rule 0.6 ps pp) | 1.43 / 7.30 ps pp | 0.89 / 6.45 ps pp | 1.54 / 4.73 ps pp |
 | Supply jitter at 10, 50 and 99 MHz | 4.2, 3.2, 21.7 ps pp | 4.3, 3.6, 24.7 ps pp | 3.0, 2.3, 14.7 ps pp |
-| Bench CPU: pushing decks, ripple deck, all | 11.4, 11.5, 38.0 min | 13.3, 10.8, 39.5 min | 12.4, 13.8, 48.0 min |
+| Bench CPU: pushing decks, ripple deck, the whole run | 6.0, 6.7, 21.2 min | 5.9, 7.0, 21.1 min | 6.1, 7.3, 25.4 min |
 | Worst (row at most 5 ps pp) | 22.0 ps pp at 96.97 MHz, 97.5 MHz reference | 25.9 ps pp at 97.08 MHz, 97.5 MHz reference | 15.2 ps pp at 96.86 MHz, 97.5 MHz reference |
 
-Against the circuits before the cold-end change (CI run of 74a7b27: 23.9, 27.0 and 16.8 ps pp) the worst fell by 1.1 to 1.9 ps pp, and the divider path's pushing is 0.03 to 0.04 ps/mV below the -1.96, -2.60 and -1.40 ps/mV of the CI run of 3af5049. The bench's CPU in these runs is 1.8 to 2.0 times that of the CI run of 3af5049 (`model_bench_cpu`).
+Against the circuits before the cold-end change of div32 and clkbuf (CI run of 74a7b27: 23.9, 27.0 and 16.8 ps pp) the worst fell by 1.1 to 1.9 ps pp.
 
 The reference and divider paths both alias into the loop band, and their difference, not the buffer, sets the figure near fr. The divider path is about 1.4 times as sensitive as the reference path at every corner, so a longer reference path can balance them: in a bench study two more slow inverters on the reference path removed about 70% of the difference, and an RC filter of 10 ohm and 800 pF on the randomizer's supply took its residual to 0.66 ps pp, leaving 7.66 ps pp at ss on the plan's loop. Neither is in the product yet, and the local regulator of the plan's fallback is not built.
 
@@ -188,21 +189,21 @@ Every row judged under mismatch is a figure of the `model` bench, whose sample a
 - the line trim as the logic makes it, from the stored code, one static run a code at a 10 ps step, read on the line's first pulse, with the sample's own sampler deciding every step, the stored code started from the tap-skew run's operating point (`benches/loop/line_trim.sp`, `doc/notes/line-trim.md`);
 - the jitter estimate's runs (see Jitter and supply).
 
-`phase_error_ps` is the largest |pump offset + tap skew| over the 16 pairs and the three lock points, before trim. `spur_dbc` is 20·log(Icp(fr)·|Zlp(fr)|·Kvco/2fr) with Icp(fr) composed from the pairs over two periods of the 127-cycle PRBS at the span after trim, once the loop's common shift has nulled the mean charge, and `spur_off_dbc` the same with every cycle on tap 0. A direct 48-cycle PRBS run of the tt sample with seed 1 (`make spur-check`, development run at 20 ps) gave 77.6 nA at fr against 66.8 nA composed over the same cycles, +1.30 dB, inside the 2 dB asked of the composition. The CI run of 74a7b27 gave:
+`phase_error_ps` is the largest |pump offset + tap skew| over the 16 pairs and the three lock points, before trim. `spur_dbc` is 20·log(Icp(fr)·|Zlp(fr)|·Kvco/2fr) with Icp(fr) composed from the pairs over two periods of the 127-cycle PRBS at the span after trim, once the loop's common shift has nulled the mean charge, and `spur_off_dbc` the same with every cycle on tap 0. A direct 48-cycle PRBS run of the tt sample with seed 1 (`make spur-check`, development run at 20 ps) gave 77.6 nA at fr against 66.8 nA composed over the same cycles, +1.30 dB, inside the 2 dB asked of the composition. The clean-clone CI run of e45fa45 gave:
 
 | Sample | Span after trim | Pump offset at 3.12, 3.2, 3.28 GHz (ps) | Worst tap skew (ps) | Set means A, B (ps) | Spread about set means (ps rms) | Static phase error (ps, row 60) | Spur on, off (dBc, row -42) | Jitter (ps rms, row 1.5) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt 1 | -1.15% (code 47) | -9.9, -20.2, +1.8 | -28.4 | -27.4, -9.4 | 0.99 | **48.7** | -99.6, -81.6 | 0.584 | 14.5 |
-| tt 2 | -1.89% (code 55) | -57.1, -50.7, -35.7 | -45.4 | -42.8, -43.2 | 1.99 | **102.5** | -94.3, -88.4 | 0.688 | 16.1 |
-| tt 3 | -2.28% (code 46) | -3.4, -11.7, +2.2 | -108.0 | -104.7, -23.5 | 1.64 | **119.7** | -100.5, -71.3 | 0.681 | 12.7 |
-| ss 1 | -2.89% (code 94) | -13.8, -8.1, +2.8 | -45.4 | -43.4, -10.6 | 1.07 | **59.2** | -94.1, -75.7 | 0.518 | 17.1 |
-| ss 2 | -2.83% (code 99) | -72.1, -41.7, -41.2 | -89.3 | -80.7, -83.0 | 3.92 | **161.4** | -88.8, -78.8 | 1.031 | 17.6 |
-| ss 3 | -2.91% (code 93) | -3.4, +3.7, +9.8 | -160.2 | -156.4, -40.3 | 2.38 | **163.5** | -88.7, -68.8 | 0.750 | 16.9 |
-| ff 1 | -1.39% (code 28) | -29.7, +9.6, -7.4 | -20.5 | -18.0, -8.0 | 1.40 | **50.2** | -95.7, -84.9 | 0.802 | 17.6 |
-| ff 2 | -1.71% (code 35) | -78.9, -16.1, -39.9 | -20.5 | -18.4, -18.0 | 1.47 | **99.4** | -65.6, -56.4 | 0.638 | 21.1 |
-| ff 3 | -2.11% (code 26) | -11.4, +10.7, -5.2 | -81.0 | -78.5, -10.7 | 2.25 | **92.5** | -105.1, -88.5 | 0.803 | 23.9 |
+| tt 1 | -1.21% (code 47) | -8.1, -19.3, +1.8 | -28.4 | -27.4, -9.4 | 0.99 | **47.8** | -99.7, -81.7 | 0.584 | 17.9 |
+| tt 2 | -1.95% (code 55) | -52.4, -52.2, -35.7 | -45.4 | -42.8, -43.2 | 1.99 | **97.9** | -94.2, -88.4 | 0.691 | 17.0 |
+| tt 3 | -2.35% (code 46) | -2.8, -12.0, +2.2 | -108.0 | -104.7, -23.5 | 1.64 | **119.9** | -100.4, -71.4 | 0.674 | 15.6 |
+| ss 1 | -2.93% (code 94) | -12.9, -8.5, +2.8 | -45.4 | -43.4, -10.6 | 1.07 | **58.3** | -94.0, -75.6 | 0.521 | 19.9 |
+| ss 2 | -2.87% (code 99) | -68.4, -40.7, -41.2 | -89.3 | -80.7, -83.0 | 3.92 | **157.7** | -88.9, -78.9 | 1.009 | 20.1 |
+| ss 3 | -2.69% (code 92) | -2.7, +4.6, +9.8 | -160.2 | -156.4, -40.3 | 2.38 | **162.9** | -89.0, -69.0 | 0.722 | 17.1 |
+| ff 1 | -1.48% (code 28) | -29.7, +10.0, -5.1 | -20.5 | -18.0, -8.0 | 1.40 | **50.2** | -95.7, -84.9 | 0.707 | 20.7 |
+| ff 2 | -0.69% (code 34) | -78.9, -16.2, -34.1 | -20.5 | -18.4, -18.0 | 1.47 | **99.4** | -66.4, -57.2 | 0.636 | 21.4 |
+| ff 3 | -2.21% (code 26) | -11.4, +11.0, -3.7 | -81.0 | -78.5, -10.7 | 2.25 | **92.5** | -105.3, -88.7 | 0.796 | 29.7 |
 
-The span after trim, the spur and the jitter meet their rows at all nine samples. The static phase error misses at six of nine, because the two ping-pong sets differ by up to 116 ps under mismatch and the pump's offset adds with the same sign; its repairs are not yet tried. tt seed 2 now prints its span, because the trim's stored code starts from the tap-skew run's operating point, where the trim deck's own starts left the line's bias dead (`doc/notes/line-trim.md`). A sample measures its 16 pairs in one tap-skew run of 16 cycles (`doc/notes/tap-skew-sample-run.md`). At ff seed 2 the first measured pair carries 115 fC against about 10 fC for most, so that sample's spur depends on the cycle order (`spur_after_trim`). Seven of the nine samples take more than the 15 CPU minutes a sample may take (`model_bench_cpu`).
+The span after trim, the spur and the jitter meet their rows at all nine samples. The static phase error misses at six of nine, because the two ping-pong sets differ by up to 116 ps under mismatch and the pump's offset adds with the same sign; its repairs are not yet tried. tt seed 2 now prints its span, because the trim's stored code starts from the tap-skew run's operating point, where the trim deck's own starts left the line's bias dead (`doc/notes/line-trim.md`). A sample measures its 16 pairs in one tap-skew run of 16 cycles (`doc/notes/tap-skew-sample-run.md`). At ff seed 2 the first measured pair carries 115 fC against about 10 fC for most, so that sample's spur depends on the cycle order (`spur_after_trim`). Every one of the nine samples took more than the 15 CPU minutes a sample may take (`model_bench_cpu`).
 
 `make lead-sweep` runs the randomizer, PFD, pump and filter with the divider 0 to 500 ps ahead at tt, ss and ff and fails on every randomized pair of the wrong sign. Without mismatch it found 62, 68 and 62 of 160 such pairs, from leads of 300, 250 and 300 ps (development run of 8274e27, `doc/notes/early-divider.md`).
 
@@ -229,7 +230,7 @@ The project needs `signoff`, the sign-off command installed on every machine. It
 On a fresh machine these two commands do all set-up, each installing the Debian packages first:
 
 ```
-make lock     # builds everything and runs the loop at the typical corner (45 minutes of wall time in a development run of fa10232 beside other benches)
+make lock     # builds everything and runs the loop at the typical corner (the loop bench took 28.8 minutes of wall time at tt in the clean-clone CI run of e45fa45)
 make test     # builds everything and passes the measurement and logic tests
 ```
 
