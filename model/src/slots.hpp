@@ -63,7 +63,8 @@ public:
     Slot acquire(SlotClass run_class = SlotClass::other,
                  std::chrono::milliseconds poll = std::chrono::seconds(1)) const;
 
-    // True while a loop run waits for a slot.
+    // True while a loop run waits for a slot, and also for the moment an other run holds the gate
+    // to look at the slots.
     bool loop_waiting() const;
 
     const std::string& folder() const { return folder_; }

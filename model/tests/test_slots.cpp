@@ -45,6 +45,17 @@ const std::string meminfo = "MemTotal:       24682296 kB\n"
                             "HugePages_Total:       0\n"
                             "Hugepagesize:       2048 kB\n";
 
+// loop_waiting() also reads true while an other run holds the gate to look, which a polling
+// other run does for a moment every poll. No loop run waits when it reads false once in 1000 reads
+// 1 ms apart.
+bool reads_clear(const SlotPool& pool) {
+    for (int k = 0; k < 1000; ++k) {
+        if (!pool.loop_waiting()) return true;
+        std::this_thread::sleep_for(std::chrono::milliseconds(1));
+    }
+    return false;
+}
+
 }  // namespace
 
 TEST_CASE("slot count: memory at 2.5 GiB a run and cores, whichever is fewer, at least one") {
@@ -194,7 +205,7 @@ TEST_CASE("slot pool: both classes try the slots in index order, and an other ru
     // a slot that a loop run held goes to a waiting other run
     auto waiter = std::async(std::launch::async, [&] { return pool.acquire(SlotClass::other, std::chrono::milliseconds(5)); });
     CHECK(waiter.wait_for(std::chrono::milliseconds(100)) == std::future_status::timeout);
-    CHECK_FALSE(pool.loop_waiting());
+    CHECK(reads_clear(pool));
     second->release();
     REQUIRE(waiter.wait_for(std::chrono::seconds(5)) == std::future_status::ready);
     CHECK(waiter.get().index() == 1);
@@ -227,7 +238,7 @@ TEST_CASE("slot pool: no other run takes a slot while a loop run waits, in eithe
         REQUIRE(loop.wait_for(std::chrono::seconds(5)) == std::future_status::ready);
         Slot loop_slot = loop.get();
         CHECK(loop_slot.index() == 0);
-        CHECK_FALSE(pool.loop_waiting());
+        CHECK(reads_clear(pool));
         CHECK(other.wait_for(std::chrono::milliseconds(100)) == std::future_status::timeout);
 
         loop_slot.release();
