@@ -63,7 +63,7 @@ randomizer-rows: all
 	benches/randomizer-rows.sh $(JOBS)
 
 # The randomizer, PFD, pump and filter with the divider 0 to 500 ps ahead, every tap of both sets
-# at each lead, at CORNER or at tt, ss and ff in turn (85 to 113 CPU minutes a corner). It fails
+# at each lead, at CORNER or at tt, ss and ff in turn (64 to 91 CPU minutes a corner). It fails
 # when a pair pumps the wrong way or cannot be read: table in build/runs/lead-sweep/table.txt.
 LEAD_SWEEP_CORNERS = $(if $(filter command line environment,$(origin CORNER)),$(CORNER),tt ss ff)
 lead-sweep: all

@@ -2,9 +2,9 @@
 
 * randomizer, PFD, pump and filter
 .subckt pll_core ref div sel0 sel1 sel2 rnd_en trim_mode trim0 trim1 trim2 trim3 trim4 trim5 coarse
-+ icp0 icp1 icp2 icp3 icp4 force0 force1 vctrl win bb lost early vdd vss
++ icp0 icp1 icp2 icp3 icp4 force0 force1 vctrl win bb lost vdd vss
 Xrandomizer ref div sel0 sel1 sel2 rnd_en trim_mode trim0 trim1 trim2 trim3 trim4 trim5 coarse
-+ refr divr bb lost early vdd vss randomizer
++ refr divr bb lost vdd vss randomizer
 Xpfd refr divr up upb dn dnb win vdd vss pfd
 Xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 force0 force1 vctrl vdd vss cp
 Xlpf vctrl vss lpf
@@ -22,13 +22,13 @@ Cw_vctrl vctrl vss 15f
 
 * whole IP; the coil and the clock spine connect outside
 .subckt pll ref tank_p tank_n ctap clk_p clk_n band0 band1 band2 sel0 sel1 sel2 rnd_en trim_mode
-+ trim0 trim1 trim2 trim3 trim4 trim5 coarse icp0 icp1 icp2 icp3 icp4 force0 force1 vctrl div win bb lost early vdd vss
++ trim0 trim1 trim2 trim3 trim4 trim5 coarse icp0 icp1 icp2 icp3 icp4 force0 force1 vctrl div win bb lost vdd vss
 Xbias ibias vdd vss bias
 Xvco tank_p tank_n ctap vctrl band0 band1 band2 ibias vdd vss vco
 Xdiv32 tank_p tank_n div ibias vdd vss div32
 Xclkbuf tank_p tank_n clk_p clk_n ibias vdd vss clkbuf
 Xcore ref div sel0 sel1 sel2 rnd_en trim_mode trim0 trim1 trim2 trim3 trim4 trim5 coarse
-+ icp0 icp1 icp2 icp3 icp4 force0 force1 vctrl win bb lost early vdd vss pll_core
++ icp0 icp1 icp2 icp3 icp4 force0 force1 vctrl win bb lost vdd vss pll_core
 
 * wire loads on the long routes: divider output 200 um to the randomizer, bias 300 um
 Cw_div div vss 30f

@@ -177,22 +177,6 @@ Cw_x x vss 0.5f
 Cw_out out vss 2f
 .ends randomizer_nor2
 
-* (a or b) and (c or d), inverted. b and d are next to the output in the pull-up stacks.
-.subckt randomizer_oai22 a b c d out vdd vss
-XMpa x a vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ doubled for the stack, weak pfet
-XMpb out b x vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ doubled for the stack, weak pfet
-XMpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ doubled for the stack, weak pfet
-XMpd out d y vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ doubled for the stack, weak pfet
-XMna out a z vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the stack
-XMnb out b z vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the stack
-XMnc z c vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the stack
-XMnd z d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the stack
-Cw_x x vss 0.5f
-Cw_y y vss 0.5f
-Cw_z z vss 0.5f
-Cw_out out vss 2f
-.ends randomizer_oai22
-
 .subckt randomizer_tgate a b en enb vdd vss
 XMn a en b vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ Lmin, low on-resistance
 XMp a enb b vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ Lmin, twice the nmos
@@ -265,9 +249,7 @@ X4 n3 n4 nbias pbias vdd vss randomizer_stage
 X5 n4 out nbias pbias vdd vss randomizer_stage
 .ends randomizer_width
 
-* fourteen stages: the divider offset Ts in the encoder, and Ts' in each decoder. The gap between
-* a pair's pulses is Ts less W, nine stage delays, so a divider that leads by up to about four
-* stage delays still leaves a gap that holds its width down the line.
+* twelve stages: the divider offset Ts in the encoder, and Ts' in each decoder
 .subckt randomizer_offset in out nbias pbias vdd vss
 X1 in n1 nbias pbias vdd vss randomizer_stage
 X2 n1 n2 nbias pbias vdd vss randomizer_stage
@@ -280,9 +262,7 @@ X8 n7 n8 nbias pbias vdd vss randomizer_stage
 X9 n8 n9 nbias pbias vdd vss randomizer_stage
 X10 n9 n10 nbias pbias vdd vss randomizer_stage
 X11 n10 n11 nbias pbias vdd vss randomizer_stage
-X12 n11 n12 nbias pbias vdd vss randomizer_stage
-X13 n12 n13 nbias pbias vdd vss randomizer_stage
-X14 n13 out nbias pbias vdd vss randomizer_stage
+X12 n11 out nbias pbias vdd vss randomizer_stage
 .ends randomizer_offset
 
 * a W-wide low pulse from each rising edge of x while en is high
@@ -291,15 +271,14 @@ Xwidth x wb nbias pbias vdd vss randomizer_width
 Xnand x wb en pb vdd vss randomizer_nand3
 .ends randomizer_pulse
 
-* the decoders' output pulse, about 0.2 ns wide, while en is high. Its leading edge is the same gate
-* as the encoder's.
-.subckt randomizer_edge x en pb vdd vss
+* the decoders' output pulse, about 0.2 ns wide. Its leading edge is the same gate as the encoder's.
+.subckt randomizer_edge x pb vdd vss
 Xw1 x w1 vdd vss randomizer_inv
 Xw2 w1 w2 vdd vss randomizer_inv
 Xw3 w2 w3 vdd vss randomizer_inv
 Xw4 w3 w4 vdd vss randomizer_inv
 Xw5 w4 wb vdd vss randomizer_inv
-Xnand x wb en pb vdd vss randomizer_nand3
+Xnand x wb vdd pb vdd vss randomizer_nand3
 Cw_w1 w1 vss 1f
 Cw_w2 w2 vss 1f
 Cw_w3 w3 vss 1f
@@ -327,11 +306,9 @@ Cw_enb enb vss 2f
 * one set's mux and decoder. The first rising edge from the mux sets first, the second sets second.
 * The end of the set's window (its last enable falling) also clocks second, so a pair that lost its
 * divider pulse still ends there, and kept falls until the set's next window end. refr and divr
-* take the same pulse cell, refr after Ts', from flip-flops clocked through the same gate. Both
-* pulse cells pass only while pass is high, so a cycle the early-divider guard has marked gives
-* the PFD no edge from this set.
+* take the same pulse cell, refr after Ts', from flip-flops clocked through the same gate.
 .subckt randomizer_set g0b g1b g2b g3b g4b g5b g6b g7b en0b en1b en2b en3b en4b en5b en6b en7b
-+ clr clrb off offb pass refr_pb divr_pb kept nbias pbias vdd vss
++ clr clrb off offb refr_pb divr_pb kept nbias pbias vdd vss
 Xlow g0b g1b g2b g3b any_low vdd vss randomizer_nand4
 Xhigh g4b g5b g6b g7b any_high vdd vss randomizer_nand4
 Xany any_low any_high mux_b vdd vss randomizer_nor2
@@ -354,8 +331,8 @@ Xsecond_i second_b second vdd vss randomizer_inv
 Xkept second_b window_end off offb kept vdd vss randomizer_tspcr
 
 Xts first refr_ts nbias pbias vdd vss randomizer_offset
-Xrefr_pulse refr_ts pass refr_pb vdd vss randomizer_edge
-Xdivr_pulse second pass divr_pb vdd vss randomizer_edge
+Xrefr_pulse refr_ts refr_pb vdd vss randomizer_edge
+Xdivr_pulse second divr_pb vdd vss randomizer_edge
 
 * the gates' outputs run up to 100 um to the tree
 Cw_any_low any_low vss 2f
@@ -375,7 +352,7 @@ Cw_second second vss 2f
 .ends randomizer_set
 
 .subckt randomizer ref div sel0 sel1 sel2 rnd_en trim_mode trim0 trim1 trim2 trim3 trim4 trim5 coarse
-+ refr divr bb lost early vdd vss
++ refr divr bb lost vdd vss
 Xbias trim0 trim1 trim2 trim3 trim4 trim5 coarse nbias pbias vdd vss randomizer_bias
 
 * input buffers. The pulse generators and the Ts offset have their own buffers, loaded like the
@@ -391,10 +368,6 @@ Xdiv_buf div_b div_x vdd vss randomizer_inv
 Xdiv_ts_in div_b div_tsin vdd vss randomizer_inv
 Xdiv_ts_load div_tsin div_ts_load vdd vss randomizer_inv
 Xdiv_dummy div_b div_spare vdd vss randomizer_drive
-* the early-divider guard's register clock, and an equal driver into its copy of Ts, so ref_b and
-* div_b keep equal loads
-Xref_guard ref_b ref_gk vdd vss randomizer_drive
-Xdiv_guard div_b div_gd vdd vss randomizer_drive
 Cw_div_ts_load div_ts_load vss 1f
 Cw_div_spare div_spare vss 2f
 
@@ -468,27 +441,6 @@ Xentry ref_pb div_pb entry vdd vss randomizer_nand2s
 Xentry_d1 entry entry_b vdd vss randomizer_inv
 Xentry_d2 entry_b line0 vdd vss randomizer_inv
 
-* Early-divider guard. At each rising reference edge the register of the set that serves the new
-* cycle samples whether the divider's edge has passed a copy of the first three stages of Ts, so
-* Ts itself carries no load that Ts' lacks. The copy is driven from div_b and the registers are
-* clocked from ref_b through equal drivers, so the threshold is three stage delays and the gate
-* and the register's set-up: above the PFD's lock window, and at least a stage delay below the
-* lead at which the nine-stage gap closes on the line. A marked set passes no edge to the PFD in
-* that cycle, so a merged pair cannot pump up where down is due, and early tells the logic. At the
-* other set's edges the register takes its own mark back, so a mark holds from its set's edge to
-* that set's next edge, past the window end of a tap-7 pair in the next cycle. Both registers are
-* cleared while the line is off.
-Xguard_stage1 div_gd guard1 nbias pbias vdd vss randomizer_stage
-Xguard_stage2 guard1 guard2 nbias pbias vdd vss randomizer_stage
-Xguard_stage3 guard2 div_passed_b nbias pbias vdd vss randomizer_stage
-Xga_d tb div_passed_b t pass_a ga_d vdd vss randomizer_oai22
-Xga_ff ga_d ref_gk off offb pass_a vdd vss randomizer_tspcr
-Xgb_d t div_passed_b tb pass_b gb_d vdd vss randomizer_oai22
-Xgb_ff gb_d ref_gk off offb pass_b vdd vss randomizer_tspcr
-Xearly pass_a pass_b early_n vdd vss randomizer_nand2
-Xearly_1 early_n early_b vdd vss randomizer_inv
-Xearly_o early_b early vdd vss randomizer_drive
-
 * line, tap k after 12k stages, on to tap 9 for the last enables' clocks
 Xseg0 line0 line1 nbias pbias vdd vss randomizer_segment
 Xseg1 line1 line2 nbias pbias vdd vss randomizer_segment
@@ -541,9 +493,9 @@ Xgate_dummy9b tap9 vss gate_dummy9b vdd vss randomizer_nand2
 
 * the two sets and their merged outputs
 Xset_a ga0_b ga1_b ga2_b ga3_b ga4_b ga5_b ga6_b ga7_b ena0_b ena1_b ena2_b ena3_b ena4_b ena5_b ena6_b ena7_b
-+ clr_a clr_a_b off offb pass_a refr_pb_a divr_pb_a kept_a nbias pbias vdd vss randomizer_set
++ clr_a clr_a_b off offb refr_pb_a divr_pb_a kept_a nbias pbias vdd vss randomizer_set
 Xset_b gb0_b gb1_b gb2_b gb3_b gb4_b gb5_b gb6_b gb7_b enb0_b enb1_b enb2_b enb3_b enb4_b enb5_b enb6_b enb7_b
-+ clr_b clr_b_b off offb pass_b refr_pb_b divr_pb_b kept_b nbias pbias vdd vss randomizer_set
++ clr_b clr_b_b off offb refr_pb_b divr_pb_b kept_b nbias pbias vdd vss randomizer_set
 Xrefr_merge refr_pb_a refr_pb_b refr_dec vdd vss randomizer_nand2
 Xdivr_merge divr_pb_a divr_pb_b divr_dec vdd vss randomizer_nand2
 Xlost kept_a kept_b lost_n vdd vss randomizer_nand2
@@ -643,15 +595,6 @@ Cw_refr_pb_b refr_pb_b vss 4f
 Cw_divr_pb_a divr_pb_a vss 4f
 Cw_divr_pb_b divr_pb_b vss 4f
 Cw_lost_n lost_n vss 1f
-Cw_ref_gk ref_gk vss 4f
-Cw_div_gd div_gd vss 2f
-Cw_ga_d ga_d vss 1f
-Cw_gb_d gb_d vss 1f
-* each set's pass runs about 200 um to its two pulse cells
-Cw_pass_a pass_a vss 6f
-Cw_pass_b pass_b vss 6f
-Cw_early_n early_n vss 1f
-Cw_early_b early_b vss 1f
 Cw_lost_b lost_b vss 1f
 Cw_refr_sel refr_sel vss 2f
 Cw_divr_sel divr_sel vss 2f

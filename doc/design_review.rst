@@ -486,9 +486,8 @@ estimates' bookkeeping.
      - Low-Vt gain stages, each AC-coupled with its own feedback.
      - ``make crossings`` (``benches/crossings/sweep.sh``).
    * - L30
-     - A divider 250 ps or more ahead merged pairs on later taps; the window end's divr pumped
-       up, not down.
+     - With the divider 250 to 300 ps or more ahead, a pair's two pulses merge on the later taps
+       and the window end's divr makes the PFD pump up where down is due.
      - serious
-     - Ts of 14 stages; a guard on a three-stage copy of Ts blocks that cycle's edges and raises
-       ``early``.
-     - ``make lead-sweep``.
+     - None yet: the early-divider guard is not built (``early_divider_guard``).
+     - ``make lead-sweep`` (``benches/phase/lead-sweep.sh``).

@@ -57,7 +57,7 @@ Xtrim5 trim5_source 0 0 vdd_bench vdd_bench trim5 sky130_fd_sc_hd__buf_2
 Xcoarse coarse_source 0 0 vdd_bench vdd_bench coarse sky130_fd_sc_hd__buf_2
 
 Xdut ref div sel0 sel1 sel2 rnd_en trim_mode trim0 trim1 trim2 trim3 trim4 trim5 coarse
-+ refr divr bb lost early vdd 0 randomizer
++ refr divr bb lost vdd 0 randomizer
 
 * the PFD with the pump's switch gates on its outputs, and the logic's input buffers
 Xpfd refr divr up upb dn dnb win vdd 0 pfd
@@ -70,7 +70,6 @@ Cgate_dnb dnb 0 90f
 Xwin_load win 0 0 vdd_bench vdd_bench win_q sky130_fd_sc_hd__buf_2
 Xbb_load bb 0 0 vdd_bench vdd_bench bb_q sky130_fd_sc_hd__buf_2
 Xlost_load lost 0 0 vdd_bench vdd_bench lost_q sky130_fd_sc_hd__buf_2
-Xearly_load early 0 0 vdd_bench vdd_bench early_q sky130_fd_sc_hd__buf_2
 
 .option method=trap klu
 

@@ -43,7 +43,7 @@ Xb_trim5 {{TRIM5}} vss vss vddb vddb trim5 sky130_fd_sc_hd__buf_2
 Xb_coarse {{COARSE0}} vss vss vddb vddb coarse sky130_fd_sc_hd__buf_2
 
 Xdut ref div sel0 sel1 sel2 rnd_en trim_mode trim0 trim1 trim2 trim3 trim4 trim5 coarse
-+ refr divr bb lost early vdd vss randomizer
++ refr divr bb lost vdd vss randomizer
 
 * loads as in the loop core: PFD, then the pump at the stored code with force off
 Xpfd refr divr up upb dn dnb win vdd vss pfd
@@ -70,7 +70,6 @@ Cw_vctrl vctrl vss 15f
 Xwin_load win vss vss vddb vddb win_q sky130_fd_sc_hd__buf_2
 Xbb_load bb vss vss vddb vddb bb_q sky130_fd_sc_hd__buf_2
 Xlost_load lost vss vss vddb vddb lost_q sky130_fd_sc_hd__buf_2
-Xearly_load early vss vss vddb vddb early_q sky130_fd_sc_hd__buf_2
 
 * The 1 Tohm shunt on every node is the loop decks' own: with it ngspice's operating point finds
 * the line's bias in its running state at tt, ss and ff.

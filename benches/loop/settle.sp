@@ -44,11 +44,10 @@ Xb_trim_mode vss vss vss vddb vddb trim_mode sky130_fd_sc_hd__buf_2
 * the logic's input buffers on the sampler and status outputs
 Xbb_load bb vss vss vddb vddb bb_q sky130_fd_sc_hd__buf_2
 Xlost_load lost vss vss vddb vddb lost_q sky130_fd_sc_hd__buf_2
-Xearly_load early vss vss vddb vddb early_q sky130_fd_sc_hd__buf_2
 
 * loop
 Xcore ref div sel0 sel1 sel2 rnd_en trim_mode trim0 trim1 trim2 trim3 trim4 trim5 coarse
-+ icp0 icp1 icp2 icp3 icp4 force0 force1 vctrl win bb lost early vdd vss {{CORE}}
++ icp0 icp1 icp2 icp3 icp4 force0 force1 vctrl win bb lost vdd vss {{CORE}}
 Xoscillator vctrl div vdd vss vco_div_behavioural f0={{F0}} k1={{K1}} k2={{K2}} k3={{K3}} cvar={{CVAR}}
 Cw_div div vss 30f
 Xlogic ref rst_n win warm_start sel0 sel1 sel2 rnd_en lock vddb vss pll_ctrl_spice

@@ -53,7 +53,6 @@ Xb_trim_mode vss vss vss vddb vddb trim_mode sky130_fd_sc_hd__buf_2
 * the logic's input buffers on the sampler and status outputs
 Xbb_load bb vss vss vddb vddb bb_q sky130_fd_sc_hd__buf_2
 Xlost_load lost vss vss vddb vddb lost_q sky130_fd_sc_hd__buf_2
-Xearly_load early vss vss vddb vddb early_q sky130_fd_sc_hd__buf_2
 
 * stored band
 Xb_band0 {{BAND0}} vss vss vddb vddb band0 sky130_fd_sc_hd__buf_2
@@ -62,7 +61,7 @@ Xb_band2 {{BAND2}} vss vss vddb vddb band2 sky130_fd_sc_hd__buf_2
 
 * IP with its coil and clock spine
 Xpll ref tank_p tank_n ctap clk_p clk_n band0 band1 band2 sel0 sel1 sel2 rnd_en trim_mode
-+ trim0 trim1 trim2 trim3 trim4 trim5 coarse icp0 icp1 icp2 icp3 icp4 force0 force1 vctrl div win bb lost early vdd vss pll
++ trim0 trim1 trim2 trim3 trim4 trim5 coarse icp0 icp1 icp2 icp3 icp4 force0 force1 vctrl div win bb lost vdd vss pll
 Xcoil tank_p tank_n ctap coil
 Xspine clk_p clk_n spine
 Xlogic ref rst_n win warm_start sel0 sel1 sel2 rnd_en lock vddb vss pll_ctrl_spice

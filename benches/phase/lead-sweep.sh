@@ -19,17 +19,14 @@ done
 
 fig() { awk -v k="$2" '$1 == k { print $3 }' "$out/$1/figures.txt" 2>/dev/null; }
 : > "$out/table.txt"
-printf "%-7s %17s %22s %15s %24s %12s %12s %11s %12s\n" corner wrong_sign_pairs least_wrong_lead_ps guarded_cycles least_guarded_lead_ps \
-  ended_pairs lost_flags judged_pairs cpu_minutes > "$out/summary.txt"
+printf "%-7s %17s %22s %12s %12s %11s %12s\n" corner wrong_sign_pairs least_wrong_lead_ps ended_pairs lost_flags judged_pairs cpu_minutes > "$out/summary.txt"
 for corner in "$@"; do
   table=$out/$corner/lead_sweep.txt
   if [ -n "$(fig "$corner" wrong_sign_pairs)" ] && [ -s "$table" ]; then
     if [ -s "$out/table.txt" ]; then tail -n +2 "$table" >> "$out/table.txt"; else cat "$table" > "$out/table.txt"; fi
     least=$(fig "$corner" least_wrong_sign_lead_ps)
-    guarded=$(fig "$corner" least_guarded_lead_ps)
-    printf "%-7s %17s %22s %15s %24s %12s %12s %11s %12.1f\n" "$corner" "$(fig "$corner" wrong_sign_pairs)" "${least:-none}" \
-      "$(fig "$corner" guarded_cycles)" "${guarded:-none}" "$(fig "$corner" ended_pairs)" "$(fig "$corner" lost_flags)" \
-      "$(fig "$corner" judged_pairs)" "$(fig "$corner" cpu_minutes)" >> "$out/summary.txt"
+    printf "%-7s %17s %22s %12s %12s %11s %12.1f\n" "$corner" "$(fig "$corner" wrong_sign_pairs)" "${least:-none}" \
+      "$(fig "$corner" ended_pairs)" "$(fig "$corner" lost_flags)" "$(fig "$corner" judged_pairs)" "$(fig "$corner" cpu_minutes)" >> "$out/summary.txt"
   else
     printf "%-7s %s\n" "$corner" "not measured, see $out/$corner.out" >> "$out/summary.txt"
     status=1

@@ -46,7 +46,7 @@ Xb_force1 vss vss vss vddb vddb force1 sky130_fd_sc_hd__buf_2
 
 * randomizer, PFD and pump
 Xrandomizer ref div sel0 sel1 sel2 rnd_en trim_mode trim0 trim1 trim2 trim3 trim4 trim5 coarse
-+ refr divr bb lost early vdd vss randomizer
++ refr divr bb lost vdd vss randomizer
 Xpfd refr divr up upb dn dnb win vdd vss pfd
 Xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 force0 force1 pump vdd vss cp
 
@@ -61,7 +61,6 @@ Cvco vctrl vss {{CVCO}}  $ vctrl capacitance of the transistor VCO at the lock p
 Xwin_load win vss vss vddb vddb win_q sky130_fd_sc_hd__buf_2
 Xbb_load bb vss vss vddb vddb bb_q sky130_fd_sc_hd__buf_2
 Xlost_load lost vss vss vddb vddb lost_q sky130_fd_sc_hd__buf_2
-Xearly_load early vss vss vddb vddb early_q sky130_fd_sc_hd__buf_2
 
 .ic v(vctrl)={{VCTRL0}} v(sense)={{VCTRL0}} v(pump)={{VCTRL0}} v(xlpf.zero)={{VCTRL0}}
 * The 1 Tohm shunt on every node is the loop decks' own. With it ngspice's operating point found

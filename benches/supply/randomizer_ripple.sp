@@ -50,7 +50,7 @@ Xb_trim_mode vss vss vss vddb vddb trim_mode sky130_fd_sc_hd__buf_2
 
 * The loop core's blocks as pll_core connects them, with the randomizer on its own supply node.
 Xrandomizer ref div sel0 sel1 sel2 rnd_en trim_mode trim0 trim1 trim2 trim3 trim4 trim5 coarse
-+ refr divr bb lost early {{RANDOMIZER_SUPPLY}} vss randomizer
++ refr divr bb lost {{RANDOMIZER_SUPPLY}} vss randomizer
 Xpfd refr divr up upb dn dnb win vdd vss pfd
 Xcp up upb dn dnb icp0 icp1 icp2 icp3 icp4 force0 force1 vctrl vdd vss cp
 Xlpf vctrl vss lpf
@@ -64,7 +64,6 @@ Cw_vctrl vctrl vss 15f
 Xb_win win vss vss vddb vddb win_q sky130_fd_sc_hd__buf_2
 Xb_bb bb vss vss vddb vddb bb_q sky130_fd_sc_hd__buf_2
 Xb_lost lost vss vss vddb vddb lost_q sky130_fd_sc_hd__buf_2
-Xb_early early vss vss vddb vddb early_q sky130_fd_sc_hd__buf_2
 * the oscillator's varactor load on vctrl
 Cvco vctrl vss 1.2p
 

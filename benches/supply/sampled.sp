@@ -38,7 +38,6 @@ Xref_buf ref_b ref_x vdd vss randomizer_inv
 Xref_pg_in ref_b ref_pg vdd vss randomizer_inv
 Xref_rep_in ref_b rep_x vdd vss randomizer_inv
 Xref_clock ref_b ref_ck vdd vss randomizer_drive
-Xref_guard ref_b ref_gk vdd vss randomizer_drive
 Cw_ref_b ref_b vss 4f
 Cw_ref_x ref_x vss 6f
 Xbr1 ref_x br1 vdd vss randomizer_slow
@@ -56,7 +55,6 @@ Xdiv_in div div_b vdd vss randomizer_inv
 Xdiv_buf div_b div_x vdd vss randomizer_inv
 Xdiv_ts_in div_b div_tsin vdd vss randomizer_inv
 Xdiv_dummy div_b div_spare vdd vss randomizer_drive
-Xdiv_guard div_b div_gk_spare vdd vss randomizer_drive
 Cw_div_b div_b vss 4f
 Cw_div_x div_x vss 6f
 Cw_div_tsin div_tsin vss 4f

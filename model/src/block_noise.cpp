@@ -195,7 +195,7 @@ constexpr double reference_hz = 100e6;
 constexpr double vco_hz = 3.2e9;
 constexpr int taps = 8;
 constexpr int stages_per_tap = 12;
-constexpr int offset_stages = 14;   // Ts in the encoder and Ts' in each decoder
+constexpr int offset_stages = 12;   // Ts in the encoder and Ts' in each decoder
 constexpr double noise_from = 1e3, noise_to = 10e9, block_to = 100e6, pump_to = 100e9;
 constexpr int per_decade = 10;
 
@@ -267,7 +267,7 @@ std::vector<Stage> reference_stages() {
     return {
         {"ref_in", inv,
          "X{P}_pg {OUT} {P}_pg vdd vss randomizer_inv\nX{P}_rep {OUT} {P}_rep vdd vss randomizer_inv\n"
-         "X{P}_ck {OUT} {P}_ck vdd vss randomizer_drive\nX{P}_guard {OUT} {P}_guard vdd vss randomizer_drive\nC{P}_w {OUT} vss 4f\n",
+         "X{P}_ck {OUT} {P}_ck vdd vss randomizer_drive\nC{P}_w {OUT} vss 4f\n",
          "X{P}_l {OUT} {P}_l vdd vss randomizer_inv\n", false},
         {"ref_buf", inv, "C{P}_w {OUT} vss 6f\n", "X{P}_l {OUT} {P}_l vdd vss randomizer_slow\n", true},
         {"bypass1", slow, "", "X{P}_l {OUT} {P}_l vdd vss randomizer_slow\n", false},
@@ -340,7 +340,7 @@ std::vector<Stage> reference_encoder_stages() {
     return {
         {"ref_in", inverter,
          "X{P}_buf {OUT} {P}_buf vdd vss randomizer_inv\nX{P}_rep {OUT} {P}_rep vdd vss randomizer_inv\n"
-         "X{P}_ck {OUT} {P}_ck vdd vss randomizer_drive\nX{P}_guard {OUT} {P}_guard vdd vss randomizer_drive\nC{P}_w {OUT} vss 4f\n",
+         "X{P}_ck {OUT} {P}_ck vdd vss randomizer_drive\nC{P}_w {OUT} vss 4f\n",
          "X{P}_l {OUT} {P}_l vdd vss randomizer_inv\n", false},
         {"pulse_in", inverter, "X{P}_width {OUT} {P}_width nbias pbias vdd vss randomizer_stage\nC{P}_w {OUT} vss 2f\n",
          "X{P}_l {OUT} vdd vdd {P}_l vdd vss randomizer_nand3\n", true},
@@ -353,9 +353,7 @@ std::vector<Stage> reference_encoder_stages() {
 // cell, whose noise the line's term already holds.
 std::vector<Stage> divider_encoder_stages() {
     return {
-        {"div_in", inverter,
-         "X{P}_buf {OUT} {P}_buf vdd vss randomizer_inv\nX{P}_spare {OUT} {P}_spare vdd vss randomizer_drive\n"
-         "X{P}_guard {OUT} {P}_guard vdd vss randomizer_drive\nC{P}_w {OUT} vss 4f\n",
+        {"div_in", inverter, "X{P}_buf {OUT} {P}_buf vdd vss randomizer_inv\nX{P}_spare {OUT} {P}_spare vdd vss randomizer_drive\nC{P}_w {OUT} vss 4f\n",
          "X{P}_l {OUT} {P}_l vdd vss randomizer_inv\n", false},
         {"offset_in", inverter, "X{P}_load {OUT} {P}_load vdd vss randomizer_inv\nC{P}_w {OUT} vss 4f\n",
          "X{P}_l {OUT} {P}_l nbias pbias vdd vss randomizer_stage\n", true},

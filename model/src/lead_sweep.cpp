@@ -24,7 +24,7 @@ constexpr double set_pulse_window = 1.0e-9;
 constexpr double window_end_before = 1.0e-9, window_end_after = 3.0e-9, register_settle = 0.5e-9;
 // The pair's first pulse leaves its tap about Ts' and the decoder ahead of refr, and its second
 // starts within this of the first.
-constexpr double tap_search = 4.0e-9, second_pulse_within = 2.0e-9;
+constexpr double tap_search = 3.0e-9, second_pulse_within = 2.0e-9;
 
 std::vector<double> rising_after(const Waveforms& waves, const std::string& name, double half, double from) {
     const auto& t = waves.get("time");
@@ -65,12 +65,8 @@ std::vector<std::vector<SkewCycle>> plan_lead_sweep(const std::vector<int>& lead
 std::string window_end_node(int set) { return "v(xcore.xrandomizer.xset_" + set_name(set) + ".window_end)"; }
 std::string kept_node(int set) { return "v(xcore.xrandomizer.kept_" + set_name(set) + ")"; }
 std::string tap_node(int tap) { return "v(xcore.xrandomizer.tap" + std::to_string(tap) + ")"; }
-std::string pass_node(int set) { return "v(xcore.xrandomizer.pass_" + set_name(set) + ")"; }
 
-bool wrong_sign(const LeadPair& pair) {
-    if (pair.guarded) return pair.charge > guarded_share * std::fabs(pair.due);
-    return pair.lead_ps > 0 && pair.charge > 0;
-}
+bool wrong_sign(const LeadPair& pair) { return pair.lead_ps > 0 && pair.charge > 0; }
 
 std::vector<LeadPair> read_lead_pairs(const SkewDeck& deck, const Waveforms& waves, const FilterCharge& filter, double vdd,
                                       const std::string& deck_name) {
@@ -98,15 +94,9 @@ std::vector<LeadPair> read_lead_pairs(const SkewDeck& deck, const Waveforms& wav
     // expected refr of every cycle, and the outputs each cycle owns
     auto refr_edges = crossings(t, waves.get("v(xcore.refr)"), half, Edge::rising);
     auto divr_edges = crossings(t, waves.get("v(xcore.divr)"), half, Edge::rising);
-    int least_lead = largest_lead_ps + 1;
-    for (std::size_t c = 1; c + 1 < n; ++c) least_lead = std::min(least_lead, deck.cycles[c].lead_ps);
-    std::vector<double> measured_refs;
+    std::vector<double> measured_refs(ref.begin() + 1, ref.end() - 1);
     std::vector<int> measured_taps;
-    for (std::size_t c = 1; c + 1 < n; ++c)
-        if (deck.cycles[c].lead_ps == least_lead) {
-            measured_refs.push_back(ref[c]);
-            measured_taps.push_back(deck.cycles[c].tap);
-        }
+    for (std::size_t c = 1; c + 1 < n; ++c) measured_taps.push_back(deck.cycles[c].tap);
     double delay = tap0_delay(measured_refs, measured_taps, refr_edges, slot);
     std::vector<double> expected;
     for (std::size_t c = 0; c < n; ++c) expected.push_back(ref[c] + delay + deck.cycles[c].tap * slot);
@@ -120,14 +110,6 @@ std::vector<LeadPair> read_lead_pairs(const SkewDeck& deck, const Waveforms& wav
     auto falls_b = crossings(t, waves.get("v(xcore.xrandomizer.refr_pb_b)"), half, Edge::falling);
     std::vector<double> window_ends[2];
     for (int set = 0; set < 2; ++set) window_ends[set] = crossings(t, waves.get(window_end_node(set)), half, Edge::rising);
-    const std::vector<double>* pass[2] = {&waves.get(pass_node(0)), &waves.get(pass_node(1))};
-    const auto& early = waves.get("v(early)");
-    auto ends_near = [&](int set, double at) {
-        std::vector<double> ends;
-        for (double e : window_ends[set])
-            if (e > at - window_end_before && e < at + window_end_after) ends.push_back(e);
-        return ends;
-    };
 
     // first and last output edge of each cycle, for the neighbours' charge windows
     auto earliest = [&](std::size_t c) {
@@ -150,64 +132,40 @@ std::vector<LeadPair> read_lead_pairs(const SkewDeck& deck, const Waveforms& wav
                            " ns, lead " + std::to_string(cycle.lead_ps) + " ps, tap " + std::to_string(cycle.tap) + ")";
         const auto& r = refr[c];
         const auto& d = divr[c];
-        LeadPair pair;
-        pair.lead_ps = cycle.lead_ps;
-        pair.tap = cycle.tap;
-        pair.ref = ref[c];
-        pair.div = div[c];
-        if (r.empty() && d.empty()) {
-            // no edge at all: a guarded cycle, served by the set whose window ends near the expected refr
-            double at = expected[c];
-            std::vector<int> sets;
-            for (int set = 0; set < 2; ++set)
-                if (!ends_near(set, at).empty()) sets.push_back(set);
-            if (sets.size() != 1) {
-                faults.push_back(name + ": no refr or divr, and " + std::to_string(sets.size()) +
-                                 " sets with a window end near the expected refr, one expected");
-                continue;
-            }
-            pair.set = sets.front();
-            bool marked = value_at(t, *pass[pair.set], at) < half;
-            bool status = value_at(t, early, at) > half;
-            if (!marked || !status) {
-                faults.push_back(name + ": no refr or divr, but set " + set_name(pair.set) + "'s guard mark is " +
-                                 (marked ? "set" : "clear") + " and early is " + (status ? "high" : "low") +
-                                 " at the expected refr, both set expected");
-                continue;
-            }
-            pair.guarded = true;
-            pair.refr = pair.divr = at;
-        } else if (r.size() != 1 || d.size() != 1) {
+        if (r.size() != 1 || d.size() != 1) {
             std::string edges = ": refr at";
             for (double e : r) edges += " " + number((e - ref[c]) * 1e9);
             edges += ", divr at";
             for (double e : d) edges += " " + number((e - ref[c]) * 1e9);
             faults.push_back(name + edges + " ns after its reference edge, one of each expected");
             continue;
-        } else {
-            pair.refr = r.front();
-            pair.divr = d.front();
-            try {
-                pair.set = serving_set(falls_a, falls_b, pair.refr, set_pulse_window);
-            } catch (const std::exception& error) {
-                faults.push_back(name + ": " + error.what());
-                continue;
-            }
-            if (value_at(t, *pass[pair.set], pair.refr) < half) {
-                faults.push_back(name + ": refr and divr came out of set " + set_name(pair.set) + " while its guard mark was set");
-                continue;
-            }
+        }
+
+        LeadPair pair;
+        pair.lead_ps = cycle.lead_ps;
+        pair.tap = cycle.tap;
+        pair.ref = ref[c];
+        pair.div = div[c];
+        pair.refr = r.front();
+        pair.divr = d.front();
+        try {
+            pair.set = serving_set(falls_a, falls_b, pair.refr, set_pulse_window);
+        } catch (const std::exception& error) {
+            faults.push_back(name + ": " + error.what());
+            continue;
         }
 
         // the serving set's window end, and its lost-pulse register just after it
-        auto ends = ends_near(pair.set, pair.refr);
+        std::vector<double> ends;
+        for (double e : window_ends[pair.set])
+            if (e > pair.refr - window_end_before && e < pair.refr + window_end_after) ends.push_back(e);
         if (ends.size() != 1) {
             faults.push_back(name + ": " + std::to_string(ends.size()) + " window ends of set " + set_name(pair.set) +
                              " near refr, one expected");
             continue;
         }
         pair.window_end = ends.front();
-        pair.ended = !pair.guarded && pair.divr > pair.window_end;
+        pair.ended = pair.divr > pair.window_end;
         double settled = pair.window_end + register_settle;
         if (settled > t.back()) {
             faults.push_back(name + ": the run ends before the lost-pulse register settles");
@@ -289,24 +247,15 @@ LeadSummary summarize_lead_sweep(const std::vector<LeadPair>& pairs, const std::
         if (pair.lost) ++summary.lost;
         if (pair.lead_ps == 0) continue;
         ++summary.judged;
-        if (pair.guarded) {
-            summary.least_guarded_lead = summary.guarded == 0 ? pair.lead_ps : std::min(summary.least_guarded_lead, pair.lead_ps);
-            summary.guarded_low = summary.guarded == 0 ? pair.charge : std::min(summary.guarded_low, pair.charge);
-            summary.guarded_high = summary.guarded == 0 ? pair.charge : std::max(summary.guarded_high, pair.charge);
-            ++summary.guarded;
-        } else {
-            summary.most_unguarded_lead = std::max(summary.most_unguarded_lead, pair.lead_ps);
-        }
         if (wrong_sign(pair)) {
             summary.least_wrong_lead = summary.wrong == 0 ? pair.lead_ps : std::min(summary.least_wrong_lead, pair.lead_ps);
             summary.wrong_low = summary.wrong == 0 ? pair.charge : std::min(summary.wrong_low, pair.charge);
             summary.wrong_high = summary.wrong == 0 ? pair.charge : std::max(summary.wrong_high, pair.charge);
             ++summary.wrong;
-        } else if (!pair.guarded) {
+        } else {
             summary.right_low = any_right ? std::min(summary.right_low, pair.charge) : pair.charge;
             summary.right_high = any_right ? std::max(summary.right_high, pair.charge) : pair.charge;
             any_right = true;
-            summary.right_counted = true;
         }
     }
     return summary;

@@ -20,7 +20,6 @@ std::vector<std::vector<SkewCycle>> plan_lead_sweep(const std::vector<int>& lead
 std::string window_end_node(int set);
 std::string kept_node(int set);
 std::string tap_node(int tap);
-std::string pass_node(int set);   // high while the early-divider guard lets the set's edges out
 
 struct LeadPair {
     int lead_ps = 0, tap = -1, set = -1;
@@ -32,16 +31,10 @@ struct LeadPair {
     bool merged = false;                           // one pulse at the tap where two were sent
     bool ended = false;                            // divr came after the window end, so the window end sent it
     bool lost = false;                             // the set's lost-pulse register set at that window end
-    bool guarded = false;                          // the guard marked the cycle: no refr, no divr
-    double due = 0;                                // the correction's charge, given by the bench; 0 when not given
 };
 
-// A guarded cycle may leak this share of its due charge and still count as empty
-constexpr double guarded_share = 0.1;
-
 // With the divider ahead the pair's correction is due down, so a pair of positive charge at a
-// lead above 0 pumps the wrong way. At lead 0 no sign is due. A guarded cycle pumps the wrong
-// way when its charge is over guarded_share of the due charge's size (over 0 when due is 0).
+// lead above 0 pumps the wrong way. At lead 0 no sign is due.
 bool wrong_sign(const LeadPair& pair);
 
 // A pair's charge window must leave at least this much before its first and after its last edge,
@@ -51,24 +44,17 @@ constexpr double pair_clearance = 0.4e-9;
 // One pair a measured cycle, each from its own cycle's edges. A cycle owns the outputs from
 // halfway after the previous cycle's expected refr to halfway to the next one's, and its charge
 // window runs up to pair_reach either side of its edges, at most halfway to the neighbouring
-// pairs' edges. A cycle with neither refr nor divr is guarded when the serving set's guard mark
-// and the early status are set at its expected refr; the serving set is then the one with a
-// window end there, and the charge window is taken about the expected refr. Throws, naming every
-// cycle at fault, when a measured cycle has not exactly one refr and one divr and is not guarded,
-// passes edges from a marked set, has no one set serving it, no one window end of that set, or no
-// clear charge window, and on a missing vector or a value that is not finite. The delay through
-// tap 0 is read from the cycles at each run's least lead, which the guard does not mark.
+// pairs' edges. Throws, naming every cycle at fault, when a measured cycle has not exactly one
+// refr and one divr, no one set serving it, no one window end of that set, or no clear charge
+// window, and on a missing vector or a value that is not finite.
 std::vector<LeadPair> read_lead_pairs(const SkewDeck& deck, const Waveforms& waves, const FilterCharge& filter, double vdd,
                                       const std::string& deck_name);
 
 struct LeadSummary {
-    int pairs = 0, judged = 0, wrong = 0, ended = 0, lost = 0, guarded = 0;
+    int pairs = 0, judged = 0, wrong = 0, ended = 0, lost = 0;
     int least_wrong_lead = 0, least_ended_lead = 0;   // ps, meaningful only when wrong or ended is not 0
-    int least_guarded_lead = 0, most_unguarded_lead = 0;   // ps, meaningful only when guarded or judged - guarded is not 0
-    bool right_counted = false;                       // a judged, unguarded pair of the right sign was seen
-    double right_low = 0, right_high = 0;             // charge range of the judged, unguarded pairs of the right sign
+    double right_low = 0, right_high = 0;             // charge range of the judged pairs of the right sign
     double wrong_low = 0, wrong_high = 0;             // and of the wrong sign
-    double guarded_low = 0, guarded_high = 0;         // and of the guarded cycles, which the right-sign range leaves out
 };
 
 // Counts over every pair, judged at every lead but 0. Throws unless every lead has every tap of

@@ -215,29 +215,27 @@ int lead_sweep_bench(const std::vector<std::string>& arguments) {
     if (!failures.empty())
         throw std::runtime_error(failures + " (" + number(cpu / 60) + " CPU minutes in all runs), so the sweep is not measured");
 
-    // the correction due, the pump's current at the preset vctrl times the lead at the pins
-    auto due = [&](const LeadPair& pair) {
-        double lead = pair.ref - pair.div;
-        return lead > 0 ? -pump.down * lead : -pump.up * lead;
-    };
     std::vector<LeadPair> pairs;
     for (const auto& run : runs) pairs.insert(pairs.end(), run.pairs.begin(), run.pairs.end());
-    for (auto& pair : pairs) pair.due = due(pair);
     auto summary = summarize_lead_sweep(pairs, options.leads);
     std::sort(pairs.begin(), pairs.end(), [](const LeadPair& a, const LeadPair& b) {
         return std::make_tuple(a.lead_ps, a.set, a.tap) < std::make_tuple(b.lead_ps, b.set, b.tap);
     });
 
-    // the table, one pair a row; a guarded cycle's refr and divr columns hold its expected refr
+    // the table, one pair a row
+    auto due = [&](const LeadPair& pair) {
+        double lead = pair.ref - pair.div;
+        return lead > 0 ? -pump.down * lead : -pump.up * lead;
+    };
     std::string table_path = corner.dir + "/lead_sweep.txt";
     std::ofstream table(table_path);
-    table << "corner lead_ps lead_pins_ps set tap refr_ns spacing_ps charge_fc due_fc gap_ps merged ended end_to_divr_ps lost guarded wrong\n";
+    table << "corner lead_ps lead_pins_ps set tap refr_ns spacing_ps charge_fc due_fc gap_ps merged ended end_to_divr_ps lost wrong\n";
     for (const auto& pair : pairs) {
         table << corner.name << " " << pair.lead_ps << " " << fixed((pair.ref - pair.div) * 1e12, 1) << " " << set_name(pair.set) << " "
               << pair.tap << " " << fixed((pair.refr - pair.ref) * 1e9, 3) << " " << fixed((pair.divr - pair.refr) * 1e12, 1) << " "
               << fixed(pair.charge * 1e15, 1) << " " << fixed(due(pair) * 1e15, 1) << " " << fixed(pair.gap * 1e12, 1) << " "
               << (pair.merged ? 1 : 0) << " " << (pair.ended ? 1 : 0) << " " << fixed((pair.divr - pair.window_end) * 1e12, 1) << " "
-              << (pair.lost ? 1 : 0) << " " << (pair.guarded ? 1 : 0) << " " << (wrong_sign(pair) ? 1 : 0) << "\n";
+              << (pair.lost ? 1 : 0) << " " << (wrong_sign(pair) ? 1 : 0) << "\n";
     }
     table.close();
     if (!table) throw std::runtime_error("cannot write " + table_path);
@@ -257,7 +255,7 @@ int lead_sweep_bench(const std::vector<std::string>& arguments) {
     }
 
     for (int lead : options.leads) {
-        int wrong = 0, ended = 0, merged = 0, lost = 0, guarded = 0;
+        int wrong = 0, ended = 0, merged = 0, lost = 0;
         double low = 0, high = 0, lead_low = 0, lead_high = 0;
         bool first = true;
         for (const auto& pair : pairs) {
@@ -266,7 +264,6 @@ int lead_sweep_bench(const std::vector<std::string>& arguments) {
             ended += pair.ended ? 1 : 0;
             merged += pair.merged ? 1 : 0;
             lost += pair.lost ? 1 : 0;
-            guarded += pair.guarded ? 1 : 0;
             double pins = pair.ref - pair.div;
             low = first ? pair.charge : std::min(low, pair.charge);
             high = first ? pair.charge : std::max(high, pair.charge);
@@ -275,7 +272,7 @@ int lead_sweep_bench(const std::vector<std::string>& arguments) {
             first = false;
         }
         std::cout << "lead " << lead << " ps (" << fixed(lead_low * 1e12, 1) << " to " << fixed(lead_high * 1e12, 1)
-                  << " ps at the pins): " << guarded << " guarded, " << wrong << " of the wrong sign, " << ended << " ended at the window end, " << merged
+                  << " ps at the pins): " << wrong << " of the wrong sign, " << ended << " ended at the window end, " << merged
                   << " merged at the tap, " << lost << " lost flags, charge " << fixed(low * 1e15, 1) << " to " << fixed(high * 1e15, 1)
                   << " fC\n";
     }
@@ -290,17 +287,10 @@ int lead_sweep_bench(const std::vector<std::string>& arguments) {
     } else {
         std::cout << "no pair pumped the wrong way at any lead\n";
     }
-    if (summary.guarded > 0) {
-        std::cout << "guarded_charge_fc_low = " << summary.guarded_low * 1e15 << "\n";
-        std::cout << "guarded_charge_fc_high = " << summary.guarded_high * 1e15 << "\n";
-    }
-    if (summary.right_counted) {
+    if (summary.judged > summary.wrong) {
         std::cout << "right_sign_charge_fc_low = " << summary.right_low * 1e15 << "\n";
         std::cout << "right_sign_charge_fc_high = " << summary.right_high * 1e15 << "\n";
     }
-    std::cout << "guarded_cycles = " << summary.guarded << "\n";
-    if (summary.guarded > 0) std::cout << "least_guarded_lead_ps = " << summary.least_guarded_lead << "\n";
-    if (summary.judged > summary.guarded) std::cout << "most_unguarded_lead_ps = " << summary.most_unguarded_lead << "\n";
     std::cout << "ended_pairs = " << summary.ended << "\n";
     if (summary.ended > 0) std::cout << "least_ended_lead_ps = " << summary.least_ended_lead << "\n";
     std::cout << "lost_flags = " << summary.lost << "\n";

@@ -32,9 +32,6 @@ struct Behaviour {
     bool ended = false;        // the pulses merged and the window end sent divr
     bool drop_divr = false;    // no divr at all
     bool extra_refr = false;   // a second refr 0.5 ns after the first
-    bool guarded = false;      // the set's guard mark set from this cycle's reference edge to the set's next
-    bool edges = true;         // refr and divr come out (false with guarded: an empty cycle)
-    bool unflagged = false;    // early stays low while the mark is set
 };
 
 double level(const Made& wave, double t) {
@@ -49,7 +46,7 @@ double level(const Made& wave, double t) {
 // Waveforms of a deck, every cycle served by set A on even and set B on odd cycles
 pll::Waveforms made_run(const pll::SkewDeck& deck, const std::vector<Behaviour>& behaviour) {
     std::size_t n = deck.cycles.size();
-    Made ref, div, refr, divr, refr_pb[2], window_open[2], kept_low[2], taps[8], marked[2], early;
+    Made ref, div, refr, divr, refr_pb[2], window_open[2], kept_low[2], taps[8];
     struct Pulse {
         double from, to, current;
     };
@@ -62,18 +59,12 @@ pll::Waveforms made_run(const pll::SkewDeck& deck, const std::vector<Behaviour>&
         ref.high.push_back({rise, rise + 5e-9});
         div.high.push_back({rise - lead, rise - lead + 5e-9});
         double x = rise + tap0 + tap * slot, end = x + window_end_after;
-        if (does.guarded) {
-            marked[set].high.push_back({rise + 0.1e-9, rise + 0.1e-9 + 2 * 10e-9});
-            if (!does.unflagged) early.high.push_back({rise + 0.15e-9, rise + 0.15e-9 + 2 * 10e-9});
-        }
-        if (does.edges) {
-            refr.high.push_back({x, x + 0.2e-9});
-            refr_pb[set].high.push_back({x - 0.4e-9, x - 0.2e-9});
-        }
+        refr.high.push_back({x, x + 0.2e-9});
         if (does.extra_refr) refr.high.push_back({x + 0.5e-9, x + 0.7e-9});
+        refr_pb[set].high.push_back({x - 0.4e-9, x - 0.2e-9});
         window_open[set].high.push_back({x - 8e-9, end});
         double d = does.ended ? end + (ended_divr_after - window_end_after) : x - lead;
-        if (does.edges && !does.drop_divr) {
+        if (!does.drop_divr) {
             divr.high.push_back({d, d + 0.2e-9});
             pulses.push_back({std::min(x, d), std::max(x, d), d < x ? -pump : pump});
         }
@@ -107,9 +98,7 @@ pll::Waveforms made_run(const pll::SkewDeck& deck, const std::vector<Behaviour>&
         fill("v(xcore.xrandomizer.refr_pb_" + name + ")", [&](double at) { return vdd - level(refr_pb[set], at); });
         fill(pll::window_end_node(set), [&](double at) { return vdd - level(window_open[set], at); });
         fill(pll::kept_node(set), [&](double at) { return vdd - level(kept_low[set], at); });
-        fill(pll::pass_node(set), [&](double at) { return vdd - level(marked[set], at); });
     }
-    fill("v(early)", [&](double at) { return level(early, at); });
     fill("v(lost)", [&](double at) { return std::max(level(kept_low[0], at), level(kept_low[1], at)); });
     for (int k = 0; k < 8; ++k) fill(pll::tap_node(k), [&](double at) { return level(taps[k], at); });
 
@@ -316,87 +305,4 @@ TEST_CASE("a sweep with a pair missing, doubled, off the plan or not finite thro
     garbled[5].charge = std::numeric_limits<double>::quiet_NaN();
     CHECK_THROWS(pll::summarize_lead_sweep(garbled, {100}));
     CHECK_THROWS(pll::summarize_lead_sweep(pairs, {}));
-}
-
-TEST_CASE("a cycle the guard leaves empty reads as guarded, and one without edges or mark throws") {
-    // in step on taps 3 and 4, then lead 400 ps on taps 5 to 7 with the tap-6 cycle (set A)
-    // guarded and merged at its tap
-    auto deck = pll::skew_deck({{0, 3, true}, {0, 4, true}, {400, 5, true}, {400, 6, true}, {400, 7, true}});
-    std::vector<Behaviour> behaviour(deck.cycles.size());
-    behaviour[4].guarded = true;
-    behaviour[4].edges = false;
-    behaviour[4].ended = true;
-    auto pairs = pll::read_lead_pairs(deck, made_run(deck, behaviour), filter, vdd, "made-up run");
-    REQUIRE(pairs.size() == 5);
-    CHECK_FALSE(pairs[2].guarded);
-    CHECK(pairs[2].charge == Approx(-pump * 400e-12).epsilon(0.01));
-    const auto& empty = pairs[3];
-    CHECK(empty.guarded);
-    CHECK(empty.tap == 6);
-    CHECK(empty.set == 0);
-    CHECK(empty.refr - empty.ref == Approx(tap0 + 6 * slot).margin(0.1e-9));
-    CHECK(std::fabs(empty.charge) < 1e-18);
-    CHECK(empty.merged);
-    CHECK(empty.lost);
-    CHECK_FALSE(empty.ended);
-    CHECK_FALSE(pairs[4].guarded);
-    CHECK(pairs[4].set == 1);
-    CHECK(pairs[4].charge == Approx(-pump * 400e-12).epsilon(0.01));
-
-    // no edges and no mark, a mark without early, and edges out of a marked set
-    auto bare = behaviour;
-    bare[4].guarded = false;
-    CHECK_THROWS(pll::read_lead_pairs(deck, made_run(deck, bare), filter, vdd, "no edges, no mark"));
-    auto silent = behaviour;
-    silent[4].unflagged = true;
-    CHECK_THROWS(pll::read_lead_pairs(deck, made_run(deck, silent), filter, vdd, "mark without early"));
-    auto leaky = behaviour;
-    leaky[4].edges = true;
-    CHECK_THROWS(pll::read_lead_pairs(deck, made_run(deck, leaky), filter, vdd, "edges out of a marked set"));
-    auto waves = made_run(deck, behaviour);
-    waves.vectors.erase(pll::pass_node(0));
-    CHECK_THROWS(pll::read_lead_pairs(deck, waves, filter, vdd, "no mark vector"));
-}
-
-TEST_CASE("a guarded cycle pumps the wrong way only past a tenth of its due charge") {
-    // due -48 fC (300 ps at 160 uA): +4.0 fC is within a tenth, +5.6 fC is not, and with no due given any charge over 0 is
-    auto guarded = [](double charge, double due) {
-        auto pair = made_pair(300, 3, 1, charge);
-        pair.guarded = true;
-        pair.due = due;
-        return pair;
-    };
-    CHECK_FALSE(pll::wrong_sign(guarded(4.0e-15, -48e-15)));
-    CHECK(pll::wrong_sign(guarded(5.6e-15, -48e-15)));
-    CHECK_FALSE(pll::wrong_sign(guarded(-30e-15, -48e-15)));
-    CHECK(pll::wrong_sign(guarded(1e-18, 0)));
-
-    auto lower = full_lead(300, -50e-15);
-    auto upper = full_lead(450, -70e-15);
-    for (auto& pair : upper) {
-        pair.guarded = true;
-        pair.due = -72e-15;
-        pair.charge = 0.5e-15;
-    }
-    upper[4].charge = -0.8e-15;
-    lower[7].guarded = true;
-    lower[7].due = -48e-15;
-    lower[7].charge = 6e-15;   // over a tenth: wrong
-    std::vector<pll::LeadPair> pairs(lower);
-    pairs.insert(pairs.end(), upper.begin(), upper.end());
-    for (bool reversed : {false, true}) {
-        auto given = pairs;
-        if (reversed) std::reverse(given.begin(), given.end());
-        auto summary = pll::summarize_lead_sweep(given, {300, 450});
-        CHECK(summary.judged == 32);
-        CHECK(summary.guarded == 17);
-        CHECK(summary.least_guarded_lead == 300);
-        CHECK(summary.most_unguarded_lead == 300);
-        CHECK(summary.wrong == 1);
-        CHECK(summary.least_wrong_lead == 300);
-        CHECK(summary.guarded_low == Approx(-0.8e-15));
-        CHECK(summary.guarded_high == Approx(6e-15));
-        CHECK(summary.right_low == Approx(-50e-15));
-        CHECK(summary.right_high == Approx(-50e-15));
-    }
 }

@@ -79,7 +79,7 @@ The slope misses its 10% at every corner, worst at ss near 1.4 V, because the to
 
 ## Logic
 
-`rtl/pll_ctrl.sv` starts the PLL by itself. After reset it waits 256 reference cycles for the bias, then trims the line with `trim_mode` high: from code 64 it moves one code every 16 cycles toward the majority answer of the bang-bang sampler and stops where the answer turns over, or sets `trim_fail` at code 0 or 127. Band search forces vctrl to 0.9 V and runs a binary search over the band code, counting divider cycles against 256 reference cycles with a Gray counter in the divider's clock domain, and then counts both bands around the target over 1024 cycles and keeps the nearer. Icp calibration counts 4096 cycles with vctrl forced to 0.6 V and to 1.2 V and sets the code to round(2304/D) from the counts it takes, where D is the count difference. The pump's force path, minimum pass gates from its ladder, pulls the 72 to 92 pF filter with a time constant of microseconds, so the forced vctrl has not settled when the 16-cycle wait before each count ends: D is short, the code comes out high and Icp·Kvco lies above 200 µA × 150 MHz/V. No run here has measured by how much; the loop model forces vctrl at once. Acquisition runs in bypass until the window flag has held for the lock count, and in lock the randomizer runs, the line trim keeps tracking (one code for every net 16 answers of the sampler) and 4 misses in 16 cycles return to acquisition. No lock within 8192 cycles of acquisition starts band search again, and the third return sets `band_fail`. The randomizer's early-divider guard drives `pll_ctrl`'s `early` input through the top level's `early` port. At each reference edge it samples whether the divider's edge has passed a copy of the first three stages of Ts. Beyond that lead (from 350 to 400 ps at tt and ff and 300 to 350 ps at ss, against the PFD's lock window of ±120.7 ps at tt and ±188.7 ps at ss; development runs of 4b1a6c3, `make lead-sweep`) the set that serves the cycle gives the PFD no edge and `early` rises. Two reference edges later `pll_ctrl` drops `rnd_en` and holds it low until the next lock. Without the guard, a divider 250 to 300 ps or more ahead merged a pair's two pulses on the line's later taps, the set's window end sent divr about 1.2 ns after refr, and the pair pumped up where a down correction was due (`doc/notes/early-divider.md`).
+`rtl/pll_ctrl.sv` starts the PLL by itself. After reset it waits 256 reference cycles for the bias, then trims the line with `trim_mode` high: from code 64 it moves one code every 16 cycles toward the majority answer of the bang-bang sampler and stops where the answer turns over, or sets `trim_fail` at code 0 or 127. Band search forces vctrl to 0.9 V and runs a binary search over the band code, counting divider cycles against 256 reference cycles with a Gray counter in the divider's clock domain, and then counts both bands around the target over 1024 cycles and keeps the nearer. Icp calibration counts 4096 cycles with vctrl forced to 0.6 V and to 1.2 V and sets the code to round(2304/D) from the counts it takes, where D is the count difference. The pump's force path, minimum pass gates from its ladder, pulls the 72 to 92 pF filter with a time constant of microseconds, so the forced vctrl has not settled when the 16-cycle wait before each count ends: D is short, the code comes out high and Icp·Kvco lies above 200 µA × 150 MHz/V. No run here has measured by how much; the loop model forces vctrl at once. Acquisition runs in bypass until the window flag has held for the lock count, and in lock the randomizer runs, the line trim keeps tracking (one code for every net 16 answers of the sampler) and 4 misses in 16 cycles return to acquisition. No lock within 8192 cycles of acquisition starts band search again, and the third return sets `band_fail`. On its `early` input, two reference edges after it rises, `pll_ctrl` drops `rnd_en` and holds it low until the next lock, but no block drives that input: the randomizer has no early-divider guard and the top level no `early` port (`early_divider_guard`). With the divider 250 to 300 ps or more ahead, the two pulses of a pair merge on the line's later taps, the set's window end sends divr about 1.2 ns after refr, and the pair pumps up where a down correction is due (`make lead-sweep`, `doc/notes/early-divider.md`).
 
 | addr | Register | Access | Reset | Contents |
 |---|---|---|---|---|
@@ -166,7 +166,7 @@ The reference and divider paths both alias into the loop band, and their differe
 
 ## Randomizer and pump benches
 
-The randomizer was rebuilt in this landing to the changed plan (`doc/notes/randomizer-pingpong.md`): a line of 12 starved stages a tap with a 7-bit trim, two ping-pong sets of tap gates, mux and decoder with an enable register per tap and set, decoders whose refr and divr paths are the same cells, a pair ended at its set's window with a `lost` output, a sampler that compares like with like, and a trim mode. Its ports gained `trim_mode`, `coarse` and `lost`, and later `early`, when the early-divider guard went in and Ts grew from 12 to 14 stages (`doc/notes/early-divider.md`).
+The randomizer was rebuilt in this landing to the changed plan (`doc/notes/randomizer-pingpong.md`): a line of 12 starved stages a tap with a 7-bit trim, two ping-pong sets of tap gates, mux and decoder with an enable register per tap and set, decoders whose refr and divr paths are the same cells, a pair ended at its set's window with a `lost` output, a sampler that compares like with like, and a trim mode. Its ports gained `trim_mode`, `coarse` and `lost`.
 
 The stage and bias were designed on block decks of the line alone, which are not in this landing. The codes, the full-on ratio and Ts per mV below come from those design runs (the landed stage, with its bias at an earlier unit size for the codes and at a later variant for Ts). The timing budget, the skews and the lost-pulse case come from development runs of the whole randomizer of this landing with the PFD as load, without mismatch, given in the note. A short run of the landed randomizer at tt put the span at 10.003 ns at code 46, the stored tt code.
 
@@ -205,7 +205,7 @@ Every row judged under mismatch is a figure of the `model` bench, whose sample a
 
 The span after trim, the spur and the jitter meet their rows at all nine samples. The static phase error misses at six of nine, because the two ping-pong sets differ by up to 116 ps under mismatch and the pump's offset adds with the same sign; its repairs are not yet tried. tt seed 2 now prints its span, because the trim's stored code starts from the tap-skew run's operating point, where the trim deck's own starts left the line's bias dead (`doc/notes/line-trim.md`). A sample measures its 16 pairs in one tap-skew run of 16 cycles (`doc/notes/tap-skew-sample-run.md`). At ff seed 2 the first measured pair carries 115 fC against about 10 fC for most, so that sample's spur depends on the cycle order (`spur_after_trim`). Every one of the nine samples took more than the 15 CPU minutes a sample may take (`model_bench_cpu`).
 
-`make lead-sweep` runs the randomizer, PFD, pump and filter with the divider 0 to 500 ps ahead at tt, ss and ff and fails on every randomized pair of the wrong sign. A cycle the guard leaves without edges counts as wrong only when it pumps over a tenth of its due charge. With the guard and Ts of 14 stages, without mismatch, it found no pair of the wrong sign at tt, ss or ff: 48, 59 and 48 of 160 cycles were guarded, every cycle from 400 ps, with -0.7 to +0.04 fC each, and the in-step charge is -3.7 to -2.2, -7.1 to -5.7 and +1.2 to +4.0 fC (development runs of 4b1a6c3, 85 to 113 CPU minutes a corner). Unguarded, the pairs would merge from 450 to 500 ps, so the threshold lies 50 to 200 ps below the merge and may be under the one stage delay the architecture asks at tt and ff (`early_divider_guard_unverified`). Before the guard, with Ts of 12 stages, it found 62, 68 and 62 of 160 pairs of the wrong sign, from leads of 300, 250 and 300 ps (development run of 8274e27, `doc/notes/early-divider.md`).
+`make lead-sweep` runs the randomizer, PFD, pump and filter with the divider 0 to 500 ps ahead at tt, ss and ff and fails on every randomized pair of the wrong sign. Without mismatch it found 62, 68 and 62 of 160 such pairs, from leads of 300, 250 and 300 ps (development run of 8274e27, `doc/notes/early-divider.md`).
 
 The old `line`, `phase` and `spur` benches stay make targets for study (`make line`, `phase`, `spur` with `CORNER=` and `SEED=`), and are not part of sign-off.
 

@@ -31,7 +31,7 @@ In lock `rnd_out` is high, so refr and divr come from the decoders and the bypas
 | reference | ref_in, the pulse cell's input inverter and NAND3, the entry NAND's own input; the set's ck1 NOR and inverter, the first flop's output inverter, the edge cell's NAND3, the refr merge NAND, the output transmission gate, inverter and driver |
 | divider | div_in, the inverter ahead of Ts, the pulse cell's NAND3, the entry NAND's own input; the set's ck2 NOR and inverter, the second flop's output inverter, the edge cell's NAND3, the divr merge NAND, the output transmission gate, inverter and driver |
 
-The line, the tap gates and the set's mux carry both pulses of a pair and are left out of these terms. Ts and Ts' are starved stages, whose noise the line term already holds (two offsets of 14 stages), so their chains only shape the next gate's input edge. The TSPC flops have no bias point to hold them at, so each one is in its chain transient (cleared before the chain's first edge) but is not timed. Each timed gate prints its own sigma (`sigma_ps_reference_decoder_edge` and so on). At tt seed 1 the reference path read 0.224 ps and the divider path 0.223 ps, with no gate above 0.104 ps (development run, 94 CPU s for the whole block-noise run).
+The line, the tap gates and the set's mux carry both pulses of a pair and are left out of these terms. Ts and Ts' are starved stages, whose noise the line term already holds (two offsets of 12 stages), so their chains only shape the next gate's input edge. The TSPC flops have no bias point to hold them at, so each one is in its chain transient (cleared before the chain's first edge) but is not timed. Each timed gate prints its own sigma (`sigma_ps_reference_decoder_edge` and so on). At tt seed 1 the reference path read 0.224 ps and the divider path 0.223 ps, with no gate above 0.104 ps (development run, 94 CPU s for the whole block-noise run).
 
 Under mismatch every device draws its own sample in netlist order, so the held copies place the latch loads after every gate. Otherwise a flop load between two gates would give each later gate another sample than the one whose switching point the trip search found, and the first such run held the decoder's gates up to 0.6 V away from mid-supply.
 

@@ -6,7 +6,7 @@ The first randomizer had one mux and one decoder, cleared and switched a little 
 
 The line has 12 stages a tap and runs on from tap 8 (one period after tap 0) to tap 9. Each stage starves both edges with a head and a foot device on `pbias` and `nbias`. A small buffer at every tap drives the tap's gates and registers, so they do not slow the tapped stage. The bias forces VDD/3 across a kit resistor and copies that current through a 7-bit DAC: a 32-unit floor, `trim[5:0]` adds 0 to 63 units and `coarse` adds 64, so {coarse, trim} is one monotonic code. A weak start-up device pulls the reference diode on while no current flows.
 
-The encoder makes a pulse W of 5 stage delays from the reference edge and the same pulse from the divider edge delayed by Ts (14 stages). One NAND with both inputs in symmetric stacks merges them onto the line. The pair is about 19 stage delays long in lock (W, a gap of about 9, W), which is 1.6 tap slots. Ts was 12 stages until the early-divider guard went in, and the gap grew by two stages so that a leading divider merges the pair only well above the guard's threshold (see the early-divider note).
+The encoder makes a pulse W of 5 stage delays from the reference edge and the same pulse from the divider edge delayed by Ts (12 stages). One NAND with both inputs in symmetric stacks merges them onto the line. The pair is about 18 stage delays long in lock (W, a gap of about 6, W), which is 1.5 tap slots.
 
 ## Sets, enables and decoders
 
@@ -14,7 +14,7 @@ Two sets of tap gates, mux and decoder serve alternate reference cycles (set A w
 
 The registers of taps 0 to 3 clock 2.5 to about 6.5 ns after the reference edge and take the logic's select straight. Those of taps 4 to 7 clock up to about 3.3 ns into the next cycle and take a copy made on the falling reference edge. The select set just after cycle n's reference edge therefore picks cycle n + 1's tap, as before. The enables are held clear while the line is off; they are released when the entry opens and cleared one cycle after it closes.
 
-In each decoder the first rising edge from the mux sets `first` and the second sets `second`. `first` drives Ts' (the same 14-stage cell as Ts, with the same load on its first stage) into the output pulse cell, and `second` drives the same pulse cell directly. Both flip-flops are clocked through the same gate, and the dummy load on `first_b` matches the status register on `second_b`, so the mean skew is zero by construction rather than by a trimming load. The set's window ends when its last enable falls at the register clock two taps on. That edge also clocks `second`, so a pair that lost its divider pulse still sends divr, about 1.2 ns after refr at tt, and the status output `lost` is high until that set's next window end. Each decoder is cleared just after the falling reference edge of a cycle it does not serve. Both of a set's pulse cells pass only while that set's guard register is clear (see the early-divider note).
+In each decoder the first rising edge from the mux sets `first` and the second sets `second`. `first` drives Ts' (the same 12-stage cell as Ts) into the output pulse cell, and `second` drives the same pulse cell directly. Both flip-flops are clocked through the same gate, and the dummy load on `first_b` matches the status register on `second_b`, so the mean skew is zero by construction rather than by a trimming load. The set's window ends when its last enable falls at the register clock two taps on. That edge also clocks `second`, so a pair that lost its divider pulse still sends divr, about 1.2 ns after refr at tt, and the status output `lost` is high until that set's next window end. Each decoder is cleared just after the falling reference edge of a cycle it does not serve.
 
 The outputs of the two sets are merged by NAND gates and pass the bypass switch, which moves to the decoders two rising edges after the entry opens, when the first pair with valid enables is due. The bypass path is slower than that switch, so its edge of that cycle is dropped and the decoders' edge takes its place. At turn-off the decoders are quiet for one cycle before the bypass edges return, so one cycle is dropped.
 
@@ -32,7 +32,6 @@ In trim mode (`trim_mode` high) the line runs on reference pulses alone with the
 | `refr`, `divr` | out | rising edges to the PFD |
 | `bb` | out | high when the span is longer than the period |
 | `lost` | out | high after a pair that was ended at its window end |
-| `early` | out | high for two cycles after a cycle the early-divider guard left without edges |
 
 ## Timing budget
 
