@@ -70,7 +70,13 @@ Attempts 1 and 3 missed the guard's own threshold. Attempt 2 would have worsened
    - ff seed 1: the tap-skew run's set B decoded tap 0 in its first randomized cycle, where tap 1 was due, so the tap order check stopped the reading;
    - ff seed 2: the tap-skew run reached ngspice's transient start and left the line's bias out of its running state (span 12.56 ns).
 
-   The samples that did give values read a static phase error of 37.4, 119.5 and 81.8 ps at tt seeds 1 to 3, 51.5, 185.6 and 99.9 ps at ss and 78.7 ps at ff seed 3, against 47.8 to 162.9 ps before, so the row's worst sample rose from 162.9 to 185.6 ps. The pump offsets were the same as before, but adding devices to the randomizer drew its mismatch anew, so sample by sample the figures are not comparable. The supply-induced jitter at tt read 24.04 ps pp, against 22.0 before (+9.3%). One cause was found after the revert. The failing ss deck, run again from the CI run's folder with the same cells, failed the same way. With the guard's two registers held in reset (their reset inputs tied to the supply in a copy of the cells), it found its operating point by true gmin stepping. So the operating point could not solve the loop that holds each mark: the register's output back through its own OAI gate, through a dynamic flip-flop whose clock is static there. A register clocked only on its own set's edges, through a gate on the falling-edge copy of the parity, which is steady at the rising edge, would need no such loop. The ff logs show source stepping failing and the line's bias left out of its running state, which fits the same cause, but those decks were not run again.
+   The samples that did give values read a static phase error of 37.4, 119.5 and 81.8 ps at tt seeds 1 to 3, 51.5, 185.6 and 99.9 ps at ss and 78.7 ps at ff seed 3, against 47.8 to 162.9 ps before, so the row's worst sample rose from 162.9 to 185.6 ps. The pump offsets were the same as before, but adding devices to the randomizer drew its mismatch anew, so sample by sample the figures are not comparable. The supply-induced jitter at tt read 24.04 ps pp, against 22.0 before (+9.3%). One cause was found after the revert. The failing ss deck, run again from the CI run's folder with the same cells, failed the same way. With the guard's two registers held in reset (their reset inputs tied to the supply in a copy of the cells), it found its operating point by true gmin stepping. So the operating point could not solve the loop that holds each mark: the register's output back through its own OAI gate, through a dynamic flip-flop whose clock is static there. A register clocked only on its own set's edges, through a gate on the falling-edge copy of the parity, which is steady at the rising edge, would need no such loop. A variant with no such loop was then tried on the failing decks, as development runs with the CI run's decks and a copy of the cells, not committed. Each set's register was clocked only on its own set's edges, through a NAND of the guard clock and the falling-edge parity copy, and took the copy's output through an inverter. Four decks were run with it:
+- the ss static deck found its operating point and ran to its end;
+- the ff line-step deck at code 29 measured its line;
+- the ff seed 1 tap-skew run (its transient try) gave its refr edges in tap order;
+- the ff seed 2 tap-skew run kept the line's bias running (nbias 0.963 V), but gave 14 of its 16 refr edges, with taps about 1.3 ns apart. The bench's reading was not run on it.
+
+The later clock lowered the threshold, though. A lead sweep at ss (leads 0, 150, 200, 250, 300 and 350 ps, three runs, 40.9 CPU minutes) guarded every cycle from 150 ps and none at 0 ps, so the variant's threshold lies inside the PFD's lock window at ss. A next attempt would take this register with a longer copy of Ts, about five stages, and would run the model bench at ss and ff before CI.
 
 ### Lead sweeps of attempt 4
 
