@@ -205,7 +205,7 @@ Every row judged under mismatch is a figure of the `model` bench, whose sample a
 
 The span after trim, the spur and the jitter meet their rows at all nine samples. The static phase error misses at six of nine, because the two ping-pong sets differ by up to 116 ps under mismatch and the pump's offset adds with the same sign; its repairs are not yet tried. tt seed 2 now prints its span, because the trim's stored code starts from the tap-skew run's operating point, where the trim deck's own starts left the line's bias dead (`doc/notes/line-trim.md`). A sample measures its 16 pairs in one tap-skew run of 16 cycles (`doc/notes/tap-skew-sample-run.md`). At ff seed 2 the first measured pair carries 115 fC against about 10 fC for most, so that sample's spur depends on the cycle order (`spur_after_trim`). Every one of the nine samples took more than the 15 CPU minutes a sample may take (`model_bench_cpu`).
 
-`make lead-sweep` runs the randomizer, PFD, pump and filter with the divider 0 to 500 ps ahead at tt, ss and ff and fails on every randomized pair of the wrong sign. Without mismatch it found 62, 68 and 62 of 160 such pairs, from leads of 300, 250 and 300 ps (development run of 8274e27, `doc/notes/early-divider.md`). Four attempts at the guard are recorded in that note. The last one left no pair of the wrong sign at any corner, but in its CI run (4b1a6c3) the model bench failed to start four of its runs at ss and ff, so it was reverted.
+`make lead-sweep` runs the randomizer, PFD, pump and filter with the divider 0 to 500 ps ahead at tt, ss and ff and fails on every randomized pair of the wrong sign. Without mismatch it found 62, 68 and 62 of 160 such pairs, from leads of 300, 250 and 300 ps (development run of 8274e27, `doc/notes/early-divider.md`). Four attempts at the guard are recorded in that note. The last one left no pair of the wrong sign at any corner, but in its CI run (4b1a6c3) the model bench gave no value at four of its runs at ss and ff (three operating-point or start-up failures and one tap decoded out of order), so it was reverted.
 
 The old `line`, `phase` and `spur` benches stay make targets for study (`make line`, `phase`, `spur` with `CORNER=` and `SEED=`), and are not part of sign-off.
 
